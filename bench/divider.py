@@ -1,0 +1,198 @@
+"""Converter and divider speed bench"""
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bench import measure, spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RING_STOP_NS = 3.5
+RING_SETTLE_NS = 1.0
+SOURCE_OHM = 500
+BRACKET = (1.0, 8.0)
+STEPS = 8
+RELEASE_NS = 0.3
+FB_EDGES = 3
+TOLERANCE = 0.005
+
+
+def control_high():
+    """Upper end of the control window from the shared constants."""
+    for line in (ROOT / "spice/params.sp").read_text().splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) >= 3 and parts[0] == ".param" and parts[1] == "vwin_hi":
+            return float(parts[2])
+    raise spice.SimulationError("vwin_hi is missing from spice/params.sp")
+
+
+def loads():
+    """Next stages of the converter and of div8 that are not in the netlist."""
+    return [
+        "* outbuf input gate on ck",
+        "Nbn ckl ck 0 0 nmos_lvt nfin=3",
+        "Nbp ckl ck vdd vdd pmos_lvt nfin=2",
+        "Cbl ckl 0 {cw}",
+        "",
+        "* detector gate and a logic input on fb",
+        "Nfn fbl fb 0 0 nmos_lvt nfin=4",
+        "Nfp fbl fb vdd vdd pmos_lvt nfin=4",
+        "Nln fll fb 0 0 nmos_lvt nfin=1",
+        "Nlp fll fb vdd vdd pmos_lvt nfin=1",
+        "Cfl fbl 0 {cw}",
+        "Cll fll 0 {cw}",
+    ]
+
+
+def ring_deck(env, vctrl):
+    """Ring at its fastest band and the top of the window, with the converter and dividers."""
+    lines = [
+        "* ring at band 15 and the top of the control window",
+        f".include {env['header']}",
+        f".include {ROOT / 'spice/params.sp'}",
+        f".include {env['netlist']}",
+        "",
+        "* supply, enables and band",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 pwl(0 0 20p 0 40p {vdd})",
+        f"Vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.02}n {{vdd}})",
+        "Vpd pd 0 0",
+        *[f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)],
+        "",
+        "* control voltage through the filter's resistor",
+        f"Vc vc 0 {vctrl}",
+        "Rc vc vctrl {r_nom*res_scale}",
+        "",
+        "* bias, ring, converter and dividers",
+        "Xbias vdd 0 pd vdd ivco vdd bias",
+        "Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en op on vco",
+        "Xd2s vdd 0 op on en ck d2s",
+        "Xdiv2 vdd 0 ck rstn ck2 div2",
+        "Xdiv8 vdd 0 ck2 rstn fb div8",
+        "",
+        *loads(),
+        "",
+        "* start with the ring off and its first stage unbalanced",
+        ".ic v(xvco.an)={0.8*vdd}",
+        ".options method=trap",
+        f".tran 0.5p {RING_STOP_NS}n 0 1p",
+        "",
+        ".control",
+        "run",
+        "wrdata ring.txt v(ck) v(op) v(on)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def chain_deck(env, f_in, common, amplitude, name):
+    """Converter and dividers fed through resistors by a sine pair of the ring's swing."""
+    period_ns = 1 / f_in
+    stop_ns = RELEASE_NS + (16 * (FB_EDGES + 1) + 4) * period_ns
+    step_ps = min(1.0, 1000 * period_ns / 50)
+    lines = [
+        f"* converter and dividers at {f_in:.4f} GHz",
+        f".include {env['header']}",
+        f".include {ROOT / 'spice/params.sp'}",
+        f".include {env['netlist']}",
+        "",
+        "* supply, enable and divider reset",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        f"Vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.02}n {{vdd}})",
+        "",
+        "* the ring's swing through its load resistance",
+        f"Vp sp 0 sin({common:.4f} {amplitude:.4f} {f_in:.6f}g 0 0 90)",
+        f"Vn sn 0 sin({common:.4f} {-amplitude:.4f} {f_in:.6f}g 0 0 90)",
+        f"Rp sp op {SOURCE_OHM}",
+        f"Rn sn on {SOURCE_OHM}",
+        "",
+        "* converter and dividers",
+        "Xd2s vdd 0 op on en ck d2s",
+        "Xdiv2 vdd 0 ck rstn ck2 div2",
+        "Xdiv8 vdd 0 ck2 rstn fb div8",
+        "",
+        *loads(),
+        "",
+        ".options method=trap",
+        f".tran {step_ps / 2:.3f}p {stop_ns:.4f}n 0 {step_ps:.3f}p",
+        "",
+        ".control",
+        "run",
+        f"wrdata {name}.txt v(fb)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def ring_fmax(env, folder):
+    """Frequency at the converter output, and the swing of op."""
+    spice.run_deck(ring_deck(env, control_high()), "divider_ring", folder)
+    wave = spice.read_wrdata(folder / "ring.txt", ["ck", "op", "on"])
+    keep = wave["time"] >= RING_SETTLE_NS * 1e-9
+    try:
+        f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0)
+    except measure.MeasurementError as exc:
+        raise spice.SimulationError(f"ring at band 15 does not oscillate: {exc}") from exc
+    high = 0.5 * (wave["op"][keep].max() + wave["on"][keep].max())
+    low = 0.5 * (wave["op"][keep].min() + wave["on"][keep].min())
+    return f / 1e9, 0.5 * (high + low), 0.5 * (high - low)
+
+
+def follows(env, folder, f_in, common, amplitude, index):
+    """True when div8 out runs at exactly f_in/16."""
+    name = f"divider_{index}"
+    spice.run_deck(chain_deck(env, f_in, common, amplitude, name), name, folder)
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["fb"])
+    edges = measure.crossings(wave["time"], wave["fb"], env["vdd"] / 2, "rise")
+    if edges.size < FB_EDGES:
+        return False, 0.0
+    edges = edges[-FB_EDGES:]
+    ratio = f_in * 1e9 * (edges[-1] - edges[0]) / (edges.size - 1)
+    return abs(ratio / 16 - 1) <= TOLERANCE, ratio
+
+
+def main():
+    env = spice.corner_from_env()
+    folder = pathlib.Path(env["dir"])
+    print(f"divider bench at {env['corner']}", file=sys.stderr, flush=True)
+
+    # measure the ring's highest frequency and swing
+    ring_ghz, common, amplitude = ring_fmax(env, folder)
+    print(f"ring at band 15: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
+          file=sys.stderr, flush=True)
+
+    # bisect on the input frequency
+    low, high = BRACKET
+    passed = None
+    for index in range(STEPS):
+        ratio = low if passed is None else 0.5 * (low + high)
+        ok, division = follows(env, folder, ratio * ring_ghz, common, amplitude, index)
+        print(f"step {index + 1}: {ratio * ring_ghz:.3f} GHz, division {division:.3f}, "
+              + ("follows" if ok else "fails"), file=sys.stderr, flush=True)
+        if passed is None:
+            if not ok:
+                high = low
+                low = 0.0
+            passed = ok
+            continue
+        if ok:
+            low = ratio
+        else:
+            high = ratio
+    if high == BRACKET[1] and low > 0:
+        print(f"note: still follows near the top of the bracket, {BRACKET[1]} x the ring", file=sys.stderr)
+
+    print(f"fmax_ratio = {low:.4f}")
+    print(f"fmax_ghz = {low * ring_ghz:.4f}")
+    print(f"ring_fmax_ghz = {ring_ghz:.4f}")
+
+
+if __name__ == "__main__":
+    main()

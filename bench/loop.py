@@ -1,0 +1,237 @@
+"""Closed-loop lock bench"""
+import csv
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bench import codes, measure, spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DIVIDE = 16
+SETTLE_CYCLES = 40
+JUDGED_CYCLES = 10
+PRESET_ERROR = 200e-12
+MAX_STEP = 2e-12
+
+# Divider latency from rstn release to the first fb edge, in ring periods, and the chain's delay.
+# The preset phase error is placed from these, then measured.
+LATENCY_PERIODS = 16
+CHAIN_DELAY = 60e-12
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def ring_deck(env, band, vctrl, stop):
+    bits = "\n".join(f"Vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4))
+    return f"""Ring at band {band} and vctrl {vctrl:.4f} V
+.include {env['header']}
+.include {ROOT}/spice/params.sp
+.include {env['netlist']}
+
+* supply and controls
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vpd pd 0 0
+Vrstn rstn 0 {{vdd}}
+{bits}
+Vset vset 0 {vctrl}
+Rset vset vctrl 10k
+
+* bias with the pump and filter mirrors as loads
+Xbias vdd 0 pd icp ivco ipre bias
+Nmcp icp icp vdd vdd pmos_lvt nfin=2
+Nmpre ipre ipre vdd vdd pmos_lvt nfin=2
+
+* ring, converter and its loads
+Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en op on vco
+Xd2s vdd 0 op on en ck d2s
+Xdiv2 vdd 0 ck rstn ck2 div2
+Xbuf vdd 0 ck en clk_out outbuf
+Cload clk_out 0 20f
+
+.options method=trap
+.tran 1p {stop} 0 {MAX_STEP} uic
+.meas tran tfirst when v(ck)={{vdd/2}} rise=6
+.meas tran tlast when v(ck)={{vdd/2}} rise=16
+.end
+"""
+
+
+class Ring:
+    """Frequency of the ring at a band and control voltage, each point simulated once."""
+
+    def __init__(self, env, folder):
+        self.env = env
+        self.folder = folder
+        self.points = {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in self.points:
+            name = f"ring_b{band}_v{round(vctrl * 1000)}"
+            values = spice.meas_values(spice.run_deck(ring_deck(self.env, band, vctrl, "8n"), name, self.folder))
+            if "tfirst" not in values or "tlast" not in values:
+                raise spice.SimulationError(f"{name}: the ring did not give 16 edges")
+            self.points[key] = 10.0 / (values["tlast"] - values["tfirst"])
+            log(f"  band {band:2d} at {vctrl:.3f} V: {self.points[key] / 1e9:.4f} GHz")
+        return self.points[key]
+
+
+def search_band(ring, target, vmid):
+    """Successive approximation at the middle preset, the frequency rising with the code."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if ring.frequency(trial, vmid) <= target:
+            band = trial
+    if band < 15 and abs(ring.frequency(band + 1, vmid) - target) < abs(ring.frequency(band, vmid) - target):
+        band += 1
+    return band
+
+
+def preset_voltage(ring, band, target, volts):
+    """Control voltage at which the band meets the target, from a quadratic through three points."""
+    freqs = [ring.frequency(band, v) for v in volts]
+    poly = np.polyfit(volts, freqs, 2)
+    poly[-1] -= target
+    roots = [r.real for r in np.roots(poly) if abs(r.imag) < 1e-9 and volts[0] - 0.1 <= r.real <= volts[-1] + 0.1]
+    if not roots:
+        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
+    return min(roots, key=lambda r: abs(r - volts[1]))
+
+
+def loop_deck(env, settings, stop, ref_delay, release):
+    period = 1.0 / settings["fref"]
+    levels = {"en": 1, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
+    ramps = {"rstn": release, "pen": release}
+    for bit in range(4):
+        levels[f"b{bit}"] = settings["band"] >> bit & 1
+    for bit in range(5):
+        levels[f"ic{bit}"] = settings["icp_code"] >> bit & 1
+    for bit in range(2):
+        levels[f"rs{bit}"] = settings["rs_code"] >> bit & 1
+    sources = "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
+    releases = "\n".join(f"V{name} {name} 0 pwl(0 0 {at:.4e} 0 {at + 20e-12:.4e} {{vdd}})" for name, at in ramps.items())
+    vctrl = settings["vctrl"]
+    return f"""Closed loop from preset codes and control voltage
+.include {env['header']}
+.include {ROOT}/spice/params.sp
+.include {env['netlist']}
+.include {ROOT}/spice/pll_core.sp
+
+* supply
+Vdd vdd 0 {{vdd}}
+
+* reference through 50 ohm with 40 ps edges
+Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+Rref refsrc ref 50
+
+* codes from the trim, divider and detector released together
+{sources}
+{releases}
+
+* core into the output load
+Xcore vdd 0 ref en pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn vctrl clk_out fb inwin pll_core
+Cout clk_out 0 20f
+
+* start every node at zero but the filter, so the bias and ring start by themselves
+.ic v(vctrl)={vctrl:.4f} v(xcore.xlpf.c1)={vctrl:.4f}
+.options method=trap rshunt=1e10
+.tran 1p {stop:.4e} 0 {MAX_STEP} uic
+.control
+save v(ref) v(fb) v(vctrl) i(vdd)
+run
+wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)
+.endc
+.end
+"""
+
+
+def main():
+    env = spice.corner_from_env()
+    folder = pathlib.Path(env["dir"])
+    params = spice.read_params(ROOT / "spice/params.sp")
+    fref = env["fref_mhz"] * 1e6
+    target = DIVIDE * fref
+    vdd = env["vdd"]
+    log(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
+
+    # find the band and the gain as the trim would
+    log("band search and gain at the middle and quarter presets")
+    ring = Ring(env, folder)
+    vmid = params["vwin_mid"]
+    quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
+    volts = [vmid - quarter, vmid, vmid + quarter]
+    band = search_band(ring, target, vmid)
+    gain = measure.kvco(ring.frequency(band, volts[0]), ring.frequency(band, volts[2]), volts[0], volts[2])
+    vctrl = preset_voltage(ring, band, target, volts)
+    log(f"band {band}, Kvco {gain / 1e9:+.3f} GHz/V, preset vctrl {vctrl:.4f} V")
+
+    # pick the codes and predict the loop
+    rs_code, icp_code, details = codes.pick_codes(gain, fref, params["r_nom"], params["c1_nom"],
+                                                  params["c2_nom"] + codes.RING_INPUT_C, params["i_unit"])
+    fc, pm = details["fc"], details["pm_deg"]
+    log(f"codes: resistor {rs_code}, pump {icp_code}; model fc {fc / 1e6:.2f} MHz, phase margin {pm:.1f} deg")
+
+    # run the whole transistor loop from a preset phase error
+    period = 1.0 / fref
+    release = 2 * period
+    latency = LATENCY_PERIODS / target + CHAIN_DELAY
+    first_fb = release + latency
+    ref_delay = first_fb - PRESET_ERROR
+    while ref_delay - period > 0.5 * period:
+        ref_delay -= period
+    stop = release + (SETTLE_CYCLES + 1) * period
+    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl}
+    log(f"closed loop on transistors for {stop * 1e9:.1f} ns")
+    started = time.monotonic()
+    spice.run_deck(loop_deck(env, settings, stop, ref_delay, release), "loop", folder, timeout=7200)
+    elapsed = time.monotonic() - started
+    log(f"closed loop took {elapsed:.0f} s")
+
+    # measure the phase error cycle by cycle
+    wave = spice.read_wrdata(folder / "loop.dat", ["ref", "fb", "vctrl", "idd"])
+    fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > release]
+    ref_edges = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    if fb_edges.size < JUDGED_CYCLES + 2:
+        raise measure.MeasurementError(f"only {fb_edges.size} divider edges: the loop did not run")
+    ref_edges = ref_edges[ref_edges > fb_edges[0] - period / 2]
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    judged_start = ref_edges[-JUDGED_CYCLES] - period / 2
+    power = measure.average_power(wave["time"], wave["idd"], vdd, judged_start, ref_edges[-1])
+    with open(folder / "loop_errors.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["t_ref_ns", "error_ps"])
+        for edge, error in zip(ref_edges, errors):
+            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
+
+    # report
+    figures = {
+        "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12,
+        "power_mw": power * 1e3,
+        "initial_error_ps": errors[0] * 1e12,
+        "band": band,
+        "kvco_ghz_per_v": gain / 1e9,
+        "icp_code": icp_code,
+        "rs_code": rs_code,
+        "fc_mhz": fc / 1e6,
+        "pm_deg": pm,
+        "vctrl_preset_v": vctrl,
+        "vctrl_end_v": float(wave["vctrl"][-1]),
+        "loop_seconds": elapsed,
+    }
+    if abs(figures["initial_error_ps"]) < 100:
+        raise measure.MeasurementError(f"preset phase error {figures['initial_error_ps']:.0f} ps is under 100 ps")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+"""Waveform measurements shared by the benches"""
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def finite_array(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} is empty or holds a value that is not finite")
+    return array
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, interpolated linearly, on rising or falling edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal arrays of two or more points")
+    if not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)):
+        raise MeasurementError("waveform holds a value that is not finite")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, skip=2, minimum_edges=4):
+    """Mean frequency from the rising crossings, leaving out the first skip edges."""
+    edges = crossings(time, value, level, "rise")[skip:]
+    if edges.size < minimum_edges:
+        raise MeasurementError(f"only {edges.size} rising edges after the first {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, value, level, skip=2):
+    """Share of each period spent above level, averaged over whole periods."""
+    rises = crossings(time, value, level, "rise")[skip:]
+    falls = crossings(time, value, level, "fall")
+    if rises.size < 3:
+        raise MeasurementError("fewer than three periods")
+    highs = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasurementError("period without exactly one falling edge")
+        highs.append((inside[0] - start) / (stop - start))
+    return float(np.mean(highs))
+
+
+def phase_errors(ref_edges, fb_edges):
+    """For each reference edge, the nearest feedback edge minus the reference edge (positive: fb lags)."""
+    ref_edges = finite_array(ref_edges, "reference edges")
+    fb_edges = finite_array(fb_edges, "feedback edges")
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise MeasurementError("need two or more edges of each clock")
+    errors = []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def lock_error(errors, last=10):
+    """Largest magnitude of the phase error over the last cycles."""
+    errors = finite_array(errors, "phase errors")
+    if errors.size < last:
+        raise MeasurementError(f"{errors.size} cycles, fewer than the {last} to judge")
+    return float(np.max(np.abs(errors[-last:])))
+
+
+def average_power(time, supply_current, vdd, start, stop):
+    """Mean power delivered by a supply source over [start, stop].
+
+    ngspice gives a source's branch current flowing into its positive node, so a supply
+    that delivers power shows a negative current.
+    """
+    time = finite_array(time, "time")
+    current = finite_array(supply_current, "supply current")
+    if time.shape != current.shape:
+        raise MeasurementError("time and current differ in length")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start}..{stop} lies outside the waveform")
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasurementError("too few points in the power window")
+    energy = np.trapezoid(-current[mask] * vdd, time[mask])
+    return float(energy / (time[mask][-1] - time[mask][0]))
+
+
+def kvco(f_low, f_high, v_low, v_high):
+    """Signed gain of the oscillator between two control voltages, in Hz/V."""
+    if v_high == v_low:
+        raise MeasurementError("control voltages are equal")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def band_overlap(band_a, band_b):
+    """Overlap of two bands (f_low, f_high) as a share of the narrower; negative for a gap."""
+    low_a, high_a = sorted(finite_array(band_a, "band"))
+    low_b, high_b = sorted(finite_array(band_b, "band"))
+    narrower = min(high_a - low_a, high_b - low_b)
+    if narrower <= 0:
+        raise MeasurementError("a band has no span")
+    return (min(high_a, high_b) - max(low_a, low_b)) / narrower
+
+
+def overlap_min(bands):
+    """Least overlap of bands adjacent in frequency, each band given as (f_low, f_high)."""
+    if len(bands) < 2:
+        raise MeasurementError("need two or more bands")
+    ordered = sorted((min(b), max(b)) for b in bands)
+    return min(band_overlap(a, b) for a, b in zip(ordered[:-1], ordered[1:]))

@@ -1,0 +1,137 @@
+"""Simulation runner
+
+Bench scripts write plain ngspice decks, run them in the corner's run folder and read back
+measurements and waveforms. A run that ngspice aborts, or whose log shows an error, raises.
+"""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+ERROR_PATTERNS = [
+    r"^\s*Error",
+    r"error:",
+    r"Timestep too small",
+    r"simulation\(s\) aborted",
+    r"doAnalyses: ",
+    r"run simulation\(s\) aborted",
+    r"singular matrix",
+    r"measure .* failed",
+]
+
+
+def corner_from_env():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["CORNER", "VDD", "TEMP", "RES_SCALE", "CAP_SCALE", "FREF_MHZ", "HEADER", "NETLIST", "DIR"]
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("signoff settings missing: " + ", ".join("SIGNOFF_" + n for n in missing))
+    env = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    for key in ["vdd", "temp", "res_scale", "cap_scale", "fref_mhz"]:
+        env[key] = float(env[key])
+    return env
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = pathlib.Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError(f"BSIM-CMG model library not found at {osdi}")
+    text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi " + str(osdi) + "\n"
+    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+
+
+def check_log(log, allowed=()):
+    """Raise on any error line of an ngspice log, except those matching an allowed pattern."""
+    for line in log.splitlines():
+        for pattern in ERROR_PATTERNS:
+            if re.search(pattern, line, re.IGNORECASE):
+                if any(re.search(a, line, re.IGNORECASE) for a in allowed):
+                    break
+                raise SimulationError("ngspice: " + line.strip())
+
+
+def run_deck(text, name, folder, timeout=3600, allowed=()):
+    """Write and run one deck in folder; return its log."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / (name + ".sp")
+    deck.write_text(text)
+    log_path = folder / (name + ".log")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {proc.returncode}, see {log_path}")
+    check_log(log, allowed)
+    if "No. of Data Rows" not in log and "Total analysis time" not in log:
+        raise SimulationError(f"{name}: no analysis finished, see {log_path}")
+    return log
+
+
+def meas_values(log):
+    """Values that .meas and print wrote as 'name = number'."""
+    values = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+    for line in log.splitlines():
+        match = pattern.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, which repeats the time column before each vector."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"waveform file {path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+SI_SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, such as 12.7p or 10k."""
+    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.strip(),
+                         re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"not a SPICE number: {text!r}")
+    scale = SI_SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def read_params(path):
+    """Numeric .param values of a SPICE file; braced expressions are evaluated over the earlier ones."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", line, re.IGNORECASE)
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if text.startswith("{") and text.endswith("}"):
+            expression = text[1:-1].replace("^", "**")
+            if not re.fullmatch(r"[\w\s.+\-*/()]*", expression):
+                raise SimulationError(f"{path}: cannot evaluate .param {name} = {text}")
+            values[name] = float(eval(expression, {"__builtins__": {}}, dict(values)))
+        else:
+            values[name] = spice_number(text)
+    return values

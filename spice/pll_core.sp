@@ -1,0 +1,23 @@
+* PLL core
+.subckt pll_core vdd vss ref en pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn
++ vctrl clk_out fb inwin
+
+* bias and detector
+Xbias vdd vss pd icp ivco ipre bias
+Xpfd vdd vss ref fb pen up upb dn dnb inwin pfd
+
+* pump and filter
+Xcp vdd vss up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp
+Xlpf vdd vss vctrl rs0 rs1 hold pre0 pre1 ipre lpf
+
+* ring and converter
+Xvco vdd vss vctrl ivco b0 b1 b2 b3 en op on vco
+Xd2s vdd vss op on en ck d2s
+
+* feedback divider
+Xdiv2 vdd vss ck rstn ck2 div2
+Xdiv8 vdd vss ck2 rstn fb div8
+
+* output
+Xbuf vdd vss ck oen clk_out outbuf
+.ends pll_core

@@ -1,0 +1,2 @@
+* Wire load per local net
+.param cw = 0.15f

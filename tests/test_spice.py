@@ -1,0 +1,281 @@
+"""Simulation runner tests"""
+import os
+import pathlib
+import stat
+
+import numpy as np
+import pytest
+
+from bench import spice
+from bench.spice import SimulationError
+
+SETTINGS = {
+    "CORNER": "ss", "VDD": "0.665", "TEMP": "85", "RES_SCALE": "1.2", "CAP_SCALE": "1.2",
+    "FREF_MHZ": "250", "HEADER": "/run/header.sp", "NETLIST": "/run/netlist.sp", "DIR": "/run",
+}
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    """A stand-in kit folder that holds only the model library's file name."""
+    osdi = tmp_path / "pdk/asap7/models/osdi/bsimcmg.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_bytes(b"")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return osdi
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints a stored log and exits with a chosen code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text('#!/bin/sh\n[ -f .spiceinit ] || { echo "Error: no .spiceinit"; exit 3; }\n'
+                      'cat "$FAKE_LOG"\nexit "${FAKE_EXIT:-0}"\n')
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
+
+    def use(log_path, exit_code=0):
+        monkeypatch.setenv("FAKE_LOG", str(log_path))
+        monkeypatch.setenv("FAKE_EXIT", str(exit_code))
+
+    return use
+
+
+# corner settings
+
+def test_corner_from_env_reads_numbers(monkeypatch):
+    for name, value in SETTINGS.items():
+        monkeypatch.setenv("SIGNOFF_" + name, value)
+    env = spice.corner_from_env()
+    assert env["corner"] == "ss"
+    assert env["vdd"] == pytest.approx(0.665)
+    assert env["temp"] == pytest.approx(85)
+    assert env["res_scale"] == pytest.approx(1.2)
+    assert env["fref_mhz"] == pytest.approx(250)
+    assert env["dir"] == "/run"
+
+
+def test_corner_from_env_names_a_missing_setting(monkeypatch):
+    for name, value in SETTINGS.items():
+        monkeypatch.setenv("SIGNOFF_" + name, value)
+    monkeypatch.delenv("SIGNOFF_CAP_SCALE")
+    with pytest.raises(SimulationError, match="SIGNOFF_CAP_SCALE"):
+        spice.corner_from_env()
+
+
+# start-up file
+
+def test_spiceinit_sets_one_thread_and_the_models(tmp_path, kit):
+    spice.write_spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "set num_threads=1" in text.splitlines()
+    assert "osdi " + str(kit) in text.splitlines()
+
+
+def test_spiceinit_needs_the_model_library(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(SimulationError):
+        spice.write_spiceinit(tmp_path)
+
+
+# log checks
+
+def test_check_log_passes_a_clean_run(cases):
+    spice.check_log((cases / "clean.log").read_text())
+
+
+def test_check_log_catches_a_failed_measure(cases):
+    with pytest.raises(SimulationError, match="tnever"):
+        spice.check_log((cases / "failed_measure.log").read_text())
+
+
+def test_check_log_lets_an_expected_failure_pass(cases):
+    spice.check_log((cases / "failed_measure.log").read_text(), allowed=[r"measure\s+tnever"])
+
+
+def test_check_log_catches_an_unknown_subcircuit(cases):
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        spice.check_log((cases / "unknown_subckt.log").read_text())
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2345e-08, timestep = 1.25e-22: trouble with node \"vctrl\"",
+    "run simulation(s) aborted",
+    "Error on line 12 : nmos_lvt nfin=abc",
+    "Warning: singular matrix:  check node x1.n3",
+])
+def test_check_log_catches_an_aborted_run(line):
+    with pytest.raises(SimulationError):
+        spice.check_log("Circuit: deck\n\n" + line + "\n\nTotal analysis time (seconds) = 0.1\n")
+
+
+# runs, with a stand-in ngspice
+
+def test_run_deck_returns_the_log(tmp_path, kit, fake_ngspice, cases):
+    fake_ngspice(cases / "clean.log")
+    log = spice.run_deck("title\n.end\n", "clean", tmp_path / "run")
+    assert "tdelay" in log
+    assert (tmp_path / "run/clean.sp").read_text() == "title\n.end\n"
+    assert (tmp_path / "run/clean.log").read_text() == log
+
+
+def test_run_deck_fails_on_an_error_line_with_exit_zero(tmp_path, kit, fake_ngspice, cases):
+    fake_ngspice(cases / "failed_measure.log", 0)
+    with pytest.raises(SimulationError):
+        spice.run_deck("title\n.end\n", "failed", tmp_path)
+
+
+def test_run_deck_fails_on_a_nonzero_exit(tmp_path, kit, fake_ngspice, cases):
+    fake_ngspice(cases / "unknown_subckt.log", 1)
+    with pytest.raises(SimulationError, match="exited with 1"):
+        spice.run_deck("title\n.end\n", "bad", tmp_path)
+
+
+def test_run_deck_fails_when_no_analysis_finished(tmp_path, kit, fake_ngspice):
+    log = tmp_path / "silent.log"
+    log.write_text("\nNote: No compatibility mode selected!\n\n\nCircuit: deck\n\n")
+    fake_ngspice(log, 0)
+    with pytest.raises(SimulationError, match="no analysis finished"):
+        spice.run_deck("title\n.end\n", "silent", tmp_path)
+
+
+# measured values
+
+def test_meas_values_reads_each_measure(cases):
+    values = spice.meas_values((cases / "clean.log").read_text())
+    assert values["tdelay"] == pytest.approx(7.014893e-11)
+    assert values["vpeak"] == pytest.approx(6.942285e-01)
+    assert "targ" not in values and "total" not in values
+
+
+def test_meas_values_leaves_out_a_failed_measure(cases):
+    values = spice.meas_values((cases / "failed_measure.log").read_text())
+    assert "tnever" not in values
+    assert values["tdelay"] == pytest.approx(7.014893e-11)
+
+
+def test_meas_values_keeps_sign_and_exponent():
+    values = spice.meas_values("kvco_ghz_per_v = -2.5e+00\nSkew = 4.0E-12\n")
+    assert values == {"kvco_ghz_per_v": -2.5, "skew": 4e-12}
+
+
+# waveform files
+
+def test_read_wrdata_maps_each_column(cases):
+    wave = spice.read_wrdata(cases / "two_vectors.txt", ["in", "out"])
+    assert set(wave) == {"time", "in", "out"}
+    assert wave["time"][0] == 0 and wave["time"][-1] == pytest.approx(600e-12)
+    assert np.all(np.diff(wave["time"]) > 0)
+
+    # The source ends high and the RC output ends where the log's max measure put it.
+    assert wave["in"][-1] == pytest.approx(0.7)
+    assert wave["out"][-1] == pytest.approx(6.942285e-01, rel=1e-6)
+    assert np.all(wave["out"] <= wave["in"] + 1e-12)
+
+
+@pytest.mark.parametrize("names", [["in"], ["in", "out", "extra"]])
+def test_read_wrdata_rejects_a_wrong_column_count(cases, names):
+    with pytest.raises(SimulationError, match="columns"):
+        spice.read_wrdata(cases / "two_vectors.txt", names)
+
+
+def test_read_wrdata_rejects_an_odd_column_count(tmp_path):
+    path = tmp_path / "odd.txt"
+    path.write_text(" 0.0 0.1 0.0\n 1e-12 0.2 1e-12\n")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, ["a"])
+
+
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        spice.read_wrdata(tmp_path / "loop.dat", ["ref", "fb"])
+
+
+def test_read_wrdata_rejects_an_empty_file(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.warns(UserWarning), pytest.raises(SimulationError):
+        spice.read_wrdata(path, ["ref"])
+
+
+def test_read_wrdata_rejects_a_cut_last_row(tmp_path, cases):
+    path = tmp_path / "cut.txt"
+    path.write_text((cases / "two_vectors.txt").read_text()[:-30])
+    with pytest.raises((SimulationError, ValueError)):
+        spice.read_wrdata(path, ["in", "out"])
+
+
+# numbers and parameters
+
+@pytest.mark.parametrize("text, value", [
+    ("312.5meg", 312.5e6), ("3g", 3e9), ("10k", 1e4), ("33.5u", 33.5e-6), ("0.20p", 0.2e-12), ("2f", 2e-15),
+    ("5mV", 5e-3), ("1.5e-3", 1.5e-3), ("16", 16.0), ("-40p", -40e-12), (".5n", 0.5e-9),
+])
+def test_spice_number_reads_suffixes(text, value):
+    assert spice.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, value", [("10K", 1e4), ("312.5MEG", 312.5e6), ("12.7P", 12.7e-12)])
+def test_spice_number_reads_upper_case_suffixes(text, value):
+    assert spice.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1..2", "{vdd/2}", "10k ; comment"])
+def test_spice_number_rejects_garbled_text(text):
+    with pytest.raises(SimulationError):
+        spice.spice_number(text)
+
+
+def test_read_params_of_the_shared_constants():
+    params = spice.read_params(pathlib.Path(__file__).resolve().parent.parent / "spice/params.sp")
+    assert params["vwin_lo"] == pytest.approx(0.25)
+    assert params["vwin_hi"] == pytest.approx(0.45)
+    assert params["vwin_mid"] == pytest.approx(0.35)
+    assert params["r_nom"] == pytest.approx(10e3)
+    assert params["c1_nom"] == pytest.approx(12.7e-12)
+    assert params["c2_nom"] == pytest.approx(0.18e-12)
+    assert params["i_unit"] == pytest.approx(2e-6)
+
+
+def test_read_params_evaluates_braces_over_earlier_values(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("title\n.param fref = 250meg\n.PARAM Edge = 40p\n.param share = {edge*fref}\n")
+    assert spice.read_params(path) == pytest.approx({"fref": 250e6, "edge": 40e-12, "share": 0.01})
+
+
+def test_read_params_reads_a_power(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text(".param two = 2\n.param eight = {two^3}\n")
+    assert spice.read_params(path)["eight"] == pytest.approx(8)
+
+
+def test_read_params_rejects_garbled_values(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text(".param a = 1 b = 2\n")
+    with pytest.raises(SimulationError):
+        spice.read_params(path)
+
+
+def test_behavioural_deck_holds_the_nominal_loop():
+    from bench.behav import run
+    params = spice.read_params(run.DECK)
+    assert params["fref"] == pytest.approx(312.5e6)
+    assert params["kvco"] == pytest.approx(3e9)
+    assert params["icp"] == pytest.approx(33.5e-6)
+    assert params["r_loop"] == pytest.approx(10e3)
+    assert params["c1"] == pytest.approx(12.7e-12)
+    assert params["c2"] == pytest.approx(0.20e-12)
+    assert params["preset"] == pytest.approx(150e-12)
+    assert params["share_edge"] == pytest.approx(40e-12 * 312.5e6)
+
+
+def test_behavioural_deck_takes_a_setting():
+    from bench.behav import run
+    text = run.override(run.DECK.read_text(), ["icp=26u", "kvco=4g"])
+    assert ".param icp = 26u" in text.splitlines() and ".param kvco = 4g" in text.splitlines()
+    with pytest.raises(ValueError):
+        run.override(text, ["nosuch=1"])
+    with pytest.raises(SimulationError):
+        run.override(text, ["icp=lots"])
