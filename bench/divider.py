@@ -1,8 +1,7 @@
 """Converter and divider speed bench"""
+import math
 import pathlib
 import sys
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -18,23 +17,17 @@ RELEASE_NS = 0.3
 FB_EDGES = 3
 TOLERANCE = 0.005
 
-
-def control_high():
-    """Upper end of the control window from the shared constants."""
-    for line in (ROOT / "spice/params.sp").read_text().splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) >= 3 and parts[0] == ".param" and parts[1] == "vwin_hi":
-            return float(parts[2])
-    raise spice.SimulationError("vwin_hi is missing from spice/params.sp")
+# Allow 500 operating-point iterations, because the whole chain at ff can need more than the
+# default 100 to converge.
+OPTIONS = ".options method=trap itl1=500"
 
 
 def loads():
-    """Next stages of the converter and of div8 that are not in the netlist."""
+    """Next stages of the converter and of div8."""
     return [
-        "* outbuf input gate on ck",
-        "Nbn ckl ck 0 0 nmos_lvt nfin=3",
-        "Nbp ckl ck vdd vdd pmos_lvt nfin=2",
-        "Cbl ckl 0 {cw}",
+        "* output buffer into its load",
+        "Xbuf vdd 0 ck en clk_out outbuf",
+        "Cout clk_out 0 20f",
         "",
         "* detector gate and a logic input on fb",
         "Nfn fbl fb 0 0 nmos_lvt nfin=4",
@@ -76,7 +69,7 @@ def ring_deck(env, vctrl):
         "",
         "* start with the ring off and its first stage unbalanced",
         ".ic v(xvco.an)={0.8*vdd}",
-        ".options method=trap",
+        OPTIONS,
         f".tran 0.5p {RING_STOP_NS}n 0 1p",
         "",
         ".control",
@@ -92,8 +85,11 @@ def ring_deck(env, vctrl):
 def chain_deck(env, f_in, common, amplitude, name):
     """Converter and dividers fed through resistors by a sine pair of the ring's swing."""
     period_ns = 1 / f_in
-    stop_ns = RELEASE_NS + (16 * (FB_EDGES + 1) + 4) * period_ns
-    step_ps = min(1.0, 1000 * period_ns / 50)
+
+    # Round the stop time and step, because ngspice can end a run whose stop time is not
+    # rounded with 'timestep too small'.
+    stop_ns = math.ceil(100 * (RELEASE_NS + (16 * (FB_EDGES + 1) + 4) * period_ns)) / 100
+    step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
     lines = [
         f"* converter and dividers at {f_in:.4f} GHz",
         f".include {env['header']}",
@@ -118,8 +114,8 @@ def chain_deck(env, f_in, common, amplitude, name):
         "",
         *loads(),
         "",
-        ".options method=trap",
-        f".tran {step_ps / 2:.3f}p {stop_ns:.4f}n 0 {step_ps:.3f}p",
+        OPTIONS,
+        f".tran {step_ps / 2:.3f}p {stop_ns:.2f}n 0 {step_ps:.2f}p",
         "",
         ".control",
         "run",
@@ -133,7 +129,8 @@ def chain_deck(env, f_in, common, amplitude, name):
 
 def ring_fmax(env, folder):
     """Frequency at the converter output, and the swing of op."""
-    spice.run_deck(ring_deck(env, control_high()), "divider_ring", folder)
+    vwin_hi = spice.read_params(ROOT / "spice/params.sp")["vwin_hi"]
+    spice.run_deck(ring_deck(env, vwin_hi), "divider_ring", folder)
     wave = spice.read_wrdata(folder / "ring.txt", ["ck", "op", "on"])
     keep = wave["time"] >= RING_SETTLE_NS * 1e-9
     try:
@@ -146,13 +143,13 @@ def ring_fmax(env, folder):
 
 
 def follows(env, folder, f_in, common, amplitude, index):
-    """True when div8 out runs at exactly f_in/16."""
+    """Whether div8 out runs at exactly f_in/16, and the division it shows."""
     name = f"divider_{index}"
     spice.run_deck(chain_deck(env, f_in, common, amplitude, name), name, folder)
     wave = spice.read_wrdata(folder / f"{name}.txt", ["fb"])
     edges = measure.crossings(wave["time"], wave["fb"], env["vdd"] / 2, "rise")
     if edges.size < FB_EDGES:
-        return False, 0.0
+        return False, None
     edges = edges[-FB_EDGES:]
     ratio = f_in * 1e9 * (edges[-1] - edges[0]) / (edges.size - 1)
     return abs(ratio / 16 - 1) <= TOLERANCE, ratio
@@ -168,21 +165,21 @@ def main():
     print(f"ring at band 15: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
           file=sys.stderr, flush=True)
 
-    # bisect on the input frequency
-    low, high = BRACKET
-    passed = None
-    for index in range(STEPS):
-        ratio = low if passed is None else 0.5 * (low + high)
+    # try one input frequency, given as a multiple of the ring's
+    def trial(index, ratio):
         ok, division = follows(env, folder, ratio * ring_ghz, common, amplitude, index)
-        print(f"step {index + 1}: {ratio * ring_ghz:.3f} GHz, division {division:.3f}, "
-              + ("follows" if ok else "fails"), file=sys.stderr, flush=True)
-        if passed is None:
-            if not ok:
-                high = low
-                low = 0.0
-            passed = ok
-            continue
-        if ok:
+        shown = "no output" if division is None else f"division {division:.3f}"
+        print(f"step {index + 1}: {ratio * ring_ghz:.3f} GHz, {shown}, " + ("follows" if ok else "fails"),
+              file=sys.stderr, flush=True)
+        return ok
+
+    # check the bottom of the bracket, then bisect
+    low, high = BRACKET
+    if not trial(0, low):
+        low, high = 0.0, low
+    for index in range(1, STEPS):
+        ratio = 0.5 * (low + high)
+        if trial(index, ratio):
             low = ratio
         else:
             high = ratio

@@ -14,13 +14,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
 SETTLE_CYCLES = 40
 JUDGED_CYCLES = 10
+OPEN_CYCLES = 3
 PRESET_ERROR = 200e-12
 MAX_STEP = 2e-12
-
-# Divider latency from rstn release to the first fb edge, in ring periods, and the chain's delay.
-# The preset phase error is placed from these, then measured.
-LATENCY_PERIODS = 16
-CHAIN_DELAY = 60e-12
+WAVES = ["ref", "fb", "vctrl", "idd", "out"]
 
 
 def log(message):
@@ -106,10 +103,15 @@ def preset_voltage(ring, band, target, volts):
     return min(roots, key=lambda r: abs(r - volts[1]))
 
 
-def loop_deck(env, settings, stop, ref_delay, release):
+def core_deck(env, settings, stop, ref_delay, release, closed):
+    """Whole transistor core from preset codes and control voltage, with the loop closed or held open."""
     period = 1.0 / settings["fref"]
     levels = {"en": 1, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
-    ramps = {"rstn": release, "pen": release}
+    ramps = {"rstn": release}
+    if closed:
+        ramps["pen"] = release
+    else:
+        levels["pen"] = 0
     for bit in range(4):
         levels[f"b{bit}"] = settings["band"] >> bit & 1
     for bit in range(5):
@@ -119,7 +121,8 @@ def loop_deck(env, settings, stop, ref_delay, release):
     sources = "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
     releases = "\n".join(f"V{name} {name} 0 pwl(0 0 {at:.4e} 0 {at + 20e-12:.4e} {{vdd}})" for name, at in ramps.items())
     vctrl = settings["vctrl"]
-    return f"""Closed loop from preset codes and control voltage
+    name = "loop" if closed else "open"
+    return f"""Core with the loop {'closed' if closed else 'open'} from preset codes and control voltage
 .include {env['header']}
 .include {ROOT}/spice/params.sp
 .include {env['netlist']}
@@ -145,9 +148,9 @@ Cout clk_out 0 20f
 .options method=trap rshunt=1e10
 .tran 1p {stop:.4e} 0 {MAX_STEP} uic
 .control
-save v(ref) v(fb) v(vctrl) i(vdd)
+save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
 run
-wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)
+wrdata {name}.dat v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
 .endc
 .end
 """
@@ -179,24 +182,42 @@ def main():
     fc, pm = details["fc"], details["pm_deg"]
     log(f"codes: resistor {rs_code}, pump {icp_code}; model fc {fc / 1e6:.2f} MHz, phase margin {pm:.1f} deg")
 
-    # run the whole transistor loop from a preset phase error
+    # hold the loop open for the core's own frequency, then again at the corrected preset
+    # The second pass starts exactly as the closed run will, so the divider latency it gives holds
+    # there too. rstn releases at a random phase of the ring, which moves the latency by up to a period.
     period = 1.0 / fref
     release = 2 * period
-    latency = LATENCY_PERIODS / target + CHAIN_DELAY
-    first_fb = release + latency
-    ref_delay = first_fb - PRESET_ERROR
-    while ref_delay - period > 0.5 * period:
+    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl}
+    for attempt in (1, 2):
+        log(f"core with the loop open at {vctrl:.4f} V, pass {attempt}")
+        spice.run_deck(core_deck(env, settings, release + OPEN_CYCLES * period, period / 2, release, False),
+                       "open", folder, timeout=3600)
+        wave = spice.read_wrdata(folder / "open.dat", WAVES)
+        fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+        fb_edges = fb_edges[fb_edges > release]
+        if fb_edges.size < 2:
+            raise measure.MeasurementError("the divider gave no edge with the loop open")
+        settled = wave["time"] > release
+        f_open = measure.frequency(wave["time"][settled], wave["out"][settled], vdd / 2)
+        latency = fb_edges[0] - release
+        log(f"open core: {f_open / 1e9:.4f} GHz, divider latency {latency * 1e9:.3f} ns")
+        if attempt == 1:
+            vctrl += (target - f_open) / gain
+            settings["vctrl"] = vctrl
+
+    # close the loop from a preset phase error
+    ref_delay = release + latency - PRESET_ERROR
+    while ref_delay - period > release:
         ref_delay -= period
     stop = release + (SETTLE_CYCLES + 1) * period
-    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl}
     log(f"closed loop on transistors for {stop * 1e9:.1f} ns")
     started = time.monotonic()
-    spice.run_deck(loop_deck(env, settings, stop, ref_delay, release), "loop", folder, timeout=7200)
+    spice.run_deck(core_deck(env, settings, stop, ref_delay, release, True), "loop", folder, timeout=7200)
     elapsed = time.monotonic() - started
     log(f"closed loop took {elapsed:.0f} s")
 
     # measure the phase error cycle by cycle
-    wave = spice.read_wrdata(folder / "loop.dat", ["ref", "fb", "vctrl", "idd"])
+    wave = spice.read_wrdata(folder / "loop.dat", WAVES)
     fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > release]
     ref_edges = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
@@ -223,6 +244,7 @@ def main():
         "rs_code": rs_code,
         "fc_mhz": fc / 1e6,
         "pm_deg": pm,
+        "f_open_ghz": f_open / 1e9,
         "vctrl_preset_v": vctrl,
         "vctrl_end_v": float(wave["vctrl"][-1]),
         "loop_seconds": elapsed,

@@ -26,16 +26,6 @@ DN_WINDOW = (3.1, 3.5)
 EDGE = 0.04
 
 
-def window():
-    """Control window from the shared constants."""
-    values = {}
-    for line in (ROOT / "spice/params.sp").read_text().splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) >= 3 and parts[0] == ".param" and parts[1] in ("vwin_lo", "vwin_hi"):
-            values[parts[1]] = float(parts[2])
-    return values["vwin_lo"], values["vwin_hi"]
-
-
 def pulse(rises, falls, vdd):
     """Piecewise-linear logic wave with linear edges of EDGE ns."""
     events = sorted([(t, 0.0, vdd) for t in rises] + [(t, vdd, 0.0) for t in falls])
@@ -133,7 +123,8 @@ def run_level(env, level_name, level):
 
 def main():
     env = spice.corner_from_env()
-    low, high = window()
+    params = spice.read_params(ROOT / "spice/params.sp")
+    low, high = params["vwin_lo"], params["vwin_hi"]
     print(f"pump bench at {env['corner']}, vctrl {low} and {high} V", file=sys.stderr, flush=True)
 
     # run both ends of the window at once

@@ -22,7 +22,8 @@ ERROR_PATTERNS = [
     r"simulation\(s\) aborted",
     r"doAnalyses: ",
     r"run simulation\(s\) aborted",
-    r"singular matrix",
+    # gmin stepping can find a device's internal node (#t, #di, #si) singular and go on: not an error
+    r"singular matrix(?!:\s+check nodes? \S+#(t|di|si)\b)",
     r"measure .* failed",
 ]
 

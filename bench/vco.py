@@ -16,28 +16,13 @@ WORKERS = 2
 STOP_NS = 3.0
 SETTLE_NS = 0.8
 
-# The kit runs with self-heating off, and ngspice may call a device's thermal node singular
-# while it steps gmin towards the operating point. Accept that note and nothing else.
-THERMAL_NODE = r"singular matrix:\s+check node \S+#t\s*$"
-
-
-def window():
-    """Control window from the shared constants."""
-    values = {}
-    for line in (ROOT / "spice/params.sp").read_text().splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) >= 3 and parts[0] == ".param" and parts[1] in ("vwin_lo", "vwin_hi"):
-            values[parts[1]] = float(parts[2])
-    low, high = values["vwin_lo"], values["vwin_hi"]
-    return low, 0.5 * (low + high), high
-
 
 def deck(env, code, levels):
     """One band, run at each control voltage in turn."""
     bits = [f"Vb{k} b{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(4)]
     runs = []
     for index, level in enumerate(levels):
-        runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, index)} v(ck) i(Vdd)"]
+        runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, index)} v(ck)"]
     lines = [
         f"* ring and converter at band {code}",
         f".include {env['header']}",
@@ -65,7 +50,7 @@ def deck(env, code, levels):
         "Cout clk_out 0 20f",
         "Cck2 ck2 0 {cw}",
         "",
-        "* start the ring unbalanced with the converter off and the divider in reset, so no logic node floats",
+        "* start the ring unbalanced, the converter off and the divider in reset, so no node floats",
         ".ic v(xvco.an)={vdd-0.28} v(xvco.ap)={vdd-0.04}",
         ".options method=trap",
         f".tran 0.5p {STOP_NS}n 0 1p",
@@ -85,10 +70,10 @@ def wave_name(code, index):
 
 def run_band(env, code, levels):
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(deck(env, code, levels), f"vco_b{code}", folder, allowed=(THERMAL_NODE,))
+    spice.run_deck(deck(env, code, levels), f"vco_b{code}", folder)
     results = []
     for index, level in enumerate(levels):
-        wave = spice.read_wrdata(folder / wave_name(code, index), ["ck", "idd"])
+        wave = spice.read_wrdata(folder / wave_name(code, index), ["ck"])
         keep = wave["time"] >= SETTLE_NS * 1e-9
         try:
             f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0)
@@ -101,7 +86,8 @@ def run_band(env, code, levels):
 
 def main():
     env = spice.corner_from_env()
-    levels = window()
+    params = spice.read_params(ROOT / "spice/params.sp")
+    levels = (params["vwin_lo"], params["vwin_mid"], params["vwin_hi"])
     print(f"vco bench at {env['corner']}, control {levels[0]:.3f} to {levels[2]:.3f} V", file=sys.stderr, flush=True)
 
     # run the bands two at a time

@@ -279,3 +279,12 @@ def test_behavioural_deck_takes_a_setting():
         run.override(text, ["nosuch=1"])
     with pytest.raises(SimulationError):
         run.override(text, ["icp=lots"])
+
+
+def test_check_log_passes_a_singular_internal_node_of_gmin_stepping():
+    spice.check_log("Warning: singular matrix:  check nodes xbuf.np3#t and xbuf.np3#di\n")
+
+
+def test_check_log_still_fails_a_singular_circuit_node():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Warning: singular matrix:  check nodes xvco.an and vdd#branch\n")

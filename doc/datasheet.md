@@ -1,0 +1,73 @@
+# saker-clock datasheet
+
+saker-clock multiplies a 250 to 312.5 MHz reference by 16 into a 4.0 to 5.0 GHz CMOS clock for the fabric
+of a network switch ASIC. It is a charge-pump PLL with a three-stage differential ring, designed on the
+ASAP7 FinFET models at 0.7 V ± 5% from -40 to 85 C. The loop bandwidth is trimmed to 10 MHz: after the band
+search the ring's gain is measured, and the pump current and the filter resistor are set together from it.
+
+This is a pre-layout design. Every figure below says whether it comes from the schematic (transistor
+simulation of `spice/` with estimated wire loads) or from the model (`model/`), and names the run that made
+it. Figures from `signoff` runs are for the corner named, at the reference frequency named. A figure that
+is not measured yet is marked so, with the reason.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 0.665 to 0.735 V, 0.7 V typical |
+| temperature | -40 to 85 C |
+| reference | 250 to 312.5 MHz, from a 50 ohm source with 40 ps edges |
+| divide ratio | 16 |
+| output | 4.0 to 5.0 GHz into 20 fF |
+| sign-off corners | tt (0.70 V, 25 C), ss (0.665 V, 85 C, R and C +20%), ff (0.735 V, -40 C, R and C -20%) |
+
+## Core pins
+
+`spice/pll_core.sp` joins the analog blocks. The control logic, which is not built yet, drives the codes
+and enables.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V and ground |
+| ref | input | reference clock, into the detector's two-inverter buffer |
+| en | input | ring and converter enable, active high |
+| pen | input | detector and pump enable, active high; the pump is idle and inwin low while pen is low |
+| oen | input | output buffer enable; clk_out is held low while oen is low |
+| pd | input | bias power-down, active high; the bias stays on in standby |
+| b3..b0 | input | band code; the frequency rises with the code |
+| ic4..ic0 | input | pump code, code × 2 uA up and down, codes 1 to 31 |
+| rs1, rs0 | input | filter resistor code: 0.83, 1.0, 1.2 or 1.44 × 10 kohm |
+| hold | input | isolates C1 in standby |
+| pre1, pre0 | input | preset tap: none, window's lower quarter, middle, upper quarter |
+| rstn | input | divider reset, active low; release it on a reference edge |
+| vctrl | analog | filter node, for test |
+| clk_out | output | 4.0 to 5.0 GHz CMOS clock |
+| fb | output | divided clock, to the logic's lock counter |
+| inwin | output | high when the last comparison's up and dn starting edges were within the window |
+
+The divider's first fb edge comes 15 rising ring edges after rstn rises, at every corner.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Loop design
+
+The nominal loop has Kvco of 3 GHz/V, R of 10 kohm, C1 of 12.7 pF and C2of 0.18 pF plus 0.02 pF of ring input.
+The trim takes the resistor code nearest nominal that puts the pump code between 10 and 31, and the pump
+code whose exact unity-gain frequency lies nearest 10 MHz. The phase margin includes a sampling delay of
+half a reference period and 100 ps of block delay.
+
+LOOP_TABLE
+
+In the behavioural loop (`bench/behav/run.py`, bench models only, 312.5 MHz, Kvco 3 GHz/V, pump code 17), a
+150 ps phase step settles under 10 ps in 125 ns with 9% overshoot. The linear model gives 122 ns and
+9.5%, a closed-loop -3 dB bandwidth of 14.4 MHz and 0.84 dB of peaking.
+
+## Blocks
+
+BLOCK_TABLE
+
+## Area
+
+Area is not bound by the specification, and no block is drawn. It is not estimated yet.
