@@ -43,9 +43,7 @@ def ring_deck(env, vctrl):
     """Ring at its fastest band and the top of the window, with the converter and dividers."""
     lines = [
         "* ring at band 15 and the top of the control window",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
         "* supply, enables and band",
         "Vdd vdd 0 {vdd}",
@@ -92,9 +90,7 @@ def chain_deck(env, f_in, common, amplitude, name):
     step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
     lines = [
         f"* converter and dividers at {f_in:.4f} GHz",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
         "* supply, enable and divider reset",
         "Vdd vdd 0 {vdd}",

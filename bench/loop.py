@@ -12,7 +12,7 @@ from bench import codes, measure, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 30
 JUDGED_CYCLES = 10
 OPEN_CYCLES = 3
 PRESET_ERROR = 200e-12
@@ -27,9 +27,7 @@ def log(message):
 def ring_deck(env, band, vctrl, stop):
     bits = "\n".join(f"Vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4))
     return f"""Ring at band {band} and vctrl {vctrl:.4f} V
-.include {env['header']}
-.include {ROOT}/spice/params.sp
-.include {env['netlist']}
+{chr(10).join(spice.includes(env))}
 
 * supply and controls
 Vdd vdd 0 {{vdd}}
@@ -52,7 +50,7 @@ Xdiv2 vdd 0 ck rstn ck2 div2
 Xbuf vdd 0 ck en clk_out outbuf
 Cload clk_out 0 20f
 
-.options method=trap
+.options method=gear
 .tran 1p {stop} 0 {MAX_STEP} uic
 .meas tran tfirst when v(ck)={{vdd/2}} rise=6
 .meas tran tlast when v(ck)={{vdd/2}} rise=16
@@ -123,17 +121,15 @@ def core_deck(env, settings, stop, ref_delay, release, closed):
     vctrl = settings["vctrl"]
     name = "loop" if closed else "open"
     return f"""Core with the loop {'closed' if closed else 'open'} from preset codes and control voltage
-.include {env['header']}
-.include {ROOT}/spice/params.sp
-.include {env['netlist']}
-.include {ROOT}/spice/pll_core.sp
+{chr(10).join(spice.includes(env, "spice/pll_core.sp"))}
 
 * supply
 Vdd vdd 0 {{vdd}}
 
-* reference through 50 ohm with 40 ps edges
+* reference through 50 ohm with 40 ps edges, into its route to the detector
 Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
 Rref refsrc ref 50
+Cref ref 0 10f
 
 * codes from the trim, divider and detector released together
 {sources}
@@ -145,7 +141,9 @@ Cout clk_out 0 20f
 
 * start every node at zero but the filter, so the bias and ring start by themselves
 .ic v(vctrl)={vctrl:.4f} v(xcore.xlpf.c1)={vctrl:.4f}
-.options method=trap rshunt=1e10
+
+* Gear integration: trap aborts at ff and -40 C on the first closed-loop reference edge.
+.options method=gear rshunt=1e10
 .tran 1p {stop:.4e} 0 {MAX_STEP} uic
 .control
 save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
@@ -223,10 +221,9 @@ def main():
     ref_edges = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     if fb_edges.size < JUDGED_CYCLES + 2:
         raise measure.MeasurementError(f"only {fb_edges.size} divider edges: the loop did not run")
-    ref_edges = ref_edges[ref_edges > fb_edges[0] - period / 2]
+    ref_edges = ref_edges[(ref_edges > fb_edges[0] - period / 2) & (ref_edges < fb_edges[-1] + period / 2)]
     errors = measure.phase_errors(ref_edges, fb_edges)
-    judged_start = ref_edges[-JUDGED_CYCLES] - period / 2
-    power = measure.average_power(wave["time"], wave["idd"], vdd, judged_start, ref_edges[-1])
+    power = measure.average_power(wave["time"], wave["idd"], vdd, ref_edges[-JUDGED_CYCLES - 1], ref_edges[-1])
     with open(folder / "loop_errors.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["t_ref_ns", "error_ps"])

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
+from bench import loop, spice  # noqa: E402
 
 
 def tuning_curves(table, output, corner):
@@ -34,7 +34,7 @@ def tuning_curves(table, output, corner):
 
 def lock_transient(run_folder, output, corner):
     errors = list(csv.DictReader(open(run_folder / "loop_errors.csv")))
-    wave = spice.read_wrdata(run_folder / "loop.dat", ["ref", "fb", "vctrl", "idd"])
+    wave = spice.read_wrdata(run_folder / "loop.dat", loop.WAVES)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
     top.plot([float(r["t_ref_ns"]) for r in errors], [float(r["error_ps"]) for r in errors], marker=".")
     top.axhspan(-50, 50, color="0.9", zorder=0)

@@ -37,9 +37,7 @@ def deck(env, name, plan, tap, start):
     bits = [f"Vic{k} ic{k} 0 {vdd * ((CODE >> k) & 1)}" for k in range(5)]
     lines = [
         f"* filter preset to the {tap} tap with hold {'set' if plan['hold'] else 'clear'}",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
         "* supply and codes",
         "Vdd vdd 0 {vdd}",
@@ -101,6 +99,8 @@ def final_value(wave):
 
 def settle(time, value, final, name):
     """Time until value stays within TOLERANCE of final, fitted on the tail if needed."""
+    time = measure.finite_array(time, "time")
+    value = measure.finite_array(value, f"{name} vctrl")
     error = np.abs(value - final)
     outside = np.nonzero(error > TOLERANCE)[0]
     if outside.size == 0:

@@ -48,9 +48,7 @@ def deck(env, level_name, level):
         runs += ["run", f"wrdata {wave_name(level_name, code)} i(Vc)"]
     lines = [
         f"* pump currents at vctrl = {level} V",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
         "* supply, enable and codes",
         "Vdd vdd 0 {vdd}",
@@ -97,11 +95,13 @@ def deck(env, level_name, level):
 
 def mean_current(wave, span):
     """Mean current into vctrl over a span in ns, in uA."""
-    time = wave["time"]
+    time, current = wave["time"], wave["i"]
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise spice.SimulationError("pump current wave holds a value that is not finite")
     keep = (time >= span[0] * 1e-9) & (time <= span[1] * 1e-9)
     if np.count_nonzero(keep) < 10:
         raise spice.SimulationError(f"too few points between {span[0]} and {span[1]} ns")
-    return float(np.trapezoid(wave["i"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * 1e6)
+    return float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]) * 1e6)
 
 
 def run_level(env, level_name, level):

@@ -40,6 +40,13 @@ def corner_from_env():
     return env
 
 
+def includes(env, *extra):
+    """Include lines of a bench deck: the corner's header, the shared constants, the cells and any more."""
+    root = pathlib.Path(__file__).resolve().parent.parent
+    files = [env["header"], root / "spice/params.sp", env["netlist"], *(root / name for name in extra)]
+    return [f".include {name}" for name in files]
+
+
 def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = pathlib.Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
@@ -99,6 +106,8 @@ def read_wrdata(path, names):
     if not path.exists():
         raise SimulationError(f"waveform file {path} is missing")
     data = np.loadtxt(path, ndmin=2)
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: empty, or holds a value that is not finite")
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
     columns = {"time": data[:, 0]}

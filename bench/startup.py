@@ -33,9 +33,7 @@ SWING = 0.9
 def header(env, title):
     return [
         f"* {title}",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
     ]
 
@@ -144,6 +142,8 @@ def ring_deck(env, level):
 
 def settle_time(time, current, start, name):
     """Time from start until the current stays within SETTLED of its final value."""
+    time = measure.finite_array(time, "time")
+    current = measure.finite_array(current, f"{name} current")
     final_keep = time >= time[-1] - FINAL_SPAN * 1e-9
     final = float(np.mean(current[final_keep]))
     if final <= 0:

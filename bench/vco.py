@@ -25,9 +25,7 @@ def deck(env, code, levels):
         runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, index)} v(ck)"]
     lines = [
         f"* ring and converter at band {code}",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
         "* supply, enables and band",
         "Vdd vdd 0 {vdd}",

@@ -41,9 +41,7 @@ def deck(env, name, offset_ps, level):
     bits = [f"Vic{k} ic{k} 0 {vdd * ((CODE >> k) & 1)}" for k in range(5)]
     lines = [
         f"* detector window, feedback source {offset_ps:+.2f} ps from the reference",
-        f".include {env['header']}",
-        f".include {ROOT / 'spice/params.sp'}",
-        f".include {env['netlist']}",
+        *spice.includes(env),
         "",
         "* supply, enable and code",
         "Vdd vdd 0 {vdd}",

@@ -56,8 +56,8 @@ First review
      - high
      - The detector's inwin output, lock after 32 in-window cycles with an exact count, loss of lock on a
        count miss or 4 out-of-window cycles.
-     - The window is measured on the detector (see S3). The lock_flag_truth row and the cocotb case are
-       not yet covered.
+     - The window bench measures the detector's window at every corner (see S3). The lock_flag_truth row
+       and the cocotb case are not yet covered.
    * - R6
      - C1 held by leaking switches drifts 88 mV per ms per nA, so a long standby turns relock into a
        frequency acquisition.
@@ -112,25 +112,31 @@ Second review
      - The preset taps have 30 to 40 kohm behind them, so C1 through the filter resistor settles in about
        0.5 us, and the gain step read over the count is 18% small.
      - high
-     - See the lpf figures in the datasheet.
-     - Filter settling runs at tt, ss and ff (see the datasheet).
+     - With hold set the taps drive only C2, and vctrl settles within 2 mV in 45 ns at tt, 63 ns at ss
+       and 30 ns at ff. With hold clear it takes 2.0 to 4.6 us. The logic must set hold during the
+       counts and wait for C1 before it releases the preset (listed in ``signoff/pending``).
+     - preset bench at every corner, row preset_settle (16 cycles at 312.5 MHz). It misses at ss and is
+       listed.
    * - S3
      - A tri-state detector ends up and dn together at any phase error, so an inwin that compares their
        ends is high at 500 ps of error.
      - high
-     - inwin compares the starting edges of up and dn, that is the width of their difference.
-     - Detector sweep of phase error both ways (see the datasheet).
+     - inwin compares the starting edges of up and dn: the detector delays the first edge of a comparison
+       and samples it when the reset fires. The window is 22 to 44 ps over corners and both directions.
+     - window bench at every corner, row inwin_window (under 50 ps).
    * - S4
      - A band chosen at one temperature has about 0.7% of room for drift to the other end of the range.
      - medium
-     - Budget the drift over temperature and supply and widen the overlap or compensate the bias.
-     - Drift of one band from -40 to 85 C (see the datasheet). A run that holds lock at one extreme with
-       codes found at the other is not yet covered.
+     - None yet. The case holds: band 12 at vwin_mid on tt models moves by 0.96 of its span from -40 to
+       25 C at 0.665 V, and by 0.32 at 0.735 V (scratch runs of the ring, not kept as a bench).
+     - Not yet covered. Listed in ``signoff/pending`` as band_drift.
    * - S5
      - Start-up of the bias and ring is assumed by the timing rows and never simulated.
      - medium
-     - Start-up runs of the bias from a supply ramp and from pd, and of the ring from en.
-     - Start-up figures in the datasheet. Their use in the model's wake counts is not yet covered.
+     - The bias starts from a 100 ns supply ramp in 75 to 82 ns and from pd in under 0.2 ns, and the ring
+       gives steady full-swing edges 2.0 to 2.3 ns after en, at every corner.
+     - startup bench at every corner, rows bias_start (64 cycles) and ring_start (16 cycles). Their use
+       in the model's wake counts is not yet covered.
    * - S6
      - A reference pause during calibration sends the loop down the standby-exit path with the codes half
        computed.

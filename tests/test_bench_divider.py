@@ -1,0 +1,132 @@
+"""Converter and divider bench measurement tests"""
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from bench import divider, spice
+from bench.measure import MeasurementError
+from bench.spice import SimulationError
+
+VDD = 0.7
+ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "h.sp", "netlist": "n.sp"}
+
+
+def divided(f_in_ghz, division, first_period=None, count=4, step=1e-12):
+    """Divider output rising near 0.5 ns and then every division input periods, the first gap optionally odd."""
+    period = division / (f_in_ghz * 1e9)
+    edges = [0.5e-9 + (first_period or period)]
+    edges += [edges[0] + k * period for k in range(1, count)]
+    time = np.arange(0, edges[-1] + period / 2, step)
+    corners_t, corners_v = [0.0, 0.5e-9, 0.51e-9], [0.0, 0.0, VDD]
+    for mid in edges:
+        corners_t += [mid - period / 2 - 5e-12, mid - period / 2 + 5e-12, mid - 5e-12, mid + 5e-12]
+        corners_v += [VDD, 0.0, 0.0, VDD]
+    return {"time": time, "fb": np.interp(time, corners_t, corners_v)}
+
+
+def follows_on(monkeypatch, wave, f_in_ghz):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: wave)
+    return divider.follows(ENV, pathlib.Path("/run"), f_in_ghz, 0.45, 0.1, 0)
+
+
+# division of one run
+
+@pytest.mark.parametrize("division, expected", [
+    (16.0, True),
+    (16.07, True),    # 0.44 % off
+    (15.9, False),    # 0.63 % off
+    (16.1, False),
+    (15.0, False),
+    (32.0, False),
+])
+def test_follows_judges_the_division(monkeypatch, division, expected):
+    ok, ratio = follows_on(monkeypatch, divided(7.3, division), 7.3)
+    print(f"division {division}: measured {ratio:.4f}, {'follows' if ok else 'fails'}")
+    assert ratio == pytest.approx(division, rel=1e-6)
+    assert bool(ok) == expected
+
+
+def test_follows_judges_only_the_last_edges(monkeypatch):
+    ok, ratio = follows_on(monkeypatch, divided(7.3, 16.0, first_period=9 / 7.3e9), 7.3)
+    assert bool(ok)
+    assert ratio == pytest.approx(16.0, rel=1e-6)
+
+
+def test_follows_without_enough_edges_fails(monkeypatch):
+    wave = divided(7.3, 16.0, count=1)
+    assert follows_on(monkeypatch, wave, 7.3) == (False, None)
+
+
+def test_follows_fails_on_a_garbled_wave(monkeypatch):
+    wave = divided(7.3, 16.0)
+    wave["fb"][100] = np.nan
+    with pytest.raises(MeasurementError):
+        follows_on(monkeypatch, wave, 7.3)
+
+
+# ring frequency and swing
+
+def test_ring_fmax_reads_frequency_and_swing(monkeypatch):
+    time = np.arange(0, divider.RING_STOP_NS * 1e-9, 0.5e-12)
+    phase = 2 * np.pi * 6.2e9 * time
+    wave = {"time": time,
+            "ck": VDD / 2 + 0.35 * np.sin(phase),
+            "op": 0.45 + 0.12 * np.sin(phase),
+            "on": 0.45 - 0.12 * np.sin(phase)}
+
+    # swing wider before RING_SETTLE_NS, which the reading must leave out
+    early = time < 0.9e-9
+    wave["op"][early] = 0.7
+    wave["on"][early] = 0.0
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: wave)
+    ghz, common, amplitude = divider.ring_fmax(ENV, pathlib.Path("/run"))
+    assert ghz == pytest.approx(6.2, rel=1e-5)
+    assert common == pytest.approx(0.45, abs=1e-4)
+    assert amplitude == pytest.approx(0.12, abs=1e-4)
+
+
+def test_ring_fmax_fails_on_a_dead_ring(monkeypatch):
+    time = np.arange(0, divider.RING_STOP_NS * 1e-9, 0.5e-12)
+    flat = np.full_like(time, 0.45)
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: {"time": time, "ck": flat, "op": flat, "on": flat})
+    with pytest.raises(SimulationError):
+        divider.ring_fmax(ENV, pathlib.Path("/run"))
+
+
+# bisection on a stand-in divider
+
+def run_main(monkeypatch, capsys, limit_ratio, ring_ghz=6.0):
+    tried = []
+
+    def follows(env, folder, f_in, common, amplitude, index):
+        tried.append(f_in / ring_ghz)
+        ok = f_in <= limit_ratio * ring_ghz
+        return ok, 16.0 if ok else 17.0
+
+    monkeypatch.setattr(spice, "corner_from_env", lambda: ENV)
+    monkeypatch.setattr(divider, "ring_fmax", lambda env, folder: (ring_ghz, 0.45, 0.1))
+    monkeypatch.setattr(divider, "follows", follows)
+    divider.main()
+    output = capsys.readouterr().out
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}, tried
+
+
+@pytest.mark.parametrize("limit, low, high", [(2.71, 1.0, 8.0), (0.63, 0.0, 1.0), (7.99, 1.0, 8.0)])
+def test_main_bisects_to_the_highest_following_input(monkeypatch, capsys, limit, low, high):
+    figures, tried = run_main(monkeypatch, capsys, limit)
+    resolution = (high - low) / 2 ** (divider.STEPS - 1)
+    print(f"limit {limit}: fmax_ratio {figures['fmax_ratio']:.4f} after {len(tried)} runs")
+    assert limit - resolution < figures["fmax_ratio"] <= limit
+    assert figures["fmax_ghz"] == pytest.approx(6.0 * figures["fmax_ratio"], rel=1e-3)
+    assert figures["ring_fmax_ghz"] == pytest.approx(6.0)
+    assert len(tried) == divider.STEPS
+
+
+def test_main_reports_zero_when_nothing_follows(monkeypatch, capsys):
+    figures, _ = run_main(monkeypatch, capsys, 0.0)
+    assert figures["fmax_ratio"] == 0.0

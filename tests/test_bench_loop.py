@@ -1,0 +1,280 @@
+"""Lock bench measurement tests"""
+import re
+
+import numpy as np
+import pytest
+
+from bench import loop, spice
+from bench.measure import MeasurementError
+from bench.spice import SimulationError
+
+VDD = 0.7
+FREF = 312.5e6
+PERIOD = 1 / FREF
+TARGET = 16 * FREF
+VMID = 0.35
+STEP = 2e-12
+
+
+class LineRing:
+    """Bands 100 MHz apart, each with a gain and a curvature, counting every point it is asked for."""
+
+    def __init__(self, base=3.93e9, spacing=0.1e9, gain=3e9, curvature=0.0):
+        self.base, self.spacing, self.gain, self.curvature = base, spacing, gain, curvature
+        self.asked = []
+
+    def frequency(self, band, vctrl):
+        self.asked.append((band, vctrl))
+        dv = vctrl - VMID
+        return self.base + band * self.spacing + self.gain * dv + self.curvature * dv ** 2
+
+
+def clock(time, edges, high=0.4e-9, edge=20e-12):
+    """Logic wave whose rising edges cross vdd/2 at the given times."""
+    corners_t, corners_v = [time[0]], [0.0]
+    for mid in edges:
+        rise = mid - edge / 2
+        corners_t += [rise, rise + edge, rise + edge + high, rise + 2 * edge + high]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, corners_t, corners_v)
+
+
+# band search
+
+@pytest.mark.parametrize("base, expected", [
+    (3.93e9, 11),   # band 10 at 4.93 and band 11 at 5.03 GHz: the upper band is nearer
+    (3.97e9, 10),   # band 10 at 4.97 and band 11 at 5.07 GHz: the lower band is nearer
+    (4.00e9, 10),   # band 10 lands on the target
+    (3.60e9, 14),
+])
+def test_search_band_takes_the_nearest_band(base, expected):
+    ring = LineRing(base=base)
+    band = loop.search_band(ring, TARGET, VMID)
+    print(f"bands from {base / 1e9:.2f} GHz: band {band}")
+    assert band == expected
+    assert all(v == VMID for _, v in ring.asked)
+
+
+@pytest.mark.parametrize("base, expected", [(5.2e9, 0), (2.0e9, 15)])
+def test_search_band_stops_at_the_ends(base, expected):
+    assert loop.search_band(LineRing(base=base), TARGET, VMID) == expected
+
+
+def test_search_band_asks_at_most_six_points():
+    ring = LineRing()
+    loop.search_band(ring, TARGET, VMID)
+    assert len(ring.asked) <= 6
+
+
+# preset voltage
+
+def test_preset_voltage_solves_a_line():
+    ring = LineRing(base=3.93e9)
+    volts = [0.3, 0.35, 0.4]
+    vctrl = loop.preset_voltage(ring, 10, TARGET, volts)
+
+    # band 10 sits 70 MHz low at the middle, so 3 GHz/V asks for 23.3 mV more
+    assert vctrl == pytest.approx(VMID + 0.07e9 / 3e9, abs=1e-9)
+
+
+def test_preset_voltage_solves_a_curve():
+    ring = LineRing(base=3.93e9, curvature=-8e9)
+    vctrl = loop.preset_voltage(ring, 10, TARGET, [0.3, 0.35, 0.4])
+    assert ring.frequency(10, vctrl) == pytest.approx(TARGET, rel=1e-9)
+    assert 0.35 < vctrl < 0.4
+
+
+def test_preset_voltage_follows_a_falling_gain():
+    ring = LineRing(base=3.93e9, gain=-3e9)
+    assert loop.preset_voltage(ring, 10, TARGET, [0.3, 0.35, 0.4]) == pytest.approx(VMID - 0.07e9 / 3e9, abs=1e-9)
+
+
+def test_preset_voltage_takes_the_root_nearer_the_middle():
+    # check each parabola with its nearer root on either side
+    ring = LineRing()
+    ring.frequency = lambda band, v: TARGET + 1e11 * (v - 0.28) * (v - 0.37)
+    assert loop.preset_voltage(ring, 10, TARGET, [0.3, 0.35, 0.4]) == pytest.approx(0.37, abs=1e-9)
+    ring.frequency = lambda band, v: TARGET + 1e11 * (v - 0.33) * (v - 0.42)
+    assert loop.preset_voltage(ring, 10, TARGET, [0.3, 0.35, 0.4]) == pytest.approx(0.33, abs=1e-9)
+
+
+def test_preset_voltage_fails_out_of_reach():
+    ring = LineRing(base=3.93e9)
+    with pytest.raises(MeasurementError):
+        loop.preset_voltage(ring, 0, TARGET, [0.3, 0.35, 0.4])
+
+
+# ring frequency from the edge times
+
+def test_ring_frequency_counts_ten_periods_and_runs_once(monkeypatch, tmp_path):
+    runs = []
+
+    def run_deck(text, name, folder, **kwargs):
+        runs.append(name)
+        return "tfirst = 1.2e-09\ntlast = 3.7e-09\n"
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    ring = loop.Ring({}, tmp_path)
+    monkeypatch.setattr(loop, "ring_deck", lambda env, band, vctrl, stop: "")
+    assert ring.frequency(9, 0.35) == pytest.approx(4e9)
+    assert ring.frequency(9, 0.35000001) == pytest.approx(4e9)
+    assert runs == ["ring_b9_v350"]
+
+
+def test_ring_frequency_fails_without_the_last_edge(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "tfirst = 1.2e-09\n")
+    monkeypatch.setattr(loop, "ring_deck", lambda env, band, vctrl, stop: "")
+    with pytest.raises(SimulationError):
+        loop.Ring({}, tmp_path).frequency(9, 0.35)
+
+
+# whole bench on stand-in waves
+
+class FakeCore:
+    """Stand-in for the core runs: reads the deck's preset and answers with edges that follow it."""
+
+    def __init__(self, latency, core_gain=3e9, v_true=0.36, lock_offset=2e-12, settle_tau=4.0, margin=0.5e-9):
+        self.latency = latency
+        self.margin = margin
+        self.core_gain = core_gain
+        self.v_true = v_true
+        self.lock_offset = lock_offset
+        self.settle_tau = settle_tau
+        self.decks = {}
+        self.expected = {}
+
+    def run_deck(self, text, name, folder, **kwargs):
+        self.decks[name] = text
+        return ""
+
+    def read_wrdata(self, path, names):
+        text = self.decks[path.stem]
+        stop = float(re.search(r"^\.tran 1p (\S+)", text, re.M).group(1))
+        vctrl = float(re.search(r"\.ic v\(vctrl\)=(\S+)", text).group(1))
+        ref_delay = float(re.search(r"pulse\(0 \{vdd\} (\S+) 40p", text).group(1))
+        release = 2 * PERIOD
+        time = np.arange(0, stop + STEP / 2, STEP)
+
+        # place the edges
+        fb = release + self.latency + PERIOD * np.arange(60)
+        ref = ref_delay + 20e-12 + PERIOD * np.arange(60)
+        if path.stem == "loop":
+            start_error = fb[0] - ref[0] if fb[0] - ref[0] < PERIOD / 2 else fb[0] - ref[1]
+            decay = np.exp(-np.arange(60) / self.settle_tau)
+            fb = fb - (start_error - self.lock_offset) * (1 - decay)
+        fb = fb[fb < stop - self.margin]
+        ref = ref[ref < stop - self.margin]
+
+        # run the output at the open core's frequency
+        f_open = TARGET + self.core_gain * (vctrl - self.v_true)
+        out = 0.35 + 0.35 * np.sin(2 * np.pi * f_open * (time - release))
+
+        # draw 5 mA outside the ten judged cycles and a ramp from 1 to 3 mA across them
+        idd = np.full_like(time, -5e-3)
+        if path.stem == "loop":
+            kept = ref[ref > fb[0] - PERIOD / 2]
+            start, end = kept[-11], kept[-1]
+            inside = (time >= start) & (time <= end)
+            idd[inside] = -1e-3 - 2e-3 * (time[inside] - start) / (end - start)
+            pairs = [fb[np.argmin(np.abs(fb - edge))] - edge for edge in kept]
+            self.expected = {"initial": pairs[0], "lock": max(abs(e) for e in pairs[-10:])}
+        return {"time": time, "ref": clock(time, ref), "fb": clock(time, fb), "vctrl": np.full_like(time, vctrl),
+                "idd": idd, "out": out}
+
+
+def run_main(monkeypatch, capsys, tmp_path, core):
+    env = {"corner": "tt", "vdd": VDD, "temp": 25.0, "fref_mhz": FREF / 1e6, "res_scale": 1.0, "cap_scale": 1.0,
+           "dir": str(tmp_path), "header": "/run/header.sp", "netlist": "/run/netlist.sp"}
+    monkeypatch.setattr(spice, "corner_from_env", lambda: env)
+    monkeypatch.setattr(spice, "run_deck", core.run_deck)
+    monkeypatch.setattr(spice, "read_wrdata", core.read_wrdata)
+    monkeypatch.setattr(loop, "Ring", lambda env, folder: LineRing(base=3.93e9))
+    loop.main()
+    output = capsys.readouterr().out
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+@pytest.mark.parametrize("latency", [1.3e-9, 4.1e-9])
+def test_main_pairs_edges_from_the_preset_error(monkeypatch, capsys, tmp_path, latency):
+    core = FakeCore(latency)
+    figures = run_main(monkeypatch, capsys, tmp_path, core)
+    print(f"latency {latency * 1e9:.1f} ns: initial {figures['initial_error_ps']:.1f} ps, "
+          f"lock {figures['lock_error_ps']:.2f} ps")
+
+    # The reference crosses 20 ps into its 40 ps edge, so 200 ps of preset leaves 180 ps at the pins.
+    assert figures["initial_error_ps"] == pytest.approx(180, abs=0.5)
+    assert figures["initial_error_ps"] == pytest.approx(core.expected["initial"] * 1e12, abs=0.01)
+    assert figures["lock_error_ps"] == pytest.approx(core.expected["lock"] * 1e12, abs=0.01)
+    assert 2 < figures["lock_error_ps"] < 10
+    assert figures["band"] == 11
+
+
+def test_main_measures_power_over_the_judged_cycles(monkeypatch, capsys, tmp_path):
+    figures = run_main(monkeypatch, capsys, tmp_path, FakeCore(1.3e-9))
+
+    # a mean of 2 mA from 0.7 V
+    assert figures["power_mw"] == pytest.approx(1.4, rel=1e-4)
+
+
+def test_main_corrects_the_preset_from_the_open_core(monkeypatch, capsys, tmp_path):
+    core = FakeCore(1.3e-9, core_gain=3e9, v_true=0.3712)
+    figures = run_main(monkeypatch, capsys, tmp_path, core)
+
+    # The ring's preset is 0.340 V. The open core at the same gain runs 94 MHz slow there, so one
+    # correction lands on its own 0.3712 V.
+    assert figures["vctrl_preset_v"] == pytest.approx(0.3712, abs=1e-4)
+    assert figures["kvco_ghz_per_v"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_main_ignores_a_reference_edge_without_a_feedback_partner(monkeypatch, capsys, tmp_path):
+    # The latency puts the last reference crossing 5 ps before the stop time and, 8 ps behind it at
+    # lock, its feedback crossing 3 ps after the stop.
+    core = FakeCore(PERIOD + 175e-12, lock_offset=8e-12, margin=0.0)
+    figures = run_main(monkeypatch, capsys, tmp_path, core)
+    print(f"lock error {figures['lock_error_ps']:.1f} ps")
+    assert figures["lock_error_ps"] < 20
+
+
+def test_main_fails_without_a_preset_error(monkeypatch, capsys, tmp_path):
+    core = FakeCore(1.3e-9)
+    read = core.read_wrdata
+
+    def read_locked(path, names):
+        wave = read(path, names)
+        if path.stem == "loop":
+            wave["fb"] = wave["ref"].copy()
+        return wave
+
+    core.read_wrdata = read_locked
+    with pytest.raises(MeasurementError):
+        run_main(monkeypatch, capsys, tmp_path, core)
+
+
+def test_main_fails_on_a_garbled_feedback_wave(monkeypatch, capsys, tmp_path):
+    core = FakeCore(1.3e-9)
+    read = core.read_wrdata
+
+    def read_garbled(path, names):
+        wave = read(path, names)
+        if path.stem == "loop":
+            wave["fb"][wave["fb"].size // 2] = np.nan
+        return wave
+
+    core.read_wrdata = read_garbled
+    with pytest.raises(MeasurementError):
+        run_main(monkeypatch, capsys, tmp_path, core)
+
+
+def test_main_fails_when_the_divider_stops(monkeypatch, capsys, tmp_path):
+    core = FakeCore(1.3e-9)
+    read = core.read_wrdata
+
+    def read_stopped(path, names):
+        wave = read(path, names)
+        if path.stem == "loop":
+            wave["fb"][wave["time"] > 20e-9] = 0.0
+        return wave
+
+    core.read_wrdata = read_stopped
+    with pytest.raises(MeasurementError):
+        run_main(monkeypatch, capsys, tmp_path, core)

@@ -53,7 +53,7 @@ PERFORMANCE_TABLE
 
 ## Loop design
 
-The nominal loop has Kvco of 3 GHz/V, R of 10 kohm, C1 of 12.7 pF and C2of 0.18 pF plus 0.02 pF of ring input.
+The nominal loop has Kvco of 3 GHz/V, R of 10 kohm, C1 of 12.7 pF and C2 of 0.18 pF plus 0.02 pF of ring input.
 The trim takes the resistor code nearest nominal that puts the pump code between 10 and 31, and the pump
 code whose exact unity-gain frequency lies nearest 10 MHz. The phase margin includes a sampling delay of
 half a reference period and 100 ps of block delay.
@@ -66,7 +66,30 @@ In the behavioural loop (`bench/behav/run.py`, bench models only, 312.5 MHz, Kvc
 
 ## Blocks
 
-BLOCK_TABLE
+| block | devices | what it does | figures (schematic) |
+|---|---|---|---|
+| bias | 20 MOS, 1 R | threshold-difference reference, 10 uA sunk at icp, ivco and ipre, with start-up and power-down | starts from a 100 ns supply ramp in 77.5 / 81.6 / 74.5 ns and from pd in 0.15 / 0.19 / 0.09 ns at tt / ss / ff (startup bench) |
+| pfd | 114 MOS | reference buffer, 9-NAND tri-state detector with a delayed reset, inwin from the starting edges of up and dn | window 33.5 / 43.7 / 25.7 ps, zero-charge point 4.0 / 4.9 / 8.4 ps (window bench) |
+| cp | 99 MOS | source-switched pump, code × 2 uA up and down, one switch a weight | mismatch 3.3 / 4.9 / 3.0 % over the window at codes 1, 17 and 31, unit current 1.98 / 1.63 / 2.48 uA (pump bench) |
+| lpf | 51 MOS, 7 R | R string with a transmission-gate code tree, C1 with a hold T-switch and follower, preset ladder and T-switch | preset settles within 2 mV in 45 / 63 / 30 ns with hold set and 3.1 / 4.6 / 2.0 us with hold clear (preset bench; the ss hold-clear figure is fitted on the tail) |
+| vco | 61 MOS, 26 R | three symmetric-load stages at 560 uA, quarter-scale replica and swing amplifier, slvt V-to-I on vctrl, 4-bit band capacitors | see the tuning table |
+| d2s | 15 MOS, 2 R | resistor-loaded 32-fin pair, mirror-loaded 16-fin pair, three inverters | follows, with the dividers, 29.0 / 21.1 / 38.9 GHz (divider bench) |
+| div2 | 14 MOS | TSPC toggle with reset | see d2s |
+| div8 | 82 MOS | 3-bit synchronous counter of static flip-flops, out is the inverted top bit | see d2s |
+| outbuf | 10 MOS | NAND with oen and a tapered inverter chain into 20 fF | |
+
+The ring's tuning at tt is plotted in `plots/vco_tuning_tt.png`, from the vco bench's table.
+
+| ring (vco bench) | tt | ss | ff |
+|---|---|---|---|
+| lowest frequency at the window's low end (GHz) | 2.75 | 2.16 | 3.76 |
+| highest frequency at the window's high end (GHz) | 6.63 | 5.41 | 8.78 |
+| least overlap of adjacent bands (band) | 0.48 | 0.30 | 0.67 |
+| Kvco over the window, band 0 to band 15 (GHz/V) | +2.14 to +4.00 | +1.39 to +2.65 | +3.86 to +6.99 |
+
+The frequency follows the stage current over the load capacitance. The current scales as 1/res_scale and
+the band capacitors as cap_scale, so the passives' spread moves the whole tuning range by about 0.8 at ss
+and 1.33 at ff, on top of the transistors.
 
 ## Area
 

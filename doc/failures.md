@@ -38,7 +38,92 @@ because of drain-voltage sensitivity in its load. Self-cascoded loads reduced th
 Currents read from meter sources under trap integration alternated between 9.2 and 10.8 uA from point to
 point at steady state. The benches now average a current over a window before they report it.
 
+## vco
+
+The first ring, with a 40-fin input pair and 56-fin loads, rested at its balance point in the tuning run at
+tt. The stage gain was below 2, because the weak diode load pushed the replica into driving the biased PMOS
+hard. Loads of 96 fins and a wide input pair in weak inversion give the ring its gain back.
+
+Adding the band's fixed capacitance through wider 192 and 288-fin loads stopped the ring at tt. The diode
+then carried the whole current and the swing amplifier raised vbp. The fixed capacitance now comes from a
+wider, longer input pair, and the loads stay at 96 fins.
+
+MOS capacitors with source, drain and bulk on vss brought singular-matrix aborts at their internal nodes
+during gmin stepping at every corner. They were replaced by ideal capacitors, since the kit has no capacitor model.
+
+The tuning bench's operating point gave NaN or "timestep too small" at random codes and corners. The TSPC
+divide-by-2 has a floating node while its clock is static and rstn high. The bench now holds div2 in reset
+and the converter off at the operating point and releases them after 20 to 80 ps, and the first stage gets
+an initial kick.
+
+## d2s, div2, div8, outbuf
+
+The first converter, with a 6-fin diode load, gave 60% duty at tt. Its diode node sat at 0.21 V, far below
+the inverter's threshold. A wider diode brings the node near the threshold and the duty to 50%.
+
+A single mirror-loaded 16-fin pair spread the duty by 0.9% (one sigma over 20 seeds at tt), since the mirror
+and first inverter added about as much as the pair. A resistor-loaded 32-fin pair ahead of the mirror stage,
+a long 24-fin diode and a 4-fin first inverter bring the spread to 0.55%. The worst of 20 seeds is still
+51.8% at tt and 51.9% at ss against the converter's own target of 50 ± 1.5%.
+
+The divide-by-8's operating point failed at ff and -40 C with the clock low and reset released, because
+clocked-inverter keepers left stacked nodes floating. Each keeper is now an inverter behind a transmission
+gate, and all twelve clock and reset states converge at every corner.
+
+The output buffer with equal fins gave a rising edge 1.1 to 1.6 ps late into 20 fF. A 40-fin PMOS against a
+32-fin NMOS in the last stage brings rise and fall within 0.5 ps at every corner.
+
+## pfd and cp
+
+The pump leaked up to 2 uA into vctrl at ss when the off source nodes were clamped to the gate line, since
+vctrl then drove the source devices in reverse. Without the clamp and with rvt switches, the leakage is
+3.6 nA at ss.
+
+The up current was 20 to 30% off and not linear in the code with one shared source switch and a series code
+switch, whose drop grew with the code. Each weight now has its own switch, repeated in the reference stacks,
+and the pump bench gives a mismatch of 3.3% at tt, 4.9% at ss and 3.0% at ff.
+
+The pump's operating point failed at ff and -40 C with nodes between two open switches. Every weight now
+drives its own switch from its own gate, so no node sits between two open switches, and the ff decks add
+a 10 Gohm shunt on every node.
+
+The first pump gave a static phase error of 8 to 12 ps, because the up side dumped more node charge into
+vctrl after each pulse. Down switches sized to balance that charge bring the zero-charge point to 4 ps at
+tt (window bench).
+
+Short pulses carried about 85% of the DC current, because a closing switch lifted icp by 70 mV for 150 ps.
+Capacitors of 0.5 pF on both gate lines keep the kick near a millivolt, and the full current flows within
+20 ps.
+
+The detector's latches rest at their balance point in the DC solution when en is high. Every bench starts
+the detector with its enable low.
+
+## Loop
+
+The first closed loop at tt started with vctrl pumped 5 mV high, because the detector saw reference edges
+while the divider was still in reset and held up on. The phase error grew from 70 to 265 ps before the loop
+turned. The core now has its own detector and pump enable, pen, released with the divider.
+
+The closed loop at tt then missed the lock row with 50.2 ps over the last ten cycles. The ring inside the
+whole core runs 0.9% faster than in the tuning deck at the same vctrl, so the loop started with a
+frequency error and was still settling. The loop bench now measures the core's own frequency with the
+loop open and corrects the preset before it closes the loop, and tt, ss and ff locked to within 10 ps.
+
+The preset phase error at tt came out at 64 ps instead of 200 ps. The divider's first edge follows the
+ring's phase at rstn release, which moves from run to run by up to a ring period. A second open-loop pass
+at the corrected preset now gives the latency that the closed run repeats.
+
 ## Benches and scripts
+
+The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
+1 ps step runs cleanly at every corner.
+
+The preset bench stalled at ff on the preset-code edge with a 50 ps maximum step, and each change of driver
+or integration fixed one corner and broke another. The bench now sets its codes statically and holds the
+start voltage by an initial condition, so no code edge is simulated.
+
+A divider bench run aborted with "timestep too small" at an unrounded stop time. Stop time and step are now
+rounded.
 
 The first code pick failed at every gain with a bracketing error in the crossover search at tt. The ideal
 pump code was divided by the unit current twice and came out about 10^6 too large. Dividing once gives code
