@@ -49,7 +49,29 @@ The divider's first fb edge comes 15 rising ring edges after rstn rises, at ever
 
 ## Performance
 
-PERFORMANCE_TABLE
+Every figure in this table comes from the CI sign-off run (`signoff run signoff/pll.toml`) on the schematic.
+The reference is 312.5 MHz, so the output is 5.0 GHz, unless the row names 250 MHz.
+
+| parameter | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest frequency of any band, window low end (GHz) | at most 4.0 | 2.75 | 2.16 | 3.76 | vco |
+| highest frequency of any band, window high end (GHz) | at least 5.0 | 6.63 | 5.41 | 8.78 | vco |
+| least overlap of adjacent bands (band) | at least 0.2 | 0.48 | 0.30 | 0.67 | vco |
+| pump up/down mismatch, window ends, codes 1, 17, 31 (%) | at most 10 | 3.34 | 4.91 | 3.00 | pump |
+| converter and dividers' top input over the ring's top (x) | at least 1.1 | 4.45 | 3.95 | 4.50 | divider |
+| phase error, last ten cycles after a 180 ps step (ps) | at most 50 | LOCK_TT | LOCK_SS | LOCK_FF | loop |
+| same at 250 MHz, 4.0 GHz out (ps) | at most 50 | LOCK_TT250 | LOCK_SS250 | LOCK_FF250 | loop |
+| supply power in lock into 20 fF (mW) | at most 13 at tt | POWER_TT | POWER_SS | POWER_FF | loop |
+| detector window, either direction (ps) | under 50 | 33.5 | 43.7 | 25.7 | window |
+| bias start-up from a 100 ns supply ramp (ns) | at most 204 | 77.5 | 81.6 | 74.5 | startup |
+| ring start-up from en (ns) | at most 51 | 2.18 | 2.23 | 2.03 | startup |
+| preset settling within 2 mV, hold set (ns) | at most 51 | 45.0 | 63.2 | 30.3 | preset |
+
+Not measured yet, and listed in `signoff/pending`: bandwidth and phase margin after trim, random jitter,
+relock and cold-start times and the lock flag's truth (all from the model, which is not built), the supply
+TIE, the reference spur, the duty cycle over mismatch seeds, and the static phase error over seeds. The
+preset settling misses its 51 ns at ss. The power at ss and ff is given for reference; the specification
+binds it at tt only.
 
 ## Loop design
 

@@ -113,6 +113,11 @@ The preset phase error at tt came out at 64 ps instead of 200 ps. The divider's 
 ring's phase at rstn release, which moves from run to run by up to a ring period. A second open-loop pass
 at the corrected preset now gives the latency that the closed run repeats.
 
+The loop bench at ff with the 250 MHz reference aborted with "timestep too small" on the reference node at
+the first closed-loop reference edge, the same instant in every run. A 10 fF route load on the reference
+pin and more Newton iterations (itl4 of 100) did not help. Gear integration runs through it, so every deck of
+the loop bench now uses gear, and the route load stays because a real reference pin has one.
+
 ## Benches and scripts
 
 The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
