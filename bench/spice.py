@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -53,7 +54,15 @@ def write_spiceinit(folder):
     if not osdi.exists():
         raise SimulationError(f"BSIM-CMG model library not found at {osdi}")
     text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi " + str(osdi) + "\n"
-    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+    path = pathlib.Path(folder) / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+
+    # Replace the file in one step: benches start decks in parallel in one folder, and an ngspice that
+    # reads a half-written file runs without the models.
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def check_log(log, allowed=()):

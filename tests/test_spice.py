@@ -288,3 +288,16 @@ def test_check_log_passes_a_singular_internal_node_of_gmin_stepping():
 def test_check_log_still_fails_a_singular_circuit_node():
     with pytest.raises(spice.SimulationError):
         spice.check_log("Warning: singular matrix:  check nodes xvco.an and vdd#branch\n")
+
+
+def test_write_spiceinit_is_whole_under_parallel_writers(tmp_path):
+    import concurrent.futures
+
+    def write_and_read(_):
+        spice.write_spiceinit(tmp_path)
+        return (tmp_path / ".spiceinit").read_text()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
+        texts = list(pool.map(write_and_read, range(200)))
+    assert all(text.endswith("bsimcmg.osdi\n") and text.startswith("set num_threads=1") for text in texts)
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]

@@ -27,9 +27,9 @@ named. The reference is 312.5 MHz (5.0 GHz out) unless a figure names 250 MHz (4
 | least band overlap (band) | at least 0.2 | 0.48 | 0.30 | 0.67 | schematic, vco bench | met |
 | pump up/down mismatch over the window (%) | at most 10 | 3.3 | 4.9 | 3.0 | schematic, pump bench | met |
 | converter and divider speed over the ring's top (x) | at least 1.1 | 4.45 | 3.95 | 4.50 | schematic, divider bench | met |
-| lock error over the last ten cycles, 312.5 MHz (ps) | at most 50 | LOCK_TT | LOCK_SS | LOCK_FF | schematic, loop bench | met |
-| lock error over the last ten cycles, 250 MHz (ps) | at most 50 | LOCK_TT250 | LOCK_SS250 | LOCK_FF250 | schematic, loop bench | met |
-| power in lock at 5.0 GHz into 20 fF (mW) | at most 13, tt | POWER_TT | | | schematic, loop bench | met |
+| lock error over the last ten cycles, 312.5 MHz (ps) | at most 50 | 3.0 | 18.1 | aborted | schematic, loop bench | met at tt and ss, ff listed |
+| lock error over the last ten cycles, 250 MHz (ps) | at most 50 | 8.4 | 3.0 | aborted | schematic, loop bench | met at tt and ss, ff listed |
+| power in lock at 5.0 GHz into 20 fF (mW) | at most 13, tt | 1.69 | | | schematic, loop bench | met |
 | detector window, either way (ps) | under 50 | 33.5 | 43.7 | 25.7 | schematic, window bench | met |
 | bias start from a supply ramp (ns) | at most 204 | 77.5 | 81.6 | 74.5 | schematic, startup bench | met |
 | ring start from en (ns) | at most 51 | 2.18 | 2.23 | 2.03 | schematic, startup bench | met |
@@ -39,8 +39,11 @@ named. The reference is 312.5 MHz (5.0 GHz out) unless a figure names 250 MHz (4
 | model against transistors, logic bench, reset test, flow slack and routing | | | | | | not built |
 
 The rows for the detector window, the start-up times and the preset settling are the project's own,
-added by the design review (`doc/design_review.rst`). The stretch rows (jitter of 3.5 ps, static phase error of 10 ps) are not measured yet. Every row that is not
-met or not built stands in `signoff/pending` with its reason, so the sign-off run ends SIGNOFF OPEN.
+added by the design review (`doc/design_review.rst`). The stretch rows (jitter of 3.5 ps, static phase
+error of 10 ps) are not measured yet. Every row that is not met or not built stands in `signoff/pending`
+with its reason, so the sign-off run ends SIGNOFF OPEN. At ff, ngspice aborts the closed loop with
+"timestep too small" under both trap and gear integration at a 2 ps step (see `doc/failures.md`), so the
+ff lock figures are missing and the row is listed.
 
 Figures marked "schematic" come from transistor simulations of the hand-written netlists in `spice/`, with
 estimated wire loads of 0.15 fF on every local net. Figures marked "model" come from the Python loop

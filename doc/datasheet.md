@@ -59,9 +59,9 @@ The reference is 312.5 MHz, so the output is 5.0 GHz, unless the row names 250 M
 | least overlap of adjacent bands (band) | at least 0.2 | 0.48 | 0.30 | 0.67 | vco |
 | pump up/down mismatch, window ends, codes 1, 17, 31 (%) | at most 10 | 3.34 | 4.91 | 3.00 | pump |
 | converter and dividers' top input over the ring's top (x) | at least 1.1 | 4.45 | 3.95 | 4.50 | divider |
-| phase error, last ten cycles after a 180 ps step (ps) | at most 50 | LOCK_TT | LOCK_SS | LOCK_FF | loop |
-| same at 250 MHz, 4.0 GHz out (ps) | at most 50 | LOCK_TT250 | LOCK_SS250 | LOCK_FF250 | loop |
-| supply power in lock into 20 fF (mW) | at most 13 at tt | POWER_TT | POWER_SS | POWER_FF | loop |
+| phase error, last ten cycles after a 180 ps step (ps) | at most 50 | 3.0 | 18.1 | aborted | loop |
+| same at 250 MHz, 4.0 GHz out (ps) | at most 50 | 8.4 | 3.0 | aborted | loop |
+| supply power in lock into 20 fF (mW) | at most 13 at tt | 1.69 | 1.28 | aborted | loop |
 | detector window, either direction (ps) | under 50 | 33.5 | 43.7 | 25.7 | window |
 | bias start-up from a 100 ns supply ramp (ns) | at most 204 | 77.5 | 81.6 | 74.5 | startup |
 | ring start-up from en (ns) | at most 51 | 2.18 | 2.23 | 2.03 | startup |
@@ -70,17 +70,34 @@ The reference is 312.5 MHz, so the output is 5.0 GHz, unless the row names 250 M
 Not measured yet, and listed in `signoff/pending`: bandwidth and phase margin after trim, random jitter,
 relock and cold-start times and the lock flag's truth (all from the model, which is not built), the supply
 TIE, the reference spur, the duty cycle over mismatch seeds, and the static phase error over seeds. The
-preset settling misses its 51 ns at ss. The power at ss and ff is given for reference; the specification
-binds it at tt only.
+preset settling misses its 51 ns at ss. The power at ss is given for reference, since the specification
+binds it at tt only. At ff, ngspice aborts the closed loop with "timestep too small" under both trap and
+gear integration at a 2 ps step, so the ff loop figures are missing and the row is listed.
 
 ## Loop design
 
-The nominal loop has Kvco of 3 GHz/V, R of 10 kohm, C1 of 12.7 pF and C2 of 0.18 pF plus 0.02 pF of ring input.
-The trim takes the resistor code nearest nominal that puts the pump code between 10 and 31, and the pump
+The nominal loop has Kvco of 3 GHz/V, R of 10 kohm, C1 of 12.7 pF and C2 of 0.18 pF plus 0.02 pF of ring
+input. The trim takes the resistor code nearest nominal that puts the pump code between 10 and 31, and the pump
 code whose exact unity-gain frequency lies nearest 10 MHz. The phase margin includes a sampling delay of
 half a reference period and 100 ps of block delay.
 
-LOOP_TABLE
+The loop bench picks its codes as the trim would: it searches the band at the middle preset, measures the
+gain between the quarter presets, and takes the codes from `bench/codes.py`. It then measures the core's own
+frequency with the loop open, corrects the preset, and closes the loop with the reference 180 ps ahead of the
+divider. The columns fc and phase margin come from the linear model with the chosen codes. The other figures
+come from the schematic in the CI sign-off run. At ff both runs abort in ngspice (see `failures.md`). The
+run time is the closed loop alone on one core of an 8-core machine that runs eight such benches at once.
+
+| corner, reference | band | Kvco (GHz/V) | R code | pump code | fc (MHz) | phase margin (deg) | lock error (ps) | power (mW) | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 312.5 MHz | 12 | +2.97 | 1 | 17 | 9.90 | 69.7 | 3.0 | 1.69 | 1054 |
+| ss, 312.5 MHz | 15 | +2.41 | 1 | 21 | 9.90 | 69.7 | 18.1 | 1.28 | 1097 |
+| tt, 250 MHz | 7 | +2.64 | 1 | 19 | 9.83 | 68.4 | 8.4 | 1.70 | 1309 |
+| ss, 250 MHz | 11 | +2.08 | 1 | 25 | 10.17 | 68.1 | 3.0 | 1.31 | 1280 |
+| ff, 312.5 MHz | 6 | +4.55 | 1 | 11 | 9.80 | 69.8 | aborted | aborted | |
+| ff, 250 MHz | 0 | +3.75 | 1 | 14 | 10.28 | 68.0 | aborted | aborted | |
+
+The lock transient at tt is plotted in `plots/lock_transient_tt.png`, from the loop bench's run at tt.
 
 In the behavioural loop (`bench/behav/run.py`, bench models only, 312.5 MHz, Kvco 3 GHz/V, pump code 17), a
 150 ps phase step settles under 10 ps in 125 ns with 9% overshoot. The linear model gives 122 ns and

@@ -115,8 +115,12 @@ at the corrected preset now gives the latency that the closed run repeats.
 
 The loop bench at ff with the 250 MHz reference aborted with "timestep too small" on the reference node at
 the first closed-loop reference edge, the same instant in every run. A 10 fF route load on the reference
-pin and more Newton iterations (itl4 of 100) did not help. Gear integration runs through it, so every deck of
-the loop bench now uses gear, and the route load stays because a real reference pin has one.
+pin and more Newton iterations (itl4 of 100) did not help. Gear integration runs through that edge, so every
+deck of the loop bench now uses gear, and the route load stays because a real reference pin has one. Under
+gear the ff runs at both references abort later, 47 and 57 ns into the closed loop, at the bias's
+weak-inversion node m. Neither integration method gets every ff run through at a 2 ps step, so the ff
+rows of the loop bench stand in the pending list with this reason. A scratch rerun of the ff deck at
+250 MHz with trap and a 1 ps maximum step ran to the end and locked to 18.1 ps, which doubles the run time.
 
 ## Benches and scripts
 
