@@ -134,6 +134,11 @@ start voltage by an initial condition, so no code edge is simulated.
 A divider bench run aborted with "timestep too small" at an unrounded stop time. Stop time and step are now
 rounded.
 
+The pump bench at ss failed in one CI run with "Unable to find definition of model pmos_lvt": its two
+decks start together in one folder, each rewrote the simulator's start-up file, and one ngspice read it
+half-written, without the model library. The file is now replaced in one step and left alone when it is
+already right (``tests/test_spice.py``).
+
 The first code pick failed at every gain with a bracketing error in the crossover search at tt. The ideal
 pump code was divided by the unit current twice and came out about 10^6 too large. Dividing once gives code
 17 at 3 GHz/V (``tests/test_codes.py``).
