@@ -235,46 +235,38 @@ def test_main_ignores_a_reference_edge_without_a_feedback_partner(monkeypatch, c
     assert figures["lock_error_ps"] < 20
 
 
-def test_main_fails_without_a_preset_error(monkeypatch, capsys, tmp_path):
+def fails_with_loop_wave(monkeypatch, capsys, tmp_path, change):
+    """Run main with the closed loop's wave changed, and expect it to refuse."""
     core = FakeCore(1.3e-9)
     read = core.read_wrdata
 
-    def read_locked(path, names):
+    def read_changed(path, names):
         wave = read(path, names)
         if path.stem == "loop":
-            wave["fb"] = wave["ref"].copy()
+            change(wave)
         return wave
 
-    core.read_wrdata = read_locked
+    core.read_wrdata = read_changed
     with pytest.raises(MeasurementError):
         run_main(monkeypatch, capsys, tmp_path, core)
+
+
+def test_main_fails_without_a_preset_error(monkeypatch, capsys, tmp_path):
+    def lock_exactly(wave):
+        wave["fb"] = wave["ref"].copy()
+
+    fails_with_loop_wave(monkeypatch, capsys, tmp_path, lock_exactly)
 
 
 def test_main_fails_on_a_garbled_feedback_wave(monkeypatch, capsys, tmp_path):
-    core = FakeCore(1.3e-9)
-    read = core.read_wrdata
+    def garble(wave):
+        wave["fb"][wave["fb"].size // 2] = np.nan
 
-    def read_garbled(path, names):
-        wave = read(path, names)
-        if path.stem == "loop":
-            wave["fb"][wave["fb"].size // 2] = np.nan
-        return wave
-
-    core.read_wrdata = read_garbled
-    with pytest.raises(MeasurementError):
-        run_main(monkeypatch, capsys, tmp_path, core)
+    fails_with_loop_wave(monkeypatch, capsys, tmp_path, garble)
 
 
 def test_main_fails_when_the_divider_stops(monkeypatch, capsys, tmp_path):
-    core = FakeCore(1.3e-9)
-    read = core.read_wrdata
+    def stop_divider(wave):
+        wave["fb"][wave["time"] > 20e-9] = 0.0
 
-    def read_stopped(path, names):
-        wave = read(path, names)
-        if path.stem == "loop":
-            wave["fb"][wave["time"] > 20e-9] = 0.0
-        return wave
-
-    core.read_wrdata = read_stopped
-    with pytest.raises(MeasurementError):
-        run_main(monkeypatch, capsys, tmp_path, core)
+    fails_with_loop_wave(monkeypatch, capsys, tmp_path, stop_divider)
