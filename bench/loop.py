@@ -40,8 +40,8 @@ Rset vset vctrl 10k
 
 * bias with the pump and filter mirrors as loads
 Xbias vdd 0 pd icp ivco ipre bias
-Nmcp icp icp vdd vdd pmos_lvt nfin=2
-Nmpre ipre ipre vdd vdd pmos_lvt nfin=2
+Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
+Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 
 * ring, converter and its loads
 Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en op on vco

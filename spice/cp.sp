@@ -5,19 +5,19 @@
 * Mirror the bias current
 * Each reference stack repeats the switch of an output branch, so the switch drop per unit of current
 * is the same on both sides of every mirror.
-Nrps rp1 vss vdd vdd pmos_rvt nfin=5 $ replica of the source switch
-Nrpa rp2 icp rp1 vdd pmos_lvt nfin=10 l=42n $ five units at 10 uA
-Nrpb icp icp rp2 vdd pmos_lvt nfin=10 l=42n $ five units, stacked for output resistance
+Nrps rp1 vss vdd vdd pmos_rvt nfin=5 asej={ja(5)} adej={jas(5)} psej={jp(5)} pdej={jps(5)} $ replica of the source switch
+Nrpa rp2 icp rp1 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={jas(10)} psej={jps(10)} pdej={jps(10)} $ five units at 10 uA
+Nrpb icp icp rp2 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={jps(10)} pdej={jp(10)} $ five units, stacked for output resistance
 
 * Copy it into the down reference
 * The copy's drain sits at the NMOS diode voltage, near the middle of the control window, so up and
 * down currents match where the loop settles.
-Ncps cp1 vss vdd vdd pmos_rvt nfin=5 $ same as the diode stack
-Ncpa cp2 icp cp1 vdd pmos_lvt nfin=10 l=42n $ same as the diode stack
-Ncpb vbn icp cp2 vdd pmos_lvt nfin=10 l=42n $ same as the diode stack
-Nrns rn1 vdd vss vss nmos_rvt nfin=5 $ replica of the sink switch
-Nrna rn2 vbn rn1 vss nmos_lvt nfin=10 l=42n $ five units at 10 uA
-Nrnb vbn vbn rn2 vss nmos_lvt nfin=10 l=42n $ five units, stacked for output resistance
+Ncps cp1 vss vdd vdd pmos_rvt nfin=5 asej={ja(5)} adej={jas(5)} psej={jp(5)} pdej={jps(5)} $ same as the diode stack
+Ncpa cp2 icp cp1 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={jas(10)} psej={jps(10)} pdej={jps(10)} $ same as the diode stack
+Ncpb vbn icp cp2 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={jps(10)} pdej={jp(10)} $ same as the diode stack
+Nrns rn1 vdd vss vss nmos_rvt nfin=5 asej={ja(5)} adej={jas(5)} psej={jp(5)} pdej={jps(5)} $ replica of the sink switch
+Nrna rn2 vbn rn1 vss nmos_lvt nfin=10 l=42n asej={jas(10)} adej={jas(10)} psej={jps(10)} pdej={jps(10)} $ five units at 10 uA
+Nrnb vbn vbn rn2 vss nmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={jps(10)} pdej={jp(10)} $ five units, stacked for output resistance
 
 * Hold the gate lines still
 * A switch that closes lifts its source node by 0.25 V and pulls the gate line along through the
@@ -27,110 +27,110 @@ Cdp icp vdd {0.5p*cap_scale}
 Cdn vbn vss {0.5p*cap_scale}
 
 * Gate the detector outputs with the enable
-Nenp enb en vdd vdd pmos_lvt nfin=1 $ static, minimum
-Nenn enb en vss vss nmos_lvt nfin=1 $ static, minimum
-Nuep uex upb vdd vdd pmos_lvt nfin=4 $ two in series, drives five gates
-Nueq upe enb uex vdd pmos_lvt nfin=4 $ two in series, drives five gates
-Nuen upe upb vss vss nmos_lvt nfin=2 $ drives five gates
-Nuem upe enb vss vss nmos_lvt nfin=1 $ static input
-Ndep dne dn vdd vdd pmos_lvt nfin=2 $ drives five gates
-Ndeq dne en vdd vdd pmos_lvt nfin=1 $ static input
-Nden dne dn dex vss nmos_lvt nfin=4 $ two in series, drives five gates
-Ndem dex en vss vss nmos_lvt nfin=4 $ two in series, drives five gates
+Nenp enb en vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Nenn enb en vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Nuep uex upb vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, drives five gates
+Nueq upe enb uex vdd pmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, drives five gates
+Nuen upe upb vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ drives five gates
+Nuem upe enb vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Ndep dne dn vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ drives five gates
+Ndeq dne en vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Nden dne dn dex vss nmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, drives five gates
+Ndem dex en vss vss nmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, drives five gates
 
 * Source and sink the weighted currents
 * Every weight has its own switch and gate, so the drop per unit of current does not follow the code
 * and no node sits between two open switches.
 
 * Weight 1
-Ni0p icb0 ic0 vdd vdd pmos_lvt nfin=1 $ static, minimum
-Ni0n icb0 ic0 vss vss nmos_lvt nfin=1 $ static, minimum
-Ng0p gu0 upe vdd vdd pmos_lvt nfin=1 $ fanout of 1 to the switch
-Ng0q gu0 ic0 vdd vdd pmos_lvt nfin=1 $ static input
-Ng0n gu0 upe gu0x vss nmos_lvt nfin=2 $ two in series, fanout of 1
-Ng0m gu0x ic0 vss vss nmos_lvt nfin=2 $ two in series, fanout of 1
-Nh0p hd0x icb0 vdd vdd pmos_lvt nfin=2 $ two in series, fanout of 1
-Nh0q hd0 dne hd0x vdd pmos_lvt nfin=2 $ two in series, fanout of 1
-Nh0n hd0 dne vss vss nmos_lvt nfin=1 $ fanout of 1 to the switch
-Nh0m hd0 icb0 vss vss nmos_lvt nfin=1 $ static input
-Nsu0 su0 gu0 vdd vdd pmos_rvt nfin=1 $ one fin a unit, rvt for low leakage when open
-Nau0 au0 icp su0 vdd pmos_lvt nfin=2 l=42n $ 1 x 2 uA
-Nbu0 vctrl icp au0 vdd pmos_lvt nfin=2 l=42n $ 1 x 2 uA, stacked
-Nsd0 sd0 hd0 vss vss nmos_rvt nfin=1 $ one fin a unit, rvt for low leakage when open
-Nad0 ad0 vbn sd0 vss nmos_lvt nfin=2 l=42n $ 1 x 2 uA
-Nbd0 vctrl vbn ad0 vss nmos_lvt nfin=2 l=42n $ 1 x 2 uA, stacked
+Ni0p icb0 ic0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ni0n icb0 ic0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ng0p gu0 upe vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ fanout of 1 to the switch
+Ng0q gu0 ic0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Ng0n gu0 upe gu0x vss nmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ two in series, fanout of 1
+Ng0m gu0x ic0 vss vss nmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ two in series, fanout of 1
+Nh0p hd0x icb0 vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ two in series, fanout of 1
+Nh0q hd0 dne hd0x vdd pmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ two in series, fanout of 1
+Nh0n hd0 dne vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ fanout of 1 to the switch
+Nh0m hd0 icb0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Nsu0 su0 gu0 vdd vdd pmos_rvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)} $ one fin a unit, rvt for low leakage when open
+Nau0 au0 icp su0 vdd pmos_lvt nfin=2 l=42n asej={jas(2)} adej={jas(2)} psej={jps(2)} pdej={jps(2)} $ 1 x 2 uA
+Nbu0 vctrl icp au0 vdd pmos_lvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ 1 x 2 uA, stacked
+Nsd0 sd0 hd0 vss vss nmos_rvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)} $ one fin a unit, rvt for low leakage when open
+Nad0 ad0 vbn sd0 vss nmos_lvt nfin=2 l=42n asej={jas(2)} adej={jas(2)} psej={jps(2)} pdej={jps(2)} $ 1 x 2 uA
+Nbd0 vctrl vbn ad0 vss nmos_lvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ 1 x 2 uA, stacked
 
 * Weight 2
-Ni1p icb1 ic1 vdd vdd pmos_lvt nfin=1 $ static, minimum
-Ni1n icb1 ic1 vss vss nmos_lvt nfin=1 $ static, minimum
-Ng1p gu1 upe vdd vdd pmos_lvt nfin=1 $ fanout of 2 to the switch
-Ng1q gu1 ic1 vdd vdd pmos_lvt nfin=1 $ static input
-Ng1n gu1 upe gu1x vss nmos_lvt nfin=2 $ two in series, fanout of 2
-Ng1m gu1x ic1 vss vss nmos_lvt nfin=2 $ two in series, fanout of 2
-Nh1p hd1x icb1 vdd vdd pmos_lvt nfin=2 $ two in series, fanout of 2
-Nh1q hd1 dne hd1x vdd pmos_lvt nfin=2 $ two in series, fanout of 2
-Nh1n hd1 dne vss vss nmos_lvt nfin=1 $ fanout of 2 to the switch
-Nh1m hd1 icb1 vss vss nmos_lvt nfin=1 $ static input
-Nsu1 su1 gu1 vdd vdd pmos_rvt nfin=2 $ one fin a unit, rvt for low leakage when open
-Nau1 au1 icp su1 vdd pmos_lvt nfin=4 l=42n $ 2 x 2 uA
-Nbu1 vctrl icp au1 vdd pmos_lvt nfin=4 l=42n $ 2 x 2 uA, stacked
-Nsd1 sd1 hd1 vss vss nmos_rvt nfin=2 $ one fin a unit, rvt for low leakage when open
-Nad1 ad1 vbn sd1 vss nmos_lvt nfin=4 l=42n $ 2 x 2 uA
-Nbd1 vctrl vbn ad1 vss nmos_lvt nfin=4 l=42n $ 2 x 2 uA, stacked
+Ni1p icb1 ic1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ni1n icb1 ic1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ng1p gu1 upe vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ fanout of 2 to the switch
+Ng1q gu1 ic1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Ng1n gu1 upe gu1x vss nmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ two in series, fanout of 2
+Ng1m gu1x ic1 vss vss nmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ two in series, fanout of 2
+Nh1p hd1x icb1 vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ two in series, fanout of 2
+Nh1q hd1 dne hd1x vdd pmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ two in series, fanout of 2
+Nh1n hd1 dne vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ fanout of 2 to the switch
+Nh1m hd1 icb1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Nsu1 su1 gu1 vdd vdd pmos_rvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ one fin a unit, rvt for low leakage when open
+Nau1 au1 icp su1 vdd pmos_lvt nfin=4 l=42n asej={jas(4)} adej={jas(4)} psej={jps(4)} pdej={jps(4)} $ 2 x 2 uA
+Nbu1 vctrl icp au1 vdd pmos_lvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ 2 x 2 uA, stacked
+Nsd1 sd1 hd1 vss vss nmos_rvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ one fin a unit, rvt for low leakage when open
+Nad1 ad1 vbn sd1 vss nmos_lvt nfin=4 l=42n asej={jas(4)} adej={jas(4)} psej={jps(4)} pdej={jps(4)} $ 2 x 2 uA
+Nbd1 vctrl vbn ad1 vss nmos_lvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ 2 x 2 uA, stacked
 
 * Weight 4
-Ni2p icb2 ic2 vdd vdd pmos_lvt nfin=1 $ static, minimum
-Ni2n icb2 ic2 vss vss nmos_lvt nfin=1 $ static, minimum
-Ng2p gu2 upe vdd vdd pmos_lvt nfin=2 $ fanout of 2 to the switch
-Ng2q gu2 ic2 vdd vdd pmos_lvt nfin=1 $ static input
-Ng2n gu2 upe gu2x vss nmos_lvt nfin=4 $ two in series, fanout of 2
-Ng2m gu2x ic2 vss vss nmos_lvt nfin=4 $ two in series, fanout of 2
-Nh2p hd2x icb2 vdd vdd pmos_lvt nfin=4 $ two in series, fanout of 2
-Nh2q hd2 dne hd2x vdd pmos_lvt nfin=4 $ two in series, fanout of 2
-Nh2n hd2 dne vss vss nmos_lvt nfin=2 $ fanout of 2 to the switch
-Nh2m hd2 icb2 vss vss nmos_lvt nfin=1 $ static input
-Nsu2 su2 gu2 vdd vdd pmos_rvt nfin=4 $ one fin a unit, rvt for low leakage when open
-Nau2 au2 icp su2 vdd pmos_lvt nfin=8 l=42n $ 4 x 2 uA
-Nbu2 vctrl icp au2 vdd pmos_lvt nfin=8 l=42n $ 4 x 2 uA, stacked
-Nsd2 sd2 hd2 vss vss nmos_rvt nfin=4 $ one fin a unit, rvt for low leakage when open
-Nad2 ad2 vbn sd2 vss nmos_lvt nfin=8 l=42n $ 4 x 2 uA
-Nbd2 vctrl vbn ad2 vss nmos_lvt nfin=8 l=42n $ 4 x 2 uA, stacked
+Ni2p icb2 ic2 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ni2n icb2 ic2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ng2p gu2 upe vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ fanout of 2 to the switch
+Ng2q gu2 ic2 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Ng2n gu2 upe gu2x vss nmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, fanout of 2
+Ng2m gu2x ic2 vss vss nmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, fanout of 2
+Nh2p hd2x icb2 vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, fanout of 2
+Nh2q hd2 dne hd2x vdd pmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, fanout of 2
+Nh2n hd2 dne vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ fanout of 2 to the switch
+Nh2m hd2 icb2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Nsu2 su2 gu2 vdd vdd pmos_rvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ one fin a unit, rvt for low leakage when open
+Nau2 au2 icp su2 vdd pmos_lvt nfin=8 l=42n asej={jas(8)} adej={jas(8)} psej={jps(8)} pdej={jps(8)} $ 4 x 2 uA
+Nbu2 vctrl icp au2 vdd pmos_lvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ 4 x 2 uA, stacked
+Nsd2 sd2 hd2 vss vss nmos_rvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ one fin a unit, rvt for low leakage when open
+Nad2 ad2 vbn sd2 vss nmos_lvt nfin=8 l=42n asej={jas(8)} adej={jas(8)} psej={jps(8)} pdej={jps(8)} $ 4 x 2 uA
+Nbd2 vctrl vbn ad2 vss nmos_lvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ 4 x 2 uA, stacked
 
 * Weight 8
-Ni3p icb3 ic3 vdd vdd pmos_lvt nfin=1 $ static, minimum
-Ni3n icb3 ic3 vss vss nmos_lvt nfin=1 $ static, minimum
-Ng3p gu3 upe vdd vdd pmos_lvt nfin=2 $ fanout of 4 to the switch
-Ng3q gu3 ic3 vdd vdd pmos_lvt nfin=1 $ static input
-Ng3n gu3 upe gu3x vss nmos_lvt nfin=4 $ two in series, fanout of 4
-Ng3m gu3x ic3 vss vss nmos_lvt nfin=4 $ two in series, fanout of 4
-Nh3p hd3x icb3 vdd vdd pmos_lvt nfin=4 $ two in series, fanout of 4
-Nh3q hd3 dne hd3x vdd pmos_lvt nfin=4 $ two in series, fanout of 4
-Nh3n hd3 dne vss vss nmos_lvt nfin=2 $ fanout of 4 to the switch
-Nh3m hd3 icb3 vss vss nmos_lvt nfin=1 $ static input
-Nsu3 su3 gu3 vdd vdd pmos_rvt nfin=8 $ one fin a unit, rvt for low leakage when open
-Nau3 au3 icp su3 vdd pmos_lvt nfin=16 l=42n $ 8 x 2 uA
-Nbu3 vctrl icp au3 vdd pmos_lvt nfin=16 l=42n $ 8 x 2 uA, stacked
-Nsd3 sd3 hd3 vss vss nmos_rvt nfin=8 $ one fin a unit, rvt for low leakage when open
-Nad3 ad3 vbn sd3 vss nmos_lvt nfin=16 l=42n $ 8 x 2 uA
-Nbd3 vctrl vbn ad3 vss nmos_lvt nfin=16 l=42n $ 8 x 2 uA, stacked
+Ni3p icb3 ic3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ni3n icb3 ic3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ng3p gu3 upe vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ fanout of 4 to the switch
+Ng3q gu3 ic3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Ng3n gu3 upe gu3x vss nmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, fanout of 4
+Ng3m gu3x ic3 vss vss nmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, fanout of 4
+Nh3p hd3x icb3 vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, fanout of 4
+Nh3q hd3 dne hd3x vdd pmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, fanout of 4
+Nh3n hd3 dne vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ fanout of 4 to the switch
+Nh3m hd3 icb3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Nsu3 su3 gu3 vdd vdd pmos_rvt nfin=8 asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ one fin a unit, rvt for low leakage when open
+Nau3 au3 icp su3 vdd pmos_lvt nfin=16 l=42n asej={jas(16)} adej={jas(16)} psej={jps(16)} pdej={jps(16)} $ 8 x 2 uA
+Nbu3 vctrl icp au3 vdd pmos_lvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ 8 x 2 uA, stacked
+Nsd3 sd3 hd3 vss vss nmos_rvt nfin=8 asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ one fin a unit, rvt for low leakage when open
+Nad3 ad3 vbn sd3 vss nmos_lvt nfin=16 l=42n asej={jas(16)} adej={jas(16)} psej={jps(16)} pdej={jps(16)} $ 8 x 2 uA
+Nbd3 vctrl vbn ad3 vss nmos_lvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ 8 x 2 uA, stacked
 
 * Weight 16
-Ni4p icb4 ic4 vdd vdd pmos_lvt nfin=1 $ static, minimum
-Ni4n icb4 ic4 vss vss nmos_lvt nfin=1 $ static, minimum
-Ng4p gu4 upe vdd vdd pmos_lvt nfin=4 $ fanout of 4 to the switch
-Ng4q gu4 ic4 vdd vdd pmos_lvt nfin=1 $ static input
-Ng4n gu4 upe gu4x vss nmos_lvt nfin=8 $ two in series, fanout of 4
-Ng4m gu4x ic4 vss vss nmos_lvt nfin=8 $ two in series, fanout of 4
-Nh4p hd4x icb4 vdd vdd pmos_lvt nfin=8 $ two in series, fanout of 4
-Nh4q hd4 dne hd4x vdd pmos_lvt nfin=8 $ two in series, fanout of 4
-Nh4n hd4 dne vss vss nmos_lvt nfin=4 $ fanout of 4 to the switch
-Nh4m hd4 icb4 vss vss nmos_lvt nfin=1 $ static input
-Nsu4 su4 gu4 vdd vdd pmos_rvt nfin=16 $ one fin a unit, rvt for low leakage when open
-Nau4 au4 icp su4 vdd pmos_lvt nfin=32 l=42n $ 16 x 2 uA
-Nbu4 vctrl icp au4 vdd pmos_lvt nfin=32 l=42n $ 16 x 2 uA, stacked
-Nsd4 sd4 hd4 vss vss nmos_rvt nfin=16 $ one fin a unit, rvt for low leakage when open
-Nad4 ad4 vbn sd4 vss nmos_lvt nfin=32 l=42n $ 16 x 2 uA
-Nbd4 vctrl vbn ad4 vss nmos_lvt nfin=32 l=42n $ 16 x 2 uA, stacked
+Ni4p icb4 ic4 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ni4n icb4 ic4 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Ng4p gu4 upe vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ fanout of 4 to the switch
+Ng4q gu4 ic4 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Ng4n gu4 upe gu4x vss nmos_lvt nfin=8 asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ two in series, fanout of 4
+Ng4m gu4x ic4 vss vss nmos_lvt nfin=8 asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ two in series, fanout of 4
+Nh4p hd4x icb4 vdd vdd pmos_lvt nfin=8 asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ two in series, fanout of 4
+Nh4q hd4 dne hd4x vdd pmos_lvt nfin=8 asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ two in series, fanout of 4
+Nh4n hd4 dne vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ fanout of 4 to the switch
+Nh4m hd4 icb4 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
+Nsu4 su4 gu4 vdd vdd pmos_rvt nfin=16 asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ one fin a unit, rvt for low leakage when open
+Nau4 au4 icp su4 vdd pmos_lvt nfin=32 l=42n asej={jas(32)} adej={jas(32)} psej={jps(32)} pdej={jps(32)} $ 16 x 2 uA
+Nbu4 vctrl icp au4 vdd pmos_lvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ 16 x 2 uA, stacked
+Nsd4 sd4 hd4 vss vss nmos_rvt nfin=16 asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ one fin a unit, rvt for low leakage when open
+Nad4 ad4 vbn sd4 vss nmos_lvt nfin=32 l=42n asej={jas(32)} adej={jas(32)} psej={jps(32)} pdej={jps(32)} $ 16 x 2 uA
+Nbd4 vctrl vbn ad4 vss nmos_lvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ 16 x 2 uA, stacked
 
 * Load the wires
 Cw00 vctrl vss {cw}

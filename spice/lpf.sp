@@ -12,75 +12,75 @@ R2 t1 t2 {0.20*r_nom*res_scale}
 R3 t2 t3 {0.24*r_nom*res_scale}
 
 * code inverters
-Nprs0 rs0b rs0 vdd vdd pmos_lvt nfin=1          ; static codes, minimum inverters
-Nnrs0 rs0b rs0 vss vss nmos_lvt nfin=1
-Nprs1 rs1b rs1 vdd vdd pmos_lvt nfin=1
-Nnrs1 rs1b rs1 vss vss nmos_lvt nfin=1
+Nprs0 rs0b rs0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} ; static codes, minimum inverters
+Nnrs0 rs0b rs0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nprs1 rs1b rs1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nnrs1 rs1b rs1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
 
 * tap select by rs0, then rs1
 * Every path crosses two gates, so the switch resistance is the same for all four codes.
-Nnt0 t0 rs0b u0 vss nmos_slvt nfin=64           ; 64 fins a side keep each gate near 90 ohm at tt
-Npt0 t0 rs0 u0 vdd pmos_slvt nfin=64
-Nnt1 t1 rs0 u0 vss nmos_slvt nfin=64
-Npt1 t1 rs0b u0 vdd pmos_slvt nfin=64
-Nnt2 t2 rs0b u1 vss nmos_slvt nfin=64
-Npt2 t2 rs0 u1 vdd pmos_slvt nfin=64
-Nnt3 t3 rs0 u1 vss nmos_slvt nfin=64
-Npt3 t3 rs0b u1 vdd pmos_slvt nfin=64
-Nnu0 u0 rs1b a vss nmos_slvt nfin=64
-Npu0 u0 rs1 a vdd pmos_slvt nfin=64
-Nnu1 u1 rs1 a vss nmos_slvt nfin=64
-Npu1 u1 rs1b a vdd pmos_slvt nfin=64
+Nnt0 t0 rs0b u0 vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)} ; 64 fins a side keep each gate near 90 ohm at tt
+Npt0 t0 rs0 u0 vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Nnt1 t1 rs0 u0 vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Npt1 t1 rs0b u0 vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Nnt2 t2 rs0b u1 vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Npt2 t2 rs0 u1 vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Nnt3 t3 rs0 u1 vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Npt3 t3 rs0b u1 vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Nnu0 u0 rs1b a vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Npu0 u0 rs1 a vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Nnu1 u1 rs1 a vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Npu1 u1 rs1b a vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
 
 * hold T-switch
-Nphi holdb hold vdd vdd pmos_lvt nfin=1         ; minimum, drives gates only
-Nnhi holdb hold vss vss nmos_lvt nfin=1
-Nnh1 a holdb h vss nmos_slvt nfin=64            ; same as the tap gates
-Nph1 a hold h vdd pmos_slvt nfin=64
-Nnh2 h holdb c1 vss nmos_lvt nfin=96            ; lvt on the C1 side, 96 fins to match the slvt gates' resistance
-Nph2 h hold c1 vdd pmos_lvt nfin=96
-Nnhs h hold buf vss nmos_slvt nfin=8            ; about 2k, holds h within a millivolt against Nnh1's leakage
+Nphi holdb hold vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} ; minimum, drives gates only
+Nnhi holdb hold vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nnh1 a holdb h vss nmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)} ; same as the tap gates
+Nph1 a hold h vdd pmos_slvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)}
+Nnh2 h holdb c1 vss nmos_lvt nfin=96 asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} ; lvt on the C1 side, 96 fins to match the slvt gates' resistance
+Nph2 h hold c1 vdd pmos_lvt nfin=96 asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)}
+Nnhs h hold buf vss nmos_slvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} ; about 2k, holds h within a millivolt against Nnh1's leakage
 
 * buffer following C1
-Nbt bt ipre vdd vdd pmos_lvt nfin=1 l=42n       ; a tenth of the ipre mirror, 1 uA
-Nbin o1 c1 bt vdd pmos_slvt nfin=8 l=42n        ; slvt in weak inversion keeps the input range up to 0.45 V at 0.665 V
-Nbfb buf buf bt vdd pmos_slvt nfin=8 l=42n      ; matches Nbin
-Nbl1 o1s o1 vss vss nmos_rvt nfin=2 l=42n       ; rvt under slvt pins both load drains near 0.13 V wherever buf sits
-Nbl1c o1 o1 o1s vss nmos_slvt nfin=2 l=42n
-Nbl2 bufs o1 vss vss nmos_rvt nfin=2 l=42n
-Nbl2c buf o1 bufs vss nmos_slvt nfin=2 l=42n
+Nbt bt ipre vdd vdd pmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} ; a tenth of the ipre mirror, 1 uA
+Nbin o1 c1 bt vdd pmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} ; slvt in weak inversion keeps the input range up to 0.45 V at 0.665 V
+Nbfb buf buf bt vdd pmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} ; matches Nbin
+Nbl1 o1s o1 vss vss nmos_rvt nfin=2 l=42n asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} ; rvt under slvt pins both load drains near 0.13 V wherever buf sits
+Nbl1c o1 o1 o1s vss nmos_slvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)}
+Nbl2 bufs o1 vss vss nmos_rvt nfin=2 l=42n asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)}
+Nbl2c buf o1 bufs vss nmos_slvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)}
 
 * preset ladder
-Nprd ipre ipre vdd vdd pmos_lvt nfin=10 l=42n   ; receives the 10 uA ipre sink
-Nprc l3 ipre vdd vdd pmos_lvt nfin=10 l=42n     ; 0.27 V of drain room at the top tap and 0.665 V
+Nprd ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)} ; receives the 10 uA ipre sink
+Nprc l3 ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)} ; 0.27 V of drain room at the top tap and 0.665 V
 Rl3 l3 l2 {0.25*(vwin_hi-vwin_lo)/i_bias*res_scale}
 Rl2 l2 l1 {0.25*(vwin_hi-vwin_lo)/i_bias*res_scale}
 Rl1 l1 vss {(0.75*vwin_lo+0.25*vwin_hi)/i_bias*res_scale}
 
 * preset code logic
-Nppr0 pre0b pre0 vdd vdd pmos_lvt nfin=1        ; static codes, minimum gates
-Nnpr0 pre0b pre0 vss vss nmos_lvt nfin=1
-Nppr1 pre1b pre1 vdd vdd pmos_lvt nfin=1
-Nnpr1 pre1b pre1 vss vss nmos_lvt nfin=1
-Npnor1 nm pre0 vdd vdd pmos_lvt nfin=2          ; two fins for the stacked pull-up
-Npnor2 enb pre1 nm vdd pmos_lvt nfin=2
-Nnnor1 enb pre0 vss vss nmos_lvt nfin=1
-Nnnor2 enb pre1 vss vss nmos_lvt nfin=1
-Npen en enb vdd vdd pmos_lvt nfin=1
-Nnen en enb vss vss nmos_lvt nfin=1
+Nppr0 pre0b pre0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} ; static codes, minimum gates
+Nnpr0 pre0b pre0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nppr1 pre1b pre1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nnpr1 pre1b pre1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Npnor1 nm pre0 vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} ; two fins for the stacked pull-up
+Npnor2 enb pre1 nm vdd pmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)}
+Nnnor1 enb pre0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nnnor2 enb pre1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Npen en enb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nnen en enb vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
 
 * preset tap select
-Nnw3 l3 pre0 w vss nmos_slvt nfin=4             ; a few kohm, small beside the 35k ladder
-Nnw2 l2 pre0b w vss nmos_slvt nfin=4
-Nnyw w pre1 y vss nmos_slvt nfin=4
-Nny1 l1 pre1b y vss nmos_slvt nfin=4
+Nnw3 l3 pre0 w vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; a few kohm, small beside the 35k ladder
+Nnw2 l2 pre0b w vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
+Nnyw w pre1 y vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
+Nny1 l1 pre1b y vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 
 * preset T-switch
-Nnp1 y en p vss nmos_slvt nfin=4                ; a few kohm against 35k of ladder
-Npp1 y enb p vdd pmos_slvt nfin=4
-Nnp2 p en vctrl vss nmos_lvt nfin=4             ; lvt on the vctrl side for low leakage
-Npp2 p enb vctrl vdd pmos_lvt nfin=4
-Nnps p enb buf vss nmos_slvt nfin=2             ; only holds p against Nnp1's leakage
+Nnp1 y en p vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; a few kohm against 35k of ladder
+Npp1 y enb p vdd pmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
+Nnp2 p en vctrl vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; lvt on the vctrl side for low leakage
+Npp2 p enb vctrl vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
+Nnps p enb buf vss nmos_slvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} ; only holds p against Nnp1's leakage
 
 * wire load
 Ct0 t0 vss {cw}
