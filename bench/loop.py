@@ -32,6 +32,7 @@ def ring_deck(env, band, vctrl, stop):
 * supply and controls
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
+Vwake wake 0 0
 Vpd pd 0 0
 Vrstn rstn 0 {{vdd}}
 {bits}
@@ -44,7 +45,7 @@ Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 
 * ring, converter and its loads
-Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en op on vco
+Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on vco
 Xd2s vdd 0 op on en ck d2s
 Xdiv2 vdd 0 ck rstn ck2 div2
 Xbuf vdd 0 ck en clk_out outbuf
@@ -104,7 +105,7 @@ def preset_voltage(ring, band, target, volts):
 def core_deck(env, settings, stop, ref_delay, release, closed):
     """Whole transistor core from preset codes and control voltage, with the loop closed or held open."""
     period = 1.0 / settings["fref"]
-    levels = {"en": 1, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
+    levels = {"en": 1, "wake": 0, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
     ramps = {"rstn": release}
     if closed:
         ramps["pen"] = release
@@ -136,7 +137,7 @@ Cref ref 0 10f
 {releases}
 
 * core into the output load
-Xcore vdd 0 ref en pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn vctrl clk_out fb inwin pll_core
+Xcore vdd 0 ref en wake pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn vctrl clk_out fb inwin pll_core
 Cout clk_out 0 20f
 
 * start every node at zero but the filter, so the bias and ring start by themselves

@@ -1,5 +1,5 @@
 * PLL core
-.subckt pll_core vdd vss ref en pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn
+.subckt pll_core vdd vss ref en wake pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn
 + vctrl clk_out fb inwin
 
 * bias and detector
@@ -11,7 +11,7 @@ Xcp vdd vss up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp
 Xlpf vdd vss vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
 * ring and converter
-Xvco vdd vss vctrl ivco b0 b1 b2 b3 en op on vco
+Xvco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on vco
 Xd2s vdd vss op on en ck d2s
 
 * feedback divider

@@ -1,6 +1,6 @@
 * Three-stage differential ring with replica bias and 4-bit band
 
-.subckt vco vdd vss vctrl ivco b0 b1 b2 b3 en op on
+.subckt vco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on
 
 * mirror the bias current
 Npi ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ diode for the 10 uA that the bias sinks
