@@ -5,6 +5,10 @@
 .param vwin_hi = 0.45
 .param vwin_mid = {0.5*(vwin_lo + vwin_hi)}
 
+* tracking range in lock, a quarter band beyond the window on each side
+.param vtrack_lo = 0.20
+.param vtrack_hi = 0.50
+
 * filter, nominal values before the corner spread
 .param r_nom = 10k
 .param c1_nom = 12.7p
