@@ -1,34 +1,54 @@
 # saker-clock
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+HOST_PYTHON ?= python3
 CONFIG := signoff/pll.toml
 OUT := build/signoff/pll
 DEV := build/dev
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/installed.stamp
+RUN ?= signoff run $(CONFIG)
 
-.PHONY: run test pytest signoff wires plots lock clean
+# Put the environment first on PATH, because signoff starts the benches as python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: run test pytest signoff tables wires plots lock clean
 
 # Run the loop at the typical corner and print its figures
-run:
+run: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) vco loop --corner tt --out $(DEV)/tt
 	cat $(DEV)/tt/spec/table.md
 
 # Unit tests, then the whole sign-off run
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -v tests
+# pytest exits with 5 when it collects nothing, which must fail too
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests"; fi; \
+	exit $$status
 
-signoff:
+signoff: $(STAMP)
 	$(SIGNOFF) run $(CONFIG)
 
+# Results tables of README.md and doc/datasheet.md from the last sign-off run
+tables: $(STAMP)
+	$(PYTHON) bench/tables.py $(OUT)/spec/values.csv --run "$(RUN)" README.md doc/datasheet.md
+
 # Sweep with doubled wire loads, in place of a layout
-wires:
+wires: $(STAMP)
 	$(SIGNOFF) run $(CONFIG) -D wire=double --out build/signoff/pll-wires
 
 # Plots from the typical-corner run of 'make run'
-plots:
+plots: $(STAMP)
 	$(PYTHON) bench/plots.py $(DEV)/tt doc/plots
+
+# Build the Python environment whenever requirements.txt changes
+$(STAMP): requirements.txt
+	test -x $(PYTHON) || $(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # Refresh the project's copy of the locked limits
 lock:

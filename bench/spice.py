@@ -48,11 +48,19 @@ def includes(env, *extra):
     return [f".include {name}" for name in files]
 
 
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+def model_library():
+    """The kit's compiled BSIM-CMG library, found through PDK_ROOT."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set: point it at the folder that holds the asap7 kit")
     osdi = pathlib.Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.exists():
-        raise SimulationError(f"BSIM-CMG model library not found at {osdi}")
+    if not osdi.is_file():
+        raise SimulationError(f"BSIM-CMG model library not found at {osdi} (PDK_ROOT is {pdk})")
+    return osdi
+
+
+def write_spiceinit(folder):
+    osdi = model_library()
     text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi " + str(osdi) + "\n"
     path = pathlib.Path(folder) / ".spiceinit"
     if path.exists() and path.read_text() == text:

@@ -76,8 +76,30 @@ def test_spiceinit_sets_one_thread_and_the_models(tmp_path, kit):
 
 def test_spiceinit_needs_the_model_library(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="BSIM-CMG model library not found"):
         spice.write_spiceinit(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_spiceinit_needs_pdk_root(tmp_path, monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        spice.write_spiceinit(tmp_path)
+
+
+def test_model_library_rejects_a_folder_in_place_of_the_file(tmp_path, monkeypatch):
+    (tmp_path / "pdk/asap7/models/osdi/bsimcmg.osdi").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(SimulationError, match="not found"):
+        spice.model_library()
+
+
+def test_model_library_follows_pdk_root(kit):
+    assert spice.model_library() == kit
 
 
 # log checks
