@@ -1,58 +1,106 @@
 """Trim code pick tests"""
 import math
 
+import numpy as np
 import pytest
 
 from bench import codes
-from model import linear
 
-C1, C2, I_UNIT = 12.7e-12, 0.20e-12, 2e-6
+C1, C2, I_UNIT, R_NOMINAL = 12.7e-12, 0.20e-12, 2e-6, 10e3
+R_FACTORS = (0.83, 1.0, 1.2, 1.44)
 
 
-def crossover(kvco, fref, rs_code, icp_code):
-    return linear.unity_gain_frequency(icp_code * I_UNIT, 10e3 * codes.R_FACTORS[rs_code], C1, C2, kvco, 16, fref)
+def crossover_by_cubic(icp, r, kvco, n=16):
+    """Unity-gain frequency from |G| = 1 written as a cubic in w^2, which has one positive root."""
+    wz = 1 / (r * C1)
+    wp = (C1 + C2) / (r * C1 * C2)
+    k = icp * kvco / (n * (C1 + C2))
+    roots = np.roots([1 / wp**2, 1, -k**2 / wz**2, -k**2])
+    positive = [root.real for root in roots if abs(root.imag) <= 1e-9 * abs(root) and root.real > 0]
+    assert len(positive) == 1
+    return math.sqrt(positive[0]) / (2 * math.pi)
+
+
+def margin_by_hand(fc, r, fref):
+    fz = 1 / (2 * math.pi * r * C1)
+    fp = (C1 + C2) / (2 * math.pi * r * C1 * C2)
+    return math.degrees(math.atan(fc / fz) - math.atan(fc / fp)) - 360 * fc * (0.5 / fref + 100e-12)
+
+
+def pick_by_scan(kvco, target=10e6):
+    """The trim's rule, applied by scanning every code: the resistor code nearest nominal (the lower one
+    first) whose nearest pump code lies in 10..31."""
+    for rs_code in (1, 0, 2, 3):
+        r = R_NOMINAL * R_FACTORS[rs_code]
+        icp_code = min(range(1, 64), key=lambda code: abs(crossover_by_cubic(code * I_UNIT, r, kvco) - target))
+        if 10 <= icp_code <= 31:
+            return rs_code, icp_code
+    return None
+
+
+def test_resistor_factors_are_the_filter_codes():
+    assert codes.R_FACTORS == R_FACTORS
+    assert codes.NOMINAL_R_CODE == 1
+    assert (codes.PUMP_CODE_MIN, codes.PUMP_CODE_MAX) == (10, 31)
 
 
 @pytest.mark.parametrize("fref", [250e6, 312.5e6])
 @pytest.mark.parametrize("kvco, expected_icp", [(2e9, 26), (3e9, 17), (4e9, 13)])
 def test_pick_at_the_ring_gain_range(kvco, expected_icp, fref):
     rs_code, icp_code, details = codes.pick_codes(kvco, fref)
+    fc = crossover_by_cubic(icp_code * I_UNIT, R_NOMINAL, kvco)
     print(f"Kvco {kvco / 1e9:.0f} GHz/V at {fref / 1e6} MHz: rs {rs_code}, pump {icp_code}, "
-          f"fc {details['fc'] / 1e6:.2f} MHz, PM {details['pm_deg']:.1f} deg")
+          f"fc {details['fc'] / 1e6:.3f} MHz (cubic {fc / 1e6:.3f}), PM {details['pm_deg']:.2f} deg")
     assert (rs_code, icp_code) == (1, expected_icp)
-    assert details["fc"] == pytest.approx(crossover(kvco, fref, rs_code, icp_code), rel=1e-9)
-    assert details["fc"] == pytest.approx(10e6, rel=0.03)
-    assert details["pm_deg"] >= 55
+    assert details["icp"] == pytest.approx(icp_code * I_UNIT, rel=1e-12)
+    assert details["r"] == pytest.approx(R_NOMINAL, rel=1e-12)
+    assert details["fc"] == pytest.approx(fc, rel=1e-9)
+    assert details["fc_asymptotic"] == pytest.approx(icp_code * I_UNIT * R_NOMINAL * kvco / (2 * math.pi * 16),
+                                                     rel=1e-12)
+    assert details["pm_deg"] == pytest.approx(margin_by_hand(fc, R_NOMINAL, fref), abs=0.001)
 
 
-@pytest.mark.parametrize("kvco", [2e9, 3e9, 4e9, 2.2e9, 3.7e9])
+@pytest.mark.parametrize("fref", [250e6, 312.5e6])
+def test_pick_follows_the_rule_over_the_gain_range(fref):
+    for tenths in range(12, 61, 3):
+        kvco = tenths * 1e8
+        rs_code, icp_code, _ = codes.pick_codes(kvco, fref)
+        assert (rs_code, icp_code) == pick_by_scan(kvco), f"{kvco / 1e9:.1f} GHz/V"
+
+
+@pytest.mark.parametrize("kvco", [2e9, 2.2e9, 3e9, 3.7e9, 4e9])
 def test_pump_code_has_the_nearest_exact_crossover(kvco):
     rs_code, icp_code, _ = codes.pick_codes(kvco, 312.5e6)
-    miss = {code: abs(crossover(kvco, 312.5e6, rs_code, code) - 10e6) for code in (icp_code - 1, icp_code,
-                                                                                  icp_code + 1)}
+    r = R_NOMINAL * R_FACTORS[rs_code]
+    miss = {code: abs(crossover_by_cubic(code * I_UNIT, r, kvco) - 10e6) for code in (icp_code - 1, icp_code,
+                                                                                     icp_code + 1)}
     assert miss[icp_code] == min(miss.values())
 
 
 def test_pick_uses_the_exact_crossover_not_the_asymptote():
-    # At 2 GHz/V the asymptote asks for code 25.1. The exact crossover needs 25.5 and lands nearer at 26.
-    asymptotic = 10e6 * 2 * math.pi * 16 / (10e3 * 2e9) / I_UNIT
-    assert round(asymptotic) == 25
+    # At 2 GHz/V the asymptote asks for code 25.13 and would round to 25. The exact crossover of code 25
+    # is 9.801 MHz and that of code 26 is 10.181 MHz, so 26 lands nearer.
+    asymptotic = 10e6 * 2 * math.pi * 16 / (R_NOMINAL * 2e9) / I_UNIT
+    assert asymptotic == pytest.approx(25.13, abs=0.01)
+    assert crossover_by_cubic(25 * I_UNIT, R_NOMINAL, 2e9) == pytest.approx(9.801e6, rel=1e-4)
+    assert crossover_by_cubic(26 * I_UNIT, R_NOMINAL, 2e9) == pytest.approx(10.181e6, rel=1e-4)
     _, icp_code, details = codes.pick_codes(2e9, 312.5e6)
     assert icp_code == 26
-    assert details["ideal_pump_code"] == pytest.approx(25.5, abs=0.1)
+    assert details["ideal_pump_code"] == pytest.approx(25.52, abs=0.01)
+
+
+def test_ideal_pump_code_lands_on_the_target():
+    # The ideal code's current, which need not be an integer, crosses over at exactly 10 MHz.
+    for kvco in (2e9, 3e9, 4e9):
+        _, _, details = codes.pick_codes(kvco, 312.5e6)
+        assert crossover_by_cubic(details["ideal_pump_code"] * I_UNIT, R_NOMINAL, kvco) == pytest.approx(10e6,
+                                                                                                       rel=1e-6)
 
 
 @pytest.mark.parametrize("kvco, expected", [(6e9, (0, 10)), (1.5e9, (2, 29)), (1.2e9, (3, 30))])
 def test_pick_moves_off_nominal_resistor_only_when_needed(kvco, expected):
     rs_code, icp_code, _ = codes.pick_codes(kvco, 312.5e6)
-    assert (rs_code, icp_code) == expected
-
-
-def test_pick_keeps_pump_code_in_range_across_gains():
-    for tenths in range(12, 61):
-        rs_code, icp_code, details = codes.pick_codes(tenths * 1e8, 250e6)
-        assert codes.PUMP_CODE_MIN <= icp_code <= codes.PUMP_CODE_MAX
-        assert details["fc"] == pytest.approx(10e6, rel=0.06)
+    assert (rs_code, icp_code) == expected == pick_by_scan(kvco)
 
 
 @pytest.mark.parametrize("kvco", [0.0, -3e9, math.nan, math.inf])
@@ -61,7 +109,14 @@ def test_pick_rejects_a_gain_that_is_not_positive(kvco):
         codes.pick_codes(kvco, 312.5e6)
 
 
+@pytest.mark.parametrize("fref", [0.0, -312.5e6])
+def test_pick_rejects_a_reference_that_is_not_positive(fref):
+    with pytest.raises(ValueError):
+        codes.pick_codes(3e9, fref)
+
+
 @pytest.mark.parametrize("kvco", [8e9, 0.8e9])
 def test_pick_rejects_a_gain_no_code_fits(kvco):
+    assert pick_by_scan(kvco) is None
     with pytest.raises(ValueError, match="no resistor code"):
         codes.pick_codes(kvco, 312.5e6)

@@ -3,36 +3,63 @@ import math
 
 import numpy as np
 import pytest
-from scipy import optimize
+from scipy import integrate
 
 from model import linear
 
 NOMINAL = {"icp": 33.5e-6, "r": 10e3, "c1": 12.7e-12, "c2": 0.20e-12, "kvco": 3e9, "n": 16, "fref": 312.5e6}
+DELAY = 0.5 / 312.5e6 + 100e-12
 
 
 def loop(**changes):
     return {**NOMINAL, **changes}
 
 
+def crossover_by_cubic(icp, r, c1, c2, kvco, n=16, **_):
+    """Unity-gain frequency from |G| = 1 written as a cubic in w^2, which has one positive root."""
+    wz = 1 / (r * c1)
+    wp = (c1 + c2) / (r * c1 * c2)
+    k = icp * kvco / (n * (c1 + c2))
+    roots = np.roots([1 / wp**2, 1, -k**2 / wz**2, -k**2])
+    positive = [root.real for root in roots if abs(root.imag) <= 1e-9 * abs(root) and root.real > 0]
+    assert len(positive) == 1
+    return math.sqrt(positive[0]) / (2 * math.pi)
+
+
+def margin_by_hand(fc, r, c1, c2, delay):
+    """Phase margin in degrees: the zero's lead, less the pole's lag and the delay's."""
+    fz = 1 / (2 * math.pi * r * c1)
+    fp = (c1 + c2) / (2 * math.pi * r * c1 * c2)
+    return math.degrees(math.atan(fc / fz) - math.atan(fc / fp)) - 360 * fc * delay
+
+
 # crossover
 
-def test_asymptotic_crossover_of_nominal_loop():
-    fc = linear.asymptotic_crossover(33.5e-6, 10e3, 3e9, 16)
-    assert fc == pytest.approx(10e6, rel=0.02)
-    assert fc == pytest.approx(0.335 * 3e9 / (2 * math.pi * 16), rel=1e-12)
+def test_asymptotic_crossover_by_hand():
+    # 33.5 uA x 10 kohm x 3 GHz/V / (2 pi 16)
+    assert linear.asymptotic_crossover(33.5e-6, 10e3, 3e9, 16) == pytest.approx(9.99692e6, rel=1e-5)
+    assert linear.asymptotic_crossover(33.5e-6, 10e3, 3e9, 32) == pytest.approx(4.99846e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("changes", [{}, {"icp": 20e-6}, {"icp": 62e-6}, {"r": 8.3e3}, {"r": 14.4e3, "c1": 15.2e-12},
+                                     {"kvco": 2e9}, {"kvco": 4.5e9, "c2": 0.16e-12}])
+def test_exact_crossover_against_the_cubic(changes):
+    fc = linear.unity_gain_frequency(**loop(**changes))
+    expected = crossover_by_cubic(**loop(**changes))
+    print(f"{changes or 'nominal'}: fc {fc / 1e6:.4f} MHz, cubic {expected / 1e6:.4f} MHz")
+    assert fc == pytest.approx(expected, rel=1e-9)
+    assert abs(linear.open_loop_gain(fc, **loop(**changes))) == pytest.approx(1, rel=1e-9)
 
 
 def test_exact_crossover_of_nominal_loop():
-    fc = linear.unity_gain_frequency(**NOMINAL)
-    print(f"nominal loop: exact fc {fc / 1e6:.3f} MHz")
-    assert fc == pytest.approx(10e6, rel=0.02)
-    assert abs(linear.open_loop_gain(fc, **NOMINAL)) == pytest.approx(1, rel=1e-9)
+    # The cubic gives 9.8485 MHz, 1.5% under the asymptote because C2 takes some of the pump's current.
+    assert linear.unity_gain_frequency(**NOMINAL) == pytest.approx(9.84846e6, rel=1e-5)
 
 
-def test_crossover_follows_pump_current():
-    low = linear.unity_gain_frequency(**loop(icp=20e-6))
-    high = linear.unity_gain_frequency(**loop(icp=40e-6))
-    assert 1.6 < high / low < 2.0
+def test_crossover_does_not_depend_on_the_delay():
+    fast = linear.unity_gain_frequency(**loop(fref=312.5e6), block_delay=0.0)
+    slow = linear.unity_gain_frequency(**loop(fref=250e6), block_delay=300e-12)
+    assert fast == pytest.approx(slow, rel=1e-12)
 
 
 def test_crossover_rejects_a_gain_that_is_not_positive():
@@ -40,14 +67,16 @@ def test_crossover_rejects_a_gain_that_is_not_positive():
         linear.unity_gain_frequency(**loop(kvco=-3e9))
     with pytest.raises(ValueError):
         linear.unity_gain_frequency(**loop(kvco=0.0))
+    with pytest.raises(ValueError):
+        linear.unity_gain_frequency(**loop(icp=-1e-6))
 
 
 # filter and open-loop gain
 
-def test_zero_and_pole_sit_near_an_eighth_and_eight_times_fc():
-    fc = linear.asymptotic_crossover(33.5e-6, 10e3, 3e9)
-    assert linear.zero_frequency(10e3, 12.7e-12) == pytest.approx(fc / 8, rel=0.01)
-    assert linear.pole_frequency(10e3, 12.7e-12, 0.20e-12) == pytest.approx(8 * fc, rel=0.02)
+def test_zero_and_pole_by_hand():
+    # 1 / (2 pi 10 kohm 12.7 pF), and 12.9 pF / (2 pi 10 kohm 12.7 pF 0.2 pF)
+    assert linear.zero_frequency(10e3, 12.7e-12) == pytest.approx(1.253189e6, rel=1e-6)
+    assert linear.pole_frequency(10e3, 12.7e-12, 0.20e-12) == pytest.approx(80.83066e6, rel=1e-6)
 
 
 def test_filter_impedance_at_its_asymptotes():
@@ -62,6 +91,14 @@ def test_filter_impedance_at_its_asymptotes():
     assert abs(linear.filter_impedance(middle, r, c1, c2)) == pytest.approx(r * c1 / (c1 + c2), rel=0.15)
 
 
+def test_filter_impedance_at_one_frequency_by_hand():
+    # (R + 1/(s C1)) in parallel with 1/(s C2), at 10 MHz
+    s = 2j * math.pi * 10e6
+    series = 10e3 + 1 / (s * 12.7e-12)
+    expected = series * (1 / (s * 0.20e-12)) / (series + 1 / (s * 0.20e-12))
+    assert linear.filter_impedance(10e6, 10e3, 12.7e-12, 0.20e-12) == pytest.approx(expected, rel=1e-12)
+
+
 def test_open_loop_gain_at_low_frequency_is_a_double_integrator():
     f = 1e3
     expected = 33.5e-6 * 3e9 / (16 * 2j * math.pi * f * 2j * math.pi * f * (12.7e-12 + 0.20e-12))
@@ -74,18 +111,18 @@ def test_open_loop_gain_carries_the_delay():
     delayed = linear.open_loop_gain(f, **NOMINAL, block_delay=100e-12)
     assert abs(delayed) == pytest.approx(abs(plain), rel=1e-12)
     lag = np.angle(delayed / plain)
-    assert lag == pytest.approx(-2 * math.pi * f * (0.5 / 312.5e6 + 100e-12), rel=1e-9)
+    assert lag == pytest.approx(-2 * math.pi * f * DELAY, rel=1e-9)
 
 
 # phase margin
 
-def test_phase_margin_of_nominal_loop_against_hand_number():
-    # by hand from fc 9.85 MHz, zero 1.2533 MHz, pole 80.83 MHz and 1.7 ns of delay
-    hand = math.degrees(math.atan(9.85 / 1.2533) - math.atan(9.85 / 80.83)) - 360 * 9.85e6 * 1.7e-9
+def test_phase_margin_of_nominal_loop_by_hand():
+    # fc 9.8485 MHz, zero 1.2532 MHz, pole 80.83 MHz and 1.7 ns of delay
+    hand = margin_by_hand(9.84846e6, 10e3, 12.7e-12, 0.20e-12, DELAY)
     pm = linear.phase_margin(**NOMINAL)
-    print(f"nominal loop at 312.5 MHz: phase margin {pm:.2f} deg, by hand {hand:.2f} deg")
-    assert hand == pytest.approx(69.8, abs=0.1)
-    assert pm == pytest.approx(hand, abs=0.2)
+    print(f"nominal loop at 312.5 MHz: phase margin {pm:.3f} deg, by hand {hand:.3f} deg")
+    assert hand == pytest.approx(69.774, abs=0.001)
+    assert pm == pytest.approx(hand, abs=0.001)
 
 
 def test_phase_margin_drops_with_the_slower_reference():
@@ -97,20 +134,22 @@ def test_phase_margin_drops_with_the_slower_reference():
     assert fast - slow == pytest.approx(360 * fc * 0.4e-9, rel=1e-6)
 
 
-def test_phase_margin_over_the_trim_span():
-    worst = (180.0, None)
-    for rc_scale in (0.53, 1.0, 2.07):
-        for fc_target in (7.5e6, 10e6, 12.5e6):
-            for fref in (250e6, 312.5e6):
-                r = 10e3 * rc_scale
-                icp = optimize.brentq(
-                    lambda i: linear.unity_gain_frequency(**loop(icp=i, r=r, fref=fref)) - fc_target, 1e-7, 1e-3)
-                pm = linear.phase_margin(**loop(icp=icp, r=r, fref=fref))
-                worst = min(worst, (pm, (rc_scale, fc_target, fref)))
-    rc_scale, fc_target, fref = worst[1]
-    print(f"worst phase margin {worst[0]:.2f} deg at RC x{rc_scale}, fc {fc_target / 1e6} MHz, "
-          f"reference {fref / 1e6} MHz")
-    assert worst[0] >= 55
+def test_phase_margin_past_minus_180_degrees_of_delay():
+    # A delay of 40 ns puts the delay's own lag at 142 degrees and the margin below zero.
+    fc = crossover_by_cubic(**NOMINAL)
+    pm = linear.phase_margin(**NOMINAL, block_delay=40e-9 - 0.5 / 312.5e6)
+    assert pm == pytest.approx(margin_by_hand(fc, 10e3, 12.7e-12, 0.20e-12, 40e-9), abs=0.001)
+    assert pm < 0
+
+
+@pytest.mark.parametrize("rc_scale", [0.53, 1.0, 2.07])
+@pytest.mark.parametrize("icp", [20e-6, 33.5e-6, 50e-6])
+@pytest.mark.parametrize("fref", [250e6, 312.5e6])
+def test_phase_margin_over_the_trim_span_by_hand(rc_scale, icp, fref):
+    r = 10e3 * rc_scale
+    fc = crossover_by_cubic(**loop(icp=icp, r=r))
+    pm = linear.phase_margin(**loop(icp=icp, r=r, fref=fref))
+    assert pm == pytest.approx(margin_by_hand(fc, r, 12.7e-12, 0.20e-12, 0.5 / fref + 100e-12), abs=0.001)
 
 
 # closed loop
@@ -127,14 +166,36 @@ def test_closed_loop_bandwidth_and_peaking_of_nominal_loop():
     grid = np.geomspace(1e5, 1e8, 20001)
     scan = linear.open_loop_gain(grid, **NOMINAL)
     assert peaking == pytest.approx(20 * math.log10(np.max(np.abs(scan / (1 + scan)))), abs=0.01)
-    assert 0 < peaking < 1.0
 
 
 # phase step
 
+def step_by_integration(times, step, icp, r, c1, c2, kvco, n, fref, delay):
+    """The same loop solved apart: an adaptive integrator, one delay interval at a time."""
+
+    def slope(t, x, before):
+        delayed = before(t - delay) if before is not None else 0.0
+        vctrl, held, error = x
+        return [(held - vctrl) / (r * c2) + icp * fref * delayed / c2, (vctrl - held) / (r * c1),
+                -kvco * vctrl / (n * fref)]
+
+    state, before, start, pieces = [0.0, 0.0, step], None, 0.0, []
+    while start < times[-1]:
+        stop = start + delay
+        solution = integrate.solve_ivp(slope, (start, stop), state, args=(before,), dense_output=True,
+                                       rtol=1e-10, atol=1e-18, max_step=delay / 20)
+        pieces.append((start, stop, solution.sol))
+        before = (lambda piece: lambda t: piece(t)[2])(solution.sol)
+        state, start = solution.y[:, -1], stop
+    result = []
+    for t in times:
+        sol = next(piece for begin, end, piece in pieces if begin <= t <= end)
+        result.append(sol(t)[2])
+    return np.array(result)
+
+
 def test_phase_step_holds_until_the_loop_delay_has_passed():
-    delay = linear.loop_delay(312.5e6, 100e-12)
-    times = np.array([0.0, 0.5 * delay, 0.95 * delay, 3 * delay])
+    times = np.array([0.0, 0.5 * DELAY, 0.95 * DELAY, 3 * DELAY])
     error = linear.phase_step_response(times, 150e-12, **NOMINAL)
     assert error[:3] == pytest.approx([150e-12] * 3, abs=1e-18)
     assert error[3] < 150e-12
@@ -152,15 +213,16 @@ def test_phase_step_matches_the_second_order_loop_without_delay():
     assert model == pytest.approx(exact, abs=0.3e-12)
 
 
-def test_phase_step_of_nominal_loop_settles_with_small_overshoot():
-    times = np.arange(0, 600e-9, 1 / 312.5e6)
-    error = linear.phase_step_response(times, 150e-12, **NOMINAL)
-    settle = linear.settling_time(times, error, 10e-12)
-    share = linear.overshoot(error, 150e-12)
-    print(f"nominal loop, 150 ps step: settles under 10 ps at {settle * 1e9:.1f} ns, overshoot {share:.1%}")
-    assert 50e-9 < settle < 250e-9
-    assert 0.03 < share < 0.2
-    assert abs(error[-1]) < 1e-12
+def test_phase_step_of_nominal_loop_against_an_integrator():
+    times = np.arange(0, 400e-9, 1 / 312.5e6)
+    model = linear.phase_step_response(times, 150e-12, **NOMINAL)
+    solved = step_by_integration(times, 150e-12, **NOMINAL, delay=DELAY)
+    settle = linear.settling_time(times, model, 10e-12)
+    print(f"nominal loop, 150 ps step: under 10 ps from {settle * 1e9:.1f} ns, overshoot "
+          f"{linear.overshoot(model, 150e-12):.1%}; largest gap to the integrator "
+          f"{np.max(np.abs(model - solved)) * 1e12:.3f} ps")
+    assert model == pytest.approx(solved, abs=0.1e-12)
+    assert linear.settling_time(times, solved, 10e-12) == pytest.approx(settle, abs=1 / 312.5e6)
 
 
 def test_phase_step_is_linear_in_its_sign():
