@@ -162,10 +162,13 @@ def table(rows, corners, values, netlists):
 
 
 def block(rows, corners, values, netlists, run, values_path):
-    shown = pathlib.Path(values_path)
-    if shown.is_absolute() and shown.resolve().is_relative_to(ROOT):
-        shown = shown.resolve().relative_to(ROOT)
-    lead = (f"Run: {run}. The values are read from `{shown}` by `bench/tables.py`. Each corner shows the worst "
+    # Name the file from the project's root, or from the run's own folder, never by a path of this machine.
+    path = pathlib.Path(values_path).resolve()
+    if path.is_relative_to(ROOT):
+        source_file = f"`{path.relative_to(ROOT)}`"
+    else:
+        source_file = f"that run's `{path.parent.name}/{path.name}`"
+    lead = (f"Run: {run}. The values are read from {source_file} by `bench/tables.py`. Each corner shows the worst "
             "figure at that corner, and a blank is a corner that the row does not hold. A row is met only when "
             "every corner that holds it is measured and within the limit.")
     return [BEGIN, "", *textwrap.wrap(lead, 110), "", *table(rows, corners, values, netlists), "", END]

@@ -213,6 +213,14 @@ def test_main_writes_every_document_and_names_the_run(tmp_path, cases):
     assert first.read_text() == before
 
 
+def test_block_names_the_values_without_a_path_of_this_machine(config, values, tmp_path):
+    rows, corners = config
+    outside = "\n".join(tables.block(rows, corners, *values, "a run", tmp_path / "out/spec/values.csv"))
+    assert "`spec/values.csv`" in outside and str(tmp_path) not in outside
+    inside = "\n".join(tables.block(rows, corners, *values, "a run", ROOT / "build/signoff/pll/spec/values.csv"))
+    assert "`build/signoff/pll/spec/values.csv`" in inside and str(ROOT) not in inside
+
+
 def test_main_writes_nothing_when_one_document_lacks_the_markers(tmp_path, cases):
     first, second = tmp_path / "README.md", tmp_path / "datasheet.md"
     first.write_text(document("old"))

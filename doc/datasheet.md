@@ -1,14 +1,15 @@
 # saker-clock datasheet
 
 saker-clock multiplies a 250 to 312.5 MHz reference by 16 into a 4.0 to 5.0 GHz CMOS clock for the fabric
-of a network switch ASIC. It is a charge-pump PLL with a three-stage differential ring, designed on the
-ASAP7 FinFET models at 0.7 V ± 5% from -40 to 85 C. The loop bandwidth is trimmed to 10 MHz: after the band
-search the ring's gain is measured, and the pump current and the filter resistor are set together from it.
+of a network switch ASIC. It is an integer-N charge-pump PLL with a three-stage differential ring, designed
+on the ASAP7 FinFET models at 0.7 V ± 5% from -40 to 85 C. Its loop bandwidth is trimmed to 10 MHz. After
+the band search the ring's gain is measured, and the pump current and the filter resistor are programmed
+together from it, so the bandwidth does not follow the ring's gain across corners and bands. A standby
+state keeps every code and the filter voltage, so the loop relocks quickly when the fabric wakes.
 
-This is a pre-layout design. Every figure below says whether it comes from the schematic (transistor
-simulation of `spice/` with estimated wire loads) or from the model (`model/`), and names the run that made
-it. Figures from `signoff` runs are for the corner named, at the reference frequency named. A figure that
-is not measured yet is marked so, with the reason.
+This is a pre-layout design. Nothing analog is drawn, so every figure comes either from the schematic
+(transistor simulation of the netlists in `spice/` with junction areas and 0.15 fF of wire load on every
+local net) or from the model in `model/`, and the results table says which.
 
 ## Operating conditions
 
@@ -21,115 +22,186 @@ is not measured yet is marked so, with the reason.
 | output | 4.0 to 5.0 GHz into 20 fF |
 | sign-off corners | tt (0.70 V, 25 C), ss (0.665 V, 85 C, R and C +20%), ff (0.735 V, -40 C, R and C -20%) |
 
-## Core pins
+## Pins
 
-`spice/pll_core.sp` joins the analog blocks. The control logic, which is not built yet, drives the codes
-and enables.
+The analog blocks are joined in `spice/pll_core.sp`. In the product the control logic drives every input
+below except ref, and reads fb and inwin. The logic is not built yet, so the testbenches drive these pins
+directly.
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 0.7 V and ground |
-| ref | input | reference clock, into the detector's two-inverter buffer |
+| ref | input | reference clock, into the detector's input buffer |
 | en | input | ring and converter enable, active high |
+| wake | input | shorts the resistor of the ring's tail filter while the ring wakes, active high |
 | pen | input | detector and pump enable, active high; the pump is idle and inwin low while pen is low |
-| oen | input | output buffer enable; clk_out is held low while oen is low |
+| oen | input | output enable; clk_out is held low while oen is low |
 | pd | input | bias power-down, active high; the bias stays on in standby |
 | b3..b0 | input | band code; the frequency rises with the code |
 | ic4..ic0 | input | pump code, code × 2 uA up and down, codes 1 to 31 |
 | rs1, rs0 | input | filter resistor code: 0.83, 1.0, 1.2 or 1.44 × 10 kohm |
 | hold | input | isolates C1 in standby |
-| pre1, pre0 | input | preset tap: none, window's lower quarter, middle, upper quarter |
+| pre1, pre0 | input | preset tap: none, the window's lower quarter, its middle or its upper quarter |
 | rstn | input | divider reset, active low; release it on a reference edge |
 | vctrl | analog | filter node, for test |
 | clk_out | output | 4.0 to 5.0 GHz CMOS clock |
-| fb | output | divided clock, to the logic's lock counter |
-| inwin | output | high when the last comparison's up and dn starting edges were within the window |
+| fb | output | divided clock, to the logic's counters |
+| inwin | output | high when the starting edges of up and dn in the last comparison fell within the detector's window |
 
-The divider's first fb edge comes 15 rising ring edges after rstn rises, at every corner.
+## Registers
 
-## Performance
+The register block is planned as below and is not built yet. You write through reg_wr, reg_addr[3:0] and
+reg_wdata[7:0] and read reg_rdata[7:0], all in the reference domain. Bit positions are fixed when the logic
+is written.
 
-Every figure in this table comes from the CI sign-off run (`signoff run signoff/pll.toml`) on the schematic.
-The reference is 312.5 MHz, so the output is 5.0 GHz, unless the row names 250 MHz.
+| register | address | fields |
+|---|---|---|
+| CTRL | 0 | enable, standby, cal_start, manual, gate output on lol, reference frequency (3 bits) |
+| BAND | 1 | band code, 4 bits |
+| ICP | 2 | pump code, 5 bits |
+| RSEL | 3 | resistor code, 2 bits |
+| STATUS | 4 | lock, lol, cal_done, cal_fail, ref_lost, wr_refused |
 
-| parameter | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| lowest frequency of any band, window low end (GHz) | at most 4.0 | 2.75 | 2.16 | 3.76 | vco |
-| highest frequency of any band, window high end (GHz) | at least 5.0 | 6.63 | 5.41 | 8.78 | vco |
-| least overlap of adjacent bands (band) | at least 0.2 | 0.48 | 0.30 | 0.67 | vco |
-| pump up/down mismatch, window ends, codes 1, 17, 31 (%) | at most 10 | 3.34 | 4.91 | 3.00 | pump |
-| converter and dividers' top input over the ring's top (x) | at least 1.1 | 4.45 | 3.95 | 4.50 | divider |
-| phase error, last ten cycles after a 180 ps step (ps) | at most 50 | 3.0 | 18.1 | aborted | loop |
-| same at 250 MHz, 4.0 GHz out (ps) | at most 50 | 8.4 | 3.0 | aborted | loop |
-| supply power in lock into 20 fF (mW) | at most 13 at tt | 1.69 | 1.28 | aborted | loop |
-| detector window, either direction (ps) | under 50 | 33.5 | 43.7 | 25.7 | window |
-| bias start-up from a 100 ns supply ramp (ns) | at most 204 | 77.5 | 81.6 | 74.5 | startup |
-| ring start-up from en (ns) | at most 51 | 2.18 | 2.23 | 2.03 | startup |
-| preset settling within 2 mV, hold set (ns) | at most 51 | 45.0 | 63.2 | 30.3 | preset |
+A write that conflicts with the running state changes nothing and sets wr_refused. Examples are a code
+write in automatic mode and cal_start in standby.
 
-Not measured yet, and listed in `signoff/pending`: bandwidth and phase margin after trim, random jitter,
-relock and cold-start times and the lock flag's truth (all from the model, which is not built), the supply
-TIE, the reference spur, the duty cycle over mismatch seeds, and the static phase error over seeds. The
-preset settling misses its 51 ns at ss. The power at ss is given for reference, since the specification
-binds it at tt only. At ff, ngspice aborts the closed loop with "timestep too small" under both trap and
-gear integration at a 2 ps step, so the ff loop figures are missing and the row is listed.
+## Programming sequence
+
+1. Apply the reference and write its frequency into CTRL. The trim needs it because the gain count runs
+   over a fixed number of reference cycles.
+2. Set enable in CTRL. The sequencer wakes the bias and the ring with the tail filter's resistor shorted,
+   searches the band at the middle preset, and counts fb for 1024 reference cycles at the lower and upper
+   quarter presets to measure the ring's gain.
+3. The logic then picks the resistor code nearest nominal that puts the pump code between 10 and 31, sets
+   the pump code from the exact crossover of that resistor code, releases the preset and restarts the
+   divider on a reference edge.
+4. Wait for lock in STATUS. Lock is declared after 32 consecutive in-window cycles with an exact fb count.
+   If no band fits, cal_fail is set, the nearest band is kept and lock is never flagged.
+
+To stop the clock without losing the calibration, set standby. The codes are kept, hold isolates C1, and
+the ring, pump, converter and dividers are off while the bias stays on. When you clear standby, the logic
+wakes the ring, clears hold and restarts the divider on a reference edge. During a long standby the logic
+relocks the loop every T_refresh with the output held off, so that the droop of C1 stays small.
+
+In manual mode you write BAND, ICP and RSEL yourself. A new calibration runs only when you set cal_start,
+and the output is held off while it runs.
+
+## Using the clock
+
+Take clk_out once lock is set. The output drives 20 fF, and oen low holds it low. If the loop loses lock in
+operation (a count miss of one, or 4 consecutive out-of-window cycles), lol is set, every code is kept and
+the loop reacquires through the standby-exit path, so the clock never runs through a band search on its
+own. The output stays on during that time unless you have set the CTRL bit that gates it while lol is set.
+
+If the reference stops, a watchdog in the fb domain turns the detector and pump off within 4 fb cycles,
+sets hold, clears lock and sets ref_lost, so vctrl does not run to a rail. When the reference returns, the
+loop takes the standby-exit path.
+
+## Results
+
+The table below is written by `make tables` from one run's values, and the line above it names the run.
+"schematic" marks a transistor simulation of `spice/`, "model" a figure of the loop model fitted at the
+corner, and "RTL" and "routed logic" the control logic's testbench and flow. Each corner column gives the
+worst figure at that corner, over every condition that the row names (such as both references). The
+reference is 312.5 MHz (5.0 GHz out) unless the row names 250 MHz (4.0 GHz out). Random jitter is an
+estimate from .noise and the ring's impulse sensitivity function, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+<!-- results table: generated by bench/tables.py, do not edit -->
+
+Run: `signoff sim signoff/pll.toml pump --corner tt` at commit 6d3e7fe, a design run of the pump bench alone
+and not a sign-off. The values are read from that run's `spec/values.csv` by `bench/tables.py`. Each corner
+shows the worst figure at that corner, and a blank is a corner that the row does not hold. A row is met only
+when every corner that holds it is measured and within the limit.
+
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 4 | not measured | not measured | not measured | schematic | not measured |
+| range_high (GHz) | at least 5 | not measured | not measured | not measured | schematic | not measured |
+| band_overlap (band) | at least 0.2 | not measured | not measured | not measured | schematic | not measured |
+| pump_window (%) | at most 10 | 3.213 | not measured | not measured | schematic | not measured at ss, ff |
+| divider_margin (x) | at least 1.1 | not measured | not measured | not measured | schematic | not measured |
+| bandwidth (MHz) | 7.5 to 12.5 | not measured | not measured | not measured | model | not measured |
+| phase_margin (deg) | at least 55 | not measured | not measured | not measured | model | not measured |
+| jitter (ps) | at most 5 | not measured | not measured | not measured | model | not measured |
+| jitter_stretch (ps) | at most 3.5 | not measured | not measured | not measured | model | not measured (stretch) |
+| supply_tie (ps) | at most 10 | not measured | not measured | not measured | schematic | not measured |
+| ref_spur (dBc) | at most -35 | not measured | not measured | not measured | schematic | not measured |
+| duty (%) | 45 to 55 | not measured | not measured | not measured | schematic | not measured |
+| static_phase_stretch (ps) | at most 10 | not measured | not measured | not measured | schematic | not measured (stretch) |
+| relock (us) | at most 1 | not measured | not measured | not measured | model | not measured |
+| lock_flag_truth (ps) | at most 50 | not measured | not measured | not measured | model | not measured |
+| cold_start (us) | at most 20 | not measured | not measured | not measured | model | not measured |
+| power (mW) | at most 13 | not measured |  |  | schematic | not measured |
+| lock_typical (ps) | at most 50 | not measured |  |  | schematic | not measured |
+| lock_corners (ps) | at most 50 | not measured | not measured | not measured | schematic | not measured |
+| lock_corners_low (ps) | at most 50 | not measured | not measured | not measured | schematic | not measured |
+| model_agreement (%) | at most 20 | not measured | not measured | not measured | model and schematic | not measured |
+| logic_bench (cases) | at most 0 | not measured |  |  | RTL | not measured |
+| logic_cases (cases) | at least 7 | not measured |  |  | RTL | not measured |
+| reset_unknowns (bits) | at most 0 | not measured |  |  | RTL | not measured |
+| flow_setup (ns) | at least 0 | not measured |  |  | routed logic | not measured |
+| flow_hold (ns) | at least 0 | not measured |  |  | routed logic | not measured |
+| flow_violations (violations) | at most 0 | not measured |  |  | routed logic | not measured |
+| inwin_window (ps) | at most 50 | not measured | not measured | not measured | schematic | not measured |
+| bias_start (ns) | at most 204 | not measured | not measured | not measured | schematic | not measured |
+| ring_start (ns) | at most 51 | not measured | not measured | not measured | schematic | not measured |
+| preset_settle (ns) | at most 51 | not measured | not measured | not measured | schematic | not measured |
+
+<!-- end of results table -->
+
+The status column shows what is met, missed or not measured yet, and `signoff/pending` gives the reason for
+every row that is not met. Only a `signoff run` whose last line is SIGNOFF PASS signs the design off. The
+row names are those of `signoff/pll.limits.toml` and `signoff/pll.toml`, where the about text of each row
+says exactly what is measured.
 
 ## Loop design
 
-The nominal loop has Kvco of 3 GHz/V, R of 10 kohm, C1 of 12.7 pF and C2 of 0.18 pF plus 0.02 pF of ring
-input. The trim takes the resistor code nearest nominal that puts the pump code between 10 and 31, and the pump
-code whose exact unity-gain frequency lies nearest 10 MHz. The phase margin includes a sampling delay of
-half a reference period and 100 ps of block delay.
+These are design values, which the benches and the model take from `spice/params.sp` and `bench/codes.py`.
 
-The loop bench picks its codes as the trim would: it searches the band at the middle preset, measures the
-gain between the quarter presets, and takes the codes from `bench/codes.py`. It then measures the core's own
-frequency with the loop open, corrects the preset, and closes the loop with the reference 180 ps ahead of the
-divider. The columns fc and phase margin come from the linear model with the chosen codes. The other figures
-come from the schematic in the CI sign-off run. At ff both runs abort in ngspice (see `failures.md`). The
-run time is the closed loop alone on one core of an 8-core machine that runs eight such benches at once.
+| parameter | value |
+|---|---|
+| filter | R in series with C1, and C2 in parallel, both returning to vss |
+| R | 0.83, 1.0, 1.2 or 1.44 × 10 kohm by the resistor code |
+| C1 | 12.7 pF |
+| C2 | 0.18 pF, plus about 0.02 pF of the ring's input |
+| pump | code × 2 uA, codes 1 to 31, the trim keeps it at 10 or more |
+| control window | 0.25 to 0.45 V above vss, used by the presets and the band search |
+| tracking range in lock | 0.20 to 0.50 V, where up and down currents stay matched |
+| trim target | 10 MHz open-loop unity-gain frequency |
+| delay in the phase margin | half a reference period for the sampling, plus 100 ps of block delay |
 
-| corner, reference | band | Kvco (GHz/V) | R code | pump code | fc (MHz) | phase margin (deg) | lock error (ps) | power (mW) | run time (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 312.5 MHz | 12 | +2.97 | 1 | 17 | 9.90 | 69.7 | 3.0 | 1.69 | 1054 |
-| ss, 312.5 MHz | 15 | +2.41 | 1 | 21 | 9.90 | 69.7 | 18.1 | 1.28 | 1097 |
-| tt, 250 MHz | 7 | +2.64 | 1 | 19 | 9.83 | 68.4 | 8.4 | 1.70 | 1309 |
-| ss, 250 MHz | 11 | +2.08 | 1 | 25 | 10.17 | 68.1 | 3.0 | 1.31 | 1280 |
-| ff, 312.5 MHz | 6 | +4.55 | 1 | 11 | 9.80 | 69.8 | aborted | aborted | |
-| ff, 250 MHz | 0 | +3.75 | 1 | 14 | 10.28 | 68.0 | aborted | aborted | |
-
-The lock transient at tt is plotted in `plots/lock_transient_tt.png`, from the loop bench's run at tt.
-
-In the behavioural loop (`bench/behav/run.py`, bench models only, 312.5 MHz, Kvco 3 GHz/V, pump code 17), a
-150 ps phase step settles under 10 ps in 125 ns with 9% overshoot. The linear model gives 122 ns and
-9.5%, a closed-loop -3 dB bandwidth of 14.4 MHz and 0.84 dB of peaking.
+Bandwidth here means the open-loop unity-gain frequency. R and C spread by 20% over corners, while the bias
+holds Icp·R, so the trim holds the crossover and the zero and pole move with R·C.
 
 ## Blocks
 
-| block | devices | what it does | figures (schematic) |
-|---|---|---|---|
-| bias | 20 MOS, 1 R | threshold-difference reference, 10 uA sunk at icp, ivco and ipre, with start-up and power-down | starts from a 100 ns supply ramp in 77.5 / 81.6 / 74.5 ns and from pd in 0.15 / 0.19 / 0.09 ns at tt / ss / ff (startup bench) |
-| pfd | 114 MOS | reference buffer, 9-NAND tri-state detector with a delayed reset, inwin from the starting edges of up and dn | window 33.5 / 43.7 / 25.7 ps, zero-charge point 4.0 / 4.9 / 8.4 ps (window bench) |
-| cp | 99 MOS | source-switched pump, code × 2 uA up and down, one switch a weight | mismatch 3.3 / 4.9 / 3.0 % over the window at codes 1, 17 and 31, unit current 1.98 / 1.63 / 2.48 uA (pump bench) |
-| lpf | 51 MOS, 7 R | R string with a transmission-gate code tree, C1 with a hold T-switch and follower, preset ladder and T-switch | preset settles within 2 mV in 45 / 63 / 30 ns with hold set and 3.1 / 4.6 / 2.0 us with hold clear (preset bench; the ss hold-clear figure is fitted on the tail) |
-| vco | 61 MOS, 26 R | three symmetric-load stages at 560 uA, quarter-scale replica and swing amplifier, slvt V-to-I on vctrl, 4-bit band capacitors | see the tuning table |
-| d2s | 15 MOS, 2 R | resistor-loaded 32-fin pair, mirror-loaded 16-fin pair, three inverters | follows, with the dividers, 29.0 / 21.1 / 38.9 GHz (divider bench) |
-| div2 | 14 MOS | TSPC toggle with reset | see d2s |
-| div8 | 82 MOS | 3-bit synchronous counter of static flip-flops, out is the inverted top bit | see d2s |
-| outbuf | 10 MOS | NAND with oen and a tapered inverter chain into 20 fF | |
+| block | what it does |
+|---|---|
+| bias | self-biased current reference with a start-up circuit, sinking 10 uA at icp, ivco and ipre, on in standby |
+| pfd | NAND tri-state detector with a delay in its reset path against the dead zone, and inwin from the starting edges of up and dn |
+| cp | source-switched pump, code × 2 uA up and down |
+| lpf | switched resistor, C1 with a hold T-switch, C2, and a preset ladder fed by the bias current |
+| vco | three symmetric-load stages with replica bias, a filtered fixed tail and a tuning part from vctrl, 4-bit band capacitors |
+| d2s | converts the ring's small swing to a rail-to-rail clock |
+| div2 | TSPC divide-by-2 |
+| div8 | static CMOS divide-by-8 |
+| outbuf | tapered inverter chain into 20 fF, held low by oen |
 
-The ring's tuning at tt is plotted in `plots/vco_tuning_tt.png`, from the vco bench's table.
+## Plots
 
-| ring (vco bench) | tt | ss | ff |
-|---|---|---|---|
-| lowest frequency at the window's low end (GHz) | 2.75 | 2.16 | 3.76 |
-| highest frequency at the window's high end (GHz) | 6.63 | 5.41 | 8.78 |
-| least overlap of adjacent bands (band) | 0.48 | 0.30 | 0.67 |
-| Kvco over the window, band 0 to band 15 (GHz/V) | +2.14 to +4.00 | +1.39 to +2.65 | +3.86 to +6.99 |
+Each plot's title says whether it comes from the schematic or the model. `make plots` draws the first two
+from the typical-corner run of `make run`.
 
-The frequency follows the stage current over the load capacitance. The current scales as 1/res_scale and
-the band capacitors as cap_scale, so the passives' spread moves the whole tuning range by about 0.8 at ss
-and 1.33 at ff, on top of the transistors.
+- `plots/vco_tuning_tt.png`: frequency against vctrl for every band (schematic, vco bench, tt).
+- `plots/lock_transient_tt.png`: phase error and vctrl from a preset phase error to lock (schematic, loop
+  bench, tt).
+- `plots/phase_noise_tt.png`: phase noise by source at 5.0 GHz (model estimate from .noise and the ring's
+  impulse sensitivity function, tt).
 
-## Area
+## Not yet measured
 
-Area is not bound by the specification, and no block is drawn. It is not estimated yet.
+The control logic, its testbench and its OpenROAD flow are not built, so the RTL and routed-logic rows have
+no figure and the register map above is a plan. Nothing analog is drawn on ASAP7, so no figure comes from an
+extracted layout, and the sweep with doubled wire loads (`make wires`) stands in for one. Area is not bound
+by the specification and is not estimated.
