@@ -143,3 +143,139 @@ Second review
      - medium
      - When the reference returns with cal_done low, calibration restarts from the band search.
      - Not yet covered (the logic is not built).
+
+Review of the first transistor loop and of plan revision 3
+-----------------------------------------------------------
+
+The first loop that landed was read as a design review reads it, from its netlists, its benches and the
+logs and waveforms of a whole sign-off run on a clean clone. Revision 3 of the plan carries the fixes, and
+one more reading of that revision tried to break it (R18 to R22). R23 comes from the lock waveform at tt and
+R24 from a check of the device parameters that the decks pass to the kit. A row named below that has no
+figure yet stands in ``signoff/pending`` until its bench prints it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R11
+     - Every ring tail mirrors one unfiltered 20 uA line 28 times, and the tuning current joins it through
+       a second mirror. At tt .noise gives 3.2e-7 per root hertz of the 563 uA tail, -58 dBc/Hz at 1 MHz
+       and about 22 ps rms from 10 kHz to 100 MHz through the trimmed loop.
+     - high
+     - The tail is split into a fixed part behind an RC filter and a degenerated tuning part. No mirror
+       from a noisy device to the tails has a gain above 4.
+     - Row jitter (model.rj_ps) at every corner, from .noise of the whole ring with its bias and the
+       ring's impulse sensitivity function, with the noise by source printed and plotted. The project row
+       tail_noise bounds the tail's relative noise.
+   * - R12
+     - The lock rows were judged 31 reference cycles after the step, inside the filter's R·C1 tail (127 ns
+       at tt, 183 ns at ss). An ideal loop whose pump runs at a third of its current still gives 17.5 ps
+       over the judged cycles.
+     - high
+     - Lock is judged only once the loop has settled (the last ten cycles' mean within 2 ps of the ten
+       before), in the specification's two-run form at every corner.
+     - Not yet covered. The project row loop.drift_ps and the settling run come with the edge-by-edge
+       model.
+   * - R13
+     - The ring's frequency at a fixed vctrl moved 17 to 20% from -40 to 85 C. At ss, 0.665 V and band
+       15 it ran at 5.98 GHz cold and 5.13 GHz hot at 0.35 V, so a loop trimmed hot needed vctrl near
+       0.14 V cold, with fc near 19 MHz.
+     - high
+     - A capacitor load, an input pair in moderate inversion and a threshold-free V-to-I, for a drift of
+       at most a quarter band.
+     - vco bench at both temperature ends of each process, project row drift_band, and the hold row with
+       codes found at the other end.
+   * - R14
+     - The ring's mirrors were plain, so their drains followed vdd. The estimate was 3.3 GHz/V and about
+       21 ps peak to peak for 10 mV at 100 MHz.
+     - high
+     - Mirrors from vdd are stacked like the bias's, and the tails are long or stacked.
+     - supply bench, row supply_tie at every corner.
+   * - R15
+     - The locked rows asked for three loop runs twice, so CI ran nine whole transistor loops. That took
+       42 minutes on 8 cores and would take about two hours on 2, past CI's 120 minutes.
+     - medium
+     - lock_typical, lock_corners, power and model_agreement share the corner's 312.5 MHz run, and
+       lock_corners_low runs at 250 MHz, so six runs serve. The CPU budget is 150 core-minutes.
+     - The shared runs are in the locked limits. The two-run form and the closing note with the CI run's
+       wall time and summed bench CPU are not yet covered, since they come with the model.
+   * - R16
+     - The README's two commands set nothing up. On a fresh machine make test failed on import.
+     - medium
+     - ``make run`` and ``make test`` build ``.venv`` from ``requirements.txt`` through a stamp and put
+       ``.venv/bin`` first on PATH. ``.ci/run`` installs missing Debian packages, checks the tools and
+       PDK_ROOT, and calls ``make test``. A pytest run that collects nothing fails.
+     - make test set-up: ``.ci/run`` with an empty HOME on a clean clone built ``.venv`` and passed the
+       unit tests (run up to the unit tests, without the sign-off).
+   * - R17
+     - The figures in README.md and doc/datasheet.md were typed by hand from different runs, and the
+       per-corner fc and phase margin used nominal R, C and unit current (at ss the unit current is
+       1.63 uA and R and C are 1.2 times nominal).
+     - medium
+     - ``bench/tables.py`` (``make tables``) writes both results tables from one named run's values. The
+       model is fitted at the corner.
+     - ``tests/test_tables.py``: a known table, the worst picked in both orders, a row with no value
+       never met, a garbled or missing file failing. The model's fit at the corner is not yet covered.
+   * - R18
+     - A tail filter near 100 kHz starts from 0 V at enable. Its time constant is 1.6 us at tt and
+       2.3 us at ss, so settling to 0.1 mV takes 12.7 to 18.3 us and cold start passes 20 us, or the
+       trim counts a rising tail.
+     - high
+     - A switch shorts the filter's resistor while the ring wakes (the wake port) and opens before the
+       band search. The filter keeps its voltage in standby.
+     - startup bench, row ring_start at every corner, times the ring from en. The model's cold_start row
+       with the measured wake is not yet covered (it comes with the model).
+   * - R19
+     - The tail filter's own resistor noise reaches the tail through its gm. At 85 C and a gm/I of 20
+       per volt it gives 4.9 ps with 1 pF and 1.6 ps with 10 pF at a 100 kHz corner.
+     - high
+     - The corner is near 20 kHz and the capacitor 20 pF or more, because the jitter goes as the square
+       root of the corner over the capacitance.
+     - Row jitter (model.rj_ps), whose noise by source names the tail filter.
+   * - R20
+     - The drift allowed (a quarter band) exceeds the window's margin (0.175 band at an overlap of 0.35).
+       Calibrated cold and run hot, vctrl needed 30 mV outside the window, where neither the pump nor the
+       V-to-I was checked.
+     - high
+     - The loop tracks at least a quarter band beyond the window on each side (0.20 to 0.50 V), with the
+       pump matched there.
+     - pump bench, project row pump_tracking at the tracking range's ends, and the vco bench's hold row.
+   * - R21
+     - An automatic recalibration after a loss of lock runs a band search under the fabric. A 0.2 to
+       0.3% frequency step sets lol, and the recalibration takes 12 us with the clock anywhere from 4.09
+       to 5.2 GHz.
+     - high
+     - lol keeps the codes and reacquires by the standby-exit path. Calibration runs only on cal_start,
+       with the output held off, and a CTRL bit gates the output while lol is set.
+     - Not yet covered. The cocotb case in which a loss of lock reacquires with the same codes and no band
+       search comes with the logic.
+   * - R22
+     - A settling run on transistors alone costs 50 to 95 minutes a corner at about 7 s of CPU per
+       simulated ns, so six runs need at least 350 core-minutes.
+     - high
+     - The two-run form at every corner. The transistor run is the 100 ns phase step that also gives
+       model_agreement.
+     - Not yet covered. The two-run form and the closing note with each run's CPU time come with the
+       edge-by-edge model.
+   * - R23
+     - The loop bench started every node at 0 V (uic) apart from the preset and closed the loop 6.4 ns
+       later, while the pump's 0.5 pF gate lines were still charging. At tt with a 180 ps step the first
+       pulses raised vctrl by 1.4, 6.2 and 15 mV where full current gives 23 to 25 mV.
+     - medium
+     - The transient starts from the operating point with only the presets set.
+     - loop bench from the operating point (the all-transistor step run) and the model_agreement row.
+   * - R24
+     - No device carried junction areas or perimeters, so the schematics ran with no junction
+       capacitance. With a rough per-fin estimate the landed ring fell to 4.37 to 6.10 GHz at tt and to
+       3.73 to 5.34 GHz at ss, 85 C, below the 5.0 GHz that range_high needs.
+     - high
+     - One rule, written once in ``spice/params.sp`` from the kit's fin pitch, fin width and contacted
+       gate pitch, gives every device its asej, adej, psej and pdej from its fin count, with the shared
+       diffusion split between stacked devices. Every block is re-sized with it.
+     - ``tests/test_junctions.py`` finds no MOS line in ``spice/`` or ``bench/`` without the rule, and
+       every bench runs with the junctions.
