@@ -90,7 +90,7 @@ Other targets are listed below.
 | target | what it does |
 |---|---|
 | `make pytest` | the unit tests alone |
-| `make tables` | writes the results tables of this file and the datasheet from the last sign-off run; `RUN="..."` names the run |
+| `make tables` | writes the results tables of this file and the datasheet from the last sign-off run, named by `RUN="..."` |
 | `make wires` | the sign-off run with doubled wire loads, which stands in for a layout |
 | `make plots` | the PNGs in `doc/plots/` from the last `make run` |
 

@@ -34,15 +34,15 @@ directly.
 | ref | input | reference clock, into the detector's input buffer |
 | en | input | ring and converter enable, active high |
 | wake | input | shorts the resistor of the ring's tail filter while the ring wakes, active high |
-| pen | input | detector and pump enable, active high; the pump is idle and inwin low while pen is low |
-| oen | input | output enable; clk_out is held low while oen is low |
-| pd | input | bias power-down, active high; the bias stays on in standby |
-| b3..b0 | input | band code; the frequency rises with the code |
+| pen | input | detector and pump enable, active high. The pump is idle and inwin low while pen is low. |
+| oen | input | output enable, active high. clk_out is held low while oen is low. |
+| pd | input | bias power-down, active high. The bias stays on in standby. |
+| b3..b0 | input | band code, with the frequency rising with the code |
 | ic4..ic0 | input | pump code, code × 2 uA up and down, codes 1 to 31 |
 | rs1, rs0 | input | filter resistor code: 0.83, 1.0, 1.2 or 1.44 × 10 kohm |
 | hold | input | isolates C1 in standby |
 | pre1, pre0 | input | preset tap: none, the window's lower quarter, its middle or its upper quarter |
-| rstn | input | divider reset, active low; release it on a reference edge |
+| rstn | input | divider reset, active low, released on a reference edge |
 | vctrl | analog | filter node, for test |
 | clk_out | output | 4.0 to 5.0 GHz CMOS clock |
 | fb | output | divided clock, to the logic's counters |
