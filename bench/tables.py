@@ -113,7 +113,7 @@ def source(row, netlist):
     if bench in SOURCE_BY_BENCH:
         return SOURCE_BY_BENCH[bench]
     about = row.get("about", "").lower()
-    model = re.search(r"\bmodel", about) is not None
+    model = re.search(r"\bmodel\b", about) is not None
     transistors = re.search(r"\btransistors?\b|\bschematic\b", about) is not None
     if model and transistors:
         return "model and schematic"

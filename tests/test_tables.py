@@ -60,6 +60,21 @@ def test_rows_of_the_project_configuration():
         assert tables.source(row, None) in {"model", "schematic", "model and schematic", "RTL", "routed logic"}
 
 
+@pytest.mark.parametrize("about, netlist, expected", [
+    ("gain after trim (model fitted at the corner)", "schematic", "model"),
+    ("mismatch (transistors, pump bench)", None, "schematic"),
+    ("ring on the kit's BSIM-CMG models", "schematic", "schematic"),
+    ("difference between the model's and the transistors' response", None, "model and schematic"),
+])
+def test_source_of_a_row(about, netlist, expected):
+    assert tables.source({"name": "row", "figure": "bench.figure", "about": about}, netlist) == expected
+
+
+def test_source_of_a_row_that_names_none_fails():
+    with pytest.raises(TableError, match="names neither"):
+        tables.source({"name": "row", "figure": "bench.figure", "about": "a figure"}, None)
+
+
 def test_a_missing_include_fails(tmp_path):
     (tmp_path / "config.toml").write_text('include = "nowhere.toml"\n')
     with pytest.raises(TableError, match="cannot read"):
