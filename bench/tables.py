@@ -131,7 +131,7 @@ def status(row, measured, expected):
     if not measured:
         word = "not measured"
     elif any(margin(row, worst(row, values)) < 0 for values in measured.values()):
-        missed = [corner for corner in expected if corner in measured and margin(row, worst(row, measured[corner])) < 0]
+        missed = [corner for corner, values in measured.items() if margin(row, worst(row, values)) < 0]
         word = "missed at " + ", ".join(missed)
     elif any(corner not in measured for corner in expected):
         word = "not measured at " + ", ".join(corner for corner in expected if corner not in measured)
@@ -197,8 +197,8 @@ def main(argv=None):
     # read the rows, then the values
     rows, corners = read_rows(args.config)
     values, netlists = read_values(args.values, rows, corners)
-    print(f"tables: {sum(len(v) for c in values.values() for v in c.values())} values of {len(values)} "
-          f"of {len(rows)} rows from {args.values}")
+    count = sum(len(numbers) for by_corner in values.values() for numbers in by_corner.values())
+    print(f"tables: read {count} values for {len(values)} of {len(rows)} rows from {args.values}")
 
     # write each document, all or none
     lines = block(rows, corners, values, netlists, args.run.strip(), args.values)
