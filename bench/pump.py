@@ -121,30 +121,38 @@ def run_level(env, level_name, level):
     return level_name, results
 
 
+def mismatch(up, down):
+    """Up/down mismatch in percent of their mean."""
+    return abs(up - down) / (0.5 * (up + down)) * 100
+
+
 def main():
     env = spice.corner_from_env()
     params = spice.read_params(ROOT / "spice/params.sp")
-    low, high = params["vwin_lo"], params["vwin_hi"]
-    print(f"pump bench at {env['corner']}, vctrl {low} and {high} V", file=sys.stderr, flush=True)
+    window = {"lo": params["vwin_lo"], "hi": params["vwin_hi"]}
+    track = {"track_lo": params["vtrack_lo"], "track_hi": params["vtrack_hi"]}
+    print(f"pump bench at {env['corner']}, vctrl {window['lo']} and {window['hi']} V in the window, "
+          f"{track['track_lo']} and {track['track_hi']} V at the tracking ends", file=sys.stderr, flush=True)
 
-    # run both ends of the window at once
+    # run the window ends and the tracking ends, two at a time
     table = {}
-    levels = {"lo": low, "hi": high}
+    levels = {**window, **track}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for level_name, results in pool.map(lambda item: run_level(env, *item), levels.items()):
             table[level_name] = results
 
-    # report each current and the worst mismatch
-    worst = 0.0
+    # report each current and the worst mismatch of each range
     for level_name in levels:
         for code in CODES:
             up, down = table[level_name][code]
-            worst = max(worst, abs(up - down) / (0.5 * (up + down)) * 100)
             print(f"iup_ua_c{code}_{level_name} = {up:.4f}")
             print(f"idn_ua_c{code}_{level_name} = {down:.4f}")
-    unit = np.mean([sum(table[name][17]) / 2 / 17 for name in levels])
+    unit = np.mean([sum(table[name][17]) / 2 / 17 for name in window])
+    worst_window = max(mismatch(*table[name][code]) for name in window for code in CODES)
+    worst_track = max(mismatch(*table[name][code]) for name in track for code in CODES)
     print(f"unit_ua = {unit:.4f}")
-    print(f"mismatch_pct = {worst:.3f}")
+    print(f"mismatch_pct = {worst_window:.3f}")
+    print(f"mismatch_track_pct = {worst_track:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,14 +7,14 @@
 * is the same on both sides of every mirror.
 Nrps rp1 vss vdd vdd pmos_rvt nfin=5 asej={ja(5)} adej={jas(5)} psej={jp(5)} pdej={jps(5)} $ replica of the source switch
 Nrpa rp2 icp rp1 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={jas(10)} psej={jps(10)} pdej={jps(10)} $ five units at 10 uA
-Nrpb icp icp rp2 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={jps(10)} pdej={jp(10)} $ five units, stacked for output resistance
+Nrpb icp icp rp2 vdd pmos_lvt nfin=20 l=42n asej={jas(20)} adej={ja(20)} psej={jps(20)} pdej={jp(20)} $ five units, stacked for output resistance, four fins a unit
 
 * Copy it into the down reference
 * The copy's drain sits at the NMOS diode voltage, near the middle of the control window, so up and
 * down currents match where the loop settles.
 Ncps cp1 vss vdd vdd pmos_rvt nfin=5 asej={ja(5)} adej={jas(5)} psej={jp(5)} pdej={jps(5)} $ same as the diode stack
 Ncpa cp2 icp cp1 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={jas(10)} psej={jps(10)} pdej={jps(10)} $ same as the diode stack
-Ncpb vbn icp cp2 vdd pmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={jps(10)} pdej={jp(10)} $ same as the diode stack
+Ncpb vbn icp cp2 vdd pmos_lvt nfin=20 l=42n asej={jas(20)} adej={ja(20)} psej={jps(20)} pdej={jp(20)} $ same as the diode stack
 Nrns rn1 vdd vss vss nmos_rvt nfin=5 asej={ja(5)} adej={jas(5)} psej={jp(5)} pdej={jps(5)} $ replica of the sink switch
 Nrna rn2 vbn rn1 vss nmos_lvt nfin=10 l=42n asej={jas(10)} adej={jas(10)} psej={jps(10)} pdej={jps(10)} $ five units at 10 uA
 Nrnb vbn vbn rn2 vss nmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={jps(10)} pdej={jp(10)} $ five units, stacked for output resistance
@@ -40,7 +40,9 @@ Ndem dex en vss vss nmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej
 
 * Source and sink the weighted currents
 * Every weight has its own switch and gate, so the drop per unit of current does not follow the code
-* and no node sits between two open switches.
+* and no node sits between two open switches. The lower device of each up source has four fins a unit,
+* because ss at 0.665 V leaves the source only 0.165 V at the top of the tracking range (0.50 V). The
+* upper one keeps two, since its source swings with the switch and kicks the gate line.
 
 * Weight 1
 Ni0p icb0 ic0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
@@ -55,7 +57,7 @@ Nh0n hd0 dne vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej
 Nh0m hd0 icb0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
 Nsu0 su0 gu0 vdd vdd pmos_rvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)} $ one fin a unit, rvt for low leakage when open
 Nau0 au0 icp su0 vdd pmos_lvt nfin=2 l=42n asej={jas(2)} adej={jas(2)} psej={jps(2)} pdej={jps(2)} $ 1 x 2 uA
-Nbu0 vctrl icp au0 vdd pmos_lvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ 1 x 2 uA, stacked
+Nbu0 vctrl icp au0 vdd pmos_lvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ 1 x 2 uA, stacked
 Nsd0 sd0 hd0 vss vss nmos_rvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)} $ one fin a unit, rvt for low leakage when open
 Nad0 ad0 vbn sd0 vss nmos_lvt nfin=2 l=42n asej={jas(2)} adej={jas(2)} psej={jps(2)} pdej={jps(2)} $ 1 x 2 uA
 Nbd0 vctrl vbn ad0 vss nmos_lvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ 1 x 2 uA, stacked
@@ -73,7 +75,7 @@ Nh1n hd1 dne vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej
 Nh1m hd1 icb1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
 Nsu1 su1 gu1 vdd vdd pmos_rvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ one fin a unit, rvt for low leakage when open
 Nau1 au1 icp su1 vdd pmos_lvt nfin=4 l=42n asej={jas(4)} adej={jas(4)} psej={jps(4)} pdej={jps(4)} $ 2 x 2 uA
-Nbu1 vctrl icp au1 vdd pmos_lvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ 2 x 2 uA, stacked
+Nbu1 vctrl icp au1 vdd pmos_lvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ 2 x 2 uA, stacked
 Nsd1 sd1 hd1 vss vss nmos_rvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ one fin a unit, rvt for low leakage when open
 Nad1 ad1 vbn sd1 vss nmos_lvt nfin=4 l=42n asej={jas(4)} adej={jas(4)} psej={jps(4)} pdej={jps(4)} $ 2 x 2 uA
 Nbd1 vctrl vbn ad1 vss nmos_lvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ 2 x 2 uA, stacked
@@ -91,7 +93,7 @@ Nh2n hd2 dne vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej
 Nh2m hd2 icb2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
 Nsu2 su2 gu2 vdd vdd pmos_rvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ one fin a unit, rvt for low leakage when open
 Nau2 au2 icp su2 vdd pmos_lvt nfin=8 l=42n asej={jas(8)} adej={jas(8)} psej={jps(8)} pdej={jps(8)} $ 4 x 2 uA
-Nbu2 vctrl icp au2 vdd pmos_lvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ 4 x 2 uA, stacked
+Nbu2 vctrl icp au2 vdd pmos_lvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ 4 x 2 uA, stacked
 Nsd2 sd2 hd2 vss vss nmos_rvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ one fin a unit, rvt for low leakage when open
 Nad2 ad2 vbn sd2 vss nmos_lvt nfin=8 l=42n asej={jas(8)} adej={jas(8)} psej={jps(8)} pdej={jps(8)} $ 4 x 2 uA
 Nbd2 vctrl vbn ad2 vss nmos_lvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ 4 x 2 uA, stacked
@@ -109,7 +111,7 @@ Nh3n hd3 dne vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej
 Nh3m hd3 icb3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
 Nsu3 su3 gu3 vdd vdd pmos_rvt nfin=8 asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ one fin a unit, rvt for low leakage when open
 Nau3 au3 icp su3 vdd pmos_lvt nfin=16 l=42n asej={jas(16)} adej={jas(16)} psej={jps(16)} pdej={jps(16)} $ 8 x 2 uA
-Nbu3 vctrl icp au3 vdd pmos_lvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ 8 x 2 uA, stacked
+Nbu3 vctrl icp au3 vdd pmos_lvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ 8 x 2 uA, stacked
 Nsd3 sd3 hd3 vss vss nmos_rvt nfin=8 asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ one fin a unit, rvt for low leakage when open
 Nad3 ad3 vbn sd3 vss nmos_lvt nfin=16 l=42n asej={jas(16)} adej={jas(16)} psej={jps(16)} pdej={jps(16)} $ 8 x 2 uA
 Nbd3 vctrl vbn ad3 vss nmos_lvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ 8 x 2 uA, stacked
@@ -127,7 +129,7 @@ Nh4n hd4 dne vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej
 Nh4m hd4 icb4 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static input
 Nsu4 su4 gu4 vdd vdd pmos_rvt nfin=16 asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ one fin a unit, rvt for low leakage when open
 Nau4 au4 icp su4 vdd pmos_lvt nfin=32 l=42n asej={jas(32)} adej={jas(32)} psej={jps(32)} pdej={jps(32)} $ 16 x 2 uA
-Nbu4 vctrl icp au4 vdd pmos_lvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ 16 x 2 uA, stacked
+Nbu4 vctrl icp au4 vdd pmos_lvt nfin=64 l=42n asej={jas(64)} adej={ja(64)} psej={jps(64)} pdej={jp(64)} $ 16 x 2 uA, stacked
 Nsd4 sd4 hd4 vss vss nmos_rvt nfin=16 asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ one fin a unit, rvt for low leakage when open
 Nad4 ad4 vbn sd4 vss nmos_lvt nfin=32 l=42n asej={jas(32)} adej={jas(32)} psej={jps(32)} pdej={jps(32)} $ 16 x 2 uA
 Nbd4 vctrl vbn ad4 vss nmos_lvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ 16 x 2 uA, stacked

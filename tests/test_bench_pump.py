@@ -83,43 +83,92 @@ def test_run_level_fails_on_a_current_of_the_wrong_sign(monkeypatch, tmp_path, u
 
 # worst mismatch and unit current
 
+LEVELS = ("lo", "hi", "track_lo", "track_hi")
+BALANCED = {1: (2.0, 2.0), 17: (34.0, 34.0), 31: (62.0, 62.0)}
+
+
 def run_main(monkeypatch, capsys, table):
     env = {"corner": "tt", "vdd": 0.7, "dir": "/run"}
+    levels = {}
     monkeypatch.setattr(spice, "corner_from_env", lambda: env)
-    monkeypatch.setattr(pump, "run_level", lambda env, name, level: (name, table[name]))
+
+    def run_level(env, name, level):
+        levels[name] = level
+        return name, table[name]
+    monkeypatch.setattr(pump, "run_level", run_level)
     pump.main()
     output = capsys.readouterr().out
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
+    figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
+    return figures, levels
 
 
-BALANCED = {1: (2.0, 2.0), 17: (34.0, 34.0), 31: (62.0, 62.0)}
+def balanced_table():
+    return {name: dict(BALANCED) for name in LEVELS}
+
+
+def test_main_runs_the_window_and_tracking_ends(monkeypatch, capsys):
+    figures, levels = run_main(monkeypatch, capsys, balanced_table())
+    print(f"levels: {levels}")
+    assert levels == {"lo": 0.25, "hi": 0.45, "track_lo": 0.20, "track_hi": 0.50}
+    assert figures["mismatch_pct"] == pytest.approx(0.0)
+    assert figures["mismatch_track_pct"] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("level, code, up, down", [
     ("lo", 1, 2.1, 1.9),     # up high at the bottom, smallest code
     ("hi", 31, 59.0, 65.0),  # down high at the top, largest code
 ])
-def test_main_takes_the_worst_mismatch_of_either_sign(monkeypatch, capsys, level, code, up, down):
-    table = {"lo": dict(BALANCED), "hi": dict(BALANCED)}
+def test_main_takes_the_worst_window_mismatch_of_either_sign(monkeypatch, capsys, level, code, up, down):
+    table = balanced_table()
     table[level][code] = (up, down)
 
-    # add a smaller mismatch of the other sign elsewhere
+    # add a smaller mismatch of the other sign at the other end
     other = "hi" if level == "lo" else "lo"
     table[other][17] = (33.0, 35.0) if up > down else (35.0, 33.0)
-    figures = run_main(monkeypatch, capsys, table)
+    figures, _ = run_main(monkeypatch, capsys, table)
     expected = abs(up - down) / (0.5 * (up + down)) * 100
     print(f"worst at {level}, code {code}: {figures['mismatch_pct']:.3f} %")
     assert figures["mismatch_pct"] == pytest.approx(expected, abs=1e-3)
+    assert figures["mismatch_track_pct"] == pytest.approx(0.0)
     assert figures[f"iup_ua_c{code}_{level}"] == pytest.approx(up)
     assert figures[f"idn_ua_c{code}_{level}"] == pytest.approx(down)
 
 
-def test_main_unit_current_averages_code_17_over_both_ends(monkeypatch, capsys):
-    table = {"lo": dict(BALANCED), "hi": dict(BALANCED)}
+@pytest.mark.parametrize("level, code, up, down", [
+    ("track_hi", 31, 46.0, 51.0),  # up starved at the top, as at ss
+    ("track_lo", 1, 1.70, 1.60),   # down starved at the bottom
+])
+def test_main_keeps_the_tracking_ends_out_of_the_window_figure(monkeypatch, capsys, level, code, up, down):
+    table = balanced_table()
+    table[level][code] = (up, down)
+
+    # a smaller mismatch of the other sign at the other tracking end
+    other = "track_lo" if level == "track_hi" else "track_hi"
+    table[other][17] = (34.5, 33.5) if up < down else (33.5, 34.5)
+    table["hi"][17] = (34.3, 33.7)
+    figures, _ = run_main(monkeypatch, capsys, table)
+    expected = abs(up - down) / (0.5 * (up + down)) * 100
+    print(f"worst at {level}, code {code}: {figures['mismatch_track_pct']:.3f} %, window {figures['mismatch_pct']:.3f} %")
+    assert figures["mismatch_track_pct"] == pytest.approx(expected, abs=1e-3)
+    assert figures["mismatch_pct"] == pytest.approx(0.6 / 34.0 * 100, abs=1e-3)
+    assert figures[f"iup_ua_c{code}_{level}"] == pytest.approx(up)
+
+
+def test_main_unit_current_averages_code_17_over_the_window_ends(monkeypatch, capsys):
+    table = balanced_table()
     table["lo"][17] = (35.7, 34.3)
     table["hi"][17] = (33.2, 32.8)
-    figures = run_main(monkeypatch, capsys, table)
+    table["track_hi"][17] = (20.0, 30.0)
+    figures, _ = run_main(monkeypatch, capsys, table)
 
     # (35 + 33) / 2 / 17
     assert figures["unit_ua"] == pytest.approx(2.0, abs=1e-4)
     assert figures["mismatch_pct"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["mismatch_track_pct"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_main_fails_when_a_tracking_end_is_missing(monkeypatch, capsys):
+    table = balanced_table()
+    del table["track_lo"]
+    with pytest.raises(KeyError):
+        run_main(monkeypatch, capsys, table)
