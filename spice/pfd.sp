@@ -113,17 +113,17 @@ Npsq ps db vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={
 Npsn ps ub psx vss nmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ minimum logic
 Npsm psx db vss vss nmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ minimum logic
 
-* Delay it by the window width
-Nw1p w1 ps vdd vdd pmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ slow stage sets the window
-Nw1n w1 ps vss vss nmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ slow stage sets the window
-Nw2p w2 w1 vdd vdd pmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ slow stage sets the window
-Nw2n w2 w1 vss vss nmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ slow stage sets the window
+* Invert it for the sampler
+* The window is the time this stage and the flag take, less the time from the second edge to ra. One
+* plain stage gives 25 to 45 ps from ff to ss once the junctions load every node.
+Nw1p w1 ps vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ one minimum stage sets the window
+Nw1n w1 ps vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ one minimum stage sets the window
 
 * Sample it when the second edge arrives
 Nckp ckb ra vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ minimum logic
 Nckn ckb ra vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ minimum logic
-Nm1p m1 ra w2 vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
-Nm1n m1 ckb w2 vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nm1p m1 ra w1 vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nm1n m1 ckb w1 vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
 Nm2p m2 m1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
 Nm2n m2 m1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
 Nm3p m3 m2 vdd vdd pmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ weak keeper
@@ -140,9 +140,10 @@ Ns4p s1 ra s3 vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={j
 Ns4n s1 ckb s3 vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
 
 * Report a sample taken inside the window
-Niwp iwx s2 vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ two in series
+* s1 holds the inverse of the sampled w1, so it is low when the second edge came in time.
+Niwp iwx s1 vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={jas(2)} psej={jp(2)} pdej={jps(2)} $ two in series
 Niwq inwin enb iwx vdd pmos_lvt nfin=2 asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)} $ two in series
-Niwn inwin s2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
+Niwn inwin s1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
 Niwm inwin enb vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
 
 * Load the wires
@@ -172,7 +173,6 @@ Cw23 da vss {cw}
 Cw24 dt vss {cw}
 Cw25 ps vss {cw}
 Cw26 w1 vss {cw}
-Cw27 w2 vss {cw}
 Cw28 ckb vss {cw}
 Cw29 m1 vss {cw}
 Cw30 m2 vss {cw}
