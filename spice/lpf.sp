@@ -51,11 +51,12 @@ Nbl2 bufs o1 vss vss nmos_rvt nfin=2 l=42n asej={ja(2)} adej={jas(2)} psej={jp(2
 Nbl2c buf o1 bufs vss nmos_slvt nfin=2 l=42n asej={jas(2)} adej={ja(2)} psej={jps(2)} pdej={jp(2)}
 
 * preset ladder
+* The current source keeps 0.27 V of drain room at the top tap and 0.665 V.
 Nprd ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)} ; receives the 10 uA ipre sink
-Nprc l3 ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)} ; 0.27 V of drain room at the top tap and 0.665 V
-Rl3 l3 l2 {0.25*(vwin_hi-vwin_lo)/i_bias*res_scale}
-Rl2 l2 l1 {0.25*(vwin_hi-vwin_lo)/i_bias*res_scale}
-Rl1 l1 vss {(0.75*vwin_lo+0.25*vwin_hi)/i_bias*res_scale}
+Nprc l3 ipre vdd vdd pmos_lvt nfin=20 l=42n asej={ja(20)} adej={ja(20)} psej={jp(20)} pdej={jp(20)} ; twice ipre, so the ladder's half-size resistors settle a preset in half the time
+Rl3 l3 l2 {0.25*(vwin_hi-vwin_lo)/(2*i_bias)*res_scale}
+Rl2 l2 l1 {0.25*(vwin_hi-vwin_lo)/(2*i_bias)*res_scale}
+Rl1 l1 vss {(0.75*vwin_lo+0.25*vwin_hi)/(2*i_bias)*res_scale}
 
 * preset code logic
 Nppr0 pre0b pre0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} ; static codes, minimum gates
@@ -70,13 +71,13 @@ Npen en enb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej=
 Nnen en enb vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
 
 * preset tap select
-Nnw3 l3 pre0 w vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; a few kohm, small beside the 35k ladder
-Nnw2 l2 pre0b w vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
-Nnyw w pre1 y vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
-Nny1 l1 pre1b y vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
+Nnw3 l3 pre0 w vss nmos_slvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)} ; 16 fins, since an NMOS-only select near 0.35 V gets only 0.3 V of gate drive at ss
+Nnw2 l2 pre0b w vss nmos_slvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
+Nnyw w pre1 y vss nmos_slvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
+Nny1 l1 pre1b y vss nmos_slvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
 
 * preset T-switch
-Nnp1 y en p vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; a few kohm against 35k of ladder
+Nnp1 y en p vss nmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; a few kohm against 17.5k of ladder
 Npp1 y enb p vdd pmos_slvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Nnp2 p en vctrl vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} ; lvt on the vctrl side for low leakage
 Npp2 p enb vctrl vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
