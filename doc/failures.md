@@ -35,6 +35,13 @@ its target, at the cost of more droop of the held C1 (17.7 mV/ms at ff and 85 C,
 The first buffer that drives the hold switch's middle node sat 0.5 to 8 mV below C1 in the droop run,
 because of drain-voltage sensitivity in its load. Self-cascoded loads reduced the offset to ±4.6 mV.
 
+With junction areas the preset bench at ss took 78.3 ns to bring vctrl within 2 mV of the middle tap
+with hold set, against 51 ns allowed. The ladder's 42 kohm at ss charged C2 through NMOS-only tap
+selects that get only 0.3 V of gate drive near 0.35 V. The ladder now carries twice the ipre current
+through half-size resistors, so the taps stay where they were, and the selects have 16 fins. The step
+takes 29.8 ns at tt, 41.9 ns at ss and 21.0 ns at ff (preset bench), and 40.3 ns at ss and -40 C in a
+scratch run.
+
 Currents read from meter sources under trap integration alternated between 9.2 and 10.8 uA from point to
 point at steady state. The benches now average a current over a window before they report it.
 
@@ -94,6 +101,24 @@ tt (window bench).
 Short pulses carried about 85% of the DC current, because a closing switch lifted icp by 70 mV for 150 ps.
 Capacitors of 0.5 pF on both gate lines keep the kick near a millivolt, and the full current flows within
 20 ps.
+
+With junction areas the up sources fell 10.2% below the sinks at ss with vctrl at 0.50 V, the top of
+the tracking range (pump bench). At 0.665 V the switch and the stacked source have only 0.165 V there,
+and the stack left saturation. Doubling both stacked devices brought ss to 6.9%, but their larger gate
+capacitance doubled the kick on the gate line, and held pulses at ff carried 10% less than the DC
+current. Four fins a unit on the lower device alone give a tracking mismatch of 4.1% at tt, 7.3% at ss
+and 3.5% at ff, and 7.1% at ff, 85 C and 0.665 V in a DC sweep.
+
+The detector window grew to 66.5 ps at ss once every node carried its junctions (window bench). A
+single minimum stage now stands in for the two slow ones, and the flag reads the slave's inverted
+node. The window is 33.4 ps at tt, 44.5 ps at ss and 24.9 ps at ff, and 41.6 ps at ss and -40 C in a
+scratch run of the same bench.
+
+The window bench gives a zero-charge offset of 24.7 ps at ff. That figure comes from the first
+comparison after the operating point, where the up sources' internal nodes start near 0 V and charge
+from vctrl when the switch closes. A scratch run whose measured comparison followed two others at
+3.2 ns spacing gave 8.2 ps at tt, 10.3 ps at ss and 5.8 ps at ff. The same run gave 5.2 ps at tt and
+3.6 ps at ff before the lower up devices were widened. This is the offset to expect in lock.
 
 The detector's latches rest at their balance point in the DC solution when en is high. Every bench starts
 the detector with its enable low.
