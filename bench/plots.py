@@ -14,21 +14,37 @@ from bench import loop, spice  # noqa: E402
 
 
 def tuning_curves(table, output, corner):
-    rows = list(csv.DictReader(open(table)))
+    with open(table, newline="") as handle:
+        rows = list(csv.DictReader(handle))
     if not rows:
         raise ValueError(f"{table} holds no rows")
+    missing = {"band", "temp_c", "v", "f_ghz"} - set(rows[0])
+    if missing:
+        raise ValueError(f"{table} lacks the columns " + ", ".join(sorted(missing)))
+
+    # one curve a band and temperature end
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
-    for band in sorted({int(r["band"]) for r in rows}):
-        points = sorted((float(r["v"]), float(r["f_ghz"])) for r in rows if int(r["band"]) == band)
-        volts, freqs = zip(*points)
-        axes.plot(volts, freqs, marker=".", linewidth=1)
+    styles = {-40.0: ("tab:blue", "-"), 85.0: ("tab:red", "--")}
+    temperatures = sorted({float(r["temp_c"]) for r in rows})
+    for temp in temperatures:
+        color, line = styles.get(temp, ("0.4", ":"))
+        bands = sorted({int(r["band"]) for r in rows if float(r["temp_c"]) == temp})
+        for band in bands:
+            points = sorted((float(r["v"]), float(r["f_ghz"])) for r in rows
+                            if int(r["band"]) == band and float(r["temp_c"]) == temp)
+            volts, freqs = zip(*points)
+            axes.plot(volts, freqs, color=color, linestyle=line, marker=".", markersize=3, linewidth=0.8,
+                      label=f"{temp:g} C" if band == bands[0] else None)
     axes.axhspan(4.0, 5.0, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("output (GHz)")
-    axes.set_title(f"Ring tuning by band, schematic, {corner}", fontsize=9)
+    ends = " and ".join(f"{t:g}" for t in temperatures)
+    axes.set_title(f"Ring tuning by band at {ends} C, schematic, {corner}", fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
+    plt.close(figure)
     print(f"wrote {output}")
 
 

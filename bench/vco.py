@@ -1,31 +1,63 @@
 """Ring oscillator bench"""
 import concurrent.futures
 import csv
+import math
 import pathlib
+import resource
 import sys
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, spice  # noqa: E402
+from bench import codes, loop, measure, spice  # noqa: E402
+from model import linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = range(16)
+COLD = -40.0
+HOT = 85.0
+TEMPERATURES = (COLD, HOT)
 WORKERS = 2
-STOP_NS = 3.0
+DIVIDE = 16
+STOP_NS = 2.0
 SETTLE_NS = 0.8
+MAX_STEP_PS = 4.0
+MINIMUM_EDGES = 3
+SWEEP = tuple(round(0.15 + 0.05 * k, 4) for k in range(9))
+TARGETS = ((4.0e9, 250e6), (5.0e9, 312.5e6))
 
 
-def deck(env, code, levels):
-    """One band, run at each control voltage in turn."""
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def key(level):
+    return round(float(level), 4)
+
+
+def temperature_name(temp):
+    return {COLD: "cold", HOT: "hot"}[temp]
+
+
+class MissingPoint(measure.MeasurementError):
+    """A band, temperature and control voltage that has not been simulated yet."""
+
+    def __init__(self, band, temp, level):
+        super().__init__(f"no point for band {band} at {temp:g} C and {level} V")
+        self.point = (band, temp, key(level))
+
+
+# decks and their runs
+
+def deck(env, code, temp, levels):
+    """One band at one temperature, run from the operating point at each control voltage in turn."""
     bits = [f"Vb{k} b{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(4)]
     runs = []
-    for index, level in enumerate(levels):
-        runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, index)} v(ck)"]
+    for level in levels:
+        runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, temp, level)} v(ck)"]
     lines = [
-        f"* ring and converter at band {code}",
+        f"Ring and converter at band {code}, {temp:g} C",
         *spice.includes(env),
+        f".temp {temp:g}",
         "",
         "* supply, enables and band",
         "Vdd vdd 0 {vdd}",
@@ -40,19 +72,32 @@ def deck(env, code, levels):
         f"Vc vc 0 {levels[0]}",
         "Rc vc vctrl {r_nom*res_scale}",
         "",
-        "* bias, ring, converter and its loads",
+        "* bias, ring and converter",
         "Xbias vdd 0 pd vdd ivco vdd bias",
         "Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on vco",
         "Xd2s vdd 0 op on cen ck d2s",
+        "",
+        "* dividers with the detector gate and a logic input on fb",
         "Xdiv2 vdd 0 ck rstn ck2 div2",
+        "Xdiv8 vdd 0 ck2 rstn fb div8",
+        "Nfn fbl fb 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
+        "Nfp fbl fb vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
+        "Nln fll fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
+        "Nlp fll fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
+        "Cfb fb 0 {cw}",
+        "Cfl fbl 0 {cw}",
+        "",
+        "* output buffer into its load",
         "Xbuf vdd 0 ck en clk_out outbuf",
         "Cout clk_out 0 20f",
-        "Cck2 ck2 0 {cw}",
         "",
-        "* start the ring unbalanced, the converter off and the divider in reset, so no node floats",
+        "* start the ring unbalanced, the converter off and the dividers in reset, so no node floats",
         ".ic v(xvco.an)={vdd-0.28} v(xvco.ap)={vdd-0.04}",
-        ".options method=trap",
-        f".tran 0.5p {STOP_NS}n 0 1p",
+        "",
+        "* Every node gets 1 Gohm to ground. At -40 C the nodes that only off devices hold (the dividers'",
+        "* keepers in reset) leave the operating point unsolved for some bands without it.",
+        ".options method=trap rshunt=1e9",
+        f".tran 0.5p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p",
         "",
         ".control",
         *runs,
@@ -63,58 +108,346 @@ def deck(env, code, levels):
     return "\n".join(lines)
 
 
-def wave_name(code, index):
-    return f"vco_b{code}_v{index}.txt"
+def wave_name(code, temp, level):
+    return f"vco_b{code}_{temperature_name(temp)}_v{round(level * 1000)}.txt"
 
 
-def run_band(env, code, levels):
+def run_band(env, code, temp, levels):
+    """Frequencies in Hz of one band at one temperature, in the order of levels."""
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(deck(env, code, levels), f"vco_b{code}", folder)
+    name = f"vco_b{code}_{temperature_name(temp)}_v{round(levels[0] * 1000)}"
+    spice.run_deck(deck(env, code, temp, levels), name, folder)
     results = []
-    for index, level in enumerate(levels):
-        wave = spice.read_wrdata(folder / wave_name(code, index), ["ck"])
+    for level in levels:
+        wave = spice.read_wrdata(folder / wave_name(code, temp, level), ["ck"])
         keep = wave["time"] >= SETTLE_NS * 1e-9
         try:
-            f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0)
+            f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0,
+                                  minimum_edges=MINIMUM_EDGES)
         except measure.MeasurementError as exc:
-            raise spice.SimulationError(f"band {code} at {level} V does not oscillate: {exc}") from exc
-        results.append(f / 1e9)
-    print(f"band {code:2d}: " + ", ".join(f"{f:.3f}" for f in results) + " GHz", file=sys.stderr, flush=True)
-    return code, results
+            raise spice.SimulationError(f"band {code} at {temp:g} C and {level} V does not oscillate: {exc}") \
+                from exc
+        results.append(f)
+    log(f"band {code:2d} at {temp:3g} C: " + ", ".join(f"{level:.3f} V {f / 1e9:.4f}" for level, f in
+                                                     zip(levels, results)) + " GHz")
+    return code, temp, results
+
+
+def simulate(env, points, table):
+    """Simulate (band, temperature, level) points, one deck a band and temperature, two decks at a time."""
+    groups = {}
+    for band, temp, level in sorted(set(points)):
+        groups.setdefault((band, temp), []).append(level)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_band, env, band, temp, levels) for (band, temp), levels in groups.items()]
+        for future, levels in zip(futures, groups.values()):
+            code, temp, results = future.result()
+            band_points = table.setdefault(temp, {}).setdefault(code, {})
+            for level, f in zip(levels, results):
+                band_points[key(level)] = f
+
+
+# reading the table
+
+class TableRing:
+    """Frequency of a band at one temperature, read from simulated points only."""
+
+    def __init__(self, table, temp):
+        self.table = table
+        self.temp = temp
+
+    def frequency(self, band, vctrl):
+        f = self.table.get(self.temp, {}).get(band, {}).get(key(vctrl))
+        if f is None:
+            raise MissingPoint(band, self.temp, vctrl)
+        if not (math.isfinite(f) and f > 0):
+            raise measure.MeasurementError(f"band {band} at {self.temp:g} C and {vctrl} V reads {f}")
+        return f
+
+
+def window_figures(table, vlo, vhi):
+    """Range, overlap, gains and drift over both temperature ends, frequencies in Hz."""
+    lows, highs, overlaps, gains = {}, {}, {}, {}
+    for temp in TEMPERATURES:
+        ring = TableRing(table, temp)
+        bands = [(ring.frequency(c, vlo), ring.frequency(c, vhi)) for c in CODES]
+        lows[temp] = min(min(band) for band in bands)
+        highs[temp] = max(max(band) for band in bands)
+        overlaps[temp] = measure.overlap_min(bands)
+        for code, (f_lo, f_hi) in zip(CODES, bands):
+            gains[(code, temp)] = measure.kvco(f_lo, f_hi, vlo, vhi)
+
+    # Drift is counted in spans of the narrower of the two ends, which is the harder case.
+    cold, hot = TableRing(table, COLD), TableRing(table, HOT)
+    drift, worst = 0.0, None
+    for code in CODES:
+        span = min(abs(ring.frequency(code, vhi) - ring.frequency(code, vlo)) for ring in (cold, hot))
+        if span <= 0:
+            raise measure.MeasurementError(f"band {code} has no span across the window")
+        for level in (vlo, vhi):
+            share = abs(hot.frequency(code, level) - cold.frequency(code, level)) / span
+            if worst is None or share > drift:
+                drift, worst = share, (code, level)
+    return {
+        "f_low": max(lows.values()),
+        "f_high": min(highs.values()),
+        "overlap": min(overlaps.values()),
+        "lows": lows,
+        "highs": highs,
+        "overlaps": overlaps,
+        "gains": gains,
+        "drift": drift,
+        "drift_at": worst,
+    }
+
+
+# hold: codes from one temperature end, lock at the other
+
+def quarter_presets(params):
+    quarter = (params["vwin_hi"] - params["vwin_lo"]) / 4
+    return key(params["vwin_mid"] - quarter), key(params["vwin_mid"] + quarter)
+
+
+def hold_cases():
+    cases = []
+    for target, fref in TARGETS:
+        for cal in TEMPERATURES:
+            other = HOT if cal == COLD else COLD
+            cases.append({"target": target, "fref": fref, "cal": cal, "other": other})
+    return cases
+
+
+def search_bands(table, cases, vmid):
+    """Band that the search picks at each calibrating end, or the points that it still needs."""
+    missing = set()
+    for case in cases:
+        try:
+            case["band"] = loop.search_band(TableRing(table, case["cal"]), case["target"], vmid)
+        except MissingPoint as exc:
+            missing.add(exc.point)
+    return missing
+
+
+def next_sweep_levels(points, target):
+    """Sweep levels still to simulate before the target is bracketed by adjacent sweep levels.
+
+    points holds the band's simulated levels on the sweep. Each round takes the two sweep levels
+    around a straight line through the nearest known points, so a target beyond the known points
+    is approached from the side it lies on, and one already bracketed is narrowed to one step.
+    """
+    done = sorted(level for level in points if level in SWEEP)
+    if len(done) < 2:
+        raise measure.MeasurementError("need two swept levels to start from")
+    freqs = [points[level] for level in done]
+
+    # narrow every bracket that spans more than one step
+    bracketed, levels = False, set()
+    for k in range(len(done) - 1):
+        f0, f1 = freqs[k], freqs[k + 1]
+        if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
+            bracketed = True
+            if SWEEP.index(done[k + 1]) - SWEEP.index(done[k]) > 1:
+                guess = done[k] + (target - f0) * (done[k + 1] - done[k]) / (f1 - f0)
+                levels.update(around(guess, done[k], done[k + 1]))
+    if bracketed:
+        return sorted(levels)
+
+    # step out beyond the end that comes nearer the target
+    low_side = abs(freqs[0] - target) < abs(freqs[-1] - target)
+    k = 0 if low_side else len(done) - 2
+    end = done[0] if low_side else done[-1]
+    if end in (SWEEP[0], SWEEP[-1]):
+        return []
+    slope = (freqs[k + 1] - freqs[k]) / (done[k + 1] - done[k])
+    guess = end + (target - points[end]) / slope if slope else end
+    if low_side:
+        return around(min(guess, end), SWEEP[0] - 1, end)
+    return around(max(guess, end), end, SWEEP[-1] + 1)
+
+
+def around(guess, low, high):
+    """The sweep levels either side of a guess, strictly between low and high."""
+    inside = [level for level in SWEEP if low < level < high]
+    below = [level for level in inside if level <= guess]
+    above = [level for level in inside if level > guess]
+    return sorted(set(([below[-1]] if below else []) + ([above[0]] if above else [])))
+
+
+def hold_points(table, cases, params):
+    """Points still needed: the quarter presets at each calibrating end, and the sweep at the other."""
+    missing = set()
+    for case in cases:
+        band = case["band"]
+        for level in quarter_presets(params):
+            if not known(table, (band, case["cal"], level)):
+                missing.add((band, case["cal"], key(level)))
+        points = table.get(case["other"], {}).get(band, {})
+        missing.update((band, case["other"], level) for level in next_sweep_levels(points, case["target"]))
+    return missing
+
+
+def lock_point(points, target):
+    """Control voltage at which a swept band meets the target, its local gain, and whether it was reached.
+
+    Between two adjacent points the curve is taken as straight. A target beyond every point gives the
+    end nearest to it, with reached False, and the gain of the segment at that end.
+    """
+    volts = sorted(points)
+    if len(volts) < 2:
+        raise measure.MeasurementError("need two or more swept points")
+    freqs = [points[v] for v in volts]
+    if not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise measure.MeasurementError(f"swept frequencies hold a value that is not usable: {freqs}")
+
+    # take the bracketing segment nearest the middle of the sweep
+    middle = 0.5 * (volts[0] + volts[-1])
+    found = []
+    for k in range(len(volts) - 1):
+        f0, f1 = freqs[k], freqs[k + 1]
+        if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
+            v = volts[k] + (target - f0) * (volts[k + 1] - volts[k]) / (f1 - f0)
+            found.append((abs(v - middle), v, (f1 - f0) / (volts[k + 1] - volts[k])))
+    if found:
+        _, v, gain = min(found)
+        return v, gain, True
+
+    # report the end that comes nearest
+    low_side = abs(freqs[0] - target) < abs(freqs[-1] - target)
+    k = 0 if low_side else len(volts) - 2
+    end = volts[0] if low_side else volts[-1]
+    return end, (freqs[k + 1] - freqs[k]) / (volts[k + 1] - volts[k]), False
+
+
+def corner_loop(params, env):
+    """R, C1, C2 and the pump's unit current at the corner."""
+    return {
+        "r": params["r_nom"] * env["res_scale"],
+        "c1": params["c1_nom"] * env["cap_scale"],
+        "c2": params["c2_nom"] * env["cap_scale"] + codes.RING_INPUT_C,
+        "i_unit": params["i_unit"] / env["res_scale"],
+    }
+
+
+def hold_figure(table, case, params, env):
+    """Codes from the calibrating end, then the lock point and bandwidth at the other end."""
+    band, target, fref = case["band"], case["target"], case["fref"]
+    v_lo, v_hi = quarter_presets(params)
+    ring = TableRing(table, case["cal"])
+    gain = measure.kvco(ring.frequency(band, v_lo), ring.frequency(band, v_hi), v_lo, v_hi)
+
+    # pick the codes as the trim does, from nominal R and C
+    try:
+        rs_code, icp_code, _ = codes.pick_codes(gain, fref, params["r_nom"], params["c1_nom"],
+                                                params["c2_nom"] + codes.RING_INPUT_C, params["i_unit"])
+    except ValueError as exc:
+        raise measure.MeasurementError(f"no codes at {case['cal']:g} C for band {band}: {exc}") from exc
+
+    # lock at the other end with the corner's passives
+    other = TableRing(table, case["other"])
+    swept = {level: other.frequency(band, level) for level in SWEEP if level in table[case["other"]][band]}
+    vctrl, kvco, reached = lock_point(swept, target)
+    if not reached and vctrl not in (SWEEP[0], SWEEP[-1]):
+        raise measure.MeasurementError(f"band {band} at {case['other']:g} C misses the target inside the "
+                                       f"simulated points, whose end {vctrl} V is not the sweep's end")
+    if kvco <= 0:
+        raise measure.MeasurementError(f"band {band} at {case['other']:g} C falls with vctrl near {vctrl:.3f} V "
+                                       f"({kvco / 1e9:+.3f} GHz/V), so the loop cannot lock")
+    passives = corner_loop(params, env)
+    r = codes.R_FACTORS[rs_code] * passives["r"]
+    fc = linear.unity_gain_frequency(icp_code * passives["i_unit"], r, passives["c1"], passives["c2"], kvco,
+                                     DIVIDE, fref)
+    return dict(case, gain=gain, rs_code=rs_code, icp_code=icp_code, vctrl=vctrl, kvco=kvco, reached=reached,
+                fc=fc)
+
+
+def write_table(path, table):
+    with pathlib.Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "temp_c", "v", "f_ghz"])
+        for temp in sorted(table):
+            for code in sorted(table[temp]):
+                for level in sorted(table[temp][code]):
+                    writer.writerow([code, f"{temp:g}", f"{level:.4f}", f"{table[temp][code][level] / 1e9:.6f}"])
+
+
+def known(table, point):
+    band, temp, level = point
+    return key(level) in table.get(temp, {}).get(band, {})
+
+
+def collect(env, params, table):
+    """Simulate in rounds until the window, the band search and the hold sweep have every point they need."""
+    window = (key(params["vwin_lo"]), key(params["vwin_hi"]))
+    wanted = {(code, temp, level) for temp in TEMPERATURES for code in CODES for level in window}
+    cases = hold_cases()
+    for round_number in range(1, 20):
+        missing = {point for point in wanted if not known(table, point)}
+        missing |= search_bands(table, cases, params["vwin_mid"])
+        if not missing:
+            missing = hold_points(table, cases, params)
+        if not missing:
+            return cases
+        log(f"round {round_number}: {len(missing)} points")
+        simulate(env, missing, table)
+    raise measure.MeasurementError("the band search and the hold sweep did not settle in 20 rounds")
 
 
 def main():
     env = spice.corner_from_env()
     params = spice.read_params(ROOT / "spice/params.sp")
-    levels = (params["vwin_lo"], params["vwin_mid"], params["vwin_hi"])
-    print(f"vco bench at {env['corner']}, control {levels[0]:.3f} to {levels[2]:.3f} V", file=sys.stderr, flush=True)
+    vlo, vhi = key(params["vwin_lo"]), key(params["vwin_hi"])
+    if not (SWEEP[0] < params["vtrack_lo"] and SWEEP[-1] > params["vtrack_hi"]):
+        raise measure.MeasurementError("the hold sweep must reach past the tracking range on both sides")
+    if not {vlo, vhi, key(params["vwin_mid"]), *quarter_presets(params)} <= set(SWEEP):
+        raise measure.MeasurementError("the window's ends, middle and quarter presets must lie on the sweep")
+    log(f"vco bench, {env['corner']} process at {COLD:g} and {HOT:g} C, window {vlo:.3f} to {vhi:.3f} V")
 
-    # run the bands two at a time
+    # simulate what the window, the search and the hold need
     table = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for code, results in pool.map(lambda c: run_band(env, c, levels), CODES):
-            table[code] = results
-
-    # write the table for plots and the loop bench
-    path = pathlib.Path(env["dir"]) / "vco_table.csv"
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "v", "f_ghz"])
-        for code in CODES:
-            for level, f in zip(levels, table[code]):
-                writer.writerow([code, f"{level:.4f}", f"{f:.6f}"])
+    cases = collect(env, params, table)
+    write_table(pathlib.Path(env["dir"]) / "vco_table.csv", table)
 
     # sum up the bands
-    lows = np.array([table[c][0] for c in CODES])
-    highs = np.array([table[c][2] for c in CODES])
-    gains = [measure.kvco(table[c][0], table[c][2], levels[0], levels[2]) for c in CODES]
-    print(f"f_low_ghz = {lows.min():.4f}")
-    print(f"f_high_ghz = {highs.max():.4f}")
-    print(f"overlap_min = {measure.overlap_min(list(zip(lows, highs))):.4f}")
-    print(f"kvco_min_ghz_per_v = {min(gains):.4f}")
-    print(f"kvco_max_ghz_per_v = {max(gains):.4f}")
-    for code, gain in zip(CODES, gains):
-        print(f"kvco_b{code}_ghz_per_v = {gain:.4f}")
+    figures = window_figures(table, vlo, vhi)
+    for temp in TEMPERATURES:
+        log(f"{temp:g} C: {figures['lows'][temp] / 1e9:.4f} to {figures['highs'][temp] / 1e9:.4f} GHz, "
+            f"least overlap {figures['overlaps'][temp]:.4f}")
+    code, level = figures["drift_at"]
+    log(f"largest drift: band {code} at {level:.3f} V")
+    gains = figures["gains"]
+    print(f"f_low_ghz = {figures['f_low'] / 1e9:.4f}")
+    print(f"f_high_ghz = {figures['f_high'] / 1e9:.4f}")
+    print(f"overlap_min = {figures['overlap']:.4f}")
+    print(f"kvco_min_ghz_per_v = {min(gains.values()) / 1e9:.4f}")
+    print(f"kvco_max_ghz_per_v = {max(gains.values()) / 1e9:.4f}")
+    for (code, temp), gain in sorted(gains.items()):
+        print(f"kvco_b{code}_{temperature_name(temp)}_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"drift_band = {figures['drift']:.4f}")
+
+    # hold the codes of one end at the other
+    holds, failures = [], []
+    for case in cases:
+        try:
+            hold = hold_figure(table, case, params, env)
+        except measure.MeasurementError as exc:
+            failures.append(str(exc))
+            log(f"hold at {case['target'] / 1e9:.1f} GHz from {case['cal']:g} C fails: {exc}")
+            continue
+        holds.append(hold)
+        note = "" if hold["reached"] else ", target not reached, sweep end given"
+        log(f"hold at {hold['target'] / 1e9:.1f} GHz from {hold['cal']:g} C: band {hold['band']}, "
+            f"gain {hold['gain'] / 1e9:+.3f} GHz/V, codes rs {hold['rs_code']} icp {hold['icp_code']}; "
+            f"at {hold['other']:g} C vctrl {hold['vctrl']:.4f} V, {hold['kvco'] / 1e9:+.3f} GHz/V, "
+            f"fc {hold['fc'] / 1e6:.2f} MHz{note}")
+    if holds:
+        print(f"hold_vctrl_min_v = {min(h['vctrl'] for h in holds):.4f}")
+        print(f"hold_vctrl_max_v = {max(h['vctrl'] for h in holds):.4f}")
+        print(f"hold_bw_min_mhz = {min(h['fc'] for h in holds) / 1e6:.3f}")
+        print(f"hold_bw_max_mhz = {max(h['fc'] for h in holds) / 1e6:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+    if failures:
+        raise measure.MeasurementError("the hold figure could not be taken: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

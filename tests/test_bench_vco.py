@@ -1,16 +1,21 @@
 """Ring oscillator bench measurement tests"""
 import csv
+import math
 import re
 
 import numpy as np
 import pytest
 
-from bench import spice, vco
+from bench import codes, plots, spice, vco
+from bench.measure import MeasurementError
 from bench.spice import SimulationError
+from model import linear
 
 VDD = 0.7
-LEVELS = (0.25, 0.35, 0.45)
-ENV = {"corner": "tt", "vdd": VDD, "header": "h.sp", "netlist": "n.sp"}
+VLO, VMID, VHI = 0.25, 0.35, 0.45
+PARAMS = {"vwin_lo": VLO, "vwin_hi": VHI, "vwin_mid": VMID, "vtrack_lo": 0.20, "vtrack_hi": 0.50,
+          "r_nom": 10e3, "c1_nom": 12.7e-12, "c2_nom": 0.18e-12, "i_unit": 2e-6}
+ENV = {"corner": "tt", "vdd": VDD, "header": "h.sp", "netlist": "n.sp", "res_scale": 1.0, "cap_scale": 1.0}
 
 
 def ring_clock(ghz, step=0.5e-12):
@@ -18,103 +23,407 @@ def ring_clock(ghz, step=0.5e-12):
     return {"time": time, "ck": VDD / 2 + 0.35 * np.sin(2 * np.pi * ghz * 1e9 * time)}
 
 
+class LineRing:
+    """Bands 150 MHz apart with 2.5 GHz/V, the hot end shifted by a fixed step, frequencies in Hz."""
+
+    def __init__(self, shift=-0.1e9, gain=2.5e9):
+        self.shift, self.gain = shift, gain
+        self.asked = []
+
+    def frequency(self, code, temp, level):
+        self.asked.append((code, temp, vco.key(level)))
+        f = 3.0e9 + 0.15e9 * code + self.gain * (level - VMID)
+        return f + (self.shift if temp == vco.HOT else 0.0)
+
+    def run_band(self, env, code, temp, levels):
+        return code, temp, [self.frequency(code, temp, level) for level in levels]
+
+    def table(self, levels=vco.SWEEP):
+        return {temp: {code: {vco.key(v): self.frequency(code, temp, v) for v in levels} for code in vco.CODES}
+                for temp in vco.TEMPERATURES}
+
+
+# the deck
+
+def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
+    text = vco.deck(ENV, 9, vco.COLD, (0.25, 0.45))
+    lines = text.splitlines()
+    print("\n".join(lines[:6]))
+    assert lines[0].startswith("Ring and converter at band 9")
+    assert lines.index(".temp -40") > lines.index(".include h.sp")
+    assert lines.index(".temp -40") > lines.index(".include n.sp")
+    for stage in ("Xd2s vdd 0 op on cen ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2", "Xdiv8 vdd 0 ck2 rstn fb div8",
+                  "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f"):
+        assert stage in lines
+    assert [line for line in lines if line.startswith("Vb")] == [
+        "Vb0 b0 0 {1*vdd}", "Vb1 b1 0 {0*vdd}", "Vb2 b2 0 {0*vdd}", "Vb3 b3 0 {1*vdd}"]
+    assert "alter Vc dc=0.45" in lines and f"wrdata {vco.wave_name(9, vco.COLD, 0.45)} v(ck)" in lines
+    assert " uic" not in text
+
+
+def test_deck_runs_hot_in_its_own_deck():
+    lines = vco.deck(ENV, 0, vco.HOT, (0.3,)).splitlines()
+    assert ".temp 85" in lines and ".temp -40" not in lines
+
+
 # one band on stand-in waves
 
 def test_run_band_reads_each_level(monkeypatch, tmp_path):
-    waves = {vco.wave_name(5, index): ring_clock(ghz) for index, ghz in enumerate((4.1, 4.4, 4.65))}
+    levels = (0.25, 0.35, 0.45)
+    waves = {vco.wave_name(5, vco.COLD, level): ring_clock(ghz) for level, ghz in zip(levels, (4.1, 4.4, 4.65))}
 
     # a slower start before SETTLE_NS, which the reading must leave out
-    start = waves[vco.wave_name(5, 0)]
-    early = start["time"] < 0.7e-9
+    start = waves[vco.wave_name(5, vco.COLD, 0.25)]
+    early = start["time"] < vco.SETTLE_NS * 1e-9 - 0.1e-9
     start["ck"][early] = VDD / 2 + 0.35 * np.sin(2 * np.pi * 2e9 * start["time"][early])
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(spice, "read_wrdata", lambda path, names: waves[path.name])
-    code, results = vco.run_band(dict(ENV, dir=str(tmp_path)), 5, LEVELS)
-    assert code == 5
-    assert results == pytest.approx([4.1, 4.4, 4.65], rel=1e-4)
+    code, temp, results = vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.COLD, levels)
+    assert (code, temp) == (5, vco.COLD)
+    assert results == pytest.approx([4.1e9, 4.4e9, 4.65e9], rel=1e-4)
 
 
 def test_run_band_fails_when_the_ring_stops(monkeypatch, tmp_path):
     dead = ring_clock(4.4)
     dead["ck"][dead["time"] > 1e-9] = 0.0
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: ring_clock(4.4) if "_v1" in path.name else dead)
+    monkeypatch.setattr(spice, "read_wrdata",
+                        lambda path, names: ring_clock(4.4) if "_v250" in path.name else dead)
     with pytest.raises(SimulationError):
-        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, LEVELS)
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25, 0.45))
 
 
-# band summary
+def test_run_band_fails_on_a_missing_wave(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    with pytest.raises(SimulationError):
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
 
-def even_table(gain=3.0, span_low=3.2, spacing=0.2):
-    """Bands 200 MHz apart, each with the given gain in GHz/V across the window."""
-    return {code: [span_low + spacing * code + gain * (level - LEVELS[0]) for level in LEVELS] for code in vco.CODES}
+
+def test_simulate_runs_one_deck_a_band_and_temperature(monkeypatch):
+    ring = LineRing()
+    decks = []
+
+    def run_band(env, code, temp, levels):
+        decks.append((code, temp, tuple(levels)))
+        return ring.run_band(env, code, temp, levels)
+
+    monkeypatch.setattr(vco, "run_band", run_band)
+    table = {}
+    vco.simulate(ENV, [(3, vco.HOT, 0.45), (3, vco.HOT, 0.25), (3, vco.COLD, 0.25), (4, vco.HOT, 0.25)], table)
+    assert sorted(decks) == [(3, vco.COLD, (0.25,)), (3, vco.HOT, (0.25, 0.45)), (4, vco.HOT, (0.25,))]
+    assert table[vco.HOT][3][0.45] == pytest.approx(ring.frequency(3, vco.HOT, 0.45))
+    assert table[vco.COLD][3] == {0.25: pytest.approx(ring.frequency(3, vco.COLD, 0.25))}
 
 
-def run_main(monkeypatch, capsys, tmp_path, table):
-    monkeypatch.setattr(spice, "corner_from_env", lambda: dict(ENV, dir=str(tmp_path)))
-    monkeypatch.setattr(vco, "run_band", lambda env, code, levels: (code, table[code]))
-    vco.main()
-    output = capsys.readouterr().out
+# range, overlap, gain and drift over both ends
+
+def window_table(cold_shift=0.0, hot_shift=-0.1e9, gain=2.5e9):
+    """Bands 150 MHz apart, each 500 MHz across the window, with each end shifted."""
+    table = {}
+    for temp, shift in ((vco.COLD, cold_shift), (vco.HOT, hot_shift)):
+        table[temp] = {code: {vco.key(v): 3.0e9 + 0.15e9 * code + gain * (v - VMID) + shift
+                              for v in (VLO, VMID, VHI)} for code in vco.CODES}
+    return table
+
+
+def test_window_figures_of_even_bands():
+    figures = vco.window_figures(window_table(), VLO, VHI)
+
+    # 500 MHz bands 150 MHz apart share 350 MHz, and the hot end sits 100 MHz, a fifth of a band, lower
+    assert figures["f_low"] == pytest.approx(2.75e9)
+    assert figures["f_high"] == pytest.approx(3.0e9 + 0.15e9 * 15 + 0.25e9 - 0.1e9)
+    assert figures["overlap"] == pytest.approx(0.7)
+    assert figures["drift"] == pytest.approx(0.2)
+    assert all(gain == pytest.approx(2.5e9) for gain in figures["gains"].values())
+
+
+@pytest.mark.parametrize("hot_shift", [-0.1e9, 0.1e9])
+def test_window_figures_take_the_worse_end_of_the_range_either_way(hot_shift):
+    figures = vco.window_figures(window_table(hot_shift=hot_shift), VLO, VHI)
+    print(f"hot end shifted {hot_shift / 1e9:+.1f} GHz: {figures['f_low'] / 1e9:.3f} to "
+          f"{figures['f_high'] / 1e9:.3f} GHz")
+
+    # the larger lowest frequency and the smaller highest frequency of the two ends
+    assert figures["f_low"] == pytest.approx(2.75e9 + max(hot_shift, 0.0))
+    assert figures["f_high"] == pytest.approx(5.5e9 + min(hot_shift, 0.0))
+    assert figures["drift"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("temp", [vco.COLD, vco.HOT])
+def test_window_figures_take_the_least_overlap_of_either_end(temp):
+    # shift the bands above 6 up by 0.4 GHz at one end only, which leaves a gap of 50 MHz there
+    table = window_table()
+    for code in range(7, 16):
+        table[temp][code] = {v: f + 0.4e9 for v, f in table[temp][code].items()}
+    figures = vco.window_figures(table, VLO, VHI)
+    assert figures["overlap"] == pytest.approx(-0.05 / 0.5)
+    assert figures["overlaps"][vco.HOT if temp == vco.COLD else vco.COLD] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("narrow", [vco.COLD, vco.HOT])
+def test_drift_is_counted_in_spans_of_the_narrower_end(narrow):
+    # band 9 moves 120 MHz at the window's top, and one end's band 9 spans only 400 MHz
+    table = window_table(hot_shift=0.0)
+    table[vco.HOT][9][VHI] += 0.12e9
+    if narrow == vco.COLD:
+        table[vco.COLD][9][VHI] -= 0.1e9
+        moved = 0.22e9
+    else:
+        table[vco.HOT][9][VLO] += 0.22e9
+        moved = 0.22e9
+    figures = vco.window_figures(table, VLO, VHI)
+    print(f"narrow end {narrow:g} C: drift {figures['drift']:.3f} band at {figures['drift_at']}")
+    assert figures["drift_at"] == ((9, VHI) if narrow == vco.COLD else (9, VLO))
+    expected_span = 0.4e9 if narrow == vco.COLD else 0.5e9 - 0.22e9 + 0.12e9
+    assert figures["drift"] == pytest.approx(moved / expected_span)
+
+
+def test_drift_takes_the_window_ends_only():
+    table = window_table(hot_shift=0.0)
+    table[vco.HOT][4][VMID] += 0.3e9
+    assert vco.window_figures(table, VLO, VHI)["drift"] == pytest.approx(0.0)
+
+
+def test_window_figures_keep_the_sign_of_a_falling_band():
+    table = window_table()
+    table[vco.HOT][7][VLO], table[vco.HOT][7][VHI] = table[vco.HOT][7][VHI], table[vco.HOT][7][VLO]
+    figures = vco.window_figures(table, VLO, VHI)
+    assert figures["gains"][(7, vco.HOT)] == pytest.approx(-2.5e9)
+    assert figures["gains"][(7, vco.COLD)] == pytest.approx(2.5e9)
+
+
+def test_window_figures_fail_on_a_missing_or_garbled_point():
+    table = window_table()
+    del table[vco.COLD][3][VHI]
+    with pytest.raises(MeasurementError):
+        vco.window_figures(table, VLO, VHI)
+    table = window_table()
+    table[vco.HOT][3][VLO] = math.nan
+    with pytest.raises(MeasurementError):
+        vco.window_figures(table, VLO, VHI)
+
+
+# the sweep at the other end
+
+def line(gain=2.5e9, at_mid=4.0e9):
+    return lambda level: at_mid + gain * (level - VMID)
+
+
+@pytest.mark.parametrize("known, target, expected", [
+    ((0.25, 0.45), 4.05e9, [0.35, 0.4]),        # bracketed, and a straight line puts it at 0.37 V
+    ((0.25, 0.45), 3.8e9, [0.3]),               # 0.27 V, next to the known 0.25 V
+    ((0.25, 0.35, 0.45), 4.4e9, [0.5, 0.55]),   # past the top known point, at 0.51 V
+    ((0.25, 0.45), 3.45e9, [0.15]),             # 0.13 V, below the sweep, so its end
+    ((0.25, 0.45), 5.0e9, [0.55]),              # 0.75 V, above the sweep, so its end
+])
+def test_next_sweep_levels_bracket_the_target(known, target, expected):
+    f = line()
+    assert vco.next_sweep_levels({v: f(v) for v in known}, target) == pytest.approx(expected)
+
+
+def test_next_sweep_levels_stop_once_bracketed_or_at_the_end():
+    f = line()
+    assert vco.next_sweep_levels({v: f(v) for v in (0.25, 0.35, 0.4, 0.45)}, 4.05e9) == []
+    assert vco.next_sweep_levels({v: f(v) for v in (0.45, 0.5, 0.55)}, 5.0e9) == []
+    assert vco.next_sweep_levels({v: f(v) for v in (0.15, 0.2, 0.25)}, 3.0e9) == []
+
+
+@pytest.mark.parametrize("gain", [2.5e9, -2.5e9])
+def test_sweep_rounds_reach_an_adjacent_bracket(gain):
+    f = line(gain)
+    points = {0.25: f(0.25), 0.45: f(0.45)}
+    target = 4.0e9 + gain * (0.215 - VMID)
+    for _ in range(9):
+        levels = vco.next_sweep_levels(points, target)
+        if not levels:
+            break
+        assert not set(levels) & set(points)
+        points.update({level: f(level) for level in levels})
+    else:
+        pytest.fail("the sweep did not settle")
+    assert {0.2, 0.25} <= set(points)
+    assert len(points) <= 5
+
+
+def test_next_sweep_levels_fail_with_fewer_than_two_points():
+    with pytest.raises(MeasurementError):
+        vco.next_sweep_levels({0.25: 4e9}, 4.1e9)
+
+
+@pytest.mark.parametrize("target, vctrl, reached", [
+    (4.05e9, 0.37, True),
+    (3.9e9, 0.31, True),
+    (4.6e9, 0.55, False),
+    (3.4e9, 0.15, False),
+])
+def test_lock_point_interpolates_and_never_extrapolates(target, vctrl, reached):
+    f = line()
+    found, gain, hit = vco.lock_point({v: f(v) for v in vco.SWEEP}, target)
+    assert found == pytest.approx(vctrl)
+    assert gain == pytest.approx(2.5e9)
+    assert hit is reached
+
+
+def test_lock_point_gives_the_local_gain():
+    # a curve that steepens: the gain is that of the 50 mV step around the lock point
+    points = {v: 3.5e9 + 4e9 * (v - 0.15) ** 2 / 0.4 for v in vco.SWEEP}
+    vctrl, gain, reached = vco.lock_point(points, points[0.4] + 0.5 * (points[0.45] - points[0.4]))
+    assert reached and vctrl == pytest.approx(0.425)
+    assert gain == pytest.approx((points[0.45] - points[0.4]) / 0.05)
+
+
+def test_lock_point_fails_on_garbled_points():
+    with pytest.raises(MeasurementError):
+        vco.lock_point({0.3: 4e9}, 4e9)
+    with pytest.raises(MeasurementError):
+        vco.lock_point({0.3: 4e9, 0.35: math.inf}, 4e9)
+
+
+# hold: codes from one end, lock at the other
+
+def collect(monkeypatch, ring):
+    monkeypatch.setattr(vco, "run_band", ring.run_band)
+    table = {}
+    cases = vco.collect(ENV, PARAMS, table)
+    return table, cases
+
+
+def test_collect_picks_the_bands_as_the_search_does(monkeypatch):
+    ring = LineRing()
+    table, cases = collect(monkeypatch, ring)
+
+    # cold bands at vmid: 7 gives 4.05, 13 gives 4.95 GHz; hot ones sit 100 MHz lower, so 14 lands on 5.0
+    picks = {(c["target"], c["cal"]): c["band"] for c in cases}
+    assert picks == {(4.0e9, vco.COLD): 7, (4.0e9, vco.HOT): 7, (5.0e9, vco.COLD): 13, (5.0e9, vco.HOT): 14}
+
+    # every point once, and the middle only for the bands that the search tried
+    assert len(ring.asked) == len(set(ring.asked))
+    middles = {(code, temp) for code, temp, level in ring.asked if level == VMID}
+    assert (0, vco.COLD) not in middles and (8, vco.COLD) in middles and (8, vco.HOT) in middles
+    assert len(ring.asked) < 100
+
+
+def hold_figures(ring, monkeypatch, env=ENV):
+    table, cases = collect(monkeypatch, ring)
+    return [vco.hold_figure(table, case, PARAMS, env) for case in cases]
+
+
+def test_hold_finds_the_lock_point_at_the_other_end(monkeypatch):
+    holds = hold_figures(LineRing(), monkeypatch)
+    found = {(h["target"], h["cal"]): h["vctrl"] for h in holds}
+    print(found)
+
+    # band 7 meets 4.0 GHz at 0.33 V cold and 0.37 V hot; band 13 meets 5.0 GHz at 0.41 V hot; band 14 at 0.31 V cold
+    assert found[(4.0e9, vco.COLD)] == pytest.approx(0.37)
+    assert found[(4.0e9, vco.HOT)] == pytest.approx(0.33)
+    assert found[(5.0e9, vco.COLD)] == pytest.approx(0.41)
+    assert found[(5.0e9, vco.HOT)] == pytest.approx(0.31)
+    assert all(h["reached"] for h in holds)
+    assert all(h["kvco"] == pytest.approx(2.5e9) and h["gain"] == pytest.approx(2.5e9) for h in holds)
+
+
+def test_hold_bandwidth_uses_the_corner_passives(monkeypatch):
+    env = dict(ENV, res_scale=1.2, cap_scale=0.8)
+    hold = hold_figures(LineRing(), monkeypatch, env)[0]
+
+    # the codes come from nominal parts, the loop from the corner's R, C and unit current
+    rs_code, icp_code, _ = codes.pick_codes(2.5e9, 250e6, 10e3, 12.7e-12, 0.2e-12, 2e-6)
+    assert (hold["rs_code"], hold["icp_code"]) == (rs_code, icp_code)
+    r = codes.R_FACTORS[rs_code] * 12e3
+    expected = linear.unity_gain_frequency(icp_code * 2e-6 / 1.2, r, 12.7e-12 * 0.8, 0.18e-12 * 0.8 + 0.02e-12,
+                                           2.5e9, 16, 250e6)
+    print(f"codes rs {rs_code} icp {icp_code}: fc {hold['fc'] / 1e6:.3f} MHz")
+    assert hold["fc"] == pytest.approx(expected, rel=1e-6)
+    assert 7.5e6 < hold["fc"] < 12.5e6
+
+
+@pytest.mark.parametrize("res_scale", [0.8, 1.2])
+def test_hold_bandwidth_holds_the_pump_and_resistor_product(monkeypatch, res_scale):
+    # the unit current goes as 1/res_scale, so Icp*R, and with it the bandwidth, stays put
+    nominal = hold_figures(LineRing(), monkeypatch)[0]["fc"]
+    spread = hold_figures(LineRing(), monkeypatch, dict(ENV, res_scale=res_scale))[0]["fc"]
+    print(f"res_scale {res_scale}: fc {spread / 1e6:.3f} MHz against {nominal / 1e6:.3f} MHz")
+    assert spread == pytest.approx(nominal, rel=0.01)
+
+
+def test_hold_reports_a_missed_target_at_the_sweep_end(monkeypatch):
+    # hot bands 600 MHz lower: 4.0 GHz from band 7 cold needs 0.57 V hot, past the sweep
+    holds = hold_figures(LineRing(shift=-0.6e9), monkeypatch)
+    hold = next(h for h in holds if h["target"] == 4.0e9 and h["cal"] == vco.COLD)
+    assert hold["vctrl"] == pytest.approx(0.55)
+    assert not hold["reached"]
+
+
+def test_hold_fails_when_the_other_end_falls(monkeypatch):
+    ring = LineRing()
+    table, cases = collect(monkeypatch, ring)
+    case = next(c for c in cases if c["cal"] == vco.COLD)
+    points = table[vco.HOT][case["band"]]
+    for level in points:
+        points[level] = 2 * ring.frequency(case["band"], vco.HOT, 0.35) - points[level]
+    with pytest.raises(MeasurementError):
+        vco.hold_figure(table, case, PARAMS, ENV)
+
+
+# the whole bench on a stand-in ring
+
+def run_main(monkeypatch, capsys, tmp_path, ring):
+    monkeypatch.setattr(spice, "corner_from_env", lambda: dict(ENV, dir=str(tmp_path), fref_mhz=312.5))
+    monkeypatch.setattr(vco, "run_band", ring.run_band)
+    try:
+        vco.main()
+    finally:
+        output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-def test_main_sums_up_even_bands(monkeypatch, capsys, tmp_path):
-    figures = run_main(monkeypatch, capsys, tmp_path, even_table())
+@pytest.mark.parametrize("shift", [-0.1e9, 0.1e9])
+def test_main_prints_the_worst_of_each_figure(monkeypatch, capsys, tmp_path, shift):
+    figures = run_main(monkeypatch, capsys, tmp_path, LineRing(shift=shift))
+    print({k: v for k, v in figures.items() if not k.startswith("kvco_b")})
+    assert figures["f_low_ghz"] == pytest.approx(2.75 + max(shift, 0) / 1e9)
+    assert figures["f_high_ghz"] == pytest.approx(5.5 + min(shift, 0) / 1e9)
+    assert figures["overlap_min"] == pytest.approx(0.7)
+    assert figures["drift_band"] == pytest.approx(0.2)
+    assert figures["kvco_b3_cold_ghz_per_v"] == pytest.approx(2.5)
+    assert figures["kvco_b3_hot_ghz_per_v"] == pytest.approx(2.5)
 
-    # each band spans 600 MHz and the next starts 200 MHz up, so adjacent bands share two thirds
-    assert figures["f_low_ghz"] == pytest.approx(3.2)
-    assert figures["f_high_ghz"] == pytest.approx(3.2 + 0.2 * 15 + 0.6)
-    assert figures["overlap_min"] == pytest.approx(2 / 3, abs=1e-4)
-    assert figures["kvco_min_ghz_per_v"] == pytest.approx(3.0)
-    assert figures["kvco_max_ghz_per_v"] == pytest.approx(3.0)
-
-
-@pytest.mark.parametrize("slow, fast", [(3, 12), (12, 3)])
-def test_main_picks_the_extreme_gains_in_either_order(monkeypatch, capsys, tmp_path, slow, fast):
-    table = even_table()
-    table[slow] = [table[slow][0] + 2.1 * (level - LEVELS[0]) for level in LEVELS]
-    table[fast] = [table[fast][0] + 4.4 * (level - LEVELS[0]) for level in LEVELS]
-    figures = run_main(monkeypatch, capsys, tmp_path, table)
-    print(f"slow band {slow}, fast band {fast}: {figures['kvco_min_ghz_per_v']:.3f} to "
-          f"{figures['kvco_max_ghz_per_v']:.3f} GHz/V")
-    assert figures["kvco_min_ghz_per_v"] == pytest.approx(2.1, abs=1e-4)
-    assert figures["kvco_max_ghz_per_v"] == pytest.approx(4.4, abs=1e-4)
-    assert figures[f"kvco_b{slow}_ghz_per_v"] == pytest.approx(2.1, abs=1e-4)
-    assert figures[f"kvco_b{fast}_ghz_per_v"] == pytest.approx(4.4, abs=1e-4)
-
-
-def test_main_keeps_the_sign_of_a_falling_band(monkeypatch, capsys, tmp_path):
-    table = even_table()
-    table[7] = list(reversed(table[7]))
-    figures = run_main(monkeypatch, capsys, tmp_path, table)
-    assert figures["kvco_min_ghz_per_v"] == pytest.approx(-3.0, abs=1e-4)
-
-
-@pytest.mark.parametrize("code", [4, 10])
-def test_main_reports_a_gap_as_negative_overlap(monkeypatch, capsys, tmp_path, code):
-    # shift the bands above code up by 0.5 GHz, which opens 100 MHz past the band below
-    table = even_table()
-    for upper in range(code + 1, 16):
-        table[upper] = [f + 0.5 for f in table[upper]]
-    figures = run_main(monkeypatch, capsys, tmp_path, table)
-    assert figures["overlap_min"] == pytest.approx(-0.1 / 0.6, abs=1e-4)
-    assert figures["f_high_ghz"] == pytest.approx(3.2 + 0.2 * 15 + 0.6 + 0.5)
-
-
-@pytest.mark.parametrize("code, column", [(0, 0), (15, 2)])
-def test_main_takes_the_ends_from_the_window_ends(monkeypatch, capsys, tmp_path, code, column):
-    table = even_table()
-    table[code][1] = 2.0 if column == 0 else 9.0
-    figures = run_main(monkeypatch, capsys, tmp_path, table)
-    assert figures["f_low_ghz"] == pytest.approx(3.2)
-    assert figures["f_high_ghz"] == pytest.approx(6.8)
+    # hot slower: calibrated cold, the loop runs higher hot; hot faster: the other way round
+    low, high = (0.31, 0.41) if shift < 0 else (0.29, 0.39)
+    assert figures["hold_vctrl_min_v"] == pytest.approx(low, abs=1e-4)
+    assert figures["hold_vctrl_max_v"] == pytest.approx(high, abs=1e-4)
+    assert 7.5 < figures["hold_bw_min_mhz"] <= figures["hold_bw_max_mhz"] < 12.5
 
 
 def test_main_writes_the_table(monkeypatch, capsys, tmp_path):
-    table = even_table()
-    run_main(monkeypatch, capsys, tmp_path, table)
+    ring = LineRing()
+    run_main(monkeypatch, capsys, tmp_path, ring)
     with open(tmp_path / "vco_table.csv") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 48
-    row = rows[3 * 9 + 2]
-    assert (int(row["band"]), float(row["v"]), float(row["f_ghz"])) == (9, 0.45, pytest.approx(table[9][2]))
+    assert len(rows) == len(set(ring.asked))
+    row = next(r for r in rows if r["band"] == "9" and r["temp_c"] == "85" and float(r["v"]) == VHI)
+    assert float(row["f_ghz"]) == pytest.approx(ring.frequency(9, vco.HOT, VHI) / 1e9)
+
+
+def test_main_fails_when_no_codes_fit(monkeypatch, capsys, tmp_path):
+    # a gain of 0.2 GHz/V asks for a pump code past 31 at every resistor code
+    with pytest.raises(MeasurementError):
+        run_main(monkeypatch, capsys, tmp_path, LineRing(gain=0.2e9))
+
+
+# the tuning plot
+
+def test_tuning_curves_draw_both_ends(tmp_path):
+    path = tmp_path / "vco_table.csv"
+    vco.write_table(path, LineRing().table((VLO, VMID, VHI)))
+    output = tmp_path / "tuning.png"
+    plots.tuning_curves(path, output, "tt")
+    assert output.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("text", ["", "band,v,f_ghz\n3,0.25,4.1\n"])
+def test_tuning_curves_fail_on_an_empty_or_old_table(tmp_path, text):
+    path = tmp_path / "vco_table.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.tuning_curves(path, tmp_path / "tuning.png", "tt")
