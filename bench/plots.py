@@ -23,7 +23,7 @@ def tuning_curves(table, output, corner):
         raise ValueError(f"{table} lacks the columns " + ", ".join(sorted(missing)))
 
     # one curve a band and temperature end
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     styles = {-40.0: ("tab:blue", "-"), 85.0: ("tab:red", "--")}
     temperatures = sorted({float(r["temp_c"]) for r in rows})
     for temp in temperatures:

@@ -20,6 +20,7 @@ WORKERS = 2
 DIVIDE = 16
 STOP_NS = 2.0
 SETTLE_NS = 0.8
+EARLIEST_NS = 0.4
 MAX_STEP_PS = 4.0
 MINIMUM_EDGES = 3
 SWEEP = tuple(round(0.15 + 0.05 * k, 4) for k in range(9))
@@ -112,6 +113,24 @@ def wave_name(code, temp, level):
     return f"vco_b{code}_{temperature_name(temp)}_v{round(level * 1000)}.txt"
 
 
+def settled_frequency(time, value, level):
+    """Mean frequency from the rising edges after SETTLE_NS, of a clock that runs to the end.
+
+    A slow band that gives fewer than MINIMUM_EDGES there is measured on its last MINIMUM_EDGES
+    edges after EARLIEST_NS instead, which reads it a little further from its settled value.
+    """
+    edges = measure.crossings(time, value, level, "rise")
+    late = edges[edges >= SETTLE_NS * 1e-9]
+    if late.size < MINIMUM_EDGES:
+        late = edges[edges >= EARLIEST_NS * 1e-9][-MINIMUM_EDGES:]
+    if late.size < MINIMUM_EDGES:
+        raise measure.MeasurementError(f"only {late.size} rising edges after {EARLIEST_NS} ns")
+    period = (late[-1] - late[0]) / (late.size - 1)
+    if time[-1] - late[-1] > 1.5 * period:
+        raise measure.MeasurementError(f"no rising edge in the last {(time[-1] - late[-1]) * 1e12:.0f} ps")
+    return 1 / period
+
+
 def run_band(env, code, temp, levels):
     """Frequencies in Hz of one band at one temperature, in the order of levels."""
     folder = pathlib.Path(env["dir"])
@@ -120,10 +139,8 @@ def run_band(env, code, temp, levels):
     results = []
     for level in levels:
         wave = spice.read_wrdata(folder / wave_name(code, temp, level), ["ck"])
-        keep = wave["time"] >= SETTLE_NS * 1e-9
         try:
-            f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0,
-                                  minimum_edges=MINIMUM_EDGES)
+            f = settled_frequency(wave["time"], wave["ck"], env["vdd"] / 2)
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"band {code} at {temp:g} C and {level} V does not oscillate: {exc}") \
                 from exc
@@ -138,13 +155,17 @@ def simulate(env, points, table):
     groups = {}
     for band, temp, level in sorted(set(points)):
         groups.setdefault((band, temp), []).append(level)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    try:
         futures = [pool.submit(run_band, env, band, temp, levels) for (band, temp), levels in groups.items()]
         for future, levels in zip(futures, groups.values()):
             code, temp, results = future.result()
             band_points = table.setdefault(temp, {}).setdefault(code, {})
             for level, f in zip(levels, results):
                 band_points[key(level)] = f
+    finally:
+        # drop the decks not yet started once one has failed
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 # reading the table

@@ -2,6 +2,7 @@
 import csv
 import math
 import re
+import time
 
 import numpy as np
 import pytest
@@ -97,6 +98,32 @@ def test_run_band_fails_on_a_missing_wave(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     with pytest.raises(SimulationError):
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
+
+
+def test_settled_frequency_reads_a_slow_band_on_its_last_edges():
+    # 2.1 GHz gives two rising edges after SETTLE_NS, so the reading takes the last three
+    wave = ring_clock(2.1)
+    assert vco.settled_frequency(wave["time"], wave["ck"], VDD / 2) == pytest.approx(2.1e9, rel=1e-4)
+    wave = ring_clock(1.2)
+    with pytest.raises(MeasurementError):
+        vco.settled_frequency(wave["time"], wave["ck"], VDD / 2)
+
+
+def test_simulate_stops_starting_decks_after_a_failure(monkeypatch):
+    started = []
+
+    def run_band(env, code, temp, levels):
+        started.append(code)
+        if code == 0:
+            raise SimulationError("band 0 does not oscillate")
+        time.sleep(0.05)
+        return code, temp, [4e9] * len(levels)
+
+    monkeypatch.setattr(vco, "run_band", run_band)
+    with pytest.raises(SimulationError):
+        vco.simulate(ENV, [(code, vco.COLD, 0.25) for code in vco.CODES], {})
+    print(f"decks started: {sorted(started)}")
+    assert len(started) <= 4
 
 
 def test_simulate_runs_one_deck_a_band_and_temperature(monkeypatch):
