@@ -18,6 +18,11 @@ HOT = 85.0
 TEMPERATURES = (COLD, HOT)
 WORKERS = 2
 DIVIDE = 16
+
+# A 2 ns run at a 4 ps step reads the tt ring 0.3 to 0.45% low at -40 C and 0.1 to 0.3% high at 85 C
+# against 6 ns at 1 ps, because the swing amplifier is still settling. The 4 ps step alone accounts for
+# 0.05 to 0.13% of it. The drift can read about 0.05 band low for it, and a point costs about a third of
+# a 3 ns run at 1 ps.
 STOP_NS = 2.0
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4

@@ -142,3 +142,13 @@ already right (``tests/test_spice.py``).
 The first code pick failed at every gain with a bracketing error in the crossover search at tt. The ideal
 pump code was divided by the unit current twice and came out about 10^6 too large. Dividing once gives code
 17 at 3 GHz/V (``tests/test_codes.py``).
+
+The oscillator bench at -40 C failed its operating point at tt with "timestep too small" at the bias node
+xbias.m for bands 0, 1, 12 and 15, once div8 loaded div2 and sat in reset with its clock low. Its keeper
+nodes are held only by off devices, which carry almost no current when cold. Loosened current and voltage
+tolerances cured some bands and broke div8 on its own. A 1 Gohm resistor from every node to ground
+(rshunt) solves all sixteen bands at -40 C and moves the frequency by under 0.04% (scratch runs, tt).
+
+At ss and 85 C, band 0 at 0.25 V runs near 2.1 GHz and gave only two rising edges between 0.8 and 2 ns,
+so the oscillator bench stopped. A band that slow is now read on its last three rising edges after 0.4 ns
+(``tests/test_bench_vco.py``).
