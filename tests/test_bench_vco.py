@@ -60,6 +60,7 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
         "Vb0 b0 0 {1*vdd}", "Vb1 b1 0 {0*vdd}", "Vb2 b2 0 {0*vdd}", "Vb3 b3 0 {1*vdd}"]
     assert "alter Vc dc=0.45" in lines and f"wrdata {vco.wave_name(9, vco.COLD, 0.45)} v(ck)" in lines
     assert " uic" not in text
+    assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
 
 
 def test_deck_runs_hot_in_its_own_deck():
