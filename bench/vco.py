@@ -19,10 +19,10 @@ TEMPERATURES = (COLD, HOT)
 WORKERS = 2
 DIVIDE = 16
 
-# A 2 ns run at a 4 ps step reads the tt ring 0.3 to 0.45% low at -40 C and 0.1 to 0.3% high at 85 C
-# against 6 ns at 1 ps, because the swing amplifier is still settling. The 4 ps step alone accounts for
-# 0.05 to 0.13% of it. The drift can read about 0.05 band low for it, and a point costs about a third of
-# a 3 ns run at 1 ps.
+# A 2 ns run at a 4 ps step reads the thermometer-band ring within 0.15% of a 6 ns run at 1 ps near
+# 4 GHz at tt, and up to 0.26% low near 8 GHz, where 4 ps is 32 steps a cycle. The earlier ring, whose
+# swing amplifier settled slowly, read 0.3 to 0.45% low at -40 C and up to 0.3% high at 85 C. A point
+# costs about a third of a 3 ns run at 1 ps.
 STOP_NS = 2.0
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
