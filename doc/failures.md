@@ -73,6 +73,11 @@ gate, and all twelve clock and reset states converge at every corner.
 The output buffer with equal fins gave a rising edge 1.1 to 1.6 ps late into 20 fF. A 40-fin PMOS against a
 32-fin NMOS in the last stage brings rise and fall within 0.5 ps at every corner.
 
+With junction areas on every device, the converter's 6-fin PMOS over a 4-fin NMOS in its first inverter
+ran the duty high, 50.5 to 51.2% at ck and 50.8 to 51.4% at the buffer output into 20 fF. The ring at band
+15 and a 5.0 GHz sine through 500 ohm gave these at tt, ss and ff (scratch decks with the divider bench's
+chain and loads). An equal 4-fin PMOS brings the buffer output to 49.7 to 50.2% in the same runs.
+
 ## pfd and cp
 
 The pump leaked up to 2 uA into vctrl at ss when the off source nodes were clamped to the gate line, since
