@@ -7,7 +7,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure, spice  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 RING_STOP_NS = 3.5
 RING_SETTLE_NS = 1.0
 SOURCE_OHM = 500
@@ -40,9 +39,9 @@ def loads():
 
 
 def ring_deck(env, vctrl):
-    """Ring at its fastest band and the top of the window, with the converter and dividers."""
+    """Ring at its fastest band and the given control voltage, with the converter and dividers."""
     lines = [
-        "* ring at band 15 and the top of the control window",
+        "* ring at band 15 and its highest control voltage",
         *spice.includes(env),
         "",
         "* supply, enables and band",
@@ -126,8 +125,10 @@ def chain_deck(env, f_in, common, amplitude, name):
 
 def ring_fmax(env, folder):
     """Frequency at the converter output, and the swing of op."""
-    vwin_hi = spice.read_params(ROOT / "spice/params.sp")["vwin_hi"]
-    spice.run_deck(ring_deck(env, vwin_hi), "divider_ring", folder)
+
+    # Take the ring with vctrl at the supply, the most that the pump can drive it to, because a
+    # divider that drops edges there turns acquisition into a runaway.
+    spice.run_deck(ring_deck(env, "{vdd}"), "divider_ring", folder)
     wave = spice.read_wrdata(folder / "ring.txt", ["ck", "op", "on"])
     keep = wave["time"] >= RING_SETTLE_NS * 1e-9
     try:
@@ -159,7 +160,7 @@ def main():
 
     # measure the ring's highest frequency and swing
     ring_ghz, common, amplitude = ring_fmax(env, folder)
-    print(f"ring at band 15: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
+    print(f"ring at band 15 and vctrl at vdd: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
           file=sys.stderr, flush=True)
 
     # try one input frequency, given as a multiple of the ring's

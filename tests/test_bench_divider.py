@@ -130,3 +130,14 @@ def test_main_bisects_to_the_highest_following_input(monkeypatch, capsys, limit,
 def test_main_reports_zero_when_nothing_follows(monkeypatch, capsys):
     figures, _ = run_main(monkeypatch, capsys, 0.0)
     assert figures["fmax_ratio"] == 0.0
+
+
+# ring deck
+
+def test_ring_deck_drives_band_15_with_vctrl_at_the_supply():
+    deck = divider.ring_deck(ENV, "{vdd}")
+    print(deck)
+    assert re.search(r"^Vc vc 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^Rc vc vctrl ", deck, re.M)
+    bands = re.findall(r"^Vb(\d) b\d 0 (\S+)$", deck, re.M)
+    assert sorted(bands) == [(str(k), "{vdd}") for k in range(4)]
