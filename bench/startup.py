@@ -25,6 +25,7 @@ SETTLED = 0.05
 # ring enable, in ns
 EN_RISE = 0.01
 RING_STOP = 6.0
+RING_STOP_LONG = 60.0
 STEADY_SPAN = 1.5
 FREQUENCY_TOLERANCE = 0.01
 SWING = 0.9
@@ -98,7 +99,7 @@ def pd_deck(env):
     return "\n".join(lines)
 
 
-def ring_deck(env, level):
+def ring_deck(env, level, stop=RING_STOP):
     vdd = env["vdd"]
     bits = [f"Vb{k} b{k} 0 {{{(BAND >> k) & 1}*vdd}}" for k in range(4)]
     lines = header(env, f"ring enable at band {BAND}") + [
@@ -128,7 +129,7 @@ def ring_deck(env, level):
         "* Start from the operating point with en low and no node set, since the ring must start",
         "* from en alone.",
         ".options method=trap",
-        f".tran 0.5p {RING_STOP}n 0 1p",
+        f".tran 0.5p {stop}n 0 1p",
         "",
         ".control",
         "run",
@@ -179,8 +180,17 @@ def run_pd(env):
 
 
 def run_ring(env, level):
+    """Start time of the ring from en; a start too slow for the short run gets one long run."""
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(ring_deck(env, level), "ring_en", folder)
+    try:
+        return ring_start(env, level, folder, RING_STOP)
+    except measure.MeasurementError as exc:
+        print(f"{exc}, so running to {RING_STOP_LONG:.0f} ns", file=sys.stderr, flush=True)
+    return ring_start(env, level, folder, RING_STOP_LONG)
+
+
+def ring_start(env, level, folder, stop_ns):
+    spice.run_deck(ring_deck(env, level, stop_ns), "ring_en", folder)
     wave = spice.read_wrdata(folder / "ring_en.txt", ["en", "ck"])
     time, clock, vdd = wave["time"], wave["ck"], env["vdd"]
     enable = measure.crossings(time, wave["en"], vdd / 2, "rise")[0]

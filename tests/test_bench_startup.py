@@ -1,5 +1,6 @@
 """Start-up bench measurement tests"""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -104,9 +105,9 @@ def test_run_ramp_counts_from_time_zero(monkeypatch):
 
 # ring enable on stand-in waves
 
-def ring_start(slow_periods, steady_period=0.4e-9, low_swing=0, step=1e-12):
+def ring_start(slow_periods, steady_period=0.4e-9, low_swing=0, step=1e-12, stop_ns=startup.RING_STOP):
     """Enable at 30 ps, then the clock with the given slow periods before the steady ones."""
-    time = np.arange(0, startup.RING_STOP * 1e-9 + step / 2, step)
+    time = np.arange(0, stop_ns * 1e-9 + step / 2, step)
     enable = np.interp(time, [0.01e-9, 0.05e-9], [0.0, VDD])
     edges = [0.2e-9]
     for period in slow_periods:
@@ -162,3 +163,19 @@ def test_run_ring_fails_on_a_dead_ring(monkeypatch):
     use_waves(monkeypatch, wave)
     with pytest.raises(MeasurementError):
         startup.run_ring(ENV, 0.35)
+
+
+def test_run_ring_runs_long_when_the_short_run_never_settles(monkeypatch):
+    # the short run shows a clock still slowing down, the long one a start after 8 slow cycles
+    short, _ = ring_start([0.5e-9 + 0.05e-9 * k for k in range(12)])
+    long, edges = ring_start([0.6e-9] * 8, stop_ns=12.0)
+    stops = []
+
+    def run_deck(text, name, folder):
+        stops.append(float(re.search(r"\.tran \S+ (\S+)n", text).group(1)))
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: short if len(stops) == 1 else long)
+    _, start_ns = startup.run_ring(ENV, 0.35)
+    assert stops == [startup.RING_STOP, startup.RING_STOP_LONG]
+    assert start_ns == pytest.approx((edges[8] - 0.03e-9) * 1e9, abs=0.002)
