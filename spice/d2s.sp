@@ -20,7 +20,7 @@ Npu y en vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp
 
 * restoring inverters
 Nn1 a y vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ 4 fins keep its threshold offset small
-Np1 a y vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ equal to Nn1, since 6 fins ran the duty 0.5 to 1.2% high once junctions were added
+Np1 a y vdd vdd pmos_lvt nfin=5 asej={ja(5)} adej={ja(5)} psej={jp(5)} pdej={jp(5)} $ one fin over Nn1 centres the duty on the ring's swing with junctions
 Nn2 b a vss vss nmos_lvt nfin=3 asej={ja(3)} adej={ja(3)} psej={jp(3)} pdej={jp(3)} $ taper towards the output
 Np2 b a vdd vdd pmos_lvt nfin=3 asej={ja(3)} adej={ja(3)} psej={jp(3)} pdej={jp(3)} $ equal to Nn2
 Nn3 out b vss vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)} $ drives div2 and outbuf

@@ -76,7 +76,11 @@ The output buffer with equal fins gave a rising edge 1.1 to 1.6 ps late into 20 
 With junction areas on every device, the converter's 6-fin PMOS over a 4-fin NMOS in its first inverter
 ran the duty high, 50.5 to 51.2% at ck and 50.8 to 51.4% at the buffer output into 20 fF. The ring at band
 15 and a 5.0 GHz sine through 500 ohm gave these at tt, ss and ff (scratch decks with the divider bench's
-chain and loads). An equal 4-fin PMOS brings the buffer output to 49.7 to 50.2% in the same runs.
+chain and loads). An equal 4-fin PMOS brought the buffer output to 49.7 to 50.2% in the same runs.
+
+The rebuilt ring swings less at the converter input, and the 4-fin PMOS then gave 49.35 to 49.6% at the
+buffer output near 5 GHz (tt band 11 at 0.35 V, ss band 15 at 0.45 V, ff band 3 at 0.35 V, scratch decks
+with the ring). A 5-fin PMOS gives 50.0 to 50.3% in the same runs.
 
 ## pfd and cp
 
