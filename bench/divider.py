@@ -7,8 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure, spice  # noqa: E402
 
-RING_STOP_NS = 3.5
-RING_SETTLE_NS = 1.0
+RING_STOP_NS = 4.0
+RING_SETTLE_NS = 2.0
 SOURCE_OHM = 500
 BRACKET = (1.0, 8.0)
 STEPS = 8
@@ -17,8 +17,9 @@ FB_EDGES = 3
 TOLERANCE = 0.005
 
 # Allow 500 operating-point iterations, because the whole chain at ff can need more than the
-# default 100 to converge.
-OPTIONS = ".options method=trap itl1=500"
+# default 100 to converge, and put 10 Gohm on every node, because the ring's operating point at
+# ff and -40 C with vctrl at the supply fails without it.
+OPTIONS = ".options method=trap itl1=500 rshunt=1e10"
 
 
 def loads():
@@ -65,8 +66,6 @@ def ring_deck(env, vctrl):
         "",
         *loads(),
         "",
-        "* start with the ring off and its first stage unbalanced",
-        ".ic v(xvco.an)={0.8*vdd}",
         OPTIONS,
         f".tran 0.5p {RING_STOP_NS}n 0 1p",
         "",
@@ -130,6 +129,9 @@ def ring_fmax(env, folder):
     # divider that drops edges there turns acquisition into a runaway.
     spice.run_deck(ring_deck(env, "{vdd}"), "divider_ring", folder)
     wave = spice.read_wrdata(folder / "ring.txt", ["ck", "op", "on"])
+
+    # Leave out the first 2 ns, because the ring starts from en out of its operating point and its
+    # period still moves by 10% over the first ns at ss.
     keep = wave["time"] >= RING_SETTLE_NS * 1e-9
     try:
         f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0)

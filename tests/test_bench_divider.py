@@ -78,7 +78,7 @@ def test_ring_fmax_reads_frequency_and_swing(monkeypatch):
             "on": 0.45 - 0.12 * np.sin(phase)}
 
     # swing wider before RING_SETTLE_NS, which the reading must leave out
-    early = time < 0.9e-9
+    early = time < divider.RING_SETTLE_NS * 1e-9 - 0.1e-9
     wave["op"][early] = 0.7
     wave["on"][early] = 0.0
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")

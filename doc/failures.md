@@ -82,6 +82,11 @@ The rebuilt ring swings less at the converter input, and the 4-fin PMOS then gav
 buffer output near 5 GHz (tt band 11 at 0.35 V, ss band 15 at 0.45 V, ff band 3 at 0.35 V, scratch decks
 with the ring). A 5-fin PMOS gives 50.0 to 50.3% in the same runs.
 
+The divider bench's ring deck found no operating point at ff with the rebuilt ring and vctrl at the
+supply ("timestep too small" at vctrl, with or without an initial condition on the first stage). A
+10 Gohm shunt on every node lets it converge, and the ring then runs at 12.5 GHz with a ratio of 2.04
+(divider bench at ff).
+
 ## pfd and cp
 
 The pump leaked up to 2 uA into vctrl at ss when the off source nodes were clamped to the gate line, since
