@@ -7,9 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure, spice  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-RING_STOP_NS = 3.5
-RING_SETTLE_NS = 1.0
+RING_STOP_NS = 4.0
+RING_SETTLE_NS = 2.0
 SOURCE_OHM = 500
 BRACKET = (1.0, 8.0)
 STEPS = 8
@@ -18,8 +17,9 @@ FB_EDGES = 3
 TOLERANCE = 0.005
 
 # Allow 500 operating-point iterations, because the whole chain at ff can need more than the
-# default 100 to converge.
-OPTIONS = ".options method=trap itl1=500"
+# default 100 to converge, and put 10 Gohm on every node, because the ring's operating point at
+# ff and -40 C with vctrl at the supply fails without it.
+OPTIONS = ".options method=trap itl1=500 rshunt=1e10"
 
 
 def loads():
@@ -40,9 +40,9 @@ def loads():
 
 
 def ring_deck(env, vctrl):
-    """Ring at its fastest band and the top of the window, with the converter and dividers."""
+    """Ring at its fastest band and the given control voltage, with the converter and dividers."""
     lines = [
-        "* ring at band 15 and the top of the control window",
+        "* ring at band 15 and its highest control voltage",
         *spice.includes(env),
         "",
         "* supply, enables and band",
@@ -66,8 +66,6 @@ def ring_deck(env, vctrl):
         "",
         *loads(),
         "",
-        "* start with the ring off and its first stage unbalanced",
-        ".ic v(xvco.an)={0.8*vdd}",
         OPTIONS,
         f".tran 0.5p {RING_STOP_NS}n 0 1p",
         "",
@@ -126,9 +124,14 @@ def chain_deck(env, f_in, common, amplitude, name):
 
 def ring_fmax(env, folder):
     """Frequency at the converter output, and the swing of op."""
-    vwin_hi = spice.read_params(ROOT / "spice/params.sp")["vwin_hi"]
-    spice.run_deck(ring_deck(env, vwin_hi), "divider_ring", folder)
+
+    # Take the ring with vctrl at the supply, the most that the pump can drive it to, because a
+    # divider that drops edges there turns acquisition into a runaway.
+    spice.run_deck(ring_deck(env, "{vdd}"), "divider_ring", folder)
     wave = spice.read_wrdata(folder / "ring.txt", ["ck", "op", "on"])
+
+    # Leave out the first 2 ns, because the ring starts from en out of its operating point and its
+    # period still moves by 10% over the first ns at ss.
     keep = wave["time"] >= RING_SETTLE_NS * 1e-9
     try:
         f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0)
@@ -159,7 +162,7 @@ def main():
 
     # measure the ring's highest frequency and swing
     ring_ghz, common, amplitude = ring_fmax(env, folder)
-    print(f"ring at band 15: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
+    print(f"ring at band 15 and vctrl at vdd: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
           file=sys.stderr, flush=True)
 
     # try one input frequency, given as a multiple of the ring's

@@ -78,7 +78,7 @@ def test_ring_fmax_reads_frequency_and_swing(monkeypatch):
             "on": 0.45 - 0.12 * np.sin(phase)}
 
     # swing wider before RING_SETTLE_NS, which the reading must leave out
-    early = time < 0.9e-9
+    early = time < divider.RING_SETTLE_NS * 1e-9 - 0.1e-9
     wave["op"][early] = 0.7
     wave["on"][early] = 0.0
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
@@ -130,3 +130,14 @@ def test_main_bisects_to_the_highest_following_input(monkeypatch, capsys, limit,
 def test_main_reports_zero_when_nothing_follows(monkeypatch, capsys):
     figures, _ = run_main(monkeypatch, capsys, 0.0)
     assert figures["fmax_ratio"] == 0.0
+
+
+# ring deck
+
+def test_ring_deck_drives_band_15_with_vctrl_at_the_supply():
+    deck = divider.ring_deck(ENV, "{vdd}")
+    print(deck)
+    assert re.search(r"^Vc vc 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^Rc vc vctrl ", deck, re.M)
+    bands = re.findall(r"^Vb(\d) b\d 0 (\S+)$", deck, re.M)
+    assert sorted(bands) == [(str(k), "{vdd}") for k in range(4)]
