@@ -1,0 +1,588 @@
+"""Model bench"""
+import argparse
+import concurrent.futures
+import csv
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bench import codes, measure, spice, tail  # noqa: E402
+from bench.loop import preset_voltage, search_band  # noqa: E402
+from model import noise  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DIVIDE = 16
+F_OUT_REFERENCE = 312.5e6
+WORKERS = 2
+MAX_STEP = 1e-12
+SETTLE = 0.8e-9
+SHORT_RUN = 2.5e-9
+
+# kicks for the impulse sensitivity function
+KICKS = 24
+KICK_SPACING = 3
+KICK_START = 1.2e-9
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 2e-12
+KICK_TAIL = 8
+
+# cycle states for the stage devices' noise, and the tail perturbation for the frequency's sensitivity
+STATES = 8
+PERTURBATION = 0.02
+
+# detector and pump in lock
+EDGE = 40e-12
+SOURCE_R = 50
+SLOW_NOISE_SHARE = 1e-4
+WIDEBAND_TOP = 20e9
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# ring transients
+
+def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves=("op", "on")):
+    """Ring with its bias, converter, divider and buffer, started from its operating point."""
+    lines = [f"Ring at band {band} and vctrl {vctrl:.4f} V", *spice.includes(env), f".include {sensed}", "",
+             tail.ring_setup(band, vctrl),
+             "* converter, divider and buffer, released after the operating point so that no node floats",
+             "Vcen cen 0 pwl(0 0 20p 0 40p {vdd})",
+             "Vrstn rstn 0 pwl(0 0 60p 0 80p {vdd})",
+             "Xd2s vdd 0 op on cen ck d2s",
+             "Xdiv2 vdd 0 ck rstn ck2 div2",
+             "Xbuf vdd 0 ck en clk_out outbuf",
+             "Cout clk_out 0 20f",
+             "Cck2 ck2 0 {cw}", "",
+             "* start the ring from its balanced point",
+             "Istart 0 xvco.an pwl(0 0 10p 0 20p 100u 40p 100u 50p 0)"]
+    if kicks:
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        points = ["0 0"]
+        for time in kicks:
+            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
+        lines += ["", "* charge kicks into one stage output", f"Ikick 0 xvco.an pwl({' '.join(points)})"]
+    for index, (node, current) in enumerate((inject or {}).items()):
+        lines.append(f"Iinject{index} {node} 0 dc {current:.6e}")
+    vectors = " ".join(f"v({s})" if not s.startswith("i(") else s for s in saves)
+    lines += ["", ".options method=trap", f".tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e}", ".control", "run",
+              f"wrdata {name}.dat {vectors}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def output_edges(wave, start=SETTLE):
+    edges = measure.crossings(wave["time"], wave["op"] - wave["on"], 0.0, "rise")
+    return edges[edges > start]
+
+
+def run_ring(env, folder, sensed, band, vctrl, stop, name, saves=("op", "on"), **options):
+    spice.run_deck(ring_deck(env, sensed, band, vctrl, stop, name, saves=saves, **options), name, folder)
+    return spice.read_wrdata(pathlib.Path(folder) / f"{name}.dat", [s.replace("(", "").replace(")", "")
+                                                                     for s in saves])
+
+
+class Ring:
+    """Frequency of the ring at a band and control voltage from short runs, each point run once."""
+
+    def __init__(self, env, folder, sensed):
+        self.env, self.folder, self.sensed = env, folder, sensed
+        self.points = {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in self.points:
+            name = f"ring_b{band}_v{round(vctrl * 1000)}"
+            wave = run_ring(self.env, self.folder, self.sensed, band, vctrl, SHORT_RUN, name)
+            edges = output_edges(wave)
+            if edges.size < 4:
+                raise spice.SimulationError(f"{name}: the ring gave {edges.size} edges")
+            self.points[key] = (edges.size - 1) / (edges[-1] - edges[0])
+            log(f"  band {band:2d} at {vctrl:.3f} V: {self.points[key] / 1e9:.4f} GHz")
+        return self.points[key]
+
+
+def mean_frequency_and_tail(wave, start=SETTLE):
+    edges = output_edges(wave, start)
+    if edges.size < 4:
+        raise measure.MeasurementError("too few ring edges for a frequency")
+    window = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+    current = np.trapezoid(wave["tail"][window], wave["time"][window]) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), current
+
+
+def sensitivity(base, perturbed):
+    """Relative change of frequency over relative change of tail current, each as (frequency, current)."""
+    df = perturbed[0] / base[0] - 1
+    di = perturbed[1] / base[1] - 1
+    if abs(di) < 1e-4:
+        raise measure.MeasurementError(f"the perturbation moved the tail current by only {di:.2e}")
+    return df / di
+
+
+def worst_sensitivity(shared, own):
+    """Sensitivity applied to the shared sources: they reach the tails through different lines, and the
+    perturbation of the bias line is one of them, so the larger magnitude of the two is taken."""
+    return max(abs(shared), abs(own))
+
+
+# noise of the stage devices at states of the cycle
+
+def clamp_deck(env, sensed, band, vctrl, states, raws):
+    """Ring with its six outputs held at each state in turn, and the noise current into the first output."""
+    nodes = {"an": "xvco.an", "ap": "xvco.ap", "bn": "xvco.bn", "bp": "xvco.bp", "on": "on", "op": "op"}
+    lines = [f"Ring outputs held at {len(states)} states of the cycle", *spice.includes(env),
+             f".include {sensed}", "", tail.ring_setup(band, vctrl),
+             "* converter as the ring's load", "Xd2s vdd 0 op on en ck d2s", "",
+             "* hold the outputs, and read the first one's current"]
+    for name, node in nodes.items():
+        lines.append(f"Vhold{name} {node} 0 dc {states[0][name]:.6f}")
+    lines += ["Hhold hold 0 Vholdan 1", "", ".control", "set filetype=ascii"]
+    for index, state in enumerate(states):
+        for name in nodes:
+            lines.append(f"alter Vhold{name} dc = {state[name]:.6f}")
+        lines += ["noise v(hold) Vset dec 5 1e4 1e10 1", f"setplot noise{2 * index + 1}", f"write {raws[index]} all",
+                  "setplot const"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# detector, pump and filter in lock
+
+def lock_deck(env, settings, stop, name):
+    """Detector, pump and filter at the lock point, with aligned reference and feedback edges."""
+    period = 1 / settings["fref"]
+    code_sources = [f"Vic{bit} ic{bit} 0 {{{'vdd' if settings['icp_code'] >> bit & 1 else 0}}}" for bit in range(5)]
+    code_sources += [f"Vrs{bit} rs{bit} 0 {{{'vdd' if settings['rs_code'] >> bit & 1 else 0}}}" for bit in range(2)]
+    return f"""Detector, pump and filter in lock
+{chr(10).join(spice.includes(env))}
+
+* supply, enable after the operating point, codes
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Ven en 0 pwl(0 0 100p 0 120p {{vdd}})
+{chr(10).join(code_sources)}
+Vhold hold 0 0
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+
+* reference and feedback through 50 ohm with 40 ps edges, aligned as in lock
+Vref refsrc 0 pulse(0 {{vdd}} {period / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
+Rref refsrc ref {SOURCE_R}
+Vfb fbsrc 0 pulse(0 {{vdd}} {period / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
+Rfb fbsrc fb {SOURCE_R}
+
+* bias, detector, pump and filter
+Xbias vdd 0 pd icp ivco ipre bias
+Nmivco ivco ivco vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
+Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
+Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
+
+* hold the filter at the lock voltage through a shunt far above the pump's off resistance
+Vlock lock 0 {settings['vctrl']:.5f}
+Rlock lock vctrl 1e12
+
+.options method=trap rshunt=1e10
+.tran 1p {stop:.4e} 0 1p
+.control
+run
+wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(xpfd.rb1) v(xpfd.rb2) v(xpfd.fb1) v(xpfd.fb2)
+.endc
+.end
+"""
+
+
+def lock_noise_deck(env, settings, threshold, grid_top, raws):
+    """Filter noise with the pump off, the pump's current noise with both sources on, and edge noise."""
+    code_sources = [f"Vic{bit} ic{bit} 0 {{{'vdd' if settings['icp_code'] >> bit & 1 else 0}}}" for bit in range(5)]
+    code_sources += [f"Vrs{bit} rs{bit} 0 {{{'vdd' if settings['rs_code'] >> bit & 1 else 0}}}" for bit in range(2)]
+    vctrl = settings["vctrl"]
+    return f"""Loop filter, pump and detector buffers, noise at the lock point
+{chr(10).join(spice.includes(env))}
+
+* supply and codes
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Ven en 0 {{vdd}}
+Voff off 0 0
+{chr(10).join(code_sources)}
+Vhold hold 0 0
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+
+* filter with the pump off, held at the lock voltage through a shunt far above the pump's off resistance
+Xbiasa vdd 0 pd icpa ivcoa iprea bias
+Nmivcoa ivcoa ivcoa vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Xcpa vdd 0 off vdd off vdd ic0 ic1 ic2 ic3 ic4 icpa en vctrla cp
+Xlpfa vdd 0 vctrla rs0 rs1 hold pre0 pre1 iprea lpf
+Vlock lock 0 {vctrl:.5f} ac 1
+Rlock lock vctrla 1e12
+
+* pump with both sources on into the lock voltage, its current read as a voltage
+Xbiasb vdd 0 pd icpb ivcob ipreb bias
+Nmivcob ivcob ivcob vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Nmipreb ipreb ipreb vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
+Xcpb vdd 0 vdd 0 vdd 0 ic0 ic1 ic2 ic3 ic4 icpb en vctrlb cp
+Vpump vctrlb lock 0
+Hpump pump 0 Vpump 1
+
+* detector input buffers with their inputs held at the switching threshold
+Vthr thr 0 {threshold:.5f}
+Xpfdc vdd 0 thr thr off upc upbc dnc dnbc inwinc pfd
+Vthr1 xpfdd.rb1 0 {threshold:.5f}
+Vthf1 xpfdd.fb1 0 {threshold:.5f}
+Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind pfd
+
+.options rshunt=1e10
+.control
+set filetype=ascii
+noise v(vctrla) Vlock dec 10 1e4 1e8 1
+setplot noise1
+write {raws[0]} all
+noise v(pump) Vlock dec 10 1e4 1e8 1
+setplot noise3
+write {raws[1]} all
+noise v(xpfdc.rb1) Vlock dec 10 1e4 {grid_top:.3e} 1
+setplot noise5
+write {raws[2]} all
+noise v(xpfdc.fb1) Vlock dec 10 1e4 {grid_top:.3e} 1
+setplot noise7
+write {raws[3]} all
+noise v(xpfdd.rb2) Vlock dec 10 1e4 {grid_top:.3e} 1
+setplot noise9
+write {raws[4]} all
+noise v(xpfdd.fb2) Vlock dec 10 1e4 {grid_top:.3e} 1
+setplot noise11
+write {raws[5]} all
+.endc
+.end
+"""
+
+
+def threshold_deck(env):
+    return f"""Detector input buffer threshold
+{chr(10).join(spice.includes(env))}
+Vdd vdd 0 {{vdd}}
+Ven en 0 0
+Vin in 0 0
+Xpfd vdd 0 in in en up upb dn dnb inwin pfd
+.control
+dc Vin 0.1 0.6 0.001
+meas dc threshold when v(xpfd.rb1)={env['vdd'] / 2:.5f}
+.endc
+.end
+"""
+
+
+def pulse_widths(time, value, level):
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise measure.MeasurementError("no complete pulse")
+    return np.array(widths)
+
+
+def edge_slope(time, value, level, edge):
+    """Slope (V/s) of each crossing, from the neighbouring points."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0] if edge == "rise" else np.nonzero(above[:-1] & ~above[1:])[0]
+    if index.size == 0:
+        raise measure.MeasurementError(f"no {edge} crossing")
+    return np.abs((value[index + 1] - value[index]) / (time[index + 1] - time[index]))
+
+
+def total_power(devices, names=None):
+    chosen = [devices[d] for d in devices if names is None or d in names]
+    if not chosen:
+        raise measure.MeasurementError("no device noise to add")
+    return np.sum(chosen, axis=0)
+
+
+# the netlist's ring devices that the stage noise counts
+
+def stage_devices(netlist_text, instance="xvco"):
+    """Ring devices with a terminal on a stage output or on a band capacitor's far node, flattened."""
+    lines = tail.subckt_lines(netlist_text, "vco")[1:-1]
+    outputs = set(tail.OUTPUTS)
+    band_nodes = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "cC" and len(words) >= 3:
+            a, b = words[1].lower(), words[2].lower()
+            if a in outputs and b not in ("vss", "vdd"):
+                band_nodes.add(b)
+            if b in outputs and a not in ("vss", "vdd"):
+                band_nodes.add(a)
+    touched = outputs | band_nodes
+    devices = set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "nNrRmM":
+            continue
+        terminals = words[1:5] if words[0][0] in "nNmM" else words[1:3]
+        if touched & {t.lower() for t in terminals}:
+            devices.add(f"{words[0][0].lower()}.{instance}.{words[0].lower()}")
+    return devices
+
+
+def states_of_cycle(wave, count, start):
+    """Output voltages at equally spaced phases of one period, from the node's rising crossing."""
+    rises = measure.crossings(wave["time"], wave["an"] - wave["ap"], 0.0, "rise")
+    rises = rises[rises > start]
+    if rises.size < 2:
+        raise measure.MeasurementError("no full period for the cycle states")
+    first, period = rises[-2], rises[-1] - rises[-2]
+    states = []
+    for k in range(count):
+        at = first + period * k / count
+        states.append({name: float(np.interp(at, wave["time"], wave[name])) for name in tail.OUTPUTS})
+    return np.arange(count) * 2 * math.pi / count, states
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot phase noise by source from a run")
+    args = parser.parse_args()
+    if args.plot:
+        plot_phase_noise(*args.plot)
+        return
+
+    env = spice.corner_from_env()
+    folder = pathlib.Path(env["dir"])
+    params = spice.read_params(ROOT / "spice/params.sp")
+    fref = F_OUT_REFERENCE
+    f_out = DIVIDE * fref
+    res_scale, cap_scale = env["res_scale"], env["cap_scale"]
+    netlist_text = pathlib.Path(env["netlist"]).read_text()
+    sensed = folder / "vco_sensed.sp"
+    sensed.write_text(tail.sensed_ring(netlist_text))
+    log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, jitter at {f_out / 1e9:.1f} GHz")
+
+    # band and gain as the trim finds them
+    log("band search and gain at the middle and quarter presets")
+    ring = Ring(env, folder, sensed)
+    vmid = params["vwin_mid"]
+    quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
+    volts = [vmid - quarter, vmid, vmid + quarter]
+    band = search_band(ring, f_out, vmid)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda v: ring.frequency(band, v), [volts[0], volts[2]]))
+    kvco = measure.kvco(ring.frequency(band, volts[0]), ring.frequency(band, volts[2]), volts[0], volts[2])
+    vlock = preset_voltage(ring, band, f_out, volts)
+    log(f"band {band}, Kvco {kvco / 1e9:+.3f} GHz/V, lock point {vlock:.4f} V")
+
+    # codes and loop with the corner's passives and unit current
+    r_nominal = params["r_nom"] * res_scale
+    c1 = params["c1_nom"] * cap_scale
+    c2 = params["c2_nom"] * cap_scale + codes.RING_INPUT_C
+    i_unit = params["i_unit"] / res_scale
+    rs_code, icp_code, details = codes.pick_codes(kvco, fref, r_nominal, c1, c2, i_unit)
+    r, icp = details["r"], details["icp"]
+    log(f"codes: resistor {rs_code}, pump {icp_code}; fc {details['fc'] / 1e6:.2f} MHz, "
+        f"phase margin {details['pm_deg']:.1f} deg")
+
+    # tail current noise at the balanced point
+    grid = noise.offsets()
+    f_grid, first, second, currents = tail.run_tail_noise(env, folder, band, vlock,
+                                                          (grid[0], grid[-1], 10), name="tail")
+    i_tail = currents[0]
+    stage = stage_devices(netlist_text)
+
+    # kicks, and the tail perturbations for the frequency's sensitivity
+    period_guess = 1 / f_out
+    kicks = [KICK_START + k * (KICK_SPACING + 1 / KICKS) * period_guess for k in range(KICKS)]
+    stop = kicks[-1] + KICK_TAIL * period_guess
+    saves = ("op", "on", "xvco.an", "xvco.ap", "xvco.bn", "xvco.bp", "ck", "ck2", "i(v.xvco.vsense1)")
+    names = ["op", "on", "an", "ap", "bn", "bp", "ck", "ck2", "tail"]
+    runs = {
+        "isf_free": dict(stop=stop),
+        "isf_kicked": dict(stop=stop, kicks=kicks),
+        "tail_own": dict(stop=SHORT_RUN, inject={t: PERTURBATION * i_tail for t in
+                                                 ("xvco.t1", "xvco.t2", "xvco.t3")}),
+        "tail_shared": dict(stop=SHORT_RUN, inject={"ivco": PERTURBATION * params["i_bias"]}),
+    }
+    log(f"ring at the lock point: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC against an unkicked run, "
+        "and the tail perturbed")
+
+    def run(name):
+        spice.run_deck(ring_deck(env, sensed, band, vlock, name=name, saves=saves, **runs[name]), name, folder)
+        return name, spice.read_wrdata(folder / f"{name}.dat", names)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        waves = dict(pool.map(run, runs))
+    free, kicked = waves["isf_free"], waves["isf_kicked"]
+
+    # impulse sensitivity from the edge shifts
+    def both_edges(wave):
+        difference = wave["op"] - wave["on"]
+        return np.sort(np.concatenate([measure.crossings(wave["time"], difference, 0.0, "rise"),
+                                       measure.crossings(wave["time"], difference, 0.0, "fall")]))
+
+    free_edges = both_edges(free)
+    rises = measure.crossings(free["time"], free["an"] - free["ap"], 0.0, "rise")
+    period = float(np.median(np.diff(rises[rises > SETTLE])))
+    f0 = 1 / period
+    node_rises = measure.crossings(kicked["time"], kicked["an"] - kicked["ap"], 0.0, "rise")
+    phases, gamma = noise.isf_from_edges(kicks, free_edges, both_edges(kicked), node_rises, period, KICK_CHARGE)
+    gamma_rms, gamma_dc = noise.isf_statistics(phases, gamma)
+    log(f"ring at {f0 / 1e9:.4f} GHz; sensitivity rms {gamma_rms * 1e-15:.4f}, "
+        f"mean {gamma_dc * 1e-15:+.4f} rad/fC")
+
+    # frequency against tail current
+    base = mean_frequency_and_tail({k: v[free["time"] <= SHORT_RUN] for k, v in free.items()})
+    k_own = sensitivity(base, mean_frequency_and_tail(waves["tail_own"]))
+    k_shared = sensitivity(base, mean_frequency_and_tail(waves["tail_shared"]))
+    log(f"tail {base[1] * 1e6:.1f} uA in the cycle; df/f over dI/I {k_own:.3f} for one tail's own change, "
+        f"{k_shared:.3f} for the bias line")
+
+    # tail and bias path through the tail current
+    low_total = total_power(first)[0]
+    slow = {d: p for d, p in first.items()
+            if d not in stage and d.rsplit(".", 1)[-1] != "rset" and p[0] >= SLOW_NOISE_SHARE * low_total}
+    shared, own = tail.split_tail_noise({d: first[d] for d in slow}, second, stage)
+    shared_rel = (total_power(shared) if shared else 0 * f_grid) / i_tail ** 2
+    own_rel = (total_power(own) if own else 0 * f_grid) / i_tail ** 2
+    frequency_noise = noise.tail_frequency_noise(np.interp(grid, f_grid, shared_rel),
+                                                 np.interp(grid, f_grid, own_rel), worst_sensitivity(k_shared, k_own),
+                                                 k_own)
+    phase_tail = noise.frequency_noise_to_phase(grid, frequency_noise, f_out)
+
+    # stage devices at states of the cycle
+    state_phases, states = states_of_cycle(free, STATES, SETTLE)
+    raws = [f"clamp_{k}.raw" for k in range(STATES)]
+    spice.run_deck(clamp_deck(env, sensed, band, vlock, states, raws), "clamp", folder)
+    white, excess = [], []
+    for raw in raws:
+        vectors = tail.read_noise_raw(folder / raw)
+        devices = tail.device_noise(vectors)
+        f_clamp = vectors["frequency"]
+        ring_part = total_power(devices, [d for d in devices if d not in slow and d.rsplit(".", 1)[-1] != "rset"])
+        white.append(float(tail.interpolate_log(f0, f_clamp, ring_part)))
+        floor = float(tail.interpolate_log(grid[-1], f_clamp, ring_part))
+        excess.append(np.clip(tail.interpolate_log(grid, f_clamp, ring_part) - floor, 0, None))
+    gamma_states = noise.periodic_interp(phases, gamma, state_phases)
+    phase_ring = noise.node_phase_noise(grid, gamma_states, np.array(white), np.array(excess))
+
+    # detector threshold, on-time and edge slopes in lock
+    log("detector, pump and filter in lock")
+    threshold_log = spice.run_deck(threshold_deck(env), "threshold", folder)
+    threshold = spice.meas_values(threshold_log).get("threshold")
+    if threshold is None:
+        raise measure.MeasurementError("the detector buffer's threshold was not found")
+    settings = {"fref": fref, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vlock}
+    spice.run_deck(lock_deck(env, settings, 4 / fref, "lock"), "lock", folder)
+    wave = spice.read_wrdata(folder / "lock.dat", ["ref", "fb", "up", "dn", "rb1", "rb2", "fb1", "fb2"])
+    later = wave["time"] > 1.5 / fref
+    half = env["vdd"] / 2
+    on_time = float(np.mean(np.concatenate([pulse_widths(wave["time"][later], wave["up"][later], half),
+                                            pulse_widths(wave["time"][later], wave["dn"][later], half)])))
+    slopes = {node: float(np.mean(edge_slope(wave["time"][later], wave[node][later], half, edge)))
+              for node, edge in (("rb1", "fall"), ("rb2", "rise"), ("fb1", "fall"), ("fb2", "rise"))}
+    log(f"pump on {on_time * 1e12:.1f} ps a cycle in lock; buffer slopes "
+        + ", ".join(f"{n} {s * 1e-9:.1f}" for n, s in slopes.items()) + " V/ns")
+
+    # filter, pump and edge noise
+    lock_raws = [f"lock_{k}.raw" for k in range(6)]
+    spice.run_deck(lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, lock_raws), "lock_noise", folder)
+    filter_vectors = tail.read_noise_raw(folder / lock_raws[0])
+    pump_vectors = tail.read_noise_raw(folder / lock_raws[1])
+    s_filter = np.interp(grid, filter_vectors["frequency"], filter_vectors["onoise_spectrum"] ** 2)
+    s_pump = on_time * fref * np.interp(grid, pump_vectors["frequency"], pump_vectors["onoise_spectrum"] ** 2)
+    timing = np.zeros_like(grid)
+    for raw, node in zip(lock_raws[2:], ("rb1", "fb1", "rb2", "fb2")):
+        vectors = tail.read_noise_raw(folder / raw)
+        f_edge, density = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+        wide = f_edge >= grid[-1]
+        timing += noise.sampled_timing_noise(grid, tail.interpolate_log(grid, f_edge, density),
+                                             noise.integrate(f_edge[wide], density[wide]), slopes[node], fref)
+
+    # through the loop
+    shapes = noise.loop_shapes(grid, icp, r, c1, c2, kvco, DIVIDE, fref)
+    ring_gain = np.abs(shapes["ring"]) ** 2
+    sources = {
+        "ring": phase_ring * ring_gain,
+        "tail": phase_tail * ring_gain,
+        "filter": s_filter * np.abs(shapes["control"]) ** 2,
+        "pump": s_pump * np.abs(shapes["pump"]) ** 2,
+        "ref": noise.timing_to_output_phase(grid, timing, f_out, shapes["reference"], DIVIDE),
+    }
+    locked = sum(sources.values())
+    free_ring = phase_ring + phase_tail
+    jitter = {name: noise.rms_jitter(grid, density, f_out) for name, density in sources.items()}
+    total = noise.rms_jitter(grid, locked, f_out)
+
+    # table for the plot
+    with open(folder / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", "locked", "free_ring", *sources])
+        for k, f in enumerate(grid):
+            writer.writerow([f"{f:.6e}", f"{locked[k]:.6e}", f"{free_ring[k]:.6e}",
+                             *(f"{sources[name][k]:.6e}" for name in sources)])
+
+    # report
+    log("rj is an estimate from simulated sensitivities (ring impulse sensitivity, tail perturbations) and "
+        ".noise device noise at operating points, not a measured or transient-noise jitter")
+    figures = {
+        "rj_ps": total * 1e12,
+        **{f"rj_{name}_ps": value * 1e12 for name, value in jitter.items()},
+        "pn_1mhz_dbc": float(noise.ssb_dbc(np.interp(1e6, grid, locked))),
+        "pn_free_1mhz_dbc": float(noise.ssb_dbc(np.interp(1e6, grid, free_ring))),
+        "pn_free_ring_1mhz_dbc": float(noise.ssb_dbc(np.interp(1e6, grid, phase_ring))),
+        "pn_free_tail_1mhz_dbc": float(noise.ssb_dbc(np.interp(1e6, grid, phase_tail))),
+        "isf_rms_rad_per_fc": gamma_rms * 1e-15,
+        "isf_dc_rad_per_fc": gamma_dc * 1e-15,
+        "tail_rel_1mhz": math.sqrt(float(np.interp(1e6, grid, np.interp(grid, f_grid, shared_rel + own_rel)))),
+        "k_tail_own": k_own,
+        "k_tail_shared": k_shared,
+        "band": band,
+        "vctrl_lock_v": vlock,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "icp_code": icp_code,
+        "rs_code": rs_code,
+        "fc_mhz": details["fc"] / 1e6,
+        "pump_on_ps": on_time * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def plot_phase_noise(table, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(table) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise measure.MeasurementError(f"{table} holds no rows")
+    f = np.array([float(row["offset_hz"]) for row in rows])
+    labels = {"locked": "locked output", "free_ring": "free ring", "ring": "ring stages", "tail": "tail and bias",
+              "filter": "loop filter", "pump": "pump and bias", "ref": "detector buffers"}
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for key, label in labels.items():
+        values = noise.ssb_dbc(np.array([float(row[key]) for row in rows]))
+        style = {"color": "black", "linewidth": 2} if key == "locked" else {"linestyle": "--"} if key == "free_ring" else {}
+        axes.semilogx(f, values, label=label, **style)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise at 5.0 GHz, tt\nmodel estimate from schematic .noise and ISF", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+
+
+if __name__ == "__main__":
+    main()
