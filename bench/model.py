@@ -19,16 +19,17 @@ DIVIDE = 16
 F_OUT_REFERENCE = 312.5e6
 WORKERS = 2
 MAX_STEP = 1e-12
+SEARCH_STEP = 2e-12
 SETTLE = 0.8e-9
-SHORT_RUN = 2.5e-9
+SHORT_RUN = 2.0e-9
 
 # kicks for the impulse sensitivity function
-KICKS = 24
-KICK_SPACING = 3
+KICKS = 20
+KICK_SPACING = 2.5
 KICK_START = 1.2e-9
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
-KICK_TAIL = 8
+KICK_TAIL = 6
 
 # cycle states for the stage devices' noise, and the tail perturbation for the frequency's sensitivity
 STATES = 8
@@ -47,7 +48,7 @@ def log(message):
 
 # ring transients
 
-def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves=("op", "on")):
+def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves=("op", "on"), step=MAX_STEP):
     """Ring with its bias, converter, divider and buffer, started from its operating point."""
     lines = [f"Ring at band {band} and vctrl {vctrl:.4f} V", *spice.includes(env), f".include {sensed}", "",
              tail.ring_setup(band, vctrl),
@@ -70,7 +71,7 @@ def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves
     for index, (node, current) in enumerate((inject or {}).items()):
         lines.append(f"Iinject{index} {node} 0 dc {current:.6e}")
     vectors = " ".join(f"v({s})" if not s.startswith("i(") else s for s in saves)
-    lines += ["", ".options method=trap", f".tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e}", ".control", "run",
+    lines += ["", ".options method=trap", f".tran 0.5p {stop:.6e} 0 {step:.1e}", ".control", "run",
               f"wrdata {name}.dat {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -97,7 +98,7 @@ class Ring:
         key = (band, round(vctrl, 4))
         if key not in self.points:
             name = f"ring_b{band}_v{round(vctrl * 1000)}"
-            wave = run_ring(self.env, self.folder, self.sensed, band, vctrl, SHORT_RUN, name)
+            wave = run_ring(self.env, self.folder, self.sensed, band, vctrl, SHORT_RUN, name, step=SEARCH_STEP)
             edges = output_edges(wave)
             if edges.size < 4:
                 raise spice.SimulationError(f"{name}: the ring gave {edges.size} edges")
@@ -238,6 +239,13 @@ Vthr1 xpfdd.rb1 0 {threshold:.5f}
 Vthf1 xpfdd.fb1 0 {threshold:.5f}
 Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind pfd
 
+* converter and divide-by-2 output inverters with their inputs held at the threshold, the divider in reset
+Vthc xd2sc.b 0 {threshold:.5f}
+Xd2sc vdd 0 thr thr vdd ckc d2s
+Vthd xdiv2c.s 0 {threshold:.5f}
+Xdiv2c vdd 0 ckc off ck2c div2
+Cck2c ck2c 0 {{cw}}
+
 .options rshunt=1e10
 .control
 set filetype=ascii
@@ -259,6 +267,12 @@ write {raws[4]} all
 noise v(xpfdd.fb2) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise11
 write {raws[5]} all
+noise v(ckc) Vlock dec 10 1e4 {grid_top:.3e} 1
+setplot noise13
+write {raws[6]} all
+noise v(ck2c) Vlock dec 10 1e4 {grid_top:.3e} 1
+setplot noise15
+write {raws[7]} all
 .endc
 .end
 """
@@ -370,7 +384,7 @@ def main():
     sensed.write_text(tail.sensed_ring(netlist_text))
     log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, jitter at {f_out / 1e9:.1f} GHz")
 
-    # band and gain as the trim finds them
+    # find the band and gain as the trim does
     log("band search and gain at the middle and quarter presets")
     ring = Ring(env, folder, sensed)
     vmid = params["vwin_mid"]
@@ -383,7 +397,7 @@ def main():
     vlock = preset_voltage(ring, band, f_out, volts)
     log(f"band {band}, Kvco {kvco / 1e9:+.3f} GHz/V, lock point {vlock:.4f} V")
 
-    # codes and loop with the corner's passives and unit current
+    # pick the codes with the corner's passives and unit current
     r_nominal = params["r_nom"] * res_scale
     c1 = params["c1_nom"] * cap_scale
     c2 = params["c2_nom"] * cap_scale + codes.RING_INPUT_C
@@ -393,14 +407,14 @@ def main():
     log(f"codes: resistor {rs_code}, pump {icp_code}; fc {details['fc'] / 1e6:.2f} MHz, "
         f"phase margin {details['pm_deg']:.1f} deg")
 
-    # tail current noise at the balanced point
+    # take the tail current's noise at the balanced point
     grid = noise.offsets()
     f_grid, first, second, currents = tail.run_tail_noise(env, folder, band, vlock,
                                                           (grid[0], grid[-1], 10), name="tail")
     i_tail = currents[0]
     stage = stage_devices(netlist_text)
 
-    # kicks, and the tail perturbations for the frequency's sensitivity
+    # run the kicked and unkicked ring, and the ring with its tails perturbed
     period_guess = 1 / f_out
     kicks = [KICK_START + k * (KICK_SPACING + 1 / KICKS) * period_guess for k in range(KICKS)]
     stop = kicks[-1] + KICK_TAIL * period_guess
@@ -424,7 +438,7 @@ def main():
         waves = dict(pool.map(run, runs))
     free, kicked = waves["isf_free"], waves["isf_kicked"]
 
-    # impulse sensitivity from the edge shifts
+    # extract the impulse sensitivity from the edge shifts
     def both_edges(wave):
         difference = wave["op"] - wave["on"]
         return np.sort(np.concatenate([measure.crossings(wave["time"], difference, 0.0, "rise"),
@@ -440,14 +454,17 @@ def main():
     log(f"ring at {f0 / 1e9:.4f} GHz; sensitivity rms {gamma_rms * 1e-15:.4f}, "
         f"mean {gamma_dc * 1e-15:+.4f} rad/fC")
 
-    # frequency against tail current
+    # compare frequency against tail current
     base = mean_frequency_and_tail({k: v[free["time"] <= SHORT_RUN] for k, v in free.items()})
     k_own = sensitivity(base, mean_frequency_and_tail(waves["tail_own"]))
     k_shared = sensitivity(base, mean_frequency_and_tail(waves["tail_shared"]))
-    log(f"tail {base[1] * 1e6:.1f} uA in the cycle; df/f over dI/I {k_own:.3f} for one tail's own change, "
+    log(f"tail {base[1] * 1e6:.1f} uA in the cycle; df/f over dI/I {k_own:.3f} for the tails alone, "
         f"{k_shared:.3f} for the bias line")
 
-    # tail and bias path through the tail current
+    # carry the tail and bias path through the tail current
+    # This noise varies slowly against the cycle, so it is taken at the balanced point and acts through
+    # the measured df/f over dI/I. A device that moves the tail current by less than SLOW_NOISE_SHARE
+    # of the total at the lowest offset is left to the node currents below, so no device counts twice.
     low_total = total_power(first)[0]
     slow = {d: p for d, p in first.items()
             if d not in stage and d.rsplit(".", 1)[-1] != "rset" and p[0] >= SLOW_NOISE_SHARE * low_total}
@@ -459,7 +476,9 @@ def main():
                                                  k_own)
     phase_tail = noise.frequency_noise_to_phase(grid, frequency_noise, f_out)
 
-    # stage devices at states of the cycle
+    # weigh the stage devices' noise at states of the cycle by the impulse sensitivity
+    # The six outputs are held at the unkicked run's voltages at each state, and the noise current into
+    # one output is read from .noise. Nodes are added in power, so correlation between nodes is left out.
     state_phases, states = states_of_cycle(free, STATES, SETTLE)
     raws = [f"clamp_{k}.raw" for k in range(STATES)]
     spice.run_deck(clamp_deck(env, sensed, band, vlock, states, raws), "clamp", folder)
@@ -475,7 +494,7 @@ def main():
     gamma_states = noise.periodic_interp(phases, gamma, state_phases)
     phase_ring = noise.node_phase_noise(grid, gamma_states, np.array(white), np.array(excess))
 
-    # detector threshold, on-time and edge slopes in lock
+    # measure the detector's threshold, the pump's on-time and the edge slopes in lock
     log("detector, pump and filter in lock")
     threshold_log = spice.run_deck(threshold_deck(env), "threshold", folder)
     threshold = spice.meas_values(threshold_log).get("threshold")
@@ -493,22 +512,26 @@ def main():
     log(f"pump on {on_time * 1e12:.1f} ps a cycle in lock; buffer slopes "
         + ", ".join(f"{n} {s * 1e-9:.1f}" for n, s in slopes.items()) + " V/ns")
 
-    # filter, pump and edge noise
-    lock_raws = [f"lock_{k}.raw" for k in range(6)]
+    # take the filter, pump and edge noise
+    # The pump's noise is weighted by its on-time, which holds for white noise and overstates slow noise.
+    # Edge noise is the buffer's voltage noise over its slope, with the wideband part sampled once a cycle.
+    slopes["ck"] = float(np.mean(edge_slope(free["time"], free["ck"], half, "rise")[4:]))
+    slopes["ck2"] = float(np.mean(edge_slope(free["time"], free["ck2"], half, "rise")[2:]))
+    lock_raws = [f"lock_{k}.raw" for k in range(8)]
     spice.run_deck(lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, lock_raws), "lock_noise", folder)
     filter_vectors = tail.read_noise_raw(folder / lock_raws[0])
     pump_vectors = tail.read_noise_raw(folder / lock_raws[1])
     s_filter = np.interp(grid, filter_vectors["frequency"], filter_vectors["onoise_spectrum"] ** 2)
     s_pump = on_time * fref * np.interp(grid, pump_vectors["frequency"], pump_vectors["onoise_spectrum"] ** 2)
     timing = np.zeros_like(grid)
-    for raw, node in zip(lock_raws[2:], ("rb1", "fb1", "rb2", "fb2")):
+    for raw, node in zip(lock_raws[2:], ("rb1", "fb1", "rb2", "fb2", "ck", "ck2")):
         vectors = tail.read_noise_raw(folder / raw)
         f_edge, density = vectors["frequency"], vectors["onoise_spectrum"] ** 2
         wide = f_edge >= grid[-1]
         timing += noise.sampled_timing_noise(grid, tail.interpolate_log(grid, f_edge, density),
                                              noise.integrate(f_edge[wide], density[wide]), slopes[node], fref)
 
-    # through the loop
+    # shape every source by the loop and integrate
     shapes = noise.loop_shapes(grid, icp, r, c1, c2, kvco, DIVIDE, fref)
     ring_gain = np.abs(shapes["ring"]) ** 2
     sources = {
@@ -523,7 +546,7 @@ def main():
     jitter = {name: noise.rms_jitter(grid, density, f_out) for name, density in sources.items()}
     total = noise.rms_jitter(grid, locked, f_out)
 
-    # table for the plot
+    # write the table for the plot
     with open(folder / "phase_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["offset_hz", "locked", "free_ring", *sources])
@@ -569,7 +592,7 @@ def plot_phase_noise(table, png):
         raise measure.MeasurementError(f"{table} holds no rows")
     f = np.array([float(row["offset_hz"]) for row in rows])
     labels = {"locked": "locked output", "free_ring": "free ring", "ring": "ring stages", "tail": "tail and bias",
-              "filter": "loop filter", "pump": "pump and bias", "ref": "detector buffers"}
+              "filter": "loop filter", "pump": "pump and bias", "ref": "buffers and divider"}
     figure, axes = plt.subplots(figsize=(6, 4))
     for key, label in labels.items():
         values = noise.ssb_dbc(np.array([float(row[key]) for row in rows]))
