@@ -223,7 +223,7 @@ def main():
     vctrl = params["vwin_mid"]
     log(f"tail bench at {env['corner']}: band {BAND}, vctrl {vctrl:.3f} V, .noise of one tail's current")
 
-    # noise of the first tail at the balanced point
+    # take the first tail's noise at the balanced point
     grid = (OFFSET / 10, OFFSET * 10, 10)
     f, first, second, currents = run_tail_noise(env, folder, BAND, vctrl, grid)
     log("tail currents " + ", ".join(f"{c * 1e6:.1f}" for c in currents) + " uA")
@@ -233,7 +233,7 @@ def main():
     shared_total = math.sqrt(float(interpolate_log(OFFSET, f, np.sum(list(shared.values()), axis=0))))
     own_total = math.sqrt(float(interpolate_log(OFFSET, f, np.sum(list(own.values()), axis=0)))) if own else 0.0
 
-    # largest sources
+    # list the largest sources
     ranked = sorted(first, key=lambda d: -float(interpolate_log(OFFSET, f, first[d])))[:5]
     for device in ranked:
         share = math.sqrt(float(interpolate_log(OFFSET, f, first[device])))
