@@ -184,9 +184,9 @@ Xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
-* hold the filter at the lock voltage through a shunt far above the pump's off resistance
+* hold the filter at the lock voltage through an inductor, open at the reference frequency
 Vlock lock 0 {settings['vctrl']:.5f}
-Rlock lock vctrl 1e12
+Llock lock vctrl 1e9
 
 .options method=trap rshunt=1e10
 .tran 1p {stop:.4e} 0 1p
@@ -216,13 +216,16 @@ Vhold hold 0 0
 Vpre0 pre0 0 0
 Vpre1 pre1 0 0
 
-* filter with the pump off, held at the lock voltage through a shunt far above the pump's off resistance
+* filter with the pump off
 Xbiasa vdd 0 pd icpa ivcoa iprea bias
 Nmivcoa ivcoa ivcoa vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
 Xcpa vdd 0 off vdd off vdd ic0 ic1 ic2 ic3 ic4 icpa en vctrla cp
 Xlpfa vdd 0 vctrla rs0 rs1 hold pre0 pre1 iprea lpf
+
+* Hold the filter at the lock voltage through an inductor. It carries the pump's leakage, which a
+* shunt resistor of negligible noise would turn into volts, and it is open and noiseless at the offsets.
 Vlock lock 0 {vctrl:.5f} ac 1
-Rlock lock vctrla 1e12
+Llock lock vctrla 1e9
 
 * pump with both sources on into the lock voltage, its current read as a voltage
 Xbiasb vdd 0 pd icpb ivcob ipreb bias
@@ -233,10 +236,16 @@ Vpump vctrlb lock 0
 Hpump pump 0 Vpump 1
 
 * detector input buffers with their inputs held at the switching threshold
+* The stage after each measured one is held low, so no chain of stages sits at its threshold, which
+* the operating point fails to solve at ff.
 Vthr thr 0 {threshold:.5f}
+Vcr2 xpfdc.rb2 0 0
+Vcf2 xpfdc.fb2 0 0
 Xpfdc vdd 0 thr thr off upc upbc dnc dnbc inwinc pfd
 Vthr1 xpfdd.rb1 0 {threshold:.5f}
 Vthf1 xpfdd.fb1 0 {threshold:.5f}
+Vdrn xpfdd.rn 0 0
+Vdfn xpfdd.fn 0 0
 Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind pfd
 
 * converter and divide-by-2 output inverters with their inputs held at the threshold, the divider in reset
@@ -251,28 +260,28 @@ Cck2c ck2c 0 {{cw}}
 set filetype=ascii
 noise v(vctrla) Vlock dec 10 1e4 1e8 1
 setplot noise1
-write {raws[0]} all
+write {raws[0]} onoise_spectrum
 noise v(pump) Vlock dec 10 1e4 1e8 1
 setplot noise3
-write {raws[1]} all
+write {raws[1]} onoise_spectrum
 noise v(xpfdc.rb1) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise5
-write {raws[2]} all
+write {raws[2]} onoise_spectrum
 noise v(xpfdc.fb1) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise7
-write {raws[3]} all
+write {raws[3]} onoise_spectrum
 noise v(xpfdd.rb2) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise9
-write {raws[4]} all
+write {raws[4]} onoise_spectrum
 noise v(xpfdd.fb2) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise11
-write {raws[5]} all
+write {raws[5]} onoise_spectrum
 noise v(ckc) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise13
-write {raws[6]} all
+write {raws[6]} onoise_spectrum
 noise v(ck2c) Vlock dec 10 1e4 {grid_top:.3e} 1
 setplot noise15
-write {raws[7]} all
+write {raws[7]} onoise_spectrum
 .endc
 .end
 """

@@ -77,6 +77,8 @@ def read_noise_raw(path):
     if not path.exists():
         raise spice.SimulationError(f"noise output {path} is missing")
     lines = path.read_text().splitlines()
+    if not any(line.startswith("Plotname: Noise Spectral Density") for line in lines):
+        raise spice.SimulationError(f"{path}: not the spectrum of a noise run")
     try:
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
         points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
@@ -92,6 +94,9 @@ def read_noise_raw(path):
     vectors = {}
     for index, name in enumerate(names):
         vectors.setdefault(name.lower(), values[:, index])
+    for needed in ("frequency", "onoise_spectrum"):
+        if needed not in vectors:
+            raise spice.SimulationError(f"{path}: no {needed} vector")
     return vectors
 
 

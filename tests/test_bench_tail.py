@@ -88,6 +88,16 @@ def test_truncated_or_missing_noise_output_fails(cases, tmp_path):
     with pytest.raises(SimulationError):
         tail.read_noise_raw(tmp_path / "none.raw")
 
+    # a failed noise run leaves another plot, such as the constants, to be written
+    constants = tmp_path / "constants.raw"
+    constants.write_text(text.replace("Noise Spectral Density Curves", "constants"))
+    with pytest.raises(SimulationError):
+        tail.read_noise_raw(constants)
+    spectrumless = tmp_path / "spectrumless.raw"
+    spectrumless.write_text(text.replace("onoise_spectrum", "onoise_other"))
+    with pytest.raises(SimulationError):
+        tail.read_noise_raw(spectrumless)
+
 
 def test_interpolation_is_exact_on_a_power_law():
     grid = np.array([1e4, 1e6])
