@@ -23,6 +23,11 @@ SEARCH_STEP = 2e-12
 SETTLE = 0.8e-9
 SHORT_RUN = 2.0e-9
 
+# The band capacitors' far nodes settle over a few ns after the start, so the tail perturbations are
+# compared late in a longer run.
+PERTURBED_RUN = 3.0e-9
+PERTURBED_FROM = 1.8e-9
+
 # kicks for the impulse sensitivity function
 KICKS = 20
 KICK_SPACING = 2.5
@@ -184,9 +189,11 @@ Xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
-* hold the filter at the lock voltage through an inductor, open at the reference frequency
+* Hold the filter near the lock voltage through a large shunt. The pump's leakage can pull it off, but
+* the detector's pulse widths, which are all that this run gives, do not depend on it, and an inductor
+* here stops the transient at its first step at ff.
 Vlock lock 0 {settings['vctrl']:.5f}
-Llock lock vctrl 1e9
+Rlock lock vctrl 1e12
 
 .options method=trap rshunt=1e10
 .tran 1p {stop:.4e} 0 1p
@@ -432,9 +439,9 @@ def main():
     runs = {
         "isf_free": dict(stop=stop),
         "isf_kicked": dict(stop=stop, kicks=kicks),
-        "tail_own": dict(stop=SHORT_RUN, inject={t: PERTURBATION * i_tail for t in
-                                                 ("xvco.t1", "xvco.t2", "xvco.t3")}),
-        "tail_shared": dict(stop=SHORT_RUN, inject={"ivco": PERTURBATION * params["i_bias"]}),
+        "tail_own": dict(stop=PERTURBED_RUN, inject={t: PERTURBATION * i_tail for t in
+                                                     ("xvco.t1", "xvco.t2", "xvco.t3")}),
+        "tail_shared": dict(stop=PERTURBED_RUN, inject={"ivco": PERTURBATION * params["i_bias"]}),
     }
     log(f"ring at the lock point: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC against an unkicked run, "
         "and the tail perturbed")
@@ -464,9 +471,10 @@ def main():
         f"mean {gamma_dc * 1e-15:+.4f} rad/fC")
 
     # compare frequency against tail current
-    base = mean_frequency_and_tail({k: v[free["time"] <= SHORT_RUN] for k, v in free.items()})
-    k_own = sensitivity(base, mean_frequency_and_tail(waves["tail_own"]))
-    k_shared = sensitivity(base, mean_frequency_and_tail(waves["tail_shared"]))
+    early = {k: v[free["time"] <= PERTURBED_RUN] for k, v in free.items()}
+    base = mean_frequency_and_tail(early, PERTURBED_FROM)
+    k_own = sensitivity(base, mean_frequency_and_tail(waves["tail_own"], PERTURBED_FROM))
+    k_shared = sensitivity(base, mean_frequency_and_tail(waves["tail_shared"], PERTURBED_FROM))
     log(f"tail {base[1] * 1e6:.1f} uA in the cycle; df/f over dI/I {k_own:.3f} for the tails alone, "
         f"{k_shared:.3f} for the bias line")
 
@@ -602,11 +610,11 @@ def plot_phase_noise(table, png):
     f = np.array([float(row["offset_hz"]) for row in rows])
     labels = {"locked": "locked output", "free_ring": "free ring", "ring": "ring stages", "tail": "tail and bias",
               "filter": "loop filter", "pump": "pump and bias", "ref": "buffers and divider"}
+    styles = {"locked": {"color": "black", "linewidth": 2}, "free_ring": {"linestyle": "--"}}
     figure, axes = plt.subplots(figsize=(6, 4))
     for key, label in labels.items():
         values = noise.ssb_dbc(np.array([float(row[key]) for row in rows]))
-        style = {"color": "black", "linewidth": 2} if key == "locked" else {"linestyle": "--"} if key == "free_ring" else {}
-        axes.semilogx(f, values, label=label, **style)
+        axes.semilogx(f, values, label=label, **styles.get(key, {}))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Phase noise at 5.0 GHz, tt\nmodel estimate from schematic .noise and ISF", fontsize=10)

@@ -5,8 +5,6 @@ import numpy as np
 
 from model import linear
 
-BOLTZMANN = 1.380649e-23
-
 
 class NoiseError(ValueError):
     pass

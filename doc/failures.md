@@ -142,3 +142,12 @@ already right (``tests/test_spice.py``).
 The first code pick failed at every gain with a bracketing error in the crossover search at tt. The ideal
 pump code was divided by the unit current twice and came out about 10^6 too large. Dividing once gives code
 17 at 3 GHz/V (``tests/test_codes.py``).
+
+## Jitter estimate
+
+The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
+Each detector buffer was held at its threshold behind the previous one, so a chain of stages sat at its
+threshold, and a 1 Tohm shunt let the pump's leakage pull the held filter to 34 mV. The stage after each
+measured one is now held low and the filter is held through an inductor, and the deck solves at tt and ff
+(model bench, signoff sim at each corner). An inductor in the transient of the same blocks stopped ngspice
+at its first step at ff, so the transient keeps the shunt, which the detector's pulse widths do not feel.
