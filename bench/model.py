@@ -112,28 +112,70 @@ class Ring:
         return self.points[key]
 
 
-def mean_frequency_and_tail(wave, start=SETTLE):
+def mean_level(wave, name, start=SETTLE):
+    """Mean of a waveform over whole periods of the ring after start."""
     edges = output_edges(wave, start)
     if edges.size < 4:
-        raise measure.MeasurementError("too few ring edges for a frequency")
+        raise measure.MeasurementError("too few ring edges for a mean")
     window = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
-    current = np.trapezoid(wave["tail"][window], wave["time"][window]) / (edges[-1] - edges[0])
-    return (edges.size - 1) / (edges[-1] - edges[0]), current
+    return float(np.trapezoid(wave[name][window], wave["time"][window]) / (edges[-1] - edges[0]))
 
 
-def sensitivity(base, perturbed):
-    """Relative change of frequency over relative change of tail current, each as (frequency, current)."""
-    df = perturbed[0] / base[0] - 1
-    di = perturbed[1] / base[1] - 1
-    if abs(di) < 1e-4:
-        raise measure.MeasurementError(f"the perturbation moved the tail current by only {di:.2e}")
-    return df / di
+def frequency_sensitivities(base, perturbed):
+    """Relative frequency change per relative tail current and per volt of load bias.
+
+    Each run is (frequency, tail current, load bias). The stage delay depends only on its tail current
+    and its load bias, so two perturbations that move them in different proportions fix both terms.
+    """
+    rows, changes = [], []
+    for run in perturbed:
+        rows.append([run[1] / base[1] - 1, run[2] - base[2]])
+        changes.append(run[0] / base[0] - 1)
+    rows = np.array(rows)
+    norms = np.linalg.norm(rows, axis=1)
+    if np.any(norms == 0) or abs(np.linalg.det(rows)) < 0.01 * norms[0] * norms[1]:
+        raise measure.MeasurementError("the perturbations moved tail current and load bias in one proportion")
+    per_current, per_volt = np.linalg.solve(rows, np.array(changes))
+    return float(per_current), float(per_volt)
 
 
-def worst_sensitivity(shared, own):
-    """Sensitivity applied to the shared sources: they reach the tails through different lines, and the
-    perturbation of the bias line is one of them, so the larger magnitude of the two is taken."""
-    return max(abs(shared), abs(own))
+def load_bias_node(netlist_text):
+    """Gate node of the ring's loads from the supply that are not diodes: the node that sets the swing."""
+    nodes = set()
+    for line in tail.subckt_lines(netlist_text, "vco")[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "nNmM" and len(words) >= 5:
+            drain, gate, source = (w.lower() for w in words[1:4])
+            if drain in tail.OUTPUTS and source == "vdd" and gate not in tail.OUTPUTS and gate != drain:
+                nodes.add(gate)
+    if len(nodes) != 1:
+        raise spice.SimulationError(f"ring loads are biased from {sorted(nodes)}, not from one node")
+    return nodes.pop()
+
+
+def frequency_noise_deck(env, sensed, band, vctrl, bias_node, per_current, per_volt, current, raw):
+    """Relative frequency noise of the ring at its balanced point, from its tails and its load bias."""
+    weight = per_current / 3 / current
+    return f"""Ring frequency noise from the tails and the load bias
+{chr(10).join(spice.includes(env))}
+.include {sensed}
+
+{tail.ring_setup(band, vctrl)}
+* the converter as the ring's load
+Xd2s vdd 0 op on en ck d2s
+
+* relative frequency, a third from each tail and the rest from the load bias
+Efreq freq 0 poly(4) sense1 0 sense2 0 sense3 0 xvco.{bias_node} 0
++ 0 {weight:.6e} {weight:.6e} {weight:.6e} {per_volt:.6e}
+
+.control
+set filetype=ascii
+noise v(freq) Vset dec 10 1e4 1e8 1
+setplot noise1
+write {raw} all
+.endc
+.end
+"""
 
 
 # noise of the stage devices at states of the cycle
@@ -425,8 +467,8 @@ def main():
 
     # take the tail current's noise at the balanced point
     grid = noise.offsets()
-    f_grid, first, second, currents = tail.run_tail_noise(env, folder, band, vlock,
-                                                          (grid[0], grid[-1], 10), name="tail")
+    f_grid, first, _, currents = tail.run_tail_noise(env, folder, band, vlock, (grid[0], grid[-1], 10),
+                                                     name="tail")
     i_tail = currents[0]
     stage = stage_devices(netlist_text)
 
@@ -434,8 +476,10 @@ def main():
     period_guess = 1 / f_out
     kicks = [KICK_START + k * (KICK_SPACING + 1 / KICKS) * period_guess for k in range(KICKS)]
     stop = kicks[-1] + KICK_TAIL * period_guess
-    saves = ("op", "on", "xvco.an", "xvco.ap", "xvco.bn", "xvco.bp", "ck", "ck2", "i(v.xvco.vsense1)")
-    names = ["op", "on", "an", "ap", "bn", "bp", "ck", "ck2", "tail"]
+    bias_node = load_bias_node(netlist_text)
+    saves = ("op", "on", "xvco.an", "xvco.ap", "xvco.bn", "xvco.bp", "ck", "ck2", "i(v.xvco.vsense1)",
+             f"xvco.{bias_node}")
+    names = ["op", "on", "an", "ap", "bn", "bp", "ck", "ck2", "tail", "bias"]
     runs = {
         "isf_free": dict(stop=stop),
         "isf_kicked": dict(stop=stop, kicks=kicks),
@@ -470,27 +514,32 @@ def main():
     log(f"ring at {f0 / 1e9:.4f} GHz; sensitivity rms {gamma_rms * 1e-15:.4f}, "
         f"mean {gamma_dc * 1e-15:+.4f} rad/fC")
 
-    # compare frequency against tail current
-    early = {k: v[free["time"] <= PERTURBED_RUN] for k, v in free.items()}
-    base = mean_frequency_and_tail(early, PERTURBED_FROM)
-    k_own = sensitivity(base, mean_frequency_and_tail(waves["tail_own"], PERTURBED_FROM))
-    k_shared = sensitivity(base, mean_frequency_and_tail(waves["tail_shared"], PERTURBED_FROM))
-    log(f"tail {base[1] * 1e6:.1f} uA in the cycle; df/f over dI/I {k_own:.3f} for the tails alone, "
-        f"{k_shared:.3f} for the bias line")
+    # solve the frequency's sensitivity to tail current and load bias
+    def operating(wave):
+        edges = output_edges(wave, PERTURBED_FROM)
+        return ((edges.size - 1) / (edges[-1] - edges[0]), mean_level(wave, "tail", PERTURBED_FROM),
+                mean_level(wave, "bias", PERTURBED_FROM))
 
-    # carry the tail and bias path through the tail current
-    # This noise varies slowly against the cycle, so it is taken at the balanced point and acts through
-    # the measured df/f over dI/I. A device that moves the tail current by less than SLOW_NOISE_SHARE
-    # of the total at the lowest offset is left to the node currents below, so no device counts twice.
-    low_total = total_power(first)[0]
-    slow = {d: p for d, p in first.items()
+    early = {k: v[free["time"] <= PERTURBED_RUN] for k, v in free.items()}
+    base = operating(early)
+    per_current, per_volt = frequency_sensitivities(base, [operating(waves["tail_own"]),
+                                                           operating(waves["tail_shared"])])
+    log(f"tail {base[1] * 1e6:.1f} uA and load bias {base[2]:.4f} V in the cycle; df/f is {per_current:+.3f} "
+        f"of dI/I and {per_volt:+.3f} per volt of {bias_node}")
+
+    # carry the tail and bias path through the ring's frequency at the balanced point
+    # This noise varies slowly against the cycle, so .noise of the relative frequency, formed from the
+    # three tail currents and the load bias with the sensitivities above, gives it with every
+    # correlation. A device whose share is under SLOW_NOISE_SHARE at the lowest offset is left to the
+    # node currents below, and the stage devices are counted there alone, so no device counts twice.
+    spice.run_deck(frequency_noise_deck(env, sensed, band, vlock, bias_node, per_current, per_volt, i_tail,
+                                        "frequency.raw"), "frequency", folder)
+    frequency_vectors = tail.read_noise_raw(folder / "frequency.raw")
+    by_device = tail.device_noise(frequency_vectors)
+    low_total = total_power(by_device)[0]
+    slow = {d: p for d, p in by_device.items()
             if d not in stage and d.rsplit(".", 1)[-1] != "rset" and p[0] >= SLOW_NOISE_SHARE * low_total}
-    shared, own = tail.split_tail_noise({d: first[d] for d in slow}, second, stage)
-    shared_rel = (total_power(shared) if shared else 0 * f_grid) / i_tail ** 2
-    own_rel = (total_power(own) if own else 0 * f_grid) / i_tail ** 2
-    frequency_noise = noise.tail_frequency_noise(np.interp(grid, f_grid, shared_rel),
-                                                 np.interp(grid, f_grid, own_rel), worst_sensitivity(k_shared, k_own),
-                                                 k_own)
+    frequency_noise = np.interp(grid, frequency_vectors["frequency"], total_power(slow))
     phase_tail = noise.frequency_noise_to_phase(grid, frequency_noise, f_out)
 
     # weigh the stage devices' noise at states of the cycle by the impulse sensitivity
@@ -583,9 +632,9 @@ def main():
         "pn_free_tail_1mhz_dbc": float(noise.ssb_dbc(np.interp(1e6, grid, phase_tail))),
         "isf_rms_rad_per_fc": gamma_rms * 1e-15,
         "isf_dc_rad_per_fc": gamma_dc * 1e-15,
-        "tail_rel_1mhz": math.sqrt(float(np.interp(1e6, grid, np.interp(grid, f_grid, shared_rel + own_rel)))),
-        "k_tail_own": k_own,
-        "k_tail_shared": k_shared,
+        "tail_rel_1mhz": math.sqrt(float(tail.interpolate_log(1e6, f_grid, total_power(first)))) / i_tail,
+        "df_per_tail": per_current,
+        "df_per_bias_v": per_volt,
         "band": band,
         "vctrl_lock_v": vlock,
         "kvco_ghz_per_v": kvco / 1e9,

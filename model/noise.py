@@ -120,17 +120,6 @@ def frequency_noise_to_phase(f, relative_frequency_noise, f0):
     return f0 ** 2 * finite(relative_frequency_noise, "relative frequency noise") / f ** 2
 
 
-def tail_frequency_noise(shared, own, sensitivity_shared, sensitivity_own, stages=3):
-    """Relative frequency noise (1/Hz) from the relative noise of one tail's current (1/Hz).
-
-    Shared sources move every tail together, a tail's own devices only their stage, which carries a
-    third of the ring's delay.
-    """
-    shared = finite(shared, "shared tail noise")
-    own = finite(own, "own tail noise")
-    return sensitivity_shared ** 2 * shared + sensitivity_own ** 2 * own / stages
-
-
 def ssb_dbc(phase_noise):
     """L(f) in dBc/Hz from the single-sided phase noise in rad^2/Hz."""
     return 10 * np.log10(finite(phase_noise, "phase noise") / 2)

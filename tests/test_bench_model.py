@@ -6,12 +6,16 @@ import pytest
 
 from bench import model
 from bench.measure import MeasurementError
+from bench.spice import SimulationError
 
 VDD = 0.7
 RING = """.subckt vco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on
 Nit1 t1 nbr vss vss nmos_lvt nfin=56
 Nia1 an on t1 vss nmos_lvt nfin=1280
 Nld1a an an vdd vdd pmos_slvt nfin=96
+Nlb1a an vbp vdd vdd pmos_slvt nfin=96
+Nlb1b ap vbp vdd vdd pmos_slvt nfin=96
+Nst an enb vss vss nmos_lvt nfin=1
 Nxo vbp xm vdd vdd pmos_lvt nfin=4
 C1a0 an x10 5.9f
 Nsw10 x10 g0 y10 vss nmos_lvt nfin=6
@@ -54,37 +58,49 @@ def test_edge_slope_of_ramps_each_way():
         model.edge_slope(time, falling, VDD / 2, "rise")
 
 
-# frequency against tail current
+# frequency against tail current and load bias
 
-def ring_wave(frequency, tail_current, stop=2.5e-9, step=0.5e-12):
+def ring_wave(frequency, level, stop=2.5e-9, step=0.5e-12):
     time = np.arange(0, stop, step)
     return {"time": time, "op": np.sin(2 * math.pi * frequency * time), "on": -np.sin(2 * math.pi * frequency * time),
-            "tail": np.full(time.size, tail_current)}
+            "tail": np.full(time.size, level)}
 
 
-def test_frequency_and_tail_of_a_known_wave():
-    frequency, current = model.mean_frequency_and_tail(ring_wave(5e9, 600e-6))
-    assert frequency == pytest.approx(5e9, rel=1e-5)
-    assert current == pytest.approx(600e-6)
-
-
-def test_sensitivity_is_signed():
-    assert model.sensitivity((5e9, 600e-6), (5.05e9, 612e-6)) == pytest.approx(0.5)
-    assert model.sensitivity((5e9, 600e-6), (4.95e9, 612e-6)) == pytest.approx(-0.5)
+def test_mean_level_of_a_known_wave():
+    assert model.mean_level(ring_wave(5e9, 600e-6), "tail") == pytest.approx(600e-6)
     with pytest.raises(MeasurementError):
-        model.sensitivity((5e9, 600e-6), (5.05e9, 600.01e-6))
+        model.mean_level(ring_wave(5e9, 600e-6, stop=0.9e-9), "tail")
 
 
-@pytest.mark.parametrize("shared, own", [(-0.9, 0.25), (0.25, -0.9), (0.9, 0.25), (0.25, 0.9)])
-def test_worst_sensitivity_in_either_order(shared, own):
-    assert model.worst_sensitivity(shared, own) == pytest.approx(0.9)
+def test_sensitivities_from_two_perturbations():
+    # df/f = 0.5 dI/I - 2 dV
+    base = (5e9, 600e-6, 0.30)
+    own = (5e9 * (1 + 0.5 * 0.02), 612e-6, 0.30)
+    shared = (5e9 * (1 + 0.5 * 0.01 - 2 * 0.004), 606e-6, 0.304)
+    assert model.frequency_sensitivities(base, [own, shared]) == pytest.approx((0.5, -2.0))
+    assert model.frequency_sensitivities(base, [shared, own]) == pytest.approx((0.5, -2.0))
+
+
+def test_sensitivities_need_independent_perturbations():
+    base = (5e9, 600e-6, 0.30)
+    with pytest.raises(MeasurementError):
+        model.frequency_sensitivities(base, [(5.01e9, 612e-6, 0.302), (5.02e9, 624e-6, 0.304)])
+    with pytest.raises(MeasurementError):
+        model.frequency_sensitivities(base, [base, (5.02e9, 624e-6, 0.304)])
+
+
+def test_load_bias_node_is_the_loads_gate():
+    assert model.load_bias_node(RING) == "vbp"
+    with pytest.raises(SimulationError):
+        model.load_bias_node(RING.replace("Nlb1a an vbp", "Nlb1a an vbq") + "")
 
 
 # devices and states
 
 def test_stage_devices_touch_an_output_or_a_band_node():
     devices = model.stage_devices(RING)
-    assert devices == {"n.xvco.nia1", "n.xvco.nld1a", "n.xvco.nsw10", "r.xvco.r1a0"}
+    assert devices == {"n.xvco.nia1", "n.xvco.nld1a", "n.xvco.nlb1a", "n.xvco.nlb1b", "n.xvco.nst", "n.xvco.nsw10",
+                       "r.xvco.r1a0"}
 
 
 def test_states_of_the_cycle_start_at_the_rising_crossing():

@@ -146,13 +146,6 @@ def test_frequency_noise_gives_minus_20_db_per_decade():
     assert 10 * math.log10(phase[0] / phase[1]) == pytest.approx(20.0)
 
 
-def test_tail_noise_of_one_tail_counts_a_third():
-    shared = noise.tail_frequency_noise([4e-14], [0.0], 0.5, 0.25)
-    own = noise.tail_frequency_noise([0.0], [3e-14], 0.5, 0.25)
-    assert shared[0] == pytest.approx(1e-14)
-    assert own[0] == pytest.approx(0.0625 * 1e-14)
-
-
 def test_ssb_is_half_the_phase_noise():
     assert noise.ssb_dbc([2e-9])[0] == pytest.approx(-90.0)
 
