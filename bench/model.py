@@ -161,8 +161,8 @@ def frequency_noise_deck(env, sensed, band, vctrl, bias_node, per_current, per_v
 .include {sensed}
 
 {tail.ring_setup(band, vctrl)}
-* the converter as the ring's load
-Xd2s vdd 0 op on en ck d2s
+* the converter as the ring's load, disabled so that its stages do not sit at their threshold
+Xd2s vdd 0 op on 0 ck d2s
 
 * relative frequency, a third from each tail and the rest from the load bias
 Efreq freq 0 poly(4) sense1 0 sense2 0 sense3 0 xvco.{bias_node} 0
@@ -185,7 +185,8 @@ def clamp_deck(env, sensed, band, vctrl, states, raws):
     nodes = {"an": "xvco.an", "ap": "xvco.ap", "bn": "xvco.bn", "bp": "xvco.bp", "on": "on", "op": "op"}
     lines = [f"Ring outputs held at {len(states)} states of the cycle", *spice.includes(env),
              f".include {sensed}", "", tail.ring_setup(band, vctrl),
-             "* converter as the ring's load", "Xd2s vdd 0 op on en ck d2s", "",
+             "* converter as the ring's load, disabled so that its stages do not sit at their threshold",
+             "Xd2s vdd 0 op on 0 ck d2s", "",
              "* hold the outputs, and read the first one's current"]
     for name, node in nodes.items():
         lines.append(f"Vhold{name} {node} 0 dc {states[0][name]:.6f}")
