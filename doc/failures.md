@@ -151,3 +151,8 @@ threshold, and a 1 Tohm shunt let the pump's leakage pull the held filter to 34 
 measured one is now held low and the filter is held through an inductor, and the deck solves at tt and ff
 (model bench, signoff sim at each corner). An inductor in the transient of the same blocks stopped ngspice
 at its first step at ff, so the transient keeps the shunt, which the detector's pulse widths do not feel.
+
+The deck that holds the ring's outputs at states of the cycle found no operating point at ff with the ring
+of the filtered fixed tail, because the enabled converter between the held outputs sat at its threshold.
+The converter is now held off in that deck and in the balanced-point noise deck, where its input pair still
+loads the ring (model bench, ff, rerun after the fix).
