@@ -191,3 +191,17 @@ tolerances cured some bands and broke div8 on its own. A 1 Gohm resistor from ev
 At ss and 85 C, band 0 at 0.25 V runs near 2.1 GHz and gave only two rising edges between 0.8 and 2 ns,
 so the oscillator bench stopped. A band that slow is now read on its last three rising edges after 0.4 ns
 (``tests/test_bench_vco.py``).
+
+## Jitter estimate
+
+The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
+Each detector buffer was held at its threshold behind the previous one, so a chain of stages sat at its
+threshold, and a 1 Tohm shunt let the pump's leakage pull the held filter to 34 mV. The stage after each
+measured one is now held low and the filter is held through an inductor, and the deck solves at tt and ff
+(model bench, signoff sim at each corner). An inductor in the transient of the same blocks stopped ngspice
+at its first step at ff, so the transient keeps the shunt, which the detector's pulse widths do not feel.
+
+The deck that holds the ring's outputs at states of the cycle found no operating point at ff with the ring
+of the filtered fixed tail, because the enabled converter between the held outputs sat at its threshold.
+The converter is now held off in that deck and in the balanced-point noise deck, where its input pair still
+loads the ring (model bench, ff, rerun after the fix).
