@@ -119,3 +119,43 @@ def overlap_min(bands):
         raise MeasurementError("need two or more bands")
     ordered = sorted((min(b), max(b)) for b in bands)
     return min(band_overlap(a, b) for a, b in zip(ordered[:-1], ordered[1:]))
+
+
+def time_interval_error(edges):
+    """Edge times less an ideal clock at their mean rate, the least-squares line of time against index."""
+    edges = finite_array(edges, "edge times")
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} edges, fewer than three")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times do not increase")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    return edges - (offset + slope * index)
+
+
+def supply_sensitivity(edges, amplitude, ripple_hz):
+    """Frequency, and its gain and phase against a supply sine amplitude * sin(2 pi ripple_hz t).
+
+    A frequency deviation g * a * sin(wt + phase) moves the edges by g * a * cos(wt + phase) / (w * f0),
+    so a line and that sinusoid are fitted to the edge times together. A phase near 0 means the frequency
+    rises with the supply.
+    """
+    edges = finite_array(edges, "edge times")
+    if not (amplitude > 0 and ripple_hz > 0):
+        raise MeasurementError("ripple amplitude and frequency must be positive")
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("need three or more increasing edge times")
+    omega = 2 * np.pi * ripple_hz
+    if omega * (edges[-1] - edges[0]) < 2 * np.pi:
+        raise MeasurementError("the edges span less than one ripple period")
+    index = np.arange(edges.size)
+    basis = np.column_stack([np.ones(edges.size), index, np.cos(omega * edges), np.sin(omega * edges)])
+    (offset, period, cosine, sine), *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    f0 = 1.0 / period
+    swing = np.hypot(cosine, sine)
+    return {
+        "frequency": f0,
+        "gain": swing * omega * f0 / amplitude,
+        "phase_deg": float(np.degrees(np.arctan2(-sine, cosine))),
+        "tie_amplitude": swing,
+    }

@@ -1,0 +1,282 @@
+"""Supply ripple bench"""
+import concurrent.futures
+import pathlib
+import resource
+import sys
+import threading
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bench import codes, measure, spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DIVIDE = 16
+TARGETS = {"4g0": 4.0e9, "5g0": 5.0e9}
+RIPPLE = 10e-3
+RIPPLE_HZ = 100e6
+RIPPLE_PERIODS = 10
+EN_RISE = 0.2e-9
+EDGE = 20e-12
+SETTLE = 5e-9
+RING_STOP = 4e-9
+RING_FROM = 2e-9
+MAX_STEP = 2e-12
+WORKERS = 2
+WAVES = ["vdd", "ck", "out", "vctrl"]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def rail(value, bit):
+    return "vdd" if value >> bit & 1 else "0"
+
+
+def enable_lines():
+    """Enable from an inverter on the bench's rail, rising after the operating point."""
+    return f"""Vens ens 0 pwl(0 {{vdd}} {EN_RISE:.4e} {{vdd}} {EN_RISE + EDGE:.4e} 0)
+Nenp en ens vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Nenn en ens 0 0 nmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Cen en 0 {{cw}}"""
+
+
+def ring_deck(env, band, vctrl, name):
+    """Short run of the ring and its converter at a band and control voltage, no ripple."""
+    bands = " ".join(rail(band, bit) for bit in range(4))
+    return f"""Ring at band {band} and vctrl {vctrl:.4f} V
+{chr(10).join(spice.includes(env))}
+
+* supply and enable
+Vdd vdd 0 {{vdd}}
+{enable_lines()}
+
+* control voltage through the filter's resistor
+Vset vset 0 {vctrl:.5f}
+Rset vset vctrl {{r_nom*res_scale}}
+
+* bias with the pump and filter mirrors as loads
+Xbias vdd 0 0 icp ivco ipre bias
+Nmcp icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={{ja(10)}} adej={{ja(10)}} psej={{jp(10)}} pdej={{jp(10)}}
+Nmpre ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={{ja(10)}} adej={{ja(10)}} psej={{jp(10)}} pdej={{jp(10)}}
+
+* ring, converter and its loads
+Xvco vdd 0 vctrl ivco {bands} en 0 op on vco
+Xd2s vdd 0 op on en ck d2s
+Xdiv2 vdd 0 ck en ck2 div2
+Cck2 ck2 0 {{cw}}
+Xbuf vdd 0 ck en out outbuf
+Cout out 0 20f
+
+.options method=gear
+.tran 1p {RING_STOP:.4e} 0 {MAX_STEP:.4e}
+.control
+save v(vdd) v(ck) v(out) v(vctrl)
+run
+wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)
+.endc
+.end
+"""
+
+
+def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name):
+    """Bias, ring, converter, dividers and buffer on one rippled rail, vctrl held by the idle pump and filter."""
+    bands = " ".join(rail(band, bit) for bit in range(4))
+    pump = " ".join(rail(icp_code, bit) for bit in range(5))
+    resistor = " ".join(rail(rs_code, bit) for bit in range(2))
+    return f"""Supply ripple at band {band} and vctrl {vctrl:.4f} V
+{chr(10).join(spice.includes(env))}
+
+* supply with its ripple, shared by every block
+Vdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE:.4g} {RIPPLE_HZ:.4g})
+{enable_lines()}
+
+* bias, and the pump held off with its detector inputs idle
+Xbias vdd 0 0 icp ivco ipre bias
+Xcp vdd 0 0 vdd 0 vdd {pump} icp 0 vctrl cp
+Xlpf vdd 0 vctrl {resistor} 0 0 0 ipre lpf
+
+* ring, converter, dividers and output
+Xvco vdd 0 vctrl ivco {bands} en 0 op on vco
+Xd2s vdd 0 op on en ck d2s
+Xdiv2 vdd 0 ck en ck2 div2
+Xdiv8 vdd 0 ck2 en fb div8
+Xbuf vdd 0 ck en out outbuf
+Cout out 0 20f
+
+* the detector's fb input inverter as the divider's load
+Nfbp fbi fb vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
+Nfbn fbi fb 0 0 nmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
+Cfbi fbi 0 {{cw}}
+
+* Set only the filter's two nodes: every other node starts from the operating point.
+.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f}
+.options method=gear
+.tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
+.control
+save v(vdd) v(ck) v(out) v(vctrl)
+run
+wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)
+.endc
+.end
+"""
+
+
+def rising_edges(wave, name, start):
+    """Rising crossings of a clock at half the rail that it runs on, after start."""
+    edges = measure.crossings(wave["time"], wave[name] - 0.5 * wave["vdd"], 0.0, "rise")
+    return edges[edges >= start]
+
+
+def window_edges(wave, name, start, stop):
+    """Rising edges within [start, stop], which must cover the window with no cycle missing."""
+    edges = rising_edges(wave, name, start)
+    edges = edges[edges <= stop]
+    if edges.size < 5:
+        raise measure.MeasurementError(f"{name}: {edges.size} rising edges in the window")
+    periods = np.diff(edges)
+    typical = float(np.median(periods))
+    if periods.max() > 1.5 * typical or periods.min() < typical / 1.5:
+        raise measure.MeasurementError(f"{name}: periods of {periods.min() * 1e12:.1f} to "
+                                       f"{periods.max() * 1e12:.1f} ps, not one clock")
+    if edges[0] - start > 1.5 * typical or stop - edges[-1] > 1.5 * typical:
+        raise measure.MeasurementError(f"{name}: the edges do not cover the window")
+    return edges
+
+
+class Ring:
+    """Frequency of the ring at a band and control voltage, each point simulated once for both cases."""
+
+    def __init__(self, env, folder):
+        self.env = env
+        self.folder = folder
+        self.points = {}
+        self.lock = threading.Lock()
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        with self.lock:
+            point = self.points.get(key)
+            owner = point is None
+            if owner:
+                point = self.points[key] = concurrent.futures.Future()
+        if owner:
+            try:
+                point.set_result(self.simulate(band, key[1]))
+            except Exception as exc:
+                point.set_exception(exc)
+        return point.result()
+
+    def simulate(self, band, vctrl):
+        name = f"ring_b{band}_v{round(vctrl * 1e4)}"
+        spice.run_deck(ring_deck(self.env, band, vctrl, name), name, self.folder)
+        wave = spice.read_wrdata(self.folder / f"{name}.dat", WAVES)
+        try:
+            edges = window_edges(wave, "ck", RING_FROM, RING_STOP)
+        except measure.MeasurementError as exc:
+            raise spice.SimulationError(f"{name}: the ring does not run: {exc}") from exc
+        frequency = (edges.size - 1) / (edges[-1] - edges[0])
+        log(f"  band {band:2d} at {vctrl:.4f} V: {frequency / 1e9:.4f} GHz")
+        return frequency
+
+
+def search_band(ring, target, vmid):
+    """Successive approximation at the middle preset, the frequency rising with the code."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if ring.frequency(trial, vmid) <= target:
+            band = trial
+    if band < 15 and abs(ring.frequency(band + 1, vmid) - target) < abs(ring.frequency(band, vmid) - target):
+        band += 1
+    return band
+
+
+def control_voltage(ring, band, target, vmid, quarter):
+    """Control voltage for the target by two secant steps from the middle preset, and the band's gain."""
+    f_mid = ring.frequency(band, vmid)
+    v_side = vmid + (quarter if target > f_mid else -quarter)
+    f_side = ring.frequency(band, v_side)
+    gain = (f_side - f_mid) / (v_side - vmid)
+    if not gain > 0:
+        raise measure.MeasurementError(f"band {band}: gain {gain / 1e9:.3f} GHz/V is not positive")
+    first = vmid + (target - f_mid) / gain
+    f_first = ring.frequency(band, first)
+    v_near, f_near = (vmid, f_mid) if abs(f_mid - target) <= abs(f_side - target) else (v_side, f_side)
+    if abs(first - v_near) < 1e-4 or f_first == f_near:
+        return first, gain
+    return first + (target - f_first) * (first - v_near) / (f_first - f_near), gain
+
+
+def ripple_figures(wave, start, window):
+    """TIE and supply sensitivity at the output and at the converter, over the ripple window."""
+    figures = {}
+    for node, tag in (("out", ""), ("ck", "_ck")):
+        edges = window_edges(wave, node, start, start + window)
+        tie = measure.time_interval_error(edges)
+        sensitivity = measure.supply_sensitivity(edges, RIPPLE, RIPPLE_HZ)
+        figures[f"tie_pp_ps{tag}"] = float(np.ptp(tie)) * 1e12
+        figures[f"f_ghz{tag}"] = sensitivity["frequency"] / 1e9
+        figures[f"dfdv_ghz_per_v{tag}"] = sensitivity["gain"] / 1e9
+        figures[f"dfdv_phase_deg{tag}"] = sensitivity["phase_deg"]
+    inside = (wave["time"] >= start) & (wave["time"] <= start + window)
+    figures["vctrl_pp_mv"] = float(np.ptp(wave["vctrl"][inside])) * 1e3
+    return figures
+
+
+def run_case(env, ring, label, target, params):
+    folder = pathlib.Path(env["dir"])
+    vmid = params["vwin_mid"]
+    quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
+
+    # find the band, the control voltage and the codes as the logic would
+    band = search_band(ring, target, vmid)
+    vctrl, gain = control_voltage(ring, band, target, vmid, quarter)
+    rs_code, icp_code, _ = codes.pick_codes(gain, target / DIVIDE)
+    log(f"{label}: band {band}, Kvco {gain / 1e9:.3f} GHz/V, vctrl {vctrl:.4f} V, "
+        f"resistor code {rs_code}, pump code {icp_code}")
+
+    # ripple run, settled and then whole ripple periods
+    window = RIPPLE_PERIODS / RIPPLE_HZ
+    start = EN_RISE + SETTLE
+    name = f"ripple_{label}"
+    clock = time.monotonic()
+    text = ripple_deck(env, band, vctrl, rs_code, icp_code, start + window + 0.3e-9, name)
+    spice.run_deck(text, name, folder, timeout=7200)
+    log(f"{label}: ripple run took {time.monotonic() - clock:.0f} s")
+
+    wave = spice.read_wrdata(folder / f"{name}.dat", WAVES)
+    figures = {"band": band, "vctrl_v": vctrl, "kvco_ghz_per_v": gain / 1e9}
+    figures.update(ripple_figures(wave, start, window))
+    return label, figures
+
+
+def main():
+    env = spice.corner_from_env()
+    params = spice.read_params(ROOT / "spice/params.sp")
+    log(f"supply bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, "
+        f"{RIPPLE * 1e3:.0f} mV peak at {RIPPLE_HZ / 1e6:.0f} MHz on vdd")
+
+    # run both cases side by side
+    started = time.monotonic()
+    ring = Ring(env, pathlib.Path(env["dir"]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(pool.map(lambda item: run_case(env, ring, item[0], item[1], params), TARGETS.items()))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"supply bench took {time.monotonic() - started:.0f} s, simulator CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+
+    # report the worst case and each case
+    worst = max(TARGETS, key=lambda label: results[label]["tie_pp_ps"])
+    print(f"tie_pp_ps = {results[worst]['tie_pp_ps']:.4g}")
+    for label in TARGETS:
+        for key, value in results[label].items():
+            print(f"{key}_{label} = {value:.6g}")
+    log(f"worst case {worst}. These are schematic figures from a noiseless transient: "
+        "deterministic TIE from the supply ripple, not random jitter.")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,298 @@
+"""Supply ripple bench measurement tests"""
+import math
+import re
+
+import numpy as np
+import pytest
+
+from bench import measure, spice, supply
+from bench.measure import MeasurementError
+from bench.spice import SimulationError
+
+VDD = 0.7
+FM = 100e6
+OMEGA = 2 * math.pi * FM
+AMPLITUDE = 10e-3
+
+
+def rippled_edges(f0, gain, phase_deg=0.0, span=100e-9, start=0.0):
+    """Edges of a clock whose frequency is f0 + gain * AMPLITUDE * sin(OMEGA t + phase), found exactly.
+
+    Its phase in cycles is f0 t - gain * AMPLITUDE * cos(OMEGA t + phase) / OMEGA, so each edge solves
+    that phase equal to an integer. The correction is tiny, so a few fixed-point steps settle it.
+    """
+    phase = math.radians(phase_deg)
+    first = math.ceil(f0 * start - gain * AMPLITUDE * math.cos(OMEGA * start + phase) / OMEGA)
+    cycles = np.arange(first, first + int(span * f0) + 1)
+    edges = cycles / f0
+    for _ in range(20):
+        edges = (cycles + gain * AMPLITUDE * np.cos(OMEGA * edges + phase) / OMEGA) / f0
+    return edges
+
+
+def clock_wave(edges, stop, step=1e-12, rail=None, edge=20e-12, falls=None):
+    """Rail-to-rail wave whose rising edges cross half the rail at the given times, falling half a period
+    later or at the given fall times."""
+    time = np.arange(0.0, stop, step)
+    corners_t, corners_v = [0.0], [0.0]
+    period = float(np.median(np.diff(edges)))
+    if falls is None:
+        falls = np.asarray(edges) + period / 2
+    for mid, fall in zip(edges, falls):
+        rise = mid - edge / 2
+        corners_t += [rise, rise + edge, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, 1.0, 1.0, 0.0]
+    vdd = np.full_like(time, VDD) if rail is None else rail(time)
+    return time, vdd * np.interp(time, corners_t, corners_v), vdd
+
+
+# time interval error
+
+def test_tie_of_a_sinusoid_with_a_frequency_offset():
+    # 4 ps of peak-to-peak TIE on a clock 13 MHz off 5 GHz, over ten ripple periods
+    f0 = 5.013e9
+    index = np.arange(int(100e-9 * f0) + 1)
+    ideal = 0.7e-9 + index / f0
+    edges = ideal + 2e-12 * np.cos(OMEGA * ideal + 0.4)
+    tie = measure.time_interval_error(edges)
+    print(f"TIE {np.ptp(tie) * 1e12:.3f} ps peak to peak")
+    assert np.ptp(tie) == pytest.approx(4e-12, rel=0.01)
+
+    # 502 edges are not a whole number of ripple periods, so the line takes up a little of the sinusoid
+    assert tie == pytest.approx(edges - ideal, abs=0.2e-12)
+
+
+def test_tie_removes_a_linear_drift():
+    # a clock 0.3% off its nominal period has no TIE against its own mean rate
+    edges = 1e-9 + np.arange(500) * 200.6e-12
+    assert np.ptp(measure.time_interval_error(edges)) < 1e-18
+
+
+def test_tie_keeps_a_step_in_phase():
+    # a 3 ps late step halfway, less what the line takes up
+    edges = np.arange(400) * 200e-12
+    edges[200:] += 3e-12
+    tie = measure.time_interval_error(edges)
+    assert np.ptp(tie) == pytest.approx(3e-12, rel=0.3)
+    assert tie[199] < 0 < tie[200]
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    [1e-9, 2e-9],
+    [1e-9, 2e-9, float("nan"), 4e-9],
+    [1e-9, 3e-9, 2e-9, 4e-9],
+    [1e-9, 1e-9, 2e-9, 3e-9],
+])
+def test_tie_refuses_garbled_edges(edges):
+    with pytest.raises(MeasurementError):
+        measure.time_interval_error(edges)
+
+
+# supply sensitivity
+
+@pytest.mark.parametrize("f0, gain, phase", [
+    (5.0e9, 0.5e9, 0.0),
+    (4.0e9, 1.6e9, 180.0),
+    (4.5e9, 0.8e9, -60.0),
+])
+def test_supply_sensitivity_known_answers(f0, gain, phase):
+    edges = rippled_edges(f0, gain, phase, start=5.2e-9)
+    found = measure.supply_sensitivity(edges, AMPLITUDE, FM)
+    print(f"{f0 / 1e9} GHz: {found['gain'] / 1e9:.4f} GHz/V at {found['phase_deg']:.2f} deg")
+    assert found["frequency"] == pytest.approx(f0, rel=1e-6)
+    assert found["gain"] == pytest.approx(gain, rel=1e-3)
+    assert (found["phase_deg"] - phase + 180) % 360 - 180 == pytest.approx(0, abs=0.2)
+
+
+def test_supply_sensitivity_agrees_with_the_tie_budget():
+    # 0.5 GHz/V and 10 mV at 100 MHz on 5 GHz: df dV / (pi fm f0) = 3.18 ps peak to peak
+    edges = rippled_edges(5e9, 0.5e9)
+    tie = measure.time_interval_error(edges)
+    expected = 0.5e9 * AMPLITUDE / (math.pi * FM * 5e9)
+    assert np.ptp(tie) == pytest.approx(expected, rel=0.01)
+    assert 2 * measure.supply_sensitivity(edges, AMPLITUDE, FM)["tie_amplitude"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_sensitivity_tells_the_sign():
+    rising = measure.supply_sensitivity(rippled_edges(5e9, 0.5e9, 0.0), AMPLITUDE, FM)
+    falling = measure.supply_sensitivity(rippled_edges(5e9, 0.5e9, 180.0), AMPLITUDE, FM)
+    assert abs(rising["phase_deg"]) < 1
+    assert abs(falling["phase_deg"]) > 179
+
+
+@pytest.mark.parametrize("edges, amplitude", [
+    (np.arange(100) * 200e-12, 0.0),
+    (np.arange(20) * 200e-12, AMPLITUDE),
+    (np.arange(1000)[::-1] * 200e-12, AMPLITUDE),
+    (np.array([1e-9, np.inf, 3e-9]), AMPLITUDE),
+])
+def test_supply_sensitivity_refuses_bad_input(edges, amplitude):
+    with pytest.raises(MeasurementError):
+        measure.supply_sensitivity(edges, amplitude, FM)
+
+
+# edges of a bench wave
+
+def wave_of(edges, stop, rail=None):
+    time, clock, vdd = clock_wave(edges, stop, rail=rail)
+    return {"time": time, "vdd": vdd, "ck": clock, "out": clock, "vctrl": np.full_like(time, 0.35)}
+
+
+def test_window_edges_on_a_rippled_rail():
+    # Crossings are taken at half the moving rail, so a clean clock reads clean.
+    edges = 0.3e-9 + np.arange(60) * 250e-12
+    wave = wave_of(edges, 16e-9, rail=lambda t: VDD + AMPLITUDE * np.sin(OMEGA * t))
+    found = supply.window_edges(wave, "out", 1e-9, 14e-9)
+    assert found == pytest.approx(edges[(edges >= 1e-9) & (edges <= 14e-9)], abs=0.01e-12)
+
+
+def test_window_edges_refuses_a_missing_cycle():
+    edges = np.delete(0.3e-9 + np.arange(60) * 250e-12, 30)
+    with pytest.raises(MeasurementError):
+        supply.window_edges(wave_of(edges, 16e-9), "out", 1e-9, 14e-9)
+
+
+def test_window_edges_refuses_a_ring_that_stops():
+    edges = 0.3e-9 + np.arange(30) * 250e-12
+    with pytest.raises(MeasurementError):
+        supply.window_edges(wave_of(edges, 16e-9), "out", 1e-9, 14e-9)
+
+
+# the bench's figures from stand-in waves
+
+def test_ripple_figures_known_tie():
+    start, window = 5.2e-9, 100e-9
+    output = rippled_edges(5.0e9, 1.2e9, 170.0, span=window + 2e-9, start=start - 1e-9)
+    converter = rippled_edges(5.0e9, 0.6e9, 170.0, span=window + 2e-9, start=start - 1e-9)
+
+    # the output falls on a clean grid, so only its rising edges carry the ripple
+    falls = output[0] + 100e-12 + np.arange(output.size) * 200e-12
+    time, out, vdd = clock_wave(output, start + window + 0.3e-9, falls=falls)
+    _, ck, _ = clock_wave(converter, start + window + 0.3e-9)
+    wave = {"time": time, "vdd": vdd, "out": out, "ck": ck, "vctrl": 0.35 + 1e-3 * np.sin(OMEGA * time)}
+    figures = supply.ripple_figures(wave, start, window)
+    expected = 1.2e9 * AMPLITUDE / (math.pi * FM * 5e9)
+    print(f"output {figures['tie_pp_ps']:.3f} ps, converter {figures['tie_pp_ps_ck']:.3f} ps")
+    assert figures["tie_pp_ps"] == pytest.approx(expected * 1e12, rel=0.02)
+    assert figures["tie_pp_ps_ck"] == pytest.approx(expected * 1e12 / 2, rel=0.02)
+    assert figures["dfdv_ghz_per_v"] == pytest.approx(1.2, rel=0.01)
+    assert figures["dfdv_phase_deg"] == pytest.approx(170, abs=1)
+    assert figures["vctrl_pp_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+class LineRing:
+    """Bands 100 MHz apart with a gain of 3 GHz/V, counting every point it is asked for."""
+
+    def __init__(self, base=3.93e9):
+        self.base = base
+        self.asked = []
+
+    def frequency(self, band, vctrl):
+        self.asked.append((band, vctrl))
+        return self.base + band * 0.1e9 + 3e9 * (vctrl - 0.35) + 2e9 * (vctrl - 0.35) ** 2
+
+
+@pytest.mark.parametrize("target, band", [(4.0e9, 1), (5.0e9, 11)])
+def test_search_and_control_voltage_land_on_the_target(target, band):
+    ring = LineRing()
+    found = supply.search_band(ring, target, 0.35)
+    assert found == band
+    vctrl, gain = supply.control_voltage(ring, found, target, 0.35, 0.05)
+    assert ring.frequency(found, vctrl) == pytest.approx(target, rel=2e-4)
+    assert gain == pytest.approx(3e9, rel=0.05)
+    assert len(ring.asked) <= 10
+
+
+def test_control_voltage_refuses_a_falling_gain():
+    class Falling(LineRing):
+        def frequency(self, band, vctrl):
+            return 4.5e9 - 3e9 * (vctrl - 0.35)
+
+    with pytest.raises(MeasurementError):
+        supply.control_voltage(Falling(), 8, 5.0e9, 0.35, 0.05)
+
+
+# the whole script on stand-in simulations
+
+ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "header": "h.sp", "netlist": "n.sp"}
+
+
+def fake_simulator(monkeypatch, gains):
+    """Ring runs follow LineRing, and each ripple run gives a clock with the gain named for its case."""
+    ring = LineRing()
+    decks = {}
+
+    def run_deck(text, name, folder, **kwargs):
+        decks[name] = text
+        return ""
+
+    def read_wrdata(path, names):
+        name = path.stem
+        title = re.match(r".* at band (\d+) and vctrl ([0-9.]+) V", decks[name])
+        band, vctrl = int(title.group(1)), float(title.group(2))
+        f0 = ring.frequency(band, vctrl)
+        stop = supply.RING_STOP if name.startswith("ring") else supply.EN_RISE + supply.SETTLE + 100.3e-9
+        gain = gains[name[len("ripple_"):]] if name.startswith("ripple") else 0.0
+        edges = rippled_edges(f0, gain, 180.0, span=stop - 0.5e-9, start=0.5e-9)
+        return wave_of(edges[edges < stop - 0.05e-9], stop)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
+    monkeypatch.setattr(spice, "corner_from_env", lambda: dict(ENV, dir="."))
+    monkeypatch.setattr(spice, "read_params", lambda path: {"vwin_lo": 0.25, "vwin_hi": 0.45, "vwin_mid": 0.35})
+    return decks
+
+
+def figures_of(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.mark.parametrize("gains", [{"4g0": 1.0e9, "5g0": 0.5e9}, {"4g0": 0.5e9, "5g0": 1.0e9}])
+def test_main_prints_the_worst_case_in_either_order(monkeypatch, capsys, gains):
+    decks = fake_simulator(monkeypatch, gains)
+    supply.main()
+    figures = figures_of(capsys.readouterr().out)
+    tie = {label: gains[label] * AMPLITUDE / (math.pi * FM * target) * 1e12 for label, target in supply.TARGETS.items()}
+    print(f"expected {tie}, printed {figures['tie_pp_ps_4g0']:.3f} and {figures['tie_pp_ps_5g0']:.3f} ps")
+    assert figures["tie_pp_ps_4g0"] == pytest.approx(tie["4g0"], rel=0.02)
+    assert figures["tie_pp_ps_5g0"] == pytest.approx(tie["5g0"], rel=0.02)
+    assert figures["tie_pp_ps"] == pytest.approx(max(tie.values()), rel=0.02)
+    assert figures["dfdv_ghz_per_v_5g0"] == pytest.approx(gains["5g0"] / 1e9, rel=0.01)
+    assert figures["f_ghz_4g0"] == pytest.approx(4.0, rel=1e-3)
+
+    # the ripple decks start from the operating point with only the filter set
+    ripple = decks["ripple_5g0"]
+    assert " uic" not in ripple
+    assert re.search(r"^\.ic v\(vctrl\)=\S+ v\(xlpf\.c1\)=\S+$", ripple, re.M)
+    assert "sin({vdd} 0.01 1e+08)" in ripple
+
+
+def test_main_fails_when_a_ripple_run_gives_no_wave(monkeypatch):
+    fake_simulator(monkeypatch, {"4g0": 0.5e9, "5g0": 0.5e9})
+    real_read = spice.read_wrdata
+
+    def lost(path, names):
+        if path.stem == "ripple_4g0":
+            raise SimulationError(f"waveform file {path} is missing")
+        return real_read(path, names)
+
+    monkeypatch.setattr(spice, "read_wrdata", lost)
+    with pytest.raises(SimulationError):
+        supply.main()
+
+
+def test_main_fails_when_the_ring_stops(monkeypatch):
+    fake_simulator(monkeypatch, {"4g0": 0.5e9, "5g0": 0.5e9})
+    real_read = spice.read_wrdata
+
+    def stopped(path, names):
+        wave = real_read(path, names)
+        if path.stem == "ripple_5g0":
+            late = wave["time"] > 60e-9
+            wave["out"][late] = 0.0
+        return wave
+
+    monkeypatch.setattr(spice, "read_wrdata", stopped)
+    with pytest.raises(MeasurementError):
+        supply.main()
