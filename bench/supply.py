@@ -219,6 +219,7 @@ def ripple_figures(wave, start, window):
         tie = measure.time_interval_error(edges)
         sensitivity = measure.supply_sensitivity(edges, RIPPLE, RIPPLE_HZ)
         figures[f"tie_pp_ps{tag}"] = float(np.ptp(tie)) * 1e12
+        figures[f"tie_ripple_pp_ps{tag}"] = 2 * sensitivity["tie_amplitude"] * 1e12
         figures[f"f_ghz{tag}"] = sensitivity["frequency"] / 1e9
         figures[f"dfdv_ghz_per_v{tag}"] = sensitivity["gain"] / 1e9
         figures[f"dfdv_phase_deg{tag}"] = sensitivity["phase_deg"]

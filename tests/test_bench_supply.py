@@ -176,9 +176,24 @@ def test_ripple_figures_known_tie():
     print(f"output {figures['tie_pp_ps']:.3f} ps, converter {figures['tie_pp_ps_ck']:.3f} ps")
     assert figures["tie_pp_ps"] == pytest.approx(expected * 1e12, rel=0.02)
     assert figures["tie_pp_ps_ck"] == pytest.approx(expected * 1e12 / 2, rel=0.02)
+    assert figures["tie_ripple_pp_ps"] == pytest.approx(expected * 1e12, rel=0.01)
     assert figures["dfdv_ghz_per_v"] == pytest.approx(1.2, rel=0.01)
     assert figures["dfdv_phase_deg"] == pytest.approx(170, abs=1)
     assert figures["vctrl_pp_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_ripple_share_apart_from_a_divider_pattern():
+    # every other edge 0.2 ps late, as a divider's changing load would make it, on top of the ripple
+    start, window = 5.2e-9, 100e-9
+    edges = rippled_edges(4.0e9, 0.8e9, 0.0, span=window + 2e-9, start=start - 1e-9)
+    edges[::2] += 0.2e-12
+    time, clock, vdd = clock_wave(edges, start + window + 0.3e-9)
+    wave = {"time": time, "vdd": vdd, "out": clock, "ck": clock, "vctrl": np.full_like(time, 0.35)}
+    figures = supply.ripple_figures(wave, start, window)
+    ripple = 0.8e9 * AMPLITUDE / (math.pi * FM * 4e9) * 1e12
+    print(f"TIE {figures['tie_pp_ps']:.3f} ps, of which {figures['tie_ripple_pp_ps']:.3f} ps from the ripple")
+    assert figures["tie_ripple_pp_ps"] == pytest.approx(ripple, rel=0.02)
+    assert figures["tie_pp_ps"] == pytest.approx(ripple + 0.2, abs=0.03)
 
 
 class LineRing:
