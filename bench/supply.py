@@ -21,11 +21,15 @@ RIPPLE_PERIODS = 10
 EN_RISE = 0.2e-9
 EDGE = 20e-12
 SETTLE = 5e-9
-RING_STOP = 4e-9
-RING_FROM = 2e-9
+RING_STOP = 5e-9
+RING_FROM = 3e-9
 MAX_STEP = 2e-12
 WORKERS = 2
 WAVES = ["vdd", "ck", "out", "vctrl"]
+
+
+class OutOfReach(measure.MeasurementError):
+    pass
 
 
 def log(message):
@@ -195,8 +199,16 @@ def search_band(ring, target, vmid):
     return band
 
 
-def control_voltage(ring, band, target, vmid, quarter):
-    """Control voltage for the target by two secant steps from the middle preset, and the band's gain."""
+def control_voltage(ring, band, target, vmid, quarter, reach):
+    """Control voltage for the target by two secant steps from the middle preset, and the band's gain.
+
+    A target that needs a control voltage outside reach, the loop's tracking range, is out of reach.
+    """
+    def check(vctrl, margin):
+        if not reach[0] - margin <= vctrl <= reach[1] + margin:
+            raise OutOfReach(f"{target / 1e9:.2f} GHz needs {vctrl:.3f} V on band {band}, outside the "
+                             f"tracking range of {reach[0]:.2f} to {reach[1]:.2f} V")
+
     f_mid = ring.frequency(band, vmid)
     v_side = vmid + (quarter if target > f_mid else -quarter)
     f_side = ring.frequency(band, v_side)
@@ -204,11 +216,15 @@ def control_voltage(ring, band, target, vmid, quarter):
     if not gain > 0:
         raise measure.MeasurementError(f"band {band}: gain {gain / 1e9:.3f} GHz/V is not positive")
     first = vmid + (target - f_mid) / gain
+    check(first, quarter)
     f_first = ring.frequency(band, first)
     v_near, f_near = (vmid, f_mid) if abs(f_mid - target) <= abs(f_side - target) else (v_side, f_side)
     if abs(first - v_near) < 1e-4 or f_first == f_near:
-        return first, gain
-    return first + (target - f_first) * (first - v_near) / (f_first - f_near), gain
+        second = first
+    else:
+        second = first + (target - f_first) * (first - v_near) / (f_first - f_near)
+    check(second, 0.0)
+    return second, gain
 
 
 def ripple_figures(wave, start, window):
@@ -235,7 +251,8 @@ def run_case(env, ring, label, target, params):
 
     # find the band, the control voltage and the codes as the logic would
     band = search_band(ring, target, vmid)
-    vctrl, gain = control_voltage(ring, band, target, vmid, quarter)
+    reach = (params["vtrack_lo"], params["vtrack_hi"])
+    vctrl, gain = control_voltage(ring, band, target, vmid, quarter, reach)
     rs_code, icp_code, _ = codes.pick_codes(gain, target / DIVIDE)
     log(f"{label}: band {band}, Kvco {gain / 1e9:.3f} GHz/V, vctrl {vctrl:.4f} V, "
         f"resistor code {rs_code}, pump code {icp_code}")
@@ -262,19 +279,33 @@ def main():
         f"{RIPPLE * 1e3:.0f} mV peak at {RIPPLE_HZ / 1e6:.0f} MHz on vdd")
 
     # run both cases side by side
+    # A case that no band reaches is not run, and the bench then fails with the other case printed.
+    def attempt(item):
+        try:
+            return run_case(env, ring, item[0], item[1], params)
+        except OutOfReach as exc:
+            return item[0], exc
+
     started = time.monotonic()
     ring = Ring(env, pathlib.Path(env["dir"]))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(pool.map(lambda item: run_case(env, ring, item[0], item[1], params), TARGETS.items()))
+        results = dict(pool.map(attempt, TARGETS.items()))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"supply bench took {time.monotonic() - started:.0f} s, simulator CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
 
-    # report the worst case and each case
-    worst = max(TARGETS, key=lambda label: results[label]["tie_pp_ps"])
-    print(f"tie_pp_ps = {results[worst]['tie_pp_ps']:.4g}")
+    # report each case, then the worst
     for label in TARGETS:
+        if isinstance(results[label], Exception):
+            continue
         for key, value in results[label].items():
             print(f"{key}_{label} = {value:.6g}")
+    missing = [label for label in TARGETS if isinstance(results[label], Exception)]
+    for label in missing:
+        log(f"{label} not measured: {results[label]}")
+    if missing:
+        sys.exit(1)
+    worst = max(TARGETS, key=lambda label: results[label]["tie_pp_ps"])
+    print(f"tie_pp_ps = {results[worst]['tie_pp_ps']:.4g}")
     log(f"worst case {worst}. These are schematic figures from a noiseless transient: "
         "deterministic TIE from the supply ripple, not random jitter.")
 

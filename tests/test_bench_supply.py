@@ -13,6 +13,7 @@ VDD = 0.7
 FM = 100e6
 OMEGA = 2 * math.pi * FM
 AMPLITUDE = 10e-3
+REACH = (0.20, 0.50)
 
 
 def rippled_edges(f0, gain, phase_deg=0.0, span=100e-9, start=0.0):
@@ -213,7 +214,7 @@ def test_search_and_control_voltage_land_on_the_target(target, band):
     ring = LineRing()
     found = supply.search_band(ring, target, 0.35)
     assert found == band
-    vctrl, gain = supply.control_voltage(ring, found, target, 0.35, 0.05)
+    vctrl, gain = supply.control_voltage(ring, found, target, 0.35, 0.05, REACH)
     assert ring.frequency(found, vctrl) == pytest.approx(target, rel=2e-4)
     assert gain == pytest.approx(3e9, rel=0.05)
     assert len(ring.asked) <= 10
@@ -225,7 +226,15 @@ def test_control_voltage_refuses_a_falling_gain():
             return 4.5e9 - 3e9 * (vctrl - 0.35)
 
     with pytest.raises(MeasurementError):
-        supply.control_voltage(Falling(), 8, 5.0e9, 0.35, 0.05)
+        supply.control_voltage(Falling(), 8, 5.0e9, 0.35, 0.05, REACH)
+
+
+def test_control_voltage_refuses_a_target_out_of_reach():
+    # band 15 tops out at 5.93 GHz at 0.5 V, so 6.2 GHz is out of reach and its far point is never run
+    ring = LineRing()
+    with pytest.raises(supply.OutOfReach):
+        supply.control_voltage(ring, 15, 6.2e9, 0.35, 0.05, REACH)
+    assert all(REACH[0] - 0.05 <= v <= REACH[1] + 0.05 for _, v in ring.asked)
 
 
 # the whole script on stand-in simulations
@@ -233,9 +242,9 @@ def test_control_voltage_refuses_a_falling_gain():
 ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "header": "h.sp", "netlist": "n.sp"}
 
 
-def fake_simulator(monkeypatch, gains):
+def fake_simulator(monkeypatch, gains, base=3.93e9):
     """Ring runs follow LineRing, and each ripple run gives a clock with the gain named for its case."""
-    ring = LineRing()
+    ring = LineRing(base)
     decks = {}
 
     def run_deck(text, name, folder, **kwargs):
@@ -255,7 +264,8 @@ def fake_simulator(monkeypatch, gains):
     monkeypatch.setattr(spice, "run_deck", run_deck)
     monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
     monkeypatch.setattr(spice, "corner_from_env", lambda: dict(ENV, dir="."))
-    monkeypatch.setattr(spice, "read_params", lambda path: {"vwin_lo": 0.25, "vwin_hi": 0.45, "vwin_mid": 0.35})
+    monkeypatch.setattr(spice, "read_params", lambda path: {"vwin_lo": 0.25, "vwin_hi": 0.45, "vwin_mid": 0.35,
+                                                               "vtrack_lo": 0.20, "vtrack_hi": 0.50})
     return decks
 
 
@@ -311,3 +321,15 @@ def test_main_fails_when_the_ring_stops(monkeypatch):
     monkeypatch.setattr(spice, "read_wrdata", stopped)
     with pytest.raises(MeasurementError):
         supply.main()
+
+
+def test_main_fails_when_a_target_is_out_of_reach(monkeypatch, capsys):
+    # bands from 2.9 GHz top out at 4.9 GHz at 0.5 V: the 4.0 GHz case runs, 5.0 GHz is out of reach
+    decks = fake_simulator(monkeypatch, {"4g0": 0.5e9, "5g0": 0.5e9}, base=2.9e9)
+    with pytest.raises(SystemExit) as stop:
+        supply.main()
+    assert stop.value.code != 0
+    figures = figures_of(capsys.readouterr().out)
+    assert "tie_pp_ps_4g0" in figures
+    assert "tie_pp_ps" not in figures and "tie_pp_ps_5g0" not in figures
+    assert "ripple_5g0" not in decks
