@@ -75,7 +75,7 @@ Cck2 ck2 0 {{cw}}
 Xbuf vdd 0 ck en out outbuf
 Cout out 0 20f
 
-.options method=gear
+.options method=gear rshunt=1e10
 .tran 1p {RING_STOP:.4e} 0 {MAX_STEP:.4e}
 .control
 save v(vdd) v(ck) v(out) v(vctrl)
@@ -117,8 +117,9 @@ Nfbn fbi fb 0 0 nmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pde
 Cfbi fbi 0 {{cw}}
 
 * Set only the filter's two nodes: every other node starts from the operating point.
+* The shunts of 10 Gohm let the operating point converge at ff and -40 C, where it fails without them.
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f}
-.options method=gear
+.options method=gear rshunt=1e10
 .tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
 .control
 save v(vdd) v(ck) v(out) v(vctrl)

@@ -142,3 +142,17 @@ already right (``tests/test_spice.py``).
 The first code pick failed at every gain with a bracketing error in the crossover search at tt. The ideal
 pump code was divided by the unit current twice and came out about 10^6 too large. Dividing once gives code
 17 at 3 GHz/V (``tests/test_codes.py``).
+
+## Supply ripple
+
+The supply bench at ss (0.665 V, 85 C) gave 20.0 ps of TIE at 4.0 GHz, against 10 ps. Of that, 18.9 ps
+comes at the ripple's frequency, a supply sensitivity of 2.4 GHz/V with the frequency rising with vdd,
+where the same ring gives 0.1 GHz/V and 1.5 ps at tt. The ring of the first loop mirrors its tail current
+through plain devices whose drains follow vdd, and at low supply and high temperature they lose their
+headroom. The same ring cannot reach 5.0 GHz at ss inside the tracking range (band 15 would need 0.82 V),
+so that case is not run. The ring of plan revision 3, with stacked mirrors and long tails, is the fix, and
+the row stays open until it lands.
+
+The operating point of the bench's full deck (bias, idle pump, filter, ring, converter, dividers and
+buffer) failed at ff and -40 C, through gmin and source stepping alike. Shunts of 10 Gohm on every node
+(rshunt) let it converge, as in the other benches, and move vctrl by under a microvolt in the 105 ns run.
