@@ -145,13 +145,17 @@ pump code was divided by the unit current twice and came out about 10^6 too larg
 
 ## Supply ripple
 
-The supply bench at ss (0.665 V, 85 C) gave 20.0 ps of TIE at 4.0 GHz, against 10 ps. Of that, 18.9 ps
-comes at the ripple's frequency, a supply sensitivity of 2.4 GHz/V with the frequency rising with vdd,
-where the same ring gives 0.1 GHz/V and 1.5 ps at tt. The ring of the first loop mirrors its tail current
-through plain devices whose drains follow vdd, and at low supply and high temperature they lose their
-headroom. The same ring cannot reach 5.0 GHz at ss inside the tracking range (band 15 would need 0.82 V),
-so that case is not run. The ring of plan revision 3, with stacked mirrors and long tails, is the fix, and
-the row stays open until it lands.
+The supply bench with the ring of the first loop gave 20.0 ps of TIE at ss and 4.0 GHz and 41.8 ps at ff
+and 4.0 GHz, against 10 ps, where tt gave 1.5 ps. Nearly all of it comes at the ripple's frequency, a
+supply sensitivity of 2.4 GHz/V at ss (frequency rising with vdd) and 5.1 to 6.1 GHz/V at ff (falling),
+against 0.1 GHz/V at tt. That ring mirrors its tail current through plain devices whose drains follow
+vdd. It also cannot reach 5.0 GHz at ss inside the tracking range (band 15 would need 0.82 V), so that
+case is not run. The ring of plan revision 3, with stacked mirrors and long tails, is the fix.
+
+With the ring of revision 3 the tt run gave 78.0 ps, of which the ripple's share is only 1.9 ps
+(0.24 to 0.30 GHz/V). The rest is a drift of the ring's frequency by -0.45% over the 100 ns after en,
+with wake held low, which the straight line of the TIE cannot take up. The row stays open until the
+drift is found and the bench is run at every corner.
 
 The operating point of the bench's full deck (bias, idle pump, filter, ring, converter, dividers and
 buffer) failed at ff and -40 C, through gmin and source stepping alike. Shunts of 10 Gohm on every node
