@@ -154,8 +154,12 @@ case is not run. The ring of plan revision 3, with stacked mirrors and long tail
 
 With the ring of revision 3 the tt run gave 78.0 ps, of which the ripple's share is only 1.9 ps
 (0.24 to 0.30 GHz/V). The rest is a drift of the ring's frequency by -0.45% over the 100 ns after en,
-with wake held low, which the straight line of the TIE cannot take up. The row stays open until the
-drift is found and the bench is run at every corner.
+which the straight line of the TIE cannot take up. Two 30 ns scratch runs at tt without ripple, one with
+wake low and one with wake high for 20 ns, drifted alike. In both the swing reference vref fell by 0.9 mV
+and vbp rose by 0.4 mV from 2 to 28 ns, while the filtered tail line, the V-to-I nodes, ivco and vctrl
+stayed within 0.1 mV. Rsw with Csw (30 kohm and 2 pF, 60 ns at tt) settles after en and the wake switch
+does not reach it. The row stays open until that node settles within a few ns of en, or the bench waits
+five of its time constants, which would take about four times the CPU.
 
 The operating point of the bench's full deck (bias, idle pump, filter, ring, converter, dividers and
 buffer) failed at ff and -40 C, through gmin and source stepping alike. Shunts of 10 Gohm on every node
