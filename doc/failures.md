@@ -153,7 +153,7 @@ vdd. It also cannot reach 5.0 GHz at ss inside the tracking range (band 15 would
 case is not run. The ring of plan revision 3, with stacked mirrors and long tails, is the fix.
 
 With the ring of revision 3 the tt run gave 78.0 ps, of which the ripple's share is only 1.9 ps
-(0.24 to 0.30 GHz/V). The rest is a drift of the ring's frequency by -0.45% over the 100 ns after en,
+(0.24 to 0.30 GHz/V), and the ss run gave 30.4 ps with a ripple share of 4.6 ps (0.58 to 0.67 GHz/V). The rest is a drift of the ring's frequency by -0.45% over the 100 ns after en,
 which the straight line of the TIE cannot take up. Two 30 ns scratch runs at tt without ripple, one with
 wake low and one with wake high for 20 ns, drifted alike. In both the swing reference vref fell by 0.9 mV
 and vbp rose by 0.4 mV from 2 to 28 ns, while the filtered tail line, the V-to-I nodes, ivco and vctrl
