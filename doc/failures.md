@@ -205,3 +205,25 @@ The deck that holds the ring's outputs at states of the cycle found no operating
 of the filtered fixed tail, because the enabled converter between the held outputs sat at its threshold.
 The converter is now held off in that deck and in the balanced-point noise deck, where its input pair still
 loads the ring (model bench, ff, rerun after the fix).
+
+## Supply ripple
+
+The supply bench with the ring of the first loop gave 20.0 ps of TIE at ss and 4.0 GHz and 41.8 ps at ff
+and 4.0 GHz, against 10 ps, where tt gave 1.5 ps. Nearly all of it comes at the ripple's frequency, a
+supply sensitivity of 2.4 GHz/V at ss (frequency rising with vdd) and 5.1 to 6.1 GHz/V at ff (falling),
+against 0.1 GHz/V at tt. That ring mirrors its tail current through plain devices whose drains follow
+vdd. It also cannot reach 5.0 GHz at ss inside the tracking range (band 15 would need 0.82 V), so that
+case is not run. The ring of plan revision 3, with stacked mirrors and long tails, is the fix.
+
+With the ring of revision 3 the tt run gave 78.0 ps, of which the ripple's share is only 1.9 ps
+(0.24 to 0.30 GHz/V), and the ss run gave 30.4 ps with a ripple share of 4.6 ps (0.58 to 0.67 GHz/V). The rest is a drift of the ring's frequency by -0.45% over the 100 ns after en,
+which the straight line of the TIE cannot take up. Two 30 ns scratch runs at tt without ripple, one with
+wake low and one with wake high for 20 ns, drifted alike. In both the swing reference vref fell by 0.9 mV
+and vbp rose by 0.4 mV from 2 to 28 ns, while the filtered tail line, the V-to-I nodes, ivco and vctrl
+stayed within 0.1 mV. Rsw with Csw (30 kohm and 2 pF, 60 ns at tt) settles after en and the wake switch
+does not reach it. The row stays open until that node settles within a few ns of en, or the bench waits
+five of its time constants, which would take about four times the CPU.
+
+The operating point of the bench's full deck (bias, idle pump, filter, ring, converter, dividers and
+buffer) failed at ff and -40 C, through gmin and source stepping alike. Shunts of 10 Gohm on every node
+(rshunt) let it converge, as in the other benches, and move vctrl by under a microvolt in the 105 ns run.
