@@ -3,193 +3,613 @@
 .subckt vco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on
 
 * mirror the bias current
-Npi ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ diode for the 10 uA that the bias sinks
-Npm nbr ivco vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ twice Npi, 20 uA into the tail reference
-Nnb nbr nbr vss vss nmos_lvt nfin=2 l=42n asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ the tails repeat it 28 times
-Nps nsr ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ equal to Npi, 10 uA for the swing reference
-Nns nsr nsr vss vss nmos_lvt nfin=2 l=42n asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ small diode, only a gate voltage
-Nnr vref nsr vss vss nmos_lvt nfin=2 l=42n asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ equal to Nns
+Npi pix ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ rvt under slvt holds the copies' drains steady, as in the bias
+Npic ivco ivco pix vdd pmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ top of the self-cascoded diode
+Npf pfx ivco vdd vdd pmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ twice Npi, 20 uA into the fixed tails' diode
+Npfc nfd ivco pfx vdd pmos_slvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ as Npic
+Npm pmx ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ equal to Npi, 10 uA for the window's middle
+Npmc vmid ivco pmx vdd pmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ as Npic
+Rmid vmid vss {35k*res_scale} $ 0.35 V as an I*R product, flat like the bias's I*R
+Cmid vmid vss {10p*cap_scale} $ filters the resistor's noise above 450 kHz
+
+* fixed tails' diode and gate filter
+Nds nfd vdd dsx vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ stands for the tails' enable switch
+Ndt dsx nfd dmx vss nmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ slvt over rvt as in the tails
+Ndb dmx nfd vss vss nmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ rvt bottom of the stack, long in effect so vdd barely moves the copies
+Rfix nfd nfix {400k*res_scale} $ corner near 20 kHz with Cfix
+Cfix nfix vss {20p*cap_scale}
+Nwk nfd wake nfix vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rfix while the ring wakes
+
+* swing reference from the filtered line
+Nvt vref nfix vrx vss nmos_slvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ half the diode, 10 uA
+Nvb vrx nfix vss vss nmos_rvt nfin=4 l=42n asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ as Nvt
 Rsw vdd vref {30k*res_scale} $ 0.3 V swing as an I*R product
+Csw vdd vref {2p*cap_scale}
 
-* add the tuning current
-Nnv pv vctrl sv vss nmos_slvt nfin=2 l=42n asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ slvt still conducts at the window's low end
-Rv sv ev {60k*res_scale} $ degeneration keeps the gain near linear
-Nne ev en vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ switch, small against Rv
-Npv pv pv vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ diode of the 1 to 4 uA tuning current
-Npa nbr pv vdd vdd pmos_lvt nfin=5 l=42n asej={ja(5)} adej={ja(5)} psej={jp(5)} pdej={jp(5)} $ 1.25x Npv makes each band about 12% wide
-
-* hold the mirrors off when disabled
-Npe ivco en vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ takes the bias current while off
+* tuning current, I0 + I(vctrl) - I(vmid)
+Nv1 p1 vctrl s1 vss nmos_slvt nfin=300 l=42n asej={ja(300)} adej={ja(300)} psej={jp(300)} pdej={jp(300)} $ weak inversion keeps vgs low at the tracking range's low end
+Rv1 s1 vss {5.0k*res_scale}
+Nv2 x vmid s2 vss nmos_slvt nfin=300 l=42n asej={ja(300)} adej={ja(300)} psej={jp(300)} pdej={jp(300)} $ equal to Nv1, so thresholds cancel
+Rv2 s2 vss {5.0k*res_scale}
+Npd p1 p1 vdd vdd pmos_slvt nfin=200 l=42n asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ wide, so its vsg leaves Nv1 in saturation
+Npo x p1 vdd vdd pmos_slvt nfin=200 l=42n asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ equal to Npd
+N0t p0 nfix n0x vss nmos_slvt nfin=12 l=42n asej={jas(12)} adej={ja(12)} psej={jps(12)} pdej={jp(12)} $ I0 from the filtered line
+N0b n0x nfix vss vss nmos_rvt nfin=12 l=42n asej={ja(12)} adej={jas(12)} psej={jp(12)} pdej={jps(12)} $ as N0t
+Np0 p0 p0 vdd vdd pmos_slvt nfin=100 l=42n asej={ja(100)} adej={ja(100)} psej={jp(100)} pdej={jp(100)} $ wide diode, gain 1 to its copy
+Np0o x p0 vdd vdd pmos_slvt nfin=100 l=42n asej={ja(100)} adej={ja(100)} psej={jp(100)} pdej={jp(100)} $ equal to Np0
+Nxs x vdd xsx vss nmos_lvt nfin=88 asej={ja(88)} adej={ja(88)} psej={jp(88)} pdej={jp(88)} $ stands for the tails' enable switch
+Nxt xsx x xmx vss nmos_slvt nfin=22 l=42n asej={jas(22)} adej={ja(22)} psej={jps(22)} pdej={jp(22)} $ tuning diode, the tails repeat it at a gain of 2.3
+Nxb xmx x vss vss nmos_rvt nfin=22 l=42n asej={ja(22)} adej={jas(22)} psej={jp(22)} pdej={jps(22)} $ as Nxt
 
 * swing amplifier
-Nxa xm rep xt vss nmos_slvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ slvt for headroom at a 0.4 V input level
-Nxb vbp vref xt vss nmos_slvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ equal to Nxa
-Nxt xt nbr vss vss nmos_lvt nfin=2 l=42n asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ equal to Nnb, 20 uA
-Nxm xm xm vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ mirror at 10 uA a side
-Nxo vbp xm vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ equal to Nxm
+Nxa xm rep xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ slvt for headroom at a 0.4 V input level
+Nxb2 vbp vref xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxa
+Nat xt nfix atx vss nmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ as the fixed diode, 20 uA for the amplifier
+Nab atx nfix vss vss nmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ as Nat
+Nxm xm xm vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ mirror at 10 uA a side
+Nxo vbp xm vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxm
+Cbp vdd vbp {1p*cap_scale}
 
 * replica half stage at a quarter of the current
-Nri rep vdd tr vss nmos_lvt nfin=320 l=42n asej={jas(320)} adej={ja(320)} psej={jps(320)} pdej={jp(320)} $ quarter of Nia1, held on
-Nrt tr nbr vss vss nmos_lvt nfin=14 l=42n asej={ja(14)} adej={jas(14)} psej={jp(14)} pdej={jps(14)} $ quarter of Nit1
-Nrd rep rep vdd vdd pmos_slvt nfin=24 l=42n asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ quarter of Nld1a
-Nrb rep vbp vdd vdd pmos_slvt nfin=24 l=42n asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ quarter of Nlb1a
-
-* invert the band bits
-Nbp0 g0 b0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbn0 g0 b0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbp1 g1 b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbn1 g1 b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbp2 g2 b2 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbn2 g2 b2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbp3 g3 b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
-Nbn3 g3 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum size
+Nri rep vdd t0 vss nmos_slvt nfin=40 l=42n asej={ja(40)} adej={ja(40)} psej={jp(40)} pdej={jp(40)} $ held on, a quarter of the pair
+Nsw0 t0 vdd u0 vss nmos_lvt nfin=50 asej={ja(50)} adej={ja(50)} psej={jp(50)} pdej={jp(50)} $ held on, a quarter of a stage's switch
+Nft0 u0 nfix fm0 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ a quarter of a stage's fixed tail
+Nfb0 fm0 nfix vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Nft0
+Ntt0 u0 x tm0 vss nmos_slvt nfin=12 l=42n asej={jas(12)} adej={ja(12)} psej={jps(12)} pdej={jp(12)} $ a quarter of a stage's tuning tail
+Ntb0 tm0 x vss vss nmos_rvt nfin=12 l=42n asej={ja(12)} adej={jas(12)} psej={jp(12)} pdej={jps(12)} $ as Ntt0
+Nldrep rep rep vdd vdd pmos_slvt nfin=12 l=42n asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ a quarter of a stage's diode load
+Nlbrep rep vbp vdd vdd pmos_slvt nfin=12 l=42n asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ a quarter of a stage's biased load
+Rprep vdd rep {4520*res_scale} $ four times Rpan
 
 * stage 1
-Nia1 an on t1 vss nmos_lvt nfin=1280 l=42n asej={ja(1280)} adej={ja(1280)} psej={jp(1280)} pdej={jp(1280)} $ wide and long, its gate is most of the fixed load
-Nib1 ap op t1 vss nmos_lvt nfin=1280 l=42n asej={ja(1280)} adej={ja(1280)} psej={jp(1280)} pdej={jp(1280)} $ equal to Nia1
-Nit1 t1 nbr vss vss nmos_lvt nfin=56 l=42n asej={ja(56)} adej={ja(56)} psej={jp(56)} pdej={jp(56)} $ 560 uA plus the tuning share
-Nld1a an an vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ diode carries under half the tail at the replica swing
-Nlb1a an vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ equal to the diode, symmetric load
-Nld1b ap ap vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ equal to Nld1a
-Nlb1b ap vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ equal to Nlb1a
-Cf1a an vss {23f*cap_scale} $ sets the top band with the device capacitance
-Cf1b ap vss {23f*cap_scale}
+Nia1 an on t1 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ moderate inversion at 160 fins, gain above 2 a stage with a light gate load
+Nib1 ap op t1 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ equal to Nia1
+Nsw1 t1 en u1 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ enable switch, drops about 40 mV
+Nft1 u1 nfix fm1 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ 500 uA fixed part at 2.5 uA a fin, slvt over rvt for a high output resistance
+Nfb1 fm1 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nft1
+Ntt1 u1 x tm1 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ tuning part, 2.3 times the tuning diode
+Ntb1 tm1 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntt1
+Nldan an an vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ diode half of the symmetric load
+Nlban an vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ biased half, equal to the diode
+Nldap ap ap vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbap ap vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Rpan vdd an {1130*res_scale} $ a resistor in parallel with the symmetric load keeps the edges' shape, and the frequency, flat over temperature
+Rpap vdd ap {1130*res_scale} $ as Rpan
+Cfan an vss {54f*cap_scale} $ fixed load, an ideal capacitor rather than device capacitance, so it does not drift
+Cfap ap vss {54f*cap_scale} $ as Cfan
 
-* stage 2, sized as stage 1
-Nia2 bn ap t2 vss nmos_lvt nfin=1280 l=42n asej={ja(1280)} adej={ja(1280)} psej={jp(1280)} pdej={jp(1280)} $ as Nia1
-Nib2 bp an t2 vss nmos_lvt nfin=1280 l=42n asej={ja(1280)} adej={ja(1280)} psej={jp(1280)} pdej={jp(1280)} $ as Nia1
-Nit2 t2 nbr vss vss nmos_lvt nfin=56 l=42n asej={ja(56)} adej={ja(56)} psej={jp(56)} pdej={jp(56)} $ as Nit1
-Nld2a bn bn vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nld1a
-Nlb2a bn vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nlb1a
-Nld2b bp bp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nld1a
-Nlb2b bp vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nlb1a
-Cf2a bn vss {23f*cap_scale}
-Cf2b bp vss {23f*cap_scale}
+* stage 2
+Nia2 bn ap t2 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nia1
+Nib2 bp an t2 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nib1
+Nsw2 t2 en u2 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ as Nsw1
+Nft2 u2 nfix fm2 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ as Nft1
+Nfb2 fm2 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nfb1
+Ntt2 u2 x tm2 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ as Ntt1
+Ntb2 tm2 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntb1
+Nldbn bn bn vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbbn bn vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Nldbp bp bp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbbp bp vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Rpbn vdd bn {1130*res_scale} $ as Rpan
+Rpbp vdd bp {1130*res_scale} $ as Rpan
+Cfbn bn vss {54f*cap_scale} $ as Cfan
+Cfbp bp vss {54f*cap_scale} $ as Cfan
 
-* stage 3, sized as stage 1
-Nia3 on bp t3 vss nmos_lvt nfin=1280 l=42n asej={ja(1280)} adej={ja(1280)} psej={jp(1280)} pdej={jp(1280)} $ as Nia1
-Nib3 op bn t3 vss nmos_lvt nfin=1280 l=42n asej={ja(1280)} adej={ja(1280)} psej={jp(1280)} pdej={jp(1280)} $ as Nia1
-Nit3 t3 nbr vss vss nmos_lvt nfin=56 l=42n asej={ja(56)} adej={ja(56)} psej={jp(56)} pdej={jp(56)} $ as Nit1
-Nld3a on on vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nld1a
-Nlb3a on vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nlb1a
-Nld3b op op vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nld1a
-Nlb3b op vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ as Nlb1a
-Cf3a on vss {23f*cap_scale}
-Cf3b op vss {23f*cap_scale}
+* stage 3
+Nia3 on bp t3 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nia1
+Nib3 op bn t3 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nib1
+Nsw3 t3 en u3 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ as Nsw1
+Nft3 u3 nfix fm3 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ as Nft1
+Nfb3 fm3 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nfb1
+Ntt3 u3 x tm3 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ as Ntt1
+Ntb3 tm3 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntb1
+Nldon on on vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbon on vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Nldop op op vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbop op vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Rpon vdd on {1130*res_scale} $ as Rpan
+Rpop vdd op {1130*res_scale} $ as Rpan
+Cfon on vss {54f*cap_scale} $ as Cfan
+Cfop op vss {54f*cap_scale} $ as Cfan
 
-* band capacitors, a floating pair per bit and stage
-* The switch sits between the two capacitors, so it carries only the differential current and
-* its channel stays at vss through the 40k pull-downs, which dwarf the capacitors' reactance.
-C1a0 an x10 {5.9f*cap_scale} $ 1x the unit step of 5.9 fF a side
-C1b0 ap y10 {5.9f*cap_scale}
-Nsw10 x10 g0 y10 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)} $ one fin a fF keeps the loss small
-R1a0 x10 vss {40k*res_scale}
-R1b0 y10 vss {40k*res_scale}
-C1a1 an x11 {11.8f*cap_scale} $ 2x the unit step of 5.9 fF a side
-C1b1 ap y11 {11.8f*cap_scale}
-Nsw11 x11 g1 y11 vss nmos_lvt nfin=12 asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ one fin a fF keeps the loss small
-R1a1 x11 vss {40k*res_scale}
-R1b1 y11 vss {40k*res_scale}
-C1a2 an x12 {23.6f*cap_scale} $ 4x the unit step of 5.9 fF a side
-C1b2 ap y12 {23.6f*cap_scale}
-Nsw12 x12 g2 y12 vss nmos_lvt nfin=24 asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ one fin a fF keeps the loss small
-R1a2 x12 vss {40k*res_scale}
-R1b2 y12 vss {40k*res_scale}
-C1a3 an x13 {47.2f*cap_scale} $ 8x the unit step of 5.9 fF a side
-C1b3 ap y13 {47.2f*cap_scale}
-Nsw13 x13 g3 y13 vss nmos_lvt nfin=48 asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ one fin a fF keeps the loss small
-R1a3 x13 vss {40k*res_scale}
-R1b3 y13 vss {40k*res_scale}
+* start: hold an low while en is low
+Nei enb en vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ inverts en for the start device
+Nep enb en vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ as Nei
+Nst an enb vss vss nmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ one fin holds an near 0.4 V while the tails are off, so the ring leaves its balance point at once when en rises
 
-C2a0 bn x20 {5.9f*cap_scale}
-C2b0 bp y20 {5.9f*cap_scale}
-Nsw20 x20 g0 y20 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)} $ as Nsw10
-R2a0 x20 vss {40k*res_scale}
-R2b0 y20 vss {40k*res_scale}
-C2a1 bn x21 {11.8f*cap_scale}
-C2b1 bp y21 {11.8f*cap_scale}
-Nsw21 x21 g1 y21 vss nmos_lvt nfin=12 asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ as Nsw11
-R2a1 x21 vss {40k*res_scale}
-R2b1 y21 vss {40k*res_scale}
-C2a2 bn x22 {23.6f*cap_scale}
-C2b2 bp y22 {23.6f*cap_scale}
-Nsw22 x22 g2 y22 vss nmos_lvt nfin=24 asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ as Nsw12
-R2a2 x22 vss {40k*res_scale}
-R2b2 y22 vss {40k*res_scale}
-C2a3 bn x23 {47.2f*cap_scale}
-C2b3 bp y23 {47.2f*cap_scale}
-Nsw23 x23 g3 y23 vss nmos_lvt nfin=48 asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nsw13
-R2a3 x23 vss {40k*res_scale}
-R2b3 y23 vss {40k*res_scale}
+* decode the band into a thermometer, c<k> high keeps unit k in
+Ndh1pa dh1m b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndh1pb c4 b2 dh1m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndh1na c4 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndh1nb c4 b2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nih1p h1 c4 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nih1n h1 c4 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndh3pa c12 b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndh3pb c12 b2 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndh3na c12 b3 dh3m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndh3nb dh3m b2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Nih3p h3 c12 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nih3n h3 c12 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nih2p c8 b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nih2n c8 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndl1pa dl1m b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndl1pb l1b b0 dl1m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndl1na l1b b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndl1nb l1b b0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nil1p l1 l1b vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nil1n l1 l1b vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndl3pa l3b b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndl3pb l3b b0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndl3na l3b b1 dl3m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndl3nb dl3m b0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Nil3p l3 l3b vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Nil3n l3 l3b vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc1pa dc1m h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc1pb c1 l1 dc1m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc1na c1 h1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc1nb c1 l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc5pa dc5p h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc5pb dc5p l1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc5pc c5 b3 dc5p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc5na c5 h1 dc5n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc5nb dc5n l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc5nc c5 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc9pa dc9p b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc9pb dc9p l1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc9pc c9 h3 dc9p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc9na c9 b3 dc9n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc9nb dc9n l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc9nc c9 h3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc13pa c13 h3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc13pb c13 l1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc13na c13 h3 dc13m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc13nb dc13m l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc2pa dc2m h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc2pb c2 b1 dc2m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc2na c2 h1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc2nb c2 b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc6pa dc6p h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc6pb dc6p b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc6pc c6 b3 dc6p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc6na c6 h1 dc6n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc6nb dc6n b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc6nc c6 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc10pa dc10p b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc10pb dc10p b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc10pc c10 h3 dc10p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc10na c10 b3 dc10n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc10nb dc10n b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc10nc c10 h3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc14pa c14 h3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc14pb c14 b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc14na c14 h3 dc14m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc14nb dc14m b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc3pa dc3m h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc3pb c3 l3 dc3m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc3na c3 h1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc3nb c3 l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc7pa dc7p h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc7pb dc7p l3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc7pc c7 b3 dc7p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc7na c7 h1 dc7n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc7nb dc7n l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc7nc c7 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc11pa dc11p b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc11pb dc11p l3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc11pc c11 h3 dc11p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc11na c11 b3 dc11n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc11nb dc11n l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
+Ndc11nc c11 h3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc15pa c15 h3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc15pb c15 l3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
+Ndc15na c15 h3 dc15m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
+Ndc15nb dc15m l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
 
-C3a0 on x30 {5.9f*cap_scale}
-C3b0 op y30 {5.9f*cap_scale}
-Nsw30 x30 g0 y30 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)} $ as Nsw10
-R3a0 x30 vss {40k*res_scale}
-R3b0 y30 vss {40k*res_scale}
-C3a1 on x31 {11.8f*cap_scale}
-C3b1 op y31 {11.8f*cap_scale}
-Nsw31 x31 g1 y31 vss nmos_lvt nfin=12 asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ as Nsw11
-R3a1 x31 vss {40k*res_scale}
-R3b1 y31 vss {40k*res_scale}
-C3a2 on x32 {23.6f*cap_scale}
-C3b2 op y32 {23.6f*cap_scale}
-Nsw32 x32 g2 y32 vss nmos_lvt nfin=24 asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ as Nsw12
-R3a2 x32 vss {40k*res_scale}
-R3b2 y32 vss {40k*res_scale}
-C3a3 on x33 {47.2f*cap_scale}
-C3b3 op y33 {47.2f*cap_scale}
-Nsw33 x33 g3 y33 vss nmos_lvt nfin=48 asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nsw13
-R3a3 x33 vss {40k*res_scale}
-R3b3 y33 vss {40k*res_scale}
+* band units, a floating pair per unit and stage, geometric so that every step is the same ratio
+C1a1 an x1_1 {15.9f*cap_scale}
+C1b1 ap y1_1 {15.9f*cap_scale}
+Nsw1_1 x1_1 c1 y1_1 vss nmos_lvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
+R1a1 x1_1 vss {40k*res_scale}
+R1b1 y1_1 vss {40k*res_scale}
+C1a2 an x1_2 {14.8f*cap_scale}
+C1b2 ap y1_2 {14.8f*cap_scale}
+Nsw1_2 x1_2 c2 y1_2 vss nmos_lvt nfin=15 asej={ja(15)} adej={ja(15)} psej={jp(15)} pdej={jp(15)}
+R1a2 x1_2 vss {40k*res_scale}
+R1b2 y1_2 vss {40k*res_scale}
+C1a3 an x1_3 {13.8f*cap_scale}
+C1b3 ap y1_3 {13.8f*cap_scale}
+Nsw1_3 x1_3 c3 y1_3 vss nmos_lvt nfin=14 asej={ja(14)} adej={ja(14)} psej={jp(14)} pdej={jp(14)}
+R1a3 x1_3 vss {40k*res_scale}
+R1b3 y1_3 vss {40k*res_scale}
+C1a4 an x1_4 {12.8f*cap_scale}
+C1b4 ap y1_4 {12.8f*cap_scale}
+Nsw1_4 x1_4 c4 y1_4 vss nmos_lvt nfin=13 asej={ja(13)} adej={ja(13)} psej={jp(13)} pdej={jp(13)}
+R1a4 x1_4 vss {40k*res_scale}
+R1b4 y1_4 vss {40k*res_scale}
+C1a5 an x1_5 {11.9f*cap_scale}
+C1b5 ap y1_5 {11.9f*cap_scale}
+Nsw1_5 x1_5 c5 y1_5 vss nmos_lvt nfin=12 asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)}
+R1a5 x1_5 vss {40k*res_scale}
+R1b5 y1_5 vss {40k*res_scale}
+C1a6 an x1_6 {11.1f*cap_scale}
+C1b6 ap y1_6 {11.1f*cap_scale}
+Nsw1_6 x1_6 c6 y1_6 vss nmos_lvt nfin=11 asej={ja(11)} adej={ja(11)} psej={jp(11)} pdej={jp(11)}
+R1a6 x1_6 vss {40k*res_scale}
+R1b6 y1_6 vss {40k*res_scale}
+C1a7 an x1_7 {10.3f*cap_scale}
+C1b7 ap y1_7 {10.3f*cap_scale}
+Nsw1_7 x1_7 c7 y1_7 vss nmos_lvt nfin=10 asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
+R1a7 x1_7 vss {40k*res_scale}
+R1b7 y1_7 vss {40k*res_scale}
+C1a8 an x1_8 {9.6f*cap_scale}
+C1b8 ap y1_8 {9.6f*cap_scale}
+Nsw1_8 x1_8 c8 y1_8 vss nmos_lvt nfin=10 asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
+R1a8 x1_8 vss {40k*res_scale}
+R1b8 y1_8 vss {40k*res_scale}
+C1a9 an x1_9 {8.9f*cap_scale}
+C1b9 ap y1_9 {8.9f*cap_scale}
+Nsw1_9 x1_9 c9 y1_9 vss nmos_lvt nfin=9 asej={ja(9)} adej={ja(9)} psej={jp(9)} pdej={jp(9)}
+R1a9 x1_9 vss {40k*res_scale}
+R1b9 y1_9 vss {40k*res_scale}
+C1a10 an x1_10 {8.3f*cap_scale}
+C1b10 ap y1_10 {8.3f*cap_scale}
+Nsw1_10 x1_10 c10 y1_10 vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)}
+R1a10 x1_10 vss {40k*res_scale}
+R1b10 y1_10 vss {40k*res_scale}
+C1a11 an x1_11 {7.7f*cap_scale}
+C1b11 ap y1_11 {7.7f*cap_scale}
+Nsw1_11 x1_11 c11 y1_11 vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)}
+R1a11 x1_11 vss {40k*res_scale}
+R1b11 y1_11 vss {40k*res_scale}
+C1a12 an x1_12 {7.2f*cap_scale}
+C1b12 ap y1_12 {7.2f*cap_scale}
+Nsw1_12 x1_12 c12 y1_12 vss nmos_lvt nfin=7 asej={ja(7)} adej={ja(7)} psej={jp(7)} pdej={jp(7)}
+R1a12 x1_12 vss {40k*res_scale}
+R1b12 y1_12 vss {40k*res_scale}
+C1a13 an x1_13 {6.7f*cap_scale}
+C1b13 ap y1_13 {6.7f*cap_scale}
+Nsw1_13 x1_13 c13 y1_13 vss nmos_lvt nfin=7 asej={ja(7)} adej={ja(7)} psej={jp(7)} pdej={jp(7)}
+R1a13 x1_13 vss {40k*res_scale}
+R1b13 y1_13 vss {40k*res_scale}
+C1a14 an x1_14 {6.2f*cap_scale}
+C1b14 ap y1_14 {6.2f*cap_scale}
+Nsw1_14 x1_14 c14 y1_14 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)}
+R1a14 x1_14 vss {40k*res_scale}
+R1b14 y1_14 vss {40k*res_scale}
+C1a15 an x1_15 {5.8f*cap_scale}
+C1b15 ap y1_15 {5.8f*cap_scale}
+Nsw1_15 x1_15 c15 y1_15 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)}
+R1a15 x1_15 vss {40k*res_scale}
+R1b15 y1_15 vss {40k*res_scale}
+C2a1 bn x2_1 {15.9f*cap_scale}
+C2b1 bp y2_1 {15.9f*cap_scale}
+Nsw2_1 x2_1 c1 y2_1 vss nmos_lvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
+R2a1 x2_1 vss {40k*res_scale}
+R2b1 y2_1 vss {40k*res_scale}
+C2a2 bn x2_2 {14.8f*cap_scale}
+C2b2 bp y2_2 {14.8f*cap_scale}
+Nsw2_2 x2_2 c2 y2_2 vss nmos_lvt nfin=15 asej={ja(15)} adej={ja(15)} psej={jp(15)} pdej={jp(15)}
+R2a2 x2_2 vss {40k*res_scale}
+R2b2 y2_2 vss {40k*res_scale}
+C2a3 bn x2_3 {13.8f*cap_scale}
+C2b3 bp y2_3 {13.8f*cap_scale}
+Nsw2_3 x2_3 c3 y2_3 vss nmos_lvt nfin=14 asej={ja(14)} adej={ja(14)} psej={jp(14)} pdej={jp(14)}
+R2a3 x2_3 vss {40k*res_scale}
+R2b3 y2_3 vss {40k*res_scale}
+C2a4 bn x2_4 {12.8f*cap_scale}
+C2b4 bp y2_4 {12.8f*cap_scale}
+Nsw2_4 x2_4 c4 y2_4 vss nmos_lvt nfin=13 asej={ja(13)} adej={ja(13)} psej={jp(13)} pdej={jp(13)}
+R2a4 x2_4 vss {40k*res_scale}
+R2b4 y2_4 vss {40k*res_scale}
+C2a5 bn x2_5 {11.9f*cap_scale}
+C2b5 bp y2_5 {11.9f*cap_scale}
+Nsw2_5 x2_5 c5 y2_5 vss nmos_lvt nfin=12 asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)}
+R2a5 x2_5 vss {40k*res_scale}
+R2b5 y2_5 vss {40k*res_scale}
+C2a6 bn x2_6 {11.1f*cap_scale}
+C2b6 bp y2_6 {11.1f*cap_scale}
+Nsw2_6 x2_6 c6 y2_6 vss nmos_lvt nfin=11 asej={ja(11)} adej={ja(11)} psej={jp(11)} pdej={jp(11)}
+R2a6 x2_6 vss {40k*res_scale}
+R2b6 y2_6 vss {40k*res_scale}
+C2a7 bn x2_7 {10.3f*cap_scale}
+C2b7 bp y2_7 {10.3f*cap_scale}
+Nsw2_7 x2_7 c7 y2_7 vss nmos_lvt nfin=10 asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
+R2a7 x2_7 vss {40k*res_scale}
+R2b7 y2_7 vss {40k*res_scale}
+C2a8 bn x2_8 {9.6f*cap_scale}
+C2b8 bp y2_8 {9.6f*cap_scale}
+Nsw2_8 x2_8 c8 y2_8 vss nmos_lvt nfin=10 asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
+R2a8 x2_8 vss {40k*res_scale}
+R2b8 y2_8 vss {40k*res_scale}
+C2a9 bn x2_9 {8.9f*cap_scale}
+C2b9 bp y2_9 {8.9f*cap_scale}
+Nsw2_9 x2_9 c9 y2_9 vss nmos_lvt nfin=9 asej={ja(9)} adej={ja(9)} psej={jp(9)} pdej={jp(9)}
+R2a9 x2_9 vss {40k*res_scale}
+R2b9 y2_9 vss {40k*res_scale}
+C2a10 bn x2_10 {8.3f*cap_scale}
+C2b10 bp y2_10 {8.3f*cap_scale}
+Nsw2_10 x2_10 c10 y2_10 vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)}
+R2a10 x2_10 vss {40k*res_scale}
+R2b10 y2_10 vss {40k*res_scale}
+C2a11 bn x2_11 {7.7f*cap_scale}
+C2b11 bp y2_11 {7.7f*cap_scale}
+Nsw2_11 x2_11 c11 y2_11 vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)}
+R2a11 x2_11 vss {40k*res_scale}
+R2b11 y2_11 vss {40k*res_scale}
+C2a12 bn x2_12 {7.2f*cap_scale}
+C2b12 bp y2_12 {7.2f*cap_scale}
+Nsw2_12 x2_12 c12 y2_12 vss nmos_lvt nfin=7 asej={ja(7)} adej={ja(7)} psej={jp(7)} pdej={jp(7)}
+R2a12 x2_12 vss {40k*res_scale}
+R2b12 y2_12 vss {40k*res_scale}
+C2a13 bn x2_13 {6.7f*cap_scale}
+C2b13 bp y2_13 {6.7f*cap_scale}
+Nsw2_13 x2_13 c13 y2_13 vss nmos_lvt nfin=7 asej={ja(7)} adej={ja(7)} psej={jp(7)} pdej={jp(7)}
+R2a13 x2_13 vss {40k*res_scale}
+R2b13 y2_13 vss {40k*res_scale}
+C2a14 bn x2_14 {6.2f*cap_scale}
+C2b14 bp y2_14 {6.2f*cap_scale}
+Nsw2_14 x2_14 c14 y2_14 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)}
+R2a14 x2_14 vss {40k*res_scale}
+R2b14 y2_14 vss {40k*res_scale}
+C2a15 bn x2_15 {5.8f*cap_scale}
+C2b15 bp y2_15 {5.8f*cap_scale}
+Nsw2_15 x2_15 c15 y2_15 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)}
+R2a15 x2_15 vss {40k*res_scale}
+R2b15 y2_15 vss {40k*res_scale}
+C3a1 on x3_1 {15.9f*cap_scale}
+C3b1 op y3_1 {15.9f*cap_scale}
+Nsw3_1 x3_1 c1 y3_1 vss nmos_lvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
+R3a1 x3_1 vss {40k*res_scale}
+R3b1 y3_1 vss {40k*res_scale}
+C3a2 on x3_2 {14.8f*cap_scale}
+C3b2 op y3_2 {14.8f*cap_scale}
+Nsw3_2 x3_2 c2 y3_2 vss nmos_lvt nfin=15 asej={ja(15)} adej={ja(15)} psej={jp(15)} pdej={jp(15)}
+R3a2 x3_2 vss {40k*res_scale}
+R3b2 y3_2 vss {40k*res_scale}
+C3a3 on x3_3 {13.8f*cap_scale}
+C3b3 op y3_3 {13.8f*cap_scale}
+Nsw3_3 x3_3 c3 y3_3 vss nmos_lvt nfin=14 asej={ja(14)} adej={ja(14)} psej={jp(14)} pdej={jp(14)}
+R3a3 x3_3 vss {40k*res_scale}
+R3b3 y3_3 vss {40k*res_scale}
+C3a4 on x3_4 {12.8f*cap_scale}
+C3b4 op y3_4 {12.8f*cap_scale}
+Nsw3_4 x3_4 c4 y3_4 vss nmos_lvt nfin=13 asej={ja(13)} adej={ja(13)} psej={jp(13)} pdej={jp(13)}
+R3a4 x3_4 vss {40k*res_scale}
+R3b4 y3_4 vss {40k*res_scale}
+C3a5 on x3_5 {11.9f*cap_scale}
+C3b5 op y3_5 {11.9f*cap_scale}
+Nsw3_5 x3_5 c5 y3_5 vss nmos_lvt nfin=12 asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)}
+R3a5 x3_5 vss {40k*res_scale}
+R3b5 y3_5 vss {40k*res_scale}
+C3a6 on x3_6 {11.1f*cap_scale}
+C3b6 op y3_6 {11.1f*cap_scale}
+Nsw3_6 x3_6 c6 y3_6 vss nmos_lvt nfin=11 asej={ja(11)} adej={ja(11)} psej={jp(11)} pdej={jp(11)}
+R3a6 x3_6 vss {40k*res_scale}
+R3b6 y3_6 vss {40k*res_scale}
+C3a7 on x3_7 {10.3f*cap_scale}
+C3b7 op y3_7 {10.3f*cap_scale}
+Nsw3_7 x3_7 c7 y3_7 vss nmos_lvt nfin=10 asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
+R3a7 x3_7 vss {40k*res_scale}
+R3b7 y3_7 vss {40k*res_scale}
+C3a8 on x3_8 {9.6f*cap_scale}
+C3b8 op y3_8 {9.6f*cap_scale}
+Nsw3_8 x3_8 c8 y3_8 vss nmos_lvt nfin=10 asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
+R3a8 x3_8 vss {40k*res_scale}
+R3b8 y3_8 vss {40k*res_scale}
+C3a9 on x3_9 {8.9f*cap_scale}
+C3b9 op y3_9 {8.9f*cap_scale}
+Nsw3_9 x3_9 c9 y3_9 vss nmos_lvt nfin=9 asej={ja(9)} adej={ja(9)} psej={jp(9)} pdej={jp(9)}
+R3a9 x3_9 vss {40k*res_scale}
+R3b9 y3_9 vss {40k*res_scale}
+C3a10 on x3_10 {8.3f*cap_scale}
+C3b10 op y3_10 {8.3f*cap_scale}
+Nsw3_10 x3_10 c10 y3_10 vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)}
+R3a10 x3_10 vss {40k*res_scale}
+R3b10 y3_10 vss {40k*res_scale}
+C3a11 on x3_11 {7.7f*cap_scale}
+C3b11 op y3_11 {7.7f*cap_scale}
+Nsw3_11 x3_11 c11 y3_11 vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)}
+R3a11 x3_11 vss {40k*res_scale}
+R3b11 y3_11 vss {40k*res_scale}
+C3a12 on x3_12 {7.2f*cap_scale}
+C3b12 op y3_12 {7.2f*cap_scale}
+Nsw3_12 x3_12 c12 y3_12 vss nmos_lvt nfin=7 asej={ja(7)} adej={ja(7)} psej={jp(7)} pdej={jp(7)}
+R3a12 x3_12 vss {40k*res_scale}
+R3b12 y3_12 vss {40k*res_scale}
+C3a13 on x3_13 {6.7f*cap_scale}
+C3b13 op y3_13 {6.7f*cap_scale}
+Nsw3_13 x3_13 c13 y3_13 vss nmos_lvt nfin=7 asej={ja(7)} adej={ja(7)} psej={jp(7)} pdej={jp(7)}
+R3a13 x3_13 vss {40k*res_scale}
+R3b13 y3_13 vss {40k*res_scale}
+C3a14 on x3_14 {6.2f*cap_scale}
+C3b14 op y3_14 {6.2f*cap_scale}
+Nsw3_14 x3_14 c14 y3_14 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)}
+R3a14 x3_14 vss {40k*res_scale}
+R3b14 y3_14 vss {40k*res_scale}
+C3a15 on x3_15 {5.8f*cap_scale}
+C3b15 op y3_15 {5.8f*cap_scale}
+Nsw3_15 x3_15 c15 y3_15 vss nmos_lvt nfin=6 asej={ja(6)} adej={ja(6)} psej={jp(6)} pdej={jp(6)}
+R3a15 x3_15 vss {40k*res_scale}
+R3b15 y3_15 vss {40k*res_scale}
 
 * wire loads
-Cwnbr nbr vss {cw}
-Cwnsr nsr vss {cw}
+Cwpix pix vss {cw}
+Cwpfx pfx vss {cw}
+Cwnfd nfd vss {cw}
+Cwnfix nfix vss {cw}
+Cwpmx pmx vss {cw}
+Cwvmid vmid vss {cw}
+Cwdsx dsx vss {cw}
+Cwdmx dmx vss {cw}
+Cwvrx vrx vss {cw}
 Cwvref vref vss {cw}
-Cwsv sv vss {cw}
-Cwev ev vss {cw}
-Cwpv pv vss {cw}
+Cwp1 p1 vss {cw}
+Cws1 s1 vss {cw}
+Cws2 s2 vss {cw}
+Cwx x vss {cw}
+Cwn0x n0x vss {cw}
+Cwp0 p0 vss {cw}
+Cwxsx xsx vss {cw}
+Cwxmx xmx vss {cw}
 Cwxm xm vss {cw}
 Cwxt xt vss {cw}
+Cwatx atx vss {cw}
 Cwvbp vbp vss {cw}
 Cwrep rep vss {cw}
-Cwtr tr vss {cw}
-Cwg0 g0 vss {cw}
-Cwg1 g1 vss {cw}
-Cwg2 g2 vss {cw}
-Cwg3 g3 vss {cw}
-Cwt1 t1 vss {cw}
-Cwt2 t2 vss {cw}
-Cwt3 t3 vss {cw}
+Cwenb enb vss {cw}
 Cwan an vss {cw}
 Cwap ap vss {cw}
 Cwbn bn vss {cw}
 Cwbp bp vss {cw}
-Cwop op vss {cw}
 Cwon on vss {cw}
-Cwx10 x10 vss {cw}
-Cwy10 y10 vss {cw}
-Cwx11 x11 vss {cw}
-Cwy11 y11 vss {cw}
-Cwx12 x12 vss {cw}
-Cwy12 y12 vss {cw}
-Cwx13 x13 vss {cw}
-Cwy13 y13 vss {cw}
-Cwx20 x20 vss {cw}
-Cwy20 y20 vss {cw}
-Cwx21 x21 vss {cw}
-Cwy21 y21 vss {cw}
-Cwx22 x22 vss {cw}
-Cwy22 y22 vss {cw}
-Cwx23 x23 vss {cw}
-Cwy23 y23 vss {cw}
-Cwx30 x30 vss {cw}
-Cwy30 y30 vss {cw}
-Cwx31 x31 vss {cw}
-Cwy31 y31 vss {cw}
-Cwx32 x32 vss {cw}
-Cwy32 y32 vss {cw}
-Cwx33 x33 vss {cw}
-Cwy33 y33 vss {cw}
+Cwop op vss {cw}
+Cwt0 t0 vss {cw}
+Cwu0 u0 vss {cw}
+Cwfm0 fm0 vss {cw}
+Cwtm0 tm0 vss {cw}
+Cwt1 t1 vss {cw}
+Cwu1 u1 vss {cw}
+Cwfm1 fm1 vss {cw}
+Cwtm1 tm1 vss {cw}
+Cwt2 t2 vss {cw}
+Cwu2 u2 vss {cw}
+Cwfm2 fm2 vss {cw}
+Cwtm2 tm2 vss {cw}
+Cwt3 t3 vss {cw}
+Cwu3 u3 vss {cw}
+Cwfm3 fm3 vss {cw}
+Cwtm3 tm3 vss {cw}
+Cwx1_1 x1_1 vss {cw}
+Cwy1_1 y1_1 vss {cw}
+Cwx1_2 x1_2 vss {cw}
+Cwy1_2 y1_2 vss {cw}
+Cwx1_3 x1_3 vss {cw}
+Cwy1_3 y1_3 vss {cw}
+Cwx1_4 x1_4 vss {cw}
+Cwy1_4 y1_4 vss {cw}
+Cwx1_5 x1_5 vss {cw}
+Cwy1_5 y1_5 vss {cw}
+Cwx1_6 x1_6 vss {cw}
+Cwy1_6 y1_6 vss {cw}
+Cwx1_7 x1_7 vss {cw}
+Cwy1_7 y1_7 vss {cw}
+Cwx1_8 x1_8 vss {cw}
+Cwy1_8 y1_8 vss {cw}
+Cwx1_9 x1_9 vss {cw}
+Cwy1_9 y1_9 vss {cw}
+Cwx1_10 x1_10 vss {cw}
+Cwy1_10 y1_10 vss {cw}
+Cwx1_11 x1_11 vss {cw}
+Cwy1_11 y1_11 vss {cw}
+Cwx1_12 x1_12 vss {cw}
+Cwy1_12 y1_12 vss {cw}
+Cwx1_13 x1_13 vss {cw}
+Cwy1_13 y1_13 vss {cw}
+Cwx1_14 x1_14 vss {cw}
+Cwy1_14 y1_14 vss {cw}
+Cwx1_15 x1_15 vss {cw}
+Cwy1_15 y1_15 vss {cw}
+Cwx2_1 x2_1 vss {cw}
+Cwy2_1 y2_1 vss {cw}
+Cwx2_2 x2_2 vss {cw}
+Cwy2_2 y2_2 vss {cw}
+Cwx2_3 x2_3 vss {cw}
+Cwy2_3 y2_3 vss {cw}
+Cwx2_4 x2_4 vss {cw}
+Cwy2_4 y2_4 vss {cw}
+Cwx2_5 x2_5 vss {cw}
+Cwy2_5 y2_5 vss {cw}
+Cwx2_6 x2_6 vss {cw}
+Cwy2_6 y2_6 vss {cw}
+Cwx2_7 x2_7 vss {cw}
+Cwy2_7 y2_7 vss {cw}
+Cwx2_8 x2_8 vss {cw}
+Cwy2_8 y2_8 vss {cw}
+Cwx2_9 x2_9 vss {cw}
+Cwy2_9 y2_9 vss {cw}
+Cwx2_10 x2_10 vss {cw}
+Cwy2_10 y2_10 vss {cw}
+Cwx2_11 x2_11 vss {cw}
+Cwy2_11 y2_11 vss {cw}
+Cwx2_12 x2_12 vss {cw}
+Cwy2_12 y2_12 vss {cw}
+Cwx2_13 x2_13 vss {cw}
+Cwy2_13 y2_13 vss {cw}
+Cwx2_14 x2_14 vss {cw}
+Cwy2_14 y2_14 vss {cw}
+Cwx2_15 x2_15 vss {cw}
+Cwy2_15 y2_15 vss {cw}
+Cwx3_1 x3_1 vss {cw}
+Cwy3_1 y3_1 vss {cw}
+Cwx3_2 x3_2 vss {cw}
+Cwy3_2 y3_2 vss {cw}
+Cwx3_3 x3_3 vss {cw}
+Cwy3_3 y3_3 vss {cw}
+Cwx3_4 x3_4 vss {cw}
+Cwy3_4 y3_4 vss {cw}
+Cwx3_5 x3_5 vss {cw}
+Cwy3_5 y3_5 vss {cw}
+Cwx3_6 x3_6 vss {cw}
+Cwy3_6 y3_6 vss {cw}
+Cwx3_7 x3_7 vss {cw}
+Cwy3_7 y3_7 vss {cw}
+Cwx3_8 x3_8 vss {cw}
+Cwy3_8 y3_8 vss {cw}
+Cwx3_9 x3_9 vss {cw}
+Cwy3_9 y3_9 vss {cw}
+Cwx3_10 x3_10 vss {cw}
+Cwy3_10 y3_10 vss {cw}
+Cwx3_11 x3_11 vss {cw}
+Cwy3_11 y3_11 vss {cw}
+Cwx3_12 x3_12 vss {cw}
+Cwy3_12 y3_12 vss {cw}
+Cwx3_13 x3_13 vss {cw}
+Cwy3_13 y3_13 vss {cw}
+Cwx3_14 x3_14 vss {cw}
+Cwy3_14 y3_14 vss {cw}
+Cwx3_15 x3_15 vss {cw}
+Cwy3_15 y3_15 vss {cw}
+Cwdh1m dh1m vss {cw}
+Cwdh3m dh3m vss {cw}
+Cwdl1m dl1m vss {cw}
+Cwdl3m dl3m vss {cw}
+Cwdc1m dc1m vss {cw}
+Cwdc5p dc5p vss {cw}
+Cwdc5n dc5n vss {cw}
+Cwdc9p dc9p vss {cw}
+Cwdc9n dc9n vss {cw}
+Cwdc13m dc13m vss {cw}
+Cwdc2m dc2m vss {cw}
+Cwdc6p dc6p vss {cw}
+Cwdc6n dc6n vss {cw}
+Cwdc10p dc10p vss {cw}
+Cwdc10n dc10n vss {cw}
+Cwdc14m dc14m vss {cw}
+Cwdc3m dc3m vss {cw}
+Cwdc7p dc7p vss {cw}
+Cwdc7n dc7n vss {cw}
+Cwdc11p dc11p vss {cw}
+Cwdc11n dc11n vss {cw}
+Cwdc15m dc15m vss {cw}
+Cwh1 h1 vss {cw}
+Cwh3 h3 vss {cw}
+Cwl1 l1 vss {cw}
+Cwl3 l3 vss {cw}
+Cwl1b l1b vss {cw}
+Cwl3b l3b vss {cw}
+Cwc1 c1 vss {cw}
+Cwc2 c2 vss {cw}
+Cwc3 c3 vss {cw}
+Cwc4 c4 vss {cw}
+Cwc5 c5 vss {cw}
+Cwc6 c6 vss {cw}
+Cwc7 c7 vss {cw}
+Cwc8 c8 vss {cw}
+Cwc9 c9 vss {cw}
+Cwc10 c10 vss {cw}
+Cwc11 c11 vss {cw}
+Cwc12 c12 vss {cw}
+Cwc13 c13 vss {cw}
+Cwc14 c14 vss {cw}
+Cwc15 c15 vss {cw}
 .ends vco
