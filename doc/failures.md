@@ -56,6 +56,24 @@ divide-by-2 has a floating node while its clock is static and rstn high. The ben
 and the converter off at the operating point and releases them after 20 to 80 ps, and the first stage gets
 an initial kick.
 
+The rebuilt ring with binary band units could not reach both the slow corner's top band and the fast
+corner's bottom band. The fixed and band capacitors are ideal and scale with cap_scale and the tail
+current with 1/res_scale, so a band moves from 0.70 (ss, 85 C) to 1.6 (ff, -40 C) of its tt frequency,
+and binary units whose top step stays under 0.65 of a band span only 2.4 to 1. A thermometer decoder with
+fifteen geometric units spans 3.3 to 1, and the vco bench at tt gives 2.11 to 7.64 GHz with an overlap of
+0.63 (scratch runs give 5.57 GHz at the ss top and 3.40 GHz at the ff bottom).
+
+With the replica's tail switched by en, vbp rose to vdd in standby and took several ns to slew back, so
+the ring ran up to 15% fast after en rose (scratch decks at tt). The replica now stays biased in standby,
+and the start-up bench gives 1.31 ns from en at tt.
+
+The vco bench at ss stopped at band 0, 0.25 V, with three rising edges in its 2.2 ns window: that band runs
+near 1.5 GHz at ss, below what the window can measure. The vco bench at ff stopped at band 7 when the
+operating point failed ("timestep too small" after gmin and source stepping). Plain Newton from zero goes
+to NaN for this ring as for the first one, and whether gmin stepping recovers changes with unrelated edits
+(removing the parallel load resistors or shorting Rfix made that deck converge, an itl1 of 1000 made the
+scratch decks converge). Both are open: the bench's window and the ring's operating point.
+
 ## d2s, div2, div8, outbuf
 
 The first converter, with a 6-fin diode load, gave 60% duty at tt. Its diode node sat at 0.21 V, far below
