@@ -1,22 +1,29 @@
 """Closed-loop lock bench"""
 import csv
+import math
 import pathlib
+import resource
 import sys
-import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
+from model import linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
 SETTLE_CYCLES = 30
 JUDGED_CYCLES = 10
-OPEN_CYCLES = 3
 PRESET_ERROR = 200e-12
-MAX_STEP = 2e-12
+MINIMUM_PRESET_ERROR = 100e-12
+STEPS_PER_CYCLE = 50
+WAKE = 50e-12
+EDGE = 20e-12
+RING_SETTLE = 3e-9
+RING_PAIRS = 2
+RING_STOP = 5.5e-9
 WAVES = ["ref", "fb", "vctrl", "idd", "out"]
 
 
@@ -24,17 +31,39 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def ring_deck(env, band, vctrl, stop):
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class CpuMeter:
+    """CPU seconds of the simulations that each step of the bench runs."""
+
+    def __init__(self):
+        self.steps = {}
+
+    def run(self, step, text, name, folder, **kwargs):
+        before = child_cpu_seconds()
+        try:
+            return spice.run_deck(text, name, folder, **kwargs)
+        finally:
+            self.steps[step] = self.steps.get(step, 0.0) + child_cpu_seconds() - before
+
+    def total(self):
+        return sum(self.steps.values())
+
+
+def ring_deck(env, band, vctrl, stop, name, step):
     bits = "\n".join(f"Vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4))
     return f"""Ring at band {band} and vctrl {vctrl:.4f} V
 {chr(10).join(spice.includes(env))}
 
 * supply and controls
 Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
+Ven en 0 pwl(0 0 {WAKE:.4e} 0 {WAKE + EDGE:.4e} {{vdd}})
 Vwake wake 0 0
 Vpd pd 0 0
-Vrstn rstn 0 {{vdd}}
+Vrstn rstn 0 pwl(0 0 {2 * WAKE:.4e} 0 {2 * WAKE + EDGE:.4e} {{vdd}})
 {bits}
 Vset vset 0 {vctrl}
 Rset vset vctrl 10k
@@ -51,10 +80,14 @@ Xdiv2 vdd 0 ck rstn ck2 div2
 Xbuf vdd 0 ck en clk_out outbuf
 Cload clk_out 0 20f
 
+* Start from the operating point with the ring off and the divider in reset, then wake the ring.
 .options method=gear
-.tran 1p {stop} 0 {MAX_STEP} uic
-.meas tran tfirst when v(ck)={{vdd/2}} rise=6
-.meas tran tlast when v(ck)={{vdd/2}} rise=16
+.tran 1p {stop:.4e} 0 {step:.4e}
+.control
+save v(ck)
+run
+wrdata {name}.dat v(ck)
+.endc
 .end
 """
 
@@ -62,21 +95,34 @@ Cload clk_out 0 20f
 class Ring:
     """Frequency of the ring at a band and control voltage, each point simulated once."""
 
-    def __init__(self, env, folder):
+    def __init__(self, env, folder, step, meter=None):
         self.env = env
         self.folder = folder
+        self.step = step
+        self.meter = meter or CpuMeter()
         self.points = {}
 
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in self.points:
             name = f"ring_b{band}_v{round(vctrl * 1000)}"
-            values = spice.meas_values(spice.run_deck(ring_deck(self.env, band, vctrl, "8n"), name, self.folder))
-            if "tfirst" not in values or "tlast" not in values:
-                raise spice.SimulationError(f"{name}: the ring did not give 16 edges")
-            self.points[key] = 10.0 / (values["tlast"] - values["tfirst"])
+            self.meter.run("ring", ring_deck(self.env, band, vctrl, RING_STOP, name, self.step), name, self.folder)
+            wave = spice.read_wrdata(pathlib.Path(self.folder) / f"{name}.dat", ["ck"])
+            self.points[key] = ring_frequency(wave["time"], wave["ck"], self.env["vdd"] / 2)
             log(f"  band {band:2d} at {vctrl:.3f} V: {self.points[key] / 1e9:.4f} GHz")
         return self.points[key]
+
+
+def ring_frequency(time, clock, level):
+    """Mean frequency over whole pairs of periods once the ring has woken, since the divider's load makes
+    alternate periods differ."""
+    edges = measure.crossings(time, clock, level, "rise")
+    edges = edges[edges > RING_SETTLE]
+    pairs = (edges.size - 1) // 2
+    if pairs < RING_PAIRS:
+        raise measure.MeasurementError(f"{edges.size} rising edges after {RING_SETTLE * 1e9:.1f} ns, "
+                                       f"fewer than {2 * RING_PAIRS + 1}")
+    return 2 * pairs / (edges[2 * pairs] - edges[0])
 
 
 def search_band(ring, target, vmid):
@@ -102,11 +148,27 @@ def preset_voltage(ring, band, target, volts):
     return min(roots, key=lambda r: abs(r - volts[1]))
 
 
+def max_step(target):
+    """Largest time step, a fixed share of the output period, so both references cost the same per cycle."""
+    return 1.0 / (STEPS_PER_CYCLE * target)
+
+
+def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
+    """Unity-gain frequency and phase margin of the chosen codes with the corner's R, C and unit current."""
+    r = params["r_nom"] * codes.R_FACTORS[rs_code] * res_scale
+    c1 = params["c1_nom"] * cap_scale
+    c2 = params["c2_nom"] * cap_scale + codes.RING_INPUT_C
+    icp = icp_code * params["i_unit"] / res_scale
+    fc = linear.unity_gain_frequency(icp, r, c1, c2, gain, DIVIDE, fref)
+    pm = linear.phase_margin(icp, r, c1, c2, gain, DIVIDE, fref)
+    return fc, pm
+
+
 def core_deck(env, settings, stop, ref_delay, release, closed):
     """Whole transistor core from preset codes and control voltage, with the loop closed or held open."""
     period = 1.0 / settings["fref"]
-    levels = {"en": 1, "wake": 0, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
-    ramps = {"rstn": release}
+    levels = {"wake": 0, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
+    ramps = {"en": WAKE, "rstn": release}
     if closed:
         ramps["pen"] = release
     else:
@@ -118,7 +180,8 @@ def core_deck(env, settings, stop, ref_delay, release, closed):
     for bit in range(2):
         levels[f"rs{bit}"] = settings["rs_code"] >> bit & 1
     sources = "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
-    releases = "\n".join(f"V{name} {name} 0 pwl(0 0 {at:.4e} 0 {at + 20e-12:.4e} {{vdd}})" for name, at in ramps.items())
+    releases = "\n".join(f"V{name} {name} 0 pwl(0 0 {at:.4e} 0 {at + EDGE:.4e} {{vdd}})"
+                         for name, at in ramps.items())
     vctrl = settings["vctrl"]
     name = "loop" if closed else "open"
     return f"""Core with the loop {'closed' if closed else 'open'} from preset codes and control voltage
@@ -132,7 +195,7 @@ Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} 40p 40p {period / 2 - 40e-12:.4e} 
 Rref refsrc ref 50
 Cref ref 0 10f
 
-* codes from the trim, divider and detector released together
+* codes from the trim, then the ring woken, and the divider and detector released together
 {sources}
 {releases}
 
@@ -140,12 +203,12 @@ Cref ref 0 10f
 Xcore vdd 0 ref en wake pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn vctrl clk_out fb inwin pll_core
 Cout clk_out 0 20f
 
-* start every node at zero but the filter, so the bias and ring start by themselves
+* Start from the operating point with only the filter preset, so the bias and the pump's gate lines
+* are settled before the first pulse.
 .ic v(vctrl)={vctrl:.4f} v(xcore.xlpf.c1)={vctrl:.4f}
 
-* Gear integration: trap aborts at ff and -40 C on the first closed-loop reference edge.
 .options method=gear rshunt=1e10
-.tran 1p {stop:.4e} 0 {MAX_STEP} uic
+.tran 1p {stop:.4e} 0 {settings["step"]:.4e}
 .control
 save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
 run
@@ -155,6 +218,21 @@ wrdata {name}.dat v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
 """
 
 
+def open_core(env, settings, stop, release, folder, meter, step):
+    """Run the core with the loop held open and return its wave."""
+    period = 1.0 / settings["fref"]
+    meter.run(step, core_deck(env, settings, stop, period / 2, release, False), "open", folder, timeout=3600)
+    return spice.read_wrdata(pathlib.Path(folder) / "open.dat", WAVES)
+
+
+def reference_delay(release, latency, period):
+    """Delay of the first reference edge that leads the divider's first edge by the preset error."""
+    delay = release + latency - PRESET_ERROR
+    while delay - period > release:
+        delay -= period
+    return delay
+
+
 def main():
     env = spice.corner_from_env()
     folder = pathlib.Path(env["dir"])
@@ -162,11 +240,14 @@ def main():
     fref = env["fref_mhz"] * 1e6
     target = DIVIDE * fref
     vdd = env["vdd"]
+    meter = CpuMeter()
+    step = max_step(target)
     log(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
 
     # find the band and the gain as the trim would
     log("band search and gain at the middle and quarter presets")
-    ring = Ring(env, folder)
+    log(f"maximum time step {step * 1e12:.1f} ps, gear integration")
+    ring = Ring(env, folder, step, meter)
     vmid = params["vwin_mid"]
     quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
     volts = [vmid - quarter, vmid, vmid + quarter]
@@ -175,45 +256,43 @@ def main():
     vctrl = preset_voltage(ring, band, target, volts)
     log(f"band {band}, Kvco {gain / 1e9:+.3f} GHz/V, preset vctrl {vctrl:.4f} V")
 
-    # pick the codes and predict the loop
-    rs_code, icp_code, details = codes.pick_codes(gain, fref, params["r_nom"], params["c1_nom"],
-                                                  params["c2_nom"] + codes.RING_INPUT_C, params["i_unit"])
-    fc, pm = details["fc"], details["pm_deg"]
-    log(f"codes: resistor {rs_code}, pump {icp_code}; model fc {fc / 1e6:.2f} MHz, phase margin {pm:.1f} deg")
+    # pick the codes as the trim would, then predict the loop with the corner's passives and unit current
+    rs_code, icp_code, _ = codes.pick_codes(gain, fref, params["r_nom"], params["c1_nom"],
+                                            params["c2_nom"] + codes.RING_INPUT_C, params["i_unit"])
+    fc, pm = corner_loop(gain, fref, rs_code, icp_code, params, env["res_scale"], env["cap_scale"])
+    log(f"codes: resistor {rs_code}, pump {icp_code}; at the corner fc {fc / 1e6:.2f} MHz, "
+        f"phase margin {pm:.1f} deg")
 
-    # hold the loop open for the core's own frequency, then again at the corrected preset
-    # The second pass starts exactly as the closed run will, so the divider latency it gives holds
-    # there too. rstn releases at a random phase of the ring, which moves the latency by up to a period.
+    # measure the core's own frequency with the loop open, up to the divider's release
     period = 1.0 / fref
     release = 2 * period
-    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl}
-    for attempt in (1, 2):
-        log(f"core with the loop open at {vctrl:.4f} V, pass {attempt}")
-        spice.run_deck(core_deck(env, settings, release + OPEN_CYCLES * period, period / 2, release, False),
-                       "open", folder, timeout=3600)
-        wave = spice.read_wrdata(folder / "open.dat", WAVES)
-        fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-        fb_edges = fb_edges[fb_edges > release]
-        if fb_edges.size < 2:
-            raise measure.MeasurementError("the divider gave no edge with the loop open")
-        settled = wave["time"] > release
-        f_open = measure.frequency(wave["time"][settled], wave["out"][settled], vdd / 2)
-        latency = fb_edges[0] - release
-        log(f"open core: {f_open / 1e9:.4f} GHz, divider latency {latency * 1e9:.3f} ns")
-        if attempt == 1:
-            vctrl += (target - f_open) / gain
-            settings["vctrl"] = vctrl
+    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl, "step": step}
+    log(f"core with the loop open at {vctrl:.4f} V up to the divider's release")
+    wave = open_core(env, settings, release, release, folder, meter, "open")
+    f_open = ring_frequency(wave["time"], wave["out"], vdd / 2)
+    vctrl += (target - f_open) / gain
+    settings["vctrl"] = vctrl
+    log(f"open core: {f_open / 1e9:.4f} GHz, preset moved to {vctrl:.4f} V")
+
+    # find the divider's latency at the corrected preset
+    # This pass starts exactly as the closed run will, so the latency it gives holds there too. The
+    # divider's first edge follows the ring's phase at release, which moves with the preset.
+    log(f"core with the loop open at {vctrl:.4f} V through the divider's first edge")
+    wave = open_core(env, settings, release + 1.5 * period, release, folder, meter, "open")
+    fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > release]
+    if fb_edges.size < 1:
+        raise measure.MeasurementError("the divider gave no edge with the loop open")
+    f_preset = ring_frequency(wave["time"], wave["out"], vdd / 2)
+    latency = fb_edges[0] - release
+    log(f"open core: {f_preset / 1e9:.4f} GHz, divider latency {latency * 1e9:.3f} ns")
 
     # close the loop from a preset phase error
-    ref_delay = release + latency - PRESET_ERROR
-    while ref_delay - period > release:
-        ref_delay -= period
+    ref_delay = reference_delay(release, latency, period)
     stop = release + (SETTLE_CYCLES + 1) * period
     log(f"closed loop on transistors for {stop * 1e9:.1f} ns")
-    started = time.monotonic()
-    spice.run_deck(core_deck(env, settings, stop, ref_delay, release, True), "loop", folder, timeout=7200)
-    elapsed = time.monotonic() - started
-    log(f"closed loop took {elapsed:.0f} s")
+    meter.run("loop", core_deck(env, settings, stop, ref_delay, release, True), "loop", folder, timeout=7200)
+    log(f"closed loop took {meter.steps['loop']:.0f} s of CPU")
 
     # measure the phase error cycle by cycle
     wave = spice.read_wrdata(folder / "loop.dat", WAVES)
@@ -243,12 +322,19 @@ def main():
         "fc_mhz": fc / 1e6,
         "pm_deg": pm,
         "f_open_ghz": f_open / 1e9,
+        "f_preset_ghz": f_preset / 1e9,
         "vctrl_preset_v": vctrl,
         "vctrl_end_v": float(wave["vctrl"][-1]),
-        "loop_seconds": elapsed,
+        "ring_cpu_s": meter.steps.get("ring", 0.0),
+        "open_cpu_s": meter.steps.get("open", 0.0),
+        "loop_cpu_s": meter.steps["loop"],
+        "bench_cpu_s": meter.total(),
     }
-    if abs(figures["initial_error_ps"]) < 100:
-        raise measure.MeasurementError(f"preset phase error {figures['initial_error_ps']:.0f} ps is under 100 ps")
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise measure.MeasurementError("a figure is not finite")
+    if abs(figures["initial_error_ps"]) < MINIMUM_PRESET_ERROR * 1e12:
+        raise measure.MeasurementError(f"preset phase error {figures['initial_error_ps']:.0f} ps is under "
+                                       f"{MINIMUM_PRESET_ERROR * 1e12:.0f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,5 +1,7 @@
 """Lock bench measurement tests"""
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -7,6 +9,7 @@ import pytest
 from bench import loop, spice
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
+from model import linear
 
 VDD = 0.7
 FREF = 312.5e6
@@ -106,26 +109,146 @@ def test_preset_voltage_fails_out_of_reach():
 
 # ring frequency from the edge times
 
-def test_ring_frequency_counts_ten_periods_and_runs_once(monkeypatch, tmp_path):
+def test_ring_frequency_averages_whole_pairs_after_the_wake():
+    # wake edges every 300 ps up to 3 ns, then periods alternating 198 and 202 ps: 5 GHz over each pair
+    wake = list(np.arange(0.5e-9, loop.RING_SETTLE, 300e-12))
+    steady = [wake[-1] + 150e-12]
+    while steady[-1] < 5.3e-9:
+        steady.append(steady[-1] + (198e-12 if len(steady) % 2 else 202e-12))
+    time = np.arange(0, 5.5e-9, 1e-12)
+    frequency = loop.ring_frequency(time, clock(time, wake + steady, high=80e-12, edge=10e-12), VDD / 2)
+    print(f"ring frequency {frequency / 1e9:.5f} GHz")
+    assert frequency == pytest.approx(5e9, rel=2e-4)
+
+
+def test_ring_frequency_fails_with_too_few_edges():
+    time = np.arange(0, 5.5e-9, 1e-12)
+    edges = [1e-9, 3.2e-9, 3.6e-9, 4.0e-9, 4.4e-9]
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(time, clock(time, edges, high=100e-12), VDD / 2)
+
+
+def test_ring_runs_each_point_once(monkeypatch, tmp_path):
     runs = []
+    time = np.arange(0, 5.5e-9, 1e-12)
+    edges = 0.3e-9 + 250e-12 * np.arange(21)
 
     def run_deck(text, name, folder, **kwargs):
+        assert f"wrdata {name}.dat v(ck)" in text
         runs.append(name)
-        return "tfirst = 1.2e-09\ntlast = 3.7e-09\n"
+        return ""
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
-    ring = loop.Ring({}, tmp_path)
-    monkeypatch.setattr(loop, "ring_deck", lambda env, band, vctrl, stop: "")
+    wave = {"time": time, "ck": clock(time, edges, high=100e-12)}
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: wave)
+    monkeypatch.setattr(loop, "ring_deck", lambda env, band, vctrl, stop, name, step: f"wrdata {name}.dat v(ck)")
+    ring = loop.Ring({"vdd": VDD}, tmp_path, 4e-12)
     assert ring.frequency(9, 0.35) == pytest.approx(4e9)
     assert ring.frequency(9, 0.35000001) == pytest.approx(4e9)
     assert runs == ["ring_b9_v350"]
 
 
-def test_ring_frequency_fails_without_the_last_edge(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "tfirst = 1.2e-09\n")
-    monkeypatch.setattr(loop, "ring_deck", lambda env, band, vctrl, stop: "")
+def test_ring_fails_on_a_missing_wave(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     with pytest.raises(SimulationError):
-        loop.Ring({}, tmp_path).frequency(9, 0.35)
+        loop.Ring({"vdd": VDD, "header": "h.sp", "netlist": "n.sp"}, tmp_path, 4e-12).frequency(9, 0.35)
+
+
+# decks start from the operating point
+
+ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "fref_mhz": FREF / 1e6, "res_scale": 1.0, "cap_scale": 1.0,
+       "header": "/run/header.sp", "netlist": "/run/netlist.sp"}
+SETTINGS = {"fref": FREF, "band": 11, "icp_code": 17, "rs_code": 1, "vctrl": 0.3712, "step": 4e-12}
+
+
+@pytest.mark.parametrize("closed", [False, True])
+def test_core_deck_starts_from_the_operating_point(closed):
+    text = loop.core_deck(ENV, SETTINGS, 20e-9, 9e-9, 2 * PERIOD, closed)
+    tran = re.search(r"^\.tran .*$", text, re.M).group(0)
+    assert "uic" not in tran.lower() and tran.endswith(" 4.0000e-12")
+
+    # only the filter is preset
+    presets = re.findall(r"v\(([\w.]+)\)=([\d.]+)", re.search(r"^\.ic .*$", text, re.M).group(0))
+    assert presets == [("vctrl", "0.3712"), ("xcore.xlpf.c1", "0.3712")]
+
+    # the ring wakes after the operating point, and the divider and detector wait for the release
+    assert re.search(r"^Ven en 0 pwl\(0 0 \S+ 0 \S+ \{vdd\}\)", text, re.M)
+    assert re.search(r"^Vrstn rstn 0 pwl\(0 0 6\.4000e-09 0", text, re.M)
+    pen = re.search(r"^Vpen pen 0 (.*)$", text, re.M).group(1)
+    assert pen.startswith("pwl(0 0 6.4000e-09") if closed else pen == "{0}"
+
+
+def test_ring_deck_wakes_the_ring_after_the_operating_point():
+    text = loop.ring_deck(ENV, 5, 0.35, 5e-9, "ring_b5_v350", 4e-12)
+    tran = re.search(r"^\.tran .*$", text, re.M).group(0)
+    assert "uic" not in tran.lower() and tran.endswith(" 4.0000e-12")
+    assert not re.search(r"^\.ic", text, re.M)
+    assert re.search(r"^Ven en 0 pwl\(0 0 ", text, re.M)
+    assert re.search(r"^Vrstn rstn 0 pwl\(0 0 ", text, re.M)
+    assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 {0}" in text and "Vb2 b2 0 {vdd}" in text
+
+
+# loop figures at the corner
+
+PARAMS = {"r_nom": 10e3, "c1_nom": 12.7e-12, "c2_nom": 0.18e-12, "i_unit": 2e-6}
+
+
+@pytest.mark.parametrize("res_scale, cap_scale", [(1.2, 1.2), (0.8, 0.8), (1.2, 0.8), (0.8, 1.2)])
+def test_corner_loop_uses_the_corner_passives_and_unit_current(res_scale, cap_scale):
+    fc, pm = loop.corner_loop(3e9, FREF, 2, 17, PARAMS, res_scale, cap_scale)
+
+    # rs code 2 is 1.2 x r_nom; the unit current follows the bias resistor, so Icp*R holds
+    r, icp = 12e3 * res_scale, 17 * 2e-6 / res_scale
+    c1, c2 = 12.7e-12 * cap_scale, 0.18e-12 * cap_scale + 0.02e-12
+    assert fc == pytest.approx(linear.unity_gain_frequency(icp, r, c1, c2, 3e9, 16, FREF), rel=1e-9)
+    assert pm == pytest.approx(linear.phase_margin(icp, r, c1, c2, 3e9, 16, FREF), rel=1e-9)
+    print(f"res {res_scale}, cap {cap_scale}: fc {fc / 1e6:.2f} MHz, margin {pm:.1f} deg")
+
+
+def test_corner_loop_moves_the_margin_with_rc_but_not_the_crossover():
+    fc_nominal, pm_nominal = loop.corner_loop(3e9, FREF, 1, 17, PARAMS, 1.0, 1.0)
+    fc_slow, pm_slow = loop.corner_loop(3e9, FREF, 1, 17, PARAMS, 1.2, 1.2)
+    fc_fast, pm_fast = loop.corner_loop(3e9, FREF, 1, 17, PARAMS, 0.8, 0.8)
+    assert fc_slow == pytest.approx(fc_nominal, rel=0.05)
+    assert fc_fast == pytest.approx(fc_nominal, rel=0.05)
+
+    # The zero at fc/8 and the pole at 8 fc put the filter's phase peak on fc, so R*C either way loses margin.
+    assert pm_slow < pm_nominal - 0.3
+    assert pm_fast < pm_nominal - 0.3
+
+
+# time step, preset phase error and CPU time
+
+@pytest.mark.parametrize("fref, step", [(312.5e6, 4e-12), (250e6, 5e-12)])
+def test_max_step_gives_fifty_steps_an_output_cycle(fref, step):
+    assert loop.max_step(16 * fref) == pytest.approx(step, rel=1e-12)
+
+
+@pytest.mark.parametrize("latency, expected", [(3.0e-9, 9.2e-9), (4.1e-9, 7.1e-9), (0.25e-9, 6.45e-9)])
+def test_reference_delay_leads_the_first_divider_edge(latency, expected):
+    delay = loop.reference_delay(2 * PERIOD, latency, PERIOD)
+    assert delay == pytest.approx(expected, abs=1e-15)
+    assert delay > 2 * PERIOD
+
+
+def test_cpu_meter_counts_the_simulator_by_step(monkeypatch, tmp_path):
+    def burn(text, name, folder, **kwargs):
+        subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\n"
+                        "while time.process_time() - t < 0.3: pass"], check=True)
+        if name == "broken":
+            raise SimulationError("aborted")
+        return "log"
+
+    monkeypatch.setattr(spice, "run_deck", burn)
+    meter = loop.CpuMeter()
+    assert meter.run("ring", "", "a", tmp_path) == "log"
+    meter.run("ring", "", "b", tmp_path)
+    with pytest.raises(SimulationError):
+        meter.run("loop", "", "broken", tmp_path)
+    print(f"cpu by step: {meter.steps}")
+    assert 0.55 < meter.steps["ring"] < 1.5
+    assert 0.25 < meter.steps["loop"] < 0.8
+    assert meter.total() == pytest.approx(meter.steps["ring"] + meter.steps["loop"])
 
 
 # whole bench on stand-in waves
@@ -188,7 +311,7 @@ def run_main(monkeypatch, capsys, tmp_path, core):
     monkeypatch.setattr(spice, "corner_from_env", lambda: env)
     monkeypatch.setattr(spice, "run_deck", core.run_deck)
     monkeypatch.setattr(spice, "read_wrdata", core.read_wrdata)
-    monkeypatch.setattr(loop, "Ring", lambda env, folder: LineRing(base=3.93e9))
+    monkeypatch.setattr(loop, "Ring", lambda env, folder, step, meter: LineRing(base=3.93e9))
     loop.main()
     output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
