@@ -122,6 +122,27 @@ weak-inversion node m. Neither integration method gets every ff run through at a
 rows of the loop bench stand in the pending list with this reason. A scratch rerun of the ff deck at
 250 MHz with trap and a 1 ps maximum step ran to the end and locked to 18.1 ps, which doubles the run time.
 
+The ff aborts came from the netlists without junction areas. The unchanged bench at the revision before
+the junction rule aborted again at ff and 312.5 MHz, 57.2 ns into the run at xcore.xbias.m, and with only
+the bias's junctions added it aborted at 60.4 ns on the reference node, both times with the step cut to
+2.5e-24 s. A step that small is a Newton failure rather than a stiff node, because any capacitance holds
+its node still at that step. With every device carrying its junction areas, the same bench (uic, gear,
+2 ps) locked at ff to 2.2 ps at 312.5 MHz and 6.3 ps at 250 MHz, and scratch runs under trap went through
+the first closed-loop reference edges at 250 MHz from uic and from the operating point. Removing the
+junctions again from the bias alone, or from every block but the ring, gave no abort in 70 to 75 ns, so
+the device whose missing junction started it was not isolated. The ff rows no longer abort.
+
+The loop bench started every node at 0 V with uic, so the pump's gate lines were still charging when the
+loop closed. At ff and 312.5 MHz the first pump pulse moved the phase error by 7 ps (179.6 to 172.5 ps)
+and the later ones by up to 35 ps. The decks now solve the operating point with only vctrl and C1
+preset, then wake the ring from en, and the first pulse at ff moves the error by 31 ps (180.3 to
+149.3 ps, loop bench at ff and 312.5 MHz).
+
+The ring decks of the band search started from 0 V with uic and were measured while the circuit was
+still starting up, so at ff they read band 8 at 0.35 V as 5.04 GHz where the core ran 2.5% faster. From the
+operating point the same band reads 5.14 GHz, and the open core now lands within 0.02% of the target
+before its correction at tt and ff.
+
 ## Benches and scripts
 
 The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
