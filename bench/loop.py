@@ -18,7 +18,7 @@ SETTLE_CYCLES = 30
 JUDGED_CYCLES = 10
 PRESET_ERROR = 200e-12
 MINIMUM_PRESET_ERROR = 100e-12
-STEPS_PER_CYCLE = 50
+MAX_STEP = 4e-12
 WAKE = 50e-12
 EDGE = 20e-12
 RING_SETTLE = 3e-9
@@ -148,11 +148,6 @@ def preset_voltage(ring, band, target, volts):
     return min(roots, key=lambda r: abs(r - volts[1]))
 
 
-def max_step(target):
-    """Largest time step, a fixed share of the output period, so both references cost the same per cycle."""
-    return 1.0 / (STEPS_PER_CYCLE * target)
-
-
 def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
     """Unity-gain frequency and phase margin of the chosen codes with the corner's R, C and unit current."""
     r = params["r_nom"] * codes.R_FACTORS[rs_code] * res_scale
@@ -241,7 +236,10 @@ def main():
     target = DIVIDE * fref
     vdd = env["vdd"]
     meter = CpuMeter()
-    step = max_step(target)
+
+    # One maximum step for every deck and both references: at ff and -40 C a 5 ps step stopped a ring
+    # deck at 250 MHz with the step cut to 6e-24 s, where 4 ps ran through.
+    step = MAX_STEP
     log(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
 
     # find the band and the gain as the trim would

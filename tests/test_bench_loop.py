@@ -219,10 +219,6 @@ def test_corner_loop_moves_the_margin_with_rc_but_not_the_crossover():
 
 # time step, preset phase error and CPU time
 
-@pytest.mark.parametrize("fref, step", [(312.5e6, 4e-12), (250e6, 5e-12)])
-def test_max_step_gives_fifty_steps_an_output_cycle(fref, step):
-    assert loop.max_step(16 * fref) == pytest.approx(step, rel=1e-12)
-
 
 @pytest.mark.parametrize("latency, expected", [(3.0e-9, 9.2e-9), (4.1e-9, 7.1e-9), (0.25e-9, 6.45e-9)])
 def test_reference_delay_leads_the_first_divider_edge(latency, expected):
