@@ -143,6 +143,12 @@ still starting up, so at ff they read band 8 at 0.35 V as 5.04 GHz where the cor
 operating point the same band reads 5.14 GHz, and the open core now lands within 0.02% of the target
 before its correction at tt and ff.
 
+With the maximum step raised to 5 ps at 250 MHz, the band search at ff stopped on the ring deck of band
+2 at 4.06 ns with "timestep too small" on ivco and the step cut to 6e-24 s. The same deck ran through at
+4 ps under gear and at 5 ps under trap, so this is the same kind of Newton failure as above and not a
+fault of the ring. Every deck of the loop bench now runs at 4 ps at both references, which takes 0.52 of
+the CPU of a 2 ps step and reads the ring 0.17% slow (ring deck at tt, band 8).
+
 ## Benches and scripts
 
 The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
