@@ -17,6 +17,8 @@ DIVIDE = 16
 SETTLE_CYCLES = 30
 JUDGED_CYCLES = 10
 PRESET_ERROR = 200e-12
+OPEN_PASSES = 3
+OPEN_TOLERANCE = 5e-4
 MINIMUM_PRESET_ERROR = 100e-12
 MAX_STEP = 4e-12
 WAKE = 50e-12
@@ -261,29 +263,30 @@ def main():
     log(f"codes: resistor {rs_code}, pump {icp_code}; at the corner fc {fc / 1e6:.2f} MHz, "
         f"phase margin {pm:.1f} deg")
 
-    # measure the core's own frequency with the loop open, up to the divider's release
+    # hold the loop open through the divider's first edge, correcting the preset until the core is on target
+    # The closed run starts exactly as the last pass, so the divider latency it gives holds there too. The
+    # divider's first edge follows the ring's phase at release, which moves with the preset.
     period = 1.0 / fref
     release = 2 * period
     settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl, "step": step}
-    log(f"core with the loop open at {vctrl:.4f} V up to the divider's release")
-    wave = open_core(env, settings, release, release, folder, meter, "open")
-    f_open = ring_frequency(wave["time"], wave["out"], vdd / 2)
-    vctrl += (target - f_open) / gain
-    settings["vctrl"] = vctrl
-    log(f"open core: {f_open / 1e9:.4f} GHz, preset moved to {vctrl:.4f} V")
-
-    # find the divider's latency at the corrected preset
-    # This pass starts exactly as the closed run will, so the latency it gives holds there too. The
-    # divider's first edge follows the ring's phase at release, which moves with the preset.
-    log(f"core with the loop open at {vctrl:.4f} V through the divider's first edge")
-    wave = open_core(env, settings, release + 1.5 * period, release, folder, meter, "open")
+    for passes in range(1, OPEN_PASSES + 1):
+        log(f"core with the loop open at {vctrl:.4f} V, pass {passes}")
+        wave = open_core(env, settings, release + 1.5 * period, release, folder, meter, "open")
+        f_open = ring_frequency(wave["time"], wave["out"], vdd / 2)
+        log(f"open core: {f_open / 1e9:.4f} GHz")
+        if abs(f_open - target) <= OPEN_TOLERANCE * target:
+            break
+        vctrl += (target - f_open) / gain
+        settings["vctrl"] = vctrl
+    else:
+        raise measure.MeasurementError(f"the open core stays {(f_open / target - 1) * 100:+.3f}% off target "
+                                       f"after {OPEN_PASSES} passes")
     fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > release]
     if fb_edges.size < 1:
         raise measure.MeasurementError("the divider gave no edge with the loop open")
-    f_preset = ring_frequency(wave["time"], wave["out"], vdd / 2)
     latency = fb_edges[0] - release
-    log(f"open core: {f_preset / 1e9:.4f} GHz, divider latency {latency * 1e9:.3f} ns")
+    log(f"divider latency {latency * 1e9:.3f} ns")
 
     # close the loop from a preset phase error
     ref_delay = reference_delay(release, latency, period)
@@ -320,7 +323,7 @@ def main():
         "fc_mhz": fc / 1e6,
         "pm_deg": pm,
         "f_open_ghz": f_open / 1e9,
-        "f_preset_ghz": f_preset / 1e9,
+        "open_passes": passes,
         "vctrl_preset_v": vctrl,
         "vctrl_end_v": float(wave["vctrl"][-1]),
         "ring_cpu_s": meter.steps.get("ring", 0.0),

@@ -252,8 +252,11 @@ def test_cpu_meter_counts_the_simulator_by_step(monkeypatch, tmp_path):
 class FakeCore:
     """Stand-in for the core runs: reads the deck's preset and answers with edges that follow it."""
 
-    def __init__(self, latency, core_gain=3e9, v_true=0.36, lock_offset=2e-12, settle_tau=4.0, margin=0.5e-9):
+    def __init__(self, latency, core_gain=3e9, v_true=0.36, lock_offset=2e-12, settle_tau=4.0, margin=0.5e-9,
+                 offset=0.0):
         self.latency = latency
+        self.offset = offset
+        self.runs = []
         self.margin = margin
         self.core_gain = core_gain
         self.v_true = v_true
@@ -264,6 +267,7 @@ class FakeCore:
 
     def run_deck(self, text, name, folder, **kwargs):
         self.decks[name] = text
+        self.runs.append(name)
         return ""
 
     def read_wrdata(self, path, names):
@@ -285,7 +289,7 @@ class FakeCore:
         ref = ref[ref < stop - self.margin]
 
         # run the output at the open core's frequency
-        f_open = TARGET + self.core_gain * (vctrl - self.v_true)
+        f_open = TARGET * (1 + self.offset) + self.core_gain * (vctrl - self.v_true)
         out = 0.35 + 0.35 * np.sin(2 * np.pi * f_open * (time - release))
 
         # draw 5 mA outside the ten judged cycles and a ramp from 1 to 3 mA across them
@@ -343,6 +347,32 @@ def test_main_corrects_the_preset_from_the_open_core(monkeypatch, capsys, tmp_pa
     # correction lands on its own 0.3712 V.
     assert figures["vctrl_preset_v"] == pytest.approx(0.3712, abs=1e-4)
     assert figures["kvco_ghz_per_v"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_main_takes_one_open_pass_when_the_core_is_on_target(monkeypatch, capsys, tmp_path):
+    # LineRing puts band 11 at 5.03 GHz at 0.35 V, so its preset is 0.34 V; the core agrees there
+    core = FakeCore(1.3e-9, v_true=0.34)
+    figures = run_main(monkeypatch, capsys, tmp_path, core)
+    assert core.runs == ["open", "loop"]
+    assert figures["open_passes"] == 1
+    assert figures["vctrl_preset_v"] == pytest.approx(0.34, abs=1e-6)
+
+
+@pytest.mark.parametrize("v_true", [0.3712, 0.3088])
+def test_main_corrects_the_preset_either_way(monkeypatch, capsys, tmp_path, v_true):
+    core = FakeCore(1.3e-9, v_true=v_true)
+    figures = run_main(monkeypatch, capsys, tmp_path, core)
+    assert core.runs == ["open", "open", "loop"]
+    assert figures["vctrl_preset_v"] == pytest.approx(v_true, abs=1e-4)
+    assert figures["f_open_ghz"] == pytest.approx(TARGET / 1e9, rel=1e-4)
+
+
+def test_main_fails_when_the_open_core_stays_off_target(monkeypatch, capsys, tmp_path):
+    # a core that does not follow vctrl at all, 1% fast
+    core = FakeCore(1.3e-9, core_gain=0.0, offset=0.01)
+    with pytest.raises(MeasurementError):
+        run_main(monkeypatch, capsys, tmp_path, core)
+    assert core.runs == ["open"] * loop.OPEN_PASSES
 
 
 def test_main_ignores_a_reference_edge_without_a_feedback_partner(monkeypatch, capsys, tmp_path):
