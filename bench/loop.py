@@ -243,10 +243,10 @@ def main():
     # deck at 250 MHz with the step cut to 6e-24 s, where 4 ps ran through.
     step = MAX_STEP
     log(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
+    log(f"maximum time step {step * 1e12:.1f} ps, gear integration")
 
     # find the band and the gain as the trim would
     log("band search and gain at the middle and quarter presets")
-    log(f"maximum time step {step * 1e12:.1f} ps, gear integration")
     ring = Ring(env, folder, step, meter)
     vmid = params["vwin_mid"]
     quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
