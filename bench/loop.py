@@ -21,7 +21,7 @@ OPEN_PASSES = 3
 OPEN_TOLERANCE = 5e-4
 MINIMUM_PRESET_ERROR = 100e-12
 MAX_STEP = 4e-12
-WAKE = 50e-12
+RING_RELEASE = 100e-12
 EDGE = 20e-12
 RING_SETTLE = 3e-9
 RING_PAIRS = 2
@@ -62,10 +62,10 @@ def ring_deck(env, band, vctrl, stop, name, step):
 
 * supply and controls
 Vdd vdd 0 {{vdd}}
-Ven en 0 pwl(0 0 {WAKE:.4e} 0 {WAKE + EDGE:.4e} {{vdd}})
+Ven en 0 {{vdd}}
 Vwake wake 0 0
 Vpd pd 0 0
-Vrstn rstn 0 pwl(0 0 {2 * WAKE:.4e} 0 {2 * WAKE + EDGE:.4e} {{vdd}})
+Vrstn rstn 0 pwl(0 0 {RING_RELEASE:.4e} 0 {RING_RELEASE + EDGE:.4e} {{vdd}})
 {bits}
 Vset vset 0 {vctrl}
 Rset vset vctrl 10k
@@ -82,8 +82,11 @@ Xdiv2 vdd 0 ck rstn ck2 div2
 Xbuf vdd 0 ck en clk_out outbuf
 Cload clk_out 0 20f
 
-* Start from the operating point with the ring off and the divider in reset, then wake the ring.
-.options method=gear
+* Start from the operating point with the ring unbalanced at its ports and the divider in reset. A ring
+* woken by en slows by 0.2% over the next 40 ns while its swing reference (60 ns at tt) recovers, which
+* a running ring in lock never sees. The shunts let the operating point converge at ff.
+.ic v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
+.options method=gear rshunt=1e10
 .tran 1p {stop:.4e} 0 {step:.4e}
 .control
 save v(ck)
@@ -164,8 +167,8 @@ def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
 def core_deck(env, settings, stop, ref_delay, release, closed):
     """Whole transistor core from preset codes and control voltage, with the loop closed or held open."""
     period = 1.0 / settings["fref"]
-    levels = {"wake": 0, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
-    ramps = {"en": WAKE, "rstn": release}
+    levels = {"en": 1, "wake": 0, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
+    ramps = {"rstn": release}
     if closed:
         ramps["pen"] = release
     else:
@@ -192,7 +195,7 @@ Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} 40p 40p {period / 2 - 40e-12:.4e} 
 Rref refsrc ref 50
 Cref ref 0 10f
 
-* codes from the trim, then the ring woken, and the divider and detector released together
+* codes from the trim, the ring running, and the divider and detector released together
 {sources}
 {releases}
 
@@ -200,9 +203,9 @@ Cref ref 0 10f
 Xcore vdd 0 ref en wake pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn vctrl clk_out fb inwin pll_core
 Cout clk_out 0 20f
 
-* Start from the operating point with only the filter preset, so the bias and the pump's gate lines
-* are settled before the first pulse.
-.ic v(vctrl)={vctrl:.4f} v(xcore.xlpf.c1)={vctrl:.4f}
+* Start from the operating point with only the filter preset and the ring unbalanced at its ports, so
+* the bias and the pump's gate lines are settled before the first pulse and the ring runs as in lock.
+.ic v(vctrl)={vctrl:.4f} v(xcore.xlpf.c1)={vctrl:.4f} v(xcore.op)={{vdd-0.04}} v(xcore.on)={{vdd-0.28}}
 
 .options method=gear rshunt=1e10
 .tran 1p {stop:.4e} 0 {settings["step"]:.4e}

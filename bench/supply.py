@@ -23,7 +23,7 @@ EDGE = 20e-12
 SETTLE = 5e-9
 RING_STOP = 5e-9
 RING_FROM = 3e-9
-MAX_STEP = 2e-12
+MAX_STEP = 4e-12
 WORKERS = 2
 WAVES = ["vdd", "ck", "out", "vctrl"]
 
@@ -96,7 +96,12 @@ def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name):
 
 * supply with its ripple, shared by every block
 Vdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE:.4g} {RIPPLE_HZ:.4g})
-{enable_lines()}
+
+* enable held high from the operating point
+Vens ens 0 0
+Nenp en ens vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Nenn en ens 0 0 nmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Cen en 0 {{cw}}
 
 * bias, and the pump held off with its detector inputs idle
 Xbias vdd 0 0 icp ivco ipre bias
@@ -116,9 +121,11 @@ Nfbp fbi fb vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}}
 Nfbn fbi fb 0 0 nmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 Cfbi fbi 0 {{cw}}
 
-* Set only the filter's two nodes: every other node starts from the operating point.
+* Set the filter's two nodes and unbalance the ring at its ports: every other node starts from the
+* operating point. A ring woken by en after the operating point drifts for hundreds of ns while its
+* swing reference (Rsw with Csw, 60 ns at tt) recovers from the wake, which the TIE would count.
 * The shunts of 10 Gohm let the operating point converge at ff and -40 C, where it fails without them.
-.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f}
+.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
 .options method=gear rshunt=1e10
 .tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
 .control

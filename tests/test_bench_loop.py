@@ -167,23 +167,24 @@ def test_core_deck_starts_from_the_operating_point(closed):
     tran = re.search(r"^\.tran .*$", text, re.M).group(0)
     assert "uic" not in tran.lower() and tran.endswith(" 4.0000e-12")
 
-    # only the filter is preset
-    presets = re.findall(r"v\(([\w.]+)\)=([\d.]+)", re.search(r"^\.ic .*$", text, re.M).group(0))
-    assert presets == [("vctrl", "0.3712"), ("xcore.xlpf.c1", "0.3712")]
+    # only the filter is preset, and the ring's ports are unbalanced
+    presets = re.findall(r"v\(([\w.]+)\)=([^ ]+)", re.search(r"^\.ic .*$", text, re.M).group(0))
+    assert presets == [("vctrl", "0.3712"), ("xcore.xlpf.c1", "0.3712"), ("xcore.op", "{vdd-0.04}"),
+                       ("xcore.on", "{vdd-0.28}")]
 
-    # the ring wakes after the operating point, and the divider and detector wait for the release
-    assert re.search(r"^Ven en 0 pwl\(0 0 \S+ 0 \S+ \{vdd\}\)", text, re.M)
+    # the ring runs from the operating point, and the divider and detector wait for the release
+    assert re.search(r"^Ven en 0 \{vdd\}$", text, re.M)
     assert re.search(r"^Vrstn rstn 0 pwl\(0 0 6\.4000e-09 0", text, re.M)
     pen = re.search(r"^Vpen pen 0 (.*)$", text, re.M).group(1)
     assert pen.startswith("pwl(0 0 6.4000e-09") if closed else pen == "{0}"
 
 
-def test_ring_deck_wakes_the_ring_after_the_operating_point():
+def test_ring_deck_starts_the_running_ring_from_the_operating_point():
     text = loop.ring_deck(ENV, 5, 0.35, 5e-9, "ring_b5_v350", 4e-12)
     tran = re.search(r"^\.tran .*$", text, re.M).group(0)
     assert "uic" not in tran.lower() and tran.endswith(" 4.0000e-12")
-    assert not re.search(r"^\.ic", text, re.M)
-    assert re.search(r"^Ven en 0 pwl\(0 0 ", text, re.M)
+    assert re.search(r"^\.ic v\(op\)=\{vdd-0.04\} v\(on\)=\{vdd-0.28\}$", text, re.M)
+    assert re.search(r"^Ven en 0 \{vdd\}$", text, re.M)
     assert re.search(r"^Vrstn rstn 0 pwl\(0 0 ", text, re.M)
     assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 {0}" in text and "Vb2 b2 0 {vdd}" in text
 

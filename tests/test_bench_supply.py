@@ -286,10 +286,11 @@ def test_main_prints_the_worst_case_in_either_order(monkeypatch, capsys, gains):
     assert figures["dfdv_ghz_per_v_5g0"] == pytest.approx(gains["5g0"] / 1e9, rel=0.01)
     assert figures["f_ghz_4g0"] == pytest.approx(4.0, rel=1e-3)
 
-    # the ripple decks start from the operating point with only the filter set
+    # the ripple decks start from the operating point with only the filter and the ring's ports set
     ripple = decks["ripple_5g0"]
     assert " uic" not in ripple
-    assert re.search(r"^\.ic v\(vctrl\)=\S+ v\(xlpf\.c1\)=\S+$", ripple, re.M)
+    assert re.search(r"^\.ic v\(vctrl\)=\S+ v\(xlpf\.c1\)=\S+ v\(op\)=\S+ v\(on\)=\S+$", ripple, re.M)
+    assert re.search(r"^Vens ens 0 0$", ripple, re.M)
     assert "sin({vdd} 0.01 1e+08)" in ripple
 
 
