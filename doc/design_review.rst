@@ -109,14 +109,14 @@ Second review
      - Not yet covered (the logic is not built). The loop bench's code pick takes the reference
        frequency as an input.
    * - S2
-     - The preset taps have 30 to 40 kohm behind them, so C1 through the filter resistor settles in about
-       0.5 us, and the gain step read over the count is 18% small.
+     - The preset taps had 30 to 40 kohm behind them, so C1 through the filter resistor settled in about
+       0.5 us, and the gain step read over the count was 18% small.
      - high
-     - With hold set the taps drive only C2, and vctrl settles within 2 mV in 45 ns at tt, 63 ns at ss
-       and 30 ns at ff. With hold clear it takes 2.0 to 4.6 us. The logic must set hold during the
-       counts and wait for C1 before it releases the preset (listed in ``signoff/pending``).
-     - preset bench at every corner, row preset_settle (16 cycles at 312.5 MHz). It misses at ss and is
-       listed.
+     - With hold set the taps drive only C2. The ladder runs at twice the ipre current through half the
+       resistance, and vctrl settles within 2 mV in 30 ns at tt, 42 ns at ss and 21 ns at ff. The logic
+       must set hold during the counts and wait for C1 before it releases the preset (listed in
+       ``signoff/pending`` until the logic is built).
+     - preset bench at every corner, row preset_settle (16 cycles at 312.5 MHz).
    * - S3
      - A tri-state detector ends up and dn together at any phase error, so an inwin that compares their
        ends is high at 500 ps of error.
@@ -127,14 +127,15 @@ Second review
    * - S4
      - A band chosen at one temperature has about 0.7% of room for drift to the other end of the range.
      - medium
-     - None yet. The case holds: band 12 at vwin_mid on tt models moves by 0.96 of its span from -40 to
-       25 C at 0.665 V, and by 0.32 at 0.735 V (scratch runs of the ring, not kept as a bench).
-     - Not yet covered. Listed in ``signoff/pending`` as band_drift.
+     - The ring of plan revision 3 (capacitor load, threshold-free V-to-I) and a tracking range a quarter
+       band beyond the window. See R13 and R20.
+     - vco bench at -40 and 85 C at each process, rows band_drift and hold_vctrl_low, hold_vctrl_high,
+       hold_bw_low and hold_bw_high. band_drift and the hold bandwidth rows still miss and are listed.
    * - S5
      - Start-up of the bias and ring is assumed by the timing rows and never simulated.
      - medium
-     - The bias starts from a 100 ns supply ramp in 75 to 82 ns and from pd in under 0.2 ns, and the ring
-       gives steady full-swing edges 2.0 to 2.3 ns after en, at every corner.
+     - The bias starts from a 100 ns supply ramp in 74 to 82 ns and from pd in under 0.4 ns, and the ring
+       gives steady full-swing edges 0.7 to 1.8 ns after en from its operating point, at every corner.
      - startup bench at every corner, rows bias_start (64 cycles) and ring_start (16 cycles). Their use
        in the model's wake counts is not yet covered.
    * - S6
