@@ -76,7 +76,8 @@ def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves
     for index, (node, current) in enumerate((inject or {}).items()):
         lines.append(f"Iinject{index} {node} 0 dc {current:.6e}")
     vectors = " ".join(f"v({s})" if not s.startswith("i(") else s for s in saves)
-    lines += ["", ".options method=trap", f".tran 0.5p {stop:.6e} 0 {step:.1e}", ".control", "run",
+    # The shunts of 10 Gohm let the operating point converge at ff, where gmin and source stepping fail.
+    lines += ["", ".options method=trap rshunt=1e10", f".tran 0.5p {stop:.6e} 0 {step:.1e}", ".control", "run",
               f"wrdata {name}.dat {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
+from bench.loop import search_band  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
@@ -26,6 +27,13 @@ RING_FROM = 3e-9
 MAX_STEP = 4e-12
 WORKERS = 2
 WAVES = ["vdd", "ck", "out", "vctrl"]
+
+# The operating point of the running ring converges under some of these settings and not others, and
+# which one serves moves with the corner and the band (10 Gohm served tt and ff, only 100 Mohm with more
+# iterations and finer gmin steps served ss at 5.0 GHz). They are tried in turn on a failed operating
+# point only. The shunts draw under 4 nA from vctrl, which moves it by under 0.1 mV over the run.
+SOLVER_SETTINGS = ("rshunt=1e10", "rshunt=1e10 itl1=1000 gminsteps=50", "rshunt=1e8 itl1=1000 gminsteps=50")
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
 class OutOfReach(measure.MeasurementError):
@@ -86,7 +94,7 @@ wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)
 """
 
 
-def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name):
+def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver=None):
     """Bias, ring, converter, dividers and buffer on one rippled rail, vctrl held by the idle pump and filter."""
     bands = " ".join(rail(band, bit) for bit in range(4))
     pump = " ".join(rail(icp_code, bit) for bit in range(5))
@@ -124,9 +132,9 @@ Cfbi fbi 0 {{cw}}
 * Set the filter's two nodes and unbalance the ring at its ports: every other node starts from the
 * operating point. A ring woken by en after the operating point drifts for hundreds of ns while its
 * swing reference (Rsw with Csw, 60 ns at tt) recovers from the wake, which the TIE would count.
-* The shunts of 10 Gohm let the operating point converge at ff and -40 C, where it fails without them.
+* Node shunts let the operating point of the running ring converge (see SOLVER_SETTINGS).
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
-.options method=gear rshunt=1e10
+.options method=gear {solver or SOLVER_SETTINGS[0]}
 .tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
 .control
 save v(vdd) v(ck) v(out) v(vctrl)
@@ -195,18 +203,6 @@ class Ring:
         return frequency
 
 
-def search_band(ring, target, vmid):
-    """Successive approximation at the middle preset, the frequency rising with the code."""
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if ring.frequency(trial, vmid) <= target:
-            band = trial
-    if band < 15 and abs(ring.frequency(band + 1, vmid) - target) < abs(ring.frequency(band, vmid) - target):
-        band += 1
-    return band
-
-
 def control_voltage(ring, band, target, vmid, quarter, reach):
     """Control voltage for the target by two secant steps from the middle preset, and the band's gain.
 
@@ -252,6 +248,20 @@ def ripple_figures(wave, start, window):
     return figures
 
 
+def run_ripple(env, folder, band, vctrl, rs_code, icp_code, stop, name):
+    """Run the ripple deck, trying the next solver settings only when the operating point fails."""
+    for index, solver in enumerate(SOLVER_SETTINGS):
+        text = ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver)
+        try:
+            return spice.run_deck(text, name, folder, timeout=7200)
+        except spice.SimulationError:
+            log_path = pathlib.Path(folder) / f"{name}.log"
+            failed_op = log_path.exists() and OPERATING_POINT_FAILED in log_path.read_text()
+            if not failed_op or index + 1 == len(SOLVER_SETTINGS):
+                raise
+            log(f"{name}: no operating point with {solver}, trying {SOLVER_SETTINGS[index + 1]}")
+
+
 def run_case(env, ring, label, target, params):
     folder = pathlib.Path(env["dir"])
     vmid = params["vwin_mid"]
@@ -270,8 +280,7 @@ def run_case(env, ring, label, target, params):
     start = EN_RISE + SETTLE
     name = f"ripple_{label}"
     clock = time.monotonic()
-    text = ripple_deck(env, band, vctrl, rs_code, icp_code, start + window + 0.3e-9, name)
-    spice.run_deck(text, name, folder, timeout=7200)
+    run_ripple(env, folder, band, vctrl, rs_code, icp_code, start + window + 0.3e-9, name)
     log(f"{label}: ripple run took {time.monotonic() - clock:.0f} s")
 
     wave = spice.read_wrdata(folder / f"{name}.dat", WAVES)

@@ -334,3 +334,42 @@ def test_main_fails_when_a_target_is_out_of_reach(monkeypatch, capsys):
     assert "tie_pp_ps_4g0" in figures
     assert "tie_pp_ps" not in figures and "tie_pp_ps_5g0" not in figures
     assert "ripple_5g0" not in decks
+
+
+# solver settings on a failed operating point
+
+def failing_runs(monkeypatch, tmp_path, logs):
+    """run_deck that fails with each given log in turn, then succeeds."""
+    seen = []
+
+    def run_deck(text, name, folder, **kwargs):
+        seen.append(re.search(r"^\.options method=gear (.*)$", text, re.M).group(1))
+        if len(seen) <= len(logs):
+            (tmp_path / f"{name}.log").write_text(logs[len(seen) - 1])
+            raise spice.SimulationError(f"{name}: ngspice exited with 1")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return seen
+
+
+def test_ripple_run_tries_the_next_settings_only_after_a_failed_operating_point(monkeypatch, tmp_path):
+    op_failed = "Error: The operating point could not be simulated successfully.\n"
+    seen = failing_runs(monkeypatch, tmp_path, [op_failed, op_failed])
+    supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    assert seen == list(supply.SOLVER_SETTINGS)
+
+
+def test_ripple_run_stops_at_another_error(monkeypatch, tmp_path):
+    seen = failing_runs(monkeypatch, tmp_path, ["Error: Timestep too small at 40 ns\n"])
+    with pytest.raises(spice.SimulationError):
+        supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    assert seen == [supply.SOLVER_SETTINGS[0]]
+
+
+def test_ripple_run_fails_when_no_settings_serve(monkeypatch, tmp_path):
+    op_failed = "Error: The operating point could not be simulated successfully.\n"
+    seen = failing_runs(monkeypatch, tmp_path, [op_failed] * len(supply.SOLVER_SETTINGS))
+    with pytest.raises(spice.SimulationError):
+        supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    assert len(seen) == len(supply.SOLVER_SETTINGS)

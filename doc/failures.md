@@ -206,6 +206,12 @@ With the maximum step raised to 5 ps at 250 MHz, the band search at ff stopped o
 fault of the ring. Every deck of the loop bench now runs at 4 ps at both references, which takes 0.52 of
 the CPU of a 2 ps step and reads the ring 0.17% slow (ring deck at tt, band 8).
 
+With the ring of plan revision 3 the tt loop at 312.5 MHz settled to 18 ps and then drifted back to
+48.6 ps as vctrl rose 12 mV, because the ring woken by en slowed by 0.22% over the next 40 ns while its
+swing reference (Rsw with Csw, 60 ns at tt) recovered from the wake. A ring in lock has run for
+microseconds, so the decks now start it running from its operating point, with only its ports set
+unbalanced, and the tt loop locks to 11.8 ps (loop bench at tt, sign-off run).
+
 ## Benches and scripts
 
 The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
@@ -251,6 +257,10 @@ of the filtered fixed tail, because the enabled converter between the held outpu
 The converter is now held off in that deck and in the balanced-point noise deck, where its input pair still
 loads the ring (model bench, ff, rerun after the fix).
 
+After the blocks were joined, the ring deck of the model bench's band search found no operating point at
+ff for band 6 at 0.35 V ("Transient op failed"), where the same deck had solved before. Shunts of 10 Gohm
+on every node let it converge, and the row reads 7.2 ps at ff (model bench at ff).
+
 ## Supply ripple
 
 The supply bench with the ring of the first loop gave 20.0 ps of TIE at ss and 4.0 GHz and 41.8 ps at ff
@@ -272,3 +282,9 @@ five of its time constants, which would take about four times the CPU.
 The operating point of the bench's full deck (bias, idle pump, filter, ring, converter, dividers and
 buffer) failed at ff and -40 C, through gmin and source stepping alike. Shunts of 10 Gohm on every node
 (rshunt) let it converge, as in the other benches, and move vctrl by under a microvolt in the 105 ns run.
+
+The drift after en is avoided by starting the ripple run with the ring running from its operating point,
+its ports set unbalanced, as the loop and oscillator benches do. tt then gives 3.3 ps (ripple share
+1.7 ps) and ff 9.8 ps (ripple share 5.4 ps). With the ring enabled in the operating point, the ss deck at
+4.0 GHz found no operating point through gmin and source stepping. More iterations (itl1=1000) and finer
+gmin steps (gminsteps=50) let it converge.
