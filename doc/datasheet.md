@@ -161,8 +161,8 @@ In that run the model bench stopped at ff and the supply bench at ss, because th
 ring deck did not converge, so the jitter and supply rows show no figure there. With the fixes that
 followed (node shunts, and further solver settings tried on a failed operating point), `signoff sim` of
 the model bench gives 4.35 ps at tt and ss and 7.2 ps at ff, so the jitter row misses at ff. The supply
-bench gives 3.3 ps at tt and 9.8 ps at ff in the sign-off run, and its runs after the fix are listed with
-the supply row in `signoff/pending`.
+bench gives 3.3 ps at tt, 25.1 ps at ss and 9.8 ps at ff after the fix (`signoff sim` at each corner), so
+the supply row misses at ss.
 
 The status column shows what is met, missed or not measured yet, and `signoff/pending` gives the reason for
 every row that is not met. Only a `signoff run` whose last line is SIGNOFF PASS signs the design off. The

@@ -288,3 +288,7 @@ its ports set unbalanced, as the loop and oscillator benches do. tt then gives 3
 1.7 ps) and ff 9.8 ps (ripple share 5.4 ps). With the ring enabled in the operating point, the ss deck at
 4.0 GHz found no operating point through gmin and source stepping. More iterations (itl1=1000) and finer
 gmin steps (gminsteps=50) let it converge.
+Tried in turn on a failed operating point only, these settings give 3.3 ps at tt and 9.8 ps at ff, but at
+ss and 5.0 GHz only the 100 Mohm shunts converge, and that run gives 25.1 ps with a ripple share of 2.2 ps.
+The rest is a drift of the frequency over the run, so the row stays open at ss (supply bench, signoff sim
+at each corner).
