@@ -254,6 +254,15 @@ def lock_noise_deck(env, settings, threshold, grid_top, raws):
     code_sources = [f"Vic{bit} ic{bit} 0 {{{'vdd' if settings['icp_code'] >> bit & 1 else 0}}}" for bit in range(5)]
     code_sources += [f"Vrs{bit} rs{bit} 0 {{{'vdd' if settings['rs_code'] >> bit & 1 else 0}}}" for bit in range(2)]
     vctrl = settings["vctrl"]
+
+    # one noise analysis an output; each leaves two plots, so the spectra are noise1, noise3, ...
+    outputs = [("vctrla", 1e8), ("pump", 1e8), ("xpfdc.rb1", grid_top), ("xpfdc.fb1", grid_top),
+               ("xpfdd.rb2", grid_top), ("xpfdd.fb2", grid_top), ("ckc", grid_top), ("ck2c", grid_top)]
+    steps = []
+    for index, (node, top) in enumerate(outputs):
+        steps += [f"noise v({node}) Vlock dec 10 1e4 {top:.3e} 1", f"setplot noise{2 * index + 1}",
+                  f"write {raws[index]} onoise_spectrum"]
+    noise_steps = "\n".join(steps)
     return f"""Loop filter, pump and detector buffers, noise at the lock point
 {chr(10).join(spice.includes(env))}
 
@@ -309,30 +318,7 @@ Cck2c ck2c 0 {{cw}}
 .options rshunt=1e10
 .control
 set filetype=ascii
-noise v(vctrla) Vlock dec 10 1e4 1e8 1
-setplot noise1
-write {raws[0]} onoise_spectrum
-noise v(pump) Vlock dec 10 1e4 1e8 1
-setplot noise3
-write {raws[1]} onoise_spectrum
-noise v(xpfdc.rb1) Vlock dec 10 1e4 {grid_top:.3e} 1
-setplot noise5
-write {raws[2]} onoise_spectrum
-noise v(xpfdc.fb1) Vlock dec 10 1e4 {grid_top:.3e} 1
-setplot noise7
-write {raws[3]} onoise_spectrum
-noise v(xpfdd.rb2) Vlock dec 10 1e4 {grid_top:.3e} 1
-setplot noise9
-write {raws[4]} onoise_spectrum
-noise v(xpfdd.fb2) Vlock dec 10 1e4 {grid_top:.3e} 1
-setplot noise11
-write {raws[5]} onoise_spectrum
-noise v(ckc) Vlock dec 10 1e4 {grid_top:.3e} 1
-setplot noise13
-write {raws[6]} onoise_spectrum
-noise v(ck2c) Vlock dec 10 1e4 {grid_top:.3e} 1
-setplot noise15
-write {raws[7]} onoise_spectrum
+{noise_steps}
 .endc
 .end
 """
