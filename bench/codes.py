@@ -55,3 +55,20 @@ def pick_codes(kvco_hz_per_v, fref, r_nominal=10e3, c1=12.7e-12, c2=0.18e-12 + R
             return rs_code, icp_code, details
     raise ValueError(f"no resistor code puts the pump code in {PUMP_CODE_MIN}..{PUMP_CODE_MAX} at "
                      f"{kvco_hz_per_v / 1e9:.3g} GHz/V: " + "; ".join(tried))
+
+
+BAND_UNITS = 15
+BAND_PORTS = " ".join(f"c{unit}" for unit in range(1, BAND_UNITS + 1))
+
+
+def band_lines(band):
+    """Thermometer lines c1 to c15 of a 4-bit band: unit k stays in while the band is below k."""
+    if not 0 <= band <= BAND_UNITS:
+        raise ValueError(f"band {band} is outside 0..{BAND_UNITS}")
+    return [band < unit for unit in range(1, BAND_UNITS + 1)]
+
+
+def band_sources(band):
+    """Source lines that hold c1 to c15 at the logic's levels for a band."""
+    return "\n".join(f"Vc{unit} c{unit} 0 {{{'vdd' if level else 0}}}"
+                     for unit, level in enumerate(band_lines(band), start=1))

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, spice  # noqa: E402
+from bench import codes, measure, spice  # noqa: E402
 
 RING_STOP_NS = 4.0
 RING_SETTLE_NS = 2.0
@@ -51,7 +51,7 @@ def ring_deck(env, vctrl):
         "Vwake wake 0 0",
         f"Vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.02}n {{vdd}})",
         "Vpd pd 0 0",
-        *[f"Vb{k} b{k} 0 {{vdd}}" for k in range(4)],
+        codes.band_sources(15),
         "",
         "* control voltage through the filter's resistor",
         f"Vc vc 0 {vctrl}",
@@ -59,7 +59,7 @@ def ring_deck(env, vctrl):
         "",
         "* bias, ring, converter and dividers",
         "Xbias vdd 0 pd vdd ivco vdd bias",
-        "Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on vco",
+        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
         "Xd2s vdd 0 op on en ck d2s",
         "Xdiv2 vdd 0 ck rstn ck2 div2",
         "Xdiv8 vdd 0 ck2 rstn fb div8",

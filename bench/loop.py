@@ -56,7 +56,7 @@ class CpuMeter:
 
 
 def ring_deck(env, band, vctrl, stop, name, step):
-    bits = "\n".join(f"Vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4))
+    bits = codes.band_sources(band)
     return f"""Ring at band {band} and vctrl {vctrl:.4f} V
 {chr(10).join(spice.includes(env))}
 
@@ -76,7 +76,7 @@ Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 
 * ring, converter and its loads
-Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on vco
+Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco
 Xd2s vdd 0 op on en ck d2s
 Xdiv2 vdd 0 ck rstn ck2 div2
 Xbuf vdd 0 ck en clk_out outbuf
@@ -173,8 +173,8 @@ def core_deck(env, settings, stop, ref_delay, release, closed):
         ramps["pen"] = release
     else:
         levels["pen"] = 0
-    for bit in range(4):
-        levels[f"b{bit}"] = settings["band"] >> bit & 1
+    for unit, level in enumerate(codes.band_lines(settings["band"]), start=1):
+        levels[f"c{unit}"] = level
     for bit in range(5):
         levels[f"ic{bit}"] = settings["icp_code"] >> bit & 1
     for bit in range(2):
@@ -200,7 +200,8 @@ Cref ref 0 10f
 {releases}
 
 * core into the output load
-Xcore vdd 0 ref en wake pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn vctrl clk_out fb inwin pll_core
+Xcore vdd 0 ref en wake pen oen pd ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn {codes.BAND_PORTS}
++ vctrl clk_out fb inwin pll_core
 Cout clk_out 0 20f
 
 * Start from the operating point with only the filter preset and the ring unbalanced at its ports, so

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, spice  # noqa: E402
+from bench import codes, measure, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
@@ -101,7 +101,6 @@ def pd_deck(env):
 
 def ring_deck(env, level, stop=RING_STOP):
     vdd = env["vdd"]
-    bits = [f"Vb{k} b{k} 0 {{{(BAND >> k) & 1}*vdd}}" for k in range(4)]
     lines = header(env, f"ring enable at band {BAND}") + [
         "* supply, enable and band",
         "Vdd vdd 0 {vdd}",
@@ -109,7 +108,7 @@ def ring_deck(env, level, stop=RING_STOP):
         f"Ven en 0 PWL(0 0 {EN_RISE}n 0 {EN_RISE + EDGE}n {vdd})",
         "Vwake wake 0 0",
         "Vrst rstn 0 PWL(0 0 60p 0 80p {vdd})",
-        *bits,
+        codes.band_sources(BAND),
         "",
         "* control voltage through the filter's resistor",
         f"Vc vc 0 {level}",
@@ -119,7 +118,7 @@ def ring_deck(env, level, stop=RING_STOP):
         "Xbias vdd 0 pd icp ivco ipre bias",
         "Nlc icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
         "Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on vco",
+        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
         "Xd2s vdd 0 op on en ck d2s",
         "Xdiv2 vdd 0 ck rstn ck2 div2",
         "Xbuf vdd 0 ck vdd clk_out outbuf",

@@ -58,7 +58,7 @@ Cen en 0 {{cw}}"""
 
 def ring_deck(env, band, vctrl, name):
     """Short run of the ring and its converter at a band and control voltage, no ripple."""
-    bands = " ".join(rail(band, bit) for bit in range(4))
+    bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
     return f"""Ring at band {band} and vctrl {vctrl:.4f} V
 {chr(10).join(spice.includes(env))}
 
@@ -96,7 +96,7 @@ wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)
 
 def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver=None):
     """Bias, ring, converter, dividers and buffer on one rippled rail, vctrl held by the idle pump and filter."""
-    bands = " ".join(rail(band, bit) for bit in range(4))
+    bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
     pump = " ".join(rail(icp_code, bit) for bit in range(5))
     resistor = " ".join(rail(rs_code, bit) for bit in range(2))
     return f"""Supply ripple at band {band} and vctrl {vctrl:.4f} V

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
+from bench import codes, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TAILS = ("t1", "t2", "t3")
@@ -128,7 +128,7 @@ def interpolate_log(f, grid, density):
 
 def ring_setup(band, vctrl, ring="vco_sensed"):
     """Supply, controls, bias and ring at a band and control voltage, the control through r_nom."""
-    bits = "\n".join(f"Vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(4))
+    bits = codes.band_sources(band)
     ports = " sense1 sense2 sense3" if ring == "vco_sensed" else ""
     return f"""* supply and controls
 Vdd vdd 0 {{vdd}}
@@ -145,7 +145,7 @@ Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 
 * ring
-Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on{ports} {ring}
+Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on{ports} {ring}
 """
 
 

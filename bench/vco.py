@@ -56,7 +56,6 @@ class MissingPoint(measure.MeasurementError):
 
 def deck(env, code, temp, levels):
     """One band at one temperature, run from the operating point at each control voltage in turn."""
-    bits = [f"Vb{k} b{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(4)]
     runs = []
     for level in levels:
         runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, temp, level)} v(ck)"]
@@ -72,7 +71,7 @@ def deck(env, code, temp, levels):
         "Vcen cen 0 pwl(0 0 20p 0 40p {vdd})",
         "Vpd pd 0 0",
         "Vrst rstn 0 pwl(0 0 60p 0 80p {vdd})",
-        *bits,
+        codes.band_sources(code),
         "",
         "* control voltage through the filter's resistor",
         f"Vc vc 0 {levels[0]}",
@@ -80,7 +79,7 @@ def deck(env, code, temp, levels):
         "",
         "* bias, ring and converter",
         "Xbias vdd 0 pd vdd ivco vdd bias",
-        "Xvco vdd 0 vctrl ivco b0 b1 b2 b3 en wake op on vco",
+        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
         "Xd2s vdd 0 op on cen ck d2s",
         "",
         "* dividers with the detector gate and a logic input on fb",

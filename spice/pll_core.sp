@@ -1,5 +1,6 @@
 * PLL core
-.subckt pll_core vdd vss ref en wake pen oen pd b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn
+.subckt pll_core vdd vss ref en wake pen oen pd ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + vctrl clk_out fb inwin
 
 * bias and detector
@@ -11,7 +12,7 @@ Xcp vdd vss up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp
 Xlpf vdd vss vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
 * ring and converter
-Xvco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on vco
+Xvco vdd vss vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on vco
 Xd2s vdd vss op on en ck d2s
 
 * feedback divider

@@ -1,6 +1,6 @@
-* Three-stage differential ring with replica bias and 4-bit band
+* Three-stage differential ring with replica bias and thermometer band
 
-.subckt vco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on
+.subckt vco vdd vss vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on
 
 * mirror the bias current
 Npi pix ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ rvt under slvt holds the copies' drains steady, as in the bias
@@ -117,95 +117,8 @@ Nei enb en vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={
 Nep enb en vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ as Nei
 Nst an enb vss vss nmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ one fin holds an near 0.4 V while the tails are off, so the ring leaves its balance point at once when en rises
 
-* decode the band into a thermometer, c<k> high keeps unit k in
-Ndh1pa dh1m b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndh1pb c4 b2 dh1m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndh1na c4 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndh1nb c4 b2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nih1p h1 c4 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nih1n h1 c4 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndh3pa c12 b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndh3pb c12 b2 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndh3na c12 b3 dh3m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndh3nb dh3m b2 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Nih3p h3 c12 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nih3n h3 c12 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nih2p c8 b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nih2n c8 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndl1pa dl1m b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndl1pb l1b b0 dl1m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndl1na l1b b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndl1nb l1b b0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nil1p l1 l1b vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nil1n l1 l1b vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndl3pa l3b b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndl3pb l3b b0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndl3na l3b b1 dl3m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndl3nb dl3m b0 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Nil3p l3 l3b vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Nil3n l3 l3b vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc1pa dc1m h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc1pb c1 l1 dc1m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc1na c1 h1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc1nb c1 l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc5pa dc5p h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc5pb dc5p l1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc5pc c5 b3 dc5p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc5na c5 h1 dc5n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc5nb dc5n l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc5nc c5 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc9pa dc9p b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc9pb dc9p l1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc9pc c9 h3 dc9p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc9na c9 b3 dc9n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc9nb dc9n l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc9nc c9 h3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc13pa c13 h3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc13pb c13 l1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc13na c13 h3 dc13m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc13nb dc13m l1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc2pa dc2m h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc2pb c2 b1 dc2m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc2na c2 h1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc2nb c2 b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc6pa dc6p h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc6pb dc6p b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc6pc c6 b3 dc6p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc6na c6 h1 dc6n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc6nb dc6n b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc6nc c6 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc10pa dc10p b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc10pb dc10p b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc10pc c10 h3 dc10p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc10na c10 b3 dc10n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc10nb dc10n b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc10nc c10 h3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc14pa c14 h3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc14pb c14 b1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc14na c14 h3 dc14m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc14nb dc14m b1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc3pa dc3m h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc3pb c3 l3 dc3m vdd pmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc3na c3 h1 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc3nb c3 l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc7pa dc7p h1 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc7pb dc7p l3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc7pc c7 b3 dc7p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc7na c7 h1 dc7n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc7nb dc7n l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc7nc c7 b3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc11pa dc11p b3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc11pb dc11p l3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc11pc c11 h3 dc11p vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc11na c11 b3 dc11n vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc11nb dc11n l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-Ndc11nc c11 h3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc15pa c15 h3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc15pb c15 l3 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
-Ndc15na c15 h3 dc15m vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)}
-Ndc15nb dc15m l3 vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)}
-
 * band units, a floating pair per unit and stage, geometric so that every step is the same ratio
+* The logic decodes the 4-bit band into c1 to c15: c<k> high keeps unit k in, so band 0 has every unit.
 C1a1 an x1_1 {15.9f*cap_scale}
 C1b1 ap y1_1 {15.9f*cap_scale}
 Nsw1_1 x1_1 c1 y1_1 vss nmos_lvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)}
@@ -569,34 +482,6 @@ Cwx3_14 x3_14 vss {cw}
 Cwy3_14 y3_14 vss {cw}
 Cwx3_15 x3_15 vss {cw}
 Cwy3_15 y3_15 vss {cw}
-Cwdh1m dh1m vss {cw}
-Cwdh3m dh3m vss {cw}
-Cwdl1m dl1m vss {cw}
-Cwdl3m dl3m vss {cw}
-Cwdc1m dc1m vss {cw}
-Cwdc5p dc5p vss {cw}
-Cwdc5n dc5n vss {cw}
-Cwdc9p dc9p vss {cw}
-Cwdc9n dc9n vss {cw}
-Cwdc13m dc13m vss {cw}
-Cwdc2m dc2m vss {cw}
-Cwdc6p dc6p vss {cw}
-Cwdc6n dc6n vss {cw}
-Cwdc10p dc10p vss {cw}
-Cwdc10n dc10n vss {cw}
-Cwdc14m dc14m vss {cw}
-Cwdc3m dc3m vss {cw}
-Cwdc7p dc7p vss {cw}
-Cwdc7n dc7n vss {cw}
-Cwdc11p dc11p vss {cw}
-Cwdc11n dc11n vss {cw}
-Cwdc15m dc15m vss {cw}
-Cwh1 h1 vss {cw}
-Cwh3 h3 vss {cw}
-Cwl1 l1 vss {cw}
-Cwl3 l3 vss {cw}
-Cwl1b l1b vss {cw}
-Cwl3b l3b vss {cw}
 Cwc1 c1 vss {cw}
 Cwc2 c2 vss {cw}
 Cwc3 c3 vss {cw}

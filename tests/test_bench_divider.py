@@ -139,5 +139,5 @@ def test_ring_deck_drives_band_15_with_vctrl_at_the_supply():
     print(deck)
     assert re.search(r"^Vc vc 0 \{vdd\}$", deck, re.M)
     assert re.search(r"^Rc vc vctrl ", deck, re.M)
-    bands = re.findall(r"^Vb(\d) b\d 0 (\S+)$", deck, re.M)
-    assert sorted(bands) == [(str(k), "{vdd}") for k in range(4)]
+    bands = re.findall(r"^Vc(\d+) c\d+ 0 (\S+)$", deck, re.M)
+    assert sorted(bands, key=lambda band: int(band[0])) == [(str(unit), "{0}") for unit in range(1, 16)]

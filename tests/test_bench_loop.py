@@ -186,7 +186,8 @@ def test_ring_deck_starts_the_running_ring_from_the_operating_point():
     assert re.search(r"^\.ic v\(op\)=\{vdd-0.04\} v\(on\)=\{vdd-0.28\}$", text, re.M)
     assert re.search(r"^Ven en 0 \{vdd\}$", text, re.M)
     assert re.search(r"^Vrstn rstn 0 pwl\(0 0 ", text, re.M)
-    assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 {0}" in text and "Vb2 b2 0 {vdd}" in text
+    assert "Vc5 c5 0 {0}" in text and "Vc6 c6 0 {vdd}" in text and "Vc15 c15 0 {vdd}" in text
+    assert "Vc1 c1 0 {0}" in text and "Vc4 c4 0 {0}" in text
 
 
 # loop figures at the corner

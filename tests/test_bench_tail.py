@@ -9,7 +9,7 @@ RING = """* cells
 .subckt other vdd vss a
 R1 a vss 1k
 .ends other
-.subckt vco vdd vss vctrl ivco b0 b1 b2 b3 en wake op on
+.subckt vco vdd vss vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on
 Nit1 t1 nbr vss vss nmos_lvt nfin=56
 Nia1 an on t1 vss nmos_lvt nfin=1280
 Nib1 ap op t1 vss nmos_lvt nfin=1280

@@ -56,8 +56,8 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     for stage in ("Xd2s vdd 0 op on cen ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2", "Xdiv8 vdd 0 ck2 rstn fb div8",
                   "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f"):
         assert stage in lines
-    assert [line for line in lines if line.startswith("Vb")] == [
-        "Vb0 b0 0 {1*vdd}", "Vb1 b1 0 {0*vdd}", "Vb2 b2 0 {0*vdd}", "Vb3 b3 0 {1*vdd}"]
+    assert [line for line in lines if re.match(r"Vc\d+ ", line)] == (
+        [f"Vc{unit} c{unit} 0 {{0}}" for unit in range(1, 10)] + [f"Vc{unit} c{unit} 0 {{vdd}}" for unit in range(10, 16)])
     assert "alter Vc dc=0.45" in lines and f"wrdata {vco.wave_name(9, vco.COLD, 0.45)} v(ck)" in lines
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines

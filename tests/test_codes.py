@@ -120,3 +120,27 @@ def test_pick_rejects_a_gain_no_code_fits(kvco):
     assert pick_by_scan(kvco) is None
     with pytest.raises(ValueError, match="no resistor code"):
         codes.pick_codes(kvco, 312.5e6)
+
+
+# band thermometer
+
+def test_band_lines_keep_every_unit_at_band_0_and_none_at_band_15():
+    assert codes.band_lines(0) == [True] * 15
+    assert codes.band_lines(15) == [False] * 15
+
+
+def test_band_lines_drop_the_units_up_to_the_band():
+    assert codes.band_lines(9) == [False] * 9 + [True] * 6
+    assert codes.band_lines(1) == [False] + [True] * 14
+
+
+def test_band_sources_name_each_line_once():
+    lines = codes.band_sources(5).splitlines()
+    assert lines[0] == "Vc1 c1 0 {0}" and lines[4] == "Vc5 c5 0 {0}" and lines[5] == "Vc6 c6 0 {vdd}"
+    assert len(lines) == 15
+
+
+@pytest.mark.parametrize("band", [-1, 16])
+def test_band_lines_reject_a_band_outside_four_bits(band):
+    with pytest.raises(ValueError):
+        codes.band_lines(band)

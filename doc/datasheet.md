@@ -37,7 +37,7 @@ directly.
 | pen | input | detector and pump enable, active high. The pump is idle and inwin low while pen is low. |
 | oen | input | output enable, active high. clk_out is held low while oen is low. |
 | pd | input | bias power-down, active high. The bias stays on in standby. |
-| b3..b0 | input | band code, with the frequency rising with the code |
+| c15..c1 | input | band thermometer from the 4-bit band code (rtl/band_decode.sv): c<k> is high while the code is below k and keeps unit k of the capacitor load in, so the frequency rises with the code |
 | ic4..ic0 | input | pump code, code × 2 uA up and down, codes 1 to 31 |
 | rs1, rs0 | input | filter resistor code: 0.83, 1.0, 1.2 or 1.44 × 10 kohm |
 | hold | input | isolates C1 in standby |
