@@ -11,7 +11,7 @@ and bands. A standby state keeps the codes and the filter voltage so that the lo
  ref (50 ohm) -> [pfd] --up/dn--> [cp] --vctrl-- [lpf]        [bias] --icp--> [cp], --ipre--> [lpf]
                    | inwin          ^ ic[4:0]      ^ rs[1:0] hold pre[1:0]
                    fb               |              |           [bias] --ivco--> [vco]
-                   |              vctrl --> [vco  3 stages, replica bias, band b[3:0]] --op/on--> [d2s]
+                   |              vctrl --> [vco  3 stages, replica bias, band c[15:1]] --op/on--> [d2s]
                  [div8] <-- [div2] <--------------------------------- ck 4-5 GHz --------------+--> [outbuf] --> clk_out (20 fF)
 ```
 
