@@ -25,7 +25,12 @@ RING_RELEASE = 100e-12
 EDGE = 20e-12
 RING_SETTLE = 3e-9
 RING_PAIRS = 2
-RING_STOP = 5.5e-9
+RING_STOP = 5.0e-9
+
+# The ring runs from its operating point, so the divider and detector are released 2 ns in. The open
+# pass ends after the divider's first edge, which comes about a reference period after the release.
+CORE_RELEASE = 2e-9
+OPEN_SPAN = 1.3
 WAVES = ["ref", "fb", "vctrl", "idd", "out"]
 
 
@@ -271,11 +276,11 @@ def main():
     # The closed run starts exactly as the last pass, so the divider latency it gives holds there too. The
     # divider's first edge follows the ring's phase at release, which moves with the preset.
     period = 1.0 / fref
-    release = 2 * period
+    release = CORE_RELEASE
     settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl, "step": step}
     for passes in range(1, OPEN_PASSES + 1):
         log(f"core with the loop open at {vctrl:.4f} V, pass {passes}")
-        wave = open_core(env, settings, release + 1.5 * period, release, folder, meter, "open")
+        wave = open_core(env, settings, release + OPEN_SPAN * period, release, folder, meter, "open")
         f_open = ring_frequency(wave["time"], wave["out"], vdd / 2)
         log(f"open core: {f_open / 1e9:.4f} GHz")
         if abs(f_open - target) <= OPEN_TOLERANCE * target:

@@ -277,7 +277,7 @@ class FakeCore:
         stop = float(re.search(r"^\.tran 1p (\S+)", text, re.M).group(1))
         vctrl = float(re.search(r"\.ic v\(vctrl\)=(\S+)", text).group(1))
         ref_delay = float(re.search(r"pulse\(0 \{vdd\} (\S+) 40p", text).group(1))
-        release = 2 * PERIOD
+        release = loop.CORE_RELEASE
         time = np.arange(0, stop + STEP / 2, STEP)
 
         # place the edges
@@ -319,7 +319,7 @@ def run_main(monkeypatch, capsys, tmp_path, core):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-@pytest.mark.parametrize("latency", [1.3e-9, 4.1e-9])
+@pytest.mark.parametrize("latency", [1.3e-9, 3.5e-9])
 def test_main_pairs_edges_from_the_preset_error(monkeypatch, capsys, tmp_path, latency):
     core = FakeCore(latency)
     figures = run_main(monkeypatch, capsys, tmp_path, core)
@@ -367,6 +367,21 @@ def test_main_corrects_the_preset_either_way(monkeypatch, capsys, tmp_path, v_tr
     assert core.runs == ["open", "open", "loop"]
     assert figures["vctrl_preset_v"] == pytest.approx(v_true, abs=1e-4)
     assert figures["f_open_ghz"] == pytest.approx(TARGET / 1e9, rel=1e-4)
+
+
+def test_main_ends_the_open_pass_after_the_first_divider_edge(monkeypatch, capsys, tmp_path):
+    core = FakeCore(1.3e-9, v_true=0.34)
+    run_main(monkeypatch, capsys, tmp_path, core)
+    stop = float(re.search(r"^\.tran 1p (\S+)", core.decks["open"], re.M).group(1))
+    print(f"open pass to {stop * 1e9:.3f} ns")
+    assert stop == pytest.approx(loop.CORE_RELEASE + loop.OPEN_SPAN * PERIOD, rel=1e-3)
+
+
+def test_main_fails_when_the_divider_is_later_than_the_open_pass(monkeypatch, capsys, tmp_path):
+    core = FakeCore(loop.OPEN_SPAN * PERIOD + 0.1e-9, v_true=0.34, margin=0.0)
+    with pytest.raises(MeasurementError):
+        run_main(monkeypatch, capsys, tmp_path, core)
+    assert core.runs == ["open"]
 
 
 def test_main_fails_when_the_open_core_stays_off_target(monkeypatch, capsys, tmp_path):
