@@ -41,6 +41,10 @@ STATES = 8
 PERTURBATION = 0.02
 
 # detector and pump in lock
+# The first comparison after en is 2 ps short, and the one after it repeats to 0.01 ps, so the run
+# ends once the second has finished. Times in reference periods.
+LOCK_JUDGED_FROM = 1.5
+LOCK_STOP = 2.25
 EDGE = 40e-12
 SOURCE_R = 50
 SLOW_NOISE_SHARE = 1e-4
@@ -555,9 +559,9 @@ def main():
     if threshold is None:
         raise measure.MeasurementError("the detector buffer's threshold was not found")
     settings = {"fref": fref, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vlock}
-    spice.run_deck(lock_deck(env, settings, 4 / fref, "lock"), "lock", folder)
+    spice.run_deck(lock_deck(env, settings, LOCK_STOP / fref, "lock"), "lock", folder)
     wave = spice.read_wrdata(folder / "lock.dat", ["ref", "fb", "up", "dn", "rb1", "rb2", "fb1", "fb2"])
-    later = wave["time"] > 1.5 / fref
+    later = wave["time"] > LOCK_JUDGED_FROM / fref
     half = env["vdd"] / 2
     on_time = float(np.mean(np.concatenate([pulse_widths(wave["time"][later], wave["up"][later], half),
                                             pulse_widths(wave["time"][later], wave["dn"][later], half)])))
