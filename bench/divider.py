@@ -7,11 +7,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
 
-RING_STOP_NS = 4.0
+RING_STOP_NS = 3.5
 RING_SETTLE_NS = 2.0
 SOURCE_OHM = 500
-BRACKET = (1.0, 8.0)
-STEPS = 8
+BRACKET = (1.0, 4.5)
+STEPS = 7
 RELEASE_NS = 0.3
 FB_EDGES = 3
 TOLERANCE = 0.005
@@ -85,7 +85,9 @@ def chain_deck(env, f_in, common, amplitude, name):
 
     # Round the stop time and step, because ngspice can end a run whose stop time is not
     # rounded with 'timestep too small'.
-    stop_ns = math.ceil(100 * (RELEASE_NS + (16 * (FB_EDGES + 1) + 4) * period_ns)) / 100
+    # The first divided edge after the reset release already lies 16 input periods before the second,
+    # so the run ends a few periods after the FB_EDGES-th edge.
+    stop_ns = math.ceil(100 * (RELEASE_NS + (16 * FB_EDGES + 4) * period_ns)) / 100
     step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
     lines = [
         f"* converter and dividers at {f_in:.4f} GHz",
@@ -173,16 +175,21 @@ def main():
               file=sys.stderr, flush=True)
         return ok
 
-    # check the bottom of the bracket, then bisect
-    low, high = BRACKET
-    if not trial(0, low):
-        low, high = 0.0, low
-    for index in range(1, STEPS):
-        ratio = 0.5 * (low + high)
-        if trial(index, ratio):
-            low = ratio
-        else:
-            high = ratio
+    # halve a span of ratios STEPS - 1 times
+    def bisect(low, high, first):
+        for index in range(first, first + STEPS - 1):
+            ratio = 0.5 * (low + high)
+            if trial(index, ratio):
+                low = ratio
+            else:
+                high = ratio
+        return low, high
+
+    # Try the bracket's bottom only when nothing above it follows, because a divider that follows
+    # higher up leaves that run nothing to decide.
+    low, high = bisect(*BRACKET, 0)
+    if low == BRACKET[0] and not trial(STEPS - 1, low):
+        low, high = bisect(0.0, low, STEPS)
     if high == BRACKET[1] and low > 0:
         print(f"note: still follows near the top of the bracket, {BRACKET[1]} x the ring", file=sys.stderr)
 

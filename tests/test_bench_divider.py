@@ -116,15 +116,36 @@ def run_main(monkeypatch, capsys, limit_ratio, ring_ghz=6.0):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}, tried
 
 
-@pytest.mark.parametrize("limit, low, high", [(2.71, 1.0, 8.0), (0.63, 0.0, 1.0), (7.99, 1.0, 8.0)])
+@pytest.mark.parametrize("limit, low, high", [(2.71, 1.0, 4.5), (1.03, 1.0, 4.5), (0.63, 0.0, 1.0),
+                                               (4.49, 1.0, 4.5)])
 def test_main_bisects_to_the_highest_following_input(monkeypatch, capsys, limit, low, high):
     figures, tried = run_main(monkeypatch, capsys, limit)
     resolution = (high - low) / 2 ** (divider.STEPS - 1)
-    print(f"limit {limit}: fmax_ratio {figures['fmax_ratio']:.4f} after {len(tried)} runs")
+    print(f"limit {limit}: fmax_ratio {figures['fmax_ratio']:.4f} after {len(tried)} runs, {tried}")
     assert limit - resolution < figures["fmax_ratio"] <= limit
     assert figures["fmax_ghz"] == pytest.approx(6.0 * figures["fmax_ratio"], rel=1e-3)
     assert figures["ring_fmax_ghz"] == pytest.approx(6.0)
-    assert len(tried) == divider.STEPS
+
+
+@pytest.mark.parametrize("limit", [2.71, 4.49, 1.2])
+def test_main_leaves_out_the_bottom_once_a_higher_input_follows(monkeypatch, capsys, limit):
+    _, tried = run_main(monkeypatch, capsys, limit)
+    assert len(tried) == divider.STEPS - 1
+    assert divider.BRACKET[0] not in tried
+
+
+@pytest.mark.parametrize("limit, runs", [(1.03, 1), (0.63, divider.STEPS)])
+def test_main_tries_the_bottom_when_nothing_above_it_follows(monkeypatch, capsys, limit, runs):
+    _, tried = run_main(monkeypatch, capsys, limit)
+    assert tried[divider.STEPS - 1] == divider.BRACKET[0]
+    assert len(tried) == divider.STEPS - 1 + runs
+    assert all(ratio < 1.0 for ratio in tried[divider.STEPS:])
+
+
+def test_main_keeps_the_bisection_grid_of_the_wider_bracket(monkeypatch, capsys):
+    # the bracket of 1 to 8 with one more step tried 4.5 first and then the same ratios
+    _, tried = run_main(monkeypatch, capsys, 2.2)
+    assert tried[:4] == [2.75, 1.875, 2.3125, 2.09375]
 
 
 def test_main_reports_zero_when_nothing_follows(monkeypatch, capsys):
@@ -141,3 +162,16 @@ def test_ring_deck_drives_band_15_with_vctrl_at_the_supply():
     assert re.search(r"^Rc vc vctrl ", deck, re.M)
     bands = re.findall(r"^Vc(\d+) c\d+ 0 (\S+)$", deck, re.M)
     assert sorted(bands, key=lambda band: int(band[0])) == [(str(unit), "{0}") for unit in range(1, 16)]
+
+
+# chain deck
+
+@pytest.mark.parametrize("f_in", [8.36, 18.4, 37.6])
+def test_chain_deck_ends_a_few_periods_after_the_judged_edges(f_in):
+    deck = divider.chain_deck(ENV, f_in, 0.56, 0.076, "divider_0")
+    stop_ns = spice.spice_number(re.search(r"^\.tran \S+ (\S+) 0 ", deck, re.M).group(1)) * 1e9
+    periods = (stop_ns - divider.RELEASE_NS) * f_in
+    print(f"{f_in} GHz: stop {stop_ns} ns, {periods:.1f} input periods after the release")
+
+    # the first divided edge comes about 16 input periods after the release
+    assert 16 * divider.FB_EDGES + 3 < periods < 16 * divider.FB_EDGES + 6
