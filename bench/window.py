@@ -12,16 +12,17 @@ from bench import measure, spice  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
 CODE = 17
-STEPS = 7
-SPAN_PS = 128.0
+STEPS = 6
+SPAN_PS = 64.0
 
 # Edge times in ns. The detector starts disabled, because its latches have a balance point that the
-# operating point can settle on, and each run makes a single comparison after en rises.
+# operating point can settle on, and each run makes a single comparison after en rises. The enable
+# gates only switches, so the flag and the pump's leakage are steady 50 ps after it.
 EN_RISE = 0.1
-FIRST_EDGE = 0.5
-CHARGE_FROM = 0.4
-STOP = 1.1
-SAMPLE = (1.0, 1.1)
+FIRST_EDGE = 0.3
+CHARGE_FROM = 0.2
+STOP = 0.9
+SAMPLE = (0.8, 0.9)
 EDGE = 0.04
 
 
@@ -123,22 +124,38 @@ def compare(env, name, offset_ps, level):
 
 
 def search(env, sign, level, points):
-    """Bisect the source offset in one direction and return the largest pin offset found in the window."""
-    low, high = 0.0, SPAN_PS
-    best = None
-    outside_seen = False
-    for step in range(STEPS):
-        middle = 0.5 * (low + high)
-        name = f"window_{'lead' if sign > 0 else 'lag'}_{step}"
-        pin_ps, inside, charge_fc = compare(env, name, sign * middle, level)
+    """Bisect the source offset in one direction and return the largest pin offset found in the window.
+
+    Only when every step below SPAN_PS lands inside are SPAN_PS itself and the span above it tried,
+    which repeats the steps of one bisection over twice the span.
+    """
+    side = "lead" if sign > 0 else "lag"
+    results = []
+
+    def inside_at(offset_ps):
+        name = f"window_{side}_{len(results)}"
+        pin_ps, inside, charge_fc = compare(env, name, sign * offset_ps, level)
         points.append((pin_ps, charge_fc))
-        if inside:
-            low, best = middle, pin_ps
-        else:
-            high, outside_seen = middle, True
-    if not outside_seen:
-        raise measure.MeasurementError(f"the window reaches the sweep's end of {SPAN_PS:.0f} ps")
-    return best
+        results.append((pin_ps, inside))
+        return inside
+
+    def bisect(low, high):
+        for _ in range(STEPS):
+            middle = 0.5 * (low + high)
+            if inside_at(middle):
+                low = middle
+            else:
+                high = middle
+
+    bisect(0.0, SPAN_PS)
+    if all(inside for _, inside in results) and inside_at(SPAN_PS):
+        bisect(SPAN_PS, 2 * SPAN_PS)
+    if all(inside for _, inside in results):
+        raise measure.MeasurementError(f"the window reaches the sweep's end of {2 * SPAN_PS:.0f} ps")
+
+    # the last step inside is the largest offset inside
+    inside_pins = [pin for pin, inside in results if inside]
+    return inside_pins[-1] if inside_pins else None
 
 
 def main():

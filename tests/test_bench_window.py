@@ -19,13 +19,13 @@ def step_up(time, at, edge=30e-12):
     return np.interp(time, [at - edge / 2, at + edge / 2], [0.0, VDD])
 
 
-def comparison(ref_at, fb_at, flag, charge, pulse=(0.6e-9, 0.7e-9)):
+def comparison(ref_at, fb_at, flag, charge, pulse=(0.4e-9, 0.5e-9)):
     """Pin waves of one comparison, with the charge delivered as a square current pulse."""
     time = np.arange(0, window.STOP * 1e-9 + STEP / 2, STEP)
     current = np.where((time >= pulse[0]) & (time < pulse[1]), charge / (pulse[1] - pulse[0]), 0.0)
 
     # put a charge before CHARGE_FROM that the sum must leave out
-    current[(time >= 0.2e-9) & (time < 0.3e-9)] = 1e-4
+    current[(time >= 0.05e-9) & (time < 0.15e-9)] = 1e-4
     return {"time": time, "ref": step_up(time, ref_at), "fb": step_up(time, fb_at),
             "inwin": np.full_like(time, flag * VDD), "i": current}
 
@@ -38,7 +38,7 @@ def compare_on(monkeypatch, wave):
 
 # one comparison
 
-@pytest.mark.parametrize("ref_at, fb_at, pin_ps", [(0.52e-9, 0.537e-9, 17.0), (0.551e-9, 0.52e-9, -31.0)])
+@pytest.mark.parametrize("ref_at, fb_at, pin_ps", [(0.32e-9, 0.337e-9, 17.0), (0.351e-9, 0.32e-9, -31.0)])
 def test_compare_times_feedback_after_reference(monkeypatch, ref_at, fb_at, pin_ps):
     pin, inside, charge = compare_on(monkeypatch, comparison(ref_at, fb_at, 1.0, 3e-15))
     assert pin == pytest.approx(pin_ps, abs=1e-6)
@@ -46,38 +46,38 @@ def test_compare_times_feedback_after_reference(monkeypatch, ref_at, fb_at, pin_
 
 @pytest.mark.parametrize("flag, expected", [(0.98, True), (0.03, False)])
 def test_compare_reads_the_flag(monkeypatch, flag, expected):
-    _, inside, _ = compare_on(monkeypatch, comparison(0.52e-9, 0.53e-9, flag, 1e-15))
+    _, inside, _ = compare_on(monkeypatch, comparison(0.32e-9, 0.33e-9, flag, 1e-15))
     assert inside is expected
 
 
 @pytest.mark.parametrize("charge", [2.5e-15, -1.25e-15])
 def test_compare_sums_the_charge_after_the_edges(monkeypatch, charge):
-    _, _, charge_fc = compare_on(monkeypatch, comparison(0.52e-9, 0.53e-9, 1.0, charge))
+    _, _, charge_fc = compare_on(monkeypatch, comparison(0.32e-9, 0.33e-9, 1.0, charge))
     assert charge_fc == pytest.approx(charge * 1e15, abs=1e-3)
 
 
 def test_compare_fails_on_a_flag_between_levels(monkeypatch):
     with pytest.raises(MeasurementError):
-        compare_on(monkeypatch, comparison(0.52e-9, 0.53e-9, 0.5, 1e-15))
+        compare_on(monkeypatch, comparison(0.32e-9, 0.33e-9, 0.5, 1e-15))
 
 
 def test_compare_fails_on_a_second_reference_edge(monkeypatch):
-    wave = comparison(0.52e-9, 0.53e-9, 1.0, 1e-15)
+    wave = comparison(0.32e-9, 0.33e-9, 1.0, 1e-15)
     time = wave["time"]
-    wave["ref"] = np.minimum(wave["ref"], VDD - step_up(time, 0.8e-9)) + step_up(time, 0.9e-9)
+    wave["ref"] = np.minimum(wave["ref"], VDD - step_up(time, 0.6e-9)) + step_up(time, 0.7e-9)
     with pytest.raises(MeasurementError):
         compare_on(monkeypatch, wave)
 
 
 def test_compare_fails_without_a_feedback_edge(monkeypatch):
-    wave = comparison(0.52e-9, 0.53e-9, 1.0, 1e-15)
+    wave = comparison(0.32e-9, 0.33e-9, 1.0, 1e-15)
     wave["fb"][:] = 0.0
     with pytest.raises(MeasurementError):
         compare_on(monkeypatch, wave)
 
 
 def test_compare_fails_on_a_garbled_wave(monkeypatch):
-    wave = comparison(0.52e-9, 0.53e-9, 1.0, 1e-15)
+    wave = comparison(0.32e-9, 0.33e-9, 1.0, 1e-15)
     wave["ref"][500] = np.nan
     with pytest.raises(MeasurementError):
         compare_on(monkeypatch, wave)
@@ -110,17 +110,26 @@ def test_search_finds_the_edge_of_the_window(monkeypatch, sign, bound):
     best = window.search(ENV, sign, 0.35, points)
     print(f"sign {sign:+d}: {best:+.2f} ps after {len(points)} steps")
 
-    # seven halvings of 128 ps leave 1 ps
+    # six halvings of 64 ps leave 1 ps, and a window past 64 ps takes 64 ps itself and six more above it
     assert sign * best <= bound
     assert sign * best > bound - window.SPAN_PS / 2 ** window.STEPS
-    assert len(points) == window.STEPS
+    assert len(points) == (window.STEPS if bound < window.SPAN_PS else 2 * window.STEPS + 1)
     assert all(np.sign(o) == sign for o in detector.offsets)
+    assert max(abs(o) for o in detector.offsets) < 2 * window.SPAN_PS
 
 
 def test_search_fails_when_the_window_outgrows_the_sweep(monkeypatch):
     monkeypatch.setattr(window, "compare", Detector(lead_ps=200.0, lag_ps=200.0).compare)
     with pytest.raises(MeasurementError):
         window.search(ENV, +1, 0.35, [])
+
+
+@pytest.mark.parametrize("bound", [63.7, 64.4])
+def test_search_crosses_into_the_upper_span(monkeypatch, bound):
+    monkeypatch.setattr(window, "compare", Detector(lead_ps=bound, lag_ps=bound).compare)
+    best = window.search(ENV, +1, 0.35, [])
+    print(f"window {bound} ps: found {best:.2f} ps")
+    assert bound - 1 < best <= bound
 
 
 def test_search_gives_none_when_every_step_is_outside(monkeypatch):
