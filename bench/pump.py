@@ -25,6 +25,10 @@ UP_WINDOW = (0.9, 1.3)
 DN_WINDOW = (3.1, 3.5)
 EDGE = 0.04
 
+# The held currents read the same to 0.002% at 2, 4 and 8 ps, but 8 ps stops at ff and -40 C with
+# "timestep too small" on ref and fb1 (pump decks at tt and ff).
+MAX_STEP_PS = 4
+
 
 def pulse(rises, falls, vdd):
     """Piecewise-linear logic wave with linear edges of EDGE ns."""
@@ -82,7 +86,7 @@ def deck(env, level_name, level):
         "* Shunt every node with 10 Gohm, because the fast models at -40 C leave open switch nodes",
         "* without a defined operating point. The shunt adds under 0.1 nA to vctrl.",
         ".options method=trap rshunt=1e10",
-        f".tran 1p {STOP}n 0 2p",
+        f".tran 1p {STOP}n 0 {MAX_STEP_PS}p",
         "",
         ".control",
         *runs,

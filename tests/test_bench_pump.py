@@ -172,3 +172,14 @@ def test_main_fails_when_a_tracking_end_is_missing(monkeypatch, capsys):
     del table["track_lo"]
     with pytest.raises(KeyError):
         run_main(monkeypatch, capsys, table)
+
+
+# deck
+
+def test_deck_reads_every_code_with_the_held_windows_inside_the_run():
+    env = {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"}
+    text = pump.deck(env, "lo", 0.25)
+    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert tran.group(2) == f"{pump.STOP}n" and tran.group(3) == f"{pump.MAX_STEP_PS}p"
+    assert max(pump.UP_WINDOW + pump.DN_WINDOW) < pump.STOP
+    assert text.count("\nrun\n") == len(pump.CODES)
