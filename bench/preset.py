@@ -18,10 +18,11 @@ TOLERANCE = 2e-3
 # with the new preset code already applied. Code edges at microsecond time steps stall the
 # transient at the fast corner, and a static code has none. With hold clear the slow pole lies
 # near a microsecond, so each step gets a bounded 4 us and a tail that has not settled by then is
-# fitted. Times in ns.
+# fitted. With hold set the voltage moves by under 0.05 mV from 100 to 200 ns, so 100 ns gives the
+# target. Times in ns.
 PLANS = {
-    "hold": dict(hold=1, stop=200.0, step=0.05),
-    "open": dict(hold=0, stop=4000.0, step=2.0),
+    "hold": dict(hold=1, stop=100.0, step=0.1),
+    "open": dict(hold=0, stop=4000.0, step=4.0),
 }
 TAPS = {"middle": (0, 1), "upper": (1, 1)}
 FINAL_SPAN = 10.0

@@ -38,7 +38,7 @@ def test_settle_of_a_step_inside_the_span(start, final):
     expected = 10e-9 * math.log(abs(final - start) / preset.TOLERANCE)
     print(f"{start} to {final} V: {settle * 1e9:.3f} ns, by hand {expected * 1e9:.3f} ns")
     assert not fitted
-    assert settle == pytest.approx(expected, abs=0.05e-9)
+    assert settle == pytest.approx(expected, abs=preset.PLANS["hold"]["step"] * 1e-9)
 
 
 @pytest.mark.parametrize("start, final", [(0.0, MIDDLE), (0.5, MIDDLE)])
@@ -73,7 +73,7 @@ def test_settle_fails_on_too_short_a_tail():
 
 def test_settle_fails_on_a_garbled_sample():
     wave = step_wave(preset.PLANS["hold"], 0.0, MIDDLE, 10e-9)
-    wave["v"][2000] = np.nan
+    wave["v"][wave["v"].size // 2] = np.nan
     with pytest.raises(MeasurementError):
         preset.settle(wave["time"], wave["v"], MIDDLE, "test")
 
@@ -103,7 +103,7 @@ def run_main(monkeypatch, capsys, steps):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-@pytest.mark.parametrize("middle_tau, upper_tau", [(12e-9, 7e-9), (4e-9, 9e-9)])
+@pytest.mark.parametrize("middle_tau, upper_tau", [(8e-9, 6e-9), (4e-9, 7e-9)])
 def test_main_reports_the_slower_tap(monkeypatch, capsys, middle_tau, upper_tau):
     steps = Steps({("hold", "middle"): middle_tau, ("hold", "upper"): upper_tau,
                    ("open", "middle"): 300e-9, ("open", "upper"): 100e-9})
@@ -111,12 +111,14 @@ def test_main_reports_the_slower_tap(monkeypatch, capsys, middle_tau, upper_tau)
     middle_ns = middle_tau * 1e9 * math.log(MIDDLE / preset.TOLERANCE)
     upper_ns = upper_tau * 1e9 * math.log((UPPER - MIDDLE) / preset.TOLERANCE)
     print(f"middle {middle_ns:.2f} ns, upper {upper_ns:.2f} ns, reported {figures['settle_hold_ns']:.2f} ns")
-    assert figures["settle_hold_ns"] == pytest.approx(max(middle_ns, upper_ns), abs=0.06)
-    assert figures["settle_open_ns"] == pytest.approx(300 * math.log(MIDDLE / preset.TOLERANCE), abs=2.1)
+    hold_step, open_step = preset.PLANS["hold"]["step"], preset.PLANS["open"]["step"]
+    assert figures["settle_hold_ns"] == pytest.approx(max(middle_ns, upper_ns), abs=hold_step + 0.01)
+    assert figures["settle_open_ns"] == pytest.approx(300 * math.log(MIDDLE / preset.TOLERANCE),
+                                                      abs=open_step + 0.1)
 
 
 def test_main_steps_the_upper_tap_from_the_settled_middle(monkeypatch, capsys):
-    steps = Steps({("hold", "middle"): 10e-9, ("hold", "upper"): 10e-9,
+    steps = Steps({("hold", "middle"): 6e-9, ("hold", "upper"): 6e-9,
                    ("open", "middle"): 300e-9, ("open", "upper"): 300e-9})
     run_main(monkeypatch, capsys, steps)
     assert steps.starts[("hold", "middle")] == 0.0
