@@ -34,10 +34,7 @@ KICK_SPACING = 2.5
 KICK_START = 1.2e-9
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
-
-# Runs cut 3 periods after the last kick give the same sensitivity rms to 0.01% and a mean 0.5% lower
-# than 6 periods (tt).
-KICK_TAIL = 3
+KICK_TAIL = 6
 
 # cycle states for the stage devices' noise, and the tail perturbation for the frequency's sensitivity
 STATES = 8
