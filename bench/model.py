@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice, tail  # noqa: E402
+from bench import codes, measure, nodeset, spice, tail  # noqa: E402
 from bench.loop import preset_voltage, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -328,33 +328,6 @@ set filetype=ascii
 """
 
 
-def with_nodeset(text, voltages, per_line=8):
-    """A deck with its node voltages given as .nodeset lines ahead of its control section."""
-    if ".control" not in text:
-        raise spice.SimulationError("the deck has no control section to put the node voltages ahead of")
-    entries = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    if not entries:
-        raise spice.SimulationError("no node voltages to set")
-    lines = [".nodeset " + " ".join(entries[k:k + per_line]) for k in range(0, len(entries), per_line)]
-    head, tail_text = text.split(".control", 1)
-    return head + "\n".join(lines) + "\n\n.control" + tail_text
-
-
-def node_voltages(log):
-    """Node voltages that print all wrote after an operating point, leaving out branch currents."""
-    voltages = {name: value for name, value in spice.meas_values(log).items() if "#" not in name}
-    if not voltages:
-        raise spice.SimulationError("the operating point printed no node voltage")
-    return voltages
-
-
-def operating_point(text, name, folder):
-    """Node voltages of a deck's operating point, from the same circuit with only op in its control section."""
-    head = text.split(".control", 1)[0]
-    log_text = spice.run_deck(head + ".control\nop\nprint all\n.endc\n.end\n", name, folder)
-    return node_voltages(log_text)
-
-
 def threshold_deck(env):
     return f"""Detector input buffer threshold
 {chr(10).join(spice.includes(env))}
@@ -606,8 +579,8 @@ def main():
     # Each noise analysis solves its own operating point, which takes about 600 iterations of gmin
     # stepping from scratch, so the deck starts every one from the solution of a single op run.
     noise_text = lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, lock_raws)
-    voltages = operating_point(noise_text, "lock_op", folder)
-    spice.run_deck(with_nodeset(noise_text, voltages), "lock_noise", folder)
+    voltages = nodeset.operating_point(noise_text, "lock_op", folder)
+    spice.run_deck(nodeset.with_nodeset(noise_text, voltages), "lock_noise", folder)
     filter_vectors = tail.read_noise_raw(folder / lock_raws[0])
     pump_vectors = tail.read_noise_raw(folder / lock_raws[1])
     s_filter = np.interp(grid, filter_vectors["frequency"], filter_vectors["onoise_spectrum"] ** 2)
