@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
+from bench import nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = (1, 17, 31)
@@ -110,7 +110,12 @@ def mean_current(wave, span):
 
 def run_level(env, level_name, level):
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(deck(env, level_name, level), f"pump_{level_name}", folder)
+
+    # Solve the operating point once and start each code's run from it, because every run otherwise
+    # repeats 650 iterations of gmin stepping.
+    text = deck(env, level_name, level)
+    voltages = nodeset.operating_point(text, f"pump_{level_name}_op", folder)
+    spice.run_deck(nodeset.with_nodeset(text, voltages), f"pump_{level_name}", folder)
     results = {}
     for code in CODES:
         wave = spice.read_wrdata(folder / wave_name(level_name, code), ["i"])

@@ -56,11 +56,26 @@ def test_mean_current_fails_on_a_garbled_sample():
 
 # one control level on stand-in waves
 
-def run_level_on(monkeypatch, tmp_path, waves):
-    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+def run_level_on(monkeypatch, tmp_path, waves, decks=None):
+    decks = {} if decks is None else decks
+
+    def run_deck(text, name, folder, **kwargs):
+        decks[name] = text
+        return "vctrl = 2.5e-01\nxcp.gu0 = 1.25e-01\nvc#branch = 1e-12\n" if name.endswith("_op") else ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
     monkeypatch.setattr(spice, "read_wrdata", lambda path, names: waves[int(re.search(r"_c(\d+)", path.name)[1])])
     env = {"vdd": 0.7, "dir": str(tmp_path), "header": "h.sp", "netlist": "n.sp"}
     return pump.run_level(env, "lo", 0.25)
+
+
+def test_run_level_starts_every_code_from_one_operating_point(monkeypatch, tmp_path):
+    decks = {}
+    run_level_on(monkeypatch, tmp_path, {code: held_currents(34e-6, 33e-6) for code in pump.CODES}, decks)
+    assert sorted(decks) == ["pump_lo", "pump_lo_op"]
+    assert decks["pump_lo_op"].split(".control")[1] == "\nop\nprint all\n.endc\n.end\n"
+    head = decks["pump_lo"].split(".control")[0]
+    assert ".nodeset v(vctrl)=0.25 v(xcp.gu0)=0.125" in head and "branch" not in head
 
 
 def test_run_level_reads_up_and_down_per_code(monkeypatch, tmp_path):
