@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice  # noqa: E402
+from bench import codes, measure, nodeset, spice  # noqa: E402
 
 RING_STOP_NS = 3.5
 RING_SETTLE_NS = 2.0
@@ -144,10 +144,11 @@ def ring_fmax(env, folder):
     return f / 1e9, 0.5 * (high + low), 0.5 * (high - low)
 
 
-def follows(env, folder, f_in, common, amplitude, index):
-    """Whether div8 out runs at exactly f_in/16, and the division it shows."""
+def follows(env, folder, f_in, common, amplitude, index, voltages=None):
+    """Whether div8 out runs at exactly f_in/16, and the division it shows, started from given node voltages."""
     name = f"divider_{index}"
-    spice.run_deck(chain_deck(env, f_in, common, amplitude, name), name, folder)
+    text = chain_deck(env, f_in, common, amplitude, name)
+    spice.run_deck(nodeset.with_nodeset(text, voltages) if voltages else text, name, folder)
     wave = spice.read_wrdata(folder / f"{name}.txt", ["fb"])
     edges = measure.crossings(wave["time"], wave["fb"], env["vdd"] / 2, "rise")
     if edges.size < FB_EDGES:
@@ -167,9 +168,14 @@ def main():
     print(f"ring at band 15 and vctrl at vdd: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
           file=sys.stderr, flush=True)
 
+    # Solve the chain's operating point once, since every input frequency starts from the same one and
+    # each run otherwise repeats 800 iterations of gmin stepping.
+    voltages = nodeset.operating_point(chain_deck(env, ring_ghz, common, amplitude, "divider_op"), "divider_op",
+                                       folder)
+
     # try one input frequency, given as a multiple of the ring's
     def trial(index, ratio):
-        ok, division = follows(env, folder, ratio * ring_ghz, common, amplitude, index)
+        ok, division = follows(env, folder, ratio * ring_ghz, common, amplitude, index, voltages)
         shown = "no output" if division is None else f"division {division:.3f}"
         print(f"step {index + 1}: {ratio * ring_ghz:.3f} GHz, {shown}, " + ("follows" if ok else "fails"),
               file=sys.stderr, flush=True)

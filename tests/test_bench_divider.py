@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from bench import divider, spice
+from bench import divider, nodeset, spice
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
 
@@ -103,7 +103,8 @@ def test_ring_fmax_fails_on_a_dead_ring(monkeypatch):
 def run_main(monkeypatch, capsys, limit_ratio, ring_ghz=6.0):
     tried = []
 
-    def follows(env, folder, f_in, common, amplitude, index):
+    def follows(env, folder, f_in, common, amplitude, index, voltages=None):
+        assert voltages == {"fb": 0.0}
         tried.append(f_in / ring_ghz)
         ok = f_in <= limit_ratio * ring_ghz
         return ok, 16.0 if ok else 17.0
@@ -111,6 +112,7 @@ def run_main(monkeypatch, capsys, limit_ratio, ring_ghz=6.0):
     monkeypatch.setattr(spice, "corner_from_env", lambda: ENV)
     monkeypatch.setattr(divider, "ring_fmax", lambda env, folder: (ring_ghz, 0.45, 0.1))
     monkeypatch.setattr(divider, "follows", follows)
+    monkeypatch.setattr(nodeset, "operating_point", lambda text, name, folder: {"fb": 0.0})
     divider.main()
     output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}, tried
