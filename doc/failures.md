@@ -243,6 +243,35 @@ At ss and 85 C, band 0 at 0.25 V runs near 2.1 GHz and gave only two rising edge
 so the oscillator bench stopped. A band that slow is now read on its last three rising edges after 0.4 ns
 (``tests/test_bench_vco.py``).
 
+The benches together took about 326 core-minutes in the whole sign-off run, against about 150. Most
+of the time went to two things. The closed loop takes about 7 s of CPU per simulated ns at its 4 ps step,
+and every deck solved its operating point by gmin stepping from scratch (600 to 800 iterations, 1 to 5 s),
+even where one deck repeats the same operating point for each code or noise output. The lock noise deck
+of the model bench spent 4.6 s of each 5 s analysis this way. Those decks now take .nodeset lines from one
+operating-point run of the same circuit (``bench/nodeset.py``). Each analysis then converges in 4
+iterations, and the spectra agree to 2e-5 (model bench at tt). The runs that only waited were shortened
+as well: the model bench's lock transient, the preset bench's hold runs, the window comparison and the
+divider chain. The figures at tt moved by under 0.2% and the window's zero-charge offset by 0.13 ps.
+
+A pump deck at an 8 ps maximum step stopped at ff and -40 C with "timestep too small" on ref and fb1 at
+1.45 ns (scratch runs of the tracking-end decks). At 4 ps every deck runs at tt and ff, and the held
+currents read as they do at 2 ps to 0.002%, so the pump bench now runs at 4 ps.
+
+With its ring runs ended 3 periods after the last kick instead of 6, the model bench stopped at tt with
+"singular matrix" at xvco.vref, which came during the gmin stepping of one of the eight clamped states.
+Those states are taken from the last period of the unkicked run, so they had moved. The runs end 6
+periods after the last kick again, and the clamp deck's operating point stays a weak spot for any
+change of those states.
+
+The loop bench still misses its budget of 8 CPU-minutes a run. At tt it takes 13.4 minutes at 312.5 MHz
+and 15.2 minutes at 250 MHz (14.9 and 18.0 before). Its closed run alone is 687 and 790 s, because
+the 31 judged cycles and the 4 ps gear step leave 101 and 126 ns at about 6.8 s of CPU a ns. The step stays
+at 4 ps because a coarser one moves the ring's frequency. Every time point takes about 4.2 Newton
+iterations, and a relative tolerance of 2e-3 with looser absolute tolerances saved only 9% of them, while
+bypass saved none (scratch runs of the open core deck at tt). The model bench misses its 4 minutes as
+well, at 5.6 minutes at tt, of which its kicked and unkicked ring runs (12 ns each at a 1 ps step) take
+170 s.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
