@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, nodeset, spice  # noqa: E402
 
-RING_STOP_NS = 3.5
+RING_STOP_NS = 3.0
 RING_SETTLE_NS = 2.0
 SOURCE_OHM = 500
 BRACKET = (1.0, 4.5)
