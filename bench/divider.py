@@ -83,10 +83,9 @@ def chain_deck(env, f_in, common, amplitude, name):
     """Converter and dividers fed through resistors by a sine pair of the ring's swing."""
     period_ns = 1 / f_in
 
-    # Round the stop time and step, because ngspice can end a run whose stop time is not
-    # rounded with 'timestep too small'.
-    # The first divided edge after the reset release already lies 16 input periods before the second,
-    # so the run ends a few periods after the FB_EDGES-th edge.
+    # End the run a few periods after the FB_EDGES-th divided edge, since the first edge after the
+    # reset release already lies 16 input periods before the second. Round the stop time and step,
+    # because ngspice can end a run whose stop time is not rounded with 'timestep too small'.
     stop_ns = math.ceil(100 * (RELEASE_NS + (16 * FB_EDGES + 4) * period_ns)) / 100
     step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
     lines = [
