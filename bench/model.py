@@ -44,7 +44,7 @@ PERTURBATION = 0.02
 # The first comparison after en is 2 ps short, and the one after it repeats to 0.01 ps, so the run
 # ends once the second has finished. Times in reference periods.
 LOCK_JUDGED_FROM = 1.5
-LOCK_STOP = 2.25
+LOCK_STOP = 1.75
 EDGE = 40e-12
 SOURCE_R = 50
 SLOW_NOISE_SHARE = 1e-4
