@@ -251,7 +251,7 @@ of the model bench spent 4.6 s of each 5 s analysis this way. Those decks now ta
 operating-point run of the same circuit (``bench/nodeset.py``). Each analysis then converges in 4
 iterations, and the spectra agree to 2e-5 (model bench at tt). The runs that only waited were shortened
 as well: the model bench's lock transient, the preset bench's hold runs, the window comparison and the
-divider chain. The figures at tt moved by under 0.2% and the window's zero-charge offset by 0.13 ps.
+divider chain. The figures at tt moved by 0.25% or less, and the window's zero-charge offset by 0.13 ps.
 
 A pump deck at an 8 ps maximum step stopped at ff and -40 C with "timestep too small" on ref and fb1 at
 1.45 ns (scratch runs of the tracking-end decks). At 4 ps every deck runs at tt and ff, and the held
@@ -269,7 +269,7 @@ the 31 judged cycles and the 4 ps gear step leave 101 and 126 ns at about 6.8 s 
 at 4 ps because a coarser one moves the ring's frequency. Every time point takes about 4.2 Newton
 iterations, and a relative tolerance of 2e-3 with looser absolute tolerances saved only 9% of them, while
 bypass saved none (scratch runs of the open core deck at tt). The model bench misses its 4 minutes as
-well, at 5.6 minutes at tt, of which its kicked and unkicked ring runs (12 ns each at a 1 ps step) take
+well, at 5.3 minutes at tt, of which its kicked and unkicked ring runs (12 ns each at a 1 ps step) take
 170 s.
 
 ## Jitter estimate
