@@ -5,13 +5,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice  # noqa: E402
+from bench import codes, measure, nodeset, spice  # noqa: E402
 
-RING_STOP_NS = 4.0
+RING_STOP_NS = 3.0
 RING_SETTLE_NS = 2.0
 SOURCE_OHM = 500
-BRACKET = (1.0, 8.0)
-STEPS = 8
+BRACKET = (1.0, 4.5)
+STEPS = 7
 RELEASE_NS = 0.3
 FB_EDGES = 3
 TOLERANCE = 0.005
@@ -83,9 +83,10 @@ def chain_deck(env, f_in, common, amplitude, name):
     """Converter and dividers fed through resistors by a sine pair of the ring's swing."""
     period_ns = 1 / f_in
 
-    # Round the stop time and step, because ngspice can end a run whose stop time is not
-    # rounded with 'timestep too small'.
-    stop_ns = math.ceil(100 * (RELEASE_NS + (16 * (FB_EDGES + 1) + 4) * period_ns)) / 100
+    # End the run a few periods after the FB_EDGES-th divided edge, since the first edge after the
+    # reset release already lies 16 input periods before the second. Round the stop time and step,
+    # because ngspice can end a run whose stop time is not rounded with 'timestep too small'.
+    stop_ns = math.ceil(100 * (RELEASE_NS + (16 * FB_EDGES + 4) * period_ns)) / 100
     step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
     lines = [
         f"* converter and dividers at {f_in:.4f} GHz",
@@ -142,10 +143,11 @@ def ring_fmax(env, folder):
     return f / 1e9, 0.5 * (high + low), 0.5 * (high - low)
 
 
-def follows(env, folder, f_in, common, amplitude, index):
-    """Whether div8 out runs at exactly f_in/16, and the division it shows."""
+def follows(env, folder, f_in, common, amplitude, index, voltages=None):
+    """Whether div8 out runs at exactly f_in/16, and the division it shows, started from given node voltages."""
     name = f"divider_{index}"
-    spice.run_deck(chain_deck(env, f_in, common, amplitude, name), name, folder)
+    text = chain_deck(env, f_in, common, amplitude, name)
+    spice.run_deck(nodeset.with_nodeset(text, voltages) if voltages else text, name, folder)
     wave = spice.read_wrdata(folder / f"{name}.txt", ["fb"])
     edges = measure.crossings(wave["time"], wave["fb"], env["vdd"] / 2, "rise")
     if edges.size < FB_EDGES:
@@ -165,24 +167,34 @@ def main():
     print(f"ring at band 15 and vctrl at vdd: {ring_ghz:.3f} GHz, op and on at {common:.3f} +- {amplitude:.3f} V",
           file=sys.stderr, flush=True)
 
+    # Solve the chain's operating point once, since every input frequency starts from the same one and
+    # each run otherwise repeats 800 iterations of gmin stepping.
+    voltages = nodeset.operating_point(chain_deck(env, ring_ghz, common, amplitude, "divider_op"), "divider_op",
+                                       folder)
+
     # try one input frequency, given as a multiple of the ring's
     def trial(index, ratio):
-        ok, division = follows(env, folder, ratio * ring_ghz, common, amplitude, index)
+        ok, division = follows(env, folder, ratio * ring_ghz, common, amplitude, index, voltages)
         shown = "no output" if division is None else f"division {division:.3f}"
         print(f"step {index + 1}: {ratio * ring_ghz:.3f} GHz, {shown}, " + ("follows" if ok else "fails"),
               file=sys.stderr, flush=True)
         return ok
 
-    # check the bottom of the bracket, then bisect
-    low, high = BRACKET
-    if not trial(0, low):
-        low, high = 0.0, low
-    for index in range(1, STEPS):
-        ratio = 0.5 * (low + high)
-        if trial(index, ratio):
-            low = ratio
-        else:
-            high = ratio
+    # halve a span of ratios STEPS - 1 times
+    def bisect(low, high, first):
+        for index in range(first, first + STEPS - 1):
+            ratio = 0.5 * (low + high)
+            if trial(index, ratio):
+                low = ratio
+            else:
+                high = ratio
+        return low, high
+
+    # Try the bracket's bottom only when nothing above it follows, because a divider that follows
+    # higher up leaves that run nothing to decide.
+    low, high = bisect(*BRACKET, 0)
+    if low == BRACKET[0] and not trial(STEPS - 1, low):
+        low, high = bisect(0.0, low, STEPS)
     if high == BRACKET[1] and low > 0:
         print(f"note: still follows near the top of the bracket, {BRACKET[1]} x the ring", file=sys.stderr)
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice, tail  # noqa: E402
+from bench import codes, measure, nodeset, spice, tail  # noqa: E402
 from bench.loop import preset_voltage, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -41,6 +41,10 @@ STATES = 8
 PERTURBATION = 0.02
 
 # detector and pump in lock
+# The first comparison after en is 2 ps short, and the one after it repeats to 0.01 ps, so the run
+# ends once the second has finished. Times in reference periods.
+LOCK_JUDGED_FROM = 1.5
+LOCK_STOP = 1.75
 EDGE = 40e-12
 SOURCE_R = 50
 SLOW_NOISE_SHARE = 1e-4
@@ -555,9 +559,9 @@ def main():
     if threshold is None:
         raise measure.MeasurementError("the detector buffer's threshold was not found")
     settings = {"fref": fref, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vlock}
-    spice.run_deck(lock_deck(env, settings, 4 / fref, "lock"), "lock", folder)
+    spice.run_deck(lock_deck(env, settings, LOCK_STOP / fref, "lock"), "lock", folder)
     wave = spice.read_wrdata(folder / "lock.dat", ["ref", "fb", "up", "dn", "rb1", "rb2", "fb1", "fb2"])
-    later = wave["time"] > 1.5 / fref
+    later = wave["time"] > LOCK_JUDGED_FROM / fref
     half = env["vdd"] / 2
     on_time = float(np.mean(np.concatenate([pulse_widths(wave["time"][later], wave["up"][later], half),
                                             pulse_widths(wave["time"][later], wave["dn"][later], half)])))
@@ -572,7 +576,11 @@ def main():
     slopes["ck"] = float(np.mean(edge_slope(free["time"], free["ck"], half, "rise")[4:]))
     slopes["ck2"] = float(np.mean(edge_slope(free["time"], free["ck2"], half, "rise")[2:]))
     lock_raws = [f"lock_{k}.raw" for k in range(8)]
-    spice.run_deck(lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, lock_raws), "lock_noise", folder)
+    # Each noise analysis solves its own operating point, which takes about 600 iterations of gmin
+    # stepping from scratch, so the deck starts every one from the solution of a single op run.
+    noise_text = lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, lock_raws)
+    voltages = nodeset.operating_point(noise_text, "lock_op", folder)
+    spice.run_deck(nodeset.with_nodeset(noise_text, voltages), "lock_noise", folder)
     filter_vectors = tail.read_noise_raw(folder / lock_raws[0])
     pump_vectors = tail.read_noise_raw(folder / lock_raws[1])
     s_filter = np.interp(grid, filter_vectors["frequency"], filter_vectors["onoise_spectrum"] ** 2)

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import spice  # noqa: E402
+from bench import nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = (1, 17, 31)
@@ -24,6 +24,10 @@ STOP = 3.6
 UP_WINDOW = (0.9, 1.3)
 DN_WINDOW = (3.1, 3.5)
 EDGE = 0.04
+
+# The held currents read the same to 0.002% at 2, 4 and 8 ps, but 8 ps stops at ff and -40 C with
+# "timestep too small" on ref and fb1 (pump decks at tt and ff).
+MAX_STEP_PS = 4
 
 
 def pulse(rises, falls, vdd):
@@ -82,7 +86,7 @@ def deck(env, level_name, level):
         "* Shunt every node with 10 Gohm, because the fast models at -40 C leave open switch nodes",
         "* without a defined operating point. The shunt adds under 0.1 nA to vctrl.",
         ".options method=trap rshunt=1e10",
-        f".tran 1p {STOP}n 0 2p",
+        f".tran 1p {STOP}n 0 {MAX_STEP_PS}p",
         "",
         ".control",
         *runs,
@@ -106,7 +110,12 @@ def mean_current(wave, span):
 
 def run_level(env, level_name, level):
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(deck(env, level_name, level), f"pump_{level_name}", folder)
+
+    # Solve the operating point once and start each code's run from it, because every run otherwise
+    # repeats 650 iterations of gmin stepping.
+    text = deck(env, level_name, level)
+    voltages = nodeset.operating_point(text, f"pump_{level_name}_op", folder)
+    spice.run_deck(nodeset.with_nodeset(text, voltages), f"pump_{level_name}", folder)
     results = {}
     for code in CODES:
         wave = spice.read_wrdata(folder / wave_name(level_name, code), ["i"])
