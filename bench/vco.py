@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, loop, measure, spice  # noqa: E402
+from bench import codes, measure, spice  # noqa: E402
 from model import linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -20,14 +20,16 @@ WORKERS = 2
 DIVIDE = 16
 
 # A 2 ns run at a 4 ps step reads the thermometer-band ring within 0.15% of a 6 ns run at 1 ps near
-# 4 GHz at tt, and up to 0.26% low near 8 GHz, where 4 ps is 32 steps a cycle. The earlier ring, whose
-# swing amplifier settled slowly, read 0.3 to 0.45% low at -40 C and up to 0.3% high at 85 C. A point
-# costs about a third of a 3 ns run at 1 ps.
-STOP_NS = 2.0
+# 4 GHz at tt, and up to 0.26% low near 8 GHz, where 4 ps is 32 steps a cycle. Cut at 1.6 ns, the
+# same runs read within 0.15% of their 2 ns figures and the gains within 1%, while 1.4 ns or a 5 ps
+# step moves a gain by up to 2.6%. The top bands at 85 C still drift by about 0.5% over the counted
+# edges, so a later window would read them lower.
+STOP_NS = 1.6
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
 MAX_STEP_PS = 4.0
-MINIMUM_EDGES = 3
+MINIMUM_EDGES = 2
+REFERENCE_BAND = 8
 SWEEP = tuple(round(0.15 + 0.05 * k, 4) for k in range(9))
 TARGETS = ((4.0e9, 250e6), (5.0e9, 312.5e6))
 
@@ -54,11 +56,21 @@ class MissingPoint(measure.MeasurementError):
 
 # decks and their runs
 
-def deck(env, code, temp, levels):
+def deck(env, code, temp, levels, nodeset=None):
     """One band at one temperature, run from the operating point at each control voltage in turn."""
     runs = []
     for level in levels:
         runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, temp, level)} v(ck)"]
+    return circuit(env, code, temp, levels[0], nodeset, f".tran 0.5p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p", runs)
+
+
+def reference_deck(env, temp, level):
+    """The first time point of the middle band, whose node voltages start every other operating point."""
+    control = ["set filetype=ascii", "run", f"write {reference_name(temp)}.raw all"]
+    return circuit(env, REFERENCE_BAND, temp, level, None, ".tran 0.5p 0.5p 0 0.5p", control)
+
+
+def circuit(env, code, temp, level, nodeset, analysis, control):
     lines = [
         f"Ring and converter at band {code}, {temp:g} C",
         *spice.includes(env),
@@ -74,7 +86,7 @@ def deck(env, code, temp, levels):
         codes.band_sources(code),
         "",
         "* control voltage through the filter's resistor",
-        f"Vc vc 0 {levels[0]}",
+        f"Vc vc 0 {level}",
         "Rc vc vctrl {r_nom*res_scale}",
         "",
         "* bias, ring and converter",
@@ -102,15 +114,68 @@ def deck(env, code, temp, levels):
         "* Every node gets 1 Gohm to ground. At -40 C the nodes that only off devices hold (the dividers'",
         "* keepers in reset) leave the operating point unsolved for some bands without it.",
         ".options method=trap rshunt=1e9",
-        f".tran 0.5p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p",
+        analysis,
+        *([""] + nodeset if nodeset else []),
         "",
         ".control",
-        *runs,
+        *control,
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def reference_name(temp):
+    return f"vco_reference_{temperature_name(temp)}"
+
+
+def read_initial_state(path):
+    """Node voltages at the first point of an ngspice ASCII raw file, by name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"raw file {path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+        first = [float(lines[values].split()[1])] + [float(lines[values + k].strip()) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise spice.SimulationError(f"{path}: not an ASCII raw file with one point or more") from exc
+    if not all(math.isfinite(v) for v in first):
+        raise spice.SimulationError(f"{path}: the first point holds a value that is not finite")
+    return {name[2:-1]: value for name, value in zip(names, first)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+# Nodes that a source drives, and the ring's ports that .ic sets, take no nodeset.
+DRIVEN = {"vdd", "en", "wake", "cen", "pd", "rstn", "vc", "op", "on", *codes.BAND_PORTS.split()}
+
+
+def nodeset_lines(state, driven=DRIVEN):
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items()) if node not in driven]
+
+
+def reference_states(env, level):
+    """Nodeset lines at each temperature, from the operating point of the reference band.
+
+    Without them every run spends about as long on its operating point (gmin stepping from the
+    default guess) as on 1.2 ns of transient. Started from the reference state, Newton converges in
+    under ten iterations at any band and control voltage, to the same point.
+    """
+    folder = pathlib.Path(env["dir"])
+
+    def one(temp):
+        spice.run_deck(reference_deck(env, temp, level), reference_name(temp), folder)
+        return temp, nodeset_lines(read_initial_state(folder / f"{reference_name(temp)}.raw"))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        states = dict(pool.map(one, TEMPERATURES))
+    log(f"reference operating points of band {REFERENCE_BAND} at {level} V: "
+        + ", ".join(f"{len(lines)} nodes at {temp:g} C" for temp, lines in states.items()))
+    return states
 
 
 def wave_name(code, temp, level):
@@ -139,7 +204,8 @@ def run_band(env, code, temp, levels):
     """Frequencies in Hz of one band at one temperature, in the order of levels."""
     folder = pathlib.Path(env["dir"])
     name = f"vco_b{code}_{temperature_name(temp)}_v{round(levels[0] * 1000)}"
-    spice.run_deck(deck(env, code, temp, levels), name, folder)
+    nodeset = env.get("states", {}).get(temp)
+    spice.run_deck(deck(env, code, temp, levels, nodeset), name, folder)
     results = []
     for level in levels:
         wave = spice.read_wrdata(folder / wave_name(code, temp, level), ["ck"])
@@ -242,15 +308,57 @@ def hold_cases():
     return cases
 
 
-def search_bands(table, cases, vmid):
+def search_bands(table, cases, vmid, window):
     """Band that the search picks at each calibrating end, or the points that it still needs."""
     missing = set()
     for case in cases:
         try:
-            case["band"] = loop.search_band(TableRing(table, case["cal"]), case["target"], vmid)
+            case["band"] = search_band(TableRing(table, case["cal"]), case["target"], vmid, window)
         except MissingPoint as exc:
             missing.add(exc.point)
     return missing
+
+
+def search_band(ring, target, vmid, window):
+    """The band that loop.search_band picks, simulating only the middle points that decide it.
+
+    A band whose frequency rises across the window lies between its ends at the middle preset, so a
+    target outside the ends decides the comparison without the middle point.
+    """
+    def span(band):
+        try:
+            return (ring.frequency(band, vmid),) * 2
+        except MissingPoint:
+            low, high = (ring.frequency(band, level) for level in window)
+            if not low < high:
+                raise
+            return low, high
+
+    def distance(band):
+        low, high = span(band)
+        if low <= target <= high:
+            return 0.0, max(target - low, high - target)
+        return min(abs(low - target), abs(high - target)), max(abs(low - target), abs(high - target))
+
+    def exact(band):
+        return ring.frequency(band, vmid)
+
+    # successive approximation as the logic does it
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        low, high = span(trial)
+        if high <= target or (low <= target < high and exact(trial) <= target):
+            band = trial
+
+    # take the next band up when it comes nearer
+    if band < 15:
+        upper, lower = distance(band + 1), distance(band)
+        if upper[1] < lower[0]:
+            band += 1
+        elif upper[0] < lower[1] and abs(exact(band + 1) - target) < abs(exact(band) - target):
+            band += 1
+    return band
 
 
 def next_sweep_levels(points, target):
@@ -407,7 +515,8 @@ def collect(env, params, table):
     cases = hold_cases()
     for round_number in range(1, 20):
         missing = {point for point in wanted if not known(table, point)}
-        missing |= search_bands(table, cases, params["vwin_mid"])
+        if not missing:
+            missing = search_bands(table, cases, params["vwin_mid"], window)
         if not missing:
             missing = hold_points(table, cases, params)
         if not missing:
@@ -427,7 +536,9 @@ def main():
         raise measure.MeasurementError("the window's ends, middle and quarter presets must lie on the sweep")
     log(f"vco bench, {env['corner']} process at {COLD:g} and {HOT:g} C, window {vlo:.3f} to {vhi:.3f} V")
 
-    # simulate what the window, the search and the hold need
+    # start every operating point from the reference band's, then simulate what the window, the
+    # search and the hold need
+    env["states"] = reference_states(env, key(params["vwin_mid"]))
     table = {}
     cases = collect(env, params, table)
     write_table(pathlib.Path(env["dir"]) / "vco_table.csv", table)

@@ -68,6 +68,45 @@ def test_deck_runs_hot_in_its_own_deck():
     assert ".temp 85" in lines and ".temp -40" not in lines
 
 
+def test_deck_starts_from_the_reference_state_before_the_control_section():
+    nodeset = [".nodeset v(xvco.nfix)=0.3915", ".nodeset v(vctrl)=0.35"]
+    lines = vco.deck(ENV, 9, vco.COLD, (0.25, 0.45), nodeset).splitlines()
+    assert lines.index(nodeset[0]) < lines.index(".control")
+    assert lines.index(nodeset[1]) > lines.index(".ic v(op)={vdd-0.04} v(on)={vdd-0.28}")
+    assert ".nodeset" not in vco.deck(ENV, 9, vco.COLD, (0.25,))
+
+
+def test_reference_deck_writes_the_first_point_of_the_middle_band():
+    lines = vco.reference_deck(ENV, vco.HOT, 0.35).splitlines()
+    assert lines[0].startswith(f"Ring and converter at band {vco.REFERENCE_BAND}")
+    assert ".temp 85" in lines and "Vc vc 0 0.35" in lines
+    assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
+    assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
+        "set filetype=ascii", "run", "write vco_reference_hot.raw all"]
+
+
+def test_read_initial_state_takes_the_node_voltages_of_the_first_point(cases):
+    state = vco.read_initial_state(cases / "vco_reference_raw.txt")
+    print(state)
+    assert state == {"vctrl": pytest.approx(0.35), "xvco.nfix": pytest.approx(0.3915), "vdd": pytest.approx(0.7)}
+
+
+def test_read_initial_state_fails_on_a_missing_or_garbled_file(cases, tmp_path):
+    with pytest.raises(SimulationError):
+        vco.read_initial_state(tmp_path / "none.raw")
+    text = (cases / "vco_reference_raw.txt").read_text()
+    for garbled in (text.replace("Values:", "Data:"), text.replace("3.915000000000000e-01", "nan"),
+                    text.split("Values:")[0] + "Values:\n 0\t0.0\n"):
+        (tmp_path / "bad.raw").write_text(garbled)
+        with pytest.raises(SimulationError):
+            vco.read_initial_state(tmp_path / "bad.raw")
+
+
+def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
+    state = {"vdd": 0.7, "c3": 0.7, "vc": 0.35, "op": 0.66, "on": 0.42, "vctrl": 0.35, "xvco.x": 0.3916}
+    assert vco.nodeset_lines(state) == [".nodeset v(vctrl)=0.35", ".nodeset v(xvco.x)=0.3916"]
+
+
 # one band on stand-in waves
 
 def test_run_band_reads_each_level(monkeypatch, tmp_path):
@@ -102,9 +141,9 @@ def test_run_band_fails_on_a_missing_wave(monkeypatch, tmp_path):
 
 
 def test_settled_frequency_reads_a_slow_band_on_its_last_edges():
-    # 2.1 GHz gives two rising edges after SETTLE_NS, so the reading takes the last three
-    wave = ring_clock(2.1)
-    assert vco.settled_frequency(wave["time"], wave["ck"], VDD / 2) == pytest.approx(2.1e9, rel=1e-4)
+    # 1.5 GHz gives one rising edge after SETTLE_NS, so the reading takes the last two after EARLIEST_NS
+    wave = ring_clock(1.5)
+    assert vco.settled_frequency(wave["time"], wave["ck"], VDD / 2) == pytest.approx(1.5e9, rel=1e-4)
     wave = ring_clock(1.2)
     with pytest.raises(MeasurementError):
         vco.settled_frequency(wave["time"], wave["ck"], VDD / 2)
@@ -331,6 +370,38 @@ def test_collect_picks_the_bands_as_the_search_does(monkeypatch):
     assert len(ring.asked) < 100
 
 
+def middle_ring(table, temp):
+    return vco.TableRing(table, temp)
+
+
+@pytest.mark.parametrize("target", [2.6e9 + 0.05e9 * k for k in range(60)])
+def test_search_band_picks_what_the_loop_search_picks(target):
+    # the loop's search on every point, against the bounded search on the window ends and the middles it asks for
+    from bench import loop
+    full = LineRing(gain=2.5e9).table((VLO, VMID, VHI))
+    expected = loop.search_band(middle_ring(full, vco.COLD), target, VMID)
+    table = {vco.COLD: {code: {VLO: points[VLO], VHI: points[VHI]} for code, points in full[vco.COLD].items()}}
+    asked = []
+    for _ in range(10):
+        try:
+            band = vco.search_band(middle_ring(table, vco.COLD), target, VMID, (VLO, VHI))
+            break
+        except vco.MissingPoint as exc:
+            code, temp, level = exc.point
+            asked.append(code)
+            table[temp][code][level] = full[temp][code][level]
+    assert band == expected
+    assert len(asked) <= 3
+
+
+def test_search_band_asks_for_the_middle_of_a_falling_band():
+    table = LineRing().table((VLO, VHI))
+    table[vco.COLD][8] = {VLO: 4.3e9, VHI: 4.1e9}
+    with pytest.raises(vco.MissingPoint) as caught:
+        vco.search_band(middle_ring(table, vco.COLD), 5.0e9, VMID, (VLO, VHI))
+    assert caught.value.point == (8, vco.COLD, VMID)
+
+
 def hold_figures(ring, monkeypatch, env=ENV):
     table, cases = collect(monkeypatch, ring)
     return [vco.hold_figure(table, case, PARAMS, env) for case in cases]
@@ -398,6 +469,7 @@ def test_hold_fails_when_the_other_end_falls(monkeypatch):
 def run_main(monkeypatch, capsys, tmp_path, ring):
     monkeypatch.setattr(spice, "corner_from_env", lambda: dict(ENV, dir=str(tmp_path), fref_mhz=312.5))
     monkeypatch.setattr(vco, "run_band", ring.run_band)
+    monkeypatch.setattr(vco, "reference_states", lambda env, level: {})
     try:
         vco.main()
     finally:
