@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
 from bench.loop import search_band  # noqa: E402
+from bench.vco import nodeset_lines, read_initial_state  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
@@ -19,14 +20,21 @@ TARGETS = {"4g0": 4.0e9, "5g0": 5.0e9}
 RIPPLE = 10e-3
 RIPPLE_HZ = 100e6
 RIPPLE_PERIODS = 10
-EN_RISE = 0.2e-9
-EDGE = 20e-12
-SETTLE = 5e-9
-RING_STOP = 5e-9
-RING_FROM = 3e-9
+SETTLE = 5.2e-9
 MAX_STEP = 4e-12
 WORKERS = 2
 WAVES = ["vdd", "ck", "out", "vctrl"]
+
+# The search's ring runs start running from the operating point, as the ripple runs do, so that both
+# see the same ring. They count the edges after 0.8 ns, as the oscillator bench does.
+RING_STOP = 1.6e-9
+RING_FROM = 0.8e-9
+RING_EDGES = 2
+REFERENCE_BAND = 8
+
+# Nodes that a source drives, or that .ic sets, take no nodeset.
+RING_DRIVEN = {"vdd", "ens", "vset", "op", "on"}
+RIPPLE_SET = {"vdd", "ens", "vctrl", "xlpf.c1", "op", "on"}
 
 # The operating point of the running ring converges under some of these settings and not others, and
 # which one serves moves with the corner and the band (10 Gohm served tt and ff, only 100 Mohm with more
@@ -48,23 +56,34 @@ def rail(value, bit):
     return "vdd" if value >> bit & 1 else "0"
 
 
-def enable_lines():
-    """Enable from an inverter on the bench's rail, rising after the operating point."""
-    return f"""Vens ens 0 pwl(0 {{vdd}} {EN_RISE:.4e} {{vdd}} {EN_RISE + EDGE:.4e} 0)
-Nenp en ens vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Nenn en ens 0 0 nmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Cen en 0 {{cw}}"""
-
-
-def ring_deck(env, band, vctrl, name):
+def ring_deck(env, band, vctrl, name, nodeset=(), solver=None):
     """Short run of the ring and its converter at a band and control voltage, no ripple."""
+    control = f"""save v(vdd) v(ck) v(out) v(vctrl)
+run
+wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)"""
+    analysis = f".tran 1p {RING_STOP:.4e} 0 {MAX_STEP:.4e}"
+    return ring_circuit(env, band, vctrl, analysis, nodeset, control, solver)
+
+
+def reference_deck(env, vctrl, name, solver=None):
+    """First time point of the middle band, whose node voltages start the other operating points."""
+    control = f"""set filetype=ascii
+run
+write {name}.raw all"""
+    return ring_circuit(env, REFERENCE_BAND, vctrl, ".tran 1p 1p 0 1p", (), control, solver)
+
+
+def ring_circuit(env, band, vctrl, analysis, nodeset, control, solver):
     bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
     return f"""Ring at band {band} and vctrl {vctrl:.4f} V
 {chr(10).join(spice.includes(env))}
 
-* supply and enable
+* supply, and enable held high from the operating point
 Vdd vdd 0 {{vdd}}
-{enable_lines()}
+Vens ens 0 0
+Nenp en ens vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Nenn en ens 0 0 nmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Cen en 0 {{cw}}
 
 * control voltage through the filter's resistor
 Vset vset 0 {vctrl:.5f}
@@ -83,22 +102,43 @@ Cck2 ck2 0 {{cw}}
 Xbuf vdd 0 ck en out outbuf
 Cout out 0 20f
 
-.options method=gear rshunt=1e10
-.tran 1p {RING_STOP:.4e} 0 {MAX_STEP:.4e}
+* start the ring unbalanced at its ports
+.ic v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
+.options method=gear {solver or SOLVER_SETTINGS[0]}
+{analysis}
+{chr(10).join(nodeset)}
 .control
-save v(vdd) v(ck) v(out) v(vctrl)
-run
-wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)
+{control}
 .endc
 .end
 """
 
 
-def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver=None):
+def reference_state(env, vctrl):
+    """Node voltages at the operating point of the reference band, read from its first time point.
+
+    Started from them, the ring runs' operating points take a few Newton iterations instead of
+    gmin stepping.
+    """
+    folder = pathlib.Path(env["dir"])
+    name = "ring_reference"
+    run_solving(lambda solver: reference_deck(env, vctrl, name, solver), name, folder)
+    state = read_initial_state(folder / f"{name}.raw")
+    log(f"reference operating point of band {REFERENCE_BAND} at {vctrl:.4f} V: {len(state)} nodes")
+    return state
+
+
+def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver=None, nodeset=(), snapshot=False):
     """Bias, ring, converter, dividers and buffer on one rippled rail, vctrl held by the idle pump and filter."""
     bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
     pump = " ".join(rail(icp_code, bit) for bit in range(5))
     resistor = " ".join(rail(rs_code, bit) for bit in range(2))
+    if snapshot:
+        analysis = ".tran 1p 1p 0 1p"
+        control = f"set filetype=ascii\nrun\nwrite {name}.raw all"
+    else:
+        analysis = f".tran 1p {stop:.4e} 0 {MAX_STEP:.4e}"
+        control = f"save v(vdd) v(ck) v(out) v(vctrl)\nrun\nwrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)"
     return f"""Supply ripple at band {band} and vctrl {vctrl:.4f} V
 {chr(10).join(spice.includes(env))}
 
@@ -135,11 +175,10 @@ Cfbi fbi 0 {{cw}}
 * Node shunts let the operating point of the running ring converge (see SOLVER_SETTINGS).
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
 .options method=gear {solver or SOLVER_SETTINGS[0]}
-.tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
+{analysis}
+{chr(10).join(nodeset)}
 .control
-save v(vdd) v(ck) v(out) v(vctrl)
-run
-wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)
+{control}
 .endc
 .end
 """
@@ -151,11 +190,11 @@ def rising_edges(wave, name, start):
     return edges[edges >= start]
 
 
-def window_edges(wave, name, start, stop):
+def window_edges(wave, name, start, stop, minimum=5):
     """Rising edges within [start, stop], which must cover the window with no cycle missing."""
     edges = rising_edges(wave, name, start)
     edges = edges[edges <= stop]
-    if edges.size < 5:
+    if edges.size < minimum:
         raise measure.MeasurementError(f"{name}: {edges.size} rising edges in the window")
     periods = np.diff(edges)
     typical = float(np.median(periods))
@@ -170,9 +209,10 @@ def window_edges(wave, name, start, stop):
 class Ring:
     """Frequency of the ring at a band and control voltage, each point simulated once for both cases."""
 
-    def __init__(self, env, folder):
+    def __init__(self, env, folder, state=None):
         self.env = env
         self.folder = folder
+        self.nodeset = nodeset_lines(state or {}, RING_DRIVEN)
         self.points = {}
         self.lock = threading.Lock()
 
@@ -192,10 +232,11 @@ class Ring:
 
     def simulate(self, band, vctrl):
         name = f"ring_b{band}_v{round(vctrl * 1e4)}"
-        spice.run_deck(ring_deck(self.env, band, vctrl, name), name, self.folder)
+        run_solving(lambda solver: ring_deck(self.env, band, vctrl, name, self.nodeset, solver), name,
+                    self.folder)
         wave = spice.read_wrdata(self.folder / f"{name}.dat", WAVES)
         try:
-            edges = window_edges(wave, "ck", RING_FROM, RING_STOP)
+            edges = window_edges(wave, "ck", RING_FROM, RING_STOP, RING_EDGES)
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"{name}: the ring does not run: {exc}") from exc
         frequency = (edges.size - 1) / (edges[-1] - edges[0])
@@ -249,17 +290,49 @@ def ripple_figures(wave, start, window):
 
 
 def run_ripple(env, folder, band, vctrl, rs_code, icp_code, stop, name):
-    """Run the ripple deck, trying the next solver settings only when the operating point fails."""
-    for index, solver in enumerate(SOLVER_SETTINGS):
-        text = ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver)
+    """Run the ripple deck under the weakest node shunts, its operating point found as it must be.
+
+    The stronger shunts of the later settings draw enough from the filter to move vctrl over the run,
+    which the TIE counts. So a failed operating point is first solved under them in a snapshot deck,
+    and the run then starts from that point (.nodeset) under the weakest shunts again. Only when that
+    fails too does the run go on under the stronger settings.
+    """
+    def deck(solver, nodeset=(), snapshot=False):
+        deck_name = f"{name}_op" if snapshot else name
+        return ripple_deck(env, band, vctrl, rs_code, icp_code, stop, deck_name, solver, nodeset, snapshot)
+
+    try:
+        return spice.run_deck(deck(SOLVER_SETTINGS[0]), name, folder, timeout=7200)
+    except spice.SimulationError:
+        if not failed_operating_point(folder, name):
+            raise
+    log(f"{name}: no operating point with {SOLVER_SETTINGS[0]}, solving it under the stronger settings")
+    run_solving(lambda solver: deck(solver, snapshot=True), f"{name}_op", folder, SOLVER_SETTINGS[1:])
+    state = read_initial_state(pathlib.Path(folder) / f"{name}_op.raw")
+    try:
+        return spice.run_deck(deck(SOLVER_SETTINGS[0], nodeset_lines(state, RIPPLE_SET)), name, folder, timeout=7200)
+    except spice.SimulationError:
+        if not failed_operating_point(folder, name):
+            raise
+    log(f"{name}: no operating point with {SOLVER_SETTINGS[0]} from that point either, running under the stronger "
+        "settings")
+    return run_solving(deck, name, folder, SOLVER_SETTINGS[1:], timeout=7200)
+
+
+def failed_operating_point(folder, name):
+    log_path = pathlib.Path(folder) / f"{name}.log"
+    return log_path.exists() and OPERATING_POINT_FAILED in log_path.read_text()
+
+
+def run_solving(deck_text, name, folder, settings=SOLVER_SETTINGS, timeout=3600):
+    """Run a deck, trying the next solver settings only when the operating point fails."""
+    for index, solver in enumerate(settings):
         try:
-            return spice.run_deck(text, name, folder, timeout=7200)
+            return spice.run_deck(deck_text(solver), name, folder, timeout=timeout)
         except spice.SimulationError:
-            log_path = pathlib.Path(folder) / f"{name}.log"
-            failed_op = log_path.exists() and OPERATING_POINT_FAILED in log_path.read_text()
-            if not failed_op or index + 1 == len(SOLVER_SETTINGS):
+            if not failed_operating_point(folder, name) or index + 1 == len(settings):
                 raise
-            log(f"{name}: no operating point with {solver}, trying {SOLVER_SETTINGS[index + 1]}")
+            log(f"{name}: no operating point with {solver}, trying {settings[index + 1]}")
 
 
 def run_case(env, ring, label, target, params):
@@ -277,7 +350,7 @@ def run_case(env, ring, label, target, params):
 
     # ripple run, settled and then whole ripple periods
     window = RIPPLE_PERIODS / RIPPLE_HZ
-    start = EN_RISE + SETTLE
+    start = SETTLE
     name = f"ripple_{label}"
     clock = time.monotonic()
     run_ripple(env, folder, band, vctrl, rs_code, icp_code, start + window + 0.3e-9, name)
@@ -304,7 +377,7 @@ def main():
             return item[0], exc
 
     started = time.monotonic()
-    ring = Ring(env, pathlib.Path(env["dir"]))
+    ring = Ring(env, pathlib.Path(env["dir"]), reference_state(env, params["vwin_mid"]))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(attempt, TARGETS.items()))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -8,6 +8,7 @@ import pytest
 from bench import measure, spice, supply
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
+from bench.vco import nodeset_lines
 
 VDD = 0.7
 FM = 100e6
@@ -256,13 +257,14 @@ def fake_simulator(monkeypatch, gains, base=3.93e9):
         title = re.match(r".* at band (\d+) and vctrl ([0-9.]+) V", decks[name])
         band, vctrl = int(title.group(1)), float(title.group(2))
         f0 = ring.frequency(band, vctrl)
-        stop = supply.RING_STOP if name.startswith("ring") else supply.EN_RISE + supply.SETTLE + 100.3e-9
+        stop = supply.RING_STOP if name.startswith("ring") else supply.SETTLE + 100.3e-9
         gain = gains[name[len("ripple_"):]] if name.startswith("ripple") else 0.0
         edges = rippled_edges(f0, gain, 180.0, span=stop - 0.5e-9, start=0.5e-9)
         return wave_of(edges[edges < stop - 0.05e-9], stop)
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
     monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
+    monkeypatch.setattr(supply, "reference_state", lambda env, vctrl: {})
     monkeypatch.setattr(spice, "corner_from_env", lambda: dict(ENV, dir="."))
     monkeypatch.setattr(spice, "read_params", lambda path: {"vwin_lo": 0.25, "vwin_hi": 0.45, "vwin_mid": 0.35,
                                                                "vtrack_lo": 0.20, "vtrack_hi": 0.50})
@@ -338,38 +340,88 @@ def test_main_fails_when_a_target_is_out_of_reach(monkeypatch, capsys):
 
 # solver settings on a failed operating point
 
-def failing_runs(monkeypatch, tmp_path, logs):
-    """run_deck that fails with each given log in turn, then succeeds."""
+def failing_runs(monkeypatch, tmp_path, logs, cases):
+    """run_deck that fails with each given log in turn (None passes), then passes, writing a snapshot where asked."""
     seen = []
 
     def run_deck(text, name, folder, **kwargs):
-        seen.append(re.search(r"^\.options method=gear (.*)$", text, re.M).group(1))
-        if len(seen) <= len(logs):
+        solver = re.search(r"^\.options method=gear (.*)$", text, re.M).group(1)
+        seen.append((name, solver, ".nodeset" in text))
+        if len(seen) <= len(logs) and logs[len(seen) - 1]:
             (tmp_path / f"{name}.log").write_text(logs[len(seen) - 1])
             raise spice.SimulationError(f"{name}: ngspice exited with 1")
+        if name.endswith("_op"):
+            (tmp_path / f"{name}.raw").write_text((cases / "vco_reference_raw.txt").read_text())
         return ""
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
     return seen
 
 
-def test_ripple_run_tries_the_next_settings_only_after_a_failed_operating_point(monkeypatch, tmp_path):
-    op_failed = "Error: The operating point could not be simulated successfully.\n"
-    seen = failing_runs(monkeypatch, tmp_path, [op_failed, op_failed])
+OP_FAILED = "Error: The operating point could not be simulated successfully.\n"
+
+
+def test_ripple_run_starts_the_weak_shunts_from_the_point_that_stronger_settings_found(monkeypatch, tmp_path,
+                                                                                       cases):
+    seen = failing_runs(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED], cases)
     supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
-    assert seen == list(supply.SOLVER_SETTINGS)
+    print(seen)
+    weak, middle, strong = supply.SOLVER_SETTINGS
+    assert seen == [("ripple_5g0", weak, False), ("ripple_5g0_op", middle, False), ("ripple_5g0_op", strong, False),
+                    ("ripple_5g0", weak, True)]
 
 
-def test_ripple_run_stops_at_another_error(monkeypatch, tmp_path):
-    seen = failing_runs(monkeypatch, tmp_path, ["Error: Timestep too small at 40 ns\n"])
+def test_ripple_run_goes_on_under_stronger_settings_when_the_start_fails_too(monkeypatch, tmp_path, cases):
+    seen = failing_runs(monkeypatch, tmp_path, [OP_FAILED, None, OP_FAILED], cases)
+    supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    weak, middle, strong = supply.SOLVER_SETTINGS
+    assert seen == [("ripple_5g0", weak, False), ("ripple_5g0_op", middle, False), ("ripple_5g0", weak, True),
+                    ("ripple_5g0", middle, False)]
+
+
+def test_ripple_run_stops_at_another_error(monkeypatch, tmp_path, cases):
+    seen = failing_runs(monkeypatch, tmp_path, ["Error: Timestep too small at 40 ns\n"], cases)
     with pytest.raises(spice.SimulationError):
         supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
-    assert seen == [supply.SOLVER_SETTINGS[0]]
+    assert seen == [("ripple_5g0", supply.SOLVER_SETTINGS[0], False)]
 
 
-def test_ripple_run_fails_when_no_settings_serve(monkeypatch, tmp_path):
-    op_failed = "Error: The operating point could not be simulated successfully.\n"
-    seen = failing_runs(monkeypatch, tmp_path, [op_failed] * len(supply.SOLVER_SETTINGS))
+def test_ripple_run_fails_when_no_settings_serve(monkeypatch, tmp_path, cases):
+    seen = failing_runs(monkeypatch, tmp_path, [OP_FAILED] * 10, cases)
     with pytest.raises(spice.SimulationError):
         supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
-    assert len(seen) == len(supply.SOLVER_SETTINGS)
+    assert [name for name, _, _ in seen] == ["ripple_5g0", "ripple_5g0_op", "ripple_5g0_op"]
+
+
+# decks and their start
+
+def test_ring_deck_starts_the_ring_running_from_the_reference_state():
+    nodeset = [".nodeset v(xvco.nfix)=0.3915"]
+    text = supply.ring_deck(ENV, 10, 0.33, "ring_b10_v3300", nodeset)
+    print(text.splitlines()[0])
+    lines = text.splitlines()
+    assert lines[0] == "Ring at band 10 and vctrl 0.3300 V"
+    assert "Vens ens 0 0" in lines and ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
+    assert f".tran 1p {supply.RING_STOP:.4e} 0 {supply.MAX_STEP:.4e}" in lines
+    assert lines.index(nodeset[0]) < lines.index(".control")
+    assert "wrdata ring_b10_v3300.dat v(vdd) v(ck) v(out) v(vctrl)" in lines
+
+
+def test_reference_deck_writes_the_first_point_of_the_middle_band():
+    lines = supply.reference_deck(ENV, 0.35, "ring_reference").splitlines()
+    assert lines[0] == f"Ring at band {supply.REFERENCE_BAND} and vctrl 0.3500 V"
+    assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
+        "set filetype=ascii", "run", "write ring_reference.raw all"]
+
+
+def test_ripple_deck_takes_the_nodeset_and_its_snapshot_writes_the_first_point():
+    state = {"vdd": 0.7, "vctrl": 0.35, "xlpf.c1": 0.35, "op": 0.66, "on": 0.42, "xvco.x": 0.39}
+    nodeset = nodeset_lines(state, supply.RIPPLE_SET)
+    assert nodeset == [".nodeset v(xvco.x)=0.39"]
+    lines = supply.ripple_deck(ENV, 10, 0.33, 1, 17, 1e-9, "ripple_5g0", nodeset=nodeset).splitlines()
+    assert lines.index(nodeset[0]) < lines.index(".control")
+    assert "wrdata ripple_5g0.dat v(vdd) v(ck) v(out) v(vctrl)" in lines
+    lines = supply.ripple_deck(ENV, 10, 0.33, 1, 17, 1e-9, "ripple_5g0_op", snapshot=True).splitlines()
+    assert ".tran 1p 1p 0 1p" in lines
+    assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
+        "set filetype=ascii", "run", "write ripple_5g0_op.raw all"]
