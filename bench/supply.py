@@ -41,6 +41,8 @@ RIPPLE_SET = {"vdd", "ens", "vctrl", "xlpf.c1", "op", "on"}
 # iterations and finer gmin steps served ss at 5.0 GHz). They are tried in turn on a failed operating
 # point only. The shunts draw under 4 nA from vctrl, which moves it by under 0.1 mV over the run.
 SOLVER_SETTINGS = ("rshunt=1e10", "rshunt=1e10 itl1=1000 gminsteps=50", "rshunt=1e8 itl1=1000 gminsteps=50")
+SHUNT_LADDER = ("rshunt=1e8 itl1=1000 gminsteps=50", "rshunt=1e9 itl1=1000 gminsteps=50",
+                "rshunt=1e10 itl1=1000 gminsteps=50")
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
@@ -293,24 +295,39 @@ def run_ripple(env, folder, band, vctrl, rs_code, icp_code, stop, name):
     """Run the ripple deck under the weakest node shunts, its operating point found as it must be.
 
     The stronger shunts of the later settings draw enough from the filter to move vctrl over the run,
-    which the TIE counts. So a failed operating point is first solved under them in a snapshot deck,
-    and the run then starts from that point (.nodeset) under the weakest shunts again. Only when that
-    fails too does the run go on under the stronger settings.
+    which the TIE counts. So a failed operating point is first solved under them in a one-point
+    snapshot deck, the shunts are then weakened a decade at a time from the last point found, and the
+    run starts from the last point (.nodeset) under the weakest shunts again. Only when that fails too
+    does the run go on under the stronger settings. Gives the settings that the run used.
     """
     def deck(solver, nodeset=(), snapshot=False):
         deck_name = f"{name}_op" if snapshot else name
         return ripple_deck(env, band, vctrl, rs_code, icp_code, stop, deck_name, solver, nodeset, snapshot)
 
     try:
-        return spice.run_deck(deck(SOLVER_SETTINGS[0]), name, folder, timeout=7200)
+        spice.run_deck(deck(SOLVER_SETTINGS[0]), name, folder, timeout=7200)
+        return SOLVER_SETTINGS[0]
     except spice.SimulationError:
         if not failed_operating_point(folder, name):
             raise
     log(f"{name}: no operating point with {SOLVER_SETTINGS[0]}, solving it under the stronger settings")
-    run_solving(lambda solver: deck(solver, snapshot=True), f"{name}_op", folder, SOLVER_SETTINGS[1:])
-    state = read_initial_state(pathlib.Path(folder) / f"{name}_op.raw")
+    snapshot = f"{name}_op"
+    solver = run_solving(lambda solver: deck(solver, snapshot=True), snapshot, folder, SOLVER_SETTINGS[1:])
+    state = read_initial_state(pathlib.Path(folder) / f"{snapshot}.raw")
+
+    # weaken the shunts a decade at a time, each step starting from the last point
+    for weaker in SHUNT_LADDER[SHUNT_LADDER.index(solver) + 1:] if solver in SHUNT_LADDER else ():
+        try:
+            spice.run_deck(deck(weaker, nodeset_lines(state, RIPPLE_SET), snapshot=True), snapshot, folder)
+        except spice.SimulationError:
+            if not failed_operating_point(folder, snapshot):
+                raise
+            log(f"{name}: no operating point with {weaker} from the point with {solver}")
+            break
+        state, solver = read_initial_state(pathlib.Path(folder) / f"{snapshot}.raw"), weaker
     try:
-        return spice.run_deck(deck(SOLVER_SETTINGS[0], nodeset_lines(state, RIPPLE_SET)), name, folder, timeout=7200)
+        spice.run_deck(deck(SOLVER_SETTINGS[0], nodeset_lines(state, RIPPLE_SET)), name, folder, timeout=7200)
+        return f"{SOLVER_SETTINGS[0]} from the point found with {solver}"
     except spice.SimulationError:
         if not failed_operating_point(folder, name):
             raise
@@ -325,10 +342,11 @@ def failed_operating_point(folder, name):
 
 
 def run_solving(deck_text, name, folder, settings=SOLVER_SETTINGS, timeout=3600):
-    """Run a deck, trying the next solver settings only when the operating point fails."""
+    """Run a deck, trying the next solver settings only when the operating point fails; give the one that served."""
     for index, solver in enumerate(settings):
         try:
-            return spice.run_deck(deck_text(solver), name, folder, timeout=timeout)
+            spice.run_deck(deck_text(solver), name, folder, timeout=timeout)
+            return solver
         except spice.SimulationError:
             if not failed_operating_point(folder, name) or index + 1 == len(settings):
                 raise
@@ -353,8 +371,8 @@ def run_case(env, ring, label, target, params):
     start = SETTLE
     name = f"ripple_{label}"
     clock = time.monotonic()
-    run_ripple(env, folder, band, vctrl, rs_code, icp_code, start + window + 0.3e-9, name)
-    log(f"{label}: ripple run took {time.monotonic() - clock:.0f} s")
+    solver = run_ripple(env, folder, band, vctrl, rs_code, icp_code, start + window + 0.3e-9, name)
+    log(f"{label}: ripple run under {solver} took {time.monotonic() - clock:.0f} s")
 
     wave = spice.read_wrdata(folder / f"{name}.dat", WAVES)
     figures = {"band": band, "vctrl_v": vctrl, "kvco_ghz_per_v": gain / 1e9}

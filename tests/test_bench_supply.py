@@ -364,17 +364,27 @@ OP_FAILED = "Error: The operating point could not be simulated successfully.\n"
 def test_ripple_run_starts_the_weak_shunts_from_the_point_that_stronger_settings_found(monkeypatch, tmp_path,
                                                                                        cases):
     seen = failing_runs(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED], cases)
-    supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    solver = supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
     print(seen)
     weak, middle, strong = supply.SOLVER_SETTINGS
     assert seen == [("ripple_5g0", weak, False), ("ripple_5g0_op", middle, False), ("ripple_5g0_op", strong, False),
+                    ("ripple_5g0_op", supply.SHUNT_LADDER[1], True), ("ripple_5g0_op", supply.SHUNT_LADDER[2], True),
                     ("ripple_5g0", weak, True)]
+    assert solver.startswith(weak + " from")
+
+
+def test_ripple_run_stops_weakening_the_shunts_at_a_failed_step(monkeypatch, tmp_path, cases):
+    seen = failing_runs(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED, None, OP_FAILED], cases)
+    supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    assert [entry[0] for entry in seen] == ["ripple_5g0"] + ["ripple_5g0_op"] * 3 + ["ripple_5g0"]
+    assert seen[-1] == ("ripple_5g0", supply.SOLVER_SETTINGS[0], True)
 
 
 def test_ripple_run_goes_on_under_stronger_settings_when_the_start_fails_too(monkeypatch, tmp_path, cases):
     seen = failing_runs(monkeypatch, tmp_path, [OP_FAILED, None, OP_FAILED], cases)
-    supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
+    solver = supply.run_ripple(ENV, tmp_path, 10, 0.33, 1, 17, 1e-9, "ripple_5g0")
     weak, middle, strong = supply.SOLVER_SETTINGS
+    assert solver == middle
     assert seen == [("ripple_5g0", weak, False), ("ripple_5g0_op", middle, False), ("ripple_5g0", weak, True),
                     ("ripple_5g0", middle, False)]
 

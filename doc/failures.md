@@ -243,6 +243,28 @@ At ss and 85 C, band 0 at 0.25 V runs near 2.1 GHz and gave only two rising edge
 so the oscillator bench stopped. A band that slow is now read on its last three rising edges after 0.4 ns
 (``tests/test_bench_vco.py``).
 
+The oscillator bench took 779 s of ngspice CPU at tt, against about 300 s that a whole sign-off run can
+spend on it. About 40% went to operating points. With the ring's ports held by .ic, each run took about
+1400 Newton iterations of gmin stepping before its first time point. The bench now solves one reference
+deck (band 8 at 0.35 V) at each temperature, writes its first time point and starts every other
+operating point from those node voltages (.nodeset). They converge in 4 to 10 iterations to the same
+point (band 0 at -40 C reads 2.17404 GHz either way). Runs end at 1.6 ns instead of 2 ns, and the band
+search leaves out the middle points that the window ends already decide. The bench then took 423 s at tt
+(82 points instead of 88), with every frequency within 0.08% and every gain within 1.1% of the 2 ns
+runs. It still misses 300 s. A run costs about 900 Newton iterations per simulated ns whatever the step,
+and shorter runs or a 5 ps step would move a band's gain by up to 2.6% (both read from the 2 ns
+waveforms and a trial run at tt), so the cut stops here.
+
+The supply bench took 1210 s at tt, of which its two 105 ns ripple runs took 1080 s. Their window of ten
+ripple periods stays, and so does their 4 ps step: against it, a 6 ps step moved single output edges by
+up to 0.9 ps and the frequency by 0.5%, and 8 ps stopped with "Timestep too small" at en (scratch runs
+of 16 ns at tt, 5.0 GHz). The search's ring runs now start running from the operating point, as the
+ripple runs do, and end at 1.6 ns instead of 5 ns after en. The woken ring of the old search was still
+drifting, so its ripple runs landed 0.7% below their targets, and they now land 0.2 to 0.35% below. The bench
+then took 1040 s at tt with tie_pp_ps 3.15 ps against 3.27 ps before. The search's gain of band 10 now
+reads 2.65 rather than 2.93 GHz/V, because 50 mV between two short runs amplifies a 0.1% frequency
+difference about 30 times.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
