@@ -21,7 +21,7 @@ DIVIDE = 16
 
 # A 2 ns run at a 4 ps step reads the thermometer-band ring within 0.15% of a 6 ns run at 1 ps near
 # 4 GHz at tt, and up to 0.26% low near 8 GHz, where 4 ps is 32 steps a cycle. Cut at 1.6 ns, the
-# same runs read within 0.15% of their 2 ns figures and the gains within 1%, while 1.4 ns or a 5 ps
+# same runs read within 0.15% of their 2 ns figures and the gains within about 1%, while 1.4 ns or a 5 ps
 # step moves a gain by up to 2.6%. The top bands at 85 C still drift by about 0.5% over the counted
 # edges, so a later window would read them lower.
 STOP_NS = 1.6

@@ -265,6 +265,15 @@ then took 1040 s at tt with tie_pp_ps 3.15 ps against 3.27 ps before. The search
 reads 2.65 rather than 2.93 GHz/V, because 50 mV between two short runs amplifies a 0.1% frequency
 difference about 30 times.
 
+The supply row's ss miss (24.7 ps at 5.0 GHz, of which the ripple's share was 2.3 ps) came from the
+run's 100 Mohm node shunts, which drained the filter so that vctrl moved by 2.9 mV over the run. The
+ripple run at ss found no operating point under 10 Gohm, even from the point solved under 100 Mohm. It
+now solves the operating point under the stronger settings in a one-point deck, weakens the shunts a
+decade at a time from each point found, and starts the 10 Gohm run from the last one (.nodeset). At ss
+both cases then ran under 10 Gohm: 6.75 ps at 4.0 GHz (ripple share 4.9 ps) and 6.49 ps at 5.0 GHz
+(ripple share 4.6 ps, vctrl moving 1.0 mV), so the row is met at ss (supply bench, signoff sim at ss,
+1096 s of CPU).
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
