@@ -11,13 +11,16 @@ Npm pmx ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8
 Npmc vmid ivco pmx vdd pmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ as Npic
 Rmid vmid vss {35k*res_scale} $ 0.35 V as an I*R product, flat like the bias's I*R
 Cmid vmid vss {10p*cap_scale} $ filters the resistor's noise above 450 kHz
+Rmf vmid vmf {400k*res_scale} $ corner near 20 kHz with Cmf, so the bias's noise stays off the tuning path
+Cmf vmf vss {20p*cap_scale}
+Nwm vmid wake vmf vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rmf while the ring wakes
 
 * fixed tails' diode and gate filter
 Nds nfd vdd dsx vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ stands for the tails' enable switch
 Ndt dsx nfd dmx vss nmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ slvt over rvt as in the tails
 Ndb dmx nfd vss vss nmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ rvt bottom of the stack, long in effect so vdd barely moves the copies
-Rfix nfd nfix {400k*res_scale} $ corner near 20 kHz with Cfix
-Cfix nfix vss {20p*cap_scale}
+Rfix nfd nfix {1.6meg*res_scale} $ corner near 2.5 kHz with Cfix, so its own noise at nfix is a quarter of that of 400k with 20p
+Cfix nfix vss {40p*cap_scale}
 Nwk nfd wake nfix vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rfix while the ring wakes
 
 * swing reference from the filtered line
@@ -25,30 +28,38 @@ Nvt vref nfix vrx vss nmos_slvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jp
 Nvb vrx nfix vss vss nmos_rvt nfin=4 l=42n asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ as Nvt
 Rsw vdd vref {30k*res_scale} $ 0.3 V swing as an I*R product
 Csw vdd vref {2p*cap_scale}
+Rsf vref vrf {400k*res_scale} $ corner near 20 kHz with Csf, so the sink's and Rsw's noise stays off vbp
+Csf vdd vrf {20p*cap_scale} $ to vdd, so the filtered reference still follows the supply
+Nwr vref wake vrf vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rsf while the ring wakes
 
 * tuning current, I0 + I(vctrl) - I(vmid)
-Nv1 p1 vctrl s1 vss nmos_slvt nfin=300 l=42n asej={ja(300)} adej={ja(300)} psej={jp(300)} pdej={jp(300)} $ weak inversion keeps vgs low at the tracking range's low end
-Rv1 s1 vss {5.0k*res_scale}
-Nv2 x vmid s2 vss nmos_slvt nfin=300 l=42n asej={ja(300)} adej={ja(300)} psej={jp(300)} pdej={jp(300)} $ equal to Nv1, so thresholds cancel
-Rv2 s2 vss {5.0k*res_scale}
-Npd p1 p1 vdd vdd pmos_slvt nfin=200 l=42n asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ wide, so its vsg leaves Nv1 in saturation
-Npo x p1 vdd vdd pmos_slvt nfin=200 l=42n asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ equal to Npd
-N0t p0 nfix n0x vss nmos_slvt nfin=12 l=42n asej={jas(12)} adej={ja(12)} psej={jps(12)} pdej={jp(12)} $ I0 from the filtered line
-N0b n0x nfix vss vss nmos_rvt nfin=12 l=42n asej={ja(12)} adej={jas(12)} psej={jp(12)} pdej={jps(12)} $ as N0t
-Np0 p0 p0 vdd vdd pmos_slvt nfin=100 l=42n asej={ja(100)} adej={ja(100)} psej={jp(100)} pdej={jp(100)} $ wide diode, gain 1 to its copy
-Np0o x p0 vdd vdd pmos_slvt nfin=100 l=42n asej={ja(100)} adej={ja(100)} psej={jp(100)} pdej={jp(100)} $ equal to Np0
-Nxs x vdd xsx vss nmos_lvt nfin=88 asej={ja(88)} adej={ja(88)} psej={jp(88)} pdej={jp(88)} $ stands for the tails' enable switch
-Nxt xsx x xmx vss nmos_slvt nfin=22 l=42n asej={jas(22)} adej={ja(22)} psej={jps(22)} pdej={jp(22)} $ tuning diode, the tails repeat it at a gain of 2.3
-Nxb xmx x vss vss nmos_rvt nfin=22 l=42n asej={ja(22)} adej={jas(22)} psej={jp(22)} pdej={jps(22)} $ as Nxt
+* The diode is wider than a tail and carries more than a tail's tuning part, because the noise that this
+* path adds to a tail grows with the mirror gain times the tuning current.
+Nv1 p1 vctrl s1 vss nmos_slvt nfin=1200 l=42n asej={ja(1200)} adej={ja(1200)} psej={jp(1200)} pdej={jp(1200)} $ weak inversion keeps vgs low at the tracking range's low end
+Rv1 s1 vss {1.25k*res_scale}
+Nv2 x vmf s2 vss nmos_slvt nfin=1200 l=42n asej={ja(1200)} adej={ja(1200)} psej={jp(1200)} pdej={jp(1200)} $ equal to Nv1, so thresholds cancel
+Rv2 s2 vss {1.25k*res_scale}
+Npd p1 p1 vdd vdd pmos_slvt nfin=800 l=42n asej={ja(800)} adej={ja(800)} psej={jp(800)} pdej={jp(800)} $ wide, so its vsg leaves Nv1 in saturation
+Npo x p1 vdd vdd pmos_slvt nfin=800 l=42n asej={ja(800)} adej={ja(800)} psej={jp(800)} pdej={jp(800)} $ equal to Npd
+N0t p0 nfix n0x vss nmos_slvt nfin=48 l=42n asej={jas(48)} adej={ja(48)} psej={jps(48)} pdej={jp(48)} $ I0 from the filtered line
+N0b n0x nfix vss vss nmos_rvt nfin=48 l=42n asej={ja(48)} adej={jas(48)} psej={jp(48)} pdej={jps(48)} $ as N0t
+Np0 p0 p0 vdd vdd pmos_slvt nfin=400 l=42n asej={ja(400)} adej={ja(400)} psej={jp(400)} pdej={jp(400)} $ wide diode, gain 1 to its copy
+Rp0 p0 p0f {800k*res_scale} $ corner near 10 kHz with Cp0, so only Np0o's own noise reaches x
+Cp0 vdd p0f {20p*cap_scale}
+Nsp p0f en p0 vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rp0 while en is low; I0 flows in standby, so the line is settled when en rises
+Np0o x p0f vdd vdd pmos_slvt nfin=400 l=42n asej={ja(400)} adej={ja(400)} psej={jp(400)} pdej={jp(400)} $ equal to Np0
+Nxs x vdd xsx vss nmos_lvt nfin=352 asej={ja(352)} adej={ja(352)} psej={jp(352)} pdej={jp(352)} $ stands for the tails' enable switch
+Nxt xsx x xmx vss nmos_slvt nfin=88 l=42n asej={jas(88)} adej={ja(88)} psej={jps(88)} pdej={jp(88)} $ tuning diode, the tails repeat it at a gain of 0.57
+Nxb xmx x vss vss nmos_rvt nfin=88 l=42n asej={ja(88)} adej={jas(88)} psej={jp(88)} pdej={jps(88)} $ as Nxt
 
 * swing amplifier
 Nxa xm rep xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ slvt for headroom at a 0.4 V input level
-Nxb2 vbp vref xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxa
+Nxb2 vbp vrf xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxa
 Nat xt nfix atx vss nmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ as the fixed diode, 20 uA for the amplifier
 Nab atx nfix vss vss nmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ as Nat
 Nxm xm xm vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ mirror at 10 uA a side
 Nxo vbp xm vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxm
-Cbp vdd vbp {1p*cap_scale}
+Cbp vdd vbp {20p*cap_scale} $ sets the replica loop near 2 MHz, so the amplifier's and replica's noise is filtered where the loop passes ring noise
 
 * replica half stage at a quarter of the current
 Nri rep vdd t0 vss nmos_slvt nfin=40 l=42n asej={ja(40)} adej={ja(40)} psej={jp(40)} pdej={jp(40)} $ held on, a quarter of the pair
@@ -352,16 +363,19 @@ Cwnfd nfd vss {cw}
 Cwnfix nfix vss {cw}
 Cwpmx pmx vss {cw}
 Cwvmid vmid vss {cw}
+Cwvmf vmf vss {cw}
 Cwdsx dsx vss {cw}
 Cwdmx dmx vss {cw}
 Cwvrx vrx vss {cw}
 Cwvref vref vss {cw}
+Cwvrf vrf vss {cw}
 Cwp1 p1 vss {cw}
 Cws1 s1 vss {cw}
 Cws2 s2 vss {cw}
 Cwx x vss {cw}
 Cwn0x n0x vss {cw}
 Cwp0 p0 vss {cw}
+Cwp0f p0f vss {cw}
 Cwxsx xsx vss {cw}
 Cwxmx xmx vss {cw}
 Cwxm xm vss {cw}
