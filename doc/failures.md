@@ -81,6 +81,28 @@ to NaN for this ring as for the first one, and whether gmin stepping recovers ch
 (removing the parallel load resistors or shorting Rfix made that deck converge, an itl1 of 1000 made the
 scratch decks converge). Both are open: the bench's window and the ring's operating point.
 
+The model bench gave 7.2 ps of jitter at ff against 5 ps, 6.9 ps of it from the tail and load-bias path.
+At ff the ring's frequency follows vbp at -4.3 per volt and hardly follows its tail current, and vbp
+carried 47 nV/rtHz at 1 MHz (.noise at the balanced point). Most of it was the swing reference's sink
+(Nvb) and Rsw, which Csw filtered only above 2.7 MHz, and the rest the swing amplifier and the replica.
+The amplifier's reference input now comes through an RC of 400 kohm and 20 pF to vdd, shorted while the
+ring wakes, and Cbp of 20 pF sets the replica loop near 1 MHz (tt, ss) to 3 MHz (ff), so the
+amplifier's and the replica's noise is filtered where the loop passes the ring's own noise. The model
+bench now gives 2.22 ps at tt (tail and bias path 0.74 ps) and 2.63 ps at ff (1.69 ps).
+
+The tail bench gave 5.6e-8 at tt, 5.4e-8 at ss and 6.4e-8 at ff against 3e-8. About half came through
+nfix (Rfix's own noise and the bias devices behind the 20 kHz corner), a third from the tuning path,
+whose devices sit in weak inversion and each added about 1e-8 through the mirror gain of 2.3, and the
+rest from the tail's own rvt device. Rfix of 1.6 Mohm with 40 pF cut the filter's own noise by four, but
+the bias's noise then reached the tails through vmid and Nv2, where it had partly cancelled the nfix
+path before. Nv2's gate now takes vmid through a second RC (400 kohm, 20 pF, shorted while the ring
+wakes), Np0o's gate takes p0 through an RC (800 kohm, 20 pF to vdd, shorted while en is low), and the
+tuning path runs at four times its currents into an 88-fin diode, a gain of 0.57 to the tails,
+for 0.30 mW more at tt. The tail bench now gives 2.52e-8 at tt, 2.75e-8 at ss and 2.30e-8 at ff, where
+the tail's own rvt device (1.9e-8 at ss) is the largest source. Twice the length on every rvt device of
+the nfix mirror took 0.1e-8 more off at ss but left the slvt cascode above it 86 mV at ss, so it was not
+kept.
+
 ## d2s, div2, div8, outbuf
 
 The first converter, with a 6-fin diode load, gave 60% duty at tt. Its diode node sat at 0.21 V, far below
