@@ -103,6 +103,14 @@ the tail's own rvt device (1.9e-8 at ss) is the largest source. Twice the length
 the nfix mirror took 0.1e-8 more off at ss but left the slvt cascode above it 86 mV at ss, so it was not
 kept.
 
+With Rfix at 1.6 Mohm the vco bench's band drift at tt rose from 0.555 to 0.644 band spans, all of it at
+-40 C, where band 15 at 0.45 V ran 0.9% faster (7.849 against 7.777 GHz). The bench's 1 Gohm shunt on
+every node draws about 0.4 nA from nfix, which set nfix 1.35 mV below nfd in the operating point, against
+0.34 mV with 400 kohm, and Rp0 adds a smaller shift of the same kind. With 100 Gohm shunts the same deck
+gives 7.754 GHz, and 7.752 GHz with 400 kohm (scratch decks at tt), so the ring itself did not move. The
+ring is unchanged for this, since the shunts belong to the bench. Without shunts the gate leakage drops
+37 uV across Rfix at -40 C and 94 uV at 85 C (.op at tt, 0.45 V).
+
 ## d2s, div2, div8, outbuf
 
 The first converter, with a 6-fin diode load, gave 60% duty at tt. Its diode node sat at 0.21 V, far below
