@@ -53,24 +53,24 @@ Nxt xsx x xmx vss nmos_slvt nfin=88 l=42n asej={jas(88)} adej={ja(88)} psej={jps
 Nxb xmx x vss vss nmos_rvt nfin=88 l=42n asej={ja(88)} adej={jas(88)} psej={jp(88)} pdej={jps(88)} $ as Nxt
 
 * swing amplifier
-Nxa xm rep xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ slvt for headroom at a 0.4 V input level
-Nxb2 vbp vrf xt vss nmos_slvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxa
-Nat xt nfix atx vss nmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ as the fixed diode, 20 uA for the amplifier
-Nab atx nfix vss vss nmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ as Nat
-Nxm xm xm vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ mirror at 10 uA a side
-Nxo vbp xm vdd vdd pmos_lvt nfin=8 l=42n asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ equal to Nxm
-Cbp vdd vbp {20p*cap_scale} $ sets the replica loop near 2 MHz, so the amplifier's and replica's noise is filtered where the loop passes ring noise
+Nxa xm rep xt vss nmos_slvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ slvt for headroom at a 0.4 V input level, 32 fins at 40 uA for a low input noise
+Nxb2 vbp vrf xt vss nmos_slvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ equal to Nxa
+Nat xt nfix atx vss nmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ four times the fixed diode, 80 uA for the amplifier
+Nab atx nfix vss vss nmos_rvt nfin=32 l=42n asej={ja(32)} adej={jas(32)} psej={jp(32)} pdej={jps(32)} $ as Nat
+Nxm xm xm vdd vdd pmos_lvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ mirror at 40 uA a side
+Nxo vbp xm vdd vdd pmos_lvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ equal to Nxm
+Cbp vdd vbp {1p*cap_scale} $ small, since vbp must follow the tuning current within a few ns
 
-* replica half stage at a quarter of the current
-Nri rep vdd t0 vss nmos_slvt nfin=40 l=42n asej={ja(40)} adej={ja(40)} psej={jp(40)} pdej={jp(40)} $ held on, a quarter of the pair
-Nsw0 t0 vdd u0 vss nmos_lvt nfin=50 asej={ja(50)} adej={ja(50)} psej={jp(50)} pdej={jp(50)} $ held on, a quarter of a stage's switch
-Nft0 u0 nfix fm0 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ a quarter of a stage's fixed tail
-Nfb0 fm0 nfix vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Nft0
-Ntt0 u0 x tm0 vss nmos_slvt nfin=12 l=42n asej={jas(12)} adej={ja(12)} psej={jps(12)} pdej={jp(12)} $ a quarter of a stage's tuning tail
-Ntb0 tm0 x vss vss nmos_rvt nfin=12 l=42n asej={ja(12)} adej={jas(12)} psej={jp(12)} pdej={jps(12)} $ as Ntt0
-Nldrep rep rep vdd vdd pmos_slvt nfin=12 l=42n asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ a quarter of a stage's diode load
-Nlbrep rep vbp vdd vdd pmos_slvt nfin=12 l=42n asej={ja(12)} adej={ja(12)} psej={jp(12)} pdej={jp(12)} $ a quarter of a stage's biased load
-Rprep vdd rep {4520*res_scale} $ four times Rpan
+* replica half stage at half the current, so its own noise on vbp stays low
+Nri rep vdd t0 vss nmos_slvt nfin=80 l=42n asej={ja(80)} adej={ja(80)} psej={jp(80)} pdej={jp(80)} $ held on, half the pair
+Nsw0 t0 vdd u0 vss nmos_lvt nfin=100 asej={ja(100)} adej={ja(100)} psej={jp(100)} pdej={jp(100)} $ held on, half a stage's switch
+Nft0 u0 nfix fm0 vss nmos_slvt nfin=100 l=42n asej={jas(100)} adej={ja(100)} psej={jps(100)} pdej={jp(100)} $ half a stage's fixed tail
+Nfb0 fm0 nfix vss vss nmos_rvt nfin=100 l=42n asej={ja(100)} adej={jas(100)} psej={jp(100)} pdej={jps(100)} $ as Nft0
+Ntt0 u0 x tm0 vss nmos_slvt nfin=25 l=42n asej={jas(25)} adej={ja(25)} psej={jps(25)} pdej={jp(25)} $ half a stage's tuning tail
+Ntb0 tm0 x vss vss nmos_rvt nfin=25 l=42n asej={ja(25)} adej={jas(25)} psej={jp(25)} pdej={jps(25)} $ as Ntt0
+Nldrep rep rep vdd vdd pmos_slvt nfin=24 l=42n asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ half a stage's diode load
+Nlbrep rep vbp vdd vdd pmos_slvt nfin=24 l=42n asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ half a stage's biased load
+Rprep vdd rep {2260*res_scale} $ twice Rpan
 
 * stage 1
 Nia1 an on t1 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ moderate inversion at 160 fins, gain above 2 a stage with a light gate load
