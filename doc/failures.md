@@ -86,9 +86,17 @@ At ff the ring's frequency follows vbp at -4.3 per volt and hardly follows its t
 carried 47 nV/rtHz at 1 MHz (.noise at the balanced point). Most of it was the swing reference's sink
 (Nvb) and Rsw, which Csw filtered only above 2.7 MHz, and the rest the swing amplifier and the replica.
 The amplifier's reference input now comes through an RC of 400 kohm and 20 pF to vdd, shorted while the
-ring wakes, and Cbp of 20 pF sets the replica loop near 1 MHz (tt, ss) to 3 MHz (ff), so the
-amplifier's and the replica's noise is filtered where the loop passes the ring's own noise. The model
-bench now gives 2.22 ps at tt (tail and bias path 0.74 ps) and 2.63 ps at ff (1.69 ps).
+ring wakes.
+
+A Cbp of 20 pF, which set the replica loop near 1 to 3 MHz and filtered the amplifier's and replica's
+noise, gave 2.22 ps at tt and 2.63 ps at ff (model bench), but the ring then followed vctrl slowly. At
+ff, band 4, a step of vctrl from 0.35 to 0.36 V through 10 kohm moved the frequency by 2.6 MHz within
+0.5 ns and by 26 of its final 32 MHz only after 74 ns, where Cbp of 1 pF gives 27 MHz within 5 ns. At
+the loop's 10 MHz crossover the ring's gain would be a small part of its DC Kvco. Cbp is back at 1 pF,
+and the swing amplifier runs at four times its width and current (32 fins, 40 uA a side) and the
+replica at half a stage, which takes the load bias noise at ff from 14.4 to 9.2 nV/rtHz at 1 MHz
+(.noise at the balanced point). The model bench gives 2.77 ps at tt (tail and bias path 1.78 ps) and
+3.12 ps at ff (2.34 ps).
 
 The tail bench gave 5.6e-8 at tt, 5.4e-8 at ss and 6.4e-8 at ff against 3e-8. About half came through
 nfix (Rfix's own noise and the bias devices behind the 20 kHz corner), a third from the tuning path,
@@ -98,7 +106,7 @@ the bias's noise then reached the tails through vmid and Nv2, where it had partl
 path before. Nv2's gate now takes vmid through a second RC (400 kohm, 20 pF, shorted while the ring
 wakes), Np0o's gate takes p0 through an RC (800 kohm, 20 pF to vdd, shorted while en is low), and the
 tuning path runs at four times its currents into an 88-fin diode, a gain of 0.57 to the tails,
-for 0.30 mW more at tt. The tail bench now gives 2.52e-8 at tt, 2.75e-8 at ss and 2.30e-8 at ff, where
+for 0.30 mW more at tt. The tail bench now gives 2.53e-8 at tt, 2.80e-8 at ss and 2.31e-8 at ff, where
 the tail's own rvt device (1.9e-8 at ss) is the largest source. Twice the length on every rvt device of
 the nfix mirror took 0.1e-8 more off at ss but left the slvt cascode above it 86 mV at ss, so it was not
 kept.
