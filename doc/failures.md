@@ -95,8 +95,8 @@ ff, band 4, a step of vctrl from 0.35 to 0.36 V through 10 kohm moved the freque
 the loop's 10 MHz crossover the ring's gain would be a small part of its DC Kvco. Cbp is back at 1 pF,
 and the swing amplifier runs at four times its width and current (32 fins, 40 uA a side) and the
 replica at half a stage, which takes the load bias noise at ff from 14.4 to 9.2 nV/rtHz at 1 MHz
-(.noise at the balanced point). The model bench gives 2.77 ps at tt (tail and bias path 1.78 ps) and
-3.12 ps at ff (2.34 ps).
+(.noise at the balanced point). The model bench gives 2.77 ps at tt (tail and bias path 1.78 ps),
+3.34 ps at ss (1.73 ps) and 3.12 ps at ff (2.34 ps).
 
 The tail bench gave 5.6e-8 at tt, 5.4e-8 at ss and 6.4e-8 at ff against 3e-8. About half came through
 nfix (Rfix's own noise and the bias devices behind the 20 kHz corner), a third from the tuning path,
