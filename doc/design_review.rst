@@ -229,14 +229,20 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
      - high
      - A switch shorts the filter's resistor while the ring wakes (the wake port) and opens before the
        band search. The filter keeps its voltage in standby.
-     - startup bench, row ring_start at every corner, times the ring from en. The model's cold_start row
-       with the measured wake is not yet covered (it comes with the model).
+     - startup bench, row ring_start at every corner, times the ring from en. Not yet covered: the
+       filters' settling from a discharged state. A run at tt with the wake switches closed and every
+       filter capacitor at 0 V took about 1.5 us for the fixed tails' line (20 uA into 40 pF) and over
+       3 us for the window middle's line, longer than the plan's 64-cycle wake, so the logic's wake count
+       must come from a bench of that settling at every corner (listed in ``signoff/pending``).
    * - R19
      - The tail filter's own resistor noise reaches the tail through its gm. At 85 C and a gm/I of 20
        per volt it gives 4.9 ps with 1 pF and 1.6 ps with 10 pF at a 100 kHz corner.
      - high
-     - The corner is near 20 kHz and the capacitor 20 pF or more, because the jitter goes as the square
-       root of the corner over the capacitance.
+     - The fixed tails' line is filtered by 1.6 Mohm and 40 pF, a corner near 2.5 kHz rather than the
+       plan's 20 kHz, because above the corner the resistor's noise at the line goes as
+       sqrt(4kT/R)/(2 pi f C). The swing reference, the window middle and the I0 mirror's gate have
+       filters of their own, and the load bias capacitor stays at 1 pF so that the load follows a step of
+       vctrl within a few ns.
      - Row jitter (model.rj_ps), whose noise by source names the tail filter.
    * - R20
      - The drift allowed (a quarter band) exceeds the window's margin (0.175 band at an overlap of 0.35).

@@ -196,7 +196,7 @@ holds Icp·R, so the trim holds the crossover and the zero and pole move with R�
 | pfd | NAND tri-state detector with a delay in its reset path against the dead zone, and inwin from the starting edges of up and dn |
 | cp | source-switched pump, code × 2 uA up and down |
 | lpf | switched resistor, C1 with a hold T-switch, C2, and a preset ladder fed by the bias current |
-| vco | three symmetric-load stages with replica bias, a filtered fixed tail and a tuning part from vctrl, 4-bit band capacitors |
+| vco | three symmetric-load stages with replica bias, a filtered fixed tail and a tuning part from vctrl, 15 thermometer band capacitors |
 | d2s | converts the ring's small swing to a rail-to-rail clock |
 | div2 | TSPC divide-by-2 |
 | div8 | static CMOS divide-by-8 |
