@@ -119,6 +119,17 @@ gives 7.754 GHz, and 7.752 GHz with 400 kohm (scratch decks at tt), so the ring 
 ring is unchanged for this, since the shunts belong to the bench. Without shunts the gate leakage drops
 37 uV across Rfix at -40 C and 94 uV at 85 C (.op at tt, 0.45 V).
 
+The band decoder that turned b3..b0 into the fifteen thermometer lines sat inside the ring, 86 of its
+204 devices, all static. ngspice evaluates every device at every time point, so a 2 ns ring run took 21 s of
+CPU with the decoder and 12 s without it (vco bench deck of band 10 at 85 C, tt). The decoder is now part of
+the logic (rtl/band_decode.sv) and the ring takes c1 to c15.
+
+With the larger filters the ring's lines settle slowly from a discharged state. With the wake switches
+closed, every filter capacitor at 0 V and the ring enabled, the fixed tails' line took about 1.5 us at tt
+to settle (the diode's 20 uA into 40 pF) and the window middle's line more than 3 us (35 kohm with 30 pF),
+against a wake of 64 reference cycles in the plan (scratch transient at tt, band 8). The ring is unchanged
+for this. The logic's cold-start wake must be set from a bench of that settling at every corner.
+
 ## d2s, div2, div8, outbuf
 
 The first converter, with a 6-fin diode load, gave 60% duty at tt. Its diode node sat at 0.21 V, far below
