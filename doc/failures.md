@@ -117,7 +117,9 @@ every node draws about 0.4 nA from nfix, which set nfix 1.35 mV below nfd in the
 0.34 mV with 400 kohm, and Rp0 adds a smaller shift of the same kind. With 100 Gohm shunts the same deck
 gives 7.754 GHz, and 7.752 GHz with 400 kohm (scratch decks at tt), so the ring itself did not move. The
 ring is unchanged for this, since the shunts belong to the bench. Without shunts the gate leakage drops
-37 uV across Rfix at -40 C and 94 uV at 85 C (.op at tt, 0.45 V).
+37 uV across Rfix at -40 C and 94 uV at 85 C (.op at tt, 0.45 V). The vco bench now starts every point from a reference
+operating point (.nodeset), which solves under 100 Gohm shunts, and gives a drift of 0.52 band spans at tt
+and 0.68 at ff (signoff sim vco at tt and ff).
 
 The band decoder that turned b3..b0 into the fifteen thermometer lines sat inside the ring, 86 of its
 204 devices, all static. ngspice evaluates every device at every time point, so a 2 ns ring run took 21 s of
