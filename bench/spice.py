@@ -73,14 +73,35 @@ def write_spiceinit(folder):
     os.replace(temporary, path)
 
 
+STEPPING_START = r"Starting (dynamic |true )?gmin stepping|Starting source stepping"
+STEPPING_DONE = r"(gmin|source) stepping completed"
+SINGULAR = r"singular matrix"
+
+
 def check_log(log, allowed=()):
-    """Raise on any error line of an ngspice log, except those matching an allowed pattern."""
+    """Raise on any error line of an ngspice log, except those matching an allowed pattern.
+
+    A singular matrix met inside gmin or source stepping counts only if that stepping does not complete:
+    the stepping goes on past it and a completed stepping has solved the operating point.
+    """
+    stepping = None
     for line in log.splitlines():
+        if re.search(STEPPING_START, line, re.IGNORECASE):
+            stepping = []
+            continue
+        if stepping is not None and re.search(STEPPING_DONE, line, re.IGNORECASE):
+            stepping = None
+            continue
         for pattern in ERROR_PATTERNS:
             if re.search(pattern, line, re.IGNORECASE):
                 if any(re.search(a, line, re.IGNORECASE) for a in allowed):
                     break
+                if stepping is not None and re.search(SINGULAR, line, re.IGNORECASE):
+                    stepping.append(line)
+                    break
                 raise SimulationError("ngspice: " + line.strip())
+    if stepping:
+        raise SimulationError("ngspice: " + stepping[0].strip() + " (the stepping did not complete)")
 
 
 def run_deck(text, name, folder, timeout=3600, allowed=()):

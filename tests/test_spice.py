@@ -323,3 +323,30 @@ def test_write_spiceinit_is_whole_under_parallel_writers(tmp_path):
         texts = list(pool.map(write_and_read, range(200)))
     assert all(text.endswith("bsimcmg.osdi\n") and text.startswith("set num_threads=1") for text in texts)
     assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_check_log_passes_a_singular_node_inside_a_completed_gmin_stepping():
+    spice.check_log("Note: Starting dynamic gmin stepping\n"
+                    "Warning: singular matrix:  check node xd2s.yn\n"
+                    "Note: Dynamic gmin stepping completed\n")
+
+
+def test_check_log_fails_a_singular_node_when_the_stepping_fails():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node xd2s.yn\n"
+           "Warning: Dynamic gmin stepping failed\n")
+    with pytest.raises(spice.SimulationError, match="xd2s.yn"):
+        spice.check_log(log)
+
+
+def test_check_log_fails_a_singular_node_when_the_log_ends_inside_the_stepping():
+    with pytest.raises(spice.SimulationError, match="did not complete"):
+        spice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xvco.an\n")
+
+
+def test_check_log_fails_a_singular_node_after_a_completed_stepping():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n"
+           "Warning: singular matrix:  check node xvco.an\n")
+    with pytest.raises(spice.SimulationError, match="xvco.an"):
+        spice.check_log(log)
