@@ -331,22 +331,17 @@ def test_check_log_passes_a_singular_node_inside_a_completed_gmin_stepping():
                     "Note: Dynamic gmin stepping completed\n")
 
 
-def test_check_log_fails_a_singular_node_when_the_stepping_fails():
-    log = ("Note: Starting dynamic gmin stepping\n"
-           "Warning: singular matrix:  check node xd2s.yn\n"
-           "Warning: Dynamic gmin stepping failed\n")
+@pytest.mark.parametrize("closing, ahead", [
+    ("Warning: Dynamic gmin stepping failed\n", True),
+    ("Note: Dynamic gmin stepping completed\n", False),
+])
+def test_check_log_fails_a_singular_node_the_stepping_does_not_absolve(closing, ahead):
+    singular = "Warning: singular matrix:  check node xd2s.yn\n"
+    body = singular + closing if ahead else closing + singular
     with pytest.raises(spice.SimulationError, match="xd2s.yn"):
-        spice.check_log(log)
+        spice.check_log("Note: Starting dynamic gmin stepping\n" + body)
 
 
 def test_check_log_fails_a_singular_node_when_the_log_ends_inside_the_stepping():
     with pytest.raises(spice.SimulationError, match="did not complete"):
         spice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xvco.an\n")
-
-
-def test_check_log_fails_a_singular_node_after_a_completed_stepping():
-    log = ("Note: Starting dynamic gmin stepping\n"
-           "Note: Dynamic gmin stepping completed\n"
-           "Warning: singular matrix:  check node xvco.an\n")
-    with pytest.raises(spice.SimulationError, match="xvco.an"):
-        spice.check_log(log)
