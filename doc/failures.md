@@ -354,6 +354,13 @@ both cases then ran under 10 Gohm: 6.75 ps at 4.0 GHz (ripple share 4.9 ps) and 
 (ripple share 4.6 ps, vctrl moving 1.0 mV), so the row is met at ss (supply bench, signoff sim at ss,
 1096 s of CPU).
 
+With the quieter ring, the loop bench stopped at tt in its first band-search run (band 10 at 0.35 V)
+with "singular matrix: check node xd2s.yn". The warning came during dynamic gmin stepping, which then
+completed and solved the operating point, and the run itself finished. The log check treated every
+singular matrix outside a device's internal node as an error. It now lets one pass only inside a gmin or
+source stepping that completes, and still fails it after the stepping, in a stepping that fails, or in a
+log that ends inside the stepping (whole sign-off run, tt loop bench).
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
