@@ -1,7 +1,4 @@
 """Operating-point starts"""
-import math
-import pathlib
-
 from bench import spice
 
 
@@ -30,28 +27,3 @@ def operating_point(text, name, folder):
     head = text.split(".control", 1)[0]
     log_text = spice.run_deck(head + ".control\nop\nprint all\n.endc\n.end\n", name, folder)
     return node_voltages(log_text)
-
-
-def read_initial_state(path):
-    """Node voltages at the first point of an ngspice ASCII raw file, by name."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"raw file {path} is missing")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(count)]
-        values = lines.index("Values:") + 1
-        first = [float(lines[values].split()[1])] + [float(lines[values + k].strip()) for k in range(1, count)]
-    except (StopIteration, ValueError, IndexError) as exc:
-        raise spice.SimulationError(f"{path}: not an ASCII raw file with one point or more") from exc
-    if not all(math.isfinite(v) for v in first):
-        raise spice.SimulationError(f"{path}: the first point holds a value that is not finite")
-    return {name[2:-1]: value for name, value in zip(names, first)
-            if name.startswith("v(") and name.endswith(")") and "#" not in name}
-
-
-def nodeset_lines(state, driven):
-    """One .nodeset line a node, leaving out the nodes that a source drives or .ic sets."""
-    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items()) if node not in driven]

@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
 from bench.loop import search_band  # noqa: E402
-from bench.nodeset import nodeset_lines, read_initial_state  # noqa: E402
+from bench.vco import nodeset_lines, read_initial_state  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
