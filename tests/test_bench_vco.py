@@ -1,6 +1,7 @@
 """Ring oscillator bench measurement tests"""
 import csv
 import math
+import pathlib
 import re
 import time
 
@@ -527,3 +528,17 @@ def test_tuning_curves_fail_on_an_empty_or_old_table(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plots.tuning_curves(path, tmp_path / "tuning.png", "tt")
+
+
+def test_reference_states_give_nodeset_lines_at_each_temperature(cases, tmp_path, monkeypatch):
+    # stand in for ngspice: each reference run leaves the hand-written raw file
+    def run_deck(text, name, folder, **kwargs):
+        (pathlib.Path(folder) / f"{name}.raw").write_text((cases / "vco_reference_raw.txt").read_text())
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run_deck", run_deck)
+    states = vco.reference_states({**ENV, "dir": str(tmp_path)}, 0.35)
+    assert set(states) == set(vco.TEMPERATURES)
+    for lines in states.values():
+        assert lines == vco.nodeset_lines(vco.read_initial_state(cases / "vco_reference_raw.txt"))
+        assert lines and all(line.startswith(".nodeset v(") for line in lines)
