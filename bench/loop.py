@@ -9,12 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice  # noqa: E402
+from bench import codes, loads, measure, spice  # noqa: E402
 from model import linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
-SETTLE_CYCLES = 30
+# The closed run is a phase step of 100 ns after release at either reference (31 cycles at 312.5 MHz,
+# 25 at 250 MHz), since the trim holds the loop's bandwidth and so its settling time, and the last ten
+# cycles are judged.
+STEP_RESPONSE = 100e-9
 JUDGED_CYCLES = 10
 PRESET_ERROR = 200e-12
 OPEN_PASSES = 3
@@ -80,10 +83,11 @@ Xbias vdd 0 pd icp ivco ipre bias
 Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 
-* ring, converter and its loads
+* ring, converter and its loads, div2 loaded by div8's clock input (bench/loads.py)
 Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco
 Xd2s vdd 0 op on en ck d2s
 Xdiv2 vdd 0 ck rstn ck2 div2
+{chr(10).join(loads.divider_input("ck2", "l8"))}
 Xbuf vdd 0 ck en clk_out outbuf
 Cload clk_out 0 20f
 
@@ -299,7 +303,7 @@ def main():
 
     # close the loop from a preset phase error
     ref_delay = reference_delay(release, latency, period)
-    stop = release + (SETTLE_CYCLES + 1) * period
+    stop = release + round(STEP_RESPONSE / period) * period
     log(f"closed loop on transistors for {stop * 1e9:.1f} ns")
     meter.run("loop", core_deck(env, settings, stop, ref_delay, release, True), "loop", folder, timeout=7200)
     log(f"closed loop took {meter.steps['loop']:.0f} s of CPU")

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice  # noqa: E402
+from bench import codes, loads, measure, spice  # noqa: E402
 from bench.loop import search_band  # noqa: E402
 from bench.vco import nodeset_lines, read_initial_state  # noqa: E402
 
@@ -96,11 +96,11 @@ Xbias vdd 0 0 icp ivco ipre bias
 Nmcp icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={{ja(10)}} adej={{ja(10)}} psej={{jp(10)}} pdej={{jp(10)}}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={{ja(10)}} adej={{ja(10)}} psej={{jp(10)}} pdej={{jp(10)}}
 
-* ring, converter and its loads
+* ring, converter and its loads, div2 loaded by div8's clock input (bench/loads.py)
 Xvco vdd 0 vctrl ivco {bands} en 0 op on vco
 Xd2s vdd 0 op on en ck d2s
 Xdiv2 vdd 0 ck en ck2 div2
-Cck2 ck2 0 {{cw}}
+{chr(10).join(loads.divider_input("ck2", "l8"))}
 Xbuf vdd 0 ck en out outbuf
 Cout out 0 20f
 
@@ -131,7 +131,7 @@ def reference_state(env, vctrl):
 
 
 def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver=None, nodeset=(), snapshot=False):
-    """Bias, ring, converter, dividers and buffer on one rippled rail, vctrl held by the idle pump and filter."""
+    """Bias, ring, converter, div2 and buffer on one rippled rail, vctrl held by the idle pump and filter."""
     bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
     pump = " ".join(rail(icp_code, bit) for bit in range(5))
     resistor = " ".join(rail(rs_code, bit) for bit in range(2))
@@ -158,18 +158,13 @@ Xbias vdd 0 0 icp ivco ipre bias
 Xcp vdd 0 0 vdd 0 vdd {pump} icp 0 vctrl cp
 Xlpf vdd 0 vctrl {resistor} 0 0 0 ipre lpf
 
-* ring, converter, dividers and output
+* ring, converter, div2 with div8's clock input as its load (bench/loads.py), and output
 Xvco vdd 0 vctrl ivco {bands} en 0 op on vco
 Xd2s vdd 0 op on en ck d2s
 Xdiv2 vdd 0 ck en ck2 div2
-Xdiv8 vdd 0 ck2 en fb div8
+{chr(10).join(loads.divider_input("ck2", "l8"))}
 Xbuf vdd 0 ck en out outbuf
 Cout out 0 20f
-
-* the detector's fb input inverter as the divider's load
-Nfbp fbi fb vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-Nfbn fbi fb 0 0 nmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-Cfbi fbi 0 {{cw}}
 
 * Set the filter's two nodes and unbalance the ring at its ports: every other node starts from the
 * operating point. A ring woken by en after the operating point drifts for hundreds of ns while its

@@ -267,8 +267,9 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
      - high
      - The two-run form at every corner. The transistor run is the 100 ns phase step that also gives
        model_agreement.
-     - Not yet covered. The two-run form and the closing note with each run's CPU time come with the
-       edge-by-edge model.
+     - Partly covered. The loop bench's transistor run lasts 100 ns from the step at both references
+       (31 cycles at 312.5 MHz, 25 at 250 MHz) and prints its CPU time. The settling run of the two-run
+       form comes with the edge-by-edge model.
    * - R23
      - The loop bench started every node at 0 V (uic) apart from the preset and closed the loop 6.4 ns
        later, while the pump's 0.5 pF gate lines were still charging. At tt with a 180 ps step the first
