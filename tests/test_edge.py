@@ -1,0 +1,331 @@
+"""Edge-by-edge loop model tests"""
+import dataclasses
+import math
+import pathlib
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from model import edge, linear
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "edge"
+FREF = 312.5e6
+PERIOD = 1 / FREF
+R, C1, C2 = 10e3, 12.7e-12, 0.20e-12
+CODE = 17
+ICP = CODE * 2e-6
+KVCO = 3e9
+
+
+def nominal(**changes):
+    parameters = edge.Parameters(edge.linear_ring(5e9, KVCO), edge.flat_pump(), fref=FREF, c1=C1, c2=C2)
+    return dataclasses.replace(parameters, **changes)
+
+
+CONTROLS = edge.Controls(band=0, pump_code=CODE, resistor_code=1)
+
+
+# filter
+
+@pytest.mark.parametrize("current", [0.0, 34e-6, -21e-6])
+def test_filter_matches_integration(current):
+    v0, v10, leakage = 0.38, 0.33, 2e-9
+
+    # integrate the node equations finely
+    def slope(t, x):
+        v, v1 = x
+        return [(current - (v - v1) / R) / C2, ((v - v1) / R - leakage) / C1]
+
+    times = np.array([0.0, 0.1e-9, 0.7e-9, 2.5e-9, 20e-9])
+    fine = integrate.solve_ivp(slope, (0, times[-1]), [v0, v10], t_eval=times, method="Radau",
+                               rtol=1e-11, atol=1e-14)
+    vctrl, held = edge.filter_trajectories(v0, v10, current, R, C1, C2, leakage)
+    print(f"filter at {current * 1e6:.0f} uA: vctrl {vctrl.value(times[-1]):.6f} V")
+    assert [vctrl.value(t) for t in times] == pytest.approx(fine.y[0], abs=1e-9)
+    assert [held.value(t) for t in times] == pytest.approx(fine.y[1], abs=1e-9)
+
+
+def test_filter_charge_ramps_with_the_net_current():
+    # 34 uA for 30 ns into 12.9 pF ramps both nodes by 79.1 mV, and vctrl sits I R C1/(C1 + C2) higher
+    vctrl, held = edge.filter_trajectories(0.3, 0.3, 34e-6, R, C1, C2)
+    ramp = 0.3 + 34e-6 * 30e-9 / (C1 + C2)
+    across = 34e-6 * R * C1 / (C1 + C2)
+    assert held.value(30e-9) == pytest.approx(ramp - across * C2 / (C1 + C2), rel=1e-6)
+    assert vctrl.value(30e-9) == pytest.approx(ramp + across * C1 / (C1 + C2), rel=1e-6)
+
+
+def test_hold_and_preset_match_integration():
+    v0, v10, current, leakage, tap, tap_r = 0.30, 0.36, 5e-6, 1e-9, 0.40, 25e3
+
+    def slope(t, x):
+        v, v1 = x
+        return [(current + (tap - v) / tap_r) / C2, -leakage / C1]
+
+    fine = integrate.solve_ivp(slope, (0, 30e-9), [v0, v10], t_eval=[1e-9, 5e-9, 30e-9], method="Radau",
+                               rtol=1e-11, atol=1e-14)
+    vctrl, held = edge.hold_trajectories(v0, v10, current, C1, C2, leakage, tap, tap_r)
+    assert [vctrl.value(t) for t in fine.t] == pytest.approx(fine.y[0], abs=1e-9)
+    assert [held.value(t) for t in fine.t] == pytest.approx(fine.y[1], abs=1e-12)
+
+    # without a tap vctrl ramps on C2 alone
+    vctrl, _ = edge.hold_trajectories(v0, v10, current, C1, C2)
+    assert vctrl.value(1e-9) == pytest.approx(v0 + current * 1e-9 / C2)
+
+
+def test_trajectory_integral_and_turning_point():
+    path = edge.Trajectory(0.3, 2e6, 0.05, 1e-9)
+    fine = integrate.quad(path.value, 0, 4e-9, epsabs=1e-22, epsrel=1e-13)[0]
+    assert path.integral(4e-9) == pytest.approx(fine, rel=1e-10)
+    turn = path.turning_time()
+    assert turn == pytest.approx(-1e-9 * math.log(2e6 * 1e-9 / 0.05))
+    assert path.value(turn) < path.value(turn * 0.9) and path.value(turn) < path.value(turn * 1.1)
+    assert edge.Trajectory(0.3, -2e6, 0.05, 1e-9).turning_time() is None
+
+
+# ring
+
+def test_constant_ring_gives_fb_edges_every_sixteen_cycles():
+    ring = edge.RingTable({0: ([0.0, 0.7], [4.8e9, 4.8e9])}, 0.7)
+    parameters = nominal(ring=ring, pump=edge.flat_pump(0.0), divider_delay=37e-12)
+    loop = edge.Loop(parameters, dataclasses.replace(CONTROLS, pen=False))
+    edges = []
+    for _ in range(6):
+        edges += loop.advance().fb_edges
+
+    # 16 cycles of 4.8 GHz from the restart at 0, plus the divider delay
+    expected = 37e-12 + 16 / 4.8e9 * np.arange(1, len(edges) + 1)
+    print(f"constant ring: {len(edges)} fb edges, first at {edges[0] * 1e12:.3f} ps")
+    assert len(edges) == 5
+    assert edges == pytest.approx(expected, abs=1e-15)
+
+
+def test_ring_cycles_across_table_points_match_quadrature():
+    table = edge.RingTable({2: ([0.20, 0.30, 0.40], [4.4e9, 4.9e9, 5.0e9])}, 0.7, supply_gain=0.5e9)
+
+    # a trajectory that rises through 0.30 V, turns and falls back through it, and one that leaves the span
+    for path in (edge.Trajectory(0.36, -8e6, -0.1, 2e-9), edge.Trajectory(0.35, 3e7, 0.0, math.inf)):
+        segment = edge.RingSegment(table, 2, path, 3e-9, 0.72)
+        fine = integrate.quad(lambda t: table.frequency(2, path.value(t), 0.72), 0, 3e-9, limit=200,
+                              points=segment.starts[1:-1], epsabs=1e-9, epsrel=1e-13)[0]
+        assert segment.cycles(3e-9) == pytest.approx(fine, rel=1e-10)
+        count = 0.6 * fine
+        assert segment.cycles(segment.time_of(count)) == pytest.approx(count, abs=5e9 * edge.TIME_TOLERANCE)
+    assert segment.outside > 0
+
+
+def test_ring_table_gain_sign_and_lock_voltage():
+    table = edge.read_ring_table(CASES / "ring.csv", 0.7)
+    assert table.gain(3, 0.30) == pytest.approx(3e9)
+    assert table.gain(4, 0.45) == pytest.approx((5.15e9 - 4.8e9) / 0.15)
+    assert table.lock_voltage(3, 5.0e9) == pytest.approx(0.35)
+    assert table.lock_voltage(4, 5.0e9) == pytest.approx(0.35 + 0.2e9 / (0.35e9 / 0.15))
+    falling = edge.RingTable({0: ([0.2, 0.5], [5.2e9, 4.9e9])}, 0.7)
+    assert falling.gain(0, 0.3) == pytest.approx(-1e9)
+    with pytest.raises(edge.ModelError):
+        table.lock_voltage(3, 6e9)
+    with pytest.raises(edge.ModelError):
+        table.frequency(7, 0.3)
+
+
+# loop against the linear view
+
+def test_small_step_settles_as_the_linear_loop():
+    step = 20e-12
+    run = edge.phase_step_run(nominal(), CONTROLS, step, 300)
+    times = np.arange(300) * PERIOD
+    view = linear.phase_step_response(times, step, ICP, R, C1, C2, KVCO, 16, FREF, block_delay=0)
+
+    # slow pole, which sets the settling, from the decay between cycles 100 and 250
+    def decay_rate(errors):
+        return math.log(errors[100] / errors[250]) / (150 * PERIOD)
+
+    rate, expected = decay_rate(run.errors), decay_rate(view)
+    print(f"step: decay rate {rate:.4g}/s against {expected:.4g}/s, "
+          f"undershoot {run.errors.min() * 1e12:.2f} ps against {view.min() * 1e12:.2f} ps")
+    assert rate == pytest.approx(expected, rel=0.02)
+
+    # The linear view counts half a reference period of sampling delay, which a pulse at the start of the
+    # cycle does not quite have, so the undershoot and the first cycles differ by several percent.
+    assert run.errors.min() == pytest.approx(view.min(), rel=0.08)
+    assert abs(int(np.argmin(run.errors)) - int(np.argmin(view))) <= 3
+    assert np.max(np.abs(run.errors[5:] - view[5:])) < 0.08 * step
+    assert run.errors[0] == pytest.approx(step, rel=0.02)
+
+
+def test_step_response_is_odd_in_the_step():
+    ahead = edge.phase_step_run(nominal(), CONTROLS, 10e-12, 60)
+    behind = edge.phase_step_run(nominal(), CONTROLS, -10e-12, 60)
+    assert ahead.errors[0] > 0 > behind.errors[0]
+    assert ahead.errors == pytest.approx(-behind.errors, abs=0.02 * 10e-12)
+
+
+@pytest.mark.parametrize("mismatch, leakage, expected", [
+    (-0.1, 0.0, 0.1 * 40e-12 / 0.95),
+    (0.1, 0.0, -0.1 * 40e-12 / 1.05),
+    (0.0, 100e-9, 100e-9 * PERIOD / ICP),
+])
+def test_static_phase_error_from_mismatch_and_leakage(mismatch, leakage, expected):
+    # In lock the up pulse must carry the extra charge: Iup (e + treset) = Idn treset + Ileak T.
+    parameters = nominal(pump=edge.flat_pump(2e-6, mismatch), leakage=leakage, reset_delay=40e-12)
+    run = edge.phase_step_run(parameters, CONTROLS, 0.0, 600)
+    print(f"static error at mismatch {mismatch}, leakage {leakage * 1e9:.0f} nA: {run.errors[-1] * 1e12:.3f} ps")
+    assert run.errors[-1] == pytest.approx(expected, rel=0.01)
+
+
+def test_pump_at_a_third_settles_visibly_slower():
+    # three R C1 after a 200 ps step the nominal loop is settled and the weak pump is not
+    cycles = int(round(3 * R * C1 / PERIOD))
+    nominal_run = edge.phase_step_run(nominal(), CONTROLS, 200e-12, cycles)
+    weak_run = edge.phase_step_run(nominal(pump=edge.flat_pump(2e-6 / 3)), CONTROLS, 200e-12, cycles)
+    settled, weak = edge.drift(nominal_run.errors), edge.drift(weak_run.errors)
+    print(f"drift after {cycles} cycles: nominal {settled * 1e12:.2f} ps, a third of the pump {weak * 1e12:.2f} ps")
+    assert settled < 2e-12 < weak
+
+
+def test_negative_gain_diverges():
+    parameters = nominal(ring=edge.linear_ring(5e9, -KVCO))
+    run = edge.phase_step_run(parameters, CONTROLS, 20e-12, 200)
+    print(f"negative gain: vctrl {run.vctrl[-1]:.3f} V, error {np.nanmax(np.abs(run.errors)) * 1e9:.1f} ns")
+    assert np.nanmax(np.abs(run.errors)) > 50 * 20e-12
+    assert run.rail_hits > 0 and run.outside_time > 0
+
+
+# detector
+
+@pytest.mark.parametrize("offset, expected", [(-30e-12, True), (30e-12, True), (-36e-12, False), (36e-12, False)])
+def test_inwin_on_both_sides_of_the_window(offset, expected):
+    # With no pump current the offset stays, and a positive offset makes the reference lead.
+    parameters = nominal(pump=edge.flat_pump(0.0), window=33e-12)
+    loop = edge.Loop(parameters, CONTROLS)
+    loop.align()
+    loop.step_reference(offset)
+    loop.advance()
+    cycles = [loop.advance() for _ in range(3)]
+    assert all(cycle.inwin == [expected] for cycle in cycles)
+    assert all(cycle.fb_count == 1 for cycle in cycles)
+
+
+def test_reset_delay_sets_the_minimum_pulse():
+    # matched currents and no error: the pulses of both sides cancel, and vctrl keeps its value
+    loop = edge.Loop(nominal(reset_delay=45e-12), CONTROLS)
+    loop.align()
+    start = loop.v
+    for _ in range(20):
+        loop.advance()
+    assert loop.v == pytest.approx(start, abs=1e-9)
+
+    # a 10% stronger up pump during both 45 ps pulses leaves their difference on the capacitors
+    loop = edge.Loop(nominal(reset_delay=45e-12, pump=edge.flat_pump(2e-6, 0.1)), CONTROLS)
+    loop.align()
+    loop.advance()
+    charge = C1 * (loop.v1 - start) + C2 * (loop.v - start)
+    assert charge == pytest.approx(ICP * 0.1 * 45e-12, rel=1e-6)
+
+
+# hold, presets, standby and restart
+
+def test_standby_keeps_the_codes_and_droops_c1():
+    parameters = nominal(leakage=1e-9)
+    loop = edge.Loop(parameters, CONTROLS)
+    loop.align()
+    held_at = loop.v1
+    standby = dataclasses.replace(CONTROLS, en=False, pen=False, hold=True, rstn=False)
+    cycles = [loop.advance(standby) for _ in range(100)]
+    assert all(cycle.fb_count == 0 and cycle.inwin == [] for cycle in cycles)
+
+    # 1 nA out of 12.7 pF for 100 cycles
+    assert loop.v1 == pytest.approx(held_at - 1e-9 * 100 * PERIOD / C1, rel=1e-6)
+    assert loop.v == pytest.approx(held_at, abs=1e-12)
+
+
+def test_hold_release_step():
+    loop = edge.Loop(nominal(release_step=3e-3), dataclasses.replace(CONTROLS, hold=True, pen=False))
+    loop.align()
+    before = loop.v
+    loop.advance()
+    for _ in range(60):
+        cycle = loop.advance(dataclasses.replace(CONTROLS, pen=False))
+
+    # the charge shares between C1 and C2, leaving the stated step
+    assert cycle.vctrl - before == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_preset_drives_c2_to_its_tap():
+    parameters = nominal(taps=(0.30, 0.35, 0.40), tap_resistance=20e3)
+    loop = edge.Loop(parameters, dataclasses.replace(CONTROLS, pen=False), vctrl=0.31)
+    preset = dataclasses.replace(CONTROLS, pen=False, hold=True, preset=3)
+    cycle = loop.advance(preset)
+    assert cycle.vctrl == pytest.approx(0.40 - 0.09 * math.exp(-PERIOD / (20e3 * C2)), abs=1e-9)
+    assert loop.v1 == pytest.approx(0.31)
+    with pytest.raises(edge.ModelError):
+        loop.advance(dataclasses.replace(preset, hold=False))
+
+
+def test_divider_restart_latency():
+    ring = edge.RingTable({0: ([0.0, 0.7], [5.0e9, 5.0e9])}, 0.7)
+    parameters = nominal(ring=ring, pump=edge.flat_pump(0.0), restart_delay=60e-12, divider_delay=25e-12)
+    loop = edge.Loop(parameters, dataclasses.replace(CONTROLS, rstn=False, en=False))
+    loop.advance()
+    release = loop.next_ref
+    cycle = loop.advance(CONTROLS)
+    later = loop.advance()
+    assert cycle.fb_edges == [] or cycle.fb_edges[0] > release
+    first = (cycle.fb_edges + later.fb_edges)[0]
+    assert first == pytest.approx(release + 60e-12 + 16 / 5e9 + 25e-12, abs=1e-15)
+
+
+def test_pump_code_scales_the_currents():
+    pump = edge.read_pump_table(CASES / "pump.csv")
+    up, down = pump.currents(17, 0.35)
+    assert (up, down) == pytest.approx((34e-6, 34e-6))
+    up, down = pump.currents(10, 0.20)
+    assert (up, down) == pytest.approx((34.6e-6 * 10 / 17, 33.1e-6 * 10 / 17))
+    with pytest.raises(edge.ModelError):
+        pump.currents(32, 0.3)
+
+
+# settling figures
+
+def test_drift_and_lock_error_by_hand():
+    errors = np.concatenate([np.full(10, 9e-12), np.full(9, 5e-12), [7e-12], np.full(9, 2e-12), [-6e-12]])
+    # the ten before the last ten average 5.2 ps and the last ten 1.2 ps
+    assert edge.drift(errors) == pytest.approx(4e-12)
+    assert edge.drift(errors[::-1][:20][::-1]) == pytest.approx(4e-12)
+    assert edge.drift(-errors) == pytest.approx(4e-12)
+    assert edge.lock_error(errors) == pytest.approx(6e-12)
+    assert edge.lock_error(np.concatenate([errors, [3e-12]])) == pytest.approx(6e-12)
+    with pytest.raises(edge.ModelError):
+        edge.drift(errors[:19])
+    with pytest.raises(edge.ModelError):
+        edge.lock_error([1e-12, np.nan] * 5)
+
+
+# tables
+
+def test_tables_read():
+    ring = edge.read_ring_table(CASES / "ring.csv", 0.7, supply_gain=0.5e9)
+    assert sorted(ring.bands) == [3, 4]
+    assert ring.frequency(3, 0.275) == pytest.approx(4.775e9)
+    assert ring.frequency(3, 0.35, vdd=0.72) == pytest.approx(5.01e9)
+    assert ring.frequency(4, 0.1) == pytest.approx(4.40e9)
+
+
+@pytest.mark.parametrize("name", ["ring_garbled.csv", "ring_descending.csv", "ring_short_row.csv",
+                                  "pump.csv", "missing.csv"])
+def test_bad_ring_tables_fail(name):
+    with pytest.raises(edge.ModelError):
+        edge.read_ring_table(CASES / name, 0.7)
+
+
+@pytest.mark.parametrize("name", ["pump_header.csv", "pump_negative.csv", "ring.csv", "missing.csv"])
+def test_bad_pump_tables_fail(name):
+    with pytest.raises(edge.ModelError):
+        edge.read_pump_table(CASES / name)
+
+
+@pytest.mark.parametrize("bands", [{}, {0: ([0.2], [5e9])}, {0: ([0.2, 0.3], [5e9, -1.0])},
+                                   {0: ([0.2, 0.3], [5e9, math.nan])}])
+def test_bad_ring_points_fail(bands):
+    with pytest.raises(edge.ModelError):
+        edge.RingTable(bands, 0.7)
