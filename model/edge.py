@@ -175,33 +175,34 @@ class RingSegment:
                                                xtol=TIME_TOLERANCE, rtol=4 * np.finfo(float).eps))
         self.starts = sorted(splits)
 
-        # frequency = intercept + gain * v on each piece
+        # frequency = intercept + gain * v on each piece, and whether the piece lies outside the span
         self.pieces = []
         for start, stop in zip(self.starts[:-1], self.starts[1:]):
             middle = trajectory.value(0.5 * (start + stop))
             if middle <= volts[0]:
-                self.pieces.append((hertz[0] + shift, 0.0))
+                self.pieces.append((start, stop, hertz[0] + shift, 0.0, middle < volts[0]))
             elif middle >= volts[-1]:
-                self.pieces.append((hertz[-1] + shift, 0.0))
+                self.pieces.append((start, stop, hertz[-1] + shift, 0.0, middle > volts[-1]))
             else:
                 j = int(np.searchsorted(volts, middle)) - 1
                 gain = (hertz[j + 1] - hertz[j]) / (volts[j + 1] - volts[j])
-                self.pieces.append((hertz[j] + shift - gain * volts[j], gain))
+                self.pieces.append((start, stop, hertz[j] + shift - gain * volts[j], gain, False))
         self.length = length
-        self.outside = sum(stop - start for (start, stop), (_, gain) in
-                           zip(zip(self.starts[:-1], self.starts[1:]), self.pieces) if gain == 0.0
-                           and not volts[0] <= trajectory.value(0.5 * (start + stop)) <= volts[-1])
 
     def cycles(self, t):
         """Ring cycles from the interval's start to t."""
         total = 0.0
-        for (start, stop), (intercept, gain) in zip(zip(self.starts[:-1], self.starts[1:]), self.pieces):
+        for start, stop, intercept, gain, _ in self.pieces:
             end = min(stop, t)
             if end <= start:
                 break
             total += intercept * (end - start)
             total += gain * (self.trajectory.integral(end) - self.trajectory.integral(start))
         return total
+
+    def outside(self, t):
+        """Time from the interval's start to t that vctrl spent outside the table's span."""
+        return sum(max(0.0, min(stop, t) - start) for start, stop, _, _, beyond in self.pieces if beyond)
 
     def time_of(self, count):
         """Time at which count ring cycles have passed, or None if not within the interval."""
@@ -338,7 +339,6 @@ class Parameters:
     release_step: float = 0.0
     taps: tuple = (0.30, 0.35, 0.40)
     tap_resistance: float = 10e3
-    rail: tuple = (0.0, None)
 
     def __post_init__(self):
         for name in ("fref", "vdd", "c1", "c2", "tap_resistance"):
@@ -380,6 +380,11 @@ class Cycle:
     def fb_count(self):
         return len(self.fb_edges)
 
+    @property
+    def in_window(self):
+        """inwin as the detector leaves it: that of the last comparison, low when none was made."""
+        return bool(self.inwin and self.inwin[-1])
+
 
 # loop
 
@@ -396,13 +401,12 @@ class Loop:
         self.ref_shift = 0.0
         self.count = 0.0
         self.target = float(parameters.divide)
-        self.counting_from = None if not self.controls.rstn else time
+        self.counting_from = time if self.controls.en and self.controls.rstn else None
         self.up = self.down = False
         self.up_start = self.down_start = None
         self.reset_at = None
         self.pending = []
-        self.was_hold = self.controls.hold
-        self.was_rstn = self.controls.rstn
+        self.vdd = parameters.vdd
         self.outside_time = 0.0
         self.rail_hits = 0
         self.fb_edges = []
@@ -421,7 +425,7 @@ class Loop:
         reference edge, as in lock."""
         band = self.controls.band if band is None else band
         target = self.p.divide * self.p.fref
-        self.v = self.v1 = self.p.ring.lock_voltage(band, target, self.p.vdd)
+        self.v = self.v1 = self.p.ring.lock_voltage(band, target, self.vdd)
         if self.p.divider_delay >= 1 / self.p.fref:
             raise ModelError("the divider delay is a reference period or longer")
 
@@ -480,7 +484,7 @@ class Loop:
             crossing = None
             segment = None
             if self.ring_running() and length > 0:
-                segment = RingSegment(self.p.ring, self.controls.band, vctrl, length, self.p.vdd)
+                segment = RingSegment(self.p.ring, self.controls.band, vctrl, length, self.vdd)
                 crossing = segment.time_of(self.target - self.count)
             if crossing is not None and crossing < length:
                 length = crossing
@@ -490,7 +494,7 @@ class Loop:
             if segment is not None:
                 self.count += segment.cycles(length) if crossing is None or crossing >= segment.length \
                     else self.target - self.count
-                self.outside_time += min(segment.outside, length)
+                self.outside_time += segment.outside(length)
             self.v, self.v1 = vctrl.value(length), held.value(length)
             self.time = event
             self.clip_to_rails()
@@ -515,12 +519,11 @@ class Loop:
                 return
 
     def clip_to_rails(self):
-        low = self.p.rail[0]
-        high = self.p.vdd if self.p.rail[1] is None else self.p.rail[1]
-        if not low <= self.v <= high:
+        # The pump runs out of headroom at the rails, which the model takes as a hard stop at each event.
+        if not 0.0 <= self.v <= self.vdd:
             self.rail_hits += 1
-            self.v = min(max(self.v, low), high)
-            self.v1 = min(max(self.v1, low), high)
+            self.v = min(max(self.v, 0.0), self.vdd)
+            self.v1 = min(max(self.v1, 0.0), self.vdd)
 
     def detector_edge(self, kind):
         c = self.controls

@@ -111,7 +111,7 @@ def test_ring_cycles_across_table_points_match_quadrature():
         assert segment.cycles(3e-9) == pytest.approx(fine, rel=1e-10)
         count = 0.6 * fine
         assert segment.cycles(segment.time_of(count)) == pytest.approx(count, abs=5e9 * edge.TIME_TOLERANCE)
-    assert segment.outside > 0
+    assert segment.outside(3e-9) == pytest.approx(3e-9 - (0.40 - 0.35) / 3e7, rel=1e-9)
 
 
 def test_ring_table_gain_sign_and_lock_voltage():
@@ -273,6 +273,31 @@ def test_divider_restart_latency():
     assert cycle.fb_edges == [] or cycle.fb_edges[0] > release
     first = (cycle.fb_edges + later.fb_edges)[0]
     assert first == pytest.approx(release + 60e-12 + 16 / 5e9 + 25e-12, abs=1e-15)
+
+
+def test_acquires_from_a_preset_and_relocks_after_standby():
+    # start at the lower quarter tap, 150 MHz below the target, with the divider restarted on the edge
+    loop = edge.Loop(nominal(taps=(0.30, 0.35, 0.40), leakage=50e-12), CONTROLS, vctrl=0.30)
+    cycles = [loop.advance() for _ in range(400)]
+    print(f"acquired: vctrl {cycles[-1].vctrl:.4f} V, inwin over the last 32 cycles "
+          f"{sum(cycle.in_window for cycle in cycles[-32:])}")
+    assert all(cycle.in_window and cycle.fb_count == 1 for cycle in cycles[-32:])
+    assert cycles[-1].vctrl == pytest.approx(0.35, abs=1e-3)
+
+    # standby for 2 us keeps vctrl on C2 and lets C1 droop, then the exit path relocks
+    standby = dataclasses.replace(CONTROLS, en=False, pen=False, hold=True, rstn=False)
+    for _ in range(625):
+        assert loop.advance(standby).fb_count == 0
+    assert loop.v1 == pytest.approx(cycles[-1].vctrl - 50e-12 * 2e-6 / C1, abs=2e-4)
+    # Restart the divider and release hold one edge before the detector is enabled, so that its first
+    # comparison pairs the first fb edge with the reference edge it belongs to.
+    loop.advance(dataclasses.replace(CONTROLS, hold=True, pen=False, rstn=False))
+    loop.advance(dataclasses.replace(CONTROLS, pen=False))
+    cycles = [loop.advance(CONTROLS) for _ in range(150)]
+    first_in_window = next(index for index, cycle in enumerate(cycles)
+                           if all(later.in_window for later in cycles[index:]))
+    print(f"relock: in window from cycle {first_in_window}")
+    assert first_in_window <= 5
 
 
 def test_pump_code_scales_the_currents():
