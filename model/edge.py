@@ -370,7 +370,11 @@ class Controls:
 
 @dataclasses.dataclass
 class Cycle:
-    """What one reference cycle showed, from its reference edge up to the next."""
+    """What one reference cycle showed, from its reference edge up to the next.
+
+    In lock an fb edge lies close to a reference edge and can fall in either cycle, so a count taken at the
+    rising edge can read 0 or 2; the logic reads its counts on the falling edge for this reason.
+    """
     ref_edge: float
     fb_edges: list
     inwin: list
@@ -406,6 +410,7 @@ class Loop:
         self.up_start = self.down_start = None
         self.reset_at = None
         self.pending = []
+        # supply seen by the ring, which a bench may step between cycles
         self.vdd = parameters.vdd
         self.outside_time = 0.0
         self.rail_hits = 0
@@ -542,7 +547,7 @@ class Loop:
     # cycle interface
 
     def apply(self, controls):
-        """Take new controls at the present reference edge, with the steps that their changes cause."""
+        """Take new controls at the present time, with the steps that their changes cause."""
         old, new = self.controls, controls
         if new.preset and not new.hold:
             raise ModelError("a preset tap drives C2 only with hold set")
@@ -561,8 +566,12 @@ class Loop:
             self.reset_at = None
         self.controls = dataclasses.replace(new)
 
-    def advance(self, controls=None):
-        """Set the controls at the present reference edge and run to the next; returns that cycle."""
+    def advance(self, controls=None, falling=None):
+        """Set the controls at the present reference edge and run to the next; returns that cycle.
+
+        falling, when given, holds the controls that the logic sets on the falling reference edge half a
+        period later.
+        """
         if controls is not None:
             self.apply(controls)
         start = self.next_ref
@@ -575,6 +584,11 @@ class Loop:
         comparisons_before = len(self.comparisons)
         self.next_ref = start + 1 / self.p.fref - self.ref_shift
         self.ref_shift = 0.0
+
+        # controls from the falling edge
+        if falling is not None:
+            self.run_until(min(start + 0.5 / self.p.fref, self.next_ref))
+            self.apply(falling)
         self.run_until(self.next_ref)
         return Cycle(start, self.fb_edges[fb_before:],
                      [inwin for _, inwin in self.comparisons[comparisons_before:]], self.v)

@@ -300,6 +300,52 @@ def test_acquires_from_a_preset_and_relocks_after_standby():
     assert first_in_window <= 5
 
 
+def restart_after_standby(enable_on_falling_edge):
+    """Locked loop through standby and a restart of the divider, with the detector enabled either on the
+    next rising reference edge or on the falling edge after the restart."""
+    loop = edge.Loop(nominal(release_step=1e-3), CONTROLS)
+    loop.align()
+    for _ in range(5):
+        loop.advance()
+    standby = dataclasses.replace(CONTROLS, en=False, pen=False, hold=True, rstn=False)
+    for _ in range(10):
+        loop.advance(standby)
+    loop.advance(dataclasses.replace(CONTROLS, hold=True, pen=False, rstn=False))
+    restart = dataclasses.replace(CONTROLS, pen=False)
+    if enable_on_falling_edge:
+        cycles = [loop.advance(restart, falling=CONTROLS)]
+    else:
+        cycles = [loop.advance(restart)]
+    cycles += [loop.advance(CONTROLS) for _ in range(40)]
+    return cycles
+
+
+def test_detector_enable_after_a_divider_restart():
+    # The release step speeds the ring, so the first fb edge comes just before the next reference edge.
+    early = restart_after_standby(enable_on_falling_edge=True)
+    assert early[0].fb_edges and early[0].fb_edges[0] < early[1].ref_edge
+    assert all(cycle.fb_count == 1 for cycle in early[1:12])
+    assert max(cycle.vctrl for cycle in early) < 0.40
+    assert all(cycle.in_window for cycle in early[-10:])
+
+    # Enabled on the rising edge, the detector misses that fb edge and drives up for most of a cycle.
+    late = restart_after_standby(enable_on_falling_edge=False)
+    assert max(cycle.vctrl for cycle in late) > 0.50
+    assert not all(cycle.in_window for cycle in late[1:13])
+
+
+def test_supply_step_moves_fb_the_right_way():
+    ring = edge.RingTable({0: ([0.0, 0.7], [4.65e9, 5.35e9])}, 0.7, supply_gain=0.5e9)
+    loop = edge.Loop(nominal(ring=ring, pump=edge.flat_pump(0.0)), CONTROLS)
+    loop.align()
+    loop.advance()
+    loop.vdd = 0.71
+    cycle = loop.advance()
+
+    # 5 MHz faster for one fb period of 16 cycles brings fb 16 / 5 GHz x 5 MHz / 5 GHz earlier
+    assert cycle.fb_edges[0] - (cycle.ref_edge + PERIOD) == pytest.approx(-PERIOD * 5e6 / 5.005e9, rel=1e-6)
+
+
 def test_pump_code_scales_the_currents():
     pump = edge.read_pump_table(CASES / "pump.csv")
     up, down = pump.currents(17, 0.35)
