@@ -54,10 +54,6 @@ class Trajectory:
         return -self.tau * math.log(ratio)
 
 
-def constant(v):
-    return Trajectory(v, 0.0, 0.0, math.inf)
-
-
 def filter_trajectories(v, v1, current, r, c1, c2, leakage=0.0):
     """vctrl and C1 voltage for a constant pump current into vctrl, C1 through R, and C1 leaking to vss.
 
@@ -245,9 +241,11 @@ class PumpTable:
         object.__setattr__(self, "codes", checked)
 
     def currents(self, code, v):
-        """Up and down current at a pump code and vctrl."""
-        if not 1 <= code <= 31:
-            raise ModelError(f"pump code {code} is outside 1..31")
+        """Up and down current at a pump code and vctrl; code 0 leaves every source off."""
+        if not 0 <= code <= 31:
+            raise ModelError(f"pump code {code} is outside 0..31")
+        if code == 0:
+            return 0.0, 0.0
         nearest = min(self.codes, key=lambda known: (abs(known - code), known))
         volts, up, down = self.codes[nearest]
         scale = code / nearest
@@ -353,6 +351,8 @@ class Parameters:
             raise ModelError("taps must hold three voltages")
         if self.divide < 1:
             raise ModelError("divide ratio must be one or more")
+        if not (math.isfinite(self.leakage) and math.isfinite(self.release_step)):
+            raise ModelError("leakage and release step must be finite")
 
 
 @dataclasses.dataclass
@@ -398,6 +398,7 @@ class Loop:
     def __init__(self, parameters, controls=None, vctrl=0.35, held=None, time=0.0):
         self.p = parameters
         self.controls = controls or Controls()
+        self.check(self.controls)
         self.time = time
         self.v = vctrl
         self.v1 = vctrl if held is None else held
@@ -546,11 +547,21 @@ class Loop:
 
     # cycle interface
 
+    def check(self, controls):
+        self.p.ring.points(controls.band)
+        if not 0 <= controls.pump_code <= 31:
+            raise ModelError(f"pump code {controls.pump_code} is outside 0..31")
+        if not 0 <= controls.resistor_code < len(self.p.resistors):
+            raise ModelError(f"resistor code {controls.resistor_code} is outside 0..{len(self.p.resistors) - 1}")
+        if not 0 <= controls.preset <= len(self.p.taps):
+            raise ModelError(f"preset {controls.preset} is outside 0..{len(self.p.taps)}")
+        if controls.preset and not controls.hold:
+            raise ModelError("a preset tap drives C2 only with hold set")
+
     def apply(self, controls):
         """Take new controls at the present time, with the steps that their changes cause."""
+        self.check(controls)
         old, new = self.controls, controls
-        if new.preset and not new.hold:
-            raise ModelError("a preset tap drives C2 only with hold set")
         if old.hold and not new.hold:
             # The switch's charge lands on vctrl and shares with C1 through R.
             self.v += self.p.release_step * (self.p.c1 + self.p.c2) / self.p.c2

@@ -352,8 +352,19 @@ def test_pump_code_scales_the_currents():
     assert (up, down) == pytest.approx((34e-6, 34e-6))
     up, down = pump.currents(10, 0.20)
     assert (up, down) == pytest.approx((34.6e-6 * 10 / 17, 33.1e-6 * 10 / 17))
+    assert pump.currents(0, 0.3) == (0.0, 0.0)
     with pytest.raises(edge.ModelError):
         pump.currents(32, 0.3)
+
+
+@pytest.mark.parametrize("change", [{"band": 5}, {"pump_code": 32}, {"resistor_code": 4}, {"preset": 4},
+                                    {"preset": 1, "hold": False}])
+def test_controls_out_of_range_fail(change):
+    with pytest.raises(edge.ModelError):
+        edge.Loop(nominal(), dataclasses.replace(CONTROLS, **change))
+    loop = edge.Loop(nominal(), CONTROLS)
+    with pytest.raises(edge.ModelError):
+        loop.advance(dataclasses.replace(CONTROLS, **change))
 
 
 # settling figures
