@@ -9,6 +9,19 @@ from scipy import integrate
 
 from model import edge, linear
 
+
+def approx(expected, rel=None, abs=None):
+    """pytest.approx with only the tolerances given, or rel 1e-6 when none is.
+
+    Times here are a few ps and charges 1e-16 C, far under pytest.approx's default absolute tolerance
+    of 1e-12, so that default is never taken. An abs given alone stays alone, because pytest.approx would
+    add rel 1e-6 to it once rel is passed, which is 0.4 uV on a 0.4 V node.
+    """
+    if rel is None and abs is None:
+        rel = 1e-6
+    return pytest.approx(expected, rel=0.0 if rel is None else rel, abs=0.0 if abs is None else abs)
+
+
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "edge"
 FREF = 312.5e6
 PERIOD = 1 / FREF
@@ -42,8 +55,8 @@ def test_filter_matches_integration(current):
                                rtol=1e-11, atol=1e-14)
     vctrl, held = edge.filter_trajectories(v0, v10, current, R, C1, C2, leakage)
     print(f"filter at {current * 1e6:.0f} uA: vctrl {vctrl.value(times[-1]):.6f} V")
-    assert [vctrl.value(t) for t in times] == pytest.approx(fine.y[0], abs=1e-9)
-    assert [held.value(t) for t in times] == pytest.approx(fine.y[1], abs=1e-9)
+    assert [vctrl.value(t) for t in times] == approx(fine.y[0], abs=1e-9)
+    assert [held.value(t) for t in times] == approx(fine.y[1], abs=1e-9)
 
 
 def test_filter_charge_ramps_with_the_net_current():
@@ -51,8 +64,8 @@ def test_filter_charge_ramps_with_the_net_current():
     vctrl, held = edge.filter_trajectories(0.3, 0.3, 34e-6, R, C1, C2)
     ramp = 0.3 + 34e-6 * 30e-9 / (C1 + C2)
     across = 34e-6 * R * C1 / (C1 + C2)
-    assert held.value(30e-9) == pytest.approx(ramp - across * C2 / (C1 + C2), rel=1e-6)
-    assert vctrl.value(30e-9) == pytest.approx(ramp + across * C1 / (C1 + C2), rel=1e-6)
+    assert held.value(30e-9) == approx(ramp - across * C2 / (C1 + C2), rel=1e-6)
+    assert vctrl.value(30e-9) == approx(ramp + across * C1 / (C1 + C2), rel=1e-6)
 
 
 def test_hold_and_preset_match_integration():
@@ -65,20 +78,20 @@ def test_hold_and_preset_match_integration():
     fine = integrate.solve_ivp(slope, (0, 30e-9), [v0, v10], t_eval=[1e-9, 5e-9, 30e-9], method="Radau",
                                rtol=1e-11, atol=1e-14)
     vctrl, held = edge.hold_trajectories(v0, v10, current, C1, C2, leakage, tap, tap_r)
-    assert [vctrl.value(t) for t in fine.t] == pytest.approx(fine.y[0], abs=1e-9)
-    assert [held.value(t) for t in fine.t] == pytest.approx(fine.y[1], abs=1e-12)
+    assert [vctrl.value(t) for t in fine.t] == approx(fine.y[0], abs=1e-9)
+    assert [held.value(t) for t in fine.t] == approx(fine.y[1], abs=1e-12)
 
     # without a tap vctrl ramps on C2 alone
     vctrl, _ = edge.hold_trajectories(v0, v10, current, C1, C2)
-    assert vctrl.value(1e-9) == pytest.approx(v0 + current * 1e-9 / C2)
+    assert vctrl.value(1e-9) == approx(v0 + current * 1e-9 / C2)
 
 
 def test_trajectory_integral_and_turning_point():
     path = edge.Trajectory(0.3, 2e6, 0.05, 1e-9)
     fine = integrate.quad(path.value, 0, 4e-9, epsabs=1e-22, epsrel=1e-13)[0]
-    assert path.integral(4e-9) == pytest.approx(fine, rel=1e-10)
+    assert path.integral(4e-9) == approx(fine, rel=1e-10)
     turn = path.turning_time()
-    assert turn == pytest.approx(-1e-9 * math.log(2e6 * 1e-9 / 0.05))
+    assert turn == approx(-1e-9 * math.log(2e6 * 1e-9 / 0.05))
     assert path.value(turn) < path.value(turn * 0.9) and path.value(turn) < path.value(turn * 1.1)
     assert edge.Trajectory(0.3, -2e6, 0.05, 1e-9).turning_time() is None
 
@@ -97,7 +110,7 @@ def test_constant_ring_gives_fb_edges_every_sixteen_cycles():
     expected = 37e-12 + 16 / 4.8e9 * np.arange(1, len(edges) + 1)
     print(f"constant ring: {len(edges)} fb edges, first at {edges[0] * 1e12:.3f} ps")
     assert len(edges) == 5
-    assert edges == pytest.approx(expected, abs=1e-15)
+    assert edges == approx(expected, abs=1e-15)
 
 
 def test_ring_cycles_across_table_points_match_quadrature():
@@ -108,20 +121,20 @@ def test_ring_cycles_across_table_points_match_quadrature():
         segment = edge.RingSegment(table, 2, path, 3e-9, 0.72)
         fine = integrate.quad(lambda t: table.frequency(2, path.value(t), 0.72), 0, 3e-9, limit=200,
                               points=segment.starts[1:-1], epsabs=1e-9, epsrel=1e-13)[0]
-        assert segment.cycles(3e-9) == pytest.approx(fine, rel=1e-10)
+        assert segment.cycles(3e-9) == approx(fine, rel=1e-10)
         count = 0.6 * fine
-        assert segment.cycles(segment.time_of(count)) == pytest.approx(count, abs=5e9 * edge.TIME_TOLERANCE)
-    assert segment.outside(3e-9) == pytest.approx(3e-9 - (0.40 - 0.35) / 3e7, rel=1e-9)
+        assert segment.cycles(segment.time_of(count)) == approx(count, abs=5e9 * edge.TIME_TOLERANCE)
+    assert segment.outside(3e-9) == approx(3e-9 - (0.40 - 0.35) / 3e7, rel=1e-9)
 
 
 def test_ring_table_gain_sign_and_lock_voltage():
     table = edge.read_ring_table(CASES / "ring.csv", 0.7)
-    assert table.gain(3, 0.30) == pytest.approx(3e9)
-    assert table.gain(4, 0.45) == pytest.approx((5.15e9 - 4.8e9) / 0.15)
-    assert table.lock_voltage(3, 5.0e9) == pytest.approx(0.35)
-    assert table.lock_voltage(4, 5.0e9) == pytest.approx(0.35 + 0.2e9 / (0.35e9 / 0.15))
+    assert table.gain(3, 0.30) == approx(3e9)
+    assert table.gain(4, 0.45) == approx((5.15e9 - 4.8e9) / 0.15)
+    assert table.lock_voltage(3, 5.0e9) == approx(0.35)
+    assert table.lock_voltage(4, 5.0e9) == approx(0.35 + 0.2e9 / (0.35e9 / 0.15))
     falling = edge.RingTable({0: ([0.2, 0.5], [5.2e9, 4.9e9])}, 0.7)
-    assert falling.gain(0, 0.3) == pytest.approx(-1e9)
+    assert falling.gain(0, 0.3) == approx(-1e9)
     with pytest.raises(edge.ModelError):
         table.lock_voltage(3, 6e9)
     with pytest.raises(edge.ModelError):
@@ -143,34 +156,35 @@ def test_small_step_settles_as_the_linear_loop():
     rate, expected = decay_rate(run.errors), decay_rate(view)
     print(f"step: decay rate {rate:.4g}/s against {expected:.4g}/s, "
           f"undershoot {run.errors.min() * 1e12:.2f} ps against {view.min() * 1e12:.2f} ps")
-    assert rate == pytest.approx(expected, rel=0.02)
+    assert rate == approx(expected, rel=0.02)
 
     # The linear view counts half a reference period of sampling delay, which a pulse at the start of the
     # cycle does not quite have, so the undershoot and the first cycles differ by several percent.
-    assert run.errors.min() == pytest.approx(view.min(), rel=0.08)
+    assert run.errors.min() == approx(view.min(), rel=0.08)
     assert abs(int(np.argmin(run.errors)) - int(np.argmin(view))) <= 3
     assert np.max(np.abs(run.errors[5:] - view[5:])) < 0.08 * step
-    assert run.errors[0] == pytest.approx(step, rel=0.02)
+    assert run.errors[0] == approx(step, rel=0.02)
 
 
 def test_step_response_is_odd_in_the_step():
     ahead = edge.phase_step_run(nominal(), CONTROLS, 10e-12, 60)
     behind = edge.phase_step_run(nominal(), CONTROLS, -10e-12, 60)
     assert ahead.errors[0] > 0 > behind.errors[0]
-    assert ahead.errors == pytest.approx(-behind.errors, abs=0.02 * 10e-12)
+    assert ahead.errors == approx(-behind.errors, abs=0.02 * 10e-12)
 
 
 @pytest.mark.parametrize("mismatch, leakage, expected", [
     (-0.1, 0.0, 0.1 * 40e-12 / 0.95),
-    (0.1, 0.0, -0.1 * 40e-12 / 1.05),
+    (0.1, 0.0, -0.1 * 40e-12 / 0.95),
     (0.0, 100e-9, 100e-9 * PERIOD / ICP),
 ])
 def test_static_phase_error_from_mismatch_and_leakage(mismatch, leakage, expected):
-    # In lock the up pulse must carry the extra charge: Iup (e + treset) = Idn treset + Ileak T.
+    # In lock the net charge of a cycle is zero: Iup (e + treset) = Idn treset + Ileak T when the
+    # reference leads (e > 0), and Iup treset = Idn (treset - e) + Ileak T when fb leads.
     parameters = nominal(pump=edge.flat_pump(2e-6, mismatch), leakage=leakage, reset_delay=40e-12)
     run = edge.phase_step_run(parameters, CONTROLS, 0.0, 600)
     print(f"static error at mismatch {mismatch}, leakage {leakage * 1e9:.0f} nA: {run.errors[-1] * 1e12:.3f} ps")
-    assert run.errors[-1] == pytest.approx(expected, rel=0.01)
+    assert run.errors[-1] == approx(expected, rel=0.01)
 
 
 def test_pump_at_a_third_settles_visibly_slower():
@@ -213,14 +227,30 @@ def test_reset_delay_sets_the_minimum_pulse():
     start = loop.v
     for _ in range(20):
         loop.advance()
-    assert loop.v == pytest.approx(start, abs=1e-9)
+    assert loop.v == approx(start, abs=1e-9)
 
-    # a 10% stronger up pump during both 45 ps pulses leaves their difference on the capacitors
+    # A 10% stronger up pump during both 45 ps pulses leaves their difference on the capacitors. That
+    # charge speeds the ring, so fb leads the next reference edge and the down pump runs until it.
     loop = edge.Loop(nominal(reset_delay=45e-12, pump=edge.flat_pump(2e-6, 0.1)), CONTROLS)
     loop.align()
-    loop.advance()
+    cycle = loop.advance()
     charge = C1 * (loop.v1 - start) + C2 * (loop.v - start)
-    assert charge == pytest.approx(ICP * 0.1 * 45e-12, rel=1e-6)
+    lead = PERIOD - cycle.fb_edges[0]
+    print(f"10% up mismatch: fb leads by {lead * 1e12:.4f} ps, charge {charge * 1e15:.5f} fC")
+    assert cycle.fb_count == 1
+    assert charge == approx(ICP * 0.1 * 45e-12 - ICP * 0.95 * lead, rel=1e-6)
+
+    # fb edge from 16 cycles of 5 GHz + KVCO (vctrl - start), on the filter's closed form
+    pulse, pulse_held = edge.filter_trajectories(start, start, ICP * 0.1, R, C1, C2)
+    after, _ = edge.filter_trajectories(pulse.value(45e-12), pulse_held.value(45e-12), 0.0, R, C1, C2)
+
+    def area(t):
+        return pulse.integral(45e-12) + after.integral(t - 45e-12) - start * t
+
+    fb = PERIOD
+    for _ in range(4):
+        fb = (16 - KVCO * area(fb)) / 5e9
+    assert cycle.fb_edges[0] == approx(fb, abs=edge.TIME_TOLERANCE)
 
 
 # hold, presets, standby and restart
@@ -235,8 +265,8 @@ def test_standby_keeps_the_codes_and_droops_c1():
     assert all(cycle.fb_count == 0 and cycle.inwin == [] for cycle in cycles)
 
     # 1 nA out of 12.7 pF for 100 cycles
-    assert loop.v1 == pytest.approx(held_at - 1e-9 * 100 * PERIOD / C1, rel=1e-6)
-    assert loop.v == pytest.approx(held_at, abs=1e-12)
+    assert loop.v1 == approx(held_at - 1e-9 * 100 * PERIOD / C1, rel=1e-6)
+    assert loop.v == approx(held_at, abs=1e-12)
 
 
 def test_hold_release_step():
@@ -248,7 +278,7 @@ def test_hold_release_step():
         cycle = loop.advance(dataclasses.replace(CONTROLS, pen=False))
 
     # the charge shares between C1 and C2, leaving the stated step
-    assert cycle.vctrl - before == pytest.approx(3e-3, rel=1e-3)
+    assert cycle.vctrl - before == approx(3e-3, rel=1e-3)
 
 
 def test_preset_drives_c2_to_its_tap():
@@ -256,8 +286,8 @@ def test_preset_drives_c2_to_its_tap():
     loop = edge.Loop(parameters, dataclasses.replace(CONTROLS, pen=False), vctrl=0.31)
     preset = dataclasses.replace(CONTROLS, pen=False, hold=True, preset=3)
     cycle = loop.advance(preset)
-    assert cycle.vctrl == pytest.approx(0.40 - 0.09 * math.exp(-PERIOD / (20e3 * C2)), abs=1e-9)
-    assert loop.v1 == pytest.approx(0.31)
+    assert cycle.vctrl == approx(0.40 - 0.09 * math.exp(-PERIOD / (20e3 * C2)), abs=1e-9)
+    assert loop.v1 == approx(0.31)
     with pytest.raises(edge.ModelError):
         loop.advance(dataclasses.replace(preset, hold=False))
 
@@ -272,7 +302,7 @@ def test_divider_restart_latency():
     later = loop.advance()
     assert cycle.fb_edges == [] or cycle.fb_edges[0] > release
     first = (cycle.fb_edges + later.fb_edges)[0]
-    assert first == pytest.approx(release + 60e-12 + 16 / 5e9 + 25e-12, abs=1e-15)
+    assert first == approx(release + 60e-12 + 16 / 5e9 + 25e-12, abs=1e-15)
 
 
 def test_acquires_from_a_preset_and_relocks_after_standby():
@@ -282,13 +312,13 @@ def test_acquires_from_a_preset_and_relocks_after_standby():
     print(f"acquired: vctrl {cycles[-1].vctrl:.4f} V, inwin over the last 32 cycles "
           f"{sum(cycle.in_window for cycle in cycles[-32:])}")
     assert all(cycle.in_window and cycle.fb_count == 1 for cycle in cycles[-32:])
-    assert cycles[-1].vctrl == pytest.approx(0.35, abs=1e-3)
+    assert cycles[-1].vctrl == approx(0.35, abs=1e-3)
 
     # standby for 2 us keeps vctrl on C2 and lets C1 droop, then the exit path relocks
     standby = dataclasses.replace(CONTROLS, en=False, pen=False, hold=True, rstn=False)
     for _ in range(625):
         assert loop.advance(standby).fb_count == 0
-    assert loop.v1 == pytest.approx(cycles[-1].vctrl - 50e-12 * 2e-6 / C1, abs=2e-4)
+    assert loop.v1 == approx(cycles[-1].vctrl - 50e-12 * 2e-6 / C1, abs=2e-4)
     # Restart the divider and release hold one edge before the detector is enabled, so that its first
     # comparison pairs the first fb edge with the reference edge it belongs to.
     loop.advance(dataclasses.replace(CONTROLS, hold=True, pen=False, rstn=False))
@@ -343,15 +373,15 @@ def test_supply_step_moves_fb_the_right_way():
     cycle = loop.advance()
 
     # 5 MHz faster for one fb period of 16 cycles brings fb 16 / 5 GHz x 5 MHz / 5 GHz earlier
-    assert cycle.fb_edges[0] - (cycle.ref_edge + PERIOD) == pytest.approx(-PERIOD * 5e6 / 5.005e9, rel=1e-6)
+    assert cycle.fb_edges[0] - (cycle.ref_edge + PERIOD) == approx(-PERIOD * 5e6 / 5.005e9, rel=1e-6)
 
 
 def test_pump_code_scales_the_currents():
     pump = edge.read_pump_table(CASES / "pump.csv")
     up, down = pump.currents(17, 0.35)
-    assert (up, down) == pytest.approx((34e-6, 34e-6))
+    assert (up, down) == approx((34e-6, 34e-6))
     up, down = pump.currents(10, 0.20)
-    assert (up, down) == pytest.approx((34.6e-6 * 10 / 17, 33.1e-6 * 10 / 17))
+    assert (up, down) == approx((34.6e-6 * 10 / 17, 33.1e-6 * 10 / 17))
     assert pump.currents(0, 0.3) == (0.0, 0.0)
     with pytest.raises(edge.ModelError):
         pump.currents(32, 0.3)
@@ -372,11 +402,11 @@ def test_controls_out_of_range_fail(change):
 def test_drift_and_lock_error_by_hand():
     errors = np.concatenate([np.full(10, 9e-12), np.full(9, 5e-12), [7e-12], np.full(9, 2e-12), [-6e-12]])
     # the ten before the last ten average 5.2 ps and the last ten 1.2 ps
-    assert edge.drift(errors) == pytest.approx(4e-12)
-    assert edge.drift(errors[::-1][:20][::-1]) == pytest.approx(4e-12)
-    assert edge.drift(-errors) == pytest.approx(4e-12)
-    assert edge.lock_error(errors) == pytest.approx(6e-12)
-    assert edge.lock_error(np.concatenate([errors, [3e-12]])) == pytest.approx(6e-12)
+    assert edge.drift(errors) == approx(4e-12)
+    assert edge.drift(errors[::-1][:20][::-1]) == approx(4e-12)
+    assert edge.drift(-errors) == approx(4e-12)
+    assert edge.lock_error(errors) == approx(6e-12)
+    assert edge.lock_error(np.concatenate([errors, [3e-12]])) == approx(6e-12)
     with pytest.raises(edge.ModelError):
         edge.drift(errors[:19])
     with pytest.raises(edge.ModelError):
@@ -388,9 +418,9 @@ def test_drift_and_lock_error_by_hand():
 def test_tables_read():
     ring = edge.read_ring_table(CASES / "ring.csv", 0.7, supply_gain=0.5e9)
     assert sorted(ring.bands) == [3, 4]
-    assert ring.frequency(3, 0.275) == pytest.approx(4.775e9)
-    assert ring.frequency(3, 0.35, vdd=0.72) == pytest.approx(5.01e9)
-    assert ring.frequency(4, 0.1) == pytest.approx(4.40e9)
+    assert ring.frequency(3, 0.275) == approx(4.775e9)
+    assert ring.frequency(3, 0.35, vdd=0.72) == approx(5.01e9)
+    assert ring.frequency(4, 0.1) == approx(4.40e9)
 
 
 @pytest.mark.parametrize("name", ["ring_garbled.csv", "ring_descending.csv", "ring_short_row.csv",
