@@ -116,15 +116,19 @@ def test_constant_ring_gives_fb_edges_every_sixteen_cycles():
 def test_ring_cycles_across_table_points_match_quadrature():
     table = edge.RingTable({2: ([0.20, 0.30, 0.40], [4.4e9, 4.9e9, 5.0e9])}, 0.7, supply_gain=0.5e9)
 
-    # a trajectory that rises through 0.30 V, turns and falls back through it, and one that leaves the span
-    for path in (edge.Trajectory(0.36, -8e6, -0.1, 2e-9), edge.Trajectory(0.35, 3e7, 0.0, math.inf)):
+    # a trajectory that rises through 0.30 V, turns at 1.61 ns and falls back through it, and one that
+    # leaves the span at 1.67 ns
+    turning = edge.Trajectory(0.36, -2e7, -0.1, 1e-9)
+    leaving = edge.Trajectory(0.35, 3e7, 0.0, math.inf)
+    assert turning.value(0) < 0.30 < turning.value(turning.turning_time()) and turning.value(3e-9) < 0.30
+    for path, outside in ((turning, 0.0), (leaving, 3e-9 - (0.40 - 0.35) / 3e7)):
         segment = edge.RingSegment(table, 2, path, 3e-9, 0.72)
         fine = integrate.quad(lambda t: table.frequency(2, path.value(t), 0.72), 0, 3e-9, limit=200,
                               points=segment.starts[1:-1], epsabs=1e-9, epsrel=1e-13)[0]
         assert segment.cycles(3e-9) == approx(fine, rel=1e-10)
         count = 0.6 * fine
         assert segment.cycles(segment.time_of(count)) == approx(count, abs=5e9 * edge.TIME_TOLERANCE)
-    assert segment.outside(3e-9) == approx(3e-9 - (0.40 - 0.35) / 3e7, rel=1e-9)
+        assert segment.outside(3e-9) == approx(outside, rel=1e-9)
 
 
 def test_ring_table_gain_sign_and_lock_voltage():
@@ -171,12 +175,15 @@ def test_step_response_is_odd_in_the_step():
     behind = edge.phase_step_run(nominal(), CONTROLS, -10e-12, 60)
     assert ahead.errors[0] > 0 > behind.errors[0]
     assert ahead.errors == approx(-behind.errors, abs=0.02 * 10e-12)
+    with pytest.raises(edge.ModelError):
+        edge.phase_step_run(nominal(), CONTROLS, 10e-12, 0)
 
 
 @pytest.mark.parametrize("mismatch, leakage, expected", [
     (-0.1, 0.0, 0.1 * 40e-12 / 0.95),
     (0.1, 0.0, -0.1 * 40e-12 / 0.95),
     (0.0, 100e-9, 100e-9 * PERIOD / ICP),
+    (0.0, -100e-9, -100e-9 * PERIOD / ICP),
 ])
 def test_static_phase_error_from_mismatch_and_leakage(mismatch, leakage, expected):
     # In lock the net charge of a cycle is zero: Iup (e + treset) = Idn treset + Ileak T when the
@@ -195,6 +202,12 @@ def test_pump_at_a_third_settles_visibly_slower():
     settled, weak = edge.drift(nominal_run.errors), edge.drift(weak_run.errors)
     print(f"drift after {cycles} cycles: nominal {settled * 1e12:.2f} ps, a third of the pump {weak * 1e12:.2f} ps")
     assert settled < 2e-12 < weak
+
+    # both drifts follow the linear loop at their own pump current
+    times = np.arange(cycles) * PERIOD
+    for run, current in ((nominal_run, ICP), (weak_run, ICP / 3)):
+        view = linear.phase_step_response(times, 200e-12, current, R, C1, C2, KVCO, 16, FREF, block_delay=0)
+        assert edge.drift(run.errors) == approx(edge.drift(view), rel=0.05)
 
 
 def test_negative_gain_diverges():
@@ -316,9 +329,10 @@ def test_acquires_from_a_preset_and_relocks_after_standby():
 
     # standby for 2 us keeps vctrl on C2 and lets C1 droop, then the exit path relocks
     standby = dataclasses.replace(CONTROLS, en=False, pen=False, hold=True, rstn=False)
+    held_at = loop.v1
     for _ in range(625):
         assert loop.advance(standby).fb_count == 0
-    assert loop.v1 == approx(cycles[-1].vctrl - 50e-12 * 2e-6 / C1, abs=2e-4)
+    assert loop.v1 == approx(held_at - 50e-12 * 2e-6 / C1)
     # Restart the divider and release hold one edge before the detector is enabled, so that its first
     # comparison pairs the first fb edge with the reference edge it belongs to.
     loop.advance(dataclasses.replace(CONTROLS, hold=True, pen=False, rstn=False))
@@ -383,11 +397,13 @@ def test_pump_code_scales_the_currents():
     up, down = pump.currents(10, 0.20)
     assert (up, down) == approx((34.6e-6 * 10 / 17, 33.1e-6 * 10 / 17))
     assert pump.currents(0, 0.3) == (0.0, 0.0)
-    with pytest.raises(edge.ModelError):
-        pump.currents(32, 0.3)
+    for code in (32, -1):
+        with pytest.raises(edge.ModelError):
+            pump.currents(code, 0.3)
 
 
-@pytest.mark.parametrize("change", [{"band": 5}, {"pump_code": 32}, {"resistor_code": 4}, {"preset": 4},
+@pytest.mark.parametrize("change", [{"band": 5}, {"pump_code": 32}, {"pump_code": -1}, {"resistor_code": 4},
+                                    {"resistor_code": -1}, {"preset": 4}, {"preset": -1},
                                     {"preset": 1, "hold": False}])
 def test_controls_out_of_range_fail(change):
     with pytest.raises(edge.ModelError):
@@ -405,12 +421,20 @@ def test_drift_and_lock_error_by_hand():
     assert edge.drift(errors) == approx(4e-12)
     assert edge.drift(errors[::-1][:20][::-1]) == approx(4e-12)
     assert edge.drift(-errors) == approx(4e-12)
+    assert edge.drift(np.concatenate([errors[:10], errors[20:], errors[10:20]])) == approx(4e-12)
     assert edge.lock_error(errors) == approx(6e-12)
+    assert edge.lock_error(-errors) == approx(6e-12)
+    assert edge.lock_error(np.concatenate([errors[:20], errors[20:][::-1]])) == approx(6e-12)
     assert edge.lock_error(np.concatenate([errors, [3e-12]])) == approx(6e-12)
-    with pytest.raises(edge.ModelError):
-        edge.drift(errors[:19])
-    with pytest.raises(edge.ModelError):
-        edge.lock_error([1e-12, np.nan] * 5)
+    assert edge.lock_error(np.concatenate([errors, [8e-12]])) == approx(8e-12)
+
+    # short or not finite where judged
+    for short in (errors[:19], np.concatenate([errors[:29], [np.nan]]), []):
+        with pytest.raises(edge.ModelError):
+            edge.drift(short)
+    for short in (errors[:9], [1e-12, np.nan] * 5, [1e-12, math.inf] * 5):
+        with pytest.raises(edge.ModelError):
+            edge.lock_error(short)
 
 
 # tables
@@ -421,6 +445,7 @@ def test_tables_read():
     assert ring.frequency(3, 0.275) == approx(4.775e9)
     assert ring.frequency(3, 0.35, vdd=0.72) == approx(5.01e9)
     assert ring.frequency(4, 0.1) == approx(4.40e9)
+    assert ring.frequency(4, 0.6) == approx(5.15e9)
 
 
 @pytest.mark.parametrize("name", ["ring_garbled.csv", "ring_descending.csv", "ring_short_row.csv",
@@ -434,6 +459,15 @@ def test_bad_ring_tables_fail(name):
 def test_bad_pump_tables_fail(name):
     with pytest.raises(edge.ModelError):
         edge.read_pump_table(CASES / name)
+
+
+@pytest.mark.parametrize("change", [{"c1": 0.0}, {"c2": -0.2e-12}, {"fref": math.nan}, {"reset_delay": -1e-12},
+                                    {"window": math.inf}, {"resistors": (10e3,) * 3},
+                                    {"resistors": (8.3e3, 10e3, -12e3, 14.4e3)}, {"taps": (0.30, 0.35)},
+                                    {"divide": 0}, {"leakage": math.nan}])
+def test_bad_parameters_fail(change):
+    with pytest.raises(edge.ModelError):
+        nominal(**change)
 
 
 @pytest.mark.parametrize("bands", [{}, {0: ([0.2], [5e9])}, {0: ([0.2, 0.3], [5e9, -1.0])},
