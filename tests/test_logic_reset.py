@@ -1,0 +1,44 @@
+"""Known outputs after reset"""
+import re
+
+from test_logic_rtl import BENCHES, simulate
+
+LINE = re.compile(r"^(reset|released) (\w+) (\S+) ([01xzXZ]+)$")
+OUTPUTS = {"en", "wake", "pen", "oen", "pd", "c", "ic", "rs", "hold", "pre", "rstn", "lock"}
+
+
+def unknown_bits(lines, module):
+    """Bits of a module's outputs that are neither 0 nor 1, by phase and output."""
+    found = {}
+    seen = set()
+    for line in lines:
+        match = LINE.match(line)
+        if not match or match.group(2) != module:
+            continue
+        phase, _, name, bits = match.groups()
+        seen.add(name.split("@")[0])
+        found[phase, name] = sum(bit not in "01" for bit in bits)
+    return found, seen
+
+
+def test_every_output_is_known_after_reset(tmp_path):
+    lines = simulate(tmp_path, BENCHES / "reset_tb.sv", "reset_tb")
+
+    # every port of pll_ctrl, bit by bit, in reset and after release
+    found, seen = unknown_bits(lines, "pll_ctrl")
+    assert seen == OUTPUTS | {"reg_rdata"}, f"outputs printed: {sorted(seen)}"
+    assert {phase for phase, _ in found} == {"reset", "released"}
+    total = sum(found.values())
+    print(f"reset_unknowns = {total}")
+    assert total == 0, {key: count for key, count in found.items() if count}
+
+
+def test_the_check_counts_an_unreset_and_an_undriven_output(tmp_path):
+    lines = simulate(tmp_path, BENCHES / "reset_tb.sv", "reset_tb")
+
+    # two unreset bits of count and the floating spare
+    found, _ = unknown_bits(lines, "floating_output")
+    print(f"floating_output unknown bits: {found}")
+    assert found["reset", "count"] == 2
+    assert found["reset", "spare"] == 1
+    assert found["released", "spare"] == 1
