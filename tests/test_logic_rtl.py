@@ -20,7 +20,7 @@ def sources():
     return [PACKAGE] + [path for path in files if path != PACKAGE]
 
 
-def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=()):
+def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), include=None):
     """Compile the RTL with one testbench in Icarus, run it and return its printed lines."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -34,6 +34,8 @@ def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=()):
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector",
                "-s", top, "-o", str(image)]
     command += [f"-D{define}" for define in defines]
+    if include is not None:
+        command += ["-I", str(include)]
     command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
     command += [str(path) for path in sources()] + [str(path) for path in extra] + [str(bench)]
     print(f"compiling {bench.name} as {top}", flush=True)
