@@ -12,15 +12,16 @@ BENCHES = ROOT / "tests" / "cases" / "logic"
 PACKAGE = RTL / "trim_table.sv"
 
 
-def sources():
+def sources(files=None):
     """Every RTL file, the package first, since Icarus reads a package before its users."""
-    files = sorted(RTL.glob("*.sv"))
-    if PACKAGE not in files:
-        pytest.fail(f"{PACKAGE} is missing")
-    return [PACKAGE] + [path for path in files if path != PACKAGE]
+    files = sorted(RTL.glob("*.sv")) if files is None else list(files)
+    package = [path for path in files if path.name == PACKAGE.name]
+    if not package:
+        pytest.fail(f"{PACKAGE.name} is missing")
+    return package + [path for path in files if path.name != PACKAGE.name]
 
 
-def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), include=None):
+def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), include=None, rtl=None):
     """Compile the RTL with one testbench in Icarus, run it and return its printed lines."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -37,7 +38,7 @@ def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), includ
     if include is not None:
         command += ["-I", str(include)]
     command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
-    command += [str(path) for path in sources()] + [str(path) for path in extra] + [str(bench)]
+    command += [str(path) for path in sources(rtl)] + [str(path) for path in extra] + [str(bench)]
     print(f"compiling {bench.name} as {top}", flush=True)
     build = subprocess.run(command, capture_output=True, text=True, timeout=300)
     assert build.returncode == 0, build.stderr

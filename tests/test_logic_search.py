@@ -1,15 +1,17 @@
 """Band search by frequency counting"""
 import random
+import shutil
+import subprocess
 
 import pytest
 
-from test_logic_rtl import BENCHES, simulate, values
+from test_logic_rtl import BENCHES, ROOT, RTL, simulate, values
 
 WINDOW = 512
 MISS_LIMIT = 16
 
 
-def search(tmp_path, ratios):
+def search(tmp_path, ratios, rtl=None):
     """Run the search against fb at these ratios to the reference, one a band."""
     assert len(ratios) == 16 and all(later > earlier for earlier, later in zip(ratios, ratios[1:]))
     cases = "\n".join(f"        {band}: band_ratio = {ratio!r};" for band, ratio in enumerate(ratios))
@@ -17,7 +19,7 @@ def search(tmp_path, ratios):
         "function automatic real band_ratio(input logic [3:0] band);\n"
         "    case (band)\n" + cases + "\n        default: band_ratio = 1.0;\n    endcase\nendfunction\n")
     lines = simulate(tmp_path, BENCHES / "search_tb.sv", "search_tb", include=tmp_path,
-                     parameters={"WINDOW": WINDOW, "MISS_LIMIT": MISS_LIMIT})
+                     parameters={"WINDOW": WINDOW, "MISS_LIMIT": MISS_LIMIT}, rtl=rtl)
     for line in lines:
         if line.startswith("measured"):
             print(line)
@@ -83,3 +85,16 @@ def test_search_that_cannot_reach_the_target_fails_on_the_nearest_band(tmp_path,
     assert result["band"] == expected
     assert result["fail"] == 1
     assert result["done"] == 1
+
+
+def test_the_planted_half_fault_still_applies_and_is_caught(tmp_path):
+    # copy the RTL, apply the fault and search on even bands
+    patch = ROOT / "tests" / "faults" / "logic_band_half.patch"
+    copy = tmp_path / "copy"
+    shutil.copytree(RTL, copy / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    faulty = sorted((copy / "rtl").glob("*.sv"))
+    result = search(tmp_path, even_bands(0.81), rtl=faulty)
+    print(f"with the fault: {result}")
+    assert result["band"] != 6
