@@ -112,6 +112,7 @@ module pll_ctrl
     logic                  lock_state;
     logic                  ref_lost_set;
     logic                  calibrating;
+    logic                  watched;
     logic                  output_allowed;
 
     // reset
@@ -179,9 +180,10 @@ module pll_ctrl
     // The watchdog clears lock at once, without waiting for a reference edge.
     assign lock = lock_state && !missing;
 
+    assign watched = calibrating || state == ACQUIRE || state == LOCKED;
     assign calibrating = state == SEARCH || state == GAIN_LOW || state == GAIN_HIGH || state == TRIM;
     assign ref_lost_set = missing_sync && state == RECOVER_HOLD;
-    assign output_allowed = !quiet && !ring_off && !(lol && gate);
+    assign output_allowed = !quiet && !refreshing && !ring_off && !(lol && gate);
 
     // sequencer
     always_ff @(posedge ref_clk or negedge rst_sync_n)
@@ -204,6 +206,8 @@ module pll_ctrl
                 timer <= timer - 1'b1;
             if (cal_start)
                 cal_pending <= 1'b1;
+            if (!standby)
+                refreshing <= 1'b0;
 
             if (!enable) begin
                 state      <= OFF;
@@ -213,7 +217,7 @@ module pll_ctrl
                 ring_off   <= 1'b1;
 
             // a reference pause seen by the watchdog
-            end else if (missing_sync && (armed || state == RECOVER_HOLD)) begin
+            end else if (missing_sync && watched) begin
                 state <= RECOVER_HOLD;
 
             end else case (state)
@@ -284,9 +288,10 @@ module pll_ctrl
                 ACQUIRE:
                     if (cal_pending)
                         state <= SEARCH;
-                    else if (standby && !refreshing) begin
+                    else if (standby && (!refreshing || lock_found)) begin
                         state         <= STANDBY;
                         refresh_timer <= REFRESH_BITS'(REFRESH_CYCLES - 1);
+                        refreshing    <= 1'b0;
                     end else if (lock_found) begin
                         state <= LOCKED;
                         lol   <= 1'b0;
@@ -304,12 +309,10 @@ module pll_ctrl
                     end else if (standby) begin
                         state         <= STANDBY;
                         refresh_timer <= REFRESH_BITS'(REFRESH_CYCLES - 1);
-                        refreshing    <= 1'b0;
-                    end else begin
-                        refreshing <= 1'b0;
                     end
 
                 // standby keeps the codes, with a relock every refresh interval
+                // A refresh goes back to standby as soon as it locks, so the output never turns on.
                 STANDBY: begin
                     ring_off <= 1'b1;
                     if (refresh_timer != 0)
@@ -321,7 +324,6 @@ module pll_ctrl
                         state      <= EXIT_WAKE;
                         timer      <= TIMER_BITS'(RING_WAKE_CYCLES - 1);
                         refreshing <= 1'b1;
-                        quiet      <= 1'b1;
                     end
                 end
                 EXIT_WAKE:
@@ -378,7 +380,7 @@ module pll_ctrl
                 wake_next = 1'b1;
                 pre_next  = PRE_MIDDLE;
             end
-            SEARCH, TRIM: begin
+            SEARCH: begin
                 pre_next   = PRE_MIDDLE;
                 rstn_next  = 1'b1;
                 armed_next = 1'b1;
@@ -388,7 +390,7 @@ module pll_ctrl
                 rstn_next  = 1'b1;
                 armed_next = 1'b1;
             end
-            GAIN_HIGH: begin
+            GAIN_HIGH, TRIM: begin
                 pre_next   = PRE_UPPER;
                 rstn_next  = 1'b1;
                 armed_next = 1'b1;

@@ -13,12 +13,12 @@ def run(tmp_path, **parameters):
 
 
 @pytest.mark.parametrize("stop_high", [1, 0])
-@pytest.mark.parametrize("ratio", [0.8, 1.0, 1.6, 2.5])
+@pytest.mark.parametrize("ratio", [0.3, 0.5, 0.55, 0.8, 1.0, 1.6, 2.5])
 def test_a_stopped_reference_is_flagged_within_four_fb_cycles_and_its_sync(tmp_path, ratio, stop_high):
     result = run(tmp_path, RATIO=ratio, STOP_HIGH=stop_high)
     print(f"fb at {ratio} x reference, stopped {'high' if stop_high else 'low'}: {result}")
 
-    # quiet while the reference runs, with fb up to 2.5 times faster
+    # quiet while the reference runs, with fb from 0.3 to 2.5 times the reference
     assert result["false_alarms"] == 0
     assert result["missing_running"] == 0
 
