@@ -21,7 +21,7 @@ def sources(files=None):
     return package + [path for path in files if path.name != PACKAGE.name]
 
 
-def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), include=None, rtl=None):
+def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), include=None, rtl=None, cwd=None):
     """Compile the RTL with one testbench in Icarus, run it and return its printed lines."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -45,7 +45,7 @@ def simulate(tmp_path, bench, top, defines=(), parameters=None, extra=(), includ
 
     # run, and fail on any assertion the bench raised
     print(f"running {top}", flush=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600, cwd=cwd)
     assert run.returncode == 0, run.stdout + run.stderr
     text = run.stdout
     errors = [line for line in text.splitlines() if line.startswith(("ERROR", "FATAL"))]

@@ -292,3 +292,28 @@ def test_manual_codes_then_calibration_on_cal_start(tmp_path):
     assert figures["calibrating_status"] & (LOCK | CAL_DONE) == 0
     assert figures["calibrated_status"] & (LOCK | CAL_DONE) == LOCK | CAL_DONE
     assert (figures["calibrated_band"], figures["calibrated_icp"], figures["calibrated_rsel"]) == (7, 17, 1)
+
+
+def test_short_counts_and_waits_for_tests(tmp_path):
+    small = {"WAKE_CYCLES": 8, "RING_WAKE_CYCLES": 4, "BAND_WINDOW": 256, "BAND_MISS": 16,
+             "GAIN_COUNT_WINDOW": 256, "C1_WAIT_CYCLES": 40}
+    pins, figures = run(tmp_path, 2, **small)
+
+    # each wait and window takes its parameter
+    wake = spans(pins, en=1, wake=1)
+    assert wake[0][1] - wake[0][0] == 8
+    lower = spans(pins, pre=1, hold=1)
+    assert 256 < lower[0][1] - lower[0][0] <= 256 + 32
+    precharge = spans(pins, pre=2, hold=0)
+    assert 40 <= precharge[0][1] - precharge[0][0] < 44
+    restarts = spans(between(pins, figures["start_lock_cycle"]), rstn=0)
+    assert all(4 <= last - first < 8 for first, last in restarts)
+
+    # a quarter of the gain window, scaled up for the trim table
+    difference = figures["gain_difference"]
+    print(f"D {difference} from a 256-cycle count, codes {figures['locked_icp']} {figures['locked_rsel']}")
+    assert difference % 4 == 0 and abs(difference - 61.44) < 8
+    rs_code, icp_code, _ = codes.pick_codes(gen_trim.gain_from_count(difference, gen_trim.REFERENCE_HZ[7]),
+                                            gen_trim.REFERENCE_HZ[7])
+    assert (figures["locked_rsel"], figures["locked_icp"]) == (rs_code, icp_code)
+    assert figures["relocked_status"] == LOCK | CAL_DONE

@@ -10,6 +10,12 @@ module system_tb;
     parameter bit GATE = 0;
     parameter bit STOP_HIGH = 1;
     parameter int REFRESH_CYCLES = 600;
+    parameter int WAKE_CYCLES = 64;
+    parameter int RING_WAKE_CYCLES = 16;
+    parameter int BAND_WINDOW = 128;
+    parameter int BAND_MISS = 8;
+    parameter int GAIN_COUNT_WINDOW = 1024;
+    parameter int C1_WAIT_CYCLES = 1536;
 
     localparam logic [3:0] CTRL = 4'd0;
     localparam logic [3:0] BAND = 4'd1;
@@ -40,7 +46,11 @@ module system_tb;
     int          cycle = 0;
     int          band;
 
-    pll_ctrl #(.REFRESH_CYCLES(REFRESH_CYCLES)) dut (
+    pll_ctrl #(
+        .REFRESH_CYCLES(REFRESH_CYCLES), .WAKE_CYCLES(WAKE_CYCLES), .RING_WAKE_CYCLES(RING_WAKE_CYCLES),
+        .BAND_WINDOW(BAND_WINDOW), .BAND_MISS(BAND_MISS), .GAIN_COUNT_WINDOW(GAIN_COUNT_WINDOW),
+        .C1_WAIT_CYCLES(C1_WAIT_CYCLES)
+    ) dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .fb(fb), .inwin(inwin), .en(en), .wake(wake), .pen(pen), .oen(oen),
         .pd(pd), .c(c), .ic(ic), .rs(rs), .hold(hold), .pre(pre), .rstn(rstn), .lock(lock)
