@@ -5,14 +5,14 @@ module pll_ctrl
 #(
     parameter int WAKE_CYCLES = 64,
     parameter int RING_WAKE_CYCLES = 16,
-    parameter int PRESET_SETTLE_CYCLES = 16,
+    parameter int PRESET_SETTLE_CYCLES = 16,        // preset_settle limit, 51 ns at 312.5 MHz
     parameter int BAND_WINDOW = 128,
-    parameter int BAND_MISS = 8,
-    parameter int GAIN_COUNT_WINDOW = GAIN_WINDOW,
-    parameter int C1_WAIT_CYCLES = 1536,
+    parameter int BAND_MISS = 10,                   // half the widest band span (15 %) of the window
+    parameter int GAIN_COUNT_WINDOW = GAIN_WINDOW,  // a power of two up to GAIN_WINDOW
+    parameter int C1_WAIT_CYCLES = 1536,            // C1 settles in 2 to 4.6 us with hold clear
     parameter int LOCK_CYCLES = 32,
     parameter int LOSS_CYCLES = 4,
-    parameter int REFRESH_CYCLES = 65536,
+    parameter int REFRESH_CYCLES = 65536,           // 0.21 to 0.26 ms, before any droop figure of C1
     parameter int WATCHDOG_FB_CYCLES = 4
 ) (
     input  logic        ref_clk,

@@ -410,3 +410,20 @@ Tried in turn on a failed operating point only, these settings give 3.3 ps at tt
 ss and 5.0 GHz only the 100 Mohm shunts converge, and that run gives 25.1 ps with a ripple share of 2.2 ps.
 The rest is a drift of the frequency over the run, so the row stays open at ss (supply bench, signoff sim
 at each corner).
+
+## Control logic
+
+The sequencer test (tests/test_logic_sequence.py) saw the watchdog flag a lost reference during the band
+search when the band table put fb at 0.64 of the reference. The fb domain sampled a toggle of the reference,
+and two reference edges between fb edges read as none. A 3-bit Gray count of reference edges reads as quiet
+only for a multiple of eight, and tests/test_logic_watchdog.py now shows no false alarm from 0.3 to 2.5
+times the reference.
+
+In the reference-stop case of the same test the sequencer never left its recovery state, because it
+entered that state again on every cycle while the synchronised flag was still high. Recovery is now entered
+only from the states that arm the watchdog, and the loop relocks 70 reference cycles after the reference
+returns.
+
+A standby refresh turned oen on for one reference cycle at lock, because the refresh passed through the
+locked state, which ends the output's hold-off. A refresh now returns to standby on the lock flag, and oen
+stays low through both refreshes of the standby case.
