@@ -1,7 +1,7 @@
 """Known outputs after reset"""
 import re
 
-from test_logic_rtl import BENCHES, simulate
+from test_logic_rtl import BENCHES, simulate, values
 
 LINE = re.compile(r"^(reset|released) (\w+) (\S+) ([01xzXZ]+)$")
 OUTPUTS = {"en", "wake", "pen", "oen", "pd", "c", "ic", "rs", "hold", "pre", "rstn", "lock"}
@@ -42,3 +42,16 @@ def test_the_check_counts_an_unreset_and_an_undriven_output(tmp_path):
     assert found["reset", "count"] == 2
     assert found["reset", "spare"] == 1
     assert found["released", "spare"] == 1
+
+
+def test_reset_acts_without_a_clock_edge_and_releases_on_the_second(tmp_path):
+    lines = simulate(tmp_path, BENCHES / "reset_tb.sv", "reset_tb")
+
+    # awake before the reset, back to power-down 10 ps after it with no reference edge between
+    woken = next(line for line in lines if line.startswith("woken "))
+    asserted = next(line for line in lines if line.startswith("asserted "))
+    print(woken)
+    print(asserted)
+    assert woken.split()[1:] == ["en=1", "wake=1", "pd=0", "hold=1", "pre=10"]
+    assert asserted.split()[1:] == ["en=0", "wake=0", "pd=1", "hold=0", "pre=00"]
+    assert values(lines, "release_edges") == [2]

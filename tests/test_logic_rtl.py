@@ -70,7 +70,7 @@ def test_synthesis_leaves_no_latch(tmp_path):
     # synthesise the top and assert that no latch is inferred
     files = " ".join(str(path) for path in sources())
     script = (f"read_slang {files}; synth -top pll_ctrl; "
-              "select -assert-none t:$dlatch t:$_DLATCH_*; select -assert-min 1 t:$_DFF*; stat")
+              "check -assert; select -assert-none t:$dlatch t:$_DLATCH_*; select -assert-min 1 t:$_DFF*; stat")
     print("synthesising pll_ctrl in yosys", flush=True)
     result = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
                             capture_output=True, text=True, timeout=600)

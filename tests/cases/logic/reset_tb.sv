@@ -65,12 +65,35 @@ module reset_tb;
         $display("%s floating_output spare %b", when, spare);
     endtask
 
+    int release_edges = 0;
+
     // assert the reset between edges, then release it
     initial begin
         #5000 rst_n = 1'b0;
         #10000 show("reset");
         rst_n = 1'b1;
         #20000 show("released");
+
+        // enable, then reset in the middle of the wake with no clock edge to act on
+        @(posedge ref_clk) #100;
+        reg_wr = 1'b1;
+        reg_addr = 4'd0;
+        reg_wdata = 8'h01;
+        @(posedge ref_clk) #100;
+        reg_wr = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        $display("woken en=%b wake=%b pd=%b hold=%b pre=%b", en, wake, pd, hold, pre);
+        #800 rst_n = 1'b0;
+        #10 $display("asserted en=%b wake=%b pd=%b hold=%b pre=%b", en, wake, pd, hold, pre);
+
+        // the release takes effect on the second rising edge
+        @(negedge ref_clk) #100 rst_n = 1'b1;
+        while (!dut.rst_sync_n) begin
+            @(posedge ref_clk);
+            release_edges++;
+            #1;
+        end
+        $display("release_edges = %0d", release_edges);
         $display("DONE");
         $finish;
     end
