@@ -80,3 +80,15 @@ def test_synthesis_leaves_no_latch(tmp_path):
     cells = re.search(r"^\s+(\d+) cells$", log, re.MULTILINE)
     assert cells, "yosys printed no cell count"
     print(f"pll_ctrl: {cells.group(1)} cells, no latch", flush=True)
+
+
+def test_verilator_lint_is_clean():
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+
+    # every warning class, on the whole top
+    print("linting pll_ctrl in Verilator", flush=True)
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl"]
+                            + [str(path) for path in sources()], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr and "%Error" not in result.stderr, result.stderr
