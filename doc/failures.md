@@ -361,6 +361,24 @@ singular matrix outside a device's internal node as an error. It now lets one pa
 source stepping that completes, and still fails it after the stepping, in a stepping that fails, or in a
 log that ends inside the stepping (whole sign-off run, tt loop bench).
 
+The whole sign-off run of 816fda5 still took 214 core-minutes. Every ngspice run of the benches spends about
+90% of its CPU loading the BSIM-CMG devices, at about 4 Newton iterations for every time point, so a run
+costs its simulated time over the maximum step, times its device count. KLU and trapezoidal integration each
+changed the CPU of a 16 ns ripple deck at tt by under 5%. The supply bench's ripple runs now load div2 with div8's two
+clock inverters (``bench/loads.py``), because they are all that div2 drives and the rest of div8 reaches the
+ring only through the held rail. In a 16 ns ripple run at tt (5.0 GHz) every out and ck edge moved by
+under 0.003 ps, and the run took 22% less CPU (96 s against 75 s, side by side). The bench then gave the
+same TIE as before, 4.21 and 4.37 ps at tt and 5.53 and 5.65 ps at ss. The loop bench's closed run now
+ends 100 ns after the step at 250 MHz as at 312.5 MHz (25 cycles instead of 31). Its lock error at tt
+and 250 MHz reads 9.8 ps against 8.3 ps after 31 cycles. The ring's fault is aimed at the tail-noise row,
+because a fault reruns its row at every corner and the jitter row reran the model bench (about 5
+minutes a corner). The patch gives 1.5e-6 per root hertz there against 3e-8 (tail bench at each corner).
+The model bench's kicked ring runs stay at a 1 ps step. At 2 ps the ring's share of the jitter read
+4.01 ps against 2.00 ps at tt, and at 0.5 ps it read 2.00 ps again (rj 2.73 against 2.77 ps).
+The whole sign-off run of 356eac6 then took 193 core-minutes, which still misses 150. Its six loop runs
+took 85 of them (13 to 15 each), the supply bench 42 and the oscillator bench 21. Its fault run took 68 s
+of wall time, against 365 s in the run of f062efb, which reran the model bench.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
