@@ -74,7 +74,7 @@ reason. `doc/datasheet.md` explains each row and how to use the IP.
 
 ## Set-up and commands
 
-You need ngspice 45 with OSDI, the ASAP7 kit, Icarus Verilog, Python 3.11 with its venv module, and the sign-off command
+You need ngspice 45 with OSDI, the ASAP7 kit, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with its venv module, and the sign-off command
 `signoff`, which is a tool the project needs and does not contain. Set PDK_ROOT to the folder that holds
 the kit as `asap7/`. `signoff` runs every bench at the typical, slow and fast corners and holds each figure
 to the specification's limits in `signoff/pll.limits.toml`. Only a run whose last line is SIGNOFF PASS is
@@ -107,8 +107,8 @@ Other targets are listed below.
 |---|---|
 | `spice/` | one subcircuit a block, `pll_core.sp` that joins them, `params.sp` with the shared constants, and the wire-load includes |
 | `bench/` | the bench scripts that `signoff` runs, the measurement library, the code pick, the table generator, and the behavioural loop in `bench/behav/` |
-| `rtl/` | the logic in SystemVerilog, so far the band decoder that drives the ring's thermometer lines |
-| `model/` | the linear phase-domain loop model |
+| `rtl/` | the control logic in SystemVerilog, top `pll_ctrl`: sequencer, band search, gain count and trim, lock, standby and refresh, the fb-domain watchdog and the registers |
+| `model/` | the linear phase-domain loop model and the edge-by-edge loop model (`model/edge.py`), which is not yet fitted at the corners |
 | `tests/` | pytest cases for every measurement and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the failure notes and the plots |

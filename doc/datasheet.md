@@ -24,9 +24,9 @@ local net) or from the model in `model/`, and the results table says which.
 
 ## Pins
 
-The analog blocks are joined in `spice/pll_core.sp`. In the product the control logic drives every input
-below except ref, and reads fb and inwin. The logic is not built yet, so the testbenches drive these pins
-directly.
+The analog blocks are joined in `spice/pll_core.sp`. In the product the control logic (`rtl/pll_ctrl.sv`)
+drives every input below except ref, and reads fb and inwin. The transistor testbenches still drive these
+pins directly, with codes from `bench/codes.py`, because no bench yet closes the logic around the core.
 
 | pin | direction | function |
 |---|---|---|
@@ -50,20 +50,20 @@ directly.
 
 ## Registers
 
-The register block is planned as below and is not built yet. You write through reg_wr, reg_addr[3:0] and
-reg_wdata[7:0] and read reg_rdata[7:0], all in the reference domain. Bit positions are fixed when the logic
-is written.
+You write through reg_wr, reg_addr[3:0] and reg_wdata[7:0] and read reg_rdata[7:0], all in the reference
+domain. rst_n is asserted asynchronously and released on the second reference edge.
 
-| register | address | fields |
+| register | address | bits |
 |---|---|---|
-| CTRL | 0 | enable, standby, cal_start, manual, gate output on lol, reference frequency (3 bits) |
-| BAND | 1 | band code, 4 bits |
-| ICP | 2 | pump code, 5 bits |
-| RSEL | 3 | resistor code, 2 bits |
-| STATUS | 4 | lock, lol, cal_done, cal_fail, ref_lost, wr_refused |
+| CTRL | 0 | 0 enable, 1 standby, 2 cal_start (a pulse, reads 0), 3 manual, 4 gate the output while lol is set, 7:5 reference frequency code (250 + 62.5·code/7 MHz) |
+| BAND | 1 | 3:0 band code, reset 8 |
+| ICP | 2 | 4:0 pump code, reset 16 |
+| RSEL | 3 | 1:0 resistor code, reset 1 |
+| STATUS | 4 | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 ref_lost, 5 wr_refused (ref_lost and wr_refused are sticky, write 1 to clear) |
 
-A write that conflicts with the running state changes nothing and sets wr_refused. Examples are a code
-write in automatic mode and cal_start in standby.
+A write that conflicts with the running state changes nothing and sets wr_refused. Such writes are a code
+write in automatic mode or during calibration, cal_start with standby set or being written or with enable
+written 0, and a CTRL write during calibration that sets standby or changes manual or the reference code.
 
 ## Programming sequence
 
