@@ -4,19 +4,23 @@ import concurrent.futures
 import csv
 import math
 import pathlib
+import shutil
+import subprocess
 import sys
+import threading
+import tomllib
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, nodeset, spice, tail  # noqa: E402
-from bench.loop import preset_voltage, search_band  # noqa: E402
+from bench import codes, gen_trim, measure, nodeset, preset, spice, tail  # noqa: E402
+from bench.loop import corner_loop, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
 DIVIDE = 16
-F_OUT_REFERENCE = 312.5e6
 WORKERS = 2
 MAX_STEP = 1e-12
 SEARCH_STEP = 2e-12
@@ -49,6 +53,14 @@ EDGE = 40e-12
 SOURCE_R = 50
 SLOW_NOISE_SHARE = 1e-4
 WIDEBAND_TOP = 20e9
+
+# ends of the output range, each at its own reference; the jitter is taken at the last
+CASES = {"4g0": (4.0e9, 250e6), "5g0": (5.0e9, 312.5e6)}
+JITTER_CASE = "5g0"
+
+# preset codes (pre0, pre1) of the filter's taps, as the logic drives them
+TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
+TAPS_BAND = 8
 
 
 def log(message):
@@ -103,17 +115,24 @@ class Ring:
     def __init__(self, env, folder, sensed):
         self.env, self.folder, self.sensed = env, folder, sensed
         self.points = {}
+        self.locks = {}
+        self.guard = threading.Lock()
 
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 4))
-        if key not in self.points:
-            name = f"ring_b{band}_v{round(vctrl * 1000)}"
-            wave = run_ring(self.env, self.folder, self.sensed, band, vctrl, SHORT_RUN, name, step=SEARCH_STEP)
-            edges = output_edges(wave)
-            if edges.size < 4:
-                raise spice.SimulationError(f"{name}: the ring gave {edges.size} edges")
-            self.points[key] = (edges.size - 1) / (edges[-1] - edges[0])
-            log(f"  band {band:2d} at {vctrl:.3f} V: {self.points[key] / 1e9:.4f} GHz")
+
+        # Two searches can ask for one point at once, and its files must be written once.
+        with self.guard:
+            lock = self.locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self.points:
+                name = f"ring_b{band}_v{round(vctrl * 10000)}"
+                wave = run_ring(self.env, self.folder, self.sensed, band, vctrl, SHORT_RUN, name, step=SEARCH_STEP)
+                edges = output_edges(wave)
+                if edges.size < 4:
+                    raise spice.SimulationError(f"{name}: the ring gave {edges.size} edges")
+                self.points[key] = (edges.size - 1) / (edges[-1] - edges[0])
+                log(f"  band {band:2d} at {vctrl:.4f} V: {self.points[key] / 1e9:.4f} GHz")
         return self.points[key]
 
 
@@ -415,6 +434,199 @@ def states_of_cycle(wave, count, start):
     return np.arange(count) * 2 * math.pi / count, states
 
 
+# preset taps, gain count and the logic's trim
+
+def taps_deck(env):
+    """Bias, disabled pump and filter with hold set, the ring on vctrl, at each preset tap in turn."""
+    vdd = env["vdd"]
+    pump_bits = [f"Vic{k} ic{k} 0 {vdd * ((preset.CODE >> k) & 1)}" for k in range(5)]
+    lines = [
+        "Filter preset taps with hold set",
+        *spice.includes(env),
+        "",
+        "* supply and codes",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vwake wake 0 0",
+        "Vpd pd 0 0",
+        "Vrs0 rs0 0 {vdd}",
+        "Vrs1 rs1 0 0",
+        "Vhold hold 0 {vdd}",
+        "Vpre0 pre0 0 0",
+        "Vpre1 pre1 0 0",
+        codes.band_sources(TAPS_BAND),
+        "",
+        "* disabled pump with idle detector levels",
+        "Vpen pen 0 0",
+        "Vup up 0 0",
+        "Vupb upb 0 {vdd}",
+        "Vdn dn 0 0",
+        "Vdnb dnb 0 {vdd}",
+        *pump_bits,
+        "",
+        "* bias, pump, filter, and the ring with its converter on vctrl",
+        "Xbias vdd 0 pd icp ivco ipre bias",
+        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp",
+        "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
+        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
+        "Xd2s vdd 0 op on 0 ck d2s",
+        "",
+        "* The shunts give the open switch nodes of the fast models at -40 C an operating point.",
+        ".options rshunt=1e10",
+        ".control",
+    ]
+
+    # select each tap and solve the operating point
+    for tap, (pre0, pre1) in TAP_CODES.items():
+        lines += [f"alter Vpre0 dc = {pre0 * vdd}", f"alter Vpre1 dc = {pre1 * vdd}", "op",
+                  f"let tap_{tap} = v(vctrl)", f"print tap_{tap}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tap_voltages(log_text):
+    """Control voltage at each preset tap from the taps deck's log."""
+    values = spice.meas_values(log_text)
+    missing = [tap for tap in TAP_CODES if f"tap_{tap}" not in values]
+    if missing:
+        raise measure.MeasurementError(f"the taps deck printed no voltage for the {', '.join(missing)} tap")
+    taps = {tap: values[f"tap_{tap}"] for tap in TAP_CODES}
+    if not taps["lower"] < taps["middle"] < taps["upper"]:
+        raise measure.MeasurementError(f"the preset taps are out of order: {taps}")
+    return taps
+
+
+def gain_count(frequency, fref, window=gen_trim.GAIN_WINDOW):
+    """fb edges that the logic counts over its window at a ring frequency.
+
+    A window holds the floor or the ceiling of f T by the phase of fb; the floor is taken at both presets.
+    """
+    return math.floor(frequency / DIVIDE * window / fref)
+
+
+def count_difference(f_lower, f_upper, fref):
+    """Difference D of the gain counts at the upper and the lower preset."""
+    difference = gain_count(f_upper, fref) - gain_count(f_lower, fref)
+    if abs(difference) > gen_trim.DIFFERENCE_MAX:
+        raise measure.MeasurementError(f"count difference {difference} does not fit the logic's "
+                                       f"{gen_trim.DIFFERENCE_BITS} bits")
+    return difference
+
+
+def reference_code(fref):
+    """The logic's reference-frequency code of a reference."""
+    for code, value in enumerate(gen_trim.REFERENCE_HZ):
+        if abs(value - fref) <= 1e-6 * fref:
+            return code
+    raise ValueError(f"{fref / 1e6:.3f} MHz has no reference-frequency code")
+
+
+def tuning_fit(volts, freqs, target):
+    """Lock voltage of a band and its local gain there, from a quadratic through three points."""
+    poly = np.polyfit(volts, freqs, 2)
+    shifted = poly.copy()
+    shifted[-1] -= target
+    roots = [r.real for r in np.roots(shifted)
+             if abs(r.imag) < 1e-9 and volts[0] - 0.1 <= r.real <= volts[-1] + 0.1]
+    if not roots:
+        raise measure.MeasurementError(f"the band does not reach {target / 1e9:.3f} GHz near the window")
+    vlock = min(roots, key=lambda r: abs(r - volts[1]))
+    return float(vlock), float(np.polyval(np.polyder(poly), vlock))
+
+
+TRIM_BENCH = """// Trim at one count difference
+
+module trim_case;
+
+    import trim_table::*;
+
+    logic signed [DIFFERENCE_BITS-1:0] difference;
+    logic [2:0]                        fref_code;
+    logic                              valid;
+    logic [1:0]                        rs;
+    logic [4:0]                        icp;
+    int                                difference_arg;
+    int                                fref_arg;
+
+    trim dut (.difference(difference), .fref_code(fref_code), .valid(valid), .rs(rs), .icp(icp));
+
+    initial begin
+        if (!$value$plusargs("difference=%d", difference_arg) || !$value$plusargs("fref_code=%d", fref_arg))
+            $fatal(1, "difference and fref_code must be given");
+        difference = DIFFERENCE_BITS'(difference_arg);
+        fref_code = 3'(fref_arg);
+        #1 $display("trim %0d %0d %0d %0d %0d", difference, fref_code, valid, rs, icp);
+        $finish;
+    end
+
+endmodule
+"""
+
+
+def build_trim(folder):
+    """Compile the logic's trim and its table with a one-case testbench in Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise spice.SimulationError(f"{tool} is not on PATH")
+    folder = pathlib.Path(folder)
+    source = folder / "trim_case.sv"
+    source.write_text(TRIM_BENCH)
+    image = folder / "trim_case.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "trim_case", "-o", str(image),
+               str(ROOT / "rtl" / "trim_table.sv"), str(ROOT / "rtl" / "trim.sv"), str(source)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed on the trim: {result.stderr.strip()}")
+    return image
+
+
+def run_trim(image, difference, fref_code):
+    """Resistor and pump codes that the logic's trim gives for a count difference."""
+    result = subprocess.run(["vvp", "-n", str(image), f"+difference={difference}", f"+fref_code={fref_code}"],
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the trim run exited with {result.returncode}: {result.stderr.strip()}")
+    return trim_codes(result.stdout, difference, fref_code)
+
+
+def trim_codes(text, difference, fref_code):
+    """Codes from the trim run's output line, which must echo the case and hold valid codes."""
+    lines = [line.split() for line in text.splitlines() if line.startswith("trim ")]
+    if len(lines) != 1 or len(lines[0]) != 6 or not all(word.lstrip("-").isdigit() for word in lines[0][1:]):
+        raise measure.MeasurementError(f"the trim run printed no single line of codes:\n{text}")
+    echoed, code, valid, rs_code, icp_code = map(int, lines[0][1:])
+    if (echoed, code) != (difference, fref_code):
+        raise measure.MeasurementError(f"the trim ran at D {echoed}, code {code}, not D {difference}, "
+                                       f"code {fref_code}")
+    if not valid:
+        raise measure.MeasurementError(f"the trim found no codes for D {difference} at reference code {fref_code}")
+    return rs_code, icp_code
+
+
+def bandwidth_limits(path=LIMITS):
+    """Lower and upper bandwidth limits in MHz from the locked limits."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    for row in rows:
+        if row["name"] == "bandwidth":
+            return float(row["min"]), float(row["max"])
+    raise measure.MeasurementError(f"{path} has no bandwidth row")
+
+
+def worst_loop(results, bw_min, bw_max):
+    """Bandwidth of the case nearest a bandwidth limit, and the smallest phase margin.
+
+    results maps each case to its bandwidth in MHz and phase margin in degrees.
+    """
+    if not results:
+        raise measure.MeasurementError("no case to judge")
+    values = list(results.values())
+    if not all(math.isfinite(bw) and math.isfinite(pm) for bw, pm in values):
+        raise measure.MeasurementError(f"a loop figure is not finite: {results}")
+    bw = min((bw for bw, _ in values), key=lambda f: min(f - bw_min, bw_max - f))
+    return bw, min(pm for _, pm in values)
+
+
 def main():
     parser = argparse.ArgumentParser(description="model bench")
     parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot phase noise by source from a run")
@@ -426,36 +638,58 @@ def main():
     env = spice.corner_from_env()
     folder = pathlib.Path(env["dir"])
     params = spice.read_params(ROOT / "spice/params.sp")
-    fref = F_OUT_REFERENCE
-    f_out = DIVIDE * fref
     res_scale, cap_scale = env["res_scale"], env["cap_scale"]
     netlist_text = pathlib.Path(env["netlist"]).read_text()
     sensed = folder / "vco_sensed.sp"
     sensed.write_text(tail.sensed_ring(netlist_text))
-    log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, jitter at {f_out / 1e9:.1f} GHz")
+    bw_min, bw_max = bandwidth_limits()
+    log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
 
-    # find the band and gain as the trim does
-    log("band search and gain at the middle and quarter presets")
+    # solve the preset taps at the corner
+    taps = tap_voltages(spice.run_deck(taps_deck(env), "taps", folder))
+    volts = [taps["lower"], taps["middle"], taps["upper"]]
+    log("preset taps with hold set: " + ", ".join(f"{tap} {value:.4f} V" for tap, value in taps.items()))
+
+    # search the band at the middle tap and run the ring at the quarter taps, both ends at once
     ring = Ring(env, folder, sensed)
-    vmid = params["vwin_mid"]
-    quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
-    volts = [vmid - quarter, vmid, vmid + quarter]
-    band = search_band(ring, f_out, vmid)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        list(pool.map(lambda v: ring.frequency(band, v), [volts[0], volts[2]]))
-    kvco = measure.kvco(ring.frequency(band, volts[0]), ring.frequency(band, volts[2]), volts[0], volts[2])
-    vlock = preset_voltage(ring, band, f_out, volts)
-    log(f"band {band}, Kvco {kvco / 1e9:+.3f} GHz/V, lock point {vlock:.4f} V")
 
-    # pick the codes with the corner's passives and unit current
-    r_nominal = params["r_nom"] * res_scale
+    def tune(case):
+        f_out, fref = CASES[case]
+        band = search_band(ring, f_out, taps["middle"])
+        freqs = [ring.frequency(band, v) for v in volts]
+        vlock, gain = tuning_fit(volts, freqs, f_out)
+        return case, {"f_out": f_out, "fref": fref, "band": band, "freqs": freqs, "vlock": vlock, "gain": gain,
+                      "difference": count_difference(freqs[0], freqs[2], fref)}
+
+    log("band search at the middle tap and gain counts at the quarter taps")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        cases = dict(pool.map(tune, CASES))
+
+    # take the codes from the logic's trim, and the loop from the linear model at the corner
+    image = build_trim(folder)
+    for case, state in cases.items():
+        state["fref_code"] = reference_code(state["fref"])
+        state["rs_code"], state["icp_code"] = run_trim(image, state["difference"], state["fref_code"])
+        state["bw"], state["pm"] = corner_loop(state["gain"], state["fref"], state["rs_code"], state["icp_code"],
+                                               params, res_scale, cap_scale)
+        log(f"{state['f_out'] / 1e9:.1f} GHz at {state['fref'] / 1e6:.1f} MHz: band {state['band']}, "
+            f"D {state['difference']}, trim resistor {state['rs_code']}, pump {state['icp_code']}; "
+            f"lock at {state['vlock']:.4f} V, local gain {state['gain'] / 1e9:.3f} GHz/V; "
+            f"bw {state['bw'] / 1e6:.2f} MHz, phase margin {state['pm']:.1f} deg")
+    bw_worst, pm_worst = worst_loop({case: (s["bw"] / 1e6, s["pm"]) for case, s in cases.items()}, bw_min, bw_max)
+    log("bw and pm come from the linear model (model/linear.py) on the schematic's local ring gain at lock, "
+        "with the logic's trim codes (rtl/trim.sv in Icarus) and the corner's R, C and pump unit current")
+
+    # carry the jitter case's band, codes and gain into the noise estimate
+    jitter_case = cases[JITTER_CASE]
+    f_out, fref = jitter_case["f_out"], jitter_case["fref"]
+    band, vlock, kvco = jitter_case["band"], jitter_case["vlock"], jitter_case["gain"]
+    rs_code, icp_code = jitter_case["rs_code"], jitter_case["icp_code"]
+    r = params["r_nom"] * codes.R_FACTORS[rs_code] * res_scale
     c1 = params["c1_nom"] * cap_scale
     c2 = params["c2_nom"] * cap_scale + codes.RING_INPUT_C
-    i_unit = params["i_unit"] / res_scale
-    rs_code, icp_code, details = codes.pick_codes(kvco, fref, r_nominal, c1, c2, i_unit)
-    r, icp = details["r"], details["icp"]
-    log(f"codes: resistor {rs_code}, pump {icp_code}; fc {details['fc'] / 1e6:.2f} MHz, "
-        f"phase margin {details['pm_deg']:.1f} deg")
+    icp = icp_code * params["i_unit"] / res_scale
+    log(f"jitter at {f_out / 1e9:.1f} GHz and {fref / 1e6:.1f} MHz")
 
     # take the tail current's noise at the balanced point
     grid = noise.offsets()
@@ -631,14 +865,22 @@ def main():
         "tail_rel_1mhz": math.sqrt(float(tail.interpolate_log(1e6, f_grid, total_power(first)))) / i_tail,
         "df_per_tail": per_current,
         "df_per_bias_v": per_volt,
-        "band": band,
-        "vctrl_lock_v": vlock,
-        "kvco_ghz_per_v": kvco / 1e9,
-        "icp_code": icp_code,
-        "rs_code": rs_code,
-        "fc_mhz": details["fc"] / 1e6,
         "pump_on_ps": on_time * 1e12,
     }
+    for case, state in cases.items():
+        figures.update({
+            f"band_{case}": state["band"],
+            f"vctrl_lock_v_{case}": state["vlock"],
+            f"kvco_local_ghz_per_v_{case}": state["gain"] / 1e9,
+            f"count_difference_{case}": state["difference"],
+            f"rs_code_{case}": state["rs_code"],
+            f"icp_code_{case}": state["icp_code"],
+            f"bw_mhz_{case}": state["bw"] / 1e6,
+            f"pm_deg_{case}": state["pm"],
+        })
+    figures.update({f"tap_{tap}_v": value for tap, value in taps.items()})
+    figures["bw_mhz"] = bw_worst
+    figures["pm_deg"] = pm_worst
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

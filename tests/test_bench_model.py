@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import model
+from bench import codes, gen_trim, model
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
 
@@ -130,3 +130,133 @@ def test_plot_needs_its_table(tmp_path):
     empty.write_text("offset_hz,locked\n")
     with pytest.raises(MeasurementError):
         model.plot_phase_noise(empty, tmp_path / "plot.png")
+
+
+# preset taps, gain count and trim
+
+TAPS_LOG = """Circuit: Filter preset taps with hold set
+tap_lower = 3.0051550710e-01
+tap_middle = 3.5058438683e-01
+tap_upper = 4.0065067812e-01
+"""
+
+
+def test_tap_voltages_from_the_log():
+    taps = model.tap_voltages(TAPS_LOG)
+    assert taps == pytest.approx({"lower": 0.300516, "middle": 0.350584, "upper": 0.400651}, abs=1e-6)
+
+
+def test_tap_voltages_missing_or_out_of_order_fail():
+    with pytest.raises(MeasurementError):
+        model.tap_voltages(TAPS_LOG.replace("tap_middle", "tap_midle"))
+    with pytest.raises(MeasurementError):
+        model.tap_voltages("")
+    swapped = TAPS_LOG.replace("tap_lower", "tap_x").replace("tap_upper", "tap_lower").replace("tap_x", "tap_upper")
+    with pytest.raises(MeasurementError):
+        model.tap_voltages(swapped)
+
+
+def test_gain_count_from_known_frequencies():
+    # 5 GHz over 16 is 312.5 MHz, so 1024 reference cycles hold 1024 fb edges
+    assert model.gain_count(5e9, 312.5e6) == 1024
+    assert model.gain_count(4e9, 250e6) == 1024
+
+    # 993.28 and 1054.72 edges at 312.5 MHz, 998.4 and 1049.6 at 250 MHz, each floored
+    assert model.count_difference(4.85e9, 5.15e9, 312.5e6) == 61
+    assert model.count_difference(3.9e9, 4.1e9, 250e6) == 51
+    assert model.count_difference(5.15e9, 4.85e9, 312.5e6) == -61
+
+
+def test_count_difference_must_fit_the_logic():
+    with pytest.raises(MeasurementError):
+        model.count_difference(1e9, 1e11, 312.5e6)
+
+
+def test_reference_codes_of_the_two_ends():
+    assert model.reference_code(250e6) == 0
+    assert model.reference_code(312.5e6) == 7
+    with pytest.raises(ValueError):
+        model.reference_code(260e6)
+
+
+def test_tuning_fit_gives_the_local_gain_not_the_chord():
+    # f = 5 GHz + 3 GHz/V (v - 0.35) + 20 GHz/V^2 (v - 0.35)^2, chord 3 GHz/V over 0.30 to 0.40 V
+    def tuning(v):
+        return 5e9 + 3e9 * (v - 0.35) + 20e9 * (v - 0.35) ** 2
+
+    volts = [0.30, 0.35, 0.40]
+    target = 5.09e9
+    vlock, gain = model.tuning_fit(volts, [tuning(v) for v in volts], target)
+    assert tuning(vlock) == pytest.approx(target, rel=1e-9)
+    assert 0.35 < vlock < 0.40
+    assert gain == pytest.approx(3e9 + 40e9 * (vlock - 0.35), rel=1e-6)
+    assert gain > 3.5e9
+    with pytest.raises(MeasurementError):
+        model.tuning_fit(volts, [tuning(v) for v in volts], 8e9)
+
+
+@pytest.fixture(scope="module")
+def trim_image(tmp_path_factory):
+    return model.build_trim(tmp_path_factory.mktemp("trim"))
+
+
+@pytest.mark.parametrize("difference, fref", [(30, 312.5e6), (61, 312.5e6), (100, 312.5e6), (51, 250e6),
+                                              (90, 250e6), (140, 250e6)])
+def test_trim_in_icarus_gives_the_pick_codes(trim_image, difference, fref):
+    gain = gen_trim.gain_from_count(difference, fref)
+    expected = codes.pick_codes(gain, fref)[:2]
+    found = model.run_trim(trim_image, difference, model.reference_code(fref))
+    print(f"D {difference} at {fref / 1e6} MHz ({gain / 1e9:.3f} GHz/V): pick {expected}, trim {found}")
+    assert found == expected
+
+
+def test_trim_without_codes_fails(trim_image):
+    with pytest.raises(MeasurementError):
+        model.run_trim(trim_image, -61, 7)
+    with pytest.raises(MeasurementError):
+        model.run_trim(trim_image, 0, 0)
+
+
+def test_trim_output_missing_or_garbled_fails():
+    assert model.trim_codes("trim 61 7 1 1 17\n", 61, 7) == (1, 17)
+    for text in ("", "DONE\n", "trim 61 7 1 x 17\n", "trim 61 7 1 1\n", "trim 61 7 1 1 17\ntrim 61 7 1 1 17\n"):
+        with pytest.raises(MeasurementError):
+            model.trim_codes(text, 61, 7)
+    with pytest.raises(MeasurementError):
+        model.trim_codes("trim 62 7 1 1 17\n", 61, 7)
+    with pytest.raises(MeasurementError):
+        model.trim_codes("trim 61 0 1 1 17\n", 61, 7)
+
+
+def test_trim_run_that_fails_is_an_error(tmp_path):
+    with pytest.raises(SimulationError):
+        model.run_trim(tmp_path / "none.vvp", 61, 7)
+
+
+def test_trim_build_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.shutil, "which", lambda tool: None)
+    with pytest.raises(SimulationError):
+        model.build_trim(tmp_path)
+
+
+# worst case over the two ends
+
+def test_bandwidth_limits_from_the_locked_file():
+    assert model.bandwidth_limits() == (7.5, 12.5)
+
+
+def test_worst_loop_in_both_orders():
+    high_side = {"4g0": (8.2, 62.0), "5g0": (12.0, 58.0)}
+    low_side = {"4g0": (7.6, 64.0), "5g0": (11.0, 57.0)}
+    outside = {"4g0": (13.0, 60.0), "5g0": (7.6, 59.0)}
+    for results, expected in ((high_side, (12.0, 58.0)), (low_side, (7.6, 57.0)), (outside, (13.0, 59.0))):
+        assert model.worst_loop(results, 7.5, 12.5) == expected
+        reversed_order = dict(reversed(list(results.items())))
+        assert model.worst_loop(reversed_order, 7.5, 12.5) == expected
+
+
+def test_worst_loop_needs_finite_cases():
+    with pytest.raises(MeasurementError):
+        model.worst_loop({}, 7.5, 12.5)
+    with pytest.raises(MeasurementError):
+        model.worst_loop({"4g0": (float("nan"), 60.0), "5g0": (10.0, 60.0)}, 7.5, 12.5)
