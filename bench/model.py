@@ -60,6 +60,8 @@ JITTER_CASE = "5g0"
 
 # preset codes (pre0, pre1) of the filter's taps, as the logic drives them
 TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
+
+# The ring loads vctrl only through its tuning input, which is the same on every band.
 TAPS_BAND = 8
 
 

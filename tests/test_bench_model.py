@@ -260,3 +260,16 @@ def test_worst_loop_needs_finite_cases():
         model.worst_loop({}, 7.5, 12.5)
     with pytest.raises(MeasurementError):
         model.worst_loop({"4g0": (float("nan"), 60.0), "5g0": (10.0, 60.0)}, 7.5, 12.5)
+
+
+def test_taps_deck_selects_each_tap_with_hold_set(tmp_path):
+    env = {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    deck = model.taps_deck(env)
+    assert "Vhold hold 0 {vdd}" in deck and "Vpen pen 0 0" in deck
+
+    # the lower tap is pre0 alone, the middle pre1 alone, the upper both
+    steps = deck.split(".control")[1].split("op\n")
+    assert "alter Vpre0 dc = 0.7" in steps[0] and "alter Vpre1 dc = 0.0" in steps[0]
+    assert "alter Vpre0 dc = 0.0" in steps[1] and "alter Vpre1 dc = 0.7" in steps[1]
+    assert "alter Vpre0 dc = 0.7" in steps[2] and "alter Vpre1 dc = 0.7" in steps[2]
+    assert [step.split("let ")[1].split()[0] for step in steps[1:]] == ["tap_lower", "tap_middle", "tap_upper"]
