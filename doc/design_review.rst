@@ -40,16 +40,19 @@ First review
        degrees, and at ss, highest R and fc 25% high it is 52.4 degrees.
      - high
      - Zero at fc/8 and pole at 8·fc (C1 12.7 pF, C2 0.20 pF), R span 0.83 to 1.44.
-     - ``tests/test_linear.py`` covers the margin at the nominal loop. The model bench at the R-code
-       extremes is not yet covered (the model bench is not built).
+     - ``tests/test_linear.py`` covers the margin at the nominal loop. The model bench prints the phase
+       margin (row phase_margin) at every corner with the logic's codes, which chose resistor code 1 at
+       tt, ss and ff. The R-code extremes are not yet run.
    * - R4
      - The bandwidth error budget left out the crossover's departure from the asymptote. At ff, lowest R
        and a code rounded up, fc is 13.5 MHz.
      - high
      - Pump code of 10 or more, gain measured between quarter presets, preset step made of the bias
        current through the filter's kind of resistor, pump code from the exact crossover.
-     - ``tests/test_codes.py`` checks the pick at 2, 3 and 4 GHz/V. The bandwidth row at every corner is
-       not yet covered (the model bench is not built).
+     - ``tests/test_codes.py`` checks the pick at 2, 3 and 4 GHz/V, and ``tests/test_logic_trim.py`` the
+       logic's trim against it at every count difference and reference code. The model bench prints the
+       bandwidth row at every corner from the logic's trim (``rtl/trim.sv`` in Icarus) on the schematic's
+       local ring gain at 4.0 GHz with 250 MHz and 5.0 GHz with 312.5 MHz.
    * - R5
      - A lock flag from fb counts alone sees no phase error under one fb period, and the count in lock
        reads W ± 1.
