@@ -1,0 +1,113 @@
+"""Logic bench parsing and counting"""
+import pytest
+
+from bench import logic
+
+NAMES = ["cold_start_312", "cold_start_250", "band_search_fails"]
+
+
+@pytest.fixture
+def files(cases):
+    return cases / "logic_bench"
+
+
+def test_all_cases_pass(files):
+    outcome = logic.read_results(files / "results_pass.xml", NAMES)
+    print(outcome)
+    assert outcome == dict.fromkeys(NAMES, True)
+    lines = logic.report(outcome, 0, [])
+    assert lines == ["failures = 0", "cases = 4", "reset_unknowns = 0"]
+
+
+def test_failed_cases_are_counted_and_stay_in(files):
+    outcome = logic.read_results(files / "results_some_fail.xml", NAMES)
+    print(outcome)
+    assert outcome == {"cold_start_312": False, "cold_start_250": True, "band_search_fails": False}
+    assert logic.report(outcome, 0, [])[:2] == ["failures = 2", "cases = 4"]
+
+
+@pytest.mark.parametrize("unknowns, failures", [(0, 0), (3, 1)])
+def test_the_reset_test_is_a_case(files, unknowns, failures):
+    outcome = logic.read_results(files / "results_pass.xml", NAMES)
+    lines = logic.report(outcome, unknowns, [])
+    assert lines == [f"failures = {failures}", "cases = 4", f"reset_unknowns = {unknowns}"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("results_garbled.xml", "cannot read"),
+    ("results_one_missing.xml", "no result for band_search_fails"),
+    ("results_simulator_stopped.xml", "simulator stopped during band_search_fails"),
+    ("results_not_started.xml", "could not start"),
+    ("results_absent.xml", "cannot read"),
+])
+def test_unfinished_or_unreadable_results_fail(files, name, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.read_results(files / name, NAMES)
+
+
+def test_results_of_a_case_the_module_does_not_hold_fail(files):
+    with pytest.raises(logic.BenchError, match="does not hold"):
+        logic.read_results(files / "results_pass.xml", NAMES[:2])
+
+
+def test_figures_are_read_in_order(files):
+    figures = logic.read_figures(files / "figures_good.txt")
+    assert figures == [("coldstart_312_us", 15.1104), ("coldstart_250_us", 14.2), ("relock_standby_us", 0.4213)]
+    lines = logic.report(dict.fromkeys(NAMES, True), 0, figures)
+    assert lines[3:] == ["coldstart_312_us = 15.1104", "coldstart_250_us = 14.2", "relock_standby_us = 0.4213"]
+
+
+def test_garbled_figures_fail(files):
+    with pytest.raises(logic.BenchError, match="coldstart_250_us = fast"):
+        logic.read_figures(files / "figures_garbled.txt")
+
+
+def test_case_names_are_the_cocotb_tests(files):
+    assert logic.case_names(files / "cases_module.py") == ["first_case", "second_case"]
+    with pytest.raises(logic.BenchError, match="no cocotb test"):
+        logic.case_names(files / "figures_good.txt")
+    with pytest.raises(logic.BenchError, match="cannot read"):
+        logic.case_names(files / "absent.py")
+
+
+def test_the_bench_module_holds_the_cases_that_the_rows_ask_for():
+    names = logic.case_names()
+    print(names)
+    assert len(names) + 1 >= 7
+
+
+def test_reset_unknowns_count_every_bit(files):
+    assert logic.unknown_bits((files / "reset_clean.log").read_text().splitlines()) == 0
+
+    # one x in ic after reset, lock x and two z in STATUS after release
+    assert logic.unknown_bits((files / "reset_unknown.log").read_text().splitlines()) == 4
+
+
+def test_a_short_reset_log_fails(files):
+    with pytest.raises(logic.BenchError, match="printed outputs"):
+        logic.unknown_bits((files / "reset_short.log").read_text().splitlines())
+    lines = (files / "reset_clean.log").read_text().splitlines()
+    with pytest.raises(logic.BenchError, match="before its end"):
+        logic.unknown_bits([line for line in lines if line != "DONE"])
+
+
+def test_a_bench_that_cannot_read_its_results_exits_non_zero(files, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda work: 0)
+    monkeypatch.setattr(logic, "cocotb_cases",
+                        lambda work, selected: (files / "results_garbled.xml", files / "figures_good.txt"))
+    monkeypatch.setattr("sys.argv", ["logic.py"])
+    with pytest.raises(SystemExit) as stop:
+        logic.main()
+    assert stop.value.code != 0
+    assert "failures" not in capsys.readouterr().out
+
+
+def test_a_missing_tool_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["logic.py"])
+    with pytest.raises(SystemExit) as stop:
+        logic.main()
+    assert stop.value.code != 0
+    assert "iverilog is not on PATH" in capsys.readouterr().err
