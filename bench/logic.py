@@ -167,8 +167,17 @@ def cocotb_cases(work, selected=None):
         runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=work / "build", timescale=("1ps", "1fs"),
                      always=True, log_file=work / "build.log")
         log("running the cocotb cases against the loop model")
-        runner.test(test_module=CASE_MODULE, hdl_toplevel=TOP, build_dir=work / "build", test_dir=work,
-                    results_xml=str(results), testcase=selected, extra_env={"LOGIC_FIGURES": str(figures)})
+
+        # Send the simulator's log to stderr, since stdout carries the figures alone.
+        sys.stdout.flush()
+        saved = os.dup(1)
+        os.dup2(2, 1)
+        try:
+            runner.test(test_module=CASE_MODULE, hdl_toplevel=TOP, build_dir=work / "build", test_dir=work,
+                        results_xml=str(results), testcase=selected, extra_env={"LOGIC_FIGURES": str(figures)})
+        finally:
+            os.dup2(saved, 1)
+            os.close(saved)
     except (RuntimeError, OSError, subprocess.SubprocessError) as exc:
         raise BenchError(f"the cocotb simulation failed: {exc}") from exc
     return results, figures

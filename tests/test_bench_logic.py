@@ -1,7 +1,10 @@
 """Logic bench parsing and counting"""
+import pathlib
+import sys
+
 import pytest
 
-from bench import logic
+from bench import codes, logic
 
 NAMES = ["cold_start_312", "cold_start_250", "band_search_fails"]
 
@@ -111,3 +114,54 @@ def test_a_missing_tool_exits_non_zero(tmp_path, monkeypatch, capsys):
         logic.main()
     assert stop.value.code != 0
     assert "iverilog is not on PATH" in capsys.readouterr().err
+
+
+# bridge between the pins and the model
+
+@pytest.fixture
+def bridge():
+    folder = str(pathlib.Path(__file__).resolve().parent / "cocotb")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    import bridge as module
+    return module
+
+
+def test_band_lines_decode_as_the_ring_reads_them(bridge):
+    # unit k stays in while the band is below k
+    for band in range(16):
+        lines = sum(1 << (unit - 1) for unit, keep in enumerate(codes.band_lines(band), start=1) if keep)
+        assert bridge.band_of(lines) == band
+    assert bridge.band_of(0b111111100000000) == 8
+
+
+@pytest.mark.parametrize("lines", [0b000000000000001, 0b111111100000001, 0b011111111111111])
+def test_band_lines_out_of_thermometer_order_fail(bridge, lines):
+    with pytest.raises(bridge.BridgeError, match="not a thermometer"):
+        bridge.band_of(lines)
+
+
+def test_nominal_tables_give_the_tt_range_and_overlap(bridge):
+    ring = bridge.nominal_parameters(312.5e6).ring
+
+    # 2.252 to 7.46 GHz over the 0.25 to 0.45 V window with 0.31 band overlap (schematic, tt)
+    assert ring.frequency(0, 0.25) == pytest.approx(2.252e9, rel=1e-4, abs=0)
+    assert ring.frequency(15, 0.45) == pytest.approx(7.46e9, rel=1e-4, abs=0)
+    overlaps = [(ring.frequency(band, 0.45) - ring.frequency(band + 1, 0.25))
+                / (ring.frequency(band, 0.45) - ring.frequency(band, 0.25)) for band in range(15)]
+    print(f"overlap {min(overlaps):.4f} to {max(overlaps):.4f}")
+    assert min(overlaps) == pytest.approx(0.3103, abs=1e-3)
+    assert all(ring.gain(band, 0.35) > 0 for band in range(16))
+
+    # 5 GHz and 4 GHz fall in bands 10 and 7 at the middle preset
+    assert ring.frequency(10, 0.30) < 5e9 < ring.frequency(10, 0.40)
+    assert ring.frequency(7, 0.30) < 4e9 < ring.frequency(7, 0.40)
+
+    # code x 2 uA
+    pump = bridge.nominal_parameters(312.5e6).pump
+    assert pump.currents(20, 0.35) == pytest.approx((40e-6, 40e-6), rel=1e-9, abs=0)
+
+
+def test_a_slow_ring_reaches_no_band(bridge):
+    ring = bridge.nominal_parameters(312.5e6, ring_scale=0.6).ring
+    assert max(ring.frequency(band, 0.35) for band in range(16)) < 0.9 * 5e9

@@ -26,6 +26,7 @@ CTRL, BAND, ICP, RSEL, STATUS = range(5)
 LOCK, LOL, CAL_DONE, CAL_FAIL, REF_LOST, WR_REFUSED = (1 << bit for bit in range(6))
 
 PIN_NAMES = ("en", "wake", "pen", "oen", "pd", "c", "ic", "rs", "hold", "pre", "rstn", "lock")
+DRIVEN = ("ref_clk", "rst_n", "fb", "inwin", "reg_wr", "reg_addr", "reg_wdata")
 Pins = collections.namedtuple("Pins", PIN_NAMES + ("band",))
 Record = collections.namedtuple("Record", "cycle time pins status")
 
@@ -67,6 +68,8 @@ class Bridge:
 
     def __init__(self, dut, parameters, vctrl=0.0, held=0.0, log=None):
         self.dut = dut
+        self.handles = {name: getattr(dut, name) for name in PIN_NAMES + DRIVEN + ("reg_rdata",)}
+        self.inwin = None
         self.p = parameters
         self.period = 1 / parameters.fref
         self.log = log or dut._log
@@ -85,7 +88,7 @@ class Bridge:
     # pins
 
     def value(self, name):
-        text = str(getattr(self.dut, name).value)
+        text = str(self.handles[name].value)
         if any(bit not in "01" for bit in text):
             raise BridgeError(f"{name} is {text}, an unknown level")
         return int(text, 2)
@@ -129,6 +132,11 @@ class Bridge:
             if after is None or compare_time > after:
                 self.schedule(compare_time, "inwin", int(inwin), self.cycles)
 
+    def inwin_low(self, time):
+        # The detector holds inwin low while it is disabled.
+        if self.inwin != 0:
+            self.schedule(time, "inwin", 0, self.cycles)
+
     async def wait_until(self, when):
         now = get_sim_time("fs")
         if when > now:
@@ -144,7 +152,9 @@ class Bridge:
             while self.events and self.events[0][0] == when:
                 actions.append(heapq.heappop(self.events))
             for _, _, name, value, _ in actions:
-                getattr(self.dut, name).value = value
+                self.handles[name].value = value
+                if name == "inwin":
+                    self.inwin = value
             if any(name == "ref_clk" and value == 0 for _, _, name, value, _ in actions):
                 await self.falling_edge(when)
         await self.wait_until(target)
@@ -156,7 +166,7 @@ class Bridge:
         if self.saved is None:
             return
         for name, value in self.fall_queue.popleft():
-            getattr(self.dut, name).value = value
+            self.handles[name].value = value
         await ReadOnly()
         pins = self.read_pins()
         if pins == self.pins:
@@ -173,7 +183,7 @@ class Bridge:
         heapq.heapify(self.events)
         self.schedule_model(fb_from, compare_from, after=when * FEMTO)
         if not (pins.pen and pins.en):
-            self.schedule(when * FEMTO, "inwin", 0, self.cycles)
+            self.inwin_low(when * FEMTO)
 
     # cycles
 
@@ -181,7 +191,7 @@ class Bridge:
         """Run from the present time through the next rising reference edge and the model's cycle after it."""
         rise = self.loop.next_ref
         await self.drive_until(rise)
-        self.dut.ref_clk.value = 1
+        self.handles["ref_clk"].value = 1
         await ReadOnly()
         self.pins = self.read_pins()
         reading_status = self.value("reg_addr") == STATUS and not self.value("reg_wr")
@@ -199,7 +209,7 @@ class Bridge:
         self.precharge(self.period)
         self.schedule_model(fb_from, compare_from)
         if not (self.pins.pen and self.pins.en):
-            self.schedule(rise, "inwin", 0, self.cycles)
+            self.inwin_low(rise)
 
         # the falling edge, or a stopped reference
         if self.pause is None:
@@ -237,7 +247,7 @@ class Bridge:
                 self.loop.apply(self.controls())
                 self.history.append(Record(self.cycles, self.loop.time, pins, self.status))
                 if not (pins.pen and pins.en):
-                    self.schedule(self.loop.time, "inwin", 0, self.cycles)
+                    self.inwin_low(self.loop.time)
         self.loop.next_ref = back
 
     async def run(self, cycles):
