@@ -153,9 +153,12 @@ def cocotb_cases(work, selected=None):
         from cocotb_tools.runner import get_runner
     except ImportError as exc:
         raise BenchError(f"cocotb is not installed: {exc}") from exc
-    for path in (ROOT, CASES):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
+    # Put the project's root ahead of bench/, where the name model would find bench/model.py, since the
+    # simulator's Python takes this search path.
+    for path in (CASES, ROOT):
+        while str(path) in sys.path:
+            sys.path.remove(str(path))
+        sys.path.insert(0, str(path))
     results = work / "results.xml"
     figures = work / "figures.txt"
     for path in (results, figures):

@@ -1,5 +1,7 @@
 """Logic bench parsing and counting"""
+import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -165,3 +167,15 @@ def test_nominal_tables_give_the_tt_range_and_overlap(bridge):
 def test_a_slow_ring_reaches_no_band(bridge):
     ring = bridge.nominal_parameters(312.5e6, ring_scale=0.6).ring
     assert max(ring.frequency(band, 0.35) for band in range(16)) < 0.9 * 5e9
+
+
+def test_the_bench_runs_a_case_with_the_root_on_the_search_path(tmp_path):
+    # The root on PYTHONPATH must not let bench/ shadow the model package in the simulator's Python.
+    root = pathlib.Path(__file__).resolve().parent.parent
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(root)}
+    print("running bench/logic.py band_search_cannot_converge", flush=True)
+    result = subprocess.run([sys.executable, "bench/logic.py", "band_search_cannot_converge"], cwd=root,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr[-3000:]
+    assert result.stdout.splitlines() == ["failures = 0", "cases = 2", "reset_unknowns = 0"]
