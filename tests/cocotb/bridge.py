@@ -173,7 +173,10 @@ class Bridge:
             self.saved = None
             return
 
-        # rerun the model's cycle with the new pins from the falling edge
+        # Rerun the model's cycle with the new pins from the falling edge. The model takes them half its own
+        # period after the rising edge, so the bench's period must be the nominal one.
+        if not math.isclose(self.period * self.p.fref, 1.0, rel_tol=1e-12):
+            raise BridgeError("pins that change on a falling edge need the nominal reference period")
         self.loop, self.saved = self.saved, None
         fb_from, compare_from = len(self.loop.fb_edges), len(self.loop.comparisons)
         self.loop.advance(self.controls(), falling=self.controls(pins))
@@ -201,8 +204,9 @@ class Bridge:
         self.history.append(Record(self.cycles, rise, self.pins, self.status))
 
         # the model's cycle, with the reference period of the bench
-        # Writes queued for the falling edge wait for a cycle that starts with a copy of the model to rerun.
         self.loop.step_reference(1 / self.p.fref - self.period)
+
+        # Writes queued for the falling edge wait for a cycle that starts with a copy of the model to rerun.
         self.saved = copy.deepcopy(self.loop, {id(self.p): self.p}) if self.fall_queue else None
         fb_from, compare_from = len(self.loop.fb_edges), len(self.loop.comparisons)
         self.loop.advance(self.controls())
@@ -253,14 +257,6 @@ class Bridge:
     async def run(self, cycles):
         for _ in range(cycles):
             await self.cycle()
-
-    async def run_until(self, condition, limit, what):
-        """Run until condition(pins, status) holds; returns the cycles taken, or fails after limit."""
-        for count in range(1, limit + 1):
-            await self.cycle()
-            if condition(self.pins, self.status):
-                return count
-        raise AssertionError(f"{what} did not happen within {limit} reference cycles")
 
     # host
 
