@@ -32,9 +32,10 @@ First review
      - high
      - Frequency rises with vctrl and up drives the pump's source switch. The code pick takes signed
        gains and refuses one that is not positive.
-     - ``tests/test_codes.py`` (negative and zero gain raise). The loop bench's transistor run starts with
-       fb lagging and must settle, which needs a correction of the right sign. Cocotb case not yet
-       covered (the logic is not built).
+     - ``tests/test_codes.py`` (negative and zero gain raise), and ``tests/test_logic_sequence.py``, in
+       which a gain count of the wrong sign ends in cal_fail with no lock. The loop bench's transistor run
+       starts with fb lagging and must settle, which needs a correction of the right sign. In the logic
+       bench (cocotb, RTL against the edge model) both cold-start cases lock.
    * - R3
      - The phase margin omitted the passives' spread of R·C. At ff, lowest R and 250 MHz it is 54.7
        degrees, and at ss, highest R and fc 25% high it is 52.4 degrees.
@@ -59,21 +60,28 @@ First review
      - high
      - The detector's inwin output, lock after 32 in-window cycles with an exact count, loss of lock on a
        count miss or 4 out-of-window cycles.
-     - The window bench measures the detector's window at every corner (see S3). The lock_flag_truth row
-       and the cocotb case are not yet covered.
+     - The window bench measures the detector's window at every corner (see S3).
+       ``tests/test_logic_lock.py`` checks lock at exactly the 32nd good cycle, loss on a count miss and
+       on four out-of-window cycles but not three. The lock_flag_truth row is not yet covered.
    * - R6
      - C1 held by leaking switches drifts 88 mV per ms per nA, so a long standby turns relock into a
        frequency acquisition.
      - medium
      - T-switches whose middle node a buffer drives to the held voltage, and a refresh every T_refresh.
-     - Not yet covered: the standby bench and the relock row wait for the model.
+     - Logic bench cases standby_short and standby_long: one refresh with the output off, the same codes,
+       and relock in 0.58 us, with a nominal C1 leakage of 0.6 pA rather than a measured droop. The
+       standby bench and the relock row are not yet built.
    * - R7
      - When the reference stops in lock, the detector holds dn and the pump rails vctrl in about 28 ns,
        and the lock flag freezes high.
      - high
      - A watchdog in the fb domain turns the detector and pump off, sets hold, clears lock and sets
        ref_lost.
-     - Not yet covered (the logic is not built).
+     - Logic bench cases reference_stuck_high and reference_stuck_low, and
+       ``tests/test_logic_watchdog.py``. The pump goes off 24.3 ns after the last reference edge (two fb
+       cycles to cross, one to compare, then four quiet ones). By then the model's held dn pulse has
+       pulled vctrl to the rail (379 mV down) through R onto C2, which hold then keeps. The loop relocks
+       on the same codes in about 0.3 us (model, nominal tt tables).
    * - R8
      - Bands of 6% span leave a gap near 5.0 GHz at ss.
      - medium
@@ -109,8 +117,10 @@ Second review
      - high
      - The trim must know the reference. A reference-frequency field in CTRL scales the pump code, and its
        quantisation enters the bandwidth budget.
-     - Not yet covered (the logic is not built). The loop bench's code pick takes the reference
-       frequency as an input.
+     - ``tests/test_logic_trim.py``: the logic's trim matches ``bench/codes.py`` at every count
+       difference for all eight codes of CTRL's reference-frequency field, and the logic bench's cold
+       starts at 250 and 312.5 MHz pick the same codes as ``bench/codes.py``. The loop bench's code pick
+       takes the reference frequency as an input.
    * - S2
      - The preset taps had 30 to 40 kohm behind them, so C1 through the filter resistor settled in about
        0.5 us, and the gain step read over the count was 18% small.
@@ -146,7 +156,9 @@ Second review
        computed.
      - medium
      - When the reference returns with cal_done low, calibration restarts from the band search.
-     - Not yet covered (the logic is not built).
+     - Logic bench cases reference_pause_in_band_search and reference_pause_in_gain_count, and
+       ``tests/test_logic_sequence.py``: the band search runs again and the codes equal
+       ``bench/codes.py`` after the restart.
 
 Review of the first transistor loop and of plan revision 3
 -----------------------------------------------------------
@@ -262,8 +274,8 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
      - high
      - lol keeps the codes and reacquires by the standby-exit path. Calibration runs only on cal_start,
        with the output held off, and a CTRL bit gates the output while lol is set.
-     - Not yet covered. The cocotb case in which a loss of lock reacquires with the same codes and no band
-       search comes with the logic.
+     - Logic bench case loss_of_lock_frequency_step: a 1% step sets lol after 9 cycles, and the loop
+       relocks in 0.57 us with the same codes and no band search (RTL against the edge model).
    * - R22
      - A settling run on transistors alone costs 50 to 95 minutes a corner at about 7 s of CPU per
        simulated ns, so six runs need at least 350 core-minutes.

@@ -93,8 +93,10 @@ operation (a count miss of one, or 4 consecutive out-of-window cycles), lol is s
 the loop reacquires through the standby-exit path, so the clock never runs through a band search on its
 own. The output stays on during that time unless you have set the CTRL bit that gates it while lol is set.
 
-If the reference stops, a watchdog in the fb domain turns the detector and pump off within 4 fb cycles,
-sets hold, clears lock and sets ref_lost, so vctrl does not run to a rail. When the reference returns, the
+If the reference stops, a watchdog in the fb domain turns the detector and pump off once 4 fb cycles pass
+with no reference edge, sets hold, clears lock and sets ref_lost. With the crossing of the flag this takes
+about 24 ns from the last reference edge at 312.5 MHz (logic bench, RTL against the loop model), and by
+then the pump's held dn current has pulled vctrl to the rail in the model. When the reference returns, the
 loop takes the standby-exit path.
 
 ## Results
