@@ -377,7 +377,10 @@ The model bench's kicked ring runs stay at a 1 ps step. At 2 ps the ring's share
 4.01 ps against 2.00 ps at tt, and at 0.5 ps it read 2.00 ps again (rj 2.73 against 2.77 ps).
 The whole sign-off run of 356eac6 then took 193 core-minutes, which still misses 150. Its six loop runs
 took 85 of them (13 to 15 each), the supply bench 42 and the oscillator bench 21. Its fault run took 68 s
-of wall time, against 365 s in the run of f062efb, which reran the model bench.
+of wall time, against 365 s in the run of f062efb, which reran the model bench. The next whole run
+(a2750e4), which adds the logic bench, its fault and the model bench's trim, took 207 core-minutes. Its
+supply bench alone took 47 core-minutes against 42 for the same decks in the run of 356eac6, so two runs
+of the same benches differ by several percent.
 
 ## Jitter estimate
 
