@@ -3,6 +3,7 @@ import argparse
 import concurrent.futures
 import csv
 import math
+import os
 import pathlib
 import shutil
 import subprocess
@@ -14,8 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, gen_trim, measure, nodeset, preset, spice, tail  # noqa: E402
-from bench.loop import corner_loop, search_band  # noqa: E402
+from bench import codes, fit, gen_trim, logic, measure, nodeset, preset, pump, spice, tail  # noqa: E402
+from bench.loop import child_cpu_seconds, corner_loop, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -63,6 +64,10 @@ TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
 
 # The ring loads vctrl only through its tuning input, which is the same on every band.
 TAPS_BAND = 8
+
+# the logic in cocotb against the model fitted here
+FIT_CASES = "fitted_cases"
+FIT_FIGURES = ("coldstart_312_us", "coldstart_250_us", "relock_us")
 
 
 def log(message):
@@ -629,6 +634,130 @@ def worst_loop(results, bw_min, bw_max):
     return bw, min(pm for _, pm in values)
 
 
+# the edge model fitted at the corner, and the logic against it
+
+def pump_levels(params):
+    """Control voltages of the pump table: the tracking range's ends and the window's middle."""
+    return {"fit_lo": params["vtrack_lo"], "fit_mid": params["vwin_mid"], "fit_hi": params["vtrack_hi"]}
+
+
+def run_fitted_logic(folder, fit_path):
+    """Build pll_ctrl and run the fitted cases in cocotb; returns the figures that they wrote."""
+    cases_path = logic.CASES / f"{FIT_CASES}.py"
+    expected = logic.case_names(cases_path)
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as exc:
+        raise spice.SimulationError(f"cocotb is not installed: {exc}") from exc
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise spice.SimulationError(f"{tool} is not on PATH")
+
+    # Put the project's root ahead of bench/, where the name model would find this file, since the
+    # simulator's Python takes this search path.
+    for path in (logic.CASES, ROOT):
+        while str(path) in sys.path:
+            sys.path.remove(str(path))
+        sys.path.insert(0, str(path))
+    work = pathlib.Path(folder) / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+    results, figures = work / "results.xml", work / "figures.txt"
+    for path in (results, figures):
+        path.unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        runner.build(sources=logic.sources(), hdl_toplevel=logic.TOP, build_dir=work / "build",
+                     timescale=("1ps", "1fs"), always=True, log_file=work / "build.log")
+        runner.test(test_module=FIT_CASES, hdl_toplevel=logic.TOP, build_dir=work / "build", test_dir=work,
+                    results_xml=str(results),
+                    extra_env={"LOGIC_FIGURES": str(figures), "MODEL_FIT": str(pathlib.Path(fit_path).resolve())})
+    except (RuntimeError, OSError, subprocess.SubprocessError, logic.BenchError) as exc:
+        raise spice.SimulationError(f"the fitted cases failed to run: {exc}") from exc
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+    try:
+        outcome = logic.read_results(results, expected)
+        found = logic.read_figures(figures)
+    except logic.BenchError as exc:
+        raise spice.SimulationError(str(exc)) from exc
+    failed = [name for name, passed in outcome.items() if not passed]
+    if failed:
+        raise spice.SimulationError(f"fitted cases failed: {', '.join(failed)}")
+    return found
+
+
+def fitted_figures(found):
+    """coldstart_us, the worse of the two references, and relock_us from the fitted cases' figures."""
+    values = {}
+    for name, value in found:
+        if name in values:
+            raise measure.MeasurementError(f"{name} was written twice")
+        if not math.isfinite(value) or value <= 0:
+            raise measure.MeasurementError(f"{name} = {value} is not a positive time")
+        values[name] = value
+    missing = [name for name in FIT_FIGURES if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"the fitted cases wrote no {', '.join(missing)}")
+    return {"coldstart_us": max(values["coldstart_250_us"], values["coldstart_312_us"]),
+            "coldstart_250_us": values["coldstart_250_us"], "coldstart_312_us": values["coldstart_312_us"],
+            "relock_us": values["relock_us"]}
+
+
+def fit_and_run_logic(env, folder, ring, cases, taps, params):
+    """Fit the edge model from this bench's own runs at the corner, and run the logic against it."""
+    res_scale, cap_scale = env["res_scale"], env["cap_scale"]
+    before = child_cpu_seconds()
+
+    # ring at each chosen band's lock point and tracking ends, beside the taps and the search's points
+    # The first up pulse of an acquisition lasts about a reference period on C2 alone and takes vctrl far
+    # past the upper tap, so the table reaches the tracking ends, beyond which the model holds the end values.
+    log("fit: ring at each chosen band's lock point and tracking ends")
+    points = [(state["band"], vctrl) for state in cases.values()
+              for vctrl in (state["vlock"], params["vtrack_lo"], params["vtrack_hi"])]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda point: ring.frequency(*point), points))
+    ring_table, borrowed = fit.ring_points([(band, vctrl, f) for (band, vctrl), f in ring.points.items()])
+
+    # pump up and down currents at the trim's codes
+    pump_codes = tuple(sorted({state["icp_code"] for state in cases.values()}))
+    levels = pump_levels(params)
+    log(f"fit: pump codes {pump_codes} at " + ", ".join(f"{v:.3f}" for v in levels.values()) + " V")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = dict(pool.map(lambda item: pump.run_level(env, item[0], item[1], pump_codes), levels.items()))
+    pump_table = fit.pump_points({levels[name]: currents for name, currents in runs.items()})
+
+    # passives at the corner, and the file the cases read
+    resistors = [params["r_nom"] * factor * res_scale for factor in codes.R_FACTORS]
+    c1 = params["c1_nom"] * cap_scale
+    c2 = params["c2_nom"] * cap_scale + codes.RING_INPUT_C
+    fit_path = folder / "fit.json"
+    fit.write_fit(fit_path, env["corner"], env["vdd"], ring_table, borrowed, pump_table, resistors, c1, c2,
+                  [taps["lower"], taps["middle"], taps["upper"]],
+                  {state["fref"]: {"band": state["band"], "icp": state["icp_code"], "rs": state["rs_code"]}
+                   for state in cases.values()})
+    spice_cpu = child_cpu_seconds() - before
+    log(f"fitted at {env['corner']}: ring bands {sorted(ring_table)} from transistor runs "
+        f"(bands {borrowed} measured at the middle tap alone, with the nearest full band's curve), pump codes "
+        f"{pump_codes} at three vctrl from pump decks, R, C1 and C2 from the corner's scales, preset taps from "
+        f"the taps deck; nominal and not fitted: the detector window (tt's inwin_window), the droop of "
+        "C1 (the logic bench's value, until the standby bench measures it), the tap resistance, the release "
+        "step and the block delays")
+
+    # the logic in cocotb against the fitted model
+    log("fit: pll_ctrl in cocotb against the fitted model, cold start at 250 and 312.5 MHz and a standby "
+        "with one refresh")
+    figures = fitted_figures(run_fitted_logic(folder, fit_path))
+    figures["fit_spice_cpu_s"] = spice_cpu
+    figures["fit_logic_cpu_s"] = child_cpu_seconds() - before - spice_cpu
+    log(f"fit: {spice_cpu:.0f} s of ngspice CPU and {figures['fit_logic_cpu_s']:.0f} s of cocotb CPU")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="model bench")
     parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot phase noise by source from a run")
@@ -681,6 +810,9 @@ def main():
     bw_worst, pm_worst = worst_loop({case: (s["bw"] / 1e6, s["pm"]) for case, s in cases.items()}, bw_min, bw_max)
     log("bw and pm come from the linear model (model/linear.py) on the schematic's local ring gain at lock, "
         "with the logic's trim codes (rtl/trim.sv in Icarus) and the corner's R, C and pump unit current")
+
+    # fit the edge model and run the logic against it
+    logic_figures = fit_and_run_logic(env, folder, ring, cases, taps, params)
 
     # carry the jitter case's band, codes and gain into the noise estimate
     jitter_case = cases[JITTER_CASE]
@@ -883,6 +1015,7 @@ def main():
     figures.update({f"tap_{tap}_v": value for tap, value in taps.items()})
     figures["bw_mhz"] = bw_worst
     figures["pm_deg"] = pm_worst
+    figures.update(logic_figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -43,11 +43,11 @@ def wave_name(level_name, code):
     return f"pump_{level_name}_c{code}.txt"
 
 
-def deck(env, level_name, level):
+def deck(env, level_name, level, codes=CODES):
     """Bias, detector and pump at one control voltage, each code in turn."""
     vdd = env["vdd"]
     runs = []
-    for code in CODES:
+    for code in codes:
         runs += [f"alter Vic{k} dc={vdd * ((code >> k) & 1)}" for k in range(5)]
         runs += ["run", f"wrdata {wave_name(level_name, code)} i(Vc)"]
     lines = [
@@ -108,16 +108,16 @@ def mean_current(wave, span):
     return float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]) * 1e6)
 
 
-def run_level(env, level_name, level):
+def run_level(env, level_name, level, codes=CODES):
     folder = pathlib.Path(env["dir"])
 
     # Solve the operating point once and start each code's run from it, because every run otherwise
     # repeats 650 iterations of gmin stepping.
-    text = deck(env, level_name, level)
+    text = deck(env, level_name, level, codes)
     voltages = nodeset.operating_point(text, f"pump_{level_name}_op", folder)
     spice.run_deck(nodeset.with_nodeset(text, voltages), f"pump_{level_name}", folder)
     results = {}
-    for code in CODES:
+    for code in codes:
         wave = spice.read_wrdata(folder / wave_name(level_name, code), ["i"])
 
         # Average each held current

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import codes, gen_trim, model
+from bench import codes, fit, gen_trim, logic, model
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
 
@@ -273,3 +273,127 @@ def test_taps_deck_selects_each_tap_with_hold_set(tmp_path):
     assert "alter Vpre0 dc = 0.0" in steps[1] and "alter Vpre1 dc = 0.7" in steps[1]
     assert "alter Vpre0 dc = 0.7" in steps[2] and "alter Vpre1 dc = 0.7" in steps[2]
     assert [step.split("let ")[1].split()[0] for step in steps[1:]] == ["tap_lower", "tap_middle", "tap_upper"]
+
+
+# edge model fitted at the corner
+
+def test_ring_points_sort_each_band_and_borrow_for_single_points():
+    runs = [(10, 0.40, 5.2e9), (10, 0.30, 4.8e9), (10, 0.35, 5.0e9), (8, 0.35, 4.0e9), (12, 0.35, 6.0e9)]
+    bands, borrowed = fit.ring_points(runs)
+    assert borrowed == [8, 12]
+    assert bands[10] == ([0.30, 0.35, 0.40], [4.8e9, 5.0e9, 5.2e9])
+
+    # the single points take band 10's curve scaled through their own point
+    assert bands[8][0] == [0.30, 0.35, 0.40]
+    assert bands[8][1] == pytest.approx([3.84e9, 4.0e9, 4.16e9], rel=1e-12)
+    assert bands[12][1] == pytest.approx([5.76e9, 6.0e9, 6.24e9], rel=1e-12)
+
+
+def test_ring_points_borrow_from_the_nearest_band_either_way():
+    low = [(4, 0.30, 3.0e9), (4, 0.40, 3.3e9)]
+    high = [(10, 0.30, 5.0e9), (10, 0.40, 6.0e9)]
+    for runs in (low + high + [(9, 0.35, 5.0e9)], [(9, 0.35, 5.0e9)] + high + low):
+        bands, _ = fit.ring_points(runs)
+        assert bands[9][1] == pytest.approx([5.0e9 * 5 / 5.5, 6.0e9 * 5 / 5.5], rel=1e-12)
+    bands, _ = fit.ring_points(high + low + [(5, 0.35, 3.15e9)])
+    assert bands[5][1] == pytest.approx([3.0e9, 3.3e9], rel=1e-12)
+
+
+def test_ring_points_garbled_fail():
+    with pytest.raises(fit.FitError):
+        fit.ring_points([(8, 0.35, 4e9), (9, 0.35, 4.3e9)])
+    with pytest.raises(fit.FitError):
+        fit.ring_points([(8, 0.30, 4e9), (8, 0.40, float("nan"))])
+    with pytest.raises(fit.FitError):
+        fit.ring_points([(8, 0.30, 4e9), (8, 0.40, -4e9)])
+    with pytest.raises(fit.FitError):
+        fit.ring_points([])
+
+
+def test_pump_points_in_amperes_by_ascending_vctrl():
+    levels = {0.50: {20: (39.0, 41.0), 16: (31.0, 33.0)}, 0.20: {20: (41.0, 39.5), 16: (33.0, 31.5)},
+              0.35: {20: (40.0, 40.2), 16: (32.0, 32.1)}}
+    table = fit.pump_points(levels)
+    assert sorted(table) == [16, 20]
+    volts, up, down = table[20]
+    assert volts == [0.20, 0.35, 0.50]
+    assert up == pytest.approx([41e-6, 40e-6, 39e-6], abs=1e-12)
+    assert down == pytest.approx([39.5e-6, 40.2e-6, 41e-6], abs=1e-12)
+
+
+def test_pump_points_garbled_fail():
+    with pytest.raises(fit.FitError):
+        fit.pump_points({0.35: {20: (40.0, 40.0)}})
+    with pytest.raises(fit.FitError):
+        fit.pump_points({0.20: {20: (40.0, 40.0)}, 0.50: {16: (32.0, 32.0)}})
+    with pytest.raises(fit.FitError):
+        fit.pump_points({0.20: {20: (40.0, 0.0)}, 0.50: {20: (40.0, 40.0)}})
+    with pytest.raises(fit.FitError):
+        fit.pump_points({0.20: {}, 0.50: {}})
+
+
+def fit_file(path):
+    ring = {8: ([0.30, 0.40], [4.0e9, 4.4e9]), 10: ([0.30, 0.35, 0.40], [4.8e9, 5.0e9, 5.2e9])}
+    pump = {20: ([0.2, 0.5], [41e-6, 39e-6], [39e-6, 41e-6])}
+    fit.write_fit(path, "ss", 0.665, ring, [8], pump, [7.0e3, 8.4e3, 10.1e3, 12.1e3], 13.0e-12, 0.21e-12,
+                  [0.31, 0.36, 0.41], {312.5e6: {"band": 10, "icp": 20, "rs": 1}})
+
+
+def test_fit_file_reads_back_with_the_nominal_parameters(tmp_path):
+    fit_file(tmp_path / "fit.json")
+    parameters, case, document = fit.read_fit(tmp_path / "fit.json", 312.5e6, window=33e-12, leakage=0.6e-12)
+    assert case == {"band": 10, "icp": 20, "rs": 1}
+    assert document["corner"] == "ss" and document["borrowed"] == [8]
+    assert parameters.vdd == 0.665 and parameters.ring.vdd == 0.665
+    assert parameters.ring.frequency(10, 0.375) == pytest.approx(5.1e9, rel=1e-12)
+    assert parameters.pump.currents(20, 0.35) == pytest.approx((40e-6, 40e-6), abs=1e-12)
+    assert parameters.pump.currents(10, 0.2) == pytest.approx((20.5e-6, 19.5e-6), abs=1e-12)
+    assert parameters.resistors == (7.0e3, 8.4e3, 10.1e3, 12.1e3)
+    assert parameters.c1 == pytest.approx(13.0e-12, abs=1e-18)
+    assert parameters.taps == (0.31, 0.36, 0.41)
+    assert parameters.window == pytest.approx(33e-12, abs=1e-18)
+    assert parameters.leakage == pytest.approx(0.6e-12, abs=1e-18)
+
+
+def test_fit_file_missing_garbled_or_overridden_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_fit(tmp_path / "none.json", 312.5e6)
+    fit_file(tmp_path / "fit.json")
+    with pytest.raises(fit.FitError):
+        fit.read_fit(tmp_path / "fit.json", 250e6)
+    with pytest.raises(fit.FitError):
+        fit.read_fit(tmp_path / "fit.json", 312.5e6, c1=1e-12)
+    text = (tmp_path / "fit.json").read_text()
+    (tmp_path / "cut.json").write_text(text[: len(text) // 2])
+    with pytest.raises(fit.FitError):
+        fit.read_fit(tmp_path / "cut.json", 312.5e6)
+    (tmp_path / "bad.json").write_text(text.replace("4400000000.0", "-4400000000.0"))
+    with pytest.raises(fit.FitError):
+        fit.read_fit(tmp_path / "bad.json", 312.5e6)
+
+
+def test_fitted_figures_take_the_worse_cold_start_in_both_orders():
+    for found, worst in (([("coldstart_312_us", 15.1), ("coldstart_250_us", 18.9), ("relock_us", 0.65)], 18.9),
+                         ([("relock_us", 0.65), ("coldstart_250_us", 12.0), ("coldstart_312_us", 15.1)], 15.1)):
+        figures = model.fitted_figures(found)
+        assert figures["coldstart_us"] == worst
+        assert figures["relock_us"] == 0.65
+        assert model.fitted_figures(list(reversed(found)))["coldstart_us"] == worst
+
+
+def test_fitted_figures_missing_or_garbled_fail():
+    good = [("coldstart_312_us", 15.1), ("coldstart_250_us", 18.9), ("relock_us", 0.65)]
+    for found in (good[:2], good + [("relock_us", 0.7)], good[:2] + [("relock_us", float("nan"))],
+                  good[:2] + [("relock_us", 0.0)], []):
+        with pytest.raises(MeasurementError):
+            model.fitted_figures(found)
+
+
+def test_fitted_cases_hold_both_references_and_the_standby():
+    names = logic.case_names(logic.CASES / f"{model.FIT_CASES}.py")
+    assert names == ["cold_start_312", "cold_start_250_standby"]
+
+
+def test_pump_levels_span_the_tracking_range():
+    levels = model.pump_levels({"vtrack_lo": 0.2, "vtrack_hi": 0.5, "vwin_mid": 0.35})
+    assert list(levels.values()) == [0.2, 0.35, 0.5]
