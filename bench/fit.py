@@ -7,10 +7,9 @@ import numpy as np
 
 from model import edge
 
-# parameters that the model bench fits at its corner, and those it leaves at the logic bench's values
-FITTED = ("ring", "pump", "resistors", "c1", "c2", "taps", "vdd")
+# parameters that the model bench leaves at the logic bench's values or the model's defaults
 NOMINAL = ("window", "leakage", "tap_resistance", "release_step", "reset_delay", "detector_delay",
-           "divider_delay", "restart_delay", "supply_gain")
+           "divider_delay", "restart_delay")
 
 
 class FitError(ValueError):
@@ -88,6 +87,9 @@ def write_fit(path, corner, vdd, ring, borrowed, pump, resistors, c1, c2, taps, 
 
 def read_fit(path, fref, **nominal):
     """The edge model's parameters at a reference from a fit file; nominal holds the parameters not fitted."""
+    unknown = set(nominal) - set(NOMINAL)
+    if unknown:
+        raise FitError(f"{', '.join(sorted(unknown))} are fitted, not nominal")
     try:
         document = json.loads(pathlib.Path(path).read_text())
         ring = edge.RingTable({int(band): tuple(points) for band, points in document["ring"].items()},
@@ -99,7 +101,4 @@ def read_fit(path, fref, **nominal):
         case = document["cases"][f"{fref:.6e}"]
     except (OSError, ValueError, KeyError, TypeError) as exc:
         raise FitError(f"cannot read the fit {path}: {exc!r}") from exc
-    unknown = set(nominal) - set(NOMINAL)
-    if unknown:
-        raise FitError(f"{', '.join(sorted(unknown))} are fitted, not nominal")
     return parameters, case, document

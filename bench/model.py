@@ -744,9 +744,9 @@ def fit_and_run_logic(env, folder, ring, cases, taps, params):
     log(f"fitted at {env['corner']}: ring bands {sorted(ring_table)} from transistor runs "
         f"(bands {borrowed} measured at the middle tap alone, with the nearest full band's curve), pump codes "
         f"{pump_codes} at three vctrl from pump decks, R, C1 and C2 from the corner's scales, preset taps from "
-        f"the taps deck; nominal and not fitted: the detector window (tt's inwin_window), the droop of "
-        "C1 (the logic bench's value, until the standby bench measures it), the tap resistance, the release "
-        "step and the block delays")
+        "the taps deck. Nominal and not fitted: the detector window (tt's inwin_window), the droop of C1 (the "
+        "logic bench's value, until the standby bench measures it), the tap resistance, the release step, the "
+        "block delays and the ring's supply gain")
 
     # the logic in cocotb against the fitted model
     log("fit: pll_ctrl in cocotb against the fitted model, cold start at 250 and 312.5 MHz and a standby "

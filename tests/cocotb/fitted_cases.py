@@ -41,7 +41,7 @@ async def power_up(dut, fref):
     return bridge, case
 
 
-async def cold_start(bridge, fref, name):
+async def cold_start(bridge, case, fref, name):
     """Enable and run to the lock flag; the time from the enabling edge is the cold start."""
     start = await enable(bridge, fref)
     await run_logged(bridge, condition=lambda pins, status: pins.lock, limit=LOCK_LIMIT, what="lock")
@@ -49,7 +49,9 @@ async def cold_start(bridge, fref, name):
     bridge.figure(f"{name}_us", took * 1e6)
     await bridge.run(40)
     band, icp, rs = kept(bridge)
-    bridge.log.info(f"locked on band {band}, pump code {icp}, resistor code {rs}, vctrl {bridge.loop.v:.4f} V")
+    bridge.log.info(f"locked on band {band}, pump code {icp}, resistor code {rs}, vctrl {bridge.loop.v:.4f} V; "
+                    f"the bench's search and trim gave band {case['band']}, pump code {case['icp']}, resistor "
+                    f"code {case['rs']}")
     assert bridge.status & LOCK and bridge.pins.lock, f"status {bridge.status:06b} after lock"
     return took
 
@@ -59,9 +61,7 @@ async def cold_start_312(dut):
     """Cold start at 312.5 MHz"""
     fref = 312.5e6
     bridge, case = await power_up(dut, fref)
-    await cold_start(bridge, fref, "coldstart_312")
-    bridge.log.info(f"the bench's search and trim gave band {case['band']}, pump code {case['icp']}, "
-                    f"resistor code {case['rs']}")
+    await cold_start(bridge, case, fref, "coldstart_312")
 
 
 @cocotb.test()
@@ -69,7 +69,7 @@ async def cold_start_250_standby(dut):
     """Cold start at 250 MHz, then standby through one refresh, left just before the next"""
     fref = 250e6
     bridge, case = await power_up(dut, fref)
-    await cold_start(bridge, fref, "coldstart_250")
+    await cold_start(bridge, case, fref, "coldstart_250")
     codes_locked = kept(bridge)
 
     # standby through one refresh
