@@ -7,31 +7,41 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, spice  # noqa: E402
+from bench import measure, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
 BAND = 8
 EDGE = 0.04
 
-# Both runs start from the operating point with C1 and vctrl at the window's middle and hold set. The
-# droop run holds for 4 us and fits C1 from DROOP_FROM on. C1 moves by 2 to 4 uV a us at tt and ss, and a
-# straight line leaves about 1 nV of residue, so 4 us puts the drift four orders above the simulator's
-# noise. Gear integration gave the same droop within 0.1% at tt, and gmin of 1e-15 changed nothing.
-# The release run opens hold at RELEASE, lets R and C2 settle for SETTLE_SPAN and fits the shared level
-# over READ_SPAN, over which the leakage of vctrl moves it by a few uV. Times in ns.
+# Both runs start from the same reference point with C1 and vctrl at the window's middle and hold set.
+# The droop run holds for 5 us and fits C1 from DROOP_FROM on. C1 moves by 2 to 6 uV a us, and a straight
+# line leaves about 1 nV of residue, so the drift stands four orders above the simulator's noise. Gear
+# integration gave the same droop within 0.1% at tt, gmin of 1e-15 changed nothing, and a start from the
+# transient's own operating point (which converges at tt and ss only) gave it within 0.1%. The pump's open
+# nodes relax from the shunted reference point for about 3 us at ff, so vctrl's drift is fitted from
+# VCTRL_FROM on. The release run opens hold at RELEASE, and its difference from the droop run over
+# READ_SPAN, after SETTLE_SPAN for R and C2, gives the step. Times in ns.
 PLANS = {
-    "droop": dict(release=None, stop=4000.0, step=20.0),
+    "droop": dict(release=None, stop=5000.0, step=20.0),
     "release": dict(release=20.0, stop=220.0, step=0.5),
 }
 DROOP_FROM = 200.0
+VCTRL_FROM = 3000.0
 SETTLE_SPAN = 40.0
 READ_SPAN = 160.0
 
-# a drift must stand this far above the fit's residue, and above the printed resolution
+# a drift must span a microsecond and stand this far above the fit's residue and the printed resolution
 NOISE_RATIO = 100.0
+DRIFT_SPAN = 1000.0
 DRIFT_FLOOR = 1e-7
 SHARED_TOLERANCE = 0.1e-3
+SPREAD_FLOOR = 20e-6
+WEIGHT_MAX = 0.2
+
+# nodes that the held state sets, and how near the lock voltage the reference point must put C1
+HELD_NODES = ["hold", "holdn", "xlpf.holdb", "xlpf.h", "xlpf.a", "xlpf.buf", "vctrl", "xlpf.c1"]
+START_TOLERANCE = 1e-3
 
 
 def circuit(env, title, hold_source):
@@ -77,18 +87,53 @@ def circuit(env, title, hold_source):
     ]
 
 
-def deck(env, name, plan, start):
-    """Hold set from the operating point at start volts, released if the plan says so."""
+def reference_deck(env, start):
+    """Operating point with hold clear and vctrl forced to start volts, so C1 sits at the same voltage.
+
+    The fast corner at -40 C finds no operating point for the bias and the disabled pump without a shunt
+    on every node, so this one point is solved with 10 Gohm shunts.
+    """
+    lines = circuit(env, "reference operating point of the filter in standby", "Vholdn holdn 0 {vdd}") + [
+        "* lock voltage on vctrl",
+        f"Vforce vctrl 0 {start:.6f}",
+        ".options rshunt=1e10",
+        "",
+        ".control",
+        "op",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def held_state(voltages, vdd, start):
+    """Node voltages of the reference point with hold set and C1 and vctrl at exactly start volts."""
+    missing = [node for node in HELD_NODES if node not in voltages]
+    if missing:
+        raise spice.SimulationError("reference operating point lacks " + ", ".join(missing))
+    if abs(voltages["xlpf.c1"] - start) > START_TOLERANCE:
+        raise spice.SimulationError(f"C1 sits at {voltages['xlpf.c1']:.6f} V in the reference operating point, "
+                                    f"not at {start:.6f} V")
+    state = dict(voltages)
+    state.update({"hold": vdd, "holdn": 0.0, "xlpf.holdb": 0.0, "xlpf.h": voltages["xlpf.buf"],
+                  "xlpf.a": start, "vctrl": start, "xlpf.c1": start})
+    return state
+
+
+def deck(env, name, plan, state):
+    """Hold set from the given node voltages, released if the plan says so."""
     if plan["release"] is None:
         hold_source = "Vholdn holdn 0 0"
     else:
         release = plan["release"]
         hold_source = f"Vholdn holdn 0 pwl(0 0 {release}n 0 {release + EDGE}n {{vdd}})"
     title = f"filter in standby, {'held' if plan['release'] is None else 'then released'}"
+    entries = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
     lines = circuit(env, title, hold_source) + [
-        "* Hold both capacitors at the lock voltage in the operating point only.",
-        f".ic v(vctrl)={start:.6f} v(xlpf.c1)={start:.6f}",
+        "* Start every node from the reference point, which the transient's own operating point keeps.",
         "* No rshunt, because 10 Gohm on every node moves C1's drift by several times its own leakage.",
+        *[".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)],
         ".options method=trap",
         f".tran {plan['step'] / 5}n {plan['stop']}n 0 {plan['step']}n",
         "",
@@ -102,10 +147,17 @@ def deck(env, name, plan, start):
     return "\n".join(lines)
 
 
-def run_plan(env, key, start):
+def reference_point(env, start):
+    folder = pathlib.Path(env["dir"])
+    voltages = nodeset.operating_point(reference_deck(env, start), "standby_op", folder)
+    print("standby_op: done", file=sys.stderr, flush=True)
+    return held_state(voltages, env["vdd"], start)
+
+
+def run_plan(env, key, state):
     folder = pathlib.Path(env["dir"])
     name = f"standby_{key}"
-    spice.run_deck(deck(env, name, PLANS[key], start), name, folder)
+    spice.run_deck(deck(env, name, PLANS[key], state), name, folder)
     print(f"{name}: done", file=sys.stderr, flush=True)
     return key, spice.read_wrdata(folder / f"{name}.txt", ["c1", "vctrl"])
 
@@ -128,6 +180,9 @@ def line_fit(time, value, start, stop, name):
 def drift(time, value, start, name):
     """Drift (V/s) of value from start (s) to the end, which must stand well above the fit's residue."""
     stop = float(np.max(measure.finite_array(time, f"{name} time")))
+    if stop - start < DRIFT_SPAN * 1e-9:
+        raise measure.MeasurementError(f"{name}: the run ends {(stop - start) * 1e9:.0f} ns after the fit starts, "
+                                       f"under {DRIFT_SPAN:.0f} ns")
     slope, _, residue = line_fit(time, value, start, stop, name)
     moved = abs(slope) * (stop - start)
     if moved < max(NOISE_RATIO * residue, DRIFT_FLOOR):
@@ -136,36 +191,44 @@ def drift(time, value, start, name):
     return slope
 
 
-def release_step(time, c1, vctrl, release, c1_cap, c2_cap):
-    """Step (V) of the shared level at hold release, against the charge-weighted level just before it.
+def release_step(released, held, release):
+    """Step (V) of the charge-weighted level of C1 and vctrl at hold release, and vctrl's weight in it.
 
-    The level after the release is a line fitted over READ_SPAN once R and C2 have settled, taken back to
-    the release time so that the leakage after the release does not count.
+    Both runs start from the same point, so after the release their difference in C1's voltage holds
+    the step less the weight times their difference in vctrl less C1. A straight fit over READ_SPAN, once
+    R and C2 have settled, gives the step and the weight, with the leakage common to both runs taken out.
     """
-    time = measure.finite_array(time, "time")
-    c1 = measure.finite_array(c1, "C1 voltage")
-    vctrl = measure.finite_array(vctrl, "vctrl")
-    if not (time.shape == c1.shape == vctrl.shape):
-        raise measure.MeasurementError("time, C1 and vctrl differ in length")
-    before = np.nonzero(time <= release)[0]
-    if before.size == 0:
-        raise measure.MeasurementError("no point before the release")
-    weight = c2_cap / (c1_cap + c2_cap)
-    level_before = (1 - weight) * c1[before[-1]] + weight * vctrl[before[-1]]
+    for wave, label in [(released, "release run"), (held, "droop run")]:
+        for key in ["time", "c1", "vctrl"]:
+            measure.finite_array(wave[key], f"{label} {key}")
+        if not (wave["time"].shape == wave["c1"].shape == wave["vctrl"].shape):
+            raise measure.MeasurementError(f"{label}: time, C1 and vctrl differ in length")
 
-    # read the shared level once the two capacitors agree
+    # read once the two capacitors agree
+    time = released["time"]
     start = release + SETTLE_SPAN * 1e-9
     stop = start + READ_SPAN * 1e-9
-    if time[-1] < stop - 1e-12:
-        raise measure.MeasurementError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the read ends")
+    if time[-1] < stop - 1e-12 or held["time"][-1] < stop - 1e-12:
+        raise measure.MeasurementError(f"a run ends before the read ends at {stop * 1e9:.1f} ns")
     read = (time >= start) & (time <= stop)
-    apart = float(np.max(np.abs(vctrl[read] - c1[read]))) if np.any(read) else np.inf
+    if np.count_nonzero(read) < 20:
+        raise measure.MeasurementError("fewer than 20 points in the read")
+    apart = float(np.max(np.abs(released["vctrl"][read] - released["c1"][read])))
     if apart > SHARED_TOLERANCE:
         raise measure.MeasurementError(f"vctrl and C1 still {apart * 1e3:.3f} mV apart after "
                                        f"{SETTLE_SPAN:.0f} ns")
-    level = (1 - weight) * c1 + weight * vctrl
-    slope, intercept, _ = line_fit(time, level, start, stop, "shared level")
-    return slope * release + intercept - level_before
+
+    # fit the step and the weight on the two runs' differences
+    c1_apart = released["c1"][read] - np.interp(time[read], held["time"], held["c1"])
+    vctrl_apart = released["vctrl"][read] - np.interp(time[read], held["time"], held["vctrl"])
+    spread = vctrl_apart - c1_apart
+    if np.ptp(spread) < SPREAD_FLOOR:
+        raise measure.MeasurementError("vctrl of the droop run moves too little over the read to weigh it")
+    basis = np.vstack([np.ones(spread.size), -spread]).T
+    (step, weight), *_ = np.linalg.lstsq(basis, c1_apart, rcond=None)
+    if not 0 < weight < WEIGHT_MAX:
+        raise measure.MeasurementError(f"vctrl's weight {weight:.4f} is outside 0 to {WEIGHT_MAX}")
+    return float(step), float(weight)
 
 
 def main():
@@ -174,24 +237,24 @@ def main():
     params = spice.read_params(ROOT / "spice/params.sp")
     start = params["vwin_mid"]
     c1_cap = params["c1_nom"] * env["cap_scale"]
-    c2_cap = params["c2_nom"] * env["cap_scale"]
 
-    # run both plans from the same lock voltage
+    # run both plans from the same reference point
+    state = reference_point(env, start)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        waves = dict(pool.map(lambda key: run_plan(env, key, start), PLANS))
+        waves = dict(pool.map(lambda key: run_plan(env, key, state), PLANS))
 
     # read the drifts with hold set and the step at its release
     try:
         held = waves["droop"]
         droop = drift(held["time"], held["c1"], DROOP_FROM * 1e-9, "C1 held")
-        vctrl_drift = drift(held["time"], held["vctrl"], DROOP_FROM * 1e-9, "vctrl held")
-        opened = waves["release"]
-        step = release_step(opened["time"], opened["c1"], opened["vctrl"], PLANS["release"]["release"] * 1e-9,
-                            c1_cap, c2_cap)
+        vctrl_drift = drift(held["time"], held["vctrl"], VCTRL_FROM * 1e-9, "vctrl held")
+        step, weight = release_step(waves["release"], held, PLANS["release"]["release"] * 1e-9)
     except measure.MeasurementError as exc:
         raise spice.SimulationError(str(exc)) from exc
-    print(f"C1 held over {PLANS['droop']['stop']:.0f} ns: {droop:.4e} V/s, "
+    print(f"C1 held from {DROOP_FROM:.0f} to {PLANS['droop']['stop']:.0f} ns: {droop:.4e} V/s, "
           f"{droop * c1_cap * 1e12:.2f} pA into {c1_cap * 1e12:.2f} pF (schematic)", file=sys.stderr, flush=True)
+    print(f"capacitance on vctrl with hold set: {weight / (1 - weight) * c1_cap * 1e12:.3f} pF, from the "
+          f"weight at release against C1 (schematic)", file=sys.stderr, flush=True)
     print(f"droop_mv_per_us = {droop * 1e-3:.6g}")
     print(f"vctrl_drift_mv_per_us = {vctrl_drift * 1e-3:.6g}")
     print(f"release_step_mv = {step * 1e3:.6g}")

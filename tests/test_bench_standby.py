@@ -15,27 +15,33 @@ RELEASE = standby.PLANS["release"]["release"] * 1e-9
 
 
 def held_wave(c1_rate, vctrl_rate, residue=0.0):
-    """C1 and vctrl ramping from the lock voltage on the droop plan's grid, with an optional ripple."""
+    """C1 and vctrl ramping from the lock voltage, with an optional ripple, on the droop plan's grid made
+    finer over the release run's span."""
     plan = standby.PLANS["droop"]
-    time = np.arange(0, plan["stop"] * 1e-9 + 1e-15, plan["step"] * 1e-9)
+    coarse = np.arange(0, plan["stop"] * 1e-9 + 1e-15, plan["step"] * 1e-9)
+    fine = np.arange(0, standby.PLANS["release"]["stop"] * 1e-9 + 1e-15, 0.5e-9)
+    time = np.union1d(coarse, fine)
     ripple = residue * np.sqrt(2) * np.sin(2 * np.pi * time / 170e-9)
     return {"time": time, "c1": LOCK + c1_rate * time + ripple, "vctrl": LOCK + vctrl_rate * time + ripple}
 
 
-def release_wave(step, offset=0.0, drift_after=0.0, tau=3e-9):
-    """Hold released at RELEASE: the shared level jumps by step and drifts on, vctrl settling onto C1.
-
-    offset is how far vctrl sits from C1 before the release.
-    """
-    plan = standby.PLANS["release"]
-    time = np.arange(0, plan["stop"] * 1e-9 + 1e-15, 0.1e-9)
-    before = LOCK + C2 / (C1 + C2) * offset
+def release_wave(held, step, c2=C2, tau=3e-9):
+    """The held run with hold released at RELEASE: the charge-weighted level jumps by step, vctrl settling onto C1."""
+    weight = c2 / (C1 + c2)
+    time = held["time"]
     after = time > RELEASE
-    level = np.where(after, before + step + drift_after * (time - RELEASE), before)
-    gap = np.where(after, 5e-3 * np.exp(-(time - RELEASE) / tau), 0.0)
-    c1 = np.where(after, level - C2 / (C1 + C2) * gap, LOCK)
-    vctrl = np.where(after, level + C1 / (C1 + C2) * gap, LOCK + offset)
+    level = (1 - weight) * held["c1"] + weight * held["vctrl"] + step
+    gap = 5e-3 * np.exp(-np.clip(time - RELEASE, 0, None) / tau)
+    c1 = np.where(after, level - weight * gap, held["c1"])
+    vctrl = np.where(after, level + (1 - weight) * gap, held["vctrl"])
     return {"time": time, "c1": c1, "vctrl": vctrl}
+
+
+def release_pair(step, c2=C2, tau=3e-9, vctrl_rate=-0.6e3):
+    """Held and released runs on a fine grid, C1 drooping and vctrl drifting on its own while held."""
+    time = np.arange(0, standby.PLANS["release"]["stop"] * 1e-9 + 1e-15, 0.1e-9)
+    held = {"time": time, "c1": LOCK - 3.4 * time, "vctrl": LOCK + vctrl_rate * time - 2e9 * time ** 2}
+    return release_wave(held, step, c2, tau), held
 
 
 # drift with hold set
@@ -86,66 +92,108 @@ def test_drift_fails_on_too_short_a_run():
 
 @pytest.mark.parametrize("step", [-16e-6, 16e-6, -32e-6, 0.5e-3])
 def test_release_step_with_its_sign(step):
-    wave = release_wave(step)
-    found = standby.release_step(wave["time"], wave["c1"], wave["vctrl"], RELEASE, C1, C2)
+    released, held = release_pair(step)
+    found, weight = standby.release_step(released, held, RELEASE)
     print(f"step {step * 1e6:.1f} uV, read {found * 1e6:.3f} uV")
-    assert found == pytest.approx(step, abs=0.2e-6)
+    assert found == pytest.approx(step, abs=0.1e-6)
+    assert weight == pytest.approx(C2 / (C1 + C2), rel=1e-3)
 
 
-def test_release_step_leaves_out_the_drift_after_the_release():
-    wave = release_wave(-16e-6, drift_after=-20.0)
-    found = standby.release_step(wave["time"], wave["c1"], wave["vctrl"], RELEASE, C1, C2)
-    assert found == pytest.approx(-16e-6, abs=0.2e-6)
-
-
-@pytest.mark.parametrize("offset", [-5e-3, 5e-3])
-def test_release_step_weighs_vctrl_by_its_capacitance(offset):
-    wave = release_wave(-16e-6, offset=offset)
-    found = standby.release_step(wave["time"], wave["c1"], wave["vctrl"], RELEASE, C1, C2)
-    assert found == pytest.approx(-16e-6, abs=0.2e-6)
+@pytest.mark.parametrize("c2", [0.15e-12, 0.3e-12, 0.6e-12])
+def test_release_step_finds_the_weight_of_vctrl(c2):
+    released, held = release_pair(-16e-6, c2=c2, vctrl_rate=-8e3)
+    found, weight = standby.release_step(released, held, RELEASE)
+    assert found == pytest.approx(-16e-6, abs=0.1e-6)
+    assert weight / (1 - weight) * C1 == pytest.approx(c2, rel=1e-3)
 
 
 def test_release_step_fails_before_the_capacitors_agree():
-    wave = release_wave(-16e-6, tau=30e-9)
+    released, held = release_pair(-16e-6, tau=30e-9)
     with pytest.raises(MeasurementError):
-        standby.release_step(wave["time"], wave["c1"], wave["vctrl"], RELEASE, C1, C2)
+        standby.release_step(released, held, RELEASE)
+
+
+def test_release_step_fails_when_vctrl_does_not_move():
+    released, held = release_pair(-16e-6, vctrl_rate=0.0)
+    held["vctrl"] = np.full_like(held["time"], LOCK)
+    released, _ = release_pair(-16e-6)
+    released = release_wave(held, -16e-6)
+    with pytest.raises(MeasurementError):
+        standby.release_step(released, held, RELEASE)
+
+
+def test_release_step_fails_on_a_weight_out_of_range():
+    released, held = release_pair(-16e-6, c2=5e-12)
+    with pytest.raises(MeasurementError):
+        standby.release_step(released, held, RELEASE)
 
 
 def test_release_step_fails_on_a_short_run():
-    wave = release_wave(-16e-6)
-    keep = wave["time"] <= 150e-9
+    released, held = release_pair(-16e-6)
+    keep = released["time"] <= 150e-9
+    short = {key: value[keep] for key, value in released.items()}
     with pytest.raises(MeasurementError):
-        standby.release_step(wave["time"][keep], wave["c1"][keep], wave["vctrl"][keep], RELEASE, C1, C2)
+        standby.release_step(short, held, RELEASE)
 
 
 def test_release_step_fails_on_a_garbled_sample():
-    wave = release_wave(-16e-6)
-    wave["vctrl"][-10] = np.inf
+    released, held = release_pair(-16e-6)
+    released["vctrl"][-10] = np.inf
     with pytest.raises(MeasurementError):
-        standby.release_step(wave["time"], wave["c1"], wave["vctrl"], RELEASE, C1, C2)
+        standby.release_step(released, held, RELEASE)
+
+
+# held state from the reference point
+
+def reference_voltages(c1=LOCK):
+    return {"hold": 0.0, "holdn": 0.7, "xlpf.holdb": 0.7, "xlpf.h": 0.3499, "xlpf.a": LOCK,
+            "xlpf.buf": 0.3496, "vctrl": LOCK, "xlpf.c1": c1, "xbias.m": 0.138}
+
+
+def test_held_state_sets_hold_and_the_lock_voltage():
+    state = standby.held_state(reference_voltages(0.3499), 0.7, LOCK)
+    assert state["hold"] == 0.7 and state["holdn"] == 0.0 and state["xlpf.holdb"] == 0.0
+    assert state["xlpf.c1"] == LOCK and state["vctrl"] == LOCK
+    assert state["xlpf.h"] == pytest.approx(0.3496, abs=1e-9)
+    assert state["xbias.m"] == pytest.approx(0.138, abs=1e-9)
+
+
+def test_held_state_fails_when_c1_is_off_the_lock_voltage():
+    with pytest.raises(SimulationError):
+        standby.held_state(reference_voltages(0.06), 0.7, LOCK)
+
+
+def test_held_state_fails_on_a_missing_node():
+    voltages = reference_voltages()
+    del voltages["xlpf.buf"]
+    with pytest.raises(SimulationError):
+        standby.held_state(voltages, 0.7, LOCK)
 
 
 # whole bench on stand-in waves
 
 def run_main(monkeypatch, capsys, waves):
     monkeypatch.setattr(spice, "corner_from_env", lambda: {"corner": "tt", "cap_scale": 1.0})
-    monkeypatch.setattr(standby, "run_plan", lambda env, key, start: (key, waves[key]))
+    monkeypatch.setattr(standby, "reference_point", lambda env, start: {})
+    monkeypatch.setattr(standby, "run_plan", lambda env, key, state: (key, waves[key]))
     standby.main()
     output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
 def test_main_prints_each_figure_in_its_unit(monkeypatch, capsys):
-    waves = {"droop": held_wave(-3.4, 8.4e3), "release": release_wave(-16e-6)}
+    held = held_wave(-3.4, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6)}
     figures = run_main(monkeypatch, capsys, waves)
     print(figures)
     assert figures["droop_mv_per_us"] == pytest.approx(-3.4e-3, rel=1e-5)
     assert figures["vctrl_drift_mv_per_us"] == pytest.approx(8.4, rel=1e-5)
-    assert figures["release_step_mv"] == pytest.approx(-16e-3, abs=0.2e-3)
+    assert figures["release_step_mv"] == pytest.approx(-16e-3, abs=0.1e-3)
 
 
 def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys):
-    waves = {"droop": held_wave(0.0, 8.4e3), "release": release_wave(-16e-6)}
+    held = held_wave(0.0, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6)}
     with pytest.raises(SimulationError):
         run_main(monkeypatch, capsys, waves)
 
