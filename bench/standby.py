@@ -131,7 +131,7 @@ def deck(env, name, plan, state):
     title = f"filter in standby, {'held' if plan['release'] is None else 'then released'}"
     entries = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
     lines = circuit(env, title, hold_source) + [
-        "* Start every node from the reference point, which the transient's own operating point keeps.",
+        "* Clamp every node to the reference point in the transient's operating point.",
         "* No rshunt, because 10 Gohm on every node moves C1's drift by several times its own leakage.",
         *[".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)],
         ".options method=trap",

@@ -45,6 +45,21 @@ scratch run.
 Currents read from meter sources under trap integration alternated between 9.2 and 10.8 uA from point to
 point at steady state. The benches now average a current over a window before they report it.
 
+The standby bench reads a droop of the held C1 of -3.4 mV/ms at tt, -2.4 at ss and -5.7 at ff, a leakage
+of 36 to 58 pA, against the 0.6 pA that the logic bench's standby cases assume. Most of it is gate-induced
+leakage of the 96-fin lvt NMOS on C1's side of the hold switch, about 40 pA from C1 to the body at tt (device
+currents read with show in a held run). The driven middle node cannot stop it, because it does not cross
+the channel. It is not fixed yet. A refresh every 1.7 ms keeps the droop within 10 mV at the worst of the
+three corners. Fewer fins on that device, or a PMOS-only gate on C1's side, would cut the leakage at the
+cost of the switch resistance noted above.
+
+With hold set, vctrl on C2 and the ring's input alone drifts by +8.0 mV/us at ss, because the open pump's
+up sources outleak its sinks at 85 C, and by -0.58 mV/us at tt and -1.18 mV/us at ff. At the ss rate vctrl
+leaves the tracking range within about 20 us, and where it settles in a long standby has not been run. At
+release that charge shares with C1 and moves the held level by (vctrl - V(C1))·C2/(C1 + C2), about 6 mV at
+ss for vctrl near vdd with the 0.31 pF that the bench reads on vctrl. The step of the switch's own charge is
+far smaller: -0.016 mV at tt, -0.030 mV at ss and +0.019 mV at ff.
+
 ## vco
 
 The first ring, with a 40-fin input pair and 56-fin loads, rested at its balance point in the tuning run at
