@@ -132,7 +132,7 @@ def deck(env, name, plan, state):
     entries = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
     lines = circuit(env, title, hold_source) + [
         "* Clamp every node to the reference point in the transient's operating point.",
-        "* No rshunt, because 10 Gohm on every node moves C1's drift by several times its own leakage.",
+        "* No rshunt, because 10 Gohm on every node more than triples C1's drift at tt.",
         *[".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)],
         ".options method=trap",
         f".tran {plan['step'] / 5}n {plan['stop']}n 0 {plan['step']}n",

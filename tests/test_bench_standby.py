@@ -198,13 +198,55 @@ def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys):
         run_main(monkeypatch, capsys, waves)
 
 
-def test_missing_waveform_fails(tmp_path):
+# decks and runs
+
+ENV = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+
+
+def test_deck_clamps_every_node_and_has_no_shunt():
+    state = standby.held_state(reference_voltages(0.3499), 0.7, LOCK)
+    text = standby.deck(ENV, "standby_droop", standby.PLANS["droop"], state)
+    clamped = set(re.findall(r"v\(([\w.]+)\)=", "\n".join(line for line in text.splitlines()
+                                                         if line.startswith(".ic"))))
+    assert clamped == set(state)
+    assert ".options method=trap\n" in text and "rshunt=" not in text
+    assert "Vholdn holdn 0 0\n" in text
+
+
+def test_release_deck_opens_hold_at_its_time():
+    text = standby.deck(ENV, "standby_release", standby.PLANS["release"], {"vctrl": LOCK})
+    release = standby.PLANS["release"]["release"]
+    assert f"pwl(0 0 {release}n 0 {release + standby.EDGE}n {{vdd}})" in text
+
+
+def test_reference_deck_forces_vctrl_with_hold_clear():
+    text = standby.reference_deck(ENV, LOCK)
+    assert "Vforce vctrl 0 0.350000" in text
+    assert "Vholdn holdn 0 {vdd}" in text
+    assert ".options rshunt=1e10" in text
+
+
+def test_run_plan_fails_on_a_missing_waveform(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda text, name, folder: "")
     with pytest.raises(SimulationError):
-        spice.read_wrdata(tmp_path / "standby_droop.txt", ["c1", "vctrl"])
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
 
 
-def test_garbled_waveform_fails(tmp_path):
-    path = tmp_path / "standby_droop.txt"
-    path.write_text("0 0.35 0 0.35\n1e-9 0.35 1e-9\n")
+def test_run_plan_fails_on_a_garbled_waveform(monkeypatch, tmp_path):
+    def write_garbled(text, name, folder):
+        (tmp_path / f"{name}.txt").write_text("0 0.35 0 0.35\n1e-9 0.35 1e-9\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", write_garbled)
     with pytest.raises((SimulationError, ValueError)):
-        spice.read_wrdata(path, ["c1", "vctrl"])
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
+
+
+def test_run_plan_fails_on_a_waveform_that_is_not_finite(monkeypatch, tmp_path):
+    def write_nan(text, name, folder):
+        (tmp_path / f"{name}.txt").write_text("0 0.35 0 0.35\n1e-9 nan 1e-9 0.35\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", write_nan)
+    with pytest.raises(SimulationError):
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})

@@ -45,13 +45,14 @@ scratch run.
 Currents read from meter sources under trap integration alternated between 9.2 and 10.8 uA from point to
 point at steady state. The benches now average a current over a window before they report it.
 
-The standby bench reads a droop of the held C1 of -3.4 mV/ms at tt, -2.4 at ss and -5.7 at ff, a leakage
-of 36 to 58 pA, against the 0.6 pA that the logic bench's standby cases assume. Most of it is gate-induced
-leakage of the 96-fin lvt NMOS on C1's side of the hold switch, about 40 pA from C1 to the body at tt (device
-currents read with show in a held run). The driven middle node cannot stop it, because it does not cross
-the channel. It is not fixed yet. A refresh every 1.7 ms keeps the droop within 10 mV at the worst of the
-three corners. Fewer fins on that device, or a PMOS-only gate on C1's side, would cut the leakage at the
-cost of the switch resistance noted above.
+The standby bench reads a droop of the held C1 of -3.4 mV/ms at tt, -2.4 at ss and -5.7 at ff, and -6.6
+at the fast and hot crossing (ff, 85 C, 0.665 V), a leakage of 36 to 67 pA, against the 0.6 pA that the
+logic bench's standby cases assume. Most of it is gate-induced leakage of the 96-fin lvt NMOS on C1's side
+of the hold switch, about 40 pA from C1 to the body at tt (device currents read with show in a held run).
+The driven middle node cannot stop it, because it does not cross the channel. It is not fixed yet. A
+refresh every 1.5 ms keeps the droop within 10 mV at the fast and hot crossing. Fewer fins on that device,
+or a PMOS-only gate on C1's side, would cut the leakage at the cost of the switch resistance noted above.
+The bench runs without node shunts, since 10 Gohm shunts raised the droop at tt to 11.7 mV/ms.
 
 With hold set, vctrl on C2 and the ring's input alone drifts by +8.0 mV/us at ss, because the open pump's
 up sources outleak its sinks at 85 C, and by -0.58 mV/us at tt and -1.18 mV/us at ff. At the ss rate vctrl
