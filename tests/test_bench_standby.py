@@ -1,0 +1,252 @@
+"""Filter standby bench measurement tests"""
+import re
+
+import numpy as np
+import pytest
+
+from bench import spice, standby
+from bench.measure import MeasurementError
+from bench.spice import SimulationError
+
+LOCK = 0.35
+C1 = 12.7e-12
+C2 = 0.18e-12
+RELEASE = standby.PLANS["release"]["release"] * 1e-9
+
+
+def held_wave(c1_rate, vctrl_rate, residue=0.0):
+    """C1 and vctrl ramping from the lock voltage, with an optional ripple, on the droop plan's grid made
+    finer over the release run's span."""
+    plan = standby.PLANS["droop"]
+    coarse = np.arange(0, plan["stop"] * 1e-9 + 1e-15, plan["step"] * 1e-9)
+    fine = np.arange(0, standby.PLANS["release"]["stop"] * 1e-9 + 1e-15, 0.5e-9)
+    time = np.union1d(coarse, fine)
+    ripple = residue * np.sqrt(2) * np.sin(2 * np.pi * time / 170e-9)
+    return {"time": time, "c1": LOCK + c1_rate * time + ripple, "vctrl": LOCK + vctrl_rate * time + ripple}
+
+
+def release_wave(held, step, c2=C2, tau=3e-9):
+    """The held run with hold released at RELEASE: the charge-weighted level jumps by step, vctrl settling onto C1."""
+    weight = c2 / (C1 + c2)
+    time = held["time"]
+    after = time > RELEASE
+    level = (1 - weight) * held["c1"] + weight * held["vctrl"] + step
+    gap = 5e-3 * np.exp(-np.clip(time - RELEASE, 0, None) / tau)
+    c1 = np.where(after, level - weight * gap, held["c1"])
+    vctrl = np.where(after, level + (1 - weight) * gap, held["vctrl"])
+    return {"time": time, "c1": c1, "vctrl": vctrl}
+
+
+def release_pair(step, c2=C2, tau=3e-9, vctrl_rate=-0.6e3):
+    """Held and released runs on a fine grid, C1 drooping and vctrl drifting on its own while held."""
+    time = np.arange(0, standby.PLANS["release"]["stop"] * 1e-9 + 1e-15, 0.1e-9)
+    held = {"time": time, "c1": LOCK - 3.4 * time, "vctrl": LOCK + vctrl_rate * time - 2e9 * time ** 2}
+    return release_wave(held, step, c2, tau), held
+
+
+# drift with hold set
+
+@pytest.mark.parametrize("rate", [-3.4, 3.4, -2 * 3.4, 40.0])
+def test_drift_reads_a_ramp_with_its_sign(rate):
+    wave = held_wave(rate, 0.0)
+    found = standby.drift(wave["time"], wave["c1"], standby.DROOP_FROM * 1e-9, "test")
+    print(f"ramp {rate:.4g} V/s, read {found:.4g} V/s")
+    assert found == pytest.approx(rate, rel=1e-6, abs=1e-6)
+
+
+def test_drift_reads_through_a_small_ripple():
+    wave = held_wave(-3.4, 0.6e3, residue=1e-9)
+    droop = standby.drift(wave["time"], wave["c1"], standby.DROOP_FROM * 1e-9, "test")
+    held = standby.drift(wave["time"], wave["vctrl"], standby.DROOP_FROM * 1e-9, "test")
+    assert droop == pytest.approx(-3.4, rel=1e-3)
+    assert held == pytest.approx(0.6e3, rel=1e-3)
+
+
+def test_drift_fails_below_the_simulator_noise():
+    wave = held_wave(-3.4, 0.0, residue=1e-6)
+    with pytest.raises(MeasurementError):
+        standby.drift(wave["time"], wave["c1"], standby.DROOP_FROM * 1e-9, "test")
+
+
+def test_drift_fails_on_a_flat_wave():
+    wave = held_wave(0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        standby.drift(wave["time"], wave["c1"], standby.DROOP_FROM * 1e-9, "test")
+
+
+def test_drift_fails_on_a_garbled_sample():
+    wave = held_wave(-3.4, 0.0)
+    wave["c1"][wave["c1"].size // 2] = np.nan
+    with pytest.raises(MeasurementError):
+        standby.drift(wave["time"], wave["c1"], standby.DROOP_FROM * 1e-9, "test")
+
+
+def test_drift_fails_on_too_short_a_run():
+    wave = held_wave(-3.4, 0.0)
+    keep = wave["time"] <= 400e-9
+    with pytest.raises(MeasurementError):
+        standby.drift(wave["time"][keep], wave["c1"][keep], standby.DROOP_FROM * 1e-9, "test")
+
+
+# step at hold release
+
+@pytest.mark.parametrize("step", [-16e-6, 16e-6, -32e-6, 0.5e-3])
+def test_release_step_with_its_sign(step):
+    released, held = release_pair(step)
+    found, weight = standby.release_step(released, held, RELEASE)
+    print(f"step {step * 1e6:.1f} uV, read {found * 1e6:.3f} uV")
+    assert found == pytest.approx(step, abs=0.1e-6)
+    assert weight == pytest.approx(C2 / (C1 + C2), rel=1e-3)
+
+
+@pytest.mark.parametrize("c2", [0.15e-12, 0.3e-12, 0.6e-12])
+def test_release_step_finds_the_weight_of_vctrl(c2):
+    released, held = release_pair(-16e-6, c2=c2, vctrl_rate=-8e3)
+    found, weight = standby.release_step(released, held, RELEASE)
+    assert found == pytest.approx(-16e-6, abs=0.1e-6)
+    assert weight / (1 - weight) * C1 == pytest.approx(c2, rel=1e-3)
+
+
+def test_release_step_fails_before_the_capacitors_agree():
+    released, held = release_pair(-16e-6, tau=30e-9)
+    with pytest.raises(MeasurementError):
+        standby.release_step(released, held, RELEASE)
+
+
+def test_release_step_fails_when_vctrl_does_not_move():
+    released, held = release_pair(-16e-6, vctrl_rate=0.0)
+    held["vctrl"] = np.full_like(held["time"], LOCK)
+    released, _ = release_pair(-16e-6)
+    released = release_wave(held, -16e-6)
+    with pytest.raises(MeasurementError):
+        standby.release_step(released, held, RELEASE)
+
+
+def test_release_step_fails_on_a_weight_out_of_range():
+    released, held = release_pair(-16e-6, c2=5e-12)
+    with pytest.raises(MeasurementError):
+        standby.release_step(released, held, RELEASE)
+
+
+def test_release_step_fails_on_a_short_run():
+    released, held = release_pair(-16e-6)
+    keep = released["time"] <= 150e-9
+    short = {key: value[keep] for key, value in released.items()}
+    with pytest.raises(MeasurementError):
+        standby.release_step(short, held, RELEASE)
+
+
+def test_release_step_fails_on_a_garbled_sample():
+    released, held = release_pair(-16e-6)
+    released["vctrl"][-10] = np.inf
+    with pytest.raises(MeasurementError):
+        standby.release_step(released, held, RELEASE)
+
+
+# held state from the reference point
+
+def reference_voltages(c1=LOCK):
+    return {"hold": 0.0, "holdn": 0.7, "xlpf.holdb": 0.7, "xlpf.h": 0.3499, "xlpf.a": LOCK,
+            "xlpf.buf": 0.3496, "vctrl": LOCK, "xlpf.c1": c1, "xbias.m": 0.138}
+
+
+def test_held_state_sets_hold_and_the_lock_voltage():
+    state = standby.held_state(reference_voltages(0.3499), 0.7, LOCK)
+    assert state["hold"] == 0.7 and state["holdn"] == 0.0 and state["xlpf.holdb"] == 0.0
+    assert state["xlpf.c1"] == LOCK and state["vctrl"] == LOCK
+    assert state["xlpf.h"] == pytest.approx(0.3496, abs=1e-9)
+    assert state["xbias.m"] == pytest.approx(0.138, abs=1e-9)
+
+
+def test_held_state_fails_when_c1_is_off_the_lock_voltage():
+    with pytest.raises(SimulationError):
+        standby.held_state(reference_voltages(0.06), 0.7, LOCK)
+
+
+def test_held_state_fails_on_a_missing_node():
+    voltages = reference_voltages()
+    del voltages["xlpf.buf"]
+    with pytest.raises(SimulationError):
+        standby.held_state(voltages, 0.7, LOCK)
+
+
+# whole bench on stand-in waves
+
+def run_main(monkeypatch, capsys, waves):
+    monkeypatch.setattr(spice, "corner_from_env", lambda: {"corner": "tt", "cap_scale": 1.0})
+    monkeypatch.setattr(standby, "reference_point", lambda env, start: {})
+    monkeypatch.setattr(standby, "run_plan", lambda env, key, state: (key, waves[key]))
+    standby.main()
+    output = capsys.readouterr().out
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def test_main_prints_each_figure_in_its_unit(monkeypatch, capsys):
+    held = held_wave(-3.4, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6)}
+    figures = run_main(monkeypatch, capsys, waves)
+    print(figures)
+    assert figures["droop_mv_per_us"] == pytest.approx(-3.4e-3, rel=1e-5)
+    assert figures["vctrl_drift_mv_per_us"] == pytest.approx(8.4, rel=1e-5)
+    assert figures["release_step_mv"] == pytest.approx(-16e-3, abs=0.1e-3)
+
+
+def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys):
+    held = held_wave(0.0, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6)}
+    with pytest.raises(SimulationError):
+        run_main(monkeypatch, capsys, waves)
+
+
+# decks and runs
+
+ENV = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+
+
+def test_deck_clamps_every_node_and_has_no_shunt():
+    state = standby.held_state(reference_voltages(0.3499), 0.7, LOCK)
+    text = standby.deck(ENV, "standby_droop", standby.PLANS["droop"], state)
+    clamped = set(re.findall(r"v\(([\w.]+)\)=", "\n".join(line for line in text.splitlines()
+                                                         if line.startswith(".ic"))))
+    assert clamped == set(state)
+    assert ".options method=trap\n" in text and "rshunt=" not in text
+    assert "Vholdn holdn 0 0\n" in text
+
+
+def test_release_deck_opens_hold_at_its_time():
+    text = standby.deck(ENV, "standby_release", standby.PLANS["release"], {"vctrl": LOCK})
+    release = standby.PLANS["release"]["release"]
+    assert f"pwl(0 0 {release}n 0 {release + standby.EDGE}n {{vdd}})" in text
+
+
+def test_reference_deck_forces_vctrl_with_hold_clear():
+    text = standby.reference_deck(ENV, LOCK)
+    assert "Vforce vctrl 0 0.350000" in text
+    assert "Vholdn holdn 0 {vdd}" in text
+    assert ".options rshunt=1e10" in text
+
+
+def test_run_plan_fails_on_a_missing_waveform(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda text, name, folder: "")
+    with pytest.raises(SimulationError):
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
+
+
+def test_run_plan_fails_on_a_garbled_waveform(monkeypatch, tmp_path):
+    def write_garbled(text, name, folder):
+        (tmp_path / f"{name}.txt").write_text("0 0.35 0 0.35\n1e-9 0.35 1e-9\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", write_garbled)
+    with pytest.raises((SimulationError, ValueError)):
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
+
+
+def test_run_plan_fails_on_a_waveform_that_is_not_finite(monkeypatch, tmp_path):
+    def write_nan(text, name, folder):
+        (tmp_path / f"{name}.txt").write_text("0 0.35 0 0.35\n1e-9 nan 1e-9 0.35\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", write_nan)
+    with pytest.raises(SimulationError):
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
