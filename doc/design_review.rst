@@ -68,9 +68,10 @@ First review
        frequency acquisition.
      - medium
      - T-switches whose middle node a buffer drives to the held voltage, and a refresh every T_refresh.
-     - Logic bench cases standby_short and standby_long: one refresh with the output off, the same codes,
-       and relock in 0.58 us, with a nominal C1 leakage of 0.6 pA rather than a measured droop. The
-       standby bench and the relock row are not yet built.
+     - Standby bench at every corner: C1 leaks 36 to 58 pA with hold set (2.4 to 5.7 mV per ms), and
+       vctrl on C2 alone drifts by up to 8 mV per us at ss (listed in ``signoff/pending``). The model
+       bench prints relock_us at every corner from the model fitted there, after a standby through one
+       refresh, still with the nominal droop of 10 mV over a refresh interval.
    * - R7
      - When the reference stops in lock, the detector holds dn and the pump rails vctrl in about 28 ns,
        and the lock flag freezes high.
