@@ -396,7 +396,8 @@ took 85 of them (13 to 15 each), the supply bench 42 and the oscillator bench 21
 of wall time, against 365 s in the run of f062efb, which reran the model bench. The next whole run
 (a2750e4), which adds the logic bench, its fault and the model bench's trim, took 207 core-minutes. Its
 supply bench alone took 47 core-minutes against 42 for the same decks in the run of 356eac6, so two runs
-of the same benches differ by several percent.
+of the same benches differ by several percent. The run of efcbcda, with the model bench's fitted cold
+start and relock added, took 206 core-minutes.
 
 ## Jitter estimate
 
