@@ -145,7 +145,7 @@ def reset_test(work):
     return unknown_bits(run.stdout.splitlines())
 
 
-def cocotb_cases(work, selected=None):
+def cocotb_cases(work, selected=None, module=CASE_MODULE, environment=None):
     """Build pll_ctrl for cocotb and run the cases; returns the results file and the figures file."""
     need("iverilog")
     need("vvp")
@@ -176,8 +176,9 @@ def cocotb_cases(work, selected=None):
         saved = os.dup(1)
         os.dup2(2, 1)
         try:
-            runner.test(test_module=CASE_MODULE, hdl_toplevel=TOP, build_dir=work / "build", test_dir=work,
-                        results_xml=str(results), testcase=selected, extra_env={"LOGIC_FIGURES": str(figures)})
+            runner.test(test_module=module, hdl_toplevel=TOP, build_dir=work / "build", test_dir=work,
+                        results_xml=str(results), testcase=selected,
+                        extra_env={"LOGIC_FIGURES": str(figures), **(environment or {})})
         finally:
             os.dup2(saved, 1)
             os.close(saved)

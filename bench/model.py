@@ -3,13 +3,11 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import pathlib
 import shutil
 import subprocess
 import sys
 import threading
-import tomllib
 
 import numpy as np
 
@@ -20,7 +18,6 @@ from bench.loop import child_cpu_seconds, corner_loop, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "pll.limits.toml"
 DIVIDE = 16
 WORKERS = 2
 MAX_STEP = 1e-12
@@ -58,6 +55,9 @@ WIDEBAND_TOP = 20e9
 # ends of the output range, each at its own reference; the jitter is taken at the last
 CASES = {"4g0": (4.0e9, 250e6), "5g0": (5.0e9, 312.5e6)}
 JITTER_CASE = "5g0"
+
+# the bandwidth that the trim aims at, midway between the row's limits
+TRIM_TARGET_MHZ = 10.0
 
 # preset codes (pre0, pre1) of the filter's taps, as the logic drives them
 TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
@@ -610,18 +610,8 @@ def trim_codes(text, difference, fref_code):
     return rs_code, icp_code
 
 
-def bandwidth_limits(path=LIMITS):
-    """Lower and upper bandwidth limits in MHz from the locked limits."""
-    with open(path, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    for row in rows:
-        if row["name"] == "bandwidth":
-            return float(row["min"]), float(row["max"])
-    raise measure.MeasurementError(f"{path} has no bandwidth row")
-
-
-def worst_loop(results, bw_min, bw_max):
-    """Bandwidth of the case nearest a bandwidth limit, and the smallest phase margin.
+def worst_loop(results, target=TRIM_TARGET_MHZ):
+    """Bandwidth of the case farthest from the trim's target, and the smallest phase margin.
 
     results maps each case to its bandwidth in MHz and phase margin in degrees.
     """
@@ -630,7 +620,7 @@ def worst_loop(results, bw_min, bw_max):
     values = list(results.values())
     if not all(math.isfinite(bw) and math.isfinite(pm) for bw, pm in values):
         raise measure.MeasurementError(f"a loop figure is not finite: {results}")
-    bw = min((bw for bw, _ in values), key=lambda f: min(f - bw_min, bw_max - f))
+    bw = max((bw for bw, _ in values), key=lambda f: abs(f - target))
     return bw, min(pm for _, pm in values)
 
 
@@ -643,48 +633,16 @@ def pump_levels(params):
 
 def run_fitted_logic(folder, fit_path):
     """Build pll_ctrl and run the fitted cases in cocotb; returns the figures that they wrote."""
-    cases_path = logic.CASES / f"{FIT_CASES}.py"
-    expected = logic.case_names(cases_path)
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as exc:
-        raise spice.SimulationError(f"cocotb is not installed: {exc}") from exc
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise spice.SimulationError(f"{tool} is not on PATH")
-
-    # Put the project's root ahead of bench/, where the name model would find this file, since the
-    # simulator's Python takes this search path.
-    for path in (logic.CASES, ROOT):
-        while str(path) in sys.path:
-            sys.path.remove(str(path))
-        sys.path.insert(0, str(path))
+    expected = logic.case_names(logic.CASES / f"{FIT_CASES}.py")
     work = pathlib.Path(folder) / "logic"
     work.mkdir(parents=True, exist_ok=True)
-    results, figures = work / "results.xml", work / "figures.txt"
-    for path in (results, figures):
-        path.unlink(missing_ok=True)
-
-    runner = get_runner("icarus")
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
     try:
-        runner.build(sources=logic.sources(), hdl_toplevel=logic.TOP, build_dir=work / "build",
-                     timescale=("1ps", "1fs"), always=True, log_file=work / "build.log")
-        runner.test(test_module=FIT_CASES, hdl_toplevel=logic.TOP, build_dir=work / "build", test_dir=work,
-                    results_xml=str(results),
-                    extra_env={"LOGIC_FIGURES": str(figures), "MODEL_FIT": str(pathlib.Path(fit_path).resolve())})
-    except (RuntimeError, OSError, subprocess.SubprocessError, logic.BenchError) as exc:
-        raise spice.SimulationError(f"the fitted cases failed to run: {exc}") from exc
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
-    try:
+        results, figures = logic.cocotb_cases(work, module=FIT_CASES,
+                                              environment={"MODEL_FIT": str(pathlib.Path(fit_path).resolve())})
         outcome = logic.read_results(results, expected)
         found = logic.read_figures(figures)
     except logic.BenchError as exc:
-        raise spice.SimulationError(str(exc)) from exc
+        raise spice.SimulationError(f"the fitted cases failed to run: {exc}") from exc
     failed = [name for name, passed in outcome.items() if not passed]
     if failed:
         raise spice.SimulationError(f"fitted cases failed: {', '.join(failed)}")
@@ -773,7 +731,6 @@ def main():
     netlist_text = pathlib.Path(env["netlist"]).read_text()
     sensed = folder / "vco_sensed.sp"
     sensed.write_text(tail.sensed_ring(netlist_text))
-    bw_min, bw_max = bandwidth_limits()
     log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
 
     # solve the preset taps at the corner
@@ -807,7 +764,7 @@ def main():
             f"D {state['difference']}, trim resistor {state['rs_code']}, pump {state['icp_code']}; "
             f"lock at {state['vlock']:.4f} V, local gain {state['gain'] / 1e9:.3f} GHz/V; "
             f"bw {state['bw'] / 1e6:.2f} MHz, phase margin {state['pm']:.1f} deg")
-    bw_worst, pm_worst = worst_loop({case: (s["bw"] / 1e6, s["pm"]) for case, s in cases.items()}, bw_min, bw_max)
+    bw_worst, pm_worst = worst_loop({case: (s["bw"] / 1e6, s["pm"]) for case, s in cases.items()})
     log("bw and pm come from the linear model (model/linear.py) on the schematic's local ring gain at lock, "
         "with the logic's trim codes (rtl/trim.sv in Icarus) and the corner's R, C and pump unit current")
 

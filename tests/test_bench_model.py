@@ -241,25 +241,21 @@ def test_trim_build_without_icarus_fails(tmp_path, monkeypatch):
 
 # worst case over the two ends
 
-def test_bandwidth_limits_from_the_locked_file():
-    assert model.bandwidth_limits() == (7.5, 12.5)
-
-
 def test_worst_loop_in_both_orders():
     high_side = {"4g0": (8.2, 62.0), "5g0": (12.0, 58.0)}
     low_side = {"4g0": (7.6, 64.0), "5g0": (11.0, 57.0)}
     outside = {"4g0": (13.0, 60.0), "5g0": (7.6, 59.0)}
     for results, expected in ((high_side, (12.0, 58.0)), (low_side, (7.6, 57.0)), (outside, (13.0, 59.0))):
-        assert model.worst_loop(results, 7.5, 12.5) == expected
+        assert model.worst_loop(results) == expected
         reversed_order = dict(reversed(list(results.items())))
-        assert model.worst_loop(reversed_order, 7.5, 12.5) == expected
+        assert model.worst_loop(reversed_order) == expected
 
 
 def test_worst_loop_needs_finite_cases():
     with pytest.raises(MeasurementError):
-        model.worst_loop({}, 7.5, 12.5)
+        model.worst_loop({})
     with pytest.raises(MeasurementError):
-        model.worst_loop({"4g0": (float("nan"), 60.0), "5g0": (10.0, 60.0)}, 7.5, 12.5)
+        model.worst_loop({"4g0": (float("nan"), 60.0), "5g0": (10.0, 60.0)})
 
 
 def test_taps_deck_selects_each_tap_with_hold_set(tmp_path):

@@ -2,11 +2,10 @@
 import os
 
 import cocotb
-from cocotb.triggers import Timer
 
 from bench import fit
-from bridge import CTRL, LOCK, STATUS, WINDOW, LEAKAGE, Bridge
-from loop_cases import REFRESH_CYCLES, control_word, enable, kept, phase, run_logged
+from bridge import CTRL, LOCK, WINDOW, LEAKAGE
+from loop_cases import REFRESH_CYCLES, control_word, enable, kept, phase, reset_against, run_logged
 
 # Lock must come within these many reference cycles, or the case fails without a figure.
 LOCK_LIMIT = 10000
@@ -24,20 +23,9 @@ def fitted(fref):
 async def power_up(dut, fref):
     """Reset pll_ctrl with the reference running and an empty filter; returns the bridge and the bench's case."""
     parameters, case, document = fitted(fref)
-    dut.rst_n.value = 0
-    dut.ref_clk.value = 0
-    dut.fb.value = 0
-    dut.inwin.value = 0
-    dut.reg_wr.value = 0
-    dut.reg_addr.value = STATUS
-    dut.reg_wdata.value = 0
-    await Timer(1, "ns")
-    bridge = Bridge(dut, parameters)
-    bridge.log.info(f"reference {fref / 1e6:.1f} MHz; model fitted at {document['corner']}, bands "
-                    f"{sorted(parameters.ring.bands)}, pump codes {sorted(parameters.pump.codes)}")
-    await bridge.run(4)
-    bridge.at_fall(("rst_n", 1))
-    await bridge.run(4)
+    bridge = await reset_against(dut, parameters,
+                                 f"reference {fref / 1e6:.1f} MHz; model fitted at {document['corner']}, bands "
+                                 f"{sorted(parameters.ring.bands)}, pump codes {sorted(parameters.pump.codes)}")
     return bridge, case
 
 

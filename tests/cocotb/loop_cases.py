@@ -57,8 +57,8 @@ async def run_logged(bridge, cycles=None, condition=None, limit=None, what=""):
             raise AssertionError(f"{what} did not happen within {limit} reference cycles")
 
 
-async def power_up(dut, fref, ring_scale=1.0):
-    """Reset pll_ctrl with the reference running and an empty filter; returns the bridge."""
+async def reset_against(dut, parameters, note):
+    """Reset pll_ctrl with the reference running and an empty filter, against a model; returns the bridge."""
     dut.rst_n.value = 0
     dut.ref_clk.value = 0
     dut.fb.value = 0
@@ -67,13 +67,19 @@ async def power_up(dut, fref, ring_scale=1.0):
     dut.reg_addr.value = STATUS
     dut.reg_wdata.value = 0
     await Timer(1, "ns")
-    bridge = Bridge(dut, nominal_parameters(fref, ring_scale))
-    bridge.log.info(f"reference {fref / 1e6:.1f} MHz; the model's tables are nominal at tt and not yet "
-                    "fitted at the corner")
+    bridge = Bridge(dut, parameters)
+    bridge.log.info(note)
     await bridge.run(4)
     bridge.at_fall(("rst_n", 1))
     await bridge.run(4)
     return bridge
+
+
+async def power_up(dut, fref, ring_scale=1.0):
+    """Reset pll_ctrl against the model with nominal tt tables; returns the bridge."""
+    return await reset_against(dut, nominal_parameters(fref, ring_scale),
+                               f"reference {fref / 1e6:.1f} MHz; the model's tables are nominal at tt and not yet "
+                               "fitted at the corner")
 
 
 def control_word(fref, enable=1, standby=0, cal_start=0, manual=0, gate=0):
