@@ -397,7 +397,7 @@ of wall time, against 365 s in the run of f062efb, which reran the model bench. 
 (a2750e4), which adds the logic bench, its fault and the model bench's trim, took 207 core-minutes. Its
 supply bench alone took 47 core-minutes against 42 for the same decks in the run of 356eac6, so two runs
 of the same benches differ by several percent. The run of efcbcda, with the model bench's fitted cold
-start and relock added, took 206 core-minutes.
+start and relock added, took 206 core-minutes, and that of 56ba5a7, the same benches, 203.
 
 ## Jitter estimate
 
