@@ -9,16 +9,20 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/installed.stamp
 RUN ?= signoff run $(CONFIG)
+RUN_BENCHES := vco loop
 
 # Put the environment first on PATH, because signoff starts the benches as python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: run test pytest signoff tables wires plots lock clean
 
-# Run the loop at the typical corner and print its figures
+# Run the oscillator and the loop at the typical corner, then print their table and the missed rows.
+# signoff sim exits with 1 for a missed row too, so only a status above 1 stops here. A bench that could
+# not run leaves a row without a value, on which tables.py fails.
 run: $(STAMP)
-	$(SIGNOFF) sim $(CONFIG) vco loop --corner tt --out $(DEV)/tt
+	$(SIGNOFF) sim $(CONFIG) $(RUN_BENCHES) --corner tt --out $(DEV)/tt; test $$? -le 1
 	cat $(DEV)/tt/spec/table.md
+	$(PYTHON) bench/tables.py --missed $(DEV)/tt/spec/values.csv $(addprefix --bench ,$(RUN_BENCHES)) --corner tt
 
 # Unit tests, then the whole sign-off run
 test: pytest signoff

@@ -1,5 +1,6 @@
-"""Closed-loop lock bench"""
+"""Loop settling and transistor runs"""
 import csv
+import dataclasses
 import math
 import pathlib
 import resource
@@ -9,32 +10,36 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, loads, measure, spice  # noqa: E402
-from model import linear  # noqa: E402
+from bench import codes, fit, measure, nodeset, spice  # noqa: E402
+from model import edge, linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BEHAVIOUR = ROOT / "bench/behav/ring_divider.sp"
 DIVIDE = 16
-# The closed run is a phase step of 100 ns after release at either reference (31 cycles at 312.5 MHz,
-# 25 at 250 MHz), since the trim holds the loop's bandwidth and so its settling time, and the last ten
-# cycles are judged.
-STEP_RESPONSE = 100e-9
 JUDGED_CYCLES = 10
-PRESET_ERROR = 200e-12
-OPEN_PASSES = 3
-OPEN_TOLERANCE = 5e-4
-MINIMUM_PRESET_ERROR = 100e-12
-MAX_STEP = 4e-12
-RING_RELEASE = 100e-12
-EDGE = 20e-12
-RING_SETTLE = 3e-9
-RING_PAIRS = 2
-RING_STOP = 5.0e-9
+EDGE = 40e-12
+EN_RISE = 100e-12
 
-# The ring runs from its operating point, so the divider and detector are released 2 ns in. The open
-# pass ends after the divider's first edge, which comes about a reference period after the release.
+# settling run
+# Steps of 8 ps and more stop the detector with "timestep too small" at its first edges, and at ff 5 ps
+# stops too, so a stopped run is taken again at the next step.
+PRESET_ERROR = 200e-12
+PRESET_TOLERANCE = 30e-12
+SETTLE_STEPS = (5e-12, 4e-12, 3e-12)
+SETTLE_FIRST_EDGE = 2.4e-9
+SETTLE_SHORTEST = 0.3e-6
+SETTLE_LONGEST = 0.9e-6
+SETTLED_DRIFT = 2e-12
+PREDICTED_DRIFT = 1e-12
+FB_EDGE = 20e-12
+
+# transistor run: three cycles, a reference step, then ten cycles
+CORE_STEP = 4e-12
 CORE_RELEASE = 2e-9
-OPEN_SPAN = 1.3
-WAVES = ["ref", "fb", "vctrl", "idd", "out"]
+LEAD_CYCLES = 3
+REFERENCE_STEP = 100e-12
+STEP_CYCLES = 10
+WAVES = ["ref", "fb", "vctrl", "c1", "idd"]
 
 
 def log(message):
@@ -63,82 +68,6 @@ class CpuMeter:
         return sum(self.steps.values())
 
 
-def ring_deck(env, band, vctrl, stop, name, step):
-    bits = codes.band_sources(band)
-    return f"""Ring at band {band} and vctrl {vctrl:.4f} V
-{chr(10).join(spice.includes(env))}
-
-* supply and controls
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vwake wake 0 0
-Vpd pd 0 0
-Vrstn rstn 0 pwl(0 0 {RING_RELEASE:.4e} 0 {RING_RELEASE + EDGE:.4e} {{vdd}})
-{bits}
-Vset vset 0 {vctrl}
-Rset vset vctrl 10k
-
-* bias with the pump and filter mirrors as loads
-Xbias vdd 0 pd icp ivco ipre bias
-Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-
-* ring, converter and its loads, div2 loaded by div8's clock input (bench/loads.py)
-Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco
-Xd2s vdd 0 op on en ck d2s
-Xdiv2 vdd 0 ck rstn ck2 div2
-{chr(10).join(loads.divider_input("ck2", "l8"))}
-Xbuf vdd 0 ck en clk_out outbuf
-Cload clk_out 0 20f
-
-* Start from the operating point with the ring unbalanced at its ports and the divider in reset. A ring
-* woken by en slows by 0.2% over the next 40 ns while its swing reference (60 ns at tt) recovers, which
-* a running ring in lock never sees. The shunts let the operating point converge at ff.
-.ic v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
-.options method=gear rshunt=1e10
-.tran 1p {stop:.4e} 0 {step:.4e}
-.control
-save v(ck)
-run
-wrdata {name}.dat v(ck)
-.endc
-.end
-"""
-
-
-class Ring:
-    """Frequency of the ring at a band and control voltage, each point simulated once."""
-
-    def __init__(self, env, folder, step, meter=None):
-        self.env = env
-        self.folder = folder
-        self.step = step
-        self.meter = meter or CpuMeter()
-        self.points = {}
-
-    def frequency(self, band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in self.points:
-            name = f"ring_b{band}_v{round(vctrl * 1000)}"
-            self.meter.run("ring", ring_deck(self.env, band, vctrl, RING_STOP, name, self.step), name, self.folder)
-            wave = spice.read_wrdata(pathlib.Path(self.folder) / f"{name}.dat", ["ck"])
-            self.points[key] = ring_frequency(wave["time"], wave["ck"], self.env["vdd"] / 2)
-            log(f"  band {band:2d} at {vctrl:.3f} V: {self.points[key] / 1e9:.4f} GHz")
-        return self.points[key]
-
-
-def ring_frequency(time, clock, level):
-    """Mean frequency over whole pairs of periods once the ring has woken, since the divider's load makes
-    alternate periods differ."""
-    edges = measure.crossings(time, clock, level, "rise")
-    edges = edges[edges > RING_SETTLE]
-    pairs = (edges.size - 1) // 2
-    if pairs < RING_PAIRS:
-        raise measure.MeasurementError(f"{edges.size} rising edges after {RING_SETTLE * 1e9:.1f} ns, "
-                                       f"fewer than {2 * RING_PAIRS + 1}")
-    return 2 * pairs / (edges[2 * pairs] - edges[0])
-
-
 def search_band(ring, target, vmid):
     """Successive approximation at the middle preset, the frequency rising with the code."""
     band = 0
@@ -149,17 +78,6 @@ def search_band(ring, target, vmid):
     if band < 15 and abs(ring.frequency(band + 1, vmid) - target) < abs(ring.frequency(band, vmid) - target):
         band += 1
     return band
-
-
-def preset_voltage(ring, band, target, volts):
-    """Control voltage at which the band meets the target, from a quadratic through three points."""
-    freqs = [ring.frequency(band, v) for v in volts]
-    poly = np.polyfit(volts, freqs, 2)
-    poly[-1] -= target
-    roots = [r.real for r in np.roots(poly) if abs(r.imag) < 1e-9 and volts[0] - 0.1 <= r.real <= volts[-1] + 0.1]
-    if not roots:
-        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
-    return min(roots, key=lambda r: abs(r - volts[1]))
 
 
 def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
@@ -173,185 +91,496 @@ def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
     return fc, pm
 
 
-def core_deck(env, settings, stop, ref_delay, release, closed):
-    """Whole transistor core from preset codes and control voltage, with the loop closed or held open."""
-    period = 1.0 / settings["fref"]
-    levels = {"en": 1, "wake": 0, "oen": 1, "pd": 0, "hold": 0, "pre0": 0, "pre1": 0}
-    ramps = {"rstn": release}
-    if closed:
-        ramps["pen"] = release
-    else:
-        levels["pen"] = 0
-    for unit, level in enumerate(codes.band_lines(settings["band"]), start=1):
-        levels[f"c{unit}"] = level
-    for bit in range(5):
-        levels[f"ic{bit}"] = settings["icp_code"] >> bit & 1
-    for bit in range(2):
-        levels[f"rs{bit}"] = settings["rs_code"] >> bit & 1
-    sources = "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
-    releases = "\n".join(f"V{name} {name} 0 pwl(0 0 {at:.4e} 0 {at + EDGE:.4e} {{vdd}})"
-                         for name, at in ramps.items())
-    vctrl = settings["vctrl"]
-    name = "loop" if closed else "open"
-    return f"""Core with the loop {'closed' if closed else 'open'} from preset codes and control voltage
-{chr(10).join(spice.includes(env, "spice/pll_core.sp"))}
+# decks
 
-* supply
+def code_sources(band=None, icp_code=None, rs_code=None):
+    """Sources for the codes that a deck's blocks take; a block that is not there gets none."""
+    levels = {}
+    if icp_code is not None:
+        levels.update({f"ic{bit}": icp_code >> bit & 1 for bit in range(5)})
+    if rs_code is not None:
+        levels.update({f"rs{bit}": rs_code >> bit & 1 for bit in range(2)})
+    if band is not None:
+        levels.update({f"c{unit}": level for unit, level in enumerate(codes.band_lines(band), start=1)})
+    return "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
+
+
+def tuning_function(points):
+    """The ring's fitted tuning curve as a SPICE function of vctrl, held at its ends beyond them."""
+    if len(points) < 2 or not np.all(np.isfinite(np.asarray(points, dtype=float))):
+        raise measure.MeasurementError(f"a tuning curve needs two or more finite points: {points}")
+    volts, hertz = zip(*sorted(points))
+    if np.any(np.diff(volts) <= 0) or min(hertz) <= 0:
+        raise measure.MeasurementError(f"a tuning curve needs two or more ascending points: {points}")
+    pairs = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in zip(volts, hertz))
+    return f".func tuning(v) {{pwl(v, {pairs})}}"
+
+
+def settle_phase(fref, first_edge, error):
+    """The behavioural ring's lead over its ramp at the start, so that the first fb edge lags the first
+    reference edge by error (before the copy of the divider's output stage).
+
+    fb must start high, because the operating point of the detector with both inputs low fails to
+    converge at 250 MHz, so the first fb edge must come in the second half of its first period.
+    """
+    phase = DIVIDE - DIVIDE * fref * (first_edge + error)
+    if not 0 < phase < DIVIDE / 2:
+        raise measure.MeasurementError(f"the first fb edge at {(first_edge + error) * 1e9:.3f} ns does not "
+                                       f"start fb high at {fref / 1e6:.1f} MHz")
+    return phase
+
+
+def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTLE_STEPS[0]):
+    """Bias, detector, pump and filter as transistors around the behavioural ring and divider."""
+    fref = settings["fref"]
+    period = 1 / fref
+    phase0 = settle_phase(fref, SETTLE_FIRST_EDGE, PRESET_ERROR)
+    vctrl = settings["vctrl"]
+    held = {"vctrl": vctrl, "xlpf.c1": vctrl, "xring.lead": phase0}
+    if klu:
+        start = ("* Start from the operating point with C1 and vctrl at the lock voltage and the ring's phase set.\n"
+                 ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in held.items()))
+    else:
+        start = ("* Hold C1, vctrl and the ring's phase with sources, since op takes no .ic.\n"
+                 + "\n".join(f"Vheld{k} {node} 0 {value:.6f}" for k, (node, value) in enumerate(held.items())))
+    return f"""Settling run with the ring and dividers behavioural
+{chr(10).join(spice.includes(env))}
+.include {BEHAVIOUR}
+{tuning_function(points)}
+
+* supply, enable after the operating point, and the trim's codes
 Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Ven en 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + 20e-12:.4e} {{vdd}})
+Vhold hold 0 0
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+{code_sources(icp_code=settings["icp_code"], rs_code=settings["rs_code"])}
 
 * reference through 50 ohm with 40 ps edges, into its route to the detector
-Vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+Vref refsrc 0 pulse(0 {{vdd}} {SETTLE_FIRST_EDGE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
 Rref refsrc ref 50
 Cref ref 0 10f
 
-* codes from the trim, the ring running, and the divider and detector released together
-{sources}
-{releases}
+* bias, detector, pump and filter, the ring's bias input as the bias's load
+Xbias vdd 0 pd icp ivco ipre bias
+Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
+Xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
+Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
+Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
+
+* ring and dividers
+Xring vdd 0 vctrl fb ring_divider fnom={DIVIDE * fref:.6e} nratio={DIVIDE} phase0={phase0:.6f} edge={FB_EDGE:.1e} cin={codes.RING_INPUT_C:.3e}
+
+{start}
+.options method=gear rshunt=1e10{" klu" if klu else ""}
+.tran 1p {stop:.5e} 0 {step:.1e}
+.control
+run
+wrdata {name}.dat v(ref) v(fb) v(vctrl) v(xlpf.c1) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def reference_wave(first_edge, period, count, step_after, step):
+    """Reference source with 40 ps edges, its rising edges crossing half-way at first_edge plus whole
+    periods, and every edge after the first step_after coming step earlier."""
+    points = ["0 0"]
+    for k in range(count):
+        rise = first_edge + k * period - (step if k >= step_after else 0.0) - EDGE / 2
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def core_deck(env, settings, name="transistor"):
+    """Whole transistor core from the codes and the settling run's lock voltages, with a reference step."""
+    period = 1 / settings["fref"]
+    first = settings["first_edge"]
+    earlier = math.floor((first - 0.5e-9) / period)
+    count = earlier + LEAD_CYCLES + STEP_CYCLES + 1
+    wave = reference_wave(first - earlier * period, period, count, earlier + LEAD_CYCLES, REFERENCE_STEP)
+    pump_on = first - period / 2
+    return f"""Whole core from the lock voltages with a reference phase step
+{chr(10).join(spice.includes(env, "spice/pll_core.sp"))}
+
+* supply, the trim's codes, the ring running
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vwake wake 0 0
+Voen oen 0 {{vdd}}
+Vpd pd 0 0
+Vhold hold 0 0
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+{code_sources(settings["band"], settings["icp_code"], settings["rs_code"])}
+
+* divider released on the ring, the detector half a reference period before the divider's first edge
+Vrstn rstn 0 pwl(0 0 {CORE_RELEASE:.4e} 0 {CORE_RELEASE + 20e-12:.4e} {{vdd}})
+Vpen pen 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})
+
+* reference through 50 ohm with 40 ps edges, into its route to the detector
+Vref refsrc 0 {wave}
+Rref refsrc ref 50
+Cref ref 0 10f
 
 * core into the output load
 Xcore vdd 0 ref en wake pen oen pd ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn {codes.BAND_PORTS}
 + vctrl clk_out fb inwin pll_core
 Cout clk_out 0 20f
 
-* Start from the operating point with only the filter preset and the ring unbalanced at its ports, so
-* the bias and the pump's gate lines are settled before the first pulse and the ring runs as in lock.
-.ic v(vctrl)={vctrl:.4f} v(xcore.xlpf.c1)={vctrl:.4f} v(xcore.op)={{vdd-0.04}} v(xcore.on)={{vdd-0.28}}
-
+* Start from the operating point with the filter at the settling run's voltages and the ring unbalanced
+* at its ports, so the bias and the pump's gate lines are settled before the first pulse.
+.ic v(vctrl)={settings["vctrl"]:.5f} v(xcore.xlpf.c1)={settings["c1"]:.5f} v(xcore.op)={{vdd-0.04}} v(xcore.on)={{vdd-0.28}}
 .options method=gear rshunt=1e10
-.tran 1p {stop:.4e} 0 {settings["step"]:.4e}
+.tran 1p {settings["stop"]:.5e} 0 {CORE_STEP:.1e}
 .control
-save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
+save v(ref) v(fb) v(vctrl) v(xcore.xlpf.c1) i(vdd)
 run
-wrdata {name}.dat v(ref) v(fb) v(vctrl) i(vdd) v(clk_out)
+wrdata {name}.dat v(ref) v(fb) v(vctrl) v(xcore.xlpf.c1) i(vdd)
 .endc
 .end
 """
 
 
-def open_core(env, settings, stop, release, folder, meter, step):
-    """Run the core with the loop held open and return its wave."""
-    period = 1.0 / settings["fref"]
-    meter.run(step, core_deck(env, settings, stop, period / 2, release, False), "open", folder, timeout=3600)
-    return spice.read_wrdata(pathlib.Path(folder) / "open.dat", WAVES)
+def latency_deck(env, band, vctrl, stop, name="latency"):
+    """Ring, converter, dividers and buffer started as in the transistor run, the divider released alone."""
+    return f"""Divider latency from its release
+{chr(10).join(spice.includes(env))}
+
+* supply, the band and a held control voltage
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vwake wake 0 0
+Vpd pd 0 0
+{code_sources(band=band)}
+Vset vset 0 {vctrl:.5f}
+Rset vset vctrl 10k
+Vrstn rstn 0 pwl(0 0 {CORE_RELEASE:.4e} 0 {CORE_RELEASE + 20e-12:.4e} {{vdd}})
+
+* bias, ring, converter, dividers and buffer as in the core
+Xbias vdd 0 pd icp ivco ipre bias
+Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
+Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
+Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco
+Xd2s vdd 0 op on en ck d2s
+Xdiv2 vdd 0 ck rstn ck2 div2
+Xdiv8 vdd 0 ck2 rstn fb div8
+Xbuf vdd 0 ck en clk_out outbuf
+Cout clk_out 0 20f
+Nlp fbl fb vdd vdd pmos_lvt nfin=1 asej={{ja(1)}} adej={{ja(1)}} psej={{jp(1)}} pdej={{jp(1)}}
+Nln fbl fb 0 0 nmos_lvt nfin=1 asej={{ja(1)}} adej={{ja(1)}} psej={{jp(1)}} pdej={{jp(1)}}
+
+.ic v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
+.options method=gear rshunt=1e10
+.tran 1p {stop:.5e} 0 {CORE_STEP:.1e}
+.control
+run
+wrdata {name}.dat v(ck) v(fb)
+.endc
+.end
+"""
 
 
-def reference_delay(release, latency, period):
-    """Delay of the first reference edge that leads the divider's first edge by the preset error."""
-    delay = release + latency - PRESET_ERROR
-    while delay - period > release:
-        delay -= period
-    return delay
+def ring_frequency(wave, level, start, minimum_edges=5):
+    """Mean frequency of the ring's clock ck from its rising edges after start."""
+    edges = measure.crossings(wave["time"], wave["ck"], level, "rise")
+    edges = edges[edges > start]
+    if edges.size < minimum_edges:
+        raise measure.MeasurementError(f"{edges.size} ring edges after {start * 1e9:.2f} ns, fewer than "
+                                       f"{minimum_edges}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def main():
-    env = spice.corner_from_env()
-    folder = pathlib.Path(env["dir"])
-    params = spice.read_params(ROOT / "spice/params.sp")
-    fref = env["fref_mhz"] * 1e6
-    target = DIVIDE * fref
-    vdd = env["vdd"]
-    meter = CpuMeter()
-
-    # One maximum step for every deck and both references: at ff and -40 C a 5 ps step stopped a ring
-    # deck at 250 MHz with the step cut to 6e-24 s, where 4 ps ran through.
-    step = MAX_STEP
-    log(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
-    log(f"maximum time step {step * 1e12:.1f} ps, gear integration")
-
-    # find the band and the gain as the trim would
-    log("band search and gain at the middle and quarter presets")
-    ring = Ring(env, folder, step, meter)
-    vmid = params["vwin_mid"]
-    quarter = 0.25 * (params["vwin_hi"] - params["vwin_lo"])
-    volts = [vmid - quarter, vmid, vmid + quarter]
-    band = search_band(ring, target, vmid)
-    gain = measure.kvco(ring.frequency(band, volts[0]), ring.frequency(band, volts[2]), volts[0], volts[2])
-    vctrl = preset_voltage(ring, band, target, volts)
-    log(f"band {band}, Kvco {gain / 1e9:+.3f} GHz/V, preset vctrl {vctrl:.4f} V")
-
-    # pick the codes as the trim would, then predict the loop with the corner's passives and unit current
-    rs_code, icp_code, _ = codes.pick_codes(gain, fref, params["r_nom"], params["c1_nom"],
-                                            params["c2_nom"] + codes.RING_INPUT_C, params["i_unit"])
-    fc, pm = corner_loop(gain, fref, rs_code, icp_code, params, env["res_scale"], env["cap_scale"])
-    log(f"codes: resistor {rs_code}, pump {icp_code}; at the corner fc {fc / 1e6:.2f} MHz, "
-        f"phase margin {pm:.1f} deg")
-
-    # hold the loop open through the divider's first edge, correcting the preset until the core is on target
-    # The closed run starts exactly as the last pass, so the divider latency it gives holds there too. The
-    # divider's first edge follows the ring's phase at release, which moves with the preset.
-    period = 1.0 / fref
-    release = CORE_RELEASE
-    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vctrl, "step": step}
-    for passes in range(1, OPEN_PASSES + 1):
-        log(f"core with the loop open at {vctrl:.4f} V, pass {passes}")
-        wave = open_core(env, settings, release + OPEN_SPAN * period, release, folder, meter, "open")
-        f_open = ring_frequency(wave["time"], wave["out"], vdd / 2)
-        log(f"open core: {f_open / 1e9:.4f} GHz")
-        if abs(f_open - target) <= OPEN_TOLERANCE * target:
-            break
-        vctrl += (target - f_open) / gain
-        settings["vctrl"] = vctrl
-    else:
-        raise measure.MeasurementError(f"the open core stays {(f_open / target - 1) * 100:+.3f}% off target "
-                                       f"after {OPEN_PASSES} passes")
-    fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+def divider_timing(wave, level, release):
+    """Latency from the divider's release to its first fb edge, and the delay from the ring's edge that
+    makes an fb edge to that edge."""
+    fb_edges = measure.crossings(wave["time"], wave["fb"], level, "rise")
     fb_edges = fb_edges[fb_edges > release]
+    ck_edges = measure.crossings(wave["time"], wave["ck"], level, "rise")
     if fb_edges.size < 1:
-        raise measure.MeasurementError("the divider gave no edge with the loop open")
-    latency = fb_edges[0] - release
-    log(f"divider latency {latency * 1e9:.3f} ns")
+        raise measure.MeasurementError("the divider gave no fb edge after its release")
+    before = ck_edges[ck_edges < fb_edges[0]]
+    if before.size < 2:
+        raise measure.MeasurementError("no ring edge before the first fb edge")
+    delay = fb_edges[0] - before[-1]
+    if not 0 < delay < before[-1] - before[-2]:
+        raise measure.MeasurementError(f"divider delay {delay * 1e12:.1f} ps is not within a ring period")
+    return fb_edges[0] - release, delay
 
-    # close the loop from a preset phase error
-    ref_delay = reference_delay(release, latency, period)
-    stop = release + round(STEP_RESPONSE / period) * period
-    log(f"closed loop on transistors for {stop * 1e9:.1f} ns")
-    meter.run("loop", core_deck(env, settings, stop, ref_delay, release, True), "loop", folder, timeout=7200)
-    log(f"closed loop took {meter.steps['loop']:.0f} s of CPU")
 
-    # measure the phase error cycle by cycle
-    wave = spice.read_wrdata(folder / "loop.dat", WAVES)
-    fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > release]
-    ref_edges = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
-    if fb_edges.size < JUDGED_CYCLES + 2:
-        raise measure.MeasurementError(f"only {fb_edges.size} divider edges: the loop did not run")
-    ref_edges = ref_edges[(ref_edges > fb_edges[0] - period / 2) & (ref_edges < fb_edges[-1] + period / 2)]
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    power = measure.average_power(wave["time"], wave["idd"], vdd, ref_edges[-JUDGED_CYCLES - 1], ref_edges[-1])
-    with open(folder / "loop_errors.csv", "w", newline="") as handle:
+# measurements
+
+def rising_edges(wave, name, level):
+    edges = measure.crossings(wave["time"], wave[name], level, "rise")
+    if edges.size < 2:
+        raise measure.MeasurementError(f"{name} has {edges.size} rising edges")
+    return edges
+
+
+def cycle_errors(ref_edges, fb_edges, period):
+    """fb - ref at each reference edge with an fb edge within half a period of it; positive when fb lags.
+
+    Returns the reference edges kept and their errors. A reference edge with no partner fails, since
+    a loop in lock gives one.
+    """
+    ref_edges = measure.finite_array(ref_edges, "reference edges")
+    fb_edges = measure.finite_array(fb_edges, "feedback edges")
+    errors = []
+    for edge_time in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge_time))]
+        if abs(nearest - edge_time) >= period / 2:
+            raise measure.MeasurementError(f"no fb edge within half a period of the reference edge at "
+                                           f"{edge_time * 1e9:.3f} ns")
+        errors.append(nearest - edge_time)
+    return ref_edges, np.array(errors)
+
+
+def settled(errors, last=JUDGED_CYCLES):
+    """Lock error (largest over the last cycles) and drift (change of the mean from the cycles before)."""
+    return edge.lock_error(errors, last), edge.drift(errors, last)
+
+
+def settling_time(since, errors, band=SETTLED_DRIFT, last=JUDGED_CYCLES):
+    """First time after which the error stays within band of the last cycles' mean."""
+    errors = np.asarray(errors, dtype=float)
+    final = float(np.mean(errors[-last:]))
+    try:
+        return linear.settling_time(since, errors - final, band)
+    except ValueError as exc:
+        raise measure.MeasurementError(f"the error has not settled within {band * 1e12:.1f} ps: {exc}") from exc
+
+
+def pulse_widths(time, value, level):
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append((rise, later[0] - rise))
+    return widths
+
+
+def detector_timing(wave, level, ref_edges, fb_edges, since):
+    """Detector delay from an input edge to its output's rise, and the reset delay that ends both
+    outputs, over the cycles after since."""
+    later = wave["time"] >= since
+    time = wave["time"][later]
+    delays, resets = [], []
+    ups = pulse_widths(time, wave["up"][later], level)
+    downs = pulse_widths(time, wave["dn"][later], level)
+    for pulses, edges in ((ups, ref_edges), (downs, fb_edges)):
+        for rise, _ in pulses:
+            before = edges[edges <= rise]
+            if before.size:
+                delays.append(rise - before[-1])
+    if len(ups) != len(downs):
+        raise measure.MeasurementError(f"{len(ups)} up pulses and {len(downs)} dn pulses after "
+                                       f"{since * 1e9:.1f} ns")
+    for (up_rise, up_width), (down_rise, down_width) in zip(ups, downs):
+        if abs(up_rise - down_rise) > 1e-9:
+            raise measure.MeasurementError("the detector's up and dn pulses do not pair")
+        resets.append(min(up_rise + up_width, down_rise + down_width) - max(up_rise, down_rise))
+    if len(delays) < 4 or len(resets) < 2:
+        raise measure.MeasurementError(f"{len(delays)} detector edges and {len(resets)} pulse pairs after "
+                                       f"{since * 1e9:.1f} ns")
+    detector_delay, reset_delay = float(np.median(delays)), float(np.median(resets))
+    if not (0 < detector_delay < 200e-12 and 0 < reset_delay < 300e-12):
+        raise measure.MeasurementError(f"detector delay {detector_delay * 1e12:.1f} ps or reset delay "
+                                       f"{reset_delay * 1e12:.1f} ps is out of reach")
+    return detector_delay, reset_delay
+
+
+def settle_length(parameters, controls, fref):
+    """Run length from the 200 ps step until the model's drift is under PREDICTED_DRIFT, plus ten cycles,
+    from the edge model fitted at the corner."""
+    cycles = int(SETTLE_LONGEST * fref)
+    run = edge.phase_step_run(parameters, controls, PRESET_ERROR, cycles)
+    errors = run.errors
+    for k in range(2 * JUDGED_CYCLES, cycles):
+        if edge.drift(errors[:k], JUDGED_CYCLES) <= PREDICTED_DRIFT:
+            return min(max((k + JUDGED_CYCLES) / fref, SETTLE_SHORTEST), SETTLE_LONGEST)
+    return SETTLE_LONGEST
+
+
+def step_figures(errors, fb_count):
+    """Count miss and the share of the step corrected over the ten cycles after it.
+
+    errors holds the phase error at the reference edges from the first on; the step comes after
+    LEAD_CYCLES of them.
+    """
+    errors = measure.finite_array(errors, "phase errors")
+    if errors.size != LEAD_CYCLES + STEP_CYCLES:
+        raise measure.MeasurementError(f"{errors.size} phase errors, not {LEAD_CYCLES + STEP_CYCLES}")
+    before, first, last = errors[LEAD_CYCLES - 1], errors[LEAD_CYCLES], errors[-1]
+    jump = first - before
+    if abs(jump) < 0.5 * REFERENCE_STEP:
+        raise measure.MeasurementError(f"the error moved {jump * 1e12:.1f} ps at the reference step")
+    return {"count_miss": abs(fb_count - STEP_CYCLES), "corrected_pct": 100 * (first - last) / jump}
+
+
+def write_table(path, rows, columns):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["t_ref_ns", "error_ps"])
-        for edge, error in zip(ref_edges, errors):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
+        writer.writerow(columns)
+        writer.writerows(rows)
 
-    # report
-    figures = {
-        "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12,
-        "power_mw": power * 1e3,
+
+# the two runs
+
+def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, points):
+    """Settling run, transistor run and the model's agreement; returns the figures."""
+    vdd = env["vdd"]
+    period = 1 / fref
+    meter = CpuMeter()
+    figures = {}
+
+    # model fitted at the corner, with the chosen band's tuning curve
+    parameters, _, _ = fit.read_fit(fit_path, fref)
+    volts, hertz = zip(*points)
+    table_lock = edge.RingTable({band: (volts, hertz)}, parameters.ring.vdd).lock_voltage(band, DIVIDE * fref)
+
+    # run the ring and dividers as in the core at that voltage
+    # The ring runs are 2 ns long and read the ring 0.4 to 1.2% fast, because it is still slowing after its
+    # start, so the tuning curve is scaled to the frequency that this run reads after the divider's release.
+    meter.run("latency", latency_deck(env, band, table_lock, CORE_RELEASE + 1.3 / fref), "latency", folder)
+    running = ring_frequency(spice.read_wrdata(folder / "latency.dat", ["ck", "fb"]), vdd / 2, CORE_RELEASE)
+    scale = running / (DIVIDE * fref)
+    hertz = [f * scale for f in hertz]
+    points = list(zip(volts, hertz))
+    log(f"ring and dividers at {table_lock:.4f} V: {running / 1e9:.4f} GHz, {(scale - 1) * 100:+.2f}% from the "
+        "ring runs")
+    figures["ring_run_scale"] = scale
+
+    ring = edge.RingTable({band: (volts, hertz)}, parameters.ring.vdd)
+    parameters = dataclasses.replace(parameters, ring=ring)
+    controls = edge.Controls(band=band, pump_code=icp_code, resistor_code=rs_code)
+    vlock = ring.lock_voltage(band, DIVIDE * fref)
+    stop = settle_length(parameters, controls, fref)
+    cycles = math.floor((stop - SETTLE_FIRST_EDGE) * fref)
+    stop = SETTLE_FIRST_EDGE + (cycles + 0.5) * period
+    log(f"settling run: band {band}, pump code {icp_code}, resistor code {rs_code}, lock at {vlock:.4f} V, "
+        f"{cycles} reference cycles ({stop * 1e9:.0f} ns) from the model's settling at the corner")
+
+    # settling run
+    settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vlock}
+
+    # Solve the operating point without KLU and hand it over as a nodeset. KLU takes a third off the
+    # transient's CPU, but its own operating point fails on a change of vctrl in the fifth digit.
+    before = child_cpu_seconds()
+    voltages = nodeset.operating_point(settle_deck(env, settings, points, stop, klu=False), "settle_op", folder)
+    meter.steps["settle"] = child_cpu_seconds() - before
+
+    # run it, at a smaller step where the simulator stops
+    for step in SETTLE_STEPS:
+        try:
+            meter.run("settle", nodeset.with_nodeset(settle_deck(env, settings, points, stop, step=step), voltages),
+                      "settle", folder, timeout=7200)
+            break
+        except spice.SimulationError as exc:
+            log_text = (folder / "settle.log").read_text() if (folder / "settle.log").exists() else ""
+            if "Timestep too small" not in log_text or step == SETTLE_STEPS[-1]:
+                raise
+            log(f"settling run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
+    figures["settle_step_ps"] = step * 1e12
+    rate = meter.steps["settle"] / (stop * 1e9)
+    log(f"settling run took {meter.steps['settle']:.0f} s of CPU, {rate:.2f} s a simulated ns")
+    wave = spice.read_wrdata(folder / "settle.dat", ["ref", "fb", "vctrl", "c1", "up", "dn"])
+    ref_edges = rising_edges(wave, "ref", vdd / 2)
+    fb_edges = rising_edges(wave, "fb", vdd / 2)
+    ref_edges = ref_edges[ref_edges < wave["time"][-1] - period / 4]
+    ref_edges, errors = cycle_errors(ref_edges, fb_edges, period)
+    if abs(errors[0] - PRESET_ERROR) > PRESET_TOLERANCE:
+        raise measure.MeasurementError(f"the settling run starts {errors[0] * 1e12:.1f} ps from lock, "
+                                       f"not {PRESET_ERROR * 1e12:.0f} ps")
+    lock_error, drift = settled(errors)
+    since = ref_edges - ref_edges[0]
+    detector_delay, reset_delay = detector_timing(wave, vdd / 2, ref_edges, fb_edges,
+                                                  ref_edges[-JUDGED_CYCLES] - period / 2)
+    write_table(folder / "settle_errors.csv",
+                [(f"{t * 1e9:.4f}", f"{e * 1e12:.3f}", f"{np.interp(t, wave['time'], wave['vctrl']):.5f}")
+                 for t, e in zip(ref_edges, errors)], ["t_ref_ns", "error_ps", "vctrl_v"])
+    figures.update({
+        "lock_error_ps": lock_error * 1e12,
+        "drift_ps": drift * 1e12,
+        "settle_ns": settling_time(since, errors) * 1e9,
         "initial_error_ps": errors[0] * 1e12,
-        "band": band,
-        "kvco_ghz_per_v": gain / 1e9,
-        "icp_code": icp_code,
-        "rs_code": rs_code,
-        "fc_mhz": fc / 1e6,
-        "pm_deg": pm,
-        "f_open_ghz": f_open / 1e9,
-        "open_passes": passes,
-        "vctrl_preset_v": vctrl,
-        "vctrl_end_v": float(wave["vctrl"][-1]),
-        "ring_cpu_s": meter.steps.get("ring", 0.0),
-        "open_cpu_s": meter.steps.get("open", 0.0),
-        "loop_cpu_s": meter.steps["loop"],
-        "bench_cpu_s": meter.total(),
-    }
+        "settle_cycles": errors.size,
+        "vctrl_lock_v": float(wave["vctrl"][-1]),
+        "c1_lock_v": float(wave["c1"][-1]),
+        "detector_delay_ps": detector_delay * 1e12,
+        "reset_delay_ps": reset_delay * 1e12,
+        "settle_cpu_s": meter.steps["settle"],
+        "settle_cpu_s_per_ns": rate,
+    })
+    log(f"settled: lock error {lock_error * 1e12:.2f} ps, drift {drift * 1e12:.2f} ps over the last "
+        f"{JUDGED_CYCLES} cycles against the {JUDGED_CYCLES} before; detector delay {detector_delay * 1e12:.1f} ps, "
+        f"reset delay {reset_delay * 1e12:.1f} ps")
+
+    # time the divider again at the lock voltage, since its first edge can move by two ring periods with
+    # the ring's phase at the release
+    name = "latency_lock"
+    meter.run("latency", latency_deck(env, band, figures["vctrl_lock_v"], CORE_RELEASE + 1.3 / fref, name), name,
+              folder)
+    latency, divider_delay = divider_timing(spice.read_wrdata(folder / f"{name}.dat", ["ck", "fb"]), vdd / 2,
+                                            CORE_RELEASE)
+    log(f"divider at the lock voltage: fb {latency * 1e9:.3f} ns after its release, {divider_delay * 1e12:.1f} ps "
+        "after the ring's edge")
+    figures.update({"divider_latency_ns": latency * 1e9, "divider_delay_ps": divider_delay * 1e12})
+
+    # transistor run
+    first = CORE_RELEASE + latency
+    last = first + (LEAD_CYCLES + STEP_CYCLES - 1) * period - REFERENCE_STEP
+    core = dict(settings, first_edge=first, stop=last + period / 2, vctrl=figures["vctrl_lock_v"],
+                c1=figures["c1_lock_v"])
+    log(f"transistor run: {LEAD_CYCLES} cycles, a {REFERENCE_STEP * 1e12:.0f} ps reference step, then "
+        f"{STEP_CYCLES} cycles, {core['stop'] * 1e9:.1f} ns")
+    meter.run("transistor", core_deck(env, core), "transistor", folder, timeout=7200)
+    log(f"transistor run took {meter.steps['transistor']:.0f} s of CPU")
+    wave = spice.read_wrdata(folder / "transistor.dat", WAVES)
+    ref_edges = rising_edges(wave, "ref", vdd / 2)
+    ref_edges = ref_edges[(ref_edges > first - period / 2) & (ref_edges < last + period / 4)]
+    if ref_edges.size != LEAD_CYCLES + STEP_CYCLES:
+        raise measure.MeasurementError(f"{ref_edges.size} reference edges in the transistor run, not "
+                                       f"{LEAD_CYCLES + STEP_CYCLES}")
+    fb_edges = rising_edges(wave, "fb", vdd / 2)
+    ref_edges, errors = cycle_errors(ref_edges, fb_edges, period)
+    after = ref_edges[LEAD_CYCLES:]
+    fb_count = int(np.count_nonzero((fb_edges > after[0] - period / 2) & (fb_edges < after[-1] + period / 2)))
+    figures.update(step_figures(errors, fb_count))
+    figures["fb_edges"] = fb_count
+    figures["power_mw"] = measure.average_power(wave["time"], wave["idd"], vdd, after[0], after[-1]) * 1e3
+
+    # model seeded at the third reference edge, stepped as the transistors were
+    parameters = dataclasses.replace(parameters, detector_delay=detector_delay, reset_delay=reset_delay,
+                                     divider_delay=divider_delay)
+    seed_time = ref_edges[LEAD_CYCLES - 1] - period / 2
+    seed_vctrl = float(np.interp(seed_time, wave["time"], wave["vctrl"]))
+    fb_pair = ref_edges[LEAD_CYCLES - 2:LEAD_CYCLES] + errors[LEAD_CYCLES - 2:LEAD_CYCLES]
+    seed = edge.Seed(time=seed_time, vctrl=seed_vctrl,
+                     held=float(np.interp(seed_time, wave["time"], wave["c1"])),
+                     ref_edge=ref_edges[LEAD_CYCLES - 1], fb_edge=fb_pair[1],
+                     ring_scale=DIVIDE / (fb_pair[1] - fb_pair[0]) / ring.frequency(band, seed_vctrl))
+    run = edge.seeded_step_run(parameters, controls, seed, REFERENCE_STEP, STEP_CYCLES)
+    measured = errors[LEAD_CYCLES:]
+    figures["model_error_pct"] = 100 * edge.agreement(run.errors, measured, REFERENCE_STEP)
+    figures["ring_scale"] = seed.ring_scale
+    write_table(folder / "transistor_errors.csv",
+                [(f"{t * 1e9:.4f}", f"{e * 1e12:.3f}",
+                  "" if k < LEAD_CYCLES else f"{run.errors[k - LEAD_CYCLES] * 1e12:.3f}",
+                  f"{np.interp(t, wave['time'], wave['vctrl']):.5f}")
+                 for k, (t, e) in enumerate(zip(ref_edges, errors))],
+                ["t_ref_ns", "error_ps", "model_error_ps", "vctrl_v"])
+    log("cycle  transistor_ps  model_ps")
+    for k, (e, m) in enumerate(zip(measured, run.errors)):
+        log(f"{k + 1:5d}  {e * 1e12:13.2f}  {m * 1e12:8.2f}")
+    figures.update({
+        "first_error_ps": errors[0] * 1e12,
+        "latency_cpu_s": meter.steps["latency"],
+        "transistor_cpu_s": meter.steps["transistor"],
+    })
     if not all(math.isfinite(value) for value in figures.values()):
-        raise measure.MeasurementError("a figure is not finite")
-    if abs(figures["initial_error_ps"]) < MINIMUM_PRESET_ERROR * 1e12:
-        raise measure.MeasurementError(f"preset phase error {figures['initial_error_ps']:.0f} ps is under "
-                                       f"{MINIMUM_PRESET_ERROR * 1e12:.0f} ps")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()
+        raise measure.MeasurementError(f"a figure is not finite: {figures}")
+    return figures

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, fit, gen_trim, logic, measure, nodeset, preset, pump, spice, tail  # noqa: E402
+from bench import codes, fit, gen_trim, logic, loop, measure, nodeset, preset, pump, spice, tail  # noqa: E402
 from bench.loop import child_cpu_seconds, corner_loop, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -65,9 +65,11 @@ TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
 # The ring loads vctrl only through its tuning input, which is the same on every band.
 TAPS_BAND = 8
 
-# the logic in cocotb against the model fitted here
+# the logic in cocotb against the model fitted here, for this bench and for the loop bench at each reference
 FIT_CASES = "fitted_cases"
 FIT_FIGURES = ("coldstart_312_us", "coldstart_250_us", "relock_us")
+MODEL_CASES = ("cold_start_312", "cold_start_250_standby")
+LOOP_CASES = {"5g0": ("cold_start_312", "coldstart_312"), "4g0": ("cold_start_250", "coldstart_250")}
 
 
 def log(message):
@@ -631,13 +633,17 @@ def pump_levels(params):
     return {"fit_lo": params["vtrack_lo"], "fit_mid": params["vwin_mid"], "fit_hi": params["vtrack_hi"]}
 
 
-def run_fitted_logic(folder, fit_path):
-    """Build pll_ctrl and run the fitted cases in cocotb; returns the figures that they wrote."""
-    expected = logic.case_names(logic.CASES / f"{FIT_CASES}.py")
+def run_fitted_logic(folder, fit_path, selected):
+    """Build pll_ctrl and run the selected fitted cases in cocotb; returns the figures that they wrote."""
+    known = logic.case_names(logic.CASES / f"{FIT_CASES}.py")
+    unknown = [name for name in selected if name not in known]
+    if unknown:
+        raise spice.SimulationError(f"{FIT_CASES} holds no case {', '.join(unknown)}")
+    expected = list(selected)
     work = pathlib.Path(folder) / "logic"
     work.mkdir(parents=True, exist_ok=True)
     try:
-        results, figures = logic.cocotb_cases(work, module=FIT_CASES,
+        results, figures = logic.cocotb_cases(work, selected=expected, module=FIT_CASES,
                                               environment={"MODEL_FIT": str(pathlib.Path(fit_path).resolve())})
         outcome = logic.read_results(results, expected)
         found = logic.read_figures(figures)
@@ -649,15 +655,24 @@ def run_fitted_logic(folder, fit_path):
     return found
 
 
-def fitted_figures(found):
-    """coldstart_us, the worse of the two references, and relock_us from the fitted cases' figures."""
+def figure_values(found):
+    """The fitted cases' figures by name; each must be written once and be finite."""
     values = {}
     for name, value in found:
         if name in values:
             raise measure.MeasurementError(f"{name} was written twice")
-        if not math.isfinite(value) or value <= 0:
-            raise measure.MeasurementError(f"{name} = {value} is not a positive time")
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{name} = {value} is not finite")
         values[name] = value
+    return values
+
+
+def fitted_figures(found):
+    """coldstart_us, the worse of the two references, and relock_us from the fitted cases' figures."""
+    values = figure_values(found)
+    for name in FIT_FIGURES:
+        if name in values and not values[name] > 0:
+            raise measure.MeasurementError(f"{name} = {values[name]} is not a positive time")
     missing = [name for name in FIT_FIGURES if name not in values]
     if missing:
         raise measure.MeasurementError(f"the fitted cases wrote no {', '.join(missing)}")
@@ -666,8 +681,23 @@ def fitted_figures(found):
             "relock_us": values["relock_us"]}
 
 
-def fit_and_run_logic(env, folder, ring, cases, taps, params):
-    """Fit the edge model from this bench's own runs at the corner, and run the logic against it."""
+def locked_codes(found, prefix):
+    """Band, pump and resistor codes that a fitted cold start locked on, from its figures."""
+    values = figure_values(found)
+    fields = [f"{prefix}_{field}" for field in ("band", "icp", "rs")]
+    missing = [name for name in fields if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"the fitted cold start wrote no {', '.join(missing)}")
+    band, icp, rs = (values[name] for name in fields)
+    if any(code != int(code) for code in (band, icp, rs)) or not (0 <= band <= 15 and 1 <= icp <= 31
+                                                                    and 0 <= rs < len(codes.R_FACTORS)):
+        raise measure.MeasurementError(f"the fitted cold start locked on codes out of range: band {band}, "
+                                       f"pump {icp}, resistor {rs}")
+    return int(band), int(icp), int(rs)
+
+
+def fit_model(env, folder, ring, cases, taps, params):
+    """Fit the edge model from this bench's own runs at the corner; returns the fit file and its CPU."""
     res_scale, cap_scale = env["res_scale"], env["cap_scale"]
     before = child_cpu_seconds()
 
@@ -705,33 +735,30 @@ def fit_and_run_logic(env, folder, ring, cases, taps, params):
         "the taps deck. Nominal and not fitted: the detector window (tt's inwin_window), the droop of C1 (the "
         "logic bench's value, until the standby bench measures it), the tap resistance, the release step, the "
         "block delays and the ring's supply gain")
+    return fit_path, spice_cpu
+
+
+def fit_and_run_logic(env, folder, ring, cases, taps, params):
+    """Fit the edge model from this bench's own runs at the corner, and run the logic against it."""
+    before = child_cpu_seconds()
+    fit_path, spice_cpu = fit_model(env, folder, ring, cases, taps, params)
 
     # the logic in cocotb against the fitted model
     log("fit: pll_ctrl in cocotb against the fitted model, cold start at 250 and 312.5 MHz and a standby "
         "with one refresh")
-    figures = fitted_figures(run_fitted_logic(folder, fit_path))
+    figures = fitted_figures(run_fitted_logic(folder, fit_path, MODEL_CASES))
     figures["fit_spice_cpu_s"] = spice_cpu
     figures["fit_logic_cpu_s"] = child_cpu_seconds() - before - spice_cpu
     log(f"fit: {spice_cpu:.0f} s of ngspice CPU and {figures['fit_logic_cpu_s']:.0f} s of cocotb CPU")
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="model bench")
-    parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot phase noise by source from a run")
-    args = parser.parse_args()
-    if args.plot:
-        plot_phase_noise(*args.plot)
-        return
-
-    env = spice.corner_from_env()
-    folder = pathlib.Path(env["dir"])
-    params = spice.read_params(ROOT / "spice/params.sp")
+def calibrate(env, folder, params, names):
+    """Preset taps, band search, gain counts and the logic's trim at the corner for the named cases."""
     res_scale, cap_scale = env["res_scale"], env["cap_scale"]
     netlist_text = pathlib.Path(env["netlist"]).read_text()
     sensed = folder / "vco_sensed.sp"
     sensed.write_text(tail.sensed_ring(netlist_text))
-    log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
 
     # solve the preset taps at the corner
     taps = tap_voltages(spice.run_deck(taps_deck(env), "taps", folder))
@@ -751,7 +778,7 @@ def main():
 
     log("band search at the middle tap and gain counts at the quarter taps")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        cases = dict(pool.map(tune, CASES))
+        cases = dict(pool.map(tune, names))
 
     # take the codes from the logic's trim, and the loop from the linear model at the corner
     image = build_trim(folder)
@@ -764,6 +791,63 @@ def main():
             f"D {state['difference']}, trim resistor {state['rs_code']}, pump {state['icp_code']}; "
             f"lock at {state['vlock']:.4f} V, local gain {state['gain'] / 1e9:.3f} GHz/V; "
             f"bw {state['bw'] / 1e6:.2f} MHz, phase margin {state['pm']:.1f} deg")
+    return taps, ring, cases, sensed
+
+
+def loop_main(env, folder, params):
+    """The loop bench: calibrate at the bench's reference, fit the model, then the two loop runs."""
+    fref = env["fref_mhz"] * 1e6
+    matching = [case for case, (_, case_fref) in CASES.items() if abs(case_fref - fref) <= 1e-6 * fref]
+    if len(matching) != 1:
+        raise spice.SimulationError(f"no output case runs at a {fref / 1e6:.3f} MHz reference")
+    case = matching[0]
+    log(f"loop bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
+    before = child_cpu_seconds()
+    taps, ring, cases, _ = calibrate(env, folder, params, [case])
+    fit_path, _ = fit_model(env, folder, ring, cases, taps, params)
+
+    # take the codes that the logic locks on against the fitted model
+    selected, prefix = LOOP_CASES[case]
+    log(f"fit: pll_ctrl in cocotb against the fitted model, {selected}")
+    band, icp_code, rs_code = locked_codes(run_fitted_logic(folder, fit_path, [selected]), prefix)
+    state = cases[case]
+    if band not in {b for b, _ in ring.points}:
+        raise spice.SimulationError(f"the logic locked on band {band}, which the bench's search never ran")
+    points = sorted((v, f) for (b, v), f in ring.points.items() if b == band)
+    if len(points) < 3:
+        for vctrl in (state["vlock"], params["vtrack_lo"], params["vtrack_hi"], taps["lower"], taps["upper"]):
+            ring.frequency(band, vctrl)
+        points = sorted((v, f) for (b, v), f in ring.points.items() if b == band)
+    log(f"the logic locked on band {band}, pump code {icp_code}, resistor code {rs_code}; the bench's search "
+        f"and trim gave band {state['band']}, pump code {state['icp_code']}, resistor code {state['rs_code']}")
+    setup_cpu = child_cpu_seconds() - before
+
+    figures = loop.two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, points)
+    figures.update({"band": band, "icp_code": icp_code, "rs_code": rs_code, "setup_cpu_s": setup_cpu,
+                    "bench_cpu_s": child_cpu_seconds() - before})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot phase noise by source from a run")
+    parser.add_argument("--loop", action="store_true", help="go on to the loop's settling and transistor runs")
+    args = parser.parse_args()
+    if args.plot:
+        plot_phase_noise(*args.plot)
+        return
+
+    env = spice.corner_from_env()
+    folder = pathlib.Path(env["dir"])
+    params = spice.read_params(ROOT / "spice/params.sp")
+    if args.loop:
+        loop_main(env, folder, params)
+        return
+    res_scale, cap_scale = env["res_scale"], env["cap_scale"]
+    netlist_text = pathlib.Path(env["netlist"]).read_text()
+    log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
+    taps, ring, cases, sensed = calibrate(env, folder, params, list(CASES))
     bw_worst, pm_worst = worst_loop({case: (s["bw"] / 1e6, s["pm"]) for case, s in cases.items()})
     log("bw and pm come from the linear model (model/linear.py) on the schematic's local ring gain at lock, "
         "with the logic's trim codes (rtl/trim.sv in Icarus) and the corner's R, C and pump unit current")

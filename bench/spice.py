@@ -143,7 +143,10 @@ def read_wrdata(path, names):
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"waveform file {path} is missing")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: cannot read: {exc}") from exc
     if data.size == 0 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: empty, or holds a value that is not finite")
     if data.shape[1] != 2 * len(names):

@@ -16,6 +16,18 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # Benches whose figures come from no circuit netlist
 SOURCE_BY_BENCH = {"logic": "RTL", "flow": "routed logic"}
 
+# The loop bench's figures, each named by the run that gives it
+SETTLING_RUN = "schematic, ring and dividers behavioural (settling run)"
+TRANSISTOR_RUN = "schematic (transistor run)"
+SOURCE_BY_FIGURE = {
+    "loop.lock_error_ps": SETTLING_RUN,
+    "loop.drift_ps": SETTLING_RUN,
+    "loop.power_mw": TRANSISTOR_RUN,
+    "loop.count_miss": TRANSISTOR_RUN,
+    "loop.corrected_pct": TRANSISTOR_RUN,
+    "loop.model_error_pct": "model and schematic (transistor run)",
+}
+
 
 class TableError(RuntimeError):
     pass
@@ -109,6 +121,8 @@ def limit_text(row):
 
 def source(row, netlist):
     """Where a row's figure comes from: the model, the schematic, or the logic."""
+    if row["figure"] in SOURCE_BY_FIGURE:
+        return SOURCE_BY_FIGURE[row["figure"]]
     bench = row["figure"].split(".")[0]
     if bench in SOURCE_BY_BENCH:
         return SOURCE_BY_BENCH[bench]
@@ -126,18 +140,69 @@ def source(row, netlist):
     raise TableError(f"row {row['name']}: its about text names neither model nor transistors, and it has no value")
 
 
+def missed_corners(row, measured):
+    return [corner for corner, values in measured.items() if margin(row, worst(row, values)) < 0]
+
+
 def status(row, measured, expected):
     """met, missed or not measured; a row is met only when every corner that holds it is measured and within."""
     if not measured:
         word = "not measured"
-    elif any(margin(row, worst(row, values)) < 0 for values in measured.values()):
-        missed = [corner for corner, values in measured.items() if margin(row, worst(row, values)) < 0]
+    elif missed := missed_corners(row, measured):
         word = "missed at " + ", ".join(missed)
     elif any(corner not in measured for corner in expected):
         word = "not measured at " + ", ".join(corner for corner in expected if corner not in measured)
     else:
         word = "met"
     return word + " (stretch)" * bool(row.get("stretch"))
+
+
+def bench_of(row):
+    return row.get("figure", "").split(".")[0]
+
+
+def judge_run(rows, corners, values, benches, run_corners=None):
+    """Rows that a run of these benches holds, and of those the missed and the unmeasured, each with its corners.
+
+    signoff sim --corner holds every row of its benches at exactly the corners named, in place of the row's own."""
+    if unknown := sorted(set(benches) - {bench_of(row) for row in rows}):
+        raise TableError("no row is measured by the bench " + ", ".join(unknown))
+    if run_corners and (unknown := [corner for corner in run_corners if corner not in corners]):
+        raise TableError("the configuration has no corner " + ", ".join(unknown))
+    held, missed, unmeasured = [], [], []
+    for row in rows:
+        at = list(run_corners or row.get("corners", corners))
+        measured = values.get(row["name"], {})
+        if bench_of(row) not in benches:
+            if measured:
+                raise TableError(f"{row['name']} has values, but its bench {bench_of(row)} is not one of the run's")
+            continue
+        if stray := [corner for corner in measured if corner not in at]:
+            raise TableError(f"{row['name']} has values at {', '.join(stray)}, where the run does not hold it")
+        held.append(row)
+        if absent := [corner for corner in at if corner not in measured]:
+            unmeasured.append((row, absent))
+        if outside := missed_corners(row, measured):
+            missed.append((row, outside))
+    return held, missed, unmeasured
+
+
+def report_missed(path, config, benches, run_corners=None):
+    """Print one line naming the missed rows of a run, and fail when a row that it holds has no value."""
+    rows, corners = read_rows(config)
+    values, _ = read_values(path, rows, corners)
+    held, missed, unmeasured = judge_run(rows, corners, values, benches, run_corners)
+
+    # name each row with the corners where it is missed or has no value
+    def names(pairs):
+        return ", ".join(f"{row['name']} at {', '.join(at)}" + " (stretch)" * bool(row.get("stretch"))
+                         for row, at in pairs)
+
+    print("missed: " + (names(missed) if missed else f"none of the {len(held)} rows"))
+    if unmeasured:
+        raise TableError(f"not measured, so a bench did not run to the end (see the run logs under "
+                         f"{pathlib.Path(path).parent}): {names(unmeasured)}")
+    return 0
 
 
 def table(rows, corners, values, netlists):
@@ -186,11 +251,27 @@ def replace_block(text, lines, name="document"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of a signoff run")
-    parser.add_argument("documents", nargs="+", help="Markdown files that hold the results markers")
-    parser.add_argument("--run", required=True, help="the run that made the values, and its command")
+    parser.add_argument("values", nargs="?", help="spec/values.csv of a signoff run")
+    parser.add_argument("documents", nargs="*", help="Markdown files that hold the results markers")
+    parser.add_argument("--run", help="the run that made the values, and its command")
     parser.add_argument("--config", default=str(ROOT / "signoff/pll.toml"))
+    parser.add_argument("--missed", metavar="VALUES", help="print the missed rows of a signoff sim run and fail "
+                        "when a row that it holds has no value, in place of writing documents")
+    parser.add_argument("--bench", action="append", default=[], help="a bench of that run, once for each")
+    parser.add_argument("--corner", action="append", default=[], help="a corner given to that run with --corner")
     args = parser.parse_args(argv)
+
+    # judge a run of some benches
+    if args.missed:
+        if args.values or args.run is not None:
+            parser.error("--missed takes neither a values file nor documents nor --run")
+        if not args.bench:
+            parser.error("--missed needs the run's benches, each with --bench")
+        return report_missed(args.missed, args.config, args.bench, args.corner)
+    if args.bench or args.corner:
+        parser.error("--bench and --corner go with --missed")
+    if not args.documents or args.run is None:
+        parser.error("give the values file, one or more documents and --run")
     if not args.run.strip():
         raise TableError("--run must name the run")
 

@@ -196,8 +196,10 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
      - high
      - Lock is judged only once the loop has settled (the last ten cycles' mean within 2 ps of the ten
        before), in the specification's two-run form at every corner.
-     - Not yet covered. The project row loop.drift_ps and the settling run come with the edge-by-edge
-       model.
+     - Loop bench settling run at tt, ss and ff and at both references: lock_typical, lock_corners and
+       lock_corners_low are judged at its end, and the project rows lock_drift and lock_drift_low hold
+       loop.drift_ps to 2 ps. The transistor run's step_correction rows and model_agreement check the
+       pump's strength on transistors alone.
    * - R13
      - The ring's frequency at a fixed vctrl moved 17 to 20% from -40 to 85 C. At ss, 0.665 V and band
        15 it ran at 5.98 GHz cold and 5.13 GHz hot at 0.35 V, so a loop trimmed hot needed vctrl near
@@ -281,11 +283,10 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
      - A settling run on transistors alone costs 50 to 95 minutes a corner at about 7 s of CPU per
        simulated ns, so six runs need at least 350 core-minutes.
      - high
-     - The two-run form at every corner. The transistor run is the 100 ns phase step that also gives
-       model_agreement.
-     - Partly covered. The loop bench's transistor run lasts 100 ns from the step at both references
-       (31 cycles at 312.5 MHz, 25 at 250 MHz) and prints its CPU time. The settling run of the two-run
-       form comes with the edge-by-edge model.
+     - The two-run form at every corner. The settling run has the ring and dividers behavioural, and
+       the transistor run lasts thirteen reference cycles with a 100 ps step after the third.
+     - Loop bench at every corner and both references. It prints settle_cpu_s, transistor_cpu_s and
+       bench_cpu_s, and the whole CI run's CPU is given with each landing.
    * - R23
      - The loop bench started every node at 0 V (uic) apart from the preset and closed the loop 6.4 ns
        later, while the pump's 0.5 pF gate lines were still charging. At tt with a 180 ps step the first
@@ -303,3 +304,38 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
        diffusion split between stacked devices. Every block is re-sized with it.
      - ``tests/test_junctions.py`` finds no MOS line in ``spice/`` or ``bench/`` without the rule, and
        every bench runs with the junctions.
+
+Review of the quiet ring and the logic, and of plan revision 4
+---------------------------------------------------------------
+
+Revision 4 of the plan was read by one more reviewer with only the requirements and the plan. The rows
+below are those whose covering run is built. The other findings of this review (R25 to R36) are carried by
+the plan and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R37
+     - A ten-cycle transistor run cannot start in lock from the codes and vctrl alone. The divider's
+       first edge lands anywhere within a ring period (200 to 250 ps) of the reference, and a ring 0.1%
+       off the fitted one walks 14 ps in ten cycles, 14% of the step against a 20% limit.
+     - medium
+     - The transistor run goes three reference cycles first. The edge model is seeded with the phase
+       error and the ring's frequency measured at those fb edges, then both take the same 100 ps step
+       and are compared over the next ten cycles.
+     - Loop bench transistor run at every corner and both references: model_agreement
+       (loop.model_error_pct), and the project rows step_count and step_correction.
+   * - R38
+     - The CPU budget counted the ten-cycle transistor runs but not the six settling runs, which last
+       0.3 to 0.9 us and would cost over 350 core-minutes on transistors alone.
+     - medium
+     - The settling run's oscillator and divider are a phase integrator that emits fb edges
+       (``bench/behav/ring_divider.sp``), with no ring waveform.
+     - Loop bench settling run: it prints settle_cpu_s_per_ns, which must stay under about 1.5 s of CPU
+       per simulated ns. The whole CI run's CPU is given with each landing.

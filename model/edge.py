@@ -441,6 +441,27 @@ class Loop:
         self.fb_edges.append(self.next_ref)
         bisect.insort(self.pending, (self.next_ref, "fb"))
 
+    def place_fb(self, edge):
+        """Set the divider so that its next fb edge, divider delay included, comes at edge, with the ring
+        held at its present frequency until then."""
+        if not edge > self.time:
+            raise ModelError("the fb edge to place is not after the present time")
+        frequency = self.p.ring.frequency(self.controls.band, self.v, self.vdd)
+        crossing = edge - self.p.divider_delay
+
+        # count still to run, or an edge already in the divider's delay
+        if crossing > self.time:
+            count = self.target - frequency * (crossing - self.time)
+        else:
+            count = frequency * (self.time - crossing)
+            self.fb_edges.append(edge)
+            bisect.insort(self.pending, (edge, "fb"))
+        if not 0 <= count < self.target:
+            raise ModelError(f"the ring cannot reach an fb edge {(edge - self.time) * 1e12:.1f} ps ahead "
+                             f"in one count of {self.p.divide}")
+        self.count = count
+        self.counting_from = self.time
+
     # pump and filter
 
     def pump_current(self):
@@ -617,13 +638,14 @@ class StepRun:
     rail_hits: int
 
 
-def phase_step_run(parameters, controls, step, cycles):
-    """Reference phase step from lock; the error of cycle k is the k-th fb edge less the k-th reference
-    edge after the step (positive when fb lags), so slipped cycles add up rather than wrap."""
+def stepped_run(loop, step, cycles):
+    """Compare at the loop's next reference edge, step the reference, and run the cycles after it.
+
+    The error of cycle k is the k-th fb edge less the k-th reference edge after the step (positive when fb
+    lags), so slipped cycles add up rather than wrap.
+    """
     if cycles < 1:
         raise ModelError("a step run needs one cycle or more")
-    loop = Loop(parameters, controls)
-    loop.align()
     loop.step_reference(step)
     loop.advance()
     refs, vctrl = [], []
@@ -635,11 +657,58 @@ def phase_step_run(parameters, controls, step, cycles):
 
     # pair from the fb edge that met the first reference edge after the step
     fbs = np.array(loop.fb_edges)
-    fbs = fbs[fbs > refs[0] - 0.5 / parameters.fref]
+    fbs = fbs[fbs > refs[0] - 0.5 / loop.p.fref]
     count = min(refs.size, fbs.size)
     errors = np.full(refs.size, np.nan)
     errors[:count] = fbs[:count] - refs[:count]
     return StepRun(refs, fbs, errors, np.array(vctrl), loop.outside_time, loop.rail_hits)
+
+
+def phase_step_run(parameters, controls, step, cycles):
+    """Reference phase step from lock."""
+    loop = Loop(parameters, controls)
+    loop.align()
+    return stepped_run(loop, step, cycles)
+
+
+@dataclasses.dataclass(frozen=True)
+class Seed:
+    """Loop state read from a transistor run, half a reference period before a reference edge.
+
+    At time no pump pulse runs. fb_edge is the fb edge that pairs with ref_edge and can fall on either side
+    of it. ring_scale is the measured ring frequency over the table's at vctrl.
+    """
+    time: float
+    vctrl: float
+    held: float
+    ref_edge: float
+    fb_edge: float
+    ring_scale: float
+
+    def __post_init__(self):
+        if not all(math.isfinite(value) for value in dataclasses.astuple(self)):
+            raise ModelError("a seed value is not finite")
+        if not (self.time < self.ref_edge and self.time < self.fb_edge):
+            raise ModelError("the seed's reference and fb edges must both come after its time")
+        if not self.ring_scale > 0:
+            raise ModelError("the seed's ring scale must be positive")
+
+
+def seeded_step_run(parameters, controls, seed, step, cycles):
+    """Reference phase step from a loop state measured on the transistor loop."""
+    if not (controls.en and controls.rstn):
+        raise ModelError("a seeded run needs the divider running (en and rstn high)")
+
+    # Scale the supply term with the band, so that the ring keeps the measured ratio at any vdd.
+    volts, hertz = parameters.ring.points(controls.band)
+    ring = RingTable({controls.band: (volts, hertz * seed.ring_scale)}, parameters.ring.vdd,
+                     parameters.ring.supply_gain * seed.ring_scale)
+
+    # start from the seed
+    loop = Loop(dataclasses.replace(parameters, ring=ring), controls, seed.vctrl, seed.held, seed.time)
+    loop.next_ref = seed.ref_edge
+    loop.place_fb(seed.fb_edge)
+    return stepped_run(loop, step, cycles)
 
 
 # settling figures
@@ -664,3 +733,19 @@ def drift(errors, last=10):
     """
     errors = judged(errors, 2 * last)
     return float(abs(np.mean(errors[-last:]) - np.mean(errors[-2 * last:-last])))
+
+
+def agreement(model_errors, measured_errors, step):
+    """Largest difference between the model's and the measured phase errors, as a share of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != measured_errors.shape:
+        raise ModelError(f"model and measured errors differ in shape: {model_errors.shape} "
+                         f"and {measured_errors.shape}")
+    if model_errors.size == 0:
+        raise ModelError("no phase errors to compare")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured_errors))):
+        raise ModelError("a phase error is not finite")
+    if not (math.isfinite(step) and step != 0):
+        raise ModelError(f"step {step} is zero or not finite")
+    return float(np.max(np.abs(model_errors - measured_errors)) / abs(step))

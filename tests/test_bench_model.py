@@ -387,7 +387,18 @@ def test_fitted_figures_missing_or_garbled_fail():
 
 def test_fitted_cases_hold_both_references_and_the_standby():
     names = logic.case_names(logic.CASES / f"{model.FIT_CASES}.py")
-    assert names == ["cold_start_312", "cold_start_250_standby"]
+    assert names == ["cold_start_312", "cold_start_250", "cold_start_250_standby"]
+
+    # the model bench runs the standby case, and the loop bench a lone cold start at its reference
+    assert set(model.MODEL_CASES) <= set(names)
+    assert "cold_start_250" not in model.MODEL_CASES
+    assert {selected for selected, _ in model.LOOP_CASES.values()} == {"cold_start_312", "cold_start_250"}
+    assert set(model.LOOP_CASES) == set(model.CASES)
+
+
+def test_run_fitted_logic_refuses_a_case_the_module_lacks(tmp_path):
+    with pytest.raises(SimulationError, match="no case"):
+        model.run_fitted_logic(tmp_path, tmp_path / "fit.json", ["cold_start_400"])
 
 
 def test_pump_levels_span_the_tracking_range():

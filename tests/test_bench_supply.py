@@ -317,7 +317,8 @@ def test_main_fails_when_the_ring_stops(monkeypatch):
     def stopped(path, names):
         wave = real_read(path, names)
         if path.stem == "ripple_5g0":
-            late = wave["time"] > 60e-9
+            # the ring stops half-way through the ripple window
+            late = wave["time"] > supply.SETTLE + 0.5 * supply.RIPPLE_PERIODS / supply.RIPPLE_HZ
             wave["out"][late] = 0.0
         return wave
 

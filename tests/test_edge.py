@@ -413,6 +413,102 @@ def test_controls_out_of_range_fail(change):
         loop.advance(dataclasses.replace(CONTROLS, **change))
 
 
+# seeded step
+
+def aligned_seed(parameters, lead=PERIOD / 2):
+    """Seed read from a locked loop whose reference and fb edges meet lead after the seed's time."""
+    loop = edge.Loop(parameters, CONTROLS, time=lead)
+    loop.align()
+    return edge.Seed(time=0.0, vctrl=loop.v, held=loop.v1, ref_edge=loop.next_ref, fb_edge=loop.fb_edges[-1],
+                     ring_scale=1.0)
+
+
+@pytest.mark.parametrize("divider_delay, lead", [(0.0, PERIOD / 2), (37e-12, PERIOD / 2), (37e-12, 20e-12)])
+def test_seed_from_lock_matches_the_step_from_lock(divider_delay, lead):
+    # The last case places the seed inside the divider delay, so its fb edge is already on its way.
+    parameters = nominal(divider_delay=divider_delay)
+    seed = aligned_seed(parameters, lead)
+    seeded = edge.seeded_step_run(parameters, CONTROLS, seed, 100e-12, 30)
+    locked = edge.phase_step_run(parameters, CONTROLS, 100e-12, 30)
+    worst = np.max(np.abs(seeded.errors - locked.errors))
+    print(f"seeded from lock, divider delay {divider_delay * 1e12:.0f} ps: worst difference {worst * 1e15:.3f} fs")
+    assert seeded.ref_edges == approx(locked.ref_edges + lead, abs=1e-15)
+    assert seeded.errors == approx(locked.errors, abs=0.01e-12)
+
+
+def excess_area(start, pulses, t):
+    """Integral of vctrl less start from time 0 to t, with the net pump current of each (on, off, current)."""
+    bounds = sorted({0.0, t} | {time for on, off, _ in pulses for time in (on, off) if 0 < time < t})
+    v = v1 = start
+    total = 0.0
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        current = sum(amps for on, off, amps in pulses if on <= begin < off)
+        vctrl, held = edge.filter_trajectories(v, v1, current, R, C1, C2)
+        total += vctrl.integral(end - begin) - start * (end - begin)
+        v, v1 = vctrl.value(end - begin), held.value(end - begin)
+    return total
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_seed_with_an_offset_fb_edge(offset):
+    parameters = nominal()
+    lock = aligned_seed(parameters)
+    step = 100e-12
+    ref, seeded = lock.ref_edge, lock.ref_edge + offset
+    run = edge.seeded_step_run(parameters, CONTROLS, dataclasses.replace(lock, fb_edge=seeded), step, 10)
+
+    # A late fb edge comes a little early, pulled in by the up pulse that runs until it.
+    first = seeded
+    for _ in range(4):
+        pulses = [(ref, first, ICP)] if offset > 0 else [(first, ref, -ICP)]
+        first = seeded - KVCO * excess_area(lock.vctrl, pulses, first) / 5e9
+
+    # The next fb edge is 16 cycles of 5 GHz + KVCO (vctrl - lock) on, with the stepped reference edge's
+    # up pulse running before it.
+    fb = seeded + PERIOD
+    for _ in range(6):
+        fb = seeded + PERIOD - KVCO * excess_area(lock.vctrl, pulses + [(ref + PERIOD - step, fb, ICP)], fb) / 5e9
+    expected = fb - (ref + PERIOD - step)
+    correction = offset + step - expected
+    print(f"fb {offset * 1e12:+.0f} ps from the reference: first error {run.errors[0] * 1e12:.3f} ps, "
+          f"expected {expected * 1e12:.3f} ps after a {correction * 1e12:+.3f} ps correction")
+    assert run.fb_edges[0] == approx(fb, abs=0.01e-12)
+    assert run.errors[0] == approx(expected, abs=0.01e-12)
+
+    # a lag seeds an error above the step, and the comparison moves fb towards the reference by a few ps
+    assert (run.errors[0] - step) * offset > 0
+    assert 1e-12 < correction * np.sign(offset) < 10e-12
+
+
+def test_ring_scale_brings_fb_earlier_with_the_pump_off():
+    parameters = nominal()
+    frequency = parameters.ring.frequency(0, 0.35)
+    idle = dataclasses.replace(CONTROLS, pen=False)
+    step, scale = 100e-12, 1.002
+    seed = aligned_seed(parameters)
+    plain = edge.seeded_step_run(parameters, idle, seed, step, 10)
+    faster = edge.seeded_step_run(parameters, idle, dataclasses.replace(seed, ring_scale=scale), step, 10)
+
+    # fb periods of 16 / (f scale) against reference periods of 16 / f
+    gain = 16 / frequency - 16 / (frequency * scale)
+    print(f"ring scale {scale}: fb gains {gain * 1e12:.3f} ps a cycle, "
+          f"error {faster.errors[0] * 1e12:.3f} to {faster.errors[-1] * 1e12:.3f} ps")
+    assert plain.errors == approx(np.full(10, step), abs=1e-15)
+    assert faster.errors == approx(step - gain * np.arange(1, 11), abs=1e-15)
+    assert parameters.ring.frequency(0, 0.35) == frequency
+
+
+@pytest.mark.parametrize("change", [{"fb_edge": -1e-12}, {"fb_edge": 0.0}, {"ref_edge": 0.0}, {"ring_scale": 0.0},
+                                    {"ring_scale": -1.0}, {"vctrl": math.nan}, {"fb_edge": math.nan},
+                                    {"ring_scale": math.inf}])
+def test_bad_seeds_fail(change):
+    values = {"time": 0.0, "vctrl": 0.35, "held": 0.35, "ref_edge": PERIOD / 2, "fb_edge": PERIOD / 2,
+              "ring_scale": 1.0}
+    edge.Seed(**values)
+    with pytest.raises(edge.ModelError):
+        edge.Seed(**{**values, **change})
+
+
 # settling figures
 
 def test_drift_and_lock_error_by_hand():
@@ -435,6 +531,30 @@ def test_drift_and_lock_error_by_hand():
     for short in (errors[:9], [1e-12, np.nan] * 5, [1e-12, math.inf] * 5):
         with pytest.raises(edge.ModelError):
             edge.lock_error(short)
+
+
+def test_agreement_by_hand():
+    step = 100e-12
+    measured = np.array([95e-12, 60e-12, 31e-12, 12e-12, 2e-12, -4e-12, -5e-12, -3e-12, -1e-12, 0.0])
+    assert edge.agreement(measured, measured, step) == 0.0
+    assert edge.agreement(2 * measured, measured, step) == approx(0.95)
+    assert edge.agreement(-measured, measured, -step) == approx(1.9)
+
+    # the worst cycle first, then last
+    model = measured + np.array([7e-12, 1e-12, 0, 0, 0, 0, 0, 0, 0, -3e-12])
+    assert edge.agreement(model, measured, step) == approx(0.07)
+    assert edge.agreement(model[::-1], measured[::-1], step) == approx(0.07)
+    model = measured + np.array([3e-12, 1e-12, 0, 0, 0, 0, 0, 0, 0, -7e-12])
+    assert edge.agreement(model, measured, step) == approx(0.07)
+    assert edge.agreement(measured, model, step) == approx(0.07)
+
+    # unequal, empty, not finite or no step
+    for model, observed, size in ((measured[:9], measured, step), (measured, measured[:9], step), ([], [], step),
+                                  (np.where(measured == 0, np.nan, measured), measured, step),
+                                  (measured, np.where(measured == 0, math.inf, measured), step),
+                                  (measured, measured, 0.0), (measured, measured, math.nan)):
+        with pytest.raises(edge.ModelError):
+            edge.agreement(model, observed, size)
 
 
 # tables

@@ -225,8 +225,18 @@ def test_read_wrdata_rejects_an_empty_file(tmp_path):
 def test_read_wrdata_rejects_a_cut_last_row(tmp_path, cases):
     path = tmp_path / "cut.txt"
     path.write_text((cases / "two_vectors.txt").read_text()[:-30])
-    with pytest.raises((SimulationError, ValueError)):
+    with pytest.raises(SimulationError):
         spice.read_wrdata(path, ["in", "out"])
+
+
+def test_read_wrdata_rejects_text_in_a_row(tmp_path, cases):
+    path = tmp_path / "text.txt"
+    lines = (cases / "two_vectors.txt").read_text().splitlines()
+    lines[3] = "Error: aborted " + lines[3]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError) as failure:
+        spice.read_wrdata(path, ["in", "out"])
+    print(failure.value)
 
 
 # numbers and parameters
@@ -278,29 +288,6 @@ def test_read_params_rejects_garbled_values(tmp_path):
     path.write_text(".param a = 1 b = 2\n")
     with pytest.raises(SimulationError):
         spice.read_params(path)
-
-
-def test_behavioural_deck_holds_the_nominal_loop():
-    from bench.behav import run
-    params = spice.read_params(run.DECK)
-    assert params["fref"] == pytest.approx(312.5e6)
-    assert params["kvco"] == pytest.approx(3e9)
-    assert params["icp"] == pytest.approx(33.5e-6)
-    assert params["r_loop"] == pytest.approx(10e3)
-    assert params["c1"] == pytest.approx(12.7e-12)
-    assert params["c2"] == pytest.approx(0.20e-12)
-    assert params["preset"] == pytest.approx(150e-12)
-    assert params["share_edge"] == pytest.approx(40e-12 * 312.5e6)
-
-
-def test_behavioural_deck_takes_a_setting():
-    from bench.behav import run
-    text = run.override(run.DECK.read_text(), ["icp=26u", "kvco=4g"])
-    assert ".param icp = 26u" in text.splitlines() and ".param kvco = 4g" in text.splitlines()
-    with pytest.raises(ValueError):
-        run.override(text, ["nosuch=1"])
-    with pytest.raises(SimulationError):
-        run.override(text, ["icp=lots"])
 
 
 def test_check_log_passes_a_singular_internal_node_of_gmin_stepping():

@@ -57,7 +57,8 @@ def test_rows_of_the_project_configuration():
 
     # every row names its source without a value
     for row in rows:
-        assert tables.source(row, None) in {"model", "schematic", "model and schematic", "RTL", "routed logic"}
+        assert tables.source(row, None) in {"model", "schematic", "model and schematic", "RTL", "routed logic",
+                                            *tables.SOURCE_BY_FIGURE.values()}
 
 
 @pytest.mark.parametrize("about, netlist, expected", [
@@ -68,6 +69,19 @@ def test_rows_of_the_project_configuration():
 ])
 def test_source_of_a_row(about, netlist, expected):
     assert tables.source({"name": "row", "figure": "bench.figure", "about": about}, netlist) == expected
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("loop.lock_error_ps", "settling run"),
+    ("loop.drift_ps", "settling run"),
+    ("loop.power_mw", "transistor run"),
+    ("loop.model_error_pct", "transistor run"),
+])
+def test_source_of_the_loop_rows_names_the_run(figure, expected):
+    # the lock rows' about text says transistors, but their figure comes from the settling run
+    found = tables.source({"name": "row", "figure": figure, "about": "largest phase error (transistors)"}, None)
+    print(f"{figure}: {found}")
+    assert expected in found and found.startswith(("schematic", "model and schematic"))
 
 
 def test_source_of_a_row_that_names_none_fails():
@@ -97,9 +111,9 @@ def test_known_table(config, values):
         "bandwidth": ["bandwidth (MHz)", "7.5 to 12.5", "12.3", "7.6", "12.45", "model", "met"],
         "jitter_stretch": ["jitter_stretch (ps)", "at most 3.5", "not measured", "not measured", "not measured",
                            "model", "not measured (stretch)"],
-        "power": ["power (mW)", "at most 13", "1.69", "", "", "schematic", "met"],
+        "power": ["power (mW)", "at most 13", "1.69", "", "", "schematic (transistor run)", "met"],
         "model_agreement": ["model_agreement (%)", "at most 20", "not measured", "not measured", "not measured",
-                            "model and schematic", "not measured"],
+                            "model and schematic (transistor run)", "not measured"],
         "logic_bench": ["logic_bench (cases)", "at most 0", "not measured", "", "", "RTL", "not measured"],
         "inwin_window": ["inwin_window (ps)", "at most 50", "33.5", "43.7", "not measured", "schematic",
                          "not measured at ff"],
@@ -262,3 +276,112 @@ def test_main_needs_a_run_name(tmp_path, cases):
     target.write_text(document())
     assert run_main(cases / "tables/values.csv", target).returncode != 0
     assert run_main(cases / "tables/values.csv", target, "--run", " ").returncode == 1
+
+
+# missed rows of a run
+
+RUN_CONFIG = ROOT / "tests/cases/tables/run.toml"
+
+
+@pytest.fixture
+def run_config():
+    return tables.read_rows(RUN_CONFIG)
+
+
+def run_missed(values, *args):
+    result = run_main("--missed", values, "--config", RUN_CONFIG, "--bench", "vco", "--bench", "loop",
+                      "--corner", "tt", *args)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def judged(run_config, path, run_corners=("tt",)):
+    rows, corners = run_config
+    values, _ = tables.read_values(path, rows, corners)
+    held, missed, unmeasured = tables.judge_run(rows, corners, values, ["vco", "loop"], list(run_corners))
+    return ([row["name"] for row in held], {row["name"]: at for row, at in missed},
+            {row["name"]: at for row, at in unmeasured})
+
+
+def test_a_run_with_a_missed_row_names_it_and_passes(cases):
+    result = run_missed(cases / "tables/run_missed.csv")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["missed: lock_corners_low at tt"]
+
+
+def test_a_run_with_every_row_met_says_so_and_passes(cases):
+    result = run_missed(cases / "tables/run_met.csv")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["missed: none of the 5 rows"]
+
+
+def test_a_run_with_a_row_without_a_value_fails(cases):
+    result = run_missed(cases / "tables/run_unmeasured.csv")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ["missed: none of the 5 rows"]
+    assert result.stderr.startswith("tables: not measured")
+    assert "lock_corners_low at tt" in result.stderr
+
+
+@pytest.mark.parametrize("text", [None, "", "row,value\nlock_corners,10.6\n",
+                                  HEADER + "lock_corners,tt,locked,ps,schematic\n",
+                                  HEADER + "lock_corners,tt,10.6,ns,schematic\n"])
+def test_a_run_with_a_missing_or_garbled_values_file_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    result = run_missed(path)
+    assert result.returncode == 1
+    assert result.stderr.startswith("tables: ")
+    assert "missed" not in result.stdout
+
+
+def test_a_run_holds_only_the_rows_of_its_benches(cases, run_config):
+    held, missed, unmeasured = judged(run_config, cases / "tables/run_met.csv")
+    assert held == ["range_high", "power", "model_agreement", "lock_corners", "lock_corners_low"]
+    assert missed == {} and unmeasured == {}
+
+
+def test_the_250_mhz_run_counts_at_its_corner(cases, run_config):
+    _, missed, unmeasured = judged(run_config, cases / "tables/run_missed.csv")
+    assert missed == {"lock_corners_low": ["tt"]}
+    assert unmeasured == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_run_judges_the_worst_in_either_order(tmp_path, cases, run_config, order):
+    lines = (cases / "tables/run_met.csv").read_text().splitlines()[1:]
+    lines += ["model_agreement,tt fref_mhz=250.0,20.5,%,schematic", "model_agreement,tt,19.9,%,schematic"]
+    _, missed, _ = judged(run_config, write_values(tmp_path, "\n".join(lines[::order]) + "\n"))
+    assert missed == {"model_agreement": ["tt"]}
+
+
+def test_a_run_without_corners_holds_each_row_at_its_own(cases, run_config):
+    _, missed, unmeasured = judged(run_config, cases / "tables/run_missed.csv", run_corners=())
+    assert missed == {"lock_corners_low": ["tt"]}
+    assert unmeasured == {name: ["ss", "ff"] for name in ["range_high", "model_agreement", "lock_corners",
+                                                           "lock_corners_low"]}
+
+
+@pytest.mark.parametrize("benches, run_corners, body, message", [
+    (["vco", "lop"], ["tt"], "", "no row is measured by the bench lop"),
+    (["vco", "loop"], ["typical"], "", "no corner typical"),
+    (["vco", "loop"], ["tt"], "pump_window,tt,3.3,%,schematic\n", "not one of the run's"),
+    (["vco", "loop"], ["tt"], "lock_corners,ss,10.6,ps,schematic\n", "does not hold it"),
+])
+def test_a_run_that_disagrees_with_its_values_fails(tmp_path, run_config, benches, run_corners, body, message):
+    rows, corners = run_config
+    values, _ = tables.read_values(write_values(tmp_path, body), rows, corners)
+    with pytest.raises(TableError, match=message):
+        tables.judge_run(rows, corners, values, benches, run_corners)
+
+
+@pytest.mark.parametrize("extra", [["README.md"], ["--run", "a run"]])
+def test_missed_takes_no_documents(cases, extra):
+    assert run_missed(cases / "tables/run_met.csv", *extra).returncode == 2
+
+
+def test_missed_needs_the_benches(cases):
+    result = run_main("--missed", cases / "tables/run_met.csv", "--config", RUN_CONFIG, "--corner", "tt")
+    assert result.returncode == 2
+    assert "--bench" in result.stderr

@@ -37,6 +37,8 @@ async def cold_start(bridge, case, fref, name):
     bridge.figure(f"{name}_us", took * 1e6)
     await bridge.run(40)
     band, icp, rs = kept(bridge)
+    for field, code in (("band", band), ("icp", icp), ("rs", rs)):
+        bridge.figure(f"{name}_{field}", code)
     bridge.log.info(f"locked on band {band}, pump code {icp}, resistor code {rs}, vctrl {bridge.loop.v:.4f} V; "
                     f"the bench's search and trim gave band {case['band']}, pump code {case['icp']}, resistor "
                     f"code {case['rs']}")
@@ -50,6 +52,14 @@ async def cold_start_312(dut):
     fref = 312.5e6
     bridge, case = await power_up(dut, fref)
     await cold_start(bridge, case, fref, "coldstart_312")
+
+
+@cocotb.test()
+async def cold_start_250(dut):
+    """Cold start at 250 MHz alone, for the loop bench's codes"""
+    fref = 250e6
+    bridge, case = await power_up(dut, fref)
+    await cold_start(bridge, case, fref, "coldstart_250")
 
 
 @cocotb.test()

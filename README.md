@@ -68,8 +68,13 @@ does not hold. A row is met only when every corner that holds it is measured and
 <!-- end of results table -->
 
 "schematic" marks a transistor simulation of the netlists in `spice/` with junction areas and estimated
-wire loads, and "model" a figure of the loop model in `model/` fitted at the corner. Nothing is drawn, so
-no figure comes from an extracted layout. Every row that is not met stands in `signoff/pending` with its
+wire loads, and "model" a figure of the loop model in `model/` fitted at the corner. The loop is checked in
+two runs at every corner and at both references. The settling run has the bias, detector, pump and filter
+as transistors around a behavioural ring and divider fitted at the corner, and lasts 0.3 to 0.9 us from a
+200 ps phase error, so the lock rows are judged once the loop has settled. The transistor run has every
+block as transistors for thirteen reference cycles with a 100 ps reference step after the third, and gives
+the power, the count and sign of the correction, and the model's agreement. Nothing is drawn, so no figure
+comes from an extracted layout. Every row that is not met stands in `signoff/pending` with its
 reason. `doc/datasheet.md` explains each row and how to use the IP.
 
 ## Set-up and commands
@@ -84,7 +89,7 @@ The two commands are:
 
 | command | what it does |
 |---|---|
-| `make run` | runs the oscillator bench and the closed loop at the typical corner and prints their figures |
+| `make run` | runs the oscillator bench and the closed loop at the typical corner, prints their table and then the rows they missed, and fails only when a bench could not run |
 | `make test` | runs the unit tests and then `signoff run signoff/pll.toml` whole, which is what CI runs |
 
 Both build the Python environment in `.venv` from `requirements.txt` the first time, and again whenever
@@ -106,9 +111,9 @@ Other targets are listed below.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, `pll_core.sp` that joins them, `params.sp` with the shared constants, and the wire-load includes |
-| `bench/` | the bench scripts that `signoff` runs, the measurement library, the code pick, the table generator, and the behavioural loop in `bench/behav/` |
+| `bench/` | the bench scripts that `signoff` runs, the measurement library, the code pick, the table generator, and the settling run's behavioural ring and divider in `bench/behav/` |
 | `rtl/` | the control logic in SystemVerilog, top `pll_ctrl`: sequencer, band search, gain count and trim, lock, standby and refresh, the fb-domain watchdog and the registers |
-| `model/` | the linear phase-domain loop model and the edge-by-edge loop model (`model/edge.py`), which is not yet fitted at the corners |
+| `model/` | the linear phase-domain loop model and the edge-by-edge loop model (`model/edge.py`), which the model and loop benches fit at each corner |
 | `tests/` | pytest cases for every measurement and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the failure notes and the plots |

@@ -200,6 +200,24 @@ These are design values, which the benches and the model take from `spice/params
 Bandwidth here means the open-loop unity-gain frequency. R and C spread by 20% over corners, while the bias
 holds Icp·R, so the trim holds the crossover and the zero and pole move with R·C.
 
+### Lock in two runs
+
+A settling run on transistors alone would cost about 7 s of CPU per simulated ns, so the loop bench checks
+lock in two runs at every corner and at both references. Both take the codes that the RTL locks on in
+cocotb against the edge model fitted at the corner.
+
+| run | circuit | what it gives |
+|---|---|---|
+| settling | bias, detector, pump and filter as transistors; the ring and dividers as a phase integrator fitted to the corner's tuning curve, driving a copy of div8's output stage (`bench/behav/ring_divider.sp`) | lock error and drift over the last twenty cycles after a 200 ps phase error, 0.3 to 0.9 us |
+| transistor | every block as transistors, from the settling run's vctrl and C1 | three cycles, a 100 ps reference step and ten more cycles: the count of fb edges, the share of the step corrected, power, and the model's agreement |
+
+The tuning curve of the settling run is scaled to the ring's frequency in a run of the ring, converter and
+dividers that starts as the transistor run does, because the 2 ns ring runs of the fit read the ring 0.3 to
+1.2% fast. The edge model is seeded with the phase error and the ring's frequency at the transistor run's
+third reference edge, with the detector's and divider's delays measured in the two runs, and takes the
+same step. The largest difference between the two responses over the ten cycles, as a share of the step,
+is model_agreement.
+
 ## Blocks
 
 | block | what it does |
@@ -223,15 +241,17 @@ plot from the model bench's tt run of the same sign-off run
 (`python bench/model.py --plot build/signoff/pll/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png`).
 
 - `plots/vco_tuning_tt.png`: frequency against vctrl for every band (schematic, vco bench, tt).
-- `plots/lock_transient_tt.png`: phase error and vctrl from a preset phase error to lock (schematic, loop
-  bench, tt).
+- `plots/lock_transient_tt.png`: the phase error of the loop bench's two runs at tt and 312.5 MHz. The top
+  panel is the settling run from a 200 ps phase error (bias, detector, pump and filter as transistors, ring
+  and dividers behavioural). The bottom panel is the transistor run's reference step, with the edge model
+  seeded from the run's first three fb edges drawn over it (schematic and model).
 - `plots/phase_noise_tt.png`: phase noise by source at 5.0 GHz (model estimate from .noise and the ring's
   impulse sensitivity function, tt).
 
 ## Not yet measured
 
 The logic's OpenROAD flow is not built, so the routed-logic rows have no figure. The loop model is fitted
-at each corner only in part (`signoff/pending` lists what is still nominal), and the lock-flag row and the
-loop's two-run form with the model's agreement are not built. Nothing analog is drawn on ASAP7, so no figure comes from an
+at each corner only in part (`signoff/pending` lists what is still nominal), and the lock-flag row is not
+built. Nothing analog is drawn on ASAP7, so no figure comes from an
 extracted layout, and the sweep with doubled wire loads (`make wires`) stands in for one. Area is not bound
 by the specification and is not estimated.

@@ -279,6 +279,32 @@ swing reference (Rsw with Csw, 60 ns at tt) recovered from the wake. A ring in l
 microseconds, so the decks now start it running from its operating point, with only its ports set
 unbalanced, and the tt loop locks to 11.8 ps (loop bench at tt, sign-off run).
 
+The loop's settling run puts the bias, detector, pump and filter on transistors around a behavioural ring and
+divider. The first behavioural divider was XSPICE's d_osc, whose phase after eleven cycles of a linear
+frequency ramp came out 24 ps early against the exact integral, at a 5 ps and at a 50 ps step alike. The ring
+is now a B-source integrator of the fitted tuning curve, kept against a ramp at N·fref so that its node holds
+a few cycles, and its divider drive is a tanh of a sine of that phase, whose edges the step control finds.
+
+The settling deck stopped with "timestep too small" at its first detector edges whenever its maximum step
+was 8 ps or more (trouble on ref, xbias.m or xpfd.fb1, step cut to 1e-23 s). A deck of the detector alone
+stopped the same way at its reference edges, and trap, gear, itl4 of 60 and 200, a larger gmin, looser
+abstol and vntol and KLU did not help. At 5 ps it runs through, and every fb edge sits within 0.5 ps of a
+2 ps run. The CPU at 5 ps was 1.9 s a simulated ns with the sparse solver and 1.19 s with KLU (settling run
+at tt and 312.5 MHz, 298 ns in 357 s), where KLU left the whole core's CPU unchanged (8 ns core deck, 71
+against 72 s).
+
+KLU's operating point of the settling deck failed when vctrl's start moved by 0.07 mV, and the sparse
+solver's failed at 250 MHz whenever fb started low with the reference low. The operating point is now solved
+by the sparse solver with C1, vctrl and the ring's phase held by sources, and handed to the KLU transient as
+a nodeset, and the first fb edge is placed in the second half of its period so that fb starts high.
+
+The first transistor runs of the two-run loop started 0.45% (tt, 312.5 MHz) to 1.34% (ss, 250 MHz) off
+frequency, so at ss and 250 MHz the error walked 54 ps a cycle and the model missed the transistors by
+21%. The ring runs that fit the tuning curve last 2 ns and are read from 0.8 ns, while the ring is still
+slowing after its start (band 11 at ss read 4.000 GHz there, 3.960 GHz from 2 to 6 ns, and div8's load made
+no difference). The loop bench now scales the curve to the ring's frequency in its divider run, which starts
+the ring, converter and dividers as the transistor run does and reads it after the divider's release.
+
 ## Benches and scripts
 
 The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
@@ -448,6 +474,11 @@ Tried in turn on a failed operating point only, these settings give 3.3 ps at tt
 ss and 5.0 GHz only the 100 Mohm shunts converge, and that run gives 25.1 ps with a ripple share of 2.2 ps.
 The rest is a drift of the frequency over the run, so the row stays open at ss (supply bench, signoff sim
 at each corner).
+
+The whole CI run would have stayed near 200 core-minutes with the loop's two runs, against 180. The ripple
+runs take most of the supply bench, so their window was cut from ten ripple periods to five. The worst TIE
+moved from 4.37, 5.65 and 7.35 ps to 4.32, 5.74 and 7.39 ps at tt, ss and ff (signoff sim supply at each
+corner), within 1.6% and both ways, since the loop's shunts move vctrl by under 0.1 mV over either window.
 
 ## Control logic
 
