@@ -34,7 +34,11 @@ PREDICTED_DRIFT = 1e-12
 FB_EDGE = 20e-12
 
 # transistor run: three cycles, a reference step, then ten cycles
+# At ff a 4 ps step can stop with "timestep too small" on the reference node, at an instant that moves
+# with the run's timing, so a stopped run is taken again at 3 ps.
 CORE_STEP = 4e-12
+CORE_STEPS = (4e-12, 3e-12)
+SCALE_SPAN = 2e-9
 CORE_RELEASE = 2e-9
 LEAD_CYCLES = 3
 REFERENCE_STEP = 100e-12
@@ -194,7 +198,7 @@ def reference_wave(first_edge, period, count, step_after, step):
     return "pwl(" + " ".join(points) + ")"
 
 
-def core_deck(env, settings, name="transistor"):
+def core_deck(env, settings, name="transistor", step=CORE_STEP):
     """Whole transistor core from the codes and the settling run's lock voltages, with a reference step."""
     period = 1 / settings["fref"]
     first = settings["first_edge"]
@@ -234,7 +238,7 @@ Cout clk_out 0 20f
 * at its ports, so the bias and the pump's gate lines are settled before the first pulse.
 .ic v(vctrl)={settings["vctrl"]:.5f} v(xcore.xlpf.c1)={settings["c1"]:.5f} v(xcore.op)={{vdd-0.04}} v(xcore.on)={{vdd-0.28}}
 .options method=gear rshunt=1e10
-.tran 1p {settings["stop"]:.5e} 0 {CORE_STEP:.1e}
+.tran 1p {settings["stop"]:.5e} 0 {step:.1e}
 .control
 save v(ref) v(fb) v(vctrl) v(xcore.xlpf.c1) i(vdd)
 run
@@ -308,6 +312,11 @@ def divider_timing(wave, level, release):
     if not 0 < delay < before[-1] - before[-2]:
         raise measure.MeasurementError(f"divider delay {delay * 1e12:.1f} ps is not within a ring period")
     return fb_edges[0] - release, delay
+
+
+def stopped(log_path):
+    """Whether a run's log shows the simulator stopped on a step too small."""
+    return log_path.exists() and "Timestep too small" in log_path.read_text()
 
 
 # measurements
@@ -445,7 +454,7 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
     # run the ring and dividers as in the core at that voltage
     # The ring runs are 2 ns long and read the ring 0.4 to 1.2% fast, because it is still slowing after its
     # start, so the tuning curve is scaled to the frequency that this run reads after the divider's release.
-    meter.run("latency", latency_deck(env, band, table_lock, CORE_RELEASE + 1.3 / fref), "latency", folder)
+    meter.run("latency", latency_deck(env, band, table_lock, CORE_RELEASE + SCALE_SPAN), "latency", folder)
     running = ring_frequency(spice.read_wrdata(folder / "latency.dat", ["ck", "fb"]), vdd / 2, CORE_RELEASE)
     scale = running / (DIVIDE * fref)
     hertz = [f * scale for f in hertz]
@@ -480,8 +489,7 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
                       "settle", folder, timeout=7200)
             break
         except spice.SimulationError as exc:
-            log_text = (folder / "settle.log").read_text() if (folder / "settle.log").exists() else ""
-            if "Timestep too small" not in log_text or step == SETTLE_STEPS[-1]:
+            if not stopped(folder / "settle.log") or step == SETTLE_STEPS[-1]:
                 raise
             log(f"settling run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
     figures["settle_step_ps"] = step * 1e12
@@ -537,7 +545,15 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
                 c1=figures["c1_lock_v"])
     log(f"transistor run: {LEAD_CYCLES} cycles, a {REFERENCE_STEP * 1e12:.0f} ps reference step, then "
         f"{STEP_CYCLES} cycles, {core['stop'] * 1e9:.1f} ns")
-    meter.run("transistor", core_deck(env, core), "transistor", folder, timeout=7200)
+    for step in CORE_STEPS:
+        try:
+            meter.run("transistor", core_deck(env, core, step=step), "transistor", folder, timeout=7200)
+            break
+        except spice.SimulationError as exc:
+            if not stopped(folder / "transistor.log") or step == CORE_STEPS[-1]:
+                raise
+            log(f"transistor run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
+    figures["transistor_step_ps"] = step * 1e12
     log(f"transistor run took {meter.steps['transistor']:.0f} s of CPU")
     wave = spice.read_wrdata(folder / "transistor.dat", WAVES)
     ref_edges = rising_edges(wave, "ref", vdd / 2)

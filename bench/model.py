@@ -811,8 +811,8 @@ def loop_main(env, folder, params):
     log(f"fit: pll_ctrl in cocotb against the fitted model, {selected}")
     band, icp_code, rs_code = locked_codes(run_fitted_logic(folder, fit_path, [selected]), prefix)
     state = cases[case]
-    if band not in {b for b, _ in ring.points}:
-        raise spice.SimulationError(f"the logic locked on band {band}, which the bench's search never ran")
+
+    # run the ring at the band that the logic chose, where the bench's search left too few points
     points = sorted((v, f) for (b, v), f in ring.points.items() if b == band)
     if len(points) < 3:
         for vctrl in (state["vlock"], params["vtrack_lo"], params["vtrack_hi"], taps["lower"], taps["upper"]):

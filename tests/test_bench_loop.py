@@ -597,8 +597,9 @@ class StandIn:
     """The settling, latency and transistor runs as piecewise-linear waves with known edges, written as
     ngspice's wrdata writes them, and the edge model as a given function of the measured response."""
 
-    def __init__(self, model=lambda measured: measured, broken=None, ring_period=None):
+    def __init__(self, model=lambda measured: measured, broken=None, ring_period=None, stops=()):
         self.model = model
+        self.stops = set(stops)
         self.ring_period = ring_period or RING_PERIOD
         self.broken = broken or {}
         self.decks = {}
@@ -606,6 +607,11 @@ class StandIn:
 
     def run_deck(self, text, name, folder, **kwargs):
         self.decks[name] = text
+        if name in self.stops:
+            # the simulator stops once on a step too small, as the ASAP7 decks can
+            self.stops.remove(name)
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.1e-08\n")
+            raise SimulationError(f"{name}: ngspice exited with 1")
         if name == "settle_op":
             return "" if name in self.broken else "vctrl = 3.612000e-01\nxlpf.c1 = 3.612000e-01\n"
         stop = deck_stop(text)
@@ -801,6 +807,18 @@ def test_two_runs_fail_on_an_operating_point_without_voltages(monkeypatch, tmp_p
         two_runs(monkeypatch, tmp_path, stand_in)
     print(failure.value)
     assert list(stand_in.decks) == ["latency", "settle_op"]
+
+
+@pytest.mark.parametrize("stops", [(), ("settle",), ("transistor",), ("settle", "transistor")])
+def test_two_runs_take_a_stopped_run_again_at_a_smaller_step(monkeypatch, tmp_path, stops):
+    stand_in = StandIn(stops=stops)
+    figures = two_runs(monkeypatch, tmp_path, stand_in)
+    print(f"stopped {stops}: settle at {figures['settle_step_ps']:.0f} ps, transistor at "
+          f"{figures['transistor_step_ps']:.0f} ps")
+    assert figures["settle_step_ps"] == (4.0 if "settle" in stops else 5.0)
+    assert figures["transistor_step_ps"] == (3.0 if "transistor" in stops else 4.0)
+    step = re.search(r"^\.tran 1p \S+ 0 (\S+)$", stand_in.decks["transistor"], re.M).group(1)
+    assert float(step) == pytest.approx(figures["transistor_step_ps"] * 1e-12)
 
 
 def test_two_runs_scale_the_tuning_curve_to_the_ring_in_the_core(monkeypatch, tmp_path):

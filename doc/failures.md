@@ -305,6 +305,17 @@ slowing after its start (band 11 at ss read 4.000 GHz there, 3.960 GHz from 2 to
 no difference). The loop bench now scales the curve to the ring's frequency in its divider run, which starts
 the ring, converter and dividers as the transistor run does and reads it after the divider's release.
 
+The divider's first edge after its release moves by two ring periods with the ring's phase at the release.
+At tt and 312.5 MHz the divider run at the fitted lock voltage put it 391 ps before the transistor run's,
+which started 7 mV higher, and the step then moved the error by 39 ps instead of 100 ps. The divider is now
+timed again at the settling run's lock voltage, and the transistor run's first error was -0.18 ps (loop
+bench at tt).
+
+The transistor run at ff and 312.5 MHz stopped with "timestep too small" on the reference node 21 ns in,
+at a 4 ps step, in the whole sign-off run of d4f4eea, where a scratch run of the same deck with its
+reference 0.1 ps later had gone through. A stopped transistor run is now taken again at 3 ps, as a stopped
+settling run is at the next smaller step.
+
 ## Benches and scripts
 
 The window bench stopped at ff with "Timestep too small" on the reference node at a 2 ps maximum step. A
