@@ -134,19 +134,19 @@ def settle_phase(fref, first_edge, error):
     return phase
 
 
-def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTLE_STEPS[0]):
+def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTLE_STEPS[0], held=False):
     """Bias, detector, pump and filter as transistors around the behavioural ring and divider."""
     fref = settings["fref"]
     period = 1 / fref
     phase0 = settle_phase(fref, SETTLE_FIRST_EDGE, PRESET_ERROR)
     vctrl = settings["vctrl"]
-    held = {"vctrl": vctrl, "xlpf.c1": vctrl, "xring.lead": phase0}
-    if klu:
-        start = ("* Start from the operating point with C1 and vctrl at the lock voltage and the ring's phase set.\n"
-                 ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in held.items()))
-    else:
+    start_values = {"vctrl": vctrl, "xlpf.c1": vctrl, "xring.lead": phase0}
+    if held:
         start = ("* Hold C1, vctrl and the ring's phase with sources, since op takes no .ic.\n"
-                 + "\n".join(f"Vheld{k} {node} 0 {value:.6f}" for k, (node, value) in enumerate(held.items())))
+                 + "\n".join(f"Vheld{k} {node} 0 {value:.6f}" for k, (node, value) in enumerate(start_values.items())))
+    else:
+        start = ("* Start from the operating point with C1 and vctrl at the lock voltage and the ring's phase set.\n"
+                 ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start_values.items()))
     return f"""Settling run with the ring and dividers behavioural
 {chr(10).join(spice.includes(env))}
 .include {BEHAVIOUR}
@@ -476,10 +476,16 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
     # settling run
     settings = {"fref": fref, "band": band, "icp_code": icp_code, "rs_code": rs_code, "vctrl": vlock}
 
-    # Solve the operating point without KLU and hand it over as a nodeset. KLU takes a third off the
-    # transient's CPU, but its own operating point fails on a change of vctrl in the fifth digit.
+    # Solve the operating point and hand it over as a nodeset. KLU takes a third off the transient's CPU,
+    # but its operating point can fail on a change of vctrl in the fifth digit, so it is solved again
+    # without KLU when it does.
     before = child_cpu_seconds()
-    voltages = nodeset.operating_point(settle_deck(env, settings, points, stop, klu=False), "settle_op", folder)
+    try:
+        voltages = nodeset.operating_point(settle_deck(env, settings, points, stop, held=True), "settle_op", folder)
+    except spice.SimulationError as exc:
+        log(f"settling run's operating point failed under KLU ({exc}), solved again without it")
+        voltages = nodeset.operating_point(settle_deck(env, settings, points, stop, klu=False, held=True),
+                                           "settle_op", folder)
     meter.steps["settle"] = child_cpu_seconds() - before
 
     # run it, at a smaller step where the simulator stops
@@ -541,7 +547,7 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
     # transistor run
     first = CORE_RELEASE + latency
     last = first + (LEAD_CYCLES + STEP_CYCLES - 1) * period - REFERENCE_STEP
-    core = dict(settings, first_edge=first, stop=last + period / 2, vctrl=figures["vctrl_lock_v"],
+    core = dict(settings, first_edge=first, stop=last + period / 4, vctrl=figures["vctrl_lock_v"],
                 c1=figures["c1_lock_v"])
     log(f"transistor run: {LEAD_CYCLES} cycles, a {REFERENCE_STEP * 1e12:.0f} ps reference step, then "
         f"{STEP_CYCLES} cycles, {core['stop'] * 1e9:.1f} ns")

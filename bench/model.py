@@ -696,17 +696,22 @@ def locked_codes(found, prefix):
     return int(band), int(icp), int(rs)
 
 
-def fit_model(env, folder, ring, cases, taps, params):
-    """Fit the edge model from this bench's own runs at the corner; returns the fit file and its CPU."""
+def fit_model(env, folder, ring, cases, taps, params, lean=False):
+    """Fit the edge model from this bench's own runs at the corner; returns the fit file and its CPU.
+
+    A lean fit, for the loop bench, leaves out the ring at the lock point, which lies between two taps,
+    and the pump at the window's middle, which lies between the tracking ends.
+    """
     res_scale, cap_scale = env["res_scale"], env["cap_scale"]
     before = child_cpu_seconds()
 
     # ring at each chosen band's lock point and tracking ends, beside the taps and the search's points
     # The first up pulse of an acquisition lasts about a reference period on C2 alone and takes vctrl far
     # past the upper tap, so the table reaches the tracking ends, beyond which the model holds the end values.
-    log("fit: ring at each chosen band's lock point and tracking ends")
-    points = [(state["band"], vctrl) for state in cases.values()
-              for vctrl in (state["vlock"], params["vtrack_lo"], params["vtrack_hi"])]
+    log("fit: ring at each chosen band's " + ("" if lean else "lock point and ") + "tracking ends")
+    levels_v = (params["vtrack_lo"], params["vtrack_hi"]) if lean else (None, params["vtrack_lo"], params["vtrack_hi"])
+    points = [(state["band"], state["vlock"] if vctrl is None else vctrl) for state in cases.values()
+              for vctrl in levels_v]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         list(pool.map(lambda point: ring.frequency(*point), points))
     ring_table, borrowed = fit.ring_points([(band, vctrl, f) for (band, vctrl), f in ring.points.items()])
@@ -714,6 +719,8 @@ def fit_model(env, folder, ring, cases, taps, params):
     # pump up and down currents at the trim's codes
     pump_codes = tuple(sorted({state["icp_code"] for state in cases.values()}))
     levels = pump_levels(params)
+    if lean:
+        levels.pop("fit_mid")
     log(f"fit: pump codes {pump_codes} at " + ", ".join(f"{v:.3f}" for v in levels.values()) + " V")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = dict(pool.map(lambda item: pump.run_level(env, item[0], item[1], pump_codes), levels.items()))
@@ -804,7 +811,7 @@ def loop_main(env, folder, params):
     log(f"loop bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
     before = child_cpu_seconds()
     taps, ring, cases, _ = calibrate(env, folder, params, [case])
-    fit_path, _ = fit_model(env, folder, ring, cases, taps, params)
+    fit_path, _ = fit_model(env, folder, ring, cases, taps, params, lean=True)
 
     # take the codes that the logic locks on against the fitted model
     selected, prefix = LOOP_CASES[case]

@@ -562,11 +562,13 @@ def test_settle_deck_starts_the_ring_on_the_preset_error():
     # the ring is behavioural, so the deck drives no band
     assert not re.search(r"^Vc\d+ ", text, re.M) and re.search(r"^Vic0 ic0 0 \{vdd\}$", text, re.M)
 
-    # the operating point's deck holds the same voltages with sources
-    held = loop.settle_deck(ENV, settings, [(0.30, 4.8164e9), (0.40, 5.1164e9)], 90e-9, klu=False)
-    assert not re.search(r"^\.ic ", held, re.M) and not re.search(r"^\.options .*klu", held, re.M)
-    sources = re.findall(r"^Vheld\d (\S+) 0 (\S+)$", held, re.M)
-    assert dict(sources) == presets
+    # the operating point's deck holds the same voltages with sources, under either solver
+    for klu in (True, False):
+        held = loop.settle_deck(ENV, settings, [(0.30, 4.8164e9), (0.40, 5.1164e9)], 90e-9, klu=klu, held=True)
+        assert not re.search(r"^\.ic ", held, re.M)
+        assert bool(re.search(r"^\.options .*klu", held, re.M)) == klu
+        sources = re.findall(r"^Vheld\d (\S+) 0 (\S+)$", held, re.M)
+        assert dict(sources) == presets
 
 
 # the two runs on stand-in waves

@@ -171,6 +171,12 @@ same RTL against the model fitted at the corner from its own transistor runs (ri
 taps; the droop of C1 is still nominal). Cold start is longest at 250 MHz, where it leaves 1 us of margin
 at ss, because the 1536-cycle wait for C1 and the 1024-cycle gain counts take longer there.
 
+The lock rows come from the loop bench's settling run, 0.3 us from a 200 ps phase error, in which the mean
+error of the last ten cycles is within DRIFT_RANGE ps of the ten before (lock_drift and lock_drift_low).
+The transistor run, with every block as transistors, counts ten fb edges for the ten reference cycles after
+a 100 ps step and takes out CORRECTED_RANGE% of it, and the edge model seeded from its first three fb edges
+follows it within MODEL_RANGE% of the step (model_agreement, judged at 312.5 MHz and printed at 250 MHz too).
+
 All three planted faults were caught in the same run: the pump's halved down copy by pump_window (57.7%
 at ss), the tail filter's capacitor on the wrong node by tail_noise (1.6e-6 per root hertz at tt), and a
 band search that keeps the wrong half by logic_bench (12 failed cases). The tail filter's slip also raised
