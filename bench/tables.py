@@ -259,7 +259,8 @@ def main(argv=None):
                         "when a row that it holds has no value, in place of writing documents")
     parser.add_argument("--bench", action="append", default=[], help="a bench of that run, once for each")
     parser.add_argument("--corner", action="append", default=[], help="a corner given to that run with --corner")
-    args = parser.parse_args(argv)
+    # The values file comes before --run and the documents after it, as make tables gives them.
+    args = parser.parse_intermixed_args(argv)
 
     # judge a run of some benches
     if args.missed:

@@ -250,6 +250,17 @@ def test_block_names_the_values_without_a_path_of_this_machine(config, values, t
     assert "`build/signoff/pll/spec/values.csv`" in inside and str(ROOT) not in inside
 
 
+def test_main_takes_the_order_that_make_tables_gives(tmp_path, cases):
+    # values, then --run, then the documents, as the Makefile's tables target writes them
+    first = tmp_path / "README.md"
+    first.write_text(document())
+    result = run_main(cases / "tables/values.csv", "--run", "signoff run at commit 1234abc", first,
+                      "--config", ROOT / "signoff/pll.toml")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "Run: signoff run at commit 1234abc." in first.read_text()
+
+
 def test_main_writes_nothing_when_one_document_lacks_the_markers(tmp_path, cases):
     first, second = tmp_path / "README.md", tmp_path / "datasheet.md"
     first.write_text(document("old"))
