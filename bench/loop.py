@@ -319,6 +319,19 @@ def stopped(log_path):
     return log_path.exists() and "Timestep too small" in log_path.read_text()
 
 
+def run_stepped(meter, name, folder, steps, deck):
+    """Run deck(step) at the first of steps, and again at the next wherever the simulator stops on a step
+    too small; returns the step that ran through."""
+    for step in steps:
+        try:
+            meter.run(name, deck(step), name, folder, timeout=7200)
+            return step
+        except spice.SimulationError as exc:
+            if not stopped(pathlib.Path(folder) / f"{name}.log") or step == steps[-1]:
+                raise
+            log(f"{name} run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
+
+
 # measurements
 
 def rising_edges(wave, name, level):
@@ -489,16 +502,9 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
     meter.steps["settle"] = child_cpu_seconds() - before
 
     # run it, at a smaller step where the simulator stops
-    for step in SETTLE_STEPS:
-        try:
-            meter.run("settle", nodeset.with_nodeset(settle_deck(env, settings, points, stop, step=step), voltages),
-                      "settle", folder, timeout=7200)
-            break
-        except spice.SimulationError as exc:
-            if not stopped(folder / "settle.log") or step == SETTLE_STEPS[-1]:
-                raise
-            log(f"settling run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
-    figures["settle_step_ps"] = step * 1e12
+    figures["settle_step_ps"] = run_stepped(
+        meter, "settle", folder, SETTLE_STEPS,
+        lambda step: nodeset.with_nodeset(settle_deck(env, settings, points, stop, step=step), voltages)) * 1e12
     rate = meter.steps["settle"] / (stop * 1e9)
     log(f"settling run took {meter.steps['settle']:.0f} s of CPU, {rate:.2f} s a simulated ns")
     wave = spice.read_wrdata(folder / "settle.dat", ["ref", "fb", "vctrl", "c1", "up", "dn"])
@@ -551,15 +557,8 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
                 c1=figures["c1_lock_v"])
     log(f"transistor run: {LEAD_CYCLES} cycles, a {REFERENCE_STEP * 1e12:.0f} ps reference step, then "
         f"{STEP_CYCLES} cycles, {core['stop'] * 1e9:.1f} ns")
-    for step in CORE_STEPS:
-        try:
-            meter.run("transistor", core_deck(env, core, step=step), "transistor", folder, timeout=7200)
-            break
-        except spice.SimulationError as exc:
-            if not stopped(folder / "transistor.log") or step == CORE_STEPS[-1]:
-                raise
-            log(f"transistor run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
-    figures["transistor_step_ps"] = step * 1e12
+    figures["transistor_step_ps"] = run_stepped(meter, "transistor", folder, CORE_STEPS,
+                                                lambda step: core_deck(env, core, step=step)) * 1e12
     log(f"transistor run took {meter.steps['transistor']:.0f} s of CPU")
     wave = spice.read_wrdata(folder / "transistor.dat", WAVES)
     ref_edges = rising_edges(wave, "ref", vdd / 2)
