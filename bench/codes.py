@@ -34,27 +34,41 @@ def pick_codes(kvco_hz_per_v, fref, r_nominal=10e3, c1=12.7e-12, c2=0.18e-12 + R
     if not fref > 0:
         raise ValueError(f"reference frequency {fref} Hz is not positive")
 
-    # try resistor codes nearest nominal first
-    order = sorted(range(len(R_FACTORS)), key=lambda code: abs(code - NOMINAL_R_CODE))
+    # Each resistor code offers the two pump codes around its ideal one, held to the pump's range. The pair
+    # whose bandwidth lies nearest the target wins, and the lower resistor code wins a tie.
     tried = []
-    for rs_code in order:
+    reached = False
+    best = None
+    for rs_code in range(len(R_FACTORS)):
         r = r_nominal * R_FACTORS[rs_code]
         icp_code, ideal = pump_code_for_crossover(kvco_hz_per_v, fref, r, c1, c2, i_unit, target, n,
                                                   block_delay)
         tried.append(f"rs {rs_code}: pump code {icp_code} ({ideal:.2f})")
-        if PUMP_CODE_MIN <= icp_code <= PUMP_CODE_MAX:
-            icp = icp_code * i_unit
-            details = {
-                "r": r,
-                "icp": icp,
-                "ideal_pump_code": ideal,
-                "fc_asymptotic": linear.asymptotic_crossover(icp, r, kvco_hz_per_v, n),
-                "fc": linear.unity_gain_frequency(icp, r, c1, c2, kvco_hz_per_v, n, fref, block_delay),
-                "pm_deg": linear.phase_margin(icp, r, c1, c2, kvco_hz_per_v, n, fref, block_delay),
-            }
-            return rs_code, icp_code, details
-    raise ValueError(f"no resistor code puts the pump code in {PUMP_CODE_MIN}..{PUMP_CODE_MAX} at "
-                     f"{kvco_hz_per_v / 1e9:.3g} GHz/V: " + "; ".join(tried))
+        reached = reached or PUMP_CODE_MIN <= icp_code <= PUMP_CODE_MAX
+        around = sorted({min(max(code, PUMP_CODE_MIN), PUMP_CODE_MAX) for code in (math.floor(ideal),
+                                                                                     math.ceil(ideal))})
+        for code in around:
+            fc = linear.unity_gain_frequency(code * i_unit, r, c1, c2, kvco_hz_per_v, n, fref, block_delay)
+            if not math.isfinite(fc):
+                raise ValueError(f"bandwidth of rs {rs_code}, pump code {code} is not finite")
+            if best is None or abs(fc - target) < abs(best[3] - target):
+                best = (rs_code, code, ideal, fc, r)
+
+    # the reach stays where some resistor code's own nearest pump code fits
+    if not reached:
+        raise ValueError(f"no resistor code puts the pump code in {PUMP_CODE_MIN}..{PUMP_CODE_MAX} at "
+                         f"{kvco_hz_per_v / 1e9:.3g} GHz/V: " + "; ".join(tried))
+    rs_code, icp_code, ideal, fc, r = best
+    icp = icp_code * i_unit
+    details = {
+        "r": r,
+        "icp": icp,
+        "ideal_pump_code": ideal,
+        "fc_asymptotic": linear.asymptotic_crossover(icp, r, kvco_hz_per_v, n),
+        "fc": fc,
+        "pm_deg": linear.phase_margin(icp, r, c1, c2, kvco_hz_per_v, n, fref, block_delay),
+    }
+    return rs_code, icp_code, details
 
 
 BAND_UNITS = 15

@@ -1,12 +1,14 @@
 """Logic bench"""
 import argparse
 import ast
+import contextlib
 import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
+import threading
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -120,6 +122,49 @@ def unknown_bits(lines):
     return sum(found.values())
 
 
+# logs
+
+def strip_folders(text, folders):
+    """Text with each folder's path and its separator removed, the longest first, so that a log names files
+    relative to the folder it was made in."""
+    for folder in sorted({str(folder) for folder in folders}, key=len, reverse=True):
+        text = re.sub(re.escape(folder) + r"(/|(?![\w.-]))", lambda match: "" if match.group(1) else ".", text)
+    return text
+
+
+def strip_file(path, folders):
+    path = pathlib.Path(path)
+    if path.exists():
+        path.write_text(strip_folders(path.read_text(errors="replace"), folders))
+
+
+@contextlib.contextmanager
+def stdout_to_stderr(folders):
+    """Send what the simulator writes on stdout to stderr, with the folders stripped, since stdout carries
+    the figures alone."""
+    sys.stdout.flush()
+    saved = os.dup(1)
+    reader, writer = os.pipe()
+    os.dup2(writer, 1)
+    os.close(writer)
+
+    def copy():
+        with os.fdopen(reader, errors="replace") as stream:
+            for line in stream:
+                sys.stderr.write(strip_folders(line, folders))
+                sys.stderr.flush()
+
+    thread = threading.Thread(target=copy, daemon=True)
+    thread.start()
+    try:
+        yield
+    finally:
+        sys.stdout.flush()
+        os.dup2(saved, 1)
+        os.close(saved)
+        thread.join(timeout=60)
+
+
 # simulations
 
 def need(tool):
@@ -132,16 +177,21 @@ def reset_test(work):
     need("iverilog")
     need("vvp")
     image = work / "reset_tb.vvp"
+
+    # Compile from the root with relative names, which the simulator then prints in its log.
+    files = [path.relative_to(ROOT) for path in sources() + [RESET_BENCH]]
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector", "-s", "reset_tb",
-               "-o", str(image)] + [str(path) for path in sources()] + [str(RESET_BENCH)]
+               "-o", str(image)] + [str(path) for path in files]
     log("compiling the reset test")
-    build = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    build = subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=ROOT)
     if build.returncode != 0:
         raise BenchError(f"the reset test does not compile:\n{build.stderr}")
     log("running the reset test")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300, cwd=work)
+    output = strip_folders(run.stdout + run.stderr, (ROOT, work))
+    (work / "reset_test.log").write_text(output)
     if run.returncode != 0:
-        raise BenchError(f"the reset test stopped with code {run.returncode}:\n{run.stdout[-2000:]}{run.stderr}")
+        raise BenchError(f"the reset test stopped with code {run.returncode}:\n{output[-2000:]}")
     return unknown_bits(run.stdout.splitlines())
 
 
@@ -170,20 +220,16 @@ def cocotb_cases(work, selected=None, module=CASE_MODULE, environment=None):
         runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=work / "build", timescale=("1ps", "1fs"),
                      always=True, log_file=work / "build.log")
         log("running the cocotb cases against the loop model")
-
-        # Send the simulator's log to stderr, since stdout carries the figures alone.
-        sys.stdout.flush()
-        saved = os.dup(1)
-        os.dup2(2, 1)
-        try:
+        with stdout_to_stderr((ROOT, work)):
             runner.test(test_module=module, hdl_toplevel=TOP, build_dir=work / "build", test_dir=work,
                         results_xml=str(results), testcase=selected,
                         extra_env={"LOGIC_FIGURES": str(figures), **(environment or {})})
-        finally:
-            os.dup2(saved, 1)
-            os.close(saved)
     except (RuntimeError, OSError, subprocess.SubprocessError) as exc:
         raise BenchError(f"the cocotb simulation failed: {exc}") from exc
+
+    # keep the logs free of the folders they were made in
+    for path in (results, work / "build.log"):
+        strip_file(path, (ROOT, work))
     return results, figures
 
 

@@ -169,7 +169,8 @@ Cref ref 0 10f
 * bias, detector, pump and filter, the ring's bias input as the bias's load
 Xbias vdd 0 pd icp ivco ipre bias
 Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
+Varm arm 0 0
+Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
@@ -223,6 +224,7 @@ Vpre1 pre1 0 0
 * divider released on the ring, the detector half a reference period before the divider's first edge
 Vrstn rstn 0 pwl(0 0 {CORE_RELEASE:.4e} 0 {CORE_RELEASE + 20e-12:.4e} {{vdd}})
 Vpen pen 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})
+Vlock lock 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})
 
 * reference through 50 ohm with 40 ps edges, into its route to the detector
 Vref refsrc 0 {wave}
@@ -231,7 +233,7 @@ Cref ref 0 10f
 
 * core into the output load
 Xcore vdd 0 ref en wake pen oen pd ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn {codes.BAND_PORTS}
-+ vctrl clk_out fb inwin pll_core
++ vctrl clk_out fb inwin lock pll_core
 Cout clk_out 0 20f
 
 * Start from the operating point with the filter at the settling run's voltages and the ring unbalanced

@@ -2,8 +2,10 @@
 import argparse
 import concurrent.futures
 import csv
+import json
 import math
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, fit, gen_trim, logic, loop, measure, nodeset, preset, pump, spice, tail  # noqa: E402
+from bench import (codes, fit, gen_trim, logic, loop, measure, nodeset, preset, pump, spice, standby,  # noqa: E402
+                   tail)
 from bench.loop import child_cpu_seconds, corner_loop, search_band  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -68,7 +71,20 @@ TAPS_BAND = 8
 # the logic in cocotb against the model fitted here, for this bench and for the loop bench at each reference
 FIT_CASES = "fitted_cases"
 FIT_FIGURES = ("coldstart_312_us", "coldstart_250_us", "relock_us")
-MODEL_CASES = ("cold_start_312", "cold_start_250_standby")
+MODEL_CASES = ("cold_start_312", "cold_start_250_standby", "manual_writes", "reference_glitch", "reference_step")
+
+# lock flag figures of the fitted cases: the flag's truth over cold start, relock and code writes, and the
+# comparisons to its fall after a reference glitch and a phase step
+FLAG_ERRORS = ("flag_error_coldstart_312_ps", "flag_error_coldstart_250_ps", "flag_error_relock_ps",
+               "flag_error_band_ps", "flag_error_icp_ps", "flag_error_rsel_ps")
+FLAG_LATENCIES = ("flag_latency_glitch", "flag_latency_step")
+
+# the logic's waits, in ns, and the cold starts' counts that must follow them
+WAITS = ("WAKE_NS", "C1_NS", "PRESET_SETTLE_NS")
+WAIT_REFERENCES = {"coldstart_312": 312.5e6, "coldstart_250": 250e6}
+
+# standby bench figures that the fitted cases take
+STANDBY_FIGURES = ("droop_mv_per_us", "vctrl_drift_mv_per_us", "release_step_mv")
 LOOP_CASES = {"5g0": ("cold_start_312", "coldstart_312"), "4g0": ("cold_start_250", "coldstart_250")}
 
 
@@ -261,7 +277,8 @@ Rfb fbsrc fb {SOURCE_R}
 * bias, detector, pump and filter
 Xbias vdd 0 pd icp ivco ipre bias
 Nmivco ivco ivco vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
+Varm arm 0 pwl(0 0 100p 0 120p {{vdd}})
+Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
@@ -333,12 +350,12 @@ Hpump pump 0 Vpump 1
 Vthr thr 0 {threshold:.5f}
 Vcr2 xpfdc.rb2 0 0
 Vcf2 xpfdc.fb2 0 0
-Xpfdc vdd 0 thr thr off upc upbc dnc dnbc inwinc pfd
+Xpfdc vdd 0 thr thr off upc upbc dnc dnbc inwinc off pfd
 Vthr1 xpfdd.rb1 0 {threshold:.5f}
 Vthf1 xpfdd.fb1 0 {threshold:.5f}
 Vdrn xpfdd.rn 0 0
 Vdfn xpfdd.fn 0 0
-Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind pfd
+Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind off pfd
 
 * converter and divide-by-2 output inverters with their inputs held at the threshold, the divider in reset
 Vthc xd2sc.b 0 {threshold:.5f}
@@ -362,7 +379,7 @@ def threshold_deck(env):
 Vdd vdd 0 {{vdd}}
 Ven en 0 0
 Vin in 0 0
-Xpfd vdd 0 in in en up upb dn dnb inwin pfd
+Xpfd vdd 0 in in en up upb dn dnb inwin en pfd
 .control
 dc Vin 0.1 0.6 0.001
 meas dc threshold when v(xpfd.rb1)={env['vdd'] / 2:.5f}
@@ -633,7 +650,7 @@ def pump_levels(params):
     return {"fit_lo": params["vtrack_lo"], "fit_mid": params["vwin_mid"], "fit_hi": params["vtrack_hi"]}
 
 
-def run_fitted_logic(folder, fit_path, selected):
+def run_fitted_logic(folder, fit_path, selected, environment=None):
     """Build pll_ctrl and run the selected fitted cases in cocotb; returns the figures that they wrote."""
     known = logic.case_names(logic.CASES / f"{FIT_CASES}.py")
     unknown = [name for name in selected if name not in known]
@@ -644,7 +661,8 @@ def run_fitted_logic(folder, fit_path, selected):
     work.mkdir(parents=True, exist_ok=True)
     try:
         results, figures = logic.cocotb_cases(work, selected=expected, module=FIT_CASES,
-                                              environment={"MODEL_FIT": str(pathlib.Path(fit_path).resolve())})
+                                              environment={"MODEL_FIT": str(pathlib.Path(fit_path).resolve()),
+                                                           **(environment or {})})
         outcome = logic.read_results(results, expected)
         found = logic.read_figures(figures)
     except logic.BenchError as exc:
@@ -696,6 +714,86 @@ def locked_codes(found, prefix):
     return int(band), int(icp), int(rs)
 
 
+def flag_figures(found):
+    """flag_error_ps, the largest of the fitted cases' flag errors, and flag_latency, the worse of the two
+    disturbances, with each case's figure."""
+    values = figure_values(found)
+    missing = [name for name in FLAG_ERRORS + FLAG_LATENCIES if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"the fitted cases wrote no {', '.join(missing)}")
+    for name in FLAG_ERRORS:
+        if values[name] < 0:
+            raise measure.MeasurementError(f"{name} = {values[name]} is negative")
+    for name in FLAG_LATENCIES:
+        if values[name] < 1 or values[name] != int(values[name]):
+            raise measure.MeasurementError(f"{name} = {values[name]} is not a count of comparisons")
+    cases = {name: values[name] for name in FLAG_ERRORS + FLAG_LATENCIES}
+    return {"flag_error_ps": max(values[name] for name in FLAG_ERRORS),
+            "flag_latency": max(values[name] for name in FLAG_LATENCIES), **cases}
+
+
+def rtl_waits(text):
+    """The logic's waits in ns (WAKE_NS, C1_NS) from the text of rtl/pll_ctrl.sv."""
+    waits = {}
+    for name in WAITS:
+        found = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,", text, re.MULTILINE)
+        if len(found) != 1:
+            raise measure.MeasurementError(f"pll_ctrl sets {name} {len(found)} times, not once as an integer")
+        waits[name] = int(found[0])
+    if not all(waits[name] > 0 for name in WAITS):
+        raise measure.MeasurementError(f"the waits {waits} are not all positive")
+    return waits
+
+
+def wait_cycles(nanoseconds, fref):
+    """Reference cycles that the logic counts for a wait, as it scales its waits with the reference code."""
+    # A wait of a whole number of cycles must not round up past it through the float product.
+    return math.ceil(nanoseconds * 1e-9 * gen_trim.REFERENCE_HZ[reference_code(fref)] - 1e-9)
+
+
+def check_waits(found, waits):
+    """Each fitted cold start's wake and C1 precharge against the logic's WAKE_NS and C1_NS at its
+    reference, within a cycle; the precharge is what is left of C1_NS after the wake, and at least the
+    preset's settling (PRESET_SETTLE_NS)."""
+    values = figure_values(found)
+    counts = {}
+    for prefix, fref in WAIT_REFERENCES.items():
+        expected = {f"{prefix}_wake_cycles": wait_cycles(waits["WAKE_NS"], fref),
+                    f"{prefix}_precharge_cycles": max(wait_cycles(max(waits["C1_NS"] - waits["WAKE_NS"], 0), fref),
+                                                      wait_cycles(waits["PRESET_SETTLE_NS"], fref))}
+        present = [name for name in expected if name in values]
+        if not present:
+            continue
+        if len(present) < len(expected):
+            raise measure.MeasurementError(f"the fitted cold start at {fref / 1e6:.1f} MHz wrote {present} alone")
+        for name, cycles in expected.items():
+            if abs(values[name] - cycles) > 1:
+                raise measure.MeasurementError(f"{name} = {values[name]:g}, where WAKE_NS {waits['WAKE_NS']} and "
+                                               f"C1_NS {waits['C1_NS']} give {cycles} at {fref / 1e6:.1f} MHz")
+            counts[name] = values[name]
+    if not counts:
+        raise measure.MeasurementError("the fitted cases wrote no wait counts")
+    return counts
+
+
+def standby_figures(env, folder):
+    """C1's droop and vctrl's drift with hold set, and the step of the held level at release after the longest
+    refresh interval, from the standby bench's runs at the corner (schematic)."""
+    found = standby.figures(env, folder)
+    missing = [name for name in STANDBY_FIGURES if name not in found]
+    if missing:
+        raise measure.MeasurementError(f"the standby bench gave no {', '.join(missing)}")
+    return {name: found[name] for name in STANDBY_FIGURES}
+
+
+def write_standby(path, figures):
+    """The standby figures as JSON for the fitted cases; each must be finite."""
+    if set(figures) != set(STANDBY_FIGURES) or not all(math.isfinite(figures[name]) for name in STANDBY_FIGURES):
+        raise measure.MeasurementError(f"the standby figures are not {', '.join(STANDBY_FIGURES)}, each finite: "
+                                       f"{figures}")
+    pathlib.Path(path).write_text(json.dumps({name: float(figures[name]) for name in STANDBY_FIGURES}, indent=1))
+
+
 def fit_model(env, folder, ring, cases, taps, params, lean=False):
     """Fit the edge model from this bench's own runs at the corner; returns the fit file and its CPU.
 
@@ -739,21 +837,53 @@ def fit_model(env, folder, ring, cases, taps, params, lean=False):
     log(f"fitted at {env['corner']}: ring bands {sorted(ring_table)} from transistor runs "
         f"(bands {borrowed} measured at the middle tap alone, with the nearest full band's curve), pump codes "
         f"{pump_codes} at three vctrl from pump decks, R, C1 and C2 from the corner's scales, preset taps from "
-        "the taps deck. Nominal and not fitted: the detector window (tt's inwin_window), the droop of C1 (the "
-        "logic bench's value, until the standby bench measures it), the tap resistance, the release step, the "
-        "block delays and the ring's supply gain")
+        "the taps deck. Nominal and not fitted: the detector window (tt's inwin_window), the tap resistance, "
+        "the block delays and the ring's supply gain")
     return fit_path, spice_cpu
 
 
 def fit_and_run_logic(env, folder, ring, cases, taps, params):
     """Fit the edge model from this bench's own runs at the corner, and run the logic against it."""
     before = child_cpu_seconds()
+    waits = rtl_waits((ROOT / "rtl" / "pll_ctrl.sv").read_text())
     fit_path, spice_cpu = fit_model(env, folder, ring, cases, taps, params)
 
+    # read C1's droop, vctrl's drift and the release step from the standby bench's runs
+    log("fit: filter in standby from the standby bench's decks")
+    try:
+        held = standby_figures(env, folder)
+    except measure.MeasurementError as exc:
+        raise spice.SimulationError(f"the standby runs gave no figures: {exc}") from exc
+    standby_path = folder / "standby.json"
+    write_standby(standby_path, held)
+    spice_cpu = child_cpu_seconds() - before
+    log(f"fit: C1 droops {held['droop_mv_per_us'] * 1e3:+.3f} mV/ms and vctrl drifts "
+        f"{held['vctrl_drift_mv_per_us']:+.3f} mV/us with hold set, and the held level steps "
+        f"{held['release_step_mv']:+.4f} mV at release after the longest refresh interval (standby decks, "
+        "schematic)")
+
     # the logic in cocotb against the fitted model
-    log("fit: pll_ctrl in cocotb against the fitted model, cold start at 250 and 312.5 MHz and a standby "
-        "with one refresh")
-    figures = fitted_figures(run_fitted_logic(folder, fit_path, MODEL_CASES))
+    log("fit: pll_ctrl in cocotb against the fitted model: cold start at 250 and 312.5 MHz, a standby with one "
+        "refresh, a write of BAND, ICP and RSEL in lock in manual mode, and in lock a reference edge a quarter "
+        "period early and a reference step of 300 ps")
+    found = run_fitted_logic(folder, fit_path, MODEL_CASES, {"MODEL_STANDBY": str(standby_path.resolve())})
+    figures = fitted_figures(found)
+    counts = check_waits(found, waits)
+    flags = flag_figures(found)
+    log(f"cold start and relock run on pll_ctrl's own waits: WAKE_NS {waits['WAKE_NS']} and C1_NS "
+        f"{waits['C1_NS']}, " + ", ".join(f"{name} {value:g}" for name, value in counts.items()))
+    log("coldstart_us and relock_us come from the model with the logic's RTL. Measured at the corner: the ring "
+        "and pump tables, R, C1, C2 and the taps (model bench decks), C1's droop and the step at hold release "
+        "after the longest refresh interval, vctrl's drift included (standby decks). The model applies that "
+        "step at every release of hold, which overstates it after a short hold. Nominal: the detector window, "
+        "the tap resistance, the block delays and the ring's supply gain")
+    log("flag errors (model with the logic's RTL), the largest phase error at a reference or fb edge while the "
+        "lock flag was high: " + ", ".join(f"{name} {flags[name]:.2f}" for name in FLAG_ERRORS))
+    log("flag latency (model with the logic's RTL), reference cycles from the first out-of-window comparison, "
+        "as 1, to the first with the lock output low: "
+        + ", ".join(f"{name} {flags[name]:g}" for name in FLAG_LATENCIES))
+    figures.update(flags)
+    figures.update({"wake_ns": waits["WAKE_NS"], "c1_ns": waits["C1_NS"], **counts})
     figures["fit_spice_cpu_s"] = spice_cpu
     figures["fit_logic_cpu_s"] = child_cpu_seconds() - before - spice_cpu
     log(f"fit: {spice_cpu:.0f} s of ngspice CPU and {figures['fit_logic_cpu_s']:.0f} s of cocotb CPU")

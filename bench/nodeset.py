@@ -1,15 +1,25 @@
 """Operating-point starts"""
+import math
+import pathlib
+
 from bench import spice
 
+PER_LINE = 8
 
-def with_nodeset(text, voltages, per_line=8):
+
+def nodeset_lines(voltages, driven=(), digits=9):
+    """.nodeset lines for node voltages, leaving out the nodes in driven (those that a source or .ic sets)."""
+    entries = [f"v({node})={value:.{digits}g}" for node, value in sorted(voltages.items()) if node not in driven]
+    return [".nodeset " + " ".join(entries[k:k + PER_LINE]) for k in range(0, len(entries), PER_LINE)]
+
+
+def with_nodeset(text, voltages, driven=()):
     """A deck with its node voltages given as .nodeset lines ahead of its control section."""
     if ".control" not in text:
         raise spice.SimulationError("the deck has no control section to put the node voltages ahead of")
-    entries = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    if not entries:
+    lines = nodeset_lines(voltages, driven)
+    if not lines:
         raise spice.SimulationError("no node voltages to set")
-    lines = [".nodeset " + " ".join(entries[k:k + per_line]) for k in range(0, len(entries), per_line)]
     head, tail_text = text.split(".control", 1)
     return head + "\n".join(lines) + "\n\n.control" + tail_text
 
@@ -27,3 +37,23 @@ def operating_point(text, name, folder):
     head = text.split(".control", 1)[0]
     log_text = spice.run_deck(head + ".control\nop\nprint all\n.endc\n.end\n", name, folder)
     return node_voltages(log_text)
+
+
+def read_initial_state(path):
+    """Node voltages at the first point of an ngspice ASCII raw file, by name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"raw file {path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+        first = [float(lines[values].split()[1])] + [float(lines[values + k].strip()) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise spice.SimulationError(f"{path}: not an ASCII raw file with one point or more") from exc
+    if not all(math.isfinite(v) for v in first):
+        raise spice.SimulationError(f"{path}: the first point holds a value that is not finite")
+    return {name[2:-1]: value for name, value in zip(names, first)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}

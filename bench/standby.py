@@ -1,13 +1,16 @@
 """Filter standby bench"""
 import concurrent.futures
 import pathlib
+import re
+import resource
 import sys
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, nodeset, spice  # noqa: E402
+from bench import gen_trim, measure, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
@@ -21,7 +24,7 @@ EDGE = 0.04
 # transient's own operating point (which converges at tt and ss only) gave it within 0.1%. The pump's open
 # nodes relax from the shunted reference point for about 3 us at ff, so vctrl's drift is fitted from
 # VCTRL_FROM on. The release run opens hold at RELEASE, and its difference from the droop run over
-# READ_SPAN, after SETTLE_SPAN for R and C2, gives the step. Times in ns.
+# READ_SPAN, after SETTLE_SPAN for R and C2, gives the switch's own step. Times in ns.
 PLANS = {
     "droop": dict(release=None, stop=5000.0, step=20.0),
     "release": dict(release=20.0, stop=220.0, step=0.5),
@@ -38,6 +41,17 @@ DRIFT_FLOOR = 1e-7
 SHARED_TOLERANCE = 0.1e-3
 SPREAD_FLOOR = 20e-6
 WEIGHT_MAX = 0.2
+
+# The refresh relocks the loop every REFRESH_CYCLES reference cycles, which is longest at the slowest
+# reference. The interval run holds for that long and then opens hold. C1 just before the release gives
+# the droop, and C1 once vctrl has shared its charge with it gives the step. vctrl does not keep the
+# drift of the droop run: it settles where the pump's leakages balance (0.49 V at ss), so the drifts
+# times the interval, with vctrl stopped at a rail, give only a bound, which is printed beside the run's
+# figures. Times in ns.
+LOGIC = ROOT / "rtl/pll_ctrl.sv"
+REFRESH_PATTERN = re.compile(r"^\s*parameter\s+int\s+REFRESH_CYCLES\s*=\s*([^\s,/)]+)", re.M)
+INTERVAL_STEP = 20.0
+INTERVAL_TAIL = 200.0
 
 # nodes that the held state sets, and how near the lock voltage the reference point must put C1
 HELD_NODES = ["hold", "holdn", "xlpf.holdb", "xlpf.h", "xlpf.a", "xlpf.buf", "vctrl", "xlpf.c1"]
@@ -154,10 +168,16 @@ def reference_point(env, start):
     return held_state(voltages, env["vdd"], start)
 
 
-def run_plan(env, key, state):
+def interval_plan(interval):
+    """Hold for interval (s), then release and run on for INTERVAL_TAIL."""
+    release = round(interval * 1e9, 3)
+    return dict(release=release, stop=release + INTERVAL_TAIL, step=INTERVAL_STEP)
+
+
+def run_plan(env, key, plan, state):
     folder = pathlib.Path(env["dir"])
     name = f"standby_{key}"
-    spice.run_deck(deck(env, name, PLANS[key], state), name, folder)
+    spice.run_deck(deck(env, name, plan, state), name, folder)
     print(f"{name}: done", file=sys.stderr, flush=True)
     return key, spice.read_wrdata(folder / f"{name}.txt", ["c1", "vctrl"])
 
@@ -231,33 +251,125 @@ def release_step(released, held, release):
     return float(step), float(weight)
 
 
-def main():
-    env = spice.corner_from_env()
+def refresh_cycles(path):
+    """REFRESH_CYCLES as the control logic's parameter list sets it."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing, so the refresh interval is unknown")
+    found = REFRESH_PATTERN.findall(path.read_text())
+    if len(found) != 1:
+        raise spice.SimulationError(f"{path}: {len(found)} REFRESH_CYCLES parameters, not one")
+    if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) == 0:
+        raise spice.SimulationError(f"{path}: REFRESH_CYCLES = {found[0]} is not a positive integer")
+    return int(found[0])
+
+
+def refresh_interval(path):
+    """Longest time (s) between refreshes: REFRESH_CYCLES at the slowest reference."""
+    return refresh_cycles(path) / min(gen_trim.REFERENCE_HZ)
+
+
+def held_interval(wave, release):
+    """C1's movement over a hold that ends at release (s), vctrl just before it, and the step at release (V).
+
+    The step is C1 once vctrl and C1 agree, SETTLE_SPAN after the release, less C1 at the release.
+    """
+    time = measure.finite_array(wave["time"], "interval run time")
+    c1 = measure.finite_array(wave["c1"], "interval run C1")
+    vctrl = measure.finite_array(wave["vctrl"], "interval run vctrl")
+    if not time.shape == c1.shape == vctrl.shape:
+        raise measure.MeasurementError("interval run: time, C1 and vctrl differ in length")
+    if np.any(np.diff(time) < 0) or time[0] != 0:
+        raise measure.MeasurementError("interval run: time does not rise from zero")
+    settled = release + SETTLE_SPAN * 1e-9
+    if time[-1] < settled - 1e-12:
+        raise measure.MeasurementError(f"interval run ends before {settled * 1e9:.0f} ns")
+    if np.count_nonzero((time > release) & (time <= settled)) < 10:
+        raise measure.MeasurementError("interval run: fewer than 10 points between the release and the read")
+    before = float(np.interp(release, time, c1))
+    after = float(np.interp(settled, time, c1))
+    apart = abs(float(np.interp(settled, time, vctrl)) - after)
+    if apart > SHARED_TOLERANCE:
+        raise measure.MeasurementError(f"interval run: vctrl and C1 still {apart * 1e3:.3f} mV apart "
+                                       f"{SETTLE_SPAN:.0f} ns after the release")
+    return abs(before - c1[0]), float(np.interp(release, time, vctrl)), after - before
+
+
+def after_interval(droop, vctrl_drift, switch_step, weight, start, vdd, interval):
+    """C1 and vctrl after interval (s) of hold from start volts, and the step of the held level at release.
+
+    C1 moves at droop and vctrl at vctrl_drift (V/s) until it reaches 0 V or vdd, where it stays. At
+    release vctrl shares its charge with C1 in the ratio that the release run measured, and the switch
+    adds its own step, so the level that the loop starts from moves from C1's voltage by
+    switch_step + weight * (vctrl - C1).
+    """
+    values = [droop, vctrl_drift, switch_step, weight, start, vdd, interval]
+    if not all(np.isfinite(values)):
+        raise measure.MeasurementError("an input of the held interval is not finite")
+    if not 0 < weight < WEIGHT_MAX:
+        raise measure.MeasurementError(f"vctrl's weight {weight:.4f} is outside 0 to {WEIGHT_MAX}")
+    if interval <= 0 or not 0 < start < vdd:
+        raise measure.MeasurementError(f"no held interval of {interval:.3g} s from {start:.3f} V under {vdd:.3f} V")
+    c1 = start + droop * interval
+    free = start + vctrl_drift * interval
+    vctrl = min(max(free, 0.0), vdd)
+    rail = None if vctrl == free else ("vdd" if vctrl == vdd else "ground")
+    return {"c1": c1, "vctrl": vctrl, "rail": rail, "droop": abs(droop) * interval,
+            "step": switch_step + weight * (vctrl - c1)}
+
+
+def figures(env, folder):
+    """Standby figures at env's corner, run in folder: droop_mv_per_us, vctrl_drift_mv_per_us, droop_mv and
+    release_step_mv, all simulated on the schematic, the last two over the longest refresh interval."""
+    env = dict(env, dir=str(folder))
     print(f"standby bench at {env['corner']}", file=sys.stderr, flush=True)
     params = spice.read_params(ROOT / "spice/params.sp")
     start = params["vwin_mid"]
     c1_cap = params["c1_nom"] * env["cap_scale"]
+    interval = refresh_interval(LOGIC)
+    plans = {"interval": interval_plan(interval), **PLANS}
 
-    # run both plans from the same reference point
+    # run every plan from the same reference point, the longest first
     state = reference_point(env, start)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        waves = dict(pool.map(lambda key: run_plan(env, key, state), PLANS))
+        waves = dict(pool.map(lambda key: run_plan(env, key, plans[key], state), plans))
 
-    # read the drifts with hold set and the step at its release
+    # read the drifts with hold set and the switch's own step at its release
     try:
         held = waves["droop"]
         droop = drift(held["time"], held["c1"], DROOP_FROM * 1e-9, "C1 held")
         vctrl_drift = drift(held["time"], held["vctrl"], VCTRL_FROM * 1e-9, "vctrl held")
-        step, weight = release_step(waves["release"], held, PLANS["release"]["release"] * 1e-9)
+        switch_step, weight = release_step(waves["release"], held, PLANS["release"]["release"] * 1e-9)
+        droop_held, vctrl_held, step = held_interval(waves["interval"], plans["interval"]["release"] * 1e-9)
+        bound = after_interval(droop, vctrl_drift, switch_step, weight, start, env["vdd"], interval)
     except measure.MeasurementError as exc:
         raise spice.SimulationError(str(exc)) from exc
     print(f"C1 held from {DROOP_FROM:.0f} to {PLANS['droop']['stop']:.0f} ns: {droop:.4e} V/s, "
           f"{droop * c1_cap * 1e12:.2f} pA into {c1_cap * 1e12:.2f} pF (schematic)", file=sys.stderr, flush=True)
     print(f"capacitance on vctrl with hold set: {weight / (1 - weight) * c1_cap * 1e12:.3f} pF, from the "
           f"weight at release against C1 (schematic)", file=sys.stderr, flush=True)
-    print(f"droop_mv_per_us = {droop * 1e-3:.6g}")
-    print(f"vctrl_drift_mv_per_us = {vctrl_drift * 1e-3:.6g}")
-    print(f"release_step_mv = {step * 1e3:.6g}")
+    print(f"switch step at release after {PLANS['release']['release']:.0f} ns of hold: {switch_step * 1e3:.4f} mV "
+          "(schematic)", file=sys.stderr, flush=True)
+    print(f"held for {interval * 1e6:.2f} us, then released: C1 moved {droop_held * 1e3:.4f} mV, vctrl sat at "
+          f"{vctrl_held:.4f} V, and the level stepped {step * 1e3:.4f} mV at release (schematic)",
+          file=sys.stderr, flush=True)
+    reached = f" ({bound['rail']}, where the drift alone would take it to {start + vctrl_drift * interval:.3f} V)" \
+        if bound["rail"] else ""
+    print(f"bound from the drifts times the interval: C1 moved {bound['droop'] * 1e3:.4f} mV, vctrl at "
+          f"{bound['vctrl']:.4f} V{reached}, step {bound['step'] * 1e3:.4f} mV (computed from the schematic's "
+          "drifts, weight and switch step)", file=sys.stderr, flush=True)
+    return {"droop_mv_per_us": droop * 1e-3, "vctrl_drift_mv_per_us": vctrl_drift * 1e-3,
+            "droop_mv": droop_held * 1e3, "release_step_mv": step * 1e3}
+
+
+def main():
+    started = monotonic()
+    env = spice.corner_from_env()
+    for name, value in figures(env, env["dir"]).items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"standby bench took {monotonic() - started:.0f} s, simulator CPU {cpu.ru_utime + cpu.ru_stime:.0f} s",
+          file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

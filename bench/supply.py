@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, loads, measure, spice  # noqa: E402
 from bench.loop import search_band  # noqa: E402
-from bench.vco import nodeset_lines, read_initial_state  # noqa: E402
+from bench.nodeset import nodeset_lines, read_initial_state  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIVIDE = 16
@@ -37,6 +37,10 @@ REFERENCE_BAND = 8
 # Nodes that a source drives, or that .ic sets, take no nodeset.
 RING_DRIVEN = {"vdd", "ens", "vset", "op", "on"}
 RIPPLE_SET = {"vdd", "ens", "vctrl", "xlpf.c1", "op", "on"}
+
+# Keep the ring runs' starts at six digits. Nine move the ring's frequency in its sixth digit and the gain
+# in its fifth, within the simulator's tolerance but off the published figures.
+NODESET_DIGITS = 6
 
 # The operating point of the running ring converges under some of these settings and not others, and
 # which one serves moves with the corner and the band (10 Gohm served tt and ff, only 100 Mohm with more
@@ -211,7 +215,7 @@ class Ring:
     def __init__(self, env, folder, state=None):
         self.env = env
         self.folder = folder
-        self.nodeset = nodeset_lines(state or {}, RING_DRIVEN)
+        self.nodeset = nodeset_lines(state or {}, RING_DRIVEN, NODESET_DIGITS)
         self.points = {}
         self.lock = threading.Lock()
 
@@ -315,7 +319,8 @@ def run_ripple(env, folder, band, vctrl, rs_code, icp_code, stop, name):
     # weaken the shunts a decade at a time, each step starting from the last point
     for weaker in SHUNT_LADDER[SHUNT_LADDER.index(solver) + 1:] if solver in SHUNT_LADDER else ():
         try:
-            spice.run_deck(deck(weaker, nodeset_lines(state, RIPPLE_SET), snapshot=True), snapshot, folder)
+            start = nodeset_lines(state, RIPPLE_SET, NODESET_DIGITS)
+            spice.run_deck(deck(weaker, start, snapshot=True), snapshot, folder)
         except spice.SimulationError:
             if not failed_operating_point(folder, snapshot):
                 raise
@@ -323,7 +328,8 @@ def run_ripple(env, folder, band, vctrl, rs_code, icp_code, stop, name):
             break
         state, solver = read_initial_state(pathlib.Path(folder) / f"{snapshot}.raw"), weaker
     try:
-        spice.run_deck(deck(SOLVER_SETTINGS[0], nodeset_lines(state, RIPPLE_SET)), name, folder, timeout=7200)
+        start = nodeset_lines(state, RIPPLE_SET, NODESET_DIGITS)
+        spice.run_deck(deck(SOLVER_SETTINGS[0], start), name, folder, timeout=7200)
         return f"{SOLVER_SETTINGS[0]} from the point found with {solver}"
     except spice.SimulationError:
         if not failed_operating_point(folder, name):

@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
+from bench.nodeset import nodeset_lines, read_initial_state  # noqa: E402
 from model import linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -131,32 +132,10 @@ def reference_name(temp):
     return f"vco_reference_{temperature_name(temp)}"
 
 
-def read_initial_state(path):
-    """Node voltages at the first point of an ngspice ASCII raw file, by name."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"raw file {path} is missing")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(count)]
-        values = lines.index("Values:") + 1
-        first = [float(lines[values].split()[1])] + [float(lines[values + k].strip()) for k in range(1, count)]
-    except (StopIteration, ValueError, IndexError) as exc:
-        raise spice.SimulationError(f"{path}: not an ASCII raw file with one point or more") from exc
-    if not all(math.isfinite(v) for v in first):
-        raise spice.SimulationError(f"{path}: the first point holds a value that is not finite")
-    return {name[2:-1]: value for name, value in zip(names, first)
-            if name.startswith("v(") and name.endswith(")") and "#" not in name}
-
-
-# Nodes that a source drives, and the ring's ports that .ic sets, take no nodeset.
+# Nodes that a source drives, and the ring's ports that .ic sets, take no nodeset. The starts keep six
+# digits, the precision that the tuning table was taken with.
 DRIVEN = {"vdd", "en", "wake", "cen", "pd", "rstn", "vc", "op", "on", *codes.BAND_PORTS.split()}
-
-
-def nodeset_lines(state, driven=DRIVEN):
-    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items()) if node not in driven]
+NODESET_DIGITS = 6
 
 
 def reference_states(env, level):
@@ -170,13 +149,13 @@ def reference_states(env, level):
 
     def one(temp):
         spice.run_deck(reference_deck(env, temp, level), reference_name(temp), folder)
-        return temp, nodeset_lines(read_initial_state(folder / f"{reference_name(temp)}.raw"))
+        return temp, read_initial_state(folder / f"{reference_name(temp)}.raw")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         states = dict(pool.map(one, TEMPERATURES))
     log(f"reference operating points of band {REFERENCE_BAND} at {level} V: "
-        + ", ".join(f"{len(lines)} nodes at {temp:g} C" for temp, lines in states.items()))
-    return states
+        + ", ".join(f"{len(set(state) - DRIVEN)} nodes at {temp:g} C" for temp, state in states.items()))
+    return {temp: nodeset_lines(state, DRIVEN, NODESET_DIGITS) for temp, state in states.items()}
 
 
 def wave_name(code, temp, level):

@@ -308,9 +308,9 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
 Review of the quiet ring and the logic, and of plan revision 4
 ---------------------------------------------------------------
 
-Revision 4 of the plan was read by one more reviewer with only the requirements and the plan. The rows
-below are those whose covering run is built. The other findings of this review (R25 to R36) are carried by
-the plan and are not built yet.
+The landed quiet ring, logic and fitted model were read as a design review reads them, and revision 4
+of the plan was then read by one more reviewer with only the requirements and the plan (R34 to R38). Rows
+whose part comes later say so in their covering column.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +321,106 @@ the plan and are not built yet.
      - Severity
      - Fix
      - Covering test or run
+   * - R25
+     - Cold start took 4612 reference cycles in the RTL with a 64-cycle wake that did not cover the ring's
+       filters, which settle in 1.5 to over 3 us from a discharged state. A wake long enough at 312.5 MHz
+       gives 21.9 us at 250 MHz.
+     - high
+     - C1 charges at the middle preset with hold clear during the wake, and the ring's tails stay off
+       until the wake's last 51 ns. The window middle's line runs at four times the current into a quarter
+       of the resistor, and a wake-only copy of the swing reference charges its filter at a seventh of the
+       impedance. Every wait is set in ns (WAKE_NS 6350, C1_NS 4200) from the start-up bench's slowest
+       corner with 25% margin and counted in cycles of the reference that CTRL names. The band search keeps
+       its counts.
+     - Start-up bench wake_us and c1_settle_us at every corner, project rows wake_margin and c1_margin.
+       Model bench coldstart_us at both references (row cold_start). Logic bench cases cold_start_250 and
+       cold_start_312, and tests/test_logic_sequence.py and tests/test_logic_search.py.
+   * - R26
+     - The lock flag fell about 8 reference cycles after a disturbance, and a band write in manual mode
+       left it high with -768 ps of phase error.
+     - high
+     - The flag falls at the second consecutive out-of-window comparison or a count miss, reading inwin
+       on the falling reference edge, and on the edge of any accepted BAND, ICP or RSEL write, one cycle
+       before the code changes.
+     - Model bench flag_error_ps over cold start at both references, relock and each code write (row
+       lock_flag_truth), and flag_latency after a reference glitch and a 300 ps step (project row
+       lock_flag_latency). Logic bench cases reference_glitch, reference_phase_step and
+       manual_code_writes, and tests/test_logic_lock.py.
+   * - R27
+     - A reference pause during a calibration started by cal_start in manual mode resumed through the
+       standby-exit path, on a half-searched band with the old pump code.
+     - medium
+     - An interrupted calibration is latched and restarts from the band search in both modes.
+     - Logic bench cases reference_pause_in_band_search, reference_pause_in_gain_count and their manual
+       versions, and tests/test_logic_sequence.py.
+   * - R28
+     - A reacquisition that never succeeded left the logic in ACQUIRE with no status.
+     - medium
+     - After 4096 reference cycles in ACQUIRE, acq_fail (STATUS bit 6) is set. In automatic mode the
+       logic calibrates again with the output held off; in manual mode it waits for the host.
+     - Logic bench cases acquisition_timeout_automatic and acquisition_timeout_manual, with the ring
+       moved 2% beyond its band's reach, and tests/test_logic_sequence.py.
+   * - R29
+     - The trim took the resistor code nearest nominal, so at 312.5 MHz and a count difference of 110 the
+       code step alone erred by 5.1%.
+     - low
+     - The generated table gives the pair of codes whose bandwidth lies nearest 10 MHz (-3.27% at that
+       point, 4.62% worst at 250 MHz and 4.46% at 312.5 MHz, model).
+     - tests/test_logic_trim.py, a sweep of every count difference at reference codes 0 and 7 in Icarus
+       against a search of every pair. Logic bench case trim_nearest_pair.
+   * - R30
+     - The jitter estimate adds the input pair's and band switches' noise at an and ap in power, but
+       those devices push equal and opposite currents into the two nodes, where the ISF has opposite
+       signs. At tt an antiphase kick gives 1.99 times the one-sided ISF.
+     - medium
+     - The clamp deck takes .noise of one controlled source, Gamma_an·i(an) + Gamma_ap·i(ap), at each
+       state of the cycle.
+     - Not built yet. An antiphase kick run and a synthetic clamp case with +i and -i into an and ap.
+   * - R31
+     - The stage tails' white noise enters the estimate at baseband only, although the pair commutates
+       it. With R30, rj moves from 2.79 to about 3.09 ps at tt and from 3.39 to about 3.74 ps at ss.
+     - medium
+     - The tails' white noise is taken in the clamp deck over the cycle; only shared and slow noise
+       stays in the frequency deck.
+     - Not built yet. Model bench rj_ps at every corner with its per-source table.
+   * - R32
+     - The ring swings 0.12 to 0.19 V single-ended, so its frequency follows the loads' gm, and dF/dI is
+       1.31 to 1.36 times higher at -40 C than at 85 C. Trimmed at one end and run at the other, the
+       bandwidth reaches 12.8 to 14.3 MHz and falls to 7.23 MHz at ss.
+     - high
+     - A PTAT share in the pump's unit current matched to the ring's law, or a ring at the replica's
+       full swing.
+     - Not built yet. Vco bench hold_bw_low, hold_bw_high and band_drift at every corner (listed in
+       ``signoff/pending``).
+   * - R33
+     - On reference loss the held dn pulse pulled vctrl to the rail within the watchdog's 24 ns, and C1
+       took part of it.
+     - medium
+     - While the lock flag is high, the detector cuts the pump when dn is still high at the falling fb
+       edge after the edge that raised it (R35).
+     - Stopped-reference bench c1_move_mv at every corner (project row ref_loss_c1). Logic bench cases
+       reference_stuck_high and reference_stuck_low with the model's C1, and tests/test_edge.py.
+   * - R34
+     - With a PTAT share in the pump and a flat ladder, the gain count cannot see the unit current's
+       drift, so the bandwidth at the calibration temperature is off by the unit current's ratio.
+     - high
+     - The step between the quarter presets is a copy of the pump's unit current through a resistor of
+       the filter's kind.
+     - Not built yet, as it comes with R32. Bandwidth row at ss and ff and the hold rows.
+   * - R35
+     - A watchdog that must see fb cycles without a reference edge still acts 3 to 4 fb periods after
+       the last edge, because its synchroniser and edge register cannot be dropped.
+     - high
+     - The cut of R33 is in the detector itself, with no synchroniser, since in lock reference edges sit
+       half a period from the falling fb edge. The watchdog keeps hold, lock and ref_lost at 4 fb cycles.
+     - Stopped-reference bench at every corner (row ref_loss_c1), and tests/test_logic_watchdog.py.
+   * - R36
+     - A flag that falls at the first out-of-window comparison would chatter in steady lock.
+     - medium
+     - The flag falls at the second consecutive bad comparison, and loss of lock still takes 4 or a
+       count miss.
+     - Logic bench case steady_static_error (22 ps of static error with random error, fixed seed, no
+       flag fall in 10,000 cycles), and the model bench's flag_latency.
    * - R37
      - A ten-cycle transistor run cannot start in lock from the codes and vctrl alone. The divider's
        first edge lands anywhere within a ring period (200 to 250 ps) of the reference, and a ring 0.1%

@@ -357,7 +357,10 @@ class Parameters:
 
 @dataclasses.dataclass
 class Controls:
-    """Inputs of the analog core as the logic drives them; preset 0 is off and 1 to 3 pick a tap."""
+    """Inputs of the analog core as the logic drives them; preset 0 is off and 1 to 3 pick a tap.
+
+    arm is the logic's lock output, which arms the detector's pump cut.
+    """
     band: int = 0
     pump_code: int = 17
     resistor_code: int = 1
@@ -366,6 +369,7 @@ class Controls:
     pen: bool = True
     en: bool = True
     rstn: bool = True
+    arm: bool = False
 
 
 @dataclasses.dataclass
@@ -411,6 +415,10 @@ class Loop:
         self.up_start = self.down_start = None
         self.reset_at = None
         self.pending = []
+        # pump cut: dn still high at fb's falling edge, while armed
+        self.watch_fall = False
+        self.cut = False
+        self.cuts = []
         # supply seen by the ring, which a bench may step between cycles
         self.vdd = parameters.vdd
         self.outside_time = 0.0
@@ -469,7 +477,7 @@ class Loop:
         if not (c.en and c.pen) or not (self.up or self.down):
             return 0.0
         up, down = self.p.pump.currents(c.pump_code, self.v)
-        return (up if self.up else 0.0) - (down if self.down else 0.0)
+        return (up if self.up else 0.0) - (down if self.down and not self.cut else 0.0)
 
     def trajectories(self, current):
         c = self.controls
@@ -507,31 +515,37 @@ class Loop:
             event = min(candidates)
             length = event - self.time
 
-            # fb crossing inside the interval
+            # fb's rising edge inside the interval, and its falling edge while the cut watches dn
             crossing = None
             segment = None
             if self.ring_running() and length > 0:
                 segment = RingSegment(self.p.ring, self.controls.band, vctrl, length, self.vdd)
-                crossing = segment.time_of(self.target - self.count)
-            if crossing is not None and crossing < length:
-                length = crossing
-                event = self.time + crossing
+                for name, count in (("fb", self.target), ("fb_fall", self.target / 2)):
+                    if name == "fb_fall" and not self.watch_fall:
+                        continue
+                    found = segment.time_of(count - self.count)
+                    if found is not None and found <= length:
+                        length, crossing = found, (name, count)
+                if length < event - self.time:
+                    event = self.time + length
 
             # move the state to the event
             if segment is not None:
-                self.count += segment.cycles(length) if crossing is None or crossing >= segment.length \
-                    else self.target - self.count
+                self.count = crossing[1] if crossing else self.count + segment.cycles(length)
                 self.outside_time += segment.outside(length)
             self.v, self.v1 = vctrl.value(length), held.value(length)
             self.time = event
             self.clip_to_rails()
 
             # handle it
-            if crossing is not None and length == crossing:
-                self.count -= self.target
-                edge = self.time + self.p.divider_delay
-                self.fb_edges.append(edge)
-                bisect.insort(self.pending, (edge, "fb"))
+            if crossing is not None:
+                name = crossing[0]
+                if name == "fb":
+                    self.count -= self.target
+                    self.fb_edges.append(self.time + self.p.divider_delay)
+                else:
+                    self.watch_fall = False
+                bisect.insort(self.pending, (self.time + self.p.divider_delay, name))
                 continue
             if self.pending and math.isclose(self.time, self.pending[0][0] + self.p.detector_delay,
                                              rel_tol=0, abs_tol=0) and self.time < stop:
@@ -539,7 +553,7 @@ class Loop:
                 self.detector_edge(kind)
                 continue
             if self.reset_at is not None and self.time == self.reset_at and self.time < stop:
-                self.up = self.down = False
+                self.up = self.down = self.watch_fall = False
                 self.reset_at = None
                 continue
             if self.time >= stop:
@@ -556,10 +570,23 @@ class Loop:
         c = self.controls
         if not (c.en and c.pen):
             return
+
+        # The armed detector cuts dn for good when it outlasts fb's high half.
+        if kind == "fb_fall":
+            if c.arm and self.down and self.reset_at is None and not self.cut:
+                self.cut = True
+                self.cuts.append(self.time)
+            return
+
         if kind == "ref" and not self.up and self.reset_at is None:
             self.up, self.up_start = True, self.time
         elif kind == "fb" and not self.down and self.reset_at is None:
             self.down, self.down_start = True, self.time
+            if c.arm and not self.cut:
+                self.watch_fall = True
+                if self.count >= self.target / 2:
+                    raise ModelError("the divider and detector delays reach half an fb period, so the pump "
+                                     "cut cannot see fb fall")
         else:
             return
         if self.up and self.down:
@@ -589,14 +616,28 @@ class Loop:
         if not new.rstn or not new.en:
             self.count = 0.0
             self.counting_from = None
-            self.pending = [item for item in self.pending if item[1] != "fb"]
+            self.pending = [item for item in self.pending if item[1] == "ref"]
         elif self.counting_from is None:
             self.count = 0.0
             self.counting_from = self.time + self.p.restart_delay
         if not (new.en and new.pen):
             self.up = self.down = False
             self.reset_at = None
+        if not (new.en and new.pen and new.arm):
+            self.watch_fall = self.cut = False
         self.controls = dataclasses.replace(new)
+
+    def skip(self, cycles):
+        """Run whole reference cycles at once with the ring off, as in standby, where no edge reaches the
+        detector."""
+        if self.controls.en or self.ref_shift:
+            raise ModelError("reference cycles can be skipped only with the ring off and a steady reference")
+        start = self.next_ref
+        if self.time > start:
+            raise ModelError("the loop has run past its reference edge")
+        self.ref_edges += [start + index / self.p.fref for index in range(cycles)]
+        self.next_ref = start + cycles / self.p.fref
+        self.run_until(self.next_ref)
 
     def advance(self, controls=None, falling=None):
         """Set the controls at the present reference edge and run to the next; returns that cycle.

@@ -1,13 +1,13 @@
 // fb count over a window of reference cycles
 
 module fb_meter #(
-    parameter int WIDTH = 12,
-    parameter int SETTLE_CYCLES = 16
+    parameter int WIDTH = 12
 ) (
     input  logic             clock,
     input  logic             rst_n,
     input  logic             enable,
     input  logic             start,
+    input  logic [WIDTH-1:0] settle,
     input  logic [WIDTH-1:0] window,
     input  logic [WIDTH-1:0] count,
     output logic             done,
@@ -37,7 +37,7 @@ module fb_meter #(
                 IDLE:
                     if (start) begin
                         phase     <= SETTLE;
-                        remaining <= WIDTH'(SETTLE_CYCLES);
+                        remaining <= settle;
                     end
                 SETTLE:
                     if (remaining == 0) begin

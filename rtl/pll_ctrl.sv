@@ -3,15 +3,20 @@
 module pll_ctrl
     import trim_table::*;
 #(
-    parameter int WAKE_CYCLES = 64,
-    parameter int RING_WAKE_CYCLES = 16,
-    parameter int PRESET_SETTLE_CYCLES = 16,        // preset_settle limit, 51 ns at 312.5 MHz
+    // Times from a discharged state at the slowest corner (start-up bench at ss: the swing reference's line
+    // 5.08 us, C1 3.36 us), with 25 % margin. C1 settles within the wake, so only the preset's settling
+    // follows the trim.
+    parameter int WAKE_NS = 6350,
+    parameter int C1_NS = 4200,                     // C1 within 1 mV of the middle preset, from the wake's start
+    parameter int RING_WAKE_NS = 51,                // ring_start limit
+    parameter int PRESET_SETTLE_NS = 51,            // preset_settle limit
     parameter int BAND_WINDOW = 128,
     parameter int BAND_MISS = 10,                   // half the widest band span (15 %) of the window
     parameter int GAIN_COUNT_WINDOW = GAIN_WINDOW,  // a power of two up to GAIN_WINDOW
-    parameter int C1_WAIT_CYCLES = 1536,            // C1 settles in 2 to 4.6 us with hold clear
     parameter int LOCK_CYCLES = 32,
+    parameter int FLAG_CYCLES = 2,
     parameter int LOSS_CYCLES = 4,
+    parameter int ACQUIRE_TIMEOUT_CYCLES = 4096,
     parameter int REFRESH_CYCLES = 65536,           // 0.21 to 0.26 ms, before any droop figure of C1
     parameter int WATCHDOG_FB_CYCLES = 4
 ) (
@@ -48,6 +53,7 @@ module pll_ctrl
     localparam int COUNT_BITS = 12;
     localparam int TIMER_BITS = 16;
     localparam int REFRESH_BITS = $clog2(REFRESH_CYCLES + 1);
+    localparam int CODES = 8;
 
     // The trim table holds for a 1024-cycle count. A shorter power-of-two window is scaled up to it.
     localparam int GAIN_SHIFT = $clog2(GAIN_WINDOW / GAIN_COUNT_WINDOW);
@@ -56,6 +62,39 @@ module pll_ctrl
     localparam logic [1:0] PRE_LOWER = 2'd1;
     localparam logic [1:0] PRE_MIDDLE = 2'd2;
     localparam logic [1:0] PRE_UPPER = 2'd3;
+
+    typedef logic [CODES*TIMER_BITS-1:0] wait_table_t;
+
+    // Round each wait up to whole reference cycles for every reference code, and to at least least[code].
+    // The reference runs at 250 MHz + 62.5 MHz * k / 7, which is (3500 + 125 k) / 14000 cycles a ns.
+    function automatic wait_table_t in_cycles(input int nanoseconds, input wait_table_t least);
+        wait_table_t table_cycles;
+        longint      cycles;
+        for (int code = 0; code < CODES; code++) begin
+            // A wait already covered (C1_NS below WAKE_NS) is none, and the comparison below is kept to
+            // non-negative counts, since Icarus compares a negative longint with the table's slice unsigned.
+            cycles = nanoseconds > 0 ? (longint'(nanoseconds) * (3500 + 125 * code) + 13999) / 14000 : 0;
+            table_cycles[code*TIMER_BITS +: TIMER_BITS] =
+                cycles > longint'(least[code*TIMER_BITS +: TIMER_BITS]) ? TIMER_BITS'(cycles)
+                                                                         : least[code*TIMER_BITS +: TIMER_BITS];
+        end
+        return table_cycles;
+    endfunction
+
+    // waits by reference code
+    // C1 holds its charge while hold is set, so the rest after the trim counts from the wake's end.
+    localparam wait_table_t ONE_CYCLE = {CODES{TIMER_BITS'(1)}};
+    localparam wait_table_t WAKE_WAIT = in_cycles(WAKE_NS, ONE_CYCLE);
+    localparam wait_table_t RING_WAKE_WAIT = in_cycles(RING_WAKE_NS, ONE_CYCLE);
+    localparam wait_table_t PRESET_WAIT = in_cycles(PRESET_SETTLE_NS, ONE_CYCLE);
+    localparam wait_table_t C1_REST_WAIT = in_cycles(C1_NS - WAKE_NS, PRESET_WAIT);
+
+    // the longest wait, at the fastest reference, must fit the timer
+    localparam int LONGEST_NS = WAKE_NS > C1_NS ? WAKE_NS : C1_NS;
+
+    if ((longint'(LONGEST_NS) * 4375 + 13999) / 14000 >= longint'(2 ** TIMER_BITS)) begin : too_long
+        $error("WAKE_NS or C1_NS overflows the wait timer");
+    end
 
     typedef enum logic [3:0] {
         OFF, WAKE, SEARCH, GAIN_LOW, GAIN_HIGH, TRIM, PRECHARGE, RESTART, ACQUIRE, LOCKED,
@@ -78,6 +117,12 @@ module pll_ctrl
     logic                  gate;
     logic [2:0]            fref_code;
     logic [3:0]            band;
+    logic                  code_write;
+
+    logic [TIMER_BITS-1:0] wake_cycles;
+    logic [TIMER_BITS-1:0] ring_wake_cycles;
+    logic [COUNT_BITS-1:0] preset_cycles;
+    logic [TIMER_BITS-1:0] c1_rest_cycles;
 
     logic                  measure_enable;
     logic                  measure_start;
@@ -96,6 +141,7 @@ module pll_ctrl
 
     logic                  lock_found;
     logic                  lock_lost;
+    logic                  lock_flag;
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
@@ -103,13 +149,14 @@ module pll_ctrl
     logic [COUNT_BITS-1:0] low_count;
     logic                  gain_start;
     logic                  cal_pending;
+    logic                  cal_interrupted;
     logic                  cal_done;
     logic                  cal_fail;
+    logic                  acq_fail_set;
     logic                  lol;
     logic                  quiet;
     logic                  refreshing;
     logic                  ring_off;
-    logic                  lock_state;
     logic                  ref_lost_set;
     logic                  calibrating;
     logic                  watched;
@@ -143,20 +190,28 @@ module pll_ctrl
         .band_write(state == SEARCH), .band_found(search_band),
         .trim_write(state == TRIM && trim_valid), .icp_found(trim_icp), .rs_found(trim_rs),
         .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .ref_lost_set(ref_lost_set),
+        .acq_fail_set(acq_fail_set),
         .enable(enable), .standby(standby), .cal_start(cal_start), .manual(manual), .gate(gate),
-        .fref_code(fref_code), .band(band), .icp(ic), .rs(rs)
+        .fref_code(fref_code), .band(band), .icp(ic), .rs(rs), .code_write(code_write)
     );
 
     band_decode thermometer (.band(band), .keep(c));
+
+    // waits at the selected reference
+    assign wake_cycles = WAKE_WAIT[fref_code*TIMER_BITS +: TIMER_BITS];
+    assign ring_wake_cycles = RING_WAKE_WAIT[fref_code*TIMER_BITS +: TIMER_BITS];
+    assign preset_cycles = COUNT_BITS'(PRESET_WAIT[fref_code*TIMER_BITS +: TIMER_BITS]);
+    assign c1_rest_cycles = C1_REST_WAIT[fref_code*TIMER_BITS +: TIMER_BITS];
 
     // frequency counts
     assign measure_enable = state == SEARCH || state == GAIN_LOW || state == GAIN_HIGH;
     assign measure_start = search_measure || gain_start;
     assign measure_window = state == SEARCH ? COUNT_BITS'(BAND_WINDOW) : COUNT_BITS'(GAIN_COUNT_WINDOW);
 
-    fb_meter #(.WIDTH(COUNT_BITS), .SETTLE_CYCLES(PRESET_SETTLE_CYCLES)) meter (
+    fb_meter #(.WIDTH(COUNT_BITS)) meter (
         .clock(ref_clk), .rst_n(rst_sync_n), .enable(measure_enable), .start(measure_start),
-        .window(measure_window), .count(fb_count), .done(measured), .result(measure_result)
+        .settle(preset_cycles), .window(measure_window), .count(fb_count), .done(measured),
+        .result(measure_result)
     );
 
     band_search #(.WIDTH(COUNT_BITS), .WINDOW(BAND_WINDOW), .MISS_LIMIT(BAND_MISS)) search (
@@ -172,34 +227,39 @@ module pll_ctrl
         .difference(difference), .fref_code(fref_code), .valid(trim_valid), .rs(trim_rs), .icp(trim_icp)
     );
 
-    lock_detect #(.WIDTH(COUNT_BITS), .LOCK_CYCLES(LOCK_CYCLES), .LOSS_CYCLES(LOSS_CYCLES)) detector (
+    lock_detect #(
+        .WIDTH(COUNT_BITS), .LOCK_CYCLES(LOCK_CYCLES), .FLAG_CYCLES(FLAG_CYCLES), .LOSS_CYCLES(LOSS_CYCLES)
+    ) detector (
         .clock(ref_clk), .rst_n(rst_sync_n), .enable(state == ACQUIRE || state == LOCKED),
-        .count(fb_count), .inwin(inwin_sync), .lock(lock_found), .loss(lock_lost)
+        .show(state == LOCKED), .drop(code_write), .count(fb_count), .inwin(inwin_sync), .inwin_now(inwin),
+        .lock(lock_found), .loss(lock_lost), .flag(lock_flag)
     );
 
     // The watchdog clears lock at once, without waiting for a reference edge.
-    assign lock = lock_state && !missing;
+    assign lock = lock_flag && !missing;
 
     assign watched = calibrating || state == ACQUIRE || state == LOCKED;
     assign calibrating = state == SEARCH || state == GAIN_LOW || state == GAIN_HIGH || state == TRIM;
     assign ref_lost_set = missing_sync && state == RECOVER_HOLD;
+    assign acq_fail_set = state == ACQUIRE && timer == TIMER_BITS'(1) && !lock_found;
     assign output_allowed = !quiet && !refreshing && !ring_off && !(lol && gate);
 
     // sequencer
     always_ff @(posedge ref_clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
-            state         <= OFF;
-            timer         <= '0;
-            refresh_timer <= '0;
-            low_count     <= '0;
-            gain_start    <= 1'b0;
-            cal_pending   <= 1'b0;
-            cal_done      <= 1'b0;
-            cal_fail      <= 1'b0;
-            lol           <= 1'b0;
-            quiet         <= 1'b1;
-            refreshing    <= 1'b0;
-            ring_off      <= 1'b1;
+            state           <= OFF;
+            timer           <= '0;
+            refresh_timer   <= '0;
+            low_count       <= '0;
+            gain_start      <= 1'b0;
+            cal_pending     <= 1'b0;
+            cal_interrupted <= 1'b0;
+            cal_done        <= 1'b0;
+            cal_fail        <= 1'b0;
+            lol             <= 1'b0;
+            quiet           <= 1'b1;
+            refreshing      <= 1'b0;
+            ring_off        <= 1'b1;
         end else begin
             gain_start <= 1'b0;
             if (timer != 0)
@@ -219,32 +279,35 @@ module pll_ctrl
             // a reference pause seen by the watchdog
             end else if (missing_sync && watched) begin
                 state <= RECOVER_HOLD;
+                if (calibrating)
+                    cal_interrupted <= 1'b1;
 
             end else case (state)
 
-                // wake the bias and the ring
+                // wake the bias with C1 charging, the ring for the last part
                 OFF: begin
                     state <= WAKE;
-                    timer <= TIMER_BITS'(WAKE_CYCLES - 1);
+                    timer <= wake_cycles - 1'b1;
                 end
                 WAKE:
                     if (timer == 0) begin
                         ring_off <= 1'b0;
-                        if (cal_pending || (!manual && !cal_done)) begin
+                        if (cal_pending || cal_interrupted || (!manual && !cal_done)) begin
                             state <= SEARCH;
                         end else begin
                             state <= PRECHARGE;
-                            timer <= TIMER_BITS'(C1_WAIT_CYCLES - 1);
+                            timer <= c1_rest_cycles - 1'b1;
                         end
                     end
 
                 // band search at the middle preset
                 SEARCH: begin
-                    cal_pending <= 1'b0;
-                    cal_done    <= 1'b0;
-                    cal_fail    <= 1'b0;
-                    lol         <= 1'b0;
-                    quiet       <= 1'b1;
+                    cal_pending     <= 1'b0;
+                    cal_interrupted <= 1'b0;
+                    cal_done        <= 1'b0;
+                    cal_fail        <= 1'b0;
+                    lol             <= 1'b0;
+                    quiet           <= 1'b1;
                     if (search_done) begin
                         if (search_fail) begin
                             state    <= FAILED;
@@ -268,11 +331,11 @@ module pll_ctrl
                         state <= TRIM;
                     end
 
-                // codes from the gain; C1 follows the middle preset before it is released
+                // codes from the gain; C1 follows the middle preset for the rest of its settling
                 TRIM:
                     if (trim_valid) begin
                         state    <= PRECHARGE;
-                        timer    <= TIMER_BITS'(C1_WAIT_CYCLES - 1);
+                        timer    <= c1_rest_cycles - 1'b1;
                         cal_done <= 1'b1;
                     end else begin
                         state    <= FAILED;
@@ -283,8 +346,10 @@ module pll_ctrl
                         state <= RESTART;
 
                 // divider restart, then acquisition
-                RESTART:
+                RESTART: begin
                     state <= ACQUIRE;
+                    timer <= TIMER_BITS'(ACQUIRE_TIMEOUT_CYCLES);
+                end
                 ACQUIRE:
                     if (cal_pending)
                         state <= SEARCH;
@@ -296,6 +361,9 @@ module pll_ctrl
                         state <= LOCKED;
                         lol   <= 1'b0;
                         quiet <= 1'b0;
+                    end else if (acq_fail_set && !manual) begin
+                        // Calibrate again with the output off, since the codes no longer reach lock.
+                        state <= SEARCH;
                     end
 
                 // lock held until a count miss or too many cycles out of the window
@@ -304,7 +372,7 @@ module pll_ctrl
                         state <= SEARCH;
                     else if (lock_lost) begin
                         state <= EXIT_WAKE;
-                        timer <= TIMER_BITS'(RING_WAKE_CYCLES - 1);
+                        timer <= ring_wake_cycles - 1'b1;
                         lol   <= 1'b1;
                     end else if (standby) begin
                         state         <= STANDBY;
@@ -319,10 +387,10 @@ module pll_ctrl
                         refresh_timer <= refresh_timer - 1'b1;
                     if (!standby) begin
                         state <= EXIT_WAKE;
-                        timer <= TIMER_BITS'(RING_WAKE_CYCLES - 1);
+                        timer <= ring_wake_cycles - 1'b1;
                     end else if (refresh_timer == 0) begin
                         state      <= EXIT_WAKE;
-                        timer      <= TIMER_BITS'(RING_WAKE_CYCLES - 1);
+                        timer      <= ring_wake_cycles - 1'b1;
                         refreshing <= 1'b1;
                     end
                 end
@@ -342,11 +410,11 @@ module pll_ctrl
                     state <= RECOVER_CLEAR;
                 RECOVER_CLEAR:
                     if (!missing_sync) begin
-                        if (manual || cal_done) begin
-                            state <= EXIT_WAKE;
-                            timer <= TIMER_BITS'(RING_WAKE_CYCLES - 1);
-                        end else begin
+                        if (cal_interrupted || (!manual && !cal_done)) begin
                             state <= SEARCH;
+                        end else begin
+                            state <= EXIT_WAKE;
+                            timer <= ring_wake_cycles - 1'b1;
                         end
                     end
 
@@ -376,8 +444,11 @@ module pll_ctrl
                 en_next   = 1'b0;
                 hold_next = 1'b0;
             end
+            // The ring's tails stay off while their filters settle, and the ring starts for the last part.
             WAKE: begin
+                en_next   = timer < ring_wake_cycles;
                 wake_next = 1'b1;
+                hold_next = 1'b0;
                 pre_next  = PRE_MIDDLE;
             end
             SEARCH: begin
@@ -439,7 +510,6 @@ module pll_ctrl
             pre        <= PRE_NONE;
             rstn       <= 1'b0;
             armed      <= 1'b0;
-            lock_state <= 1'b0;
         end else begin
             pd         <= pd_next;
             en         <= en_next;
@@ -450,7 +520,6 @@ module pll_ctrl
             pre        <= pre_next;
             rstn       <= rstn_next;
             armed      <= armed_next;
-            lock_state <= state == LOCKED;
         end
 
     // the watchdog acts without a reference edge

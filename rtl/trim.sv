@@ -10,32 +10,14 @@ module trim
     output logic [4:0]                        icp
 );
 
-    logic signed [DIFFERENCE_BITS:0] wide;
-    logic [1:0] candidate;
-    logic [4:0] code;
+    trim_codes_t entry;
 
-    // Go from the least preferred resistor code to the nominal one, so the nearest that fits wins.
-    assign wide = {difference[DIFFERENCE_BITS-1], difference};
+    // The table reads only the low bits of D, so a negative or wider D must clear valid here.
+    assign entry = nearest_codes(fref_code, difference[INDEX_BITS-1:0]);
+    assign valid = entry.valid && difference[DIFFERENCE_BITS-1:INDEX_BITS] == '0;
 
-    always_comb begin
-        valid = 1'b0;
-        rs    = resistor_choice(0);
-        icp   = 5'(PUMP_CODE_MIN);
-        for (int rank = 3; rank >= 0; rank--) begin
-            candidate = resistor_choice(rank);
-
-            // one step up for every level that D stays below
-            code = 5'(PUMP_CODE_MIN);
-            for (int level = 1; level < LEVELS - 1; level++)
-                if (wide < $signed({1'b0, threshold(fref_code, candidate, level)}))
-                    code = code + 1'b1;
-            if (wide >= $signed({1'b0, threshold(fref_code, candidate, LEVELS - 1)})
-                && wide < $signed({1'b0, threshold(fref_code, candidate, 0)})) begin
-                valid = 1'b1;
-                rs    = candidate;
-                icp   = code;
-            end
-        end
-    end
+    // hold the nominal codes while nothing fits
+    assign rs  = valid ? entry.rs : NOMINAL_R_CODE;
+    assign icp = valid ? entry.icp : 5'(PUMP_CODE_MIN);
 
 endmodule

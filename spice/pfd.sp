@@ -1,6 +1,6 @@
 * Phase-frequency detector
 
-.subckt pfd vdd vss ref fb en up upb dn dnb inwin
+.subckt pfd vdd vss ref fb en up upb dn dnb inwin arm
 
 * Buffer the reference
 Nrb1p rb1 ref vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ restores the slow 50 ohm edge
@@ -96,16 +96,70 @@ Nupp up ut vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={
 Nupn up ut vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the pump clamp
 Nubbp upb ua vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the up source switch
 Nubbn upb ua vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the up source switch
+Nutc ut vdd vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ tied off, matches the cut device on dt
+Nulp ul up vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ dummy, matches the cut flop's input on dnb
+Nuln ul up vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ dummy, matches the cut flop's input on dnb
 
 * Drive the down pair
 Ndap da db vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ minimum logic
 Ndan da db vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ minimum logic
-Ndtp dt vss db vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ matches the inverter delay
-Ndtn dt vdd db vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ matches the inverter delay
+* The cut opens the pass gate and pulls dt high. Its gates sit at the rails in normal operation, so dn
+* keeps the delay of upb.
+Ndtp dt cut db vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ matches the inverter delay
+Ndtn dt cutb db vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ matches the inverter delay
+Ndtc dt cutb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ holds dn low once cut, minimum to keep dt light
 Ndnp dn dt vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the down source switch
 Ndnn dn dt vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the down source switch
 Ndbbp dnb da vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the pump clamp
 Ndbbn dnb da vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the pump clamp
+
+* Cut the pump when dn outlasts its fb period
+* While arm is high, a flop takes dn at the falling fb edge and, once set, holds the pump's dn low until
+* arm falls. dnb keeps the latch's state. The flop needs no synchroniser, because in lock dn pulses last
+* under 100 ps and the reference edges sit half a period from that falling edge. It reads dnb and clocks
+* from fn, and up and rn carry copies of those loads.
+Nfcp fc fn vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ light load on fn
+Nfcn fc fn vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ light load on fn
+Nrcp rc rn vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ dummy, matches the clock's load on fn
+Nrcn rc rn vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ dummy, matches the clock's load on fn
+Nrkp rk rc vdd vdd pmos_lvt nfin=3 asej={ja(3)} adej={ja(3)} psej={jp(3)} pdej={jp(3)} $ dummy, six fins as on fc
+Nrkn rk rc vss vss nmos_lvt nfin=3 asej={ja(3)} adej={ja(3)} psej={jp(3)} pdej={jp(3)} $ dummy, six fins as on fc
+Nfkp fk fc vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
+Nfkn fk fc vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
+Narp armb arm vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+Narn armb arm vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
+
+* Hold the flop's input high once cut
+Ncdp cd dnb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
+Ncdq cd cutb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
+Ncdn cd dnb cdx vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)} $ two in series, settles within half a period
+Ncdm cdx cutb vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)} $ two in series, settles within half a period
+
+* Master, open while fb is high
+Nmap ma fk cd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nman ma fc cd vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nmbp mb ma vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum logic
+Nmbq mb arm vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ clears the master while arm is low
+Nmbn mb ma mbx vss nmos_lvt nfin=1 asej={jas(1)} adej={ja(1)} psej={jps(1)} pdej={jp(1)} $ two in series, minimum
+Nmbm mbx arm vss vss nmos_lvt nfin=1 asej={ja(1)} adej={jas(1)} psej={jp(1)} pdej={jps(1)} $ two in series, minimum
+Nmcp mc mb vdd vdd pmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ weak keeper
+Nmcn mc mb vss vss nmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ weak keeper
+Nmkp ma fc mc vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nmkn ma fk mc vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+
+* Slave, open while fb is low
+Nsap sa fc mb vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nsan sa fk mb vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nsbq sbx armb vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ two in series, drives the pass gate and the keeper
+Nsbp cut sa sbx vdd pmos_lvt nfin=4 asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ two in series, drives the pass gate and the keeper
+Nsbn cut sa vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ drives the pass gate and the keeper
+Nsbm cut armb vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ clears the cut while arm is low
+Nscp sc cut vdd vdd pmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ weak keeper
+Nscn sc cut vss vss nmos_lvt nfin=1 l=42n asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ weak keeper
+Nskp sa fk sc vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nskn sa fc sc vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ minimum pass gate
+Nctp cutb cut vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the pass gate and the pull-up on dt
+Nctn cutb cut vss vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ drives the pass gate and the pull-up on dt
 
 * Flag the first edge of a comparison
 Npsp ps ub vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ minimum logic
@@ -185,5 +239,19 @@ Cw36 upb vss {cw}
 Cw37 dn vss {cw}
 Cw38 dnb vss {cw}
 Cw39 inwin vss {cw}
+Cw40 ul vss {cw}
+Cw41 fc vss {cw}
+Cw42 rc vss {cw}
+Cw43 fk vss {cw}
+Cw44 armb vss {cw}
+Cw45 cd vss {cw}
+Cw46 ma vss {cw}
+Cw47 mb vss {cw}
+Cw48 mc vss {cw}
+Cw49 sa vss {cw}
+Cw50 cut vss {cw}
+Cw51 sc vss {cw}
+Cw52 cutb vss {cw}
+Cw53 rk vss {cw}
 
 .ends pfd

@@ -1,11 +1,11 @@
 * PLL core
 .subckt pll_core vdd vss ref en wake pen oen pd ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ vctrl clk_out fb inwin
++ vctrl clk_out fb inwin lock
 
 * bias and detector
 Xbias vdd vss pd icp ivco ipre bias
-Xpfd vdd vss ref fb pen up upb dn dnb inwin pfd
+Xpfd vdd vss ref fb pen up upb dn dnb inwin lock pfd
 
 * pump and filter
 Xcp vdd vss up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp

@@ -7,10 +7,10 @@ Npi pix ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8
 Npic ivco ivco pix vdd pmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ top of the self-cascoded diode
 Npf pfx ivco vdd vdd pmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ twice Npi, 20 uA into the fixed tails' diode
 Npfc nfd ivco pfx vdd pmos_slvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ as Npic
-Npm pmx ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ equal to Npi, 10 uA for the window's middle
-Npmc vmid ivco pmx vdd pmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ as Npic
-Rmid vmid vss {35k*res_scale} $ 0.35 V as an I*R product, flat like the bias's I*R
-Cmid vmid vss {10p*cap_scale} $ filters the resistor's noise above 450 kHz
+Npm pmx ivco vdd vdd pmos_rvt nfin=32 l=42n asej={ja(32)} adej={jas(32)} psej={jp(32)} pdej={jps(32)} $ four times Npi, 40 uA into a quarter of the resistor, so the line charges from 0 V within the wake
+Npmc vmid ivco pmx vdd pmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ as Npic, at Npm's width
+Rmid vmid vss {8.75k*res_scale} $ 0.35 V as an I*R product, flat like the bias's I*R
+Cmid vmid vss {10p*cap_scale} $ filters the resistor's noise above 1.8 MHz
 Rmf vmid vmf {400k*res_scale} $ corner near 20 kHz with Cmf, so the bias's noise stays off the tuning path
 Cmf vmf vss {20p*cap_scale}
 Nwm vmid wake vmf vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rmf while the ring wakes
@@ -31,6 +31,20 @@ Csw vdd vref {2p*cap_scale}
 Rsf vref vrf {400k*res_scale} $ corner near 20 kHz with Csf, so the sink's and Rsw's noise stays off vbp
 Csf vdd vrf {20p*cap_scale} $ to vdd, so the filtered reference still follows the supply
 Nwr vref wake vrf vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rsf while the ring wakes
+
+* wake-only copy of the swing reference at a seventh of its impedance
+* The copy drives its own node (wr) through its own resistor, and a transmission gate joins wr to vref while
+* wake is high. Both sit at the same voltage, so the gate carries no current once the line has settled. The
+* copy is switched at its lower gate, because a switch in the drain shifts the copy's drain and the level.
+Nwi wakeb wake vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ inverts wake for the gates
+Nwp wakeb wake vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ as Nwi
+Nrgi rwg wake nfd vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ passes nfd to the copy's gates while wake is high, so no leakage reaches nfix
+Nrgo rwg wakeb vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ holds the copy off while wake is low
+Nrwt wr nfd rwx vss nmos_slvt nfin=24 l=42n asej={jas(24)} adej={ja(24)} psej={jps(24)} pdej={jp(24)} $ six times Nvt, its drain at vref as Nvt's is; its gate stays on nfd, so it ties rwx to wr while Nrwb is off
+Nrwb rwx rwg vss vss nmos_rvt nfin=24 l=42n asej={ja(24)} adej={jas(24)} psej={jp(24)} pdej={jps(24)} $ as Nvb
+Rwr vdd wr {30k/6*res_scale} $ a sixth of Rsw gives the same 0.3 V at six times the current
+Nrgn wr wake vref vss nmos_rvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ rvt for low leakage into vref
+Nrgp wr wakeb vref vdd pmos_rvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ as Nrgn, the PMOS side conducts near vdd
 
 * tuning current, I0 + I(vctrl) - I(vmid)
 * The diode is wider than a tail and carries more than a tail's tuning part, because the noise that this
@@ -384,6 +398,10 @@ Cwatx atx vss {cw}
 Cwvbp vbp vss {cw}
 Cwrep rep vss {cw}
 Cwenb enb vss {cw}
+Cwwakeb wakeb vss {cw}
+Cwrwg rwg vss {cw}
+Cwrwx rwx vss {cw}
+Cwwr wr vss {cw}
 Cwan an vss {cw}
 Cwap ap vss {cw}
 Cwbn bn vss {cw}

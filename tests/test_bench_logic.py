@@ -1,6 +1,7 @@
 """Logic bench parsing and counting"""
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -79,6 +80,40 @@ def test_the_bench_module_holds_the_cases_that_the_rows_ask_for():
     names = logic.case_names()
     print(names)
     assert len(names) + 1 >= 7
+
+    # cases of the design review's rows R25 to R29, R33 and R36, beside the earlier ones
+    review = ["cold_start_250", "cold_start_312", "reference_glitch", "reference_phase_step", "manual_code_writes",
+              "steady_static_error", "reference_pause_in_band_search", "reference_pause_in_gain_count",
+              "reference_pause_in_band_search_manual", "reference_pause_in_gain_count_manual",
+              "acquisition_timeout_automatic", "acquisition_timeout_manual", "trim_nearest_pair",
+              "reference_stuck_high", "reference_stuck_low"]
+    assert [name for name in review if name not in names] == []
+    assert len(set(names)) == len(names)
+
+
+# logs
+
+MACHINE_PATH = re.compile(r"(?<![\w.])/(?:work|tmp|home|root|usr|opt|var)/")
+
+
+def test_committed_logs_hold_no_machine_path(files):
+    found = [(path.name, number) for path in sorted(files.iterdir()) if path.is_file()
+             for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)
+             if MACHINE_PATH.search(line)]
+    assert found == []
+
+
+def test_folders_are_stripped_from_log_lines():
+    text = ("/w/main/tests/cases/logic/reset_tb.sv:98: $finish called\n"
+            "file /w/main/build/logic/build/sim.vvp, root /w/main, other /w/main2/x and \"/w/main\"\n")
+    stripped = logic.strip_folders(text, ["/w/main", "/w/main/build/logic"])
+    print(stripped)
+    assert stripped == ("tests/cases/logic/reset_tb.sv:98: $finish called\n"
+                        "file build/sim.vvp, root ., other /w/main2/x and \".\"\n")
+
+    # the same folders in the other order give the same text
+    assert logic.strip_folders(text, ["/w/main/build/logic", "/w/main"]) == stripped
+    assert logic.strip_folders("no path here", ["/w/main"]) == "no path here"
 
 
 def test_reset_unknowns_count_every_bit(files):
@@ -179,3 +214,12 @@ def test_the_bench_runs_a_case_with_the_root_on_the_search_path(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr[-3000:]
     assert result.stdout.splitlines() == ["failures = 0", "cases = 2", "reset_unknowns = 0"]
+
+    # the logs name files relative to the folders they were made in
+    logs = {path.name: path.read_text(errors="replace") for path in (tmp_path / "logic").iterdir()
+            if path.suffix in (".log", ".xml")}
+    print(sorted(logs))
+    assert {"reset_test.log", "results.xml"} <= set(logs)
+    assert "tests/cases/logic/reset_tb.sv:" in logs["reset_test.log"]
+    assert [name for name, text in logs.items() if str(root) in text or str(tmp_path) in text] == []
+    assert str(root) not in result.stderr

@@ -1,5 +1,7 @@
 """Model bench measurement tests"""
 import math
+import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -387,7 +389,8 @@ def test_fitted_figures_missing_or_garbled_fail():
 
 def test_fitted_cases_hold_both_references_and_the_standby():
     names = logic.case_names(logic.CASES / f"{model.FIT_CASES}.py")
-    assert names == ["cold_start_312", "cold_start_250", "cold_start_250_standby"]
+    assert names == ["cold_start_312", "cold_start_250", "cold_start_250_standby", "manual_writes",
+                     "reference_glitch", "reference_step"]
 
     # the model bench runs the standby case, and the loop bench a lone cold start at its reference
     assert set(model.MODEL_CASES) <= set(names)
@@ -404,3 +407,322 @@ def test_run_fitted_logic_refuses_a_case_the_module_lacks(tmp_path):
 def test_pump_levels_span_the_tracking_range():
     levels = model.pump_levels({"vtrack_lo": 0.2, "vtrack_hi": 0.5, "vwin_mid": 0.35})
     assert list(levels.values()) == [0.2, 0.35, 0.5]
+
+
+# lock flag figures of the fitted cases
+
+FLAG_FOUND = [("flag_error_coldstart_312_ps", 11.5), ("flag_error_coldstart_250_ps", 9.0),
+              ("flag_error_relock_ps", 14.0), ("flag_error_band_ps", 22.0), ("flag_error_icp_ps", 8.0),
+              ("flag_error_rsel_ps", 7.5), ("flag_latency_glitch", 3.0), ("flag_latency_step", 2.0)]
+
+
+def test_flag_figures_take_the_worst_in_both_orders():
+    for found in (FLAG_FOUND, list(reversed(FLAG_FOUND))):
+        figures = model.flag_figures(found)
+        assert figures["flag_error_ps"] == 22.0
+        assert figures["flag_latency"] == 3.0
+        assert figures["flag_error_relock_ps"] == 14.0
+    swapped = [(name, 44.0 if name == "flag_error_icp_ps" else 4.0 if name == "flag_latency_step" else value)
+               for name, value in FLAG_FOUND]
+    assert model.flag_figures(swapped)["flag_error_ps"] == 44.0
+    assert model.flag_figures(swapped)["flag_latency"] == 4.0
+
+
+def test_flag_figures_missing_or_garbled_fail():
+    for found in (FLAG_FOUND[1:], FLAG_FOUND[:-1], FLAG_FOUND + [("flag_error_band_ps", 1.0)],
+                  [(n, float("nan") if n == "flag_error_relock_ps" else v) for n, v in FLAG_FOUND],
+                  [(n, -1.0 if n == "flag_error_rsel_ps" else v) for n, v in FLAG_FOUND],
+                  [(n, 2.5 if n == "flag_latency_glitch" else v) for n, v in FLAG_FOUND],
+                  [(n, 0.0 if n == "flag_latency_step" else v) for n, v in FLAG_FOUND], []):
+        with pytest.raises(MeasurementError):
+            model.flag_figures(found)
+
+
+def test_fitted_cases_hold_the_flag_cases():
+    names = logic.case_names(logic.CASES / f"{model.FIT_CASES}.py")
+    assert {"manual_writes", "reference_glitch", "reference_step", "cold_start_250_standby"} <= set(model.MODEL_CASES)
+    assert set(model.MODEL_CASES) <= set(names)
+
+
+# the logic's waits
+
+PLL_CTRL = """module pll_ctrl #(
+    parameter int WAKE_NS = 3000,
+    parameter int C1_NS = 5600,
+    parameter int PRESET_SETTLE_NS = 51,
+    parameter int LOCK_CYCLES = 32
+) ();
+"""
+WAITS = {"WAKE_NS": 3000, "C1_NS": 5600, "PRESET_SETTLE_NS": 51}
+
+
+def test_waits_read_from_the_logic():
+    assert model.rtl_waits(PLL_CTRL) == WAITS
+
+
+def test_waits_missing_garbled_or_out_of_range_fail():
+    for text in (PLL_CTRL.replace("WAKE_NS", "WAKE_CYCLES"), PLL_CTRL.replace("5600", "5.6e3"),
+                 PLL_CTRL + "    parameter int C1_NS = 5000,\n", PLL_CTRL.replace("5600", "0"),
+                 PLL_CTRL.replace("PRESET_SETTLE_NS", "PRESET_CYCLES"), ""):
+        with pytest.raises(MeasurementError):
+            model.rtl_waits(text)
+
+
+def test_wait_cycles_scale_with_the_reference():
+    assert model.wait_cycles(3000, 312.5e6) == 938
+    assert model.wait_cycles(3000, 250e6) == 750
+    assert model.wait_cycles(3200, 250e6) == 800
+    with pytest.raises(ValueError):
+        model.wait_cycles(3000, 400e6)
+
+
+def test_waits_checked_against_the_logic():
+    # 3000 and 2600 ns are 938 and 813 cycles at 312.5 MHz, 750 and 650 at 250 MHz
+    waits = WAITS
+    found = [("coldstart_312_wake_cycles", 938.0), ("coldstart_312_precharge_cycles", 813.0),
+             ("coldstart_250_wake_cycles", 750.0), ("coldstart_250_precharge_cycles", 651.0)]
+    assert model.check_waits(found, waits) == dict(found)
+    assert model.check_waits(list(reversed(found[2:])), waits) == dict(found[2:])
+    for wrong in ([("coldstart_312_wake_cycles", 469.0), found[1]],
+                  [found[2], ("coldstart_250_precharge_cycles", 1300.0)],
+                  [("coldstart_312_wake_cycles", 813.0), ("coldstart_312_precharge_cycles", 938.0)],
+                  [("coldstart_312_wake_cycles", 750.0), ("coldstart_312_precharge_cycles", 650.0)],
+                  found[:1], [("relock_us", 0.6)], []):
+        with pytest.raises(MeasurementError):
+            model.check_waits(wrong, waits)
+
+
+def test_wait_after_the_wake_is_the_preset_settling_when_c1_settles_within_the_wake():
+    # C1_NS below WAKE_NS leaves the preset's 51 ns: 16 cycles at 312.5 MHz and 13 at 250 MHz
+    waits = {"WAKE_NS": 6350, "C1_NS": 4200, "PRESET_SETTLE_NS": 51}
+    found = [("coldstart_312_wake_cycles", 1985.0), ("coldstart_312_precharge_cycles", 16.0),
+             ("coldstart_250_wake_cycles", 1588.0), ("coldstart_250_precharge_cycles", 13.0)]
+    assert model.check_waits(found, waits) == dict(found)
+    with pytest.raises(MeasurementError):
+        model.check_waits([found[0], ("coldstart_312_precharge_cycles", 0.0)], waits)
+
+
+# standby figures for the fitted cases
+
+STANDBY = {"droop_mv_per_us": -0.0034, "vctrl_drift_mv_per_us": -0.58, "release_step_mv": -0.016}
+
+
+def test_standby_figures_set_the_droop_and_the_step(tmp_path, monkeypatch, fitted_cases):
+    fit_file(tmp_path / "fit.json")
+    model.write_standby(tmp_path / "standby.json", STANDBY)
+    monkeypatch.setenv("MODEL_FIT", str(tmp_path / "fit.json"))
+    monkeypatch.setenv("MODEL_STANDBY", str(tmp_path / "standby.json"))
+    parameters, _, _, figures = fitted_cases.fitted(312.5e6, standby=True)
+    assert figures == STANDBY
+
+    # 3.4 mV/ms on 13 pF is 44.2 pA that lowers C1, and the step is in volts
+    assert parameters.leakage == pytest.approx(44.2e-12, rel=1e-9)
+    assert parameters.release_step == pytest.approx(-16e-6, rel=1e-9)
+    assert parameters.c1 == pytest.approx(13.0e-12, abs=1e-18)
+
+
+def test_standby_figures_taken_from_the_standby_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.standby, "figures", lambda env, folder: {**STANDBY, "droop_mv": 0.89})
+    assert model.standby_figures({}, tmp_path) == STANDBY
+    monkeypatch.setattr(model.standby, "figures", lambda env, folder: {"droop_mv_per_us": -0.0034, "droop_mv": 0.89})
+    with pytest.raises(MeasurementError):
+        model.standby_figures({}, tmp_path)
+
+
+def test_standby_figures_missing_or_garbled_fail(tmp_path, monkeypatch, fitted_cases):
+    fit_file(tmp_path / "fit.json")
+    monkeypatch.setenv("MODEL_FIT", str(tmp_path / "fit.json"))
+    monkeypatch.delenv("MODEL_STANDBY", raising=False)
+    assert fitted_cases.fitted(312.5e6)[3] is None
+    with pytest.raises(fit.FitError):
+        fitted_cases.fitted(312.5e6, standby=True)
+    for text in ("", '{"droop_mv_per_us": -0.0034}', '{"droop_mv_per_us": "low", "vctrl_drift_mv_per_us": 0, '
+                 '"release_step_mv": 0}', '{"droop_mv_per_us": NaN, "vctrl_drift_mv_per_us": 0, "release_step_mv": 0}'):
+        (tmp_path / "standby.json").write_text(text)
+        monkeypatch.setenv("MODEL_STANDBY", str(tmp_path / "standby.json"))
+        with pytest.raises(fit.FitError):
+            fitted_cases.fitted(312.5e6)
+    monkeypatch.setenv("MODEL_STANDBY", str(tmp_path / "none.json"))
+    with pytest.raises(fit.FitError):
+        fitted_cases.fitted(312.5e6)
+    for figures in ({**STANDBY, "release_step_mv": float("inf")}, {"droop_mv_per_us": -0.0034}):
+        with pytest.raises(MeasurementError):
+            model.write_standby(tmp_path / "bad.json", figures)
+
+
+# lock flag against the phase error, from the bridge's records
+
+PERIOD = 3.2e-9
+
+
+@pytest.fixture
+def bridge():
+    folder = str(pathlib.Path(__file__).resolve().parent / "cocotb")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    import bridge as module
+    return module
+
+
+@pytest.fixture
+def fitted_cases(bridge):
+    import fitted_cases as module
+    return module
+
+
+def records(bridge, levels, period=PERIOD):
+    """The lock flag's changes, set at each reference edge to the given levels; the simulator's times are
+    whole femtoseconds."""
+    return [(round(cycle * period / bridge.FEMTO) * bridge.FEMTO, level)
+            for cycle, level in enumerate(levels, start=1)]
+
+
+def edges(count, period=PERIOD):
+    return [cycle * period for cycle in range(1, count + 1)]
+
+
+def test_flag_errors_while_the_flag_is_high(bridge):
+    # The flag is high from edge 3 to edge 6, and fb leads by 10 ps but lags by 40 ps at edge 5. The fb edge
+    # just before edge 7, where the flag falls, still counts, and the one before edge 3 does not.
+    flag = records(bridge, [0, 0, 1, 1, 1, 1, 0, 0])
+    refs = edges(8)
+    fbs = [edge - 10e-12 for edge in refs]
+    fbs[4] = refs[4] + 40e-12
+    fbs[7] = refs[7] + 900e-12
+    errors = bridge.flag_errors(refs, fbs, flag)
+    assert errors == pytest.approx([-10e-12, -10e-12, -10e-12, 40e-12, 40e-12, -10e-12, -10e-12, -10e-12],
+                                   abs=1e-18)
+    assert bridge.largest_flag_error(refs, fbs, flag) == pytest.approx(40e-12, abs=1e-18)
+
+    # the same in the other order of the edges and records, and a larger lead first
+    fbs[2] = refs[2] - 70e-12
+    assert bridge.largest_flag_error(list(reversed(refs)), list(reversed(fbs)), list(reversed(flag))) == \
+        pytest.approx(70e-12, abs=1e-18)
+
+
+def test_flag_errors_at_the_flag_edges(bridge):
+    # fb leads the edge at which the flag rises, and lags the edge at which it falls
+    flag = records(bridge, [0, 1, 0])
+    refs = edges(3)
+    assert bridge.flag_errors(refs, [refs[0], refs[1] - 20e-12, refs[2] + 30e-12], flag) == \
+        pytest.approx([-20e-12], abs=1e-18)
+    flag = records(bridge, [0, 0, 1, 0])
+    refs = edges(4)
+    fbs = [refs[0], refs[1], refs[2] + 5e-12, refs[3] - 25e-12]
+    assert bridge.flag_errors(refs, fbs, flag) == pytest.approx([5e-12, 5e-12, -25e-12], abs=1e-18)
+
+
+def test_flag_errors_catch_a_missing_or_extra_fb_edge(bridge):
+    # The divider stops at the edge where the flag falls, which is no error, but an fb edge missing or one
+    # extra while the flag is high counts in full.
+    refs = edges(8)
+    fbs = [edge + 2e-12 for edge in refs[:4]]
+    assert bridge.largest_flag_error(refs, fbs, records(bridge, [1, 1, 1, 1, 0, 0, 0, 0])) == \
+        pytest.approx(2e-12, abs=1e-18)
+    assert bridge.largest_flag_error(refs, fbs, records(bridge, [1, 1, 1, 1, 1, 0, 0, 0])) == \
+        pytest.approx(PERIOD - 2e-12, abs=1e-18)
+    fbs = [edge + 2e-12 for edge in refs] + [refs[5] + 0.4 * PERIOD]
+    assert bridge.largest_flag_error(refs, fbs, records(bridge, [1] * 8)) == pytest.approx(0.4 * PERIOD, abs=1e-18)
+
+
+def test_flag_errors_leave_out_an_fb_edge_after_the_last_reference(bridge):
+    # the run ends with an fb edge 5 ps ahead of a reference edge that has not come
+    refs = edges(6)
+    fbs = [edge - 3e-12 for edge in refs] + [7 * PERIOD - 5e-12]
+    assert bridge.largest_flag_error(refs, fbs, records(bridge, [1] * 6)) == pytest.approx(3e-12, abs=1e-18)
+    assert bridge.largest_flag_error(refs[:-1], fbs, records(bridge, [1] * 6)) == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_flag_errors_within_a_span(bridge):
+    flag = records(bridge, [1] * 6)
+    refs = edges(6)
+    fbs = [edge + (100e-12 if index == 1 else 3e-12) for index, edge in enumerate(refs)]
+    assert bridge.largest_flag_error(refs, fbs, flag) == pytest.approx(100e-12, abs=1e-18)
+    assert bridge.largest_flag_error(refs, fbs, flag, start=refs[2]) == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_flag_errors_missing_input_fail(bridge):
+    refs = edges(4)
+    with pytest.raises(bridge.BridgeError):
+        bridge.largest_flag_error(refs, refs, records(bridge, [0, 0, 0, 0]))
+    with pytest.raises(bridge.BridgeError):
+        bridge.largest_flag_error(refs, [], records(bridge, [1, 1, 1, 1]))
+    with pytest.raises(bridge.BridgeError):
+        bridge.largest_flag_error(refs, refs, [])
+
+
+def test_flag_latency_counts_comparisons(bridge):
+    # comparisons out of the window from edge 5 on; the flag is first read low at edge 7
+    flag = records(bridge, [1, 1, 1, 1, 1, 1, 0, 0])
+    refs = edges(8)
+    comparisons = [(edge + 2e-12, index < 4) for index, edge in enumerate(refs)]
+    assert bridge.flag_latency(refs, comparisons, flag, 0.0) == 3
+    assert bridge.flag_latency(refs, list(reversed(comparisons)), list(reversed(flag)), 0.0) == 3
+
+    # a comparison at a reference edge counts in the cycle that the edge starts
+    comparisons = [(edge, index < 5) for index, edge in enumerate(refs)]
+    assert bridge.flag_latency(refs, comparisons, flag, 0.0) == 2
+    flag = records(bridge, [1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0], PERIOD)
+    refs = edges(12)
+    comparisons = [(edge + 2e-12, index < 4) for index, edge in enumerate(refs)]
+    assert bridge.flag_latency(refs, comparisons, flag, 0.0) == 8
+
+
+def test_flag_latency_from_the_disturbance_on(bridge):
+    flag = records(bridge, [1, 1, 1, 1, 1, 1, 0, 0])
+    refs = edges(8)
+    comparisons = [(edge + 2e-12, index not in (1, 5, 6, 7)) for index, edge in enumerate(refs)]
+    assert bridge.flag_latency(refs, comparisons, flag, refs[3]) == 2
+    with pytest.raises(bridge.BridgeError, match="already low"):
+        bridge.flag_latency(refs, comparisons, records(bridge, [1, 1, 1, 1, 1, 0, 0, 0]), refs[3])
+
+
+def test_flag_latency_without_a_fall_or_a_bad_comparison_fails(bridge):
+    refs = edges(8)
+    comparisons = [(edge + 2e-12, index < 4) for index, edge in enumerate(refs)]
+    with pytest.raises(bridge.BridgeError, match="did not fall"):
+        bridge.flag_latency(refs, comparisons, records(bridge, [1] * 8), 0.0)
+    with pytest.raises(bridge.BridgeError, match="no out-of-window"):
+        bridge.flag_latency(refs, [(t, True) for t, _ in comparisons], records(bridge, [1] * 6 + [0, 0]), 0.0)
+    with pytest.raises(bridge.BridgeError):
+        bridge.flag_latency(refs, [], records(bridge, [1] * 6 + [0, 0]), 0.0)
+
+
+def test_stretch_cycles_count_the_wake_and_the_precharge(bridge, fitted_cases):
+    # wake over cycles 3 to 6, precharge over cycles 9 to 11, with the middle preset in both
+    base = bridge.Pins(*([0] * len(bridge.PIN_NAMES)), band=8)
+    pins = [base._replace(pd=1)] * 2 + [base._replace(wake=1, pre=2)] * 4 + [base._replace(hold=1, pre=3)] * 2 \
+        + [base._replace(pre=2, en=1)] * 3 + [base._replace(pen=1, en=1, rstn=1)] * 2
+    history = [bridge.Record(cycle, cycle * PERIOD, state, 0) for cycle, state in enumerate(pins, start=1)]
+    assert fitted_cases.stretch_cycles(history, fitted_cases.waking, "wake") == 4
+    assert fitted_cases.stretch_cycles(history, fitted_cases.precharging, "precharge") == 3
+    with pytest.raises(AssertionError, match="did not end"):
+        fitted_cases.stretch_cycles(history[:5], fitted_cases.waking, "wake")
+    with pytest.raises(AssertionError, match="no precharge"):
+        fitted_cases.stretch_cycles(history[:8], fitted_cases.precharging, "precharge")
+
+
+def test_flag_latency_counts_a_fall_between_edges(bridge):
+    # bad from edge 5; the flag falls half a period after edge 6, which is the second comparison
+    refs = edges(8)
+    comparisons = [(edge + 2e-12, index < 4) for index, edge in enumerate(refs)]
+    flag = [(0.0, 0), (refs[0], 1), (refs[5] + PERIOD / 2, 0)]
+    assert bridge.flag_latency(refs, comparisons, flag, 0.0) == 2
+    assert bridge.flag_latency(refs, comparisons, [(0.0, 0), (refs[0], 1), (refs[6], 0)], 0.0) == 3
+
+    # fb just before the edge that follows the fall is no longer judged
+    fbs = [edge + 1e-12 for edge in refs[:6]] + [refs[6] - 300e-12, refs[7] + 1e-12]
+    assert bridge.largest_flag_error(refs, fbs, flag) == pytest.approx(1e-12, abs=1e-18)
+    assert bridge.largest_flag_error(refs, fbs, [(0.0, 0), (refs[0], 1), (refs[6], 0)]) == \
+        pytest.approx(300e-12, abs=1e-18)
+
+
+def test_flag_garbled_fails(bridge):
+    refs = edges(4)
+    comparisons = [(edge, False) for edge in refs]
+    with pytest.raises(bridge.BridgeError):
+        bridge.flag_latency(refs, comparisons, [(0.0, 1), (refs[2], 2)], 0.0)
+    with pytest.raises(bridge.BridgeError):
+        bridge.largest_flag_error(refs, refs, [(0.0, 1), (refs[2], -1)])
+    with pytest.raises(bridge.BridgeError):
+        bridge.flag_latency(refs, comparisons, [], 0.0)

@@ -54,3 +54,56 @@ def test_operating_point_runs_the_circuit_with_only_op(monkeypatch, tmp_path):
     voltages = nodeset.operating_point(deck, "lock_op", tmp_path)
     assert decks["lock_op"] == "* deck\nR1 a 0 1k\n.control\nop\nprint all\n.endc\n.end\n"
     assert voltages["vctrla"] == pytest.approx(0.329924)
+
+
+# nodeset lines
+
+def test_nodeset_lines_leave_out_the_driven_nodes_and_keep_nine_digits():
+    voltages = {"vdd": 0.7, "op": 0.66, "vctrl": 0.351234567891, "xvco.x": 0.3916}
+    assert nodeset.nodeset_lines(voltages, {"vdd", "op"}) == [".nodeset v(vctrl)=0.351234568 v(xvco.x)=0.3916"]
+    assert nodeset.nodeset_lines(voltages, set(voltages)) == []
+
+
+def test_nodeset_lines_round_to_the_digits_asked():
+    voltages = {"vctrl": 0.351234567891, "xbuf.g": 1.75309876e-06}
+    assert nodeset.nodeset_lines(voltages, digits=6) == [".nodeset v(vctrl)=0.351235 v(xbuf.g)=1.7531e-06"]
+
+
+def test_nodeset_lines_hold_eight_nodes_a_line_in_name_order():
+    voltages = {f"n{k:02d}": 0.01 * k for k in range(17)}
+    lines = nodeset.nodeset_lines(voltages)
+    print(lines)
+    assert [len(line.split()) - 1 for line in lines] == [8, 8, 1]
+    assert lines[0].startswith(".nodeset v(n00)=0 v(n01)=0.01 ") and lines[-1] == ".nodeset v(n16)=0.16"
+
+
+def test_with_nodeset_leaves_out_the_driven_nodes():
+    deck = "* deck\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    text = nodeset.with_nodeset(deck, {"a": 0.1, "vdd": 0.7}, driven={"vdd"})
+    assert ".nodeset v(a)=0.1\n\n.control" in text and "v(vdd)" not in text
+    with pytest.raises(SimulationError):
+        nodeset.with_nodeset(deck, {"vdd": 0.7}, driven={"vdd"})
+
+
+# first point of a raw file
+
+def test_read_initial_state_takes_the_node_voltages_of_the_first_point(cases):
+    state = nodeset.read_initial_state(cases / "vco_reference_raw.txt")
+    print(state)
+    assert state == {"vctrl": pytest.approx(0.35), "xvco.nfix": pytest.approx(0.3915), "vdd": pytest.approx(0.7)}
+
+
+def test_read_initial_state_fails_on_a_missing_or_garbled_file(cases, tmp_path):
+    with pytest.raises(SimulationError):
+        nodeset.read_initial_state(tmp_path / "none.raw")
+    text = (cases / "vco_reference_raw.txt").read_text()
+    for garbled in (text.replace("Values:", "Data:"), text.replace("3.915000000000000e-01", "nan"),
+                    text.split("Values:")[0] + "Values:\n 0\t0.0\n"):
+        (tmp_path / "bad.raw").write_text(garbled)
+        with pytest.raises(SimulationError):
+            nodeset.read_initial_state(tmp_path / "bad.raw")
+
+
+def test_raw_file_to_nodeset_lines(cases):
+    lines = nodeset.nodeset_lines(nodeset.read_initial_state(cases / "vco_reference_raw.txt"), {"vdd"})
+    assert lines == [".nodeset v(vctrl)=0.35 v(xvco.nfix)=0.3915"]

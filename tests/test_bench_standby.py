@@ -143,6 +143,197 @@ def test_release_step_fails_on_a_garbled_sample():
         standby.release_step(released, held, RELEASE)
 
 
+# longest refresh interval
+
+LOGIC_TEXT = """module pll_ctrl #(
+    parameter int LOCK_CYCLES = 32,
+    parameter int REFRESH_CYCLES = 65536,           // between relocks in standby
+    parameter int WATCHDOG_FB_CYCLES = 4
+) (
+    input logic clk
+);
+    localparam int REFRESH_BITS = $clog2(REFRESH_CYCLES + 1);
+endmodule
+"""
+
+
+def write_logic(tmp_path, text):
+    path = tmp_path / "pll_ctrl.sv"
+    path.write_text(text)
+    return path
+
+
+def test_refresh_cycles_of_the_logic():
+    assert standby.refresh_cycles(standby.LOGIC) > 0
+
+
+@pytest.mark.parametrize("cycles", [65536, 32768, 131072])
+def test_refresh_interval_at_the_slowest_reference(tmp_path, cycles):
+    path = write_logic(tmp_path, LOGIC_TEXT.replace("65536", str(cycles)))
+    interval = standby.refresh_interval(path)
+    print(f"{cycles} cycles: {interval * 1e6:.3f} us")
+    assert standby.refresh_cycles(path) == cycles
+    assert interval == pytest.approx(cycles / 250e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("REFRESH_CYCLES = 65536", "REFRESH_NS = 262144"),
+    lambda text: text.replace("65536,", "64k,"),
+    lambda text: text.replace("65536,", "0,"),
+    lambda text: text.replace("65536,", "-65536,"),
+    lambda text: text.replace("65536,", "65536.0,"),
+    lambda text: text.replace("65536,", ","),
+    lambda text: text.replace("    parameter int LOCK_CYCLES = 32,", "    parameter int REFRESH_CYCLES = 1024,"),
+    lambda text: "",
+])
+def test_refresh_cycles_fail_on_a_missing_or_garbled_parameter(tmp_path, garble):
+    path = write_logic(tmp_path, garble(LOGIC_TEXT))
+    with pytest.raises(SimulationError):
+        standby.refresh_cycles(path)
+
+
+def test_refresh_cycles_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        standby.refresh_interval(tmp_path / "pll_ctrl.sv")
+
+
+# interval run
+
+INTERVAL = 65536 / 250e6
+WEIGHT = C2 / (C1 + C2)
+
+
+def interval_wave(c1_rate, vctrl_level, release, switch_step, weight=WEIGHT, tau=3e-9, settle=10e-6):
+    """C1 ramping and vctrl settling onto vctrl_level while held, then sharing with C1 from release (s)."""
+    coarse = np.arange(0, release, 20e-9)
+    fine = release + np.arange(0, standby.INTERVAL_TAIL * 1e-9 + 1e-15, 0.1e-9)
+    time = np.union1d(coarse, fine)
+    c1 = LOCK + c1_rate * np.minimum(time, release)
+    vctrl = vctrl_level + (LOCK - vctrl_level) * np.exp(-time / settle)
+    after = time > release
+    before_c1 = LOCK + c1_rate * release
+    before_vctrl = vctrl_level + (LOCK - vctrl_level) * np.exp(-release / settle)
+    level = (1 - weight) * before_c1 + weight * before_vctrl + switch_step
+    gap = (before_vctrl - before_c1) * np.exp(-np.clip(time - release, 0, None) / tau)
+    c1 = np.where(after, level - weight * gap, c1)
+    vctrl = np.where(after, level + (1 - weight) * gap, vctrl)
+    return {"time": time, "c1": c1, "vctrl": vctrl}
+
+
+@pytest.mark.parametrize("c1_rate, vctrl_level", [(-3.4, 0.49), (3.4, 0.25), (-6.8, 0.49), (-3.4, 0.10)])
+def test_held_interval_reads_the_droop_and_the_step(c1_rate, vctrl_level):
+    release = 20e-6
+    wave = interval_wave(c1_rate, vctrl_level, release, -16e-6, settle=1e-6)
+    droop, vctrl, step = standby.held_interval(wave, release)
+    c1 = LOCK + c1_rate * release
+    print(f"droop {droop * 1e6:.3f} uV, vctrl {vctrl:.4f} V, step {step * 1e3:.4f} mV")
+    assert droop == pytest.approx(abs(c1_rate) * release, rel=1e-6)
+    assert vctrl == pytest.approx(vctrl_level, abs=1e-6)
+    assert step == pytest.approx(-16e-6 + WEIGHT * (vctrl_level - c1), rel=1e-3)
+
+
+def test_held_interval_step_follows_the_weight():
+    light = standby.held_interval(interval_wave(-3.4, 0.49, 20e-6, 0.0), 20e-6)[2]
+    heavy = standby.held_interval(interval_wave(-3.4, 0.49, 20e-6, 0.0, weight=2 * WEIGHT), 20e-6)[2]
+    assert heavy == pytest.approx(2 * light, rel=1e-3)
+
+
+def test_held_interval_fails_before_vctrl_and_c1_agree():
+    wave = interval_wave(-3.4, 0.49, 20e-6, -16e-6, tau=30e-9)
+    with pytest.raises(MeasurementError):
+        standby.held_interval(wave, 20e-6)
+
+
+def test_held_interval_fails_on_a_run_that_stops_early():
+    wave = interval_wave(-3.4, 0.49, 20e-6, -16e-6)
+    keep = wave["time"] <= 20e-6 + 30e-9
+    with pytest.raises(MeasurementError):
+        standby.held_interval({key: value[keep] for key, value in wave.items()}, 20e-6)
+
+
+def test_held_interval_fails_on_a_garbled_run():
+    wave = interval_wave(-3.4, 0.49, 20e-6, -16e-6)
+    wave["vctrl"][wave["vctrl"].size // 3] = np.nan
+    with pytest.raises(MeasurementError):
+        standby.held_interval(wave, 20e-6)
+    wave = interval_wave(-3.4, 0.49, 20e-6, -16e-6)
+    wave["time"] = wave["time"][::-1].copy()
+    with pytest.raises(MeasurementError):
+        standby.held_interval(wave, 20e-6)
+    wave = interval_wave(-3.4, 0.49, 20e-6, -16e-6)
+    wave["c1"] = wave["c1"][:-1]
+    with pytest.raises(MeasurementError):
+        standby.held_interval(wave, 20e-6)
+
+
+def test_interval_plan_releases_at_the_interval():
+    plan = standby.interval_plan(INTERVAL)
+    assert plan["release"] == 262144.0 and plan["stop"] == 262144.0 + standby.INTERVAL_TAIL
+    text = standby.deck(ENV, "standby_interval", plan, {"vctrl": LOCK})
+    assert "pwl(0 0 262144.0n 0 262144.04n {vdd})" in text
+    assert f".tran 4.0n {262144.0 + standby.INTERVAL_TAIL}n 0 20.0n" in text
+
+
+# bound from the drifts times the interval
+
+
+@pytest.mark.parametrize("droop", [-3.4, 3.4, -6.8])
+def test_after_interval_droop_is_the_drift_over_the_interval(droop):
+    late = standby.after_interval(droop, -0.58e3, 0.0, WEIGHT, LOCK, 0.7, INTERVAL)
+    print(late)
+    assert late["droop"] == pytest.approx(abs(droop) * 262.144e-6, rel=1e-9)
+    assert late["c1"] == pytest.approx(LOCK + droop * 262.144e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("vctrl_drift, switch_step, vctrl", [
+    (-0.58e3, 0.0, LOCK - 0.15204352),
+    (0.29e3, 0.0, LOCK + 0.07602176),
+    (-0.58e3, -16e-6, LOCK - 0.15204352),
+    (0.29e3, 16e-6, LOCK + 0.07602176),
+])
+def test_after_interval_step_shares_vctrl_with_c1(vctrl_drift, switch_step, vctrl):
+    late = standby.after_interval(-3.4, vctrl_drift, switch_step, WEIGHT, LOCK, 0.7, INTERVAL)
+    c1 = LOCK - 3.4 * 262.144e-6
+    print(late)
+    assert late["rail"] is None
+    assert late["vctrl"] == pytest.approx(vctrl, abs=1e-9)
+    assert late["step"] == pytest.approx(switch_step + WEIGHT * (vctrl - c1), abs=1e-9)
+
+
+def test_after_interval_step_follows_the_weight():
+    light = standby.after_interval(0.0, -0.58e3, 0.0, WEIGHT, LOCK, 0.7, INTERVAL)
+    heavy = standby.after_interval(0.0, -0.58e3, 0.0, 2 * WEIGHT, LOCK, 0.7, INTERVAL)
+    assert light["step"] == pytest.approx(-0.15204352 * WEIGHT, rel=1e-9)
+    assert heavy["step"] == pytest.approx(2 * light["step"], rel=1e-9)
+
+
+@pytest.mark.parametrize("vctrl_drift, rail, vctrl", [(8.0e3, "vdd", 0.665), (-1.4e3, "ground", 0.0),
+                                                      (1.3e3, "vdd", 0.665), (-8.0e3, "ground", 0.0)])
+def test_after_interval_stops_vctrl_at_a_rail(vctrl_drift, rail, vctrl):
+    late = standby.after_interval(-3.4, vctrl_drift, -16e-6, WEIGHT, LOCK, 0.665, INTERVAL)
+    c1 = LOCK - 3.4 * 262.144e-6
+    print(late)
+    assert late["rail"] == rail and late["vctrl"] == vctrl
+    assert late["step"] == pytest.approx(-16e-6 + WEIGHT * (vctrl - c1), abs=1e-9)
+
+
+def test_after_interval_at_ss_moves_the_level_by_millivolts():
+    late = standby.after_interval(-5.0, 8.0e3, 0.0, 0.31 / 13.01, LOCK, 0.665, INTERVAL)
+    assert 7.0e-3 < late["step"] < 8.0e-3
+
+
+@pytest.mark.parametrize("inputs", [
+    dict(droop=np.nan), dict(vctrl_drift=np.inf), dict(switch_step=np.nan), dict(weight=0.0), dict(weight=0.5),
+    dict(interval=0.0), dict(interval=-INTERVAL), dict(start=0.8), dict(vdd=np.nan),
+])
+def test_after_interval_fails_on_a_bad_input(inputs):
+    values = dict(droop=-3.4, vctrl_drift=8e3, switch_step=0.0, weight=WEIGHT, start=LOCK, vdd=0.7,
+                  interval=INTERVAL)
+    values.update(inputs)
+    with pytest.raises(MeasurementError):
+        standby.after_interval(**values)
+
+
 # held state from the reference point
 
 def reference_voltages(c1=LOCK):
@@ -172,30 +363,57 @@ def test_held_state_fails_on_a_missing_node():
 
 # whole bench on stand-in waves
 
-def run_main(monkeypatch, capsys, waves):
-    monkeypatch.setattr(spice, "corner_from_env", lambda: {"corner": "tt", "cap_scale": 1.0})
+def run_main(monkeypatch, capsys, waves, tmp_path):
+    monkeypatch.setattr(standby, "LOGIC", write_logic(tmp_path, LOGIC_TEXT))
+    monkeypatch.setattr(spice, "corner_from_env",
+                        lambda: {"corner": "tt", "cap_scale": 1.0, "vdd": 0.7, "dir": str(tmp_path)})
     monkeypatch.setattr(standby, "reference_point", lambda env, start: {})
-    monkeypatch.setattr(standby, "run_plan", lambda env, key, state: (key, waves[key]))
+    monkeypatch.setattr(standby, "run_plan", lambda env, key, plan, state: (key, waves[key]))
     standby.main()
     output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-def test_main_prints_each_figure_in_its_unit(monkeypatch, capsys):
+def test_main_prints_each_figure_in_its_unit(monkeypatch, capsys, tmp_path):
     held = held_wave(-3.4, 8.4e3)
-    waves = {"droop": held, "release": release_wave(held, -16e-6)}
-    figures = run_main(monkeypatch, capsys, waves)
+    waves = {"droop": held, "release": release_wave(held, -16e-6),
+             "interval": interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6)}
+    figures = run_main(monkeypatch, capsys, waves, tmp_path)
     print(figures)
     assert figures["droop_mv_per_us"] == pytest.approx(-3.4e-3, rel=1e-5)
     assert figures["vctrl_drift_mv_per_us"] == pytest.approx(8.4, rel=1e-5)
-    assert figures["release_step_mv"] == pytest.approx(-16e-3, abs=0.1e-3)
+
+    # 65536 cycles at 250 MHz: C1 at 0.35 V less 0.891 mV, vctrl settled at 0.49 V
+    assert figures["droop_mv"] == pytest.approx(0.891290, rel=1e-4)
+    assert figures["release_step_mv"] == pytest.approx(-0.016 + WEIGHT * (490 - 349.10871), rel=1e-3)
+    assert figures["release_step_mv"] == pytest.approx(1.953, abs=0.01)
 
 
-def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys):
-    held = held_wave(0.0, 8.4e3)
-    waves = {"droop": held, "release": release_wave(held, -16e-6)}
+def test_main_fails_on_an_interval_run_that_ends_at_the_release(monkeypatch, capsys, tmp_path):
+    held = held_wave(-3.4, 8.4e3)
+    interval = interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6)
+    keep = interval["time"] <= 65536 / 250e6
+    waves = {"droop": held, "release": release_wave(held, -16e-6),
+             "interval": {key: value[keep] for key, value in interval.items()}}
     with pytest.raises(SimulationError):
-        run_main(monkeypatch, capsys, waves)
+        run_main(monkeypatch, capsys, waves, tmp_path)
+
+
+def test_figures_fail_before_any_run_without_the_refresh_interval(monkeypatch, tmp_path):
+    logic = tmp_path / "pll_ctrl.sv"
+    logic.write_text(LOGIC_TEXT.replace("REFRESH_CYCLES", "REFRESH_NS"))
+    monkeypatch.setattr(standby, "LOGIC", logic)
+    monkeypatch.setattr(standby, "reference_point", lambda env, start: pytest.fail("ran without an interval"))
+    with pytest.raises(SimulationError):
+        standby.figures({"corner": "tt", "cap_scale": 1.0, "vdd": 0.7}, tmp_path)
+
+
+def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys, tmp_path):
+    held = held_wave(0.0, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6),
+             "interval": interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6)}
+    with pytest.raises(SimulationError):
+        run_main(monkeypatch, capsys, waves, tmp_path)
 
 
 # decks and runs
@@ -229,7 +447,7 @@ def test_reference_deck_forces_vctrl_with_hold_clear():
 def test_run_plan_fails_on_a_missing_waveform(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_deck", lambda text, name, folder: "")
     with pytest.raises(SimulationError):
-        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", standby.PLANS["droop"], {"vctrl": LOCK})
 
 
 def test_run_plan_fails_on_a_garbled_waveform(monkeypatch, tmp_path):
@@ -239,7 +457,7 @@ def test_run_plan_fails_on_a_garbled_waveform(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "run_deck", write_garbled)
     with pytest.raises((SimulationError, ValueError)):
-        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", standby.PLANS["droop"], {"vctrl": LOCK})
 
 
 def test_run_plan_fails_on_a_waveform_that_is_not_finite(monkeypatch, tmp_path):
@@ -249,4 +467,4 @@ def test_run_plan_fails_on_a_waveform_that_is_not_finite(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "run_deck", write_nan)
     with pytest.raises(SimulationError):
-        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", {"vctrl": LOCK})
+        standby.run_plan(dict(ENV, dir=str(tmp_path)), "droop", standby.PLANS["droop"], {"vctrl": LOCK})

@@ -1,5 +1,6 @@
 """Start-up bench measurement tests"""
 import math
+import pathlib
 import re
 
 import numpy as np
@@ -179,3 +180,294 @@ def test_run_ring_runs_long_when_the_short_run_never_settles(monkeypatch):
     _, start_ns = startup.run_ring(ENV, 0.35)
     assert stops == [startup.RING_STOP, startup.RING_STOP_LONG]
     assert start_ns == pytest.approx((edges[8] - 0.03e-9) * 1e9, abs=0.002)
+
+
+# wake from a discharged state
+
+def exponential(time, start_level, final, tau):
+    return final + (start_level - final) * np.exp(-time / tau)
+
+
+def test_line_settle_time_of_a_rising_line():
+    # 0.35 V from 0 V with 0.5 us: 1 mV is left after ln(350) time constants
+    time = np.linspace(0, 8e-6, 1601)
+    settle = startup.line_settle_time(time, exponential(time, 0.0, 0.35, 0.5e-6), 0.35, "vmid")
+    assert settle == pytest.approx(0.5e-6 * math.log(350), rel=0.005)
+
+
+def test_line_settle_time_of_a_falling_line():
+    # a line that starts at the supply and falls 0.3 V with 0.4 us
+    time = np.linspace(0, 8e-6, 1601)
+    settle = startup.line_settle_time(time, exponential(time, 0.7, 0.4, 0.4e-6), 0.4, "vref")
+    assert settle == pytest.approx(0.4e-6 * math.log(300), rel=0.005)
+
+
+def test_line_settle_time_counts_against_the_given_final_value():
+    # the run ends 0.5 mV above the operating point, so the line is 1 mV from it at 1.5 mV from its own end
+    time = np.linspace(0, 8e-6, 1601)
+    value = exponential(time, 0.0, 0.3505, 0.5e-6)
+    settle = startup.line_settle_time(time, value, 0.35, "vmid")
+    assert settle == pytest.approx(0.5e-6 * math.log(0.3505 / 1.5e-3), rel=0.005)
+
+
+def test_line_settle_time_fails_on_a_line_that_never_settles():
+    time = np.linspace(0, 8e-6, 1601)
+    with pytest.raises(MeasurementError):
+        startup.line_settle_time(time, exponential(time, 0.0, 0.35, 3e-6), 0.35, "vmid")
+
+
+def test_line_settle_time_fails_when_the_run_ends_away_from_the_final_value():
+    time = np.linspace(0, 8e-6, 1601)
+    with pytest.raises(MeasurementError):
+        startup.line_settle_time(time, exponential(time, 0.0, 0.3515, 0.2e-6), 0.35, "vmid")
+
+
+def test_line_settle_time_fails_when_it_settles_near_the_end():
+    # within 1 mV only over the last 0.2 us of the run
+    time = np.linspace(0, 8e-6, 1601)
+    value = 0.35 - 2e-3 * (time < 7.8e-6)
+    with pytest.raises(MeasurementError):
+        startup.line_settle_time(time, value, 0.35, "vmid")
+
+
+def test_line_settle_time_fails_when_settled_from_the_start():
+    time = np.linspace(0, 8e-6, 1601)
+    with pytest.raises(MeasurementError):
+        startup.line_settle_time(time, np.full_like(time, 0.35), 0.35, "vmid")
+
+
+@pytest.mark.parametrize("garble", ["nan", "time"])
+def test_line_settle_time_fails_on_a_garbled_waveform(garble):
+    time = np.linspace(0, 8e-6, 1601)
+    value = exponential(time, 0.0, 0.35, 0.5e-6)
+    if garble == "nan":
+        value[800] = np.nan
+    else:
+        time[800] = time[799]
+    with pytest.raises(MeasurementError):
+        startup.line_settle_time(time, value, 0.35, "vmid")
+
+
+WAKE_TAUS = {"xvco.vmid": 0.3e-6, "xvco.vmf": 0.32e-6, "xvco.nfd": 0.25e-6, "xvco.nfix": 0.3e-6,
+             "xvco.vref": 0.2e-6, "xvco.vrf": 0.22e-6, "xvco.p0": 0.1e-6, "xvco.p0f": 0.12e-6,
+             "xlpf.c1": 0.4e-6, "vctrl": 0.38e-6}
+WAKE_FINALS = {"xvco.vmid": 0.35, "xvco.vmf": 0.35, "xvco.nfd": 0.40, "xvco.nfix": 0.40, "xvco.vref": 0.40,
+               "xvco.vrf": 0.40, "xvco.p0": 0.52, "xvco.p0f": 0.52, "xlpf.c1": 0.35, "vctrl": 0.35}
+STARTS = {"xvco.vref": 0.7, "xvco.vrf": 0.7, "xvco.p0": 0.7, "xvco.p0f": 0.7}
+
+
+CELLS = ["bias", "cp", "lpf", "vco", "d2s", "div2", "outbuf"]
+START = {"en": 0.0, "xvco.rep": 0.37, "xvco.an": 0.65, "xvco.ap": 0.66, "xvco.t0": 0.31, "xvco.u0": 0.2,
+         "xvco.fm0": 0.1, "xvco.tm0": 0.1, "xvco.enb": VDD}
+
+
+def final_log(finals):
+    return "\n".join(f"final_{node.replace('.', '_')} = {value:.10e}" for node, value in finals.items()) + "\n"
+
+
+def start_log(start):
+    return "\n".join(f"{node} = {value:.10e}" for node, value in start.items()) + "\n"
+
+
+def use_wake(monkeypatch, tmp_path, taus, finals=WAKE_FINALS, start=START):
+    """Stand-in runs: the wake as exponentials from each line's start, the operating points as logs."""
+    time = np.linspace(0, startup.WAKE_STOP_US * 1e-6, 2001)
+    columns = []
+    for node in startup.wake_nodes():
+        columns += [time, exponential(time, STARTS.get(node, 0.0), WAKE_FINALS[node], taus[node])]
+    np.savetxt(tmp_path / "wake.txt", np.column_stack(columns))
+    decks = []
+
+    def run_deck(text, name, folder):
+        decks.append(name)
+        logs = {"wake_sweep": f"final_en = {VDD}\n" + final_log(finals), "wake_start": start_log(start),
+                "wake_final": final_log(finals)}
+        return logs.get(name, "")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} vdd vss\n.ends {cell}\n" for cell in CELLS))
+    return dict(ENV, dir=str(tmp_path), netlist=str(netlist)), decks
+
+
+def test_run_wake_takes_the_slowest_line_and_c1_apart(monkeypatch, tmp_path):
+    env, decks = use_wake(monkeypatch, tmp_path, WAKE_TAUS)
+    figures = startup.run_wake(env)
+    assert decks == ["wake", "wake_sweep"]
+    assert figures["wake_us"] == pytest.approx(0.32 * math.log(350), rel=0.01)
+    assert figures["c1_settle_us"] == pytest.approx(0.4 * math.log(350), rel=0.01)
+
+
+@pytest.mark.parametrize("slow", ["xvco.vref", "xvco.p0f"])
+def test_run_wake_finds_the_slowest_line_wherever_it_is(monkeypatch, tmp_path, slow):
+    taus = dict(WAKE_TAUS, **{slow: 0.5e-6})
+    env, _ = use_wake(monkeypatch, tmp_path, taus)
+    swing = abs(STARTS.get(slow, 0.0) - WAKE_FINALS[slow])
+    assert startup.run_wake(env)["wake_us"] == pytest.approx(0.5 * math.log(swing / 1e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("final_fails", [False, True])
+def test_run_wake_solves_from_the_balance_point_when_the_sweep_stops_short(monkeypatch, tmp_path, final_fails):
+    env, _ = use_wake(monkeypatch, tmp_path, WAKE_TAUS)
+    decks = []
+
+    def run_deck(text, name, folder):
+        decks.append(name)
+        if name == "wake_final" and final_fails:
+            raise spice.SimulationError("wake_final: no operating point")
+        logs = {"wake_start": start_log(START), "wake_sweep": "final_en = 0.35\n" + final_log(WAKE_FINALS),
+                "wake_final": final_log(WAKE_FINALS)}
+        return logs.get(name, "")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    if final_fails:
+        with pytest.raises(spice.SimulationError):
+            startup.run_wake(env)
+    else:
+        assert startup.run_wake(env)["wake_us"] == pytest.approx(0.32 * math.log(350), rel=0.01)
+    assert decks == ["wake", "wake_sweep", "wake_start", "wake_final"]
+
+
+def test_run_wake_fails_when_the_netlist_lacks_the_filter(monkeypatch, tmp_path):
+    env, decks = use_wake(monkeypatch, tmp_path, WAKE_TAUS)
+    pathlib.Path(env["netlist"]).write_text(".subckt bias vdd vss\n.ends bias\n.subckt vco vdd vss\n.ends vco\n")
+    with pytest.raises(spice.SimulationError, match="cp, lpf"):
+        startup.run_wake(env)
+    assert decks == []
+
+
+def test_run_wake_fails_without_the_replica_level(monkeypatch, tmp_path):
+    start = {node: value for node, value in START.items() if node != "xvco.rep"}
+    env, _ = use_wake(monkeypatch, tmp_path, WAKE_TAUS, start=start)
+
+    def run_deck(text, name, folder):
+        if name == "wake_sweep":
+            raise spice.SimulationError("wake_sweep: dc simulation(s) aborted")
+        return start_log(start) if name == "wake_start" else ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    with pytest.raises(spice.SimulationError):
+        startup.run_wake(env)
+
+
+def test_run_wake_fails_on_a_missing_final_value(monkeypatch, tmp_path):
+    finals = {node: value for node, value in WAKE_FINALS.items() if node != "xvco.vrf"}
+    env, _ = use_wake(monkeypatch, tmp_path, WAKE_TAUS, finals=finals)
+    with pytest.raises(spice.SimulationError):
+        startup.run_wake(env)
+
+
+@pytest.mark.parametrize("content", [None, "time vmid\n0 0.1\n", "0 0.1 0 0.2\n"])
+def test_run_wake_fails_on_a_missing_or_garbled_waveform_file(monkeypatch, tmp_path, content):
+    env, _ = use_wake(monkeypatch, tmp_path, WAKE_TAUS)
+    if content is None:
+        (tmp_path / "wake.txt").unlink()
+    else:
+        (tmp_path / "wake.txt").write_text(content)
+    with pytest.raises(spice.SimulationError):
+        startup.run_wake(env)
+
+
+def test_wake_deck_starts_discharged_and_holds_en_low():
+    deck = startup.wake_deck(ENV)
+    assert re.search(r"^\.tran .* uic$", deck, re.MULTILINE)
+    assert re.search(r"^Ven en 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^Vwake wake 0 \{vdd\}$", deck, re.MULTILINE)
+    assert re.search(r"^Vhold hold 0 0$", deck, re.MULTILINE)
+    assert not re.search(r"^\.(ic|nodeset)", deck, re.MULTILINE)
+
+    # middle preset, resistor code 1 and the pump's reset code with pen low
+    for line in ["Vpre0 pre0 0 0", "Vpre1 pre1 0 {vdd}", "Vrs0 rs0 0 {vdd}", "Vrs1 rs1 0 0", "Vic4 ic4 0 {vdd}",
+                 "Vic0 ic0 0 0", "Vpen pen 0 0"]:
+        assert re.search(rf"^{re.escape(line)}$", deck, re.MULTILINE), line
+
+
+def test_final_deck_raises_en_and_starts_the_ring_balanced():
+    deck = startup.final_deck(ENV, startup.balanced_guess(START, VDD))
+    assert re.search(r"^Ven en 0 \{vdd\}$", deck, re.MULTILINE)
+    assert re.search(r"^Vwake wake 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^Vhold hold 0 0$", deck, re.MULTILINE)
+    nodes = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", " ".join(re.findall(r"^\.nodeset (.*)$", deck, re.MULTILINE))))
+    for stage in ["xvco.an", "xvco.ap", "xvco.bn", "xvco.bp", "on", "op"]:
+        assert float(nodes[stage]) == pytest.approx(0.37)
+    assert float(nodes["xvco.t2"]) == pytest.approx(0.31)
+    assert float(nodes["en"]) == pytest.approx(VDD)
+
+
+# the logic's waits
+
+CONTROL = """module pll_ctrl #(
+    parameter int WAKE_NS = 3750,             // ring's lines
+    parameter int C1_NS = 4000,
+    parameter int LOCK_CYCLES = 32
+) ();
+endmodule
+"""
+
+
+def test_read_wait_ns_finds_both_parameters():
+    assert startup.read_wait_ns(CONTROL, "WAKE_NS") == 3750
+    assert startup.read_wait_ns(CONTROL, "C1_NS") == 4000
+
+
+@pytest.mark.parametrize("text", [
+    CONTROL.replace("WAKE_NS = 3750", "WAKE_CYCLES = 938"),
+    CONTROL.replace("3750", "3.75e3"),
+    CONTROL.replace("3750", "WAKE_US * 1000"),
+    CONTROL.replace("3750", "-3750"),
+    CONTROL.replace("3750", "0"),
+    CONTROL + "    parameter int WAKE_NS = 4000,\n",
+])
+def test_read_wait_ns_fails_on_a_missing_or_garbled_parameter(text):
+    with pytest.raises(ValueError):
+        startup.read_wait_ns(text, "WAKE_NS")
+
+
+def test_reference_frequencies_match_the_trim_table():
+    from bench import gen_trim
+    for code in startup.REFERENCE_CODES:
+        assert float(startup.reference_hz(code)) == pytest.approx(gen_trim.REFERENCE_HZ[code], rel=1e-12)
+
+
+def test_wait_arithmetic_at_codes_0_and_7():
+    # 3750 ns is 937.5 cycles at 250 MHz and 1171.875 at 312.5 MHz, both rounded up
+    assert startup.wait_cycles(3750, 0) == 938
+    assert startup.wait_cycles(3750, 7) == 1172
+    assert float(startup.wake_wait_s(3750, 0)) == pytest.approx(3.752e-6, rel=1e-12)
+    assert float(startup.wake_wait_s(3750, 7)) == pytest.approx(3.7504e-6, rel=1e-12)
+
+    # C1 adds 250 ns after the trim: 62.5 and 78.125 cycles, rounded up apart from the wake
+    assert float(startup.c1_wait_s(3750, 4000, 0)) == pytest.approx((938 + 63) / 250e6, rel=1e-12)
+    assert float(startup.c1_wait_s(3750, 4000, 7)) == pytest.approx((1172 + 79) / 312.5e6, rel=1e-12)
+
+
+def test_wait_cycles_are_exact_at_a_whole_count():
+    # 4000 ns is exactly 1000 and 1250 cycles, with no cycle added by rounding
+    assert startup.wait_cycles(4000, 0) == 1000
+    assert startup.wait_cycles(4000, 7) == 1250
+
+
+def test_c1_wait_is_the_wake_alone_when_c1_needs_no_more():
+    assert startup.c1_wait_s(3750, 3000, 0) == startup.wake_wait_s(3750, 0)
+
+
+def test_waits_take_the_shortest_code(tmp_path):
+    path = tmp_path / "pll_ctrl.sv"
+    path.write_text(CONTROL)
+    wake_us, c1_us = startup.waits(path)
+    wake = [math.ceil(3750e-9 * f) / f for f in (250e6 + 62.5e6 * k / 7 for k in range(8))]
+    assert wake_us == pytest.approx(min(wake) * 1e6, rel=1e-9)
+    assert wake_us < max(wake) * 1e6
+    assert c1_us >= 4.0
+
+
+def test_waits_fail_without_the_file(tmp_path):
+    with pytest.raises(OSError):
+        startup.waits(tmp_path / "pll_ctrl.sv")
+
+
+def test_margin_is_wait_over_measured():
+    assert startup.margin_pct(4.0, 3.2) == pytest.approx(25.0)
+    assert startup.margin_pct(3.0, 4.0) == pytest.approx(-25.0)
+    with pytest.raises(MeasurementError):
+        startup.margin_pct(4.0, 0.0)

@@ -8,7 +8,7 @@ import pytest
 from bench import measure, spice, supply
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
-from bench.vco import nodeset_lines
+from bench.nodeset import nodeset_lines
 
 VDD = 0.7
 FM = 100e6

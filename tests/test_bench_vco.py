@@ -10,6 +10,7 @@ import pytest
 
 from bench import codes, plots, spice, vco
 from bench.measure import MeasurementError
+from bench.nodeset import nodeset_lines
 from bench.spice import SimulationError
 from model import linear
 
@@ -86,26 +87,9 @@ def test_reference_deck_writes_the_first_point_of_the_middle_band():
         "set filetype=ascii", "run", "write vco_reference_hot.raw all"]
 
 
-def test_read_initial_state_takes_the_node_voltages_of_the_first_point(cases):
-    state = vco.read_initial_state(cases / "vco_reference_raw.txt")
-    print(state)
-    assert state == {"vctrl": pytest.approx(0.35), "xvco.nfix": pytest.approx(0.3915), "vdd": pytest.approx(0.7)}
-
-
-def test_read_initial_state_fails_on_a_missing_or_garbled_file(cases, tmp_path):
-    with pytest.raises(SimulationError):
-        vco.read_initial_state(tmp_path / "none.raw")
-    text = (cases / "vco_reference_raw.txt").read_text()
-    for garbled in (text.replace("Values:", "Data:"), text.replace("3.915000000000000e-01", "nan"),
-                    text.split("Values:")[0] + "Values:\n 0\t0.0\n"):
-        (tmp_path / "bad.raw").write_text(garbled)
-        with pytest.raises(SimulationError):
-            vco.read_initial_state(tmp_path / "bad.raw")
-
-
 def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
     state = {"vdd": 0.7, "c3": 0.7, "vc": 0.35, "op": 0.66, "on": 0.42, "vctrl": 0.35, "xvco.x": 0.3916}
-    assert vco.nodeset_lines(state) == [".nodeset v(vctrl)=0.35", ".nodeset v(xvco.x)=0.3916"]
+    assert nodeset_lines(state, vco.DRIVEN) == [".nodeset v(vctrl)=0.35 v(xvco.x)=0.3916"]
 
 
 # one band on stand-in waves
@@ -540,5 +524,4 @@ def test_reference_states_give_nodeset_lines_at_each_temperature(cases, tmp_path
     states = vco.reference_states({**ENV, "dir": str(tmp_path)}, 0.35)
     assert set(states) == set(vco.TEMPERATURES)
     for lines in states.values():
-        assert lines == vco.nodeset_lines(vco.read_initial_state(cases / "vco_reference_raw.txt"))
-        assert lines and all(line.startswith(".nodeset v(") for line in lines)
+        assert lines == [".nodeset v(vctrl)=0.35 v(xvco.nfix)=0.3915"]

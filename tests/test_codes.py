@@ -28,14 +28,19 @@ def margin_by_hand(fc, r, fref):
 
 
 def pick_by_scan(kvco, target=10e6):
-    """The trim's rule, applied by scanning every code: the resistor code nearest nominal (the lower one
-    first) whose nearest pump code lies in 10..31."""
-    for rs_code in (1, 0, 2, 3):
+    """The trim's rule, applied by scanning every pair: the resistor and pump codes (10..31) whose crossover
+    lies nearest the target, the lower resistor code first on a tie, within the reach where some resistor
+    code's own nearest pump code lies in 10..31."""
+    reached = False
+    best = None
+    for rs_code in range(4):
         r = R_NOMINAL * R_FACTORS[rs_code]
-        icp_code = min(range(1, 64), key=lambda code: abs(crossover_by_cubic(code * I_UNIT, r, kvco) - target))
-        if 10 <= icp_code <= 31:
-            return rs_code, icp_code
-    return None
+        miss = {code: abs(crossover_by_cubic(code * I_UNIT, r, kvco) - target) for code in range(1, 64)}
+        reached = reached or 10 <= min(miss, key=miss.get) <= 31
+        for code in range(10, 32):
+            if best is None or miss[code] < best[2]:
+                best = (rs_code, code, miss[code])
+    return best[:2] if reached else None
 
 
 def test_resistor_factors_are_the_filter_codes():
@@ -45,19 +50,19 @@ def test_resistor_factors_are_the_filter_codes():
 
 
 @pytest.mark.parametrize("fref", [250e6, 312.5e6])
-@pytest.mark.parametrize("kvco, expected_icp", [(2e9, 26), (3e9, 17), (4e9, 13)])
-def test_pick_at_the_ring_gain_range(kvco, expected_icp, fref):
+@pytest.mark.parametrize("kvco", [2e9, 3e9, 4e9])
+def test_pick_at_the_ring_gain_range(kvco, fref):
     rs_code, icp_code, details = codes.pick_codes(kvco, fref)
-    fc = crossover_by_cubic(icp_code * I_UNIT, R_NOMINAL, kvco)
+    r = R_NOMINAL * R_FACTORS[rs_code]
+    fc = crossover_by_cubic(icp_code * I_UNIT, r, kvco)
     print(f"Kvco {kvco / 1e9:.0f} GHz/V at {fref / 1e6} MHz: rs {rs_code}, pump {icp_code}, "
           f"fc {details['fc'] / 1e6:.3f} MHz (cubic {fc / 1e6:.3f}), PM {details['pm_deg']:.2f} deg")
-    assert (rs_code, icp_code) == (1, expected_icp)
+    assert (rs_code, icp_code) == pick_by_scan(kvco)
     assert details["icp"] == pytest.approx(icp_code * I_UNIT, rel=1e-12)
-    assert details["r"] == pytest.approx(R_NOMINAL, rel=1e-12)
+    assert details["r"] == pytest.approx(r, rel=1e-12)
     assert details["fc"] == pytest.approx(fc, rel=1e-9)
-    assert details["fc_asymptotic"] == pytest.approx(icp_code * I_UNIT * R_NOMINAL * kvco / (2 * math.pi * 16),
-                                                     rel=1e-12)
-    assert details["pm_deg"] == pytest.approx(margin_by_hand(fc, R_NOMINAL, fref), abs=0.001)
+    assert details["fc_asymptotic"] == pytest.approx(icp_code * I_UNIT * r * kvco / (2 * math.pi * 16), rel=1e-12)
+    assert details["pm_deg"] == pytest.approx(margin_by_hand(fc, r, fref), abs=0.001)
 
 
 @pytest.mark.parametrize("fref", [250e6, 312.5e6])
@@ -77,6 +82,17 @@ def test_pump_code_has_the_nearest_exact_crossover(kvco):
     assert miss[icp_code] == min(miss.values())
 
 
+def test_nearest_pair_beats_the_nominal_resistor_at_the_top_of_the_gain():
+    # 312.5 MHz and a count difference of 110: the nominal resistor with pump code 10 gives 10.51 MHz,
+    # 5.1% off; another pair lands under 5%.
+    kvco = 110 * 16 * 312.5e6 / (1024 * 0.10)
+    nominal = crossover_by_cubic(10 * I_UNIT, R_NOMINAL, kvco)
+    assert nominal / 10e6 - 1 == pytest.approx(0.051, abs=0.002)
+    rs_code, icp_code, details = codes.pick_codes(kvco, 312.5e6)
+    assert (rs_code, icp_code) != (1, 10)
+    assert abs(details["fc"] / 10e6 - 1) < 0.05
+
+
 def test_pick_uses_the_exact_crossover_not_the_asymptote():
     # At 2 GHz/V the asymptote asks for code 25.13 and would round to 25. The exact crossover of code 25
     # is 9.801 MHz and that of code 26 is 10.181 MHz, so 26 lands nearer.
@@ -84,23 +100,15 @@ def test_pick_uses_the_exact_crossover_not_the_asymptote():
     assert asymptotic == pytest.approx(25.13, abs=0.01)
     assert crossover_by_cubic(25 * I_UNIT, R_NOMINAL, 2e9) == pytest.approx(9.801e6, rel=1e-4)
     assert crossover_by_cubic(26 * I_UNIT, R_NOMINAL, 2e9) == pytest.approx(10.181e6, rel=1e-4)
-    _, icp_code, details = codes.pick_codes(2e9, 312.5e6)
-    assert icp_code == 26
-    assert details["ideal_pump_code"] == pytest.approx(25.52, abs=0.01)
+    assert codes.pump_code_for_crossover(2e9, 312.5e6, R_NOMINAL, C1, C2, I_UNIT, 10e6, 16, 100e-12)[0] == 26
 
 
 def test_ideal_pump_code_lands_on_the_target():
     # The ideal code's current, which need not be an integer, crosses over at exactly 10 MHz.
     for kvco in (2e9, 3e9, 4e9):
-        _, _, details = codes.pick_codes(kvco, 312.5e6)
-        assert crossover_by_cubic(details["ideal_pump_code"] * I_UNIT, R_NOMINAL, kvco) == pytest.approx(10e6,
-                                                                                                       rel=1e-6)
-
-
-@pytest.mark.parametrize("kvco, expected", [(6e9, (0, 10)), (1.5e9, (2, 29)), (1.2e9, (3, 30))])
-def test_pick_moves_off_nominal_resistor_only_when_needed(kvco, expected):
-    rs_code, icp_code, _ = codes.pick_codes(kvco, 312.5e6)
-    assert (rs_code, icp_code) == expected == pick_by_scan(kvco)
+        rs_code, _, details = codes.pick_codes(kvco, 312.5e6)
+        r = R_NOMINAL * R_FACTORS[rs_code]
+        assert crossover_by_cubic(details["ideal_pump_code"] * I_UNIT, r, kvco) == pytest.approx(10e6, rel=1e-6)
 
 
 @pytest.mark.parametrize("kvco", [0.0, -3e9, math.nan, math.inf])

@@ -266,6 +266,84 @@ def test_reset_delay_sets_the_minimum_pulse():
     assert cycle.fb_edges[0] == approx(fb, abs=edge.TIME_TOLERANCE)
 
 
+# pump cut
+
+def stopped_in_lock(arm, cycles=10, divider_delay=0.0, detector_delay=0.0):
+    """Lock at 0.6 V on a ring of 0.1 GHz/V, then stop the reference for a number of periods."""
+    parameters = nominal(ring=edge.linear_ring(5e9, 0.1e9, v_middle=0.6), divider_delay=divider_delay,
+                         detector_delay=detector_delay)
+    loop = edge.Loop(parameters, dataclasses.replace(CONTROLS, arm=arm))
+    loop.align()
+    for _ in range(5):
+        loop.advance()
+    held, last = loop.v1, loop.ref_edges[-1]
+    loop.run_until(loop.next_ref + cycles * PERIOD)
+    fb = [time for time in loop.fb_edges if time > last + PERIOD / 2][0]
+    return loop, held, fb
+
+
+@pytest.mark.parametrize("divider_delay, detector_delay", [(0.0, 0.0), (60e-12, 25e-12)])
+def test_armed_cut_ends_dn_at_fb_falling_edge(divider_delay, detector_delay):
+    loop, held, fb = stopped_in_lock(True, divider_delay=divider_delay, detector_delay=detector_delay)
+
+    # fb falls 8 ring cycles after it rose; the ring slows by under 0.5% as vctrl falls
+    assert loop.cuts == [approx(fb + detector_delay + 8 / 5e9, rel=0.005)]
+    assert loop.cut and loop.down
+
+    # the charge of one 34 uA pulse of 1.6 ns, shared by C1 and C2 after 30 ns
+    move = loop.v1 - held
+    print(f"armed: dn cut {(loop.cuts[0] - fb) * 1e12:.1f} ps after fb, C1 moves {move * 1e3:.3f} mV")
+    assert move == approx(-ICP * 8 / 5e9 / (C1 + C2), rel=0.01)
+    assert loop.v == approx(loop.v1, abs=1e-6)
+
+
+def test_unarmed_dn_runs_on():
+    loop, held, fb = stopped_in_lock(False)
+    assert loop.cuts == [] and not loop.cut and loop.down
+
+    # C1 C2 and R share the charge of dn from fb to the end, with I R C1/(C1 + C2) left across R
+    length = loop.time - fb
+    expected = (-ICP * length + C2 * ICP * R * C1 / (C1 + C2)) / (C1 + C2)
+    move = loop.v1 - held
+    print(f"unarmed: C1 moves {move * 1e3:.2f} mV in {length * 1e9:.2f} ns")
+    assert move == approx(expected, rel=0.01)
+    assert loop.rail_hits == 0
+
+
+def test_cut_lasts_until_the_arm_falls():
+    loop, held, _ = stopped_in_lock(True)
+    cut_at = loop.v1
+    loop.apply(dataclasses.replace(loop.controls, arm=False))
+    loop.run_until(loop.time + 5 * PERIOD)
+    assert not loop.cut and loop.down
+    expected = (-ICP * 5 * PERIOD + C2 * ICP * R * C1 / (C1 + C2)) / (C1 + C2)
+    assert loop.v1 - cut_at == approx(expected, rel=0.01)
+
+    # armed again, the held dn is not cut a second time, since no fb edge raises it
+    loop.apply(dataclasses.replace(loop.controls, arm=True))
+    before = loop.v1
+    loop.run_until(loop.time + 5 * PERIOD)
+    assert loop.cuts == [approx(loop.cuts[0])] and loop.v1 < before
+
+
+def test_armed_lock_is_not_cut():
+    # 10% weak dn: fb leads by 4 ps in lock, and its dn pulses stay far below half an fb period
+    parameters = nominal(pump=edge.flat_pump(2e-6, 0.1))
+    runs = []
+    for arm in (False, True):
+        loop = edge.Loop(parameters, dataclasses.replace(CONTROLS, arm=arm))
+        loop.align()
+        loop.step_reference(-200e-12)
+        runs.append([loop.advance() for _ in range(300)])
+        assert loop.cuts == [] and not loop.cut
+    assert [cycle.fb_edges for cycle in runs[0]] == [cycle.fb_edges for cycle in runs[1]]
+
+
+def test_arm_with_a_delay_over_half_an_fb_period_fails():
+    with pytest.raises(edge.ModelError, match="half an fb period"):
+        stopped_in_lock(True, divider_delay=1.7e-9)
+
+
 # hold, presets, standby and restart
 
 def test_standby_keeps_the_codes_and_droops_c1():
@@ -280,6 +358,34 @@ def test_standby_keeps_the_codes_and_droops_c1():
     # 1 nA out of 12.7 pF for 100 cycles
     assert loop.v1 == approx(held_at - 1e-9 * 100 * PERIOD / C1, rel=1e-6)
     assert loop.v == approx(held_at, abs=1e-12)
+
+
+def test_skipped_standby_cycles_match_stepped_ones():
+    standby = dataclasses.replace(CONTROLS, en=False, pen=False, hold=True, rstn=False)
+    loops = []
+    for _ in range(2):
+        loop = edge.Loop(nominal(leakage=1e-9), CONTROLS)
+        loop.align()
+        loop.advance(standby)
+        loops.append(loop)
+    for _ in range(300):
+        loops[0].advance()
+    loops[1].skip(300)
+
+    # the same droop, edges and next edge, and no edge at the detector
+    assert loops[1].v1 == approx(loops[0].v1, abs=1e-12) and loops[1].v == approx(loops[0].v, abs=1e-12)
+    assert loops[1].ref_edges == approx(loops[0].ref_edges, abs=1e-15)
+    assert loops[1].next_ref == approx(loops[0].next_ref, abs=1e-15)
+    assert loops[1].comparisons == loops[0].comparisons == []
+    cycle = loops[1].advance(CONTROLS)
+    assert cycle.ref_edge == approx(loops[0].next_ref, abs=1e-15)
+
+    # with the ring on, or a reference step waiting, nothing is skipped
+    with pytest.raises(edge.ModelError, match="ring off"):
+        loops[1].skip(3)
+    loops[0].step_reference(1e-12)
+    with pytest.raises(edge.ModelError, match="steady reference"):
+        loops[0].skip(3)
 
 
 def test_hold_release_step():

@@ -52,6 +52,6 @@ def test_reset_acts_without_a_clock_edge_and_releases_on_the_second(tmp_path):
     asserted = next(line for line in lines if line.startswith("asserted "))
     print(woken)
     print(asserted)
-    assert woken.split()[1:] == ["en=1", "wake=1", "pd=0", "hold=1", "pre=10"]
+    assert woken.split()[1:] == ["en=0", "wake=1", "pd=0", "hold=0", "pre=10"]
     assert asserted.split()[1:] == ["en=0", "wake=0", "pd=1", "hold=0", "pre=00"]
     assert values(lines, "release_edges") == [2]

@@ -20,10 +20,17 @@ def search(tmp_path, ratios, rtl=None):
         "    case (band)\n" + cases + "\n        default: band_ratio = 1.0;\n    endcase\nendfunction\n")
     lines = simulate(tmp_path, BENCHES / "search_tb.sv", "search_tb", include=tmp_path,
                      parameters={"WINDOW": WINDOW, "MISS_LIMIT": MISS_LIMIT}, rtl=rtl)
+    counted = []
     for line in lines:
         if line.startswith("measured"):
             print(line)
-    return {name: values(lines, name)[-1] for name in ("band", "fail", "done", "measurements")}
+            counted.append(int(line.split()[2]))
+    result = {name: values(lines, name)[-1] for name in ("band", "fail", "done", "measurements")}
+    assert len(counted) == result["measurements"]
+
+    # the decision reuses the counts of the approach, so no band is counted twice
+    assert len(set(counted)) == len(counted), f"a band was counted twice: {counted}"
+    return result
 
 
 def nearest(ratios):
@@ -50,8 +57,8 @@ def test_search_ends_on_the_nearest_band(tmp_path, first, expected):
     result = search(tmp_path, ratios)
     print(f"bands from {first}: {result}")
 
-    # four steps, then the band found and its upper neighbour, which the top band lacks
-    measurements = 5 if expected == 15 else 6
+    # four steps, and a fifth only for the bottom band, which the approach never counts
+    measurements = 5 if expected == 0 else 4
     assert result == {"band": expected, "fail": 0, "done": 1, "measurements": measurements}
 
 
@@ -85,6 +92,7 @@ def test_search_that_cannot_reach_the_target_fails_on_the_nearest_band(tmp_path,
     assert result["band"] == expected
     assert result["fail"] == 1
     assert result["done"] == 1
+    assert result["measurements"] == (5 if expected == 0 else 4)
 
 
 def test_the_planted_half_fault_still_applies_and_is_caught(tmp_path):

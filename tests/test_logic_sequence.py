@@ -1,18 +1,32 @@
 """Sequencer of pll_ctrl against a behavioural core"""
+import fractions
+import math
 import re
 
 import pytest
 
 from bench import codes, gen_trim
-from test_logic_rtl import BENCHES, simulate, values
+from test_logic_rtl import BENCHES, simulate
 
 PINS = re.compile(r"^pins (\d+) (\d+) (.*)$")
-WAKE_CYCLES = 64
-RING_WAKE_CYCLES = 16
+COUNTED = re.compile(r"^counted band (\d+) at (\d+)$")
+WAKE_NS = 3750
+C1_NS = 5750
+RING_WAKE_NS = 51
+PRESET_SETTLE_NS = 51
+BAND_WINDOW = 128
 GAIN_WINDOW = 1024
-C1_WAIT_CYCLES = 1536
+ACQUIRE_TIMEOUT_CYCLES = 4096
 REFRESH_CYCLES = 600
-LOCK, LOL, CAL_DONE, CAL_FAIL, REF_LOST, WR_REFUSED = (1 << bit for bit in range(6))
+COLD_START_BUDGET_S = 17.6e-6
+LOCK, LOL, CAL_DONE, CAL_FAIL, REF_LOST, WR_REFUSED, ACQ_FAIL = (1 << bit for bit in range(7))
+
+
+def cycles(nanoseconds, fref_code):
+    """A wait in reference cycles, rounded up, at the reference of this code."""
+    fref = fractions.Fraction(250_000_000) + fractions.Fraction(62_500_000) * fref_code / 7
+    assert float(fref) == pytest.approx(gen_trim.REFERENCE_HZ[fref_code])
+    return math.ceil(nanoseconds * fref / 1_000_000_000)
 
 
 def even_bands(first=0.80, step=0.03):
@@ -32,7 +46,11 @@ def run(tmp_path, scenario, ratios=None, **parameters):
 
     # keep one record a time step, the last one
     records = {}
+    counted = []
     for line in lines:
+        match = COUNTED.match(line)
+        if match:
+            counted.append((int(match.group(1)), int(match.group(2))))
         match = PINS.match(line)
         if match:
             pins = dict(item.split("=") for item in match.group(3).split())
@@ -45,6 +63,7 @@ def run(tmp_path, scenario, ratios=None, **parameters):
         match = re.match(r"^(\w+) = (-?\d+)$", line)
         if match:
             figures[match.group(1)] = int(match.group(2))
+    figures["counted"] = counted
     return pins, figures
 
 
@@ -72,6 +91,33 @@ def on_rising_edge(time, period):
     return time % period == period // 2
 
 
+@pytest.mark.parametrize("wake_ns, c1_ns, ring_ns, preset_ns", [
+    (WAKE_NS, C1_NS, RING_WAKE_NS, PRESET_SETTLE_NS),
+    (2999, 3001, 77, 40),       # the rest of C1 shorter than the preset's settling
+    (1, 100000, 1, 1),          # one cycle at least, and a long rest
+    (6350, 4200, 51, 51),       # C1 settled within the wake, so only the preset's settling follows
+])
+def test_every_wait_is_rounded_up_at_every_reference_code(tmp_path, wake_ns, c1_ns, ring_ns, preset_ns):
+    lines = simulate(tmp_path, BENCHES / "waits_tb.sv", "waits_tb",
+                     parameters={"WAKE_NS": wake_ns, "C1_NS": c1_ns, "RING_WAKE_NS": ring_ns,
+                                 "PRESET_SETTLE_NS": preset_ns})
+    found = {int(words[1]): tuple(int(word) for word in words[2:])
+             for words in (line.split() for line in lines if line.startswith("waits "))}
+    assert sorted(found) == list(range(8))
+    for code, waits in found.items():
+        preset = cycles(preset_ns, code)
+        expected = (cycles(wake_ns, code), cycles(ring_ns, code), preset,
+                    max(cycles(max(c1_ns - wake_ns, 0), code), preset))
+        print(f"code {code}: wake, ring, preset, rest of C1 {waits}")
+        assert waits == expected
+
+
+def test_a_wait_beyond_the_timer_does_not_build(tmp_path):
+    # 300 us is 93750 cycles at 312.5 MHz, beyond the 16-bit timer
+    with pytest.raises(AssertionError, match="overflows the wait timer"):
+        simulate(tmp_path, BENCHES / "waits_tb.sv", "waits_tb", parameters={"C1_NS": 300000})
+
+
 @pytest.mark.parametrize("fref_code, period, ratio_per_volt", [
     (7, 3200, 0.6),     # 3 GHz/V at 312.5 MHz
     (7, 3200, 1.0),     # 5 GHz/V at 312.5 MHz
@@ -83,19 +129,30 @@ def test_cold_start_calibrates_and_locks(tmp_path, fref_code, period, ratio_per_
     pins, figures = run(tmp_path, 1, FREF_CODE=fref_code, REF_PERIOD=float(period),
                         RATIO_PER_VOLT=ratio_per_volt)
     fref = 1e12 / period
+    enabled = figures["enable_cycle"]
+    preset = cycles(PRESET_SETTLE_NS, fref_code)
 
-    # bias and ring wake together, with the tail filter shorted for the wake count
-    wake = spans(pins, en=1, wake=1, pd=0, pen=0, oen=0)
+    # bias wake with C1 charging at the middle preset, the ring only for its last part
+    wake = spans(pins, wake=1, pd=0, pen=0, oen=0, rstn=0, hold=0, pre=2)
     assert len(wake) == 1
-    assert wake[0][1] - wake[0][0] == WAKE_CYCLES
-    print(f"wake: cycles {wake[0]}")
+    assert wake[0][1] - wake[0][0] == cycles(WAKE_NS, fref_code)
+    ring = spans(pins, wake=1, en=1)
+    assert len(ring) == 1 and ring[0][1] == wake[0][1]
+    assert ring[0][1] - ring[0][0] == cycles(RING_WAKE_NS, fref_code)
+    assert spans(pins, wake=1, en=0)[0] == (wake[0][0], ring[0][0])
+    print(f"wake: cycles {wake[0]}, ring from {ring[0][0]}")
 
     # band search at the middle preset with hold set, from the middle band to the nearest
     search = spans(pins, pre=2, hold=1, rstn=1, pen=0)
     assert len(search) == 1 and search[0][0] == wake[0][1]
     bands = [state["band"] for _, _, state in between(pins, *search[0])]
-    print(f"bands searched: {bands}")
+    print(f"bands searched: {bands}, counted {figures['counted']}")
     assert bands[0] == 8 and bands[-1] == 7
+
+    # four counts, none of a band already counted
+    counted = [band for band, _ in figures["counted"]]
+    assert counted == [8, 4, 6, 7]
+    assert 4 * (BAND_WINDOW + preset) < search[0][1] - search[0][0] <= 4 * (BAND_WINDOW + preset + 5)
 
     # gain counts at the quarter presets with hold set
     lower = spans(pins, pre=1, hold=1, rstn=1)
@@ -103,12 +160,12 @@ def test_cold_start_calibrates_and_locks(tmp_path, fref_code, period, ratio_per_
     assert len(lower) == 1 and len(upper) == 1
     assert lower[0][0] == search[0][1] and upper[0][0] == lower[0][1]
     for first, last in (lower[0], upper[0]):
-        assert GAIN_WINDOW < last - first <= GAIN_WINDOW + 32
+        assert GAIN_WINDOW + preset < last - first <= GAIN_WINDOW + preset + 4
 
-    # C1 follows the middle preset with hold clear before the preset is released
-    precharge = spans(pins, pre=2, hold=0, pen=0)
-    assert len(precharge) == 1
-    assert precharge[0][1] - precharge[0][0] >= C1_WAIT_CYCLES
+    # C1 follows the middle preset with hold clear for the rest of its settling
+    precharge = spans(pins, pre=2, hold=0, pen=0, wake=0)
+    assert len(precharge) == 1 and precharge[0][0] == upper[0][1]
+    assert precharge[0][1] - precharge[0][0] == cycles(C1_NS - WAKE_NS, fref_code)
 
     # divider restart on a reference edge, then the pump
     restart = [time for time, cycle, state in pins if cycle >= precharge[0][1] and state["rstn"] == 1][0]
@@ -121,6 +178,11 @@ def test_cold_start_calibrates_and_locks(tmp_path, fref_code, period, ratio_per_
     assert all(state["oen"] == 0 for _, cycle, state in pins if cycle < first_lock)
     assert pins[-1][2]["oen"] == 1 and pins[-1][2]["lock"] == 1
     assert first_lock - precharge[0][1] >= 32
+
+    # the whole cold start, from the enable write to the flag
+    cold = first_lock - enabled
+    print(f"cold start at code {fref_code}: {cold} cycles, {cold / fref * 1e6:.2f} us")
+    assert cold / fref < COLD_START_BUDGET_S
 
     # codes against the Python pick at the counted difference
     difference = figures["gain_difference"]
@@ -173,7 +235,7 @@ def test_loss_of_lock_keeps_the_codes_and_reacquires_without_a_band_search(tmp_p
     restarts = spans(after, rstn=0)
     assert len(restarts) == 2
     for first, last in restarts:
-        assert last - first >= RING_WAKE_CYCLES
+        assert last - first >= cycles(RING_WAKE_NS, 7)
 
     # the output drops during lol only with the gate bit
     off = spans(after, oen=0)
@@ -206,17 +268,26 @@ def test_stopped_reference_turns_the_pump_off_at_once_and_returns_by_standby_exi
     assert figures["relocked_status"] == LOCK | REF_LOST | CAL_DONE
 
 
-def test_reference_pause_during_the_band_search_restarts_calibration(tmp_path):
-    pins, figures = run(tmp_path, 4)
+@pytest.mark.parametrize("manual", [0, 1])
+@pytest.mark.parametrize("pause_step", [0, 1])
+def test_reference_pause_during_calibration_restarts_it_from_the_band_search(tmp_path, manual, pause_step):
+    pins, figures = run(tmp_path, 4, MANUAL_MODE=manual, PAUSE_STEP=pause_step)
+    where = ("band search", "gain count")[pause_step]
+    mode = ("automatic", "manual")[manual]
 
-    # the search starts over from the middle band
+    # the search starts over from the middle band, and the gain is counted again
     after = between(pins, figures["return_cycle"])
     searched = [state["band"] for _, _, state in after if state["pre"] == 2 and state["hold"] == 1]
-    print(f"bands after the pause: {searched}")
-    assert searched[0] in (6, 8) and 8 in searched and searched[-1] == 7
+    print(f"{mode}, pause in the {where}: bands after the pause {searched}")
+    assert 8 in searched and searched[-1] == 7
+    assert [band for band, cycle in figures["counted"] if cycle > figures["return_cycle"]][0] == 8
     assert spans(after, pre=1, hold=1) and spans(after, pre=3, hold=1)
+
+    # no output and no calibration result until the new calibration locks
+    assert figures["returned_status"] == REF_LOST
+    assert all(state["oen"] == 0 for _, cycle, state in after if cycle < figures["returned_lock_cycle"])
     assert figures["relocked_status"] == LOCK | REF_LOST | CAL_DONE
-    assert figures["relocked_band"] == 7
+    assert (figures["relocked_band"], figures["relocked_icp"], figures["relocked_rsel"]) == (7, 17, 1)
 
 
 def test_standby_keeps_the_codes_and_refreshes_with_the_output_off(tmp_path):
@@ -236,7 +307,7 @@ def test_standby_keeps_the_codes_and_refreshes_with_the_output_off(tmp_path):
     wakes = spans(during, en=1, wake=1)
     print(f"refresh wakes: {wakes}")
     assert len(wakes) == 2
-    assert all(last - first == RING_WAKE_CYCLES for first, last in wakes)
+    assert all(last - first == cycles(RING_WAKE_NS, 7) for first, last in wakes)
     assert wakes[1][0] - wakes[0][0] > REFRESH_CYCLES
     assert all(state["lock"] == 0 for _, _, state in during)
 
@@ -248,7 +319,7 @@ def test_standby_keeps_the_codes_and_refreshes_with_the_output_off(tmp_path):
     # exit: ring wake, hold clear, divider restart on a reference edge
     back = between(pins, leave)
     exit_wake = spans(back, en=1, wake=1, hold=1, rstn=0)
-    assert len(exit_wake) == 1 and exit_wake[0][1] - exit_wake[0][0] == RING_WAKE_CYCLES
+    assert len(exit_wake) == 1 and exit_wake[0][1] - exit_wake[0][0] == cycles(RING_WAKE_NS, 7)
     restart = [time for time, cycle, state in back if cycle > exit_wake[0][1] and state["rstn"] == 1][0]
     assert on_rising_edge(restart, 3200)
     assert figures["resumed_status"] == LOCK | CAL_DONE
@@ -294,20 +365,98 @@ def test_manual_codes_then_calibration_on_cal_start(tmp_path):
     assert (figures["calibrated_band"], figures["calibrated_icp"], figures["calibrated_rsel"]) == (7, 17, 1)
 
 
+@pytest.mark.parametrize("manual", [0, 1])
+def test_a_reacquisition_that_cannot_lock_sets_acq_fail(tmp_path, manual):
+    pins, figures = run(tmp_path, 9, MANUAL_MODE=manual)
+    mode = ("automatic", "manual")[manual]
+    calibrated = CAL_DONE if not manual else 0
+
+    # loss of lock, then the timeout counted from the acquisition's start, which the pins show a cycle late
+    blocked = figures["unreachable_cycle"]
+    acquiring = [first for first, _ in spans(between(pins, blocked), pen=1, rstn=1)][1] - 1
+    timeout = figures["acq_fail_cycle"] - acquiring
+    print(f"{mode}: acquisition from cycle {acquiring}, acq_fail after {timeout} cycles, "
+          f"status {figures['timed_out_status']:08b}")
+    assert timeout == ACQUIRE_TIMEOUT_CYCLES
+    blocked_pins = between(pins, blocked + 8, figures["recalibrated_lock_cycle"])
+    assert all(state["lock"] == 0 for _, _, state in blocked_pins)
+
+    if manual:
+        # the codes and the pump stay, with the output on, until the host starts a calibration
+        waiting = between(pins, figures["acq_fail_cycle"], figures["cal_start_cycle"])
+        assert figures["timed_out_status"] == LOL | ACQ_FAIL
+        assert figures["waiting_status"] == LOL | ACQ_FAIL
+        assert (figures["waiting_band"], figures["waiting_icp"], figures["waiting_rsel"]) == (7, 20, 1)
+        assert all(state["pen"] == 1 and state["oen"] == 1 and state["hold"] == 0 for _, _, state in waiting)
+        assert all(cycle > figures["cal_start_cycle"] for _, cycle in figures["counted"] if cycle > blocked)
+    else:
+        # the band search follows at once, with the output held off until the new lock
+        assert figures["timed_out_status"] == ACQ_FAIL
+        research = [cycle for _, cycle in figures["counted"] if cycle > blocked][0]
+        assert 0 < research - figures["acq_fail_cycle"] <= 4
+        assert all(state["oen"] == 0 for _, _, state in
+                   between(pins, figures["acq_fail_cycle"] + 2, figures["recalibrated_lock_cycle"]))
+
+    # acq_fail stays until the host writes it back
+    assert figures["recalibrated_status"] == LOCK | CAL_DONE | ACQ_FAIL
+    assert (figures["recalibrated_band"], figures["recalibrated_icp"]) == (7, 17)
+    assert figures["cleared_status"] == LOCK | CAL_DONE
+    assert calibrated == (0 if manual else CAL_DONE)
+
+
+@pytest.mark.parametrize("out_cycles, falls, lost", [(1, False, False), (2, True, False), (3, True, False),
+                                                     (4, True, True)])
+def test_the_flag_falls_at_the_second_out_of_window_comparison(tmp_path, out_cycles, falls, lost):
+    period = 3200
+    pins, figures = run(tmp_path, 10, OUT_CYCLES=out_cycles)
+
+    # comparisons from the first out-of-window one, made on the rising edge before out_time, to the fall
+    first_comparison = figures["out_time"] - 200
+    if falls:
+        latency = (figures["out_fall_ps"] - first_comparison) / period
+        print(f"{out_cycles} out of the window: flag falls {latency:.2f} cycles after the first")
+        assert 1 < latency < 2
+
+        # and stays low, with no runt, until 32 good cycles have passed
+        low = [(first, last) for first, last in spans(pins, lock=0) if first >= figures["out_cycle"]][0]
+        print(f"flag low over cycles {low}")
+        assert low[1] - low[0] >= 32
+    else:
+        print(f"{out_cycles} out of the window: no fall")
+        assert figures["out_fall_ps"] == 0 or figures["out_fall_ps"] < first_comparison
+    expected = (LOL if lost else 0) | (0 if falls else LOCK)
+    assert figures["after_out_status"] == expected
+
+
+def test_the_flag_falls_before_each_code_write_changes_the_code(tmp_path):
+    period = 3200
+    pins, figures = run(tmp_path, 10, OUT_CYCLES=1)
+
+    # the flag falls on the write's edge, and the code moves one cycle later
+    for name in ("band_write", "icp_write", "rsel_write"):
+        fall, move = figures[f"{name}_fall_ps"], figures[f"{name}_move_ps"]
+        print(f"{name}: flag falls {fall} ps and the code moves {move} ps after the write's edge")
+        assert 0 <= fall < move
+        assert move == period
+        assert figures[f"{name}_status"] & (LOCK | LOL | WR_REFUSED) == 0
+    assert (figures["written_band"], figures["written_icp"], figures["written_rsel"]) == (6, 22, 2)
+    assert figures["written_status"] == LOCK
+
+
 def test_short_counts_and_waits_for_tests(tmp_path):
-    small = {"WAKE_CYCLES": 8, "RING_WAKE_CYCLES": 4, "BAND_WINDOW": 256, "BAND_MISS": 16,
-             "GAIN_COUNT_WINDOW": 256, "C1_WAIT_CYCLES": 40}
+    small = {"WAKE_NS": 40, "RING_WAKE_NS": 13, "BAND_WINDOW": 256, "BAND_MISS": 16, "GAIN_COUNT_WINDOW": 256,
+             "C1_NS": 200}
     pins, figures = run(tmp_path, 2, **small)
 
     # each wait and window takes its parameter
-    wake = spans(pins, en=1, wake=1)
-    assert wake[0][1] - wake[0][0] == 8
+    wake = spans(pins, wake=1, pd=0)
+    assert wake[0][1] - wake[0][0] == cycles(40, 7) == 13
     lower = spans(pins, pre=1, hold=1)
     assert 256 < lower[0][1] - lower[0][0] <= 256 + 32
-    precharge = spans(pins, pre=2, hold=0)
-    assert 40 <= precharge[0][1] - precharge[0][0] < 44
+    precharge = spans(pins, pre=2, hold=0, wake=0)
+    assert precharge[0][1] - precharge[0][0] == cycles(160, 7) == 50
     restarts = spans(between(pins, figures["start_lock_cycle"]), rstn=0)
-    assert all(4 <= last - first < 8 for first, last in restarts)
+    assert all(cycles(13, 7) <= last - first < cycles(13, 7) + 4 for first, last in restarts)
 
     # a quarter of the gain window, scaled up for the trim table
     difference = figures["gain_difference"]

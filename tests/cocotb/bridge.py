@@ -1,4 +1,5 @@
 """Loop model on the logic's pins"""
+import bisect
 import collections
 import copy
 import heapq
@@ -6,7 +7,8 @@ import math
 import os
 import pathlib
 
-from cocotb.triggers import ReadOnly, Timer
+from cocotb.clock import Clock
+from cocotb.triggers import First, ReadOnly, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 from model import edge
@@ -26,6 +28,7 @@ CTRL, BAND, ICP, RSEL, STATUS = range(5)
 LOCK, LOL, CAL_DONE, CAL_FAIL, REF_LOST, WR_REFUSED = (1 << bit for bit in range(6))
 
 PIN_NAMES = ("en", "wake", "pen", "oen", "pd", "c", "ic", "rs", "hold", "pre", "rstn", "lock")
+WATCHDOG_PINS = ("pen", "hold", "lock")
 DRIVEN = ("ref_clk", "rst_n", "fb", "inwin", "reg_wr", "reg_addr", "reg_wdata")
 Pins = collections.namedtuple("Pins", PIN_NAMES + ("band",))
 Record = collections.namedtuple("Record", "cycle time pins status")
@@ -89,7 +92,7 @@ class Bridge:
 
     def value(self, name):
         text = str(self.handles[name].value)
-        if any(bit not in "01" for bit in text):
+        if text.strip("01"):
             raise BridgeError(f"{name} is {text}, an unknown level")
         return int(text, 2)
 
@@ -102,7 +105,7 @@ class Bridge:
         pins = pins or self.pins
         return edge.Controls(band=pins.band, pump_code=pins.ic, resistor_code=pins.rs,
                              hold=bool(pins.hold or pins.pre), preset=pins.pre, pen=bool(pins.pen),
-                             en=bool(pins.en and not pins.pd), rstn=bool(pins.rstn))
+                             en=bool(pins.en and not pins.pd), rstn=bool(pins.rstn), arm=bool(pins.lock))
 
     def precharge(self, length):
         # The model takes a tap only with hold set, so C1 is moved here towards the tap through R and the
@@ -130,6 +133,9 @@ class Bridge:
             self.schedule(edge_time + half, "fb", 0, self.cycles)
         for compare_time, inwin in self.loop.comparisons[compare_from:]:
             if after is None or compare_time > after:
+                # A comparison that leaves inwin at its level needs no event, which saves one a cycle in lock.
+                if int(inwin) == self.inwin and not any(event[2] == "inwin" for event in self.events):
+                    continue
                 self.schedule(compare_time, "inwin", int(inwin), self.cycles)
 
     def inwin_low(self, time):
@@ -161,7 +167,8 @@ class Bridge:
 
     async def falling_edge(self, when):
         """Host writes and the reset, driven on the falling edge; a reset reruns the cycle from here."""
-        if self.pins != self.read_pins():
+        # Only the watchdog's pins can move between edges without a reset, so only they are read here.
+        if any(getattr(self.pins, name) != self.value(name) for name in WATCHDOG_PINS):
             raise BridgeError("the logic's pins changed between reference edges")
         if self.saved is None:
             return
@@ -196,6 +203,10 @@ class Bridge:
         await self.drive_until(rise)
         self.handles["ref_clk"].value = 1
         await ReadOnly()
+        await self.after_rise(rise)
+
+    async def after_rise(self, rise):
+        """Read the pins at a rising edge in its read-only phase, then run the model's cycle after it."""
         self.pins = self.read_pins()
         reading_status = self.value("reg_addr") == STATUS and not self.value("reg_wr")
         if reading_status:
@@ -258,6 +269,52 @@ class Bridge:
         for _ in range(cycles):
             await self.cycle()
 
+    def can_idle(self):
+        """Whether the next cycles may run on the simulator's clock: ring off, no preset charging C1, no host
+        write or pause waiting, and the nominal period."""
+        pins = self.pins
+        return (not pins.en and not (pins.pre and not pins.hold) and not self.fall_queue and self.pause is None
+                and math.isclose(self.period * self.p.fref, 1.0, rel_tol=1e-12))
+
+    async def idle(self, cycles):
+        """Run up to cycles reference cycles while can_idle() holds, stopping at the first rising edge that
+        changes a pin or the read-back; returns the cycles run.
+
+        The reference runs on the simulator's own clock meanwhile, and the model skips the cycles in one
+        step, since with the ring off no edge reaches its detector. This is what keeps a long standby cheap.
+        """
+        if cycles < 2 or not self.can_idle():
+            await self.cycle()
+            return 1
+        rise = self.loop.next_ref
+        await self.drive_until(rise)
+        if self.events:
+            self.handles["ref_clk"].value = 1
+            await ReadOnly()
+            await self.after_rise(rise)
+            return 1
+
+        # the reference on the simulator's clock until a pin changes
+        period = femtoseconds(self.period)
+        clock = Clock(self.handles["ref_clk"], period, "fs", impl="gpi")
+        clock.start(start_high=True)
+        watched = [ValueChange(self.handles[name]) for name in PIN_NAMES + ("reg_rdata",)]
+        await First(Timer((cycles - 1) * period, "fs"), *watched)
+        await ReadOnly()
+        clock.stop()
+        skipped, rest = divmod(int(get_sim_time("fs")) - femtoseconds(rise), period)
+        if rest:
+            raise BridgeError("a pin changed between reference edges while the reference ran on its clock")
+
+        # the model over the skipped cycles, then the edge that ended the run as any other
+        if skipped:
+            self.cycles += 1
+            self.history.append(Record(self.cycles, rise, self.pins, self.status))
+            self.cycles += skipped - 1
+            self.loop.skip(skipped)
+        await self.after_rise(rise + skipped * self.period)
+        return skipped + 1
+
     # host
 
     def at_fall(self, *writes):
@@ -282,3 +339,84 @@ class Bridge:
         if path:
             with open(path, "a") as handle:
                 handle.write(f"{name} = {value:.6g}\n")
+
+
+# lock flag against the phase error
+
+# Edges and flag changes closer than this are one event, as the simulator keeps time in femtoseconds.
+SAME_TIME = 2 * FEMTO
+
+
+async def watch_flag(handle, changes):
+    """Append (time, level) of the lock output to changes at its present level and at every change."""
+    changes.append((get_sim_time("fs") * FEMTO, int(str(handle.value), 2)))
+    while True:
+        await ValueChange(handle)
+        changes.append((get_sim_time("fs") * FEMTO, int(str(handle.value), 2)))
+
+
+def flag_level(changes, time):
+    """Lock flag in force just after time, from its changes; low before the first."""
+    times = [change for change, _ in changes]
+    index = bisect.bisect_right(times, time + SAME_TIME)
+    return bool(index and changes[index - 1][1])
+
+
+def flag_changes(changes):
+    changes = sorted(changes)
+    if not changes:
+        raise BridgeError("no record of the lock flag")
+    if any(level not in (0, 1) for _, level in changes):
+        raise BridgeError(f"the lock flag took a level other than 0 or 1: {changes}")
+    return changes
+
+
+def nearest(edges, time):
+    index = bisect.bisect_left(edges, time)
+    return min(edges[max(index - 1, 0):index + 1], key=lambda edge: abs(edge - time))
+
+
+def flag_errors(ref_edges, fb_edges, changes, start=-math.inf, stop=math.inf):
+    """Phase error (fb less reference, s) at each reference and fb edge from start to stop at which the lock
+    flag was high, against the nearest edge of the other kind, in order of time.
+
+    changes holds the flag's (time, level) at each change. An fb edge after the last reference edge is left
+    out, since the reference edge that it leads has not come.
+    """
+    ref_edges = sorted(ref_edges)
+    fb_edges = sorted(fb_edges)
+    changes = flag_changes(changes)
+    last = ref_edges[-1] if ref_edges else math.inf
+    judged = []
+    for time, kind in sorted([(edge, "ref") for edge in ref_edges] + [(edge, "fb") for edge in fb_edges]):
+        if not (start <= time <= stop and flag_level(changes, time)) or (kind == "fb" and time > last):
+            continue
+        other = fb_edges if kind == "ref" else ref_edges
+        if not other:
+            raise BridgeError(f"no {'fb' if kind == 'ref' else 'reference'} edge to pair with")
+        judged.append(nearest(fb_edges, time) - time if kind == "ref" else time - nearest(ref_edges, time))
+    return judged
+
+
+def largest_flag_error(ref_edges, fb_edges, changes, start=-math.inf, stop=math.inf):
+    """Largest phase error magnitude (s) while the lock flag was high; the flag must have been high."""
+    errors = flag_errors(ref_edges, fb_edges, changes, start, stop)
+    if not errors:
+        raise BridgeError("the lock flag was never high in the span judged")
+    return max(abs(error) for error in errors)
+
+
+def flag_latency(ref_edges, comparisons, changes, since):
+    """Comparisons from the first out-of-window one after since, counted as 1, to the first reference cycle
+    in which the lock output is low, low for part of a cycle included."""
+    ref_edges = sorted(ref_edges)
+    changes = flag_changes(changes)
+    bad = next((time for time, inwin in sorted(comparisons) if time >= since and not inwin), None)
+    if bad is None:
+        raise BridgeError("no out-of-window comparison after the disturbance")
+    if not flag_level(changes, bad):
+        raise BridgeError("the lock flag was already low at the first out-of-window comparison")
+    low = next((time for time, level in changes if time > bad + SAME_TIME and not level), None)
+    if low is None:
+        raise BridgeError("the lock flag did not fall")
+    return bisect.bisect_right(ref_edges, low + SAME_TIME) - bisect.bisect_right(ref_edges, bad + SAME_TIME) + 1

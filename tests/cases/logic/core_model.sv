@@ -31,6 +31,7 @@ module core_model #(
     real  vctrl;
     int   skip = 0;
     bit   window_out = 1'b0;
+    bit   unreachable = 1'b0;
 
     // c<k> is high while the band is below k
     always_comb begin
@@ -51,7 +52,7 @@ module core_model #(
 
     // the loop pulls fb onto the reference some cycles after the pump starts
     always @(posedge ref_clk)
-        if (!(running && pen && pre == 2'd0)) begin
+        if (!(running && pen && pre == 2'd0) || unreachable) begin
             acquired <= 0;
             tracking <= 1'b0;
         end else if (acquired < ACQUIRE_CYCLES) begin

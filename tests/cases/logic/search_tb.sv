@@ -26,8 +26,8 @@ module search_tb;
 
     gray_counter #(.WIDTH(12)) counter (.clock(fb), .rst_n(rst_n), .gray(gray));
     count_sync #(.WIDTH(12)) crossing (.clock(ref_clk), .rst_n(rst_n), .gray(gray), .count(count));
-    fb_meter #(.WIDTH(12), .SETTLE_CYCLES(16)) meter (
-        .clock(ref_clk), .rst_n(rst_n), .enable(enable), .start(measure), .window(12'(WINDOW)),
+    fb_meter #(.WIDTH(12)) meter (
+        .clock(ref_clk), .rst_n(rst_n), .enable(enable), .start(measure), .settle(12'd16), .window(12'(WINDOW)),
         .count(count), .done(measured), .result(result)
     );
     band_search #(.WIDTH(12), .WINDOW(WINDOW), .MISS_LIMIT(MISS_LIMIT)) dut (

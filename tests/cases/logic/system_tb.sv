@@ -9,13 +9,18 @@ module system_tb;
     parameter int FREF_CODE = 7;
     parameter bit GATE = 0;
     parameter bit STOP_HIGH = 1;
+    parameter bit MANUAL_MODE = 0;
+    parameter int PAUSE_STEP = 0;
+    parameter int OUT_CYCLES = 2;
     parameter int REFRESH_CYCLES = 600;
-    parameter int WAKE_CYCLES = 64;
-    parameter int RING_WAKE_CYCLES = 16;
+    parameter int WAKE_NS = 3750;
+    parameter int C1_NS = 5750;
+    parameter int RING_WAKE_NS = 51;
+    parameter int PRESET_SETTLE_NS = 51;
     parameter int BAND_WINDOW = 128;
     parameter int BAND_MISS = 8;
     parameter int GAIN_COUNT_WINDOW = 1024;
-    parameter int C1_WAIT_CYCLES = 1536;
+    parameter int ACQUIRE_TIMEOUT_CYCLES = 4096;
 
     localparam logic [3:0] CTRL = 4'd0;
     localparam logic [3:0] BAND = 4'd1;
@@ -30,6 +35,7 @@ module system_tb;
     localparam logic [7:0] GATE_ON_LOL = 8'h10;
     localparam logic [7:0] REFERENCE = 8'(FREF_CODE << 5);
     localparam logic [7:0] RUN = ENABLE | REFERENCE | (GATE ? GATE_ON_LOL : 8'h00);
+    localparam logic [7:0] ACQ_FAIL = 8'h40;
 
     logic        ref_clk = 1'b0;
     bit          ref_running = 1'b1;
@@ -47,9 +53,9 @@ module system_tb;
     int          band;
 
     pll_ctrl #(
-        .REFRESH_CYCLES(REFRESH_CYCLES), .WAKE_CYCLES(WAKE_CYCLES), .RING_WAKE_CYCLES(RING_WAKE_CYCLES),
+        .WAKE_NS(WAKE_NS), .C1_NS(C1_NS), .RING_WAKE_NS(RING_WAKE_NS), .PRESET_SETTLE_NS(PRESET_SETTLE_NS),
         .BAND_WINDOW(BAND_WINDOW), .BAND_MISS(BAND_MISS), .GAIN_COUNT_WINDOW(GAIN_COUNT_WINDOW),
-        .C1_WAIT_CYCLES(C1_WAIT_CYCLES)
+        .ACQUIRE_TIMEOUT_CYCLES(ACQUIRE_TIMEOUT_CYCLES), .REFRESH_CYCLES(REFRESH_CYCLES)
     ) dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .fb(fb), .inwin(inwin), .en(en), .wake(wake), .pen(pen), .oen(oen),
@@ -84,6 +90,18 @@ module system_tb;
         if (dut.registers.trim_write)
             $display("gain_difference = %0d", dut.difference);
 
+    // bands the search counts, and the acquisition timeout
+    always @(posedge dut.search.measure)
+        $display("counted band %0d at %0d", dut.search.band, cycle);
+    always @(posedge dut.registers.acq_fail)
+        $display("acq_fail_cycle = %0d", cycle);
+
+    // times of the lock flag's falls and of the code pins' moves
+    realtime lock_fall = 0;
+    realtime code_move = 0;
+    always @(negedge lock) lock_fall = $realtime;
+    always @(c, ic, rs) code_move = $realtime;
+
     // host bus, in the reference domain
     task automatic write(input logic [3:0] address, input logic [7:0] data);
         @(posedge ref_clk) #100;
@@ -112,6 +130,32 @@ module system_tb;
         repeat (count) @(posedge ref_clk);
     endtask
 
+    task automatic set_manual_codes(input logic [7:0] control);
+        write(CTRL, REFERENCE | MANUAL);
+        write(BAND, 8'd7);
+        write(ICP, 8'd20);
+        write(RSEL, 8'd1);
+        write(CTRL, control | MANUAL);
+    endtask
+
+    // an accepted code write in lock: the flag must fall before the code moves
+    task automatic code_write_in_lock(input logic [3:0] address, input logic [7:0] data, input string name);
+        realtime edge_time;
+        wait_lock({name, "_before"}, 2000);
+        wait_cycles(10);
+        @(posedge ref_clk) #100;
+        reg_wr = 1'b1;
+        reg_addr = address;
+        reg_wdata = data;
+        @(posedge ref_clk);
+        edge_time = $realtime;
+        #100 reg_wr = 1'b0;
+        wait_cycles(3);
+        $display("%s_fall_ps = %0d", name, lock_fall - edge_time);
+        $display("%s_move_ps = %0d", name, code_move - edge_time);
+        show_status(name);
+    endtask
+
     task automatic wait_lock(input string when, input int limit);
         fork : waiting
             wait (lock === 1'b1);
@@ -133,6 +177,7 @@ module system_tb;
             // cold start and calibration
             1: begin
                 write(CTRL, RUN);
+                $display("enable_cycle = %0d", cycle);
                 wait_lock("start", 20000);
                 wait_cycles(100);
                 show_status("locked");
@@ -189,16 +234,29 @@ module system_tb;
                 show_status("relocked");
             end
 
-            // the reference stops during the band search
+            // the reference stops during the band search or a gain count, in either mode
             4: begin
-                write(CTRL, RUN);
-                wait (pre == 2'd2 && rstn === 1'b1);
+                if (MANUAL_MODE) begin
+                    set_manual_codes(RUN);
+                    wait_lock("manual", 20000);
+                    wait_cycles(20);
+                    show_status("manual");
+                    write(CTRL, RUN | MANUAL | CAL_START);
+                end else begin
+                    write(CTRL, RUN);
+                end
+                if (PAUSE_STEP == 0)
+                    wait (pre == 2'd2 && hold === 1'b1 && rstn === 1'b1);
+                else
+                    wait (pre == 2'd1 && hold === 1'b1 && rstn === 1'b1);
                 wait_cycles(300);
                 $display("stop_cycle = %0d", cycle);
                 ref_running = 1'b0;
                 #(100 * REF_PERIOD);
                 ref_running = 1'b1;
                 $display("return_cycle = %0d", cycle);
+                wait_cycles(4);
+                show_status("returned");
                 wait_lock("returned", 20000);
                 wait_cycles(20);
                 show_status("relocked");
@@ -269,6 +327,57 @@ module system_tb;
                 wait_cycles(8000);
                 show_status("failed");
                 $display("lock_seen = %0d", lock_seen);
+            end
+
+            // a reacquisition that cannot lock, in either mode
+            9: begin
+                if (MANUAL_MODE)
+                    set_manual_codes(RUN);
+                else
+                    write(CTRL, RUN);
+                wait_lock("start", 20000);
+                wait_cycles(100);
+                show_status("locked");
+                $display("unreachable_cycle = %0d", cycle);
+                core.unreachable = 1'b1;
+                wait_cycles(ACQUIRE_TIMEOUT_CYCLES + 100);
+                show_status("timed_out");
+                if (MANUAL_MODE) begin
+                    wait_cycles(2000);
+                    show_status("waiting");
+                    $display("cal_start_cycle = %0d", cycle);
+                    write(CTRL, RUN | MANUAL | CAL_START);
+                end
+                wait (pre == 2'd2 && hold === 1'b1 && rstn === 1'b1);
+                $display("search_cycle = %0d", cycle);
+                core.unreachable = 1'b0;
+                wait_lock("recalibrated", 20000);
+                wait_cycles(20);
+                show_status("recalibrated");
+                write(STATUS, ACQ_FAIL);
+                show_status("cleared");
+            end
+
+            // flag against out-of-window comparisons, then code writes in manual mode
+            10: begin
+                set_manual_codes(RUN);
+                wait_lock("start", 20000);
+                wait_cycles(100);
+                @(posedge ref_clk) #200;
+                $display("out_time = %0d", $realtime);
+                $display("out_cycle = %0d", cycle);
+                core.window_out = 1'b1;
+                wait_cycles(OUT_CYCLES);
+                #200 core.window_out = 1'b0;
+                wait_cycles(8);
+                $display("out_fall_ps = %0d", lock_fall);
+                show_status("after_out");
+                code_write_in_lock(BAND, 8'd6, "band_write");
+                code_write_in_lock(ICP, 8'd22, "icp_write");
+                code_write_in_lock(RSEL, 8'd2, "rsel_write");
+                wait_lock("written", 2000);
+                wait_cycles(20);
+                show_status("written");
             end
 
             default: $display("ERROR unknown scenario %0d", SCENARIO);

@@ -33,7 +33,7 @@ pins directly, with codes from `bench/codes.py`, because no bench yet closes the
 | vdd, vss | supply | 0.7 V and ground |
 | ref | input | reference clock, into the detector's input buffer |
 | en | input | ring and converter enable, active high |
-| wake | input | shorts the resistor of the ring's tail filter while the ring wakes, active high |
+| wake | input | shorts the resistors of the ring's filtered lines and joins the swing reference's wake copy while the ring wakes, active high |
 | pen | input | detector and pump enable, active high. The pump is idle and inwin low while pen is low. |
 | oen | input | output enable, active high. clk_out is held low while oen is low. |
 | pd | input | bias power-down, active high. The bias stays on in standby. |
@@ -47,6 +47,7 @@ pins directly, with codes from `bench/codes.py`, because no bench yet closes the
 | clk_out | output | 4.0 to 5.0 GHz CMOS clock |
 | fb | output | divided clock, to the logic's counters |
 | inwin | output | high when the starting edges of up and dn in the last comparison fell within the detector's window |
+| lock | input | the logic's lock flag. While it is high, the detector cuts the pump's dn when dn is still high at the falling fb edge after the fb edge that raised it, until lock falls. |
 
 ## Registers
 
@@ -59,9 +60,10 @@ domain. rst_n is asserted asynchronously and released on the second reference ed
 | BAND | 1 | 3:0 band code, reset 8 |
 | ICP | 2 | 4:0 pump code, reset 16 |
 | RSEL | 3 | 1:0 resistor code, reset 1 |
-| STATUS | 4 | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 ref_lost, 5 wr_refused (ref_lost and wr_refused are sticky, write 1 to clear) |
+| STATUS | 4 | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 ref_lost, 5 wr_refused, 6 acq_fail (ref_lost, wr_refused and acq_fail are sticky, write 1 to clear) |
 
-A write that conflicts with the running state changes nothing and sets wr_refused. Such writes are a code
+An accepted write of BAND, ICP or RSEL drops the lock flag on the write's edge and changes the code one
+reference cycle later. A write that conflicts with the running state changes nothing and sets wr_refused. Such writes are a code
 write in automatic mode or during calibration, cal_start with standby set or being written or with enable
 written 0, and a CTRL write during calibration that sets standby or changes manual or the reference code.
 
@@ -69,14 +71,17 @@ written 0, and a CTRL write during calibration that sets standby or changes manu
 
 1. Apply the reference and write its frequency into CTRL. The trim needs it because the gain count runs
    over a fixed number of reference cycles.
-2. Set enable in CTRL. The sequencer wakes the bias and the ring with the tail filter's resistor shorted,
-   searches the band at the middle preset, and counts fb for 1024 reference cycles at the lower and upper
-   quarter presets to measure the ring's gain.
-3. The logic then picks the resistor code nearest nominal that puts the pump code between 10 and 31, sets
-   the pump code from the exact crossover of that resistor code, releases the preset and restarts the
-   divider on a reference edge.
+2. Set enable in CTRL. The sequencer wakes the bias with the ring's filtered lines shorted and charges C1
+   at the middle preset with hold clear, for 6.35 us. The ring's tails turn on for the wake's last 51 ns.
+   Every wait is held in ns and counted in cycles of the reference that CTRL names. The logic then searches
+   the band at the middle preset, keeping each count it makes, and counts fb for 1024 reference cycles at
+   the lower and upper quarter presets to measure the ring's gain.
+3. The logic then picks the pair of resistor and pump codes (pump code 10 to 31) whose bandwidth lies
+   nearest 10 MHz, waits for the preset to settle (C1 settled within the wake), releases the preset and
+   restarts the divider on a reference edge.
 4. Wait for lock in STATUS. Lock is declared after 32 consecutive in-window cycles with an exact fb count.
-   If no band fits, cal_fail is set, the nearest band is kept and lock is never flagged.
+   If no band fits, cal_fail is set, the nearest band is kept and lock is never flagged. A reference pause
+   during calibration restarts it from the band search.
 
 To stop the clock without losing the calibration, set standby. The codes are kept, hold isolates C1, and
 the ring, pump, converter and dividers are off while the bias stays on. When you clear standby, the logic
@@ -88,16 +93,20 @@ and the output is held off while it runs.
 
 ## Using the clock
 
-Take clk_out once lock is set. The output drives 20 fF, and oen low holds it low. If the loop loses lock in
-operation (a count miss of one, or 4 consecutive out-of-window cycles), lol is set, every code is kept and
-the loop reacquires through the standby-exit path, so the clock never runs through a band search on its
-own. The output stays on during that time unless you have set the CTRL bit that gates it while lol is set.
+Take clk_out once lock is set. The output drives 20 fF, and oen low holds it low. The lock flag falls at
+the second consecutive out-of-window comparison or at a count miss, so a single comparison outside the
+window in steady lock does not drop it. If the loop loses lock in operation (a count miss of one, or 4
+consecutive out-of-window cycles), lol is set, every code is kept and the loop reacquires through the
+standby-exit path, so the clock never runs through a band search on its own. The output stays on during
+that time unless you have set the CTRL bit that gates it while lol is set. A reacquisition that has not
+locked after 4096 reference cycles sets acq_fail. In automatic mode the logic then calibrates again with the
+output held off, and in manual mode it waits for you.
 
-If the reference stops, a watchdog in the fb domain turns the detector and pump off once 4 fb cycles pass
-with no reference edge, sets hold, clears lock and sets ref_lost. With the crossing of the flag this takes
-about 24 ns from the last reference edge at 312.5 MHz (logic bench, RTL against the loop model), and by
-then the pump's held dn current has pulled vctrl to the rail in the model. When the reference returns, the
-loop takes the standby-exit path.
+If the reference stops in lock, the detector cuts the pump at the falling fb edge after the fb edge that
+raised dn, so dn lasts about half an fb period and C1 moves by 4.8, 4.8 and 7.5 mV at tt, ss and ff
+(schematic, stopped-reference bench at 250 MHz). A watchdog in the fb domain then turns the detector and
+pump off once 4 fb cycles pass with no reference edge, sets hold, clears lock and sets ref_lost. When the
+reference returns, the loop takes the standby-exit path, unless a calibration was running.
 
 ## Results
 

@@ -222,6 +222,20 @@ from vctrl when the switch closes. A scratch run whose measured comparison follo
 The detector's latches rest at their balance point in the DC solution when en is high. Every bench starts
 the detector with its enable low.
 
+The first pump cut on reference loss gated the detector's outputs with two-input NOR and NAND gates of
+two 8-fin devices in series. The timing balance of the pump's charge moved from 9.30 to 9.78 ps and the
+window grew by 1 to 2 ps (window bench at tt), because the extra gate load on ua, ut, da and dt slowed the
+inverter branch and the pass-gate branch by different amounts. A 16-fin (and a 32-fin) device at the rail
+with the 4-fin switching device kept gave 8.61 ps (8.88 ps), since the PMOS stack under dn and the NMOS stack
+under upb slowed differently. The cut now acts inside dt's pass gate, whose gates sit at the rails in normal
+operation, with a one-fin pull-up on dt and a tied-off copy on ut: 9.27 ps, and the detector's delay rises
+by 2.1 and 1.5 ps for up and dn. The loop bench's settling run at tt moved with it, from 1.52 to 1.87 ps of
+lock error and from 0.35 to 0.68 ps of drift at 312.5 MHz, and its transistor run did not move.
+
+The first stopped-reference run failed its measurement, because the run ended exactly 4 fb periods after the
+source's last edge and the 50 ohm route puts that edge at the pin about 0.5 ps later. The run now goes on
+100 ps past that span.
+
 ## Loop
 
 The first closed loop at tt started with vctrl pumped 5 mV high, because the detector saw reference edges
@@ -436,6 +450,24 @@ supply bench alone took 47 core-minutes against 42 for the same decks in the run
 of the same benches differ by several percent. The run of efcbcda, with the model bench's fitted cold
 start and relock added, took 206 core-minutes, and that of 56ba5a7, the same benches, 203.
 
+The standby bench first took the release step from vctrl's drift over its 5 us run, extended over the
+refresh interval, which put vctrl at vdd at ss (+6.3 mV) and near ground at ff (-6.9 mV). vctrl does not
+keep its early drift. It settles within about 50 us where the idle pump's source and sink leakages balance
+(0.49 V at ss). The bench now holds for the whole interval (REFRESH_CYCLES at 250 MHz, 262 us) and reads the
+step from that run: -1.20, +2.89 and -2.36 mV at tt, ss and ff.
+
+With the two sets of operating-point helpers joined, nine-digit nodesets moved the supply bench's ring gain
+in its sixth digit, because the start's precision moves the operating point within Newton's tolerance. The
+supply and vco benches keep six digits, with which every figure and waveform of the supply bench is the same
+as before the join.
+
+The model bench's flag error first came out at a whole reference period. Each reference edge was paired with
+its nearest fb edge, and after the divider stopped, its last fb edge was paired with later reference edges.
+Every edge at which the flag is high is now judged against the nearest edge of the other kind, leaving out
+fb edges after the last reference edge. The flag latency was counted one high while the flag was read only
+at rising edges, since the logic drops it on the falling edge. The watcher now records the lock output's
+own changes.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
@@ -507,3 +539,66 @@ returns.
 A standby refresh turned oen on for one reference cycle at lock, because the refresh passed through the
 locked state, which ends the output's hold-off. A refresh now returns to standby on the lock flag, and oen
 stays low through both refreshes of the standby case.
+
+The trim took the resistor code nearest nominal whose pump code fitted, so at 312.5 MHz and a count
+difference of 110 it chose resistor code 1 and pump code 10, 5.06% above 10 MHz against the 5% that the
+code step is given (model). A nearer pair was there (resistor code 0, pump code 11, -3.27%). The generated
+table now gives, for every count difference and reference code, the pair whose bandwidth lies nearest
+10 MHz, and bench/codes.py picks the benches' codes by the same rule. The worst error is 4.62% at
+250 MHz and 4.46% at 312.5 MHz, and 5.04% at reference code 1, where only one pair reaches the top count
+(tests/test_logic_trim.py, a sweep of every count difference at codes 0 and 7).
+
+After two bad comparisons the lock flag came back up for half a cycle, because the early drop let go at the
+next good comparison before the synchronised flag had fallen. The early drop now also clears the
+synchronised flag and the good count on the next rising edge (tests/test_logic_lock.py).
+
+With inwin read only through the two-flop synchroniser, the flag fell 3 comparisons after the first bad
+one, at the limit. The drop now reads inwin directly on the falling reference edge. In lock each comparison
+ends within about 100 ps of the rising edge, half a period away, so the read cannot catch it moving. The flag
+now falls after 2 comparisons.
+
+Icarus 13 stopped on the wait tables with a variable index into a packed two-dimensional localparam. The
+tables are flat vectors read with indexed part-selects.
+
+The edge model lost an fb edge that fell exactly at the end of an interval, so fb came one period late
+(tests/test_edge.py, supply step). The crossing search took only crossings strictly inside the interval.
+It now accepts a crossing at the end and moves the event time only for an earlier crossing.
+
+The long standby case of the logic bench took 43 of the bench's 76 s, because each of its 131,000 reference
+cycles went through Python and the model. While the ring is off, the reference now runs on the simulator's
+own clock and the model skips those cycles in one step, with the same C1 voltage and refresh count (54 s to
+8 s for that case).
+
+The committed reset logs named the folder they were made in, because Icarus prints each source as it was
+compiled. The logic bench compiles with relative names and strips the root and run folder from every log it
+keeps.
+
+## Start-up
+
+From a discharged state with the wake switches closed, the window middle's line took 6.1 us at tt to come
+within 1 mV (35 kohm with Cmid and Cmf, 30 pF) and the swing reference's about 7 us (30 kohm with Csw
+and Csf). A wake that long would take the cold start past 20 us at 250 MHz. The window middle's mirror now
+runs at 40 uA into 8.75 kohm, the same 0.35 V at a quarter of the time constant, and a wake-only copy of
+the swing reference at six times the current into a sixth of Rsw joins vref through a transmission gate
+while wake is high. The start-up bench then gives 3.24, 5.08 and 2.11 us for the slowest line (vrf) at tt,
+ss and ff, and 2.28, 3.36 and 1.44 us for C1 (signoff sim startup at each corner).
+
+A wake-only copy of the window middle's line was tried first, at six times the current into a sixth of
+Rmid. Against a 1-sigma delvtrand of 15 mV/sqrt(nfin), the copy's offset from Npm left a step of about
+21 mV on vmf at the wake's end, which relaxes through Rmf and Cmf over 8 us, during the band search and the
+gain counts (operating-point estimate at tt). That copy was taken out for the fourfold current. The swing
+reference's copy leaves about 2.4 mV on vref by the same estimate.
+
+A copy switched in its drain shifted the copy's drain and left vmid 1.3 mV low. The copies are switched at
+a gate. lvt transmission gates leaked enough at 85 C to move vmid by -0.34 mV and vref by +0.45 mV, and a
+PMOS beside Nwr leaked onto vrf. The gates are rvt, and vrf still lags vref by up to 1 us, because Nwr is an
+NMOS that is nearly off with vref near vdd.
+
+At ss the swing reference never came within 1 mV of the operating point with en high and wake low. There,
+the fixed tails' line sits below its diode by the leakage through Rfix (0.2 to 0.29 mV), which the wake's
+short removes, and vref repeats that drop about five times (0.7 to 1.1 mV). It relaxes through Rfix and
+Cfix with a 64 us time constant, long after the calibration, so the bench times each line to the level
+that the wake holds it at and prints the operating point's distance from it.
+
+Neither operating point of the wake deck converged without 10 Gohm shunts, which bias vref by about 0.6 mV
+at tt. The bench keeps the shunts for the operating point only and runs the wake from 0 V without them.
