@@ -67,6 +67,18 @@ def header(env, title):
     ]
 
 
+def power_down_inverters():
+    """Two inverters from the source node pds to pd, as the logic's output drives it."""
+    return [
+        "Np1p pdb pds vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
+        "Np1n pdb pds 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
+        "Np2p pd pdb vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
+        "Np2n pd pdb 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
+        "Cpdb pdb 0 {cw}",
+        "Cpd pd 0 {cw}",
+    ]
+
+
 def bias_loads():
     """Diodes like the receiving blocks', the ring's behind an ammeter."""
     return [
@@ -106,12 +118,7 @@ def pd_deck(env):
         "* supply, and power-down through two inverters",
         "Vdd vdd 0 {vdd}",
         f"Vps pds 0 PWL(0 {vdd} {PD_FALL}n {vdd} {PD_FALL + EDGE}n 0)",
-        "Np1p pdb pds vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np1n pdb pds 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np2p pd pdb vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np2n pd pdb 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Cpdb pdb 0 {cw}",
-        "Cpd pd 0 {cw}",
+        *power_down_inverters(),
         "",
         *bias_loads(),
         ".options method=trap rshunt=1e10",
@@ -178,12 +185,7 @@ def wake_circuit(env, title, pd_source, en_level, wake_level):
         "* supply, and power-down through two inverters",
         "Vdd vdd 0 {vdd}",
         pd_source,
-        "Np1p pdb pds vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np1n pdb pds 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np2p pd pdb vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np2n pd pdb 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Cpdb pdb 0 {cw}",
-        "Cpd pd 0 {cw}",
+        *power_down_inverters(),
         "",
         "* logic's levels: middle preset, hold clear, pump and divider off, reset codes",
         f"Ven en 0 {level[en_level]}",

@@ -332,8 +332,9 @@ whose part comes later say so in their covering column.
        impedance. Every wait is set in ns (WAKE_NS 6350, C1_NS 4200) from the start-up bench's slowest
        corner with 25% margin and counted in cycles of the reference that CTRL names. The band search keeps
        its counts.
-     - Start-up bench wake_us and c1_settle_us at every corner, project rows wake_margin and c1_margin.
-       Model bench coldstart_us at both references (row cold_start). Logic bench cases cold_start_250 and
+     - Start-up bench wake_us and c1_settle_us at every corner, project rows wake_margin and c1_margin
+       (25% and 89% at ss). Model bench coldstart_us at both references (row cold_start, 17.5 to 17.8 us
+       at 250 MHz). Logic bench cases cold_start_250 and
        cold_start_312, and tests/test_logic_sequence.py and tests/test_logic_search.py.
    * - R26
      - The lock flag fell about 8 reference cycles after a disturbance, and a band write in manual mode
@@ -398,8 +399,9 @@ whose part comes later say so in their covering column.
      - medium
      - While the lock flag is high, the detector cuts the pump when dn is still high at the falling fb
        edge after the edge that raised it (R35).
-     - Stopped-reference bench c1_move_mv at every corner (project row ref_loss_c1). Logic bench cases
-       reference_stuck_high and reference_stuck_low with the model's C1, and tests/test_edge.py.
+     - Stopped-reference bench c1_move_mv at every corner (project row ref_loss_c1): 4.8, 4.8 and 7.5 mV
+       at tt, ss and ff, against 20 mV at tt without the cut. Logic bench cases reference_stuck_high and
+       reference_stuck_low with the model's C1 (3.7 mV), and tests/test_edge.py.
    * - R34
      - With a PTAT share in the pump and a flat ladder, the gain count cannot see the unit current's
        drift, so the bandwidth at the calibration temperature is off by the unit current's ratio.
