@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice  # noqa: E402
+from bench import codes, measure, spice, window  # noqa: E402
 
 WORKERS = 2
 FREF = 250e6
@@ -77,17 +77,7 @@ def deck(env, stop_level, icp_code, rs_code, vlock, name):
         "* fb through a copy of the divider's output stage, running on at the reference period",
         f"Vfs fbs 0 pulse(0 {{vdd}} {period / 2 - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} "
         f"{period:.4e})",
-        "Nf1p q2 fbs vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Nf1n q2 fbs 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nf2p fb q2 vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nf2n fb q2 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Cq2 q2 0 {cw}",
-        "Cfb fb 0 {cw}",
-        "",
-        "* the controller's input on fb",
-        "Nlp fbl fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nln fbl fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Cfbl fbl 0 {cw}",
+        *window.fb_stage(),
         "",
         "* bias, detector, pump and filter, the ring's bias and control inputs as their loads",
         "Xbias vdd 0 pd icp ivco ipre bias",

@@ -79,6 +79,18 @@ def power_down_inverters():
     ]
 
 
+def ring_with_loads():
+    """The ring with its converter, the divide-by-2 with its wire load, and the output buffer into 20 fF."""
+    return [
+        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
+        "Xd2s vdd 0 op on en ck d2s",
+        "Xdiv2 vdd 0 ck rstn ck2 div2",
+        "Xbuf vdd 0 ck vdd clk_out outbuf",
+        "Cout clk_out 0 20f",
+        "Cck2 ck2 0 {cw}",
+    ]
+
+
 def bias_loads():
     """Diodes like the receiving blocks', the ring's behind an ammeter."""
     return [
@@ -153,12 +165,7 @@ def ring_deck(env, level, stop=RING_STOP):
         "Xbias vdd 0 pd icp ivco ipre bias",
         "Nlc icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
         "Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
-        "Xd2s vdd 0 op on en ck d2s",
-        "Xdiv2 vdd 0 ck rstn ck2 div2",
-        "Xbuf vdd 0 ck vdd clk_out outbuf",
-        "Cout clk_out 0 20f",
-        "Cck2 ck2 0 {cw}",
+        *ring_with_loads(),
         "",
         "* Start from the operating point with en low and no node set, since the ring must start",
         "* from en alone.",
@@ -208,12 +215,7 @@ def wake_circuit(env, title, pd_source, en_level, wake_level):
         "Xbias vdd 0 pd icp ivco ipre bias",
         "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp",
         "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
-        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
-        "Xd2s vdd 0 op on en ck d2s",
-        "Xdiv2 vdd 0 ck rstn ck2 div2",
-        "Xbuf vdd 0 ck vdd clk_out outbuf",
-        "Cout clk_out 0 20f",
-        "Cck2 ck2 0 {cw}",
+        *ring_with_loads(),
         "",
     ]
 

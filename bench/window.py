@@ -34,6 +34,23 @@ def pulse(rises, vdd):
     return "PWL(" + " ".join(points) + ")"
 
 
+def fb_stage():
+    """A copy of the divider's output stage from the source node fbs to fb, and the controller's input on fb."""
+    return [
+        "Nf1p q2 fbs vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
+        "Nf1n q2 fbs 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
+        "Nf2p fb q2 vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
+        "Nf2n fb q2 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
+        "Cq2 q2 0 {cw}",
+        "Cfb fb 0 {cw}",
+        "",
+        "* the controller's input on fb",
+        "Nlp fbl fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
+        "Nln fbl fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
+        "Cfbl fbl 0 {cw}",
+    ]
+
+
 def deck(env, name, offset_ps, level):
     """Bias, detector and pump, with the feedback source edge offset_ps after the reference's."""
     vdd = env["vdd"]
@@ -56,17 +73,7 @@ def deck(env, name, offset_ps, level):
         "",
         "* feedback through a copy of the divider's output stage",
         f"Vfs fbs 0 {pulse([fb_edge], vdd)}",
-        "Nf1p q2 fbs vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Nf1n q2 fbs 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nf2p fb q2 vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nf2n fb q2 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Cq2 q2 0 {cw}",
-        "Cfb fb 0 {cw}",
-        "",
-        "* the controller's input on fb",
-        "Nlp fbl fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nln fbl fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Cfbl fbl 0 {cw}",
+        *fb_stage(),
         "",
         "* bias, detector and pump into a held control voltage",
         "Xbias vdd 0 pd icp ivco ipre bias",

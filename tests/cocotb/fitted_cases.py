@@ -9,8 +9,8 @@ import cocotb
 
 from bench import fit
 from bridge import BAND, CTRL, ICP, LEAKAGE, LOCK, RSEL, WINDOW, flag_latency, largest_flag_error, watch_flag
-from loop_cases import (REFRESH_CYCLES, control_word, enable, kept, phase, reset_against, run_idle,
-                        run_logged)
+from loop_cases import (GLITCH, REFRESH_CYCLES, STEP, control_word, enable, kept, phase, reset_against, run_idle,
+                        run_logged, run_periods)
 
 # Lock must come within these many reference cycles, or the case fails without a figure.
 LOCK_LIMIT = 10000
@@ -22,9 +22,7 @@ LOCKED_CYCLES = 400
 # a code write may take a reacquisition and its timeout
 WRITE_LIMIT = 8000
 
-# disturbances in lock: one reference edge a quarter period early, and a reference phase step
-GLITCH = 0.25
-STEP = 300e-12
+# the flag must fall within these many cycles of a disturbance in lock
 FALL_LIMIT = 50
 
 STANDBY_FIGURES = ("droop_mv_per_us", "vctrl_drift_mv_per_us", "release_step_mv")
@@ -234,12 +232,7 @@ async def disturbed(dut, periods, name):
     await lock_from_cold(bridge, fref)
     await run_logged(bridge, cycles=LOCKED_CYCLES)
     assert bridge.pins.lock, "no lock before the disturbance"
-    since = bridge.loop.next_ref
-    nominal = bridge.period
-    for length in periods:
-        bridge.period = length * nominal
-        await bridge.cycle()
-    bridge.period = nominal
+    since = await run_periods(bridge, periods)
     await run_logged(bridge, condition=lambda pins, status: not pins.lock, limit=FALL_LIMIT, what="flag fall")
     latency = flag_latency(bridge.loop.ref_edges, bridge.loop.comparisons, flag, since)
     bad = next(time for time, inwin in bridge.loop.comparisons if time >= since and not inwin)

@@ -639,6 +639,17 @@ async def manual_locked(dut, fref=312.5e6, parameters=None):
     return bridge
 
 
+async def run_periods(bridge, periods):
+    """Run reference cycles of the given lengths in nominal periods; return the time of the first edge."""
+    since = bridge.loop.next_ref
+    nominal = bridge.period
+    for length in periods:
+        bridge.period = length * nominal
+        await bridge.cycle()
+    bridge.period = nominal
+    return since
+
+
 async def disturbed(dut, periods, name):
     """Lock, run reference cycles of the given lengths in periods, and count the comparisons to the flag's
     fall; the loop then locks again on the same codes."""
@@ -647,12 +658,7 @@ async def disturbed(dut, periods, name):
     codes_locked = kept(bridge)
     changes = []
     cocotb.start_soon(watch_flag(bridge.handles["lock"], changes))
-    since = bridge.loop.next_ref
-    nominal = bridge.period
-    for length in periods:
-        bridge.period = length * nominal
-        await bridge.cycle()
-    bridge.period = nominal
+    since = await run_periods(bridge, periods)
     await run_logged(bridge, condition=lambda pins, status: not pins.lock, limit=50, what="flag fall")
     latency = flag_latency(bridge.loop.ref_edges, bridge.loop.comparisons, changes, since)
     bridge.figure(f"flag_latency_{name}", latency)
