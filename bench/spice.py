@@ -48,6 +48,65 @@ def includes(env, *extra):
     return [f".include {name}" for name in files]
 
 
+DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def deck_path(name):
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"bench deck {path} is missing")
+    return path
+
+
+def number(value):
+    """A parameter's text: Python's shortest exact form for a float, so that no digit is lost."""
+    if isinstance(value, bool):
+        raise SimulationError(f"a deck parameter cannot be a truth value ({value!r})")
+    if isinstance(value, (int, float, np.integer, np.floating)):
+        if not np.isfinite(value):
+            raise SimulationError(f"a deck parameter must be finite, not {value!r}")
+        return repr(float(value)) if isinstance(value, (float, np.floating)) else str(int(value))
+    return str(value)
+
+
+def deck(name, env, params=None, variables=None, extra=()):
+    """Text of one run of the plain deck bench/decks/NAME.sp.
+
+    The run's file holds the corner's includes, the run's .param values and control variables (set in a
+    .control block that ngspice runs ahead of the deck's own), then includes the deck, whose own
+    .include lines name fragments beside it.
+    """
+    path = deck_path(name)
+    title = path.read_text().splitlines()[0] if path.read_text().strip() else ""
+    if not title.startswith("*"):
+        raise SimulationError(f"{path} does not begin with a title line")
+    lines = [title, *includes(env, *extra)]
+    lines += [f".param {key} = {number(value)}" for key, value in (params or {}).items()]
+    if variables:
+        lines += [".control", *[f"set {key} = {number(value)}" for key, value in variables.items()], ".endc"]
+    lines += [f".include {path}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def expand(text, folder=DECKS, depth=0):
+    """A deck's text with every .include of a file under bench/decks put in its place, for reading."""
+    if depth > 8:
+        raise SimulationError("bench decks include each other in a loop")
+    out = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            path = (pathlib.Path(folder) / match.group(1)).resolve()
+            if DECKS in path.parents:
+                if not path.is_file():
+                    raise SimulationError(f"bench deck {path} is missing")
+                out.append(expand(path.read_text(), path.parent, depth + 1))
+                continue
+        out.append(line)
+    return "\n".join(out)
+
+
 def model_library():
     """The kit's compiled BSIM-CMG library, found through PDK_ROOT."""
     pdk = os.environ.get("PDK_ROOT")

@@ -1,7 +1,9 @@
 """Simulation runner tests"""
 import os
 import pathlib
+import shutil
 import stat
+import subprocess
 
 import numpy as np
 import pytest
@@ -13,6 +15,7 @@ SETTINGS = {
     "CORNER": "ss", "VDD": "0.665", "TEMP": "85", "RES_SCALE": "1.2", "CAP_SCALE": "1.2",
     "FREF_MHZ": "250", "HEADER": "/run/header.sp", "NETLIST": "/run/netlist.sp", "DIR": "/run",
 }
+SETTINGS_ENV = {"header": "/run/header.sp", "netlist": "/run/netlist.sp"}
 
 
 @pytest.fixture
@@ -332,3 +335,81 @@ def test_check_log_fails_a_singular_node_the_stepping_does_not_absolve(closing, 
 def test_check_log_fails_a_singular_node_when_the_log_ends_inside_the_stepping():
     with pytest.raises(spice.SimulationError, match="did not complete"):
         spice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xvco.an\n")
+
+
+# plain bench decks
+
+@pytest.fixture
+def decks(tmp_path, monkeypatch):
+    """A stand-in bench/decks folder with a divider deck and a fragment that it includes."""
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    (folder / "divider.sp").write_text(
+        "* resistor divider\nV1 a 0 {vin}\nR1 a b {rtop}\n.include lower.sp\n"
+        ".control\nop\nlet vb = v(b)\nprint vb\necho \"run $run\"\n.endc\n")
+    (folder / "lower.sp").write_text("* lower resistor\nR2 b 0 1k\n")
+    monkeypatch.setattr(spice, "DECKS", folder)
+    return folder
+
+
+def test_deck_writes_parameters_variables_and_include(decks):
+    text = spice.deck("divider", SETTINGS_ENV, params={"vin": 0.7, "rtop": 3000}, variables={"run": "lo"})
+    lines = text.splitlines()
+    assert lines[0] == "* resistor divider"
+    assert ".include /run/header.sp" in lines
+    assert ".param vin = 0.7" in lines
+    assert ".param rtop = 3000" in lines
+    assert lines.index(".control") < lines.index("set run = lo") < lines.index(".endc")
+    assert lines[-2] == f".include {decks / 'divider.sp'}"
+    assert lines[-1] == ".end"
+
+
+def test_deck_keeps_every_digit_of_a_float(decks):
+    value = 0.1 + 0.2
+    text = spice.deck("divider", SETTINGS_ENV, params={"vin": value, "rtop": 1e3})
+    assert f".param vin = {value!r}" in text
+    assert float(text.split(".param vin = ")[1].split()[0]) == value
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), True])
+def test_deck_refuses_a_parameter_that_is_not_a_number(decks, value):
+    with pytest.raises(SimulationError):
+        spice.deck("divider", SETTINGS_ENV, params={"vin": value})
+
+
+def test_deck_names_a_missing_deck(decks):
+    with pytest.raises(SimulationError, match="missing"):
+        spice.deck("nodeck", SETTINGS_ENV)
+
+
+def test_deck_needs_a_title_line(decks):
+    (decks / "untitled.sp").write_text("R1 a 0 1k\n")
+    with pytest.raises(SimulationError, match="title"):
+        spice.deck("untitled", SETTINGS_ENV)
+
+
+def test_expand_puts_fragments_in_place_and_keeps_corner_includes(decks):
+    text = spice.expand(spice.deck("divider", SETTINGS_ENV, params={"vin": 1, "rtop": 1}))
+    assert "R2 b 0 1k" in text
+    assert "R1 a b {rtop}" in text
+    assert ".include /run/netlist.sp" in text
+
+
+def test_expand_fails_on_a_missing_fragment(decks):
+    (decks / "lower.sp").unlink()
+    with pytest.raises(SimulationError, match="missing"):
+        spice.expand(spice.deck("divider", SETTINGS_ENV))
+
+
+def test_deck_runs_in_ngspice_with_its_parameters(decks, tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    env = {"header": decks / "lower.sp", "netlist": decks / "lower.sp"}
+    text = spice.deck("divider", env, params={"vin": 0.9, "rtop": 2000}, variables={"run": "lo"})
+    text = text.replace(f".include {decks / 'lower.sp'}\n", "", 2)
+    text = "\n".join(line for line in text.splitlines() if "params.sp" not in line) + "\n"
+    (tmp_path / "run.sp").write_text(text)
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = spice.meas_values(proc.stdout)
+    assert values["vb"] == pytest.approx(0.3, rel=1e-6)
+    assert "run lo" in proc.stdout
