@@ -70,23 +70,35 @@ def number(value):
     return str(value)
 
 
-def deck(name, env, params=None, variables=None, extra=()):
+def deck(name, env, params=None, variables=None, extra=(), lines=()):
     """Text of one run of the plain deck bench/decks/NAME.sp.
 
-    The run's file holds the corner's includes, the run's .param values and control variables (set in a
-    .control block that ngspice runs ahead of the deck's own), then includes the deck, whose own
-    .include lines name fragments beside it.
+    The run's file holds the deck's title, the corner's includes, the run's .param values and any more
+    lines (a run's .nodeset, say), then the deck with its fragments' includes made absolute and the run's
+    control variables set at the head of its control section.
     """
     path = deck_path(name)
-    title = path.read_text().splitlines()[0] if path.read_text().strip() else ""
-    if not title.startswith("*"):
+    body = path.read_text().splitlines()
+    if not body or not body[0].startswith("*"):
         raise SimulationError(f"{path} does not begin with a title line")
-    lines = [title, *includes(env, *extra)]
-    lines += [f".param {key} = {number(value)}" for key, value in (params or {}).items()]
-    if variables:
-        lines += [".control", *[f"set {key} = {number(value)}" for key, value in variables.items()], ".endc"]
-    lines += [f".include {path}", ".end"]
-    return "\n".join(lines) + "\n"
+    if any(re.match(r"^\s*\.end\s*$", line, re.IGNORECASE) for line in body):
+        raise SimulationError(f"{path} holds .end: the run's file ends the deck")
+    controls = [k for k, line in enumerate(body) if line.strip().lower() == ".control"]
+    if variables and len(controls) != 1:
+        raise SimulationError(f"{path} needs one control section for the run's variables")
+
+    out = [body[0], *includes(env, *extra)]
+    out += [f".param {key} = {number(value)}" for key, value in (params or {}).items()]
+    out += list(lines)
+    for index, line in enumerate(body[1:], 1):
+        match = INCLUDE.match(line)
+        if match and not pathlib.Path(match.group(1)).is_absolute():
+            line = f".include {(path.parent / match.group(1)).resolve()}"
+        out.append(line)
+        if variables and index == controls[0]:
+            out += [f"set {key} = {number(value)}" for key, value in variables.items()]
+    out.append(".end")
+    return "\n".join(out) + "\n"
 
 
 def expand(text, folder=DECKS, depth=0):

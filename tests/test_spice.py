@@ -352,16 +352,31 @@ def decks(tmp_path, monkeypatch):
     return folder
 
 
-def test_deck_writes_parameters_variables_and_include(decks):
-    text = spice.deck("divider", SETTINGS_ENV, params={"vin": 0.7, "rtop": 3000}, variables={"run": "lo"})
+def test_deck_writes_parameters_variables_and_fragments(decks):
+    text = spice.deck("divider", SETTINGS_ENV, params={"vin": 0.7, "rtop": 3000}, variables={"run": "lo"},
+                      lines=[".nodeset v(b)=0.2"])
     lines = text.splitlines()
     assert lines[0] == "* resistor divider"
     assert ".include /run/header.sp" in lines
     assert ".param vin = 0.7" in lines
     assert ".param rtop = 3000" in lines
-    assert lines.index(".control") < lines.index("set run = lo") < lines.index(".endc")
-    assert lines[-2] == f".include {decks / 'divider.sp'}"
+    assert lines.index(".param rtop = 3000") < lines.index(".nodeset v(b)=0.2") < lines.index("R1 a b {rtop}")
+    assert f".include {decks / 'lower.sp'}" in lines
+    assert lines.index(".control") + 1 == lines.index("set run = lo")
     assert lines[-1] == ".end"
+
+
+def test_deck_needs_one_control_section_for_variables(decks):
+    (decks / "quiet.sp").write_text("* no control\nR1 a 0 1k\n")
+    with pytest.raises(SimulationError, match="control"):
+        spice.deck("quiet", SETTINGS_ENV, variables={"run": "x"})
+    assert spice.deck("quiet", SETTINGS_ENV).splitlines()[-2] == "R1 a 0 1k"
+
+
+def test_deck_refuses_its_own_end(decks):
+    (decks / "ended.sp").write_text("* ended\nR1 a 0 1k\n.end\n")
+    with pytest.raises(SimulationError, match=".end"):
+        spice.deck("ended", SETTINGS_ENV)
 
 
 def test_deck_keeps_every_digit_of_a_float(decks):
@@ -404,10 +419,11 @@ def test_expand_fails_on_a_missing_fragment(decks):
 def test_deck_runs_in_ngspice_with_its_parameters(decks, tmp_path):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    env = {"header": decks / "lower.sp", "netlist": decks / "lower.sp"}
-    text = spice.deck("divider", env, params={"vin": 0.9, "rtop": 2000}, variables={"run": "lo"})
-    text = text.replace(f".include {decks / 'lower.sp'}\n", "", 2)
-    text = "\n".join(line for line in text.splitlines() if "params.sp" not in line) + "\n"
+    corner = tmp_path / "corner.sp"
+    corner.write_text("* empty corner\n")
+    text = spice.deck("divider", {"header": corner, "netlist": corner}, params={"vin": 0.9, "rtop": 2000},
+                      variables={"run": "lo"})
+    text = "\n".join(line for line in text.splitlines() if not line.endswith("params.sp")) + "\n"
     (tmp_path / "run.sp").write_text(text)
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     values = spice.meas_values(proc.stdout)
