@@ -3,9 +3,12 @@
 A bench that does not measure the divide-by-8 still loads the divide-by-2 as the core does. Of div8's
 devices, its clock input drives only the first inverter, whose output drives the second; the rest of
 div8 reaches the ring only through the supply, which the bench's source holds. So those two inverters,
-taken from spice/div8.sp as they are drawn there, stand in for the whole divider. In a 16 ns supply
-ripple run at tt (5.0 GHz), every out and ck edge moved by under 0.003 ps against the whole div8, and
-the run took 25% less CPU (scratch runs of the supply bench's ripple deck).
+as spice/div8.sp draws them, stand in for the whole divider. In a 16 ns supply ripple run at tt
+(5.0 GHz), every out and ck edge moved by under 0.003 ps against the whole div8, and the run took 25%
+less CPU (scratch runs of the supply bench's ripple deck).
+
+The bench decks (supply_loads.sp and ring_loaded.sp under bench/decks) write the two inverters out, and
+divider_input reads them from div8, so that the tests can hold the decks to the drawn divider.
 """
 import pathlib
 

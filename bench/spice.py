@@ -70,6 +70,16 @@ def number(value):
     return str(value)
 
 
+def written(text):
+    """A deck parameter that ngspice reads exactly as the text, where a plain .param can move the last bit.
+
+    ngspice reads a number written in a line (0.7) one bit away from the same number set by .param, and
+    some figures (C1's drift, the ring's phase under ripple) move in their fourth digit with it. A quoted
+    parameter goes in as written.
+    """
+    return f'"{text}"'
+
+
 def deck(name, env, params=None, variables=None, extra=(), lines=()):
     """Text of one run of the plain deck bench/decks/NAME.sp.
 

@@ -14,7 +14,6 @@ from bench import gen_trim, measure, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
-BAND = 8
 EDGE = 0.04
 
 # Both runs start from the same reference point with C1 and vctrl at the window's middle and hold set.
@@ -58,67 +57,14 @@ HELD_NODES = ["hold", "holdn", "xlpf.holdb", "xlpf.h", "xlpf.a", "xlpf.buf", "vc
 START_TOLERANCE = 1e-3
 
 
-def circuit(env, title, hold_source):
-    """Bias, ring in standby, disabled pump and filter, with hold from a logic inverter."""
-    vdd = env["vdd"]
-    bands = " ".join(f"c{k}" for k in range(1, 16))
-    return [
-        f"* {title}",
-        *spice.includes(env),
-        "",
-        "* supply and static codes",
-        "Vdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
-        "Vrs0 rs0 0 {vdd}",
-        "Vrs1 rs1 0 0",
-        "Vpre0 pre0 0 0",
-        "Vpre1 pre1 0 0",
-        "Vic0 ic0 0 {vdd}",
-        *[f"Vic{k} ic{k} 0 0" for k in range(1, 5)],
-        "Ven en 0 0",
-        "Vwake wake 0 0",
-        "Vpen pen 0 0",
-        *[f"Vc{k} c{k} 0 {vdd if k <= BAND else 0}" for k in range(1, 16)],
-        "",
-        "* idle detector levels",
-        "Vup up 0 0",
-        "Vupb upb 0 {vdd}",
-        "Vdn dn 0 0",
-        "Vdnb dnb 0 {vdd}",
-        "",
-        "* hold from a four-fin logic inverter",
-        hold_source,
-        "Nhp hold holdn vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nhn hold holdn 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "",
-        "* bias, pump, filter and the ring with its converter, all in standby",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp",
-        "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
-        f"Xvco vdd 0 vctrl ivco {bands} en wake op on vco",
-        "Xd2s vdd 0 op on en ck d2s",
-        "",
-    ]
+def circuit_params(env):
+    """Parameters of the shared standby circuit: the level of the band lines that are high."""
+    return {"band_high": spice.written(env["vdd"])}
 
 
 def reference_deck(env, start):
-    """Operating point with hold clear and vctrl forced to start volts, so C1 sits at the same voltage.
-
-    The fast corner at -40 C finds no operating point for the bias and the disabled pump without a shunt
-    on every node, so this one point is solved with 10 Gohm shunts.
-    """
-    lines = circuit(env, "reference operating point of the filter in standby", "Vholdn holdn 0 {vdd}") + [
-        "* lock voltage on vctrl",
-        f"Vforce vctrl 0 {start:.6f}",
-        ".options rshunt=1e10",
-        "",
-        ".control",
-        "op",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    """Operating point with hold clear and vctrl forced to start volts, so C1 sits at the same voltage."""
+    return spice.deck("standby_op", env, params={**circuit_params(env), "start": spice.written(f"{start:.6f}")})
 
 
 def held_state(voltages, vdd, start):
@@ -137,28 +83,17 @@ def held_state(voltages, vdd, start):
 
 def deck(env, name, plan, state):
     """Hold set from the given node voltages, released if the plan says so."""
+    params = {**circuit_params(env), "tstep": spice.written(f"{plan['step'] / 5}n"),
+              "tstop": spice.written(f"{plan['stop']}n"), "tmax": spice.written(f"{plan['step']}n")}
     if plan["release"] is None:
-        hold_source = "Vholdn holdn 0 0"
+        deck_name = "standby_held"
     else:
-        release = plan["release"]
-        hold_source = f"Vholdn holdn 0 pwl(0 0 {release}n 0 {release + EDGE}n {{vdd}})"
-    title = f"filter in standby, {'held' if plan['release'] is None else 'then released'}"
+        deck_name = "standby_release"
+        params.update(release=spice.written(f"{plan['release']}n"),
+                      release_end=spice.written(f"{plan['release'] + EDGE}n"))
     entries = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
-    lines = circuit(env, title, hold_source) + [
-        "* Clamp every node to the reference point in the transient's operating point.",
-        "* No rshunt, because 10 Gohm on every node more than triples C1's drift at tt.",
-        *[".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)],
-        ".options method=trap",
-        f".tran {plan['step'] / 5}n {plan['stop']}n 0 {plan['step']}n",
-        "",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(xlpf.c1) v(vctrl)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    clamp = [".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
+    return spice.deck(deck_name, env, params=params, variables={"run": name}, lines=clamp)
 
 
 def reference_point(env, start):

@@ -12,23 +12,17 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, nodeset, spice  # noqa: E402
+from bench import measure, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
 BAND = 8
-EDGE = 0.04
 
-# supply ramp and power-down release, in ns
-RAMP = 100.0
-RAMP_STOP = 300.0
-PD_FALL = 5.0
-PD_STOP = 60.0
+# bias settling, in ns
 FINAL_SPAN = 40.0
 SETTLED = 0.05
 
 # ring enable, in ns
-EN_RISE = 0.01
 RING_STOP = 4.0
 RING_STOP_LONG = 60.0
 STEADY_SPAN = 1.5
@@ -36,9 +30,6 @@ FREQUENCY_TOLERANCE = 0.01
 SWING = 0.9
 
 # wake from a discharged state
-WAKE_STOP_US = 8.0
-WAKE_STEP_NS = 5.0
-WAKE_MAX_STEP_NS = 10.0
 LINE_TOLERANCE = 1e-3
 END_DRIFT = 0.1e-3
 SETTLED_SPAN_US = 0.5
@@ -50,174 +41,24 @@ BALANCED_NODES = {
     **{f"xvco.{kind}{stage}": f"xvco.{kind}0" for kind in ["t", "u", "fm", "tm"] for stage in range(1, 4)},
 }
 
-# logic's reset codes and wake levels (rtl/pll_regs.sv, rtl/pll_ctrl.sv)
-RSEL_RESET = 1
-ICP_RESET = 16
-PRESET_MIDDLE = 2
+# logic's wake timing (rtl/pll_ctrl.sv)
 RING_WAKE_NS = 51.2
 REFERENCE_CODES = range(8)
 CONTROL_RTL = ROOT / "rtl/pll_ctrl.sv"
 
 
-def header(env, title):
-    return [
-        f"* {title}",
-        *spice.includes(env),
-        "",
-    ]
-
-
-def power_down_inverters():
-    """Two inverters from the source node pds to pd, as the logic's output drives it."""
-    return [
-        "Np1p pdb pds vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np1n pdb pds 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np2p pd pdb vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Np2n pd pdb 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Cpdb pdb 0 {cw}",
-        "Cpd pd 0 {cw}",
-    ]
-
-
-def ring_with_loads():
-    """The ring with its converter, the divide-by-2 with its wire load, and the output buffer into 20 fF."""
-    return [
-        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
-        "Xd2s vdd 0 op on en ck d2s",
-        "Xdiv2 vdd 0 ck rstn ck2 div2",
-        "Xbuf vdd 0 ck vdd clk_out outbuf",
-        "Cout clk_out 0 20f",
-        "Cck2 ck2 0 {cw}",
-    ]
-
-
-def bias_loads():
-    """Diodes like the receiving blocks', the ring's behind an ammeter."""
-    return [
-        "* receivers' diodes, the ring's behind an ammeter",
-        "Vmv vdd sv 0",
-        "Nlv ivco ivco sv sv pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nlc icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "",
-    ]
-
-
 def ramp_deck(env):
-    lines = header(env, "bias start-up on a supply ramp") + [
-        "* supply ramp with power-down low",
-        f"Vdd vdd 0 PWL(0 0 {RAMP}n {env['vdd']})",
-        "Vpd pd 0 0",
-        "",
-        *bias_loads(),
-        ".options method=trap rshunt=1e10",
-        f".tran 10p {RAMP_STOP}n 0 100p",
-        "",
-        ".control",
-        "run",
-        "wrdata bias_ramp.txt i(Vmv)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.deck("startup_ramp", env, params={"vhigh": spice.written(env["vdd"])},
+                      variables={"run": "bias_ramp"})
 
 
 def pd_deck(env):
-    vdd = env["vdd"]
-    lines = header(env, "bias start-up on power-down release") + [
-        "* supply, and power-down through two inverters",
-        "Vdd vdd 0 {vdd}",
-        f"Vps pds 0 PWL(0 {vdd} {PD_FALL}n {vdd} {PD_FALL + EDGE}n 0)",
-        *power_down_inverters(),
-        "",
-        *bias_loads(),
-        ".options method=trap rshunt=1e10",
-        f".tran 1p {PD_STOP}n 0 2p",
-        "",
-        ".control",
-        "run",
-        "wrdata bias_pd.txt v(pd) i(Vmv)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.deck("startup_pd", env, params={"vhigh": spice.written(env["vdd"])}, variables={"run": "bias_pd"})
 
 
 def ring_deck(env, level, stop=RING_STOP):
-    vdd = env["vdd"]
-    lines = header(env, f"ring enable at band {BAND}") + [
-        "* supply, enable and band",
-        "Vdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
-        f"Ven en 0 PWL(0 0 {EN_RISE}n 0 {EN_RISE + EDGE}n {vdd})",
-        "Vwake wake 0 0",
-        "Vrst rstn 0 PWL(0 0 60p 0 80p {vdd})",
-        codes.band_sources(BAND),
-        "",
-        "* control voltage through the filter's resistor",
-        f"Vc vc 0 {level}",
-        "Rc vc vctrl {r_nom*res_scale}",
-        "",
-        "* bias, ring, converter and its loads",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "Nlc icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        *ring_with_loads(),
-        "",
-        "* Start from the operating point with en low and no node set, since the ring must start",
-        "* from en alone.",
-        ".options method=trap",
-        f".tran 0.5p {stop}n 0 1p",
-        "",
-        ".control",
-        "run",
-        "wrdata ring_en.txt v(en) v(ck)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def wake_circuit(env, title, pd_source, en_level, wake_level):
-    """Bias, pump, filter, ring and the ring's loads, with the logic's pins at the wake's codes."""
-    preset = [(PRESET_MIDDLE >> bit) & 1 for bit in range(2)]
-    rsel = [(RSEL_RESET >> bit) & 1 for bit in range(2)]
-    icp = [(ICP_RESET >> bit) & 1 for bit in range(5)]
-    level = {0: "0", 1: "{vdd}"}
-    return header(env, title) + [
-        "* supply, and power-down through two inverters",
-        "Vdd vdd 0 {vdd}",
-        pd_source,
-        *power_down_inverters(),
-        "",
-        "* logic's levels: middle preset, hold clear, pump and divider off, reset codes",
-        f"Ven en 0 {level[en_level]}",
-        f"Vwake wake 0 {level[wake_level]}",
-        "Vhold hold 0 0",
-        *[f"Vpre{bit} pre{bit} 0 {level[value]}" for bit, value in enumerate(preset)],
-        *[f"Vrs{bit} rs{bit} 0 {level[value]}" for bit, value in enumerate(rsel)],
-        *[f"Vic{bit} ic{bit} 0 {level[value]}" for bit, value in enumerate(icp)],
-        "Vpen pen 0 0",
-        "Vrst rstn 0 0",
-        codes.band_sources(BAND),
-        "",
-        "* idle detector levels",
-        "Vup up 0 0",
-        "Vupb upb 0 {vdd}",
-        "Vdn dn 0 0",
-        "Vdnb dnb 0 {vdd}",
-        "",
-        "* bias, pump, filter, ring, converter and its loads",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp",
-        "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
-        *ring_with_loads(),
-        "",
-    ]
+    params = {"vhigh": spice.written(env["vdd"]), "level": spice.written(level), "stop": spice.written(f"{stop}n")}
+    return spice.deck("startup_ring", env, params=params, variables={"run": "ring_en"})
 
 
 def wake_nodes():
@@ -226,39 +67,12 @@ def wake_nodes():
 
 def wake_deck(env):
     """The wake with en low, from every capacitor at 0 V."""
-    nodes = " ".join(f"v({node})" for node in wake_nodes())
-    pd_source = f"Vps pds 0 PWL(0 {{vdd}} {EDGE}n 0)"
-    lines = wake_circuit(env, "wake from a discharged state", pd_source, 0, 1) + [
-        "* Start with every capacitor discharged (uic, no node set). The ring's tails are off while en is",
-        "* low, so the step follows the filters' time constants. en stays low to the end, which stands for",
-        "* the wake until en rises 51.2 ns before its end.",
-        ".options method=gear reltol=1e-4 vntol=1e-7",
-        f".save {nodes}",
-        f".tran {WAKE_STEP_NS}n {WAKE_STOP_US}u 0 {WAKE_MAX_STEP_NS}n uic",
-        "",
-        ".control",
-        "run",
-        f"wrdata wake.txt {nodes}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.deck("startup_wake", env, variables={"run": "wake"})
 
 
 def start_deck(env):
     """Operating point with en low and wake low, the start for the one with en high."""
-    lines = wake_circuit(env, "operating point before en rises", "Vps pds 0 0", 0, 0) + [
-        ".options rshunt=1e10",
-        "",
-        ".control",
-        "op",
-        "print all",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.deck("startup_wake_start", env)
 
 
 def balanced_guess(voltages, vdd):
@@ -274,38 +88,13 @@ def balanced_guess(voltages, vdd):
 
 def final_deck(env, guess):
     """Operating point after the wake: en high, wake and hold low, the ring at its balance point."""
-    names = {node: "final_" + node.replace(".", "_") for node in wake_nodes()}
-    lines = wake_circuit(env, "operating point after the wake", "Vps pds 0 0", 1, 0) + [
-        ".options rshunt=1e10",
-        "",
-        ".control",
-        "op",
-        *[f"let {name} = v({node})" for node, name in names.items()],
-        "print " + " ".join(names.values()),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return nodeset.with_nodeset("\n".join(lines), guess)
+    return nodeset.with_nodeset(spice.deck("startup_wake_final", env), guess)
 
 
 def sweep_deck(env):
     """The same operating point reached by raising en in steps from en low, each step starting from the last."""
-    names = {node: "final_" + node.replace(".", "_") for node in wake_nodes()}
-    lines = wake_circuit(env, "operating point after the wake, en swept", "Vps pds 0 0", 0, 0) + [
-        ".options rshunt=1e10",
-        "",
-        ".control",
-        f"dc Ven 0 {env['vdd']} {env['vdd'] / EN_SWEEP_STEPS:.6g}",
-        "let last = length(v(en)) - 1",
-        "let final_en = v(en)[last]",
-        *[f"let {name} = v({node})[last]" for node, name in names.items()],
-        "print final_en " + " ".join(names.values()),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    variables = {"en_top": f"{env['vdd']}", "en_step": f"{env['vdd'] / EN_SWEEP_STEPS:.6g}"}
+    return spice.deck("startup_wake_sweep", env, variables=variables)
 
 
 def line_settle_time(time, value, final, name, tolerance=LINE_TOLERANCE, span=SETTLED_SPAN_US * 1e-6):

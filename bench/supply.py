@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, loads, measure, spice  # noqa: E402
+from bench import codes, measure, spice  # noqa: E402
 from bench.loop import search_band  # noqa: E402
 from bench.nodeset import nodeset_lines, read_initial_state  # noqa: E402
 
@@ -36,7 +36,7 @@ REFERENCE_BAND = 8
 
 # Nodes that a source drives, or that .ic sets, take no nodeset.
 RING_DRIVEN = {"vdd", "ens", "vset", "op", "on"}
-RIPPLE_SET = {"vdd", "ens", "vctrl", "xlpf.c1", "op", "on"}
+RIPPLE_SET = {"vdd", "ens", "vctrl", "xtrim.xlpf.c1", "op", "on"}
 
 # Keep the ring runs' starts at six digits. Nine move the ring's frequency in its sixth digit and the gain
 # in its fifth, within the simulator's tolerance but off the published figures.
@@ -64,62 +64,51 @@ def rail(value, bit):
     return "vdd" if value >> bit & 1 else "0"
 
 
-def ring_deck(env, band, vctrl, name, nodeset=(), solver=None):
+def band_ring(band):
+    """Definition of supply_band: the ring with its band lines tied to the rails as the logic drives them.
+
+    ngspice cannot pick a node by parameter, so the run defines the ring with its ties and the deck places
+    it where the ring stands, which keeps the order in which ngspice numbers the nodes.
+    """
+    bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
+    return [".subckt supply_band vdd vctrl ivco en op on", f"Xvco vdd 0 vctrl ivco {bands} en 0 op on vco",
+            ".ends supply_band"]
+
+
+def trim(rs_code, icp_code):
+    """Definition of supply_trim: the idle pump and the filter with their code lines tied to the rails."""
+    pump = " ".join(rail(icp_code, bit) for bit in range(5))
+    resistor = " ".join(rail(rs_code, bit) for bit in range(2))
+    return [".subckt supply_trim vdd icp ipre vctrl", f"Xcp vdd 0 0 vdd 0 vdd {pump} icp 0 vctrl cp",
+            f"Xlpf vdd 0 vctrl {resistor} 0 0 0 ipre lpf", ".ends supply_trim"]
+
+
+def solver_line(solver):
+    """The run's solver settings as an .options line of its own.
+
+    An .options line that takes them from a parameter loses gminsteps in ngspice, so the run writes them.
+    """
+    return f".options {solver or SOLVER_SETTINGS[0]}"
+
+
+def analysis(snapshot, stop=RING_STOP):
+    """Stop and step of a run, or of a one-point snapshot that writes every node."""
+    if snapshot:
+        return {"stop": spice.written("1p"), "max_step": spice.written("1p")}
+    return {"stop": spice.written(f"{stop:.4e}"), "max_step": spice.written(f"{MAX_STEP:.4e}")}
+
+
+def ring_deck(env, band, vctrl, name, nodeset=(), solver=None, snapshot=False):
     """Short run of the ring and its converter at a band and control voltage, no ripple."""
-    control = f"""save v(vdd) v(ck) v(out) v(vctrl)
-run
-wrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)"""
-    analysis = f".tran 1p {RING_STOP:.4e} 0 {MAX_STEP:.4e}"
-    return ring_circuit(env, band, vctrl, analysis, nodeset, control, solver)
+    params = {"vset": spice.written(f"{vctrl:.5f}"), **analysis(snapshot)}
+    lines = [*band_ring(band), solver_line(solver), *nodeset]
+    return spice.deck("supply_ring", env, params=params, variables={"run": name, "snapshot": int(snapshot)},
+                      lines=lines)
 
 
 def reference_deck(env, vctrl, name, solver=None):
     """First time point of the middle band, whose node voltages start the other operating points."""
-    control = f"""set filetype=ascii
-run
-write {name}.raw all"""
-    return ring_circuit(env, REFERENCE_BAND, vctrl, ".tran 1p 1p 0 1p", (), control, solver)
-
-
-def ring_circuit(env, band, vctrl, analysis, nodeset, control, solver):
-    bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
-    return f"""Ring at band {band} and vctrl {vctrl:.4f} V
-{chr(10).join(spice.includes(env))}
-
-* supply, and enable held high from the operating point
-Vdd vdd 0 {{vdd}}
-Vens ens 0 0
-Nenp en ens vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Nenn en ens 0 0 nmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Cen en 0 {{cw}}
-
-* control voltage through the filter's resistor
-Vset vset 0 {vctrl:.5f}
-Rset vset vctrl {{r_nom*res_scale}}
-
-* bias with the pump and filter mirrors as loads
-Xbias vdd 0 0 icp ivco ipre bias
-Nmcp icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={{ja(10)}} adej={{ja(10)}} psej={{jp(10)}} pdej={{jp(10)}}
-Nmpre ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={{ja(10)}} adej={{ja(10)}} psej={{jp(10)}} pdej={{jp(10)}}
-
-* ring, converter and its loads, div2 loaded by div8's clock input (bench/loads.py)
-Xvco vdd 0 vctrl ivco {bands} en 0 op on vco
-Xd2s vdd 0 op on en ck d2s
-Xdiv2 vdd 0 ck en ck2 div2
-{chr(10).join(loads.divider_input("ck2", "l8"))}
-Xbuf vdd 0 ck en out outbuf
-Cout out 0 20f
-
-* start the ring unbalanced at its ports
-.ic v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
-.options method=gear {solver or SOLVER_SETTINGS[0]}
-{analysis}
-{chr(10).join(nodeset)}
-.control
-{control}
-.endc
-.end
-"""
+    return ring_deck(env, REFERENCE_BAND, vctrl, name, solver=solver, snapshot=True)
 
 
 def reference_state(env, vctrl):
@@ -138,53 +127,11 @@ def reference_state(env, vctrl):
 
 def ripple_deck(env, band, vctrl, rs_code, icp_code, stop, name, solver=None, nodeset=(), snapshot=False):
     """Bias, ring, converter, div2 and buffer on one rippled rail, vctrl held by the idle pump and filter."""
-    bands = " ".join("vdd" if level else "0" for level in codes.band_lines(band))
-    pump = " ".join(rail(icp_code, bit) for bit in range(5))
-    resistor = " ".join(rail(rs_code, bit) for bit in range(2))
-    if snapshot:
-        analysis = ".tran 1p 1p 0 1p"
-        control = f"set filetype=ascii\nrun\nwrite {name}.raw all"
-    else:
-        analysis = f".tran 1p {stop:.4e} 0 {MAX_STEP:.4e}"
-        control = f"save v(vdd) v(ck) v(out) v(vctrl)\nrun\nwrdata {name}.dat v(vdd) v(ck) v(out) v(vctrl)"
-    return f"""Supply ripple at band {band} and vctrl {vctrl:.4f} V
-{chr(10).join(spice.includes(env))}
-
-* supply with its ripple, shared by every block
-Vdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE:.4g} {RIPPLE_HZ:.4g})
-
-* enable held high from the operating point
-Vens ens 0 0
-Nenp en ens vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Nenn en ens 0 0 nmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Cen en 0 {{cw}}
-
-* bias, and the pump held off with its detector inputs idle
-Xbias vdd 0 0 icp ivco ipre bias
-Xcp vdd 0 0 vdd 0 vdd {pump} icp 0 vctrl cp
-Xlpf vdd 0 vctrl {resistor} 0 0 0 ipre lpf
-
-* ring, converter, div2 with div8's clock input as its load (bench/loads.py), and output
-Xvco vdd 0 vctrl ivco {bands} en 0 op on vco
-Xd2s vdd 0 op on en ck d2s
-Xdiv2 vdd 0 ck en ck2 div2
-{chr(10).join(loads.divider_input("ck2", "l8"))}
-Xbuf vdd 0 ck en out outbuf
-Cout out 0 20f
-
-* Set the filter's two nodes and unbalance the ring at its ports: every other node starts from the
-* operating point. A ring woken by en after the operating point drifts for hundreds of ns while its
-* swing reference (Rsw with Csw, 60 ns at tt) recovers from the wake, which the TIE would count.
-* Node shunts let the operating point of the running ring converge (see SOLVER_SETTINGS).
-.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
-.options method=gear {solver or SOLVER_SETTINGS[0]}
-{analysis}
-{chr(10).join(nodeset)}
-.control
-{control}
-.endc
-.end
-"""
+    params = {"ripple": spice.written(f"{RIPPLE:.4g}"), "ripple_hz": spice.written(f"{RIPPLE_HZ:.4g}"),
+              "vset": spice.written(f"{vctrl:.5f}"), **analysis(snapshot, stop)}
+    lines = [*band_ring(band), *trim(rs_code, icp_code), solver_line(solver), *nodeset]
+    return spice.deck("supply_ripple", env, params=params, variables={"run": name, "snapshot": int(snapshot)},
+                      lines=lines)
 
 
 def rising_edges(wave, name, start):

@@ -8,6 +8,15 @@ from bench import spice, standby
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
 
+ENV = {"vdd": 0.7, "header": "/run/header.spice", "netlist": "/run/cells.spice", "corner": "tt"}
+
+
+def resolved(text):
+    """A run's deck with its fragments in place and its quoted parameters written where they are used."""
+    text = spice.expand(text)
+    quoted = dict(re.findall(r'^\.param (\w+) = "(.*)"$', text, re.M))
+    return re.sub(r"\{(\w+)\}", lambda match: quoted.get(match.group(1), match.group(0)), text)
+
 LOCK = 0.35
 C1 = 12.7e-12
 C2 = 0.18e-12
@@ -269,7 +278,7 @@ def test_held_interval_fails_on_a_garbled_run():
 def test_interval_plan_releases_at_the_interval():
     plan = standby.interval_plan(INTERVAL)
     assert plan["release"] == 262144.0 and plan["stop"] == 262144.0 + standby.INTERVAL_TAIL
-    text = standby.deck(ENV, "standby_interval", plan, {"vctrl": LOCK})
+    text = resolved(standby.deck(ENV, "standby_interval", plan, {"vctrl": LOCK}))
     assert "pwl(0 0 262144.0n 0 262144.04n {vdd})" in text
     assert f".tran 4.0n {262144.0 + standby.INTERVAL_TAIL}n 0 20.0n" in text
 
@@ -418,12 +427,9 @@ def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys, tmp
 
 # decks and runs
 
-ENV = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
-
-
 def test_deck_clamps_every_node_and_has_no_shunt():
     state = standby.held_state(reference_voltages(0.3499), 0.7, LOCK)
-    text = standby.deck(ENV, "standby_droop", standby.PLANS["droop"], state)
+    text = resolved(standby.deck(ENV, "standby_droop", standby.PLANS["droop"], state))
     clamped = set(re.findall(r"v\(([\w.]+)\)=", "\n".join(line for line in text.splitlines()
                                                          if line.startswith(".ic"))))
     assert clamped == set(state)
@@ -432,16 +438,32 @@ def test_deck_clamps_every_node_and_has_no_shunt():
 
 
 def test_release_deck_opens_hold_at_its_time():
-    text = standby.deck(ENV, "standby_release", standby.PLANS["release"], {"vctrl": LOCK})
+    text = resolved(standby.deck(ENV, "standby_release", standby.PLANS["release"], {"vctrl": LOCK}))
     release = standby.PLANS["release"]["release"]
     assert f"pwl(0 0 {release}n 0 {release + standby.EDGE}n {{vdd}})" in text
+    assert ".tran 0.1n 220.0n 0 0.5n" in text
+    assert "set run = standby_release" in text and "wrdata {$run}.txt v(xlpf.c1) v(vctrl)" in text
 
 
 def test_reference_deck_forces_vctrl_with_hold_clear():
-    text = standby.reference_deck(ENV, LOCK)
+    text = resolved(standby.reference_deck(ENV, LOCK))
     assert "Vforce vctrl 0 0.350000" in text
     assert "Vholdn holdn 0 {vdd}" in text
     assert ".options rshunt=1e10" in text
+
+
+def test_band_lines_sit_at_the_supply_as_the_corner_writes_it():
+    # the first eight band lines carry the corner's supply as written, the rest are low
+    text = resolved(standby.reference_deck(dict(ENV, vdd=0.63), LOCK))
+    levels = dict(re.findall(r"^Vc(\d+) c\d+ 0 (\S+)$", text, re.M))
+    assert levels == {str(k): "0.63" if k <= 8 else "0" for k in range(1, 16)}
+
+
+def test_a_plan_reaches_the_deck_as_written():
+    # a number that passes through .param unquoted can move in its last bit, so every one is quoted
+    text = standby.deck(ENV, "standby_interval", standby.interval_plan(INTERVAL), {"vctrl": LOCK})
+    params = re.findall(r"^\.param (\w+) = (.*)$", text, re.M)
+    assert params and all(value.startswith('"') and value.endswith('"') for _, value in params)
 
 
 def test_run_plan_fails_on_a_missing_waveform(monkeypatch, tmp_path):

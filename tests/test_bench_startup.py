@@ -6,11 +6,19 @@ import re
 import numpy as np
 import pytest
 
-from bench import spice, startup
+from bench import codes, spice, startup
 from bench.measure import MeasurementError
 
 VDD = 0.7
-ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "h.sp", "netlist": "n.sp"}
+ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "/run/header.spice", "netlist": "/run/cells.spice"}
+WAKE_STOP_US = 8.0
+
+
+def resolved(text):
+    """A run's deck with its fragments in place and its quoted parameters written where they are used."""
+    text = spice.expand(text)
+    quoted = dict(re.findall(r'^\.param (\w+) = "(.*)"$', text, re.M))
+    return re.sub(r"\{(\w+)\}", lambda match: quoted.get(match.group(1), match.group(0)), text)
 
 
 def charging(time, start, tau, final=10e-6):
@@ -173,7 +181,7 @@ def test_run_ring_runs_long_when_the_short_run_never_settles(monkeypatch):
     stops = []
 
     def run_deck(text, name, folder):
-        stops.append(float(re.search(r"\.tran \S+ (\S+)n", text).group(1)))
+        stops.append(float(re.search(r"^\.tran \S+ (\S+)n", resolved(text), re.M).group(1)))
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
     monkeypatch.setattr(spice, "read_wrdata", lambda path, names: short if len(stops) == 1 else long)
@@ -271,7 +279,7 @@ def start_log(start):
 
 def use_wake(monkeypatch, tmp_path, taus, finals=WAKE_FINALS, start=START):
     """Stand-in runs: the wake as exponentials from each line's start, the operating points as logs."""
-    time = np.linspace(0, startup.WAKE_STOP_US * 1e-6, 2001)
+    time = np.linspace(0, WAKE_STOP_US * 1e-6, 2001)
     columns = []
     for node in startup.wake_nodes():
         columns += [time, exponential(time, STARTS.get(node, 0.0), WAKE_FINALS[node], taus[node])]
@@ -369,7 +377,7 @@ def test_run_wake_fails_on_a_missing_or_garbled_waveform_file(monkeypatch, tmp_p
 
 
 def test_wake_deck_starts_discharged_and_holds_en_low():
-    deck = startup.wake_deck(ENV)
+    deck = resolved(startup.wake_deck(ENV))
     assert re.search(r"^\.tran .* uic$", deck, re.MULTILINE)
     assert re.search(r"^Ven en 0 0$", deck, re.MULTILINE)
     assert re.search(r"^Vwake wake 0 \{vdd\}$", deck, re.MULTILINE)
@@ -383,7 +391,7 @@ def test_wake_deck_starts_discharged_and_holds_en_low():
 
 
 def test_final_deck_raises_en_and_starts_the_ring_balanced():
-    deck = startup.final_deck(ENV, startup.balanced_guess(START, VDD))
+    deck = resolved(startup.final_deck(ENV, startup.balanced_guess(START, VDD)))
     assert re.search(r"^Ven en 0 \{vdd\}$", deck, re.MULTILINE)
     assert re.search(r"^Vwake wake 0 0$", deck, re.MULTILINE)
     assert re.search(r"^Vhold hold 0 0$", deck, re.MULTILINE)
@@ -392,6 +400,44 @@ def test_final_deck_raises_en_and_starts_the_ring_balanced():
         assert float(nodes[stage]) == pytest.approx(0.37)
     assert float(nodes["xvco.t2"]) == pytest.approx(0.31)
     assert float(nodes["en"]) == pytest.approx(VDD)
+
+
+def test_wake_deck_writes_the_lines_in_the_order_that_the_bench_reads():
+    deck = resolved(startup.wake_deck(ENV))
+    probes = [f"v({node})" for node in startup.wake_nodes()]
+    assert re.search(r"^\.tran 5\.0n 8\.0u 0 10\.0n uic$", deck, re.M)
+    assert re.search(r"^\.save (.*)$", deck, re.M).group(1).split() == probes
+    assert re.search(r"^wrdata \{\$run\}\.txt (.*)$", deck, re.M).group(1).split() == probes
+    assert "set run = wake" in deck
+
+
+@pytest.mark.parametrize("make", [lambda: startup.start_deck(ENV), lambda: startup.sweep_deck(ENV),
+                                  lambda: startup.final_deck(ENV, startup.balanced_guess(START, VDD)),
+                                  lambda: startup.wake_deck(ENV), lambda: startup.ring_deck(ENV, 0.35)])
+def test_every_ring_deck_holds_the_ring_at_band_8(make):
+    deck = resolved(make())
+    levels = dict(re.findall(r"^Vc(\d+) c\d+ 0 (\S+)$", deck, re.M))
+    logic = re.findall(r"^Vc(\d+) c\d+ 0 \{(\w+)\}$", codes.band_sources(startup.BAND), re.M)
+    assert levels == {unit: "0" if level == "0" else "{vdd}" for unit, level in logic}
+    assert startup.BAND == 8 and levels["8"] == "0" and levels["9"] == "{vdd}"
+
+
+def test_sweep_deck_raises_en_to_the_supply_in_twenty_steps():
+    deck = resolved(startup.sweep_deck(dict(ENV, vdd=0.63)))
+    assert "set en_top = 0.63" in deck and "set en_step = 0.0315" in deck
+    assert "dc Ven 0 $en_top $en_step" in deck
+
+
+@pytest.mark.parametrize("make, lines", [
+    (lambda env: startup.ramp_deck(env), ["Vdd vdd 0 PWL(0 0 100.0n 0.63)", ".tran 10p 300.0n 0 100p"]),
+    (lambda env: startup.pd_deck(env), ["Vps pds 0 PWL(0 0.63 5.0n 0.63 5.04n 0)", ".tran 1p 60.0n 0 2p"]),
+    (lambda env: startup.ring_deck(env, 0.35, 60.0), ["Ven en 0 PWL(0 0 0.01n 0 0.05n 0.63)", "Vc vc 0 0.35",
+                                                      ".tran 0.5p 60.0n 0 1p", "Xbuf vdd 0 ck vdd clk_out outbuf"]),
+])
+def test_bias_and_ring_decks_carry_the_corner_as_written(make, lines):
+    deck = resolved(make(dict(ENV, vdd=0.63)))
+    for line in lines:
+        assert re.search(rf"^{re.escape(line)}$", deck, re.M), line
 
 
 # the logic's waits

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from bench import measure, spice, supply
+from bench import codes, measure, spice, supply
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
 from bench.nodeset import nodeset_lines
@@ -240,7 +240,23 @@ def test_control_voltage_refuses_a_target_out_of_reach():
 
 # the whole script on stand-in simulations
 
-ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "header": "h.sp", "netlist": "n.sp"}
+ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "header": "/run/header.spice", "netlist": "/run/cells.spice"}
+
+
+def resolved(text):
+    """A run's deck with its fragments in place and its quoted parameters written where they are used."""
+    text = spice.expand(text)
+    quoted = dict(re.findall(r'^\.param (\w+) = "(.*)"$', text, re.M))
+    return re.sub(r"\{(\w+)\}", lambda match: quoted.get(match.group(1), match.group(0)), text)
+
+
+def band_of(text):
+    """Band of a run's ring, from the band lines that its supply_band ties low."""
+    ring = re.search(r"^Xvco vdd 0 vctrl ivco (.*) en 0 op on vco$", text, re.M).group(1).split()
+    assert len(ring) == 15 and set(ring) <= {"0", "vdd"}
+    band = ring.count("0")
+    assert [tie == "vdd" for tie in ring] == codes.band_lines(band)
+    return band
 
 
 def fake_simulator(monkeypatch, gains, base=3.93e9):
@@ -254,8 +270,8 @@ def fake_simulator(monkeypatch, gains, base=3.93e9):
 
     def read_wrdata(path, names):
         name = path.stem
-        title = re.match(r".* at band (\d+) and vctrl ([0-9.]+) V", decks[name])
-        band, vctrl = int(title.group(1)), float(title.group(2))
+        band = band_of(decks[name])
+        vctrl = float(re.search(r'^\.param vset = "([0-9.]+)"$', decks[name], re.M).group(1))
         f0 = ring.frequency(band, vctrl)
         stop = supply.RING_STOP if name.startswith("ring") else supply.SETTLE + 100.3e-9
         gain = gains[name[len("ripple_"):]] if name.startswith("ripple") else 0.0
@@ -289,9 +305,9 @@ def test_main_prints_the_worst_case_in_either_order(monkeypatch, capsys, gains):
     assert figures["f_ghz_4g0"] == pytest.approx(4.0, rel=1e-3)
 
     # the ripple decks start from the operating point with only the filter and the ring's ports set
-    ripple = decks["ripple_5g0"]
+    ripple = resolved(decks["ripple_5g0"])
     assert " uic" not in ripple
-    assert re.search(r"^\.ic v\(vctrl\)=\S+ v\(xlpf\.c1\)=\S+ v\(op\)=\S+ v\(on\)=\S+$", ripple, re.M)
+    assert re.search(r"^\.ic v\(vctrl\)=\S+ v\(xtrim\.xlpf\.c1\)=\S+ v\(op\)=\S+ v\(on\)=\S+$", ripple, re.M)
     assert re.search(r"^Vens ens 0 0$", ripple, re.M)
     assert "sin({vdd} 0.01 1e+08)" in ripple
 
@@ -346,7 +362,7 @@ def failing_runs(monkeypatch, tmp_path, logs, cases):
     seen = []
 
     def run_deck(text, name, folder, **kwargs):
-        solver = re.search(r"^\.options method=gear (.*)$", text, re.M).group(1)
+        solver = re.search(r"^\.options (rshunt=.*)$", text, re.M).group(1)
         seen.append((name, solver, ".nodeset" in text))
         if len(seen) <= len(logs) and logs[len(seen) - 1]:
             (tmp_path / f"{name}.log").write_text(logs[len(seen) - 1])
@@ -407,32 +423,60 @@ def test_ripple_run_fails_when_no_settings_serve(monkeypatch, tmp_path, cases):
 # decks and their start
 
 def test_ring_deck_starts_the_ring_running_from_the_reference_state():
-    nodeset = [".nodeset v(xvco.nfix)=0.3915"]
-    text = supply.ring_deck(ENV, 10, 0.33, "ring_b10_v3300", nodeset)
-    print(text.splitlines()[0])
+    nodeset = [".nodeset v(xband.xvco.nfix)=0.3915"]
+    text = resolved(supply.ring_deck(ENV, 10, 0.33, "ring_b10_v3300", nodeset))
     lines = text.splitlines()
-    assert lines[0] == "Ring at band 10 and vctrl 0.3300 V"
+    assert band_of(text) == 10
+    assert "Vset vset 0 0.33000" in lines
     assert "Vens ens 0 0" in lines and ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
     assert f".tran 1p {supply.RING_STOP:.4e} 0 {supply.MAX_STEP:.4e}" in lines
     assert lines.index(nodeset[0]) < lines.index(".control")
-    assert "wrdata ring_b10_v3300.dat v(vdd) v(ck) v(out) v(vctrl)" in lines
+    assert "set run = ring_b10_v3300" in lines and "set snapshot = 0" in lines
+    assert "  wrdata {$run}.dat v(vdd) v(ck) v(out) v(vctrl)" in lines
 
 
 def test_reference_deck_writes_the_first_point_of_the_middle_band():
-    lines = supply.reference_deck(ENV, 0.35, "ring_reference").splitlines()
-    assert lines[0] == f"Ring at band {supply.REFERENCE_BAND} and vctrl 0.3500 V"
-    assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
-        "set filetype=ascii", "run", "write ring_reference.raw all"]
+    text = resolved(supply.reference_deck(ENV, 0.35, "ring_reference"))
+    lines = text.splitlines()
+    assert band_of(text) == supply.REFERENCE_BAND
+    assert "Vset vset 0 0.35000" in lines and ".tran 1p 1p 0 1p" in lines
+    assert "set run = ring_reference" in lines and "set snapshot = 1" in lines
+    assert ".options rshunt=1e10" in lines and ".options method=gear" in lines
+
+
+@pytest.mark.parametrize("band", [0, 7, 10, 15])
+def test_band_ring_ties_the_band_lines_as_the_logic_drives_them(band):
+    assert band_of("\n".join(supply.band_ring(band))) == band
+
+
+@pytest.mark.parametrize("rs_code, icp_code, pump, resistor", [
+    (1, 18, "0 vdd 0 0 vdd", "vdd 0"),
+    (2, 17, "vdd 0 0 0 vdd", "0 vdd"),
+])
+def test_trim_ties_the_code_lines_least_bit_first(rs_code, icp_code, pump, resistor):
+    lines = supply.trim(rs_code, icp_code)
+    assert f"Xcp vdd 0 0 vdd 0 vdd {pump} icp 0 vctrl cp" in lines
+    assert f"Xlpf vdd 0 vctrl {resistor} 0 0 0 ipre lpf" in lines
 
 
 def test_ripple_deck_takes_the_nodeset_and_its_snapshot_writes_the_first_point():
-    state = {"vdd": 0.7, "vctrl": 0.35, "xlpf.c1": 0.35, "op": 0.66, "on": 0.42, "xvco.x": 0.39}
+    state = {"vdd": 0.7, "vctrl": 0.35, "xtrim.xlpf.c1": 0.35, "op": 0.66, "on": 0.42, "xband.xvco.x": 0.39}
     nodeset = nodeset_lines(state, supply.RIPPLE_SET)
-    assert nodeset == [".nodeset v(xvco.x)=0.39"]
-    lines = supply.ripple_deck(ENV, 10, 0.33, 1, 17, 1e-9, "ripple_5g0", nodeset=nodeset).splitlines()
+    assert nodeset == [".nodeset v(xband.xvco.x)=0.39"]
+    lines = resolved(supply.ripple_deck(ENV, 10, 0.33, 1, 17, 1e-9, "ripple_5g0", nodeset=nodeset)).splitlines()
     assert lines.index(nodeset[0]) < lines.index(".control")
-    assert "wrdata ripple_5g0.dat v(vdd) v(ck) v(out) v(vctrl)" in lines
-    lines = supply.ripple_deck(ENV, 10, 0.33, 1, 17, 1e-9, "ripple_5g0_op", snapshot=True).splitlines()
+    assert "Vdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+08)" in lines and ".tran 1p 1.0000e-09 0 4.0000e-12" in lines
+    assert "set run = ripple_5g0" in lines and "set snapshot = 0" in lines
+    lines = resolved(supply.ripple_deck(ENV, 10, 0.33, 1, 17, 1e-9, "ripple_5g0_op", snapshot=True)).splitlines()
     assert ".tran 1p 1p 0 1p" in lines
-    assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
-        "set filetype=ascii", "run", "write ripple_5g0_op.raw all"]
+    assert "set run = ripple_5g0_op" in lines and "set snapshot = 1" in lines
+
+
+@pytest.mark.parametrize("name", ["supply_ring", "supply_ripple"])
+def test_a_snapshot_writes_every_node_and_a_run_only_the_clocks(name):
+    text = spice.deck_path(name).read_text()
+    control = text[text.index(".control"):text.index(".endc")].split("\n")
+    assert [line.strip() for line in control[1:]] == [
+        "if $snapshot", "set filetype=ascii", "run", "write {$run}.raw all",
+        "else", "save v(vdd) v(ck) v(out) v(vctrl)", "run", "wrdata {$run}.dat v(vdd) v(ck) v(out) v(vctrl)",
+        "end", ""]

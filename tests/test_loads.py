@@ -1,7 +1,7 @@
 """The divider's clock input that benches put on div2 in place of the whole div8"""
 import pytest
 
-from bench import loads
+from bench import loads, spice
 
 NETLIST = """* divider
 .subckt div8 vdd vss clk rstn out
@@ -52,3 +52,9 @@ def test_an_inverter_on_another_node_fails(tmp_path):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         loads.divider_input("ck2", "l8", tmp_path / "none.sp")
+
+
+def test_the_supply_decks_load_div2_with_the_product_inverters():
+    text = spice.deck_path("supply_loads").read_text()
+    lines = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].endswith("_l8")]
+    assert lines == loads.divider_input("ck2", "l8")

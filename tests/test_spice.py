@@ -429,3 +429,9 @@ def test_deck_runs_in_ngspice_with_its_parameters(decks, tmp_path):
     values = spice.meas_values(proc.stdout)
     assert values["vb"] == pytest.approx(0.3, rel=1e-6)
     assert "run lo" in proc.stdout
+
+
+def test_written_parameter_goes_in_as_its_text(decks):
+    text = spice.deck("divider", SETTINGS_ENV, params={"vin": spice.written("0.7"), "rtop": spice.written("4.0n")})
+    assert '.param vin = "0.7"' in text
+    assert '.param rtop = "4.0n"' in text
