@@ -5,78 +5,21 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, nodeset, spice  # noqa: E402
+from bench import measure, nodeset, spice  # noqa: E402
 
+# The ring deck runs for 3 ns, and both decks release the divider reset at 0.3 ns.
 RING_STOP_NS = 3.0
 RING_SETTLE_NS = 2.0
-SOURCE_OHM = 500
 BRACKET = (1.0, 4.5)
 STEPS = 7
 RELEASE_NS = 0.3
 FB_EDGES = 3
 TOLERANCE = 0.005
 
-# Allow 500 operating-point iterations, because the whole chain at ff can need more than the
-# default 100 to converge, and put 10 Gohm on every node, because the ring's operating point at
-# ff and -40 C with vctrl at the supply fails without it.
-OPTIONS = ".options method=trap itl1=500 rshunt=1e10"
-
-
-def loads():
-    """Next stages of the converter and of div8."""
-    return [
-        "* output buffer into its load",
-        "Xbuf vdd 0 ck en clk_out outbuf",
-        "Cout clk_out 0 20f",
-        "",
-        "* detector gate and a logic input on fb",
-        "Nfn fbl fb 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nfp fbl fb vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nln fll fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nlp fll fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Cfl fbl 0 {cw}",
-        "Cll fll 0 {cw}",
-    ]
-
 
 def ring_deck(env, vctrl):
     """Ring at its fastest band and the given control voltage, with the converter and dividers."""
-    lines = [
-        "* ring at band 15 and its highest control voltage",
-        *spice.includes(env),
-        "",
-        "* supply, enables and band",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 pwl(0 0 20p 0 40p {vdd})",
-        "Vwake wake 0 0",
-        f"Vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.02}n {{vdd}})",
-        "Vpd pd 0 0",
-        codes.band_sources(15),
-        "",
-        "* control voltage through the filter's resistor",
-        f"Vc vc 0 {vctrl}",
-        "Rc vc vctrl {r_nom*res_scale}",
-        "",
-        "* bias, ring, converter and dividers",
-        "Xbias vdd 0 pd vdd ivco vdd bias",
-        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
-        "Xd2s vdd 0 op on en ck d2s",
-        "Xdiv2 vdd 0 ck rstn ck2 div2",
-        "Xdiv8 vdd 0 ck2 rstn fb div8",
-        "",
-        *loads(),
-        "",
-        OPTIONS,
-        f".tran 0.5p {RING_STOP_NS}n 0 1p",
-        "",
-        ".control",
-        "run",
-        "wrdata ring.txt v(ck) v(op) v(on)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.deck("divider_ring", env, params={"band": 15, "level": vctrl}, variables={"run": "divider_ring"})
 
 
 def chain_deck(env, f_in, common, amplitude, name):
@@ -88,39 +31,15 @@ def chain_deck(env, f_in, common, amplitude, name):
     # because ngspice can end a run whose stop time is not rounded with 'timestep too small'.
     stop_ns = math.ceil(100 * (RELEASE_NS + (16 * FB_EDGES + 4) * period_ns)) / 100
     step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
-    lines = [
-        f"* converter and dividers at {f_in:.4f} GHz",
-        *spice.includes(env),
-        "",
-        "* supply, enable and divider reset",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
-        f"Vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.02}n {{vdd}})",
-        "",
-        "* the ring's swing through its load resistance",
-        f"Vp sp 0 sin({common:.4f} {amplitude:.4f} {f_in:.6f}g 0 0 90)",
-        f"Vn sn 0 sin({common:.4f} {-amplitude:.4f} {f_in:.6f}g 0 0 90)",
-        f"Rp sp op {SOURCE_OHM}",
-        f"Rn sn on {SOURCE_OHM}",
-        "",
-        "* converter and dividers",
-        "Xd2s vdd 0 op on en ck d2s",
-        "Xdiv2 vdd 0 ck rstn ck2 div2",
-        "Xdiv8 vdd 0 ck2 rstn fb div8",
-        "",
-        *loads(),
-        "",
-        OPTIONS,
-        f".tran {step_ps / 2:.3f}p {stop_ns:.2f}n 0 {step_ps:.2f}p",
-        "",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(fb)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    params = {
+        "common": float(f"{common:.4f}"),
+        "amplitude": float(f"{amplitude:.4f}"),
+        "f_in": float(f"{f_in:.6f}e9"),
+        "t_step": float(f"{step_ps / 2:.3f}e-12"),
+        "t_stop": float(f"{stop_ns:.2f}e-9"),
+        "t_max": float(f"{step_ps:.2f}e-12"),
+    }
+    return spice.deck("divider_chain", env, params=params, variables={"run": name})
 
 
 def ring_fmax(env, folder):
@@ -129,7 +48,7 @@ def ring_fmax(env, folder):
     # Take the ring with vctrl at the supply, the most that the pump can drive it to, because a
     # divider that drops edges there turns acquisition into a runaway.
     spice.run_deck(ring_deck(env, "{vdd}"), "divider_ring", folder)
-    wave = spice.read_wrdata(folder / "ring.txt", ["ck", "op", "on"])
+    wave = spice.read_wrdata(folder / "divider_ring.txt", ["ck", "op", "on"])
 
     # Leave out the first 2 ns, because the ring starts from en out of its operating point and its
     # period still moves by 10% over the first ns at ss.

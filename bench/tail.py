@@ -149,33 +149,13 @@ Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on{ports} {ring}
 """
 
 
-def tail_noise_deck(env, sensed_path, band, vctrl, grid, raw_names):
+def tail_noise_deck(env, sensed_path, band, vctrl, grid, name):
     """Noise of the first two tails' currents at the ring's balanced operating point."""
     low, high, per_decade = grid
-    return f"""Ring tail current noise at band {band} and vctrl {vctrl:.4f} V
-{chr(10).join(spice.includes(env))}
-.include {sensed_path}
-
-{ring_setup(band, vctrl)}
-* the converter as the ring's load
-Xd2s vdd 0 op on 0 ck d2s
-
-.control
-op
-let tail1 = i(v.xvco.vsense1)
-let tail2 = i(v.xvco.vsense2)
-let tail3 = i(v.xvco.vsense3)
-print tail1 tail2 tail3
-set filetype=ascii
-noise v(sense1) Vset dec {per_decade} {low:.6e} {high:.6e} 1
-setplot noise1
-write {raw_names[0]} all
-noise v(sense2) Vset dec {per_decade} {low:.6e} {high:.6e} 1
-setplot noise3
-write {raw_names[1]} all
-.endc
-.end
-"""
+    return spice.deck("tail", env, params={"band": band, "vctrl": float(f"{vctrl:.5f}")},
+                      variables={"run": name, "vctrl": f"{vctrl:.5f}", "per_decade": per_decade,
+                                 "low": f"{low:.6e}", "high": f"{high:.6e}"},
+                      extra=(sensed_path,))
 
 
 def tail_currents(log_text):
@@ -214,7 +194,7 @@ def run_tail_noise(env, folder, band, vctrl, grid, name="tail"):
     sensed = folder / "vco_sensed.sp"
     sensed.write_text(sensed_ring(pathlib.Path(env["netlist"]).read_text()))
     raws = (f"{name}_1.raw", f"{name}_2.raw")
-    log_text = spice.run_deck(tail_noise_deck(env, sensed, band, vctrl, grid, raws), name, folder)
+    log_text = spice.run_deck(tail_noise_deck(env, sensed, band, vctrl, grid, name), name, folder)
     currents = tail_currents(log_text)
     first = read_noise_raw(folder / raws[0])
     second = read_noise_raw(folder / raws[1])

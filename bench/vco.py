@@ -20,15 +20,10 @@ TEMPERATURES = (COLD, HOT)
 WORKERS = 2
 DIVIDE = 16
 
-# A 2 ns run at a 4 ps step reads the thermometer-band ring within 0.15% of a 6 ns run at 1 ps near
-# 4 GHz at tt, and up to 0.26% low near 8 GHz, where 4 ps is 32 steps a cycle. Cut at 1.6 ns, the
-# same runs read within 0.15% of their 2 ns figures and the gains within about 1%, while 1.4 ns or a 5 ps
-# step moves a gain by up to 2.6%. The top bands at 85 C still drift by about 0.5% over the counted
-# edges, so a later window would read them lower.
-STOP_NS = 1.6
+# The runs stop at 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still drift by about 0.5% over the
+# counted edges, so a later window would read them lower.
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
-MAX_STEP_PS = 4.0
 MINIMUM_EDGES = 2
 REFERENCE_BAND = 8
 SWEEP = tuple(round(0.15 + 0.05 * k, 4) for k in range(9))
@@ -59,73 +54,21 @@ class MissingPoint(measure.MeasurementError):
 
 def deck(env, code, temp, levels, nodeset=None):
     """One band at one temperature, run from the operating point at each control voltage in turn."""
-    runs = []
-    for level in levels:
-        runs += [f"alter Vc dc={level}", "run", f"wrdata {wave_name(code, temp, level)} v(ck)"]
-    return circuit(env, code, temp, levels[0], nodeset, f".tran 0.5p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p", runs)
+    return spice.deck("vco", env, params={"band": code, "level": levels[0], "celsius": temp},
+                      variables={"run": run_name(code, temp, levels), "levels": level_list(levels)},
+                      lines=nodeset or ())
 
 
 def reference_deck(env, temp, level):
     """The first time point of the middle band, whose node voltages start every other operating point."""
-    control = ["set filetype=ascii", "run", f"write {reference_name(temp)}.raw all"]
-    return circuit(env, REFERENCE_BAND, temp, level, None, ".tran 0.5p 0.5p 0 0.5p", control)
+    # Set vctrl in the control section, as the band runs do: a value that passes through .param can come
+    # out one bit off the literal, and the operating point then moves in its sixth digit.
+    return spice.deck("vco_reference", env, params={"band": REFERENCE_BAND, "level": level, "celsius": temp},
+                      variables={"run": reference_name(temp), "level": level})
 
 
-def circuit(env, code, temp, level, nodeset, analysis, control):
-    lines = [
-        f"Ring and converter at band {code}, {temp:g} C",
-        *spice.includes(env),
-        f".temp {temp:g}",
-        "",
-        "* supply, enables and band",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
-        "Vwake wake 0 0",
-        "Vcen cen 0 pwl(0 0 20p 0 40p {vdd})",
-        "Vpd pd 0 0",
-        "Vrst rstn 0 pwl(0 0 60p 0 80p {vdd})",
-        codes.band_sources(code),
-        "",
-        "* control voltage through the filter's resistor",
-        f"Vc vc 0 {level}",
-        "Rc vc vctrl {r_nom*res_scale}",
-        "",
-        "* bias, ring and converter",
-        "Xbias vdd 0 pd vdd ivco vdd bias",
-        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
-        "Xd2s vdd 0 op on cen ck d2s",
-        "",
-        "* dividers with the detector gate and a logic input on fb",
-        "Xdiv2 vdd 0 ck rstn ck2 div2",
-        "Xdiv8 vdd 0 ck2 rstn fb div8",
-        "Nfn fbl fb 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nfp fbl fb vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nln fll fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nlp fll fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Cfb fb 0 {cw}",
-        "Cfl fbl 0 {cw}",
-        "",
-        "* output buffer into its load",
-        "Xbuf vdd 0 ck en clk_out outbuf",
-        "Cout clk_out 0 20f",
-        "",
-        "* start the ring unbalanced at its ports, the converter off and the dividers in reset",
-        ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}",
-        "",
-        "* Every node gets 100 Gohm to ground, for the nodes that only off devices hold (the dividers'",
-        "* keepers in reset) at -40 C. 1 Gohm drew 0.4 nA through the tail filter's 1.6 Mohm and ran the",
-        "* ring up to 1% fast.",
-        ".options method=trap rshunt=1e11",
-        analysis,
-        *([""] + nodeset if nodeset else []),
-        "",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def level_list(levels):
+    return "( " + " ".join(spice.number(level) for level in levels) + " )"
 
 
 def reference_name(temp):
@@ -158,8 +101,12 @@ def reference_states(env, level):
     return {temp: nodeset_lines(state, DRIVEN, NODESET_DIGITS) for temp, state in states.items()}
 
 
-def wave_name(code, temp, level):
-    return f"vco_b{code}_{temperature_name(temp)}_v{round(level * 1000)}.txt"
+def run_name(code, temp, levels):
+    return f"vco_b{code}_{temperature_name(temp)}_v{round(levels[0] * 1000)}"
+
+
+def wave_name(run, level):
+    return f"{run}_{spice.number(level)}.txt"
 
 
 def settled_frequency(time, value, level):
@@ -183,12 +130,12 @@ def settled_frequency(time, value, level):
 def run_band(env, code, temp, levels):
     """Frequencies in Hz of one band at one temperature, in the order of levels."""
     folder = pathlib.Path(env["dir"])
-    name = f"vco_b{code}_{temperature_name(temp)}_v{round(levels[0] * 1000)}"
+    name = run_name(code, temp, levels)
     nodeset = env.get("states", {}).get(temp)
     spice.run_deck(deck(env, code, temp, levels, nodeset), name, folder)
     results = []
     for level in levels:
-        wave = spice.read_wrdata(folder / wave_name(code, temp, level), ["ck"])
+        wave = spice.read_wrdata(folder / wave_name(name, level), ["ck"])
         try:
             f = settled_frequency(wave["time"], wave["ck"], env["vdd"] / 2)
         except measure.MeasurementError as exc:

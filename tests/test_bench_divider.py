@@ -10,7 +10,7 @@ from bench.measure import MeasurementError
 from bench.spice import SimulationError
 
 VDD = 0.7
-ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "h.sp", "netlist": "n.sp"}
+ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "/h.sp", "netlist": "/n.sp"}
 
 
 def divided(f_in_ghz, division, first_period=None, count=4, step=1e-12):
@@ -158,22 +158,36 @@ def test_main_reports_zero_when_nothing_follows(monkeypatch, capsys):
 # ring deck
 
 def test_ring_deck_drives_band_15_with_vctrl_at_the_supply():
-    deck = divider.ring_deck(ENV, "{vdd}")
+    deck = spice.expand(divider.ring_deck(ENV, "{vdd}"))
     print(deck)
-    assert re.search(r"^Vc vc 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^\.param band = 15$", deck, re.M)
+    assert re.search(r"^\.param level = \{vdd\}$", deck, re.M)
+    assert re.search(r"^Vc vc 0 \{level\}$", deck, re.M)
     assert re.search(r"^Rc vc vctrl ", deck, re.M)
-    bands = re.findall(r"^Vc(\d+) c\d+ 0 (\S+)$", deck, re.M)
-    assert sorted(bands, key=lambda band: int(band[0])) == [(str(unit), "{0}") for unit in range(1, 16)]
+    assert re.search(r"^wrdata \{\$run\}\.txt v\(ck\) v\(op\) v\(on\)$", deck, re.M)
+    bands = re.findall(r"^Vc(\d+) c(\d+) 0 \{band < (\d+) \? vdd : 0\}$", deck, re.M)
+    assert sorted(bands, key=lambda band: int(band[0])) == [(str(unit),) * 3 for unit in range(1, 16)]
 
 
 # chain deck
 
 @pytest.mark.parametrize("f_in", [8.36, 18.4, 37.6])
 def test_chain_deck_ends_a_few_periods_after_the_judged_edges(f_in):
-    deck = divider.chain_deck(ENV, f_in, 0.56, 0.076, "divider_0")
-    stop_ns = spice.spice_number(re.search(r"^\.tran \S+ (\S+) 0 ", deck, re.M).group(1)) * 1e9
+    deck = spice.expand(divider.chain_deck(ENV, f_in, 0.56, 0.076, "divider_0"))
+    assert re.search(r"^\.tran \{t_step\} \{t_stop\} 0 \{t_max\}$", deck, re.M)
+    stop_ns = float(re.search(r"^\.param t_stop = (\S+)$", deck, re.M).group(1)) * 1e9
     periods = (stop_ns - divider.RELEASE_NS) * f_in
     print(f"{f_in} GHz: stop {stop_ns} ns, {periods:.1f} input periods after the release")
 
     # the first divided edge comes about 16 input periods after the release
     assert 16 * divider.FB_EDGES + 3 < periods < 16 * divider.FB_EDGES + 6
+
+
+def test_chain_deck_drives_the_pair_in_opposite_phase_at_the_input_frequency():
+    deck = spice.expand(divider.chain_deck(ENV, 18.4, 0.56472, 0.07638, "divider_3"))
+    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", deck, re.M))
+    assert float(params["common"]) == 0.5647 and float(params["amplitude"]) == 0.0764
+    assert float(params["f_in"]) == 18.4e9
+    assert "Vp sp 0 sin({common} {amplitude} {f_in} 0 0 90)" in deck
+    assert "Vn sn 0 sin({common} {-amplitude} {f_in} 0 0 90)" in deck
+    assert "set run = divider_3" in deck and "wrdata {$run}.txt v(fb)" in deck

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from bench import tail
+from bench import spice, tail
 from bench.spice import SimulationError
 
 RING = """* cells
@@ -128,3 +128,20 @@ def test_tail_currents_from_the_log():
         tail.tail_currents("tail1 = 5.8e-04\ntail2 = 5.7e-04\n")
     with pytest.raises(SimulationError):
         tail.tail_currents("tail1 = 5.8e-04\ntail2 = -5.7e-04\ntail3 = 5.9e-04\n")
+
+
+def test_tail_deck_meters_the_ring_at_its_band_and_control_voltage():
+    env = {"header": "/h.sp", "netlist": "/n.sp"}
+    deck = spice.expand(tail.tail_noise_deck(env, "/run/vco_sensed.sp", 8, 0.350004, (1e5, 1e7, 10), "tail"))
+    lines = deck.splitlines()
+    assert lines.index(".include /run/vco_sensed.sp") > lines.index(".include /n.sp")
+    assert ".param band = 8" in lines and ".param vctrl = 0.35" in lines
+    assert "Vset vset 0 {vctrl} ac 1" in lines
+    assert "Vc9 c9 0 {band < 9 ? vdd : 0}" in lines
+    assert any(line.startswith("Xvco ") and line.endswith(" sense1 sense2 sense3 vco_sensed") for line in lines)
+    for setting in ("set run = tail", "set vctrl = 0.35000", "set per_decade = 10", "set low = 1.000000e+05",
+                    "set high = 1.000000e+07"):
+        assert setting in lines
+    assert lines.index("alter Vset dc=$vctrl") < lines.index("op")
+    assert lines.count("noise v(sense1) Vset dec $per_decade $low $high 1") == 1
+    assert "write {$run}_1.raw all" in lines and "write {$run}_2.raw all" in lines

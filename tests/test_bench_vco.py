@@ -18,11 +18,14 @@ VDD = 0.7
 VLO, VMID, VHI = 0.25, 0.35, 0.45
 PARAMS = {"vwin_lo": VLO, "vwin_hi": VHI, "vwin_mid": VMID, "vtrack_lo": 0.20, "vtrack_hi": 0.50,
           "r_nom": 10e3, "c1_nom": 12.7e-12, "c2_nom": 0.18e-12, "i_unit": 2e-6}
-ENV = {"corner": "tt", "vdd": VDD, "header": "h.sp", "netlist": "n.sp", "res_scale": 1.0, "cap_scale": 1.0}
+ENV = {"corner": "tt", "vdd": VDD, "header": "/h.sp", "netlist": "/n.sp", "res_scale": 1.0, "cap_scale": 1.0}
+
+
+STOP_NS = 1.6
 
 
 def ring_clock(ghz, step=0.5e-12):
-    time = np.arange(0, vco.STOP_NS * 1e-9, step)
+    time = np.arange(0, STOP_NS * 1e-9, step)
     return {"time": time, "ck": VDD / 2 + 0.35 * np.sin(2 * np.pi * ghz * 1e9 * time)}
 
 
@@ -48,43 +51,60 @@ class LineRing:
 
 # the deck
 
+def band_levels(lines, band):
+    """Levels that the deck's thermometer lines give at a band, by unit: True for the supply."""
+    levels = {}
+    for line in lines:
+        match = re.fullmatch(r"Vc(\d+) c(\d+) 0 \{band < (\d+) \? vdd : 0\}", line)
+        if match:
+            assert match.group(1) == match.group(2) == match.group(3)
+            levels[int(match.group(1))] = band < int(match.group(3))
+    return levels
+
+
 def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     text = vco.deck(ENV, 9, vco.COLD, (0.25, 0.45))
-    lines = text.splitlines()
-    print("\n".join(lines[:6]))
-    assert lines[0].startswith("Ring and converter at band 9")
-    assert lines.index(".temp -40") > lines.index(".include h.sp")
-    assert lines.index(".temp -40") > lines.index(".include n.sp")
+    lines = spice.expand(text).splitlines()
+    print("\n".join(lines[:8]))
+    assert lines[0].startswith("* Ring and converter at one band")
+    assert lines.index(".param celsius = -40.0") > lines.index(".include /h.sp")
+    assert lines.index(".param celsius = -40.0") > lines.index(".include /n.sp")
+    assert lines.index(".temp {celsius}") > lines.index(".param celsius = -40.0")
+    assert ".param band = 9" in lines and ".param level = 0.25" in lines
     for stage in ("Xd2s vdd 0 op on cen ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2", "Xdiv8 vdd 0 ck2 rstn fb div8",
-                  "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f"):
+                  "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f", "Vc vc 0 {level}"):
         assert stage in lines
-    assert [line for line in lines if re.match(r"Vc\d+ ", line)] == (
-        [f"Vc{unit} c{unit} 0 {{0}}" for unit in range(1, 10)] + [f"Vc{unit} c{unit} 0 {{vdd}}" for unit in range(10, 16)])
-    assert "alter Vc dc=0.45" in lines and f"wrdata {vco.wave_name(9, vco.COLD, 0.45)} v(ck)" in lines
+    assert band_levels(lines, 9) == {unit: unit > 9 for unit in range(1, 16)}
+    assert "set run = vco_b9_cold_v250" in lines and "set levels = ( 0.25 0.45 )" in lines
+    loop = lines[lines.index("foreach level $levels"):]
+    assert loop[1:5] == ["  alter Vc dc=$level", "  run", "  wrdata {$run}_{$level}.txt v(ck)", "end"]
+    assert vco.wave_name("vco_b9_cold_v250", 0.45) == "vco_b9_cold_v250_0.45.txt"
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
 
 
 def test_deck_runs_hot_in_its_own_deck():
     lines = vco.deck(ENV, 0, vco.HOT, (0.3,)).splitlines()
-    assert ".temp 85" in lines and ".temp -40" not in lines
+    assert ".param celsius = 85.0" in lines and ".param celsius = -40.0" not in lines
 
 
 def test_deck_starts_from_the_reference_state_before_the_control_section():
     nodeset = [".nodeset v(xvco.nfix)=0.3915", ".nodeset v(vctrl)=0.35"]
-    lines = vco.deck(ENV, 9, vco.COLD, (0.25, 0.45), nodeset).splitlines()
+    lines = spice.expand(vco.deck(ENV, 9, vco.COLD, (0.25, 0.45), nodeset)).splitlines()
     assert lines.index(nodeset[0]) < lines.index(".control")
-    assert lines.index(nodeset[1]) > lines.index(".ic v(op)={vdd-0.04} v(on)={vdd-0.28}")
+    assert lines.index(nodeset[1]) < lines.index(".tran 0.5p 1.6n 0 4p")
     assert ".nodeset" not in vco.deck(ENV, 9, vco.COLD, (0.25,))
 
 
 def test_reference_deck_writes_the_first_point_of_the_middle_band():
-    lines = vco.reference_deck(ENV, vco.HOT, 0.35).splitlines()
-    assert lines[0].startswith(f"Ring and converter at band {vco.REFERENCE_BAND}")
-    assert ".temp 85" in lines and "Vc vc 0 0.35" in lines
+    lines = spice.expand(vco.reference_deck(ENV, vco.HOT, 0.35)).splitlines()
+    assert lines[0].startswith("* Ring and converter at the reference band")
+    assert f".param band = {vco.REFERENCE_BAND}" in lines
+    assert ".param celsius = 85.0" in lines and ".param level = 0.35" in lines and "Vc vc 0 {level}" in lines
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
     assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
-        "set filetype=ascii", "run", "write vco_reference_hot.raw all"]
+        "set run = vco_reference_hot", "set level = 0.35", "set filetype=ascii", "alter Vc dc=$level", "run",
+        "write {$run}.raw all"]
 
 
 def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
@@ -96,10 +116,11 @@ def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
 
 def test_run_band_reads_each_level(monkeypatch, tmp_path):
     levels = (0.25, 0.35, 0.45)
-    waves = {vco.wave_name(5, vco.COLD, level): ring_clock(ghz) for level, ghz in zip(levels, (4.1, 4.4, 4.65))}
+    run = vco.run_name(5, vco.COLD, levels)
+    waves = {vco.wave_name(run, level): ring_clock(ghz) for level, ghz in zip(levels, (4.1, 4.4, 4.65))}
 
     # a slower start before SETTLE_NS, which the reading must leave out
-    start = waves[vco.wave_name(5, vco.COLD, 0.25)]
+    start = waves[vco.wave_name(run, 0.25)]
     early = start["time"] < vco.SETTLE_NS * 1e-9 - 0.1e-9
     start["ck"][early] = VDD / 2 + 0.35 * np.sin(2 * np.pi * 2e9 * start["time"][early])
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
@@ -114,7 +135,7 @@ def test_run_band_fails_when_the_ring_stops(monkeypatch, tmp_path):
     dead["ck"][dead["time"] > 1e-9] = 0.0
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(spice, "read_wrdata",
-                        lambda path, names: ring_clock(4.4) if "_v250" in path.name else dead)
+                        lambda path, names: ring_clock(4.4) if path.name.endswith("_0.25.txt") else dead)
     with pytest.raises(SimulationError):
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25, 0.45))
 
