@@ -49,6 +49,7 @@ def includes(env, *extra):
 
 
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+RUN_LINES = "* run lines"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -85,7 +86,8 @@ def deck(name, env, params=None, variables=None, extra=(), lines=()):
 
     The run's file holds the deck's title, the corner's includes, the run's .param values and any more
     lines (a run's .nodeset, say), then the deck with its fragments' includes made absolute and the run's
-    control variables set at the head of its control section.
+    control variables set at the head of its control section. A deck that holds the comment line
+    "* run lines" takes the run's lines there instead, where node order matters.
     """
     path = deck_path(name)
     body = path.read_text().splitlines()
@@ -99,8 +101,15 @@ def deck(name, env, params=None, variables=None, extra=(), lines=()):
 
     out = [body[0], *includes(env, *extra)]
     out += [f".param {key} = {number(value)}" for key, value in (params or {}).items()]
-    out += list(lines)
+    markers = [k for k, line in enumerate(body) if line.strip().lower() == RUN_LINES]
+    if len(markers) > 1:
+        raise SimulationError(f"{path} marks the run's lines more than once")
+    if not markers:
+        out += list(lines)
     for index, line in enumerate(body[1:], 1):
+        if markers and index == markers[0]:
+            out += list(lines)
+            continue
         match = INCLUDE.match(line)
         if match and not pathlib.Path(match.group(1)).is_absolute():
             line = f".include {(path.parent / match.group(1)).resolve()}"

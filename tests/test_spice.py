@@ -435,3 +435,13 @@ def test_written_parameter_goes_in_as_its_text(decks):
     text = spice.deck("divider", SETTINGS_ENV, params={"vin": spice.written("0.7"), "rtop": spice.written("4.0n")})
     assert '.param vin = "0.7"' in text
     assert '.param rtop = "4.0n"' in text
+
+
+def test_run_lines_go_where_the_deck_marks_them(decks):
+    (decks / "marked.sp").write_text("* marked\nR1 a b 1k\n* run lines\nR2 b 0 1k\n")
+    lines = spice.deck("marked", SETTINGS_ENV, lines=["Vx a 0 1"]).splitlines()
+    assert lines.index("R1 a b 1k") < lines.index("Vx a 0 1") < lines.index("R2 b 0 1k")
+    assert "* run lines" not in lines
+    (decks / "twice.sp").write_text("* twice\n* run lines\n* run lines\n")
+    with pytest.raises(SimulationError, match="more than once"):
+        spice.deck("twice", SETTINGS_ENV)
