@@ -14,7 +14,6 @@ from bench import codes, fit, measure, nodeset, spice  # noqa: E402
 from model import edge, linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BEHAVIOUR = ROOT / "bench/behav/ring_divider.sp"
 DIVIDE = 16
 JUDGED_CYCLES = 10
 EDGE = 40e-12
@@ -97,16 +96,13 @@ def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
 
 # decks
 
-def code_sources(band=None, icp_code=None, rs_code=None):
-    """Sources for the codes that a deck's blocks take; a block that is not there gets none."""
-    levels = {}
-    if icp_code is not None:
-        levels.update({f"ic{bit}": icp_code >> bit & 1 for bit in range(5)})
-    if rs_code is not None:
-        levels.update({f"rs{bit}": rs_code >> bit & 1 for bit in range(2)})
-    if band is not None:
-        levels.update({f"c{unit}": level for unit, level in enumerate(codes.band_lines(band), start=1)})
-    return "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
+def written(value, form):
+    """A value cut to the digits that a format writes.
+
+    Deck parameters carry their times and levels at fixed digits, so that the last bits of a computation
+    never move a breakpoint or a level, and the figures follow the digits alone.
+    """
+    return float(format(value, form))
 
 
 def tuning_function(points):
@@ -138,54 +134,20 @@ def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTL
     """Bias, detector, pump and filter as transistors around the behavioural ring and divider."""
     fref = settings["fref"]
     period = 1 / fref
-    phase0 = settle_phase(fref, SETTLE_FIRST_EDGE, PRESET_ERROR)
-    vctrl = settings["vctrl"]
-    start_values = {"vctrl": vctrl, "xlpf.c1": vctrl, "xring.lead": phase0}
-    if held:
-        start = ("* Hold C1, vctrl and the ring's phase with sources, since op takes no .ic.\n"
-                 + "\n".join(f"Vheld{k} {node} 0 {value:.6f}" for k, (node, value) in enumerate(start_values.items())))
-    else:
-        start = ("* Start from the operating point with C1 and vctrl at the lock voltage and the ring's phase set.\n"
-                 ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start_values.items()))
-    return f"""Settling run with the ring and dividers behavioural
-{chr(10).join(spice.includes(env))}
-.include {BEHAVIOUR}
-{tuning_function(points)}
+    params = {
+        "icp_code": settings["icp_code"], "rs_code": settings["rs_code"],
+        "en_start": written(EN_RISE, ".4e"), "en_end": written(EN_RISE + 20e-12, ".4e"),
+        "ref_delay": written(SETTLE_FIRST_EDGE - EDGE / 2, ".4e"), "edge": written(EDGE, ".1e"),
+        "ref_width": written(period / 2 - EDGE, ".4e"), "ref_period": written(period, ".4e"),
+        "ring_nominal": written(DIVIDE * fref, ".6e"), "divide": DIVIDE,
+        "start_phase": written(settle_phase(fref, SETTLE_FIRST_EDGE, PRESET_ERROR), ".6f"),
+        "fb_edge": written(FB_EDGE, ".1e"), "ring_input": written(codes.RING_INPUT_C, ".3e"),
+        "vstart": written(settings["vctrl"], ".6f"), "stop": written(stop, ".5e"), "step": written(step, ".1e"),
+    }
 
-* supply, enable after the operating point, and the trim's codes
-Vdd vdd 0 {{vdd}}
-Vpd pd 0 0
-Ven en 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + 20e-12:.4e} {{vdd}})
-Vhold hold 0 0
-Vpre0 pre0 0 0
-Vpre1 pre1 0 0
-{code_sources(icp_code=settings["icp_code"], rs_code=settings["rs_code"])}
-
-* reference through 50 ohm with 40 ps edges, into its route to the detector
-Vref refsrc 0 pulse(0 {{vdd}} {SETTLE_FIRST_EDGE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
-Rref refsrc ref 50
-Cref ref 0 10f
-
-* bias, detector, pump and filter, the ring's bias input as the bias's load
-Xbias vdd 0 pd icp ivco ipre bias
-Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Varm arm 0 0
-Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd
-Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
-Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
-
-* ring and dividers
-Xring vdd 0 vctrl fb ring_divider fnom={DIVIDE * fref:.6e} nratio={DIVIDE} phase0={phase0:.6f} edge={FB_EDGE:.1e} cin={codes.RING_INPUT_C:.3e}
-
-{start}
-.options method=gear rshunt=1e10{" klu" if klu else ""}
-.tran 1p {stop:.5e} 0 {step:.1e}
-.control
-run
-wrdata {name}.dat v(ref) v(fb) v(vctrl) v(xlpf.c1) v(up) v(dn)
-.endc
-.end
-"""
+    # The tuning curve's points are the run's own, and KLU is left out where its operating point fails.
+    lines = [tuning_function(points)] + ([".options klu"] if klu else [])
+    return spice.deck("loop_settle_op" if held else "loop_settle", env, params, {"run": name}, lines=lines)
 
 
 def reference_wave(first_edge, period, count, step_after, step):
@@ -207,86 +169,23 @@ def core_deck(env, settings, name="transistor", step=CORE_STEP):
     count = earlier + LEAD_CYCLES + STEP_CYCLES + 1
     wave = reference_wave(first - earlier * period, period, count, earlier + LEAD_CYCLES, REFERENCE_STEP)
     pump_on = first - period / 2
-    return f"""Whole core from the lock voltages with a reference phase step
-{chr(10).join(spice.includes(env, "spice/pll_core.sp"))}
-
-* supply, the trim's codes, the ring running
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vwake wake 0 0
-Voen oen 0 {{vdd}}
-Vpd pd 0 0
-Vhold hold 0 0
-Vpre0 pre0 0 0
-Vpre1 pre1 0 0
-{code_sources(settings["band"], settings["icp_code"], settings["rs_code"])}
-
-* divider released on the ring, the detector half a reference period before the divider's first edge
-Vrstn rstn 0 pwl(0 0 {CORE_RELEASE:.4e} 0 {CORE_RELEASE + 20e-12:.4e} {{vdd}})
-Vpen pen 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})
-Vlock lock 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 20e-12:.4e} {{vdd}})
-
-* reference through 50 ohm with 40 ps edges, into its route to the detector
-Vref refsrc 0 {wave}
-Rref refsrc ref 50
-Cref ref 0 10f
-
-* core into the output load
-Xcore vdd 0 ref en wake pen oen pd ic0 ic1 ic2 ic3 ic4 rs0 rs1 hold pre0 pre1 rstn {codes.BAND_PORTS}
-+ vctrl clk_out fb inwin lock pll_core
-Cout clk_out 0 20f
-
-* Start from the operating point with the filter at the settling run's voltages and the ring unbalanced
-* at its ports, so the bias and the pump's gate lines are settled before the first pulse.
-.ic v(vctrl)={settings["vctrl"]:.5f} v(xcore.xlpf.c1)={settings["c1"]:.5f} v(xcore.op)={{vdd-0.04}} v(xcore.on)={{vdd-0.28}}
-.options method=gear rshunt=1e10
-.tran 1p {settings["stop"]:.5e} 0 {step:.1e}
-.control
-save v(ref) v(fb) v(vctrl) v(xcore.xlpf.c1) i(vdd)
-run
-wrdata {name}.dat v(ref) v(fb) v(vctrl) v(xcore.xlpf.c1) i(vdd)
-.endc
-.end
-"""
+    params = {
+        "icp_code": settings["icp_code"], "rs_code": settings["rs_code"], "band": settings["band"],
+        "release": written(CORE_RELEASE, ".4e"), "release_end": written(CORE_RELEASE + 20e-12, ".4e"),
+        "pump_on": written(pump_on, ".4e"), "pump_on_end": written(pump_on + 20e-12, ".4e"),
+        "vstart": written(settings["vctrl"], ".5f"), "c1_start": written(settings["c1"], ".5f"),
+        "stop": written(settings["stop"], ".5e"), "step": written(step, ".1e"),
+    }
+    return spice.deck("loop_core", env, params, {"run": name}, extra=("spice/pll_core.sp",),
+                      lines=[f"Vref refsrc 0 {wave}"])
 
 
 def latency_deck(env, band, vctrl, stop, name="latency"):
     """Ring, converter, dividers and buffer started as in the transistor run, the divider released alone."""
-    return f"""Divider latency from its release
-{chr(10).join(spice.includes(env))}
-
-* supply, the band and a held control voltage
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vwake wake 0 0
-Vpd pd 0 0
-{code_sources(band=band)}
-Vset vset 0 {vctrl:.5f}
-Rset vset vctrl 10k
-Vrstn rstn 0 pwl(0 0 {CORE_RELEASE:.4e} 0 {CORE_RELEASE + 20e-12:.4e} {{vdd}})
-
-* bias, ring, converter, dividers and buffer as in the core
-Xbias vdd 0 pd icp ivco ipre bias
-Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco
-Xd2s vdd 0 op on en ck d2s
-Xdiv2 vdd 0 ck rstn ck2 div2
-Xdiv8 vdd 0 ck2 rstn fb div8
-Xbuf vdd 0 ck en clk_out outbuf
-Cout clk_out 0 20f
-Nlp fbl fb vdd vdd pmos_lvt nfin=1 asej={{ja(1)}} adej={{ja(1)}} psej={{jp(1)}} pdej={{jp(1)}}
-Nln fbl fb 0 0 nmos_lvt nfin=1 asej={{ja(1)}} adej={{ja(1)}} psej={{jp(1)}} pdej={{jp(1)}}
-
-.ic v(op)={{vdd-0.04}} v(on)={{vdd-0.28}}
-.options method=gear rshunt=1e10
-.tran 1p {stop:.5e} 0 {CORE_STEP:.1e}
-.control
-run
-wrdata {name}.dat v(ck) v(fb)
-.endc
-.end
-"""
+    params = {"band": band, "vcontrol": written(vctrl, ".5f"), "release": written(CORE_RELEASE, ".4e"),
+              "release_end": written(CORE_RELEASE + 20e-12, ".4e"), "stop": written(stop, ".5e"),
+              "step": written(CORE_STEP, ".1e")}
+    return spice.deck("loop_latency", env, params, {"run": name})
 
 
 def ring_frequency(wave, level, start, minimum_edges=5):

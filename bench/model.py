@@ -17,7 +17,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import (codes, fit, gen_trim, logic, loop, measure, nodeset, preset, pump, spice, standby,  # noqa: E402
                    tail)
-from bench.loop import child_cpu_seconds, corner_loop, search_band  # noqa: E402
+from bench.loop import child_cpu_seconds, corner_loop, search_band, written  # noqa: E402
 from model import noise  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,6 +41,12 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
 KICK_TAIL = 6
 
+# vectors of the ring runs, and the ring's load bias node, which the noise deck reads
+RING_SAVES = ("op", "on")
+LOAD_BIAS = "vbp"
+ISF_SAVES = ("op", "on", "xvco.an", "xvco.ap", "xvco.bn", "xvco.bp", "ck", "ck2", "i(v.xvco.vsense1)",
+             f"xvco.{LOAD_BIAS}")
+
 # cycle states for the stage devices' noise, and the tail perturbation for the frequency's sensitivity
 STATES = 8
 PERTURBATION = 0.02
@@ -51,7 +57,6 @@ PERTURBATION = 0.02
 LOCK_JUDGED_FROM = 1.5
 LOCK_STOP = 1.75
 EDGE = 40e-12
-SOURCE_R = 50
 SLOW_NOISE_SHARE = 1e-4
 WIDEBAND_TOP = 20e9
 
@@ -67,6 +72,7 @@ TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
 
 # The ring loads vctrl only through its tuning input, which is the same on every band.
 TAPS_BAND = 8
+TAPS_RESISTOR_CODE = 1
 
 # the logic in cocotb against the model fitted here, for this bench and for the loop bench at each reference
 FIT_CASES = "fitted_cases"
@@ -94,33 +100,35 @@ def log(message):
 
 # ring transients
 
-def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves=("op", "on"), step=MAX_STEP):
+def ring_deck(env, sensed, band, vctrl, stop, name, kicks=(), inject=None, saves=RING_SAVES, step=MAX_STEP):
     """Ring with its bias, converter, divider and buffer, started from its operating point."""
-    lines = [f"Ring at band {band} and vctrl {vctrl:.4f} V", *spice.includes(env), f".include {sensed}", "",
-             tail.ring_setup(band, vctrl),
-             "* converter, divider and buffer, released after the operating point so that no node floats",
-             "Vcen cen 0 pwl(0 0 20p 0 40p {vdd})",
-             "Vrstn rstn 0 pwl(0 0 60p 0 80p {vdd})",
-             "Xd2s vdd 0 op on cen ck d2s",
-             "Xdiv2 vdd 0 ck rstn ck2 div2",
-             "Xbuf vdd 0 ck en clk_out outbuf",
-             "Cout clk_out 0 20f",
-             "Cck2 ck2 0 {cw}", "",
-             "* start the ring from its balanced point",
-             "Istart 0 xvco.an pwl(0 0 10p 0 20p 100u 40p 100u 50p 0)"]
+    params = {"band": band, "vcontrol": written(vctrl, ".5f"), "stop": written(stop, ".6e"),
+              "step": written(step, ".1e")}
+    saves, inject = tuple(saves), dict(inject or {})
+    if saves == RING_SAVES and not kicks and not inject:
+        return spice.deck("ring_run", env, params, {"run": name}, extra=(sensed,))
+    if saves != ISF_SAVES or (kicks and inject):
+        raise spice.SimulationError(f"no ring deck saves {saves} with {len(kicks)} kicks and {len(inject)} "
+                                    "injected currents")
+
+    # choose the deck by its extra sources
     if kicks:
-        peak = 2 * KICK_CHARGE / KICK_WIDTH
-        points = ["0 0"]
-        for time in kicks:
-            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
-        lines += ["", "* charge kicks into one stage output", f"Ikick 0 xvco.an pwl({' '.join(points)})"]
-    for index, (node, current) in enumerate((inject or {}).items()):
-        lines.append(f"Iinject{index} {node} 0 dc {current:.6e}")
-    vectors = " ".join(f"v({s})" if not s.startswith("i(") else s for s in saves)
-    # The shunts of 10 Gohm let the operating point converge at ff, where gmin and source stepping fail.
-    lines += ["", ".options method=trap rshunt=1e10", f".tran 0.5p {stop:.6e} 0 {step:.1e}", ".control", "run",
-              f"wrdata {name}.dat {vectors}", ".endc", ".end", ""]
-    return "\n".join(lines)
+        if len(kicks) != KICKS:
+            raise spice.SimulationError(f"the kicked ring deck holds {KICKS} kicks, not {len(kicks)}")
+        params["kick_peak"] = written(2 * KICK_CHARGE / KICK_WIDTH, ".6e")
+        for index, time in enumerate(kicks, start=1):
+            params[f"kick{index}_start"] = written(time - KICK_WIDTH / 2, ".6e")
+            params[f"kick{index}"] = written(time, ".6e")
+            params[f"kick{index}_end"] = written(time + KICK_WIDTH / 2, ".6e")
+        return spice.deck("ring_kicked", env, params, {"run": name}, extra=(sensed,))
+    if inject:
+        decks = {tuple(f"xvco.{node}" for node in tail.TAILS): "ring_tails", ("ivco",): "ring_shared"}
+        chosen = decks.get(tuple(sorted(inject)))
+        if chosen is None or len(set(inject.values())) != 1:
+            raise spice.SimulationError(f"no ring deck injects {inject}")
+        params["inject"] = written(next(iter(inject.values())), ".6e")
+        return spice.deck(chosen, env, params, {"run": name}, extra=(sensed,))
+    return spice.deck("ring_isf", env, params, {"run": name}, extra=(sensed,))
 
 
 def output_edges(wave, start=SETTLE):
@@ -128,7 +136,7 @@ def output_edges(wave, start=SETTLE):
     return edges[edges > start]
 
 
-def run_ring(env, folder, sensed, band, vctrl, stop, name, saves=("op", "on"), **options):
+def run_ring(env, folder, sensed, band, vctrl, stop, name, saves=RING_SAVES, **options):
     spice.run_deck(ring_deck(env, sensed, band, vctrl, stop, name, saves=saves, **options), name, folder)
     return spice.read_wrdata(pathlib.Path(folder) / f"{name}.dat", [s.replace("(", "").replace(")", "")
                                                                      for s in saves])
@@ -202,51 +210,28 @@ def load_bias_node(netlist_text):
     return nodes.pop()
 
 
-def frequency_noise_deck(env, sensed, band, vctrl, bias_node, per_current, per_volt, current, raw):
+def frequency_noise_deck(env, sensed, band, vctrl, bias_node, per_current, per_volt, current, name):
     """Relative frequency noise of the ring at its balanced point, from its tails and its load bias."""
-    weight = per_current / 3 / current
-    return f"""Ring frequency noise from the tails and the load bias
-{chr(10).join(spice.includes(env))}
-.include {sensed}
-
-{tail.ring_setup(band, vctrl)}
-* the converter as the ring's load, disabled so that its stages do not sit at their threshold
-Xd2s vdd 0 op on 0 ck d2s
-
-* relative frequency, a third from each tail and the rest from the load bias
-Efreq freq 0 poly(4) sense1 0 sense2 0 sense3 0 xvco.{bias_node} 0
-+ 0 {weight:.6e} {weight:.6e} {weight:.6e} {per_volt:.6e}
-
-.control
-set filetype=ascii
-noise v(freq) Vset dec 10 1e4 1e8 1
-setplot noise1
-write {raw} all
-.endc
-.end
-"""
+    if bias_node != LOAD_BIAS:
+        raise spice.SimulationError(f"the noise deck reads the load bias at xvco.{LOAD_BIAS}, not xvco.{bias_node}")
+    params = {"band": band, "vcontrol": written(vctrl, ".5f"), "weight": written(per_current / 3 / current, ".6e"),
+              "per_volt": written(per_volt, ".6e")}
+    return spice.deck("ring_noise", env, params, {"run": name}, extra=(sensed,))
 
 
 # noise of the stage devices at states of the cycle
 
-def clamp_deck(env, sensed, band, vctrl, states, raws):
+def clamp_deck(env, sensed, band, vctrl, states, name):
     """Ring with its six outputs held at each state in turn, and the noise current into the first output."""
-    nodes = {"an": "xvco.an", "ap": "xvco.ap", "bn": "xvco.bn", "bp": "xvco.bp", "on": "on", "op": "op"}
-    lines = [f"Ring outputs held at {len(states)} states of the cycle", *spice.includes(env),
-             f".include {sensed}", "", tail.ring_setup(band, vctrl),
-             "* converter as the ring's load, disabled so that its stages do not sit at their threshold",
-             "Xd2s vdd 0 op on 0 ck d2s", "",
-             "* hold the outputs, and read the first one's current"]
-    for name, node in nodes.items():
-        lines.append(f"Vhold{name} {node} 0 dc {states[0][name]:.6f}")
-    lines += ["Hhold hold 0 Vholdan 1", "", ".control", "set filetype=ascii"]
+    if len(states) != STATES:
+        raise spice.SimulationError(f"the clamp deck holds {STATES} states, not {len(states)}")
+    params = {"band": band, "vcontrol": written(vctrl, ".5f")}
+    params.update({f"hold_{node}": written(states[0][node], ".6f") for node in tail.OUTPUTS})
+    # Control lines take a variable's text as it stands, so the levels keep their fixed digits.
+    variables = {"run": name}
     for index, state in enumerate(states):
-        for name in nodes:
-            lines.append(f"alter Vhold{name} dc = {state[name]:.6f}")
-        lines += ["noise v(hold) Vset dec 5 1e4 1e10 1", f"setplot noise{2 * index + 1}", f"write {raws[index]} all",
-                  "setplot const"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        variables.update({f"{node}{index}": f"{state[node]:.6f}" for node in tail.OUTPUTS})
+    return spice.deck("ring_clamp", env, params, variables, extra=(sensed,))
 
 
 # detector, pump and filter in lock
@@ -254,138 +239,26 @@ def clamp_deck(env, sensed, band, vctrl, states, raws):
 def lock_deck(env, settings, stop, name):
     """Detector, pump and filter at the lock point, with aligned reference and feedback edges."""
     period = 1 / settings["fref"]
-    code_sources = [f"Vic{bit} ic{bit} 0 {{{'vdd' if settings['icp_code'] >> bit & 1 else 0}}}" for bit in range(5)]
-    code_sources += [f"Vrs{bit} rs{bit} 0 {{{'vdd' if settings['rs_code'] >> bit & 1 else 0}}}" for bit in range(2)]
-    return f"""Detector, pump and filter in lock
-{chr(10).join(spice.includes(env))}
-
-* supply, enable after the operating point, codes
-Vdd vdd 0 {{vdd}}
-Vpd pd 0 0
-Ven en 0 pwl(0 0 100p 0 120p {{vdd}})
-{chr(10).join(code_sources)}
-Vhold hold 0 0
-Vpre0 pre0 0 0
-Vpre1 pre1 0 0
-
-* reference and feedback through 50 ohm with 40 ps edges, aligned as in lock
-Vref refsrc 0 pulse(0 {{vdd}} {period / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
-Rref refsrc ref {SOURCE_R}
-Vfb fbsrc 0 pulse(0 {{vdd}} {period / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
-Rfb fbsrc fb {SOURCE_R}
-
-* bias, detector, pump and filter
-Xbias vdd 0 pd icp ivco ipre bias
-Nmivco ivco ivco vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Varm arm 0 pwl(0 0 100p 0 120p {{vdd}})
-Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd
-Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
-Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
-
-* Hold the filter near the lock voltage through a large shunt. The pump's leakage can pull it off, but
-* the detector's pulse widths, which are all that this run gives, do not depend on it, and an inductor
-* here stops the transient at its first step at ff.
-Vlock lock 0 {settings['vctrl']:.5f}
-Rlock lock vctrl 1e12
-
-.options method=trap rshunt=1e10
-.tran 1p {stop:.4e} 0 1p
-.control
-run
-wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(xpfd.rb1) v(xpfd.rb2) v(xpfd.fb1) v(xpfd.fb2)
-.endc
-.end
-"""
+    params = {"icp_code": settings["icp_code"], "rs_code": settings["rs_code"],
+              "ref_delay": written(period / 2, ".4e"), "edge": written(EDGE, ".1e"),
+              "ref_width": written(period / 2 - EDGE, ".4e"), "ref_period": written(period, ".4e"),
+              "vlock": written(settings["vctrl"], ".5f"), "stop": written(stop, ".4e")}
+    return spice.deck("model_lock", env, params, {"run": name})
 
 
-def lock_noise_deck(env, settings, threshold, grid_top, raws):
-    """Filter noise with the pump off, the pump's current noise with both sources on, and edge noise."""
-    code_sources = [f"Vic{bit} ic{bit} 0 {{{'vdd' if settings['icp_code'] >> bit & 1 else 0}}}" for bit in range(5)]
-    code_sources += [f"Vrs{bit} rs{bit} 0 {{{'vdd' if settings['rs_code'] >> bit & 1 else 0}}}" for bit in range(2)]
-    vctrl = settings["vctrl"]
+def lock_noise_deck(env, settings, threshold, grid_top, name):
+    """Filter noise with the pump off, the pump's current noise with both sources on, and edge noise.
 
-    # one noise analysis an output; each leaves two plots, so the spectra are noise1, noise3, ...
-    outputs = [("vctrla", 1e8), ("pump", 1e8), ("xpfdc.rb1", grid_top), ("xpfdc.fb1", grid_top),
-               ("xpfdd.rb2", grid_top), ("xpfdd.fb2", grid_top), ("ckc", grid_top), ("ck2c", grid_top)]
-    steps = []
-    for index, (node, top) in enumerate(outputs):
-        steps += [f"noise v({node}) Vlock dec 10 1e4 {top:.3e} 1", f"setplot noise{2 * index + 1}",
-                  f"write {raws[index]} onoise_spectrum"]
-    noise_steps = "\n".join(steps)
-    return f"""Loop filter, pump and detector buffers, noise at the lock point
-{chr(10).join(spice.includes(env))}
-
-* supply and codes
-Vdd vdd 0 {{vdd}}
-Vpd pd 0 0
-Ven en 0 {{vdd}}
-Voff off 0 0
-{chr(10).join(code_sources)}
-Vhold hold 0 0
-Vpre0 pre0 0 0
-Vpre1 pre1 0 0
-
-* filter with the pump off
-Xbiasa vdd 0 pd icpa ivcoa iprea bias
-Nmivcoa ivcoa ivcoa vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Xcpa vdd 0 off vdd off vdd ic0 ic1 ic2 ic3 ic4 icpa en vctrla cp
-Xlpfa vdd 0 vctrla rs0 rs1 hold pre0 pre1 iprea lpf
-
-* Hold the filter at the lock voltage through an inductor. It carries the pump's leakage, which a
-* shunt resistor of negligible noise would turn into volts, and it is open and noiseless at the offsets.
-Vlock lock 0 {vctrl:.5f} ac 1
-Llock lock vctrla 1e9
-
-* pump with both sources on into the lock voltage, its current read as a voltage
-Xbiasb vdd 0 pd icpb ivcob ipreb bias
-Nmivcob ivcob ivcob vdd vdd pmos_lvt nfin=4 asej={{ja(4)}} adej={{ja(4)}} psej={{jp(4)}} pdej={{jp(4)}}
-Nmipreb ipreb ipreb vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
-Xcpb vdd 0 vdd 0 vdd 0 ic0 ic1 ic2 ic3 ic4 icpb en vctrlb cp
-Vpump vctrlb lock 0
-Hpump pump 0 Vpump 1
-
-* detector input buffers with their inputs held at the switching threshold
-* The stage after each measured one is held low, so no chain of stages sits at its threshold, which
-* the operating point fails to solve at ff.
-Vthr thr 0 {threshold:.5f}
-Vcr2 xpfdc.rb2 0 0
-Vcf2 xpfdc.fb2 0 0
-Xpfdc vdd 0 thr thr off upc upbc dnc dnbc inwinc off pfd
-Vthr1 xpfdd.rb1 0 {threshold:.5f}
-Vthf1 xpfdd.fb1 0 {threshold:.5f}
-Vdrn xpfdd.rn 0 0
-Vdfn xpfdd.fn 0 0
-Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind off pfd
-
-* converter and divide-by-2 output inverters with their inputs held at the threshold, the divider in reset
-Vthc xd2sc.b 0 {threshold:.5f}
-Xd2sc vdd 0 thr thr vdd ckc d2s
-Vthd xdiv2c.s 0 {threshold:.5f}
-Xdiv2c vdd 0 ckc off ck2c div2
-Cck2c ck2c 0 {{cw}}
-
-.options rshunt=1e10
-.control
-set filetype=ascii
-{noise_steps}
-.endc
-.end
-"""
+    The spectra go to NAME_0.raw to NAME_7.raw: the filter, the pump, the detector buffers' rb1, fb1, rb2
+    and fb2, the converter and the divide-by-2.
+    """
+    params = {"icp_code": settings["icp_code"], "rs_code": settings["rs_code"],
+              "vlock": written(settings["vctrl"], ".5f"), "threshold": written(threshold, ".5f")}
+    return spice.deck("model_lock_noise", env, params, {"run": name, "top": f"{grid_top:.3e}"})
 
 
 def threshold_deck(env):
-    return f"""Detector input buffer threshold
-{chr(10).join(spice.includes(env))}
-Vdd vdd 0 {{vdd}}
-Ven en 0 0
-Vin in 0 0
-Xpfd vdd 0 in in en up upb dn dnb inwin en pfd
-.control
-dc Vin 0.1 0.6 0.001
-meas dc threshold when v(xpfd.rb1)={env['vdd'] / 2:.5f}
-.endc
-.end
-"""
+    return spice.deck("model_threshold", env, variables={"half": f"{env['vdd'] / 2:.5f}"})
 
 
 def pulse_widths(time, value, level):
@@ -464,50 +337,8 @@ def states_of_cycle(wave, count, start):
 
 def taps_deck(env):
     """Bias, disabled pump and filter with hold set, the ring on vctrl, at each preset tap in turn."""
-    vdd = env["vdd"]
-    pump_bits = [f"Vic{k} ic{k} 0 {vdd * ((preset.CODE >> k) & 1)}" for k in range(5)]
-    lines = [
-        "Filter preset taps with hold set",
-        *spice.includes(env),
-        "",
-        "* supply and codes",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
-        "Vwake wake 0 0",
-        "Vpd pd 0 0",
-        "Vrs0 rs0 0 {vdd}",
-        "Vrs1 rs1 0 0",
-        "Vhold hold 0 {vdd}",
-        "Vpre0 pre0 0 0",
-        "Vpre1 pre1 0 0",
-        codes.band_sources(TAPS_BAND),
-        "",
-        "* disabled pump with idle detector levels",
-        "Vpen pen 0 0",
-        "Vup up 0 0",
-        "Vupb upb 0 {vdd}",
-        "Vdn dn 0 0",
-        "Vdnb dnb 0 {vdd}",
-        *pump_bits,
-        "",
-        "* bias, pump, filter, and the ring with its converter on vctrl",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp",
-        "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
-        f"Xvco vdd 0 vctrl ivco {codes.BAND_PORTS} en wake op on vco",
-        "Xd2s vdd 0 op on 0 ck d2s",
-        "",
-        "* The shunts give the open switch nodes of the fast models at -40 C an operating point.",
-        ".options rshunt=1e10",
-        ".control",
-    ]
-
-    # select each tap and solve the operating point
-    for tap, (pre0, pre1) in TAP_CODES.items():
-        lines += [f"alter Vpre0 dc = {pre0 * vdd}", f"alter Vpre1 dc = {pre1 * vdd}", "op",
-                  f"let tap_{tap} = v(vctrl)", f"print tap_{tap}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    params = {"band": TAPS_BAND, "icp_code": preset.CODE, "rs_code": TAPS_RESISTOR_CODE}
+    return spice.deck("model_taps", env, params, {"high": env["vdd"]})
 
 
 def tap_voltages(log_text):
@@ -1015,8 +846,9 @@ def main():
     kicks = [KICK_START + k * (KICK_SPACING + 1 / KICKS) * period_guess for k in range(KICKS)]
     stop = kicks[-1] + KICK_TAIL * period_guess
     bias_node = load_bias_node(netlist_text)
-    saves = ("op", "on", "xvco.an", "xvco.ap", "xvco.bn", "xvco.bp", "ck", "ck2", "i(v.xvco.vsense1)",
-             f"xvco.{bias_node}")
+    if bias_node != LOAD_BIAS:
+        raise spice.SimulationError(f"the ring decks read the load bias at xvco.{LOAD_BIAS}, not xvco.{bias_node}")
+    saves = ISF_SAVES
     names = ["op", "on", "an", "ap", "bn", "bp", "ck", "ck2", "tail", "bias"]
     runs = {
         "isf_free": dict(stop=stop),
@@ -1071,7 +903,7 @@ def main():
     # correlation. A device whose share is under SLOW_NOISE_SHARE at the lowest offset is left to the
     # node currents below, and the stage devices are counted there alone, so no device counts twice.
     spice.run_deck(frequency_noise_deck(env, sensed, band, vlock, bias_node, per_current, per_volt, i_tail,
-                                        "frequency.raw"), "frequency", folder)
+                                        "frequency"), "frequency", folder)
     frequency_vectors = tail.read_noise_raw(folder / "frequency.raw")
     by_device = tail.device_noise(frequency_vectors)
     low_total = total_power(by_device)[0]
@@ -1085,7 +917,7 @@ def main():
     # one output is read from .noise. Nodes are added in power, so correlation between nodes is left out.
     state_phases, states = states_of_cycle(free, STATES, SETTLE)
     raws = [f"clamp_{k}.raw" for k in range(STATES)]
-    spice.run_deck(clamp_deck(env, sensed, band, vlock, states, raws), "clamp", folder)
+    spice.run_deck(clamp_deck(env, sensed, band, vlock, states, "clamp"), "clamp", folder)
     white, excess = [], []
     for raw in raws:
         vectors = tail.read_noise_raw(folder / raw)
@@ -1121,10 +953,10 @@ def main():
     # Edge noise is the buffer's voltage noise over its slope, with the wideband part sampled once a cycle.
     slopes["ck"] = float(np.mean(edge_slope(free["time"], free["ck"], half, "rise")[4:]))
     slopes["ck2"] = float(np.mean(edge_slope(free["time"], free["ck2"], half, "rise")[2:]))
-    lock_raws = [f"lock_{k}.raw" for k in range(8)]
+    lock_raws = [f"lock_noise_{k}.raw" for k in range(8)]
     # Each noise analysis solves its own operating point, which takes about 600 iterations of gmin
     # stepping from scratch, so the deck starts every one from the solution of a single op run.
-    noise_text = lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, lock_raws)
+    noise_text = lock_noise_deck(env, settings, threshold, WIDEBAND_TOP, "lock_noise")
     voltages = nodeset.operating_point(noise_text, "lock_op", folder)
     spice.run_deck(nodeset.with_nodeset(noise_text, voltages), "lock_noise", folder)
     filter_vectors = tail.read_noise_raw(folder / lock_raws[0])

@@ -545,30 +545,68 @@ ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "fref_mhz": FREF / 1e6, "res_sc
        "header": "/run/header.sp", "netlist": "/run/netlist.sp"}
 
 
+def resolved(text):
+    """A run's deck as ngspice reads it: fragments in place, the run's variables put in, and every brace
+    expression over the run's parameters and vdd evaluated."""
+    text = spice.expand(text)
+    params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
+    variables = dict(re.findall(r"^set (\w+) = (\S+)$", text, re.M))
+    text = re.sub(r"\{\$(\w+)\}|\$(\w+)", lambda match: variables[match.group(1) or match.group(2)], text)
+
+    def evaluate(match):
+        expression = match.group(1)
+        ternary = re.fullmatch(r"(.+)\?(.+):(.+)", expression)
+        if ternary:
+            expression = f"({ternary.group(2)}) if ({ternary.group(1)}) else ({ternary.group(3)})"
+        try:
+            value = eval(expression, {"__builtins__": {}}, {"floor": math.floor, "vdd": VDD, **params})
+        except (NameError, SyntaxError, TypeError):
+            return match.group(0)
+        return spice.number(float(value))
+
+    return re.sub(r"\{([^{}$]*)\}", evaluate, text)
+
+
+def test_resolved_deck_puts_in_parameters_codes_and_variables():
+    text = resolved(loop.latency_deck(ENV, 11, 0.3612, 4e-9, name="latency_lock"))
+    print(text)
+    assert re.search(r"^Vset vset 0 0\.3612$", text, re.M)
+    assert re.search(r"^Vc11 c11 0 0\.0$", text, re.M) and re.search(r"^Vc12 c12 0 0\.7$", text, re.M)
+    assert re.search(r"^wrdata latency_lock\.dat v\(ck\) v\(fb\)$", text, re.M)
+    assert re.search(r"^Nlp .* asej=\{ja\(1\)\} ", text, re.M)
+    codes = resolved(loop.settle_deck(ENV, {"fref": FREF, "icp_code": 22, "rs_code": 2, "vctrl": 0.35}, POINTS,
+                                      90e-9))
+    levels = dict(re.findall(r"^V(ic\d|rs\d) \S+ 0 (\S+)$", codes, re.M))
+    assert levels == {"ic0": "0.0", "ic1": "0.7", "ic2": "0.7", "ic3": "0.0", "ic4": "0.7", "rs0": "0.0",
+                      "rs1": "0.7"}
+
+
 def test_settle_deck_starts_the_ring_on_the_preset_error():
     settings = {"fref": FREF, "band": 11, "icp_code": 17, "rs_code": 1, "vctrl": 0.3612}
-    phase0 = f"{loop.settle_phase(FREF, loop.SETTLE_FIRST_EDGE, loop.PRESET_ERROR):.6f}"
-    text = loop.settle_deck(ENV, settings, [(0.30, 4.8164e9), (0.40, 5.1164e9)], 90e-9)
+    phase0 = float(f"{loop.settle_phase(FREF, loop.SETTLE_FIRST_EDGE, loop.PRESET_ERROR):.6f}")
+    text = resolved(loop.settle_deck(ENV, settings, [(0.30, 4.8164e9), (0.40, 5.1164e9)], 90e-9))
     tran = re.search(r"^\.tran .*$", text, re.M).group(0)
-    presets = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", re.search(r"^\.ic .*$", text, re.M).group(0)))
+    presets = {node: float(value) for node, value in
+               re.findall(r"v\(([\w.]+)\)=(\S+)", re.search(r"^\.ic .*$", text, re.M).group(0))}
     print(tran)
     print(presets)
-    assert "uic" not in tran.lower() and tran == ".tran 1p 9.00000e-08 0 5.0e-12"
-    assert presets == {"vctrl": "0.361200", "xlpf.c1": "0.361200", "xring.lead": phase0}
-    assert f"phase0={phase0}" in text and "fnom=5.000000e+09" in text
+    assert "uic" not in tran.lower() and tran == ".tran 1p 9e-08 0 5e-12"
+    assert presets == {"vctrl": 0.3612, "xlpf.c1": 0.3612, "xring.lead": phase0}
+    assert f"phase0={phase0!r}" in text and "fnom=5000000000.0" in text
     assert re.search(r"^\.include .*ring_divider\.sp$", text, re.M)
-    assert re.search(r"^\.options .* klu$", text, re.M)
+    assert re.search(r"^\.options .*\bklu$", text, re.M)
 
     # the ring is behavioural, so the deck drives no band
-    assert not re.search(r"^Vc\d+ ", text, re.M) and re.search(r"^Vic0 ic0 0 \{vdd\}$", text, re.M)
+    assert not re.search(r"^Vc\d+ ", text, re.M) and re.search(r"^Vic0 ic0 0 0\.7$", text, re.M)
 
     # the operating point's deck holds the same voltages with sources, under either solver
     for klu in (True, False):
-        held = loop.settle_deck(ENV, settings, [(0.30, 4.8164e9), (0.40, 5.1164e9)], 90e-9, klu=klu, held=True)
+        held = resolved(loop.settle_deck(ENV, settings, [(0.30, 4.8164e9), (0.40, 5.1164e9)], 90e-9, klu=klu,
+                                         held=True))
         assert not re.search(r"^\.ic ", held, re.M)
         assert bool(re.search(r"^\.options .*klu", held, re.M)) == klu
         sources = re.findall(r"^Vheld\d (\S+) 0 (\S+)$", held, re.M)
-        assert dict(sources) == presets
+        assert {node: float(value) for node, value in sources} == presets
 
 
 # the two runs on stand-in waves
@@ -608,6 +646,7 @@ class StandIn:
         self.seeded = None
 
     def run_deck(self, text, name, folder, **kwargs):
+        text = resolved(text)
         self.decks[name] = text
         if name in self.stops:
             # the simulator stops once on a step too small, as the ASAP7 decks can
@@ -745,12 +784,12 @@ def test_two_runs_measure_the_stand_in_waves(monkeypatch, tmp_path):
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
     # the decks carry the lock voltages on
-    assert re.search(r"^Vset vset 0 0\.36120$", stand_in.decks["latency"], re.M)
-    assert re.search(r"^Vset vset 0 0\.36150$", stand_in.decks["latency_lock"], re.M)
+    assert re.search(r"^Vset vset 0 0\.3612$", stand_in.decks["latency"], re.M)
+    assert re.search(r"^Vset vset 0 0\.3615$", stand_in.decks["latency_lock"], re.M)
     assert list(stand_in.decks) == ["latency", "settle_op", "settle", "latency_lock", "transistor"]
     assert figures["ring_run_scale"] == pytest.approx(1.0, abs=1e-9)
-    assert re.search(r"^\.ic v\(vctrl\)=0\.36150 v\(xcore\.xlpf\.c1\)=0\.36100 ", stand_in.decks["transistor"], re.M)
-    assert re.search(r"^\.ic v\(vctrl\)=0\.361200 v\(xlpf\.c1\)=0\.361200 ", stand_in.decks["settle"], re.M)
+    assert re.search(r"^\.ic v\(vctrl\)=0\.3615 v\(xcore\.xlpf\.c1\)=0\.361 ", stand_in.decks["transistor"], re.M)
+    assert re.search(r"^\.ic v\(vctrl\)=0\.3612 v\(xlpf\.c1\)=0\.3612 ", stand_in.decks["settle"], re.M)
     assert re.search(r"^\.nodeset v\(vctrl\)=0\.3612 v\(xlpf\.c1\)=0\.3612$", stand_in.decks["settle"], re.M)
 
 
@@ -832,7 +871,8 @@ def test_two_runs_scale_the_tuning_curve_to_the_ring_in_the_core(monkeypatch, tm
     assert figures["ring_run_scale"] == pytest.approx(1 / 1.01, rel=1e-6)
     assert [f for _, f in points] == pytest.approx([f / 1.01 for _, f in POINTS], rel=1e-6)
     lock = 0.35 + (5e9 * 1.01 - 4.9664e9) / 3e9
-    assert re.search(rf"^\.ic v\(vctrl\)={lock:.6f} ", stand_in.decks["settle"], re.M)
+    start = float(re.search(r"^\.ic v\(vctrl\)=(\S+) ", stand_in.decks["settle"], re.M).group(1))
+    assert start == float(f"{lock:.6f}")
     assert figures["divider_latency_ns"] == pytest.approx(stand_in.latency_at_target() * 1e9, abs=1e-6)
     assert figures["divider_latency_ns"] < LATENCY * 1e9
 

@@ -1,12 +1,13 @@
 """Model bench measurement tests"""
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
 import pytest
 
-from bench import codes, fit, gen_trim, logic, model
+from bench import codes, fit, gen_trim, logic, model, spice
 from bench.measure import MeasurementError
 from bench.spice import SimulationError
 
@@ -260,17 +261,121 @@ def test_worst_loop_needs_finite_cases():
         model.worst_loop({"4g0": (float("nan"), 60.0), "5g0": (10.0, 60.0)})
 
 
+def resolved(text):
+    """A run's deck with its fragments in place and its control variables put in."""
+    text = spice.expand(text)
+    variables = dict(re.findall(r"^set (\w+) = (\S+)$", text, re.M))
+    return re.sub(r"\{\$(\w+)\}|\$(\w+)", lambda match: variables[match.group(1) or match.group(2)], text)
+
+
 def test_taps_deck_selects_each_tap_with_hold_set(tmp_path):
     env = {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    deck = model.taps_deck(env)
+    deck = resolved(model.taps_deck(env))
     assert "Vhold hold 0 {vdd}" in deck and "Vpen pen 0 0" in deck
 
     # the lower tap is pre0 alone, the middle pre1 alone, the upper both
     steps = deck.split(".control")[1].split("op\n")
-    assert "alter Vpre0 dc = 0.7" in steps[0] and "alter Vpre1 dc = 0.0" in steps[0]
-    assert "alter Vpre0 dc = 0.0" in steps[1] and "alter Vpre1 dc = 0.7" in steps[1]
+    assert "alter Vpre0 dc = 0.7" in steps[0] and "alter Vpre1 dc = 0\n" in steps[0]
+    assert "alter Vpre0 dc = 0\n" in steps[1] and "alter Vpre1 dc = 0.7" in steps[1]
     assert "alter Vpre0 dc = 0.7" in steps[2] and "alter Vpre1 dc = 0.7" in steps[2]
     assert [step.split("let ")[1].split()[0] for step in steps[1:]] == ["tap_lower", "tap_middle", "tap_upper"]
+
+
+# ring decks
+
+def ring_env(tmp_path):
+    return {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+
+
+def test_ring_deck_writes_the_run_values(tmp_path):
+    deck = model.ring_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 7, 0.323979, 2e-9, "ring_b7_v3240",
+                           step=2e-12)
+    text = resolved(deck)
+    print(deck)
+    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.M))
+    assert params == {"band": "7", "vcontrol": "0.32398", "stop": "2e-09", "step": "2e-12"}
+    assert f".include {tmp_path / 'vco_sensed.sp'}" in text.splitlines()
+    assert re.search(r"^wrdata ring_b7_v3240\.dat v\(op\) v\(on\)$", text, re.M)
+    assert not re.search(r"^I(kick|inject)", text, re.M)
+
+
+def test_ring_deck_kicks_at_the_given_times(tmp_path):
+    kicks = [1.2e-9 + k * 0.51e-9 for k in range(model.KICKS)]
+    text = resolved(model.ring_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, 12e-9, "isf_kicked",
+                                    kicks=kicks, saves=model.ISF_SAVES))
+    params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
+    assert params["kick_peak"] == pytest.approx(2 * model.KICK_CHARGE / model.KICK_WIDTH, rel=1e-6)
+    assert [params[f"kick{k}"] for k in range(1, model.KICKS + 1)] == pytest.approx(kicks, abs=1e-15)
+    assert params["kick3_end"] - params["kick3_start"] == pytest.approx(model.KICK_WIDTH, abs=1e-15)
+    assert text.count("{kick_peak}") == model.KICKS
+    assert re.search(r"^wrdata isf_kicked\.dat .* v\(xvco\.vbp\)$", text, re.M)
+    with pytest.raises(SimulationError):
+        model.ring_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, 12e-9, "isf_kicked",
+                        kicks=kicks[1:], saves=model.ISF_SAVES)
+
+
+def test_ring_deck_injects_into_the_tails_or_the_shared_bias(tmp_path):
+    env, sensed = ring_env(tmp_path), tmp_path / "vco_sensed.sp"
+    own = resolved(model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail_own", saves=model.ISF_SAVES,
+                                   inject={"xvco.t3": 1.1e-5, "xvco.t1": 1.1e-5, "xvco.t2": 1.1e-5}))
+    assert re.findall(r"^Iinject\d (\S+) 0 dc \{inject\}$", own, re.M) == ["xvco.t1", "xvco.t2", "xvco.t3"]
+    assert ".param inject = 1.1e-05" in own
+    shared = resolved(model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail_shared", saves=model.ISF_SAVES,
+                                      inject={"ivco": 2e-7}))
+    assert re.findall(r"^Iinject\d (\S+) 0 dc", shared, re.M) == ["ivco"]
+
+    # no deck for other nodes, unequal currents, another set of vectors or kicks with an injection
+    for inject in ({"xvco.t1": 1e-5}, {"xvco.t1": 1e-5, "xvco.t2": 1e-5, "xvco.t3": 2e-5}, {"vctrl": 1e-6}):
+        with pytest.raises(SimulationError):
+            model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail", saves=model.ISF_SAVES, inject=inject)
+    with pytest.raises(SimulationError):
+        model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail", saves=("op", "on", "ck"))
+    with pytest.raises(SimulationError):
+        model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail", saves=model.ISF_SAVES, inject={"ivco": 2e-7},
+                        kicks=[1e-9] * model.KICKS)
+
+
+def test_clamp_deck_holds_each_state_in_turn(tmp_path):
+    states = [{node: 0.4 + 0.01 * k + 0.001 * n for n, node in enumerate(("an", "ap", "bn", "bp", "on", "op"))}
+              for k in range(model.STATES)]
+    text = resolved(model.clamp_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, states, "clamp"))
+    control = text.split(".control")[1]
+    for k, state in enumerate(states):
+        block = control.split(f"* state {k}\n")[1].split("setplot const")[0]
+        assert f"alter Vholdbp dc = {state['bp']:.6f}\n" in block
+        assert f"setplot noise{2 * k + 1}" in block and f"write clamp_{k}.raw all" in block
+    assert ".param hold_op = 0.405" in text
+    with pytest.raises(SimulationError):
+        model.clamp_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, states[:-1], "clamp")
+
+
+def test_noise_decks_read_the_load_bias_they_name(tmp_path):
+    env, sensed = ring_env(tmp_path), tmp_path / "vco_sensed.sp"
+    text = resolved(model.frequency_noise_deck(env, sensed, 10, 0.3252, "vbp", 0.9, -0.5, 600e-6, "frequency"))
+    assert ".param weight = 500.0" in text and ".param per_volt = -0.5" in text
+    assert "write frequency.raw all" in text
+    with pytest.raises(SimulationError):
+        model.frequency_noise_deck(env, sensed, 10, 0.3252, "vbq", 0.9, -0.5, 600e-6, "frequency")
+
+
+def test_lock_decks_carry_the_codes_and_the_lock_point(tmp_path):
+    env = ring_env(tmp_path)
+    settings = {"fref": 312.5e6, "icp_code": 16, "rs_code": 1, "vctrl": 0.325174}
+    lock = resolved(model.lock_deck(env, settings, 1.75 / 312.5e6, "lock"))
+    params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", lock, re.M)}
+    assert params["ref_delay"] == pytest.approx(1.6e-9) and params["ref_period"] == pytest.approx(3.2e-9)
+    assert params["ref_width"] == pytest.approx(1.56e-9) and params["vlock"] == 0.32517
+    assert re.search(r"^wrdata lock\.dat v\(ref\) v\(fb\) v\(up\) v\(dn\) ", lock, re.M)
+
+    noise = resolved(model.lock_noise_deck(env, settings, 0.336681, 20e9, "lock_noise"))
+    raws = re.findall(r"^write (\S+) onoise_spectrum$", noise, re.M)
+    assert raws == [f"lock_noise_{k}.raw" for k in range(8)]
+    tops = re.findall(r"^noise v\(\S+\) Vlock dec 10 1e4 (\S+) 1$", noise, re.M)
+    assert [float(top) for top in tops] == [1e8, 1e8] + [20e9] * 6
+    assert ".param threshold = 0.33668" in noise and ".param icp_code = 16" in noise
+
+    threshold = resolved(model.threshold_deck(env))
+    assert "meas dc threshold when v(xpfd.rb1)=0.35000\n" in threshold
 
 
 # edge model fitted at the corner

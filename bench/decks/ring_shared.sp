@@ -1,0 +1,10 @@
+* Ring at the lock point with current added to the shared bias line
+.include ring_outputs.sp
+
+* perturb the ring's bias input
+Iinject0 ivco 0 dc {inject}
+
+.control
+run
+wrdata {$run}.dat v(op) v(on) v(xvco.an) v(xvco.ap) v(xvco.bn) v(xvco.bp) v(ck) v(ck2) i(v.xvco.vsense1) v(xvco.vbp)
+.endc
