@@ -1,0 +1,31 @@
+# pll_ctrl on asap7
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+
+export PLATFORM = asap7
+export DESIGN_NAME = pll_ctrl
+export DESIGN_NICKNAME = pll_ctrl
+
+export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The platform defaults to its fast corner, so synthesis is set to the slow one here.
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.50
+
+# repair
+export HOLD_SLACK_MARGIN = 20
+export SKIP_LAST_GASP = 1
+
+# per-corner slack after extraction
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_timing.tcl
