@@ -35,53 +35,11 @@ def deck(env, name, plan, tap, start):
     """Bias, disabled pump and filter, stepping from start volts to a preset tap."""
     vdd = env["vdd"]
     pre0, pre1 = TAPS[tap]
-    bits = [f"Vic{k} ic{k} 0 {vdd * ((CODE >> k) & 1)}" for k in range(5)]
-    lines = [
-        f"* filter preset to the {tap} tap with hold {'set' if plan['hold'] else 'clear'}",
-        *spice.includes(env),
-        "",
-        "* supply and codes",
-        "Vdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
-        "Vrs0 rs0 0 {vdd}",
-        "Vrs1 rs1 0 0",
-        f"Vhold hold 0 {plan['hold'] * vdd}",
-        f"Vpre0 pre0 0 {pre0 * vdd}",
-        f"Vpre1 pre1 0 {pre1 * vdd}",
-        "",
-        "* disabled pump with idle detector levels",
-        "Ven en 0 0",
-        "Vup up 0 0",
-        "Vupb upb 0 {vdd}",
-        "Vdn dn 0 0",
-        "Vdnb dnb 0 {vdd}",
-        *bits,
-        "",
-        "* bias, pump and filter",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp",
-        "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
-        "",
-        "* the ring's tuning input on vctrl",
-        "Nrv vdd vctrl sv 0 nmos_slvt nfin=2 l=42n asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Rrv sv 0 {60k*res_scale}",
-        "",
-        "* Hold both capacitors at the start voltage in the operating point. Shunt every node with",
-        "* 10 Gohm, because the fast models at -40 C leave open switch nodes without a defined",
-        "* operating point.",
-        f".ic v(vctrl)={start:.6f} v(xlpf.c1)={start:.6f}",
-        ".options method=trap rshunt=1e10",
-        f".tran {plan['step'] / 5}n {plan['stop']}n 0 {plan['step']}n",
-        "",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(vctrl)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    params = {"hold": plan["hold"] * vdd, "pre0": pre0 * vdd, "pre1": pre1 * vdd,
+              **{f"vic{k}": vdd * ((CODE >> k) & 1) for k in range(5)},
+              "step": f"{plan['step'] / 5}n", "stop": f"{plan['stop']}n", "max_step": f"{plan['step']}n"}
+    held = [f".ic v(vctrl)={start:.6f} v(xlpf.c1)={start:.6f}"]
+    return spice.deck("preset", env, params=params, variables={"run": name}, lines=held)
 
 
 def run_step(env, key, tap, start):

@@ -1,13 +1,15 @@
 """Pump current bench"""
 import concurrent.futures
+import math
 import pathlib
+import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import nodeset, spice  # noqa: E402
+from bench import codes, loop, measure, mismatch as threshold, nodeset, spice, vco  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = (1, 17, 31)
@@ -30,72 +32,30 @@ EDGE = 0.04
 MAX_STEP_PS = 4
 
 
-def pulse(rises, falls, vdd):
-    """Piecewise-linear logic wave with linear edges of EDGE ns."""
-    events = sorted([(t, 0.0, vdd) for t in rises] + [(t, vdd, 0.0) for t in falls])
-    points = ["0 0"]
-    for t, start, stop in events:
-        points += [f"{t}n {start}", f"{t + EDGE}n {stop}"]
-    return "PWL(" + " ".join(points) + ")"
-
-
 def wave_name(level_name, code):
     return f"pump_{level_name}_c{code}.txt"
 
 
+def edge(time):
+    """Start and end of a linear edge of EDGE ns from time ns, as the deck's PWL points."""
+    return f"{time}n", f"{time + EDGE}n"
+
+
 def deck(env, level_name, level, codes=CODES):
     """Bias, detector and pump at one control voltage, each code in turn."""
-    vdd = env["vdd"]
-    runs = []
-    for code in codes:
-        runs += [f"alter Vic{k} dc={vdd * ((code >> k) & 1)}" for k in range(5)]
-        runs += ["run", f"wrdata {wave_name(level_name, code)} i(Vc)"]
-    lines = [
-        f"* pump currents at vctrl = {level} V",
-        *spice.includes(env),
-        "",
-        "* supply, enable and codes",
-        "Vdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
-        f"Ven en 0 {pulse([EN_RISE], [], vdd)}",
-        *[f"Vic{k} ic{k} 0 0" for k in range(5)],
-        "",
-        "* reference through 50 ohm",
-        f"Vrs refs 0 {pulse([REF_RISE], [], vdd)}",
-        "Rrs refs ref 50",
-        "",
-        "* feedback through a two-inverter driver",
-        f"Vfs fbs 0 {pulse([FB_RESET, FB_SET], [FB_FALL], vdd)}",
-        "Nf1p fb1 fbs vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Nf1n fb1 fbs 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Nf2p fb fb1 vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Nf2n fb fb1 0 0 nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Cfb1 fb1 0 {cw}",
-        "Cfb fb 0 {cw}",
-        "",
-        "* bias, detector and pump into a held control voltage",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        f"Varm arm 0 {pulse([EN_RISE], [], vdd)}",
-        "Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp",
-        f"Vc vctrl 0 {level}",
-        "",
-        "* load the unused bias outputs as their receivers would",
-        "Nlv ivco ivco vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "Nlp ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "",
-        "* Shunt every node with 10 Gohm, because the fast models at -40 C leave open switch nodes",
-        "* without a defined operating point. The shunt adds under 0.1 nA to vctrl.",
-        ".options method=trap rshunt=1e10",
-        f".tran 1p {STOP}n 0 {MAX_STEP_PS}p",
-        "",
-        ".control",
-        *runs,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    params = {"stop": f"{STOP}n", "max_step": f"{MAX_STEP_PS}p"}
+    for name, time in (("en", EN_RISE), ("ref", REF_RISE), ("fb_reset", FB_RESET), ("fb_fall", FB_FALL),
+                       ("fb_set", FB_SET)):
+        params[f"{name}_start"], params[f"{name}_end"] = edge(time)
+    params = {name: spice.written(value) for name, value in params.items()}
+    variables = {"run": f"pump_{level_name}", "vdd": env["vdd"],
+                 "codes": "( " + " ".join(str(code) for code in codes) + " )"}
+
+    # Write the held voltage as a number in its place. Through a parameter it reads one unit in the last
+    # place off, which moves the operating point of the open pump nodes and the currents at 0.2 V in the
+    # fourth decimal.
+    held = [f"Vc vctrl 0 {level}"]
+    return spice.deck("pump", env, params=params, variables=variables, lines=held)
 
 
 def mean_current(wave, span):
@@ -136,6 +96,419 @@ def mismatch(up, down):
     return abs(up - down) / (0.5 * (up + down)) * 100
 
 
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Lock at 250 MHz for the spur and the static phase error
+
+LOCK_FREF = 250e6
+LOCK_TARGET = 4.0e9
+LOCK_EDGE = 40e-12
+LOCK_REF_DELAY = 0.5e-9
+LOCK_EN_RISE = 0.1e-9
+LOCK_MAX_STEP = 2e-12
+GAIN_SPAN_V = 0.01
+SWEEP_STEP_V = 0.05
+
+# Each cycle's charge is summed over one period from a quarter period before its reference edge. The
+# second cycle reads the same as the third to sixth to 2 aC, about 0.06 ps of delay (charge decks at tt).
+FB_CYCLES = 4
+NOMINAL_DELAYS_PS = (-23.0, -8.0, 7.0)
+SEED_SPAN_PS = 8.0
+CHARGE_MARGIN = 0.1e-9
+RETRY_SHIFT_PS = 0.05
+
+# The first comparison's charge is read from a quarter of a nanosecond before the reference edge to
+# 1.25 ns after it, which holds all but about 0.02 fC of its tail (charge decks at tt). Moved by the
+# nominal difference to a cycle in lock, it put the worst seeds 0.6 to 2.9 ps under their whole cycles
+# (tt and ff), so every seed within CONFIRM_MARGIN_PS of the worst is run again over whole cycles.
+FIRST_SPAN = (0.25e-9, 1.25e-9)
+CONFIRM_MARGIN_PS = 4.0
+CONFIRM_SPAN_PS = 5.0
+
+# The ripple is read over the last SPUR_CYCLES whole cycles of SPUR_RUN_CYCLES. The third and fourth
+# cycles read 0.06 dB under the fourth and fifth of a longer run, and the second and third 0.3 dB over
+# them (ripple decks at tt).
+SPUR_RUN_CYCLES = 4
+SPUR_CYCLES = 2
+SPUR_POINTS_PER_CYCLE = 2000
+
+# Threshold mismatch goes on the detector and the pump, which set the up and down pulses and currents.
+# The bias is left out, because it feeds up and down from one line and moves both together. The sigma of
+# 15 mV / sqrt(nfin) is the specification's 15 mV for a one-fin device (bench/mismatch.py).
+MISMATCH_CELLS = ("pfd", "cp")
+SEEDS = tuple(range(1, 21))
+
+
+class CornerRing:
+    """Frequency of the ring at a band and control voltage at the corner's temperature, each point run once."""
+
+    def __init__(self, env):
+        self.env = env
+        self.points = {}
+
+    def run(self, band, levels):
+        levels = [vco.key(level) for level in levels if (band, vco.key(level)) not in self.points]
+        if not levels:
+            return
+        folder = pathlib.Path(self.env["dir"])
+        name = f"pump_ring_b{band}_v{round(levels[0] * 1000)}"
+        text = spice.deck("pump_ring", self.env, params={"band": band, "level": levels[0]},
+                          variables={"run": name, "levels": vco.level_list(levels)})
+        spice.run_deck(text, name, folder)
+        for level in levels:
+            wave = spice.read_wrdata(folder / vco.wave_name(name, level), ["ck"])
+            try:
+                self.points[(band, level)] = vco.settled_frequency(wave["time"], wave["ck"], self.env["vdd"] / 2)
+            except measure.MeasurementError as exc:
+                raise spice.SimulationError(f"band {band} at {level} V does not oscillate: {exc}") from exc
+            log(f"  band {band:2d} at {level:.4f} V: {self.points[(band, level)] / 1e9:.4f} GHz")
+
+    def frequency(self, band, vctrl):
+        self.run(band, [vctrl])
+        return self.points[(band, vco.key(vctrl))]
+
+    def band_points(self, band):
+        return {level: f for (b, level), f in self.points.items() if b == band}
+
+
+def lock_gain(ring, band, presets, low, high, target):
+    """Lock voltage of a band for the target and its local gain in Hz/V, from runs around the lock."""
+    ring.run(band, presets)
+    while True:
+        vlock, _, reached = vco.lock_point(ring.band_points(band), target)
+        if reached:
+            break
+        step = -SWEEP_STEP_V if vlock <= min(presets) else SWEEP_STEP_V
+        if not low <= vlock + step <= high:
+            raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.2f} GHz between {low} and "
+                                           f"{high} V")
+        ring.run(band, [vlock + step])
+
+    # take the gain over a short span around the lock
+    around = [vco.key(vlock - GAIN_SPAN_V), vco.key(vlock + GAIN_SPAN_V)]
+    ring.run(band, around)
+    kvco = measure.kvco(ring.frequency(band, around[0]), ring.frequency(band, around[1]), *around)
+    if kvco <= 0:
+        raise measure.MeasurementError(f"band {band} falls with vctrl at {vlock:.4f} V ({kvco / 1e9:+.3f} GHz/V)")
+    return vlock, kvco
+
+
+def trim_codes(ring, band, presets, fref):
+    """Resistor and pump codes that the trim gives for the band's gain between the quarter presets."""
+    low, high = presets
+    gain = measure.kvco(ring.frequency(band, low), ring.frequency(band, high), low, high)
+    try:
+        rs_code, icp_code, _ = codes.pick_codes(gain, fref)
+    except ValueError as exc:
+        raise measure.MeasurementError(f"no codes for band {band}: {exc}") from exc
+    return gain, rs_code, icp_code
+
+
+def lock_params(icp_code, vlock):
+    """Deck parameters shared by the charge and ripple runs."""
+    period = 1 / LOCK_FREF
+    return {
+        "en_rise": LOCK_EN_RISE, "en_top": LOCK_EN_RISE + 20e-12,
+        **{f"icp_bit{k}": icp_code >> k & 1 for k in range(5)},
+        "ref_delay": LOCK_REF_DELAY, "edge": LOCK_EDGE, "width": period / 2 - LOCK_EDGE, "period": period,
+        "vlock": vlock, "max_step": LOCK_MAX_STEP,
+    }
+
+
+def fb_edges(delays, cycles=FB_CYCLES):
+    """PWL times of fb's pulses, the first cycle's delay repeated before the others and the last after them."""
+    period = 1 / LOCK_FREF
+    delays = [delays[0], *delays]
+    delays += [delays[-1]] * (cycles - len(delays))
+    if len(delays) > cycles:
+        raise measure.MeasurementError(f"{len(delays) - 1} fb delays do not fit {cycles} cycles")
+    times = {}
+    for cycle, delay in enumerate(delays):
+        rise = LOCK_REF_DELAY + cycle * period + delay * 1e-12
+        times.update({f"fb_rise{cycle}": rise, f"fb_top{cycle}": rise + LOCK_EDGE,
+                      f"fb_fall{cycle}": rise + period / 2, f"fb_low{cycle}": rise + period / 2 + LOCK_EDGE})
+    return times
+
+
+def charge_deck(env, name, icp_code, vlock, delays_ps, stop=None):
+    """Bias, detector and pump at the lock voltage, fb delays_ps after the reference in the cycles after the first.
+
+    The first comparison after the enable carries about 0.15 fC more down charge than the later ones
+    (charge decks at tt), so the first cycle repeats the first delay and only the cycles after it are read.
+    """
+    period = 1 / LOCK_FREF
+    params = lock_params(icp_code, vlock)
+    params.update(fb_edges(delays_ps))
+    params["stop"] = stop or LOCK_REF_DELAY + (len(delays_ps) + 0.75) * period + CHARGE_MARGIN
+    return spice.deck("pump_charge", env, params=params, variables={"run": name})
+
+
+def cycle_charge(wave, vdd, period, cycle, span=None):
+    """fb's delay after the reference at the detector's pins and the net charge into vctrl over one cycle.
+
+    The cycle runs from a quarter period before the reference's rising edge to three quarters after it,
+    or over span, the times before and after that edge.
+    """
+    time = measure.finite_array(wave["time"], "time")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("time does not rise")
+    refs = measure.crossings(time, measure.finite_array(wave["ref"], "ref"), vdd / 2, "rise")
+    fbs = measure.crossings(time, measure.finite_array(wave["fb"], "fb"), vdd / 2, "rise")
+    current = measure.finite_array(wave["i"], "current")
+    if refs.size <= cycle:
+        raise measure.MeasurementError(f"{refs.size} reference edges, cycle {cycle} needs {cycle + 1}")
+    edge = refs[cycle]
+    before, after = span or (period / 4, 0.75 * period)
+    start, stop = edge - before, edge + after
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise measure.MeasurementError("the cycle lies outside the run")
+    near = fbs[(fbs > start) & (fbs < stop)]
+    if near.size != 1:
+        raise measure.MeasurementError(f"{near.size} fb edges in the cycle")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    charge = float(np.trapezoid(np.interp(grid, time, current), grid))
+    return float(near[0] - edge), charge
+
+
+def zero_offset(points):
+    """Delay at which the net charge crosses zero, from (delay, charge) points that rise with the delay.
+
+    A later fb widens up, so the charge must rise with the delay: a line through the points that falls
+    means a swapped sign. The zero is interpolated between the two points around it, or taken from the
+    line when every point lies on one side.
+    """
+    if len(points) < 2:
+        raise measure.MeasurementError("the zero of the charge needs two points or more")
+    delays, charges = (measure.finite_array(column, "charge points") for column in zip(*sorted(points)))
+    if np.any(np.diff(delays) <= 0):
+        raise measure.MeasurementError("two charge points share one delay")
+    slope, intercept = np.polyfit(delays, charges, 1)
+    if slope <= 0:
+        raise measure.MeasurementError(f"the charge falls as fb comes later ({slope:.4g} a unit of delay)")
+    for k in range(len(delays) - 1):
+        if charges[k] <= 0 <= charges[k + 1] and charges[k + 1] > charges[k]:
+            local = (charges[k + 1] - charges[k]) / (delays[k + 1] - delays[k])
+            return float(delays[k] - charges[k] / local), float(local)
+    return float(-intercept / slope), float(slope)
+
+
+def run_stepped(make_deck, delays_ps, name, folder, start=None, driven=()):
+    """Run a deck made for fb delays, moved by RETRY_SHIFT_PS once if ngspice finds no step at an edge.
+
+    ngspice can stop with "timestep too small" at an fb edge that a step lands on within about 1e-24 s
+    (charge deck at tt with fb 25 ps early), and moving fb a little clears it. The pins are timed in
+    every run, so the move does not enter the figures.
+    """
+    for attempt in range(2):
+        text = make_deck(delays_ps)
+        if start:
+            text = nodeset.with_nodeset(text, start, driven)
+        try:
+            spice.run_deck(text, name, folder)
+            return delays_ps
+        except spice.SimulationError:
+            log_path = pathlib.Path(folder) / f"{name}.log"
+            if attempt or not log_path.is_file() or "timestep too small" not in log_path.read_text().lower():
+                raise
+            log(f"{name}: no time step at an fb edge, moving fb by {RETRY_SHIFT_PS} ps")
+            delays_ps = [delay + RETRY_SHIFT_PS for delay in delays_ps]
+    raise spice.SimulationError(f"{name} did not run")
+
+
+def run_charges(env, name, icp_code, vlock, delays_ps, start=None):
+    """Source delay, pin delay in ps and net charge in fC of each cycle after the first, one delay a cycle."""
+    folder = pathlib.Path(env["dir"])
+    delays_ps = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays), delays_ps, name, folder,
+                            start)
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "i"])
+    points = []
+    for cycle, delay in enumerate(delays_ps, 1):
+        try:
+            pin, charge = cycle_charge(wave, env["vdd"], 1 / LOCK_FREF, cycle)
+        except measure.MeasurementError as exc:
+            raise spice.SimulationError(f"{name}, cycle {cycle}: {exc}") from exc
+        points.append((delay, pin * 1e12, charge * 1e15))
+    return points
+
+
+def run_first(env, name, icp_code, vlock, delay_ps, start=None):
+    """Source delay, pin delay in ps and charge in fC of the first comparison, over FIRST_SPAN around it."""
+    folder = pathlib.Path(env["dir"])
+    stop = LOCK_REF_DELAY + LOCK_EDGE / 2 + FIRST_SPAN[1] + CHARGE_MARGIN
+    delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop), [delay_ps], name,
+                         folder, start)
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "i"])
+    try:
+        pin, charge = cycle_charge(wave, env["vdd"], 1 / LOCK_FREF, 0, FIRST_SPAN)
+    except measure.MeasurementError as exc:
+        raise spice.SimulationError(f"{name}: {exc}") from exc
+    return delays[0], pin * 1e12, charge * 1e15
+
+
+def spur_deck(env, name, icp_code, rs_code, vlock, delay_ps):
+    """Bias, detector, pump and filter in lock, fb delay_ps after the reference at its source."""
+    period = 1 / LOCK_FREF
+    params = lock_params(icp_code, vlock)
+    params.update({f"rs_bit{k}": rs_code >> k & 1 for k in range(2)})
+    params.update(fb_delay=LOCK_REF_DELAY + delay_ps * 1e-12, c_ring=codes.RING_INPUT_C,
+                  stop=LOCK_REF_DELAY + SPUR_RUN_CYCLES * period)
+    held = [f".ic v(vctrl)={spice.number(vlock)} v(xlpf.c1)={spice.number(vlock)}"]
+    return spice.deck("pump_spur", env, params=params, variables={"run": name}, lines=held)
+
+
+def fundamental(time, value, frequency, start, cycles, points=SPUR_POINTS_PER_CYCLE):
+    """Peak amplitude at frequency over whole cycles from start, less a straight drift.
+
+    The wave is put on an even grid. The drift is the change of the cycle means from the first cycle to
+    the last, which leaves every harmonic of a periodic wave in place, and the amplitude is the discrete
+    Fourier term at frequency of what remains.
+    """
+    time = measure.finite_array(time, "time")
+    value = measure.finite_array(value, "vctrl")
+    if time.size != value.size or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("time does not rise with one value a point")
+    if not (frequency > 0 and cycles >= 2 and int(cycles) == cycles):
+        raise measure.MeasurementError(f"need a positive frequency and two whole cycles or more, not "
+                                       f"{frequency}, {cycles}")
+    cycles = int(cycles)
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise measure.MeasurementError(f"{cycles} cycles from {start:.4e} s run past the wave")
+    grid = start + np.arange(cycles * points) / (points * frequency)
+    even = np.interp(grid, time, value)
+    means = even.reshape(cycles, points).mean(axis=1)
+    drift = (means[-1] - means[0]) / (cycles - 1) * frequency
+    even = even - drift * (grid - start)
+    phase = 2 * math.pi * frequency * (grid - start)
+    term = 2 * np.mean(even * np.exp(-1j * phase))
+    return float(abs(term))
+
+
+def spur_dbc(kvco, amplitude, fref):
+    """Reference sideband of narrow-band FM: a ripple of peak amplitude at fref through the ring's gain."""
+    if not (kvco > 0 and amplitude > 0 and fref > 0):
+        raise measure.MeasurementError(f"gain {kvco}, ripple {amplitude} and fref {fref} must be positive")
+    return 20 * math.log10(kvco * amplitude / (2 * fref))
+
+
+def worst_seed(offsets):
+    """The seed whose offset lies farthest from zero, either way."""
+    if not offsets:
+        raise measure.MeasurementError("no seed to compare")
+    for seed, offset in offsets.items():
+        if not math.isfinite(offset):
+            raise measure.MeasurementError(f"seed {seed}: offset {offset} is not finite")
+    return max(offsets, key=lambda seed: abs(offsets[seed]))
+
+
+def near_worst(offsets, margin):
+    """Seeds whose offset lies within margin of the largest offset either way, the worst first."""
+    worst = abs(offsets[worst_seed(offsets)])
+    return sorted((seed for seed, offset in offsets.items() if abs(offset) >= worst - margin),
+                  key=lambda seed: -abs(offsets[seed]))
+
+
+def lock_figures(env, params):
+    """Reference spur and static phase error in lock at 250 MHz, with the codes the trim gives there."""
+    folder = pathlib.Path(env["dir"])
+    vmid = params["vwin_mid"]
+
+    # Find the band for 4.0 GHz at the window's middle, its lock and local gain, and the codes that the
+    # trim takes from the gain between the quarter presets, which it counts there.
+    ring = CornerRing(env)
+    band = loop.search_band(ring, LOCK_TARGET, vmid)
+    presets = vco.quarter_presets(params)
+    vlock, kvco = lock_gain(ring, band, presets, params["vtrack_lo"], params["vtrack_hi"], LOCK_TARGET)
+    trim_gain, rs_code, icp_code = trim_codes(ring, band, presets, LOCK_FREF)
+    log(f"{LOCK_TARGET / 1e9:.1f} GHz: band {band}, lock at {vlock:.4f} V, local gain {kvco / 1e9:.3f} GHz/V; "
+        f"{trim_gain / 1e9:.3f} GHz/V between the quarter presets gives pump code {icp_code}, resistor code "
+        f"{rs_code} at {LOCK_FREF / 1e6:.0f} MHz")
+
+    # Solve the operating point once and start every charge run from it.
+    text = charge_deck(env, "pump_charge_op", icp_code, vlock, NOMINAL_DELAYS_PS)
+    start = nodeset.operating_point(text, "pump_charge_op", folder)
+
+    # find the zero of the charge without mismatch
+    points = run_charges(env, "pump_charge_nominal", icp_code, vlock, NOMINAL_DELAYS_PS, start)
+    for delay, pin, charge in points:
+        log(f"nominal: fb source {delay:+.2f} ps, pins {pin:+.2f} ps, {charge:+.4f} fC a cycle")
+    nominal_pin, slope = zero_offset([(pin, charge) for _, pin, charge in points])
+    skew = float(np.mean([pin - delay for delay, pin, _ in points]))
+    nominal_delay = nominal_pin - skew
+    log(f"nominal zero at {nominal_pin:+.3f} ps at the pins ({slope:.4f} fC/ps)")
+
+    # Time the first comparison after the enable at two delays around the zero, without mismatch and for
+    # each seed. It carries more charge than a cycle in lock does, so each seed's zero is moved by the
+    # nominal difference between the two.
+    cells_text = pathlib.Path(env["netlist"]).read_text()
+    envs = {None: env}
+    for seed in SEEDS:
+        shifted, _ = threshold.apply(cells_text, MISMATCH_CELLS, seed)
+        path = folder / f"pump_cells_seed{seed}.sp"
+        path.write_text(shifted)
+        envs[seed] = dict(env, netlist=str(path))
+    delays = (nominal_delay - SEED_SPAN_PS, nominal_delay + SEED_SPAN_PS)
+
+    def first_point(item):
+        seed, index = item
+        tag = "nominal" if seed is None else f"seed{seed}"
+        return item, run_first(envs[seed], f"pump_first_{tag}_{index}", icp_code, vlock, delays[index], start)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        firsts = dict(pool.map(first_point, [(seed, index) for seed in envs for index in range(len(delays))]))
+
+    def first_zero(seed):
+        return zero_offset([firsts[(seed, index)][1:] for index in range(len(delays))])[0]
+
+    correction = nominal_pin - first_zero(None)
+    log(f"first comparison: zero at {first_zero(None):+.3f} ps at the pins, {correction:+.3f} ps from a cycle in lock")
+    screened = {}
+    for seed in SEEDS:
+        screened[seed] = first_zero(seed) + correction
+        log(f"seed {seed:2d}: zero at {screened[seed]:+.3f} ps at the pins from the first comparison")
+
+    # Rerun over whole cycles the seeds that the first comparison puts near the worst, and take the figure
+    # from those runs.
+    def whole_cycles(seed):
+        guess = screened[seed] - skew
+        points = run_charges(envs[seed], f"pump_charge_seed{seed}", icp_code, vlock,
+                             (guess - CONFIRM_SPAN_PS, guess + CONFIRM_SPAN_PS), start)
+        offset, _ = zero_offset([(pin, charge) for _, pin, charge in points])
+        log(f"seed {seed:2d}: zero at {offset:+.3f} ps at the pins over whole cycles")
+        return seed, offset
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        offsets = dict(pool.map(whole_cycles, near_worst(screened, CONFIRM_MARGIN_PS)))
+    seed = worst_seed(offsets)
+
+    # run the filter in lock with fb at the nominal zero and read the ripple's fundamental
+    name = "pump_spur"
+    run_stepped(lambda delays: spur_deck(env, name, icp_code, rs_code, vlock, delays[0]), [nominal_delay], name,
+                folder, start, driven={"vctrl"})
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "vctrl"])
+    period = 1 / LOCK_FREF
+    first = LOCK_REF_DELAY + (SPUR_RUN_CYCLES - SPUR_CYCLES) * period
+    try:
+        amplitude = fundamental(wave["time"], wave["vctrl"], LOCK_FREF, first, SPUR_CYCLES)
+        spur = spur_dbc(kvco, amplitude, LOCK_FREF)
+    except measure.MeasurementError as exc:
+        raise spice.SimulationError(f"{name}: {exc}") from exc
+    return {
+        "spur_dbc": spur, "spur_kvco_ghz_per_v": kvco / 1e9,
+        "spur_trim_gain_ghz_per_v": trim_gain / 1e9, "spur_band": band, "spur_vlock_v": vlock,
+        "spur_icp_code": icp_code, "spur_rs_code": rs_code, "spur_a1_uv": amplitude * 1e6,
+        "spur_offset_ps": nominal_pin, "spe_ps": abs(offsets[seed]), "spe_seed": seed,
+        "spe_seed_offset_ps": offsets[seed], "spe_screen_ps": screened[seed], "spe_nominal_ps": nominal_pin,
+    }
+
+
+LOCK_FIGURES = {"spur_dbc": 2, "spur_kvco_ghz_per_v": 4, "spur_trim_gain_ghz_per_v": 4, "spur_band": 0,
+                "spur_vlock_v": 4, "spur_icp_code": 0, "spur_rs_code": 0, "spur_a1_uv": 3, "spur_offset_ps": 3,
+                "spe_ps": 3, "spe_seed": 0, "spe_seed_offset_ps": 3, "spe_screen_ps": 3, "spe_nominal_ps": 3}
+
+
 def main():
     env = spice.corner_from_env()
     params = spice.read_params(ROOT / "spice/params.sp")
@@ -162,7 +535,17 @@ def main():
     worst_track = max(mismatch(*table[name][code]) for name in track for code in CODES)
     print(f"unit_ua = {unit:.4f}")
     print(f"mismatch_pct = {worst_window:.3f}")
-    print(f"mismatch_track_pct = {worst_track:.3f}")
+    print(f"mismatch_track_pct = {worst_track:.3f}", flush=True)
+
+    # take the spur and the static phase error in lock at 250 MHz
+    try:
+        figures = lock_figures(env, params)
+    except measure.MeasurementError as exc:
+        raise spice.SimulationError(str(exc)) from exc
+    for name, digits in LOCK_FIGURES.items():
+        print(f"{name} = {figures[name]:.{digits}f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

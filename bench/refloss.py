@@ -7,12 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import codes, measure, spice, window  # noqa: E402
+from bench import codes, measure, spice  # noqa: E402
 
 WORKERS = 2
 FREF = 250e6
 EDGE = 40e-12
-SOURCE_R = 50
 LOCK_EDGES = 4
 AFTER_PERIODS = 4
 MAX_STEP = 2e-12
@@ -33,16 +32,18 @@ EN_RISE = 100e-12
 ARM_RISE = 150e-12
 
 
-def reference_wave(period, stop_level):
-    """Reference source with LOCK_EDGES rising edges, after which it stays low or high."""
-    points = ["0 0"]
+def reference_edges(period, stop_level):
+    """PWL times of the reference's LOCK_EDGES pulses, and the level it stays at after the last fall.
+
+    A reference that stops high keeps its last fall's two points at vdd.
+    """
+    times = {}
     for k in range(LOCK_EDGES):
         rise = period / 2 + k * period - EDGE / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}"]
-        if k < LOCK_EDGES - 1 or stop_level == "low":
-            fall = rise + period / 2
-            points += [f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
+        fall = rise + period / 2
+        times.update({f"rise{k}": f"{rise:.6e}", f"top{k}": f"{rise + EDGE:.6e}",
+                      f"fall{k}": f"{fall:.6e}", f"low{k}": f"{fall + EDGE:.6e}"})
+    return times, {"low": "0", "high": "{vdd}"}[stop_level]
 
 
 def last_rise(period):
@@ -53,52 +54,22 @@ def deck(env, stop_level, icp_code, rs_code, vlock, name):
     """Bias, detector, pump and filter in lock, the reference stopping while fb runs on."""
     period = 1 / FREF
     stop = last_rise(period) + AFTER_PERIODS * period + RUN_MARGIN
-    bits = [f"Vic{k} ic{k} 0 {{{'vdd' if icp_code >> k & 1 else 0}}}" for k in range(5)]
-    bits += [f"Vrs{k} rs{k} 0 {{{'vdd' if rs_code >> k & 1 else 0}}}" for k in range(2)]
-    return "\n".join([
-        f"* stopped reference, staying {stop_level}",
-        *spice.includes(env),
-        "",
-        "* supply, enable and arm after the operating point, codes",
-        "Vdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
-        f"Ven en 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + 20e-12:.4e} {{vdd}})",
-        f"Varm arm 0 pwl(0 0 {ARM_RISE:.4e} 0 {ARM_RISE + 20e-12:.4e} {{vdd}})",
-        "Vhold hold 0 0",
-        "Vpre0 pre0 0 0",
-        "Vpre1 pre1 0 0",
-        *bits,
-        "",
-        "* reference through 50 ohm with 40 ps edges, into its route to the detector",
-        f"Vref refsrc 0 {reference_wave(period, stop_level)}",
-        f"Rref refsrc ref {SOURCE_R}",
-        "Cref ref 0 10f",
-        "",
-        "* fb through a copy of the divider's output stage, running on at the reference period",
-        f"Vfs fbs 0 pulse(0 {{vdd}} {period / 2 - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} "
-        f"{period:.4e})",
-        *window.fb_stage(),
-        "",
-        "* bias, detector, pump and filter, the ring's bias and control inputs as their loads",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        "Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp",
-        "Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf",
-        f"Cring vctrl 0 {codes.RING_INPUT_C:.3e}",
-        "",
-        "* Start from the operating point with C1 and vctrl at the lock voltage.",
-        f".ic v(vctrl)={vlock:.5f} v(xlpf.c1)={vlock:.5f}",
-        ".options method=trap rshunt=1e10",
-        f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
-        "",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(ref) v(fb) v(dn) v(xlpf.c1)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    times, level = reference_edges(period, stop_level)
+    params = {
+        "en_rise": f"{EN_RISE:.4e}", "en_top": f"{EN_RISE + 20e-12:.4e}",
+        "arm_rise": f"{ARM_RISE:.4e}", "arm_top": f"{ARM_RISE + 20e-12:.4e}",
+        **{f"icp_bit{k}": icp_code >> k & 1 for k in range(5)},
+        **{f"rs_bit{k}": rs_code >> k & 1 for k in range(2)},
+        **times, "stop_level": level,
+        "fb_delay": f"{period / 2 - EDGE / 2:.4e}", "edge": f"{EDGE:.1e}", "fb_width": f"{period / 2 - EDGE:.4e}",
+        "period": f"{period:.4e}",
+        "c_ring": f"{codes.RING_INPUT_C:.3e}",
+        "stop": f"{stop:.5e}", "max_step": f"{MAX_STEP:.1e}",
+    }
+
+    # start from the operating point with C1 and vctrl at the lock voltage
+    start = [f".ic v(vctrl)={vlock:.5f} v(xlpf.c1)={vlock:.5f}"]
+    return spice.deck("refloss", env, params=params, variables={"run": name}, lines=start)
 
 
 def read_case(path):

@@ -26,29 +26,9 @@ SAMPLE = (0.8, 0.9)
 EDGE = 0.04
 
 
-def pulse(rises, vdd):
-    """Piecewise-linear logic wave with linear edges of EDGE ns."""
-    points = ["0 0"]
-    for t in sorted(rises):
-        points += [f"{t:.5f}n 0", f"{t + EDGE:.5f}n {vdd}"]
-    return "PWL(" + " ".join(points) + ")"
-
-
-def fb_stage():
-    """A copy of the divider's output stage from the source node fbs to fb, and the controller's input on fb."""
-    return [
-        "Nf1p q2 fbs vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}",
-        "Nf1n q2 fbs 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nf2p fb q2 vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nf2n fb q2 0 0 nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Cq2 q2 0 {cw}",
-        "Cfb fb 0 {cw}",
-        "",
-        "* the controller's input on fb",
-        "Nlp fbl fb vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Nln fbl fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}",
-        "Cfbl fbl 0 {cw}",
-    ]
+def edge_times(rise):
+    """Start and top of a linear edge of EDGE ns that starts at rise ns, as the deck's PWL points."""
+    return f"{rise:.5f}n", f"{rise + EDGE:.5f}n"
 
 
 def deck(env, name, offset_ps, level):
@@ -56,49 +36,11 @@ def deck(env, name, offset_ps, level):
     vdd = env["vdd"]
     ref_edge = FIRST_EDGE + max(0.0, -offset_ps) * 1e-3
     fb_edge = FIRST_EDGE + max(0.0, offset_ps) * 1e-3
-    bits = [f"Vic{k} ic{k} 0 {vdd * ((CODE >> k) & 1)}" for k in range(5)]
-    lines = [
-        f"* detector window, feedback source {offset_ps:+.2f} ps from the reference",
-        *spice.includes(env),
-        "",
-        "* supply, enable and code",
-        "Vdd vdd 0 {vdd}",
-        "Vpd pd 0 0",
-        f"Ven en 0 {pulse([EN_RISE], vdd)}",
-        *bits,
-        "",
-        "* reference through 50 ohm",
-        f"Vrs refs 0 {pulse([ref_edge], vdd)}",
-        "Rrs refs ref 50",
-        "",
-        "* feedback through a copy of the divider's output stage",
-        f"Vfs fbs 0 {pulse([fb_edge], vdd)}",
-        *fb_stage(),
-        "",
-        "* bias, detector and pump into a held control voltage",
-        "Xbias vdd 0 pd icp ivco ipre bias",
-        f"Varm arm 0 {pulse([EN_RISE], vdd)}",
-        "Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd",
-        "Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp",
-        f"Vc vctrl 0 {level}",
-        "",
-        "* load the unused bias outputs as their receivers would",
-        "Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}",
-        "Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}",
-        "",
-        "* Shunt every node with 10 Gohm, because the fast models at -40 C leave open switch nodes",
-        "* without a defined operating point.",
-        ".options method=trap rshunt=1e10",
-        f".tran 1p {STOP}n 0 1p",
-        "",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(ref) v(fb) v(inwin) i(Vc)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    params = {"level": level, "stop": f"{STOP}n"}
+    params.update({f"vic{k}": vdd * ((CODE >> k) & 1) for k in range(5)})
+    for key, rise in (("en", EN_RISE), ("ref", ref_edge), ("fb", fb_edge)):
+        params[f"{key}_rise"], params[f"{key}_top"] = edge_times(rise)
+    return spice.deck("window", env, params=params, variables={"run": name})
 
 
 def compare(env, name, offset_ps, level):

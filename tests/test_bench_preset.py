@@ -132,3 +132,14 @@ def test_main_turns_a_failed_fit_into_a_simulation_error(monkeypatch, capsys):
                    ("open", "middle"): 300e-9, ("open", "upper"): -2e-6})
     with pytest.raises(SimulationError):
         run_main(monkeypatch, capsys, steps)
+
+
+# the deck
+
+def test_deck_holds_the_start_and_sets_the_tap():
+    env = {"vdd": 0.7, "header": "/run/h.sp", "netlist": "/run/n.sp"}
+    text = spice.expand(preset.deck(env, "preset_hold_upper", preset.PLANS["hold"], "upper", 0.3505))
+    assert ".ic v(vctrl)=0.350500 v(xlpf.c1)=0.350500" in text
+    assert ".param hold = 0.7" in text and ".param pre0 = 0.7" in text and ".param pre1 = 0.7" in text
+    assert ".param stop = 100.0n" in text and ".param max_step = 0.1n" in text
+    assert "wrdata {$run}.txt v(vctrl)" in text and "set run = preset_hold_upper" in text

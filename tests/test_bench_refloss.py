@@ -1,4 +1,6 @@
 """Stopped reference bench measurement tests"""
+import re
+
 import numpy as np
 import pytest
 
@@ -153,20 +155,33 @@ def test_read_case_fails_on_time_that_goes_back(tmp_path):
 # the decks
 
 @pytest.mark.parametrize("level, final", [("low", "0"), ("high", "{vdd}")])
-def test_reference_wave_stops_at_its_level(level, final):
-    text = refloss.reference_wave(PERIOD, level)
-    values = text[len("pwl("):-1].split()[1::2]
-    assert values[-1] == final
-    rises = sum(1 for before, after in zip(values, values[1:]) if before == "0" and after == "{vdd}")
+def test_reference_stops_at_its_level(level, final):
+    times, stop_level = refloss.reference_edges(PERIOD, level)
+    assert stop_level == final
+    rises = sorted(float(times[f"rise{k}"]) for k in range(refloss.LOCK_EDGES))
+    assert rises[-1] + refloss.EDGE / 2 == pytest.approx(refloss.last_rise(PERIOD), abs=1e-15)
+    assert np.diff(rises) == pytest.approx([PERIOD] * (refloss.LOCK_EDGES - 1), abs=1e-15)
+    assert len(times) == 4 * refloss.LOCK_EDGES
+
+
+def test_reference_source_ends_at_the_stop_level():
+    env = {"header": "/run/h.sp", "netlist": "/run/n.sp"}
+    text = spice.expand(refloss.deck(env, "high", 16, 1, 0.33, "run"))
+    source = re.search(r"^Vrs refs 0 pwl\((.*?)\)$", text.replace("\n+ ", " "), re.M | re.S).group(1).split()
+    assert source[-2:] == ["{low3}", "{stop_level}"] and ".param stop_level = {vdd}" in text
+    rises = sum(1 for before, after in zip(source[1::2], source[3::2]) if before == "0" and after == "{vdd}")
     assert rises == refloss.LOCK_EDGES
 
 
 def test_deck_arms_the_detector_after_the_operating_point():
-    env = {"header": "h.sp", "netlist": "n.sp"}
-    text = refloss.deck(env, "low", 16, 1, 0.33, "run")
+    env = {"header": "/run/h.sp", "netlist": "/run/n.sp"}
+    text = spice.expand(refloss.deck(env, "low", 16, 1, 0.33, "run"))
     assert "Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd" in text
-    assert f"Varm arm 0 pwl(0 0 {refloss.ARM_RISE:.4e} 0" in text
-    assert "Vic4 ic4 0 {vdd}" in text and "Vic0 ic0 0 {0}" in text and "Vrs0 rs0 0 {vdd}" in text
+    assert "Varm arm 0 pwl(0 0 {arm_rise} 0 {arm_top} {vdd})" in text
+    assert f".param arm_rise = {refloss.ARM_RISE:.4e}" in text
+    assert "Vic4 ic4 0 {vdd*icp_bit4}" in text and ".param icp_bit4 = 1" in text and ".param icp_bit0 = 0" in text
+    assert "Vrs0 rs0 0 {vdd*rs_bit0}" in text and ".param rs_bit0 = 1" in text
+    assert ".ic v(vctrl)=0.33000 v(xlpf.c1)=0.33000" in text
 
 
 # the whole bench

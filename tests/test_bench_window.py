@@ -11,7 +11,7 @@ from bench.spice import SimulationError
 
 VDD = 0.7
 STEP = 1e-12
-ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "h.sp", "netlist": "n.sp"}
+ENV = {"corner": "tt", "vdd": VDD, "dir": "/run", "header": "/run/h.sp", "netlist": "/run/n.sp"}
 
 
 def step_up(time, at, edge=30e-12):
@@ -179,3 +179,14 @@ def test_main_turns_a_failed_comparison_into_a_simulation_error(monkeypatch, cap
     detector.compare = ambiguous
     with pytest.raises(SimulationError):
         run_main(monkeypatch, capsys, detector)
+
+
+# the deck
+
+@pytest.mark.parametrize("offset_ps, ref_rise, fb_rise", [(+16.0, "0.30000n", "0.31600n"),
+                                                          (-8.0, "0.30800n", "0.30000n")])
+def test_deck_delays_the_later_source_by_the_offset(offset_ps, ref_rise, fb_rise):
+    text = spice.expand(window.deck(ENV, "window_test", offset_ps, 0.35))
+    assert f".param ref_rise = {ref_rise}" in text and f".param fb_rise = {fb_rise}" in text
+    assert "Vrs refs 0 PWL(0 0 {ref_rise} 0 {ref_top} {vdd})" in text and "Rrs refs ref 50" in text
+    assert ".param vic4 = 0.7" in text and ".param vic1 = 0.0" in text and ".param level = 0.35" in text
