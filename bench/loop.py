@@ -97,12 +97,13 @@ def corner_loop(gain, fref, rs_code, icp_code, params, res_scale, cap_scale):
 # decks
 
 def written(value, form):
-    """A value cut to the digits that a format writes.
+    """A deck parameter that ngspice reads as the text that a format writes.
 
-    Deck parameters carry their times and levels at fixed digits, so that the last bits of a computation
-    never move a breakpoint or a level, and the figures follow the digits alone.
+    A braced number is rewritten by ngspice as %.15e text and can come back one bit away from the same
+    number written in a line, which moves the loop's figures in their fifth digit. Times and levels are
+    therefore cut to fixed digits and passed as text.
     """
-    return float(format(value, form))
+    return spice.written(format(value, form))
 
 
 def tuning_function(points):
@@ -134,19 +135,24 @@ def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTL
     """Bias, detector, pump and filter as transistors around the behavioural ring and divider."""
     fref = settings["fref"]
     period = 1 / fref
+    phase = settle_phase(fref, SETTLE_FIRST_EDGE, PRESET_ERROR)
     params = {
         "icp_code": settings["icp_code"], "rs_code": settings["rs_code"],
         "en_start": written(EN_RISE, ".4e"), "en_end": written(EN_RISE + 20e-12, ".4e"),
         "ref_delay": written(SETTLE_FIRST_EDGE - EDGE / 2, ".4e"), "edge": written(EDGE, ".1e"),
         "ref_width": written(period / 2 - EDGE, ".4e"), "ref_period": written(period, ".4e"),
-        "ring_nominal": written(DIVIDE * fref, ".6e"), "divide": DIVIDE,
-        "start_phase": written(settle_phase(fref, SETTLE_FIRST_EDGE, PRESET_ERROR), ".6f"),
-        "fb_edge": written(FB_EDGE, ".1e"), "ring_input": written(codes.RING_INPUT_C, ".3e"),
-        "vstart": written(settings["vctrl"], ".6f"), "stop": written(stop, ".5e"), "step": written(step, ".1e"),
+        "start_phase": written(phase, ".6f"), "vstart": written(settings["vctrl"], ".6f"),
+        "stop": written(stop, ".5e"), "step": written(step, ".1e"),
     }
 
+    # The ring's subcircuit takes its parameters as numbers, so they go in unquoted, cut to the same digits.
+    params.update({
+        "ring_nominal": format(DIVIDE * fref, ".6e"), "divide": DIVIDE, "ring_phase": format(phase, ".6f"),
+        "fb_edge": format(FB_EDGE, ".1e"), "ring_input": format(codes.RING_INPUT_C, ".3e"),
+    })
+
     # The tuning curve's points are the run's own, and KLU is left out where its operating point fails.
-    lines = [tuning_function(points)] + ([".options klu"] if klu else [])
+    lines = [tuning_function(points), ".options method=gear rshunt=1e10" + (" klu" if klu else "")]
     return spice.deck("loop_settle_op" if held else "loop_settle", env, params, {"run": name}, lines=lines)
 
 

@@ -72,7 +72,6 @@ TAP_CODES = {"lower": (1, 0), "middle": (0, 1), "upper": (1, 1)}
 
 # The ring loads vctrl only through its tuning input, which is the same on every band.
 TAPS_BAND = 8
-TAPS_RESISTOR_CODE = 1
 
 # the logic in cocotb against the model fitted here, for this bench and for the loop bench at each reference
 FIT_CASES = "fitted_cases"
@@ -227,10 +226,10 @@ def clamp_deck(env, sensed, band, vctrl, states, name):
         raise spice.SimulationError(f"the clamp deck holds {STATES} states, not {len(states)}")
     params = {"band": band, "vcontrol": written(vctrl, ".5f")}
     params.update({f"hold_{node}": written(states[0][node], ".6f") for node in tail.OUTPUTS})
-    # Control lines take a variable's text as it stands, so the levels keep their fixed digits.
+    # A numeric control variable comes back in %G form, so the levels are quoted to keep their digits.
     variables = {"run": name}
     for index, state in enumerate(states):
-        variables.update({f"{node}{index}": f"{state[node]:.6f}" for node in tail.OUTPUTS})
+        variables.update({f"{node}{index}": spice.written(f"{state[node]:.6f}") for node in tail.OUTPUTS})
     return spice.deck("ring_clamp", env, params, variables, extra=(sensed,))
 
 
@@ -254,11 +253,11 @@ def lock_noise_deck(env, settings, threshold, grid_top, name):
     """
     params = {"icp_code": settings["icp_code"], "rs_code": settings["rs_code"],
               "vlock": written(settings["vctrl"], ".5f"), "threshold": written(threshold, ".5f")}
-    return spice.deck("model_lock_noise", env, params, {"run": name, "top": f"{grid_top:.3e}"})
+    return spice.deck("model_lock_noise", env, params, {"run": name, "top": spice.written(f"{grid_top:.3e}")})
 
 
 def threshold_deck(env):
-    return spice.deck("model_threshold", env, variables={"half": f"{env['vdd'] / 2:.5f}"})
+    return spice.deck("model_threshold", env, variables={"half": spice.written(f"{env['vdd'] / 2:.5f}")})
 
 
 def pulse_widths(time, value, level):
@@ -337,8 +336,13 @@ def states_of_cycle(wave, count, start):
 
 def taps_deck(env):
     """Bias, disabled pump and filter with hold set, the ring on vctrl, at each preset tap in turn."""
-    params = {"band": TAPS_BAND, "icp_code": preset.CODE, "rs_code": TAPS_RESISTOR_CODE}
-    return spice.deck("model_taps", env, params, {"high": env["vdd"]})
+    vdd = env["vdd"]
+
+    # Levels go in as the logic's bits times the supply, written as Python writes them.
+    params = {"band": TAPS_BAND}
+    params.update({f"ic{bit}": spice.written(f"{vdd * (preset.CODE >> bit & 1)}") for bit in range(5)})
+    levels = {"high": spice.written(f"{vdd}"), "low": spice.written(f"{0 * vdd}")}
+    return spice.deck("model_taps", env, params, levels)
 
 
 def tap_voltages(log_text):

@@ -546,12 +546,14 @@ ENV = {"corner": "tt", "vdd": VDD, "temp": 25.0, "fref_mhz": FREF / 1e6, "res_sc
 
 
 def resolved(text):
-    """A run's deck as ngspice reads it: fragments in place, the run's variables put in, and every brace
-    expression over the run's parameters and vdd evaluated."""
+    """A run's deck as ngspice reads it: fragments in place, quoted parameters and the run's variables put
+    in as their text, and every other brace expression over the run's parameters and vdd evaluated."""
     text = spice.expand(text)
-    params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
-    variables = dict(re.findall(r"^set (\w+) = (\S+)$", text, re.M))
+    quoted = dict(re.findall(r'^\.param (\w+) = "(.*)"$', text, re.M))
+    params = {name: float(value) for name, value in re.findall(r'^\.param (\w+) = ([^\s"]+)$', text, re.M)}
+    variables = {name: value.strip('"') for name, value in re.findall(r"^set (\w+) = (\S+)$", text, re.M)}
     text = re.sub(r"\{\$(\w+)\}|\$(\w+)", lambda match: variables[match.group(1) or match.group(2)], text)
+    text = re.sub(r"\{(\w+)\}", lambda match: quoted.get(match.group(1), match.group(0)), text)
 
     def evaluate(match):
         expression = match.group(1)
@@ -570,7 +572,7 @@ def resolved(text):
 def test_resolved_deck_puts_in_parameters_codes_and_variables():
     text = resolved(loop.latency_deck(ENV, 11, 0.3612, 4e-9, name="latency_lock"))
     print(text)
-    assert re.search(r"^Vset vset 0 0\.3612$", text, re.M)
+    assert re.search(r"^Vset vset 0 0\.36120$", text, re.M)
     assert re.search(r"^Vc11 c11 0 0\.0$", text, re.M) and re.search(r"^Vc12 c12 0 0\.7$", text, re.M)
     assert re.search(r"^wrdata latency_lock\.dat v\(ck\) v\(fb\)$", text, re.M)
     assert re.search(r"^Nlp .* asej=\{ja\(1\)\} ", text, re.M)
@@ -590,7 +592,7 @@ def test_settle_deck_starts_the_ring_on_the_preset_error():
                re.findall(r"v\(([\w.]+)\)=(\S+)", re.search(r"^\.ic .*$", text, re.M).group(0))}
     print(tran)
     print(presets)
-    assert "uic" not in tran.lower() and tran == ".tran 1p 9e-08 0 5e-12"
+    assert "uic" not in tran.lower() and tran == ".tran 1p 9.00000e-08 0 5.0e-12"
     assert presets == {"vctrl": 0.3612, "xlpf.c1": 0.3612, "xring.lead": phase0}
     assert f"phase0={phase0!r}" in text and "fnom=5000000000.0" in text
     assert re.search(r"^\.include .*ring_divider\.sp$", text, re.M)
@@ -607,6 +609,26 @@ def test_settle_deck_starts_the_ring_on_the_preset_error():
         assert bool(re.search(r"^\.options .*klu", held, re.M)) == klu
         sources = re.findall(r"^Vheld\d (\S+) 0 (\S+)$", held, re.M)
         assert {node: float(value) for node, value in sources} == presets
+
+
+def test_decks_keep_the_line_order_that_sets_the_node_order():
+    settings = {"fref": FREF, "band": 11, "icp_code": 17, "rs_code": 1, "vctrl": 0.3612, "c1": 0.3610,
+                "first_edge": 5.1e-9, "stop": 44e-9}
+    core = spice.expand(loop.core_deck(ENV, settings)).splitlines()
+    names = [line.split()[0] for line in core if re.match(r"[VRCX]\w* ", line)]
+    print(names[-8:])
+    assert names.index("Vlock") + 1 == names.index("Vref") == names.index("Rref") - 1
+    assert sum(line.startswith("Vref ") for line in core) == 1
+
+    # the settling decks hold one options line, KLU on it or not, after the start values
+    for held in (False, True):
+        for klu in (True, False):
+            lines = spice.expand(loop.settle_deck(ENV, settings, POINTS, 90e-9, klu=klu, held=held)).splitlines()
+            options = [k for k, line in enumerate(lines) if line.startswith(".options")]
+            start = [k for k, line in enumerate(lines) if line.startswith((".ic ", "Vheld2 "))]
+            tran = [k for k, line in enumerate(lines) if line.startswith(".tran ")]
+            assert len(options) == 1 and start[0] < options[0] < tran[0]
+            assert lines[options[0]] == ".options method=gear rshunt=1e10" + (" klu" if klu else "")
 
 
 # the two runs on stand-in waves
@@ -784,12 +806,12 @@ def test_two_runs_measure_the_stand_in_waves(monkeypatch, tmp_path):
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
     # the decks carry the lock voltages on
-    assert re.search(r"^Vset vset 0 0\.3612$", stand_in.decks["latency"], re.M)
-    assert re.search(r"^Vset vset 0 0\.3615$", stand_in.decks["latency_lock"], re.M)
+    assert re.search(r"^Vset vset 0 0\.36120$", stand_in.decks["latency"], re.M)
+    assert re.search(r"^Vset vset 0 0\.36150$", stand_in.decks["latency_lock"], re.M)
     assert list(stand_in.decks) == ["latency", "settle_op", "settle", "latency_lock", "transistor"]
     assert figures["ring_run_scale"] == pytest.approx(1.0, abs=1e-9)
-    assert re.search(r"^\.ic v\(vctrl\)=0\.3615 v\(xcore\.xlpf\.c1\)=0\.361 ", stand_in.decks["transistor"], re.M)
-    assert re.search(r"^\.ic v\(vctrl\)=0\.3612 v\(xlpf\.c1\)=0\.3612 ", stand_in.decks["settle"], re.M)
+    assert re.search(r"^\.ic v\(vctrl\)=0\.36150 v\(xcore\.xlpf\.c1\)=0\.36100 ", stand_in.decks["transistor"], re.M)
+    assert re.search(r"^\.ic v\(vctrl\)=0\.361200 v\(xlpf\.c1\)=0\.361200 ", stand_in.decks["settle"], re.M)
     assert re.search(r"^\.nodeset v\(vctrl\)=0\.3612 v\(xlpf\.c1\)=0\.3612$", stand_in.decks["settle"], re.M)
 
 

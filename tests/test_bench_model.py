@@ -262,21 +262,32 @@ def test_worst_loop_needs_finite_cases():
 
 
 def resolved(text):
-    """A run's deck with its fragments in place and its control variables put in."""
+    """A run's deck with its fragments in place, and its control variables and quoted parameters put in as
+    their text."""
     text = spice.expand(text)
-    variables = dict(re.findall(r"^set (\w+) = (\S+)$", text, re.M))
-    return re.sub(r"\{\$(\w+)\}|\$(\w+)", lambda match: variables[match.group(1) or match.group(2)], text)
+    variables = {name: value.strip('"') for name, value in re.findall(r"^set (\w+) = (\S+)$", text, re.M)}
+    text = re.sub(r"\{\$(\w+)\}|\$(\w+)", lambda match: variables[match.group(1) or match.group(2)], text)
+    quoted = dict(re.findall(r'^\.param (\w+) = "(.*)"$', text, re.M))
+    return re.sub(r"\{(\w+)\}", lambda match: quoted.get(match.group(1), match.group(0)), text)
+
+
+def parameters(text):
+    """A deck's .param values as numbers, quoted or not."""
+    return {name: float(value.strip('"')) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
 
 
 def test_taps_deck_selects_each_tap_with_hold_set(tmp_path):
     env = {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     deck = resolved(model.taps_deck(env))
     assert "Vhold hold 0 {vdd}" in deck and "Vpen pen 0 0" in deck
+    levels = [f"{0.7 * (model.preset.CODE >> bit & 1)}" for bit in range(5)]
+    assert re.findall(r"^Vic\d ic\d 0 (\S+)$", deck, re.M) == levels and "0.0" in levels
+    assert re.findall(r"^Vrs\d rs\d 0 (\S+)$", deck, re.M) == ["{vdd}", "0"]
 
     # the lower tap is pre0 alone, the middle pre1 alone, the upper both
     steps = deck.split(".control")[1].split("op\n")
-    assert "alter Vpre0 dc = 0.7" in steps[0] and "alter Vpre1 dc = 0\n" in steps[0]
-    assert "alter Vpre0 dc = 0\n" in steps[1] and "alter Vpre1 dc = 0.7" in steps[1]
+    assert "alter Vpre0 dc = 0.7" in steps[0] and "alter Vpre1 dc = 0.0\n" in steps[0]
+    assert "alter Vpre0 dc = 0.0\n" in steps[1] and "alter Vpre1 dc = 0.7" in steps[1]
     assert "alter Vpre0 dc = 0.7" in steps[2] and "alter Vpre1 dc = 0.7" in steps[2]
     assert [step.split("let ")[1].split()[0] for step in steps[1:]] == ["tap_lower", "tap_middle", "tap_upper"]
 
@@ -293,7 +304,9 @@ def test_ring_deck_writes_the_run_values(tmp_path):
     text = resolved(deck)
     print(deck)
     params = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.M))
-    assert params == {"band": "7", "vcontrol": "0.32398", "stop": "2e-09", "step": "2e-12"}
+    assert params == {"band": "7", "vcontrol": '"0.32398"', "stop": '"2.000000e-09"', "step": '"2.0e-12"'}
+    assert re.search(r"^Vset vset 0 0\.32398 ac 1$", text, re.M)
+    assert re.search(r"^\.tran 0\.5p 2\.000000e-09 0 2\.0e-12$", text, re.M)
     assert f".include {tmp_path / 'vco_sensed.sp'}" in text.splitlines()
     assert re.search(r"^wrdata ring_b7_v3240\.dat v\(op\) v\(on\)$", text, re.M)
     assert not re.search(r"^I(kick|inject)", text, re.M)
@@ -303,11 +316,11 @@ def test_ring_deck_kicks_at_the_given_times(tmp_path):
     kicks = [1.2e-9 + k * 0.51e-9 for k in range(model.KICKS)]
     text = resolved(model.ring_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, 12e-9, "isf_kicked",
                                     kicks=kicks, saves=model.ISF_SAVES))
-    params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
+    params = parameters(text)
     assert params["kick_peak"] == pytest.approx(2 * model.KICK_CHARGE / model.KICK_WIDTH, rel=1e-6)
     assert [params[f"kick{k}"] for k in range(1, model.KICKS + 1)] == pytest.approx(kicks, abs=1e-15)
     assert params["kick3_end"] - params["kick3_start"] == pytest.approx(model.KICK_WIDTH, abs=1e-15)
-    assert text.count("{kick_peak}") == model.KICKS
+    assert text.count(" 1.000000e-03 ") == model.KICKS
     assert re.search(r"^wrdata isf_kicked\.dat .* v\(xvco\.vbp\)$", text, re.M)
     with pytest.raises(SimulationError):
         model.ring_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, 12e-9, "isf_kicked",
@@ -318,8 +331,14 @@ def test_ring_deck_injects_into_the_tails_or_the_shared_bias(tmp_path):
     env, sensed = ring_env(tmp_path), tmp_path / "vco_sensed.sp"
     own = resolved(model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail_own", saves=model.ISF_SAVES,
                                    inject={"xvco.t3": 1.1e-5, "xvco.t1": 1.1e-5, "xvco.t2": 1.1e-5}))
-    assert re.findall(r"^Iinject\d (\S+) 0 dc \{inject\}$", own, re.M) == ["xvco.t1", "xvco.t2", "xvco.t3"]
-    assert ".param inject = 1.1e-05" in own
+    assert re.findall(r"^Iinject\d (\S+) 0 dc 1\.100000e-05$", own, re.M) == ["xvco.t1", "xvco.t2", "xvco.t3"]
+
+    # the injected sources come last in the netlist, ahead of the analysis, as the node order needs
+    lines = own.splitlines()
+    elements = [k for k, line in enumerate(lines) if re.match(r"[A-Z]\w* ", line)]
+    assert lines[elements[-1]] == "Iinject2 xvco.t3 0 dc 1.100000e-05"
+    analysis = lines.index(".tran 0.5p 3.000000e-09 0 1.0e-12")
+    assert elements[-1] < lines.index(".options method=trap rshunt=1e10") < analysis
     shared = resolved(model.ring_deck(env, sensed, 10, 0.3252, 3e-9, "tail_shared", saves=model.ISF_SAVES,
                                       inject={"ivco": 2e-7}))
     assert re.findall(r"^Iinject\d (\S+) 0 dc", shared, re.M) == ["ivco"]
@@ -344,7 +363,7 @@ def test_clamp_deck_holds_each_state_in_turn(tmp_path):
         block = control.split(f"* state {k}\n")[1].split("setplot const")[0]
         assert f"alter Vholdbp dc = {state['bp']:.6f}\n" in block
         assert f"setplot noise{2 * k + 1}" in block and f"write clamp_{k}.raw all" in block
-    assert ".param hold_op = 0.405" in text
+    assert "Vholdop op 0 dc 0.405000" in text
     with pytest.raises(SimulationError):
         model.clamp_deck(ring_env(tmp_path), tmp_path / "vco_sensed.sp", 10, 0.3252, states[:-1], "clamp")
 
@@ -352,7 +371,7 @@ def test_clamp_deck_holds_each_state_in_turn(tmp_path):
 def test_noise_decks_read_the_load_bias_they_name(tmp_path):
     env, sensed = ring_env(tmp_path), tmp_path / "vco_sensed.sp"
     text = resolved(model.frequency_noise_deck(env, sensed, 10, 0.3252, "vbp", 0.9, -0.5, 600e-6, "frequency"))
-    assert ".param weight = 500.0" in text and ".param per_volt = -0.5" in text
+    assert "+ 0 5.000000e+02 5.000000e+02 5.000000e+02 -5.000000e-01" in text
     assert "write frequency.raw all" in text
     with pytest.raises(SimulationError):
         model.frequency_noise_deck(env, sensed, 10, 0.3252, "vbq", 0.9, -0.5, 600e-6, "frequency")
@@ -362,7 +381,7 @@ def test_lock_decks_carry_the_codes_and_the_lock_point(tmp_path):
     env = ring_env(tmp_path)
     settings = {"fref": 312.5e6, "icp_code": 16, "rs_code": 1, "vctrl": 0.325174}
     lock = resolved(model.lock_deck(env, settings, 1.75 / 312.5e6, "lock"))
-    params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", lock, re.M)}
+    params = parameters(lock)
     assert params["ref_delay"] == pytest.approx(1.6e-9) and params["ref_period"] == pytest.approx(3.2e-9)
     assert params["ref_width"] == pytest.approx(1.56e-9) and params["vlock"] == 0.32517
     assert re.search(r"^wrdata lock\.dat v\(ref\) v\(fb\) v\(up\) v\(dn\) ", lock, re.M)
@@ -372,7 +391,9 @@ def test_lock_decks_carry_the_codes_and_the_lock_point(tmp_path):
     assert raws == [f"lock_noise_{k}.raw" for k in range(8)]
     tops = re.findall(r"^noise v\(\S+\) Vlock dec 10 1e4 (\S+) 1$", noise, re.M)
     assert [float(top) for top in tops] == [1e8, 1e8] + [20e9] * 6
-    assert ".param threshold = 0.33668" in noise and ".param icp_code = 16" in noise
+    assert "Vthr thr 0 0.33668" in noise and ".param icp_code = 16" in noise
+    assert "noise v(vctrla) Vlock dec 10 1e4 1.000e+08 1" in noise
+    assert "noise v(ck2c) Vlock dec 10 1e4 2.000e+10 1" in noise
 
     threshold = resolved(model.threshold_deck(env))
     assert "meas dc threshold when v(xpfd.rb1)=0.35000\n" in threshold

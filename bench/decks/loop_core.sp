@@ -19,6 +19,7 @@ Vlock lock 0 pwl(0 0 {pump_on} 0 {pump_on_end} {vdd})
 
 * Reference through 50 ohm, into its route to the detector. The run gives its source, Vref from refsrc,
 * because the count of cycles ahead of the step depends on the divider's latency.
+* run lines
 Rref refsrc ref 50
 Cref ref 0 10f
 

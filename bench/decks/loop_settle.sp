@@ -3,7 +3,8 @@
 
 * Start from the operating point with C1 and vctrl at the lock voltage and the ring's phase set.
 .ic v(vctrl)={vstart} v(xlpf.c1)={vstart} v(xring.lead)={start_phase}
-.options method=gear rshunt=1e10
+* the run's tuning curve and options, without KLU where its operating point fails
+* run lines
 .tran 1p {stop} 0 {step}
 
 .control

@@ -25,4 +25,4 @@ Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
 * ring and dividers
-Xring vdd 0 vctrl fb ring_divider fnom={ring_nominal} nratio={divide} phase0={start_phase} edge={fb_edge} cin={ring_input}
+Xring vdd 0 vctrl fb ring_divider fnom={ring_nominal} nratio={divide} phase0={ring_phase} edge={fb_edge} cin={ring_input}

@@ -5,7 +5,8 @@
 Vheld0 vctrl 0 {vstart}
 Vheld1 xlpf.c1 0 {vstart}
 Vheld2 xring.lead 0 {start_phase}
-.options method=gear rshunt=1e10
+* the run's tuning curve and options, without KLU where its operating point fails
+* run lines
 .tran 1p {stop} 0 {step}
 
 .control

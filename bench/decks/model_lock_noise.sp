@@ -54,10 +54,10 @@ Cck2c ck2c 0 {cw}
 * One noise analysis an output. Each leaves two plots, so the spectra are noise1, noise3 and on.
 .control
 set filetype=ascii
-noise v(vctrla) Vlock dec 10 1e4 1e8 1
+noise v(vctrla) Vlock dec 10 1e4 1.000e+08 1
 setplot noise1
 write {$run}_0.raw onoise_spectrum
-noise v(pump) Vlock dec 10 1e4 1e8 1
+noise v(pump) Vlock dec 10 1e4 1.000e+08 1
 setplot noise3
 write {$run}_1.raw onoise_spectrum
 noise v(xpfdc.rb1) Vlock dec 10 1e4 $top 1

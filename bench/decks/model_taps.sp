@@ -1,10 +1,12 @@
 * Filter preset taps with hold set
 
-* supply and codes
+* supply and codes, resistor code 1
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vwake wake 0 0
 Vpd pd 0 0
+Vrs0 rs0 0 {vdd}
+Vrs1 rs1 0 0
 Vhold hold 0 {vdd}
 Vpre0 pre0 0 0
 Vpre1 pre1 0 0
@@ -16,7 +18,11 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-.include loop_codes.sp
+Vic0 ic0 0 {ic0}
+Vic1 ic1 0 {ic1}
+Vic2 ic2 0 {ic2}
+Vic3 ic3 0 {ic3}
+Vic4 ic4 0 {ic4}
 
 * bias, pump, filter, and the ring with its converter on vctrl
 Xbias vdd 0 pd icp ivco ipre bias
@@ -32,13 +38,13 @@ Xd2s vdd 0 op on 0 ck d2s
 
 * lower tap
 alter Vpre0 dc = $high
-alter Vpre1 dc = 0
+alter Vpre1 dc = $low
 op
 let tap_lower = v(vctrl)
 print tap_lower
 
 * middle tap
-alter Vpre0 dc = 0
+alter Vpre0 dc = $low
 alter Vpre1 dc = $high
 op
 let tap_middle = v(vctrl)

@@ -26,6 +26,9 @@ Ikick 0 xvco.an pwl(0 0
 + {kick20_start} 0 {kick20} {kick_peak} {kick20_end} 0
 + )
 
+.options method=trap rshunt=1e10
+.tran 0.5p {stop} 0 {step}
+
 .control
 run
 wrdata {$run}.dat v(op) v(on) v(xvco.an) v(xvco.ap) v(xvco.bn) v(xvco.bp) v(ck) v(ck2) i(v.xvco.vsense1) v(xvco.vbp)

@@ -13,7 +13,3 @@ Cck2 ck2 0 {cw}
 
 * start from the balanced point
 Istart 0 xvco.an pwl(0 0 10p 0 20p 100u 40p 100u 50p 0)
-
-* The 10 Gohm shunts let the operating point converge at ff, where gmin and source stepping fail.
-.options method=trap rshunt=1e10
-.tran 0.5p {stop} 0 {step}

@@ -4,6 +4,9 @@
 * perturb the ring's bias input
 Iinject0 ivco 0 dc {inject}
 
+.options method=trap rshunt=1e10
+.tran 0.5p {stop} 0 {step}
+
 .control
 run
 wrdata {$run}.dat v(op) v(on) v(xvco.an) v(xvco.ap) v(xvco.bn) v(xvco.bp) v(ck) v(ck2) i(v.xvco.vsense1) v(xvco.vbp)
