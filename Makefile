@@ -14,7 +14,7 @@ RUN_BENCHES := vco loop
 # Put the environment first on PATH, because signoff starts the benches as python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run test pytest signoff tables wires plots lock clean
+.PHONY: run test pytest signoff tables wires plots crossings lock clean
 
 # Run the oscillator and the loop at the typical corner, then print their table and the missed rows.
 # signoff sim exits with 1 for a missed row too, so only a status above 1 stops here. A bench that could
@@ -53,6 +53,10 @@ wires: $(STAMP)
 # Plots from the typical-corner run of 'make run'
 plots: $(STAMP)
 	$(PYTHON) bench/plots.py $(DEV)/tt doc/plots
+
+# Each block's shortest bench at the corner crossings, outside CI, then doc/crossings.md
+crossings: $(STAMP)
+	$(PYTHON) bench/crossings.py all build/crossings
 
 # Build the Python environment whenever requirements.txt changes
 $(STAMP): requirements.txt
