@@ -40,15 +40,16 @@ signoff: $(STAMP)
 tables: $(STAMP)
 	$(PYTHON) bench/tables.py $(OUT)/spec/values.csv --run "$(RUN)" README.md doc/datasheet.md
 
-# Sweep with doubled wire loads, in place of a layout: the whole sign-off again, then the table against the
-# last single-load run in $(OUT). signoff run exits with 1 when a row is missed, which the table records.
+# Sweep with doubled wire loads, in place of a layout: every row of the sign-off again, then the table against
+# the last single-load run in $(OUT). The planted faults are left out, since they judge the benches and not
+# the wires. signoff run exits with 1 when a row is missed, which the table records.
 WIRES := build/signoff/pll-wires
 COMMIT = $(shell git rev-parse --short HEAD)
 wires: $(STAMP)
 	test -f $(OUT)/spec/values.csv || { echo "make: run make signoff first, for the single-load figures"; exit 1; }
-	$(SIGNOFF) run $(CONFIG) -D wire=double --out $(WIRES); test $$? -le 1
+	$(SIGNOFF) run $(CONFIG) -D wire=double --only spec --out $(WIRES); test $$? -le 1
 	$(PYTHON) bench/wires.py $(OUT)/spec/values.csv $(WIRES)/spec/values.csv doc/wire_sweep.md \
-		--single-run "signoff run $(CONFIG) of $(COMMIT)" --double-run "signoff run $(CONFIG) -D wire=double of $(COMMIT)"
+		--single-run "signoff run $(CONFIG) of $(COMMIT)" --double-run "signoff run $(CONFIG) -D wire=double --only spec of $(COMMIT)"
 
 # Plots from the typical-corner run of 'make run'
 plots: $(STAMP)
