@@ -3,12 +3,15 @@
 .subckt vco vdd vss vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on
 
 * mirror the bias current
-Npi pix ivco vdd vdd pmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ rvt under slvt holds the copies' drains steady, as in the bias
-Npic ivco ivco pix vdd pmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ top of the self-cascoded diode
-Npf pfx ivco vdd vdd pmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} $ twice Npi, 20 uA into the fixed tails' diode
-Npfc nfd ivco pfx vdd pmos_slvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)} $ as Npic
-Npm pmx ivco vdd vdd pmos_rvt nfin=32 l=42n asej={ja(32)} adej={jas(32)} psej={jp(32)} pdej={jps(32)} $ four times Npi, 40 uA into a quarter of the resistor, so the line charges from 0 V within the wake
-Npmc vmid ivco pmx vdd pmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ as Npic, at Npm's width
+Npi pix ivco pis vdd pmos_rvt nfin=32 l=42n asej={ja(32)} adej={jas(32)} psej={jp(32)} pdej={jps(32)} $ rvt under slvt as in the bias; 32 fins at ivco's 10 uA, because its offset moves every current below
+Rpi vdd pis {10k*res_scale} $ 0.1 V of degeneration makes the mirror several times less sensitive to its offsets, and ivco stays near 0.29 V
+Npic ivco ivco pix vdd pmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ top of the self-cascoded diode
+Npf pfx ivco pfs vdd pmos_rvt nfin=1024 l=42n asej={ja(1024)} adej={jas(1024)} psej={jp(1024)} pdej={jps(1024)} $ 32 times Npi at its density, 320 uA into the fixed tails' diode
+Rpf vdd pfs {312.5*res_scale} $ the same 0.1 V as Rpi
+Npfc nfd ivco pfx vdd pmos_slvt nfin=1024 l=42n asej={jas(1024)} adej={ja(1024)} psej={jps(1024)} pdej={jp(1024)} $ as Npic
+Npm pmx ivco pms vdd pmos_rvt nfin=128 l=42n asej={ja(128)} adej={jas(128)} psej={jp(128)} pdej={jps(128)} $ four times Npi, 40 uA into a quarter of the resistor, so the line charges from 0 V within the wake
+Rpm vdd pms {2.5k*res_scale} $ the same 0.1 V as Rpi
+Npmc vmid ivco pmx vdd pmos_slvt nfin=128 l=42n asej={jas(128)} adej={ja(128)} psej={jps(128)} pdej={jp(128)} $ as Npic, at Npm's width
 Rmid vmid vss {8.75k*res_scale} $ 0.35 V as an I*R product, flat like the bias's I*R
 Cmid vmid vss {10p*cap_scale} $ filters the resistor's noise above 1.8 MHz
 Rmf vmid vmf {400k*res_scale} $ corner near 20 kHz with Cmf, so the bias's noise stays off the tuning path
@@ -16,35 +19,21 @@ Cmf vmf vss {20p*cap_scale}
 Nwm vmid wake vmf vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rmf while the ring wakes
 
 * fixed tails' diode and gate filter
-Nds nfd vdd dsx vss nmos_lvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ stands for the tails' enable switch
-Ndt dsx nfd dmx vss nmos_slvt nfin=8 l=42n asej={jas(8)} adej={ja(8)} psej={jps(8)} pdej={jp(8)} $ slvt over rvt as in the tails
-Ndb dmx nfd vss vss nmos_rvt nfin=8 l=42n asej={ja(8)} adej={jas(8)} psej={jp(8)} pdej={jps(8)} $ rvt bottom of the stack, long in effect so vdd barely moves the copies
+Nds nfd vdd dsx vss nmos_lvt nfin=128 asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ stands for the tails' enable switch
+Ndt dsx nfd dmx vss nmos_slvt nfin=128 l=42n asej={jas(128)} adej={ja(128)} psej={jps(128)} pdej={jp(128)} $ slvt over rvt as in the tails
+Ndb dmx nfd vss vss nmos_rvt nfin=128 l=42n asej={ja(128)} adej={jas(128)} psej={jp(128)} pdej={jps(128)} $ rvt bottom, long in effect so vdd barely moves the copies; 128 fins, because its offset moves every copy
 Rfix nfd nfix {1.6meg*res_scale} $ corner near 2.5 kHz with Cfix, so its own noise at nfix is a quarter of that of 400k with 20p
 Cfix nfix vss {40p*cap_scale}
-Nwk nfd wake nfix vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rfix while the ring wakes
+Nwk nfd wake nfix vss nmos_lvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)} $ shorts Rfix while the ring wakes, wide enough for the diode's 320 uA
 
 * swing reference from the filtered line
-Nvt vref nfix vrx vss nmos_slvt nfin=4 l=42n asej={jas(4)} adej={ja(4)} psej={jps(4)} pdej={jp(4)} $ half the diode, 10 uA
-Nvb vrx nfix vss vss nmos_rvt nfin=4 l=42n asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej={jps(4)} $ as Nvt
-Rsw vdd vref {30k*res_scale} $ 0.3 V swing as an I*R product
+Nvt vref nfix vrx vss nmos_slvt nfin=128 l=42n asej={jas(128)} adej={ja(128)} psej={jps(128)} pdej={jp(128)} $ as wide as the diode at 320 uA, since its offset against the tails moves the swing alone
+Nvb vrx nfix vss vss nmos_rvt nfin=128 l=42n asej={ja(128)} adej={jas(128)} psej={jp(128)} pdej={jps(128)} $ as Nvt
+Rsw vdd vref {930*res_scale} $ 0.3 V swing as an I*R product at rep, over the amplifier's 2.6 mV systematic offset
 Csw vdd vref {2p*cap_scale}
 Rsf vref vrf {400k*res_scale} $ corner near 20 kHz with Csf, so the sink's and Rsw's noise stays off vbp
 Csf vdd vrf {20p*cap_scale} $ to vdd, so the filtered reference still follows the supply
 Nwr vref wake vrf vss nmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)} $ shorts Rsf while the ring wakes
-
-* wake-only copy of the swing reference at a seventh of its impedance
-* The copy drives its own node (wr) through its own resistor, and a transmission gate joins wr to vref while
-* wake is high. Both sit at the same voltage, so the gate carries no current once the line has settled. The
-* copy is switched at its lower gate, because a switch in the drain shifts the copy's drain and the level.
-Nwi wakeb wake vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ inverts wake for the gates
-Nwp wakeb wake vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ as Nwi
-Nrgi rwg wake nfd vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ passes nfd to the copy's gates while wake is high, so no leakage reaches nfix
-Nrgo rwg wakeb vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ holds the copy off while wake is low
-Nrwt wr nfd rwx vss nmos_slvt nfin=24 l=42n asej={jas(24)} adej={ja(24)} psej={jps(24)} pdej={jp(24)} $ six times Nvt, its drain at vref as Nvt's is; its gate stays on nfd, so it ties rwx to wr while Nrwb is off
-Nrwb rwx rwg vss vss nmos_rvt nfin=24 l=42n asej={ja(24)} adej={jas(24)} psej={jp(24)} pdej={jps(24)} $ as Nvb
-Rwr vdd wr {30k/6*res_scale} $ a sixth of Rsw gives the same 0.3 V at six times the current
-Nrgn wr wake vref vss nmos_rvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ rvt for low leakage into vref
-Nrgp wr wakeb vref vdd pmos_rvt nfin=8 asej={ja(8)} adej={ja(8)} psej={jp(8)} pdej={jp(8)} $ as Nrgn, the PMOS side conducts near vdd
 
 * tuning current, I0 + I(vctrl) - I(vmid)
 * The diode is wider than a tail and carries more than a tail's tuning part, because the noise that this
@@ -67,24 +56,26 @@ Nxt xsx x xmx vss nmos_slvt nfin=88 l=42n asej={jas(88)} adej={ja(88)} psej={jps
 Nxb xmx x vss vss nmos_rvt nfin=88 l=42n asej={ja(88)} adej={jas(88)} psej={jp(88)} pdej={jps(88)} $ as Nxt
 
 * swing amplifier
-Nxa xm rep xt vss nmos_slvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ slvt for headroom at a 0.4 V input level, 32 fins at 40 uA for a low input noise
-Nxb2 vbp vrf xt vss nmos_slvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ equal to Nxa
-Nat xt nfix atx vss nmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ four times the fixed diode, 80 uA for the amplifier
+Nxa xm rep xt vss nmos_slvt nfin=128 l=42n asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ slvt for headroom at a 0.4 V input level, 128 fins at 40 uA, since its offset adds to the swing
+Nxb2 vbp vrf xt vss nmos_slvt nfin=128 l=42n asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ equal to Nxa
+Nat xt nfix atx vss nmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={jps(32)} pdej={jp(32)} $ a quarter of the fixed diode, 80 uA for the amplifier
 Nab atx nfix vss vss nmos_rvt nfin=32 l=42n asej={ja(32)} adej={jas(32)} psej={jp(32)} pdej={jps(32)} $ as Nat
-Nxm xm xm vdd vdd pmos_lvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ mirror at 40 uA a side
-Nxo vbp xm vdd vdd pmos_lvt nfin=32 l=42n asej={ja(32)} adej={ja(32)} psej={jp(32)} pdej={jp(32)} $ equal to Nxm
+Nxm xm xm vdd vdd pmos_lvt nfin=128 l=42n asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ mirror at 40 uA a side, as wide as Nxa for its offset
+Nxo vbp xm vdd vdd pmos_lvt nfin=128 l=42n asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ equal to Nxm
 Cbp vdd vbp {1p*cap_scale} $ small, since vbp must follow the tuning current within a few ns
 
-* replica half stage at half the current, so its own noise on vbp stays low
-Nri rep vdd t0 vss nmos_slvt nfin=80 l=42n asej={ja(80)} adej={ja(80)} psej={jp(80)} pdej={jp(80)} $ held on, half the pair
-Nsw0 t0 vdd u0 vss nmos_lvt nfin=100 asej={ja(100)} adej={ja(100)} psej={jp(100)} pdej={jp(100)} $ held on, half a stage's switch
-Nft0 u0 nfix fm0 vss nmos_slvt nfin=100 l=42n asej={jas(100)} adej={ja(100)} psej={jps(100)} pdej={jp(100)} $ half a stage's fixed tail
-Nfb0 fm0 nfix vss vss nmos_rvt nfin=100 l=42n asej={ja(100)} adej={jas(100)} psej={jp(100)} pdej={jps(100)} $ as Nft0
-Ntt0 u0 x tm0 vss nmos_slvt nfin=25 l=42n asej={jas(25)} adej={ja(25)} psej={jps(25)} pdej={jp(25)} $ half a stage's tuning tail
-Ntb0 tm0 x vss vss nmos_rvt nfin=25 l=42n asej={ja(25)} adej={jas(25)} psej={jp(25)} pdej={jps(25)} $ as Ntt0
-Nldrep rep rep vdd vdd pmos_slvt nfin=24 l=42n asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ half a stage's diode load
-Nlbrep rep vbp vdd vdd pmos_slvt nfin=24 l=42n asej={ja(24)} adej={ja(24)} psej={jp(24)} pdej={jp(24)} $ half a stage's biased load
-Rprep vdd rep {2260*res_scale} $ twice Rpan
+* replica of one side at twice a stage's current
+* Its offsets against the ring's loads and tails move vbp, and with it every stage's frequency and the
+* output duty, so it is sized at twice a stage rather than half.
+Nri rep vdd t0 vss nmos_slvt nfin=320 l=42n asej={ja(320)} adej={ja(320)} psej={jp(320)} pdej={jp(320)} $ held on, twice the pair
+Nsw0 t0 vdd u0 vss nmos_lvt nfin=400 asej={ja(400)} adej={ja(400)} psej={jp(400)} pdej={jp(400)} $ held on, twice a stage's switch
+Nft0 u0 nfix fm0 vss nmos_slvt nfin=400 l=42n asej={jas(400)} adej={ja(400)} psej={jps(400)} pdej={jp(400)} $ twice a stage's fixed tail
+Nfb0 fm0 nfix vss vss nmos_rvt nfin=400 l=42n asej={ja(400)} adej={jas(400)} psej={jp(400)} pdej={jps(400)} $ as Nft0
+Ntt0 u0 x tm0 vss nmos_slvt nfin=100 l=42n asej={jas(100)} adej={ja(100)} psej={jps(100)} pdej={jp(100)} $ twice a stage's tuning tail
+Ntb0 tm0 x vss vss nmos_rvt nfin=100 l=42n asej={ja(100)} adej={jas(100)} psej={jp(100)} pdej={jps(100)} $ as Ntt0
+Nldrep rep rep vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ twice a side's diode load
+Nlbrep rep vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ twice a side's biased load
+Rprep vdd rep {565*res_scale} $ half Rpan
 
 * stage 1
 Nia1 an on t1 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ moderate inversion at 160 fins, gain above 2 a stage with a light gate load
@@ -372,10 +363,13 @@ R3b15 y3_15 vss {40k*res_scale}
 
 * wire loads
 Cwpix pix vss {cw}
+Cwpis pis vss {cw}
 Cwpfx pfx vss {cw}
+Cwpfs pfs vss {cw}
 Cwnfd nfd vss {cw}
 Cwnfix nfix vss {cw}
 Cwpmx pmx vss {cw}
+Cwpms pms vss {cw}
 Cwvmid vmid vss {cw}
 Cwvmf vmf vss {cw}
 Cwdsx dsx vss {cw}
@@ -398,10 +392,6 @@ Cwatx atx vss {cw}
 Cwvbp vbp vss {cw}
 Cwrep rep vss {cw}
 Cwenb enb vss {cw}
-Cwwakeb wakeb vss {cw}
-Cwrwg rwg vss {cw}
-Cwrwx rwx vss {cw}
-Cwwr wr vss {cw}
 Cwan an vss {cw}
 Cwap ap vss {cw}
 Cwbn bn vss {cw}
