@@ -40,6 +40,7 @@ BENCHES = {
     "tail": "vco",
     "divider": "d2s, div2, div8",
     "duty": "outbuf",
+    "standby": "lpf (C1 held)",
 }
 
 MODELS = {"tt": "7nm_TT", "ss": "7nm_SS", "ff": "7nm_FF"}

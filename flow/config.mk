@@ -18,10 +18,15 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY = 0.40
+
+# Cells are padded by two sites in global placement and one in detailed placement, because pin access
+# over rows of abutting cells took about four minutes of CPU in global and detailed routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair
 export HOLD_SLACK_MARGIN = 20

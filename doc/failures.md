@@ -148,6 +148,27 @@ to settle (the diode's 20 uA into 40 pF) and the window middle's line more than 
 against a wake of 64 reference cycles in the plan (scratch transient at tt, band 8). The ring is unchanged
 for this. The logic's cold-start wake must be set from a bench of that settling at every corner.
 
+The duty bench draws a threshold offset of 15 mV/sqrt(nfin) on every device of the ring, converter and
+buffer over 20 fixed seeds. With the first swing reference, three seeds at each corner gave no output clock,
+and the worst others read 69.7% (tt), 46.2% (ss) and 89.8% (ff). The reference chain ran small devices at
+10 to 20 uA (a 4-fin reference pair, an 8-fin diode, an 8-fin PMOS mirror), so one fin's offset became a 15 to
+30% current error and moved vref anywhere from 0.345 to 0.50 V (operating points at tt, band 9, each seed's
+offsets applied to one group at a time). At 0.20 V of swing the ring stops. The bias mirror now has 32 fins
+over 10 kohm of degeneration (0.1 V), the fixed tails' diode and the reference pair 128 fins at the tails'
+2.5 uA a fin, and Rsw is 930 ohm at 320 uA. The wake-only copy of the swing reference was taken out, since
+the line settles in tens of ns at that resistance.
+
+With the reference held, ff still read 43.1% at one seed, whose ring ran at 5.83 GHz at the bench's fixed
+band and vctrl. The half-size replica and the 32-fin swing amplifier moved vbp by 10 to 20 mV against the
+ring's loads, and the faster ring made the converter's own offset (about 2.4% of duty) count for more. The
+replica is now twice a stage's side and the amplifier's devices have 128 fins. A first version with Rsw at
+937.5 ohm then slowed the ring by 0.5% through the larger amplifier's systematic offset, so that calibration
+at -40 C picked band 7 instead of 6 at tt and hold_bw_low read 6.19 MHz. Rsw of 930 ohm puts the replica
+back at 0.300 V. The duty bench then reads 52.7% (tt), 46.8% (ss) and 45.5% (ff) at the worst seed, with
+every seed running (signoff sim duty at each corner), and the ring's supply current grows by about 1.5 mA.
+One ff duty run with 12 kohm of degeneration did not find its operating point at one seed, and every later
+run with 10 kohm did.
+
 ## d2s, div2, div8, outbuf
 
 The first converter, with a 6-fin diode load, gave 60% duty at tt. Its diode node sat at 0.21 V, far below
@@ -235,6 +256,21 @@ lock error and from 0.35 to 0.68 ps of drift at 312.5 MHz, and its transistor ru
 The first stopped-reference run failed its measurement, because the run ended exactly 4 fb periods after the
 source's last edge and the 50 ohm route puts that edge at the pin about 0.5 ps later. The run now goes on
 100 ps past that span.
+
+The pump bench's charge runs stopped with "Timestep too small" at fb's falling edge in the first cycle at
+every corner, with literal numbers and with pulse sources alike, and cleared when fb moved by 0.3 ps. The
+run is repeated once with fb moved by 0.05 ps, and since the pins are timed in every run the move does not
+enter the figures. A 4 ps maximum step moved the zero of the charge by 0.55 ps at tt, so the charge and spur
+runs keep 2 ps.
+
+The static phase error over mismatch seeds was first screened from the first comparison after enable, which
+carries extra down charge that depends on the corner (-5.7 ps at tt, -0.1 ps at ss, -14 to -17 ps at ff)
+and read the worst seeds 0.6 to 2.9 ps low. Every seed within 4 ps of the screened worst is now rerun over
+whole cycles in lock, and the figure comes from those runs.
+
+The spur's pump and resistor codes first came from the ring's local gain at the lock point, which gave codes
+that the trim never picks (pump 25, resistor 0 at tt). The trim counts the gain between the quarter presets,
+and the bench now takes the codes from that gain.
 
 ## Loop
 
@@ -468,6 +504,19 @@ fb edges after the last reference edge. The flag latency was counted one high wh
 at rising edges, since the logic drops it on the falling edge. The watcher now records the lock output's
 own changes.
 
+When the benches' decks moved from Python strings into plain deck files under `bench/decks/`, with the run's
+values passed as .param, the standby bench's four figures moved in their fourth and fifth digits, the
+oscillator bench's kvco_b13_hot from 3.0390 to 3.0389, the tail's current from 571.902 to 571.903 uA, and
+the loop bench's figures at tt in their fourth to sixth digits (first_error_ps at 250 MHz from -0.4758 to
+-0.5077). ngspice writes a braced value back as %.15e text and reads it up to one unit in the last place
+away from the literal that the old deck held, and the standby fits and the loop's ring phase are that
+sensitive. Moving a source line ahead of others changed the node order and moved a frequency in its sixth
+digit too. Values that must keep every digit now go in as quoted parameters (`spice.written`), which ngspice
+puts in as their text, the decks keep the old element order, and a deck marks with `* run lines` where a
+run's computed lines go. With that, each converted bench at tt prints the same figures as the whole sign-off
+run of 0c108b8, and the waveform files of the supply, start-up, standby and oscillator benches are the
+same byte for byte.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
@@ -602,3 +651,25 @@ that the wake holds it at and prints the operating point's distance from it.
 
 Neither operating point of the wake deck converged without 10 Gohm shunts, which bias vref by about 0.6 mV
 at tt. The bench keeps the shunts for the operating point only and runs the wake from 0 V without them.
+
+## Crossings
+
+Each block's shortest bench was run at four crossings of process, supply, temperature and passives
+(`make crossings`, doc/crossings.md). At ff devices with resistors and capacitors 20% high (0.735 V, -40 C),
+the converter gave no clock edge after the first: its first pair's nodes sat at 0.19 to 0.27 V, because the
+pair's tail current is a device's while its 4 kohm loads scale with the resistors, so the load drop grows.
+At ss devices with resistors and capacitors 20% low (0.665 V, 85 C), the ring's swing died away within 4 ns,
+most likely because the stage gain falls with 0.8 times the 1130 ohm loads. Neither block is mended yet, and
+the vco bench then read the decay of its own start-up kick as a frequency, since it does not check that the
+swing holds to the end of its run. The vco bench's operating point at ff, 0.665 V and -40 C converged only
+with a 10 Gohm shunt in place of its 100 Gohm, and the duty and pump benches' ring decks did not converge at
+ss and -40 C. These crossings were run on the ring before its swing reference was enlarged.
+
+## Logic flow
+
+The first constraints gave every path from the fb domain to ref_clk one fb period, output ports included,
+and the host bus an output delay of 40% of the reference period. After the clock tree, at the slow corner,
+the watchdog's path to reg_rdata[0] missed by 32 ps and the lock flag's, launched on the falling reference
+edge, by 108 ps, because the output delay took most of both budgets. The bus output delay is now 30% of the
+period, and the watchdog's paths to pen, hold, lock and reg_rdata[0] get one fb period beyond their output
+delay.
