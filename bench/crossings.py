@@ -10,7 +10,6 @@ import shutil
 import subprocess
 import sys
 import textwrap
-import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -68,20 +67,10 @@ def conditions(config, crossing, root=ROOT):
 
 
 def read_corners(config, root=ROOT):
-    found = {}
-
-    def read(path):
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as exc:
-            raise CrossingError(f"cannot read {path}: {exc}") from exc
-        includes = data.get("include", [])
-        for name in [includes] if isinstance(includes, str) else includes:
-            read(pathlib.Path(root) / name)
-        found.update({corner["name"]: corner for corner in data.get("corner", [])})
-
-    read(pathlib.Path(config))
-    return found
+    try:
+        return {corner["name"]: corner for corner in tables.read_config(config, root)[1]}
+    except tables.TableError as exc:
+        raise CrossingError(str(exc)) from exc
 
 
 def command(config, bench, crossing, folder):

@@ -36,6 +36,12 @@ class TableError(RuntimeError):
 def read_rows(config, root=ROOT):
     """Rows and corner names of a sign-off configuration and the files it includes, which name their
     paths from the project's root."""
+    rows, corners = read_config(config, root)
+    return rows, [corner["name"] for corner in corners]
+
+
+def read_config(config, root=ROOT):
+    """Rows and corners (each with its settings) of a sign-off configuration and the files it includes."""
     config = pathlib.Path(config)
     rows, corners, seen = [], [], set()
 
@@ -50,7 +56,7 @@ def read_rows(config, root=ROOT):
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
             read(pathlib.Path(root) / name)
-        corners.extend(corner["name"] for corner in data.get("corner", []))
+        corners.extend(data.get("corner", []))
         rows.extend(data.get("spec", []))
 
     read(config)

@@ -25,6 +25,7 @@ supply and passives. To repeat every run and rewrite this page, run `make crossi
 | tail | vco |
 | divider | d2s, div2, div8 |
 | duty | outbuf |
+| standby | lpf (C1 held) |
 
 ## Results
 
@@ -97,10 +98,14 @@ failed, or a figure that its bench did not print, is shown as failed with the re
 | divider_margin | divider.fmax_ratio | fast_hot_low | at least 1.1 x | 1.766 x | 0.6656 x | schematic | met |
 | divider_margin | divider.fmax_ratio | fast_passives_high | at least 1.1 x | none | none | schematic | failed: ring at band 15 does not oscillate: only 0 rising edges after the first 0 |
 | divider_margin | divider.fmax_ratio | slow_passives_low | at least 1.1 x | none | none | schematic | failed: ring at band 15 does not oscillate: only 0 rising edges after the first 0 |
-| duty | duty.duty_pct | slow_cold | 45 to 55 % | none | none | schematic | failed: duty_4g0_nominal: ngspice exited with 1 |
-| duty | duty.duty_pct | fast_hot_low | 45 to 55 % | none | none | schematic | failed: 2 samples give no clock: duty_5g0_s6: clk_out swings only from 0.000 to 0.000 V; duty_5g0_s17: clk_out swings only from 0.000 to 0.000 V |
-| duty | duty.duty_pct | fast_passives_high | 45 to 55 % | none | none | schematic | failed: band 8 at 0.35 V does not oscillate: 0 rising edges of ck after 0.40 ns |
-| duty | duty.duty_pct | slow_passives_low | 45 to 55 % | none | none | schematic | failed: 5 samples give no clock: duty_5g0_s3: 1 whole periods after 1.20 ns, 2 needed; duty_5g0_s6: 1 whole periods after 1.20 ns, 2 needed; duty_5g0_s12: clk_out swings only from 0.665 to 0.665 V; duty_5g0_s13: 1 whole periods after 1.20 ns, 2 needed; duty_5g0_s17: clk_out swings only from 0.000 |
+| duty | duty.duty_pct | slow_cold | 45 to 55 % | 53.54 % | 1.461 % | schematic | met |
+| duty | duty.duty_pct | fast_hot_low | 45 to 55 % | 46.68 % | 1.683 % | schematic | met |
+| duty | duty.duty_pct | fast_passives_high | 45 to 55 % | none | none | schematic | failed: duty_tune_b8_v350: ngspice exited with 1 |
+| duty | duty.duty_pct | slow_passives_low | 45 to 55 % | 36.72 % | -8.278 % | schematic | missed |
+| standby_droop | standby.droop_mv | slow_cold | at most 10 mV | 0.4908 mV | 9.509 mV | schematic | met |
+| standby_droop | standby.droop_mv | fast_hot_low | at most 10 mV | 1.706 mV | 8.294 mV | schematic | met |
+| standby_droop | standby.droop_mv | fast_passives_high | at most 10 mV | 0.9895 mV | 9.01 mV | schematic | met |
+| standby_droop | standby.droop_mv | slow_passives_low | at most 10 mV | 0.9179 mV | 9.082 mV | schematic | met |
 
 ## CPU
 
@@ -112,6 +117,7 @@ failed, or a figure that its bench did not print, is shown as failed with the re
 | vco | 362 s | 23 s | 104 s | 400 s | 889 s |
 | tail | 4 s | 4 s | 4 s | 6 s | 19 s |
 | divider | 105 s | 104 s | 32 s | 18 s | 260 s |
-| duty | 52 s | 158 s | 6 s | 169 s | 385 s |
+| duty | 218 s | 197 s | 12 s | 217 s | 643 s |
+| standby | 92 s | 96 s | 120 s | 97 s | 405 s |
 
-The whole set of runs took 61.6 core-minutes.
+The whole set of runs took 72.7 core-minutes.

@@ -673,3 +673,11 @@ the watchdog's path to reg_rdata[0] missed by 32 ps and the lock flag's, launche
 edge, by 108 ps, because the output delay took most of both budgets. The bus output delay is now 30% of the
 period, and the watchdog's paths to pen, hold, lock and reg_rdata[0] get one fb period beyond their output
 delay.
+
+One flow run took 1899 s of CPU, 1410 s of it in detailed routing, whose violations went 751, 100, 73 and
+0 over its iterations while global routing used under 10% of the tracks. The sign-off runs the flow twice
+(the bench and its planted fault). A larger, sparser core (35% to 20% utilization) did not help, because
+pin access across rows of abutting cells still took about 4 minutes and the router had more regions to
+work through. Padding each cell by two sites in global placement and one in detailed placement cut pin
+access from about 255 s to 50 s, and the flow now takes 1565 s. The router's first two iterations, about
+15 minutes of CPU with 750 to 770 violations at the first, are not cut yet.
