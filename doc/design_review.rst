@@ -68,10 +68,11 @@ First review
        frequency acquisition.
      - medium
      - T-switches whose middle node a buffer drives to the held voltage, and a refresh every T_refresh.
-     - Standby bench at every corner: C1 leaks 36 to 58 pA with hold set (2.4 to 5.7 mV per ms), and
-       vctrl on C2 alone drifts by up to 8 mV per us at ss (listed in ``signoff/pending``). The model
-       bench prints relock_us at every corner from the model fitted there, after a standby through one
-       refresh, still with the nominal droop of 10 mV over a refresh interval.
+     - Standby bench at every corner (row standby_droop) and at the four crossings (``doc/crossings.md``):
+       C1's droop over the longest refresh interval with hold set, 0.88, 0.62 and 1.48 mV at tt, ss
+       and ff (whole sign-off run of ece1cbb) and 0.49 to 1.71 mV at the crossings. The model bench prints
+       relock_us at every corner after the longest refresh interval, with the droop and the release step
+       that the standby bench's decks give.
    * - R7
      - When the reference stops in lock, the detector holds dn and the pump rails vctrl in about 28 ns,
        and the lock flag freezes high.
@@ -92,13 +93,18 @@ First review
      - The converter's share of the duty budget was 6 ps where the whole allowed 10.
      - medium
      - Converter target 50 ± 1.5% at the worst seed with an input pair of 16 fins or more.
-     - Not yet covered (the duty bench with mismatch seeds is not built).
+     - Duty bench (row duty) at every corner: the ring, converter and buffer into 20 fF at 5.0 GHz over
+       20 fixed seeds of delvtrand (15 mV/sqrt(nfin)), worst seed 52.7, 46.8 and
+       45.5% at tt, ss and ff, every seed running (whole sign-off run of ece1cbb). The ring's swing reference
+       and replica were enlarged for it (``doc/failures.md``, vco).
    * - R10
      - The spur budget used 1.5 GHz/V and 312.5 MHz. At 5 GHz/V and 250 MHz only 1.8 mV of ripple is
        allowed.
      - low
      - Ripple budget at the highest gain and 250 MHz.
-     - Not yet covered (the pump bench's spur figure is not built).
+     - Pump bench (row ref_spur) at every corner: the ripple on vctrl in lock at 250 MHz with the trim's codes,
+       times the local gain of the band that serves 4.0 GHz, -63.8, -63.8 and -60.6 dBc at tt, ss
+       and ff (whole sign-off run of ece1cbb).
 
 Second review
 -------------
@@ -328,12 +334,12 @@ whose part comes later say so in their covering column.
      - high
      - C1 charges at the middle preset with hold clear during the wake, and the ring's tails stay off
        until the wake's last 51 ns. The window middle's line runs at four times the current into a quarter
-       of the resistor, and a wake-only copy of the swing reference charges its filter at a seventh of the
-       impedance. Every wait is set in ns (WAKE_NS 6350, C1_NS 4200) from the start-up bench's slowest
+       of the resistor, and the swing reference, since enlarged against mismatch (R9), runs 320 uA into
+       930 ohm. Every wait is set in ns (WAKE_NS 6350, C1_NS 4200) from the start-up bench's slowest
        corner with 25% margin and counted in cycles of the reference that CTRL names. The band search keeps
        its counts.
      - Start-up bench wake_us and c1_settle_us at every corner, project rows wake_margin and c1_margin
-       (25% and 89% at ss). Model bench coldstart_us at both references (row cold_start, 17.5 to 17.8 us
+       (138% and 89% at ss, where the window middle's filtered line is now the slowest at 2.66 us). Model bench coldstart_us at both references (row cold_start, 17.5 to 17.8 us
        at 250 MHz). Logic bench cases cold_start_250 and
        cold_start_312, and tests/test_logic_sequence.py and tests/test_logic_search.py.
    * - R26

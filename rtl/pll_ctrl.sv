@@ -4,8 +4,9 @@ module pll_ctrl
     import trim_table::*;
 #(
     // Times from a discharged state at the slowest corner (start-up bench at ss: the swing reference's line
-    // 5.08 us, C1 3.36 us), with 25 % margin. C1 settles within the wake, so only the preset's settling
-    // follows the trim.
+    // 5.08 us, C1 3.36 us), with 25 % margin. The enlarged swing reference now settles in 2.1 us and the
+    // window middle's line in 2.66 us, so the wake keeps more margin. C1 settles within the wake, so only
+    // the preset's settling follows the trim.
     parameter int WAKE_NS = 6350,
     parameter int C1_NS = 4200,                     // C1 within 1 mV of the middle preset, from the wake's start
     parameter int RING_WAKE_NS = 51,                // ring_start limit

@@ -517,6 +517,11 @@ run's computed lines go. With that, each converted bench at tt prints the same f
 run of 0c108b8, and the waveform files of the supply, start-up, standby and oscillator benches are the
 same byte for byte.
 
+A whole sign-off run of 640458d, run beside two other whole runs on the same 8 cores, lost every row of
+the model bench: the bench stopped at its 20-minute limit in the middle of its jitter decks at each corner,
+where it takes about 8 minutes on its own. Its limit is now 40 minutes, and runs beside the CI run go at
+a lower priority.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
