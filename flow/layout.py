@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-PLATFORM = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
+PLATFORM = pathlib.Path(os.environ.get("FLOW_HOME", "FLOW_HOME is not set")) / "platforms" / "asap7"
 LAYER_PROPERTIES = PLATFORM / "KLayout" / "asap7.lyp"
 TITLE_LAYER = (1000, 0)
 SHOWN = re.compile(r"(M[1-7] drawing|Die Area)$")

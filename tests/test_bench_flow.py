@@ -178,16 +178,9 @@ def fake_flow(tmp_path, monkeypatch, body):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
 
 
-def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
-    fake_flow(tmp_path, monkeypatch, "echo placement failed; exit 2\n")
-    with pytest.raises(SystemExit) as stop:
-        flow.main()
-    assert stop.value.code == 1
-    assert capsys.readouterr().out == ""
-
-
-def test_flow_that_leaves_no_reports_prints_no_figure(tmp_path, monkeypatch, capsys):
-    fake_flow(tmp_path, monkeypatch, "exit 0\n")
+@pytest.mark.parametrize("body", ["echo placement failed; exit 2\n", "exit 0\n"], ids=["failed", "no_reports"])
+def test_flow_without_reports_prints_no_figure(tmp_path, monkeypatch, capsys, body):
+    fake_flow(tmp_path, monkeypatch, body)
     with pytest.raises(SystemExit) as stop:
         flow.main()
     assert stop.value.code == 1

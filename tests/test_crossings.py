@@ -161,7 +161,7 @@ def test_exit_one_with_nothing_missed_is_a_failed_run(config, tmp_path):
 
 def test_a_failed_run_names_the_first_error(config, tmp_path):
     log = ("vco ss temp=-40.0: the command of bench vco exited with 1: bench.spice.SimulationError: band 4 at -40 C "
-           "and 0.45 V does not oscillate: only 1 rising edges; see /tmp/runs/command.log\n"
+           "and 0.45 V does not oscillate: only 1 rising edges; see /run/runs/command.log\n"
            "row range_high, not measured: 1 of 1 runs gave no value\n")
     make_run(tmp_path / "runs", "vco", "slow_cold", 1, "", log=log)
     out, _ = judge(config, tmp_path, ["vco"], ["slow_cold"])
@@ -291,7 +291,7 @@ def test_crossings_of_the_project_configuration():
 
 
 def test_command_sets_every_condition_with_its_own_at():
-    words = crossings.command("signoff/pll.toml", "window", "fast_hot_low", "/tmp/run")
+    words = crossings.command("signoff/pll.toml", "window", "fast_hot_low", "build/run")
     print(" ".join(words))
     assert words[:4] == ["signoff", "sim", "signoff/pll.toml", "window"]
     assert words[words.index("--corner") + 1] == "ff"
@@ -307,9 +307,9 @@ def test_every_bench_has_rows_in_the_project_configuration():
 
 def test_an_unknown_bench_or_crossing_fails():
     with pytest.raises(CrossingError):
-        crossings.main(["table", "/tmp/nowhere", "--bench", "vcoo"])
+        crossings.main(["table", "build/nowhere", "--bench", "vcoo"])
     with pytest.raises(CrossingError):
-        crossings.main(["table", "/tmp/nowhere", "--crossing", "cold"])
+        crossings.main(["table", "build/nowhere", "--crossing", "cold"])
 
 
 # runs
