@@ -1,4 +1,5 @@
 """Pump current bench"""
+import argparse
 import concurrent.futures
 import math
 import pathlib
@@ -509,33 +510,50 @@ LOCK_FIGURES = {"spur_dbc": 2, "spur_kvco_ghz_per_v": 4, "spur_trim_gain_ghz_per
                 "spe_ps": 3, "spe_seed": 0, "spe_seed_offset_ps": 3, "spe_screen_ps": 3, "spe_nominal_ps": 3}
 
 
-def main():
-    env = spice.corner_from_env()
-    params = spice.read_params(ROOT / "spice/params.sp")
-    window = {"lo": params["vwin_lo"], "hi": params["vwin_hi"]}
-    track = {"track_lo": params["vtrack_lo"], "track_hi": params["vtrack_hi"]}
-    print(f"pump bench at {env['corner']}, vctrl {window['lo']} and {window['hi']} V in the window, "
-          f"{track['track_lo']} and {track['track_hi']} V at the tracking ends", file=sys.stderr, flush=True)
-
-    # run the window ends and the tracking ends, two at a time
+def run_levels(env, levels):
+    """Up and down currents of each code at each named control voltage, two levels at a time."""
     table = {}
-    levels = {**window, **track}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for level_name, results in pool.map(lambda item: run_level(env, *item), levels.items()):
             table[level_name] = results
-
-    # report each current and the worst mismatch of each range
     for level_name in levels:
         for code in CODES:
             up, down = table[level_name][code]
             print(f"iup_ua_c{code}_{level_name} = {up:.4f}")
             print(f"idn_ua_c{code}_{level_name} = {down:.4f}")
+    return table
+
+
+def worst_mismatch(table, names):
+    """Largest up/down mismatch in percent over every code at the named levels."""
+    return max(mismatch(*table[name][code]) for name in names for code in CODES)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pump bench")
+    parser.add_argument("--track", action="store_true",
+                        help="run only the tracking ends, with no lock, spur or seed runs")
+    args = parser.parse_args(argv)
+    env = spice.corner_from_env()
+    params = spice.read_params(ROOT / "spice/params.sp")
+
+    # take the tracking ends alone
+    if args.track:
+        track = {"track_lo": params["vtrack_lo"], "track_hi": params["vtrack_hi"]}
+        log(f"pump tracking bench at {env['corner']}, vctrl {track['track_lo']} and {track['track_hi']} V")
+        table = run_levels(env, track)
+        print(f"mismatch_track_pct = {worst_mismatch(table, track):.3f}", flush=True)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+        return
+
+    # run the window ends and report the unit current and the worst mismatch
+    window = {"lo": params["vwin_lo"], "hi": params["vwin_hi"]}
+    log(f"pump bench at {env['corner']}, vctrl {window['lo']} and {window['hi']} V in the window")
+    table = run_levels(env, window)
     unit = np.mean([sum(table[name][17]) / 2 / 17 for name in window])
-    worst_window = max(mismatch(*table[name][code]) for name in window for code in CODES)
-    worst_track = max(mismatch(*table[name][code]) for name in track for code in CODES)
     print(f"unit_ua = {unit:.4f}")
-    print(f"mismatch_pct = {worst_window:.3f}")
-    print(f"mismatch_track_pct = {worst_track:.3f}", flush=True)
+    print(f"mismatch_pct = {worst_mismatch(table, window):.3f}", flush=True)
 
     # take the spur and the static phase error in lock at 250 MHz
     try:

@@ -99,7 +99,8 @@ def test_run_level_fails_on_a_current_of_the_wrong_sign(monkeypatch, tmp_path, u
 
 # worst mismatch and unit current
 
-LEVELS = ("lo", "hi", "track_lo", "track_hi")
+WINDOW = ("lo", "hi")
+TRACK = ("track_lo", "track_hi")
 LOCKED = {"spur_dbc": -52.3, "spur_kvco_ghz_per_v": 2.1, "spur_trim_gain_ghz_per_v": 2.2, "spur_band": 6,
           "spur_vlock_v": 0.33, "spur_icp_code": 16,
           "spur_rs_code": 1, "spur_a1_uv": 150.0, "spur_offset_ps": 9.1, "spe_ps": 11.2, "spe_seed": 7,
@@ -107,32 +108,44 @@ LOCKED = {"spur_dbc": -52.3, "spur_kvco_ghz_per_v": 2.1, "spur_trim_gain_ghz_per
 BALANCED = {1: (2.0, 2.0), 17: (34.0, 34.0), 31: (62.0, 62.0)}
 
 
-def run_main(monkeypatch, capsys, table):
+def run_main(monkeypatch, capsys, table, argv=()):
     env = {"corner": "tt", "vdd": 0.7, "dir": "/run"}
     levels = {}
+    locked = []
     monkeypatch.setattr(spice, "corner_from_env", lambda: env)
 
     def run_level(env, name, level):
         levels[name] = level
         return name, table[name]
+
+    def lock_figures(env, params):
+        locked.append(True)
+        return dict(LOCKED)
     monkeypatch.setattr(pump, "run_level", run_level)
-    monkeypatch.setattr(pump, "lock_figures", lambda env, params: dict(LOCKED))
-    pump.main()
+    monkeypatch.setattr(pump, "lock_figures", lock_figures)
+    pump.main(list(argv))
     output = capsys.readouterr().out
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
-    return figures, levels
+    print(f"levels run: {levels}, lock run: {bool(locked)}")
+    return figures, levels, bool(locked)
 
 
-def balanced_table():
-    return {name: dict(BALANCED) for name in LEVELS}
+def balanced_table(names):
+    return {name: dict(BALANCED) for name in names}
 
 
-def test_main_runs_the_window_and_tracking_ends(monkeypatch, capsys):
-    figures, levels = run_main(monkeypatch, capsys, balanced_table())
-    print(f"levels: {levels}")
-    assert levels == {"lo": 0.25, "hi": 0.45, "track_lo": 0.20, "track_hi": 0.50}
+def test_main_runs_the_window_ends_and_the_lock(monkeypatch, capsys):
+    figures, levels, locked = run_main(monkeypatch, capsys, balanced_table(WINDOW))
+    assert levels == {"lo": 0.25, "hi": 0.45} and locked
     assert figures["mismatch_pct"] == pytest.approx(0.0)
+    assert "mismatch_track_pct" not in figures
+
+
+def test_track_runs_the_tracking_ends_alone(monkeypatch, capsys):
+    figures, levels, locked = run_main(monkeypatch, capsys, balanced_table(TRACK), ["--track"])
+    assert levels == {"track_lo": 0.20, "track_hi": 0.50} and not locked
     assert figures["mismatch_track_pct"] == pytest.approx(0.0)
+    assert "mismatch_pct" not in figures and "spur_dbc" not in figures and "spe_ps" not in figures
 
 
 @pytest.mark.parametrize("level, code, up, down", [
@@ -140,17 +153,16 @@ def test_main_runs_the_window_and_tracking_ends(monkeypatch, capsys):
     ("hi", 31, 59.0, 65.0),  # down high at the top, largest code
 ])
 def test_main_takes_the_worst_window_mismatch_of_either_sign(monkeypatch, capsys, level, code, up, down):
-    table = balanced_table()
+    table = balanced_table(WINDOW)
     table[level][code] = (up, down)
 
     # add a smaller mismatch of the other sign at the other end
     other = "hi" if level == "lo" else "lo"
     table[other][17] = (33.0, 35.0) if up > down else (35.0, 33.0)
-    figures, _ = run_main(monkeypatch, capsys, table)
+    figures, _, _ = run_main(monkeypatch, capsys, table)
     expected = abs(up - down) / (0.5 * (up + down)) * 100
     print(f"worst at {level}, code {code}: {figures['mismatch_pct']:.3f} %")
     assert figures["mismatch_pct"] == pytest.approx(expected, abs=1e-3)
-    assert figures["mismatch_track_pct"] == pytest.approx(0.0)
     assert figures[f"iup_ua_c{code}_{level}"] == pytest.approx(up)
     assert figures[f"idn_ua_c{code}_{level}"] == pytest.approx(down)
 
@@ -159,40 +171,43 @@ def test_main_takes_the_worst_window_mismatch_of_either_sign(monkeypatch, capsys
     ("track_hi", 31, 46.0, 51.0),  # up starved at the top, as at ss
     ("track_lo", 1, 1.70, 1.60),   # down starved at the bottom
 ])
-def test_main_keeps_the_tracking_ends_out_of_the_window_figure(monkeypatch, capsys, level, code, up, down):
-    table = balanced_table()
+def test_track_takes_the_worst_tracking_mismatch_of_either_sign(monkeypatch, capsys, level, code, up, down):
+    table = balanced_table(TRACK)
     table[level][code] = (up, down)
 
     # a smaller mismatch of the other sign at the other tracking end
     other = "track_lo" if level == "track_hi" else "track_hi"
     table[other][17] = (34.5, 33.5) if up < down else (33.5, 34.5)
-    table["hi"][17] = (34.3, 33.7)
-    figures, _ = run_main(monkeypatch, capsys, table)
+    figures, _, _ = run_main(monkeypatch, capsys, table, ["--track"])
     expected = abs(up - down) / (0.5 * (up + down)) * 100
-    print(f"worst at {level}, code {code}: {figures['mismatch_track_pct']:.3f} %, window {figures['mismatch_pct']:.3f} %")
+    print(f"worst at {level}, code {code}: {figures['mismatch_track_pct']:.3f} %")
     assert figures["mismatch_track_pct"] == pytest.approx(expected, abs=1e-3)
-    assert figures["mismatch_pct"] == pytest.approx(0.6 / 34.0 * 100, abs=1e-3)
     assert figures[f"iup_ua_c{code}_{level}"] == pytest.approx(up)
+    assert figures[f"idn_ua_c{code}_{level}"] == pytest.approx(down)
 
 
 def test_main_unit_current_averages_code_17_over_the_window_ends(monkeypatch, capsys):
-    table = balanced_table()
+    table = balanced_table(WINDOW)
     table["lo"][17] = (35.7, 34.3)
     table["hi"][17] = (33.2, 32.8)
-    table["track_hi"][17] = (20.0, 30.0)
-    figures, _ = run_main(monkeypatch, capsys, table)
+    figures, _, _ = run_main(monkeypatch, capsys, table)
 
     # (35 + 33) / 2 / 17
     assert figures["unit_ua"] == pytest.approx(2.0, abs=1e-4)
     assert figures["mismatch_pct"] == pytest.approx(4.0, abs=1e-3)
-    assert figures["mismatch_track_pct"] == pytest.approx(40.0, abs=1e-3)
 
 
-def test_main_fails_when_a_tracking_end_is_missing(monkeypatch, capsys):
-    table = balanced_table()
-    del table["track_lo"]
+@pytest.mark.parametrize("argv, names, missing", [((), WINDOW, "hi"), (["--track"], TRACK, "track_lo")])
+def test_main_fails_when_a_level_is_missing(monkeypatch, capsys, argv, names, missing):
+    table = balanced_table(names)
+    del table[missing]
     with pytest.raises(KeyError):
-        run_main(monkeypatch, capsys, table)
+        run_main(monkeypatch, capsys, table, argv)
+
+
+def test_main_fails_on_an_unknown_option(monkeypatch, capsys):
+    with pytest.raises(SystemExit):
+        run_main(monkeypatch, capsys, balanced_table(TRACK), ["--tracking-only"])
 
 
 # deck
@@ -217,7 +232,7 @@ def test_deck_places_each_edge_at_its_time():
 
 
 def test_main_prints_the_lock_figures(monkeypatch, capsys):
-    figures, _ = run_main(monkeypatch, capsys, balanced_table())
+    figures, _, _ = run_main(monkeypatch, capsys, balanced_table(WINDOW))
     assert figures["spur_dbc"] == pytest.approx(-52.3)
     assert figures["spe_ps"] == pytest.approx(11.2) and figures["spe_seed"] == 7
     assert figures["spur_icp_code"] == 16 and figures["spur_rs_code"] == 1
