@@ -35,6 +35,7 @@ BENCHES = {
     "preset": "bias, lpf",
     "window": "pfd",
     "pump": "cp",
+    "pumptrack": "cp (tracking ends)",
     "vco": "vco",
     "tail": "vco",
     "divider": "d2s, div2, div8",

@@ -447,3 +447,87 @@ whose part comes later say so in their covering column.
        (``bench/behav/ring_divider.sp``), with no ring waveform.
      - Loop bench settling run: it prints settle_cpu_s_per_ns, which must stay under about 1.5 s of CPU
        per simulated ns. The whole CI run's CPU is given with each landing.
+
+Review of the last transistor rows and the first crossings, and of plan revision 5
+-----------------------------------------------------------------------------------
+
+The landed netlists, the crossings and doubled-wire tables and a whole sign-off run were read as a design
+review reads them, and revision 5 of the plan was then read at the crossings and the CPU budget (R39 to
+R48). Rows of the planned fractional mode (R49 to R53) are covered when that mode is built. A row whose
+part is not built yet says so, and stands in ``signoff/pending`` under ``crossings`` or
+``ci_cpu_budget``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R39
+     - The converter's first-pair tail takes its gate from en while its loads follow the resistors. At
+       ff, 0.735 V, -40 C with the passives at 1.2 it gives no edge after its first, so the divider,
+       duty and pump benches stop there.
+     - high
+     - The converter's tails take a copy of the bias's delta-V/R current, and en only switches them.
+     - Not built yet. The crossings table (``make crossings``) and a converter row at
+       fast_passives_high are to cover it.
+   * - R40
+     - At ss, 0.665 V, 85 C with the passives at 0.8, the ring's swing falls to 1 to 4% of its start
+       within 12 ns at 0.45 V in bands 8 and 15.
+     - high
+     - Every stage keeps gain to spare in every band from 0.20 to 0.50 V at every crossing, sized for
+       1.25 times its nominal current plus the tuning part at 0.50 V.
+     - Not built yet. A sustain bench and its rows at slow_passives_low are to cover it.
+   * - R41
+     - The vco bench read the decay of its start-up kick as 9.1 to 11.1 GHz at ss with the passives at
+       0.8.
+     - medium
+     - A frequency, period or duty reading checks that the swing over its window's last cycles is within
+       10% of its first, or fails.
+     - Not built yet.
+   * - R42
+     - The CI run's CPU doubles on a loaded machine, and the pump's fault reran the spur and the
+       twenty-seed sweeps at every corner.
+     - medium
+     - CPU budgeted by bench on an idle machine. The pump's tracking ends run as their own short bench
+       (pumptrack), which the pump's fault now reruns in about 15 CPU-seconds a corner.
+     - ``signoff/pll.toml`` (fault cp_down_copy_half on pump_tracking) and the closing CPU of each whole
+       CI run. The whole budget is not met yet.
+   * - R43
+     - The doubled-wire sweep has rows without a doubled figure, and inwin_window at ss fails with
+       doubled loads.
+     - medium
+     - The sweep runs alone, and the detector's window is mended or listed.
+     - Not built yet (``signoff/pending``, wire_sweep).
+   * - R44
+     - The ring's stop follows the resistors alone. At ss, 0.665 V, 85 C, R 0.8 and C 1.2, bands 8 and
+       10 die at the middle preset.
+     - high
+     - Six crossings with R and C apart, and the sustain rule with its floor of half the tt swing.
+     - Not built yet. The crossings table and a sustain row at slow_resistors_low are to cover it.
+   * - R45
+     - At ss, 0.665 V, 85 C and R 0.8, the pump tracks within 9.72% at 0.50 V, and within 11.0% with
+       its unit current at 1.44 times nominal.
+     - medium
+     - The up side is sized for code 31 at 1.44 times the nominal unit current.
+     - Not built yet. The pumptrack bench gives 9.718% at slow_passives_low and 11.008% at R 0.696,
+       which stands for 1.44 times the unit current.
+   * - R46
+     - A 10% decay test over a short window judges the bench's kick and not the ring.
+     - medium
+     - The long sustain run with an absolute floor judges the ring, and the 10% check only guards
+       readings.
+     - Not built yet.
+   * - R47
+     - The CPU row put the measured time in the wrong benches and had none for the crossing rows.
+     - medium
+     - The split is restated from the measured run, and crossing rows are short decks.
+     - The closing CPU of each whole CI run.
+   * - R48
+     - C1's hold leaks 382 pA at 0.50 V at fast_hot_low, 9.85 mV over the longest refresh interval.
+     - low
+     - Hold measured at both tracking ends, and the refresh interval set from the worse.
+     - Not built yet.
