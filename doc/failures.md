@@ -686,3 +686,16 @@ pin access across rows of abutting cells still took about 4 minutes and the rout
 work through. Padding each cell by two sites in global placement and one in detailed placement cut pin
 access from about 255 s to 50 s, and the flow now takes 1565 s. The router's first two iterations, about
 15 minutes of CPU with 750 to 770 violations at the first, are not cut yet.
+
+## Ring gain at resistors 0.8, first attempt
+
+At ss devices, 0.665 V and 85 C with the resistors at 0.8, the ring's swing dies away within 12 ns at 0.45 V
+in bands 8 and 15 (capacitors 0.8) and at 0.35 V in bands 8 and 10 (capacitors 1.2). At the balance point
+(band 8, 0.45 V) each stage carries 354 uA a side, the pair's gm is 5.30 mS and the loads give 2.33 mS, so a
+stage's gain is 2.27, against 2.56 with the resistors at 1.0, because the load conductance grows with the
+current while gm grows more slowly. Widening the input pairs from 160 to 320 fins (the replica's pair with
+them) and trimming the fixed load from 54 to 50 fF raised the gain to 2.92 and kept the swing at 0.74 and
+0.70 of tt's at slow_passives_low and slow_resistors_low in scratch decks, over bands 0, 4, 8, 10, 12 and 15
+at 0.20, 0.35 and 0.50 V. A whole sign-off run of that ring (bad959d) then missed the duty row at ff with
+44.90% against 45 to 55% at its worst seed, and moved band_drift at ff from 0.75 to 0.85 band and
+hold_bw_low at tt from 7.84 to 7.34 MHz, so the change was not taken and the ring is still open.
