@@ -26,16 +26,19 @@ SEEDED_TARGET = 5.0e9
 # balance of the edges.
 CELLS = ("vco", "d2s", "outbuf")
 
-# Tuning runs read the frequency from the whole periods of ck after TUNE_SETTLE_NS, when the ring already
-# runs at its settled rate. Duty runs judge PERIODS whole periods of clk_out after SETTLE_NS. div2 loads ck
-# unequally on alternate cycles, so the count is even. A 2 ps step reads the duty within 0.01% of a 1 ps
-# step at 5 GHz for half the CPU (tt, band 9).
-TUNE_STOP = 1.0e-9
+# Tuning runs read the frequency from the whole periods of ck after TUNE_SETTLE_NS and up to TUNE_READ_STOP,
+# when the ring already runs at its settled rate. Duty runs judge PERIODS whole periods of clk_out after
+# SETTLE_NS. div2 loads ck unequally on alternate cycles, so the count is even. A 2 ps step reads the duty
+# within 0.01% of a 1 ps step at 5 GHz for half the CPU (tt, band 9). Both runs go on until the swing of
+# the read clock can be judged over SWING_CYCLES at each end after the settling time.
+TUNE_READ_STOP = 1.0e-9
+TUNE_STOP = 2.4e-9
 TUNE_SETTLE_NS = 0.4
 TUNE_STEP = 4e-12
 DUTY_STEP = 2e-12
 SETTLE_NS = 1.2
 PERIODS = 2
+SWING_CYCLES = 3
 
 
 class DutyError(measure.MeasurementError):
@@ -63,21 +66,38 @@ def run_wave(env, band, vctrl, name, stop, step):
     return spice.read_wrdata(folder / f"{name}.txt", ["ck", "clk_out"])
 
 
+def swing_periods():
+    """Periods after the settling time that a run needs, for the duty and for judging the swing."""
+    return max(PERIODS, 2 * SWING_CYCLES) + 1.5
+
+
 def duty_stop(target):
-    """Stop time of a duty run: the settling time and PERIODS and a half periods, rounded up to 10 ps."""
-    picoseconds = round(SETTLE_NS * 1e3 + (PERIODS + 1.5) * 1e12 / target, 6)
+    """Stop time of a duty run: the settling time and swing_periods() periods, rounded up to 10 ps."""
+    picoseconds = round(SETTLE_NS * 1e3 + swing_periods() * 1e12 / target, 6)
     return float(f"{10 * math.ceil(picoseconds / 10)}e-12")
 
 
-def read_frequency(wave, vdd, settle=TUNE_SETTLE_NS * 1e-9):
-    """Frequency of ck over its whole periods after settle, of a clock that runs to the end."""
-    rises = measure.crossings(wave["time"], wave["ck"], vdd / 2, "rise")
-    rises = rises[rises >= settle]
+def tune_stop(frequency):
+    """Stop time of a tuning run long enough to judge the swing of ck at this frequency, rounded up to 0.1 ns."""
+    tenths = math.ceil(round(10 * (TUNE_SETTLE_NS + 1e9 * swing_periods() / frequency), 6))
+    return max(TUNE_STOP, float(f"{tenths / 10:.1f}e-9"))
+
+
+def read_frequency(wave, vdd, settle=TUNE_SETTLE_NS * 1e-9, read_stop=TUNE_READ_STOP, guarded=True):
+    """Frequency of ck over its whole periods from settle to read_stop, of a clock that runs to the end.
+
+    The swing of ck must hold from settle to the end of the run, and a run too short to judge it raises
+    measure.ShortWindow.
+    """
+    every = measure.crossings(wave["time"], wave["ck"], vdd / 2, "rise")
+    rises = every[(every >= settle) & (every <= read_stop)]
     if rises.size < 2:
-        raise DutyError(f"{rises.size} rising edges of ck after {settle * 1e9:.2f} ns")
+        raise DutyError(f"{rises.size} rising edges of ck from {settle * 1e9:.2f} to {read_stop * 1e9:.2f} ns")
     period = (rises[-1] - rises[0]) / (rises.size - 1)
-    if wave["time"][-1] - rises[-1] > 1.5 * period:
-        raise DutyError(f"ck stops {(wave['time'][-1] - rises[-1]) * 1e12:.0f} ps before the end")
+    if wave["time"][-1] - every[-1] > 1.5 * period:
+        raise DutyError(f"ck stops {(wave['time'][-1] - every[-1]) * 1e12:.0f} ps before the end")
+    if guarded:
+        measure.swing_holds(wave["time"], wave["ck"], vdd / 2, SWING_CYCLES, start=settle)
     return 1 / period
 
 
@@ -106,6 +126,12 @@ def read_duty(wave, vdd, settle=SETTLE_NS * 1e-9, periods=PERIODS):
             raise DutyError(f"{inside.size} falling edges in the period from {start * 1e9:.4f} ns")
         highs.append(inside[0] - start)
     span = rises[periods] - rises[0]
+
+    # the swing of clk_out over the whole run after settle
+    try:
+        measure.swing_holds(time, value, vdd / 2, SWING_CYCLES)
+    except measure.MeasurementError as exc:
+        raise DutyError(f"clk_out: {exc}") from exc
     return 100 * sum(highs) / span, periods / span
 
 
@@ -149,7 +175,14 @@ class Frequencies:
         name = f"duty_tune_b{band}_v{round(level * 1000)}"
         wave = run_wave(self.env, band, level, name, TUNE_STOP, TUNE_STEP)
         try:
-            f = read_frequency(wave, self.env["vdd"])
+            try:
+                f = read_frequency(wave, self.env["vdd"])
+            except measure.ShortWindow:
+                # run a slow band again, long enough to judge its swing
+                stop = tune_stop(read_frequency(wave, self.env["vdd"], guarded=False))
+                log(f"band {band:2d} at {level:.3f} V run again to {stop * 1e9:.1f} ns for the swing")
+                wave = run_wave(self.env, band, level, f"{name}_long", stop, TUNE_STEP)
+                f = read_frequency(wave, self.env["vdd"])
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"band {band} at {level} V does not oscillate: {exc}") from exc
         log(f"band {band:2d} at {level:.3f} V: {f / 1e9:.4f} GHz")

@@ -33,20 +33,77 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(time, value, level, skip=2, minimum_edges=4):
-    """Mean frequency from the rising crossings, leaving out the first skip edges."""
+class SwingError(MeasurementError):
+    pass
+
+
+class ShortWindow(SwingError):
+    """Too few cycles to judge the swing, which a longer run can mend."""
+
+
+def swing_holds(time, value, level, cycles=3, tolerance=0.10, start=None, stop=None):
+    """Peak-to-peak swing over the first and the last cycles between start and stop, which must agree.
+
+    Cycles run from one rising crossing of level to the next, so value can be a differential pair's
+    difference about 0 or a single-ended clock about half its rail. A swing that falls or grows by more
+    than tolerance across the window raises SwingError: a decaying ring still gives edges, and a ring
+    still growing from its kick is not yet at its own rate.
+    """
+    time = finite_array(time, "time")
+    value = finite_array(value, "waveform")
+    if time.shape != value.shape:
+        raise MeasurementError("time and waveform differ in length")
+    if not (cycles >= 1 and 0 < tolerance < 1):
+        raise MeasurementError(f"{cycles} cycles and tolerance {tolerance} cannot judge a swing")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    edges = crossings(time, value, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2 * cycles + 1:
+        raise ShortWindow(f"{max(edges.size - 1, 0)} whole cycles from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                         f"where {cycles} at each end are needed to judge the swing")
+
+    # swing over the first and the last cycles
+    def swing(begin, end):
+        span = value[(time >= begin) & (time <= end)]
+        return float(np.ptp(span)) if span.size else 0.0
+
+    first = swing(edges[0], edges[cycles])
+    last = swing(edges[-1 - cycles], edges[-1])
+    if not first > 0:
+        raise SwingError("the first cycles have no swing")
+    if abs(last / first - 1) > tolerance:
+        raise SwingError(f"the swing moves from {first * 1e3:.1f} mV over the first {cycles} cycles to "
+                         f"{last * 1e3:.1f} mV over the last {cycles}, more than {tolerance:.0%}")
+    return first, last
+
+
+def guard(time, value, level, edges, swing):
+    """Check the swing over the span of the read edges, on the read waveform or on swing = (value, level)."""
+    guarded, guarded_level = (value, level) if swing is None else swing
+    return swing_holds(time, guarded, guarded_level, start=edges[0], stop=edges[-1])
+
+
+def frequency(time, value, level, skip=2, minimum_edges=4, swing=None):
+    """Mean frequency from the rising crossings, leaving out the first skip edges.
+
+    The swing must hold over the counted edges: of value itself, or of swing = (waveform, level), the
+    ring's differential pair say, on the same time points.
+    """
     edges = crossings(time, value, level, "rise")[skip:]
     if edges.size < minimum_edges:
         raise MeasurementError(f"only {edges.size} rising edges after the first {skip}")
+    guard(time, value, level, edges, swing)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def duty_cycle(time, value, level, skip=2):
-    """Share of each period spent above level, averaged over whole periods."""
+def duty_cycle(time, value, level, skip=2, swing=None):
+    """Share of each period spent above level, averaged over whole periods whose swing holds."""
     rises = crossings(time, value, level, "rise")[skip:]
     falls = crossings(time, value, level, "fall")
     if rises.size < 3:
         raise MeasurementError("fewer than three periods")
+    guard(time, value, level, rises, swing)
     highs = []
     for start, stop in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > start) & (falls < stop)]

@@ -20,10 +20,14 @@ TEMPERATURES = (COLD, HOT)
 WORKERS = 2
 DIVIDE = 16
 
-# The runs stop at 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still drift by about 0.5% over the
-# counted edges, so a later window would read them lower.
+# The frequency is read from the edges up to 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still
+# drift by about 0.5% over the counted edges, so a later window would read them lower. The runs go on to
+# RUN_STOP_NS, or longer for a slow band, so that the ring's swing can be judged over three cycles at each
+# end of the run after SETTLE_NS.
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
+READ_STOP_NS = 1.6
+RUN_STOP_NS = 2.4
 MINIMUM_EDGES = 2
 REFERENCE_BAND = 8
 SWEEP = tuple(round(0.15 + 0.05 * k, 4) for k in range(9))
@@ -52,10 +56,10 @@ class MissingPoint(measure.MeasurementError):
 
 # decks and their runs
 
-def deck(env, code, temp, levels, nodeset=None):
+def deck(env, code, temp, levels, nodeset=None, stop=RUN_STOP_NS * 1e-9, name=None):
     """One band at one temperature, run from the operating point at each control voltage in turn."""
-    return spice.deck("vco", env, params={"band": code, "level": levels[0], "celsius": temp},
-                      variables={"run": run_name(code, temp, levels), "levels": level_list(levels)},
+    return spice.deck("vco", env, params={"band": code, "level": levels[0], "celsius": temp, "stop": stop},
+                      variables={"run": name or run_name(code, temp, levels), "levels": level_list(levels)},
                       lines=nodeset or ())
 
 
@@ -109,39 +113,74 @@ def wave_name(run, level):
     return f"{run}_{spice.number(level)}.txt"
 
 
-def settled_frequency(time, value, level):
-    """Mean frequency from the rising edges after SETTLE_NS, of a clock that runs to the end.
+def settled_frequency(time, value, level, read_stop=None):
+    """Mean frequency from the rising edges after SETTLE_NS and up to read_stop, of a clock that runs to the end.
 
     A slow band that gives fewer than MINIMUM_EDGES there is measured on its last MINIMUM_EDGES
     edges after EARLIEST_NS instead, which reads it a little further from its settled value.
     """
-    edges = measure.crossings(time, value, level, "rise")
+    every = measure.crossings(time, value, level, "rise")
+    edges = every if read_stop is None else every[every <= read_stop]
     late = edges[edges >= SETTLE_NS * 1e-9]
     if late.size < MINIMUM_EDGES:
         late = edges[edges >= EARLIEST_NS * 1e-9][-MINIMUM_EDGES:]
     if late.size < MINIMUM_EDGES:
         raise measure.MeasurementError(f"only {late.size} rising edges after {EARLIEST_NS} ns")
     period = (late[-1] - late[0]) / (late.size - 1)
-    if time[-1] - late[-1] > 1.5 * period:
-        raise measure.MeasurementError(f"no rising edge in the last {(time[-1] - late[-1]) * 1e12:.0f} ps")
+    if time[-1] - every[-1] > 1.5 * period:
+        raise measure.MeasurementError(f"no rising edge in the last {(time[-1] - every[-1]) * 1e12:.0f} ps")
     return 1 / period
 
 
-def run_band(env, code, temp, levels):
-    """Frequencies in Hz of one band at one temperature, in the order of levels."""
-    folder = pathlib.Path(env["dir"])
-    name = run_name(code, temp, levels)
-    nodeset = env.get("states", {}).get(temp)
-    spice.run_deck(deck(env, code, temp, levels, nodeset), name, folder)
-    results = []
+def swing_stop(frequency):
+    """Stop time of a run that holds three cycles at each end after SETTLE_NS, rounded up to 0.1 ns."""
+    tenths = math.ceil(round(10 * (SETTLE_NS + 1e9 * (2 * 3 + 1.5) / frequency), 6))
+    return float(f"{tenths / 10:.1f}e-9")
+
+
+def read_band(folder, name, code, temp, levels, vdd, guarded=True):
+    """Frequency of each level up to READ_STOP_NS, and the levels whose run is too short to judge the swing."""
+    results, short = [], []
     for level in levels:
-        wave = spice.read_wrdata(folder / wave_name(name, level), ["ck"])
+        wave = spice.read_wrdata(folder / wave_name(name, level), ["ck", "op", "on"])
         try:
-            f = settled_frequency(wave["time"], wave["ck"], env["vdd"] / 2)
+            f = settled_frequency(wave["time"], wave["ck"], vdd / 2, READ_STOP_NS * 1e-9)
+            if guarded:
+                measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, start=SETTLE_NS * 1e-9)
+        except measure.ShortWindow:
+            short.append(level)
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"band {code} at {temp:g} C and {level} V does not oscillate: {exc}") \
                 from exc
         results.append(f)
+    return results, short
+
+
+def run_band(env, code, temp, levels):
+    """Frequencies in Hz of one band at one temperature, in the order of levels.
+
+    A level too slow for its swing to be judged within RUN_STOP_NS is run again, long enough.
+    """
+    folder = pathlib.Path(env["dir"])
+    name = run_name(code, temp, levels)
+    nodeset = env.get("states", {}).get(temp)
+    spice.run_deck(deck(env, code, temp, levels, nodeset), name, folder)
+    results, short = read_band(folder, name, code, temp, levels, env["vdd"])
+
+    # run the slow levels again to judge their swing
+    if short:
+        slowest = min(f for level, f in zip(levels, results) if level in short)
+        stop = swing_stop(slowest)
+        longer = f"{name}_long"
+        log(f"band {code} at {temp:g} C: " + ", ".join(f"{level:.3f}" for level in short)
+            + f" V run again to {stop * 1e9:.1f} ns for the swing")
+        spice.run_deck(deck(env, code, temp, short, nodeset, stop, longer), longer, folder)
+        for level in short:
+            wave = spice.read_wrdata(folder / wave_name(longer, level), ["ck", "op", "on"])
+            try:
+                measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, start=SETTLE_NS * 1e-9)
+            except measure.MeasurementError as exc:
+                raise spice.SimulationError(f"band {code} at {temp:g} C and {level} V: {exc}") from exc
     log(f"band {code:2d} at {temp:3g} C: " + ", ".join(f"{level:.3f} V {f / 1e9:.4f}" for level, f in
                                                      zip(levels, results)) + " GHz")
     return code, temp, results

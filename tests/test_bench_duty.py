@@ -26,7 +26,7 @@ No1 out in vss vss nmos_lvt nfin=1
 """
 
 
-def clock(duty_pct, ghz=5.0, stop=2.6e-9, edge=8e-12, step=0.25e-12, first=0.03e-9):
+def clock(duty_pct, ghz=5.0, stop=3.2e-9, edge=8e-12, step=0.25e-12, first=0.03e-9):
     """clk_out as trapezoids whose half-rail crossings rise every period and fall duty_pct later."""
     period = 1 / (ghz * 1e9)
     times, values = [0.0], [0.0]
@@ -139,7 +139,7 @@ def test_the_deck_runs_the_loaded_ring_at_its_band_and_control_voltage():
     text = duty.deck(env, 9, 0.41234, "duty_5g0_s4", duty.duty_stop(5e9), duty.DUTY_STEP)
     lines = spice.expand(text).splitlines()
     assert ".include /run/duty_cells_s4.spice" in lines
-    for line in (".param band = 9", ".param vctrl = 0.41234", ".param t_stop = 1.9e-09", ".param t_max = 2e-12",
+    for line in (".param band = 9", ".param vctrl = 0.41234", ".param t_stop = 2.7e-09", ".param t_max = 2e-12",
                  "Vc vc 0 {vctrl}", "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f",
                  ".ic v(op)={vdd-0.155} v(on)={vdd-0.165}", ".tran 0.5p {t_stop} 0 {t_max}",
                  "set run = duty_5g0_s4", "wrdata {$run}.txt v(ck) v(clk_out)"):
@@ -171,7 +171,32 @@ def test_seeded_cells_offset_the_ring_converter_and_buffer_alone(tmp_path):
 # the tuning runs' frequency
 
 def test_reads_the_frequency_of_ck():
-    assert duty.read_frequency(clock(50.0, ghz=4.3, stop=1e-9), VDD) == pytest.approx(4.3e9, rel=1e-4)
+    assert duty.read_frequency(clock(50.0, ghz=4.3, stop=duty.TUNE_STOP), VDD) == pytest.approx(4.3e9, rel=1e-4)
+
+
+def test_a_tuning_run_too_short_for_the_swing_fails_and_gives_a_longer_stop():
+    wave = clock(50.0, ghz=3.2, stop=duty.TUNE_STOP)
+    with pytest.raises(duty.measure.ShortWindow):
+        duty.read_frequency(wave, VDD)
+    f = duty.read_frequency(wave, VDD, guarded=False)
+    stop = duty.tune_stop(f)
+    print(f, stop)
+    assert stop == pytest.approx(2.8e-9, abs=1e-15)
+    assert duty.read_frequency(clock(50.0, ghz=3.2, stop=stop), VDD) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_a_ck_whose_swing_decays_fails():
+    wave = clock(50.0, ghz=4.3, stop=duty.TUNE_STOP)
+    shrinking = dict(wave, ck=VDD / 2 + (wave["ck"] - VDD / 2) * np.exp(-wave["time"] / 3e-9))
+    with pytest.raises(duty.measure.SwingError, match="moves from"):
+        duty.read_frequency(shrinking, VDD)
+
+
+def test_a_clk_out_whose_swing_decays_fails():
+    wave = clock(50.0)
+    shrinking = dict(wave, clk_out=VDD / 2 + (wave["clk_out"] - VDD / 2) * np.exp(-wave["time"] / 8e-9))
+    with pytest.raises(duty.DutyError, match="moves from"):
+        duty.read_duty(shrinking, VDD)
 
 
 def test_a_ck_that_stops_or_starts_late_fails():

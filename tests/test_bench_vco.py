@@ -24,9 +24,13 @@ ENV = {"corner": "tt", "vdd": VDD, "header": "/h.sp", "netlist": "/n.sp", "res_s
 STOP_NS = 1.6
 
 
-def ring_clock(ghz, step=0.5e-12):
-    time = np.arange(0, STOP_NS * 1e-9, step)
-    return {"time": time, "ck": VDD / 2 + 0.35 * np.sin(2 * np.pi * ghz * 1e9 * time)}
+def ring_clock(ghz, step=0.5e-12, stop_ns=STOP_NS, envelope=None):
+    """ck and the ring's ports at a frequency, the ports' swing shaped by envelope(time)."""
+    time = np.arange(0, stop_ns * 1e-9, step)
+    phase = np.sin(2 * np.pi * ghz * 1e9 * time)
+    swing = 0.075 * (np.ones_like(time) if envelope is None else envelope(time))
+    return {"time": time, "ck": VDD / 2 + 0.35 * phase, "op": VDD - 0.16 + swing * phase,
+            "on": VDD - 0.16 - swing * phase}
 
 
 class LineRing:
@@ -77,7 +81,8 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     assert band_levels(lines, 9) == {unit: unit > 9 for unit in range(1, 16)}
     assert "set run = vco_b9_cold_v250" in lines and "set levels = ( 0.25 0.45 )" in lines
     loop = lines[lines.index("foreach level $levels"):]
-    assert loop[1:5] == ["  alter Vc dc=$level", "  run", "  wrdata {$run}_{$level}.txt v(ck)", "end"]
+    assert loop[1:5] == ["  alter Vc dc=$level", "  run", "  wrdata {$run}_{$level}.txt v(ck) v(op) v(on)", "end"]
+    assert ".param stop = 2.4e-09" in lines and ".tran 0.5p {stop} 0 4p" in lines
     assert vco.wave_name("vco_b9_cold_v250", 0.45) == "vco_b9_cold_v250_0.45.txt"
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
@@ -92,7 +97,7 @@ def test_deck_starts_from_the_reference_state_before_the_control_section():
     nodeset = [".nodeset v(xvco.nfix)=0.3915", ".nodeset v(vctrl)=0.35"]
     lines = spice.expand(vco.deck(ENV, 9, vco.COLD, (0.25, 0.45), nodeset)).splitlines()
     assert lines.index(nodeset[0]) < lines.index(".control")
-    assert lines.index(nodeset[1]) < lines.index(".tran 0.5p 1.6n 0 4p")
+    assert lines.index(nodeset[1]) < lines.index(".tran 0.5p {stop} 0 4p")
     assert ".nodeset" not in vco.deck(ENV, 9, vco.COLD, (0.25,))
 
 
@@ -117,7 +122,8 @@ def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
 def test_run_band_reads_each_level(monkeypatch, tmp_path):
     levels = (0.25, 0.35, 0.45)
     run = vco.run_name(5, vco.COLD, levels)
-    waves = {vco.wave_name(run, level): ring_clock(ghz) for level, ghz in zip(levels, (4.1, 4.4, 4.65))}
+    waves = {vco.wave_name(run, level): ring_clock(ghz, stop_ns=vco.RUN_STOP_NS + 0.4)
+             for level, ghz in zip(levels, (4.1, 4.4, 4.65))}
 
     # a slower start before SETTLE_NS, which the reading must leave out
     start = waves[vco.wave_name(run, 0.25)]
@@ -131,13 +137,43 @@ def test_run_band_reads_each_level(monkeypatch, tmp_path):
 
 
 def test_run_band_fails_when_the_ring_stops(monkeypatch, tmp_path):
-    dead = ring_clock(4.4)
+    alive = ring_clock(4.4, stop_ns=vco.RUN_STOP_NS)
+    dead = ring_clock(4.4, stop_ns=vco.RUN_STOP_NS)
     dead["ck"][dead["time"] > 1e-9] = 0.0
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(spice, "read_wrdata",
-                        lambda path, names: ring_clock(4.4) if path.name.endswith("_0.25.txt") else dead)
+                        lambda path, names: alive if path.name.endswith("_0.25.txt") else dead)
     with pytest.raises(SimulationError):
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25, 0.45))
+
+
+def test_run_band_fails_when_the_ring_decays_while_ck_still_toggles(monkeypatch, tmp_path):
+    # the ports lose 30% of their swing from 0.8 ns to the end, and ck keeps its full swing
+    fading = ring_clock(6.0, stop_ns=vco.RUN_STOP_NS, envelope=lambda t: np.exp(-t / 5e-9))
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: fading)
+    with pytest.raises(SimulationError, match="moves from"):
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.45,))
+
+
+def test_run_band_runs_a_slow_level_again_to_judge_its_swing(monkeypatch, tmp_path):
+    runs = []
+
+    def run_deck(text, name, folder):
+        runs.append((name, re.search(r"^\.param stop = (\S+)$", text, re.M).group(1)))
+        return ""
+
+    def read_wrdata(path, names):
+        stop_ns = float(runs[-1][1]) * 1e9
+        return ring_clock(3.0 if "_0.25" in path.name else 5.0, step=1e-12, stop_ns=stop_ns)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
+    code, temp, results = vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25, 0.45))
+    print(runs)
+    assert results == pytest.approx([3.0e9, 5.0e9], rel=1e-3)
+    assert runs == [("vco_b5_hot_v250", "2.4e-09"), ("vco_b5_hot_v250_long", "3.3e-09")]
+    assert vco.swing_stop(3.0e9) == pytest.approx(3.3e-9, abs=1e-15)
 
 
 def test_run_band_fails_on_a_missing_wave(monkeypatch, tmp_path):

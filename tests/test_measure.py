@@ -82,7 +82,7 @@ def test_frequency_needs_enough_edges():
 
 def test_duty_cycle_of_asymmetric_pulse():
     period, high, edge = 1e-9, 0.3e-9, 40e-12
-    time, value = trapezoid_train(period, high, edge, 8)
+    time, value = trapezoid_train(period, high, edge, 10)
 
     # Time above mid-level is the flat top and half of each edge.
     assert measure.duty_cycle(time, value, 0.35) == pytest.approx((high + edge) / period, rel=1e-6)
@@ -90,7 +90,7 @@ def test_duty_cycle_of_asymmetric_pulse():
 
 def test_duty_cycle_of_inverted_pulse_is_the_complement():
     period, high, edge = 1e-9, 0.3e-9, 40e-12
-    time, value = trapezoid_train(period, high, edge, 8)
+    time, value = trapezoid_train(period, high, edge, 10)
     assert measure.duty_cycle(time, 0.7 - value, 0.35) == pytest.approx(1 - (high + edge) / period, rel=1e-6)
 
 
@@ -98,6 +98,93 @@ def test_duty_cycle_needs_three_periods():
     time, value = trapezoid_train(1e-9, 0.5e-9, 40e-12, 4)
     with pytest.raises(MeasurementError):
         measure.duty_cycle(time, value, 0.35)
+
+
+# swing over the window
+
+def ring_pair(ghz, stop_ns, envelope, step=1e-12):
+    """Differential ring wave about 0 with amplitude 0.15 V times envelope(time)."""
+    time = np.arange(0, stop_ns * 1e-9, step)
+    return time, 0.15 * envelope(time) * np.sin(2 * math.pi * ghz * 1e9 * time)
+
+
+def test_swing_of_a_steady_sine_holds():
+    time, value = ring_pair(5.0, 3.0, lambda t: np.ones_like(t))
+    first, last = measure.swing_holds(time, value, 0.0)
+    assert first == pytest.approx(0.3, rel=1e-3) and last == pytest.approx(0.3, rel=1e-3)
+
+
+def test_swing_of_a_fast_decay_fails():
+    time, value = ring_pair(5.0, 3.0, lambda t: np.exp(-t / 1e-9))
+    with pytest.raises(measure.SwingError, match="moves from"):
+        measure.swing_holds(time, value, 0.0)
+
+
+def test_swing_that_loses_a_little_more_than_a_tenth_fails():
+    # 13% lost from the first three cycles to the last three of a 3 ns window at 5 GHz
+    time, value = ring_pair(5.0, 3.0, lambda t: np.exp(-t / 18e-9))
+    print(measure.swing_holds(time, value, 0.0, tolerance=0.2))
+    with pytest.raises(measure.SwingError):
+        measure.swing_holds(time, value, 0.0)
+
+
+def test_swing_that_loses_a_little_less_than_a_tenth_holds():
+    # 8% lost across the same window
+    time, value = ring_pair(5.0, 3.0, lambda t: np.exp(-t / 30e-9))
+    first, last = measure.swing_holds(time, value, 0.0)
+    assert 0.90 < last / first < 0.95
+
+
+def test_swing_still_growing_from_a_kick_fails_and_its_settled_end_holds():
+    time, value = ring_pair(5.0, 5.0, lambda t: 1 - 0.9 * np.exp(-t / 0.6e-9))
+    with pytest.raises(measure.SwingError, match="moves from"):
+        measure.swing_holds(time, value, 0.0)
+    first, last = measure.swing_holds(time, value, 0.0, start=3e-9)
+    assert last / first == pytest.approx(1.0, abs=0.01)
+
+
+def test_swing_of_a_single_ended_clock_about_half_the_rail():
+    time, value = ring_pair(4.0, 3.0, lambda t: np.ones_like(t))
+    assert measure.swing_holds(time, 0.35 + 2 * value, 0.35)[1] == pytest.approx(0.6, rel=1e-3)
+    with pytest.raises(measure.SwingError):
+        measure.swing_holds(time, 0.35 + 2 * value * np.exp(-time / 2e-9), 0.35)
+
+
+@pytest.mark.parametrize("stop_ns, start", [(1.3, None), (3.0, 1.8e-9)])
+def test_swing_needs_three_cycles_at_each_end(stop_ns, start):
+    time, value = ring_pair(5.0, stop_ns, lambda t: np.ones_like(t))
+    with pytest.raises(measure.ShortWindow):
+        measure.swing_holds(time, value, 0.0, start=start)
+
+
+def test_swing_rejects_a_garbled_wave():
+    time, value = ring_pair(5.0, 3.0, lambda t: np.ones_like(t))
+    value[1500] = math.nan
+    with pytest.raises(MeasurementError):
+        measure.swing_holds(time, value, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.swing_holds(time[:-1], value[1:], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.swing_holds(time, np.zeros_like(time), 0.0)
+
+
+def test_frequency_and_duty_of_a_decaying_wave_fail():
+    time, value = ring_pair(5.0, 3.0, lambda t: np.exp(-t / 1e-9))
+    with pytest.raises(measure.SwingError):
+        measure.frequency(time, value, 0.0)
+    with pytest.raises(measure.SwingError):
+        measure.duty_cycle(time, value, 0.0)
+
+
+def test_frequency_guards_the_swing_of_another_wave():
+    # a full-swing clock read while the pair behind it decays
+    time, pair = ring_pair(5.0, 3.0, lambda t: np.exp(-t / 2e-9))
+    clock = np.where(pair > 0, 0.7, 0.0)
+    assert measure.frequency(time, clock, 0.35) == pytest.approx(5e9, rel=1e-3)
+    with pytest.raises(measure.SwingError):
+        measure.frequency(time, clock, 0.35, swing=(pair, 0.0))
+    steady = ring_pair(5.0, 3.0, lambda t: np.ones_like(t))[1]
+    assert measure.frequency(time, clock, 0.35, swing=(steady, 0.0)) == pytest.approx(5e9, rel=1e-3)
 
 
 # phase error and lock
