@@ -7,8 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure, nodeset, spice  # noqa: E402
 
-# The ring deck runs for 3 ns, and both decks release the divider reset at 0.3 ns.
-RING_STOP_NS = 3.0
+# The ring deck runs for 4 ns, and both decks release the divider reset at 0.3 ns.
+RING_STOP_NS = 4.0
 RING_SETTLE_NS = 2.0
 BRACKET = (1.0, 4.5)
 STEPS = 7
@@ -51,10 +51,12 @@ def ring_fmax(env, folder):
     wave = spice.read_wrdata(folder / "divider_ring.txt", ["ck", "op", "on"])
 
     # Leave out the first 2 ns, because the ring starts from en out of its operating point and its
-    # period still moves by 10% over the first ns at ss.
+    # period still moves by 10% over the first ns at ss. The 2 ns after that hold three cycles at each end
+    # for the swing of op and on down to 3.75 GHz.
     keep = wave["time"] >= RING_SETTLE_NS * 1e-9
     try:
-        f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0)
+        f = measure.frequency(wave["time"][keep], wave["ck"][keep], env["vdd"] / 2, skip=0,
+                              swing=(wave["op"][keep] - wave["on"][keep], 0.0))
     except measure.MeasurementError as exc:
         raise spice.SimulationError(f"ring at band 15 does not oscillate: {exc}") from exc
     high = 0.5 * (wave["op"][keep].max() + wave["on"][keep].max())

@@ -1,5 +1,6 @@
 """Supply ripple bench"""
 import concurrent.futures
+import math
 import pathlib
 import resource
 import sys
@@ -28,10 +29,14 @@ WORKERS = 2
 WAVES = ["vdd", "ck", "out", "vctrl"]
 
 # The search's ring runs start running from the operating point, as the ripple runs do, so that both
-# see the same ring. They count the edges after 0.8 ns, as the oscillator bench does.
-RING_STOP = 1.6e-9
+# see the same ring. They count the edges from 0.8 to 1.6 ns, as the oscillator bench does, and run on to
+# RING_STOP, or longer for a slow band, so that the swing of ck can be judged over three cycles at each
+# end after 0.8 ns.
+RING_STOP = 2.4e-9
+RING_READ = 1.6e-9
 RING_FROM = 0.8e-9
 RING_EDGES = 2
+SWING_CYCLES = 3
 REFERENCE_BAND = 8
 
 # Nodes that a source drives, or that .ic sets, take no nodeset.
@@ -98,9 +103,9 @@ def analysis(snapshot, stop=RING_STOP):
     return {"stop": spice.written(f"{stop:.4e}"), "max_step": spice.written(f"{MAX_STEP:.4e}")}
 
 
-def ring_deck(env, band, vctrl, name, nodeset=(), solver=None, snapshot=False):
+def ring_deck(env, band, vctrl, name, nodeset=(), solver=None, snapshot=False, stop=RING_STOP):
     """Short run of the ring and its converter at a band and control voltage, no ripple."""
-    params = {"vset": spice.written(f"{vctrl:.5f}"), **analysis(snapshot)}
+    params = {"vset": spice.written(f"{vctrl:.5f}"), **analysis(snapshot, stop)}
     lines = [*band_ring(band), solver_line(solver), *nodeset]
     return spice.deck("supply_ring", env, params=params, variables={"run": name, "snapshot": int(snapshot)},
                       lines=lines)
@@ -140,8 +145,23 @@ def rising_edges(wave, name, start):
     return edges[edges >= start]
 
 
-def window_edges(wave, name, start, stop, minimum=5):
-    """Rising edges within [start, stop], which must cover the window with no cycle missing."""
+def swing_holds(wave, name, start, stop):
+    """The swing of a clock on the rail's half over three cycles at each end of [start, stop] must hold."""
+    return measure.swing_holds(wave["time"], wave[name] - 0.5 * wave["vdd"], 0.0, SWING_CYCLES, start=start,
+                               stop=stop)
+
+
+def ring_stop(frequency):
+    """Stop time of a ring run that holds three cycles at each end after RING_FROM, rounded up to 0.1 ns."""
+    tenths = math.ceil(round(1e10 * (RING_FROM + (2 * SWING_CYCLES + 1.5) / frequency), 6))
+    return max(RING_STOP, float(f"{tenths / 10:.1f}e-9"))
+
+
+def window_edges(wave, name, start, stop, minimum=5, guarded=True):
+    """Rising edges within [start, stop], which must cover the window with no cycle missing.
+
+    Unless guarded is False, the clock's swing must hold across the window.
+    """
     edges = rising_edges(wave, name, start)
     edges = edges[edges <= stop]
     if edges.size < minimum:
@@ -153,6 +173,8 @@ def window_edges(wave, name, start, stop, minimum=5):
                                        f"{periods.max() * 1e12:.1f} ps, not one clock")
     if edges[0] - start > 1.5 * typical or stop - edges[-1] > 1.5 * typical:
         raise measure.MeasurementError(f"{name}: the edges do not cover the window")
+    if guarded:
+        swing_holds(wave, name, start, stop)
     return edges
 
 
@@ -186,10 +208,20 @@ class Ring:
                     self.folder)
         wave = spice.read_wrdata(self.folder / f"{name}.dat", WAVES)
         try:
-            edges = window_edges(wave, "ck", RING_FROM, RING_STOP, RING_EDGES)
+            edges = window_edges(wave, "ck", RING_FROM, RING_READ, RING_EDGES, guarded=False)
+            frequency = (edges.size - 1) / (edges[-1] - edges[0])
+            try:
+                swing_holds(wave, "ck", RING_FROM, wave["time"][-1])
+            except measure.ShortWindow:
+                # run a slow band again, long enough to judge its swing
+                longer, stop = f"{name}_long", ring_stop(frequency)
+                log(f"  band {band:2d} at {vctrl:.4f} V run again to {stop * 1e9:.1f} ns for the swing")
+                run_solving(lambda solver: ring_deck(self.env, band, vctrl, longer, self.nodeset, solver,
+                                                     stop=stop), longer, self.folder)
+                long_wave = spice.read_wrdata(self.folder / f"{longer}.dat", WAVES)
+                swing_holds(long_wave, "ck", RING_FROM, long_wave["time"][-1])
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"{name}: the ring does not run: {exc}") from exc
-        frequency = (edges.size - 1) / (edges[-1] - edges[0])
         log(f"  band {band:2d} at {vctrl:.4f} V: {frequency / 1e9:.4f} GHz")
         return frequency
 

@@ -89,6 +89,18 @@ def test_ring_fmax_reads_frequency_and_swing(monkeypatch):
     assert amplitude == pytest.approx(0.12, abs=1e-4)
 
 
+def test_ring_fmax_fails_on_a_ring_whose_ports_decay(monkeypatch):
+    # ck toggles at full swing while op and on lose half their swing after RING_SETTLE_NS
+    time = np.arange(0, divider.RING_STOP_NS * 1e-9, 0.5e-12)
+    phase = 2 * np.pi * 6.2e9 * time
+    fading = 0.12 * np.exp(-time / 3e-9) * np.sin(phase)
+    wave = {"time": time, "ck": VDD / 2 + 0.35 * np.sin(phase), "op": 0.45 + fading, "on": 0.45 - fading}
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: wave)
+    with pytest.raises(SimulationError, match="moves from"):
+        divider.ring_fmax(ENV, pathlib.Path("/run"))
+
+
 def test_ring_fmax_fails_on_a_dead_ring(monkeypatch):
     time = np.arange(0, divider.RING_STOP_NS * 1e-9, 0.5e-12)
     flat = np.full_like(time, 0.45)

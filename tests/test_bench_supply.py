@@ -155,6 +155,20 @@ def test_window_edges_refuses_a_missing_cycle():
         supply.window_edges(wave_of(edges, 16e-9), "out", 1e-9, 14e-9)
 
 
+def test_window_edges_refuses_a_clock_whose_swing_decays():
+    edges = 0.3e-9 + np.arange(60) * 250e-12
+    wave = wave_of(edges, 16e-9)
+    wave["out"] = 0.5 * wave["vdd"] + (wave["out"] - 0.5 * wave["vdd"]) * np.exp(-wave["time"] / 40e-9)
+    with pytest.raises(measure.SwingError, match="moves from"):
+        supply.window_edges(wave, "out", 1e-9, 14e-9)
+    assert supply.window_edges(wave, "out", 1e-9, 14e-9, guarded=False).size == 52
+
+
+def test_a_slow_ring_run_is_run_again_long_enough_for_its_swing():
+    assert supply.ring_stop(6e9) == supply.RING_STOP
+    assert supply.ring_stop(3e9) == pytest.approx(3.3e-9, abs=1e-15)
+
+
 def test_window_edges_refuses_a_ring_that_stops():
     edges = 0.3e-9 + np.arange(30) * 250e-12
     with pytest.raises(MeasurementError):
@@ -273,7 +287,7 @@ def fake_simulator(monkeypatch, gains, base=3.93e9):
         band = band_of(decks[name])
         vctrl = float(re.search(r'^\.param vset = "([0-9.]+)"$', decks[name], re.M).group(1))
         f0 = ring.frequency(band, vctrl)
-        stop = supply.RING_STOP if name.startswith("ring") else supply.SETTLE + 100.3e-9
+        stop = float(re.search(r'^\.param stop = "(\S+)"$', decks[name], re.M).group(1))
         gain = gains[name[len("ripple_"):]] if name.startswith("ripple") else 0.0
         edges = rippled_edges(f0, gain, 180.0, span=stop - 0.5e-9, start=0.5e-9)
         return wave_of(edges[edges < stop - 0.05e-9], stop)

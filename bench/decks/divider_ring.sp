@@ -20,7 +20,7 @@ Xdiv2 vdd 0 ck rstn ck2 div2
 Xdiv8 vdd 0 ck2 rstn fb div8
 .include divider_loads.sp
 
-.tran 0.5p 3.0n 0 1p
+.tran 0.5p 4.0n 0 1p
 
 .control
 run
