@@ -90,11 +90,18 @@ def last_window(wave, vdd, last=LAST, longest=LONGEST):
     if ring.size < 2:
         return {"swing": swing, "frequency": None, "edges_per_period": 0.0, "window": stop - start}
 
-    # converter edges in the whole ring periods
-    converter = measure.crossings(time, clock, vdd / 2, "rise")
-    counted = np.count_nonzero((converter >= ring[0]) & (converter < ring[-1]))
+    # Count the converter edges over the whole ring periods, with the periods' bounds moved to half a
+    # period away from the edges' mean phase, so that the converter's delay puts no edge on a bound.
     periods = ring.size - 1
-    return {"swing": swing, "frequency": periods / (ring[-1] - ring[0]), "edges_per_period": counted / periods,
+    period = (ring[-1] - ring[0]) / periods
+    converter = measure.crossings(time, clock, vdd / 2, "rise")
+    near = converter[(converter >= ring[0] - period) & (converter < ring[-1])]
+    counted = 0
+    if near.size:
+        phase = np.angle(np.mean(np.exp(2j * np.pi * (near - ring[0]) / period))) / (2 * np.pi)
+        shift = ((phase + 0.5) % 1.0 - 1.0) * period
+        counted = np.count_nonzero((converter >= ring[0] + shift) & (converter < ring[-1] + shift))
+    return {"swing": swing, "frequency": 1 / period, "edges_per_period": counted / periods,
             "window": stop - start}
 
 
@@ -190,7 +197,7 @@ def sustain_figures(results, reference):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reference", action="store_true",
-                        help=f"write the tt swings to {REFERENCE.relative_to(ROOT)} (tt, passives 1.0 only)")
+                        help="write the tt swings to bench/sustain_reference.csv (tt, passives 1.0 only)")
     args = parser.parse_args(argv)
     env = spice.corner_from_env()
     if args.reference and not nominal(env):
@@ -203,9 +210,9 @@ def main(argv=None):
     # run every case, then judge against tt
     results = run_cases(env)
     if args.reference:
-        write_reference(results)
-        log(f"wrote {REFERENCE.relative_to(ROOT)}")
-    figures = sustain_figures(results, read_reference())
+        write_reference(results, REFERENCE)
+        log(f"wrote {REFERENCE}")
+    figures = sustain_figures(results, read_reference(REFERENCE))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
 
