@@ -28,6 +28,8 @@ CROSSINGS = {
     "fast_hot_low": dict(corner="ff", at={"vdd": 0.665, "temp": 85.0}),
     "fast_passives_high": dict(corner="ff", at={"res_scale": 1.2, "cap_scale": 1.2}),
     "slow_passives_low": dict(corner="ss", at={"res_scale": 0.8, "cap_scale": 0.8}),
+    "slow_resistors_low": dict(corner="ss", at={"res_scale": 0.8, "cap_scale": 1.2}),
+    "fast_resistors_high": dict(corner="ff", at={"res_scale": 1.2, "cap_scale": 0.8}),
 }
 
 # The shortest bench that judges each block
@@ -38,6 +40,7 @@ BENCHES = {
     "pumptrack": "cp (tracking ends)",
     "vco": "vco",
     "tail": "vco",
+    "sustain": "vco, d2s (sustain)",
     "divider": "d2s, div2, div8",
     "duty": "outbuf",
     "standby": "lpf (C1 held)",
@@ -74,12 +77,31 @@ def read_corners(config, root=ROOT):
         raise CrossingError(str(exc)) from exc
 
 
-def command(config, bench, crossing, folder):
+def command(config, bench, crossing, folder, root=ROOT):
+    """signoff sim of one bench at one crossing.
+
+    A row's own at would replace the corner's value of a condition that the crossing leaves alone, and
+    split the run into one for each row, so every condition that a row of the bench sets is given too.
+    """
     spec = CROSSINGS[crossing]
+    at = dict(spec["at"])
+    values = conditions(config, crossing, root)
+    rows, _ = read_rows(config, root)
+    for row in bench_rows(rows, bench):
+        for name in row.get("at", {}):
+            if name in values and name != "process":
+                at.setdefault(name, values[name])
     words = ["signoff", "sim", str(config), bench, "--corner", spec["corner"], "--out", str(folder), "-j", "1"]
-    for name, value in spec["at"].items():
+    for name, value in at.items():
         words += ["--at", f"{name}={value:g}"]
     return words
+
+
+def read_rows(config, root=ROOT):
+    try:
+        return tables.read_rows(config, root=root)
+    except tables.TableError as exc:
+        raise CrossingError(str(exc)) from exc
 
 
 def run_folder(runs, bench, crossing):

@@ -51,6 +51,15 @@ unit = "ps"
 about = "detector window (transistors)"
 
 [[spec]]
+name = "sustain_resistors_low"
+figure = "sustain.swing_ratio"
+min = 0.5
+at = {res_scale = 0.8, cap_scale = 1.2}
+corners = ["ss"]
+reason = "slow"
+about = "ring swing over its tt value (transistors)"
+
+[[spec]]
 name = "spe_stretch"
 figure = "window.spe_ps"
 max = 10
@@ -66,6 +75,8 @@ HEADERS = {
                                  ".param cap_scale=0.8\n",
     ("ff", "fast_hot_low"): ".include /kit/7nm_FF.pm\n.temp 85.0\n.param vdd=0.665\n.param res_scale=0.8\n"
                             ".param cap_scale=0.8\n",
+    ("ss", "slow_resistors_low"): ".include /kit/7nm_SS.pm\n.temp 85.0\n.param vdd=0.665\n.param res_scale=0.8\n"
+                                  ".param cap_scale=1.2\n",
 }
 
 
@@ -283,7 +294,10 @@ def test_crossings_of_the_project_configuration():
         "fast_hot_low": {"process": "ff", "vdd": 0.665, "temp": 85.0, "res_scale": 0.8, "cap_scale": 0.8},
         "fast_passives_high": {"process": "ff", "vdd": 0.735, "temp": -40.0, "res_scale": 1.2, "cap_scale": 1.2},
         "slow_passives_low": {"process": "ss", "vdd": 0.665, "temp": 85.0, "res_scale": 0.8, "cap_scale": 0.8},
+        "slow_resistors_low": {"process": "ss", "vdd": 0.665, "temp": 85.0, "res_scale": 0.8, "cap_scale": 1.2},
+        "fast_resistors_high": {"process": "ff", "vdd": 0.735, "temp": -40.0, "res_scale": 1.2, "cap_scale": 0.8},
     }
+    assert list(crossings.CROSSINGS) == list(meant)
     for name, values in meant.items():
         got = crossings.conditions(ROOT / "signoff/pll.toml", name)
         print(name, got)
@@ -297,6 +311,30 @@ def test_command_sets_every_condition_with_its_own_at():
     assert words[words.index("--corner") + 1] == "ff"
     pairs = [words[k + 1] for k, word in enumerate(words) if word == "--at"]
     assert pairs == ["vdd=0.665", "temp=85"]
+    assert crossings.command("signoff/pll.toml", "sustain", "slow_passives_low", "build/run")[-4:] == \
+        ["--at", "res_scale=0.8", "--at", "cap_scale=0.8"]
+
+
+@pytest.mark.parametrize("crossing, pairs", [
+    ("slow_cold", ["temp=-40", "res_scale=1.2", "cap_scale=1.2"]),
+    ("slow_resistors_low", ["res_scale=0.8", "cap_scale=1.2"]),
+    ("fast_hot_low", ["vdd=0.665", "temp=85", "res_scale=0.8", "cap_scale=0.8"]),
+])
+def test_command_holds_a_bench_with_row_conditions_to_the_crossing(config, tmp_path, crossing, pairs):
+    words = crossings.command(config, "sustain", crossing, "build/run", root=tmp_path)
+    print(" ".join(words))
+    assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == pairs
+
+
+def test_a_row_with_its_own_conditions_is_judged_at_the_crossing(config, tmp_path):
+    make_run(tmp_path / "runs", "sustain", "slow_resistors_low", 1,
+             "sustain_resistors_low,ss cap_scale=1.2 res_scale=0.8,0.0012,,schematic\n")
+    out, _ = judge(config, tmp_path, ["sustain"], ["slow_resistors_low"])
+    result = by_row(out)[("sustain_resistors_low", "slow_resistors_low")]
+    assert result["value"] == pytest.approx(0.0012) and result["status"] == "missed"
+    _, records = judge(config, tmp_path, ["sustain"], ["slow_resistors_low"])
+    text = crossings.document(out, records, ["sustain"], ["slow_resistors_low"], config, tmp_path)
+    assert "| slow_resistors_low | ss | ss devices, 0.665 V, 85 C, resistors 0.8, capacitors 1.2 |" in text
 
 
 def test_every_bench_has_rows_in_the_project_configuration():
