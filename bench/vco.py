@@ -5,6 +5,7 @@ import math
 import pathlib
 import resource
 import sys
+import threading
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -156,16 +157,45 @@ def read_band(folder, name, code, temp, levels, vdd, guarded=True):
     return results, short
 
 
+class Slowest:
+    """Lowest frequency seen so far in each band at each temperature, shared by the runs of a bench."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.seen = {}
+
+    def add(self, code, temp, frequencies):
+        with self.lock:
+            self.seen[code, temp] = min([*frequencies, self.seen.get((code, temp), math.inf)])
+
+    def stop(self, code, temp):
+        """Stop time of a band's first run: long enough for the band, or for the next band below, if seen.
+
+        A band runs no slower than the bands below it, so the next band below gives a stop that is long
+        enough unless the band's own run goes to a lower control voltage, which is then run again.
+        """
+        with self.lock:
+            below = [band for band, at in self.seen if at == temp and band <= code]
+            if not below:
+                return RUN_STOP_NS * 1e-9
+            return max(RUN_STOP_NS * 1e-9, swing_stop(self.seen[max(below), temp]))
+
+
 def run_band(env, code, temp, levels):
     """Frequencies in Hz of one band at one temperature, in the order of levels.
 
-    A level too slow for its swing to be judged within RUN_STOP_NS is run again, long enough.
+    The first run's stop comes from env["slowest"] where the bench keeps one, and a level too slow for
+    its swing to be judged within it is run again, long enough.
     """
+    slowest = env.get("slowest")
     folder = pathlib.Path(env["dir"])
     name = run_name(code, temp, levels)
     nodeset = env.get("states", {}).get(temp)
-    spice.run_deck(deck(env, code, temp, levels, nodeset), name, folder)
+    first = slowest.stop(code, temp) if slowest else RUN_STOP_NS * 1e-9
+    spice.run_deck(deck(env, code, temp, levels, nodeset, first), name, folder)
     results, short = read_band(folder, name, code, temp, levels, env["vdd"])
+    if slowest:
+        slowest.add(code, temp, results)
 
     # run the slow levels again to judge their swing
     if short:
@@ -505,6 +535,7 @@ def main():
     # start every operating point from the reference band's, then simulate what the window, the
     # search and the hold need
     env["states"] = reference_states(env, key(params["vwin_mid"]))
+    env["slowest"] = Slowest()
     table = {}
     cases = collect(env, params, table)
     write_table(pathlib.Path(env["dir"]) / "vco_table.csv", table)

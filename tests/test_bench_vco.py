@@ -176,6 +176,37 @@ def test_run_band_runs_a_slow_level_again_to_judge_its_swing(monkeypatch, tmp_pa
     assert vco.swing_stop(3.0e9) == pytest.approx(3.3e-9, abs=1e-15)
 
 
+def test_a_band_runs_first_as_long_as_the_slowest_band_below_needs():
+    slowest = vco.Slowest()
+    assert slowest.stop(3, vco.HOT) == pytest.approx(vco.RUN_STOP_NS * 1e-9)
+    slowest.add(1, vco.HOT, [3.2e9, 3.0e9])
+    slowest.add(2, vco.HOT, [3.4e9])
+    slowest.add(1, vco.COLD, [2.0e9])
+    slowest.add(6, vco.HOT, [9.0e9])
+    assert slowest.stop(3, vco.HOT) == pytest.approx(vco.swing_stop(3.4e9))
+    assert slowest.stop(2, vco.HOT) == pytest.approx(vco.swing_stop(3.4e9))
+    assert slowest.stop(1, vco.HOT) == pytest.approx(vco.swing_stop(3.0e9))
+    assert slowest.stop(0, vco.HOT) == pytest.approx(vco.RUN_STOP_NS * 1e-9)
+    assert slowest.stop(7, vco.HOT) == pytest.approx(vco.RUN_STOP_NS * 1e-9)
+
+
+def test_run_band_takes_its_first_stop_from_the_bands_below(monkeypatch, tmp_path):
+    runs = []
+
+    def run_deck(text, name, folder):
+        runs.append((name, re.search(r"^\.param stop = (\S+)$", text, re.M).group(1)))
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "read_wrdata",
+                        lambda path, names: ring_clock(3.2, step=1e-12, stop_ns=float(runs[-1][1]) * 1e9))
+    slowest = vco.Slowest()
+    slowest.add(4, vco.HOT, [3.0e9])
+    code, temp, results = vco.run_band(dict(ENV, dir=str(tmp_path), slowest=slowest), 5, vco.HOT, (0.25,))
+    assert runs == [("vco_b5_hot_v250", "3.3e-09")]
+    assert slowest.seen[5, vco.HOT] == pytest.approx(3.2e9, rel=1e-3)
+
+
 def test_run_band_fails_on_a_missing_wave(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     with pytest.raises(SimulationError):
