@@ -1,10 +1,13 @@
 """Operating-point starts"""
 import math
 import pathlib
+import sys
+import threading
 
 from bench import spice
 
 PER_LINE = 8
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
 def nodeset_lines(voltages, driven=(), digits=9):
@@ -57,3 +60,63 @@ def read_initial_state(path):
         raise spice.SimulationError(f"{path}: the first point holds a value that is not finite")
     return {name[2:-1]: value for name, value in zip(names, first)
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def failed_operating_point(folder, name):
+    """Whether the log of run name in folder shows that its operating point found no solution."""
+    path = pathlib.Path(folder) / f"{name}.log"
+    return path.exists() and OPERATING_POINT_FAILED in path.read_text()
+
+
+def deck_names(text):
+    """Instances and words that a deck's element lines name, with its bench fragments read in."""
+    instances, words = set(), set()
+    for line in spice.expand(text).splitlines():
+        fields = line.split("$", 1)[0].lower().split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        words.update(fields[1:])
+        if fields[0].startswith("x"):
+            instances.add(fields[0])
+    return instances, words
+
+
+def in_deck(voltages, text):
+    """The node voltages whose nodes a deck holds: its own nodes and those inside its instances."""
+    instances, words = deck_names(text)
+    kept = {node: value for node, value in voltages.items()
+            if (node.split(".", 1)[0] in instances if "." in node else node in words)}
+    if not kept:
+        raise spice.SimulationError("the deck holds none of the nodes of the starting point")
+    return kept
+
+
+class Start:
+    """Node voltages that runs start again from, solved once, when the first of them needs them."""
+
+    def __init__(self, solve):
+        self.solve = solve
+        self.lock = threading.Lock()
+        self.voltages = None
+
+    def __call__(self):
+        with self.lock:
+            if self.voltages is None:
+                self.voltages = self.solve()
+            return self.voltages
+
+
+def run_from_start(text, name, folder, start, driven=()):
+    """Run a deck, and run it again from the node voltages that start gives when its operating point fails.
+
+    At ss and -40 C the operating point of some ring decks has no solution from the default guess (gmin
+    and source stepping both fail), while the same circuit solves from a nearby solved point.
+    """
+    try:
+        return spice.run_deck(text, name, folder)
+    except spice.SimulationError:
+        if not failed_operating_point(folder, name):
+            raise
+    print(f"{name}: no operating point from the default guess, run again from the starting point",
+          file=sys.stderr, flush=True)
+    return spice.run_deck(with_nodeset(text, in_deck(start(), text), driven), name, folder)

@@ -145,9 +145,12 @@ SEEDS = tuple(range(1, 21))
 class CornerRing:
     """Frequency of the ring at a band and control voltage at the corner's temperature, each point run once."""
 
-    def __init__(self, env):
+    def __init__(self, env, level):
         self.env = env
         self.points = {}
+
+        # start a ring deck whose operating point fails from the oscillator bench's reference point
+        self.start = nodeset.Start(lambda: vco.reference_state(env, env["temp"], level, "pump_ring_reference"))
 
     def run(self, band, levels):
         levels = [vco.key(level) for level in levels if (band, vco.key(level)) not in self.points]
@@ -157,7 +160,7 @@ class CornerRing:
         name = f"pump_ring_b{band}_v{round(levels[0] * 1000)}"
         text = spice.deck("pump_ring", self.env, params={"band": band, "level": levels[0]},
                           variables={"run": name, "levels": vco.level_list(levels)})
-        spice.run_deck(text, name, folder)
+        nodeset.run_from_start(text, name, folder, self.start, vco.DRIVEN)
         for level in levels:
             wave = spice.read_wrdata(folder / vco.wave_name(name, level), ["ck"])
             try:
@@ -418,7 +421,7 @@ def lock_figures(env, params):
 
     # Find the band for 4.0 GHz at the window's middle, its lock and local gain, and the codes that the
     # trim takes from the gain between the quarter presets, which it counts there.
-    ring = CornerRing(env)
+    ring = CornerRing(env, vco.key(vmid))
     band = loop.search_band(ring, LOCK_TARGET, vmid)
     presets = vco.quarter_presets(params)
     vlock, kvco = lock_gain(ring, band, presets, params["vtrack_lo"], params["vtrack_hi"], LOCK_TARGET)

@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import codes, measure, spice  # noqa: E402
-from bench.nodeset import nodeset_lines, read_initial_state  # noqa: E402
+from bench.nodeset import failed_operating_point, nodeset_lines, read_initial_state  # noqa: E402
 from model import linear  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -59,12 +59,12 @@ def deck(env, code, temp, levels, nodeset=None):
                       lines=nodeset or ())
 
 
-def reference_deck(env, temp, level):
+def reference_deck(env, temp, level, name=None, lines=()):
     """The first time point of the middle band, whose node voltages start every other operating point."""
     # Set vctrl in the control section, as the band runs do: a value that passes through .param can come
     # out one bit off the literal, and the operating point then moves in its sixth digit.
     return spice.deck("vco_reference", env, params={"band": REFERENCE_BAND, "level": level, "celsius": temp},
-                      variables={"run": reference_name(temp), "level": level})
+                      variables={"run": name or reference_name(temp), "level": level}, lines=lines)
 
 
 def level_list(levels):
@@ -81,6 +81,15 @@ DRIVEN = {"vdd", "en", "wake", "cen", "pd", "rstn", "vc", "op", "on", *codes.BAN
 NODESET_DIGITS = 6
 
 
+def reference_state(env, temp, level, name=None, start=None):
+    """Node voltages at the first time point of the reference band, started from start's voltages if given."""
+    folder = pathlib.Path(env["dir"])
+    name = name or reference_name(temp)
+    lines = nodeset_lines(start, DRIVEN, NODESET_DIGITS) if start else ()
+    spice.run_deck(reference_deck(env, temp, level, name, lines), name, folder)
+    return read_initial_state(folder / f"{name}.raw")
+
+
 def reference_states(env, level):
     """Nodeset lines at each temperature, from the operating point of the reference band.
 
@@ -91,11 +100,26 @@ def reference_states(env, level):
     folder = pathlib.Path(env["dir"])
 
     def one(temp):
-        spice.run_deck(reference_deck(env, temp, level), reference_name(temp), folder)
-        return temp, read_initial_state(folder / f"{reference_name(temp)}.raw")
+        try:
+            return temp, reference_state(env, temp, level)
+        except spice.SimulationError:
+            if not failed_operating_point(folder, reference_name(temp)):
+                raise
+            return temp, None
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         states = dict(pool.map(one, TEMPERATURES))
+
+    # Start a reference that has no operating point from the default guess from the other temperature's.
+    # At ff, 0.665 V and -40 C gmin and source stepping both failed on an earlier ring.
+    solved = {temp: state for temp, state in states.items() if state is not None}
+    if not solved:
+        raise spice.SimulationError(f"the reference band has no operating point at {level} V at either temperature")
+    for temp in TEMPERATURES:
+        if temp not in solved:
+            other = next(iter(solved))
+            log(f"reference at {temp:g} C: no operating point from the default guess, started from {other:g} C's")
+            states[temp] = reference_state(env, temp, level, start=solved[other])
     log(f"reference operating points of band {REFERENCE_BAND} at {level} V: "
         + ", ".join(f"{len(set(state) - DRIVEN)} nodes at {temp:g} C" for temp, state in states.items()))
     return {temp: nodeset_lines(state, DRIVEN, NODESET_DIGITS) for temp, state in states.items()}

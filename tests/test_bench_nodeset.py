@@ -107,3 +107,94 @@ def test_read_initial_state_fails_on_a_missing_or_garbled_file(cases, tmp_path):
 def test_raw_file_to_nodeset_lines(cases):
     lines = nodeset.nodeset_lines(nodeset.read_initial_state(cases / "vco_reference_raw.txt"), {"vdd"})
     assert lines == [".nodeset v(vctrl)=0.35 v(xvco.nfix)=0.3915"]
+
+
+# runs started again from a solved point
+
+FAILED_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vctrl"
+"""
+RING_DECK = """* ring
+Vdd vdd 0 0.7
+Vc vc 0 0.35
+Rc vc vctrl 10k
+Xvco vdd 0 vctrl op on vco $ ring
+Cl op 0 1f
+.ic v(op)=0.66 v(on)=0.42
+.control
+run
+.endc
+.end
+"""
+START = {"vdd": 0.7, "vctrl": 0.351, "op": 0.66, "xvco.x": 0.3916, "xdiv8.ck": 0.0, "fb": 0.7}
+
+
+def fake_ngspice(monkeypatch, logs):
+    """Stand-in for ngspice that writes each log in turn and fails as the real runner does on an error."""
+    decks = []
+
+    def run_deck(text, name, folder, **kwargs):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        return log
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return decks
+
+
+def test_failed_operating_point_reads_the_log(tmp_path):
+    (tmp_path / "ring.log").write_text(FAILED_LOG)
+    (tmp_path / "late.log").write_text("Error: Timestep too small at 1.2 ns\n")
+    assert nodeset.failed_operating_point(tmp_path, "ring")
+    assert not nodeset.failed_operating_point(tmp_path, "late")
+    assert not nodeset.failed_operating_point(tmp_path, "none")
+
+
+def test_in_deck_keeps_the_deck_nodes_and_those_inside_its_instances():
+    assert nodeset.in_deck(START, RING_DECK) == {"vdd": 0.7, "vctrl": 0.351, "op": 0.66, "xvco.x": 0.3916}
+
+
+def test_in_deck_fails_when_the_deck_holds_none_of_the_nodes():
+    with pytest.raises(SimulationError):
+        nodeset.in_deck({"xdiv8.ck": 0.0, "fb": 0.7}, RING_DECK)
+
+
+def test_run_from_start_runs_again_from_the_start_when_the_operating_point_fails(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [FAILED_LOG, "No. of Data Rows : 417\n"])
+    calls = []
+    log = nodeset.run_from_start(RING_DECK, "ring", tmp_path, lambda: calls.append(1) or START, {"vdd", "op"})
+    print(decks[1])
+    assert log == "No. of Data Rows : 417\n" and calls == [1]
+    assert decks[0] == RING_DECK
+    assert ".nodeset v(vctrl)=0.351 v(xvco.x)=0.3916\n\n.control" in decks[1]
+    assert decks[1].replace(".nodeset v(vctrl)=0.351 v(xvco.x)=0.3916\n\n", "") == RING_DECK
+
+
+def test_run_from_start_leaves_a_run_that_solves_alone(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, ["No. of Data Rows : 417\n"])
+    nodeset.run_from_start(RING_DECK, "ring", tmp_path, lambda: pytest.fail("start asked for"))
+    assert decks == [RING_DECK]
+
+
+@pytest.mark.parametrize("logs", [["Error: Timestep too small at 1.2 ns\n"],
+                                  [FAILED_LOG, FAILED_LOG]])
+def test_run_from_start_fails_on_any_other_error_or_a_second_failure(monkeypatch, tmp_path, logs):
+    decks = fake_ngspice(monkeypatch, logs)
+    with pytest.raises(SimulationError):
+        nodeset.run_from_start(RING_DECK, "ring", tmp_path, lambda: START)
+    assert len(decks) == len(logs)
+
+
+def test_start_solves_once():
+    calls = []
+    start = nodeset.Start(lambda: calls.append(1) or {"vctrl": 0.35})
+    assert start() == start() == {"vctrl": 0.35}
+    assert calls == [1]

@@ -510,3 +510,29 @@ def test_zero_offset_interpolates_between_the_points_around_it(order):
 ])
 def test_near_worst_takes_the_seeds_close_to_the_worst_either_way(offsets, margin, seeds):
     assert pump.near_worst(offsets, margin) == seeds
+
+
+def test_corner_ring_starts_a_run_without_an_operating_point_from_the_reference(monkeypatch, tmp_path):
+    env = {"vdd": 0.7, "temp": -40.0, "dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp",
+           "res_scale": 1.2, "cap_scale": 1.2}
+    references, decks = [], []
+
+    def reference_state(run_env, temp, level, name):
+        references.append((temp, level, name))
+        return {"vctrl": 0.351, "xvco.x": 0.3916, "op": 0.66, "xdiv8.ck": 0.0}
+
+    def run_deck(text, name, folder, **kwargs):
+        decks.append(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        time = np.arange(0, 1.6e-9, 0.5e-12)
+        np.savetxt(folder / f"{name}_0.35.txt", np.column_stack([time, 0.35 + 0.3 * np.sin(2 * np.pi * 4.2e9 * time)]))
+        return ""
+
+    monkeypatch.setattr(pump.vco, "reference_state", reference_state)
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    ring = pump.CornerRing(env, 0.35)
+    assert ring.frequency(10, 0.35) == pytest.approx(4.2e9, rel=1e-3)
+    assert references == [(-40.0, 0.35, "pump_ring_reference")]
+    assert ".nodeset" not in decks[0] and ".nodeset v(vctrl)=0.351 v(xvco.x)=0.3916\n" in decks[1]

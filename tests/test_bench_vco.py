@@ -546,3 +546,59 @@ def test_reference_states_give_nodeset_lines_at_each_temperature(cases, tmp_path
     assert set(states) == set(vco.TEMPERATURES)
     for lines in states.values():
         assert lines == [".nodeset v(vctrl)=0.35 v(xvco.nfix)=0.3915"]
+
+
+def reference_runs(cases, monkeypatch, failing):
+    """Stand-in for ngspice whose reference runs at the temperatures in failing find no operating point
+    unless they start from a nodeset, and leave the hand-written raw file otherwise."""
+    decks = {}
+
+    def run_deck(text, name, folder, **kwargs):
+        decks.setdefault(name, []).append(text)
+        folder = pathlib.Path(folder)
+        if any(name == vco.reference_name(temp) for temp in failing) and ".nodeset" not in text:
+            (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        (folder / f"{name}.raw").write_text((cases / "vco_reference_raw.txt").read_text())
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run_deck", run_deck)
+    return decks
+
+
+def test_a_reference_without_an_operating_point_starts_from_the_other_temperature(cases, tmp_path, monkeypatch):
+    decks = reference_runs(cases, monkeypatch, [vco.COLD])
+    states = vco.reference_states({**ENV, "dir": str(tmp_path)}, 0.35)
+    cold = decks[vco.reference_name(vco.COLD)]
+    assert len(cold) == 2 and ".nodeset" not in cold[0]
+    assert ".nodeset v(vctrl)=0.35 v(xvco.nfix)=0.3915" in cold[1].splitlines()
+    assert decks[vco.reference_name(vco.HOT)] == [cold[0].replace("-40.0", "85.0").replace("_cold", "_hot")]
+    assert states[vco.COLD] == states[vco.HOT] == [".nodeset v(vctrl)=0.35 v(xvco.nfix)=0.3915"]
+
+
+def test_references_fail_without_an_operating_point_at_either_temperature(cases, tmp_path, monkeypatch):
+    reference_runs(cases, monkeypatch, vco.TEMPERATURES)
+    with pytest.raises(SimulationError, match="either temperature"):
+        vco.reference_states({**ENV, "dir": str(tmp_path)}, 0.35)
+
+
+def test_a_reference_that_fails_in_another_way_is_not_run_again(cases, tmp_path, monkeypatch):
+    decks = reference_runs(cases, monkeypatch, [])
+
+    def run_deck(text, name, folder, **kwargs):
+        decks.setdefault(name, []).append(text)
+        (pathlib.Path(folder) / f"{name}.log").write_text("Error: unknown subckt: xvco\n")
+        raise SimulationError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(vco.spice, "run_deck", run_deck)
+    with pytest.raises(SimulationError, match="exited with 1"):
+        vco.reference_states({**ENV, "dir": str(tmp_path)}, 0.35)
+    assert all(len(texts) == 1 for texts in decks.values())
+
+
+def test_reference_state_takes_a_named_run_at_any_temperature(cases, tmp_path, monkeypatch):
+    decks = reference_runs(cases, monkeypatch, [])
+    state = vco.reference_state({**ENV, "dir": str(tmp_path)}, 25.0, 0.35, "pump_ring_reference")
+    lines = decks["pump_ring_reference"][0].splitlines()
+    assert ".param celsius = 25.0" in lines and "set run = pump_ring_reference" in lines
+    assert state == {"vctrl": pytest.approx(0.35), "xvco.nfix": pytest.approx(0.3915), "vdd": pytest.approx(0.7)}
