@@ -670,6 +670,22 @@ swing holds to the end of its run. The vco bench's operating point at ff, 0.665 
 with a 10 Gohm shunt in place of its 100 Gohm, and the duty and pump benches' ring decks did not converge at
 ss and -40 C. These crossings were run on the ring before its swing reference was enlarged.
 
+On the present ring, the pump bench's ring deck at ss and -40 C (band 10 at 0.35 V) found no operating point
+from the default guess. Gmin stepping, source stepping and the transient operating point all failed, with
+ngspice pointing at vctrl. In scratch runs of the same deck band 9 failed too, while bands 8 and 11 solved.
+The oscillator bench's reference deck (band 8, converter off, dividers in reset) solves at the same
+conditions. A pump ring deck whose operating point fails is now run again with the reference deck's node
+voltages as its nodeset, from which it solves. Runs that solve alone are not touched. The duty bench's ring
+decks solved alone at ss and -40 C on this ring (the duty bench and scratch runs of bands 8, 9, 10 and 12).
+Its deck at ff, 0.735 V and -40 C with resistors and capacitors 1.2 (band 8 at 0.35 V) found no operating
+point even when started from the solved point of the same ring, div2 and buffer with the converter off, so
+it is left with the converter's failure at that crossing.
+
+The oscillator bench's reference at ff, 0.665 V and -40 C failed the same way on the ring before its swing
+reference was enlarged, and solves alone on the present ring. A reference that fails at one temperature is
+now started from the other temperature's point. A scratch deck of the earlier ring at that crossing then
+solved at -40 C from the 85 C point.
+
 ## Logic flow
 
 The first constraints gave every path from the fb domain to ref_clk one fb period, output ports included,
