@@ -52,6 +52,11 @@ REFRESH_PATTERN = re.compile(r"^\s*parameter\s+int\s+REFRESH_CYCLES\s*=\s*([^\s,
 INTERVAL_STEP = 20.0
 INTERVAL_TAIL = 200.0
 
+# C1 leaks most at the ends of the tracking range, five times as much at 0.50 V as at the window's middle at
+# ff, 0.665 V and 85 C, so the hold is read from both ends and the middle, and the refresh interval is set
+# from the worst of them. The keys name the parameters in params.sp.
+HOLD_POINTS = {"lo": "vtrack_lo", "mid": "vwin_mid", "hi": "vtrack_hi"}
+
 # nodes that the held state sets, and how near the lock voltage the reference point must put C1
 HELD_NODES = ["hold", "holdn", "xlpf.holdb", "xlpf.h", "xlpf.a", "xlpf.buf", "vctrl", "xlpf.c1"]
 START_TOLERANCE = 1e-3
@@ -96,10 +101,10 @@ def deck(env, name, plan, state):
     return spice.deck(deck_name, env, params=params, variables={"run": name}, lines=clamp)
 
 
-def reference_point(env, start):
+def reference_point(env, start, name="standby_op"):
     folder = pathlib.Path(env["dir"])
-    voltages = nodeset.operating_point(reference_deck(env, start), "standby_op", folder)
-    print("standby_op: done", file=sys.stderr, flush=True)
+    voltages = nodeset.operating_point(reference_deck(env, start), name, folder)
+    print(f"{name}: done", file=sys.stderr, flush=True)
     return held_state(voltages, env["vdd"], start)
 
 
@@ -297,10 +302,67 @@ def figures(env, folder):
             "droop_mv": droop_held * 1e3, "release_step_mv": step * 1e3}
 
 
+def held_droop(wave, interval):
+    """C1's movement (V) over a hold of interval (s) from the run's start, and vctrl at its end."""
+    time = measure.finite_array(wave["time"], "held run time")
+    c1 = measure.finite_array(wave["c1"], "held run C1")
+    vctrl = measure.finite_array(wave["vctrl"], "held run vctrl")
+    if not time.shape == c1.shape == vctrl.shape:
+        raise measure.MeasurementError("held run: time, C1 and vctrl differ in length")
+    if np.any(np.diff(time) < 0) or time[0] != 0:
+        raise measure.MeasurementError("held run: time does not rise from zero")
+    if time[-1] < interval - 1e-12:
+        raise measure.MeasurementError(f"held run ends at {time[-1] * 1e6:.3f} us, before the interval's "
+                                       f"{interval * 1e6:.3f} us")
+    return abs(float(np.interp(interval, time, c1)) - c1[0]), float(np.interp(interval, time, vctrl))
+
+
+def hold_droops(env, folder, keys):
+    """C1's droop (mV) over the longest refresh interval with hold set, from each named point of HOLD_POINTS."""
+    env = dict(env, dir=str(folder))
+    params = spice.read_params(ROOT / "spice/params.sp")
+    interval = refresh_interval(LOGIC)
+    plan = dict(release=None, stop=round(interval * 1e9, 3), step=INTERVAL_STEP)
+
+    # Start each point from its own reference point and hold it for the whole interval. Hold is not
+    # released, because at 0.20 V vctrl and C1 are still 0.1 mV apart 40 ns after it (ff, 0.665 V, 85 C).
+    def held(key):
+        start = params[HOLD_POINTS[key]]
+        state = reference_point(env, start, f"standby_op_{key}")
+        _, wave = run_plan(env, f"hold_{key}", plan, state)
+        try:
+            droop, vctrl = held_droop(wave, interval)
+        except measure.MeasurementError as exc:
+            raise spice.SimulationError(f"hold from {start:.3f} V: {exc}") from exc
+        print(f"held from {start:.3f} V for {interval * 1e6:.2f} us: C1 moved {droop * 1e3:.4f} mV, vctrl sat at "
+              f"{vctrl:.4f} V (schematic)", file=sys.stderr, flush=True)
+        return key, droop * 1e3
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(pool.map(held, keys))
+
+
+def worst_droop(droops):
+    """Per-point droop figures and droop_mv, the worst of them, from a droop (mV) at every point of HOLD_POINTS."""
+    missing = [key for key in HOLD_POINTS if key not in droops]
+    if missing:
+        raise spice.SimulationError("no droop at " + ", ".join(missing))
+    if not all(np.isfinite(droops[key]) and droops[key] >= 0 for key in HOLD_POINTS):
+        raise spice.SimulationError("a droop is not a finite size: " + str(droops))
+    found = {f"droop_{key}_mv": float(droops[key]) for key in HOLD_POINTS}
+    found["droop_mv"] = max(found.values())
+    return found
+
+
 def main():
     started = monotonic()
     env = spice.corner_from_env()
-    for name, value in figures(env, env["dir"]).items():
+
+    # read every figure at the window's middle, then hold from the range's ends
+    found = figures(env, env["dir"])
+    droops = {"mid": found["droop_mv"], **hold_droops(env, env["dir"], ["lo", "hi"])}
+    found.update(worst_droop(droops))
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"standby bench took {monotonic() - started:.0f} s, simulator CPU {cpu.ru_utime + cpu.ru_stime:.0f} s",

@@ -18,7 +18,7 @@ module pll_ctrl
     parameter int FLAG_CYCLES = 2,
     parameter int LOSS_CYCLES = 4,
     parameter int ACQUIRE_TIMEOUT_CYCLES = 4096,
-    parameter int REFRESH_CYCLES = 65536,           // 0.21 to 0.26 ms, before any droop figure of C1
+    parameter int REFRESH_CYCLES = 32768,           // 105 to 131 us, half C1's droop budget at 0.50 V
     parameter int WATCHDOG_FB_CYCLES = 4
 ) (
     input  logic        ref_clk,

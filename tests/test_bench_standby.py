@@ -376,26 +376,131 @@ def run_main(monkeypatch, capsys, waves, tmp_path):
     monkeypatch.setattr(standby, "LOGIC", write_logic(tmp_path, LOGIC_TEXT))
     monkeypatch.setattr(spice, "corner_from_env",
                         lambda: {"corner": "tt", "cap_scale": 1.0, "vdd": 0.7, "dir": str(tmp_path)})
-    monkeypatch.setattr(standby, "reference_point", lambda env, start: {})
+    monkeypatch.setattr(standby, "reference_point", lambda env, start, name="standby_op": {})
     monkeypatch.setattr(standby, "run_plan", lambda env, key, plan, state: (key, waves[key]))
     standby.main()
     output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
+def hold_wave(c1_rate, vctrl_level, start=LOCK, interval=INTERVAL):
+    """C1 ramping from start at c1_rate (V/s) and vctrl settling onto vctrl_level, held to the interval's end."""
+    time = np.append(np.arange(0, interval, 20e-9), interval)
+    return {"time": time, "c1": start + c1_rate * time, "vctrl": vctrl_level + (start - vctrl_level) * np.exp(-time / 10e-6)}
+
+
+def end_waves(low_rate=1.0, high_rate=-20.0):
+    """Held intervals from the tracking range's ends, C1 moving at the given rates (V/s)."""
+    return {"hold_lo": hold_wave(low_rate, 0.10, 0.20), "hold_hi": hold_wave(high_rate, 0.49, 0.50)}
+
+
+@pytest.mark.parametrize("c1_rate", [-20.0, 20.0, -1.0])
+def test_held_droop_reads_c1_at_the_interval_end(c1_rate):
+    droop, vctrl = standby.held_droop(hold_wave(c1_rate, 0.60, 0.50), INTERVAL)
+    assert droop == pytest.approx(abs(c1_rate) * INTERVAL, rel=1e-9)
+    assert vctrl == pytest.approx(0.60 - 0.10 * np.exp(-INTERVAL / 10e-6), abs=1e-9)
+
+
+def test_held_droop_reads_the_interval_not_the_run_end():
+    wave = hold_wave(-20.0, 0.49, 0.50, 2 * INTERVAL)
+    droop, _ = standby.held_droop(wave, INTERVAL)
+    assert droop == pytest.approx(20.0 * INTERVAL, rel=1e-9)
+
+
+def test_held_droop_fails_on_a_short_or_garbled_run():
+    wave = hold_wave(-20.0, 0.49, 0.50, 0.5 * INTERVAL)
+    with pytest.raises(MeasurementError):
+        standby.held_droop(wave, INTERVAL)
+    wave = hold_wave(-20.0, 0.49, 0.50)
+    wave["vctrl"][3] = np.inf
+    with pytest.raises(MeasurementError):
+        standby.held_droop(wave, INTERVAL)
+    wave = hold_wave(-20.0, 0.49, 0.50)
+    wave["time"] = wave["time"][::-1]
+    with pytest.raises(MeasurementError):
+        standby.held_droop(wave, INTERVAL)
+
+
 def test_main_prints_each_figure_in_its_unit(monkeypatch, capsys, tmp_path):
     held = held_wave(-3.4, 8.4e3)
     waves = {"droop": held, "release": release_wave(held, -16e-6),
-             "interval": interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6)}
+             "interval": interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6), **end_waves()}
     figures = run_main(monkeypatch, capsys, waves, tmp_path)
     print(figures)
     assert figures["droop_mv_per_us"] == pytest.approx(-3.4e-3, rel=1e-5)
     assert figures["vctrl_drift_mv_per_us"] == pytest.approx(8.4, rel=1e-5)
 
     # 65536 cycles at 250 MHz: C1 at 0.35 V less 0.891 mV, vctrl settled at 0.49 V
-    assert figures["droop_mv"] == pytest.approx(0.891290, rel=1e-4)
+    assert figures["droop_mid_mv"] == pytest.approx(0.891290, rel=1e-4)
     assert figures["release_step_mv"] == pytest.approx(-0.016 + WEIGHT * (490 - 349.10871), rel=1e-3)
     assert figures["release_step_mv"] == pytest.approx(1.953, abs=0.01)
+
+    # the ends: 1 V/s up from 0.20 V and 20 V/s down from 0.50 V, the latter the worst
+    assert figures["droop_lo_mv"] == pytest.approx(0.262144, rel=1e-4)
+    assert figures["droop_hi_mv"] == pytest.approx(5.24288, rel=1e-4)
+    assert figures["droop_mv"] == figures["droop_hi_mv"]
+
+
+@pytest.mark.parametrize("low_rate, high_rate, worst", [(1.0, -20.0, "hi"), (-20.0, 1.0, "lo"), (1.0, 2.0, "mid")])
+def test_main_takes_the_worst_droop_from_any_point(monkeypatch, capsys, tmp_path, low_rate, high_rate, worst):
+    held = held_wave(-3.4, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6),
+             "interval": interval_wave(-3.4, 0.49, INTERVAL, -16e-6), **end_waves(low_rate, high_rate)}
+    figures = run_main(monkeypatch, capsys, waves, tmp_path)
+    assert figures["droop_mv"] == figures[f"droop_{worst}_mv"]
+    assert figures["droop_mv"] == max(figures["droop_lo_mv"], figures["droop_mid_mv"], figures["droop_hi_mv"])
+
+
+def test_hold_droops_run_each_point_from_its_own_level(monkeypatch, tmp_path):
+    monkeypatch.setattr(standby, "LOGIC", write_logic(tmp_path, LOGIC_TEXT))
+    waves = {"hold_mid": hold_wave(-3.4, 0.49), **end_waves(-1.0, 20.0)}
+    starts = {}
+
+    def reference(env, start, name):
+        starts[name] = start
+        return {}
+
+    def run(env, key, plan, state):
+        assert plan["release"] is None and plan["stop"] == pytest.approx(INTERVAL * 1e9)
+        return key, waves[key]
+
+    monkeypatch.setattr(standby, "reference_point", reference)
+    monkeypatch.setattr(standby, "run_plan", run)
+    droops = standby.hold_droops({"corner": "tt", "vdd": 0.7}, tmp_path, list(standby.HOLD_POINTS))
+    assert droops == pytest.approx({"lo": 0.262144, "mid": 0.891290, "hi": 5.24288}, rel=1e-4)
+    assert starts == pytest.approx({"standby_op_lo": 0.20, "standby_op_mid": 0.35, "standby_op_hi": 0.50}, abs=1e-9)
+
+
+def test_main_fails_on_a_garbled_end(monkeypatch, capsys, tmp_path):
+    held = held_wave(-3.4, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6),
+             "interval": interval_wave(-3.4, 0.49, INTERVAL, -16e-6), **end_waves()}
+    waves["hold_hi"]["c1"][5] = np.nan
+    with pytest.raises(SimulationError):
+        run_main(monkeypatch, capsys, waves, tmp_path)
+
+
+def test_main_fails_on_an_end_that_stops_early(monkeypatch, capsys, tmp_path):
+    held = held_wave(-3.4, 8.4e3)
+    waves = {"droop": held, "release": release_wave(held, -16e-6),
+             "interval": interval_wave(-3.4, 0.49, INTERVAL, -16e-6), **end_waves()}
+    keep = waves["hold_lo"]["time"] <= 0.9 * INTERVAL
+    waves["hold_lo"] = {key: value[keep] for key, value in waves["hold_lo"].items()}
+    with pytest.raises(SimulationError):
+        run_main(monkeypatch, capsys, waves, tmp_path)
+
+
+@pytest.mark.parametrize("droops", [{"lo": 1.0, "mid": 2.0}, {"lo": 1.0, "mid": 2.0, "hi": np.nan},
+                                    {"lo": 1.0, "mid": -2.0, "hi": 3.0}])
+def test_worst_droop_fails_on_a_missing_or_garbled_point(droops):
+    with pytest.raises(SimulationError):
+        standby.worst_droop(droops)
+
+
+def test_hold_points_name_the_tracking_range_and_the_window_middle():
+    params = spice.read_params(standby.ROOT / "spice/params.sp")
+    levels = {key: params[name] for key, name in standby.HOLD_POINTS.items()}
+    assert levels == pytest.approx({"lo": 0.20, "mid": 0.35, "hi": 0.50}, abs=1e-9)
 
 
 def test_main_fails_on_an_interval_run_that_ends_at_the_release(monkeypatch, capsys, tmp_path):
@@ -403,7 +508,7 @@ def test_main_fails_on_an_interval_run_that_ends_at_the_release(monkeypatch, cap
     interval = interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6)
     keep = interval["time"] <= 65536 / 250e6
     waves = {"droop": held, "release": release_wave(held, -16e-6),
-             "interval": {key: value[keep] for key, value in interval.items()}}
+             "interval": {key: value[keep] for key, value in interval.items()}, **end_waves()}
     with pytest.raises(SimulationError):
         run_main(monkeypatch, capsys, waves, tmp_path)
 
@@ -420,7 +525,7 @@ def test_figures_fail_before_any_run_without_the_refresh_interval(monkeypatch, t
 def test_main_turns_a_flat_wave_into_a_simulation_error(monkeypatch, capsys, tmp_path):
     held = held_wave(0.0, 8.4e3)
     waves = {"droop": held, "release": release_wave(held, -16e-6),
-             "interval": interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6)}
+             "interval": interval_wave(-3.4, 0.49, 65536 / 250e6, -16e-6), **end_waves()}
     with pytest.raises(SimulationError):
         run_main(monkeypatch, capsys, waves, tmp_path)
 

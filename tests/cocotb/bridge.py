@@ -20,7 +20,8 @@ FEMTO = 1e-15
 C1 = 12.7e-12
 C2 = 0.20e-12               # 0.18 pF and the ring's input
 WINDOW = 33.42e-12          # inwin_window at tt in the signoff run of 816fda5
-# C1 droops by the plan's budget of 10 mV over the 210 us refresh interval; no standby bench measures it yet.
+# C1's nominal leakage, 5 mV over the 105 us refresh interval at 312.5 MHz. The fitted cases take the standby
+# bench's droop instead.
 LEAKAGE = 0.6e-12
 
 # registers

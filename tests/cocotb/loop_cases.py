@@ -28,7 +28,7 @@ RING_WAKE_NS = fractions.Fraction("51.2")  # ring_start limit, the end of the wa
 FLAG_LATENCY_LIMIT = 3          # flag_latency row, in comparisons
 STOP_C1_LIMIT = 20e-3           # C1's move on reference loss
 WATCHDOG_FB_CYCLES = 4
-REFRESH_CYCLES = 65536
+REFRESH_CYCLES = 32768
 ACQUIRE_TIMEOUT_CYCLES = 4096
 COUNT_BITS = 12
 
