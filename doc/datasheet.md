@@ -86,7 +86,8 @@ written 0, and a CTRL write during calibration that sets standby or changes manu
 To stop the clock without losing the calibration, set standby. The codes are kept, hold isolates C1, and
 the ring, pump, converter and dividers are off while the bias stays on. When you clear standby, the logic
 wakes the ring, clears hold and restarts the divider on a reference edge. During a long standby the logic
-relocks the loop every T_refresh with the output held off, so that the droop of C1 stays small.
+relocks the loop every 32768 reference cycles (105 to 131 us) with the output held off, so that the droop of
+C1 stays small.
 
 In manual mode you write BAND, ICP and RSEL yourself. A new calibration runs only when you set cal_start,
 and the output is held off while it runs.

@@ -61,6 +61,14 @@ release that charge shares with C1 and moves the held level by (vctrl - V(C1))·
 ss for vctrl near vdd with the 0.31 pF that the bench reads on vctrl. The step of the switch's own charge is
 far smaller: -0.016 mV at tt, -0.030 mV at ss and +0.019 mV at ff.
 
+The standby bench held C1 only from the window's middle (0.35 V), but C1 leaks far more with the loop
+locked at the top of the tracking range. At fast_hot_low (ff, 0.665 V, 85 C, passives at 0.8) it leaks
+367 pA from 0.50 V against 66 pA from 0.35 V, which would take 9.5 mV of the 10 mV budget over the 262 us
+of 65536 reference cycles at 250 MHz. The bench now also holds C1 from 0.20 and 0.50 V for the whole
+interval and reports the worst of the three points, and REFRESH_CYCLES is 32768 (131 us at 250 MHz). C1
+then moves 0.75, 0.86 and 4.74 mV from 0.20, 0.35 and 0.50 V at fast_hot_low, and 1.81 mV at tt, 1.81 mV
+at ss and 3.07 mV at ff, each from 0.50 V. The leakage itself is not cut.
+
 ## vco
 
 The first ring, with a 40-fin input pair and 56-fin loads, rested at its balance point in the tuning run at
@@ -228,6 +236,17 @@ and the stack left saturation. Doubling both stacked devices brought ss to 6.9%,
 capacitance doubled the kick on the gate line, and held pulses at ff carried 10% less than the DC
 current. Four fins a unit on the lower device alone give a tracking mismatch of 4.1% at tt, 7.3% at ss
 and 3.5% at ff, and 7.1% at ff, 85 C and 0.665 V in a DC sweep.
+
+With the unit current at 1.44 times nominal (resistors at 0.8 and the PTAT share's 1.15 at 85 C), ss,
+0.665 V and 85 C, those sizes left the up current 11.0% below the down current at code 1 with vctrl at
+0.50 V (pumptrack bench at res_scale 0.69565, capacitors 0.8), and 9.7% at slow_passives_low. The stacked
+source ran out of headroom again. Four fins a unit in the upper device and twelve in the lower, with the
+reference and copy stacks scaled alike, bring these to 5.6% and 5.2%, with the low end now the worse, and
+the tracking mismatch to 3.5% at tt, 4.5% at ss and 3.3% at ff (from 4.1, 7.3 and 3.5%). Four and eight
+gave 6.2% at the 1.44 times point. The larger gate area kicks icp harder when a switch closes, so Cdp went
+from 0.5 to 1.5 pF. A held code-31 pulse there carried 0.9% more current than with 1 pF, and 2 pF added
+only 0.5% more. The pump bench then gives a window mismatch of 2.0% at tt and ff and a spur of -50.8 dBc at
+tt and -49.5 dBc at ff (SPUR_BEFORE), and the window bench 44.53 ps at ss, as before.
 
 The detector window grew to 66.5 ps at ss once every node carried its junctions (window bench). A
 single minimum stage now stands in for the two slow ones, and the flag reads the slave's inverted
