@@ -245,8 +245,10 @@ reference and copy stacks scaled alike, bring these to 5.6% and 5.2%, with the l
 the tracking mismatch to 3.5% at tt, 4.5% at ss and 3.3% at ff (from 4.1, 7.3 and 3.5%). Four and eight
 gave 6.2% at the 1.44 times point. The larger gate area kicks icp harder when a switch closes, so Cdp went
 from 0.5 to 1.5 pF. A held code-31 pulse there carried 0.9% more current than with 1 pF, and 2 pF added
-only 0.5% more. The pump bench then gives a window mismatch of 2.0% at tt and ff and a spur of -50.8 dBc at
-tt and -49.5 dBc at ff (SPUR_BEFORE), and the window bench 44.53 ps at ss, as before.
+only 0.5% more. The pump bench then gives a window mismatch of 2.0% at tt and ff (2.8% at ff before) and a spur of
+-50.8 dBc at tt and -49.5 dBc at ff, against -60.6 dBc at ff before, since vctrl's ripple at the reference
+rose from 150 to 541 uV. The window bench gives 44.53 ps at ss as before, but its zero-charge offset at ss
+(the first comparison after the operating point) rose from 8.0 to 20.8 ps. Both are still open.
 
 The detector window grew to 66.5 ps at ss once every node carried its junctions (window bench). A
 single minimum stage now stands in for the two slow ones, and the flag reads the slave's inverted
