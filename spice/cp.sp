@@ -22,10 +22,10 @@ Nrnb vbn vbn rn2 vss nmos_lvt nfin=10 l=42n asej={jas(10)} adej={ja(10)} psej={j
 * Hold the gate lines still
 * A switch that closes lifts its source node by 0.25 V and pulls the gate line along through the
 * source devices. These capacitors keep that kick near a millivolt, so a short pulse carries the full
-* current. The PMOS line returns to vdd so supply steps do not reach its gate drive. The up sources have
-* twice the upper fins and three times the lower fins of the down sinks, so Cdp is three times Cdn. With
-* 1 pF a held code 31 pulse carried 0.9% less up current than with 1.5 pF, and 2 pF gained only 0.5% more
-* (ss, 0.665 V, 85 C, 1.44 times the unit current).
+* current. The PMOS line returns to vdd so supply steps do not reach its gate drive. The up sources'
+* wider devices kick their line harder, so Cdp is three times Cdn. With 1 pF a held code 31 pulse carried
+* 0.9% less up current than with 1.5 pF, and 2 pF gained only 0.5% more (ss, 0.665 V, 85 C, 1.44 times
+* the unit current).
 Cdp icp vdd {1.5p*cap_scale} $ follows the up sources' gate area
 Cdn vbn vss {0.5p*cap_scale}
 
