@@ -248,7 +248,11 @@ from 0.5 to 1.5 pF. A held code-31 pulse there carried 0.9% more current than wi
 only 0.5% more. The pump bench then gives a window mismatch of 2.0% at tt and ff (2.8% at ff before) and a spur of
 -50.8 dBc at tt and -49.5 dBc at ff, against -60.6 dBc at ff before, since vctrl's ripple at the reference
 rose from 150 to 541 uV. The window bench gives 44.53 ps at ss as before, but its zero-charge offset at ss
-(the first comparison after the operating point) rose from 8.0 to 20.8 ps. Both are still open.
+(the first comparison after the operating point) rose from 8.0 to 20.8 ps. Both are still open. In
+scratch pump runs at ff the spur follows the lower device: the landed sizes with Cdp at 1.5 pF gave
+-60.7 dBc, two fins a unit in the upper device with twelve in the lower gave -50.4 dBc, and four with
+eight -49.4 dBc, three with twelve -49.7 dBc. Eight and twelve in the lower device give about the same
+spur, and why it steps between four and eight is not found yet.
 
 The detector window grew to 66.5 ps at ss once every node carried its junctions (window bench). A
 single minimum stage now stands in for the two slow ones, and the flag reads the slave's inverted
