@@ -49,7 +49,8 @@ Ndem dex en vss vss nmos_lvt nfin=4 asej={ja(4)} adej={jas(4)} psej={jp(4)} pdej
 * (0.50 V) leaves the source only 0.165 V. With two fins a unit in the upper device and four in the lower,
 * up fell 11.0% short of down there. Four and twelve bring that to 5.4%, under the low end's 5.6%, and
 * four and eight left 6.2%. The upper device stops at four because its source swings with the switch and
-* kicks the gate line.
+* kicks the gate line. Note that eight or twelve fins in the lower device raise the reference spur at ff
+* from -60.6 to about -49.5 dBc, against a limit of -35 dBc.
 
 * Weight 1
 Ni0p icb0 ic0 vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)} $ static, minimum
