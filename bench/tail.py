@@ -140,7 +140,7 @@ Vset vset 0 {vctrl:.5f} ac 1
 Rset vset vctrl {{r_nom*res_scale}}
 
 * bias with the pump and filter mirrors as loads
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias
 Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={{ja(2)}} adej={{ja(2)}} psej={{jp(2)}} pdej={{jp(2)}}
 

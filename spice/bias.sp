@@ -1,5 +1,5 @@
 * Bias current reference
-.subckt bias vdd vss pd icp ivco ipre
+.subckt bias vdd vss pd icp ivco ipre id2s
 
 * threshold-difference core
 Nnref m vg vss vss nmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)} ; 0.6 uA a fin keeps the core in weak inversion
@@ -31,6 +31,8 @@ Nnivco av vg vss vss nmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={j
 Nnivcoc ivco vg av vss nmos_slvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)}
 Nnipre ap vg vss vss nmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)}
 Nniprec ipre vg ap vss nmos_slvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)}
+Nnid2s ad vg vss vss nmos_rvt nfin=16 l=42n asej={ja(16)} adej={jas(16)} psej={jp(16)} pdej={jps(16)}
+Nnid2sc id2s vg ad vss nmos_slvt nfin=16 l=42n asej={jas(16)} adej={ja(16)} psej={jps(16)} pdej={jp(16)}
 
 * wire load
 Cvg vg vss {cw}
@@ -45,7 +47,9 @@ Cxs xs vss {cw}
 Cai ai vss {cw}
 Cav av vss {cw}
 Cap ap vss {cw}
+Cad ad vss {cw}
 Cicp icp vss {cw}
 Civco ivco vss {cw}
 Cipre ipre vss {cw}
+Cid2s id2s vss {cw}
 .ends bias

@@ -4,7 +4,7 @@
 + vctrl clk_out fb inwin lock
 
 * bias and detector
-Xbias vdd vss pd icp ivco ipre bias
+Xbias vdd vss pd icp ivco ipre id2s bias
 Xpfd vdd vss ref fb pen up upb dn dnb inwin lock pfd
 
 * pump and filter
@@ -13,7 +13,7 @@ Xlpf vdd vss vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 
 * ring and converter
 Xvco vdd vss vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on vco
-Xd2s vdd vss op on en ck d2s
+Xd2s vdd vss op on en id2s ck d2s
 
 * feedback divider
 Xdiv2 vdd vss ck rstn ck2 div2

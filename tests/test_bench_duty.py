@@ -10,14 +10,14 @@ from bench.spice import SimulationError
 VDD = 0.7
 PARAMS = {"vwin_lo": 0.25, "vwin_mid": 0.35, "vwin_hi": 0.45}
 NETLIST = """* cells
-.subckt bias vdd vss pd icp ivco ipre
+.subckt bias vdd vss pd icp ivco ipre id2s
 Nb1 ivco ivco vss vss nmos_lvt nfin=4
 .ends bias
 .subckt vco vdd vss vctrl ivco op on
 Nv1 op vctrl vss vss nmos_lvt nfin=8 $ pair
 Nv2 on vctrl vss vss nmos_lvt nfin=8
 .ends vco
-.subckt d2s vdd vss inp inn en out
+.subckt d2s vdd vss inp inn en ib out
 Nd1 out inp vss vss nmos_lvt nfin=32
 .ends d2s
 .subckt outbuf vdd vss in en out

@@ -71,7 +71,7 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     assert lines.index(".param celsius = -40.0") > lines.index(".include /n.sp")
     assert lines.index(".temp {celsius}") > lines.index(".param celsius = -40.0")
     assert ".param band = 9" in lines and ".param level = 0.25" in lines
-    for stage in ("Xd2s vdd 0 op on cen ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2", "Xdiv8 vdd 0 ck2 rstn fb div8",
+    for stage in ("Xd2s vdd 0 op on cen id2s ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2", "Xdiv8 vdd 0 ck2 rstn fb div8",
                   "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f", "Vc vc 0 {level}"):
         assert stage in lines
     assert band_levels(lines, 9) == {unit: unit > 9 for unit in range(1, 16)}

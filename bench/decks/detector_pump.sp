@@ -20,6 +20,6 @@ Nln fbl fb 0 0 nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1
 Cfbl fbl 0 {cw}
 
 * bias, detector and pump
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias
 Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp

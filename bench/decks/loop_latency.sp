@@ -11,11 +11,11 @@ Rset vset vctrl 10k
 Vrstn rstn 0 pwl(0 0 {release} 0 {release_end} {vdd})
 
 * bias, ring, converter, dividers and buffer as in the core
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre id2s bias
 Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}
 Xvco vdd 0 vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on vco
-Xd2s vdd 0 op on en ck d2s
+Xd2s vdd 0 op on en id2s ck d2s
 Xdiv2 vdd 0 ck rstn ck2 div2
 Xdiv8 vdd 0 ck2 rstn fb div8
 Xbuf vdd 0 ck en clk_out outbuf

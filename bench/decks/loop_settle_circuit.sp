@@ -17,7 +17,7 @@ Rref refsrc ref 50
 Cref ref 0 10f
 
 * bias, detector, pump and filter, the ring's bias input as the bias's load
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias
 Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Varm arm 0 0
 Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd

@@ -16,7 +16,7 @@ Vfb fbsrc 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {ref_width} {ref_period})
 Rfb fbsrc fb 50
 
 * bias, detector, pump and filter
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias
 Nmivco ivco ivco vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Varm arm 0 pwl(0 0 100p 0 120p {vdd})
 Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd

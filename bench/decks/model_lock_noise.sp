@@ -11,7 +11,7 @@ Vpre0 pre0 0 0
 Vpre1 pre1 0 0
 
 * filter with the pump off
-Xbiasa vdd 0 pd icpa ivcoa iprea bias
+Xbiasa vdd 0 pd icpa ivcoa iprea id2sa bias
 Nmivcoa ivcoa ivcoa vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Xcpa vdd 0 off vdd off vdd ic0 ic1 ic2 ic3 ic4 icpa en vctrla cp
 Xlpfa vdd 0 vctrla rs0 rs1 hold pre0 pre1 iprea lpf
@@ -22,7 +22,7 @@ Vlock lock 0 {vlock} ac 1
 Llock lock vctrla 1e9
 
 * pump with both sources on into the lock voltage, its current read as a voltage
-Xbiasb vdd 0 pd icpb ivcob ipreb bias
+Xbiasb vdd 0 pd icpb ivcob ipreb vdd bias
 Nmivcob ivcob ivcob vdd vdd pmos_lvt nfin=4 asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Nmipreb ipreb ipreb vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}
 Xcpb vdd 0 vdd 0 vdd 0 ic0 ic1 ic2 ic3 ic4 icpb en vctrlb cp
@@ -44,7 +44,7 @@ Xpfdd vdd 0 off off off upd upbd dnd dnbd inwind off pfd
 
 * converter and divide-by-2 output inverters with their inputs held at the threshold, the divider in reset
 Vthc xd2sc.b 0 {threshold}
-Xd2sc vdd 0 thr thr vdd ckc d2s
+Xd2sc vdd 0 thr thr vdd id2sa ckc d2s
 Vthd xdiv2c.s 0 {threshold}
 Xdiv2c vdd 0 ckc off ck2c div2
 Cck2c ck2c 0 {cw}

@@ -25,11 +25,11 @@ Vic3 ic3 0 {ic3}
 Vic4 ic4 0 {ic4}
 
 * bias, pump, filter, and the ring with its converter on vctrl
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre id2s bias
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 Xvco vdd 0 vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on vco
-Xd2s vdd 0 op on 0 ck d2s
+Xd2s vdd 0 op on 0 id2s ck d2s
 
 * The shunts give the open switch nodes of the fast models at -40 C an operating point.
 .options rshunt=1e10

@@ -22,7 +22,7 @@ Vic3 ic3 0 {vic3}
 Vic4 ic4 0 {vic4}
 
 * bias, pump and filter
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias
 Nlv ivco ivco vdd vdd pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf

@@ -24,7 +24,7 @@ Cfb1 fb1 0 {cw}
 Cfb fb 0 {cw}
 
 * bias, detector and pump into a held control voltage
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias
 Varm arm 0 PWL(0 0 {en_start} 0.0 {en_end} {vdd})
 Xpfd vdd 0 ref fb en up upb dn dnb inwin arm pfd
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp en vctrl cp

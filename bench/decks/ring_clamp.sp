@@ -2,7 +2,7 @@
 .include ring_sensed.sp
 
 * Disable the converter, so that its stages do not sit at their threshold.
-Xd2s vdd 0 op on 0 ck d2s
+Xd2s vdd 0 op on 0 id2s ck d2s
 
 * hold the outputs and read the first one's current
 Vholdan xvco.an 0 dc {hold_an}

@@ -4,7 +4,7 @@
 
 * ring and converter
 Xvco vdd 0 vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on vco
-Xd2s vdd 0 op on en ck d2s
+Xd2s vdd 0 op on en id2s ck d2s
 
 * Load div2 with the two clock inverters of div8 alone (bench/loads.py takes the same lines from
 * spice/div8.sp), because the rest of div8 reaches the ring only through the held supply.

@@ -2,7 +2,7 @@
 .include ring_sensed.sp
 
 * Disable the converter, so that its stages do not sit at their threshold.
-Xd2s vdd 0 op on 0 ck d2s
+Xd2s vdd 0 op on 0 id2s ck d2s
 
 * relative frequency, a third from each tail and the rest from the load bias
 Efreq freq 0 poly(4) sense1 0 sense2 0 sense3 0 xvco.vbp 0

@@ -5,7 +5,7 @@
 * Release the converter and divider after the operating point, so that no node floats.
 Vcen cen 0 pwl(0 0 20p 0 40p {vdd})
 Vrstn rstn 0 pwl(0 0 60p 0 80p {vdd})
-Xd2s vdd 0 op on cen ck d2s
+Xd2s vdd 0 op on cen id2s ck d2s
 Xdiv2 vdd 0 ck rstn ck2 div2
 Xbuf vdd 0 ck en clk_out outbuf
 Cout clk_out 0 20f

@@ -6,4 +6,4 @@ Vmv vdd sv 0
 Nlv ivco ivco sv sv pmos_lvt nfin=4 l=42n asej={ja(4)} adej={ja(4)} psej={jp(4)} pdej={jp(4)}
 Nlc icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
 Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre vdd bias

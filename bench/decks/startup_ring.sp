@@ -14,7 +14,7 @@ Vc vc 0 {level}
 Rc vc vctrl {r_nom*res_scale}
 
 * bias, ring, converter and its loads
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre id2s bias
 Nlc icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
 Nlr ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
 .include startup_ring_loads.sp

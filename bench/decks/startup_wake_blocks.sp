@@ -23,7 +23,7 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 
 * bias, pump, filter, ring, converter and its loads
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre id2s bias
 Xcp vdd 0 up upb dn dnb ic0 ic1 ic2 ic3 ic4 icp pen vctrl cp
 Xlpf vdd 0 vctrl rs0 rs1 hold pre0 pre1 ipre lpf
 .include startup_ring_loads.sp

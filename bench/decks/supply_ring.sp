@@ -9,7 +9,7 @@ Vset vset 0 {vset}
 Rset vset vctrl {r_nom*res_scale}
 
 * bias with the pump and filter mirrors as loads
-Xbias vdd 0 0 icp ivco ipre bias
+Xbias vdd 0 0 icp ivco ipre id2s bias
 Nmcp icp icp vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=10 l=42n asej={ja(10)} adej={ja(10)} psej={jp(10)} pdej={jp(10)}
 

@@ -8,7 +8,7 @@ Vdd vdd 0 dc {vdd} sin({vdd} {ripple} {ripple_hz})
 
 * bias, and the pump held off with its detector inputs idle (supply_trim, which the run defines, holds
 * the pump and filter at the run's codes)
-Xbias vdd 0 0 icp ivco ipre bias
+Xbias vdd 0 0 icp ivco ipre id2s bias
 Xtrim vdd icp ipre vctrl supply_trim
 
 * ring at the run's band, converter, div2 with div8's clock input as its load, and output

@@ -10,7 +10,7 @@ Vset vset 0 {vctrl} ac 1
 Rset vset vctrl {r_nom*res_scale}
 
 * bias with the pump and filter mirrors as loads
-Xbias vdd 0 pd icp ivco ipre bias
+Xbias vdd 0 pd icp ivco ipre id2s bias
 Nmcp icp icp vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}
 Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)}
 
@@ -18,7 +18,7 @@ Nmpre ipre ipre vdd vdd pmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} p
 Xvco vdd 0 vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on sense1 sense2 sense3 vco_sensed
 
 * the converter as the ring's load
-Xd2s vdd 0 op on 0 ck d2s
+Xd2s vdd 0 op on 0 id2s ck d2s
 
 .control
 * Set vctrl again from its text, because a value that passes through .param can come out one bit off

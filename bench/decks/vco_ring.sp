@@ -14,9 +14,9 @@ Vc vc 0 {level}
 Rc vc vctrl {r_nom*res_scale}
 
 * bias, ring and converter
-Xbias vdd 0 pd vdd ivco vdd bias
+Xbias vdd 0 pd vdd ivco vdd id2s bias
 Xvco vdd 0 vctrl ivco c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 en wake op on vco
-Xd2s vdd 0 op on cen ck d2s
+Xd2s vdd 0 op on cen id2s ck d2s
 
 * dividers with the detector gate and a logic input on fb
 Xdiv2 vdd 0 ck rstn ck2 div2
