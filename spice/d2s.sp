@@ -2,13 +2,12 @@
 .subckt d2s vdd vss inp inn en ib out
 
 * tail line from the bias's delta-V/R current
-* Both tails copy the bias's 10 uA, so each first-pair load drop is an I*R product of resistors of one
-* kind. A tail gated from en ran at the devices' current into 1.2 times the load and stopped the
-* converter at ff, 0.735 V, -40 C with the passives at 1.2.
+* Both tails copy the bias's 10 uA, so the first pair's load drop is an I*R product. Tails gated from en
+* stopped the converter at ff, 0.735 V, -40 C with the passives at 1.2.
 Npb ib ib vdd vdd pmos_lvt nfin=64 l=42n asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)} $ 10 uA diode, wide because its offset moves both tails and the duty with them
 Npc nc ib vdd vdd pmos_lvt nfin=512 l=42n asej={ja(512)} adej={ja(512)} psej={jp(512)} pdej={jp(512)} $ eight times Npb, 80 uA, so the tails' diode can be wide at the tails' density
 Nsw nb enb nc vdd pmos_lvt nfin=16 asej={ja(16)} adej={ja(16)} psej={jp(16)} pdej={jp(16)} $ in the drain, where its drop leaves the copy's current alone
-Nnd nb nb vss vss nmos_lvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)} $ 1.25 uA a fin like the tails; 64 fins, because its offset moves the duty by 0.4% a sigma
+Nnd nb nb vss vss nmos_lvt nfin=64 asej={ja(64)} adej={ja(64)} psej={jp(64)} pdej={jp(64)} $ 1.25 uA a fin like the tails; 64 fins, because its offset moves the duty by about 0.4% a sigma
 Ncl nb enb vss vss nmos_lvt nfin=2 asej={ja(2)} adej={ja(2)} psej={jp(2)} pdej={jp(2)} $ holds both tails off while en is low
 Nie enb en vss vss nmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}
 Npe enb en vdd vdd pmos_lvt nfin=1 asej={ja(1)} adej={ja(1)} psej={jp(1)} pdej={jp(1)}

@@ -699,3 +699,19 @@ them) and trimming the fixed load from 54 to 50 fF raised the gain to 2.92 and k
 at 0.20, 0.35 and 0.50 V. A whole sign-off run of that ring (bad959d) then missed the duty row at ff with
 44.90% against 45 to 55% at its worst seed, and moved band_drift at ff from 0.75 to 0.85 band and
 hold_bw_low at tt from 7.84 to 7.34 MHz, so the change was not taken and the ring is still open.
+
+## Converter tails at fast passives high
+
+The converter gave no clock edge after its first at ff devices, 0.735 V and -40 C with the resistors and
+capacitors at 1.2, and the divider, duty and pump benches stopped there. Both tails took their gate from en,
+so their current followed the devices while the first pair's 4 kohm loads followed the resistors, and the
+load drop took the second pair's headroom. The bias now has a fourth 10 uA output (id2s), which the
+converter mirrors into both tails, and en only switches the mirror. The first pair's drop is then an I·R
+product of resistors of one kind.
+
+The first mirror, with a 4-fin tail diode and 4 kohm loads, centred the duty near 47.8% at tt, and one
+mismatch seed left both first-pair nodes at 0.21 V with no edge at all, because the mirror's offsets moved
+the first tail by -20% to +20% over 20 seeds. The loads are now 3.2 kohm (0.32 V at balance), the mirror
+devices are 4 to 8 times wider (64 fins in the tails' diode), and the second tail is a 96-fin copy that
+carries about 95 uA in triode at balance and 120 uA once the pair switches. The first restoring inverter was
+widened from 5/4 to 13/12 fins to move the duty down by about 0.4% at ss, where seed 17 stood at 53.9%.
