@@ -1,5 +1,5 @@
 * Ring with its converter and next-stage loads
-* Nodes: vdd, vctrl, ivco, c1 to c15, en, wake and rstn come from the deck. The ring drives op and on,
+* Nodes: vdd, vctrl, ivco, id2s, c1 to c15, en, wake and rstn come from the deck. The ring drives op and on,
 * the converter ck, div2 ck2 and the buffer clk_out into 20 fF. en enables the ring, converter and buffer.
 
 * ring and converter
