@@ -13,7 +13,7 @@ Vc vc 0 {vctrl}
 Rc vc vctrl {r_nom*res_scale}
 
 * bias, then the ring with its converter, div2, div8's clock input and the buffer into 20 fF
-Xbias vdd 0 pd vdd ivco vdd bias
+Xbias vdd 0 pd vdd ivco vdd id2s bias
 .include ring_loaded.sp
 
 * Start from the operating point with the ports held 10 mV apart about vdd - drop, as the duty bench
