@@ -217,7 +217,7 @@ def test_run_case_does_not_retry_another_failure(monkeypatch, tmp_path):
 def test_the_deck_runs_the_loaded_ring_from_a_small_kick():
     lines = spice.expand(sustain.deck(ENV, 10, 0.2, "sustain_b10_v200", 0.16)).splitlines()
     for line in (".param band = 10", ".param vctrl = 0.2", ".param drop = 0.16", ".param t_stop = 1.2e-08",
-                 "Xbias vdd 0 pd vdd ivco vdd bias", "Xd2s vdd 0 op on en ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2",
+                 "Xbias vdd 0 pd vdd ivco vdd id2s bias", "Xd2s vdd 0 op on en id2s ck d2s", "Xdiv2 vdd 0 ck rstn ck2 div2",
                  "Xbuf vdd 0 ck en clk_out outbuf", ".ic v(op)={vdd-drop+0.005} v(on)={vdd-drop-0.005}",
                  "set run = sustain_b10_v200", "wrdata {$run}.txt v(op) v(on) v(ck)"):
         assert line in lines
