@@ -67,7 +67,7 @@ Cbp vdd vbp {1p*cap_scale} $ small, since vbp must follow the tuning current wit
 * replica of one side at twice a stage's current
 * Its offsets against the ring's loads and tails move vbp, and with it every stage's frequency and the
 * output duty, so it is sized at twice a stage rather than half.
-Nri rep vdd t0 vss nmos_slvt nfin=320 l=42n asej={ja(320)} adej={ja(320)} psej={jp(320)} pdej={jp(320)} $ held on, twice the pair
+Nri rep vdd t0 vss nmos_slvt nfin=480 l=42n asej={ja(480)} adej={ja(480)} psej={jp(480)} pdej={jp(480)} $ held on, twice the pair
 Nsw0 t0 vdd u0 vss nmos_lvt nfin=400 asej={ja(400)} adej={ja(400)} psej={jp(400)} pdej={jp(400)} $ held on, twice a stage's switch
 Nft0 u0 nfix fm0 vss nmos_slvt nfin=400 l=42n asej={jas(400)} adej={ja(400)} psej={jps(400)} pdej={jp(400)} $ twice a stage's fixed tail
 Nfb0 fm0 nfix vss vss nmos_rvt nfin=400 l=42n asej={ja(400)} adej={jas(400)} psej={jp(400)} pdej={jps(400)} $ as Nft0
@@ -78,8 +78,12 @@ Nlbrep rep vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej=
 Rprep vdd rep {565*res_scale} $ half Rpan
 
 * stage 1
-Nia1 an on t1 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ moderate inversion at 160 fins, gain above 2 a stage with a light gate load
-Nib1 ap op t1 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ equal to Nia1
+* The pairs are sized for 1.25 times a stage's nominal current plus the tuning part at 0.50 V, which the
+* tails carry with the resistors at 0.8. At ss, 0.665 V and 85 C there, 160 fins gave a gain of 2.27 and
+* the ring stopped. 240 fins hold the swing at 0.57 of tt's or more at both slow crossings, and add
+* half the gate load of 320 fins, whose device capacitance moves the drift over temperature.
+Nia1 an on t1 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ moderate inversion
+Nib1 ap op t1 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ equal to Nia1
 Nsw1 t1 en u1 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ enable switch, drops about 40 mV
 Nft1 u1 nfix fm1 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ 500 uA fixed part at 2.5 uA a fin, slvt over rvt for a high output resistance
 Nfb1 fm1 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nft1
@@ -95,8 +99,8 @@ Cfan an vss {54f*cap_scale} $ fixed load, an ideal capacitor rather than device 
 Cfap ap vss {54f*cap_scale} $ as Cfan
 
 * stage 2
-Nia2 bn ap t2 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nia1
-Nib2 bp an t2 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nib1
+Nia2 bn ap t2 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ as Nia1
+Nib2 bp an t2 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ as Nib1
 Nsw2 t2 en u2 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ as Nsw1
 Nft2 u2 nfix fm2 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ as Nft1
 Nfb2 fm2 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nfb1
@@ -112,8 +116,8 @@ Cfbn bn vss {54f*cap_scale} $ as Cfan
 Cfbp bp vss {54f*cap_scale} $ as Cfan
 
 * stage 3
-Nia3 on bp t3 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nia1
-Nib3 op bn t3 vss nmos_slvt nfin=160 l=42n asej={ja(160)} adej={ja(160)} psej={jp(160)} pdej={jp(160)} $ as Nib1
+Nia3 on bp t3 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ as Nia1
+Nib3 op bn t3 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ as Nib1
 Nsw3 t3 en u3 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ as Nsw1
 Nft3 u3 nfix fm3 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ as Nft1
 Nfb3 fm3 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nfb1

@@ -699,3 +699,25 @@ them) and trimming the fixed load from 54 to 50 fF raised the gain to 2.92 and k
 at 0.20, 0.35 and 0.50 V. A whole sign-off run of that ring (bad959d) then missed the duty row at ff with
 44.90% against 45 to 55% at its worst seed, and moved band_drift at ff from 0.75 to 0.85 band and
 hold_bw_low at tt from 7.84 to 7.34 MHz, so the change was not taken and the ring is still open.
+
+## Ring gain at resistors 0.8, second attempt
+
+The same stop was run again in scratch decks of the ring with its bias, converter and the core's loads,
+started 10 mV off balance and run for 12 ns, with the differential swing read over the last nanosecond. At
+slow_passives_low the swing fell to 0.1 to 2 mV at 0.45 and 0.50 V in bands 8 and 15, and at
+slow_resistors_low to 0.0 to 1.4 mV at 0.35 and 0.50 V in bands 8 and 10, against 300 to 314 mV at tt. The
+cause is the one above: every tail carries 1.25 times its current, the loads' conductance follows it, and
+the pair's gm follows it more slowly.
+
+Input pairs of 200, 240 and 280 fins (the replica's pair at twice a stage) gave 0.36, 0.57 and 0.66 of tt's
+swing at slow_resistors_low, band 10, 0.50 V. A cross-coupled PMOS pair on each stage's outputs, which adds
+negative conductance without loading the stage before, was also tried: 24 fins a side left the ring
+stopping at that point, and 80 fins gave 0.48 of tt's swing while it slowed band 10 at tt by 12%, so it was
+not kept. The pairs now have 240 fins and the replica's pair 480, and the fixed load stays at 54 fF.
+
+The duty bench at ff then gave 44.87% at its worst seed (seed 20). That is not a change of the converter's
+balance: band 4 at 0.35 V now runs at 5.003 GHz instead of 4.986 GHz, so the bench serves 5.0 GHz from band 3
+at 0.446 V instead of band 4 at 0.354 V. Seed 20 gives 45.42% with this ring at band 4, 0.354 V, and the
+untouched ring gives 44.94% at band 3, 0.446 V (scratch runs of the bench's own seed-20 deck). The duty row at
+ff therefore depends on which band serves 5.0 GHz, and the converter's own offsets set most of the error
+(seed 20 with offsets on the converter and buffer alone gives 47.53%, with the ring's alone 49.98%).
