@@ -81,8 +81,8 @@ Rprep vdd rep {565*res_scale} $ half Rpan
 * The pairs are sized for 1.25 times a stage's nominal current plus the tuning part at 0.50 V, which the
 * tails carry with the resistors at 0.8. At ss, 0.665 V and 85 C there, 160 fins gave a gain of 2.27 and
 * the ring stopped. 240 fins hold the swing at 0.57 of tt's or more at both slow crossings, and add
-* half the gate load of 320 fins, whose device capacitance moves the drift over temperature.
-Nia1 an on t1 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ moderate inversion
+* half the gate load that 320 fins add, which moved the drift over temperature further.
+Nia1 an on t1 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ moderate inversion, gain 2.65 at that point (band 8, 0.45 V)
 Nib1 ap op t1 vss nmos_slvt nfin=240 l=42n asej={ja(240)} adej={ja(240)} psej={jp(240)} pdej={jp(240)} $ equal to Nia1
 Nsw1 t1 en u1 vss nmos_lvt nfin=200 asej={ja(200)} adej={ja(200)} psej={jp(200)} pdej={jp(200)} $ enable switch, drops about 40 mV
 Nft1 u1 nfix fm1 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} psej={jps(200)} pdej={jp(200)} $ 500 uA fixed part at 2.5 uA a fin, slvt over rvt for a high output resistance

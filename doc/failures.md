@@ -709,11 +709,19 @@ slow_resistors_low to 0.0 to 1.4 mV at 0.35 and 0.50 V in bands 8 and 10, agains
 cause is the one above: every tail carries 1.25 times its current, the loads' conductance follows it, and
 the pair's gm follows it more slowly.
 
-Input pairs of 200, 240 and 280 fins (the replica's pair at twice a stage) gave 0.36, 0.57 and 0.66 of tt's
-swing at slow_resistors_low, band 10, 0.50 V. A cross-coupled PMOS pair on each stage's outputs, which adds
+Input pairs of 200, 240 and 280 fins (the replica's pair at twice a stage) gave 0.36, 0.58 and 0.68 of the
+untouched ring's tt swing at slow_resistors_low, band 10, 0.50 V. A cross-coupled PMOS pair on each stage's outputs, which adds
 negative conductance without loading the stage before, was also tried: 24 fins a side left the ring
 stopping at that point, and 80 fins gave 0.48 of tt's swing while it slowed band 10 at tt by 12%, so it was
 not kept. The pairs now have 240 fins and the replica's pair 480, and the fixed load stays at 54 fF.
+At the balance point of slow_passives_low (band 8, 0.45 V) the pair's gm is 6.26 mS against 2.36 mS of
+load, a gain of 2.65 (operating point).
+Over bands 0, 6, 8, 10 and 15 at 0.20, 0.35, 0.45 and 0.50 V the lowest swing against tt's is 0.64 at
+slow_passives_low and 0.57 at slow_resistors_low (both band 10, 0.50 V), and 0.86 at fast_hot_low and
+1.00 at slow_cold over bands 0, 8 and 15 at 0.20 and 0.50 V. At tt the swing and the output common mode
+move by under 1.5% and 1 mV, and Kvco rises by 0 to 4% (vco bench). At fast_passives_high and
+fast_resistors_high only band 0 at 0.20 V found its operating point in these decks (1.11 and 1.08 of tt's),
+and the untouched ring's decks failed in the same way at 0.50 V, so those two crossings are still open.
 
 The duty bench at ff then gave 44.87% at its worst seed (seed 20). That is not a change of the converter's
 balance: band 4 at 0.35 V now runs at 5.003 GHz instead of 4.986 GHz, so the bench serves 5.0 GHz from band 3
@@ -721,3 +729,14 @@ at 0.446 V instead of band 4 at 0.354 V. Seed 20 gives 45.42% with this ring at 
 untouched ring gives 44.94% at band 3, 0.446 V (scratch runs of the bench's own seed-20 deck). The duty row at
 ff therefore depends on which band serves 5.0 GHz, and the converter's own offsets set most of the error
 (seed 20 with offsets on the converter and buffer alone gives 47.53%, with the ring's alone 49.98%).
+
+Against the whole sign-off run of ece1cbb, the benches on this ring (signoff sim, one corner each) give:
+range 2.283 to 7.297 GHz at tt (2.254 to 7.464 before), 1.559 to 5.506 GHz at ss (5.581 at the top before)
+and 3.457 to 9.986 GHz at ff; band_drift 0.680, 0.701 and 0.787 band at tt, ss and ff (0.591, 0.595 and
+0.752); hold_bw_low 7.692, 7.712 and 7.187 MHz (7.839, 7.415 and 7.505), so the row now misses at ff instead
+of ss; hold_bw_high 13.02, 12.61 and 14.38 MHz (12.78, 12.70 and 14.2); duty 52.70% at tt (52.69%);
+divider_margin 2.203 and 2.039 at tt and ff (2.148 and 1.984); tail_noise 2.529e-8 at tt (2.527e-8);
+supply_tie 5.365 ps at tt (5.001 ps). The wider pairs add device capacitance to every stage, and the drift
+and hold rows moved with them as they did with 320 fins. Which part of that capacitance drifts was not
+measured. The ring is sustained at both slow crossings, but the temperature rows are not mended by
+it, and hold_bw_low at ff is a new miss.
