@@ -736,7 +736,8 @@ and 3.457 to 9.986 GHz at ff; band_drift 0.680, 0.701 and 0.787 band at tt, ss a
 0.752); hold_bw_low 7.692, 7.712 and 7.187 MHz (7.839, 7.415 and 7.505), so the row now misses at ff instead
 of ss; hold_bw_high 13.02, 12.61 and 14.38 MHz (12.78, 12.70 and 14.2); duty 52.70% at tt (52.69%);
 divider_margin 2.203 and 2.039 at tt and ff (2.148 and 1.984); tail_noise 2.529e-8 at tt (2.527e-8);
-supply_tie 5.365 ps at tt (5.001 ps). The wider pairs add device capacitance to every stage, and the drift
+supply_tie 5.365 ps at tt (5.001 ps); and from the model bench at tt, jitter 2.42 ps (2.52 ps, an estimate
+from .noise and the ring's ISF), bandwidth 9.63 MHz (9.55) and phase margin 68.5 deg (68.2). The wider pairs add device capacitance to every stage, and the drift
 and hold rows moved with them as they did with 320 fins. Which part of that capacitance drifts was not
 measured. The ring is sustained at both slow crossings, but the temperature rows are not mended by
 it, and hold_bw_low at ff is a new miss.
