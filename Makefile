@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/installed.stamp
 RUN ?= signoff run $(CONFIG)
 RUN_BENCHES := vco loop
+CROSSING_JOBS ?= 4
 
 # Put the environment first on PATH, because signoff starts the benches as python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -55,9 +56,9 @@ wires: $(STAMP)
 plots: $(STAMP)
 	$(PYTHON) bench/plots.py $(DEV)/tt doc/plots
 
-# Each block's shortest bench at the corner crossings, outside CI, then doc/crossings.md
+# Each block's shortest bench at the corner crossings, CROSSING_JOBS runs at a time, outside CI, then doc/crossings.md
 crossings: $(STAMP)
-	$(PYTHON) bench/crossings.py all build/crossings
+	$(PYTHON) bench/crossings.py all build/crossings -j $(CROSSING_JOBS)
 
 # Build the Python environment whenever requirements.txt changes
 $(STAMP): requirements.txt

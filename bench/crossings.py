@@ -1,5 +1,6 @@
 """Corner crossings"""
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -337,6 +338,21 @@ def document(out, records, benches, crossings, config=CONFIG, root=ROOT):
     return "\n".join(lines) + "\n"
 
 
+def run_apart(config, runs, pairs, jobs):
+    """Run the pairs, jobs at a time, each in a Python process of its own so that its CPU is counted alone."""
+    def run_pair(pair):
+        bench, crossing = pair
+        words = [sys.executable, str(pathlib.Path(__file__).resolve()), "run", str(runs), "--bench", bench,
+                 "--crossing", crossing, "--config", str(config)]
+        return pair, subprocess.run(words, cwd=ROOT).returncode
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        broken = [pair for pair, status in pool.map(run_pair, pairs) if status != 0]
+    if broken:
+        raise CrossingError("the run of " + ", ".join(f"{bench} at {crossing}" for bench, crossing in broken)
+                            + " stopped with an error")
+
+
 def chosen(names, known, what):
     if unknown := [name for name in names if name not in known]:
         raise CrossingError(f"no {what} {', '.join(unknown)}; there are: {', '.join(known)}")
@@ -352,15 +368,21 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", default=[], help="one crossing, once for each (default: all)")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise CrossingError(f"--jobs must be 1 or more, not {args.jobs}")
     benches = chosen(args.bench, list(BENCHES), "bench")
     crossings = chosen(args.crossing, list(CROSSINGS), "crossing")
 
-    # run each bench at each crossing, one at a time
+    # run each bench at each crossing
     if args.action in ("run", "all"):
-        for bench in benches:
-            for crossing in crossings:
+        pairs = [(bench, crossing) for bench in benches for crossing in crossings]
+        if args.jobs == 1:
+            for bench, crossing in pairs:
                 run_one(args.config, args.runs, bench, crossing)
+        else:
+            run_apart(args.config, args.runs, pairs, args.jobs)
 
     # write the table from the run folders
     if args.action in ("table", "all"):

@@ -1,6 +1,7 @@
 """Corner crossing table tests"""
 import json
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -376,3 +377,31 @@ def test_a_run_that_exits_zero_without_values_fails(config, tmp_path, monkeypatc
     assert not (folder / "spec").exists()
     with pytest.raises(CrossingError, match="0 corner headers"):
         judge(config, tmp_path, ["window"], ["slow_cold"])
+
+
+def test_runs_apart_start_each_pair_once(tmp_path, monkeypatch):
+    started = []
+
+    def fake_run(words, cwd):
+        started.append((words[words.index("--bench") + 1], words[words.index("--crossing") + 1]))
+        return subprocess.CompletedProcess(words, 0)
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    pairs = [("vco", "slow_cold"), ("pump", "fast_hot_low"), ("vco", "fast_hot_low")]
+    crossings.run_apart(ROOT / "signoff/pll.toml", tmp_path, pairs, 2)
+    assert sorted(started) == sorted(pairs)
+
+
+def test_a_run_apart_that_stops_fails_and_names_it(tmp_path, monkeypatch):
+    def fake_run(words, cwd):
+        crossing = words[words.index("--crossing") + 1]
+        return subprocess.CompletedProcess(words, 2 if crossing == "fast_hot_low" else 0)
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    with pytest.raises(CrossingError, match="pump at fast_hot_low"):
+        crossings.run_apart(ROOT / "signoff/pll.toml", tmp_path, [("pump", "fast_hot_low"), ("vco", "slow_cold")], 2)
+
+
+def test_jobs_below_one_fail(tmp_path):
+    with pytest.raises(CrossingError, match="--jobs"):
+        crossings.main(["run", str(tmp_path), "--jobs", "0"])
