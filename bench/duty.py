@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, mismatch, spice  # noqa: E402
+from bench import measure, mismatch, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGETS = (4.0e9, 5.0e9)
@@ -20,6 +20,10 @@ WORKERS = 2
 # other end of the range is taken without mismatch.
 SEEDS = tuple(range(1, 21))
 SEEDED_TARGET = 5.0e9
+
+# Common-mode drops below vdd at which a run's start holds the ring's ports, tried in turn while the
+# operating point fails
+DROPS = (0.16, 0.20, 0.12)
 
 # Each transistor of the ring, converter and buffer gets delvtrand, sigma 15 mV / sqrt(nfin). The bias
 # gets none, because it sets the current that every stage shares, which moves the frequency and not the
@@ -55,14 +59,17 @@ def target_name(target):
 
 # decks and their runs
 
-def deck(env, band, vctrl, name, stop, step):
-    return spice.deck("duty", env, params={"band": band, "vctrl": vctrl, "t_stop": stop, "t_max": step},
+def deck(env, band, vctrl, name, stop, step, drop=DROPS[0]):
+    return spice.deck("duty", env, params={"band": band, "vctrl": vctrl, "t_stop": stop, "t_max": step,
+                                           "drop": drop},
                       variables={"run": name})
 
 
 def run_wave(env, band, vctrl, name, stop, step):
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(deck(env, band, vctrl, name, stop, step), name, folder)
+    used = nodeset.run_starts([deck(env, band, vctrl, name, stop, step, drop) for drop in DROPS], name, folder)
+    if used:
+        log(f"{name}: no operating point with the ports at vdd - {DROPS[0]:g} V, started at vdd - {DROPS[used]:g} V")
     return spice.read_wrdata(folder / f"{name}.txt", ["ck", "clk_out"])
 
 

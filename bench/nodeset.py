@@ -10,6 +10,28 @@ PER_LINE = 8
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
+def failed_operating_point(folder, name):
+    log_path = pathlib.Path(folder) / f"{name}.log"
+    return log_path.exists() and OPERATING_POINT_FAILED in log_path.read_text()
+
+
+def run_starts(texts, name, folder, timeout=3600):
+    """Run the first of texts whose operating point solves, and give its index.
+
+    Only a failed operating point moves on to the next text; any other failure, or the last text's, stops.
+    """
+    texts = list(texts)
+    if not texts:
+        raise spice.SimulationError(f"{name}: no deck to run")
+    for index, text in enumerate(texts):
+        try:
+            spice.run_deck(text, name, folder, timeout=timeout)
+            return index
+        except spice.SimulationError:
+            if not failed_operating_point(folder, name) or index + 1 == len(texts):
+                raise
+
+
 def nodeset_lines(voltages, driven=(), digits=9):
     """.nodeset lines for node voltages, leaving out the nodes in driven (those that a source or .ic sets)."""
     entries = [f"v({node})={value:.{digits}g}" for node, value in sorted(voltages.items()) if node not in driven]

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, spice  # noqa: E402
+from bench import measure, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "bench/sustain_reference.csv"
@@ -35,7 +35,6 @@ LONGEST = 4e-9
 # Common-mode drops below vdd at which the run's start holds the ring's ports, tried in turn until
 # ngspice finds an operating point. The first is the duty bench's.
 DROPS = (0.16, 0.20, 0.12)
-OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
 class SustainError(measure.MeasurementError):
@@ -108,15 +107,9 @@ def last_window(wave, vdd, last=LAST, longest=LONGEST):
 def run_case(env, band, level):
     name = case_name(band, level)
     folder = pathlib.Path(env["dir"])
-    for drop in DROPS:
-        try:
-            spice.run_deck(deck(env, band, level, name, drop), name, folder)
-            break
-        except spice.SimulationError:
-            log_text = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").exists() else ""
-            if OPERATING_POINT_FAILED not in log_text or drop == DROPS[-1]:
-                raise
-            log(f"band {band} at {level:.2f} V: no operating point with the ports at vdd - {drop:g} V")
+    used = nodeset.run_starts([deck(env, band, level, name, drop) for drop in DROPS], name, folder)
+    for drop in DROPS[:used]:
+        log(f"band {band} at {level:.2f} V: no operating point with the ports at vdd - {drop:g} V")
     wave = spice.read_wrdata(folder / f"{name}.txt", ["op", "on", "ck"])
     figures = last_window(wave, env["vdd"])
     shown = "no whole ring period" if figures["frequency"] is None else f"{figures['frequency'] / 1e9:.4f} GHz"

@@ -453,9 +453,8 @@ Review of the last transistor rows and the first crossings, and of plan revision
 
 The landed netlists, the crossings and doubled-wire tables and a whole sign-off run were read as a design
 review reads them, and revision 5 of the plan was then read at the crossings and the CPU budget (R39 to
-R48). Rows of the planned fractional mode (R49 to R53) are covered when that mode is built. A row whose
-part is not built yet says so, and stands in ``signoff/pending`` under ``crossings`` or
-``ci_cpu_budget``.
+R48). Rows of the planned fractional mode (R49 to R53) are covered when that mode is built. The crossing
+figures below come from the schematic, in the crossings table (``make crossings``, doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -471,31 +470,36 @@ part is not built yet says so, and stands in ``signoff/pending`` under ``crossin
        ff, 0.735 V, -40 C with the passives at 1.2 it gives no edge after its first, so the divider,
        duty and pump benches stop there.
      - high
-     - The converter's tails take a copy of the bias's delta-V/R current, and en only switches them.
-     - Not built yet. The crossings table (``make crossings``) and a converter row at
-       fast_passives_high are to cover it.
+     - The bias has a fourth 10 uA output (id2s), which the converter mirrors into both tails, and en only
+       switches the mirror. The first pair's loads are 3.2 kohm, so their drop is an I·R product of
+       resistors of one kind.
+     - Project row cross_converter_passives_high (sustain.edges_per_period at ff with the passives at
+       1.2), and the divider, duty and sustain benches at every crossing in the crossings table.
    * - R40
      - At ss, 0.665 V, 85 C with the passives at 0.8, the ring's swing falls to 1 to 4% of its start
        within 12 ns at 0.45 V in bands 8 and 15.
      - high
-     - Every stage keeps gain to spare in every band from 0.20 to 0.50 V at every crossing, sized for
-       1.25 times its nominal current plus the tuning part at 0.50 V.
-     - Not built yet. A sustain bench and its rows at slow_passives_low are to cover it.
+     - The input pairs are 240 fins (from 160) and the replica's pair 480, which raises the stage gain at
+       that point from 2.27 to 2.65.
+     - Project row cross_sustain_passives_low (sustain.swing_ratio, at least half the tt swing in bands
+       0, 7, 10 and 15 at 0.20 and 0.50 V), and the sustain bench at every crossing.
    * - R41
      - The vco bench read the decay of its start-up kick as 9.1 to 11.1 GHz at ss with the passives at
        0.8.
      - medium
-     - A frequency, period or duty reading checks that the swing over its window's last cycles is within
-       10% of its first, or fails.
-     - Not built yet.
+     - Every frequency, period or duty reading of the vco, duty, divider, supply and sustain benches first
+       checks that the swing over its window's last three cycles is within 10% of its first three
+       (``measure.swing_holds``), or fails and says so.
+     - tests/test_measure.py: a steady sine passes, a fast and a slow decay and a growing start fail, and
+       too few cycles or a garbled wave fail.
    * - R42
      - The CI run's CPU doubles on a loaded machine, and the pump's fault reran the spur and the
        twenty-seed sweeps at every corner.
      - medium
      - CPU budgeted by bench on an idle machine. The pump's tracking ends run as their own short bench
-       (pumptrack), which the pump's fault now reruns in about 15 CPU-seconds a corner.
-     - ``signoff/pll.toml`` (fault cp_down_copy_half on pump_tracking) and the closing CPU of each whole
-       CI run. The whole budget is not met yet.
+       (pumptrack), which the pump's fault reruns in about 15 CPU-seconds a corner.
+     - ``signoff/pll.toml`` (fault cp_down_copy_half on pump_tracking) and the CPU of each whole CI run
+       on an idle machine.
    * - R43
      - The doubled-wire sweep has rows without a doubled figure, and inwin_window at ss fails with
        doubled loads.
@@ -506,28 +510,30 @@ part is not built yet says so, and stands in ``signoff/pending`` under ``crossin
      - The ring's stop follows the resistors alone. At ss, 0.665 V, 85 C, R 0.8 and C 1.2, bands 8 and
        10 die at the middle preset.
      - high
-     - Six crossings with R and C apart, and the sustain rule with its floor of half the tt swing.
-     - Not built yet. The crossings table and a sustain row at slow_resistors_low are to cover it.
+     - Six crossings with R and C apart, and the ring's wider pairs of R40.
+     - Project row cross_sustain_resistors_low, and the crossings table at six crossings.
    * - R45
      - At ss, 0.665 V, 85 C and R 0.8, the pump tracks within 9.72% at 0.50 V, and within 11.0% with
        its unit current at 1.44 times nominal.
      - medium
-     - The up side is sized for code 31 at 1.44 times the nominal unit current.
-     - Not built yet. The pumptrack bench gives 9.718% at slow_passives_low and 11.008% at R 0.696,
-       which stands for 1.44 times the unit current.
+     - The up side's units are 4 fins over 12 (from 2 over 4), with the reference stacks to match and a
+       1.5 pF gate-line capacitor. The pumptrack bench gives 5.61% with the resistors at 0.696, which
+       stands for 1.44 times the unit current.
+     - Project row cross_pump_tracking (pumptrack at slow_passives_low).
    * - R46
      - A 10% decay test over a short window judges the bench's kick and not the ring.
      - medium
-     - The long sustain run with an absolute floor judges the ring, and the 10% check only guards
-       readings.
-     - Not built yet.
+     - The 12 ns sustain runs with their floor of half the tt swing judge the ring, and the 10% check
+       only guards readings.
+     - The sustain rows of R40 and R44, and tests/test_measure.py.
    * - R47
      - The CPU row put the measured time in the wrong benches and had none for the crossing rows.
      - medium
-     - The split is restated from the measured run, and crossing rows are short decks.
-     - The closing CPU of each whole CI run.
+     - The crossing rows run on the short pumptrack, standby and sustain benches.
+     - The CPU of each whole CI run on an idle machine.
    * - R48
      - C1's hold leaks 382 pA at 0.50 V at fast_hot_low, 9.85 mV over the longest refresh interval.
      - low
-     - Hold measured at both tracking ends, and the refresh interval set from the worse.
-     - Not built yet.
+     - The standby bench holds C1 from 0.20, 0.35 and 0.50 V and judges the worst, and REFRESH_CYCLES is
+       32768 (131 us at 250 MHz), which leaves 4.7 mV at 0.50 V at fast_hot_low.
+     - Project rows standby_droop (every corner) and cross_hold_droop (0.50 V at fast_hot_low).

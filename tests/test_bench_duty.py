@@ -139,9 +139,9 @@ def test_the_deck_runs_the_loaded_ring_at_its_band_and_control_voltage():
     text = duty.deck(env, 9, 0.41234, "duty_5g0_s4", duty.duty_stop(5e9), duty.DUTY_STEP)
     lines = spice.expand(text).splitlines()
     assert ".include /run/duty_cells_s4.spice" in lines
-    for line in (".param band = 9", ".param vctrl = 0.41234", ".param t_stop = 2.7e-09", ".param t_max = 2e-12",
+    for line in (".param band = 9", ".param vctrl = 0.41234", ".param t_stop = 2.7e-09", ".param t_max = 2e-12", ".param drop = 0.16",
                  "Vc vc 0 {vctrl}", "Xbuf vdd 0 ck en clk_out outbuf", "Cout clk_out 0 20f",
-                 ".ic v(op)={vdd-0.155} v(on)={vdd-0.165}", ".tran 0.5p {t_stop} 0 {t_max}",
+                 ".ic v(op)={vdd-drop+0.005} v(on)={vdd-drop-0.005}", ".tran 0.5p {t_stop} 0 {t_max}",
                  "set run = duty_5g0_s4", "wrdata {$run}.txt v(ck) v(clk_out)"):
         assert line in lines
     assert " uic" not in text
@@ -305,3 +305,19 @@ def test_main_reports_a_run_without_mismatch_as_seed_0_when_it_is_the_worst(monk
     assert float(figures["duty_pct"]) == pytest.approx(52.5)
     assert figures["worst_seed"] == "0" and figures["worst_ghz"] == "4.0"
     assert float(figures["sigma_5g0_pct"]) == 0.0
+
+
+def test_a_deck_starts_again_at_the_next_drop_when_its_operating_point_fails(tmp_path, monkeypatch):
+    drops = []
+
+    def run_deck(text, name, folder, **kwargs):
+        drops.append(next(line for line in text.splitlines() if line.startswith(".param drop")))
+        if len(drops) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.")
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        (tmp_path / f"{name}.txt").write_text("0 0.5 0 0.5\n1e-12 0.5 1e-12 0.5\n")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
+    duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12)
+    assert [line.split("=")[1].strip() for line in drops] == ["0.16", "0.2"]

@@ -1,4 +1,6 @@
 """Operating-point start tests"""
+import pathlib
+
 import pytest
 
 from bench import nodeset, spice
@@ -198,3 +200,49 @@ def test_start_solves_once():
     start = nodeset.Start(lambda: calls.append(1) or {"vctrl": 0.35})
     assert start() == start() == {"vctrl": 0.35}
     assert calls == [1]
+
+
+def fake_runs(monkeypatch, failures):
+    """spice.run_deck that fails the given deck texts, writing the log text that goes with each failure."""
+    ran = []
+
+    def run_deck(text, name, folder, **kwargs):
+        ran.append(text)
+        if text in failures:
+            (pathlib.Path(folder) / f"{name}.log").write_text(failures[text])
+            raise spice.SimulationError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return ran
+
+
+def test_run_starts_moves_on_only_past_a_failed_operating_point(tmp_path, monkeypatch):
+    ran = fake_runs(monkeypatch, {"first": "Error: The operating point could not be simulated successfully."})
+    assert nodeset.run_starts(["first", "second", "third"], "deck", tmp_path) == 1
+    assert ran == ["first", "second"]
+
+
+def test_run_starts_gives_zero_when_the_first_solves(tmp_path, monkeypatch):
+    ran = fake_runs(monkeypatch, {})
+    assert nodeset.run_starts(["first", "second"], "deck", tmp_path) == 0
+    assert ran == ["first"]
+
+
+def test_run_starts_stops_at_another_failure(tmp_path, monkeypatch):
+    ran = fake_runs(monkeypatch, {"first": "Error: timestep too small"})
+    with pytest.raises(spice.SimulationError):
+        nodeset.run_starts(["first", "second"], "deck", tmp_path)
+    assert ran == ["first"]
+
+
+def test_run_starts_fails_when_every_start_fails(tmp_path, monkeypatch):
+    failed = "Error: The operating point could not be simulated successfully."
+    ran = fake_runs(monkeypatch, {"first": failed, "second": failed})
+    with pytest.raises(spice.SimulationError):
+        nodeset.run_starts(["first", "second"], "deck", tmp_path)
+    assert ran == ["first", "second"]
+
+
+def test_run_starts_without_a_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no deck"):
+        nodeset.run_starts([], "deck", tmp_path)

@@ -189,7 +189,7 @@ def test_main_prints_the_figures(monkeypatch, capsys, tmp_path):
 def test_run_case_tries_another_start_when_the_operating_point_fails(monkeypatch, tmp_path):
     drops = []
 
-    def run_deck(text, name, folder):
+    def run_deck(text, name, folder, **kwargs):
         drop = float(next(line for line in text.splitlines() if line.startswith(".param drop")).split()[-1])
         drops.append(drop)
         if len(drops) == 1:
@@ -205,7 +205,7 @@ def test_run_case_tries_another_start_when_the_operating_point_fails(monkeypatch
 
 
 def test_run_case_does_not_retry_another_failure(monkeypatch, tmp_path):
-    def run_deck(text, name, folder):
+    def run_deck(text, name, folder, **kwargs):
         (tmp_path / f"{name}.log").write_text("Error: timestep too small")
         raise spice.SimulationError("ngspice exited with 1")
 

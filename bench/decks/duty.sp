@@ -19,8 +19,9 @@ Xbias vdd 0 pd vdd ivco vdd id2s bias
 * Start the ring 10 mV off balance at its ports, with div2 in reset. The band units' floating nodes
 * settle with 40 kohm against their capacitors (about 0.8 ns), and a 240 mV start left them 15 mV apart
 * after 1.4 ns, which held the duty 0.5% low (tt, band 9). From 10 mV the duty is within 0.1% of its
-* settled value after 1.2 ns.
-.ic v(op)={vdd-0.155} v(on)={vdd-0.165}
+* settled value after 1.2 ns. The ports sit about 0.16 V below vdd, and a deck whose operating point fails
+* there is started again at the bench's other drops.
+.ic v(op)={vdd-drop+0.005} v(on)={vdd-drop-0.005}
 
 * Every node gets 100 Gohm to ground, for the nodes that only off devices hold in reset.
 .options method=trap rshunt=1e11
