@@ -209,18 +209,24 @@ def refresh_interval(path):
     return refresh_cycles(path) / min(gen_trim.REFERENCE_HZ)
 
 
+def hold_wave(wave, run):
+    """Time, C1 and vctrl of a hold run, checked to be finite, of one length and rising from zero."""
+    time = measure.finite_array(wave["time"], f"{run} time")
+    c1 = measure.finite_array(wave["c1"], f"{run} C1")
+    vctrl = measure.finite_array(wave["vctrl"], f"{run} vctrl")
+    if not time.shape == c1.shape == vctrl.shape:
+        raise measure.MeasurementError(f"{run}: time, C1 and vctrl differ in length")
+    if np.any(np.diff(time) < 0) or time[0] != 0:
+        raise measure.MeasurementError(f"{run}: time does not rise from zero")
+    return time, c1, vctrl
+
+
 def held_interval(wave, release):
     """C1's movement over a hold that ends at release (s), vctrl just before it, and the step at release (V).
 
     The step is C1 once vctrl and C1 agree, SETTLE_SPAN after the release, less C1 at the release.
     """
-    time = measure.finite_array(wave["time"], "interval run time")
-    c1 = measure.finite_array(wave["c1"], "interval run C1")
-    vctrl = measure.finite_array(wave["vctrl"], "interval run vctrl")
-    if not time.shape == c1.shape == vctrl.shape:
-        raise measure.MeasurementError("interval run: time, C1 and vctrl differ in length")
-    if np.any(np.diff(time) < 0) or time[0] != 0:
-        raise measure.MeasurementError("interval run: time does not rise from zero")
+    time, c1, vctrl = hold_wave(wave, "interval run")
     settled = release + SETTLE_SPAN * 1e-9
     if time[-1] < settled - 1e-12:
         raise measure.MeasurementError(f"interval run ends before {settled * 1e9:.0f} ns")
@@ -304,13 +310,7 @@ def figures(env, folder):
 
 def held_droop(wave, interval):
     """C1's movement (V) over a hold of interval (s) from the run's start, and vctrl at its end."""
-    time = measure.finite_array(wave["time"], "held run time")
-    c1 = measure.finite_array(wave["c1"], "held run C1")
-    vctrl = measure.finite_array(wave["vctrl"], "held run vctrl")
-    if not time.shape == c1.shape == vctrl.shape:
-        raise measure.MeasurementError("held run: time, C1 and vctrl differ in length")
-    if np.any(np.diff(time) < 0) or time[0] != 0:
-        raise measure.MeasurementError("held run: time does not rise from zero")
+    time, c1, vctrl = hold_wave(wave, "held run")
     if time[-1] < interval - 1e-12:
         raise measure.MeasurementError(f"held run ends at {time[-1] * 1e6:.3f} us, before the interval's "
                                        f"{interval * 1e6:.3f} us")
