@@ -28,6 +28,11 @@ SEARCH_STEP = 2e-12
 SETTLE = 0.8e-9
 SHORT_RUN = 2.0e-9
 
+# The logic's band search counts fb over BAND_WINDOW reference cycles (rtl/pll_ctrl.sv), so a band within a
+# count or two of the target can fall on either side of it.
+BAND_WINDOW = 128
+REACH_COUNTS = 2
+
 # The band capacitors' far nodes settle over a few ns after the start, so the tail perturbations are
 # compared late in a longer run.
 PERTURBED_RUN = 3.0e-9
@@ -725,6 +730,25 @@ def fit_and_run_logic(env, folder, ring, cases, taps, params):
     return figures
 
 
+def reach_bands(ring, target, vmid, margin, band=0, bits=(3, 2, 1, 0)):
+    """Run the middle point of every band that the logic's search can visit.
+
+    Where a trial band is within margin (relative) of the target, its count can land on either side, so
+    both branches of the approach are followed. At the end the search counts its band and the band above.
+    """
+    if not bits:
+        ring.frequency(band, vmid)
+        if band < 15:
+            ring.frequency(band + 1, vmid)
+        return
+    trial = band | (1 << bits[0])
+    relative = ring.frequency(trial, vmid) / target - 1
+    if relative <= margin:
+        reach_bands(ring, target, vmid, margin, trial, bits[1:])
+    if relative > -margin:
+        reach_bands(ring, target, vmid, margin, band, bits[1:])
+
+
 def calibrate(env, folder, params, names):
     """Preset taps, band search, gain counts and the logic's trim at the corner for the named cases."""
     res_scale, cap_scale = env["res_scale"], env["cap_scale"]
@@ -743,6 +767,7 @@ def calibrate(env, folder, params, names):
     def tune(case):
         f_out, fref = CASES[case]
         band = search_band(ring, f_out, taps["middle"])
+        reach_bands(ring, f_out, taps["middle"], REACH_COUNTS / BAND_WINDOW)
         freqs = [ring.frequency(band, v) for v in volts]
         vlock, gain = tuning_fit(volts, freqs, f_out)
         return case, {"f_out": f_out, "fref": fref, "band": band, "freqs": freqs, "vlock": vlock, "gain": gain,

@@ -852,3 +852,43 @@ def test_flag_garbled_fails(bridge):
         bridge.largest_flag_error(refs, refs, [(0.0, 1), (refs[2], -1)])
     with pytest.raises(bridge.BridgeError):
         bridge.flag_latency(refs, comparisons, [], 0.0)
+
+
+# bands the logic's search can reach
+
+class StepRing:
+    """Bands a fixed ratio apart at the middle tap, counting every band it is asked for."""
+
+    def __init__(self, frequencies):
+        self.frequencies = frequencies
+        self.asked = set()
+
+    def frequency(self, band, vctrl):
+        self.asked.add(band)
+        return self.frequencies[band]
+
+
+def test_reach_follows_both_branches_of_a_band_within_a_count():
+    # band 4 is 0.6% over 5.0 GHz, under one count of 128, so the logic may keep it and go on to 6 and 5
+    ring = StepRing([3.70e9, 4.00e9, 4.33e9, 4.67e9, 5.03e9, 5.40e9, 5.80e9, 6.20e9, 6.67e9] + [7e9 + k * 4e8 for k in range(7)])
+    model.reach_bands(ring, 5.0e9, 0.35, 2 / 128)
+    assert {8, 4, 2, 3, 6, 5} <= ring.asked
+    assert ring.asked == {8, 4, 2, 3, 6, 5}
+
+
+def test_reach_takes_one_path_when_no_band_is_near_the_target():
+    ring = StepRing([3.0e9 + k * 0.3e9 for k in range(16)])
+    model.reach_bands(ring, 5.15e9, 0.35, 2 / 128)
+    # 8 (5.4) is over, 4 (4.2) and 6 (4.8) under, and 7 (5.1) within a count, so 6 or 7 ends the approach
+    assert ring.asked == {8, 4, 6, 7}
+
+
+def test_reach_checks_the_band_above_the_top_of_the_approach():
+    ring = StepRing([1.0e9 + k * 0.1e9 for k in range(16)])
+    model.reach_bands(ring, 9.0e9, 0.35, 2 / 128)
+    assert ring.asked == {8, 12, 14, 15}
+
+
+def test_band_window_is_the_logics():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "rtl/pll_ctrl.sv").read_text()
+    assert re.search(r"parameter\s+int\s+BAND_WINDOW\s*=\s*(\d+)", text).group(1) == str(model.BAND_WINDOW)

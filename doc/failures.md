@@ -711,6 +711,19 @@ reference was enlarged, and solves alone on the present ring. A reference that f
 now started from the other temperature's point. A scratch deck of the earlier ring at that crossing then
 solved at -40 C from the 85 C point.
 
+With the converter's new tails and the 240-fin ring pairs, seed 5 of the duty bench at ss, 0.665 V, -40 C with
+resistors and capacitors 1.2 found no operating point with the ring's ports held at vdd - 0.16 V (gmin and
+source stepping and the transient operating point all failed, ngspice pointing at vctrl). The same seed
+solves with the ports started at vdd - 0.20 V, and the duty is read after 1.2 ns, well after the start has
+died out. A duty deck whose operating point fails is now run again at vdd - 0.20 V and then vdd - 0.12 V, as
+the sustain bench does, and the duty at slow_cold is then 53.33% at its worst seed (crossings table).
+
+The vco bench at fast_passives_high and fast_resistors_high still gives no hold figure. It simulates 85 C
+as well as the crossing's -40 C, and at ff, 0.735 V and 85 C with the resistors at 1.2 the ring tunes only
+about 1.5% over the window in every band (band 10 from 4.138 to 4.198 GHz between 0.25 and 0.45 V), while
+at -40 C band 11 still tunes from 3.82 to 4.19 GHz. No pump code then serves the trim, and bands 11 and 14
+fall with vctrl near 0.15 V. The cause is not measured yet, and the case is listed in signoff/pending.
+
 ## Logic flow
 
 The first constraints gave every path from the fb domain to ref_clk one fb period, output ports included,
