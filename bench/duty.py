@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, mismatch, nodeset, spice  # noqa: E402
+from bench import codes, measure, mismatch, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGETS = (4.0e9, 5.0e9)
@@ -24,6 +24,12 @@ SEEDED_TARGET = 5.0e9
 # Common-mode drops below vdd at which a run's start holds the ring's ports, tried in turn while the
 # operating point fails
 DROPS = (0.16, 0.20, 0.12)
+
+# Every run solves its operating point from the first time point of one nominal run, the first band that
+# the search tries. From the default guess half the runs at tt took gmin and then source stepping, about
+# as long as 1 ns of transient. Nodes that a source or .ic drives take no nodeset.
+START_BAND = 8
+DRIVEN = {"vdd", "en", "wake", "pd", "rstn", "vc", "op", "on", *codes.BAND_PORTS.split()}
 
 # Each transistor of the ring, converter and buffer gets delvtrand, sigma 15 mV / sqrt(nfin). The bias
 # gets none, because it sets the current that every stage shares, which moves the frequency and not the
@@ -65,9 +71,32 @@ def deck(env, band, vctrl, name, stop, step, drop=DROPS[0]):
                       variables={"run": name})
 
 
-def run_wave(env, band, vctrl, name, stop, step):
+def start_state(env, vctrl):
+    """Node voltages at the first time point of a nominal run at START_BAND and vctrl."""
     folder = pathlib.Path(env["dir"])
-    used = nodeset.run_starts([deck(env, band, vctrl, name, stop, step, drop) for drop in DROPS], name, folder)
+    name = "duty_start"
+    texts = [nodeset.first_point(deck(env, START_BAND, vctrl, name, TUNE_STOP, TUNE_STEP, drop), name, "0.5p")
+             for drop in DROPS]
+    nodeset.run_starts(texts, name, folder)
+    return nodeset.read_initial_state(folder / f"{name}.raw")
+
+
+def run_wave(env, band, vctrl, name, stop, step, start=None):
+    """ck and clk_out of one run, whose operating point is solved from start's node voltages if given.
+
+    A run whose operating point fails from start is run again from the default guess, at each drop in turn.
+    """
+    folder = pathlib.Path(env["dir"])
+    texts = [deck(env, band, vctrl, name, stop, step, drop) for drop in DROPS]
+    if start:
+        try:
+            spice.run_deck(nodeset.with_nodeset(texts[0], nodeset.in_deck(start, texts[0]), DRIVEN), name, folder)
+            return spice.read_wrdata(folder / f"{name}.txt", ["ck", "clk_out"])
+        except spice.SimulationError:
+            if not nodeset.failed_operating_point(folder, name):
+                raise
+        log(f"{name}: no operating point from the start, run again from the default guess")
+    used = nodeset.run_starts(texts, name, folder)
     if used:
         log(f"{name}: no operating point with the ports at vdd - {DROPS[0]:g} V, started at vdd - {DROPS[used]:g} V")
     return spice.read_wrdata(folder / f"{name}.txt", ["ck", "clk_out"])
@@ -160,8 +189,9 @@ def worst(samples):
 class Frequencies:
     """Nominal frequencies of (band, vctrl) points, each simulated once even when two searches ask for it."""
 
-    def __init__(self, env):
+    def __init__(self, env, start=None):
         self.env = env
+        self.start = start
         self.lock = threading.Lock()
         self.points = {}
 
@@ -180,7 +210,7 @@ class Frequencies:
 
     def simulate(self, band, level):
         name = f"duty_tune_b{band}_v{round(level * 1000)}"
-        wave = run_wave(self.env, band, level, name, TUNE_STOP, TUNE_STEP)
+        wave = run_wave(self.env, band, level, name, TUNE_STOP, TUNE_STEP, self.start)
         try:
             try:
                 f = read_frequency(wave, self.env["vdd"])
@@ -188,7 +218,7 @@ class Frequencies:
                 # run a slow band again, long enough to judge its swing
                 stop = tune_stop(read_frequency(wave, self.env["vdd"], guarded=False))
                 log(f"band {band:2d} at {level:.3f} V run again to {stop * 1e9:.1f} ns for the swing")
-                wave = run_wave(self.env, band, level, f"{name}_long", stop, TUNE_STEP)
+                wave = run_wave(self.env, band, level, f"{name}_long", stop, TUNE_STEP, self.start)
                 f = read_frequency(wave, self.env["vdd"])
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"band {band} at {level} V does not oscillate: {exc}") from exc
@@ -236,7 +266,7 @@ def seed_netlist(env, seed):
     return path, offsets
 
 
-def sample(env, target, band, vctrl, seed):
+def sample(env, target, band, vctrl, seed, start=None):
     """Duty and frequency at one output frequency, without mismatch (seed 0) or with one seed's.
 
     A clock that stops or loses an edge raises DutyError, and a run that fails raises SimulationError.
@@ -246,14 +276,14 @@ def sample(env, target, band, vctrl, seed):
     if seed:
         run_env["netlist"] = str(seed_netlist(env, seed)[0])
         name = f"duty_{target_name(target)}_s{seed}"
-    wave = run_wave(run_env, band, vctrl, name, duty_stop(target), DUTY_STEP)
+    wave = run_wave(run_env, band, vctrl, name, duty_stop(target), DUTY_STEP, start)
     try:
         return read_duty(wave, env["vdd"])
     except measure.MeasurementError as exc:
         raise DutyError(f"{name}: {exc}") from exc
 
 
-def run_samples(env, settings):
+def run_samples(env, settings, start=None):
     """Duty at each target without mismatch, and at SEEDED_TARGET for each seed, two decks at a time.
 
     Every sample is taken even when the clock of one stops, so that the log lists them all. The
@@ -262,7 +292,7 @@ def run_samples(env, settings):
     jobs = [(target, 0) for target in settings] + [(SEEDED_TARGET, seed) for seed in SEEDS]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        futures = {job: pool.submit(sample, env, job[0], *settings[job[0]], job[1]) for job in jobs}
+        futures = {job: pool.submit(sample, env, job[0], *settings[job[0]], job[1], start) for job in jobs}
         results, failures = {}, {}
         for (target, seed), future in futures.items():
             shown = f"{target / 1e9:.1f} GHz " + (f"seed {seed:2d}" if seed else "nominal")
@@ -285,8 +315,9 @@ def main():
     log(f"duty bench at {env['corner']}: seeds {SEEDS[0]} to {SEEDS[-1]} on {', '.join(CELLS)}, "
         f"sigma {mismatch.SIGMA_ONE_FIN_V * 1e3:g} mV / sqrt(nfin)")
 
-    # find the band and vctrl of each output frequency
-    frequency = Frequencies(env)
+    # solve the start, then find the band and vctrl of each output frequency
+    start = start_state(env, params["vwin_mid"])
+    frequency = Frequencies(env, start)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {target: pool.submit(tune, frequency, params, target) for target in TARGETS}
         settings = {target: future.result() for target, future in futures.items()}
@@ -294,7 +325,7 @@ def main():
         log(f"{target / 1e9:.1f} GHz: band {band} at vctrl {vctrl:.5f} V")
 
     # take the duty without and with mismatch, and the worst over every run
-    results, failures = run_samples(env, settings)
+    results, failures = run_samples(env, settings, start)
     (worst_target, worst_seed), worst_duty = worst({job: duty for job, (duty, _) in results.items()})
     seeded = np.array([results[job][0] for job in results if job[1]])
     seeded_f = np.array([results[job][1] for job in results if job[1]])

@@ -64,6 +64,18 @@ def operating_point(text, name, folder):
     return node_voltages(log_text)
 
 
+def first_point(text, name, step):
+    """The deck's circuit run for one time step, which writes every node's voltage to name.raw.
+
+    The first point of a transient is its operating point with the deck's .ic held, which
+    read_initial_state reads back.
+    """
+    head = text.split(".control", 1)[0]
+    if head == text:
+        raise spice.SimulationError("the deck has no control section to replace")
+    return head + f".control\nset filetype=ascii\ntran {step} {step} 0 {step}\nwrite {name}.raw all\n.endc\n.end\n"
+
+
 def read_initial_state(path):
     """Node voltages at the first point of an ngspice ASCII raw file, by name."""
     path = pathlib.Path(path)

@@ -256,8 +256,10 @@ def test_a_point_that_both_searches_ask_for_is_simulated_once(monkeypatch):
 def run_main(monkeypatch, capsys, tmp_path, seeded, nominal):
     monkeypatch.setattr(spice, "corner_from_env", lambda: {"corner": "tt", "vdd": VDD, "dir": str(tmp_path)})
     monkeypatch.setattr(duty, "tune", lambda frequency, params, target: (9, 0.4) if target > 4.5e9 else (6, 0.4))
+    monkeypatch.setattr(duty, "start_state", lambda env, vctrl: {"xvco.a": 0.5})
 
-    def sample(env, target, band, vctrl, seed):
+    def sample(env, target, band, vctrl, seed, start):
+        assert start == {"xvco.a": 0.5}
         assert (band, vctrl) == ((9, 0.4) if target == 5.0e9 else (6, 0.4))
         value = seeded[seed] if seed else nominal[target]
         if value is None:
@@ -321,3 +323,49 @@ def test_a_deck_starts_again_at_the_next_drop_when_its_operating_point_fails(tmp
     env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
     duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12)
     assert [line.split("=")[1].strip() for line in drops] == ["0.16", "0.2"]
+
+
+def test_a_run_solves_from_the_start_and_leaves_out_the_driven_nodes(tmp_path, monkeypatch):
+    texts = []
+
+    def run_deck(text, name, folder, **kwargs):
+        texts.append(text)
+        (tmp_path / f"{name}.txt").write_text("0 0.5 0 0.5\n1e-12 0.5 1e-12 0.5\n")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
+    start = {"xvco.tail": 0.123456789, "op": 0.54, "c3": 0.7, "ck": 0.1, "zz.n1": 0.2}
+    duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12, start)
+    assert len(texts) == 1
+    nodesets = " ".join(line for line in texts[0].splitlines() if line.startswith(".nodeset"))
+    assert nodesets.split()[1:] == ["v(ck)=0.1", "v(xvco.tail)=0.123456789"]
+    assert texts[0].index(".nodeset") < texts[0].index(".control")
+
+
+def test_a_run_whose_start_fails_runs_again_from_the_default_guess(tmp_path, monkeypatch):
+    texts = []
+
+    def run_deck(text, name, folder, **kwargs):
+        texts.append(text)
+        if len(texts) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.")
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        (tmp_path / f"{name}.log").write_text("No. of Data Rows : 2")
+        (tmp_path / f"{name}.txt").write_text("0 0.5 0 0.5\n1e-12 0.5 1e-12 0.5\n")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
+    duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12, {"ck": 0.1})
+    assert [".nodeset" in text for text in texts] == [True, False]
+    assert ".param drop = 0.16" in texts[1]
+
+
+def test_a_run_that_fails_otherwise_from_the_start_fails(tmp_path, monkeypatch):
+    def run_deck(text, name, folder, **kwargs):
+        (tmp_path / f"{name}.log").write_text("Error: Timestep too small")
+        raise SimulationError(f"{name}: ngspice: Timestep too small")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12, {"ck": 0.1})

@@ -60,6 +60,15 @@ def test_operating_point_runs_the_circuit_with_only_op(monkeypatch, tmp_path):
 
 # nodeset lines
 
+def test_first_point_runs_one_step_and_writes_every_node():
+    deck = "* deck\nR1 a 0 1k\n.ic v(a)=0.2\n.tran 1p 5n\n.control\nrun\nwrdata x v(a)\n.endc\n.end\n"
+    text = nodeset.first_point(deck, "ring_start", "0.5p")
+    assert text == ("* deck\nR1 a 0 1k\n.ic v(a)=0.2\n.tran 1p 5n\n.control\nset filetype=ascii\n"
+                    "tran 0.5p 0.5p 0 0.5p\nwrite ring_start.raw all\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        nodeset.first_point("* deck\nR1 a 0 1k\n.end\n", "ring_start", "0.5p")
+
+
 def test_nodeset_lines_leave_out_the_driven_nodes_and_keep_nine_digits():
     voltages = {"vdd": 0.7, "op": 0.66, "vctrl": 0.351234567891, "xvco.x": 0.3916}
     assert nodeset.nodeset_lines(voltages, {"vdd", "op"}) == [".nodeset v(vctrl)=0.351234568 v(xvco.x)=0.3916"]
