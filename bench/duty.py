@@ -89,12 +89,8 @@ def run_wave(env, band, vctrl, name, stop, step, start=None):
     folder = pathlib.Path(env["dir"])
     texts = [deck(env, band, vctrl, name, stop, step, drop) for drop in DROPS]
     if start:
-        try:
-            spice.run_deck(nodeset.with_nodeset(texts[0], nodeset.in_deck(start, texts[0]), DRIVEN), name, folder)
+        if nodeset.solved_from(texts[0], start, name, folder, DRIVEN):
             return spice.read_wrdata(folder / f"{name}.txt", ["ck", "clk_out"])
-        except spice.SimulationError:
-            if not nodeset.failed_operating_point(folder, name):
-                raise
         log(f"{name}: no operating point from the start, run again from the default guess")
     used = nodeset.run_starts(texts, name, folder)
     if used:

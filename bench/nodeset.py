@@ -32,6 +32,20 @@ def run_starts(texts, name, folder, timeout=3600):
                 raise
 
 
+def solved_from(text, state, name, folder, driven=()):
+    """Run a deck with state's node voltages as its nodeset, and give whether its operating point solved.
+
+    Only a failed operating point gives False; any other failure raises.
+    """
+    try:
+        spice.run_deck(with_nodeset(text, in_deck(state, text), driven), name, folder)
+        return True
+    except spice.SimulationError:
+        if not failed_operating_point(folder, name):
+            raise
+        return False
+
+
 def nodeset_lines(voltages, driven=(), digits=9):
     """.nodeset lines for node voltages, leaving out the nodes in driven (those that a source or .ic sets)."""
     entries = [f"v({node})={value:.{digits}g}" for node, value in sorted(voltages.items()) if node not in driven]

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure, spice  # noqa: E402
+from bench import measure, nodeset, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 2
@@ -43,10 +43,19 @@ def deck(env, name, offset_ps, level):
     return spice.deck("window", env, params=params, variables={"run": name})
 
 
-def compare(env, name, offset_ps, level):
-    """One comparison: the offset at the detector's pins, the window flag and the charge into vctrl."""
+def start_state(env, level):
+    """Operating point of every comparison, which holds both sources and en low whatever the offset."""
+    return nodeset.operating_point(deck(env, "window_op", 0.0, level), "window_op", pathlib.Path(env["dir"]))
+
+
+def compare(env, name, offset_ps, level, start=None):
+    """One comparison: the offset at the detector's pins, the window flag and the charge into vctrl.
+
+    The operating point is solved from start's node voltages if given.
+    """
     folder = pathlib.Path(env["dir"])
-    spice.run_deck(deck(env, name, offset_ps, level), name, folder)
+    text = deck(env, name, offset_ps, level)
+    spice.run_deck(nodeset.with_nodeset(text, start) if start else text, name, folder)
     wave = spice.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "inwin", "i"])
     time, vdd = wave["time"], env["vdd"]
 
@@ -73,7 +82,7 @@ def compare(env, name, offset_ps, level):
     return pin_ps, inside, charge_fc
 
 
-def search(env, sign, level, points):
+def search(env, sign, level, points, start=None):
     """Bisect the source offset in one direction and return the largest pin offset found in the window.
 
     Only when every step below SPAN_PS lands inside are SPAN_PS itself and the span above it tried,
@@ -84,7 +93,7 @@ def search(env, sign, level, points):
 
     def inside_at(offset_ps):
         name = f"window_{side}_{len(results)}"
-        pin_ps, inside, charge_fc = compare(env, name, sign * offset_ps, level)
+        pin_ps, inside, charge_fc = compare(env, name, sign * offset_ps, level, start)
         points.append((pin_ps, charge_fc))
         results.append((pin_ps, inside))
         return inside
@@ -114,13 +123,15 @@ def main():
     level = params["vwin_mid"]
     print(f"window bench at {env['corner']}, code {CODE}, vctrl {level:.3f} V", file=sys.stderr, flush=True)
 
-    # run the zero offset and both searches, two simulations at a time
+    # Solve the shared operating point once, then run the zero offset and both searches, two
+    # simulations at a time. Each comparison took about 1 s of gmin stepping from the default guess.
+    start = start_state(env, level)
     points = []
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            zero = pool.submit(compare, env, "window_zero", 0.0, level)
-            lead = pool.submit(search, env, +1, level, points)
-            lag = pool.submit(search, env, -1, level, points)
+            zero = pool.submit(compare, env, "window_zero", 0.0, level, start)
+            lead = pool.submit(search, env, +1, level, points, start)
+            lag = pool.submit(search, env, -1, level, points, start)
             zero_pin, zero_inside, zero_charge = zero.result()
             lead_pin, lag_pin = lead.result(), lag.result()
     except measure.MeasurementError as exc:

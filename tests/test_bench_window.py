@@ -83,6 +83,18 @@ def test_compare_fails_on_a_garbled_wave(monkeypatch):
         compare_on(monkeypatch, wave)
 
 
+def test_compare_starts_from_the_shared_operating_point(monkeypatch):
+    texts = []
+    monkeypatch.setattr(spice, "run_deck", lambda text, *args, **kwargs: texts.append(text) or "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: comparison(0.3e-9, 0.32e-9, 1.0, 1e-15))
+    window.compare(ENV, "window_test", 20.0, 0.35, {"xpfd.a": 0.3125, "vctrl": 0.35})
+    window.compare(ENV, "window_test", 20.0, 0.35)
+    nodesets = [line for line in texts[0].splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(vctrl)=0.35 v(xpfd.a)=0.3125"]
+    assert texts[0].index(".nodeset") < texts[0].index(".control")
+    assert ".nodeset" not in texts[1]
+
+
 # bisection on a stand-in detector
 
 class Detector:
@@ -94,7 +106,8 @@ class Detector:
         self.offsets = []
         self.lock = threading.Lock()
 
-    def compare(self, env, name, offset_ps, level):
+    def compare(self, env, name, offset_ps, level, start=None):
+        assert start in (None, {"xpfd.a": 0.3})
         with self.lock:
             self.offsets.append(offset_ps)
         pin_ps = offset_ps + self.skew_ps
@@ -142,6 +155,7 @@ def test_search_gives_none_when_every_step_is_outside(monkeypatch):
 def run_main(monkeypatch, capsys, detector):
     monkeypatch.setattr(spice, "corner_from_env", lambda: ENV)
     monkeypatch.setattr(window, "compare", detector.compare)
+    monkeypatch.setattr(window, "start_state", lambda env, level: {"xpfd.a": 0.3})
     window.main()
     output = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
@@ -172,7 +186,7 @@ def test_main_fails_when_equal_edges_fall_outside(monkeypatch, capsys):
 
 
 def test_main_turns_a_failed_comparison_into_a_simulation_error(monkeypatch, capsys):
-    def ambiguous(env, name, offset_ps, level):
+    def ambiguous(env, name, offset_ps, level, start=None):
         raise measure.MeasurementError(f"{name}: inwin sits at 0.50 of vdd")
 
     detector = Detector(37.3, 81.6)
