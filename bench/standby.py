@@ -52,6 +52,11 @@ REFRESH_PATTERN = re.compile(r"^\s*parameter\s+int\s+REFRESH_CYCLES\s*=\s*([^\s,
 INTERVAL_STEP = 20.0
 INTERVAL_TAIL = 200.0
 
+# The holds from the range's ends are never released, so they take a longer step. At tt, 50 ns gave the
+# droop from 0.50 V to six digits of the 20 ns step's, for half the CPU. The droop from 0.20 V, about 14 uV,
+# moved by 0.2%, which is the simulator's noise there (it moved 0.7% at 40 ns). Times in ns.
+HOLD_STEP = 50.0
+
 # C1 leaks most at the ends of the tracking range, five times as much at 0.50 V as at the window's middle at
 # ff, 0.665 V and 85 C, so the hold is read from both ends and the middle, and the refresh interval is set
 # from the worst of them. The keys name the parameters in params.sp.
@@ -322,7 +327,7 @@ def hold_droops(env, folder, keys):
     env = dict(env, dir=str(folder))
     params = spice.read_params(ROOT / "spice/params.sp")
     interval = refresh_interval(LOGIC)
-    plan = dict(release=None, stop=round(interval * 1e9, 3), step=INTERVAL_STEP)
+    plan = dict(release=None, stop=round(interval * 1e9, 3), step=HOLD_STEP)
 
     # Start each point from its own reference point and hold it for the whole interval. Hold is not
     # released, because at 0.20 V vctrl and C1 are still 0.1 mV apart 40 ns after it (ff, 0.665 V, 85 C).

@@ -462,6 +462,7 @@ def test_hold_droops_run_each_point_from_its_own_level(monkeypatch, tmp_path):
 
     def run(env, key, plan, state):
         assert plan["release"] is None and plan["stop"] == pytest.approx(INTERVAL * 1e9)
+        assert plan["step"] == standby.HOLD_STEP
         return key, waves[key]
 
     monkeypatch.setattr(standby, "reference_point", reference)
