@@ -372,6 +372,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"standby bench took {monotonic() - started:.0f} s, simulator CPU {cpu.ru_utime + cpu.ru_stime:.0f} s",
           file=sys.stderr, flush=True)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
