@@ -16,10 +16,9 @@ EDGE = 40e-12
 LOCK_EDGES = 4
 AFTER_PERIODS = 4
 
-# A 4 ps step gave C1's move within 0.01% and dn's width within 0.4 ps of a 2 ps step's, for half the
-# CPU (tt, reference stopping low). At 10 ps the run stopped on the first reference edge with "timestep
-# too small".
-MAX_STEP = 4e-12
+# A 4 ps step halves the CPU and reads C1's move within 0.03% at tt and ss, but at ff it stopped on a
+# reference edge with "timestep too small", so the step stays at 2 ps.
+MAX_STEP = 2e-12
 RUN_MARGIN = 100e-12
 CASES = ("low", "high")
 
