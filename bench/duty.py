@@ -72,12 +72,21 @@ def deck(env, band, vctrl, name, stop, step, drop=DROPS[0]):
 
 
 def start_state(env, vctrl):
-    """Node voltages at the first time point of a nominal run at START_BAND and vctrl."""
+    """Node voltages at the first time point of a nominal run at START_BAND and vctrl.
+
+    None when its operating point fails at every drop, so that each run solves its own from the default guess.
+    """
     folder = pathlib.Path(env["dir"])
     name = "duty_start"
     texts = [nodeset.first_point(deck(env, START_BAND, vctrl, name, TUNE_STOP, TUNE_STEP, drop), name, "0.5p")
              for drop in DROPS]
-    nodeset.run_starts(texts, name, folder)
+    try:
+        nodeset.run_starts(texts, name, folder)
+    except spice.SimulationError:
+        if not nodeset.failed_operating_point(folder, name):
+            raise
+        log(f"{name}: no operating point at any drop, so every run starts from the default guess")
+        return None
     return nodeset.read_initial_state(folder / f"{name}.raw")
 
 

@@ -369,3 +369,37 @@ def test_a_run_that_fails_otherwise_from_the_start_fails(tmp_path, monkeypatch):
     env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
     with pytest.raises(SimulationError, match="Timestep too small"):
         duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12, {"ck": 0.1})
+
+
+def test_the_start_is_the_first_point_of_a_nominal_run_at_the_first_band_searched(tmp_path, monkeypatch):
+    texts = []
+
+    def run_deck(text, name, folder, **kwargs):
+        texts.append(text)
+        (tmp_path / f"{name}.raw").write_text(
+            "Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(ck)\tvoltage\n"
+            "\t2\tv(xvco.a)\tvoltage\nValues:\n 0\t0.000000e+00\n\t1.000000e-01\n\t2.500000e-01\n")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
+    assert duty.start_state(env, 0.35) == {"ck": 0.1, "xvco.a": 0.25}
+    assert ".param band = 8" in texts[0] and ".param vctrl = 0.35" in texts[0]
+    assert "tran 0.5p 0.5p 0 0.5p" in texts[0] and "write duty_start.raw all" in texts[0]
+
+
+def test_a_start_without_an_operating_point_leaves_every_run_to_the_default_guess(tmp_path, monkeypatch):
+    def run_deck(text, name, folder, **kwargs):
+        (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.")
+        raise SimulationError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
+    assert duty.start_state(env, 0.35) is None
+
+    def crash(text, name, folder, **kwargs):
+        (tmp_path / f"{name}.log").write_text("Error: Timestep too small")
+        raise SimulationError(f"{name}: ngspice: Timestep too small")
+
+    monkeypatch.setattr(spice, "run_deck", crash)
+    with pytest.raises(SimulationError):
+        duty.start_state(env, 0.35)
