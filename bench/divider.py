@@ -17,6 +17,11 @@ RELEASE_NS = 0.3
 FB_EDGES = 3
 TOLERANCE = 0.005
 
+# A step of a 25th of the input period, against a 50th, gave the same verdict at every step of the
+# search at tt, ss and ff for about a third less CPU.
+STEPS_PER_PERIOD = 25
+MAX_STEP_PS = 2.0
+
 
 def ring_deck(env, vctrl):
     """Ring at its fastest band and the given control voltage, with the converter and dividers."""
@@ -31,7 +36,7 @@ def chain_deck(env, f_in, common, amplitude, name):
     # reset release already lies 16 input periods before the second. Round the stop time and step,
     # because ngspice can end a run whose stop time is not rounded with 'timestep too small'.
     stop_ns = math.ceil(100 * (RELEASE_NS + (16 * FB_EDGES + 4) * period_ns)) / 100
-    step_ps = math.floor(100 * min(1.0, 1000 * period_ns / 50)) / 100
+    step_ps = math.floor(100 * min(MAX_STEP_PS, 1000 * period_ns / STEPS_PER_PERIOD)) / 100
     params = {
         "common": float(f"{common:.4f}"),
         "amplitude": float(f"{amplitude:.4f}"),

@@ -195,6 +195,14 @@ def test_chain_deck_ends_a_few_periods_after_the_judged_edges(f_in):
     assert 16 * divider.FB_EDGES + 3 < periods < 16 * divider.FB_EDGES + 6
 
 
+@pytest.mark.parametrize("f_in, t_max_ps", [(8.36, 2.0), (18.4, 2.0), (22.807, 1.75), (37.6, 1.06)])
+def test_chain_deck_steps_a_25th_of_the_input_period_up_to_2_ps(f_in, t_max_ps):
+    deck = spice.expand(divider.chain_deck(ENV, f_in, 0.56, 0.076, "divider_0"))
+    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", deck, re.M))
+    assert float(params["t_max"]) == pytest.approx(t_max_ps * 1e-12)
+    assert float(params["t_step"]) == pytest.approx(t_max_ps * 0.5e-12, rel=1e-3)
+
+
 def test_chain_deck_drives_the_pair_in_opposite_phase_at_the_input_frequency():
     deck = spice.expand(divider.chain_deck(ENV, 18.4, 0.56472, 0.07638, "divider_3"))
     params = dict(re.findall(r"^\.param (\w+) = (\S+)$", deck, re.M))
