@@ -97,6 +97,11 @@ def mismatch(up, down):
     return abs(up - down) / (0.5 * (up + down)) * 100
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -121,10 +126,17 @@ CHARGE_MARGIN = 0.1e-9
 RETRY_SHIFT_PS = 0.05
 
 # The first comparison's charge is read from a quarter of a nanosecond before the reference edge to
-# 1.25 ns after it, which holds all but about 0.02 fC of its tail (charge decks at tt). Moved by the
-# nominal difference to a cycle in lock, it put the worst seeds 0.6 to 2.9 ps under their whole cycles
-# (tt and ff), so every seed within CONFIRM_MARGIN_PS of the worst is run again over whole cycles.
+# 1.25 ns after it, which holds all but about 0.02 fC of its tail (charge decks at tt). Each seed takes
+# one first comparison, at the later of the nominal's two delays, and its zero is read through the
+# nominal slope and moved by the nominal difference to a cycle in lock. That put the confirmed seeds
+# within 1.4 ps of their whole cycles at tt and ss, where a line through two points of each seed was up
+# to 4.5 ps off (charge decks of the e619490 run). Every seed within CONFIRM_MARGIN_PS of the worst is
+# run again over whole cycles.
+#
+# At ff the first comparison's charge rises a fifth as fast with the delay as a cycle's in lock, so its
+# screen ranks the seeds poorly there with either reading.
 FIRST_SPAN = (0.25e-9, 1.25e-9)
+SEED_INDEX = 1
 CONFIRM_MARGIN_PS = 4.0
 CONFIRM_SPAN_PS = 5.0
 
@@ -397,6 +409,16 @@ def spur_dbc(kvco, amplitude, fref):
     return 20 * math.log10(kvco * amplitude / (2 * fref))
 
 
+def slope_zero(point, slope):
+    """Delay at which the charge of a (delay, charge) point crosses zero along a line of the given slope."""
+    delay, charge = (float(value) for value in point)
+    if not (math.isfinite(delay) and math.isfinite(charge)):
+        raise measure.MeasurementError(f"charge point {point} is not finite")
+    if not (math.isfinite(slope) and slope > 0):
+        raise measure.MeasurementError(f"the charge must rise with the delay, not by {slope} a unit of delay")
+    return delay - charge / slope
+
+
 def worst_seed(offsets):
     """The seed whose offset lies farthest from zero, either way."""
     if not offsets:
@@ -443,9 +465,9 @@ def lock_figures(env, params):
     nominal_delay = nominal_pin - skew
     log(f"nominal zero at {nominal_pin:+.3f} ps at the pins ({slope:.4f} fC/ps)")
 
-    # Time the first comparison after the enable at two delays around the zero, without mismatch and for
-    # each seed. It carries more charge than a cycle in lock does, so each seed's zero is moved by the
-    # nominal difference between the two.
+    # Time the first comparison after the enable at two delays around the zero without mismatch, and at
+    # the later one for each seed. It carries more charge than a cycle in lock does, so each seed's zero
+    # is moved by the nominal difference between the two.
     cells_text = pathlib.Path(env["netlist"]).read_text()
     envs = {None: env}
     for seed in SEEDS:
@@ -460,17 +482,17 @@ def lock_figures(env, params):
         tag = "nominal" if seed is None else f"seed{seed}"
         return item, run_first(envs[seed], f"pump_first_{tag}_{index}", icp_code, vlock, delays[index], start)
 
+    items = [(None, index) for index in range(len(delays))] + [(seed, SEED_INDEX) for seed in SEEDS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        firsts = dict(pool.map(first_point, [(seed, index) for seed in envs for index in range(len(delays))]))
+        firsts = dict(pool.map(first_point, items))
 
-    def first_zero(seed):
-        return zero_offset([firsts[(seed, index)][1:] for index in range(len(delays))])[0]
-
-    correction = nominal_pin - first_zero(None)
-    log(f"first comparison: zero at {first_zero(None):+.3f} ps at the pins, {correction:+.3f} ps from a cycle in lock")
+    first_nominal, first_slope = zero_offset([firsts[(None, index)][1:] for index in range(len(delays))])
+    correction = nominal_pin - first_nominal
+    log(f"first comparison: zero at {first_nominal:+.3f} ps at the pins ({first_slope:.4f} fC/ps), "
+        f"{correction:+.3f} ps from a cycle in lock")
     screened = {}
     for seed in SEEDS:
-        screened[seed] = first_zero(seed) + correction
+        screened[seed] = slope_zero(firsts[(seed, SEED_INDEX)][1:], first_slope) + correction
         log(f"seed {seed:2d}: zero at {screened[seed]:+.3f} ps at the pins from the first comparison")
 
     # Rerun over whole cycles the seeds that the first comparison puts near the worst, and take the figure
@@ -546,8 +568,7 @@ def main(argv=None):
         log(f"pump tracking bench at {env['corner']}, vctrl {track['track_lo']} and {track['track_hi']} V")
         table = run_levels(env, track)
         print(f"mismatch_track_pct = {worst_mismatch(table, track):.3f}", flush=True)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+        print(f"cpu_s = {child_cpu_seconds():.1f}")
         return
 
     # run the window ends and report the unit current and the worst mismatch
@@ -565,8 +586,7 @@ def main(argv=None):
         raise spice.SimulationError(str(exc)) from exc
     for name, digits in LOCK_FIGURES.items():
         print(f"{name} = {figures[name]:.{digits}f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

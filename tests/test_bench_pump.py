@@ -238,6 +238,14 @@ def test_main_prints_the_lock_figures(monkeypatch, capsys):
     assert figures["spur_icp_code"] == 16 and figures["spur_rs_code"] == 1
 
 
+@pytest.mark.parametrize("argv", [[], ["--track"]])
+def test_main_prints_the_simulation_cpu(monkeypatch, capsys, argv):
+    monkeypatch.setattr(pump, "child_cpu_seconds", lambda: 123.44)
+    names = TRACK if argv else WINDOW
+    figures, _, _ = run_main(monkeypatch, capsys, balanced_table(names), argv)
+    assert figures["cpu_s"] == pytest.approx(123.4)
+
+
 # spur arithmetic
 
 FREF = 250e6
@@ -381,6 +389,31 @@ def test_zero_offset_fails_on_a_swapped_sign():
 def test_zero_offset_fails_on_too_few_or_garbled_points(points):
     with pytest.raises(MeasurementError):
         pump.zero_offset(points)
+
+
+@pytest.mark.parametrize("zero, slope", [(6.3, 0.043), (-11.5, 0.013)])
+@pytest.mark.parametrize("delay", [-8.0, 9.8])
+def test_slope_zero_reads_the_zero_along_the_slope(zero, slope, delay):
+    assert pump.slope_zero((delay, slope * (delay - zero)), slope) == pytest.approx(zero, abs=1e-9)
+
+
+def test_slope_zero_moves_a_seed_by_its_charge_over_the_nominal_slope():
+    low = pump.slope_zero((9.8, -0.30), 0.043)
+    high = pump.slope_zero((9.8, -0.60), 0.043)
+    assert high - low == pytest.approx(0.30 / 0.043, rel=1e-9)
+    assert pump.slope_zero((9.8, 0.1), 0.043) < 9.8 < pump.slope_zero((9.8, -0.1), 0.043)
+
+
+@pytest.mark.parametrize("point, slope", [
+    ((9.8, -0.3), -0.043),
+    ((9.8, -0.3), 0.0),
+    ((9.8, np.nan), 0.043),
+    ((np.inf, -0.3), 0.043),
+    ((9.8, -0.3), np.nan),
+])
+def test_slope_zero_fails_on_a_falling_slope_or_a_garbled_point(point, slope):
+    with pytest.raises(MeasurementError):
+        pump.slope_zero(point, slope)
 
 
 # worst seed
