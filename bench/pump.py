@@ -140,6 +140,11 @@ SEED_INDEX = 1
 CONFIRM_MARGIN_PS = 4.0
 CONFIRM_SPAN_PS = 5.0
 
+# The first comparisons only rank the seeds, so they run at a coarser step, and a run that finds no step
+# there runs again at the lock step. At 5 ps the screens of the seeds that tt confirms moved by at most
+# 0.45 ps against 2 ps, in the same order, and each run took half the time (first decks at tt).
+SCREEN_MAX_STEP = 5e-12
+
 # The ripple is read over the last SPUR_CYCLES whole cycles of SPUR_RUN_CYCLES. The third and fourth
 # cycles read 0.06 dB under the fourth and fifth of a longer run, and the second and third 0.3 dB over
 # them (ripple decks at tt).
@@ -222,14 +227,14 @@ def trim_codes(ring, band, presets, fref):
     return gain, rs_code, icp_code
 
 
-def lock_params(icp_code, vlock):
+def lock_params(icp_code, vlock, max_step=LOCK_MAX_STEP):
     """Deck parameters shared by the charge and ripple runs."""
     period = 1 / LOCK_FREF
     return {
         "en_rise": LOCK_EN_RISE, "en_top": LOCK_EN_RISE + 20e-12,
         **{f"icp_bit{k}": icp_code >> k & 1 for k in range(5)},
         "ref_delay": LOCK_REF_DELAY, "edge": LOCK_EDGE, "width": period / 2 - LOCK_EDGE, "period": period,
-        "vlock": vlock, "max_step": LOCK_MAX_STEP,
+        "vlock": vlock, "max_step": max_step,
     }
 
 
@@ -248,14 +253,14 @@ def fb_edges(delays, cycles=FB_CYCLES):
     return times
 
 
-def charge_deck(env, name, icp_code, vlock, delays_ps, stop=None):
+def charge_deck(env, name, icp_code, vlock, delays_ps, stop=None, max_step=LOCK_MAX_STEP):
     """Bias, detector and pump at the lock voltage, fb delays_ps after the reference in the cycles after the first.
 
     The first comparison after the enable carries about 0.15 fC more down charge than the later ones
     (charge decks at tt), so the first cycle repeats the first delay and only the cycles after it are read.
     """
     period = 1 / LOCK_FREF
-    params = lock_params(icp_code, vlock)
+    params = lock_params(icp_code, vlock, max_step)
     params.update(fb_edges(delays_ps))
     params["stop"] = stop or LOCK_REF_DELAY + (len(delays_ps) + 0.75) * period + CHARGE_MARGIN
     return spice.deck("pump_charge", env, params=params, variables={"run": name})
@@ -353,8 +358,18 @@ def run_first(env, name, icp_code, vlock, delay_ps, start=None):
     """Source delay, pin delay in ps and charge in fC of the first comparison, over FIRST_SPAN around it."""
     folder = pathlib.Path(env["dir"])
     stop = LOCK_REF_DELAY + LOCK_EDGE / 2 + FIRST_SPAN[1] + CHARGE_MARGIN
-    delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop), [delay_ps], name,
-                         folder, start)
+
+    # run at the screen's step, and at the lock step where ngspice finds no step
+    try:
+        delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop, SCREEN_MAX_STEP),
+                             [delay_ps], name, folder, start)
+    except spice.SimulationError:
+        log_path = folder / f"{name}.log"
+        if not log_path.is_file() or "timestep too small" not in log_path.read_text().lower():
+            raise
+        log(f"{name}: no time step at {SCREEN_MAX_STEP * 1e12:g} ps, running again at {LOCK_MAX_STEP * 1e12:g} ps")
+        delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop), [delay_ps], name,
+                             folder, start)
     wave = spice.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "i"])
     try:
         pin, charge = cycle_charge(wave, env["vdd"], 1 / LOCK_FREF, 0, FIRST_SPAN)

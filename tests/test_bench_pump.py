@@ -516,6 +516,50 @@ def test_run_stepped_fails_on_any_other_error_or_a_second_stop(monkeypatch, tmp_
         stepped_on(monkeypatch, tmp_path, logs)
 
 
+# first comparisons at the screen's step
+
+def first_on(monkeypatch, tmp_path, fails):
+    """Run run_first on a stand-in ngspice that fails with a log while a deck's step is in fails."""
+    asked = []
+
+    def run_deck(text, name, folder, **kwargs):
+        step = re.search(r"^\.param max_step = (\S+)$", text, re.M).group(1)
+        asked.append(step)
+        if step in fails:
+            (tmp_path / f"{name}.log").write_text(fails[step])
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: lock_cycles([5e-12], 1.3, 1.1))
+    env = {"vdd": 0.7, "dir": str(tmp_path), "header": "/run/h.sp", "netlist": "/run/n.sp"}
+    return pump.run_first(env, "pump_first_test", 16, 0.33, 5.0), asked
+
+
+def test_run_first_reads_the_first_comparison_at_the_screen_step(monkeypatch, tmp_path):
+    (delay, pin, charge), asked = first_on(monkeypatch, tmp_path, {})
+    assert asked == ["5e-12"]
+    assert delay == 5.0 and pin == pytest.approx(5.0, abs=1.1)
+
+    # up less down, and the stray charge in the first cycle
+    assert charge == pytest.approx(1.3 - 1.1 + 1.0, abs=0.02)
+
+
+def test_run_first_runs_again_at_the_lock_step_where_no_step_is_found(monkeypatch, tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1.27e-10, timestep = 1.25e-23\n"
+    (delay, _, charge), asked = first_on(monkeypatch, tmp_path, {"5e-12": stop})
+    assert asked == ["5e-12", "5e-12", "2e-12"]
+    assert delay == 5.0 and charge == pytest.approx(1.2, abs=0.02)
+
+
+def test_run_first_fails_on_any_other_error_or_a_stop_at_both_steps(monkeypatch, tmp_path):
+    with pytest.raises(SimulationError):
+        first_on(monkeypatch, tmp_path, {"5e-12": "Error on line 12 : unknown subckt\n"})
+    stop = "Timestep too small; time = 1.27e-10\n"
+    with pytest.raises(SimulationError):
+        first_on(monkeypatch, tmp_path, {"5e-12": stop, "2e-12": stop})
+
+
 def test_spur_deck_starts_in_lock_with_the_chosen_codes():
     env = {"vdd": 0.7, "header": "/run/h.sp", "netlist": "/run/n.sp"}
     text = spice.expand(pump.spur_deck(env, "pump_spur", 14, 3, 0.3224, -14.2))
