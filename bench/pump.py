@@ -145,6 +145,10 @@ CONFIRM_SPAN_PS = 5.0
 # 0.45 ps against 2 ps, in the same order, and each run took half the time (first decks at tt).
 SCREEN_MAX_STEP = 5e-12
 
+# A seed's zero that falls outside the two delays of its run is extrapolated, which read seed 13 at ff as
+# -10.6 ps where a run around its zero reads +8.3 ps, so the seed runs again centred on that zero.
+CONFIRM_RUNS = 3
+
 # The ripple is read over the last SPUR_CYCLES whole cycles of SPUR_RUN_CYCLES. The third and fourth
 # cycles read 0.06 dB under the fourth and fifth of a longer run, and the second and third 0.3 dB over
 # them (ripple decks at tt).
@@ -444,6 +448,23 @@ def worst_seed(offsets):
     return max(offsets, key=lambda seed: abs(offsets[seed]))
 
 
+def bracketed_zero(run, guess, span=CONFIRM_SPAN_PS, runs=CONFIRM_RUNS):
+    """Zero of the charge from runs at two source delays span either side of guess, moved onto the last zero
+    until that zero lies between the two delays at the pins.
+
+    run(delays, attempt) gives (source delay, pin delay, charge) for each delay.
+    """
+    for attempt in range(runs):
+        points = run((guess - span, guess + span), attempt)
+        pins = [pin for _, pin, _ in points]
+        offset, _ = zero_offset([(pin, charge) for _, pin, charge in points])
+        if min(pins) <= offset <= max(pins):
+            return offset
+        guess = offset - float(np.mean([pin - delay for delay, pin, _ in points]))
+        log(f"zero at {offset:+.3f} ps lies outside {min(pins):+.3f} to {max(pins):+.3f} ps at the pins")
+    raise measure.MeasurementError(f"the zero lies outside the delays of each of {runs} runs")
+
+
 def near_worst(offsets, margin):
     """Seeds whose offset lies within margin of the largest offset either way, the worst first."""
     worst = abs(offsets[worst_seed(offsets)])
@@ -513,10 +534,11 @@ def lock_figures(env, params):
     # Rerun over whole cycles the seeds that the first comparison puts near the worst, and take the figure
     # from those runs.
     def whole_cycles(seed):
-        guess = screened[seed] - skew
-        points = run_charges(envs[seed], f"pump_charge_seed{seed}", icp_code, vlock,
-                             (guess - CONFIRM_SPAN_PS, guess + CONFIRM_SPAN_PS), start)
-        offset, _ = zero_offset([(pin, charge) for _, pin, charge in points])
+        def run(delays, attempt):
+            name = f"pump_charge_seed{seed}" + (f"_{attempt}" if attempt else "")
+            return run_charges(envs[seed], name, icp_code, vlock, delays, start)
+
+        offset = bracketed_zero(run, screened[seed] - skew)
         log(f"seed {seed:2d}: zero at {offset:+.3f} ps at the pins over whole cycles")
         return seed, offset
 

@@ -416,6 +416,57 @@ def test_slope_zero_fails_on_a_falling_slope_or_a_garbled_point(point, slope):
         pump.slope_zero(point, slope)
 
 
+# whole-cycle zero around its own delays
+
+SKEW_PS = 16.5
+
+
+def charge_line(zero, slope=0.07, bend=0.0):
+    """A stand-in seed run: pins SKEW_PS after the source, charge rising through zero at zero ps."""
+    asked = []
+
+    def run(delays, attempt):
+        asked.append((tuple(delays), attempt))
+        return [(delay, delay + SKEW_PS, slope * (delay + SKEW_PS - zero) + bend * (delay + SKEW_PS - zero) ** 2)
+                for delay in delays]
+    return run, asked
+
+
+def test_bracketed_zero_reads_a_zero_between_the_delays_in_one_run():
+    run, asked = charge_line(11.7)
+    assert pump.bracketed_zero(run, 9.0 - SKEW_PS) == pytest.approx(11.7, abs=1e-9)
+    assert len(asked) == 1
+
+
+@pytest.mark.parametrize("zero, guess", [(11.7, 27.3), (-10.6, 14.5), (11.7, -2.0)])
+def test_bracketed_zero_runs_again_around_an_extrapolated_zero(zero, guess):
+    run, asked = charge_line(zero, bend=0.0005)
+    found = pump.bracketed_zero(run, guess - SKEW_PS)
+    assert found == pytest.approx(zero, abs=0.25)
+    assert len(asked) == 2 and [attempt for _, attempt in asked] == [0, 1]
+
+    # the second run lies either side of the zero
+    second = [delay + SKEW_PS for delay in asked[1][0]]
+    assert second[0] < zero < second[1]
+
+
+def test_bracketed_zero_fails_when_no_run_holds_the_zero():
+    asked = []
+
+    def run(delays, attempt):
+        asked.append(attempt)
+        return [(delay, delay + SKEW_PS, 0.07 * (delay + SKEW_PS - delays[0] - SKEW_PS + 20.0)) for delay in delays]
+    with pytest.raises(MeasurementError):
+        pump.bracketed_zero(run, 0.0)
+    assert asked == list(range(pump.CONFIRM_RUNS))
+
+
+def test_bracketed_zero_fails_on_a_swapped_sign():
+    run, _ = charge_line(11.7, slope=-0.07)
+    with pytest.raises(MeasurementError):
+        pump.bracketed_zero(run, 0.0)
+
+
 # worst seed
 
 @pytest.mark.parametrize("offsets, worst", [

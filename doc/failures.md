@@ -293,6 +293,25 @@ carries extra down charge that depends on the corner (-5.7 ps at tt, -0.1 ps at 
 and read the worst seeds 0.6 to 2.9 ps low. Every seed within 4 ps of the screened worst is now rerun over
 whole cycles in lock, and the figure comes from those runs.
 
+The pump bench took 559 s of CPU at tt and 441 and 439 s at ss and ff (signoff sim with the machine
+shared). Every run spends it on time points at its maximum step. Loading the models and solving the
+operating point from the nominal's node voltages take 0.06 s of a 5 s first comparison, and KLU or saving
+only the three read vectors changed a 31 s seed run by under 1%, so sharing one ngspice process among the
+seeds saves nothing. At tt the 42 first comparisons took about 210 s, the five whole-cycle seed runs about
+170 s, the spur run 61 s, the nominal charge run 47 s, the window currents 45 s and the ring 30 s (decks
+timed one at a time). Each seed now takes one first comparison, at the later of the nominal's two delays,
+read through the nominal slope, and the first comparisons run at a 5 ps step because they only rank the
+seeds. The bench then took 321, 302 and 370 s at tt, ss and ff.
+
+A seed's zero was extrapolated when it fell outside the two delays of its whole-cycle run. At ff the screen
+put seed 13 at -31.6 ps, and its run, about 20 ps from its zero, read -10.6 ps, where a run around the zero
+reads +8.3 ps. A seed whose zero falls outside its delays now runs again around that zero. With every seed
+run at the nominal's delay and 8 ps either side at ff, the worst are seeds 2 and 14 (11.7 and 11.0 ps), the
+two that the new screen confirms. At ff the first read cycle and the second still differ by about 0.2 fC,
+so seed 2 reads 11.7 ps from delays at -3 and 13 ps and 13.6 ps from delays at 6 and 16 ps. The
+static_phase_stretch figure at ff is therefore uncertain by about 2 ps until the runs settle for more
+cycles there.
+
 The spur's pump and resistor codes first came from the ring's local gain at the lock point, which gave codes
 that the trim never picks (pump 25, resistor 0 at tt). The trim counts the gain between the quarter presets,
 and the bench now takes the codes from that gain.
