@@ -97,6 +97,11 @@ def mismatch(up, down):
     return abs(up - down) / (0.5 * (up + down)) * 100
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -121,12 +126,28 @@ CHARGE_MARGIN = 0.1e-9
 RETRY_SHIFT_PS = 0.05
 
 # The first comparison's charge is read from a quarter of a nanosecond before the reference edge to
-# 1.25 ns after it, which holds all but about 0.02 fC of its tail (charge decks at tt). Moved by the
-# nominal difference to a cycle in lock, it put the worst seeds 0.6 to 2.9 ps under their whole cycles
-# (tt and ff), so every seed within CONFIRM_MARGIN_PS of the worst is run again over whole cycles.
+# 1.25 ns after it, which holds all but about 0.02 fC of its tail (charge decks at tt). Each seed takes
+# one first comparison, at the later of the nominal's two delays, and its zero is read through the
+# nominal slope and moved by the nominal difference to a cycle in lock. That put the confirmed seeds
+# within 1.4 ps of their whole cycles at tt and ss, where a line through two points of each seed was up
+# to 4.5 ps off (charge decks of the e619490 run). Every seed within CONFIRM_MARGIN_PS of the worst is
+# run again over whole cycles.
+#
+# At ff the first comparison's charge rises a fifth as fast with the delay as a cycle's in lock, so its
+# screen ranks the seeds poorly there with either reading.
 FIRST_SPAN = (0.25e-9, 1.25e-9)
+SEED_INDEX = 1
 CONFIRM_MARGIN_PS = 4.0
 CONFIRM_SPAN_PS = 5.0
+
+# The first comparisons only rank the seeds, so they run at a coarser step, and a run that finds no step
+# there runs again at the lock step. At 5 ps the screens of the seeds that tt confirms moved by at most
+# 0.45 ps against 2 ps, in the same order, and each run took half the time (first decks at tt).
+SCREEN_MAX_STEP = 5e-12
+
+# A seed's zero that falls outside the two delays of its run is extrapolated, which read seed 13 at ff as
+# -10.6 ps where a run around its zero reads +8.3 ps, so the seed runs again centred on that zero.
+CONFIRM_RUNS = 3
 
 # The ripple is read over the last SPUR_CYCLES whole cycles of SPUR_RUN_CYCLES. The third and fourth
 # cycles read 0.06 dB under the fourth and fifth of a longer run, and the second and third 0.3 dB over
@@ -210,14 +231,14 @@ def trim_codes(ring, band, presets, fref):
     return gain, rs_code, icp_code
 
 
-def lock_params(icp_code, vlock):
+def lock_params(icp_code, vlock, max_step=LOCK_MAX_STEP):
     """Deck parameters shared by the charge and ripple runs."""
     period = 1 / LOCK_FREF
     return {
         "en_rise": LOCK_EN_RISE, "en_top": LOCK_EN_RISE + 20e-12,
         **{f"icp_bit{k}": icp_code >> k & 1 for k in range(5)},
         "ref_delay": LOCK_REF_DELAY, "edge": LOCK_EDGE, "width": period / 2 - LOCK_EDGE, "period": period,
-        "vlock": vlock, "max_step": LOCK_MAX_STEP,
+        "vlock": vlock, "max_step": max_step,
     }
 
 
@@ -236,14 +257,14 @@ def fb_edges(delays, cycles=FB_CYCLES):
     return times
 
 
-def charge_deck(env, name, icp_code, vlock, delays_ps, stop=None):
+def charge_deck(env, name, icp_code, vlock, delays_ps, stop=None, max_step=LOCK_MAX_STEP):
     """Bias, detector and pump at the lock voltage, fb delays_ps after the reference in the cycles after the first.
 
     The first comparison after the enable carries about 0.15 fC more down charge than the later ones
     (charge decks at tt), so the first cycle repeats the first delay and only the cycles after it are read.
     """
     period = 1 / LOCK_FREF
-    params = lock_params(icp_code, vlock)
+    params = lock_params(icp_code, vlock, max_step)
     params.update(fb_edges(delays_ps))
     params["stop"] = stop or LOCK_REF_DELAY + (len(delays_ps) + 0.75) * period + CHARGE_MARGIN
     return spice.deck("pump_charge", env, params=params, variables={"run": name})
@@ -341,8 +362,18 @@ def run_first(env, name, icp_code, vlock, delay_ps, start=None):
     """Source delay, pin delay in ps and charge in fC of the first comparison, over FIRST_SPAN around it."""
     folder = pathlib.Path(env["dir"])
     stop = LOCK_REF_DELAY + LOCK_EDGE / 2 + FIRST_SPAN[1] + CHARGE_MARGIN
-    delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop), [delay_ps], name,
-                         folder, start)
+
+    # run at the screen's step, and at the lock step where ngspice finds no step
+    try:
+        delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop, SCREEN_MAX_STEP),
+                             [delay_ps], name, folder, start)
+    except spice.SimulationError:
+        log_path = folder / f"{name}.log"
+        if not log_path.is_file() or "timestep too small" not in log_path.read_text().lower():
+            raise
+        log(f"{name}: no time step at {SCREEN_MAX_STEP * 1e12:g} ps, running again at {LOCK_MAX_STEP * 1e12:g} ps")
+        delays = run_stepped(lambda delays: charge_deck(env, name, icp_code, vlock, delays, stop), [delay_ps], name,
+                             folder, start)
     wave = spice.read_wrdata(folder / f"{name}.txt", ["ref", "fb", "i"])
     try:
         pin, charge = cycle_charge(wave, env["vdd"], 1 / LOCK_FREF, 0, FIRST_SPAN)
@@ -397,6 +428,16 @@ def spur_dbc(kvco, amplitude, fref):
     return 20 * math.log10(kvco * amplitude / (2 * fref))
 
 
+def slope_zero(point, slope):
+    """Delay at which the charge of a (delay, charge) point crosses zero along a line of the given slope."""
+    delay, charge = (float(value) for value in point)
+    if not (math.isfinite(delay) and math.isfinite(charge)):
+        raise measure.MeasurementError(f"charge point {point} is not finite")
+    if not (math.isfinite(slope) and slope > 0):
+        raise measure.MeasurementError(f"the charge must rise with the delay, not by {slope} a unit of delay")
+    return delay - charge / slope
+
+
 def worst_seed(offsets):
     """The seed whose offset lies farthest from zero, either way."""
     if not offsets:
@@ -405,6 +446,23 @@ def worst_seed(offsets):
         if not math.isfinite(offset):
             raise measure.MeasurementError(f"seed {seed}: offset {offset} is not finite")
     return max(offsets, key=lambda seed: abs(offsets[seed]))
+
+
+def bracketed_zero(run, guess, span=CONFIRM_SPAN_PS, runs=CONFIRM_RUNS):
+    """Zero of the charge from runs at two source delays span either side of guess, moved onto the last zero
+    until that zero lies between the two delays at the pins.
+
+    run(delays, attempt) gives (source delay, pin delay, charge) for each delay.
+    """
+    for attempt in range(runs):
+        points = run((guess - span, guess + span), attempt)
+        pins = [pin for _, pin, _ in points]
+        offset, _ = zero_offset([(pin, charge) for _, pin, charge in points])
+        if min(pins) <= offset <= max(pins):
+            return offset
+        guess = offset - float(np.mean([pin - delay for delay, pin, _ in points]))
+        log(f"zero at {offset:+.3f} ps lies outside {min(pins):+.3f} to {max(pins):+.3f} ps at the pins")
+    raise measure.MeasurementError(f"the zero lies outside the delays of each of {runs} runs")
 
 
 def near_worst(offsets, margin):
@@ -443,9 +501,9 @@ def lock_figures(env, params):
     nominal_delay = nominal_pin - skew
     log(f"nominal zero at {nominal_pin:+.3f} ps at the pins ({slope:.4f} fC/ps)")
 
-    # Time the first comparison after the enable at two delays around the zero, without mismatch and for
-    # each seed. It carries more charge than a cycle in lock does, so each seed's zero is moved by the
-    # nominal difference between the two.
+    # Time the first comparison after the enable at two delays around the zero without mismatch, and at
+    # the later one for each seed. It carries more charge than a cycle in lock does, so each seed's zero
+    # is moved by the nominal difference between the two.
     cells_text = pathlib.Path(env["netlist"]).read_text()
     envs = {None: env}
     for seed in SEEDS:
@@ -460,26 +518,27 @@ def lock_figures(env, params):
         tag = "nominal" if seed is None else f"seed{seed}"
         return item, run_first(envs[seed], f"pump_first_{tag}_{index}", icp_code, vlock, delays[index], start)
 
+    items = [(None, index) for index in range(len(delays))] + [(seed, SEED_INDEX) for seed in SEEDS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        firsts = dict(pool.map(first_point, [(seed, index) for seed in envs for index in range(len(delays))]))
+        firsts = dict(pool.map(first_point, items))
 
-    def first_zero(seed):
-        return zero_offset([firsts[(seed, index)][1:] for index in range(len(delays))])[0]
-
-    correction = nominal_pin - first_zero(None)
-    log(f"first comparison: zero at {first_zero(None):+.3f} ps at the pins, {correction:+.3f} ps from a cycle in lock")
+    first_nominal, first_slope = zero_offset([firsts[(None, index)][1:] for index in range(len(delays))])
+    correction = nominal_pin - first_nominal
+    log(f"first comparison: zero at {first_nominal:+.3f} ps at the pins ({first_slope:.4f} fC/ps), "
+        f"{correction:+.3f} ps from a cycle in lock")
     screened = {}
     for seed in SEEDS:
-        screened[seed] = first_zero(seed) + correction
+        screened[seed] = slope_zero(firsts[(seed, SEED_INDEX)][1:], first_slope) + correction
         log(f"seed {seed:2d}: zero at {screened[seed]:+.3f} ps at the pins from the first comparison")
 
     # Rerun over whole cycles the seeds that the first comparison puts near the worst, and take the figure
     # from those runs.
     def whole_cycles(seed):
-        guess = screened[seed] - skew
-        points = run_charges(envs[seed], f"pump_charge_seed{seed}", icp_code, vlock,
-                             (guess - CONFIRM_SPAN_PS, guess + CONFIRM_SPAN_PS), start)
-        offset, _ = zero_offset([(pin, charge) for _, pin, charge in points])
+        def run(delays, attempt):
+            name = f"pump_charge_seed{seed}" + (f"_{attempt}" if attempt else "")
+            return run_charges(envs[seed], name, icp_code, vlock, delays, start)
+
+        offset = bracketed_zero(run, screened[seed] - skew)
         log(f"seed {seed:2d}: zero at {offset:+.3f} ps at the pins over whole cycles")
         return seed, offset
 
@@ -546,8 +605,7 @@ def main(argv=None):
         log(f"pump tracking bench at {env['corner']}, vctrl {track['track_lo']} and {track['track_hi']} V")
         table = run_levels(env, track)
         print(f"mismatch_track_pct = {worst_mismatch(table, track):.3f}", flush=True)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+        print(f"cpu_s = {child_cpu_seconds():.1f}")
         return
 
     # run the window ends and report the unit current and the worst mismatch
@@ -565,8 +623,7 @@ def main(argv=None):
         raise spice.SimulationError(str(exc)) from exc
     for name, digits in LOCK_FIGURES.items():
         print(f"{name} = {figures[name]:.{digits}f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

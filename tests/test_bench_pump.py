@@ -238,6 +238,14 @@ def test_main_prints_the_lock_figures(monkeypatch, capsys):
     assert figures["spur_icp_code"] == 16 and figures["spur_rs_code"] == 1
 
 
+@pytest.mark.parametrize("argv", [[], ["--track"]])
+def test_main_prints_the_simulation_cpu(monkeypatch, capsys, argv):
+    monkeypatch.setattr(pump, "child_cpu_seconds", lambda: 123.44)
+    names = TRACK if argv else WINDOW
+    figures, _, _ = run_main(monkeypatch, capsys, balanced_table(names), argv)
+    assert figures["cpu_s"] == pytest.approx(123.4)
+
+
 # spur arithmetic
 
 FREF = 250e6
@@ -383,6 +391,82 @@ def test_zero_offset_fails_on_too_few_or_garbled_points(points):
         pump.zero_offset(points)
 
 
+@pytest.mark.parametrize("zero, slope", [(6.3, 0.043), (-11.5, 0.013)])
+@pytest.mark.parametrize("delay", [-8.0, 9.8])
+def test_slope_zero_reads_the_zero_along_the_slope(zero, slope, delay):
+    assert pump.slope_zero((delay, slope * (delay - zero)), slope) == pytest.approx(zero, abs=1e-9)
+
+
+def test_slope_zero_moves_a_seed_by_its_charge_over_the_nominal_slope():
+    low = pump.slope_zero((9.8, -0.30), 0.043)
+    high = pump.slope_zero((9.8, -0.60), 0.043)
+    assert high - low == pytest.approx(0.30 / 0.043, rel=1e-9)
+    assert pump.slope_zero((9.8, 0.1), 0.043) < 9.8 < pump.slope_zero((9.8, -0.1), 0.043)
+
+
+@pytest.mark.parametrize("point, slope", [
+    ((9.8, -0.3), -0.043),
+    ((9.8, -0.3), 0.0),
+    ((9.8, np.nan), 0.043),
+    ((np.inf, -0.3), 0.043),
+    ((9.8, -0.3), np.nan),
+])
+def test_slope_zero_fails_on_a_falling_slope_or_a_garbled_point(point, slope):
+    with pytest.raises(MeasurementError):
+        pump.slope_zero(point, slope)
+
+
+# whole-cycle zero around its own delays
+
+SKEW_PS = 16.5
+
+
+def charge_line(zero, slope=0.07, bend=0.0):
+    """A stand-in seed run: pins SKEW_PS after the source, charge rising through zero at zero ps."""
+    asked = []
+
+    def run(delays, attempt):
+        asked.append((tuple(delays), attempt))
+        return [(delay, delay + SKEW_PS, slope * (delay + SKEW_PS - zero) + bend * (delay + SKEW_PS - zero) ** 2)
+                for delay in delays]
+    return run, asked
+
+
+def test_bracketed_zero_reads_a_zero_between_the_delays_in_one_run():
+    run, asked = charge_line(11.7)
+    assert pump.bracketed_zero(run, 9.0 - SKEW_PS) == pytest.approx(11.7, abs=1e-9)
+    assert len(asked) == 1
+
+
+@pytest.mark.parametrize("zero, guess", [(11.7, 27.3), (-10.6, 14.5), (11.7, -2.0)])
+def test_bracketed_zero_runs_again_around_an_extrapolated_zero(zero, guess):
+    run, asked = charge_line(zero, bend=0.0005)
+    found = pump.bracketed_zero(run, guess - SKEW_PS)
+    assert found == pytest.approx(zero, abs=0.25)
+    assert len(asked) == 2 and [attempt for _, attempt in asked] == [0, 1]
+
+    # the second run lies either side of the zero
+    second = [delay + SKEW_PS for delay in asked[1][0]]
+    assert second[0] < zero < second[1]
+
+
+def test_bracketed_zero_fails_when_no_run_holds_the_zero():
+    asked = []
+
+    def run(delays, attempt):
+        asked.append(attempt)
+        return [(delay, delay + SKEW_PS, 0.07 * (delay + SKEW_PS - delays[0] - SKEW_PS + 20.0)) for delay in delays]
+    with pytest.raises(MeasurementError):
+        pump.bracketed_zero(run, 0.0)
+    assert asked == list(range(pump.CONFIRM_RUNS))
+
+
+def test_bracketed_zero_fails_on_a_swapped_sign():
+    run, _ = charge_line(11.7, slope=-0.07)
+    with pytest.raises(MeasurementError):
+        pump.bracketed_zero(run, 0.0)
+
+
 # worst seed
 
 @pytest.mark.parametrize("offsets, worst", [
@@ -481,6 +565,50 @@ def test_run_stepped_moves_fb_once_when_no_step_is_found(monkeypatch, tmp_path):
 def test_run_stepped_fails_on_any_other_error_or_a_second_stop(monkeypatch, tmp_path, logs):
     with pytest.raises(SimulationError):
         stepped_on(monkeypatch, tmp_path, logs)
+
+
+# first comparisons at the screen's step
+
+def first_on(monkeypatch, tmp_path, fails):
+    """Run run_first on a stand-in ngspice that fails with a log while a deck's step is in fails."""
+    asked = []
+
+    def run_deck(text, name, folder, **kwargs):
+        step = re.search(r"^\.param max_step = (\S+)$", text, re.M).group(1)
+        asked.append(step)
+        if step in fails:
+            (tmp_path / f"{name}.log").write_text(fails[step])
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: lock_cycles([5e-12], 1.3, 1.1))
+    env = {"vdd": 0.7, "dir": str(tmp_path), "header": "/run/h.sp", "netlist": "/run/n.sp"}
+    return pump.run_first(env, "pump_first_test", 16, 0.33, 5.0), asked
+
+
+def test_run_first_reads_the_first_comparison_at_the_screen_step(monkeypatch, tmp_path):
+    (delay, pin, charge), asked = first_on(monkeypatch, tmp_path, {})
+    assert asked == ["5e-12"]
+    assert delay == 5.0 and pin == pytest.approx(5.0, abs=1.1)
+
+    # up less down, and the stray charge in the first cycle
+    assert charge == pytest.approx(1.3 - 1.1 + 1.0, abs=0.02)
+
+
+def test_run_first_runs_again_at_the_lock_step_where_no_step_is_found(monkeypatch, tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1.27e-10, timestep = 1.25e-23\n"
+    (delay, _, charge), asked = first_on(monkeypatch, tmp_path, {"5e-12": stop})
+    assert asked == ["5e-12", "5e-12", "2e-12"]
+    assert delay == 5.0 and charge == pytest.approx(1.2, abs=0.02)
+
+
+def test_run_first_fails_on_any_other_error_or_a_stop_at_both_steps(monkeypatch, tmp_path):
+    with pytest.raises(SimulationError):
+        first_on(monkeypatch, tmp_path, {"5e-12": "Error on line 12 : unknown subckt\n"})
+    stop = "Timestep too small; time = 1.27e-10\n"
+    with pytest.raises(SimulationError):
+        first_on(monkeypatch, tmp_path, {"5e-12": stop, "2e-12": stop})
 
 
 def test_spur_deck_starts_in_lock_with_the_chosen_codes():
