@@ -58,9 +58,10 @@ PERTURBATION = 0.02
 
 # detector and pump in lock
 # The first comparison after en is 2 ps short, and the one after it repeats to 0.01 ps, so the run
-# ends once the second has finished. Times in reference periods.
+# ends once the second has finished. Its last edge falls 0.06 periods after the reference edge at ss
+# (312.5 MHz), and a pulse cut off by the end fails the run. Times in reference periods.
 LOCK_JUDGED_FROM = 1.5
-LOCK_STOP = 1.75
+LOCK_STOP = 1.625
 EDGE = 40e-12
 SLOW_NOISE_SHARE = 1e-4
 WIDEBAND_TOP = 20e9
@@ -271,8 +272,9 @@ def pulse_widths(time, value, level):
     widths = []
     for rise in rises:
         later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
+        if not later.size:
+            raise measure.MeasurementError(f"the pulse from {rise * 1e9:.4f} ns has not ended by the run's end")
+        widths.append(later[0] - rise)
     if not widths:
         raise measure.MeasurementError("no complete pulse")
     return np.array(widths)

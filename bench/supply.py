@@ -39,6 +39,12 @@ RING_EDGES = 2
 SWING_CYCLES = 3
 REFERENCE_BAND = 8
 
+# A ring run is stopped for the slowest frequency that the points already run let it have: that of the
+# nearest band at or below its own, less the few percent that the control voltage moves it within a band.
+# The steps up to RING_READ do not depend on the stop, so the frequency reads the same. A run still
+# found too short for the swing is run again.
+GUESS_SHARE = 0.95
+
 # Nodes that a source drives, or that .ic sets, take no nodeset.
 RING_DRIVEN = {"vdd", "ens", "vset", "op", "on"}
 RIPPLE_SET = {"vdd", "ens", "vctrl", "xtrim.xlpf.c1", "op", "on"}
@@ -202,9 +208,20 @@ class Ring:
                 point.set_exception(exc)
         return point.result()
 
+    def expected_stop(self, band):
+        """Stop time of a new ring run on a band, from the points already run."""
+        with self.lock:
+            known = [(b, point.result()) for (b, _), point in self.points.items()
+                     if b <= band and point.done() and point.exception() is None]
+        if not known:
+            return RING_STOP
+        nearest = max(b for b, _ in known)
+        return ring_stop(GUESS_SHARE * min(f for b, f in known if b == nearest))
+
     def simulate(self, band, vctrl):
         name = f"ring_b{band}_v{round(vctrl * 1e4)}"
-        run_solving(lambda solver: ring_deck(self.env, band, vctrl, name, self.nodeset, solver), name,
+        stop = self.expected_stop(band)
+        run_solving(lambda solver: ring_deck(self.env, band, vctrl, name, self.nodeset, solver, stop=stop), name,
                     self.folder)
         wave = spice.read_wrdata(self.folder / f"{name}.dat", WAVES)
         try:

@@ -45,6 +45,26 @@ def test_pulse_widths_of_known_pulses():
     assert widths == pytest.approx([60e-12] * 3, abs=1e-14)
 
 
+def test_pulse_widths_of_a_pulse_cut_off_by_the_end_fail():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasurementError, match="has not ended"):
+        model.pulse_widths(time, pulses(time, [1e-9, 4.97e-9], 60e-12), VDD / 2)
+
+
+def test_lock_run_holds_the_judged_comparison():
+    # The second reference edge comes a period after the first, at half a period, and its pulses and
+    # buffer edges are over 0.18 ns later at ss.
+    fref = 312.5e6
+    edge = 1.5 / fref
+    assert model.LOCK_JUDGED_FROM / fref <= edge
+    assert edge + 0.18e-9 < model.LOCK_STOP / fref - 0.02e-9
+    time = np.arange(0, model.LOCK_STOP / fref, 1e-12)
+    later = time > model.LOCK_JUDGED_FROM / fref
+    widths = model.pulse_widths(time[later], pulses(time, [0.5 / fref + 60e-12, edge + 60e-12], 60e-12)[later],
+                                VDD / 2)
+    assert widths == pytest.approx([60e-12], abs=1e-14)
+
+
 def test_pulse_widths_without_a_pulse_fail():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(MeasurementError):

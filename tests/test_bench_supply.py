@@ -1,5 +1,7 @@
 """Supply ripple bench measurement tests"""
+import concurrent.futures
 import math
+import pathlib
 import re
 
 import numpy as np
@@ -167,6 +169,61 @@ def test_window_edges_refuses_a_clock_whose_swing_decays():
 def test_a_slow_ring_run_is_run_again_long_enough_for_its_swing():
     assert supply.ring_stop(6e9) == supply.RING_STOP
     assert supply.ring_stop(3e9) == pytest.approx(3.3e-9, abs=1e-15)
+
+
+def known_points(points):
+    ring = supply.Ring(ENV, pathlib.Path("."))
+    for key, value in points.items():
+        future = concurrent.futures.Future()
+        if isinstance(value, Exception):
+            future.set_exception(value)
+        else:
+            future.set_result(value)
+        ring.points[key] = future
+    return ring
+
+
+def test_ring_run_stops_for_the_nearest_band_at_or_below():
+    ring = known_points({(4, 0.35): 3.3e9, (4, 0.30): 3.2e9, (8, 0.35): 4.4e9, (7, 0.35): SimulationError("x")})
+    print(f"stops {ring.expected_stop(3) * 1e9:.1f}, {ring.expected_stop(6) * 1e9:.1f} and "
+          f"{ring.expected_stop(9) * 1e9:.1f} ns")
+    assert ring.expected_stop(3) == supply.RING_STOP
+    assert ring.expected_stop(6) == pytest.approx(supply.ring_stop(0.95 * 3.2e9), abs=1e-15)
+    assert ring.expected_stop(6) == pytest.approx(3.3e-9, abs=1e-15)
+    assert ring.expected_stop(9) == pytest.approx(2.6e-9, abs=1e-15)
+    assert known_points({}).expected_stop(9) == supply.RING_STOP
+
+
+@pytest.mark.parametrize("order", [(4, 6), (6, 4)])
+def test_ring_run_long_enough_at_once_reads_the_same_frequency(monkeypatch, tmp_path, order):
+    frequencies = {4: 3.3e9, 6: 3.8e9}
+    stops = {}
+
+    def run_solving(deck_text, name, folder, *args, **kwargs):
+        text = deck_text(supply.SOLVER_SETTINGS[0])
+        stops[name] = float(re.search(r'^\.param stop = "(\S+)"$', text, re.M).group(1))
+
+    def read_wrdata(path, names):
+        band = int(path.stem.split("_")[1][1:])
+        edges = 0.05e-9 + np.arange(40) / frequencies[band]
+        stop = stops[path.stem]
+        return wave_of(edges[edges < stop - 0.02e-9], stop)
+
+    monkeypatch.setattr(supply, "run_solving", run_solving)
+    monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
+    monkeypatch.setattr(spice, "deck", lambda name, env, params, variables, lines: f'.param stop = {params["stop"]}')
+    ring = supply.Ring(dict(ENV, dir=str(tmp_path)), tmp_path)
+    found = {band: ring.frequency(band, 0.35) for band in order}
+    print(f"runs {sorted(stops)}")
+    assert found == {band: pytest.approx(frequencies[band], rel=1e-3) for band in order}
+    first, second = order
+    assert stops[f"ring_b{first}_v3500"] == supply.RING_STOP
+    assert f"ring_b{first}_v3500_long" in stops
+    if first < second:
+        assert f"ring_b{second}_v3500_long" not in stops
+        assert stops[f"ring_b{second}_v3500"] >= supply.ring_stop(frequencies[second])
+    else:
+        assert stops[f"ring_b{second}_v3500"] == supply.RING_STOP
 
 
 def test_window_edges_refuses_a_ring_that_stops():
