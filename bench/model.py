@@ -855,6 +855,7 @@ def main():
     logic_figures = fit_and_run_logic(env, folder, ring, cases, taps, params)
 
     # carry the jitter case's band, codes and gain into the noise estimate
+    jitter_from = child_cpu_seconds()
     jitter_case = cases[JITTER_CASE]
     f_out, fref = jitter_case["f_out"], jitter_case["fref"]
     band, vlock, kvco = jitter_case["band"], jitter_case["vlock"], jitter_case["gain"]
@@ -1057,6 +1058,10 @@ def main():
     figures["bw_mhz"] = bw_worst
     figures["pm_deg"] = pm_worst
     figures.update(logic_figures)
+    figures["jitter_cpu_s"] = child_cpu_seconds() - jitter_from
+    figures["bench_cpu_s"] = child_cpu_seconds()
+    log(f"model bench: {figures['bench_cpu_s']:.0f} s of simulator CPU, of which {figures['jitter_cpu_s']:.0f} s "
+        "in the jitter decks")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

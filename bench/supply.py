@@ -413,6 +413,7 @@ def main():
         sys.exit(1)
     worst = max(TARGETS, key=lambda label: results[label]["tie_pp_ps"])
     print(f"tie_pp_ps = {results[worst]['tie_pp_ps']:.4g}")
+    print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime:.6g}")
     log(f"worst case {worst}. These are schematic figures from a noiseless transient: "
         "deterministic TIE from the supply ripple, not random jitter.")
 

@@ -374,6 +374,7 @@ def test_main_prints_the_worst_case_in_either_order(monkeypatch, capsys, gains):
     assert figures["tie_pp_ps"] == pytest.approx(max(tie.values()), rel=0.02)
     assert figures["dfdv_ghz_per_v_5g0"] == pytest.approx(gains["5g0"] / 1e9, rel=0.01)
     assert figures["f_ghz_4g0"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["bench_cpu_s"] >= 0
 
     # the ripple decks start from the operating point with only the filter and the ring's ports set
     ripple = resolved(decks["ripple_5g0"])
