@@ -39,8 +39,8 @@ RING_EDGES = 2
 SWING_CYCLES = 3
 REFERENCE_BAND = 8
 
-# A ring run is stopped for the slowest frequency that the points already run let it have: that of the
-# nearest band at or below its own, less the few percent that the control voltage moves it within a band.
+# A ring run is stopped for the slowest frequency that the points already run allow, which is that of the
+# nearest band at or below its own less the few percent that the control voltage moves it within a band.
 # The steps up to RING_READ do not depend on the stop, so the frequency reads the same. A run still
 # found too short for the swing is run again.
 GUESS_SHARE = 0.95
