@@ -58,9 +58,10 @@ PERTURBATION = 0.02
 
 # detector and pump in lock
 # The first comparison after en is 2 ps short, and the one after it repeats to 0.01 ps, so the run
-# ends once the second has finished. Times in reference periods.
+# ends once the second has finished. Its last edge falls 0.06 periods after the reference edge at ss
+# (312.5 MHz), and a pulse cut off by the end fails the run. Times in reference periods.
 LOCK_JUDGED_FROM = 1.5
-LOCK_STOP = 1.75
+LOCK_STOP = 1.625
 EDGE = 40e-12
 SLOW_NOISE_SHARE = 1e-4
 WIDEBAND_TOP = 20e9
@@ -271,8 +272,9 @@ def pulse_widths(time, value, level):
     widths = []
     for rise in rises:
         later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
+        if not later.size:
+            raise measure.MeasurementError(f"the pulse from {rise * 1e9:.4f} ns has not ended by the run's end")
+        widths.append(later[0] - rise)
     if not widths:
         raise measure.MeasurementError("no complete pulse")
     return np.array(widths)
@@ -853,6 +855,7 @@ def main():
     logic_figures = fit_and_run_logic(env, folder, ring, cases, taps, params)
 
     # carry the jitter case's band, codes and gain into the noise estimate
+    jitter_from = child_cpu_seconds()
     jitter_case = cases[JITTER_CASE]
     f_out, fref = jitter_case["f_out"], jitter_case["fref"]
     band, vlock, kvco = jitter_case["band"], jitter_case["vlock"], jitter_case["gain"]
@@ -1055,6 +1058,10 @@ def main():
     figures["bw_mhz"] = bw_worst
     figures["pm_deg"] = pm_worst
     figures.update(logic_figures)
+    figures["jitter_cpu_s"] = child_cpu_seconds() - jitter_from
+    figures["bench_cpu_s"] = child_cpu_seconds()
+    log(f"model bench: {figures['bench_cpu_s']:.0f} s of simulator CPU, of which {figures['jitter_cpu_s']:.0f} s "
+        "in the jitter decks")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
