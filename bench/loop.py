@@ -3,6 +3,7 @@ import csv
 import dataclasses
 import math
 import pathlib
+import re
 import resource
 import sys
 
@@ -59,6 +60,7 @@ class CpuMeter:
 
     def __init__(self):
         self.steps = {}
+        self.stopped = {}
 
     def run(self, step, text, name, folder, **kwargs):
         before = child_cpu_seconds()
@@ -226,17 +228,30 @@ def stopped(log_path):
     return log_path.exists() and "Timestep too small" in log_path.read_text()
 
 
+def stop_time(log_text):
+    """Simulated time at which the simulator stopped on a step too small, or None where the log gives none."""
+    found = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log_text)
+    return float(found.group(1)) if found else None
+
+
 def run_stepped(meter, name, folder, steps, deck):
     """Run deck(step) at the first of steps, and again at the next wherever the simulator stops on a step
     too small; returns the step that ran through."""
     for step in steps:
+        before = child_cpu_seconds()
         try:
             meter.run(name, deck(step), name, folder, timeout=7200)
             return step
         except spice.SimulationError as exc:
-            if not stopped(pathlib.Path(folder) / f"{name}.log") or step == steps[-1]:
+            log_path = pathlib.Path(folder) / f"{name}.log"
+            if not stopped(log_path) or step == steps[-1]:
                 raise
-            log(f"{name} run stopped at a {step * 1e12:.0f} ps step ({exc}), taken again at a smaller step")
+            lost = child_cpu_seconds() - before
+            meter.stopped[name] = meter.stopped.get(name, 0.0) + lost
+            reached = stop_time(log_path.read_text())
+            where = "at its start" if reached is None else f"at {reached * 1e9:.2f} ns"
+            log(f"{name} run stopped at a {step * 1e12:.0f} ps step {where}, after {lost:.0f} s of CPU ({exc}), "
+                "taken again at a smaller step")
 
 
 # measurements
@@ -413,7 +428,8 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
         meter, "settle", folder, SETTLE_STEPS,
         lambda step: nodeset.with_nodeset(settle_deck(env, settings, points, stop, step=step), voltages)) * 1e12
     rate = meter.steps["settle"] / (stop * 1e9)
-    log(f"settling run took {meter.steps['settle']:.0f} s of CPU, {rate:.2f} s a simulated ns")
+    log(f"settling run took {meter.steps['settle']:.0f} s of CPU, {rate:.2f} s a simulated ns, "
+        f"{meter.stopped.get('settle', 0.0):.0f} s of it in runs that stopped")
     wave = spice.read_wrdata(folder / "settle.dat", ["ref", "fb", "vctrl", "c1", "up", "dn"])
     ref_edges = rising_edges(wave, "ref", vdd / 2)
     fb_edges = rising_edges(wave, "fb", vdd / 2)
@@ -508,6 +524,7 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
         "first_error_ps": errors[0] * 1e12,
         "latency_cpu_s": meter.steps["latency"],
         "transistor_cpu_s": meter.steps["transistor"],
+        "stopped_cpu_s": sum(meter.stopped.values()),
     })
     if not all(math.isfinite(value) for value in figures.values()):
         raise measure.MeasurementError(f"a figure is not finite: {figures}")

@@ -134,6 +134,52 @@ def test_cpu_meter_counts_the_simulator_by_step(monkeypatch, tmp_path):
     assert meter.total() == pytest.approx(meter.steps["ring"] + meter.steps["loop"])
 
 
+@pytest.mark.parametrize("text, expected", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 8.885e-08, timestep = 5e-24: trouble with node \"ref\"", 88.85e-9),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.8025e-09, timestep = 6.25e-24", 5.8025e-9),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"ref\"", None),
+    ("", None),
+    ("Timestep too small; time = garbled", None),
+])
+def test_stop_time_reads_the_simulated_time_of_a_stop(text, expected):
+    reached = loop.stop_time(text)
+    print(f"{text[:40]!r}: {reached}")
+    assert reached == (None if expected is None else pytest.approx(expected, rel=1e-9))
+
+
+def test_run_stepped_counts_the_cpu_of_the_runs_that_stopped(monkeypatch, tmp_path):
+    def burn(text, name, folder, **kwargs):
+        subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\n"
+                        "while time.process_time() - t < 0.3: pass"], check=True)
+        if text != "3":
+            (folder / f"{name}.log").write_text(f"Timestep too small; time = {text}e-08, timestep = 1e-23\n")
+            raise SimulationError(f"{name}: ngspice exited with 1")
+        (folder / f"{name}.log").write_text("No. of Data Rows : 10\n")
+        return "log"
+
+    monkeypatch.setattr(spice, "run_deck", burn)
+    meter = loop.CpuMeter()
+    step = loop.run_stepped(meter, "settle", tmp_path, (5, 4, 3), lambda step: str(step))
+    print(f"ran at {step}, cpu {meter.steps}, stopped {meter.stopped}")
+    assert step == 3
+    assert 0.55 < meter.stopped["settle"] < 1.5
+    assert meter.stopped["settle"] < meter.steps["settle"] < 2.2
+
+
+def test_run_stepped_fails_at_the_last_step_or_on_another_error(monkeypatch, tmp_path):
+    def run(text, name, folder, **kwargs):
+        (folder / f"{name}.log").write_text("Timestep too small; time = 1e-08\n" if text == "stop" else "error\n")
+        raise SimulationError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run_deck", run)
+    meter = loop.CpuMeter()
+    with pytest.raises(SimulationError):
+        loop.run_stepped(meter, "settle", tmp_path, (5, 4), lambda step: "stop")
+    with pytest.raises(SimulationError):
+        loop.run_stepped(meter, "other", tmp_path, (5, 4), lambda step: "crash")
+    assert "other" not in meter.stopped
+
+
 # phase error at each reference edge
 
 REF_EDGES = 1.6e-9 + PERIOD * np.arange(12)
