@@ -84,19 +84,13 @@ def reference_name(temp):
 # digits, the precision that the tuning table was taken with.
 DRIVEN = {"vdd", "en", "wake", "cen", "pd", "rstn", "vc", "op", "on", *codes.BAND_PORTS.split()}
 NODESET_DIGITS = 6
-SHUNT_OHM = 1e10
 
 
-def reference_state(env, temp, level, name=None, start=None, shunt=None):
-    """Node voltages at the first time point of the reference band, started from start's voltages if given.
-
-    shunt replaces the ring deck's shunt resistance to ground, for a start that is only a guess.
-    """
+def reference_state(env, temp, level, name=None, start=None):
+    """Node voltages at the first time point of the reference band, started from start's voltages if given."""
     folder = pathlib.Path(env["dir"])
     name = name or reference_name(temp)
-    lines = nodeset_lines(start, DRIVEN, NODESET_DIGITS) if start else []
-    if shunt:
-        lines = [*lines, f".options rshunt={spice.number(shunt)}"]
+    lines = nodeset_lines(start, DRIVEN, NODESET_DIGITS) if start else ()
     spice.run_deck(reference_deck(env, temp, level, name, lines), name, folder)
     return read_initial_state(folder / f"{name}.raw")
 
@@ -130,30 +124,10 @@ def reference_states(env, level):
         if temp not in solved:
             other = next(iter(solved))
             log(f"reference at {temp:g} C: no operating point from the default guess, started from {other:g} C's")
-            states[temp] = shunted_start(env, temp, level, solved[other])
+            states[temp] = reference_state(env, temp, level, start=solved[other])
     log(f"reference operating points of band {REFERENCE_BAND} at {level} V: "
         + ", ".join(f"{len(set(state) - DRIVEN)} nodes at {temp:g} C" for temp, state in states.items()))
     return {temp: nodeset_lines(state, DRIVEN, NODESET_DIGITS) for temp, state in states.items()}
-
-
-def shunted_start(env, temp, level, start):
-    """Reference state at temp from start's voltages, and failing that from a run with 10 Gohm shunts.
-
-    At ff, 0.735 V and -40 C with the resistors at 1.2 the ring with 36-fin loads found no operating point
-    from the default guess or from 85 C's, and did with 10 Gohm shunts. That point starts the run with the
-    deck's own 100 Gohm, which then solves, so no figure is read with the heavier shunts.
-    """
-    folder = pathlib.Path(env["dir"])
-    try:
-        return reference_state(env, temp, level, start=start)
-    except spice.SimulationError:
-        if not failed_operating_point(folder, reference_name(temp)):
-            raise
-    name = f"{reference_name(temp)}_shunted"
-    log(f"reference at {temp:g} C: no operating point from that start either, started from a run with "
-        f"{SHUNT_OHM:g} ohm shunts")
-    guess = reference_state(env, temp, level, name=name, start=start, shunt=SHUNT_OHM)
-    return reference_state(env, temp, level, start=guess)
 
 
 def run_name(code, temp, levels):

@@ -73,8 +73,8 @@ Nft0 u0 nfix fm0 vss nmos_slvt nfin=400 l=42n asej={jas(400)} adej={ja(400)} pse
 Nfb0 fm0 nfix vss vss nmos_rvt nfin=400 l=42n asej={ja(400)} adej={jas(400)} psej={jp(400)} pdej={jps(400)} $ as Nft0
 Ntt0 u0 x tm0 vss nmos_slvt nfin=100 l=42n asej={jas(100)} adej={ja(100)} psej={jps(100)} pdej={jp(100)} $ twice a stage's tuning tail
 Ntb0 tm0 x vss vss nmos_rvt nfin=100 l=42n asej={ja(100)} adej={jas(100)} psej={jp(100)} pdej={jps(100)} $ as Ntt0
-Nldrep rep rep vdd vdd pmos_slvt nfin=72 l=42n asej={ja(72)} adej={ja(72)} psej={jp(72)} pdej={jp(72)} $ twice a side's diode load
-Nlbrep rep vbp vdd vdd pmos_slvt nfin=72 l=42n asej={ja(72)} adej={ja(72)} psej={jp(72)} pdej={jp(72)} $ twice a side's biased load
+Nldrep rep rep vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ twice a side's diode load
+Nlbrep rep vbp vdd vdd pmos_slvt nfin=96 l=42n asej={ja(96)} adej={ja(96)} psej={jp(96)} pdej={jp(96)} $ twice a side's biased load
 Rprep vdd rep {565*res_scale} $ half Rpan
 
 * stage 1
@@ -89,14 +89,14 @@ Nft1 u1 nfix fm1 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} pse
 Nfb1 fm1 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nft1
 Ntt1 u1 x tm1 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ tuning part, 2.3 times the tuning diode
 Ntb1 tm1 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntt1
-* The diode half's current at the replica's 0.3 V drop is a device's, while the tails' current and
-* Rpan's share of it follow 1/R. At ff and 85 C with the resistors at 1.2 and vctrl at 0.20 V, 48 fins took
-* 404 of the 455 uA that Rprep leaves in the replica, the biased half kept 51 uA, and the ring tuned by 1%
-* over the window, its delay set by the diode and Rpan. 36 fins leave the biased half 140 uA there.
-Nldan an an vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ diode half of the symmetric load, 36 fins for the share it leaves the biased half
-Nlban an vbp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ biased half, equal to the diode
-Nldap ap ap vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nldan
-Nlbap ap vbp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nlban
+* The diode half's current at the replica's 0.3 V drop is a device's, while the tails' current and Rprep's
+* share of it follow 1/R. At ff and 85 C with the resistors at 1.2 the diode half takes nearly all that
+* Rprep leaves, the amplifier nearly shuts the biased half, and the ring tunes by only 1 to 2% over the
+* window. Narrower loads cure that but move the drift and hold rows at tt and ss past their limits.
+Nldan an an vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ diode half of the symmetric load
+Nlban an vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ biased half, equal to the diode
+Nldap ap ap vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbap ap vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
 Rpan vdd an {1130*res_scale} $ a resistor in parallel with the symmetric load keeps the edges' shape, and the frequency, flat over temperature
 Rpap vdd ap {1130*res_scale} $ as Rpan
 Cfan an vss {54f*cap_scale} $ fixed load, an ideal capacitor rather than device capacitance, so it does not drift
@@ -110,10 +110,10 @@ Nft2 u2 nfix fm2 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} pse
 Nfb2 fm2 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nfb1
 Ntt2 u2 x tm2 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ as Ntt1
 Ntb2 tm2 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntb1
-Nldbn bn bn vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nldan
-Nlbbn bn vbp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nlban
-Nldbp bp bp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nldan
-Nlbbp bp vbp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nlban
+Nldbn bn bn vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbbn bn vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Nldbp bp bp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbbp bp vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
 Rpbn vdd bn {1130*res_scale} $ as Rpan
 Rpbp vdd bp {1130*res_scale} $ as Rpan
 Cfbn bn vss {54f*cap_scale} $ as Cfan
@@ -127,10 +127,10 @@ Nft3 u3 nfix fm3 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} pse
 Nfb3 fm3 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nfb1
 Ntt3 u3 x tm3 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ as Ntt1
 Ntb3 tm3 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntb1
-Nldon on on vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nldan
-Nlbon on vbp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nlban
-Nldop op op vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nldan
-Nlbop op vbp vdd vdd pmos_slvt nfin=36 l=42n asej={ja(36)} adej={ja(36)} psej={jp(36)} pdej={jp(36)} $ as Nlban
+Nldon on on vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbon on vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
+Nldop op op vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
+Nlbop op vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nlban
 Rpon vdd on {1130*res_scale} $ as Rpan
 Rpop vdd op {1130*res_scale} $ as Rpan
 Cfon on vss {54f*cap_scale} $ as Cfan

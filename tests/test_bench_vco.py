@@ -112,49 +112,6 @@ def test_reference_deck_writes_the_first_point_of_the_middle_band():
         "write {$run}.raw all"]
 
 
-def test_shunted_reference_deck_replaces_the_ring_decks_shunt():
-    lines = spice.expand(vco.reference_deck(ENV, vco.COLD, 0.35, lines=[".options rshunt=1e10"])).splitlines()
-    ring = next(k for k, line in enumerate(lines) if "rshunt=1e11" in line)
-    assert lines.index(".options rshunt=1e10") > ring
-
-
-def stand_in_references(monkeypatch, tmp_path, fails):
-    """Stand-in reference runs, which fail their operating point for the names in fails."""
-    runs = []
-
-    def reference_state(env, temp, level, name=None, start=None, shunt=None):
-        name = name or vco.reference_name(temp)
-        runs.append((name, start, shunt))
-        if name in fails and not fails[name].pop(0):
-            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated\n")
-            raise SimulationError(f"{name}: ngspice exited with 1")
-        return {"xvco.x": 0.39, "run": len(runs)}
-
-    monkeypatch.setattr(vco, "reference_state", reference_state)
-    monkeypatch.setattr(vco, "failed_operating_point", lambda folder, name: (tmp_path / f"{name}.log").exists())
-    return runs
-
-
-def test_reference_starts_from_a_shunted_run_when_the_other_temperature_fails(monkeypatch, tmp_path):
-    runs = stand_in_references(monkeypatch, tmp_path, {"vco_reference_cold": [False, True]})
-    state = vco.shunted_start({"dir": str(tmp_path)}, vco.COLD, 0.35, {"xvco.x": 0.4})
-    assert [(name, shunt) for name, _, shunt in runs] == [
-        ("vco_reference_cold", None), ("vco_reference_cold_shunted", vco.SHUNT_OHM), ("vco_reference_cold", None)]
-    assert runs[2][1] == {"xvco.x": 0.39, "run": 2} and state["run"] == 3
-
-
-def test_reference_takes_no_shunted_run_when_the_other_temperature_solves(monkeypatch, tmp_path):
-    runs = stand_in_references(monkeypatch, tmp_path, {})
-    vco.shunted_start({"dir": str(tmp_path)}, vco.COLD, 0.35, {"xvco.x": 0.4})
-    assert [shunt for _, _, shunt in runs] == [None]
-
-
-def test_reference_fails_when_the_shunted_start_fails_too(monkeypatch, tmp_path):
-    stand_in_references(monkeypatch, tmp_path, {"vco_reference_cold": [False], "vco_reference_cold_shunted": [False]})
-    with pytest.raises(SimulationError, match="shunted"):
-        vco.shunted_start({"dir": str(tmp_path)}, vco.COLD, 0.35, {"xvco.x": 0.4})
-
-
 def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
     state = {"vdd": 0.7, "c3": 0.7, "vc": 0.35, "op": 0.66, "on": 0.42, "vctrl": 0.35, "xvco.x": 0.3916}
     assert nodeset_lines(state, vco.DRIVEN) == [".nodeset v(vctrl)=0.35 v(xvco.x)=0.3916"]

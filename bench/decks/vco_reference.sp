@@ -1,9 +1,6 @@
 * Ring and converter at the reference band, its first time point
 .temp {celsius}
 .include vco_ring.sp
-
-* A run's .options go after the ring's own, so that they replace them.
-* run lines
 .tran 0.5p 0.5p 0 0.5p
 
 .control

@@ -722,7 +722,8 @@ The vco bench at fast_passives_high and fast_resistors_high still gives no hold 
 as well as the crossing's -40 C, and at ff, 0.735 V and 85 C with the resistors at 1.2 the ring tunes only
 about 1.5% over the window in every band (band 10 from 4.138 to 4.198 GHz between 0.25 and 0.45 V), while
 at -40 C band 11 still tunes from 3.82 to 4.19 GHz. No pump code then serves the trim, and bands 11 and 14
-fall with vctrl near 0.15 V. The cause is not measured yet, and the case is listed in signoff/pending.
+fall with vctrl near 0.15 V. The cause is under "Ring tuning at ff, 85 C and resistors 1.2", and the case
+is listed in signoff/pending.
 
 ## Logic flow
 
@@ -811,3 +812,34 @@ from .noise and the ring's ISF), bandwidth 9.63 MHz (9.55) and phase margin 68.5
 and hold rows moved with them as they did with 320 fins. Which part of that capacitance drifts was not
 measured. The ring is sustained at both slow crossings, but the temperature rows are not mended by
 it, and hold_bw_low at ff is a new miss.
+
+## Ring tuning at ff, 85 C and resistors 1.2
+
+Scratch decks of the ring with its bias and converter (band 10, 0.25 and 0.45 V) reproduce the flat tuning
+at ff devices, 85 C and resistors 1.2: 4.139 to 4.181 GHz, while the differential swing grows from 0.21 to
+0.27 V. The supply does not set it, since 0.665 and 0.70 V give the same 1 to 2%. Each of the resistors at
+1.0 (6.3%), tt devices (8%) and 25 C (4%) brings the tuning back.
+
+The converter is not the cause. At that point each tail's tuning part still rises from 15 to 128 uA between
+0.15 and 0.50 V (.op), and the replica holds rep within 2 mV of vref. Nv2 leaves saturation below 0.25 V,
+which only slows the rise there. The loads are the cause. In the replica at its 0.3 V drop, Rprep takes a
+share that follows 1/R as the tails' current does, while the diode half's current is a device's and is
+largest with ff devices at 85 C. At 0.20 V the diode half took 404 of the 455 uA that Rprep leaves, and the
+amplifier raised vbp until the biased half carried 51 uA. Each stage's load was then the diode half and
+Rpan, whose conductance does not follow the tail current, so the tuning current moved the swing and not the
+delay. At 0.25 V a stage's diode half carries 48 uA at balance at 85 C and 4 uA at -40 C.
+
+Narrower loads were tried. 44, 40 and 36 fins (twice that in the replica) leave the biased half 80, 110 and
+140 uA at that point, and 40 and 36 fins tune band 10 at 85 C by 6.2% and 8.8% in the scratch decks. With
+36 fins the vco bench gives every figure at both crossings. At fast_passives_high band 10 at 85 C then runs
+from 3.783 to 4.108 GHz over the window, against 3.586 to 4.131 GHz at -40 C, and at fast_resistors_high
+the range, band_overlap (0.219 band) and hold_vctrl rows are met. The hot gain is still only 0.59 to 0.64 of
+the cold one at the hold points there, against about 0.7 at the ff corner, so hold_bw_low (2.47 and
+5.96 MHz), hold_bw_high (17.19 and 16.49 MHz) and band_drift (0.86 and 0.60 band) miss at the two crossings,
+and at fast_passives_high band_overlap is 0.094 band at 85 C and hold_vctrl_low 0.196 V. The corners lose
+more. Against the whole CI run of e619490, band_drift goes from 0.70 to 0.91 band at tt and from 0.67 to
+0.89 at ss, hold_vctrl_high at tt from 0.433 to 0.511 V (at most 0.5), and hold_bw_low from 7.59 to
+6.79 MHz at tt and from 7.51 to 7.38 MHz at ss, while hold_bw_high at ss goes from 12.32 to 13.00 MHz
+(signoff sim vco at tt and ss, ff not run). Three binding rows that the corners met would then miss, so the
+change was not taken. The vco bench's reference at ff, 0.735 V and -40 C with the resistors at 1.2 also
+found no operating point with 36 fins, from the default guess or from 85 C's, and solved with 10 Gohm shunts.
