@@ -816,7 +816,7 @@ it, and hold_bw_low at ff is a new miss.
 ## Ring tuning at ff, 85 C and resistors 1.2
 
 Scratch decks of the ring with its bias and converter (band 10, 0.25 and 0.45 V) reproduce the flat tuning
-at ff devices, 85 C and resistors 1.2: 4.139 to 4.181 GHz, while the differential swing grows from 0.21 to
+at ff devices, 0.735 V, 85 C and resistors and capacitors 1.2: 4.139 to 4.181 GHz, while the differential swing grows from 0.21 to
 0.27 V. The supply does not set it, since 0.665 and 0.70 V give the same 1 to 2%. Each of the resistors at
 1.0 (6.3%), tt devices (8%) and 25 C (4%) brings the tuning back.
 
@@ -827,7 +827,9 @@ share that follows 1/R as the tails' current does, while the diode half's curren
 largest with ff devices at 85 C. At 0.20 V the diode half took 404 of the 455 uA that Rprep leaves, and the
 amplifier raised vbp until the biased half carried 51 uA. Each stage's load was then the diode half and
 Rpan, whose conductance does not follow the tail current, so the tuning current moved the swing and not the
-delay. At 0.25 V a stage's diode half carries 48 uA at balance at 85 C and 4 uA at -40 C.
+delay. A stage's load conductance at balance even falls from 1.81 to 1.71 mS between 0.15 and 0.45 V, as
+the diode half's share shrinks, which is why bands 11 and 14 fall near 0.15 V. At 0.25 V a stage's diode half
+carries 48 uA at balance at 85 C and 4 uA at -40 C.
 
 Narrower loads were tried. 44, 40 and 36 fins (twice that in the replica) leave the biased half 80, 110 and
 140 uA at that point, and 40 and 36 fins tune band 10 at 85 C by 6.2% and 8.8% in the scratch decks. With
@@ -840,6 +842,6 @@ and at fast_passives_high band_overlap is 0.094 band at 85 C and hold_vctrl_low 
 more. Against the whole CI run of e619490, band_drift goes from 0.70 to 0.91 band at tt and from 0.67 to
 0.89 at ss, hold_vctrl_high at tt from 0.433 to 0.511 V (at most 0.5), and hold_bw_low from 7.59 to
 6.79 MHz at tt and from 7.51 to 7.38 MHz at ss, while hold_bw_high at ss goes from 12.32 to 13.00 MHz
-(signoff sim vco at tt and ss, ff not run). Three binding rows that the corners met would then miss, so the
+(signoff sim vco at tt and ss, ff not run). Four binding rows that the corners met would then miss, so the
 change was not taken. The vco bench's reference at ff, 0.735 V and -40 C with the resistors at 1.2 also
 found no operating point with 36 fins, from the default guess or from 85 C's, and solved with 10 Gohm shunts.
