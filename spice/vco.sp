@@ -89,6 +89,10 @@ Nft1 u1 nfix fm1 vss nmos_slvt nfin=200 l=42n asej={jas(200)} adej={ja(200)} pse
 Nfb1 fm1 nfix vss vss nmos_rvt nfin=200 l=42n asej={ja(200)} adej={jas(200)} psej={jp(200)} pdej={jps(200)} $ as Nft1
 Ntt1 u1 x tm1 vss nmos_slvt nfin=50 l=42n asej={jas(50)} adej={ja(50)} psej={jps(50)} pdej={jp(50)} $ tuning part, 2.3 times the tuning diode
 Ntb1 tm1 x vss vss nmos_rvt nfin=50 l=42n asej={ja(50)} adej={jas(50)} psej={jp(50)} pdej={jps(50)} $ as Ntt1
+* The diode half's current at the replica's 0.3 V drop is a device's, while the tails' current and Rprep's
+* share of it follow 1/R. At ff and 85 C with the resistors at 1.2 the diode half takes nearly all that
+* Rprep leaves, the amplifier nearly shuts the biased half, and the ring tunes by only 1 to 2% over the
+* window. Narrower loads cure that but move the drift and hold rows at tt and ss past their limits.
 Nldan an an vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ diode half of the symmetric load
 Nlban an vbp vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ biased half, equal to the diode
 Nldap ap ap vdd vdd pmos_slvt nfin=48 l=42n asej={ja(48)} adej={ja(48)} psej={jp(48)} pdej={jp(48)} $ as Nldan
