@@ -28,9 +28,17 @@ export PLACE_DENSITY = 0.40
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# routing
+# Global routing used under 2% of M6 and M7, and leaving them out cut the detailed router's CPU by 14%.
+export MAX_ROUTING_LAYER = M5
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
 # repair
 export HOLD_SLACK_MARGIN = 20
 export SKIP_LAST_GASP = 1
+
+# Nothing reads the per-stage metric reports, and they took about 40 s of CPU.
+export SKIP_REPORT_METRICS = 1
 
 # per-corner slack after extraction
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_timing.tcl
