@@ -29,7 +29,8 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # routing
-# Global routing used under 2% of M6 and M7, and leaving them out cut the detailed router's CPU by 14%.
+# Global routing used under 2% of M6 and M7, and leaving them out cut the router's first pass from 417 s
+# to 358 s of CPU.
 export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

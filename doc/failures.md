@@ -741,6 +741,18 @@ work through. Padding each cell by two sites in global placement and one in deta
 access from about 255 s to 50 s, and the flow now takes 1565 s. The router's first two iterations, about
 15 minutes of CPU with 750 to 770 violations at the first, are not cut yet.
 
+Each of the router's first two passes reroutes every net and took about 350 s of CPU. The time is spread
+over every routing region, in setting up its grid and fixed shapes and in the maze search, so it hardly
+depends on the core's size. A denser core (45% utilization, density 0.60) routed no faster and left 932
+violations after the first pass instead of 765. Thinning the power grid's M1 to M2 vias from one cut every
+36 nm along each rail to one every 0.54 um, or routing the clock from M2, did not change the first pass
+either. Most of its violations were end-of-line ones on M2, through which every pin on M1 is reached, and
+DFFASRHQNx1 (361 of the 3142 cells) blocks six of the seven M2 tracks over itself. Global routing now keeps
+90% of M2 and 60% of M3 free and routes up to M5 only. The first pass then leaves 586 violations, detailed
+routing takes 779 s of CPU instead of 1033 s, and one flow run takes 1057 s of CPU and 836 s wall instead
+of 1338 s and 866 s (NUM_CORES=2 in both, the new run under a heavier machine load). Cells padded by three and
+two sites left 508 violations after the first pass, and that run was not completed.
+
 ## Ring gain at resistors 0.8, first attempt
 
 At ss devices, 0.665 V and 85 C with the resistors at 0.8, the ring's swing dies away within 12 ns at 0.45 V
