@@ -745,13 +745,14 @@ Each of the router's first two passes reroutes every net and took about 350 s of
 over every routing region, in setting up its grid and fixed shapes and in the maze search, so it hardly
 depends on the core's size. A denser core (45% utilization, density 0.60) routed no faster and left 932
 violations after the first pass instead of 765. Thinning the power grid's M1 to M2 vias from one cut every
-36 nm along each rail to one every 0.54 um, or routing the clock from M2, did not change the first pass
+36 nm along each rail to one every 0.54 um, or routing the clock from M2, did not speed up the first pass
 either. Most of its violations were end-of-line ones on M2, through which every pin on M1 is reached, and
 DFFASRHQNx1 (361 of the 3142 cells) blocks six of the seven M2 tracks over itself. Global routing now keeps
 90% of M2 and 60% of M3 free and routes up to M5 only. The first pass then leaves 586 violations, detailed
 routing takes 779 s of CPU instead of 1033 s, and one flow run takes 1057 s of CPU and 836 s wall instead
 of 1338 s and 866 s (NUM_CORES=2 in both, the new run under a heavier machine load). Cells padded by three and
-two sites left 508 violations after the first pass, and that run was not completed.
+two sites left 508 violations after the first pass, but detailed routing then took 838 s of CPU and the
+flow 1144 s, so the padding stays at two and one.
 
 ## Ring gain at resistors 0.8, first attempt
 
