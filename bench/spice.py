@@ -194,8 +194,14 @@ def check_log(log, allowed=()):
         raise SimulationError("ngspice: " + stepping[0].strip() + " (the stepping did not complete)")
 
 
-def run_deck(text, name, folder, timeout=3600, allowed=()):
-    """Write and run one deck in folder; return its log."""
+FINISHED = (r"No\. of Data Rows", r"Total analysis time")
+
+
+def run_deck(text, name, folder, timeout=3600, allowed=(), finished=FINISHED):
+    """Write and run one deck in folder; return its log.
+
+    A log that matches none of the finished patterns shows no analysis that ran to its end, and raises.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -212,7 +218,7 @@ def run_deck(text, name, folder, timeout=3600, allowed=()):
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {proc.returncode}, see {log_path}")
     check_log(log, allowed)
-    if "No. of Data Rows" not in log and "Total analysis time" not in log:
+    if not any(re.search(pattern, log) for pattern in finished):
         raise SimulationError(f"{name}: no analysis finished, see {log_path}")
     return log
 

@@ -5,7 +5,6 @@ import math
 import pathlib
 import resource
 import sys
-import threading
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -22,13 +21,15 @@ WORKERS = 2
 DIVIDE = 16
 
 # The frequency is read from the edges up to 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still
-# drift by about 0.5% over the counted edges, so a later window would read them lower. The runs go on to
-# RUN_STOP_NS, or longer for a slow band, so that the ring's swing can be judged over three cycles at each
-# end of the run after SETTLE_NS.
+# drift by about 0.5% over the counted edges, so a later window would read them lower. Each run goes on
+# only until the ring's ports have given SWING_CYCLES cycles at each end after SETTLE_NS, so that their
+# swing can be judged, and stops at LONGEST_NS, a 0.65 GHz ring's need, at the latest.
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
 READ_STOP_NS = 1.6
-RUN_STOP_NS = 2.4
+PAUSE_NS = READ_STOP_NS + 2 * 0.004
+LONGEST_NS = 10.0
+SWING_CYCLES = 3
 MINIMUM_EDGES = 2
 REFERENCE_BAND = 8
 SWEEP = tuple(round(0.15 + 0.05 * k, 4) for k in range(9))
@@ -57,11 +58,18 @@ class MissingPoint(measure.MeasurementError):
 
 # decks and their runs
 
-def deck(env, code, temp, levels, nodeset=None, stop=RUN_STOP_NS * 1e-9, name=None):
+def deck(env, code, temp, levels, nodeset=None, name=None):
     """One band at one temperature, run from the operating point at each control voltage in turn."""
-    return spice.deck("vco", env, params={"band": code, "level": levels[0], "celsius": temp, "stop": stop},
-                      variables={"run": name or run_name(code, temp, levels), "levels": level_list(levels)},
+    params = {"band": code, "level": levels[0], "celsius": temp, "stop": LONGEST_NS * 1e-9}
+    return spice.deck("vco", env, params=params,
+                      variables={"run": name or run_name(code, temp, levels), "levels": level_list(levels),
+                                 "settle": nanoseconds(SETTLE_NS), "pause": nanoseconds(PAUSE_NS),
+                                 "edges": 2 * SWING_CYCLES + 1, "longest": nanoseconds(LONGEST_NS)},
                       lines=nodeset or ())
+
+
+def nanoseconds(value):
+    return f"{round(value, 6):g}n"
 
 
 def reference_deck(env, temp, level, name=None, lines=()):
@@ -157,86 +165,40 @@ def settled_frequency(time, value, level, read_stop=None):
     return 1 / period
 
 
-def swing_stop(frequency):
-    """Stop time of a run that holds three cycles at each end after SETTLE_NS, rounded up to 0.1 ns."""
-    tenths = math.ceil(round(10 * (SETTLE_NS + 1e9 * (2 * 3 + 1.5) / frequency), 6))
-    return float(f"{tenths / 10:.1f}e-9")
-
-
-def read_band(folder, name, code, temp, levels, vdd, guarded=True):
-    """Frequency of each level up to READ_STOP_NS, and the levels whose run is too short to judge the swing."""
-    results, short = [], []
+def read_band(folder, name, code, temp, levels, vdd):
+    """Frequency of each level up to READ_STOP_NS, once the ports' swing holds from SETTLE_NS to the run's end,
+    and the end of each level's run."""
+    results, ends = [], []
     for level in levels:
         wave = spice.read_wrdata(folder / wave_name(name, level), ["ck", "op", "on"])
+        ends.append(wave["time"][-1])
         try:
             f = settled_frequency(wave["time"], wave["ck"], vdd / 2, READ_STOP_NS * 1e-9)
-            if guarded:
-                measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, start=SETTLE_NS * 1e-9)
-        except measure.ShortWindow:
-            short.append(level)
+            measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, cycles=SWING_CYCLES,
+                                start=SETTLE_NS * 1e-9)
         except measure.MeasurementError as exc:
             raise spice.SimulationError(f"band {code} at {temp:g} C and {level} V does not oscillate: {exc}") \
                 from exc
         results.append(f)
-    return results, short
+    return results, ends
 
 
-class Slowest:
-    """Lowest frequency seen so far in each band at each temperature, shared by the runs of a bench."""
-
-    def __init__(self):
-        self.lock = threading.Lock()
-        self.seen = {}
-
-    def add(self, code, temp, frequencies):
-        with self.lock:
-            self.seen[code, temp] = min([*frequencies, self.seen.get((code, temp), math.inf)])
-
-    def stop(self, code, temp):
-        """Stop time of a band's first run: long enough for the band, or for the next band below, if seen.
-
-        A band runs no slower than the bands below it, so the next band below gives a stop that is long
-        enough unless the band's own run goes to a lower control voltage, which is then run again.
-        """
-        with self.lock:
-            below = [band for band, at in self.seen if at == temp and band <= code]
-            if not below:
-                return RUN_STOP_NS * 1e-9
-            return max(RUN_STOP_NS * 1e-9, swing_stop(self.seen[max(below), temp]))
+# The deck's pauses stop the analysis short of its end, so that ngspice reports the stop condition
+# instead of the rows of a finished run, and a pause is logged as a requested one.
+PAUSED = (r"condition met: stop\s+when time >", r"No\. of Data Rows")
+PAUSE_NOTE = r"doAnalyses: pause requested"
 
 
 def run_band(env, code, temp, levels):
-    """Frequencies in Hz of one band at one temperature, in the order of levels.
-
-    The first run's stop comes from env["slowest"] where the bench keeps one, and a level too slow for
-    its swing to be judged within it is run again, long enough.
-    """
-    slowest = env.get("slowest")
+    """Frequencies in Hz of one band at one temperature, in the order of levels."""
     folder = pathlib.Path(env["dir"])
     name = run_name(code, temp, levels)
     nodeset = env.get("states", {}).get(temp)
-    first = slowest.stop(code, temp) if slowest else RUN_STOP_NS * 1e-9
-    spice.run_deck(deck(env, code, temp, levels, nodeset, first), name, folder)
-    results, short = read_band(folder, name, code, temp, levels, env["vdd"])
-    if slowest:
-        slowest.add(code, temp, results)
-
-    # run the slow levels again to judge their swing
-    if short:
-        slowest = min(f for level, f in zip(levels, results) if level in short)
-        stop = swing_stop(slowest)
-        longer = f"{name}_long"
-        log(f"band {code} at {temp:g} C: " + ", ".join(f"{level:.3f}" for level in short)
-            + f" V run again to {stop * 1e9:.1f} ns for the swing")
-        spice.run_deck(deck(env, code, temp, short, nodeset, stop, longer), longer, folder)
-        for level in short:
-            wave = spice.read_wrdata(folder / wave_name(longer, level), ["ck", "op", "on"])
-            try:
-                measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, start=SETTLE_NS * 1e-9)
-            except measure.MeasurementError as exc:
-                raise spice.SimulationError(f"band {code} at {temp:g} C and {level} V: {exc}") from exc
+    spice.run_deck(deck(env, code, temp, levels, nodeset), name, folder, allowed=(PAUSE_NOTE,), finished=PAUSED)
+    results, ends = read_band(folder, name, code, temp, levels, env["vdd"])
     log(f"band {code:2d} at {temp:3g} C: " + ", ".join(f"{level:.3f} V {f / 1e9:.4f}" for level, f in
-                                                     zip(levels, results)) + " GHz")
+                                                     zip(levels, results)) + " GHz, runs to "
+        + ", ".join(f"{end * 1e9:.2f}" for end in ends) + " ns")
     return code, temp, results
 
 
@@ -559,7 +521,6 @@ def main():
     # start every operating point from the reference band's, then simulate what the window, the
     # search and the hold need
     env["states"] = reference_states(env, key(params["vwin_mid"]))
-    env["slowest"] = Slowest()
     table = {}
     cases = collect(env, params, table)
     write_table(pathlib.Path(env["dir"]) / "vco_table.csv", table)
@@ -602,7 +563,7 @@ def main():
         print(f"hold_bw_min_mhz = {min(h['fc'] for h in holds) / 1e6:.3f}")
         print(f"hold_bw_max_mhz = {max(h['fc'] for h in holds) / 1e6:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if failures:
         raise measure.MeasurementError("the hold figure could not be taken: " + "; ".join(failures))
 

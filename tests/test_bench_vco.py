@@ -3,12 +3,14 @@ import csv
 import math
 import pathlib
 import re
+import shutil
+import subprocess
 import time
 
 import numpy as np
 import pytest
 
-from bench import codes, plots, spice, vco
+from bench import codes, measure, plots, spice, vco
 from bench.measure import MeasurementError
 from bench.nodeset import nodeset_lines
 from bench.spice import SimulationError
@@ -22,6 +24,7 @@ ENV = {"corner": "tt", "vdd": VDD, "header": "/h.sp", "netlist": "/n.sp", "res_s
 
 
 STOP_NS = 1.6
+RUN_NS = 2.4
 
 
 def ring_clock(ghz, step=0.5e-12, stop_ns=STOP_NS, envelope=None):
@@ -80,9 +83,11 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
         assert stage in lines
     assert band_levels(lines, 9) == {unit: unit > 9 for unit in range(1, 16)}
     assert "set run = vco_b9_cold_v250" in lines and "set levels = ( 0.25 0.45 )" in lines
-    loop = lines[lines.index("foreach level $levels"):]
-    assert loop[1:5] == ["  alter Vc dc=$level", "  run", "  wrdata {$run}_{$level}.txt v(ck) v(op) v(on)", "end"]
-    assert ".param stop = 2.4e-09" in lines and ".tran 0.5p {stop} 0 4p" in lines
+    loop = lines[lines.index("foreach level $levels"):lines.index(".endc")]
+    assert loop[1] == "  alter Vc dc=$level"
+    assert loop[-2:] == ["  wrdata {$run}_{$level}.txt v(ck) v(op) v(on)", "end"]
+    assert ".param stop = 1e-08" in lines and ".tran 0.5p {stop} 0 4p" in lines
+    assert {"set settle = 0.8n", "set pause = 1.608n", "set edges = 7", "set longest = 10n"} <= set(lines)
     assert vco.wave_name("vco_b9_cold_v250", 0.45) == "vco_b9_cold_v250_0.45.txt"
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
@@ -122,7 +127,7 @@ def test_nodeset_leaves_out_the_sources_and_the_ports_that_ic_sets():
 def test_run_band_reads_each_level(monkeypatch, tmp_path):
     levels = (0.25, 0.35, 0.45)
     run = vco.run_name(5, vco.COLD, levels)
-    waves = {vco.wave_name(run, level): ring_clock(ghz, stop_ns=vco.RUN_STOP_NS + 0.4)
+    waves = {vco.wave_name(run, level): ring_clock(ghz, stop_ns=RUN_NS + 0.4)
              for level, ghz in zip(levels, (4.1, 4.4, 4.65))}
 
     # a slower start before SETTLE_NS, which the reading must leave out
@@ -137,8 +142,8 @@ def test_run_band_reads_each_level(monkeypatch, tmp_path):
 
 
 def test_run_band_fails_when_the_ring_stops(monkeypatch, tmp_path):
-    alive = ring_clock(4.4, stop_ns=vco.RUN_STOP_NS)
-    dead = ring_clock(4.4, stop_ns=vco.RUN_STOP_NS)
+    alive = ring_clock(4.4, stop_ns=RUN_NS)
+    dead = ring_clock(4.4, stop_ns=RUN_NS)
     dead["ck"][dead["time"] > 1e-9] = 0.0
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(spice, "read_wrdata",
@@ -149,62 +154,110 @@ def test_run_band_fails_when_the_ring_stops(monkeypatch, tmp_path):
 
 def test_run_band_fails_when_the_ring_decays_while_ck_still_toggles(monkeypatch, tmp_path):
     # the ports lose 30% of their swing from 0.8 ns to the end, and ck keeps its full swing
-    fading = ring_clock(6.0, stop_ns=vco.RUN_STOP_NS, envelope=lambda t: np.exp(-t / 5e-9))
+    fading = ring_clock(6.0, stop_ns=RUN_NS, envelope=lambda t: np.exp(-t / 5e-9))
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(spice, "read_wrdata", lambda path, names: fading)
     with pytest.raises(SimulationError, match="moves from"):
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.45,))
 
 
-def test_run_band_runs_a_slow_level_again_to_judge_its_swing(monkeypatch, tmp_path):
+def test_run_band_runs_each_deck_once_and_lets_its_pauses_pass(monkeypatch, tmp_path):
     runs = []
 
-    def run_deck(text, name, folder):
-        runs.append((name, re.search(r"^\.param stop = (\S+)$", text, re.M).group(1)))
-        return ""
-
-    def read_wrdata(path, names):
-        stop_ns = float(runs[-1][1]) * 1e9
-        return ring_clock(3.0 if "_0.25" in path.name else 5.0, step=1e-12, stop_ns=stop_ns)
+    def run_deck(text, name, folder, allowed=(), finished=()):
+        runs.append(name)
+        log = "1 : condition met: stop  when time > 1.608e-09\ndoAnalyses: pause requested\n"
+        spice.check_log(log, allowed)
+        assert any(re.search(pattern, log) for pattern in finished)
+        return log
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
-    monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: ring_clock(3.0, step=1e-12, stop_ns=3.1))
     code, temp, results = vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25, 0.45))
-    print(runs)
-    assert results == pytest.approx([3.0e9, 5.0e9], rel=1e-3)
-    assert runs == [("vco_b5_hot_v250", "2.4e-09"), ("vco_b5_hot_v250_long", "3.3e-09")]
-    assert vco.swing_stop(3.0e9) == pytest.approx(3.3e-9, abs=1e-15)
+    assert runs == ["vco_b5_hot_v250"]
+    assert results == pytest.approx([3.0e9, 3.0e9], rel=1e-3)
 
 
-def test_a_band_runs_first_as_long_as_the_slowest_band_below_needs():
-    slowest = vco.Slowest()
-    assert slowest.stop(3, vco.HOT) == pytest.approx(vco.RUN_STOP_NS * 1e-9)
-    slowest.add(1, vco.HOT, [3.2e9, 3.0e9])
-    slowest.add(2, vco.HOT, [3.4e9])
-    slowest.add(1, vco.COLD, [2.0e9])
-    slowest.add(6, vco.HOT, [9.0e9])
-    assert slowest.stop(3, vco.HOT) == pytest.approx(vco.swing_stop(3.4e9))
-    assert slowest.stop(2, vco.HOT) == pytest.approx(vco.swing_stop(3.4e9))
-    assert slowest.stop(1, vco.HOT) == pytest.approx(vco.swing_stop(3.0e9))
-    assert slowest.stop(0, vco.HOT) == pytest.approx(vco.RUN_STOP_NS * 1e-9)
-    assert slowest.stop(7, vco.HOT) == pytest.approx(vco.RUN_STOP_NS * 1e-9)
+def test_run_band_fails_when_the_run_ends_before_the_swing_can_be_judged(monkeypatch, tmp_path):
+    # 3 GHz gives its seventh rising edge after 0.8 ns at 3.0 ns, and the run stops at 2.9 ns
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: ring_clock(3.0, step=1e-12, stop_ns=2.9))
+    with pytest.raises(SimulationError, match="3 at each end"):
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
 
 
-def test_run_band_takes_its_first_stop_from_the_bands_below(monkeypatch, tmp_path):
-    runs = []
+# the deck's pauses, on stand-in ports
 
-    def run_deck(text, name, folder):
-        runs.append((name, re.search(r"^\.param stop = (\S+)$", text, re.M).group(1)))
-        return ""
+def pause_deck(ports, level=0.3):
+    """The vco deck's analysis and control section around sources that stand in for the ring."""
+    body = (spice.DECKS / "vco.sp").read_text().splitlines()
+    tran = next(line for line in body if line.startswith(".tran"))
+    control = body[body.index(".control") + 1:body.index(".endc")]
+    settings = re.findall(r"^set (\w+) = (.*)$", vco.deck(ENV, 5, vco.HOT, (level,), name="paused"), re.M)
+    return "\n".join(["* stand-in ring", *ports, "Vc vc 0 0", "Rc vc 0 1k", f".param stop = {vco.LONGEST_NS}n",
+                      tran, ".control", *(f"set {name} = {value}" for name, value in settings), *control,
+                      ".endc", ".end"]) + "\n"
 
-    monkeypatch.setattr(spice, "run_deck", run_deck)
-    monkeypatch.setattr(spice, "read_wrdata",
-                        lambda path, names: ring_clock(3.2, step=1e-12, stop_ns=float(runs[-1][1]) * 1e9))
-    slowest = vco.Slowest()
-    slowest.add(4, vco.HOT, [3.0e9])
-    code, temp, results = vco.run_band(dict(ENV, dir=str(tmp_path), slowest=slowest), 5, vco.HOT, (0.25,))
-    assert runs == [("vco_b5_hot_v250", "3.3e-09")]
-    assert slowest.seen[5, vco.HOT] == pytest.approx(3.2e9, rel=1e-3)
+
+def sine_ports(ghz, swing=0.075):
+    return [f"Vop op 0 sin(0.54 {swing} {ghz}g)", f"Von on 0 sin(0.54 {-swing} {ghz}g)",
+            f"Vck ck 0 sin(0.35 0.35 {ghz}g)"]
+
+
+def run_paused(tmp_path, ports, level=0.3):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "paused.sp").write_text(pause_deck(ports, level))
+    proc = subprocess.run(["ngspice", "-b", "paused.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = proc.stdout + proc.stderr
+    print("\n".join(line for line in log.splitlines() if "condition met" in line or line.startswith("level")))
+    assert proc.returncode == 0
+    spice.check_log(log, (vco.PAUSE_NOTE,))
+    assert any(re.search(pattern, log) for pattern in vco.PAUSED)
+    return spice.read_wrdata(tmp_path / vco.wave_name("paused", level), ["ck", "op", "on"])
+
+
+def test_deck_pauses_just_past_the_seventh_rising_edge_after_settling(tmp_path):
+    # 3 GHz rises at 1.0 ns and every 1/3 ns on, so its seventh rising edge after 0.8 ns falls at 3.0 ns
+    wave = run_paused(tmp_path, sine_ports(3.0))
+    edges = measure.crossings(wave["time"], wave["op"] - wave["on"], 0.0)
+    edges = edges[edges >= vco.SETTLE_NS * 1e-9]
+    assert edges.size == 7 and edges[-1] == pytest.approx(3.0e-9, abs=1e-13)
+    assert 3.0e-9 < wave["time"][-1] < 3.0e-9 + 0.5e-9 / 3.0
+    assert vco.settled_frequency(wave["time"], wave["ck"], VDD / 2, vco.READ_STOP_NS * 1e-9) == \
+        pytest.approx(3.0e9, rel=1e-5)
+    first, last = measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, start=vco.SETTLE_NS * 1e-9)
+    assert first == pytest.approx(0.3, rel=1e-3) and last == pytest.approx(0.3, rel=1e-3)
+
+
+def test_deck_stops_a_fast_ring_just_past_the_read_window(tmp_path):
+    # 9 GHz gives more than seven rising edges between 0.8 and 1.6 ns
+    wave = run_paused(tmp_path, sine_ports(9.0))
+    assert vco.PAUSE_NS * 1e-9 < wave["time"][-1] < vco.PAUSE_NS * 1e-9 + 4.1e-12
+    edges = measure.crossings(wave["time"], wave["op"] - wave["on"], 0.0)
+    assert edges[edges >= vco.SETTLE_NS * 1e-9].size >= 7
+
+
+def test_deck_keeps_the_time_points_of_a_run_without_pauses_up_to_the_pause(tmp_path):
+    paused = run_paused(tmp_path, sine_ports(3.0))
+    text = pause_deck(sine_ports(3.0)).replace("stop when time > $pause", "*").replace("resume", "*")
+    (tmp_path / "whole.sp").write_text(text.replace("while rounds < 40", "while rounds < 0"))
+    subprocess.run(["ngspice", "-b", "whole.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    whole = spice.read_wrdata(tmp_path / vco.wave_name("paused", 0.3), ["ck", "op", "on"])
+    assert whole["time"][-1] == pytest.approx(vco.LONGEST_NS * 1e-9)
+    count = np.count_nonzero(paused["time"] <= vco.PAUSE_NS * 1e-9 - 1e-15)
+    assert count > 300
+    assert np.array_equal(paused["time"][:count], whole["time"][:count])
+    assert np.array_equal(paused["ck"][:count], whole["ck"][:count])
+
+
+def test_deck_runs_a_ring_without_edges_to_its_end_and_the_band_fails(tmp_path, monkeypatch):
+    wave = run_paused(tmp_path, ["Vop op 0 0.6", "Von on 0 0.5", "Vck ck 0 0.7"])
+    assert wave["time"][-1] == pytest.approx(vco.LONGEST_NS * 1e-9)
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: wave)
+    with pytest.raises(SimulationError, match="does not oscillate"):
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.3,))
 
 
 def test_run_band_fails_on_a_missing_wave(monkeypatch, tmp_path):

@@ -166,6 +166,20 @@ def test_run_deck_fails_when_no_analysis_finished(tmp_path, kit, fake_ngspice):
         spice.run_deck("title\n.end\n", "silent", tmp_path)
 
 
+def test_run_deck_takes_a_paused_analysis_as_finished_only_when_asked(tmp_path, kit, fake_ngspice):
+    log = tmp_path / "paused.log"
+    log.write_text("Circuit: deck\n\n1 : condition met: stop  when time > 1.608e-09\n"
+                   "doAnalyses: pause requested\n\nrun simulation interrupted\n")
+    fake_ngspice(log, 0)
+    with pytest.raises(SimulationError, match="doAnalyses"):
+        spice.run_deck("title\n.end\n", "paused", tmp_path)
+    with pytest.raises(SimulationError, match="no analysis finished"):
+        spice.run_deck("title\n.end\n", "paused", tmp_path, allowed=("pause requested",))
+    text = spice.run_deck("title\n.end\n", "paused", tmp_path, allowed=("pause requested",),
+                          finished=("condition met: stop",))
+    assert "interrupted" in text
+
+
 # measured values
 
 def test_meas_values_reads_each_measure(cases):
