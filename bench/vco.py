@@ -21,13 +21,15 @@ WORKERS = 2
 DIVIDE = 16
 
 # The frequency is read from the edges up to 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still
-# drift by about 0.5% over the counted edges, so a later window would read them lower. Each run goes on
-# only until the ring's ports have given SWING_CYCLES cycles at each end after SETTLE_NS, so that their
-# swing can be judged, and stops at LONGEST_NS, a 0.65 GHz ring's need, at the latest.
+# drift by about 0.5% over the counted edges, so a later window would read them lower. The ring's swing is
+# judged from SETTLE_NS to the end of the run, which must hold SWING_CYCLES cycles at each end and reach
+# SHORTEST_NS, so that a fast band's swing is judged over 1.6 ns as well. Each run pauses there, or at the
+# edge that completes the cycles, and stops at LONGEST_NS, a 0.65 GHz ring's need, at the latest.
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
 READ_STOP_NS = 1.6
 PAUSE_NS = READ_STOP_NS + 2 * 0.004
+SHORTEST_NS = 2.4
 LONGEST_NS = 10.0
 SWING_CYCLES = 3
 MINIMUM_EDGES = 2
@@ -64,7 +66,8 @@ def deck(env, code, temp, levels, nodeset=None, name=None):
     return spice.deck("vco", env, params=params,
                       variables={"run": name or run_name(code, temp, levels), "levels": level_list(levels),
                                  "settle": nanoseconds(SETTLE_NS), "pause": nanoseconds(PAUSE_NS),
-                                 "edges": 2 * SWING_CYCLES + 1, "longest": nanoseconds(LONGEST_NS)},
+                                 "edges": 2 * SWING_CYCLES + 1, "shortest": nanoseconds(SHORTEST_NS),
+                                 "longest": nanoseconds(LONGEST_NS)},
                       lines=nodeset or ())
 
 

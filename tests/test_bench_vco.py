@@ -87,7 +87,8 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     assert loop[1] == "  alter Vc dc=$level"
     assert loop[-2:] == ["  wrdata {$run}_{$level}.txt v(ck) v(op) v(on)", "end"]
     assert ".param stop = 1e-08" in lines and ".tran 0.5p {stop} 0 4p" in lines
-    assert {"set settle = 0.8n", "set pause = 1.608n", "set edges = 7", "set longest = 10n"} <= set(lines)
+    assert {"set settle = 0.8n", "set pause = 1.608n", "set edges = 7", "set shortest = 2.4n",
+            "set longest = 10n"} <= set(lines)
     assert vco.wave_name("vco_b9_cold_v250", 0.45) == "vco_b9_cold_v250_0.45.txt"
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
@@ -230,12 +231,12 @@ def test_deck_pauses_just_past_the_seventh_rising_edge_after_settling(tmp_path):
     assert first == pytest.approx(0.3, rel=1e-3) and last == pytest.approx(0.3, rel=1e-3)
 
 
-def test_deck_stops_a_fast_ring_just_past_the_read_window(tmp_path):
-    # 9 GHz gives more than seven rising edges between 0.8 and 1.6 ns
+def test_deck_runs_a_fast_ring_on_to_the_shortest_judged_end(tmp_path):
+    # 9 GHz gives seven rising edges by 1.6 ns, and its swing is judged on to 2.4 ns, over 14 edges from 8/9 ns
     wave = run_paused(tmp_path, sine_ports(9.0))
-    assert vco.PAUSE_NS * 1e-9 < wave["time"][-1] < vco.PAUSE_NS * 1e-9 + 4.1e-12
+    assert vco.SHORTEST_NS * 1e-9 < wave["time"][-1] < vco.SHORTEST_NS * 1e-9 + 4.1e-12
     edges = measure.crossings(wave["time"], wave["op"] - wave["on"], 0.0)
-    assert edges[edges >= vco.SETTLE_NS * 1e-9].size >= 7
+    assert edges[edges >= vco.SETTLE_NS * 1e-9].size == 14
 
 
 def test_deck_keeps_the_time_points_of_a_run_without_pauses_up_to_the_pause(tmp_path):

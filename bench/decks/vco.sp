@@ -5,8 +5,8 @@
 * A 2 ns run at a 4 ps step reads the thermometer-band ring within 0.15% of a 6 ns run at 1 ps near
 * 4 GHz at tt, and up to 0.26% low near 8 GHz, where 4 ps is 32 steps a cycle. Read up to 1.6 ns, the
 * same runs read within 0.15% of their 2 ns figures and the gains within about 1%, while 1.4 ns or a
-* 5 ps step moves a gain by up to 2.6%. The run goes on past 1.6 ns only until the ring's ports have
-* given enough rising edges to judge their swing, and stops at {stop} at the latest.
+* 5 ps step moves a gain by up to 2.6%. The run goes on past 1.6 ns only to judge the swing of the
+* ring's ports, and stops at {stop} at the latest.
 .tran 0.5p {stop} 0 4p
 
 .control
@@ -28,7 +28,7 @@ foreach level $levels
     let rises = (ports[1,points-1] ge 0) * (ports[0,points-2] lt 0) * (time[0,points-2] ge $settle)
     let count = mean(rises) * length(rises)
     let now = time[points-1]
-    if count ge $edges
+    if count ge $edges and now ge $shortest
       break
     end
     if now ge $longest
@@ -43,6 +43,9 @@ foreach level $levels
       if next le now
         let next = now + period
       end
+    end
+    if next lt $shortest
+      let next = $shortest
     end
     stop when time > $&next
     resume
