@@ -23,12 +23,12 @@ DIVIDE = 16
 # The frequency is read from the edges up to 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still
 # drift by about 0.5% over the counted edges, so a later window would read them lower. The ring's swing is
 # judged from SETTLE_NS to the end of the run, which must hold SWING_CYCLES cycles at each end and reach
-# SHORTEST_NS, so that a fast band's swing is judged over 1.6 ns as well. Each run pauses there, or at the
-# edge that completes the cycles, and stops at LONGEST_NS, a 0.65 GHz ring's need, at the latest.
+# SHORTEST_NS, so that a fast band's swing is judged over 1.6 ns as well. Each run pauses there, goes on
+# to the edge that completes the cycles if they are not yet complete, and stops at LONGEST_NS, a 0.65 GHz
+# ring's need, at the latest.
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
 READ_STOP_NS = 1.6
-PAUSE_NS = READ_STOP_NS + 2 * 0.004
 SHORTEST_NS = 2.4
 LONGEST_NS = 10.0
 SWING_CYCLES = 3
@@ -65,9 +65,8 @@ def deck(env, code, temp, levels, nodeset=None, name=None):
     params = {"band": code, "level": levels[0], "celsius": temp, "stop": LONGEST_NS * 1e-9}
     return spice.deck("vco", env, params=params,
                       variables={"run": name or run_name(code, temp, levels), "levels": level_list(levels),
-                                 "settle": nanoseconds(SETTLE_NS), "pause": nanoseconds(PAUSE_NS),
-                                 "edges": 2 * SWING_CYCLES + 1, "shortest": nanoseconds(SHORTEST_NS),
-                                 "longest": nanoseconds(LONGEST_NS)},
+                                 "settle": nanoseconds(SETTLE_NS), "edges": 2 * SWING_CYCLES + 1,
+                                 "shortest": nanoseconds(SHORTEST_NS), "longest": nanoseconds(LONGEST_NS)},
                       lines=nodeset or ())
 
 
@@ -176,6 +175,9 @@ def read_band(folder, name, code, temp, levels, vdd):
         wave = spice.read_wrdata(folder / wave_name(name, level), ["ck", "op", "on"])
         ends.append(wave["time"][-1])
         try:
+            if wave["time"][-1] < SHORTEST_NS * 1e-9:
+                raise measure.MeasurementError(f"the run ends at {wave['time'][-1] * 1e9:.3f} ns, before "
+                                               f"{SHORTEST_NS} ns")
             f = settled_frequency(wave["time"], wave["ck"], vdd / 2, READ_STOP_NS * 1e-9)
             measure.swing_holds(wave["time"], wave["op"] - wave["on"], 0.0, cycles=SWING_CYCLES,
                                 start=SETTLE_NS * 1e-9)

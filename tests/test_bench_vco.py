@@ -24,7 +24,7 @@ ENV = {"corner": "tt", "vdd": VDD, "header": "/h.sp", "netlist": "/n.sp", "res_s
 
 
 STOP_NS = 1.6
-RUN_NS = 2.4
+RUN_NS = 2.5
 
 
 def ring_clock(ghz, step=0.5e-12, stop_ns=STOP_NS, envelope=None):
@@ -87,8 +87,7 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     assert loop[1] == "  alter Vc dc=$level"
     assert loop[-2:] == ["  wrdata {$run}_{$level}.txt v(ck) v(op) v(on)", "end"]
     assert ".param stop = 1e-08" in lines and ".tran 0.5p {stop} 0 4p" in lines
-    assert {"set settle = 0.8n", "set pause = 1.608n", "set edges = 7", "set shortest = 2.4n",
-            "set longest = 10n"} <= set(lines)
+    assert {"set settle = 0.8n", "set edges = 7", "set shortest = 2.4n", "set longest = 10n"} <= set(lines)
     assert vco.wave_name("vco_b9_cold_v250", 0.45) == "vco_b9_cold_v250_0.45.txt"
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
@@ -187,6 +186,14 @@ def test_run_band_fails_when_the_run_ends_before_the_swing_can_be_judged(monkeyp
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
 
 
+def test_run_band_fails_when_the_run_ends_before_the_shortest_judged_end(monkeypatch, tmp_path):
+    # 9 GHz holds its seven edges by 1.6 ns, but the run must reach 2.4 ns
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: ring_clock(9.0, stop_ns=2.3))
+    with pytest.raises(SimulationError, match="before 2.4 ns"):
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
+
+
 # the deck's pauses, on stand-in ports
 
 def pause_deck(ports, level=0.3):
@@ -241,13 +248,13 @@ def test_deck_runs_a_fast_ring_on_to_the_shortest_judged_end(tmp_path):
 
 def test_deck_keeps_the_time_points_of_a_run_without_pauses_up_to_the_pause(tmp_path):
     paused = run_paused(tmp_path, sine_ports(3.0))
-    text = pause_deck(sine_ports(3.0)).replace("stop when time > $pause", "*").replace("resume", "*")
+    text = pause_deck(sine_ports(3.0)).replace("stop when time > $shortest", "*").replace("resume", "*")
     (tmp_path / "whole.sp").write_text(text.replace("while rounds < 40", "while rounds < 0"))
     subprocess.run(["ngspice", "-b", "whole.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     whole = spice.read_wrdata(tmp_path / vco.wave_name("paused", 0.3), ["ck", "op", "on"])
     assert whole["time"][-1] == pytest.approx(vco.LONGEST_NS * 1e-9)
-    count = np.count_nonzero(paused["time"] <= vco.PAUSE_NS * 1e-9 - 1e-15)
-    assert count > 300
+    count = np.count_nonzero(paused["time"] <= vco.SHORTEST_NS * 1e-9 - 1e-15)
+    assert count > 500
     assert np.array_equal(paused["time"][:count], whole["time"][:count])
     assert np.array_equal(paused["ck"][:count], whole["ck"][:count])
 

@@ -13,9 +13,9 @@
 foreach level $levels
   alter Vc dc=$level
 
-  * A pause sets a breakpoint, which moves the time points after it, so the first pause comes two
-  * steps past the read window and the read edges keep the time points of a run without pauses.
-  stop when time > $pause
+  * A pause sets a breakpoint, which moves the time points after it, so the first pause comes at the
+  * shortest end, past the read window, and the read edges keep the time points of a run without pauses.
+  stop when time > $shortest
   run
   delete all
 
@@ -28,7 +28,7 @@ foreach level $levels
     let rises = (ports[1,points-1] ge 0) * (ports[0,points-2] lt 0) * (time[0,points-2] ge $settle)
     let count = mean(rises) * length(rises)
     let now = time[points-1]
-    if count ge $edges and now ge $shortest
+    if count ge $edges
       break
     end
     if now ge $longest
@@ -43,9 +43,6 @@ foreach level $levels
       if next le now
         let next = now + period
       end
-    end
-    if next lt $shortest
-      let next = $shortest
     end
     stop when time > $&next
     resume
