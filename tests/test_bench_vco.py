@@ -166,7 +166,7 @@ def test_run_band_runs_each_deck_once_and_lets_its_pauses_pass(monkeypatch, tmp_
 
     def run_deck(text, name, folder, allowed=(), finished=()):
         runs.append(name)
-        log = "1 : condition met: stop  when time > 1.608e-09\ndoAnalyses: pause requested\n"
+        log = "1 : condition met: stop  when time > 2.4e-09\ndoAnalyses: pause requested\n"
         spice.check_log(log, allowed)
         assert any(re.search(pattern, log) for pattern in finished)
         return log
