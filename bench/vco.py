@@ -23,13 +23,14 @@ DIVIDE = 16
 # The frequency is read from the edges up to 1.6 ns (bench/decks/vco.sp). The top bands at 85 C still
 # drift by about 0.5% over the counted edges, so a later window would read them lower. The ring's swing is
 # judged from SETTLE_NS to the end of the run, which must hold SWING_CYCLES cycles at each end and reach
-# SHORTEST_NS, so that a fast band's swing is judged over 1.6 ns as well. Each run pauses there, goes on
-# to the edge that completes the cycles if they are not yet complete, and stops at LONGEST_NS, a 0.65 GHz
-# ring's need, at the latest.
+# SHORTEST_NS, two 4 ps steps past the read window. Each run pauses there, goes on to the edge that
+# completes the cycles if they are not yet complete, and stops at LONGEST_NS, a 0.65 GHz ring's need, at
+# the latest. A ring that loses its swing loses a share of it each cycle, so SWING_CYCLES, rather than a
+# time, sets how small a loss the check finds, and a fast band needs no longer run than a slow one.
 SETTLE_NS = 0.8
 EARLIEST_NS = 0.4
 READ_STOP_NS = 1.6
-SHORTEST_NS = 2.4
+SHORTEST_NS = READ_STOP_NS + 2 * 0.004
 LONGEST_NS = 10.0
 SWING_CYCLES = 3
 MINIMUM_EDGES = 2

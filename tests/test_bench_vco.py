@@ -87,7 +87,7 @@ def test_deck_sets_the_temperature_after_the_header_and_loads_every_stage():
     assert loop[1] == "  alter Vc dc=$level"
     assert loop[-2:] == ["  wrdata {$run}_{$level}.txt v(ck) v(op) v(on)", "end"]
     assert ".param stop = 1e-08" in lines and ".tran 0.5p {stop} 0 4p" in lines
-    assert {"set settle = 0.8n", "set edges = 7", "set shortest = 2.4n", "set longest = 10n"} <= set(lines)
+    assert {"set settle = 0.8n", "set edges = 7", "set shortest = 1.608n", "set longest = 10n"} <= set(lines)
     assert vco.wave_name("vco_b9_cold_v250", 0.45) == "vco_b9_cold_v250_0.45.txt"
     assert " uic" not in text
     assert ".ic v(op)={vdd-0.04} v(on)={vdd-0.28}" in lines
@@ -161,12 +161,27 @@ def test_run_band_fails_when_the_ring_decays_while_ck_still_toggles(monkeypatch,
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.45,))
 
 
+@pytest.mark.parametrize("ghz", [2.2, 9.0])
+def test_run_band_finds_a_ring_that_loses_four_percent_a_cycle_at_any_speed(ghz, monkeypatch, tmp_path):
+    # the run ends where the deck pauses it, after the seventh rising edge past 0.8 ns and past 1.608 ns
+    stop_ns = max(vco.SHORTEST_NS + 0.004, vco.SETTLE_NS + 7 / ghz)
+    fading = ring_clock(ghz, stop_ns=stop_ns, envelope=lambda t: 0.96 ** (ghz * 1e9 * t))
+    steady = ring_clock(ghz, stop_ns=stop_ns)
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: steady)
+    assert vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.45,))[2] == pytest.approx([ghz * 1e9],
+                                                                                               rel=1e-4)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: fading)
+    with pytest.raises(SimulationError, match="moves from"):
+        vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.45,))
+
+
 def test_run_band_runs_each_deck_once_and_lets_its_pauses_pass(monkeypatch, tmp_path):
     runs = []
 
     def run_deck(text, name, folder, allowed=(), finished=()):
         runs.append(name)
-        log = "1 : condition met: stop  when time > 2.4e-09\ndoAnalyses: pause requested\n"
+        log = "1 : condition met: stop  when time > 1.608e-09\ndoAnalyses: pause requested\n"
         spice.check_log(log, allowed)
         assert any(re.search(pattern, log) for pattern in finished)
         return log
@@ -186,11 +201,11 @@ def test_run_band_fails_when_the_run_ends_before_the_swing_can_be_judged(monkeyp
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
 
 
-def test_run_band_fails_when_the_run_ends_before_the_shortest_judged_end(monkeypatch, tmp_path):
-    # 9 GHz holds its seven edges by 1.6 ns, but the run must reach 2.4 ns
+def test_run_band_fails_when_the_run_ends_inside_the_read_window(monkeypatch, tmp_path):
+    # 9 GHz holds its seven edges by 1.55 ns, but the run must reach past the read window
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: ring_clock(9.0, stop_ns=2.3))
-    with pytest.raises(SimulationError, match="before 2.4 ns"):
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: ring_clock(9.0, stop_ns=1.58))
+    with pytest.raises(SimulationError, match="before 1.608 ns"):
         vco.run_band(dict(ENV, dir=str(tmp_path)), 5, vco.HOT, (0.25,))
 
 
@@ -238,12 +253,12 @@ def test_deck_pauses_just_past_the_seventh_rising_edge_after_settling(tmp_path):
     assert first == pytest.approx(0.3, rel=1e-3) and last == pytest.approx(0.3, rel=1e-3)
 
 
-def test_deck_runs_a_fast_ring_on_to_the_shortest_judged_end(tmp_path):
-    # 9 GHz gives seven rising edges by 1.6 ns, and its swing is judged on to 2.4 ns, over 14 edges from 8/9 ns
+def test_deck_stops_a_fast_ring_just_past_the_read_window(tmp_path):
+    # 9 GHz gives its seven rising edges after 0.8 ns from 8/9 to 14/9 ns
     wave = run_paused(tmp_path, sine_ports(9.0))
     assert vco.SHORTEST_NS * 1e-9 < wave["time"][-1] < vco.SHORTEST_NS * 1e-9 + 4.1e-12
     edges = measure.crossings(wave["time"], wave["op"] - wave["on"], 0.0)
-    assert edges[edges >= vco.SETTLE_NS * 1e-9].size == 14
+    assert edges[edges >= vco.SETTLE_NS * 1e-9].size == 7
 
 
 def test_deck_keeps_the_time_points_of_a_run_without_pauses_up_to_the_pause(tmp_path):
@@ -254,7 +269,7 @@ def test_deck_keeps_the_time_points_of_a_run_without_pauses_up_to_the_pause(tmp_
     whole = spice.read_wrdata(tmp_path / vco.wave_name("paused", 0.3), ["ck", "op", "on"])
     assert whole["time"][-1] == pytest.approx(vco.LONGEST_NS * 1e-9)
     count = np.count_nonzero(paused["time"] <= vco.SHORTEST_NS * 1e-9 - 1e-15)
-    assert count > 500
+    assert count > 350
     assert np.array_equal(paused["time"][:count], whole["time"][:count])
     assert np.array_equal(paused["ck"][:count], whole["ck"][:count])
 

@@ -168,7 +168,7 @@ def test_run_deck_fails_when_no_analysis_finished(tmp_path, kit, fake_ngspice):
 
 def test_run_deck_takes_a_paused_analysis_as_finished_only_when_asked(tmp_path, kit, fake_ngspice):
     log = tmp_path / "paused.log"
-    log.write_text("Circuit: deck\n\n1 : condition met: stop  when time > 2.4e-09\n"
+    log.write_text("Circuit: deck\n\n1 : condition met: stop  when time > 1.608e-09\n"
                    "doAnalyses: pause requested\n\nrun simulation interrupted\n")
     fake_ngspice(log, 0)
     with pytest.raises(SimulationError, match="doAnalyses"):

@@ -13,8 +13,8 @@
 foreach level $levels
   alter Vc dc=$level
 
-  * A pause sets a breakpoint, which moves the time points after it, so the first pause comes at the
-  * shortest end, past the read window, and the read edges keep the time points of a run without pauses.
+  * A pause sets a breakpoint, which moves the time points after it, so the first pause comes two steps
+  * past the read window and the read edges keep the time points of a run without pauses.
   stop when time > $shortest
   run
   delete all
