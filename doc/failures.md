@@ -547,6 +547,23 @@ the model bench: the bench stopped at its 20-minute limit in the middle of its j
 where it takes about 8 minutes on its own. Its limit is now 40 minutes, and runs beside the CI run go at
 a lower priority.
 
+The swing check on every reading of the oscillator bench raised that bench's CPU at tt from about 230 s to
+618 s. Reading the three written vectors in Python costs about a second. The cost came from the runs'
+length. Every run went to 2.4 ns instead of 1.6 ns, a band's first run went as long as the slowest band
+below it needed (band 1 to 4.2 ns at tt), each stop came 1.5 cycles after the last edge it needed and was
+rounded up to 0.1 ns, and band 0 ran a second time from its start at each temperature. That made 66924 time
+points at tt, where runs of 1.6 ns take 35700. Each level now runs once in the deck's control section, which
+pauses two 4 ps steps past the read window (`stop when time`) and, where the ports have not yet given three
+cycles at each end after 0.8 ns, resumes up to the edge that completes them. A ring that loses its swing
+loses a share of it each cycle, so three cycles at each end judge a fast band as closely as a slow one.
+Before, the fewest rising edges after 0.8 ns that a reading was judged over were seven at tt and ss and
+eight at ff, and most readings had eight to ten. Now every reading has seven, or more where the read window
+alone holds more. The pauses come after the read window, so every read edge keeps its time points, and every
+figure and tuning table at tt, ss and ff is the same to the last digit. The bench then takes 53944 time
+points at tt, and 519 s of CPU against 614 s for the old bench run beside it (one deck at a time each).
+The runs of 1.6 ns alone take 66% of the new bench's time points, so no cut that keeps every figure and the
+check brings the bench near 200 s at tt.
+
 ## Jitter estimate
 
 The model bench's noise deck of the detector, pump and filter found no operating point at ff and -40 C.
