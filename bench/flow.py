@@ -175,6 +175,7 @@ def main():
         sys.exit(1)
     for line in lines:
         print(line)
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

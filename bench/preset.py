@@ -112,6 +112,7 @@ def main():
         raise spice.SimulationError(str(exc)) from exc
     print(f"settle_hold_ns = {results['hold']:.2f}")
     print(f"settle_open_ns = {results['open']:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ measurements and waveforms. A run that ngspice aborts, or whose log shows an err
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import threading
 
@@ -282,3 +283,8 @@ def read_params(path):
         else:
             values[name] = spice_number(text)
     return values
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

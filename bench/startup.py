@@ -371,6 +371,7 @@ def main():
     print(f"c1_wait_us = {c1_wait:.3f}")
     print(f"wake_margin_pct = {margin_pct(wake_wait, results['wake_us']):.1f}")
     print(f"c1_margin_pct = {margin_pct(c1_wait, results['c1_settle_us']):.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -229,6 +229,7 @@ def main():
     print(f"noise_pa_rthz = {at_offset * 1e12:.6g}")
     print(f"shared_rel_1mhz = {shared_total / currents[0]:.6g}")
     print(f"own_rel_1mhz = {own_total / currents[0]:.6g}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
