@@ -155,7 +155,10 @@ def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTL
     })
 
     # The tuning curve's points are the run's own, and KLU is left out where its operating point fails.
-    lines = [tuning_function(points), ".options method=gear rshunt=1e10" + (" klu" if klu else "")]
+    # chgtol is cut from 1e-14 C, which is ten times a gate node's swing, so that the truncation error
+    # shortens the step at the detector's switching. Otherwise every fb edge is taken at the full step, and
+    # at ff a 5 ps step can leave a NaN in Newton's iterate, which stops the run at any smaller step.
+    lines = [tuning_function(points), ".options method=gear rshunt=1e10 chgtol=1e-16" + (" klu" if klu else "")]
     return spice.deck("loop_settle_op" if held else "loop_settle", env, params, {"run": name}, lines=lines)
 
 
