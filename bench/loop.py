@@ -21,9 +21,7 @@ EDGE = 40e-12
 EN_RISE = 100e-12
 
 # settling run
-# Steps of 8 ps and more stop the detector with "timestep too small" at its first edges, and at ff 5 ps
-# stops too, so a stopped run is taken again at the next step. The figures move with the step: at tt a
-# 6 ps step gave a lock error of 2.05 ps and a drift of 1.55 ps against 2.79 and 1.21 ps at 5 ps.
+# A run that stops with "timestep too small" is taken again at the next step.
 PRESET_ERROR = 200e-12
 PRESET_TOLERANCE = 30e-12
 SETTLE_STEPS = (5e-12, 4e-12, 3e-12)
@@ -155,9 +153,9 @@ def settle_deck(env, settings, points, stop, name="settle", klu=True, step=SETTL
     })
 
     # The tuning curve's points are the run's own, and KLU is left out where its operating point fails.
-    # chgtol is cut from 1e-14 C, which is ten times a gate node's swing, so that the truncation error
-    # shortens the step at the detector's switching. Otherwise every fb edge is taken at the full step, and
-    # at ff a 5 ps step can leave a NaN in Newton's iterate, which stops the run at any smaller step.
+    # chgtol is cut from 1e-14 C, some thirty times the charge a detector node swings, so that the step
+    # control shortens the step at the detector's switching. Without it every fb edge is taken at the full
+    # step, and at ff a 5 ps step across one can leave NaN in the iterate, from which no smaller step recovers.
     lines = [tuning_function(points), ".options method=gear rshunt=1e10 chgtol=1e-16" + (" klu" if klu else "")]
     return spice.deck("loop_settle_op" if held else "loop_settle", env, params, {"run": name}, lines=lines)
 
