@@ -674,7 +674,7 @@ def test_decks_keep_the_line_order_that_sets_the_node_order():
             start = [k for k, line in enumerate(lines) if line.startswith((".ic ", "Vheld2 "))]
             tran = [k for k, line in enumerate(lines) if line.startswith(".tran ")]
             assert len(options) == 1 and start[0] < options[0] < tran[0]
-            assert lines[options[0]] == ".options method=gear rshunt=1e10" + (" klu" if klu else "")
+            assert lines[options[0]] == ".options method=gear rshunt=1e10 chgtol=1e-16" + (" klu" if klu else "")
 
 
 # the two runs on stand-in waves
