@@ -422,7 +422,9 @@ the reference's breakpoints the step control never shortened the step, because c
 default) is some thirty times the charge a detector node swings. With chgtol at 1e-16 C the step shortens
 at every detector edge, and the ff run goes through at 5 ps in 504 s of CPU (loop bench at ff). At tt the
 run takes 480 s against 395 s, and the lock error moves from 2.79 to 0.99 ps and the drift from 1.21 to
-1.14 ps, because the detector's switching is resolved instead of being crossed in 5 ps steps.
+1.14 ps, because the detector's switching is resolved instead of being crossed in 5 ps steps. The same
+deck at a 3 ps step gives 1.06 and 1.09 ps, where the old 5 ps step was 1.7 ps off the 3 ps lock error
+(settling deck of e619490 at tt).
 
 ## Benches and scripts
 
