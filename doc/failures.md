@@ -421,7 +421,9 @@ with trap, without KLU, and with itl4 of 100, trtol of 1, gmin of 1e-10 or cshun
 the reference's breakpoints the step control never shortened the step, because chgtol (1e-14 C by
 default) is some thirty times the charge a detector node swings. With chgtol at 1e-16 C the step shortens
 at every detector edge, and the ff run goes through at 5 ps in 504 s of CPU, with a lock error of 0.84 ps
-and a drift of 0.50 ps against 0.61 and 0.57 ps at 3 ps before (loop bench at ff). At tt the settling run
+and a drift of 0.50 ps against 0.61 and 0.57 ps at 3 ps before (loop bench at ff). At ff and 250 MHz it
+goes through at 5 ps in 409 s, against 506 s at 4 ps before, with 1.03 and 1.25 ps against 2.31 and
+1.17 ps. At tt the settling run
 took 405 s against 395 s, and the lock error moved from 2.79 to 0.99 ps and the drift from 1.21 to 1.14 ps,
 because the detector's switching is resolved instead of being crossed in 5 ps steps. The transistor run's
 figures at tt moved by less than 0.1%. The same deck at a 3 ps step gives 1.06 and 1.09 ps, where the
