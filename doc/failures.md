@@ -410,24 +410,23 @@ at a 4 ps step, in the whole sign-off run of d4f4eea, where a scratch run of the
 reference 0.1 ps later had gone through. A stopped transistor run is now taken again at 3 ps, as a stopped
 settling run is at the next smaller step.
 
-The settling run at ff and 312.5 MHz stopped 5.8 ns in at its 5 ps step and 88.9 ns in at 4 ps, each time
-at an fb edge reaching the detector, and went through at 3 ps in 831 s of CPU (sign-off run of e619490).
-The log names ref, but ref is only the first node the solver checks. With ngspice's debug output set, ref
-is NaN in every retry down to a step of 6e-24 s. The transistor models are evaluated at the last iterate
-rather than at a prediction, so once a 5 ps step across the detector's switching leaves NaN, no smaller
-step recovers. The stop moved with the time grid (a 4.9 ps step ran through the first 12 ns, a 5.1 ps step
+The settling run at ff and 312.5 MHz stopped 5.8 ns in at its 5 ps step and 88.9 ns in at 4 ps, each time at
+an fb edge reaching the detector, and went through at 3 ps in 831 s of CPU (sign-off run of e619490). The
+log names ref, but ref is only the first node the solver checks. With ngspice's debug output set, ref is NaN
+in every retry down to a step of 6e-24 s. The transistor models are evaluated at the last iterate rather
+than at a prediction, so once a 5 ps step across the detector's switching leaves NaN, no smaller step
+recovers. The stop moved with the time grid (a 4.9 ps step ran through the first 12 ns, a 5.1 ps step
 stopped at 2.7 ns), and it stayed with the ring's drive replaced by a pulse source, with a 40 ps fb edge,
-with trap, without KLU, and with itl4 of 100, trtol of 1, gmin of 1e-10 or cshunt of 10 aF. Away from
-the reference's breakpoints the step control never shortened the step, because chgtol (1e-14 C by
-default) is some thirty times the charge a detector node swings. With chgtol at 1e-16 C the step shortens
-at every detector edge, and the ff run goes through at 5 ps in 504 s of CPU, with a lock error of 0.84 ps
-and a drift of 0.50 ps against 0.61 and 0.57 ps at 3 ps before (loop bench at ff). At ff and 250 MHz it
-goes through at 5 ps in 409 s, against 506 s at 4 ps before, with 1.03 and 1.25 ps against 2.31 and
-1.17 ps. At tt the settling run
-took 405 s against 395 s, and the lock error moved from 2.79 to 0.99 ps and the drift from 1.21 to 1.14 ps,
-because the detector's switching is resolved instead of being crossed in 5 ps steps. The transistor run's
-figures at tt moved by less than 0.1%. The same deck at a 3 ps step gives 1.06 and 1.09 ps, where the
-old 5 ps lock error was 1.7 ps off it (settling deck of e619490 at tt).
+with trap, without KLU, and with itl4 of 100, trtol of 1, gmin of 1e-10 or cshunt of 10 aF. Away from the
+reference's breakpoints the step control never shortened the step, because chgtol (1e-14 C by default) is
+some thirty times the charge a detector node swings. With chgtol at 1e-16 C the step shortens at every
+detector edge, and the ff run goes through at 5 ps in 504 s of CPU, with a lock error of 0.84 ps and a drift
+of 0.50 ps against 0.61 and 0.57 ps at 3 ps before (loop bench at ff). At ff and 250 MHz it goes through at
+5 ps in 409 s, against 506 s at 4 ps before, with 1.03 and 1.25 ps against 2.31 and 1.17 ps. At tt the
+settling run took 405 s against 395 s, and the lock error moved from 2.79 to 0.99 ps and the drift from 1.21
+to 1.14 ps, because the detector's switching is resolved instead of being crossed in 5 ps steps. The
+transistor run's figures at tt moved by less than 0.1%. The same deck at a 3 ps step gives 1.06 and 1.09 ps,
+where the old 5 ps lock error was 1.7 ps off it (settling deck of e619490 at tt).
 
 ## Benches and scripts
 
