@@ -529,8 +529,10 @@ figures below come from the schematic, in the crossings table (``make crossings`
    * - R47
      - The CPU row put the measured time in the wrong benches and had none for the crossing rows.
      - medium
-     - The crossing rows run on the short pumptrack, standby and sustain benches.
-     - The CPU of each whole CI run on an idle machine.
+     - The crossing rows run on the short pumptrack, standby and sustain benches, and every bench prints
+       the CPU of its simulations (``cpu_s`` or ``bench_cpu_s`` in its log).
+     - The CPU of each whole CI run on an idle machine: 278 core-minutes and 44.6 minutes for 8a94fa6,
+       still over the budget and listed in ``signoff/pending`` (ci_cpu_budget).
    * - R48
      - C1's hold leaks 382 pA at 0.50 V at fast_hot_low, 9.85 mV over the longest refresh interval.
      - low
