@@ -1,7 +1,6 @@
 """Converter and divider speed bench"""
 import math
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -128,8 +127,7 @@ def main():
     print(f"fmax_ratio = {low:.4f}")
     print(f"fmax_ghz = {low * ring_ghz:.4f}")
     print(f"ring_fmax_ghz = {ring_ghz:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

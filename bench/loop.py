@@ -4,7 +4,6 @@ import dataclasses
 import math
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -49,11 +48,6 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 class CpuMeter:
     """CPU seconds of the simulations that each step of the bench runs."""
 
@@ -62,11 +56,11 @@ class CpuMeter:
         self.stopped = {}
 
     def run(self, step, text, name, folder, **kwargs):
-        before = child_cpu_seconds()
+        before = spice.child_cpu_seconds()
         try:
             return spice.run_deck(text, name, folder, **kwargs)
         finally:
-            self.steps[step] = self.steps.get(step, 0.0) + child_cpu_seconds() - before
+            self.steps[step] = self.steps.get(step, 0.0) + spice.child_cpu_seconds() - before
 
     def total(self):
         return sum(self.steps.values())
@@ -240,7 +234,7 @@ def run_stepped(meter, name, folder, steps, deck):
     """Run deck(step) at the first of steps, and again at the next wherever the simulator stops on a step
     too small; returns the step that ran through."""
     for step in steps:
-        before = child_cpu_seconds()
+        before = spice.child_cpu_seconds()
         try:
             meter.run(name, deck(step), name, folder, timeout=7200)
             return step
@@ -248,7 +242,7 @@ def run_stepped(meter, name, folder, steps, deck):
             log_path = pathlib.Path(folder) / f"{name}.log"
             if not stopped(log_path) or step == steps[-1]:
                 raise
-            lost = child_cpu_seconds() - before
+            lost = spice.child_cpu_seconds() - before
             meter.stopped[name] = meter.stopped.get(name, 0.0) + lost
             reached = stop_time(log_path.read_text())
             where = "at its start" if reached is None else f"at {reached * 1e9:.2f} ns"
@@ -416,14 +410,14 @@ def two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, point
     # Solve the operating point and hand it over as a nodeset. KLU takes a third off the transient's CPU,
     # but its operating point can fail on a change of vctrl in the fifth digit, so it is solved again
     # without KLU when it does.
-    before = child_cpu_seconds()
+    before = spice.child_cpu_seconds()
     try:
         voltages = nodeset.operating_point(settle_deck(env, settings, points, stop, held=True), "settle_op", folder)
     except spice.SimulationError as exc:
         log(f"settling run's operating point failed under KLU ({exc}), solved again without it")
         voltages = nodeset.operating_point(settle_deck(env, settings, points, stop, klu=False, held=True),
                                            "settle_op", folder)
-    meter.steps["settle"] = child_cpu_seconds() - before
+    meter.steps["settle"] = spice.child_cpu_seconds() - before
 
     # run it, at a smaller step where the simulator stops
     figures["settle_step_ps"] = run_stepped(

@@ -17,7 +17,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import (codes, fit, gen_trim, logic, loop, measure, nodeset, preset, pump, spice, standby,  # noqa: E402
                    tail)
-from bench.loop import child_cpu_seconds, corner_loop, search_band, written  # noqa: E402
+from bench.loop import corner_loop, search_band, written  # noqa: E402
 from model import noise  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -643,7 +643,7 @@ def fit_model(env, folder, ring, cases, taps, params, lean=False):
     and the pump at the window's middle, which lies between the tracking ends.
     """
     res_scale, cap_scale = env["res_scale"], env["cap_scale"]
-    before = child_cpu_seconds()
+    before = spice.child_cpu_seconds()
 
     # ring at each chosen band's lock point and tracking ends, beside the taps and the search's points
     # The first up pulse of an acquisition lasts about a reference period on C2 alone and takes vctrl far
@@ -675,7 +675,7 @@ def fit_model(env, folder, ring, cases, taps, params, lean=False):
                   [taps["lower"], taps["middle"], taps["upper"]],
                   {state["fref"]: {"band": state["band"], "icp": state["icp_code"], "rs": state["rs_code"]}
                    for state in cases.values()})
-    spice_cpu = child_cpu_seconds() - before
+    spice_cpu = spice.child_cpu_seconds() - before
     log(f"fitted at {env['corner']}: ring bands {sorted(ring_table)} from transistor runs "
         f"(bands {borrowed} measured at the middle tap alone, with the nearest full band's curve), pump codes "
         f"{pump_codes} at three vctrl from pump decks, R, C1 and C2 from the corner's scales, preset taps from "
@@ -686,7 +686,7 @@ def fit_model(env, folder, ring, cases, taps, params, lean=False):
 
 def fit_and_run_logic(env, folder, ring, cases, taps, params):
     """Fit the edge model from this bench's own runs at the corner, and run the logic against it."""
-    before = child_cpu_seconds()
+    before = spice.child_cpu_seconds()
     waits = rtl_waits((ROOT / "rtl" / "pll_ctrl.sv").read_text())
     fit_path, spice_cpu = fit_model(env, folder, ring, cases, taps, params)
 
@@ -698,7 +698,7 @@ def fit_and_run_logic(env, folder, ring, cases, taps, params):
         raise spice.SimulationError(f"the standby runs gave no figures: {exc}") from exc
     standby_path = folder / "standby.json"
     write_standby(standby_path, held)
-    spice_cpu = child_cpu_seconds() - before
+    spice_cpu = spice.child_cpu_seconds() - before
     log(f"fit: C1 droops {held['droop_mv_per_us'] * 1e3:+.3f} mV/ms and vctrl drifts "
         f"{held['vctrl_drift_mv_per_us']:+.3f} mV/us with hold set, and the held level steps "
         f"{held['release_step_mv']:+.4f} mV at release after the longest refresh interval (standby decks, "
@@ -727,7 +727,7 @@ def fit_and_run_logic(env, folder, ring, cases, taps, params):
     figures.update(flags)
     figures.update({"wake_ns": waits["WAKE_NS"], "c1_ns": waits["C1_NS"], **counts})
     figures["fit_spice_cpu_s"] = spice_cpu
-    figures["fit_logic_cpu_s"] = child_cpu_seconds() - before - spice_cpu
+    figures["fit_logic_cpu_s"] = spice.child_cpu_seconds() - before - spice_cpu
     log(f"fit: {spice_cpu:.0f} s of ngspice CPU and {figures['fit_logic_cpu_s']:.0f} s of cocotb CPU")
     return figures
 
@@ -801,7 +801,7 @@ def loop_main(env, folder, params):
         raise spice.SimulationError(f"no output case runs at a {fref / 1e6:.3f} MHz reference")
     case = matching[0]
     log(f"loop bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, reference {fref / 1e6:.1f} MHz")
-    before = child_cpu_seconds()
+    before = spice.child_cpu_seconds()
     taps, ring, cases, _ = calibrate(env, folder, params, [case])
     fit_path, _ = fit_model(env, folder, ring, cases, taps, params, lean=True)
 
@@ -819,11 +819,11 @@ def loop_main(env, folder, params):
         points = sorted((v, f) for (b, v), f in ring.points.items() if b == band)
     log(f"the logic locked on band {band}, pump code {icp_code}, resistor code {rs_code}; the bench's search "
         f"and trim gave band {state['band']}, pump code {state['icp_code']}, resistor code {state['rs_code']}")
-    setup_cpu = child_cpu_seconds() - before
+    setup_cpu = spice.child_cpu_seconds() - before
 
     figures = loop.two_runs(env, folder, params, fit_path, fref, band, icp_code, rs_code, points)
     figures.update({"band": band, "icp_code": icp_code, "rs_code": rs_code, "setup_cpu_s": setup_cpu,
-                    "bench_cpu_s": child_cpu_seconds() - before})
+                    "bench_cpu_s": spice.child_cpu_seconds() - before})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -855,7 +855,7 @@ def main():
     logic_figures = fit_and_run_logic(env, folder, ring, cases, taps, params)
 
     # carry the jitter case's band, codes and gain into the noise estimate
-    jitter_from = child_cpu_seconds()
+    jitter_from = spice.child_cpu_seconds()
     jitter_case = cases[JITTER_CASE]
     f_out, fref = jitter_case["f_out"], jitter_case["fref"]
     band, vlock, kvco = jitter_case["band"], jitter_case["vlock"], jitter_case["gain"]
@@ -1058,8 +1058,8 @@ def main():
     figures["bw_mhz"] = bw_worst
     figures["pm_deg"] = pm_worst
     figures.update(logic_figures)
-    figures["jitter_cpu_s"] = child_cpu_seconds() - jitter_from
-    figures["bench_cpu_s"] = child_cpu_seconds()
+    figures["jitter_cpu_s"] = spice.child_cpu_seconds() - jitter_from
+    figures["bench_cpu_s"] = spice.child_cpu_seconds()
     log(f"model bench: {figures['bench_cpu_s']:.0f} s of simulator CPU, of which {figures['jitter_cpu_s']:.0f} s "
         "in the jitter decks")
     for name, value in figures.items():

@@ -3,7 +3,6 @@ import argparse
 import concurrent.futures
 import math
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -98,8 +97,7 @@ def mismatch(up, down):
 
 
 def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return spice.child_cpu_seconds()
 
 
 def log(message):

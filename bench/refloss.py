@@ -1,7 +1,6 @@
 """Stopped reference bench"""
 import concurrent.futures
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -158,8 +157,7 @@ def main():
     move, width, _ = results[case]
     print(f"c1_move_mv = {move * 1e3:.3f}")
     print(f"dn_width_ps = {width * 1e12:.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

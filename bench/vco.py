@@ -3,7 +3,6 @@ import concurrent.futures
 import csv
 import math
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -568,8 +567,7 @@ def main():
         print(f"hold_vctrl_max_v = {max(h['vctrl'] for h in holds):.4f}")
         print(f"hold_bw_min_mhz = {min(h['fc'] for h in holds) / 1e6:.3f}")
         print(f"hold_bw_max_mhz = {max(h['fc'] for h in holds) / 1e6:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
     if failures:
         raise measure.MeasurementError("the hold figure could not be taken: " + "; ".join(failures))
 

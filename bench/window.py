@@ -1,7 +1,6 @@
 """Detector window bench"""
 import concurrent.futures
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -156,8 +155,7 @@ def main():
     if slope <= 0:
         raise spice.SimulationError(f"charge falls with the feedback delay ({slope:.4f} fC/ps)")
     print(f"zero_charge_ps = {-intercept / slope:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

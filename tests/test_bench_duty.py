@@ -360,12 +360,17 @@ def test_a_run_whose_start_fails_runs_again_from_the_default_guess(tmp_path, mon
     assert ".param drop = 0.16" in texts[1]
 
 
-def test_a_run_that_fails_otherwise_from_the_start_fails(tmp_path, monkeypatch):
-    def run_deck(text, name, folder, **kwargs):
-        (tmp_path / f"{name}.log").write_text("Error: Timestep too small")
-        raise SimulationError(f"{name}: ngspice: Timestep too small")
+def failing_run(folder, message, error):
+    """A stand-in for spice.run_deck that writes message to the run's log and raises error."""
+    def run_deck(text, name, _folder, **kwargs):
+        (folder / f"{name}.log").write_text(message)
+        raise SimulationError(f"{name}: {error}")
+    return run_deck
 
-    monkeypatch.setattr(spice, "run_deck", run_deck)
+
+def test_a_run_that_fails_otherwise_from_the_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_deck", failing_run(tmp_path, "Error: Timestep too small",
+                                                       "ngspice: Timestep too small"))
     env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
     with pytest.raises(SimulationError, match="Timestep too small"):
         duty.run_wave(env, 8, 0.35, "duty_case", 1e-9, 1e-12, {"ck": 0.1})
@@ -388,18 +393,12 @@ def test_the_start_is_the_first_point_of_a_nominal_run_at_the_first_band_searche
 
 
 def test_a_start_without_an_operating_point_leaves_every_run_to_the_default_guess(tmp_path, monkeypatch):
-    def run_deck(text, name, folder, **kwargs):
-        (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.")
-        raise SimulationError(f"{name}: ngspice exited with 1")
-
-    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(spice, "run_deck", failing_run(
+        tmp_path, "Error: The operating point could not be simulated successfully.", "ngspice exited with 1"))
     env = {"dir": str(tmp_path), "header": "/h.sp", "netlist": "/n.sp", "vdd": VDD}
     assert duty.start_state(env, 0.35) is None
 
-    def crash(text, name, folder, **kwargs):
-        (tmp_path / f"{name}.log").write_text("Error: Timestep too small")
-        raise SimulationError(f"{name}: ngspice: Timestep too small")
-
-    monkeypatch.setattr(spice, "run_deck", crash)
+    monkeypatch.setattr(spice, "run_deck", failing_run(tmp_path, "Error: Timestep too small",
+                                                       "ngspice: Timestep too small"))
     with pytest.raises(SimulationError):
         duty.start_state(env, 0.35)
