@@ -42,6 +42,7 @@ BENCHES = {
     "vco": "vco",
     "tail": "vco",
     "sustain": "vco, d2s (sustain)",
+    "supply": "bias, vco, d2s (supply ripple)",
     "divider": "d2s, div2, div8",
     "duty": "outbuf",
     "standby": "lpf (C1 held)",
@@ -206,7 +207,7 @@ def first_error(folder):
     match = re.search(r"exited with \d+: (?:[\w.]+Error: )?(.+)", text)
     if not match:
         return None
-    return re.split(r"[;,] see /", match.group(1))[0].strip().replace("|", "/")
+    return re.split(r"[;,] see \S*/", match.group(1))[0].strip().replace("|", "/")
 
 
 def bench_rows(rows, bench):

@@ -265,8 +265,8 @@ figure yet stands in ``signoff/pending`` until its bench prints it.
      - The fixed tails' line is filtered by 1.6 Mohm and 40 pF, a corner near 2.5 kHz rather than the
        plan's 20 kHz, because above the corner the resistor's noise at the line goes as
        sqrt(4kT/R)/(2 pi f C). The swing reference, the window middle and the I0 mirror's gate have
-       filters of their own, and the load bias capacitor stays at 1 pF so that the load follows a step of
-       vctrl within a few ns.
+       filters of their own, and the load bias capacitor is 2 pF, small enough that the ring's gain lags
+       by under 10 degrees at 10 MHz.
      - Row jitter (model.rj_ps), whose noise by source names the tail filter.
    * - R20
      - The drift allowed (a quarter band) exceeds the window's margin (0.175 band at an overlap of 0.35).
@@ -539,3 +539,9 @@ figures below come from the schematic, in the crossings table (``make crossings`
      - The standby bench holds C1 from 0.20, 0.35 and 0.50 V and judges the worst, and REFRESH_CYCLES is
        32768 (131 us at 250 MHz), which leaves 4.7 mV at 0.50 V at fast_hot_low.
      - Project rows standby_droop (every corner) and cross_hold_droop (0.50 V at fast_hot_low).
+   * - R49
+     - At slow_passives_low the supply bench read 11.9 ps against 10, because the replica loop still
+       moved the load bias at 100 MHz.
+     - high
+     - Cbp is 2 pF (from 1 pF).
+     - Project row cross_supply_passives_low, and the supply bench at every crossing.

@@ -62,7 +62,7 @@ Nat xt nfix atx vss nmos_slvt nfin=32 l=42n asej={jas(32)} adej={ja(32)} psej={j
 Nab atx nfix vss vss nmos_rvt nfin=32 l=42n asej={ja(32)} adej={jas(32)} psej={jp(32)} pdej={jps(32)} $ as Nat
 Nxm xm xm vdd vdd pmos_lvt nfin=128 l=42n asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ mirror at 40 uA a side, as wide as Nxa for its offset
 Nxo vbp xm vdd vdd pmos_lvt nfin=128 l=42n asej={ja(128)} adej={ja(128)} psej={jp(128)} pdej={jp(128)} $ equal to Nxm
-Cbp vdd vbp {1p*cap_scale} $ small, since vbp must follow the tuning current within a few ns
+Cbp vdd vbp {2p*cap_scale} $ holds the loads' vsg through 100 MHz supply ripple down to capacitors at 0.8, and lags the tuning by under 10 deg at 10 MHz
 
 * replica of one side at twice a stage's current
 * Its offsets against the ring's loads and tails move vbp, and with it every stage's frequency and the

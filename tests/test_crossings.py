@@ -171,9 +171,10 @@ def test_exit_one_with_nothing_missed_is_a_failed_run(config, tmp_path):
     assert all(result["status"].startswith("failed") for result in out)
 
 
-def test_a_failed_run_names_the_first_error(config, tmp_path):
+@pytest.mark.parametrize("path", ["/run/runs/command.log", "build/crossings/vco/slow_cold/spec/vco/ss/command.log"])
+def test_a_failed_run_names_the_first_error(config, tmp_path, path):
     log = ("vco ss temp=-40.0: the command of bench vco exited with 1: bench.spice.SimulationError: band 4 at -40 C "
-           "and 0.45 V does not oscillate: only 1 rising edges; see /run/runs/command.log\n"
+           f"and 0.45 V does not oscillate: only 1 rising edges; see {path}\n"
            "row range_high, not measured: 1 of 1 runs gave no value\n")
     make_run(tmp_path / "runs", "vco", "slow_cold", 1, "", log=log)
     out, _ = judge(config, tmp_path, ["vco"], ["slow_cold"])
@@ -314,6 +315,16 @@ def test_command_sets_every_condition_with_its_own_at():
     assert pairs == ["vdd=0.665", "temp=85"]
     assert crossings.command("signoff/pll.toml", "sustain", "slow_passives_low", "build/run")[-4:] == \
         ["--at", "res_scale=0.8", "--at", "cap_scale=0.8"]
+
+
+def test_the_supply_bench_gets_the_passives_of_every_crossing():
+    words = crossings.command("signoff/pll.toml", "supply", "fast_hot_low", "build/run")
+    print(" ".join(words))
+    pairs = [words[k + 1] for k, word in enumerate(words) if word == "--at"]
+    assert pairs == ["vdd=0.665", "temp=85", "res_scale=0.8", "cap_scale=0.8"]
+    words = crossings.command("signoff/pll.toml", "supply", "slow_cold", "build/run")
+    assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == \
+        ["temp=-40", "res_scale=1.2", "cap_scale=1.2"]
 
 
 @pytest.mark.parametrize("crossing, pairs", [

@@ -912,3 +912,31 @@ more. Against the whole CI run of e619490, band_drift goes from 0.70 to 0.91 ban
 (signoff sim vco at tt and ss, ff not run). Four binding rows that the corners met would then miss, so the
 change was not taken. The vco bench's reference at ff, 0.735 V and -40 C with the resistors at 1.2 also
 found no operating point with 36 fins, from the default guess or from 85 C's, and solved with 10 Gohm shunts.
+
+## Supply ripple at slow_passives_low
+
+The supply bench gave 11.86 ps at ss devices, 0.665 V and 85 C with the resistors and capacitors at 0.8
+(5.0 GHz, band 4, 1.75 GHz/V at -11 degrees against the ripple), and 10.35 ps at fast_resistors_high
+(4.0 GHz, band 7), against 10 ps (signoff sim supply at each passives crossing, Cbp of 1 pF). The corner
+runs never met this point, because the bench ran at tt, ss and ff alone and the crossing set had no supply
+row.
+
+The cause is the replica loop. With the ripple at 25 MHz, where the loop follows it fully, the ring moves
+by 1.96 GHz/V at slow_passives_low against 0.67 at tt. Taking the ripple off one group at a time in scratch
+reruns of the bench's own ripple deck, the stage loads give +11.1 GHz/V and the replica with its swing
+reference -10.1, the gates held at vdd (Nri, Nsw0 and the enable stand-ins) 0.65 and the mirrors and
+tuning path 0.47. At
+100 MHz Cbp holds vbp to vdd and the loads see no change, but 0.8 pF left the loop still acting there.
+Cbp of 0.8, 1.2, 1.6, 2.4 and 4 pF at that point gave 11.9, 10.0, 8.3, 5.5 and 3.0 ps, and 0.4 pF 13.9 ps.
+
+A larger Cbp slows the ring's response to vctrl, which the loop model does not include. With vctrl driven
+by a 2 mV, 10 MHz sine, the ring's gain lags by 3.2 and 5.4 degrees at tt and ss with 1 pF, 5.8 and 9.8
+with 2 pF and 10.7 and 16.8 with 4 pF (scratch decks, 5.0 GHz). Cbp is now 2 pF, and the supply bench
+gives 8.56 ps at slow_passives_low, 9.89 ps at fast_resistors_high and 3.42 to 7.84 ps at the other four
+crossings (make crossings). Filtering the gates of Nri and Nsw0 through 20 kohm and 0.5 pF took
+slow_passives_low to 6.2 ps with 2 pF in the scratch reruns, but raised tt, ss and fast_resistors_high by
+up to 0.3 ps, so it was not taken.
+
+What is left at fast_resistors_high comes through the V-to-I's mirrors from vdd, whose p1 node follows the
+supply and couples into vctrl through Nv1. With those mirrors on a clean rail the same point reads 6.8 ps
+and vctrl's ripple falls from 3.15 to 1.78 mV peak to peak (scratch rerun).
