@@ -940,3 +940,9 @@ up to 0.3 ps, so it was not taken.
 What is left at fast_resistors_high comes through the V-to-I's mirrors from vdd, whose p1 node follows the
 supply and couples into vctrl through Nv1. With those mirrors on a clean rail the same point reads 6.8 ps
 and vctrl's ripple falls from 3.15 to 1.78 mV peak to peak (scratch rerun).
+
+In the whole CI run of 2097256 the supply row reads 4.62, 6.11 and 6.92 ps at tt, ss and ff (6.47, 7.04 and
+7.60 in the run of 8a94fa6) and cross_supply_passives_low 8.56 ps. model_agreement rises from 8.95, 6.78
+and 7.95% to 11.46, 11.66 and 12.03%, since the edge model has no lag between vctrl and the ring's
+frequency. lock_flag_truth at ss moves from 14.68 to 23.08 ps, in the model's cold start at 312.5 MHz, and
+ring_start at ff falls from 0.82 to 0.53 ns. Every other row moves by under 2% or keeps its status.
