@@ -104,8 +104,8 @@ locked after 4096 reference cycles sets acq_fail. In automatic mode the logic th
 output held off, and in manual mode it waits for you.
 
 If the reference stops in lock, the detector cuts the pump at the falling fb edge after the fb edge that
-raised dn, so dn lasts about half an fb period and C1 moves by 4.8, 4.8 and 7.5 mV at tt, ss and ff
-(schematic, stopped-reference bench at 250 MHz). A watchdog in the fb domain then turns the detector and
+raised dn, so dn lasts about half an fb period and C1 moves by a few millivolts (ref_loss_c1 in the results
+table, schematic, stopped-reference bench at 250 MHz). A watchdog in the fb domain then turns the detector and
 pump off once 4 fb cycles pass with no reference edge, sets hold, clears lock and sets ref_lost. When the
 reference returns, the loop takes the standby-exit path, unless a calibration was running.
 
@@ -186,51 +186,44 @@ only when every corner that holds it is measured and within the limit.
 
 <!-- end of results table -->
 
-In that run every row is met except three rows of the temperature review and the static phase error's stretch
-row. The ring moves 0.59 to 0.75 band spans from -40 to 85 C at a fixed vctrl, because its gain is about 40%
-higher cold than hot, so a loop trimmed at one end runs at 12.7 to 14.2 MHz at the other (hold_bw_high) or, at
-ss, at 7.42 MHz (hold_bw_low). The jitter figures are estimates from .noise and the ring's impulse sensitivity
-function, not transient noise. The bandwidth and phase margin come from the linear model on the schematic's
-local ring gain, with the codes that the logic's own trim (`rtl/trim.sv` in Icarus) gives for the count it
-would read. The logic rows come from the logic bench, in which the RTL runs against the edge-by-edge model
-with nominal tt tables.
+In that run every row is met except band_drift, hold_bw_low and hold_bw_high, which `signoff/pending` lists,
+and the static phase error's stretch row. The ring's gain is about 40% higher at -40 C than at 85 C, so a loop
+trimmed at one temperature end runs outside 7.5 to 12.5 MHz at the other. The jitter figures are estimates
+from .noise and the ring's impulse sensitivity function, not transient noise. The bandwidth and phase margin
+come from the linear model on the schematic's local ring gain, with the codes that the logic's own trim
+(`rtl/trim.sv` in Icarus) gives for the count it would read. That phase margin leaves out the ring's own lag
+in following vctrl through its replica bias, about 6 degrees at tt and 10 degrees at ss at 10 MHz. The logic
+rows come from the logic bench, in which the RTL runs against the edge-by-edge model with nominal tt tables.
 
-The reference spur is -63.8, -63.8 and -60.6 dBc at tt, ss and ff. The pump bench finds the band that serves
-4.0 GHz and its local gain (2.5 GHz/V at tt), takes the pump and resistor codes that the trim gives for the
-gain it would count, and runs the bias, detector, pump and filter in lock at 250 MHz with fb at the offset
-where the pump's net charge a cycle is zero. The spur is the gain times the ripple on vctrl at the reference
-frequency, over twice the reference frequency. The same bench gives the static phase error over 20 fixed
-mismatch seeds (a threshold offset of 15 mV/sqrt(nfin) on every device of the detector and pump): 6.0, 8.1 and
-4.8 ps without mismatch and 15.7, 21.0 and 14.0 ps at the worst seed, which misses the 10 ps stretch row. The
-output duty cycle at 5.0 GHz into 20 fF, over 20 seeds of mismatch on the ring, converter and buffer with no
-trim, is 52.7, 46.8 and 45.5% at the worst seed (50.0, 49.9 and 50.0% without mismatch).
+The pump bench finds the band that serves 4.0 GHz and its local gain, takes the pump and resistor codes that
+the trim gives for the gain it would count, and runs the bias, detector, pump and filter in lock at 250 MHz
+with fb at the offset where the pump's net charge a cycle is zero. The reference spur is the gain times the
+ripple on vctrl at the reference frequency, over twice the reference frequency. The same bench gives the
+static phase error at the worst of 20 fixed mismatch seeds, each a threshold offset of 15 mV/sqrt(nfin) on
+every device of the detector and pump. The duty row is the worst of 20 seeds of mismatch on the ring,
+converter and buffer at 5.0 GHz into 20 fF, with no trim.
 
 Cold start, relock and the lock flag come from the model bench, which runs the same RTL against the model
 fitted at the corner from its own transistor runs (ring, pump, passives and taps) and from the standby bench's
-decks (C1's droop and the step at hold release). The logic's waits are 6.35 us for the wake and 4.2 us for C1
-from a discharged state, counted as 1588 wake cycles at 250 MHz and 1985 at 312.5 MHz. The start-up bench's
-slowest line now takes 2.66 us at ss (the window middle's), and C1 3.36 us. C1 settles within the wake, so
-only the preset's 13 to 16 cycles follow the trim. Cold start then takes 17.5 to 17.8 us at 250 MHz and 15.4
-to 15.5 us at 312.5 MHz. The largest phase error while the flag is high is 14.6 ps (ss, after a band write in
-manual mode), and the flag falls 2 comparisons after the first out-of-window one after a reference edge a
-quarter period early and after a 300 ps reference step. Relock after the longest refresh interval takes 0.48
-to 0.71 us with the measured release step. The trimmed bandwidth is 9.6 to 10.1 MHz with 66 to 68 degrees of
-phase margin, and the random jitter estimate is 2.5 to 3.2 ps.
+decks (C1's droop and the step at hold release). The logic waits 6.35 us for the wake and 4.2 us for C1 from
+a discharged state, counted as 1588 wake cycles at 250 MHz and 1985 at 312.5 MHz, and wake_margin and
+c1_margin give the margin of each wait over the start-up bench's slowest line and C1. C1 settles within the
+wake, so only the preset's 13 to 16 cycles follow the trim. lock_flag_truth is the largest phase error while
+the flag is high, and lock_flag_latency counts the comparisons to the flag's fall after a reference edge a
+quarter period early and after a 300 ps reference step. Relock is timed after the longest refresh interval
+with the measured release step.
 
-The lock rows come from the loop bench's settling run, 0.3 us from a 200 ps phase error, in which the mean
-error of the last ten cycles is within 0.22 to 1.66 ps of the ten before (lock_drift and lock_drift_low). The
-transistor run, with every block as transistors, counts ten fb edges for the ten reference cycles after a 100
-ps step and takes out 89 to 107% of it. The edge model seeded from its first three fb edges follows it within
-2.3 to 9.6% of the step at 312.5 MHz, where model_agreement is judged. The analog blocks draw 3.24 mW at tt in
-lock at 5.0 GHz.
+The lock rows come from the loop bench's settling run, 0.3 to 0.9 us from a 200 ps phase error, and
+lock_drift shows that the error of its last ten cycles is a settled one. The transistor run, with every block
+as transistors, counts the fb edges over the ten reference cycles after a 100 ps step (step_count) and the
+share of the step that it takes out (step_correction). The edge model seeded from its first three fb edges
+follows it within model_agreement of the step, and the power row is the analog blocks' supply power in the
+same run, in lock at 5.0 GHz.
 
-All four planted faults were caught in the same run: the pump's halved down copy by pump_window, the tail
-filter's capacitor on the wrong node by tail_noise, a band search that keeps the wrong half by logic_bench,
-and the clock crossings' constraints dropped from the logic's SDC by flow_setup (the flow completes, with -148
-ps of setup slack at the slow corner in a run of the patched flow alone).
-
-The control logic's routed layout has 97 ps of setup slack at the slow corner, 21 ps of hold slack at the fast
-corner and no routing violation.
+Each of the four planted faults is caught in that run: the pump's halved down copy by pump_tracking, the
+tail filter's capacitor on the wrong node by tail_noise, a band search that keeps the wrong half by
+logic_bench, and the clock crossings' constraints dropped from the logic's SDC by flow_setup, where the
+patched flow completes with -136 ps of setup slack at the slow corner.
 
 The status column shows what is met, missed or not measured yet, and `signoff/pending` gives the reason for
 every row that is not met. Only a `signoff run` whose last line is SIGNOFF PASS signs the design off. The
@@ -315,8 +308,8 @@ are ideal and are not counted.
 
 <!-- end of area table -->
 
-The control logic is placed and routed (see Layout). It holds 3082 cells with 402 um2 of
-standard-cell area in a core of 1562 um2 (routed layout, flow bench of the run named above the
+The control logic is placed and routed (see Layout). It holds 3147 cells with 409 um2 of
+standard-cell area in a core of 1586 um2 (routed layout, flow bench of the run named above the
 results table).
 
 ## Layout
@@ -337,8 +330,9 @@ The control logic (`rtl/`, top module pll_ctrl) goes through the kit's stock Ope
 counter and the watchdog) at 1.5 ns, a little above the fastest ring of the range rows divided by 16. The
 Gray-coded and synchronised crossings between the two clocks get a maximum delay of one fb period and no
 hold check. The routed and extracted layout is timed at the kit's slow (0.63 V, 100 C) and fast (0.77 V,
-0 C) libraries with a 5% derate. In the run named above the results table, the worst setup slack is
-97 ps (slow corner), the worst hold slack 21 ps (fast corner), and detailed routing ends with no violation.
+0 C) libraries with a 5% derate. The results table gives the worst setup slack at the slow corner
+(flow_setup), the worst hold slack at the fast corner (flow_hold) and the violations left after detailed
+routing (flow_violations).
 
 
 ## Plots
@@ -362,10 +356,10 @@ plot from the model bench's tt run of the same sign-off run
 
 ## Not yet measured
 
-The bandwidth over temperature is open: the ring's gain falls from -40 to 85 C, so hold_bw_low, hold_bw_high
-and band_drift are missed, and the static phase error misses its stretch row. At two crossings of the
-corners the converter (ff devices with resistors and capacitors 20% high) and the ring (ss devices with them
-20% low) stop working (`doc/crossings.md`). The loop model is fitted at each corner only in part, and the
-CI run's CPU is over its budget. `signoff/pending` gives each of these with its figures. Nothing analog is
-drawn on ASAP7, so no figure comes from an extracted layout, and the sweep with doubled wire loads stands in
-for one.
+The bandwidth over temperature is open. The ring's gain falls from -40 to 85 C, so hold_bw_low, hold_bw_high
+and band_drift are missed, and the static phase error misses its stretch row. At ff, 0.735 V and 85 C with the
+resistors 20% high the ring tunes only about 1.5% a band, so the bands do not cover 4.0 to 5.0 GHz and the
+loop cannot lock at most output frequencies (`signoff/pending`, crossings, and `doc/crossings.md`). The loop
+model is fitted at each corner only in part, and the CI run's CPU is over its budget. `signoff/pending` gives
+each of these with its figures. Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout,
+and the sweep with doubled wire loads stands in for one.
